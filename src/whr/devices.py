@@ -1,0 +1,151 @@
+"""Our own transistor templates and the row furniture (rails, wells, implants).
+
+`Mos` is a parameterised template in the laygo2 sense (a UserDefinedTemplate: bbox, pins
+and geometry are functions of W, L, nf): fingers sit on the placement grid with the
+source/drain contact columns on site edges and the gates at site centres, so shared
+diffusion between neighbouring fingers comes for free.  Each finger is a separate gate
+in the layout; the device name is written as a poly label on the first gate, which
+Magic keeps as the device name in the extracted netlist.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .errors import WhrError
+from .layout import Cell, Device
+from .rules import rules
+from .units import nm
+
+
+@dataclass
+class Mos:
+    """nf fingers of one device.  sd[k] is the net of S/D column k (nf+1 columns,
+    None = shared diffusion without a contact); gates[k] the net of finger k."""
+    name: str
+    kind: str            # 'nmos' | 'pmos'
+    w: float             # total W, um (split equally over the fingers)
+    col: int             # placement column of the first S/D column
+    gates: list
+    sd: list
+    l: float | None = None
+
+    @property
+    def nf(self) -> int:
+        return len(self.gates)
+
+    def place(self, cell: Cell) -> dict:
+        """Draw the device into `cell`; return terminal geometry for routing:
+        {'sd': [(x, ybot, ytop, net)], 'gate': [(x, ybot, ytop, net)]}."""
+        t, r = cell.template, rules()
+        if len(self.sd) != self.nf + 1:
+            raise WhrError(f"{cell.name}: device {self.name} needs {self.nf + 1} S/D nets, got {len(self.sd)}")
+        if self.sd[0] is None or self.sd[-1] is None:
+            raise WhrError(f"{cell.name}: device {self.name}: both diffusion ends need a contact")
+        site = t.site_width
+        wf = nm(self.w / self.nf)
+        lg = nm(self.l if self.l is not None else t["devices"]["l"])
+        dif = t["diffusion"]
+        if self.kind == "nmos":
+            yb = nm(dif["n_bottom"]); yt = yb + wf
+            if wf < nm(dif["nmos_w_min"]) or yt > nm(dif["n_top_max"]):
+                raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the n diffusion band")
+        elif self.kind == "pmos":
+            yt = nm(dif["p_top"]); yb = yt - wf
+            if yb < nm(dif["p_bottom_min"]) or wf < r("diff.width"):
+                raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the p diffusion band")
+        else:
+            raise WhrError(f"{cell.name}: device {self.name}: unknown kind {self.kind}")
+        x_first = t.x_of(self.col)
+        x_last = t.x_of(self.col + self.nf)
+        ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
+        cell.add("diff", x_first - ext, yb, x_last + ext, yt)
+        out = {"sd": [], "gate": []}
+        for k, net in enumerate(self.sd):
+            x = t.x_of(self.col + k)
+            if net is not None:
+                ys = diff_contacts(cell, x, yb, yt, net)
+                out["sd"].append((x, ys[0], ys[1], net))
+            else:
+                out["sd"].append((x, yb, yt, None))
+        for k, net in enumerate(self.gates):
+            xg = t.x_of(self.col + k) + site // 2
+            ec = r("poly.endcap")
+            cell.add("poly", xg - lg // 2, yb - ec, xg + lg // 2, yt + ec, net)
+            out["gate"].append((xg, yb - ec, yt + ec, net))
+        gx = t.x_of(self.col) + site // 2
+        cell.label("poly", self.name + "^", gx, (yb + yt) // 2)
+        cell.devices.append(Device(self.name, self.kind, t.model(self.kind), wf, lg, self.nf,
+                                   {"g": self.gates, "sd": self.sd}))
+        return out
+
+
+def contact_column(y0: int, y1: int, enclose: int) -> list:
+    """Centred licon/mcon squares between y0 and y1 with `enclose` at both ends."""
+    r = rules()
+    size, space = r("licon.size"), r("licon.space")
+    n = max(1, (y1 - y0 - 2 * enclose + space) // (size + space))
+    span = n * size + (n - 1) * space
+    start = y0 + ((y1 - y0 - span) // 2 // 5) * 5
+    return [start + i * (size + space) for i in range(n)]
+
+
+def diff_contacts(cell: Cell, x: int, yb: int, yt: int, net: str, enclose: int | None = None):
+    """licon1 column on diffusion (or tap) at x, with its li1 strip; returns the li1 y range.
+    A strip that is not a rail net keeps li.3 from the li1 rails, so its contacts are
+    pulled inside [rail + li.3 + li.5, height - that]."""
+    r = rules()
+    size = r("licon.size")
+    if enclose is None:
+        enclose = r("licon.diff_enclose_1dir") if yt - yb >= size + 2 * r("licon.diff_enclose_1dir") \
+            else r("licon.diff_enclose")
+    lo, hi = yb + enclose, yt - enclose
+    if net not in ("VGND", "VPWR"):
+        keep = nm(cell.template["rails"]["li1_width"]) // 2 + r("li.space") + r("li.enclose_licon_1dir")
+        lo, hi = max(lo, keep), min(hi, cell.template.height - keep)
+    if hi - lo < size:
+        raise WhrError(f"{cell.name}: no room for a contact at x={x/1000:.3f} um between y={yb/1000:.3f} and {yt/1000:.3f}")
+    ys = contact_column(lo, hi, 0)
+    for y in ys:
+        cell.add("licon1", x - size // 2, y, x + size // 2, y + size)
+    e = r("li.enclose_licon_1dir")
+    y0, y1 = ys[0] - e, ys[-1] + size + e
+    cell.add("li1", x - r("li.width") // 2, y0, x + r("li.width") // 2, y1, net)
+    return (y0, y1)
+
+
+def row_furniture(cell: Cell, *, tap: bool = False, npc: bool = True):
+    """Rails (met1 + li1 + mcon), nwell, implant strips, hvtp, areaid.sc and the power pins."""
+    t, r = cell.template, rules()
+    W, H = cell.width, t.height
+    rails = t["rails"]
+    hw = nm(rails["met1_width"]) // 2
+    lw = nm(rails["li1_width"]) // 2
+    mc = r("mcon.size")
+    for net, y in (("VGND", 0), ("VPWR", H)):
+        cell.add("met1", 0, y - hw, W, y + hw, net)
+        cell.add("li1", 0, y - lw, W, y + lw, net)
+        for k in range(cell.sites):
+            x = nm(rails["mcon_x0"]) + k * t.site_width
+            cell.add("mcon", x, y - mc // 2, x + mc, y + mc // 2)
+        cell.pin(net, "met1", (0, y - hw, W, y + hw), "power" if net == "VPWR" else "ground", "inout")
+    nw = t["wells"]["nwell"]
+    ov = nm(t["wells"]["nwell_x_overhang"])
+    cell.add("nwell", -ov, nm(nw[0]), W + ov, nm(nw[1]), "VPB")
+    imp = t["implants"]
+    if tap:
+        for lay in ("nsdm", "psdm"):
+            for y0, y1 in t["tapcell"][lay]:
+                cell.add(lay, 0, nm(y0), W, nm(y1))
+    else:
+        cell.add("nsdm", 0, nm(imp["nsdm"][0]), W, nm(imp["nsdm"][1]))
+        cell.add("psdm", 0, nm(imp["psdm"][0]), W, nm(imp["psdm"][1]))
+        if npc and imp.get("npc"):
+            cell.add("npc", 0, nm(imp["npc"][0]), W, nm(imp["npc"][1]))
+    if imp.get("hvtp"):
+        cell.add("hvtp", 0, nm(imp["hvtp"][0]), W, nm(imp["hvtp"][1]))
+    cell.add("areaid.sc", 0, 0, W, H)
+    cell.add("prBoundary", 0, 0, W, H)
+    # body pins: VPB on the nwell, VNB on the substrate (pwell pin/label), as the kit does
+    xm = t.x_of(0) + nm(rails["mcon_x0"])
+    cell.pin("VPB", "nwell", (xm, H - lw, xm + mc, H + lw), "power", "inout")
+    cell.pin("VNB", "pwell", (xm, -lw, xm + mc, lw), "ground", "inout")

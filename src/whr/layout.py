@@ -1,0 +1,87 @@
+"""The cell model: rectangles on kit layers, labels, pins and devices, in integer nm.
+
+A cell source (cells/whr__*.py) builds one `Cell` from a `Template`: it places device
+templates (devices.py) on the placement grid and routes on the li1/met1 grids (route.py).
+Writers (gds.py, magic.py) turn the model into GDS and .mag.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    net: str | None = None
+
+    def __post_init__(self):
+        if self.x0 > self.x1:
+            self.x0, self.x1 = self.x1, self.x0
+        if self.y0 > self.y1:
+            self.y0, self.y1 = self.y1, self.y0
+
+    @property
+    def box(self):
+        return (self.x0, self.y0, self.x1, self.y1)
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    rect: tuple
+    use: str = "signal"         # signal | power | ground
+    direction: str = "input"    # input | output | inout
+
+
+@dataclass
+class Label:
+    layer: str                  # layer whose 'label' purpose carries the text
+    text: str
+    x: int
+    y: int
+
+
+@dataclass
+class Device:
+    name: str                   # P1, N3, MN0 ... kept as a poly label on the gate
+    kind: str                   # nmos | pmos
+    model: str
+    w: int                      # per finger, nm
+    l: int
+    nf: int
+    nets: dict                  # {'d': , 'g': , 's': }
+
+
+@dataclass
+class Cell:
+    name: str
+    template: object
+    width: int = 0              # nm, whole sites
+    cls: str = "CORE"           # LEF CLASS
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1, net=None) -> Rect:
+        r = Rect(layer, int(x0), int(y0), int(x1), int(y1), net)
+        self.rects.append(r)
+        return r
+
+    def label(self, layer, text, x, y):
+        self.labels.append(Label(layer, text, int(x), int(y)))
+
+    def pin(self, name, layer, rect, use="signal", direction="input"):
+        self.pins.append(Pin(name, layer, tuple(int(v) for v in rect), use, direction))
+
+    @property
+    def sites(self) -> int:
+        return self.width // self.template.site_width
+
+    def layer_rects(self, layer):
+        return [r for r in self.rects if r.layer == layer]

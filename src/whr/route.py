@@ -1,0 +1,58 @@
+"""Routing on the template's grids: li1 vertical tracks, met1 horizontal tracks, contacts."""
+from __future__ import annotations
+
+from .layout import Cell
+from .rules import rules
+
+
+def li1_v(cell: Cell, x: int, y0: int, y1: int, net: str | None = None):
+    """A vertical li1 wire (li.1 width) centred on x (a li1 track)."""
+    h = rules()("li.width") // 2
+    return cell.add("li1", x - h, min(y0, y1), x + h, max(y0, y1), net)
+
+
+def li1_h(cell: Cell, y: int, x0: int, x1: int, net: str | None = None):
+    h = rules()("li.width") // 2
+    return cell.add("li1", min(x0, x1) - h, y - h, max(x0, x1) + h, y + h, net)
+
+
+def to_rail(cell: Cell, term, net: str):
+    """Join a S/D contact strip (x, y0, y1, net) to its rail with li1."""
+    x, y0, y1, _ = term
+    y = 0 if net == "VGND" else cell.template.height
+    li1_v(cell, x, min(y, y0), max(y, y1), net)
+
+
+def polycont(cell: Cell, gate_x: int, x: int, net: str):
+    """Poly contact for the gate at gate_x, its licon centred on column x (on the
+    template's poly-contact level); poly pad from the contact to the gate, li1 pad."""
+    t, r = cell.template, rules()
+    from .units import nm
+    y = nm(t["polycont"]["y"])
+    s = r("licon.size")
+    cell.add("licon1", x - s // 2, y, x + s // 2, y + s)
+    e1, e = r("licon.poly_enclose_1dir"), r("licon.poly_enclose")
+    lg = nm(t["devices"]["l"]) // 2
+    px0 = min(x - s // 2 - e1, gate_x - lg)
+    px1 = max(x + s // 2 + e1, gate_x + lg)
+    cell.add("poly", px0, y - e, px1, y + s + e, net)
+    le = r("li.enclose_licon_1dir")
+    return cell.add("li1", x - s // 2 - le, y, x + s // 2 + le, y + s, net)
+
+
+def mcon(cell: Cell, x: int, y: int, net: str | None = None):
+    """mcon centred at (x, y) with its met1 landing (m1.4 / m1.5 enclosures)."""
+    r = rules()
+    s = r("mcon.size") // 2
+    cell.add("mcon", x - s, y - s, x + s, y + s)
+    e, e1 = r("met1.enclose_mcon"), r("met1.enclose_mcon_1dir")
+    return cell.add("met1", x - s - e1, y - s - e, x + s + e1, y + s + e, net)
+
+
+def met1_h(cell: Cell, track: int, x0: int, x1: int, net: str | None = None):
+    """A horizontal met1 wire on met1 track `track`, with mcons down to li1 at both ends."""
+    y = cell.template.y_of(track)
+    h = rules()("met1.width") // 2
+    mcon(cell, x0, y, net)
+    mcon(cell, x1, y, net)
+    return cell.add("met1", min(x0, x1), y - h, max(x0, x1), y + h, net)
