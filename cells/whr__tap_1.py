@@ -8,7 +8,7 @@ from whr.route import to_rail
 from whr.rules import rules
 from whr.units import nm
 
-TAP_HALF_WIDTH = 0.10   # 0.20 wide tap, >= difftap.1; licon.7 enclosure taken vertically
+TAP_HALF_WIDTH = 0.095  # 0.19 wide: tap|tap abutment keeps difftap.3 (0.27); licon.7 enclosure taken vertically
 
 
 def build(t, name="whr__tap_1"):

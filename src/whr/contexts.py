@@ -1,0 +1,106 @@
+"""Sign-off contexts: every cell between two taps, and an abutment array.
+
+The array has three rows that share rails (row 0 as drawn, row 1 flipped above sharing
+VPWR, row 2 flipped below sharing VGND); row 0 mirrors every second cell in X, and
+taps are inserted so no diffusion is further than the tap distance from a tap.
+"""
+from __future__ import annotations
+
+import gdstk
+
+from .gds import UM, to_gdstk
+from .layout import Cell
+from .rules import layers
+from .units import nm
+
+TAP = "whr__tap_1"
+
+
+def _ref(cell, x, y, flip_row=False, mirror_x=False, width=0):
+    """gdstk reference; flip_row = MX about the row origin, mirror_x = MY (FN)."""
+    if mirror_x and flip_row:
+        return gdstk.Reference(cell, ((x + width) * UM, y * UM), rotation=3.141592653589793)
+    if mirror_x:
+        return gdstk.Reference(cell, ((x + width) * UM, y * UM), rotation=3.141592653589793,
+                               x_reflection=True)
+    return gdstk.Reference(cell, (x * UM, y * UM), x_reflection=flip_row)
+
+
+def wrap_name(name: str) -> str:
+    return f"{name}__wrap"
+
+
+def wrap(cell: Cell, g: gdstk.Cell, gtap: gdstk.Cell, tap: Cell) -> gdstk.Cell:
+    """tap | cell | tap, with the cell's signal pins copied up as top-level ports."""
+    w = gdstk.Cell(wrap_name(cell.name))
+    w.add(_ref(gtap, 0, 0))
+    w.add(_ref(g, tap.width, 0))
+    w.add(_ref(gtap, tap.width + cell.width, 0))
+    lmap = layers()
+    for p in cell.pins:
+        if p.layer != "met1" and p.use != "signal":
+            continue
+        x0, y0, x1, y1 = p.rect
+        if p.use != "signal":       # rails: the whole wrap width
+            x0, x1 = -tap.width, cell.width + tap.width
+        l, d = lmap[p.layer]["pin"]
+        w.add(gdstk.rectangle(((x0 + tap.width) * UM, y0 * UM), ((x1 + tap.width) * UM, y1 * UM),
+                              layer=l, datatype=d))
+        l, d = lmap[p.layer]["label"]
+        w.add(gdstk.Label(p.name, ((x0 + x1) / 2 * UM + tap.width * UM, (y0 + y1) / 2 * UM),
+                          layer=l, texttype=d))
+    return w
+
+
+def array(cells: list, gcells: dict, tap: Cell, name: str, max_run_um: float = 12.0):
+    """Three abutting rows of every cell; returns the gdstk cell and its width (nm)."""
+    H = tap.template.height
+    a = gdstk.Cell(name)
+    logic = [c for c in cells if c.name != TAP]
+    width = 0
+    placed = []      # (cell name, row)
+    for row, (y, flip) in enumerate(((0, False), (2 * H, True), (0, True))):
+        x = 0
+        run = 0
+        a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width
+        placed.append((TAP, row))
+        for i, c in enumerate(logic):
+            if run + c.width > nm(max_run_um):
+                a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width; run = 0
+                placed.append((TAP, row))
+            mirror = (row == 0 and i % 2 == 1)
+            a.add(_ref(gcells[c.name], x, y, flip_row=flip, mirror_x=mirror, width=c.width))
+            x += c.width; run += c.width
+            placed.append((c.name, row))
+        a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width
+        placed.append((TAP, row))
+        width = max(width, x)
+    return a, width, placed
+
+
+def build_contexts(cells: list, tag: str):
+    """gdstk cells for: each model cell, each wrap, the array, and a KLayout top that
+    holds them all apart.  Returns (all gdstk cells, {context: (x0, y0, x1, y1) nm})."""
+    by = {c.name: c for c in cells}
+    if TAP not in by:
+        raise ValueError(f"{TAP} must be among the cells")
+    tap = by[TAP]
+    H = tap.template.height
+    g = {c.name: to_gdstk(c) for c in cells}
+    out = list(g.values())
+    top = gdstk.Cell(f"{tag}__signoff")
+    boxes = {}
+    y = 0
+    for c in cells:
+        w = wrap(c, g[c.name], g[TAP], tap)
+        out.append(w)
+        top.add(gdstk.Reference(w, (0, y * UM)))
+        boxes[w.name] = (0, y, 2 * tap.width + c.width, y + H)
+        y += 3 * H
+    arr, aw, placed = array(cells, g, tap, f"{tag}__array")
+    out.append(arr)
+    y += H
+    top.add(gdstk.Reference(arr, (0, y * UM)))
+    boxes[arr.name] = (0, y - H, aw, y + 2 * H)
+    out.append(top)
+    return out, boxes, top.name, placed

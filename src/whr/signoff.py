@@ -1,0 +1,277 @@
+"""The sign-off harness over all cells of a template (or any list of model cells).
+
+One GDS holds every cell, every tap|cell|tap wrap and the abutment array.  Then:
+  * one Magic run: GDS -> .mag (ports, LEF properties), drc(full) on every wrap and on
+    the array, extraction (LVS netlist) of every cell and wrap, LEF of every cell;
+  * one netgen run: LVS of every cell and wrap against the hand CDL; pass/fail is read
+    from each .out file (stdout says "match" even with property errors);
+  * one KLayout run of the kit deck sky130A_mr.drc with feol, beol and offgrid on, over
+    the whole GDS; each violation is assigned to the context whose box holds it.
+Usage: python -m whr.signoff hd272   (writes build/hd272/signoff.json and prints a table)
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import library
+from .contexts import TAP, build_contexts, wrap_name
+from .errors import WhrError
+from .gds import write_library
+from .template import Template
+from .tools import magic, need, pdk_root, run
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+# ---------------------------------------------------------------- Magic ------
+def magic_script(cells, t, gds: Path, contexts: list) -> str:
+    um = lambda v: f"{v / 1000:.3f}um"
+    L = [f"gds read {gds}", "drc off"]
+    for c in cells:
+        L += [f"load {c.name}", "select top cell"]
+        for p in c.pins:
+            cls = {"input": "input", "output": "output", "inout": "bidirectional"}[p.direction]
+            L += [f"port {p.name} use {p.use}", f"port {p.name} class {cls}"]
+        L += [f"property LEFclass {{{c.cls}}}", f"property LEFsite {t.site}",
+              f"property LEFsymmetry {{{t['row']['symmetry']}}}",
+              f'property FIXED_BBOX "0um 0um {um(c.width)} {um(t.height)}"']
+    L += ["file mkdir mag", "cd mag", "writeall force", "cd ..",
+          "drc on", "drc style drc(full)", "drc euclidean on"]
+    for ctx in contexts:
+        L += [f"load {ctx}", "select top cell", "expand", "drc check", "drc catchup",
+              "set n 0",
+              "foreach {why boxes} [drc listall why] { incr n [llength $boxes]; "
+              f'puts \"DRCWHY {ctx} [llength $boxes] $why\" }}',
+              f'puts "DRC_COUNT {ctx} $n"']
+    L += ["file mkdir ext spice lef", "extract path ext"]
+    for name in [c.name for c in cells] + contexts:
+        L += [f"load {name}", "select top cell", "extract all", "ext2spice lvs",
+              f"ext2spice -p ext -o spice/{name}.spice"]
+    for c in cells:
+        L += [f"load {c.name}", "select top cell", f"lef write lef/{c.name}.lef -hide"]
+    L += ['puts "MAGIC_DONE"', "quit -noprompt"]
+    return "\n".join(L) + "\n"
+
+
+def parse_magic(log: str) -> tuple[dict, dict]:
+    counts = {m[1]: int(m[2]) for m in re.finditer(r"^DRC_COUNT (\S+) (\d+)", log, re.M)}
+    why = {}
+    for m in re.finditer(r"^DRCWHY (\S+) (\d+) (.*)$", log, re.M):
+        why.setdefault(m[1], []).append(f"{m[2]} x {m[3]}")
+    if "MAGIC_DONE" not in log:
+        raise WhrError("magic: sign-off script did not finish (see magic.log)")
+    return counts, why
+
+
+# ---------------------------------------------------------------- netgen -----
+def wrap_cdl(cell, cdl_text: str, tap_pins: list) -> str:
+    """Schematic of tap|cell|tap: the hand CDL of the cell, VPB=VPWR and VNB=VGND."""
+    pins = subckt_pins(cdl_text, cell.name)
+    sig = [p for p in pins if p not in ("VPWR", "VGND", "VPB", "VNB")]
+    body = {"VPB": "VPWR", "VNB": "VGND"}
+    tp = " ".join(body.get(p, p) for p in tap_pins)
+    return (f".SUBCKT {wrap_name(cell.name)} {' '.join(sig)} VGND VPWR\n"
+            f"XT0 {tp} {TAP}\n"
+            f"XC {' '.join(body.get(p, p) for p in pins)} {cell.name}\n"
+            f"XT1 {tp} {TAP}\n.ENDS\n")
+
+
+def subckt_pins(cdl_text: str, name: str) -> list:
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", cdl_text, re.M | re.I)
+    if not m:
+        raise WhrError(f"{name}: no .SUBCKT {name} in its CDL")
+    return m[1].split()
+
+
+def array_cdl(placed: list, cdl_texts: dict, tag: str) -> str:
+    """Schematic of the abutment array, written from its placement list.  Rows 0 and 1
+    share VPWR; rows 0 and 2 share VGND; every VGND is also the substrate, so one net."""
+    vpwr = {0: "VPWR_A", 1: "VPWR_A", 2: "VPWR_B"}
+    lines = [f".SUBCKT {tag}__array"]
+    for k, (name, row) in enumerate(placed):
+        conn = {"VPWR": vpwr[row], "VPB": vpwr[row], "VGND": "VGND", "VNB": "VGND"}
+        pins = subckt_pins(cdl_texts[name], name)
+        lines.append(f"X{k} " + " ".join(conn.get(p, f"i{k}_{p}") for p in pins) + f" {name}")
+    return "\n".join(lines) + "\n.ENDS\n"
+
+
+def lvs_result(out: Path) -> str:
+    """'match' only if the .out file ends in a unique match without property errors;
+    'empty' when both netlists have no devices (netgen then checks nothing)."""
+    if not out.exists():
+        return "no-output"
+    text = out.read_text()
+    if "has no elements and/or nodes" in text:
+        return "empty"
+    if "Property errors were found" in text:
+        return "property-errors"
+    if re.search(r"do not match|Netlists do not match|mismatch", text, re.I) and \
+            "Circuits match uniquely" not in text.split("Final result")[-1]:
+        return "mismatch"
+    final = text.split("Final result:")[-1] if "Final result:" in text else ""
+    return "match" if "Circuits match uniquely" in final else "mismatch"
+
+
+def netgen_lvs(pairs: list, work: Path) -> dict:
+    """pairs: (name, layout_spice, schematic_file, out_file).  One netgen process."""
+    setup = pdk_root() / "libs.tech" / "netgen" / f"{pdk_root().name}_setup.tcl"
+    lines = []
+    for name, lay, sch, out in pairs:
+        Path(out).unlink(missing_ok=True)
+        lines.append(f'lvs "{lay} {name}" "{sch} {name}" {setup} {out}')
+    script = work / "lvs.tcl"
+    script.write_text("\n".join(lines) + "\nquit\n")
+    run(["netgen", "-batch", "source", str(script)], work, work / "netgen.log")
+    return {name: lvs_result(Path(out)) for name, _, _, out in pairs}
+
+
+# ---------------------------------------------------------------- KLayout ----
+def klayout_drc(gds: Path, top: str, report: Path, work: Path) -> list:
+    deck = pdk_root() / "libs.tech" / "klayout" / "drc" / f"{pdk_root().name}_mr.drc"
+    report.unlink(missing_ok=True)
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
+         "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true",
+         "-rd", "offgrid=true", "-rd", f"thr={os.cpu_count() or 2}"], work, work / "klayout.log")
+    if not report.exists():
+        raise WhrError(f"klayout: no report {report} (see {work / 'klayout.log'})")
+    root = ET.parse(report).getroot()
+    ncat = len(list(root.iter("category")))
+    if ncat < 100:   # feol/beol/offgrid off would check nothing
+        raise WhrError(f"{report}: only {ncat} rule categories ran; the deck checked nothing")
+    items = []
+    for it in root.find("items").iter("item"):
+        cat = (it.findtext("category") or "").strip("'")
+        vals = " ".join(v.text or "" for v in it.iter("value"))
+        m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", vals)
+        xy = (float(m[1]), float(m[2])) if m else (None, None)
+        items.append((cat, xy))
+    return items
+
+
+def assign(items: list, boxes: dict) -> dict:
+    out = {k: [] for k in boxes}
+    out["(outside)"] = []
+    for cat, (x, y) in items:
+        for k, (x0, y0, x1, y1) in boxes.items():
+            if x is not None and x0 / 1000 - 0.5 <= x <= x1 / 1000 + 0.5 and y0 / 1000 - 0.3 <= y <= y1 / 1000 + 0.3:
+                out[k].append(cat)
+                break
+        else:
+            out["(outside)"].append(cat)
+    return out
+
+
+# ---------------------------------------------------------------- driver -----
+def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = None) -> dict:
+    """Run the harness on model cells; cdl maps cell name -> schematic file (default: the
+    hand CDL in cells/).  Returns {context: {'magic_drc', 'klayout_drc', 'lvs'}}."""
+    for tool in ("magic", "netgen", "klayout"):
+        need(tool)
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    gcells, boxes, top, placed = build_contexts(cells, tag)
+    gds = write_library([], work / f"{tag}.gds", extra=gcells)
+    contexts = [wrap_name(c.name) for c in cells] + [f"{tag}__array"]
+    (work / "signoff.tcl").write_text(magic_script(cells, t, gds, contexts))  # noqa
+    log = magic(work / "signoff.tcl", work, work / "magic.log")
+    mcount, mwhy = parse_magic(log)
+
+    cdl = dict(cdl or {})
+    tap_cdl = cdl.get(TAP, library.cdl_path(TAP))
+    tap_pins = subckt_pins(Path(tap_cdl).read_text(), TAP)
+    pairs = []
+    (work / "sch").mkdir(exist_ok=True)
+    for c in cells:
+        sch = Path(cdl.get(c.name, library.cdl_path(c.name)))
+        if not sch.exists():
+            raise WhrError(f"{sch}: hand schematic missing for {c.name}")
+        pairs.append((c.name, work / "spice" / f"{c.name}.spice", sch, work / "lvs" / f"{c.name}.out"))
+        wsch = work / "sch" / f"{wrap_name(c.name)}.cdl"
+        text = sch.read_text()
+        tap_text = "" if c.name == TAP else Path(tap_cdl).read_text()
+        wsch.write_text(text + "\n" + tap_text + "\n" + wrap_cdl(c, text, tap_pins))
+        pairs.append((wrap_name(c.name), work / "spice" / f"{wrap_name(c.name)}.spice", wsch,
+                      work / "lvs" / f"{wrap_name(c.name)}.out"))
+    texts = {c.name: Path(cdl.get(c.name, library.cdl_path(c.name))).read_text() for c in cells}
+    asch = work / "sch" / f"{tag}__array.cdl"
+    asch.write_text("\n".join(texts.values()) + "\n" + array_cdl(placed, texts, tag))
+    pairs.append((f"{tag}__array", work / "spice" / f"{tag}__array.spice", asch,
+                  work / "lvs" / f"{tag}__array.out"))
+    (work / "lvs").mkdir(exist_ok=True)
+    lvs = netgen_lvs(pairs, work)
+
+    items = klayout_drc(gds, top, work / f"{tag}_klayout.lyrdb", work)
+    kl = assign(items, boxes)
+
+    report = {}
+    for ctx in contexts:
+        cellname = ctx[:-len("__wrap")] if ctx.endswith("__wrap") else None
+        report[ctx] = {
+            "magic_drc": mcount.get(ctx),
+            "magic_why": mwhy.get(ctx, []),
+            "klayout_drc": len(kl.get(ctx, [])),
+            "klayout_rules": sorted(set(kl.get(ctx, []))),
+        }
+        if cellname:
+            report[ctx]["lvs_cell"] = lvs[cellname]
+            report[ctx]["lvs_wrap"] = lvs[ctx]
+            report[ctx]["devices"] = len(next(c for c in cells if c.name == cellname).devices)
+        else:
+            report[ctx]["lvs_wrap"] = lvs[ctx]
+    report["(outside)"] = {"klayout_drc": len(kl["(outside)"]), "klayout_rules": sorted(set(kl["(outside)"]))}
+    (work / "signoff.json").write_text(json.dumps(report, indent=1, sort_keys=True))
+    return report
+
+
+def passed(report: dict) -> bool:
+    for ctx, r in report.items():
+        if r.get("klayout_drc"):
+            return False
+        if ctx == "(outside)":
+            continue
+        if r.get("magic_drc") != 0:
+            return False
+        # a cell without devices (tap, fill) gives netgen nothing to compare: its
+        # connectivity is proved by the array LVS, which must match
+        ok = {"match"} if r.get("devices", 1) else {"match", "empty"}
+        if r.get("lvs_cell", "match") not in ok or r.get("lvs_wrap") not in ok:
+            return False
+    return True
+
+
+def table(report: dict) -> str:
+    rows = [f"{'context':32s} {'magic':>6s} {'klayout':>8s} {'lvs cell':>10s} {'lvs wrap':>10s}"]
+    for ctx, r in sorted(report.items()):
+        rows.append(f"{ctx:32s} {str(r.get('magic_drc', '-')):>6s} {r['klayout_drc']:>8d} "
+                    f"{r.get('lvs_cell', '-'):>10s} {r.get('lvs_wrap', '-'):>10s}")
+        for w in r.get("magic_why", []):
+            rows.append(f"    magic: {w}")
+        for k in r.get("klayout_rules", []):
+            rows.append(f"    klayout: {k}")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    argv = argv if argv is not None else sys.argv[1:]
+    try:
+        tname = argv[0] if argv else "hd272"
+        t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+        names = argv[1:] or library.cell_names()
+        cells = [library.build(n, t) for n in names]
+        rep = signoff(cells, t, ROOT / "build" / tname / "signoff", tname)
+    except WhrError as e:
+        print(f"whr signoff: {e}", file=sys.stderr)
+        return 2
+    print(table(rep))
+    ok = passed(rep)
+    print(f"SIGNOFF {tname}: {'PASS' if ok else 'FAIL'}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

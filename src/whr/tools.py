@@ -1,0 +1,46 @@
+"""Running the image's EDA tools: a missing tool or a failed run is a one-line WhrError."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import WhrError
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK", "sky130A")
+    p = Path(root) / pdk
+    if not p.is_dir():
+        raise WhrError(f"{p}: process kit not found (set PDK_ROOT/PDK)")
+    return p
+
+
+def need(tool: str) -> str:
+    path = shutil.which(tool)
+    if not path:
+        raise WhrError(f"{tool}: not found on PATH")
+    return path
+
+
+def run(cmd: list, cwd, log: Path, timeout: int = 1800) -> str:
+    """Run cmd in cwd, save stdout+stderr to log, raise WhrError on a non-zero exit."""
+    need(cmd[0])
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise WhrError(f"{cmd[0]}: timed out after {timeout} s (log {log})") from None
+    log.write_text(p.stdout)
+    if p.returncode != 0:
+        raise WhrError(f"{cmd[0]}: exit code {p.returncode} (log {log})")
+    return p.stdout
+
+
+def magic(script: Path, cwd, log: Path, env_extra: dict | None = None) -> str:
+    rc = pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.magicrc"
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd, log)
