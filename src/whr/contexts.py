@@ -41,8 +41,8 @@ def wrap(cell: Cell, g: gdstk.Cell, gtap: gdstk.Cell, tap: Cell) -> gdstk.Cell:
         if p.layer != "met1" and p.use != "signal":
             continue
         x0, y0, x1, y1 = p.rect
-        if p.use != "signal":       # rails: the whole wrap width
-            x0, x1 = -tap.width, cell.width + tap.width
+        if p.use != "signal":       # rails: pin over the left tap's rail only, so a
+            x0, x1 = -tap.width, 0      # cut in the cell's rail is not bridged by the pin
         l, d = lmap[p.layer]["pin"]
         w.add(gdstk.rectangle(((x0 + tap.width) * UM, y0 * UM), ((x1 + tap.width) * UM, y1 * UM),
                               layer=l, datatype=d))
@@ -80,7 +80,7 @@ def array(cells: list, gcells: dict, tap: Cell, name: str, max_run_um: float = 1
 
 def build_contexts(cells: list, tag: str):
     """gdstk cells for: each model cell, each wrap, the array, and a KLayout top that
-    holds them all apart.  Returns (all gdstk cells, {context: (x0, y0, x1, y1) nm})."""
+    holds them all apart.  Returns (all gdstk cells, top name, array placement list)."""
     by = {c.name: c for c in cells}
     if TAP not in by:
         raise ValueError(f"{TAP} must be among the cells")
@@ -89,18 +89,15 @@ def build_contexts(cells: list, tag: str):
     g = {c.name: to_gdstk(c) for c in cells}
     out = list(g.values())
     top = gdstk.Cell(f"{tag}__signoff")
-    boxes = {}
     y = 0
     for c in cells:
         w = wrap(c, g[c.name], g[TAP], tap)
         out.append(w)
         top.add(gdstk.Reference(w, (0, y * UM)))
-        boxes[w.name] = (0, y, 2 * tap.width + c.width, y + H)
         y += 3 * H
-    arr, aw, placed = array(cells, g, tap, f"{tag}__array")
+    arr, _, placed = array(cells, g, tap, f"{tag}__array")
     out.append(arr)
     y += H
     top.add(gdstk.Reference(arr, (0, y * UM)))
-    boxes[arr.name] = (0, y - H, aw, y + 2 * H)
     out.append(top)
-    return out, boxes, top.name, placed
+    return out, top.name, placed

@@ -29,7 +29,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 # ---------------------------------------------------------------- Magic ------
-def magic_script(cells, t, gds: Path, contexts: list) -> str:
+def magic_cells_script(cells, t, gds: Path) -> str:
+    """Read the GDS, set ports (use/class) and LEF properties, write every .mag to mag/."""
     um = lambda v: f"{v / 1000:.3f}um"
     L = [f"gds read {gds}", "drc off"]
     for c in cells:
@@ -40,8 +41,12 @@ def magic_script(cells, t, gds: Path, contexts: list) -> str:
         L += [f"property LEFclass {{{c.cls}}}", f"property LEFsite {t.site}",
               f"property LEFsymmetry {{{t['row']['symmetry']}}}",
               f'property FIXED_BBOX "0um 0um {um(c.width)} {um(t.height)}"']
-    L += ["file mkdir mag", "cd mag", "writeall force", "cd ..",
-          "drc on", "drc style drc(full)", "drc euclidean on"]
+    L += ["file mkdir mag", "cd mag", "writeall force", "cd .."]
+    return "\n".join(L) + "\n"
+
+
+def magic_script(cells, t, gds: Path, contexts: list) -> str:
+    L = [magic_cells_script(cells, t, gds), "drc on", "drc style drc(full)", "drc euclidean on"]
     for ctx in contexts:
         L += [f"load {ctx}", "select top cell", "expand", "drc check", "drc catchup",
               "set n 0",
@@ -146,21 +151,21 @@ def klayout_drc(gds: Path, top: str, report: Path, work: Path) -> list:
     items = []
     for it in root.find("items").iter("item"):
         cat = (it.findtext("category") or "").strip("'")
-        vals = " ".join(v.text or "" for v in it.iter("value"))
-        m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", vals)
-        xy = (float(m[1]), float(m[2])) if m else (None, None)
-        items.append((cat, xy))
+        items.append((cat, (it.findtext("cell") or "").strip("'")))
     return items
 
 
-def assign(items: list, boxes: dict) -> dict:
-    out = {k: [] for k in boxes}
+def assign(items: list, contexts: list, cells: list) -> dict:
+    """The deck reports each violation in the cell where it occurs (hierarchically):
+    in a context cell (wrap, array) it belongs there; in a leaf cell it belongs to that
+    cell's wrap (and shows in every context holding it)."""
+    out = {k: [] for k in contexts}
     out["(outside)"] = []
-    for cat, (x, y) in items:
-        for k, (x0, y0, x1, y1) in boxes.items():
-            if x is not None and x0 / 1000 - 0.5 <= x <= x1 / 1000 + 0.5 and y0 / 1000 - 0.3 <= y <= y1 / 1000 + 0.3:
-                out[k].append(cat)
-                break
+    for cat, where in items:
+        if where in out:
+            out[where].append(cat)
+        elif where in cells:
+            out[f"{where}__wrap"].append(cat)
         else:
             out["(outside)"].append(cat)
     return out
@@ -174,7 +179,7 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
         need(tool)
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    gcells, boxes, top, placed = build_contexts(cells, tag)
+    gcells, top, placed = build_contexts(cells, tag)
     gds = write_library([], work / f"{tag}.gds", extra=gcells)
     contexts = [wrap_name(c.name) for c in cells] + [f"{tag}__array"]
     (work / "signoff.tcl").write_text(magic_script(cells, t, gds, contexts))  # noqa
@@ -206,7 +211,7 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
     lvs = netgen_lvs(pairs, work)
 
     items = klayout_drc(gds, top, work / f"{tag}_klayout.lyrdb", work)
-    kl = assign(items, boxes)
+    kl = assign(items, contexts, [c.name for c in cells])
 
     report = {}
     for ctx in contexts:

@@ -1,0 +1,36 @@
+# wholerow-retarget: build, sign off and test the whr libraries.
+#   make lib TEMPLATE=hd272   cells -> GDS/.mag (build/), sign-off, LEF into lib/<template>/
+#   make test                 the sign-off of every template + pytest (what CI runs)
+TEMPLATE ?= hd272
+TEMPLATES ?= hd272
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+.PHONY: all setup lib signoff test clean
+all: lib
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.installed
+
+# the sign-off harness over every cell of a template (one Magic, netgen, KLayout run)
+signoff-%: setup
+	$(PY) -m whr.signoff $*
+
+signoff: signoff-$(TEMPLATE)
+
+lib: signoff-$(TEMPLATE)
+	$(PY) -m whr.lib $(TEMPLATE)
+
+test: setup
+	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(TEMPLATES))
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

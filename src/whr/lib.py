@@ -1,0 +1,72 @@
+"""lib/<template>/: the committed views, collected from a signed-off build.
+
+  whr_<t>.lef   every MACRO as Magic wrote it from the built layout (header once)
+  whr_<t>.cdl   the hand schematics of cells/, collected
+Usage: python -m whr.lib hd272   (after python -m whr.signoff hd272)
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from . import library
+from .errors import WhrError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def atomic_write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+def merged_lef(lef_dir: Path, names: list) -> str:
+    header, macros = None, []
+    for n in names:
+        p = lef_dir / f"{n}.lef"
+        if not p.exists():
+            raise WhrError(f"{p}: LEF missing (run the sign-off first)")
+        text = p.read_text()
+        m = re.search(rf"^MACRO {re.escape(n)}\b.*?^END {re.escape(n)}\s*$", text, re.M | re.S)
+        if not m:
+            raise WhrError(f"{p}: no MACRO {n}")
+        header = header or text[:text.index("MACRO")]
+        macros.append(m[0])
+    return header + "\n".join(macros) + "\nEND LIBRARY\n"
+
+
+def collected_cdl(names: list, tname: str) -> str:
+    parts = [f"* whr_{tname}: hand-written schematics of every cell (cells/*.cdl)\n"]
+    for n in names:
+        parts.append(library.cdl_path(n).read_text().rstrip() + "\n")
+    return "\n".join(parts)
+
+
+def write_lib(tname: str) -> Path:
+    names = library.cell_names()
+    out = ROOT / "lib" / tname
+    build = ROOT / "build" / tname / "signoff"
+    atomic_write(out / f"whr_{tname}.lef", merged_lef(build / "lef", names))
+    atomic_write(out / f"whr_{tname}.cdl", collected_cdl(names, tname))
+    return out
+
+
+def main(argv=None):
+    argv = argv if argv is not None else sys.argv[1:]
+    try:
+        out = write_lib(argv[0] if argv else "hd272")
+    except WhrError as e:
+        print(f"whr lib: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

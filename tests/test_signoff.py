@@ -1,0 +1,64 @@
+"""The Foundation sign-off on every hd272 cell, and proof that the harness can fail."""
+import json
+import time
+
+import pytest
+
+from conftest import ROOT
+from whr import library
+from whr.damage import change_w, met1_gap
+from whr.signoff import passed, signoff
+
+SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
+
+
+def _fresh(report):
+    if not report.exists():
+        return False
+    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
+    return report.stat().st_mtime > newest
+
+
+@pytest.fixture(scope="module")
+def report(hd272):
+    """`make test` runs `python -m whr.signoff hd272` first; reuse its report if no source
+    changed since, else run the harness here."""
+    path = ROOT / "build" / "hd272" / "signoff" / "signoff.json"
+    if _fresh(path):
+        return json.loads(path.read_text())
+    cells = [library.build(n, hd272) for n in library.cell_names()]
+    return signoff(cells, hd272, path.parent, "hd272")
+
+
+def test_every_cell_every_context_is_clean(report):
+    cells = library.cell_names()
+    for c in cells:
+        r = report[f"{c}__wrap"]
+        assert r["magic_drc"] == 0, (c, r["magic_why"])
+        assert r["klayout_drc"] == 0, (c, r["klayout_rules"])
+        want = "match" if r["devices"] else "empty"
+        assert r["lvs_cell"] == want and r["lvs_wrap"] == want, (c, r)
+    arr = report["hd272__array"]
+    assert arr["magic_drc"] == 0 and arr["klayout_drc"] == 0 and arr["lvs_wrap"] == "match"
+    assert report["(outside)"]["klayout_drc"] == 0
+    assert passed(report)
+
+
+def test_met1_gap_is_caught_by_both_drc_engines(hd272, tmp_path):
+    cells = [library.build("whr__tap_1", hd272), met1_gap(library.build("whr__inv_1", hd272))]
+    rep = signoff(cells, hd272, tmp_path, "dmg")
+    w = rep["whr__inv_1__wrap"]
+    assert w["magic_drc"] > 0 and any("met1.2" in why for why in w["magic_why"]), w
+    assert w["klayout_drc"] > 0 and "m1.2" in w["klayout_rules"], w
+    assert not passed(rep)
+
+
+def test_changed_w_fails_lvs(hd272, tmp_path):
+    bad = tmp_path / "whr__inv_1.cdl"
+    bad.write_text(change_w(library.cdl_path("whr__inv_1").read_text(), "MN0", 0.55))
+    cells = [library.build("whr__tap_1", hd272), library.build("whr__inv_1", hd272)]
+    rep = signoff(cells, hd272, tmp_path / "run", "dmg", cdl={"whr__inv_1": bad})
+    w = rep["whr__inv_1__wrap"]
+    assert w["magic_drc"] == 0 and w["klayout_drc"] == 0     # only LVS can see it
+    assert w["lvs_cell"] == "property-errors"
+    assert not passed(rep)
