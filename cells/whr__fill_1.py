@@ -4,6 +4,9 @@ from whr.devices import row_furniture
 from whr.layout import Cell
 
 
+KIND = "fill"
+FUNCTION = {}
+
 def build(t, name="whr__fill_1", sites=1):
     c = Cell(name, t, width=sites * t.site_width, cls="CORE SPACER")
     row_furniture(c, npc=False)

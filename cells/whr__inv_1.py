@@ -7,8 +7,11 @@ so 1.0/0.65 balances rise and fall at unit drive).  One finger each; the source 
 """
 from whr.devices import Mos, row_furniture
 from whr.layout import Cell
-from whr.route import li1_v, polycont, to_rail
+from whr.route import gate_join, li1_v, polycont, to_rail
 
+
+KIND = "comb"
+FUNCTION = {"Y": "!A"}        # Liberty syntax, one entry per output
 
 def build(t, name="whr__inv_1"):
     c = Cell(name, t, width=3 * t.site_width)
@@ -17,11 +20,8 @@ def build(t, name="whr__inv_1"):
     p = Mos("MP0", "pmos", 1.00, col=1, gates=["A"], sd=["VPWR", "Y"]).place(c)
     to_rail(c, n["sd"][0], "VGND")
     to_rail(c, p["sd"][0], "VPWR")
-    # one poly stripe: join the two gates across the band, contact on the source column
-    xg, _, ntop, _ = n["gate"][0]
-    _, pbot, _, _ = p["gate"][0]
-    c.add("poly", xg - 75, ntop, xg + 75, pbot, "A")
-    a = polycont(c, xg, t.x_of(1), "A")
+    gate_join(c, n["gate"][0], p["gate"][0], "A")
+    a = polycont(c, n["gate"][0][0], t.x_of(1), "A")
     y = li1_v(c, t.x_of(2), n["sd"][1][1], p["sd"][1][2], "Y")
     c.pin("A", "li1", a.box, direction="input")
     c.pin("Y", "li1", y.box, direction="output")

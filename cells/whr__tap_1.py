@@ -11,6 +11,9 @@ from whr.units import nm
 TAP_HALF_WIDTH = 0.095  # 0.19 wide: tap|tap abutment keeps difftap.3 (0.27); licon.7 enclosure taken vertically
 
 
+KIND = "tap"
+FUNCTION = {}
+
 def build(t, name="whr__tap_1"):
     c = Cell(name, t, width=t.site_width, cls="CORE WELLTAP")
     row_furniture(c, tap=True)

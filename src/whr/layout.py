@@ -80,6 +80,11 @@ class Cell:
         self.pins.append(Pin(name, layer, tuple(int(v) for v in rect), use, direction))
 
     @property
+    def template_l(self) -> int:
+        """Drawn gate length of the template (nm)."""
+        return int(round(self.template["devices"]["l"] * 1000))
+
+    @property
     def sites(self) -> int:
         return self.width // self.template.site_width
 

@@ -56,3 +56,35 @@ def met1_h(cell: Cell, track: int, x0: int, x1: int, net: str | None = None):
     mcon(cell, x0, y, net)
     mcon(cell, x1, y, net)
     return cell.add("met1", min(x0, x1), y - h, max(x0, x1), y + h, net)
+
+
+def band_y(cell: Cell) -> int:
+    """y of the poly-contact level (licon bottom) in the template's mid-row band."""
+    from .units import nm
+    return nm(cell.template["polycont"]["y"])
+
+
+def gate_join(cell: Cell, ngate, pgate, net: str):
+    """Join an nfet gate and the pfet gate above it (same x) with poly across the band."""
+    xg, _, ntop, _ = ngate
+    _, pbot, _, _ = pgate
+    h = cell.template_l // 2
+    return cell.add("poly", xg - h, ntop, xg + h, pbot, net)
+
+
+def poly_bar(cell: Cell, x0: int, x1: int, net: str):
+    """A horizontal poly bar in the band joining same-net gates at x0..x1 (it may pass
+    under li1 crossings; no licon on it except through polycont)."""
+    r = rules()
+    y = band_y(cell)
+    e = r("licon.poly_enclose")
+    h = cell.template_l // 2
+    return cell.add("poly", min(x0, x1) - h, y - e, max(x0, x1) + h, y + r("licon.size") + e, net)
+
+
+def li1_jumper(cell: Cell, x0: int, x1: int, net: str):
+    """A horizontal li1 wire on the band's contact level between columns x0 and x1."""
+    y = band_y(cell)
+    s = rules()("li.width")
+    h = s // 2
+    return cell.add("li1", min(x0, x1) - h, y, max(x0, x1) + h, y + s, net)
