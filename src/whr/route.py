@@ -88,3 +88,28 @@ def li1_jumper(cell: Cell, x0: int, x1: int, net: str):
     s = rules()("li.width")
     h = s // 2
     return cell.add("li1", min(x0, x1) - h, y, max(x0, x1) + h, y + s, net)
+
+
+def tie_rails(cell: Cell, *placed):
+    """Every S/D column of the placed devices whose net is a rail goes to that rail."""
+    for dev in placed:
+        for term in dev["sd"]:
+            if term[3] in ("VGND", "VPWR"):
+                to_rail(cell, term, term[3])
+
+
+def join_gates(cell: Cell, n, p):
+    """gate_join every nfet finger with the pfet finger above it (same column, same net)."""
+    for gn, gp in zip(n["gate"], p["gate"]):
+        gate_join(cell, gn, gp, gn[3])
+
+
+def gate_to_band(cell: Cell, gate):
+    """Extend a lone gate's poly from its end into the band (to reach a pad or bar)."""
+    r = rules()
+    xg, y0, y1, net = gate
+    h = cell.template_l // 2
+    yb = band_y(cell)
+    if y1 < yb:          # an nfet gate below the band
+        return cell.add("poly", xg - h, y1, xg + h, yb + r("licon.size") + r("licon.poly_enclose"), net)
+    return cell.add("poly", xg - h, yb - r("licon.poly_enclose"), xg + h, y0, net)
