@@ -75,6 +75,13 @@ def array(cells: list, gcells: dict, tap: Cell, name: str, max_run_um: float = 1
         a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width
         placed.append((TAP, row))
         width = max(width, x)
+    # rail ports, so the array's LVS has pins to match (names as in signoff.array_cdl)
+    l, d = layers()["met1"]["pin"]
+    lt, dt = layers()["met1"]["label"]
+    hw = nm(tap.template["rails"]["met1_width"]) // 2
+    for name, y in (("VGND", 0), ("VPWR_A", H), ("VPWR_B", -H)):
+        a.add(gdstk.rectangle((0, (y - hw) * UM), (tap.width * UM, (y + hw) * UM), layer=l, datatype=d))
+        a.add(gdstk.Label(name, (tap.width / 2 * UM, y * UM), layer=lt, texttype=dt))
     return a, width, placed
 
 

@@ -45,13 +45,14 @@ class Mos:
         wf = nm(self.w / self.nf)
         lg = nm(self.l if self.l is not None else t["devices"]["l"])
         dif = t["diffusion"]
+        lim = t["band2"] if cell.band == 2 else dif
         if self.kind == "nmos":
             yb = nm(dif["n_bottom"]); yt = yb + wf
-            if wf < nm(dif["nmos_w_min"]) or yt > nm(dif["n_top_max"]):
+            if wf < nm(dif["nmos_w_min"]) or yt > nm(lim["n_top_max"]):
                 raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the n diffusion band")
         elif self.kind == "pmos":
             yt = nm(dif["p_top"]); yb = yt - wf
-            if yb < nm(dif["p_bottom_min"]) or wf < r("diff.width"):
+            if yb < nm(lim["p_bottom_min"]) or wf < r("diff.width"):
                 raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the p diffusion band")
         else:
             raise WhrError(f"{cell.name}: device {self.name}: unknown kind {self.kind}")
@@ -137,12 +138,15 @@ def row_furniture(cell: Cell, *, tap: bool = False, npc: bool = True):
             for y0, y1 in t["tapcell"][lay]:
                 cell.add(lay, 0, nm(y0), W, nm(y1))
     else:
+        b2 = t["band2"] if cell.band == 2 else {}
         cell.add("nsdm", 0, nm(imp["nsdm"][0]), W, nm(imp["nsdm"][1]))
-        cell.add("psdm", 0, nm(imp["psdm"][0]), W, nm(imp["psdm"][1]))
-        if npc and imp.get("npc"):
-            cell.add("npc", 0, nm(imp["npc"][0]), W, nm(imp["npc"][1]))
+        cell.add("psdm", 0, nm(b2.get("psdm_bottom", imp["psdm"][0])), W, nm(imp["psdm"][1]))
+        npc_y = b2.get("npc", imp.get("npc"))
+        if npc and npc_y:
+            cell.add("npc", 0, nm(npc_y[0]), W, nm(npc_y[1]))
     if imp.get("hvtp"):
-        cell.add("hvtp", 0, nm(imp["hvtp"][0]), W, nm(imp["hvtp"][1]))
+        hb = t["band2"]["hvtp_bottom"] if cell.band == 2 else imp["hvtp"][0]
+        cell.add("hvtp", 0, nm(hb), W, nm(imp["hvtp"][1]))
     cell.add("areaid.sc", 0, 0, W, H)
     cell.add("prBoundary", 0, 0, W, H)
     # body pins: VPB on the nwell, VNB on the substrate (pwell pin/label), as the kit does

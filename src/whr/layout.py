@@ -63,6 +63,7 @@ class Cell:
     template: object
     width: int = 0              # nm, whole sites
     cls: str = "CORE"           # LEF CLASS
+    band: int = 1               # 1: one poly-contact level (hand-routed); 2: two levels, auto-routed
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pins: list = field(default_factory=list)

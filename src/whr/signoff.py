@@ -97,7 +97,7 @@ def array_cdl(placed: list, cdl_texts: dict, tag: str) -> str:
     """Schematic of the abutment array, written from its placement list.  Rows 0 and 1
     share VPWR; rows 0 and 2 share VGND; every VGND is also the substrate, so one net."""
     vpwr = {0: "VPWR_A", 1: "VPWR_A", 2: "VPWR_B"}
-    lines = [f".SUBCKT {tag}__array"]
+    lines = [f".SUBCKT {tag}__array VGND VPWR_A VPWR_B"]
     for k, (name, row) in enumerate(placed):
         conn = {"VPWR": vpwr[row], "VPB": vpwr[row], "VGND": "VGND", "VNB": "VGND"}
         pins = subckt_pins(cdl_texts[name], name)

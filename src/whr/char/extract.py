@@ -1,0 +1,72 @@
+"""RC extraction of every cell of a template: one Magic run over copies of the sign-off .mag.
+
+Cells with devices: ``extract do resistance``, ``extract all``, ``ext2sim``, ``extresist all``
+and ``ext2spice`` with ``cthresh 0`` and ``extresist on`` (R+C, the recipe's b2 netlist).
+Cells without devices (tap, fill): Magic 8.3 crashes (SIGSEGV) when it extracts with
+resistance a cell whose ports are shorted, so these are extracted with ``extract no
+resistance`` and ``ext2spice short resistor``: ports that the layout shorts (a tap's VPB to
+VPWR) appear as explicit zero-ohm resistors, so the tie is visible to a DC check.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from ..errors import WhrError
+from ..tools import magic
+
+
+def magic_rcx_script(cells: list) -> str:
+    """cells: list of (name, has_devices)."""
+    L = ["drc off", "file mkdir ext rcx", "extract path ext", "ext2spice lvs", "ext2spice cthresh 0"]
+    for name, devices in cells:
+        L += [f"load {name}", "select top cell"]
+        if devices:
+            L += ["extract do resistance", "extract all", "ext2sim labels on", "ext2sim -p ext",
+                  "extresist tolerance 10", "extresist all",
+                  "ext2spice short none", "ext2spice extresist on"]
+        else:
+            L += ["extract no resistance", "extract all",
+                  "ext2spice short resistor", "ext2spice extresist off"]
+        L += [f"ext2spice -p ext -o rcx/{name}.spice", f'puts "RCX_DONE {name}"']
+    L += ['puts "MAGIC_DONE"', "quit -noprompt"]
+    return "\n".join(L) + "\n"
+
+
+def rc_extract(cells: list, mag_dir: Path, work: Path) -> dict:
+    """Copy <cell>.mag from mag_dir into work/, run one Magic batch, return {cell: netlist}."""
+    work.mkdir(parents=True, exist_ok=True)
+    for name, _ in cells:
+        src = mag_dir / f"{name}.mag"
+        if not src.exists():
+            raise WhrError(f"{src}: missing (run `python -m whr.signoff <template>` first)")
+        shutil.copyfile(src, work / f"{name}.mag")
+    for d in ("ext", "rcx"):
+        shutil.rmtree(work / d, ignore_errors=True)
+    script = work / "rcx.tcl"
+    script.write_text(magic_rcx_script(cells))
+    log = magic(script, work, work / "rcx.log")
+    if "MAGIC_DONE" not in log:
+        raise WhrError(f"magic: RC extraction did not finish (log {work / 'rcx.log'})")
+    out = {}
+    for name, _ in cells:
+        p = work / "rcx" / f"{name}.spice"
+        if not p.exists() or f".subckt {name}" not in p.read_text().lower().replace(".SUBCKT", ".subckt"):
+            raise WhrError(f"{p}: Magic wrote no netlist for {name} (log {work / 'rcx.log'})")
+        out[name] = p
+    return out
+
+
+def subckt_ports(netlist: Path, name: str) -> list:
+    text = Path(netlist).read_text()
+    # ports may continue on '+' lines
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not m:
+        raise WhrError(f"{netlist}: no .subckt {name}")
+    return m[1].replace("\n+", " ").split()
+
+
+def device_count(netlist: Path) -> int:
+    return sum(1 for l in Path(netlist).read_text().splitlines()
+               if re.match(r"^[Xx]\S*\s.*sky130_fd_pr__", l))
