@@ -1,34 +1,20 @@
 """whr__maj3_1: X = majority(A, B, C).  12 transistors, 8 sites, two-level band.
 
 Circuit: the mirror carry gate out = !(A&B | C&(A|B)) (10 transistors) and an output
-inverter X = !out.  One diffusion row each for N and P, found as an Euler path:
-  X (out) VGND | A na B out C nb A VGND B nb      (nfets; the pfets mirror it on VPWR)
-so the inverter shares the rail column with the carry gate and the gate order
-out, A, B, C, A, B is the same in both rows.  na/pa are uncontacted series nodes.
+inverter X = !out.  One diffusion row each for N and P, found as an Euler path, so the
+inverter shares the rail column with the carry gate and the gate order out, A, B, C, A,
+B is the same in both rows; na/pa are uncontacted series nodes.
 Sizes: nfets 0.42, pfets 0.64 (pfet_01v8_hvt); 1x drive.
 """
-from whr.autoroute import autoroute
-from whr.devices import Mos, row_furniture
-from whr.layout import Cell
-from whr.route import tie_rails
+from whr.chains import Island, build_chains
 
 KIND = "comb"
 FUNCTION = {"X": "(A&B) | (B&C) | (A&C)"}
 
-WN, WP = 0.42, 0.64
-GATES = ["out", "A", "B", "C", "A", "B"]
+ISLANDS = [Island(n="X MN6:out VGND MN1:A . MN2:B out MN5:C nb MN3:A VGND MN4:B nb",
+                  p="X MP6:out VPWR MP1:A . MP2:B out MP5:C pb MP3:A VPWR MP4:B pb")]
 
 
 def build(t, name="whr__maj3_1"):
-    c = Cell(name, t, width=8 * t.site_width, band=2)
-    row_furniture(c)
-    n = Mos("MN0", "nmos", 6 * WN, col=1, gates=GATES,
-            sd=["X", "VGND", None, "out", "nb", "VGND", "nb"]).place(c)
-    p = Mos("MP0", "pmos", 6 * WP, col=1, gates=GATES,
-            sd=["X", "VPWR", None, "out", "pb", "VPWR", "pb"]).place(c)
-    tie_rails(c, n, p)
-    rt = autoroute(c, [n], [p])
-    for pin in ("A", "B", "C"):
-        c.pin(pin, "li1", rt.li_of(pin), direction="input")
-    c.pin("X", "li1", rt.li_of("X"), direction="output")
-    return c
+    return build_chains(t, name, ISLANDS, {}, {"A": "input", "B": "input", "C": "input", "X": "output"},
+                        default_w={"nmos": 0.42, "pmos": 0.64})

@@ -19,19 +19,28 @@ from .units import nm
 
 @dataclass
 class Mos:
-    """nf fingers of one device.  sd[k] is the net of S/D column k (nf+1 columns,
-    None = shared diffusion without a contact); gates[k] the net of finger k."""
+    """A row of nf gate fingers on one diffusion.  sd[k] is the net of S/D column k
+    (nf+1 columns, None = shared diffusion without a contact); gates[k] the net of
+    finger k.  w is the total W (split equally) or a list of per-finger W; names the
+    device name of each finger (default: `name` on the first finger only).  A finger
+    whose neighbour has another W meets it in a diffusion step at the shared column."""
     name: str
     kind: str            # 'nmos' | 'pmos'
-    w: float             # total W, um (split equally over the fingers)
+    w: float | list      # um
     col: int             # placement column of the first S/D column
     gates: list
     sd: list
     l: float | None = None
+    names: list | None = None
 
     @property
     def nf(self) -> int:
         return len(self.gates)
+
+    def widths(self) -> list:
+        if isinstance(self.w, (list, tuple)):
+            return [nm(v) for v in self.w]
+        return [nm(self.w / self.nf)] * self.nf
 
     def place(self, cell: Cell) -> dict:
         """Draw the device into `cell`; return terminal geometry for routing:
@@ -41,42 +50,57 @@ class Mos:
             raise WhrError(f"{cell.name}: device {self.name} needs {self.nf + 1} S/D nets, got {len(self.sd)}")
         if self.sd[0] is None or self.sd[-1] is None:
             raise WhrError(f"{cell.name}: device {self.name}: both diffusion ends need a contact")
+        ws = self.widths()
+        if len(ws) != self.nf:
+            raise WhrError(f"{cell.name}: device {self.name}: {len(ws)} widths for {self.nf} fingers")
+        names = self.names or [self.name] + [None] * (self.nf - 1)
         site = t.site_width
-        wf = nm(self.w / self.nf)
         lg = nm(self.l if self.l is not None else t["devices"]["l"])
         dif = t["diffusion"]
         lim = t["band2"] if cell.band == 2 else dif
-        if self.kind == "nmos":
-            yb = nm(dif["n_bottom"]); yt = yb + wf
-            if wf < nm(dif["nmos_w_min"]) or yt > nm(lim["n_top_max"]):
-                raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the n diffusion band")
-        elif self.kind == "pmos":
-            yt = nm(dif["p_top"]); yb = yt - wf
-            if yb < nm(lim["p_bottom_min"]) or wf < r("diff.width"):
-                raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the p diffusion band")
-        else:
+
+        def span(wf):
+            if self.kind == "nmos":
+                yb = nm(dif["n_bottom"])
+                if wf < nm(dif["nmos_w_min"]) or yb + wf > nm(lim["n_top_max"]):
+                    raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the n diffusion band")
+                return yb, yb + wf
+            if self.kind == "pmos":
+                yt = nm(dif["p_top"])
+                if yt - wf < nm(lim["p_bottom_min"]) or wf < r("diff.width"):
+                    raise WhrError(f"{cell.name}: {self.name} finger W {wf/1000:.3f} um does not fit the p diffusion band")
+                return yt - wf, yt
             raise WhrError(f"{cell.name}: device {self.name}: unknown kind {self.kind}")
-        x_first = t.x_of(self.col)
-        x_last = t.x_of(self.col + self.nf)
+
+        spans = [span(wf) for wf in ws]
         ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
-        cell.add("diff", x_first - ext, yb, x_last + ext, yt)
+        for k, (yb, yt) in enumerate(spans):
+            x0 = t.x_of(self.col + k) - (ext if k == 0 else 0)
+            x1 = t.x_of(self.col + k + 1) + (ext if k == self.nf - 1 else 0)
+            cell.add("diff", x0, yb, x1, yt)
         out = {"sd": [], "gate": []}
         for k, net in enumerate(self.sd):
             x = t.x_of(self.col + k)
+            near = [spans[i] for i in (k - 1, k) if 0 <= i < self.nf]
+            yb, yt = max(s_[0] for s_ in near), min(s_[1] for s_ in near)
             if net is not None:
                 ys = diff_contacts(cell, x, yb, yt, net)
                 out["sd"].append((x, ys[0], ys[1], net))
             else:
                 out["sd"].append((x, yb, yt, None))
+        ec = r("poly.endcap")
         for k, net in enumerate(self.gates):
             xg = t.x_of(self.col + k) + site // 2
-            ec = r("poly.endcap")
+            yb, yt = spans[k]
             cell.add("poly", xg - lg // 2, yb - ec, xg + lg // 2, yt + ec, net)
             out["gate"].append((xg, yb - ec, yt + ec, net))
-        gx = t.x_of(self.col) + site // 2
-        cell.label("poly", self.name + "^", gx, (yb + yt) // 2)
-        cell.devices.append(Device(self.name, self.kind, t.model(self.kind), wf, lg, self.nf,
-                                   {"g": self.gates, "sd": self.sd}))
+            if names[k]:
+                # a gate attribute label: Magic names the extracted device after it
+                cell.label("poly", names[k] + "^", xg, (yb + yt) // 2)
+                cell.devices.append(Device(names[k], self.kind, t.model(self.kind), ws[k], lg, 1,
+                                           {"g": net, "sd": (self.sd[k], self.sd[k + 1])}))
+            elif cell.devices and cell.devices[-1].name == (names[0] or self.name):
+                cell.devices[-1].nf += 1
         return out
 
 

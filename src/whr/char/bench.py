@@ -248,9 +248,9 @@ def control_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cload: 
           f"meas tran q2 avg i(Vdd) from={_num(te - 0.05 * (te - t1))}n to={_num(te)}n",
           f"meas tran c1 integ i(V_{arc.pin}) from=0 to={_num(t1)}n",
           f"meas tran c2 integ i(V_{arc.pin}) from={_num(t1)}n to={_num(te)}n",
-          f"meas tran v1 find {vout} at={_num(t1)}n",
-          f"meas tran v2 find {vout} at={_num(te)}n",
-          f"echo PT {tag} {_num(t1 - 0)} {_num(te - t1)} $&d1 $&d2 $&s1 $&s2 $&e1 $&e2 $&q1 $&q2 "
+          f"meas tran v1 find {vout} at={_num(t1 - tm)}n",
+          f"meas tran v2 find {vout} at={_num(te - 2 * tm)}n",
+          f"echo PT {tag} {_num(t1)} {_num(te - t1)} $&d1 $&d2 $&s1 $&s2 $&e1 $&e2 $&q1 $&q2 "
           f"$&c1 $&c2 $&v1 $&v2",
           "destroy all"]
     return L

@@ -1,0 +1,106 @@
+"""Cells written as diffusion chains: the placement model of the auto-routed cells.
+
+A chain is one diffusion row, written as alternating S/D nets and gates:
+
+    "X  MN6:out  VGND  MN1:A  .  MN2:B  out"
+
+S/D tokens are net names ('.' = a shared node with no contact); gate tokens are
+`device:net` (a device name may repeat for more fingers; only its first finger carries
+the name label).  An island is an nfet chain and a pfet chain that start on the same
+column (gates in one column must carry the same net).  Islands go left to right,
+separated by the fewest columns that keep difftap.3 between their diffusions; every
+gate is contacted and every net routed by whr.autoroute.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .autoroute import autoroute
+from .devices import Mos, row_furniture
+from .errors import WhrError
+from .layout import Cell
+from .route import tie_rails
+from .rules import rules
+
+
+@dataclass
+class Island:
+    n: str = ""
+    p: str = ""
+
+
+def parse(spec: str, where: str):
+    """-> (sd nets, gate nets, finger names)."""
+    toks = spec.split()
+    if not toks:
+        return [], [], []
+    if len(toks) % 2 == 0:
+        raise WhrError(f"{where}: chain '{spec}' must start and end on a S/D net")
+    sd, gates, names = [], [], []
+    for i, tok in enumerate(toks):
+        if i % 2 == 0:
+            if ":" in tok:
+                raise WhrError(f"{where}: expected a S/D net at '{tok}' in '{spec}'")
+            sd.append(None if tok == "." else tok)
+        else:
+            if ":" not in tok:
+                raise WhrError(f"{where}: expected device:gate at '{tok}' in '{spec}'")
+            dev, net = tok.split(":", 1)
+            gates.append(net)
+            names.append(dev)
+    seen = set()
+    labels = []
+    for n in names:           # label each device's first finger only
+        labels.append(None if n in seen else n)
+        seen.add(n)
+    return sd, gates, labels
+
+
+def island_gap(t) -> int:
+    """Columns between the last S/D column of one island and the first of the next:
+    both diffusions end licon/2 + licon.5c past their columns; difftap.3 between them."""
+    r = rules()
+    ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
+    return math.ceil((2 * ext + r("diff.space")) / t.site_width)
+
+
+def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
+                 gaps: list | None = None, cls: str = "CORE") -> Cell:
+    """Place the islands, tie rails, route; pins = {net: 'input'|'output'}."""
+    where = f"{name}"
+    parsed = [(parse(i.n, where), parse(i.p, where)) for i in islands]
+    gap = island_gap(t)
+    cols, col = [], 1
+    for k, (pn, pp) in enumerate(parsed):
+        cols.append(col)
+        length = max(len(pn[0]), len(pp[0]))
+        extra = gaps[k] if gaps and k < len(gaps) else 0
+        col += length - 1 + gap + extra
+    last = col - gap                                  # last S/D column + 0
+    r = rules()
+    ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
+    edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
+    sites = math.ceil((t.x_of(last) + ext + edge) / t.site_width)
+    c = Cell(name, t, width=sites * t.site_width, band=2, cls=cls)
+    row_furniture(c)
+    nplaced, pplaced = [], []
+    for (pn, pp), col in zip(parsed, cols):
+        for (sd, gates, labels), kind, out in ((pn, "nmos", nplaced), (pp, "pmos", pplaced)):
+            if not gates:
+                continue
+            ws = [widths.get(lab or _owner(labels, i), default_w[kind]) for i, lab in enumerate(labels)]
+            out.append(Mos(labels[0], kind, ws, col=col, gates=gates, sd=sd, names=labels).place(c))
+    tie_rails(c, *nplaced, *pplaced)
+    rt = autoroute(c, nplaced, pplaced)
+    for net, direction in pins.items():
+        c.pin(net, "li1", rt.li_of(net), direction=direction)
+    return c
+
+
+def _owner(labels, i):
+    """The device name of finger i (the last label at or before it)."""
+    for j in range(i, -1, -1):
+        if labels[j]:
+            return labels[j]
+    return None
