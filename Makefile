@@ -34,3 +34,11 @@ test: setup
 
 clean:
 	rm -rf build
+
+# issue 3: Verilog models, blackbox, LEF/GDS pin check, datasheets (lib/<template>/)
+views-%: signoff-%
+	$(PY) -m whr.views $*
+
+# issue 3: abutment with kit cells (Magic + KLayout DRC) and XOR against kit cells
+kitcheck-%: signoff-%
+	$(PY) -m whr.kitcheck $*

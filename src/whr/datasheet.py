@@ -1,0 +1,254 @@
+"""Datasheets: lib/<t>/datasheets/<cell>.md and .png, and lib/<t>/README.md.
+
+Each datasheet gives the function, the pins, area, the transistors of the built model
+(name, kind, W per finger, nf) and of the hand CDL, the sizing choice (the cell source's
+module docstring), a layout picture, and - when lib/<t>/whr_<t>__tt_025C_1v80.lib
+exists - delay, transition and internal energy at 0.05 ns input slew / 5 fF load next to
+the kit's row of /work/shared/anchors/kit_cells.csv (kit cell = our name without the
+whr__ prefix, or the cell source's KIT name).
+"""
+from __future__ import annotations
+
+import csv
+import os
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from . import libread, library
+from .errors import WhrError
+from .lib import atomic_write
+from .rules import layers
+from .verilog import CellInfo, latch_pins, parse, support
+
+ANCHORS = Path(os.environ.get("WHR_ANCHORS", "/work/shared/anchors")) / "kit_cells.csv"
+SLEW_NS, LOAD_FF = 0.05, 5.0
+
+# layer, face colour, alpha, z order (drawing order)
+STYLE = [("nwell", "#f2e394", 0.35), ("diff", "#3c9d3c", 0.55), ("tap", "#1f5f1f", 0.6),
+         ("poly", "#d62728", 0.65), ("licon1", "#111111", 0.9), ("li1", "#4a74c9", 0.45),
+         ("mcon", "#222266", 0.9), ("met1", "#9467bd", 0.35)]
+
+
+# ------------------------------------------------------------ kit anchors ----
+def kit_rows(lib_short: str) -> dict:
+    """{cell: row} of the anchors CSV for one kit library ('hd' or 'hs'); {} if absent."""
+    if not ANCHORS.exists():
+        return {}
+    with ANCHORS.open() as f:
+        return {r["cell"]: r for r in csv.DictReader(f) if r["lib"] == lib_short}
+
+
+def kit_name(name: str) -> str:
+    mod = library.load_source(name)
+    return getattr(mod, "KIT", name[len("whr__"):] if name.startswith("whr__") else name)
+
+
+# ------------------------------------------------------------ picture --------
+def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path, pins: list):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Polygon as MplPoly
+    lmap = layers()
+    scale = 0.8                                        # inch per um
+    fig = plt.figure(figsize=(max(1.2, (width_um + 0.5) * scale), (height_um + 0.6) * scale), dpi=100)
+    ax = fig.add_axes([0, 0, 1, 1])
+    for z, (lay, color, alpha) in enumerate(STYLE):
+        ld = lmap[lay]["drawing"]
+        for p in gcell.get_polygons(depth=None, layer=ld[0], datatype=ld[1]):
+            ax.add_patch(MplPoly(p.points, closed=True, facecolor=color, edgecolor=color,
+                                 alpha=alpha, linewidth=0.4, zorder=z))
+    ax.add_patch(MplPoly([(0, 0), (width_um, 0), (width_um, height_um), (0, height_um)],
+                         closed=True, fill=False, edgecolor="black", linewidth=0.8, zorder=20))
+    textld = {tuple(v["label"]) for v in lmap.values() if "label" in v and "pin" in v}
+    for lb in sorted(gcell.get_labels(depth=None), key=lambda lb: (lb.text, lb.origin)):
+        if (lb.layer, lb.texttype) in textld and lb.text in pins and lb.text not in ("VPB", "VNB"):
+            ax.text(lb.origin[0], lb.origin[1], lb.text, fontsize=8, ha="center", va="center",
+                    zorder=30, color="black", fontweight="bold")
+    ax.set_xlim(-0.25, width_um + 0.25)
+    ax.set_ylim(-0.3, height_um + 0.3)
+    ax.set_aspect("equal")
+    ax.axis("off")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".png.tmp")
+    os.close(fd)
+    fig.savefig(tmp, format="png", metadata={"Software": None})
+    plt.close(fig)
+    os.replace(tmp, path)
+
+
+# ------------------------------------------------------------ tables ---------
+def _cdl_devices(name: str) -> list:
+    """[(name, d, g, s, b, model, w, l)] of the hand CDL's .SUBCKT."""
+    text = library.cdl_path(name).read_text()
+    out, inside = [], False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            inside = tok[1] == name
+        elif tok[0].upper() == ".ENDS":
+            inside = False
+        elif inside and tok[0][0] in "XxMm":
+            kv = dict(t.lower().split("=", 1) for t in tok if "=" in t)
+            pos = [t for t in tok if "=" not in t]
+            out.append((pos[0], *pos[1:5], pos[5] if len(pos) > 5 else "",
+                        kv.get("w", ""), kv.get("l", "")))
+    return out
+
+
+def arcs(info: CellInfo) -> list:
+    if info.kind == "comb":
+        return [(i, o) for o in info.outputs for i in support(parse(info.function[o]))]
+    if info.kind == "latch":
+        d, en, outs = latch_pins(info)
+        g = support(parse(en))[0]
+        return [(x, o) for o in outs for x in (d, g)]
+    return []
+
+
+def _f(v, nd=4):
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        return "-"
+    return "-" if x != x else f"{x:.{nd}f}"
+
+
+def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib) -> str:
+    t = cell.template
+    w, h = cell.width / 1000, t.height / 1000
+    kn = kit_name(info.name)
+    krow = kit.get(kn)
+    L = [f"# {info.name}", ""]
+    L.append(f"Template **{tname}**, kind **{info.kind}**, LEF class `{cell.cls}`.")
+    L.append("")
+    L.append("## Function")
+    L.append("")
+    if info.function:
+        for o, f in info.function.items():
+            L.append(f"- `{o} = {f}` (Liberty syntax)")
+        if info.kind == "latch":
+            d, en, _ = latch_pins(info)
+            L.append(f"- latch: `IQ` follows `{d}` while `{en}` is true, holds otherwise")
+    else:
+        L.append(f"- none ({info.kind} cell: power and body pins only)")
+    L += ["", "## Pins", "", "| pin | direction | use | layer |", "|---|---|---|---|"]
+    for p in cell.pins:
+        L.append(f"| {p.name} | {p.direction} | {p.use} | {p.layer} |")
+    L += ["", "## Area", "",
+          f"{w:.2f} um x {h:.2f} um = **{w * h:.4f} um2** ({cell.sites} sites)."]
+    if krow:
+        ka = float(krow["area_um2"])
+        L.append(f"Kit `sky130_fd_sc_{kit_lib}__{kn}`: {float(krow['width_um']):.2f} um wide, "
+                 f"{ka:.4f} um2 (ours / kit = {w * h / ka:.3f}).")
+    L += ["", "## Transistors", ""]
+    nf = sum(d.nf for d in cell.devices)
+    cdl = _cdl_devices(info.name)
+    L.append(f"Built model: {len(cell.devices)} device(s), {nf} finger(s); hand CDL: "
+             f"{len(cdl)} transistor(s)" + (f"; kit {kn}: {krow['transistor_count']}" if krow else "") + ".")
+    if cell.devices:
+        L += ["", "Built model (layout):", "",
+              "| name | kind | model | W per finger (um) | L (um) | nf | W total (um) |",
+              "|---|---|---|---|---|---|---|"]
+        for d in cell.devices:
+            L.append(f"| {d.name} | {d.kind} | {d.model} | {d.w / 1000:.3f} | {d.l / 1000:.3f} | "
+                     f"{d.nf} | {d.w * d.nf / 1000:.3f} |")
+    if cdl:
+        L += ["", f"Hand schematic (`cells/{info.name}.cdl`):", "",
+              "| name | d | g | s | b | model | W (um) | L (um) |", "|---|---|---|---|---|---|---|---|"]
+        for row in cdl:
+            L.append("| " + " | ".join(row) + " |")
+    L += ["", "## Sizing choice", ""]
+    doc = info.doc.strip() or "(the cell source has no docstring)"
+    L += ["> " + ln if ln.strip() else ">" for ln in doc.splitlines()]
+    L += ["", "## Layout", "", f"![{info.name}]({info.name}.png)", "",
+          "Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black), "
+          "li1 (blue), mcon (dark blue), met1 (violet)."]
+    ar = arcs(info)
+    if ar:
+        L += ["", f"## Timing and energy at {SLEW_NS} ns input slew, {LOAD_FF:g} fF load (tt, 25 C, 1.80 V)", ""]
+        if lib is None:
+            L.append(f"No `whr_{tname}__tt_025C_1v80.lib` yet: characterize the library to fill this table.")
+        else:
+            L += ["| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | "
+                  "int. energy avg (fJ) |", "|---|---|---|---|---|---|---|"]
+            for i, o in ar:
+                n = libread.arc_numbers(lib, info.name, i, o, SLEW_NS, LOAD_FF) or {}
+                L.append(f"| {i}->{o} | whr | {_f(n.get('cell_rise_ns'))} | {_f(n.get('cell_fall_ns'))} | "
+                         f"{_f(n.get('rise_transition_ns'))} | {_f(n.get('fall_transition_ns'))} | "
+                         f"{_f(n.get('avg_int_energy_fJ'), 3)} |")
+                if krow and krow.get("arc") == f"{i}->{o}":
+                    L.append(f"| {i}->{o} | kit {kn} | {_f(krow['cell_rise_ns'])} | {_f(krow['cell_fall_ns'])} | "
+                             f"{_f(krow['rise_transition_ns'])} | {_f(krow['fall_transition_ns'])} | "
+                             f"{_f(krow['avg_int_energy_fJ'], 3)} |")
+            L.append("")
+            L.append("Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).")
+    return "\n".join(L) + "\n"
+
+
+def readme_md(rows: list, tname: str, kit_lib: str) -> str:
+    L = [f"# whr_{tname}", "",
+         f"Cells of the **{tname}** template.  Views: `whr_{tname}.lef`, `whr_{tname}.cdl`, "
+         f"`whr_{tname}.v` (functional models), `whr_{tname}__blackbox.v`, `datasheets/`.",
+         f"Written by `python -m whr.views {tname}`.", "",
+         f"## Area against the kit (sky130_fd_sc_{kit_lib})", "",
+         "| cell | W (um) | area (um2) | kit cell | kit W (um) | kit area (um2) | ours / kit |",
+         "|---|---|---|---|---|---|---|"]
+    for name, w, a, kn, kw, ka in rows:
+        ratio = f"{a / ka:.3f}" if ka else "-"
+        L.append(f"| [{name}](datasheets/{name}.md) | {w:.2f} | {a:.4f} | {kn if ka else kn + ' (none)'} | "
+                 f"{_f(kw, 2) if ka else '-'} | {_f(ka) if ka else '-'} | {ratio} |")
+    return "\n".join(L) + "\n"
+
+
+def kit_sizes_um(kit_lef: Path | None) -> dict:
+    """{cell without library prefix: (width um, area um2)} from the kit LEF, for cells the
+    anchors CSV does not list (tap_1, ...)."""
+    if not kit_lef or not Path(kit_lef).exists():
+        return {}
+    from .pincheck import parse_lef
+    out = {}
+    for n, m in parse_lef(Path(kit_lef).read_text()).items():
+        short = n.split("__", 1)[-1]
+        out[short] = (m.size[0] / 1000, m.size[0] * m.size[1] / 1e6)
+    return out
+
+
+def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: Path,
+                     kit_lib: str, kit_lef: Path | None = None, png: bool = True) -> list:
+    gds = Path(gds)
+    if not gds.exists():
+        raise WhrError(f"{gds}: not found (run python -m whr.signoff {tname} first)")
+    glib = {c.name: c for c in gdstk.read_gds(str(gds), unit=1e-6).cells}
+    libp = out_dir.parent / f"whr_{tname}__tt_025C_1v80.lib"
+    lib = libread.read(libp) if libp.exists() else None
+    kit = kit_rows(kit_lib)
+    ksz = kit_sizes_um(kit_lef)
+    written, rows = [], []
+    for info in infos:
+        cell = cells[info.name]
+        if info.name not in glib:
+            raise WhrError(f"{gds}: no cell {info.name} (sign-off is stale)")
+        md = out_dir / f"{info.name}.md"
+        atomic_write(md, datasheet_md(info, cell, tname, kit_lib, kit, lib))
+        written.append(md)
+        if png:
+            p = out_dir / f"{info.name}.png"
+            render_png(glib[info.name], cell.width / 1000, cell.template.height / 1000, p,
+                       [x.name for x in cell.pins])
+            written.append(p)
+        kn = kit_name(info.name)
+        w, a = cell.width / 1000, cell.width * cell.template.height / 1e6
+        if kn in kit:
+            kw, ka = float(kit[kn]["width_um"]), float(kit[kn]["area_um2"])
+        else:
+            kw, ka = ksz.get(kn, (None, None))
+        rows.append((info.name, w, a, kn, kw, ka))
+    readme = out_dir.parent / "README.md"
+    atomic_write(readme, readme_md(rows, tname, kit_lib))
+    written.append(readme)
+    return written

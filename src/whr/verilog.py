@@ -1,0 +1,497 @@
+"""Verilog views of a template's cells: lib/<t>/whr_<t>.v and lib/<t>/whr_<t>__blackbox.v.
+
+whr_<t>.v holds one functional model per cell, written from the cell source's KIND and
+FUNCTION (Liberty syntax) and the built model's pins:
+  * comb   `assign out = <expr>;` and a specify block with one path per input of the
+           function's support (the arcs the Liberty has);
+  * tie    `assign HI = 1'b1;` / `assign LO = 1'b0;` (outputs whose FUNCTION is 1 / 0);
+  * latch  D/GATE -> Q paths and $setuphold (when latch sources exist);
+  * tap, fill: empty modules, power pins only.
+Power pins (VPWR VGND VPB VNB) appear under `ifdef USE_POWER_PINS`, as in the kit models.
+whr_<t>__blackbox.v holds (* blackbox *) modules with the signal ports and VPWR VGND VPB
+VNB, for yosys and openroad.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from pathlib import Path
+
+from . import library
+from .errors import WhrError
+
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+
+# ------------------------------------------------------------ Liberty expr ---
+# Liberty precedence (highest first): ! and ', ^, AND (& * juxtaposition), OR (| +).
+_TOK = re.compile(r"\s*(?:(?P<id>[A-Za-z_][A-Za-z0-9_]*)|(?P<c>[01])|(?P<op>[!'&*|+^()]))")
+
+
+def _tokens(text: str) -> list:
+    out, pos, text = [], 0, text.strip()
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if not m:
+            raise WhrError(f"function '{text}': cannot parse at '{text[pos:]}'")
+        pos = m.end()
+        kind = m.lastgroup
+        out.append((kind, m[kind]))
+    return out
+
+
+class _Parser:
+    def __init__(self, text):
+        self.text, self.t, self.i = text, _tokens(text), 0
+
+    def peek(self):
+        return self.t[self.i] if self.i < len(self.t) else (None, None)
+
+    def take(self):
+        tok = self.peek()
+        self.i += 1
+        return tok
+
+    def parse(self):
+        e = self.or_()
+        if self.i != len(self.t):
+            raise WhrError(f"function '{self.text}': trailing '{self.peek()[1]}'")
+        return e
+
+    def or_(self):
+        e = self.and_()
+        while self.peek()[1] in ("|", "+"):
+            self.take()
+            e = ("or", e, self.and_())
+        return e
+
+    def and_(self):
+        e = self.xor()
+        while True:
+            k, v = self.peek()
+            if v in ("&", "*"):
+                self.take()
+            elif not (k in ("id", "c") or v in ("!", "(")):
+                return e            # juxtaposition is AND only before an operand
+            e = ("and", e, self.xor())
+
+    def xor(self):
+        e = self.unary()
+        while self.peek()[1] == "^":
+            self.take()
+            e = ("xor", e, self.unary())
+        return e
+
+    def unary(self):
+        k, v = self.take()
+        if v == "!":
+            e = ("not", self.unary())
+        elif v == "(":
+            e = self.or_()
+            if self.take()[1] != ")":
+                raise WhrError(f"function '{self.text}': missing ')'")
+        elif k == "id":
+            e = ("var", v)
+        elif k == "c":
+            e = ("const", int(v))
+        else:
+            raise WhrError(f"function '{self.text}': unexpected '{v}'")
+        while self.peek()[1] == "'":
+            self.take()
+            e = ("not", e)
+        return e
+
+
+def parse(text: str):
+    return _Parser(str(text)).parse()
+
+
+def support(ast) -> list:
+    """Variables of the expression, in first-appearance order."""
+    out = []
+
+    def walk(e):
+        if e[0] == "var":
+            if e[1] not in out:
+                out.append(e[1])
+        elif e[0] != "const":
+            for s in e[1:]:
+                walk(s)
+    walk(ast)
+    return out
+
+
+def evaluate(ast, env: dict) -> int:
+    op = ast[0]
+    if op == "var":
+        return int(env[ast[1]])
+    if op == "const":
+        return ast[1]
+    if op == "not":
+        return 1 - evaluate(ast[1], env)
+    a, b = evaluate(ast[1], env), evaluate(ast[2], env)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
+
+
+def to_verilog(ast) -> str:
+    op = ast[0]
+    if op == "var":
+        return ast[1]
+    if op == "const":
+        return f"1'b{ast[1]}"
+    if op == "not":
+        return f"~{to_verilog(ast[1])}"
+    sym = {"and": "&", "or": "|", "xor": "^"}[op]
+    return f"({to_verilog(ast[1])} {sym} {to_verilog(ast[2])})"
+
+
+def truth_table(function: str, inputs: list) -> list:
+    """[(input values tuple, output)] over every combination of `inputs` (MSB first)."""
+    ast = parse(function)
+    return [(vals, evaluate(ast, dict(zip(inputs, vals))))
+            for vals in itertools.product((0, 1), repeat=len(inputs))]
+
+
+# ------------------------------------------------------------ cell info ------
+class CellInfo:
+    """What the Verilog writer needs of one cell: kind, function, signal pins."""
+
+    def __init__(self, name: str, kind: str, function: dict, inputs: list, outputs: list,
+                 doc: str = ""):
+        self.name, self.kind, self.function = name, kind, dict(function)
+        self.inputs, self.outputs, self.doc = inputs, outputs, doc
+
+    @property
+    def signals(self) -> list:
+        return self.outputs + self.inputs
+
+
+def cell_info(name: str, template, cell=None) -> CellInfo:
+    mod = library.load_source(name)
+    for attr in ("KIND", "FUNCTION"):
+        if not hasattr(mod, attr):
+            raise WhrError(f"{library.source_path(name)}: cell source has no {attr}")
+    cell = cell or library.build(name, template)
+    sig = [p for p in cell.pins if p.use == "signal"]
+    inputs = [p.name for p in sig if p.direction == "input"]
+    outputs = [p.name for p in sig if p.direction == "output"]
+    info = CellInfo(name, mod.KIND, mod.FUNCTION, inputs, outputs, (mod.__doc__ or "").strip())
+    _check(info)
+    return info
+
+
+def _check(c: CellInfo):
+    src = library.source_path(c.name).name
+    if c.kind in ("tap", "fill"):
+        if c.signals or c.function:
+            raise WhrError(f"{src}: KIND {c.kind} must have no signal pins and no FUNCTION")
+        return
+    if c.kind in ("comb", "tie"):
+        if set(c.function) != set(c.outputs):
+            raise WhrError(f"{src}: FUNCTION outputs {sorted(c.function)} != output pins "
+                           f"{sorted(c.outputs)}")
+        for out, f in c.function.items():
+            extra = set(support(parse(f))) - set(c.inputs)
+            if extra:
+                raise WhrError(f"{src}: FUNCTION of {out} uses {sorted(extra)}, not input pins")
+            if c.kind == "tie" and str(f).strip() not in ("0", "1"):
+                raise WhrError(f"{src}: tie output {out} must be 0 or 1, not '{f}'")
+        return
+    if c.kind == "latch":
+        return
+    raise WhrError(f"{src}: unknown KIND '{c.kind}'")
+
+
+# ------------------------------------------------------------ writers --------
+def _header(ports: list, name: str, blackbox: bool) -> list:
+    L = []
+    if blackbox:
+        L.append("(* blackbox *)")
+        L.append(f"module {name} ({', '.join(ports + list(POWER))});")
+        return L
+    if ports:
+        L.append(f"module {name} (")
+        L.append("    " + ",\n    ".join(ports))
+        L.append("`ifdef USE_POWER_PINS")
+        L.append("    , " + ", ".join(POWER))
+        L.append("`endif")
+        L.append(");")
+    else:
+        L.append(f"module {name} (")
+        L.append("`ifdef USE_POWER_PINS")
+        L.append("    " + ", ".join(POWER))
+        L.append("`endif")
+        L.append(");")
+    return L
+
+
+def _decls(c: CellInfo, blackbox: bool) -> list:
+    L = [f"    output {p};" for p in c.outputs] + [f"    input {p};" for p in c.inputs]
+    if blackbox:
+        L += [f"    inout {p};" for p in POWER]
+    else:
+        L += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in POWER] + ["`endif"]
+    return L
+
+
+def latch_pins(c: CellInfo) -> tuple:
+    """(data, gate, q) of a latch: FUNCTION {'Q': 'IQ'}-style is not enough for a model,
+    so a latch source states LATCH = {'enable': 'GATE', 'data_in': 'D'} (Liberty latch
+    group attributes); inverted enables are written '!GATE_N'."""
+    mod = library.load_source(c.name)
+    lat = getattr(mod, "LATCH", None)
+    if not lat or "enable" not in lat or "data_in" not in lat:
+        raise WhrError(f"{library.source_path(c.name).name}: KIND latch needs "
+                       "LATCH = {'enable': ..., 'data_in': ...}")
+    return lat["data_in"], lat["enable"], c.outputs
+
+
+def model_text(c: CellInfo) -> str:
+    L = ["`celldefine"] + _header(c.signals, c.name, False) + _decls(c, False)
+    if c.kind in ("comb", "tie"):
+        for out in c.outputs:
+            L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
+        if c.kind == "comb":
+            L.append("    specify")
+            for out in c.outputs:
+                for i in support(parse(c.function[out])):
+                    L.append(f"        ({i} => {out}) = (0.0, 0.0);")
+            L.append("    endspecify")
+    elif c.kind == "latch":
+        d, en, outs = latch_pins(c)
+        en_ast = parse(en)
+        gate = support(en_ast)[0]
+        L.append("    reg IQ;")
+        L.append("    reg notifier;")
+        L.append(f"    always @* if ({to_verilog(en_ast)}) IQ = {to_verilog(parse(d))};")
+        for out in outs:
+            L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
+        edge = "posedge" if en_ast[0] != "not" else "negedge"
+        fall = "negedge" if edge == "posedge" else "posedge"
+        L.append("    specify")
+        for out in outs:
+            L.append(f"        ({d} => {out}) = (0.0, 0.0);")
+            L.append(f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);")
+        L.append(f"        $setuphold ({fall} {gate}, posedge {d}, 0.0, 0.0, notifier);")
+        L.append(f"        $setuphold ({fall} {gate}, negedge {d}, 0.0, 0.0, notifier);")
+        L.append("    endspecify")
+    L += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
+def blackbox_text(c: CellInfo) -> str:
+    L = _header(c.signals, c.name, True) + _decls(c, True) + ["endmodule", ""]
+    return "\n".join(L)
+
+
+def _banner(tname: str, what: str) -> str:
+    return (f"// whr_{tname}: {what}\n"
+            f"// written by python -m whr.views {tname} from cells/whr__*.py (KIND, FUNCTION, pins)\n")
+
+
+def library_texts(infos: list, tname: str) -> tuple:
+    model = [_banner(tname, "functional models (specify paths carry the Liberty arcs)"),
+             "`timescale 1ns / 1ps", ""]
+    model += [model_text(c) for c in infos]
+    bb = [_banner(tname, "blackbox modules with power pins (yosys, openroad)"), ""]
+    bb += [blackbox_text(c) for c in infos]
+    return "\n".join(model), "\n".join(bb)
+
+
+def write_verilog(tname: str, infos: list, out_dir) -> list:
+    """Write whr_<t>.v and whr_<t>__blackbox.v into out_dir; returns the paths."""
+    from .lib import atomic_write
+    model, bb = library_texts(infos, tname)
+    out_dir = Path(out_dir)
+    p1, p2 = out_dir / f"whr_{tname}.v", out_dir / f"whr_{tname}__blackbox.v"
+    atomic_write(p1, model)
+    atomic_write(p2, bb)
+    return [p1, p2]
+
+
+# ------------------------------------------------------------ checks ---------
+def testbench_text(infos: list) -> str:
+    """A testbench that drives every comb/tie cell through all input combinations and
+    prints one line per vector: `CHK <cell> <index> <out>=<value> ...`."""
+    L = ["`timescale 1ns / 1ps", "module whr_tb;"]
+    body = []
+    for k, c in enumerate(infos):
+        if c.kind not in ("comb", "tie"):
+            continue
+        n = len(c.inputs)
+        if n:
+            L.append(f"    reg [{n - 1}:0] i{k};")
+        for o in c.outputs:
+            L.append(f"    wire o{k}_{o};")
+        conns = [f".{p}(i{k}[{n - 1 - j}])" for j, p in enumerate(c.inputs)]
+        conns += [f".{o}(o{k}_{o})" for o in c.outputs]
+        L.append(f"    {c.name} u{k} ({', '.join(conns)});")
+        outs = " ".join(f"{o}=%b" for o in c.outputs)
+        args = ", ".join(f"o{k}_{o}" for o in c.outputs)
+        if n:
+            body += [f"        for (v = 0; v < {1 << n}; v = v + 1) begin",
+                     f"            i{k} = v; #1;",
+                     f'            $display("CHK {c.name} %0d {outs}", v, {args});',
+                     "        end"]
+        else:
+            body += ["        #1;", f'        $display("CHK {c.name} 0 {outs}", {args});']
+    for k, c in enumerate(infos):
+        if c.kind != "latch":
+            continue
+        d, en, _ = latch_pins(c)
+        L += [f"    reg {p}_{k};" for p in c.inputs]
+        L += [f"    wire o{k}_{o};" for o in c.outputs]
+        conns = [f".{p}({p}_{k})" for p in c.inputs] + [f".{o}(o{k}_{o})" for o in c.outputs]
+        L.append(f"    {c.name} u{k} ({', '.join(conns)});")
+        outs = " ".join(f"{o}=%b" for o in c.outputs)
+        args = ", ".join(f"o{k}_{o}" for o in c.outputs)
+        for idx, env in enumerate(latch_sequence(c)):
+            sets = " ".join(f"{p}_{k} = {v};" for p, v in env.items())
+            body += [f"        {sets} #1;", f'        $display("CHK {c.name} {idx} {outs}", {args});']
+    L += ["    integer v;", "    initial begin"] + body + ['        $display("TB_DONE");',
+                                                         "        $finish;", "    end",
+                                                         "endmodule", ""]
+    return "\n".join(L)
+
+
+def latch_sequence(c: CellInfo) -> list:
+    """Input vectors for a latch: transparent 0, 1; opaque with D toggling (hold 1);
+    transparent again (0); opaque (hold 0) with D toggling.  Other inputs stay 0."""
+    d, en, _ = latch_pins(c)
+    en_ast = parse(en)
+    g = support(en_ast)[0]
+    on = next(v for v in (0, 1) if evaluate(en_ast, {g: v}))
+    seq = [(1, 0), (1, 1), (0, 0), (0, 1), (0, 0), (1, 0), (0, 1), (0, 0)]
+    base = {p: 0 for p in c.inputs}
+    return [{**base, g: on if e else 1 - on, d: dv} for e, dv in seq]
+
+
+def latch_expected(c: CellInfo) -> list:
+    d, en, _ = latch_pins(c)
+    en_ast, d_ast = parse(en), parse(d)
+    iq, out = None, []
+    for env in latch_sequence(c):
+        if evaluate(en_ast, env):
+            iq = evaluate(d_ast, env)
+        out.append({o: str(evaluate(parse(c.function[o]), {**env, "IQ": iq}))
+                    for o in c.outputs})
+    return out
+
+
+def expected_lines(infos: list) -> dict:
+    """{(cell, index): {out: value}} from FUNCTION (and LATCH) evaluated in Python."""
+    exp = {}
+    for c in infos:
+        if c.kind == "latch":
+            for idx, v in enumerate(latch_expected(c)):
+                exp[(c.name, idx)] = v
+        if c.kind not in ("comb", "tie"):
+            continue
+        outs = {o: truth_table(c.function[o], c.inputs) for o in c.outputs}
+        for idx in range(1 << len(c.inputs)):
+            exp[(c.name, idx)] = {o: str(outs[o][idx][1]) for o in c.outputs}
+    return exp
+
+
+def simulate(model: Path, infos: list, work: Path, defines=()) -> dict:
+    """Compile the models and the testbench with iverilog, run vvp; returns the
+    simulated {(cell, index): {out: value}}."""
+    from .tools import run
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / "whr_tb.v"
+    tb.write_text(testbench_text(infos))
+    exe = work / "whr_tb.vvp"
+    run(["iverilog", "-g2005", *[f"-D{d}" for d in defines], "-o", str(exe), str(model), str(tb)],
+        work, work / "iverilog.log")
+    out = run(["vvp", "-n", str(exe)], work, work / "vvp.log")
+    if "TB_DONE" not in out:
+        raise WhrError(f"vvp: testbench did not finish (log {work / 'vvp.log'})")
+    got = {}
+    for m in re.finditer(r"^CHK (\S+) (\d+) (.*)$", out, re.M):
+        got[(m[1], int(m[2]))] = dict(kv.split("=") for kv in m[3].split())
+    return got
+
+
+def model_mismatches(model: Path, infos: list, work: Path, defines=()) -> list:
+    exp = expected_lines(infos)
+    got = simulate(model, infos, work, defines)
+    bad = [f"{k[0]} vector {k[1]}: model {got.get(k)} != FUNCTION {v}"
+           for k, v in sorted(exp.items()) if got.get(k) != v]
+    bad += [f"{k[0]} vector {k[1]}: not in FUNCTION" for k in sorted(set(got) - set(exp))]
+    return bad
+
+
+# ---- switch-level evaluation of the hand CDL (static CMOS) -----------------
+def cdl_devices(text: str, name: str) -> tuple:
+    """(pins, [(kind, d, g, s)]) of .SUBCKT name in a CDL (X or M device lines)."""
+    lines, cur, pins, devs = [], None, None, []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            cur = tok[1]
+            if cur == name:
+                pins = [t for t in tok[2:] if "=" not in t]
+            continue
+        if tok[0].upper() == ".ENDS":
+            cur = None
+            continue
+        if cur == name and tok[0][0] in "XxMm":
+            pos = [t for t in tok[1:] if "=" not in t]
+            model = pos[4] if len(pos) > 4 else ""
+            kind = "pmos" if "pfet" in model or model.lower().startswith("p") else "nmos"
+            devs.append((kind, pos[0], pos[1], pos[2]))
+    if pins is None:
+        raise WhrError(f"no .SUBCKT {name} in its CDL")
+    return pins, devs
+
+
+def switch_eval(devs: list, inputs: dict, power="VPWR", ground="VGND") -> dict:
+    """Net values of a static CMOS netlist for one input vector: a net is 1 if it
+    conducts to VPWR and not to VGND, 0 for the reverse, None otherwise.  Gate values
+    are iterated to a fixpoint (gates driven by internal nets)."""
+    val = dict(inputs)
+    val[power], val[ground] = 1, 0
+    nets = {n for _, d, g, s in devs for n in (d, g, s)}
+    for _ in range(len(nets) + 2):
+        parent = {n: n for n in nets | {power, ground}}
+
+        def find(a):
+            while parent[a] != a:
+                parent[a] = parent[parent[a]]
+                a = parent[a]
+            return a
+        for kind, d, g, s in devs:
+            gv = val.get(g)
+            if (kind == "nmos" and gv == 1) or (kind == "pmos" and gv == 0):
+                parent[find(d)] = find(s)
+        up, dn = find(power), find(ground)
+        new = dict(inputs)
+        new[power], new[ground] = 1, 0
+        for n in nets:
+            if n in new:
+                continue
+            r = find(n)
+            new[n] = 1 if r == up and r != dn else 0 if r == dn and r != up else None
+        if new == val:
+            break
+        val = new
+    return val
+
+
+def cdl_mismatches(c: CellInfo, cdl_text: str) -> list:
+    """Vectors where the hand CDL, evaluated at switch level, differs from FUNCTION."""
+    _, devs = cdl_devices(cdl_text, c.name)
+    bad = []
+    for o in c.outputs:
+        for vals, want in truth_table(c.function[o], c.inputs):
+            got = switch_eval(devs, dict(zip(c.inputs, vals))).get(o)
+            if got != want:
+                bad.append(f"{c.name} {dict(zip(c.inputs, vals))}: CDL {o}={got}, FUNCTION {want}")
+    return bad

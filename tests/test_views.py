@@ -1,0 +1,321 @@
+"""Issue 3 views: Verilog models and blackbox, LEF/GDS pin check, datasheets.
+
+Every test runs on the real cells of hd272 after the sign-off (run here if stale), and
+every must-fail test damages a real view and asserts the check reports it."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from conftest import ROOT
+from whr import library, libread, pincheck, verilog
+from whr.datasheet import ANCHORS, kit_rows
+from whr.signoff import signoff
+from whr.views import instance_top, passed, stale_cells, views, yosys_reads
+
+T = "hd272"
+GDS = ROOT / "build" / T / "signoff" / f"{T}.gds"
+PDK = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+
+@pytest.fixture(scope="module")
+def cells(hd272):
+    return {n: library.build(n, hd272) for n in library.cell_names()}
+
+
+@pytest.fixture(scope="module")
+def signed(cells, hd272):
+    """The sign-off GDS/LEF of exactly these cells (re-run when stale)."""
+    if not GDS.exists() or stale_cells(cells, GDS):
+        signoff(list(cells.values()), hd272, GDS.parent, T)
+    assert not stale_cells(cells, GDS)
+    return GDS
+
+
+@pytest.fixture(scope="module")
+def run(signed, tmp_path_factory):
+    """The whole views step into a temporary lib directory (PNGs included)."""
+    out = tmp_path_factory.mktemp("lib") / T
+    rep = views(T, out=out)
+    return rep, out
+
+
+@pytest.fixture(scope="module")
+def infos(cells, hd272):
+    return [verilog.cell_info(n, hd272, c) for n, c in cells.items()]
+
+
+# ---------------------------------------------------------------- Verilog ---
+def test_views_pass(run):
+    rep, _ = run
+    assert passed(rep), rep
+
+
+def test_models_equal_function_exhaustively(run, infos, tmp_path):
+    rep, out = run
+    model = out / f"whr_{T}.v"
+    n_expected = sum(1 << len(c.inputs) for c in infos if c.kind in ("comb", "tie")) + \
+        sum(len(verilog.latch_sequence(c)) for c in infos if c.kind == "latch")
+    assert rep["model_vectors"] == n_expected > 0
+    sim = verilog.simulate(model, infos, tmp_path / "a")
+    assert len(sim) == n_expected
+    assert verilog.model_mismatches(model, infos, tmp_path / "b") == []
+    assert verilog.model_mismatches(model, infos, tmp_path / "c", ["USE_POWER_PINS"]) == []
+
+
+def test_damaged_model_is_caught(run, infos, tmp_path):
+    """Every comb cell, its output assign replaced by the AND/identity of its inputs
+    where that differs from FUNCTION, must show mismatching vectors (of that cell only)."""
+    _, out = run
+    text = (out / f"whr_{T}.v").read_text()
+    damaged = 0
+    for c in infos:
+        if c.kind != "comb":
+            continue
+        o = c.outputs[0]
+        wrong = " & ".join(c.inputs) if len(c.inputs) > 1 else f"~{c.inputs[0]}"
+        truth = verilog.truth_table(c.function[o], c.inputs)
+        alt = verilog.truth_table(" & ".join(c.inputs) if len(c.inputs) > 1 else f"!{c.inputs[0]}", c.inputs)
+        if truth == alt:
+            wrong = " | ".join(c.inputs) if len(c.inputs) > 1 else c.inputs[0]
+        m = re.search(rf"(module {c.name} \(.*?assign {o} = )(.*?);", text, re.S)
+        bad = tmp_path / f"{c.name}.v"
+        bad.write_text(text[:m.start(2)] + wrong + text[m.end(2):])
+        mism = verilog.model_mismatches(bad, infos, tmp_path / c.name)
+        assert mism and all(x.startswith(c.name + " ") for x in mism), (c.name, mism)
+        damaged += 1
+    assert damaged >= 2
+
+
+def test_latch_model_sequence(infos):
+    """Latch models (when there are latches): the expected sequence holds in opaque phases."""
+    for c in infos:
+        if c.kind == "latch":
+            exp = verilog.latch_expected(c)
+            assert exp[2] == exp[1] and exp[3] == exp[1] and exp[6] == exp[5]
+
+
+def test_hand_cdl_gives_function(infos):
+    comb = [c for c in infos if c.kind == "comb"]
+    assert comb
+    for c in comb:
+        assert verilog.cdl_mismatches(c, library.cdl_path(c.name).read_text()) == [], c.name
+
+
+def test_cdl_with_wrong_device_fails(infos):
+    """A CDL whose first pfet is an nfet no longer gives FUNCTION (every comb cell)."""
+    for c in [c for c in infos if c.kind == "comb"]:
+        text = library.cdl_path(c.name).read_text()
+        bad = re.sub(r"sky130_fd_pr__pfet_01v8\w*", "sky130_fd_pr__nfet_01v8", text, count=1)
+        assert bad != text
+        assert verilog.cdl_mismatches(c, bad), c.name
+
+
+def test_function_parser_against_python():
+    for f, fn in [("(A&!B) | (!A&B)", lambda a, b: a ^ b), ("A B + !A'", lambda a, b: (a & b) | a),
+                  ("A ^ B & B", lambda a, b: (a ^ b) & b), ("!(A|B)", lambda a, b: 1 - (a | b))]:
+        for (a, b), v in verilog.truth_table(f, ["A", "B"]):
+            assert v == fn(a, b), (f, a, b)
+
+
+def test_yosys_reads_blackbox(run, infos, tmp_path):
+    _, out = run
+    bb = out / f"whr_{T}__blackbox.v"
+    assert yosys_reads(bb, infos, tmp_path) == sorted(c.name for c in infos)
+    # must fail: one cell without its VPB port
+    c = next(c for c in infos if c.signals)
+    text = bb.read_text()
+    m = re.search(rf"module {c.name} \((.*?)\);", text)
+    bad = tmp_path / "bad_bb.v"
+    bad.write_text(text[:m.start(1)] + m[1].replace(", VPB", "") + text[m.end(1):])
+    assert yosys_reads(bad, infos, tmp_path / "bad") == []
+
+
+def test_blackbox_ports_equal_lef_pins(run, infos):
+    _, out = run
+    macros = pincheck.parse_lef((out / f"whr_{T}.lef").read_text())
+    text = (out / f"whr_{T}__blackbox.v").read_text()
+    for c in infos:
+        ports = re.search(rf"module {c.name} \((.*?)\);", text)[1].split(", ")
+        assert sorted(ports) == sorted(macros[c.name].pins), c.name
+
+
+def test_openroad_accepts(run, infos, tmp_path):
+    """OpenROAD reads the blackbox file, and a netlist of every cell (power pins
+    included) links to our LEF masters."""
+    _, out = run
+    tlef = PDK / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    top = tmp_path / "top.v"
+    top.write_text(instance_top(infos))
+    lef = out / f"whr_{T}.lef"
+    for name, body in [("bb", f"read_verilog {out / f'whr_{T}__blackbox.v'}\nputs OR_READ_OK\n"),
+                       ("link", f"read_verilog {top}\nlink_design whr_views_top\n"
+                        "foreach i [[ord::get_db_block] getInsts] "
+                        "{ puts \"INST [[$i getMaster] getName]\" }\n")]:
+        tcl = tmp_path / f"{name}.tcl"
+        tcl.write_text(f"read_lef {tlef}\nread_lef {lef}\n{body}exit\n")
+        p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                           timeout=300)
+        log = p.stdout + p.stderr
+        assert p.returncode == 0 and "[ERROR" not in log, log
+        if name == "bb":
+            assert "OR_READ_OK" in log
+        else:
+            assert sorted(re.findall(r"^INST (\S+)", log, re.M)) == sorted(c.name for c in infos)
+
+
+# ---------------------------------------------------------------- pins ------
+def test_every_lef_pin_rect_on_its_gds_net(run, cells):
+    rep, out = run
+    lef = out / f"whr_{T}.lef"
+    res = pincheck.check(lef, GDS)
+    assert sorted(res) == sorted(cells)
+    assert all(v == [] for v in res.values()), res
+    n = sum(len(p.rects) for m in pincheck.parse_lef(lef.read_text()).values() for p in m.pins.values())
+    assert rep["pin_rects"] == n >= 4 * len(cells)
+
+
+def _covered_by_model(cell, layer, net, box) -> bool:
+    """Independent of the GDS: is box covered by the model's rects of net on layer?"""
+    shapes = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in cell.rects
+              if r.layer == layer and r.net == net]
+    rest = gdstk.boolean(gdstk.rectangle(box[:2], box[2:]), shapes, "not")
+    return sum(p.area() for p in rest) == 0
+
+
+def test_moved_pin_rect_is_reported(run, cells, tmp_path):
+    """Signal pins of several cells: their first RECT shifted (up or down, inside the
+    cell) to where the model says it is off its net must be reported, for that pin only."""
+    _, out = run
+    text = (out / f"whr_{T}.lef").read_text()
+    macros = pincheck.parse_lef(text)
+    cases = []
+    for name in sorted(cells):
+        c = cells[name]
+        H = c.template.height
+        for p in c.pins:
+            if p.use != "signal":
+                continue
+            lay, *box = macros[name].pins[p.name].rects[0]
+            for dy in (H // 3, -H // 3, H // 2, -H // 2):
+                moved = (box[0], box[1] + dy, box[2], box[3] + dy)
+                if moved[1] >= 0 and moved[3] <= H and not _covered_by_model(c, lay, p.name, moved):
+                    cases.append((name, p.name, dy))
+                    break
+            break           # one pin per cell
+    assert len({c[0] for c in cases}) >= 2, cases
+    for name, pin, dy in cases:
+        bad = tmp_path / f"{name}_{pin}.lef"
+        bad.write_text(pincheck.move_rect(text, name, pin, 0, dy))
+        res = pincheck.check(bad, GDS)
+        assert any(x.startswith(f"{name}/{pin}:") for x in res[name]), (name, pin, res[name])
+        assert all(v == [] for k, v in res.items() if k != name)
+
+
+def test_body_pin_in_nwell_is_reported(run, tmp_path):
+    """VNB moved up into the nwell is off the substrate (two cells)."""
+    _, out = run
+    text = (out / f"whr_{T}.lef").read_text()
+    macros = pincheck.parse_lef(text)
+    names = sorted(macros)[:2]
+    for n in names:
+        lay, x0, y0, x1, y1 = macros[n].pins["VNB"].rects[0]
+        dy = macros[n].size[1] - 300 - y0
+        bad = tmp_path / f"{n}.lef"
+        bad.write_text(pincheck.move_rect(text, n, "VNB", 0, dy))
+        assert any("pwell RECT overlaps nwell" in x for x in pincheck.check(bad, GDS, [n])[n])
+
+
+# ---------------------------------------------------------------- datasheets --
+def test_datasheets(run, cells):
+    rep, out = run
+    kit = kit_rows("hd")
+    for n, c in cells.items():
+        md = (out / "datasheets" / f"{n}.md").read_text()
+        w, h = c.width / 1000, c.template.height / 1000
+        assert f"= **{w * h:.4f} um2**" in md
+        for p in c.pins:
+            assert f"| {p.name} | {p.direction} | {p.use} | {p.layer} |" in md
+        ncdl = len(re.findall(r"^X?M\w*\s", library.cdl_path(n).read_text(), re.M | re.I))
+        assert f"hand CDL: {ncdl} transistor(s)" in md
+        assert f"{sum(d.nf for d in c.devices)} finger(s)" in md
+        doc_first = (library.load_source(n).__doc__ or "").strip().splitlines()[0]
+        assert doc_first in md
+        png = out / "datasheets" / f"{n}.png"
+        assert png.exists() and 1000 < png.stat().st_size < 150_000
+        short = n[len("whr__"):]
+        if short in kit:
+            assert f"{float(kit[short]['area_um2']):.4f}" in md
+    readme = (out / "README.md").read_text()
+    assert all(f"[{n}](datasheets/{n}.md)" in readme for n in cells)
+
+
+def test_liberty_reader_reproduces_kit_anchors():
+    """The datasheet's Liberty lookup, run on the kit's own tt lib, gives the anchors'
+    numbers (same conventions), so our numbers sit beside comparable kit numbers."""
+    lib = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    if not ANCHORS.exists():
+        pytest.skip("no anchors")
+    text = lib.read_text()
+    kit = kit_rows("hd")
+    parts = [text[:text.index("    cell (")]]
+    names = ["inv_1", "xor2_1", "maj3_1"]
+    for n in names:
+        i = text.index(f'cell ("sky130_fd_sc_hd__{n}")')
+        parts.append(text[i:text.index("\n    cell (", i + 10)])
+    parsed = libread.parse("\n".join(parts) + "\n}\n")
+    for n in names:
+        i, o = kit[n]["arc"].split("->")
+        got = libread.arc_numbers(parsed, f"sky130_fd_sc_hd__{n}", i, o)
+        for k in ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns"):
+            assert abs(got[k] - float(kit[n][k])) < 1e-5, (n, k)
+        assert abs(got["avg_int_energy_fJ"] - float(kit[n]["avg_int_energy_fJ"])) < 1e-3
+
+
+def test_our_liberty_numbers_in_datasheets(run, infos):
+    _, out = run
+    libp = ROOT / "lib" / T / f"whr_{T}__tt_025C_1v80.lib"
+    if not libp.exists():
+        pytest.skip("the library is not characterized yet")
+    lib = libread.read(libp)
+    for c in infos:
+        md = (ROOT / "lib" / T / "datasheets" / f"{c.name}.md").read_text()
+        for i, o in __import__("whr.datasheet", fromlist=["arcs"]).arcs(c):
+            n = libread.arc_numbers(lib, c.name, i, o)
+            if n and "cell_rise_ns" in n:
+                assert f"| {i}->{o} | whr | {n['cell_rise_ns']:.4f} |" in md
+
+
+# ---------------------------------------------------------------- outputs ---
+def test_deterministic_and_committed(run, tmp_path):
+    """A second run writes byte-identical text views, equal to the committed ones."""
+    _, out = run
+    out2 = tmp_path / T
+    views(T, out=out2, png=False)
+    files = [p.relative_to(out) for p in out.rglob("*") if p.is_file() and p.suffix != ".png"]
+    assert len(files) >= 5
+    for f in files:
+        assert (out / f).read_bytes() == (out2 / f).read_bytes(), f
+        committed = ROOT / "lib" / T / f
+        if f.suffix == ".lib":
+            continue
+        assert committed.exists(), f"{committed} not written by python -m whr.views {T}"
+        assert committed.read_bytes() == (out / f).read_bytes(), f"{committed} is stale"
+
+
+@pytest.mark.parametrize("mod", ["whr.views", "whr.kitcheck"])
+def test_bad_template_exits_2(mod):
+    p = subprocess.run([sys.executable, "-m", mod, "nosuch"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2
+    assert len(p.stderr.strip().splitlines()) == 1 and "nosuch" in p.stderr
+
+
+@pytest.mark.parametrize("mod,tool", [("whr.views", "iverilog"), ("whr.kitcheck", "magic")])
+def test_missing_tool_exits_2(mod, tool):
+    env = dict(__import__("os").environ, PATH=str(Path(sys.executable).parent))
+    p = subprocess.run([sys.executable, "-m", mod, T], capture_output=True, text=True, cwd=ROOT, env=env)
+    assert p.returncode == 2
+    assert p.stderr.strip() == f"whr {mod.split('.')[1]}: {tool}: not found on PATH"
