@@ -4,7 +4,7 @@ Circuit: the mirror carry gate out = !(A&B | C&(A|B)) (10 transistors) and an ou
 inverter X = !out.  One diffusion row each for N and P, found as an Euler path, so the
 inverter shares the rail column with the carry gate and the gate order out, A, B, C, A,
 B is the same in both rows; na/pa are uncontacted series nodes.
-Sizes: nfets 0.42, pfets 0.64 (pfet_01v8_hvt); 1x drive.
+Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt); 1x drive.
 """
 from whr.chains import Island, build_chains
 
@@ -17,4 +17,4 @@ ISLANDS = [Island(n="X MN6:out VGND MN1:A . MN2:B out MN5:C nb MN3:A VGND MN4:B 
 
 def build(t, name="whr__maj3_1"):
     return build_chains(t, name, ISLANDS, {}, {"A": "input", "B": "input", "C": "input", "X": "output"},
-                        default_w={"nmos": 0.42, "pmos": 0.64})
+                        default_w={"nmos": 0.42, "pmos": 0.63})

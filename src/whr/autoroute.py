@@ -3,9 +3,9 @@
 Model (all numbers from the template and the rule table):
   * every gate column gets an on-gate poly contact, on level L1 or L2 by the parity of
     its half-column index, so neighbouring gates never share a level (li.3, poly.2);
-    an L1 contact lands on met1 track 3, an L2 contact on track 4 (through li1 stubs);
+    both levels land on met1 track 3 through li1 stubs, leaving track 4 free;
   * S/D strips never enter the band: an nfet strip lands on the lowest router track,
-    a pfet strip on the highest; tracks 2 and 5 stay free as met1 highways;
+    a pfet strip on the highest; tracks 2, 4 and 5 stay free as met1 highways;
   * met1 runs on a grid of half-columns x tracks (both directions, where it fits);
     met2 runs vertically on the S/D columns, reached by a via from met1, so an N-to-P
     connection can jump the band where met1 cannot pass the gate contacts;
@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import heapq
 import math
+import random
 
 from .errors import WhrError
 from .layout import Cell
@@ -71,9 +72,9 @@ class Router:
         hw = nm(self.t["rails"]["met1_width"]) // 2
         self.shapes[1]["VGND"].append((0, -hw, W, hw))
         self.shapes[1]["VPWR"].append((0, H - hw, W, H + hw))
-        self.mcons, self.vias = [], []
+        self.mcons, self.vias = {}, {}
         self.terms: list[_Terminal] = []
-        self.edges = []          # (net, layer, rect) drawn at the end
+        self._displaced = set()
 
     def y(self, k):
         return self.t.y_of(k)
@@ -87,7 +88,9 @@ class Router:
             self.terms.append(_Terminal(net, [(1, x, k)], x, (y0, y1)))
 
     def add_gates(self, nplaced: list, pplaced: list):
-        """Contact every gate column once: N and P gates in one column must share a net."""
+        """Contact every gate column.  A column whose N and P gates carry one net gets one
+        contact (level by the column's parity) landing on track 3, or 2 (L1) / 5 (L2);
+        a split column (N and P gates on different nets) is handled by _split."""
         cols = {}
         for dev in nplaced:
             for g in dev["gate"]:
@@ -96,38 +99,95 @@ class Router:
             for g in dev["gate"]:
                 cols.setdefault(g[0], {})["p"] = g
         c, r = self.c, self.r
+        for gx, gs in sorted(cols.items()):
+            nets = {g[3] for g in gs.values()}
+            if len(nets) == 1:
+                net = nets.pop()
+                lvl = (gx // self.half // 2) % 2          # alternate L1/L2 along the row
+                ly = self.levels[lvl]
+                e1 = r("licon.poly_enclose_1dir")
+                s = r("licon.size")
+                ytop = gs["p"][1] if "p" in gs else ly + s + e1
+                ybot = gs["n"][2] if "n" in gs else ly - e1
+                c.add("poly", gx - c.template_l // 2, ybot, gx + c.template_l // 2, ytop, net)
+                li = self._gate_contact(gx, ly, net)
+                tracks = [3, 2] if lvl == 0 else [3, 5]
+                self.terms.append(_Terminal(net, [(1, gx, k) for k in tracks], gx, li))
+            else:
+                self._split(gx, gs, cols)
+        return cols
+
+    def _split(self, gx, gs, cols):
+        """A column whose N and P gates differ (a transmission gate): one gate is contacted
+        on itself at the column's parity level, the other through a poly bar on the other
+        level to a contact on a neighbouring half-column that has no gate (poly.2 and li.3
+        then hold as for alternating on-gate contacts)."""
+        c, r = self.c, self.r
         lh = c.template_l // 2
+        s, e1 = r("licon.size"), r("licon.poly_enclose_1dir")
+        lvl = (gx // self.half // 2) % 2
+        on, off = ("n", "p") if lvl == 0 else ("p", "n")
+        free = [x for x in (gx - 2 * self.half, gx + 2 * self.half)
+                if x not in cols and x not in self._displaced and 0 < x < c.width]
+        if not free:
+            raise WhrError(f"{c.name}: split gate column x={gx/1000:.3f} um needs a gate-free "
+                           f"neighbour half-column for its second contact (add a '=' spacer)")
+        xd = free[0]
+        self._displaced.add(xd)
+        for side, x, level in ((on, gx, lvl), (off, xd, 1 - lvl)):
+            g = gs[side]
+            ly = self.levels[level]
+            if side == "n":
+                c.add("poly", gx - lh, g[2], gx + lh, ly + s + e1, g[3])
+            else:
+                c.add("poly", gx - lh, ly - e1, gx + lh, g[1], g[3])
+            if x != gx:       # the bar from the gate to the displaced contact
+                c.add("poly", min(x, gx) - lh, ly - r("licon.poly_enclose"), max(x, gx) + lh,
+                      ly + s + r("licon.poly_enclose"), g[3])
+            li = self._gate_contact(x, ly, g[3])
+            tracks = [3, 2] if level == 0 else [3, 5]
+            self.terms.append(_Terminal(g[3], [(1, x, k) for k in tracks], x, li))
+
+    def _gate_contact(self, gx, ly, net):
+        """On-gate poly contact at level ly: licon, poly pad (licon.8/8a), li1 pad (li.5)."""
+        c, r = self.c, self.r
         s = r("licon.size")
         e, e1 = r("licon.poly_enclose"), r("licon.poly_enclose_1dir")
         le = r("li.enclose_licon_1dir")
-        for gx, gs in sorted(cols.items()):
-            nets = {g[3] for g in gs.values()}
-            if len(nets) != 1:
-                raise WhrError(f"{c.name}: gate column x={gx/1000:.3f} um has N and P gates on "
-                               f"different nets {sorted(nets)}: offset them by a column")
-            net = nets.pop()
-            lvl = (gx // self.half // 2) % 2          # alternate L1/L2 along the row
-            ly = self.levels[lvl]
-            ytop = gs["p"][1] if "p" in gs else ly + s + e1
-            ybot = gs["n"][2] if "n" in gs else ly - e1
-            c.add("poly", gx - lh, ybot, gx + lh, ytop, net)
-            c.add("licon1", gx - s // 2, ly, gx + s // 2, ly + s)
-            c.add("poly", gx - s // 2 - e, ly - e1, gx + s // 2 + e, ly + s + e1, net)
-            li = c.add("li1", gx - s // 2 - le, ly, gx + s // 2 + le, ly + s, net)
-            k = 3 if lvl == 0 else 4
-            self.terms.append(_Terminal(net, [(1, gx, k)], gx, (li.y0, li.y1)))
+        c.add("licon1", gx - s // 2, ly, gx + s // 2, ly + s)
+        c.add("poly", gx - s // 2 - e, ly - e1, gx + s // 2 + e, ly + s + e1, net)
+        li = c.add("li1", gx - s // 2 - le, ly, gx + s // 2 + le, ly + s, net)
+        return (li.y0, li.y1)
 
     # ------------------------------------------------------------ checks -----
-    def _free(self, layer, rect, net, phantom=()):
+    HARD = "<hard>"
+
+    def _conflicts(self, layer, rect, net, ph=()):
+        """Nets whose shapes on `layer` come closer than the spacing rule; HARD for the
+        rails and for contacts that unrouted terminals still need."""
         sp = self.space[layer]
+        out = set()
         for n, rs in self.shapes[layer].items():
             if n != net and any(_dist(rect, o) < sp for o in rs):
-                return False
+                if n in RAILS:
+                    return {self.HARD}
+                out.add(n)
         if layer == 1:
-            for n, o in phantom:
+            for n, o, hard in ph:
                 if n != net and _dist(rect, o) < sp:
-                    return False
-        return True
+                    if hard:
+                        return {self.HARD}
+                    out.add(("phantom", n))
+        return out
+
+    def _cut_conflicts(self, store, rect, space, net):
+        out = set()
+        for n, rs in store.items():
+            if any(_dist(rect, o) < space for o in rs):
+                if n == net:
+                    return {self.HARD}
+                out.add(n)
+        return out
 
     def _seg(self, layer, a, b):
         (xa, ka), (xb, kb) = a, b
@@ -135,57 +195,141 @@ class Router:
         w = self.w[layer]
         return (min(xa, xb) - w, min(ya, yb) - w, max(xa, xb) + w, max(ya, yb) + w)
 
-    def _term_ok(self, node, net, ph):
+    def _term_conf(self, node, net, ph):
         _, x, k = node
         y = self.y(k)
-        m = _box(x, y, self.ms, self.ms)
-        return self._free(1, _box(x, y, *self.mpad), net, ph) and \
-            all(_dist(m, o) >= self.r("mcon.space") for o in self.mcons)
+        c = self._conflicts(1, _box(x, y, *self.mpad), net, ph)
+        return c | self._cut_conflicts(self.mcons, _box(x, y, self.ms, self.ms), self.r("mcon.space"), net)
 
-    def _via_ok(self, x, k, net, ph):
-        y = self.y(k)
-        v = _box(x, y, self.vs, self.vs)
-        return self._free(1, _box(x, y, *self.v1pad), net, ph) and \
-            self._free(2, _box(x, y, *self.v2pad), net) and \
-            all(_dist(v, o) >= self.r("via.space") for o in self.vias)
+    def _edge_conf(self, u, v, net, ph):
+        if u[0] != v[0]:
+            _, x, k = u
+            y = self.y(k)
+            return (self._conflicts(1, _box(x, y, *self.v1pad), net, ph)
+                    | self._conflicts(2, _box(x, y, *self.v2pad), net)
+                    | self._cut_conflicts(self.vias, _box(x, y, self.vs, self.vs), self.r("via.space"), net))
+        layer = u[0]
+        return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else ())
 
     # ------------------------------------------------------------ routing ----
-    def route(self):
+    def route(self, restarts: int = 12, max_routes: int = 120):
+        """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
+        then seeded shuffles) until one converges.  Deterministic."""
         by_net = {}
         for term in self.terms:
             by_net.setdefault(term.net, []).append(term)
+        self.by_net = by_net
         span = lambda n: max(t.x for t in by_net[n]) - min(t.x for t in by_net[n])
-        # longest nets first: they need the horizontal corridors; short ones jump on met2
-        for net in sorted((n for n, ts in by_net.items() if len(ts) > 1), key=lambda n: (-span(n), n)):
-            self._route_net(net, by_net[net])
+        nets = sorted((n for n, ts in by_net.items() if len(ts) > 1), key=lambda n: (-span(n), n))
+        base = {layer: {n: list(v) for n, v in d.items()} for layer, d in self.shapes.items()}
+        rng = random.Random(1)
+        err = None
+        for attempt in range(restarts):
+            order = list(nets)
+            if attempt:
+                rng.shuffle(order)
+            self.shapes = {layer: {n: list(v) for n, v in d.items()} for layer, d in base.items()}
+            for term in self.terms:
+                term.chosen = None
+            try:
+                self._negotiate(order, by_net, max_routes)
+                break
+            except WhrError as e:
+                err = e
+        else:
+            raise err
         self._draw()
         return by_net
 
+    def _negotiate(self, queue, by_net, max_routes):
+        """A net may route through other nets' wires at a price that grows with each
+        time they were ripped; the nets it crosses are ripped up and queued again."""
+        self.mcons, self.vias = {}, {}
+        self.history, self.paths, self.ripcount = {}, {}, {}
+        routed = set()
+        count = 0
+        while queue:
+            net = queue.pop(0)
+            count += 1
+            if count > max_routes:
+                raise WhrError(f"{self.c.name}: router gave up after {max_routes} net routes "
+                               f"(still open: {', '.join(sorted(set(queue) | {net}))}); place devices differently")
+            self.penalty = 10 * self.half
+            ripped = self._route_net(net, by_net[net])
+            routed.add(net)
+            for r_ in sorted(x for x in ripped if not isinstance(x, tuple)):
+                self._rip(r_)
+                routed.discard(r_)
+                if r_ not in queue:
+                    queue.append(r_)
+
+    def _rip(self, net):
+        self.ripcount[net] = self.ripcount.get(net, 0) + 1
+        for node in self.paths.pop(net, ()):       # PathFinder-style history on contested nodes
+            self.history[node] = self.history.get(node, 0) + 1
+        for layer in (1, 2):
+            self.shapes[layer][net] = []
+        self.mcons[net] = []
+        self.vias[net] = []
+        for t in self.by_net[net]:
+            if t.chosen:
+                self.history[t.chosen[1:]] = self.history.get(t.chosen[1:], 0) + 1
+            t.chosen = None
+
     def _phantoms(self, net):
-        return [(t.net, _box(x, self.y(k), *self.mpad))
+        """Contacts that unrouted terminals may still need: hard if it is their only one."""
+        return [(t.net, _box(x, self.y(k), *self.mpad), len(t.cands) == 1)
                 for t in self.terms if t.chosen is None and t.net != net for _, x, k in t.cands]
 
-    def _route_net(self, net, terms):
+    def _route_net(self, net, terms) -> set:
         ph = self._phantoms(net)
+        ripped = set()
         first = terms[0]
-        start = [n for n in first.cands if self._term_ok(n, net, ph)]
-        if not start:
+        best = None
+        for cand in first.cands:
+            conf = self._term_conf(cand, net, ph)
+            if self.HARD not in conf and (best is None or len(conf) < len(best[1])):
+                best = (cand, conf)
+        if best is None:
             raise WhrError(f"{self.c.name}: net {net}: no room for its contact at x={first.x/1000:.3f} um")
-        self._choose(first, start[0], net)
-        tree = {start[0]}
+        ripped |= best[1]
+        self._strip(best[1])
+        self._choose(first, best[0], net)
+        tree = {best[0]}
         todo = list(terms[1:])
         while todo:
-            goals = {n: t for t in todo for n in t.cands if self._term_ok(n, net, ph)}
+            goals = {}
+            for t in todo:
+                for n in t.cands:
+                    conf = self._term_conf(n, net, ph)
+                    if self.HARD not in conf:
+                        goals[n] = (t, conf)
             if not goals:
                 raise WhrError(f"{self.c.name}: net {net}: a terminal has no room for its contact")
-            path = self._dijkstra(tree, goals, net, ph)
-            if path is None:
+            found = self._dijkstra(tree, goals, net, ph)
+            if found is None:
                 raise WhrError(f"{self.c.name}: net {net}: no met1/met2 path; place its devices differently")
-            term = goals[path[-1]]
+            path, conf = found
+            term, tconf = goals[path[-1]]
+            conf = conf | tconf
+            ripped |= conf
+            self._strip(conf)
             self._choose(term, path[-1], net)
             self._commit(path, net)
             tree.update(path)
             todo.remove(term)
+        return ripped
+
+    def _price(self, n):
+        """Cost of routing through net n's wires: grows with each time n was ripped."""
+        if isinstance(n, tuple):
+            return 4 * self.half
+        return self.penalty * (1 + self.ripcount.get(n, 0)) ** 2
+
+    def _strip(self, nets):
+        for n in nets:
+            if not isinstance(n, tuple):        # ('phantom', net) costs, but rips nothing
+                self._rip(n)
 
     def _neighbours(self, u):
         layer, x, k = u
@@ -198,48 +342,53 @@ class Router:
                 if k + dk in self._kset:
                     yield (1, x, k + dk), 4 * self.half
             if x in self._x2set:
-                yield (2, x, k), 4 * self.half
+                yield (2, x, k), 2 * self.half
         else:
             for dk in (-1, 1):
                 if k + dk in self._kset:
                     yield (2, x, k + dk), self.half
-            yield (1, x, k), 4 * self.half
-
-    def _edge_ok(self, u, v, net, ph):
-        if u[0] != v[0]:
-            return self._via_ok(u[1], u[2], net, ph)
-        layer = u[0]
-        return self._free(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else ())
+            yield (1, x, k), 2 * self.half
 
     def _dijkstra(self, tree, goals, net, ph):
         self._x1set, self._x2set, self._kset = set(self.x1), set(self.x2), set(self.tracks)
         dist = {n: 0 for n in tree}
-        prev = {}
-        heap = [(0, n) for n in tree]
+        prev, pconf = {}, {}
+        heap = [(0, n) for n in sorted(tree)]
         heapq.heapify(heap)
         while heap:
             d, u = heapq.heappop(heap)
             if d > dist.get(u, math.inf):
                 continue
             if u in goals and u not in tree:
-                path = [u]
+                path, conf = [u], set()
                 while path[-1] in prev:
+                    conf |= pconf[path[-1]]
                     path.append(prev[path[-1]])
-                return path[::-1]
+                return path[::-1], conf
             for v, cost in self._neighbours(u):
-                nd = d + cost
-                if nd < dist.get(v, math.inf) and self._edge_ok(u, v, net, ph):
+                nd = d + cost + self.history.get(v[1:], 0) * 4 * self.half
+                if nd >= dist.get(v, math.inf):
+                    continue
+                conf = self._edge_conf(u, v, net, ph)
+                if self.HARD in conf:
+                    continue
+                nd += sum(self._price(n) for n in conf)
+                if u in goals and u not in tree:
+                    pass
+                if nd < dist.get(v, math.inf):
                     dist[v] = nd
                     prev[v] = u
+                    pconf[v] = conf
                     heapq.heappush(heap, (nd, v))
         return None
 
     def _commit(self, path, net):
+        self.paths.setdefault(net, []).extend(p[1:] for p in path)
         for u, v in zip(path, path[1:]):
             if u[0] != v[0]:
                 _, x, k = u
                 y = self.y(k)
-                self.vias.append(_box(x, y, self.vs, self.vs))
+                self.vias.setdefault(net, []).append(_box(x, y, self.vs, self.vs))
                 self.shapes[1].setdefault(net, []).append(_box(x, y, *self.v1pad))
                 self.shapes[2].setdefault(net, []).append(_box(x, y, *self.v2pad))
             else:
@@ -251,19 +400,38 @@ class Router:
         _, x, k = node
         y = self.y(k)
         self.shapes[1].setdefault(net, []).append(_box(x, y, *self.mpad))
-        self.mcons.append(_box(x, y, self.ms, self.ms))
+        self.mcons.setdefault(net, []).append(_box(x, y, self.ms, self.ms))
 
     # ------------------------------------------------------------ drawing ----
+    def _fill_notches(self, layer, net, rects):
+        """Same-net shapes closer than the spacing rule but not touching make a notch
+        that both DRC decks flag: bridge the gap with the box between them."""
+        sp = self.space[layer]
+        out = []
+        for i, a in enumerate(rects):
+            for b in rects[i + 1:]:
+                d = _dist(a, b)
+                if 0 < d < sp:
+                    gx0, gx1 = sorted((min(a[2], b[2]), max(a[0], b[0])))
+                    gy0, gy1 = sorted((min(a[3], b[3]), max(a[1], b[1])))
+                    fill = (gx0, gy0, gx1, gy1)
+                    if self.HARD in self._conflicts(layer, fill, net) or self._conflicts(layer, fill, net):
+                        raise WhrError(f"{self.c.name}: net {net}: cannot close a notch at "
+                                       f"({gx0/1000:.3f}, {gy0/1000:.3f})")
+                    out.append(fill)
+        return out
+
     def _draw(self):
         c, r = self.c, self.r
         for layer, name in ((1, "met1"), (2, "met2")):
             for net, rects in self.shapes[layer].items():
                 if net in RAILS:
                     continue
-                for rect in rects:
+                for rect in rects + self._fill_notches(layer, net, rects):
                     c.add(name, *rect, net)
-        for v in self.vias:
-            c.add("via", *v)
+        for rects in self.vias.values():
+            for v in rects:
+                c.add("via", *v)
         h = r("li.width") // 2
         for term in self.terms:
             if term.chosen is None:

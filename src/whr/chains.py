@@ -6,7 +6,8 @@ A chain is one diffusion row, written as alternating S/D nets and gates:
 
 S/D tokens are net names ('.' = a shared node with no contact); gate tokens are
 `device:net` (a device name may repeat for more fingers; only its first finger carries
-the name label).  An island is an nfet chain and a pfet chain that start on the same
+the name label) or '=' (no gate: the diffusion continues to a second contact column of
+the same net, which spaces the neighbouring gates apart).  An island is an nfet chain and a pfet chain that start on the same
 column (gates in one column must carry the same net).  Islands go left to right,
 separated by the fewest columns that keep difftap.3 between their diffusions; every
 gate is contacted and every net routed by whr.autoroute.
@@ -28,6 +29,8 @@ from .rules import rules
 class Island:
     n: str = ""
     p: str = ""
+    n_shift: int = 0      # columns the nfet chain starts after the island's first column
+    p_shift: int = 0      # (a transmission gate puts its pfet one column after its nfet)
 
 
 def parse(spec: str, where: str):
@@ -44,16 +47,24 @@ def parse(spec: str, where: str):
                 raise WhrError(f"{where}: expected a S/D net at '{tok}' in '{spec}'")
             sd.append(None if tok == "." else tok)
         else:
+            if tok == "=":
+                gates.append(None)
+                names.append(None)
+                continue
             if ":" not in tok:
                 raise WhrError(f"{where}: expected device:gate at '{tok}' in '{spec}'")
             dev, net = tok.split(":", 1)
             gates.append(net)
             names.append(dev)
+    for i, g in enumerate(gates):
+        if g is None and sd[i] != sd[i + 1]:
+            raise WhrError(f"{where}: '=' must join two S/D columns of one net in '{spec}'")
     seen = set()
     labels = []
     for n in names:           # label each device's first finger only
         labels.append(None if n in seen else n)
-        seen.add(n)
+        if n:
+            seen.add(n)
     return sd, gates, labels
 
 
@@ -74,7 +85,8 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     cols, col = [], 1
     for k, (pn, pp) in enumerate(parsed):
         cols.append(col)
-        length = max(len(pn[0]), len(pp[0]))
+        isl = islands[k]
+        length = max(len(pn[0]) + isl.n_shift if pn[0] else 0, len(pp[0]) + isl.p_shift if pp[0] else 0)
         extra = gaps[k] if gaps and k < len(gaps) else 0
         col += length - 1 + gap + extra
     last = col - gap                                  # last S/D column + 0
@@ -85,12 +97,14 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     c = Cell(name, t, width=sites * t.site_width, band=2, cls=cls)
     row_furniture(c)
     nplaced, pplaced = [], []
-    for (pn, pp), col in zip(parsed, cols):
-        for (sd, gates, labels), kind, out in ((pn, "nmos", nplaced), (pp, "pmos", pplaced)):
+    for (pn, pp), col, isl in zip(parsed, cols, islands):
+        for (sd, gates, labels), kind, out, shift in ((pn, "nmos", nplaced, isl.n_shift),
+                                                     (pp, "pmos", pplaced, isl.p_shift)):
             if not gates:
                 continue
             ws = [widths.get(lab or _owner(labels, i), default_w[kind]) for i, lab in enumerate(labels)]
-            out.append(Mos(labels[0], kind, ws, col=col, gates=gates, sd=sd, names=labels).place(c))
+            first = next(lab for lab in labels if lab)
+            out.append(Mos(first, kind, ws, col=col + shift, gates=gates, sd=sd, names=labels).place(c))
     tie_rails(c, *nplaced, *pplaced)
     rt = autoroute(c, nplaced, pplaced)
     for net, direction in pins.items():

@@ -84,12 +84,15 @@ class Mos:
             near = [spans[i] for i in (k - 1, k) if 0 <= i < self.nf]
             yb, yt = max(s_[0] for s_ in near), min(s_[1] for s_ in near)
             if net is not None:
-                ys = diff_contacts(cell, x, yb, yt, net)
+                align = "centre" if cell.band != 2 else ("bottom" if self.kind == "nmos" else "top")
+                ys = diff_contacts(cell, x, yb, yt, net, align=align)
                 out["sd"].append((x, ys[0], ys[1], net))
             else:
                 out["sd"].append((x, yb, yt, None))
         ec = r("poly.endcap")
         for k, net in enumerate(self.gates):
+            if net is None:          # no gate: the diffusion just continues (a spacer)
+                continue
             xg = t.x_of(self.col + k) + site // 2
             yb, yt = spans[k]
             cell.add("poly", xg - lg // 2, yb - ec, xg + lg // 2, yt + ec, net)
@@ -114,10 +117,12 @@ def contact_column(y0: int, y1: int, enclose: int) -> list:
     return [start + i * (size + space) for i in range(n)]
 
 
-def diff_contacts(cell: Cell, x: int, yb: int, yt: int, net: str, enclose: int | None = None):
+def diff_contacts(cell: Cell, x: int, yb: int, yt: int, net: str, enclose: int | None = None,
+                  align: str = "centre"):
     """licon1 column on diffusion (or tap) at x, with its li1 strip; returns the li1 y range.
     A strip that is not a rail net keeps li.3 from the li1 rails, so its contacts are
-    pulled inside [rail + li.3 + li.5, height - that]."""
+    pulled inside [rail + li.3 + li.5, height - that].  align 'bottom'/'top' packs the
+    contacts towards that end (two-level-band cells keep the strips out of the band)."""
     r = rules()
     size = r("licon.size")
     if enclose is None:
@@ -130,6 +135,10 @@ def diff_contacts(cell: Cell, x: int, yb: int, yt: int, net: str, enclose: int |
     if hi - lo < size:
         raise WhrError(f"{cell.name}: no room for a contact at x={x/1000:.3f} um between y={yb/1000:.3f} and {yt/1000:.3f}")
     ys = contact_column(lo, hi, 0)
+    if align == "bottom":
+        ys = [y - (ys[0] - lo) for y in ys]
+    elif align == "top":
+        ys = [y + (hi - ys[-1] - size) for y in ys]
     for y in ys:
         cell.add("licon1", x - size // 2, y, x + size // 2, y + size)
     e = r("li.enclose_licon_1dir")

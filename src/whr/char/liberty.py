@@ -1,0 +1,355 @@
+"""Liberty (NLDM) writer for the characterised cells, a small Liberty reader and bilinear
+interpolation (for the re-simulation check).
+
+Output is deterministic: cells sorted by name, pins in model order, timing groups in arc
+order, every number through one fixed format, no dates or host names.
+"""
+from __future__ import annotations
+
+import os
+import re
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import WhrError
+from .bench import FUNC_TOL, SETTLE_TOL, TIE_LOAD, TIE_TOL, BenchResult, CellSpec
+from .corners import Corner
+from .expr import minterm
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+def fmt(v: float, digits: int = 6) -> str:
+    s = f"{v:.{digits}f}"
+    if float(s) == 0.0:
+        s = f"{0.0:.{digits}f}"       # no "-0.000000"
+    return s
+
+
+def _index(vals: list) -> str:
+    return '"' + ", ".join(fmt(v) for v in vals) + '"'
+
+
+def _values(rows: list, ind: str) -> list:
+    out = [f"{ind}values(" + (" \\" if len(rows) > 1 else "")]
+    for k, row in enumerate(rows):
+        sep = ", \\" if k < len(rows) - 1 else ");"
+        out.append(f"{ind}    \"{', '.join(fmt(v) for v in row)}\"{sep}")
+    return out
+
+
+def _table(name: str, template: str, slews: list, loads: list, rows: list, ind: str) -> list:
+    return ([f"{ind}{name} (\"{template}\") {{",
+             f"{ind}    index_1({_index(slews)});",
+             f"{ind}    index_2({_index(loads)});"] + _values(rows, ind + "    ") + [f"{ind}}}"])
+
+
+def header_comment(tname: str, corner: Corner, n: int) -> list:
+    return [
+        "/*",
+        f" * whr_{tname}__{corner.name}: Liberty (NLDM) of the whr {tname} cells, written by",
+        f" * `python -m whr.char {tname}` from ngspice runs on Magic R+C extracted netlists",
+        f" * (extract do resistance, extresist, ext2spice cthresh 0).",
+        f" * Corner: kit models '{corner.process}', {fmt(corner.temp, 1)} C, VDD {fmt(corner.vdd, 2)} V.",
+        " * Thresholds: delays at 50 % of VDD (input and output); transitions 20-80 % of VDD,",
+        " *   reported as measured (slew_derate_from_library 1.0).  Inputs are linear ramps whose",
+        " *   20-80 % time equals index_1 (0-100 % = index_1 / 0.6, the kit's 'ramp' driver).",
+        " * Tables: index_1 input transition (ns), index_2 total output load (pF, external, i.e.",
+        " *   without the cell's own output capacitance); other outputs carry index_2[0].",
+        " * Internal power (energy, pJ = pF*V^2, per output transition), computed the way the kit's",
+        " *   tables are: E = VDD * integral of the VPWR(+VPB) supply current over the edge's window,",
+        " *   less the settled static current over that window; rise_power = E(output rise) - 1/2 C V^2",
+        " *   (= internal + 1/2 C V^2, since the supply delivered C V^2), fall_power = E(output fall)",
+        " *   - 1/2 C V^2 (= internal - 1/2 C V^2), C = index_2.  Input-pin (hidden) power is not listed.",
+        " * Leakage (nW): DC operating point per input vector (gmin 1e-15 S, abstol 1e-16 A), VDD times",
+        " *   the supply current; cell_leakage_power is the mean over all vectors.",
+        " * Pin capacitance (pF): charge drawn from the input source over the edge's window / VDD, at",
+        " *   the middle table point (index_1[mid], index_2[mid]), mean over the pin's arcs;",
+        " *   capacitance = mean of rise_capacitance and fall_capacitance.",
+        " * Area: cell width x row height (um2).",
+        f" * Checked before writing: function at every input vector (outputs within {FUNC_TOL:.0%} of VDD),",
+        f" *   tie outputs within {TIE_TOL:.0%} of VDD at {TIE_LOAD * 1e6:g} uA, every table point settled within",
+        f" *   {SETTLE_TOL:.0%} of VDD before the next edge.  {n} cells.",
+        " */",
+    ]
+
+
+def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: dict) -> str:
+    """specs: CellSpec of every cell that belongs in the Liberty (comb, tie); results: name ->
+    BenchResult at this corner.  Returns the text (also written atomically to path)."""
+    lib = f"whr_{tname}__{corner.name}"
+    v = fmt(corner.vdd, 4)
+    L = header_comment(tname, corner, len(specs)) + [
+        f"library (\"{lib}\") {{",
+        "    technology (\"cmos\");",
+        "    delay_model : \"table_lookup\";",
+        "    time_unit : \"1ns\";",
+        "    voltage_unit : \"1V\";",
+        "    current_unit : \"1mA\";",
+        "    leakage_power_unit : \"1nW\";",
+        "    pulling_resistance_unit : \"1kohm\";",
+        "    capacitive_load_unit (1.000000, \"pf\");",
+        f"    nom_process : 1.000000;",
+        f"    nom_temperature : {fmt(corner.temp)};",
+        f"    nom_voltage : {v};",
+        f"    operating_conditions (\"{corner.name}\") {{",
+        f"        process : 1.000000;",
+        f"        temperature : {fmt(corner.temp)};",
+        f"        voltage : {v};",
+        "        tree_type : \"balanced_tree\";",
+        "    }",
+        f"    default_operating_conditions : \"{corner.name}\";",
+        "    default_max_transition : 1.500000;",
+        "    default_cell_leakage_power : 0.000000;",
+        "    default_inout_pin_cap : 0.000000;",
+        "    default_input_pin_cap : 0.000000;",
+        "    default_output_pin_cap : 0.000000;",
+        "    default_fanout_load : 1.000000;",
+        "    input_threshold_pct_rise : 50.000000;",
+        "    input_threshold_pct_fall : 50.000000;",
+        "    output_threshold_pct_rise : 50.000000;",
+        "    output_threshold_pct_fall : 50.000000;",
+        "    slew_lower_threshold_pct_rise : 20.000000;",
+        "    slew_lower_threshold_pct_fall : 20.000000;",
+        "    slew_upper_threshold_pct_rise : 80.000000;",
+        "    slew_upper_threshold_pct_fall : 80.000000;",
+        "    slew_derate_from_library : 1.000000;",
+        f"    voltage_map (\"VPWR\", {v});",
+        f"    voltage_map (\"VPB\", {v});",
+        "    voltage_map (\"VGND\", 0.000000);",
+        "    voltage_map (\"VNB\", 0.000000);",
+    ]
+    sizes = sorted({(len(results[s.name].slews), len(results[s.name].loads)) for s in specs
+                    if results[s.name].grid})
+    for n1, n2 in sizes:
+        i1 = '"' + ", ".join(str(k + 1) for k in range(n1)) + '"'
+        i2 = '"' + ", ".join(str(k + 1) for k in range(n2)) + '"'
+        L += [f"    lu_table_template (\"whr_delay_{n1}x{n2}\") {{",
+              "        variable_1 : input_net_transition;",
+              "        variable_2 : total_output_net_capacitance;",
+              f"        index_1 ({i1});", f"        index_2 ({i2});", "    }",
+              f"    power_lut_template (\"whr_power_{n1}x{n2}\") {{",
+              "        variable_1 : input_transition_time;",
+              "        variable_2 : total_output_net_capacitance;",
+              f"        index_1 ({i1});", f"        index_2 ({i2});", "    }"]
+    for spec in sorted(specs, key=lambda s: s.name):
+        L += _cell(spec, results[spec.name], corner)
+    L.append("}")
+    text = "\n".join(L) + "\n"
+    atomic_write(path, text)
+    return text
+
+
+def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
+    if spec.kind not in ("comb", "tie"):
+        raise WhrError(f"{spec.name}: Liberty for KIND '{spec.kind}' is not implemented "
+                       "(latch setup/hold and D->Q/GATE->Q arcs come with the latch issue)")
+    I = "        "
+    leak = [p for _, p in res.leak]
+    L = ["", f"    cell (\"{spec.name}\") {{",
+         f"{I}area : {fmt(spec.area)};",
+         f"{I}cell_leakage_power : {fmt(sum(leak) / len(leak), 7)};"]
+    for env, p in res.leak:
+        L += [f"{I}leakage_power () {{", f"{I}    value : {fmt(p, 7)};"]
+        if spec.inputs:
+            L.append(f"{I}    when : \"{minterm(env, spec.inputs)}\";")
+        L.append(f"{I}}}")
+    for name, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
+                      ("VPB", "nwell"), ("VNB", "pwell")):
+        L += [f"{I}pg_pin (\"{name}\") {{", f"{I}    pg_type : {typ};",
+              f"{I}    voltage_name : \"{name}\";", f"{I}}}"]
+    mid_i, mid_j = len(res.slews) // 2, len(res.loads) // 2
+    grids = list(res.grid.values())
+    for pin in spec.inputs:
+        mine = [g["points"][(mid_i, mid_j)] for g in grids if g["arc"].pin == pin]
+        if not mine:
+            raise WhrError(f"{spec.name}: input {pin} has no timing arc, so no capacitance")
+        cr = sum(p["cin_rise"] for p in mine) / len(mine)
+        cf = sum(p["cin_fall"] for p in mine) / len(mine)
+        L += [f"{I}pin (\"{pin}\") {{", f"{I}    direction : input;",
+              f"{I}    capacitance : {fmt((cr + cf) / 2)};",
+              f"{I}    rise_capacitance : {fmt(cr)};", f"{I}    fall_capacitance : {fmt(cf)};",
+              f"{I}    max_transition : {fmt(res.slews[-1]) if res.slews else '1.500000'};",
+              f"{I}    related_power_pin : \"VPWR\";", f"{I}    related_ground_pin : \"VGND\";",
+              f"{I}}}"]
+    for out in spec.outputs:
+        L += [f"{I}pin (\"{out}\") {{", f"{I}    direction : output;",
+              f"{I}    function : \"{spec.function[out]}\";",
+              f"{I}    related_power_pin : \"VPWR\";", f"{I}    related_ground_pin : \"VGND\";"]
+        mine = [g for g in grids if g["arc"].out == out]
+        if mine:
+            L += [f"{I}    max_capacitance : {fmt(res.loads[-1])};",
+                  f"{I}    max_transition : {fmt(res.slews[-1])};"]
+        n1, n2 = len(res.slews), len(res.loads)
+        J = I + "    "
+        for g in mine:
+            a = g["arc"]
+            side = [p for p in spec.inputs if p in a.side]
+            when = minterm(a.side, side) if side else None
+            L += [f"{J}timing () {{", f"{J}    related_pin : \"{a.pin}\";",
+                  f"{J}    timing_sense : {a.unate}_unate;", f"{J}    timing_type : combinational;"]
+            if when:
+                L += [f"{J}    when : \"{when}\";", f"{J}    sdf_cond : \"{when}\";"]
+            for t in TABLES:
+                rows = [[g["points"][(i, j)][t] for j in range(n2)] for i in range(n1)]
+                L += _table(t, f"whr_delay_{n1}x{n2}", res.slews, res.loads, rows, J + "    ")
+            L.append(f"{J}}}")
+        for g in mine:
+            a = g["arc"]
+            side = [p for p in spec.inputs if p in a.side]
+            when = minterm(a.side, side) if side else None
+            L += [f"{J}internal_power () {{", f"{J}    related_pin : \"{a.pin}\";"]
+            if when:
+                L.append(f"{J}    when : \"{when}\";")
+            for t in POWER:
+                rows = [[g["points"][(i, j)][t] for j in range(n2)] for i in range(n1)]
+                L += _table(t, f"whr_power_{n1}x{n2}", res.slews, res.loads, rows, J + "    ")
+            L.append(f"{J}}}")
+        L.append(f"{I}}}")
+    L.append("    }")
+    return L
+
+
+def atomic_write(path: Path, text: str) -> None:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+# ------------------------------------------------------------------ reader -----
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)      # simple and complex attributes
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, arg: str | None = None) -> list:
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def _lex(text: str):
+    pos = 0
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip():
+                raise WhrError(f"Liberty: cannot read near {text[pos:pos + 40]!r}")
+            return
+        pos = m.end()
+        if m[1] or m[3]:
+            continue
+        if m[2]:
+            yield ("str", m[2][1:-1])
+        elif m[4]:
+            yield ("p", m[4])
+        elif m[5]:
+            yield ("w", m[5])
+
+
+def read_liberty(path: Path) -> Group:
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise WhrError(f"{path}: cannot read ({e.strerror})") from None
+    toks = list(_lex(text))
+    pos = 0
+
+    def parse_group_body(g: Group):
+        nonlocal pos
+        while pos < len(toks):
+            k, v = toks[pos]
+            if (k, v) == ("p", "}"):
+                pos += 1
+                return
+            name = v
+            pos += 1
+            k2, v2 = toks[pos]
+            if (k2, v2) == ("p", ":"):
+                pos += 1
+                val = toks[pos][1]
+                pos += 1
+                if toks[pos] == ("p", ";"):
+                    pos += 1
+                g.attrs[name] = val
+            elif (k2, v2) == ("p", "("):
+                pos += 1
+                args = []
+                while toks[pos] != ("p", ")"):
+                    if toks[pos] != ("p", ","):
+                        args.append(toks[pos][1])
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == ("p", "{"):
+                    pos += 1
+                    sub = Group(name, args)
+                    g.groups.append(sub)
+                    parse_group_body(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ("p", ";"):
+                        pos += 1
+                    g.attrs.setdefault(name, args)
+            else:
+                raise WhrError(f"{path}: unexpected {v2!r} after {name!r}")
+        raise WhrError(f"{path}: unbalanced braces")
+
+    try:
+        root = Group("root", [])
+        parse_group_body_top = root
+        while pos < len(toks):
+            name = toks[pos][1]
+            pos += 1
+            if toks[pos] != ("p", "("):
+                raise WhrError(f"{path}: expected '(' after {name!r}")
+            pos += 1
+            args = []
+            while toks[pos] != ("p", ")"):
+                if toks[pos] != ("p", ","):
+                    args.append(toks[pos][1])
+                pos += 1
+            pos += 2          # ')' '{'
+            g = Group(name, args)
+            parse_group_body_top.groups.append(g)
+            parse_group_body(g)
+    except IndexError:
+        raise WhrError(f"{path}: truncated Liberty file") from None
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise WhrError(f"{path}: expected one library group, found {len(libs)}")
+    return libs[0]
+
+
+def table_of(g: Group) -> tuple:
+    """(index_1, index_2, rows) of a table group."""
+    def nums(s):
+        return [float(x) for x in s.replace("\\", " ").split(",") if x.strip()]
+    i1 = nums(g.attrs["index_1"][0])
+    i2 = nums(g.attrs["index_2"][0])
+    rows = [nums(r) for r in g.attrs["values"]]
+    return i1, i2, rows
+
+
+def bilinear(i1: list, i2: list, rows: list, x: float, y: float) -> float:
+    """Bilinear interpolation (linear extrapolation outside) as STA tools do."""
+    def bracket(ax, v):
+        k = 0
+        while k < len(ax) - 2 and v > ax[k + 1]:
+            k += 1
+        return k
+    a, b = bracket(i1, x), bracket(i2, y)
+    x0, x1, y0, y1 = i1[a], i1[a + 1], i2[b], i2[b + 1]
+    tx, ty = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    q00, q01, q10, q11 = rows[a][b], rows[a][b + 1], rows[a + 1][b], rows[a + 1][b + 1]
+    return (q00 * (1 - tx) * (1 - ty) + q01 * (1 - tx) * ty + q10 * tx * (1 - ty) + q11 * tx * ty)
