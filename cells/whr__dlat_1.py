@@ -14,6 +14,7 @@ from whr.chains import Island, build_chains
 KIND = "latch"
 FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
+KIT = "dlxtp_1"
 
 ISLANDS = [
     Island(n="GN MN0:GATE VGND", p="GN MP0:GATE VPWR"),

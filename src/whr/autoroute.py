@@ -40,6 +40,55 @@ def _box(x, y, hx, hy):
     return (x - hx, y - hy, x + hx, y + hy)
 
 
+class Store:
+    """Rectangles by net, with a bin index so spacing queries look only nearby."""
+    BIN = 920
+
+    def __init__(self):
+        self.by_net = {}
+        self.bins = {}
+
+    def _bins(self, r, grow=0):
+        b = self.BIN
+        for i in range((r[0] - grow) // b, (r[2] + grow) // b + 1):
+            for j in range((r[1] - grow) // b, (r[3] + grow) // b + 1):
+                yield (i, j)
+
+    def add(self, net, rect):
+        self.by_net.setdefault(net, []).append(rect)
+        for key in self._bins(rect):
+            self.bins.setdefault(key, []).append((net, rect))
+
+    def clear(self, net):
+        rects = self.by_net.pop(net, [])
+        for rect in rects:
+            for key in self._bins(rect):
+                lst = self.bins.get(key)
+                if lst:
+                    self.bins[key] = [e for e in lst if e[0] != net]
+
+    def near(self, rect, grow):
+        seen = set()
+        for key in self._bins(rect, grow):
+            for e in self.bins.get(key, ()):
+                if id(e) not in seen:
+                    seen.add(id(e))
+                    yield e
+
+    def items(self):
+        return self.by_net.items()
+
+    def get(self, net, default=()):
+        return self.by_net.get(net, default)
+
+    def copy(self):
+        new = Store()
+        for n, rs in self.by_net.items():
+            for r in rs:
+                new.add(n, r)
+        return new
+
+
 class _Terminal:
     def __init__(self, net, cands, x, li):
         self.net, self.cands, self.x, self.li = net, cands, x, li
@@ -67,12 +116,12 @@ class Router:
         self.mpad = (self.ms + r("met1.enclose_mcon_1dir"), self.ms + r("met1.enclose_mcon"))
         self.v1pad = (self.vs + r("via.met1_enclose_1dir"), self.vs + r("via.met1_enclose"))
         self.v2pad = (self.vs + r("met2.enclose_via"), self.vs + r("met2.enclose_via_1dir"))
-        self.shapes = {1: {n: [] for n in RAILS}, 2: {}}
+        self.shapes = {1: Store(), 2: Store()}
         H = self.t.height
         hw = nm(self.t["rails"]["met1_width"]) // 2
-        self.shapes[1]["VGND"].append((0, -hw, W, hw))
-        self.shapes[1]["VPWR"].append((0, H - hw, W, H + hw))
-        self.mcons, self.vias = {}, {}
+        self.shapes[1].add("VGND", (0, -hw, W, hw))
+        self.shapes[1].add("VPWR", (0, H - hw, W, H + hw))
+        self.mcons, self.vias = Store(), Store()
         self.terms: list[_Terminal] = []
         self._displaced = set()
 
@@ -167,13 +216,13 @@ class Router:
         rails and for contacts that unrouted terminals still need."""
         sp = self.space[layer]
         out = set()
-        for n, rs in self.shapes[layer].items():
-            if n != net and any(_dist(rect, o) < sp for o in rs):
+        for n, o in self.shapes[layer].near(rect, sp):
+            if n != net and n not in out and _dist(rect, o) < sp:
                 if n in RAILS:
                     return {self.HARD}
                 out.add(n)
-        if layer == 1:
-            for n, o, hard in ph:
+        if layer == 1 and ph:
+            for (n, hard), o in ph.near(rect, sp):
                 if n != net and _dist(rect, o) < sp:
                     if hard:
                         return {self.HARD}
@@ -182,8 +231,8 @@ class Router:
 
     def _cut_conflicts(self, store, rect, space, net):
         out = set()
-        for n, rs in store.items():
-            if any(_dist(rect, o) < space for o in rs):
+        for n, o in store.near(rect, space):
+            if _dist(rect, o) < space:
                 if n == net:
                     return {self.HARD}
                 out.add(n)
@@ -221,14 +270,14 @@ class Router:
         self.by_net = by_net
         span = lambda n: max(t.x for t in by_net[n]) - min(t.x for t in by_net[n])
         nets = sorted((n for n, ts in by_net.items() if len(ts) > 1), key=lambda n: (-span(n), n))
-        base = {layer: {n: list(v) for n, v in d.items()} for layer, d in self.shapes.items()}
+        base = {layer: d.copy() for layer, d in self.shapes.items()}
         rng = random.Random(1)
         err = None
         for attempt in range(restarts):
             order = list(nets)
             if attempt:
                 rng.shuffle(order)
-            self.shapes = {layer: {n: list(v) for n, v in d.items()} for layer, d in base.items()}
+            self.shapes = {layer: d.copy() for layer, d in base.items()}
             for term in self.terms:
                 term.chosen = None
             try:
@@ -244,7 +293,7 @@ class Router:
     def _negotiate(self, queue, by_net, max_routes):
         """A net may route through other nets' wires at a price that grows with each
         time they were ripped; the nets it crosses are ripped up and queued again."""
-        self.mcons, self.vias = {}, {}
+        self.mcons, self.vias = Store(), Store()
         self.history, self.paths, self.ripcount = {}, {}, {}
         routed = set()
         count = 0
@@ -268,9 +317,9 @@ class Router:
         for node in self.paths.pop(net, ()):       # PathFinder-style history on contested nodes
             self.history[node] = self.history.get(node, 0) + 1
         for layer in (1, 2):
-            self.shapes[layer][net] = []
-        self.mcons[net] = []
-        self.vias[net] = []
+            self.shapes[layer].clear(net)
+        self.mcons.clear(net)
+        self.vias.clear(net)
         for t in self.by_net[net]:
             if t.chosen:
                 self.history[t.chosen[1:]] = self.history.get(t.chosen[1:], 0) + 1
@@ -278,8 +327,12 @@ class Router:
 
     def _phantoms(self, net):
         """Contacts that unrouted terminals may still need: hard if it is their only one."""
-        return [(t.net, _box(x, self.y(k), *self.mpad), len(t.cands) == 1)
-                for t in self.terms if t.chosen is None and t.net != net for _, x, k in t.cands]
+        ph = Store()
+        for t in self.terms:
+            if t.chosen is None and t.net != net:
+                for _, x, k in t.cands:
+                    ph.add((t.net, len(t.cands) == 1), _box(x, self.y(k), *self.mpad))
+        return ph
 
     def _route_net(self, net, terms) -> set:
         ph = self._phantoms(net)
@@ -347,6 +400,11 @@ class Router:
             for dk in (-1, 1):
                 if k + dk in self._kset:
                     yield (2, x, k + dk), self.half
+            # met2 may also run along a track between S/D columns (the cell's OBS on
+            # met2): dearer than met1, used where met1 has no room left
+            for dx in (-2 * self.half, 2 * self.half):
+                if x + dx in self._x2set:
+                    yield (2, x + dx, k), 3 * self.half
             yield (1, x, k), 2 * self.half
 
     def _dijkstra(self, tree, goals, net, ph):
@@ -388,19 +446,19 @@ class Router:
             if u[0] != v[0]:
                 _, x, k = u
                 y = self.y(k)
-                self.vias.setdefault(net, []).append(_box(x, y, self.vs, self.vs))
-                self.shapes[1].setdefault(net, []).append(_box(x, y, *self.v1pad))
-                self.shapes[2].setdefault(net, []).append(_box(x, y, *self.v2pad))
+                self.vias.add(net, _box(x, y, self.vs, self.vs))
+                self.shapes[1].add(net, _box(x, y, *self.v1pad))
+                self.shapes[2].add(net, _box(x, y, *self.v2pad))
             else:
                 layer = u[0]
-                self.shapes[layer].setdefault(net, []).append(self._seg(layer, u[1:], v[1:]))
+                self.shapes[layer].add(net, self._seg(layer, u[1:], v[1:]))
 
     def _choose(self, term, node, net):
         term.chosen = node
         _, x, k = node
         y = self.y(k)
-        self.shapes[1].setdefault(net, []).append(_box(x, y, *self.mpad))
-        self.mcons.setdefault(net, []).append(_box(x, y, self.ms, self.ms))
+        self.shapes[1].add(net, _box(x, y, *self.mpad))
+        self.mcons.add(net, _box(x, y, self.ms, self.ms))
 
     # ------------------------------------------------------------ drawing ----
     def _fill_notches(self, layer, net, rects):
@@ -429,7 +487,7 @@ class Router:
                     continue
                 for rect in rects + self._fill_notches(layer, net, rects):
                     c.add(name, *rect, net)
-        for rects in self.vias.values():
+        for _, rects in self.vias.items():
             for v in rects:
                 c.add("via", *v)
         h = r("li.width") // 2
