@@ -104,7 +104,10 @@ class Router:
         b2 = self.t["band2"]
         self.levels = [nm(v) for v in b2["levels"]]
         t0, t1 = b2["tracks"]
-        self.tracks = list(range(t0, t1 + 1))
+        self.k0, self.k1 = t0, t1
+        self.nrows = getattr(cell, "rows", 1)
+        # track ids: row r, track k -> 100 r + k; row 1 is flipped about y = height
+        self.tracks = [100 * row + k for row in range(self.nrows) for k in range(t0, t1 + 1)]
         self.half = self.t.site_width // 2
         W = cell.width
         self.x1 = list(range(self.half, W - self.half + 1, self.half))
@@ -119,24 +122,37 @@ class Router:
         self.shapes = {1: Store(), 2: Store()}
         H = self.t.height
         hw = nm(self.t["rails"]["met1_width"]) // 2
-        self.shapes[1].add("VGND", (0, -hw, W, hw))
-        self.shapes[1].add("VPWR", (0, H - hw, W, H + hw))
+        for i in range(self.nrows + 1):
+            self.shapes[1].add("VGND" if i % 2 == 0 else "VPWR", (0, i * H - hw, W, i * H + hw))
         self.mcons, self.vias = Store(), Store()
+        for rect in cell.rects:         # rail straps already drawn (double-height cells)
+            if rect.net in RAILS and rect.layer in ("met1", "met2"):
+                self.shapes[1 if rect.layer == "met1" else 2].add(rect.net, rect.box)
+            elif rect.layer == "via":
+                self.vias.add("VGND", rect.box)
         self.terms: list[_Terminal] = []
         self._displaced = set()
 
-    def y(self, k):
-        return self.t.y_of(k)
+    def y(self, tid):
+        y = self.t.y_of(tid % 100)
+        return 2 * self.t.height - y if tid >= 100 else y
+
+    def _ys(self, row, y0, y1):
+        """A row-local y range in cell coordinates (row 1 is mirrored)."""
+        if row == 0:
+            return (y0, y1)
+        H2 = 2 * self.t.height
+        return (H2 - y1, H2 - y0)
 
     # ------------------------------------------------------------ terminals --
-    def add_device(self, placed: dict, kind: str):
+    def add_device(self, placed: dict, kind: str, row: int = 0):
         for x, y0, y1, net in placed["sd"]:
             if net is None or net in RAILS:
                 continue
-            k = self.tracks[0] if kind == "nmos" else self.tracks[-1]
-            self.terms.append(_Terminal(net, [(1, x, k)], x, (y0, y1)))
+            k = 100 * row + (self.k0 if kind == "nmos" else self.k1)
+            self.terms.append(_Terminal(net, [(1, x, k)], x, self._ys(row, y0, y1)))
 
-    def add_gates(self, nplaced: list, pplaced: list):
+    def add_gates(self, nplaced: list, pplaced: list, row: int = 0, rowcell: Cell | None = None):
         """Contact every gate column.  A column whose N and P gates carry one net gets one
         contact (level by the column's parity) landing on track 3, or 2 (L1) / 5 (L2);
         a split column (N and P gates on different nets) is handled by _split."""
@@ -147,7 +163,8 @@ class Router:
         for dev in pplaced:
             for g in dev["gate"]:
                 cols.setdefault(g[0], {})["p"] = g
-        c, r = self.c, self.r
+        self.row, self.rc = row, rowcell or self.c
+        c, r = self.rc, self.r
         for gx, gs in sorted(cols.items()):
             nets = {g[3] for g in gs.values()}
             if len(nets) == 1:
@@ -161,7 +178,8 @@ class Router:
                 c.add("poly", gx - c.template_l // 2, ybot, gx + c.template_l // 2, ytop, net)
                 li = self._gate_contact(gx, ly, net)
                 tracks = [3, 2] if lvl == 0 else [3, 5]
-                self.terms.append(_Terminal(net, [(1, gx, k) for k in tracks], gx, li))
+                self.terms.append(_Terminal(net, [(1, gx, 100 * row + k) for k in tracks], gx,
+                                            self._ys(row, *li)))
             else:
                 self._split(gx, gs, cols)
         return cols
@@ -171,18 +189,18 @@ class Router:
         on itself at the column's parity level, the other through a poly bar on the other
         level to a contact on a neighbouring half-column that has no gate (poly.2 and li.3
         then hold as for alternating on-gate contacts)."""
-        c, r = self.c, self.r
+        c, r = self.rc, self.r
         lh = c.template_l // 2
         s, e1 = r("licon.size"), r("licon.poly_enclose_1dir")
         lvl = (gx // self.half // 2) % 2
         on, off = ("n", "p") if lvl == 0 else ("p", "n")
         free = [x for x in (gx - 2 * self.half, gx + 2 * self.half)
-                if x not in cols and x not in self._displaced and 0 < x < c.width]
+                if x not in cols and (self.row, x) not in self._displaced and 0 < x < c.width]
         if not free:
             raise WhrError(f"{c.name}: split gate column x={gx/1000:.3f} um needs a gate-free "
                            f"neighbour half-column for its second contact (add a '=' spacer)")
         xd = free[0]
-        self._displaced.add(xd)
+        self._displaced.add((self.row, xd))
         for side, x, level in ((on, gx, lvl), (off, xd, 1 - lvl)):
             g = gs[side]
             ly = self.levels[level]
@@ -195,11 +213,12 @@ class Router:
                       ly + s + r("licon.poly_enclose"), g[3])
             li = self._gate_contact(x, ly, g[3])
             tracks = [3, 2] if level == 0 else [3, 5]
-            self.terms.append(_Terminal(g[3], [(1, x, k) for k in tracks], x, li))
+            self.terms.append(_Terminal(g[3], [(1, x, 100 * self.row + k) for k in tracks], x,
+                                        self._ys(self.row, *li)))
 
     def _gate_contact(self, gx, ly, net):
         """On-gate poly contact at level ly: licon, poly pad (licon.8/8a), li1 pad (li.5)."""
-        c, r = self.c, self.r
+        c, r = self.rc, self.r
         s = r("licon.size")
         e, e1 = r("licon.poly_enclose"), r("licon.poly_enclose_1dir")
         le = r("li.enclose_licon_1dir")
@@ -233,7 +252,7 @@ class Router:
         out = set()
         for n, o in store.near(rect, space):
             if _dist(rect, o) < space:
-                if n == net:
+                if n == net or n in RAILS:
                     return {self.HARD}
                 out.add(n)
         return out
@@ -261,7 +280,7 @@ class Router:
         return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else ())
 
     # ------------------------------------------------------------ routing ----
-    def route(self, restarts: int = 12, max_routes: int = 120):
+    def route(self, restarts: int = 10, max_routes: int = 80):
         """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
         then seeded shuffles) until one converges.  Deterministic."""
         by_net = {}
@@ -271,6 +290,7 @@ class Router:
         span = lambda n: max(t.x for t in by_net[n]) - min(t.x for t in by_net[n])
         nets = sorted((n for n, ts in by_net.items() if len(ts) > 1), key=lambda n: (-span(n), n))
         base = {layer: d.copy() for layer, d in self.shapes.items()}
+        self._base_vias = self.vias.copy()
         rng = random.Random(1)
         err = None
         for attempt in range(restarts):
@@ -293,7 +313,7 @@ class Router:
     def _negotiate(self, queue, by_net, max_routes):
         """A net may route through other nets' wires at a price that grows with each
         time they were ripped; the nets it crosses are ripped up and queued again."""
-        self.mcons, self.vias = Store(), Store()
+        self.mcons, self.vias = Store(), self._base_vias.copy()
         self.history, self.paths, self.ripcount = {}, {}, {}
         routed = set()
         count = 0
@@ -303,7 +323,7 @@ class Router:
             if count > max_routes:
                 raise WhrError(f"{self.c.name}: router gave up after {max_routes} net routes "
                                f"(still open: {', '.join(sorted(set(queue) | {net}))}); place devices differently")
-            self.penalty = 10 * self.half
+            self.penalty = 60 * self.half
             ripped = self._route_net(net, by_net[net])
             routed.add(net)
             for r_ in sorted(x for x in ripped if not isinstance(x, tuple)):
@@ -392,14 +412,18 @@ class Router:
                     yield (1, x + dx, k), self.half
             # vertical met1 walls off the horizontal tracks: dearer than a met2 jump
             for dk in (-1, 1):
-                if k + dk in self._kset:
+                if k + dk in self._kset and (k + dk) // 100 == k // 100:
                     yield (1, x, k + dk), 4 * self.half
             if x in self._x2set:
                 yield (2, x, k), 2 * self.half
         else:
             for dk in (-1, 1):
-                if k + dk in self._kset:
+                if k + dk in self._kset and (k + dk) // 100 == k // 100:
                     yield (2, x, k + dk), self.half
+            if k % 100 == self.k1:      # met2 over the shared VPWR rail into the other row
+                other = k + 100 if k < 100 else k - 100
+                if other in self._kset:
+                    yield (2, x, other), 4 * self.half
             # met2 may also run along a track between S/D columns (the cell's OBS on
             # met2): dearer than met1, used where met1 has no room left
             for dx in (-2 * self.half, 2 * self.half):
@@ -487,7 +511,9 @@ class Router:
                     continue
                 for rect in rects + self._fill_notches(layer, net, rects):
                     c.add(name, *rect, net)
-        for _, rects in self.vias.items():
+        for n, rects in self.vias.items():
+            if n in RAILS:
+                continue
             for v in rects:
                 c.add("via", *v)
         h = r("li.width") // 2
@@ -513,14 +539,16 @@ class Router:
         raise WhrError(f"{self.c.name}: no terminal on net {net}")
 
 
-def autoroute(cell: Cell, nmos: list, pmos: list) -> Router:
+def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None) -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
-    (use .li_of(net) for pin shapes)."""
+    (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
+    multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later)."""
     rt = Router(cell)
-    for d in nmos:
-        rt.add_device(d, "nmos")
-    for d in pmos:
-        rt.add_device(d, "pmos")
-    rt.add_gates(nmos, pmos)
+    for row, (rc, ns, ps) in enumerate(rows or [(cell, nmos, pmos)]):
+        for d in ns:
+            rt.add_device(d, "nmos", row)
+        for d in ps:
+            rt.add_device(d, "pmos", row)
+        rt.add_gates(ns, ps, row, rc)
     rt.route()
     return rt

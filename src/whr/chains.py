@@ -31,6 +31,7 @@ class Island:
     p: str = ""
     n_shift: int = 0      # columns the nfet chain starts after the island's first column
     p_shift: int = 0      # (a transmission gate puts its pfet one column after its nfet)
+    gap_after: int = 0    # extra empty columns after the island (routing room)
 
 
 def parse(spec: str, where: str):
@@ -76,10 +77,8 @@ def island_gap(t) -> int:
     return math.ceil((2 * ext + r("diff.space")) / t.site_width)
 
 
-def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
-                 gaps: list | None = None, cls: str = "CORE") -> Cell:
-    """Place the islands, tie rails, route; pins = {net: 'input'|'output'}."""
-    where = f"{name}"
+def _layout_row(t, islands, where, gaps=None):
+    """Parse a row's islands and give each its first column; -> (parsed, cols, last col)."""
     parsed = [(parse(i.n, where), parse(i.p, where)) for i in islands]
     gap = island_gap(t)
     cols, col = [], 1
@@ -87,15 +86,12 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         cols.append(col)
         isl = islands[k]
         length = max(len(pn[0]) + isl.n_shift if pn[0] else 0, len(pp[0]) + isl.p_shift if pp[0] else 0)
-        extra = gaps[k] if gaps and k < len(gaps) else 0
+        extra = gaps[k] if gaps and k < len(gaps) else isl.gap_after
         col += length - 1 + gap + extra
-    last = col - gap                                  # last S/D column + 0
-    r = rules()
-    ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
-    edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
-    sites = math.ceil((t.x_of(last) + ext + edge) / t.site_width)
-    c = Cell(name, t, width=sites * t.site_width, band=2, cls=cls)
-    row_furniture(c)
+    return parsed, cols, col - gap
+
+
+def _place_row(t, rc, islands, parsed, cols, widths, default_w):
     nplaced, pplaced = [], []
     for (pn, pp), col, isl in zip(parsed, cols, islands):
         for (sd, gates, labels), kind, out, shift in ((pn, "nmos", nplaced, isl.n_shift),
@@ -104,12 +100,56 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
                 continue
             ws = [widths.get(lab or _owner(labels, i), default_w[kind]) for i, lab in enumerate(labels)]
             first = next(lab for lab in labels if lab)
-            out.append(Mos(first, kind, ws, col=col + shift, gates=gates, sd=sd, names=labels).place(c))
-    tie_rails(c, *nplaced, *pplaced)
-    rt = autoroute(c, nplaced, pplaced)
+            out.append(Mos(first, kind, ws, col=col + shift, gates=gates, sd=sd, names=labels).place(rc))
+    tie_rails(rc, *nplaced, *pplaced)
+    return nplaced, pplaced
+
+
+def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
+                 gaps: list | None = None, cls: str = "CORE", rows: list | None = None) -> Cell:
+    """Place the islands, tie rails, route; pins = {net: 'input'|'output'}.  rows = [row 0
+    islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
+    two sharing the VPWR rail; the two VGND rails are joined by a met2 strap)."""
+    rows = rows or [islands]
+    laid = [_layout_row(t, isl, f"{name} row {r}", gaps if r == 0 else None) for r, isl in enumerate(rows)]
+    r = rules()
+    ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
+    edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
+    sites = max(math.ceil((t.x_of(last) + ext + edge) / t.site_width) for _, _, last in laid)
+    if len(rows) == 2:
+        sites += 1                                    # room for the VGND strap at the left edge
+    W = sites * t.site_width
+    c = Cell(name, t, width=W, band=2, cls=cls, rows=len(rows))
+    row_cells, placed = [], []
+    shift = 1 if len(rows) == 2 else 0
+    for k, ((parsed, cols, _), isl) in enumerate(zip(laid, rows)):
+        rc = Cell(f"{name}_row{k}", t, width=W, band=2)
+        row_furniture(rc)
+        ns, ps = _place_row(t, rc, isl, parsed, [col + shift for col in cols], widths, default_w)
+        row_cells.append(rc)
+        placed.append((rc, ns, ps))
+    if len(rows) == 2:
+        _vgnd_strap(c)
+    rt = autoroute(c, None, None, rows=placed)
+    for k, rc in enumerate(row_cells):
+        c.merge(rc, None if k == 0 else t.height)
     for net, direction in pins.items():
         c.pin(net, "li1", rt.li_of(net), direction=direction)
     return c
+
+
+def _vgnd_strap(c: Cell):
+    """Join the two VGND rails of a double-height cell with met2 at the left edge (vias on
+    the rails; the strap crosses the shared VPWR rail on met2)."""
+    r, t = rules(), c.template
+    x = t.site_width // 2
+    vs = r("via.size") // 2
+    e1, e = r("met2.enclose_via_1dir"), r("met2.enclose_via")
+    w = r("met2.width") // 2
+    for y in (0, 2 * t.height):
+        c.add("via", x - vs, y - vs, x + vs, y + vs)
+        c.add("met2", x - vs - e, y - vs - e1, x + vs + e, y + vs + e1, "VGND")
+    c.add("met2", x - w, 0, x + w, 2 * t.height, "VGND")
 
 
 def _owner(labels, i):

@@ -3,6 +3,8 @@
 The array has three rows that share rails (row 0 as drawn, row 1 flipped above sharing
 VPWR, row 2 flipped below sharing VGND); row 0 mirrors every second cell in X, and
 taps are inserted so no diffusion is further than the tap distance from a tap.
+Double-height cells go in two more row pairs above (pair 3 as drawn on row 1's VGND,
+pair 4 mirrored above it), with a tap in each of their rows.
 """
 from __future__ import annotations
 
@@ -33,9 +35,12 @@ def wrap_name(name: str) -> str:
 def wrap(cell: Cell, g: gdstk.Cell, gtap: gdstk.Cell, tap: Cell) -> gdstk.Cell:
     """tap | cell | tap, with the cell's signal pins copied up as top-level ports."""
     w = gdstk.Cell(wrap_name(cell.name))
-    w.add(_ref(gtap, 0, 0))
+    H = tap.template.height
     w.add(_ref(g, tap.width, 0))
-    w.add(_ref(gtap, tap.width + cell.width, 0))
+    for x in (0, tap.width + cell.width):
+        w.add(_ref(gtap, x, 0))
+        if cell.rows == 2:                       # the upper row of a double-height cell
+            w.add(_ref(gtap, x, 2 * H, flip_row=True))
     lmap = layers()
     for p in cell.pins:
         if p.layer != "met1" and p.use != "signal":
@@ -56,30 +61,45 @@ def array(cells: list, gcells: dict, tap: Cell, name: str, max_run_um: float = 1
     """Three abutting rows of every cell; returns the gdstk cell and its width (nm)."""
     H = tap.template.height
     a = gdstk.Cell(name)
-    logic = [c for c in cells if c.name != TAP]
+    logic = [c for c in cells if c.name != TAP and c.rows == 1]
+    double = [c for c in cells if c.rows == 2]
     width = 0
     placed = []      # (cell name, row)
-    for row, (y, flip) in enumerate(((0, False), (2 * H, True), (0, True))):
+
+    def taps(x, y, flip, row, n):
+        # one tap per row the cell spans: a pair flipped as a whole has its upper tap as
+        # drawn and its lower one flipped
+        for k in range(n):
+            ty, tflip = y, flip
+            if k == 1:                      # the pair's second row, mirrored against the first
+                ty, tflip = (y - 2 * H, False) if flip else (y + 2 * H, True)
+            a.add(_ref(gcells[TAP], x, ty, flip_row=tflip))
+            placed.append((TAP, row))
+
+    rows = [(0, False, logic, 1), (2 * H, True, logic, 1), (0, True, logic, 1)]
+    if double:
+        rows += [(2 * H, False, double, 2), (6 * H, True, double, 2)]
+    for row, (y, flip, members, n) in enumerate(rows):
         x = 0
         run = 0
-        a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width
-        placed.append((TAP, row))
-        for i, c in enumerate(logic):
+        taps(x, y, flip, row, n); x += tap.width
+        for i, c in enumerate(members):
             if run + c.width > nm(max_run_um):
-                a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width; run = 0
-                placed.append((TAP, row))
-            mirror = (row == 0 and i % 2 == 1)
+                taps(x, y, flip, row, n); x += tap.width; run = 0
+            mirror = (row in (0, 3) and i % 2 == 1)
             a.add(_ref(gcells[c.name], x, y, flip_row=flip, mirror_x=mirror, width=c.width))
             x += c.width; run += c.width
             placed.append((c.name, row))
-        a.add(_ref(gcells[TAP], x, y, flip_row=flip)); x += tap.width
-        placed.append((TAP, row))
+        taps(x, y, flip, row, n); x += tap.width
         width = max(width, x)
     # rail ports, so the array's LVS has pins to match (names as in signoff.array_cdl)
     l, d = layers()["met1"]["pin"]
     lt, dt = layers()["met1"]["label"]
     hw = nm(tap.template["rails"]["met1_width"]) // 2
-    for name, y in (("VGND", 0), ("VPWR_A", H), ("VPWR_B", -H)):
+    ports = [("VGND", 0), ("VPWR_A", H), ("VPWR_B", -H)]
+    if double:
+        ports += [("VPWR_C", 3 * H), ("VPWR_D", 5 * H)]
+    for name, y in ports:
         a.add(gdstk.rectangle((0, (y - hw) * UM), (tap.width * UM, (y + hw) * UM), layer=l, datatype=d))
         a.add(gdstk.Label(name, (tap.width / 2 * UM, y * UM), layer=lt, texttype=dt))
     return a, width, placed

@@ -64,6 +64,7 @@ class Cell:
     width: int = 0              # nm, whole sites
     cls: str = "CORE"           # LEF CLASS
     band: int = 1               # 1: one poly-contact level (hand-routed); 2: two levels, auto-routed
+    rows: int = 1               # 2: a double-height cell (row 1 mirrored above row 0, sharing VPWR)
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     pins: list = field(default_factory=list)
@@ -84,6 +85,26 @@ class Cell:
     def template_l(self) -> int:
         """Drawn gate length of the template (nm)."""
         return int(round(self.template["devices"]["l"] * 1000))
+
+    @property
+    def height(self) -> int:
+        return self.rows * self.template.height
+
+    def merge(self, other: "Cell", mirror_about: int | None = None):
+        """Add another cell's geometry (a row built on its own); mirror_about = y of the
+        mirror line for a flipped row (y -> 2 * mirror_about - y)."""
+        f = (lambda y: y) if mirror_about is None else (lambda y: 2 * mirror_about - y)
+        for r in other.rects:
+            self.add(r.layer, r.x0, f(r.y0), r.x1, f(r.y1), r.net)
+        for lab in other.labels:
+            self.label(lab.layer, lab.text, lab.x, f(lab.y))
+        have = {(p.name, p.rect) for p in self.pins}
+        for p in other.pins:
+            x0, y0, x1, y1 = p.rect
+            rect = (x0, min(f(y0), f(y1)), x1, max(f(y0), f(y1)))
+            if (p.name, rect) not in have:
+                self.pin(p.name, p.layer, rect, p.use, p.direction)
+        self.devices += other.devices
 
     @property
     def sites(self) -> int:

@@ -1,7 +1,9 @@
 """Finding and building cell sources: cells/whr__<name>_<drive>.py, each with build(t) -> Cell."""
 from __future__ import annotations
 
+import hashlib
 import importlib.util
+import pickle
 from pathlib import Path
 
 from .errors import WhrError
@@ -36,11 +38,41 @@ def load_source(name: str):
     return mod
 
 
+def _fingerprint(name: str, template) -> str:
+    """Hash of everything a built model depends on: the cell source, the generator
+    package, the template and the rule table."""
+    h = hashlib.sha256()
+    files = [source_path(name), Path(template.path)] + sorted((ROOT / "src" / "whr").glob("*.py")) \
+        + sorted((ROOT / "rules").glob("*.yaml")) + sorted(CELLS.glob("*.py"))
+    for f in files:
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
 def build(name: str, template) -> Cell:
+    """Build a cell's model on a template; routed cells take seconds, so a model is cached
+    under build/<template>/models/ keyed by a hash of its inputs."""
+    cache = ROOT / "build" / template.name / "models" / f"{Path(name).stem}.pkl"
+    key = _fingerprint(name, template)
+    if cache.exists():
+        try:
+            stored_key, cell = pickle.loads(cache.read_bytes())
+            if stored_key == key:
+                cell.template = template
+                return cell
+        except Exception:
+            pass
     mod = load_source(name)
     cell = mod.build(template)
     if cell.width % template.site_width:
         raise WhrError(f"{source_path(name)}: width {cell.width} nm is not a whole number of sites")
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cache.with_suffix(".tmp")
+    t = cell.template
+    cell.template = None
+    tmp.write_bytes(pickle.dumps((key, cell)))
+    cell.template = t
+    tmp.replace(cache)
     return cell
 
 

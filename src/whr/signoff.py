@@ -38,9 +38,10 @@ def magic_cells_script(cells, t, gds: Path) -> str:
         for p in c.pins:
             cls = {"input": "input", "output": "output", "inout": "bidirectional"}[p.direction]
             L += [f"port {p.name} use {p.use}", f"port {p.name} class {cls}"]
-        L += [f"property LEFclass {{{c.cls}}}", f"property LEFsite {t.site}",
+        site = t.site if c.rows == 1 else t["row"]["site_double"]
+        L += [f"property LEFclass {{{c.cls}}}", f"property LEFsite {site}",
               f"property LEFsymmetry {{{t['row']['symmetry']}}}",
-              f'property FIXED_BBOX "0um 0um {um(c.width)} {um(t.height)}"']
+              f'property FIXED_BBOX "0um 0um {um(c.width)} {um(c.height)}"']
     L += ["file mkdir mag", "cd mag", "writeall force", "cd .."]
     return "\n".join(L) + "\n"
 
@@ -80,10 +81,10 @@ def wrap_cdl(cell, cdl_text: str, tap_pins: list) -> str:
     sig = [p for p in pins if p not in ("VPWR", "VGND", "VPB", "VNB")]
     body = {"VPB": "VPWR", "VNB": "VGND"}
     tp = " ".join(body.get(p, p) for p in tap_pins)
+    taps = "".join(f"XT{k} {tp} {TAP}\n" for k in range(2 * cell.rows))
     return (f".SUBCKT {wrap_name(cell.name)} {' '.join(sig)} VGND VPWR\n"
-            f"XT0 {tp} {TAP}\n"
-            f"XC {' '.join(body.get(p, p) for p in pins)} {cell.name}\n"
-            f"XT1 {tp} {TAP}\n.ENDS\n")
+            f"{taps}"
+            f"XC {' '.join(body.get(p, p) for p in pins)} {cell.name}\n.ENDS\n")
 
 
 def subckt_pins(cdl_text: str, name: str) -> list:
@@ -96,8 +97,9 @@ def subckt_pins(cdl_text: str, name: str) -> list:
 def array_cdl(placed: list, cdl_texts: dict, tag: str) -> str:
     """Schematic of the abutment array, written from its placement list.  Rows 0 and 1
     share VPWR; rows 0 and 2 share VGND; every VGND is also the substrate, so one net."""
-    vpwr = {0: "VPWR_A", 1: "VPWR_A", 2: "VPWR_B"}
-    lines = [f".SUBCKT {tag}__array VGND VPWR_A VPWR_B"]
+    vpwr = {0: "VPWR_A", 1: "VPWR_A", 2: "VPWR_B", 3: "VPWR_C", 4: "VPWR_D"}
+    ports = ["VGND"] + sorted({vpwr[row] for _, row in placed})
+    lines = [f".SUBCKT {tag}__array {' '.join(ports)}"]
     for k, (name, row) in enumerate(placed):
         conn = {"VPWR": vpwr[row], "VPB": vpwr[row], "VGND": "VGND", "VNB": "VGND"}
         pins = subckt_pins(cdl_texts[name], name)
