@@ -16,9 +16,11 @@ KIND = "celem"
 FUNCTION = {"Q": "C(!A,!B,!C)"}       # Muller C-element of the inverted inputs
 CELEM = {"inputs": ["A", "B", "C"], "inverting": True}
 
-ISLANDS = [Island(
-    n="VGND N7:A . N8:B . N9:C Q = Q NQ:qi z = z N7b:A VGND N8b:B z N9b:C VGND = VGND MNI:Q qi",
-    p="w P7b:A . P8b:B . P9b:C Q = Q PQ:qi w = w P7:A VPWR P8:B w P9:C VPWR = VPWR MPI:Q qi")]
+ISLANDS = [
+    Island(n="VGND N7:A . N8:B . N9:C Q", p="w P7b:A . P8b:B . P9b:C Q"),              # the stacks
+    Island(n="Q NQ:qi z N7b:A VGND N8b:B z N9b:C VGND", p="Q PQ:qi w P7:A VPWR P8:B w P9:C VPWR"),
+    Island(n="VGND MNI:Q qi", p="VPWR MPI:Q qi"),                                      # qi = !Q
+]
 
 
 def build(t, name="whr__cel3_1"):

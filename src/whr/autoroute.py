@@ -230,7 +230,7 @@ class Router:
     # ------------------------------------------------------------ checks -----
     HARD = "<hard>"
 
-    def _conflicts(self, layer, rect, net, ph=()):
+    def _conflicts(self, layer, rect, net, ph=None):
         """Nets whose shapes on `layer` come closer than the spacing rule; HARD for the
         rails and for contacts that unrouted terminals still need."""
         sp = self.space[layer]
@@ -240,7 +240,7 @@ class Router:
                 if n in RAILS:
                     return {self.HARD}
                 out.add(n)
-        if layer == 1 and ph:
+        if layer == 1 and ph is not None:
             for (n, hard), o in ph.near(rect, sp):
                 if n != net and _dist(rect, o) < sp:
                     if hard:
@@ -277,10 +277,10 @@ class Router:
                     | self._conflicts(2, _box(x, y, *self.v2pad), net)
                     | self._cut_conflicts(self.vias, _box(x, y, self.vs, self.vs), self.r("via.space"), net))
         layer = u[0]
-        return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else ())
+        return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else None)
 
     # ------------------------------------------------------------ routing ----
-    def route(self, restarts: int = 10, max_routes: int = 80):
+    def route(self, restarts: int = 3, max_routes: int = 80):
         """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
         then seeded shuffles) until one converges.  Deterministic."""
         by_net = {}
@@ -301,7 +301,16 @@ class Router:
             for term in self.terms:
                 term.chosen = None
             try:
-                self._negotiate(order, by_net, max_routes)
+                self._pathfinder(order, by_net)
+                break
+            except WhrError as e:
+                err = e
+            # fall back to greedy rip-up and reroute from the same order
+            self.shapes = {layer: d.copy() for layer, d in base.items()}
+            for term in self.terms:
+                term.chosen = None
+            try:
+                self._negotiate(list(order), by_net, max_routes)
                 break
             except WhrError as e:
                 err = e
@@ -309,6 +318,65 @@ class Router:
             raise err
         self._draw()
         return by_net
+
+    def _pathfinder(self, order, by_net, iters: int = 60):
+        """Negotiated congestion (PathFinder): every round reroutes every net; a net may
+        cross other nets' wires at a present-sharing price that doubles each round, and
+        every contested node keeps a history cost, until a round ends with no conflict."""
+        self.mcons, self.vias = Store(), self._base_vias.copy()
+        self.history, self.paths, self.ripcount, self.edges = {}, {}, {}, {}
+        self.pf = True
+        for it in range(iters):
+            self.pres = self.half * (1.3 ** it)
+            for net in order:
+                self._unroute(net)
+                self._route_net(net, by_net[net])
+            bad = self._contested(order, by_net)
+            if not bad:
+                self.pf = False
+                return
+            for node in bad:
+                self.history[node] = self.history.get(node, 0) + 1
+        self.pf = False
+        raise WhrError(f"{self.c.name}: router did not converge in {iters} rounds "
+                       f"({len(bad)} contested nodes); place devices differently")
+
+    def _unroute(self, net):
+        for layer in (1, 2):
+            self.shapes[layer].clear(net)
+        self.mcons.clear(net)
+        self.vias.clear(net)
+        self.paths.pop(net, None)
+        self.edges.pop(net, None)
+        for t in self.by_net[net]:
+            t.chosen = None
+
+    def _contested(self, order, by_net):
+        """Nodes where a net's wires or contacts still break spacing to another net."""
+        def others(store, rect, space, net):
+            return any(n != net and _dist(rect, o) < space for n, o in store.near(rect, space))
+
+        bad = set()
+        for net in order:
+            for u, v in self.edges.get(net, ()):
+                if u[0] != v[0]:
+                    _, x, k = u
+                    y = self.y(k)
+                    hit = (self._conflicts(1, _box(x, y, *self.v1pad), net)
+                           or self._conflicts(2, _box(x, y, *self.v2pad), net)
+                           or others(self.vias, _box(x, y, self.vs, self.vs), self.r("via.space"), net))
+                else:
+                    hit = self._conflicts(u[0], self._seg(u[0], u[1:], v[1:]), net)
+                if hit:
+                    bad.add(v[1:])
+            for t in by_net[net]:
+                if t.chosen:
+                    _, x, k = t.chosen
+                    y = self.y(k)
+                    if self._conflicts(1, _box(x, y, *self.mpad), net) or \
+                            others(self.mcons, _box(x, y, self.ms, self.ms), self.r("mcon.space"), net):
+                        bad.add(t.chosen[1:])
+        return bad
 
     def _negotiate(self, queue, by_net, max_routes):
         """A net may route through other nets' wires at a price that grows with each
@@ -361,12 +429,16 @@ class Router:
         best = None
         for cand in first.cands:
             conf = self._term_conf(cand, net, ph)
-            if self.HARD not in conf and (best is None or len(conf) < len(best[1])):
-                best = (cand, conf)
+            if self.HARD in conf:
+                continue
+            price = sum(self._price(n) for n in conf) + self.history.get(cand[1:], 0) * self._hist_w()
+            if best is None or price < best[2]:
+                best = (cand, conf, price)
         if best is None:
             raise WhrError(f"{self.c.name}: net {net}: no room for its contact at x={first.x/1000:.3f} um")
         ripped |= best[1]
-        self._strip(best[1])
+        if not getattr(self, "pf", False):
+            self._strip(best[1])
         self._choose(first, best[0], net)
         tree = {best[0]}
         todo = list(terms[1:])
@@ -386,17 +458,24 @@ class Router:
             term, tconf = goals[path[-1]]
             conf = conf | tconf
             ripped |= conf
-            self._strip(conf)
+            if not getattr(self, "pf", False):
+                self._strip(conf)
             self._choose(term, path[-1], net)
             self._commit(path, net)
             tree.update(path)
             todo.remove(term)
         return ripped
 
+    def _hist_w(self):
+        """History weight: grows with the present price, as PathFinder's (b + h) * p."""
+        return (self.pres if getattr(self, "pf", False) else 4 * self.half) * 0.5
+
     def _price(self, n):
-        """Cost of routing through net n's wires: grows with each time n was ripped."""
+        """Cost of routing through net n's wires (PathFinder: the present-sharing price)."""
         if isinstance(n, tuple):
             return 4 * self.half
+        if getattr(self, "pf", False):
+            return self.pres
         return self.penalty * (1 + self.ripcount.get(n, 0)) ** 2
 
     def _strip(self, nets):
@@ -448,15 +527,15 @@ class Router:
                     path.append(prev[path[-1]])
                 return path[::-1], conf
             for v, cost in self._neighbours(u):
-                nd = d + cost + self.history.get(v[1:], 0) * 4 * self.half
+                nd = d + cost + self.history.get(v[1:], 0) * self._hist_w()
                 if nd >= dist.get(v, math.inf):
                     continue
                 conf = self._edge_conf(u, v, net, ph)
                 if self.HARD in conf:
                     continue
                 nd += sum(self._price(n) for n in conf)
-                if u in goals and u not in tree:
-                    pass
+                if v in goals:           # the terminal's own contact has a price too
+                    nd += sum(self._price(n) for n in goals[v][1])
                 if nd < dist.get(v, math.inf):
                     dist[v] = nd
                     prev[v] = u
@@ -466,6 +545,8 @@ class Router:
 
     def _commit(self, path, net):
         self.paths.setdefault(net, []).extend(p[1:] for p in path)
+        if hasattr(self, "edges"):
+            self.edges.setdefault(net, []).extend(zip(path, path[1:]))
         for u, v in zip(path, path[1:]):
             if u[0] != v[0]:
                 _, x, k = u
