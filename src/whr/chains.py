@@ -24,6 +24,11 @@ from .layout import Cell
 from .route import tie_rails
 from .rules import rules
 
+# Hook for whr.retarget / whr.compact (None = build as written): a callable
+# (t, name, rows, widths, default_w, gaps) -> (rows, widths, gaps) that may rewrite the
+# islands (re-folded fingers, compacted gaps) before they are placed.
+REWRITE = None
+
 
 @dataclass
 class Island:
@@ -111,6 +116,8 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
     two sharing the VPWR rail; the two VGND rails are joined by a met2 strap)."""
     rows = rows or [islands]
+    if REWRITE is not None:
+        rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
     laid = [_layout_row(t, isl, f"{name} row {r}", gaps if r == 0 else None) for r, isl in enumerate(rows)]
     r = rules()
     ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
@@ -120,6 +127,9 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         sites += 1                                    # room for the VGND strap at the left edge
     W = sites * t.site_width
     c = Cell(name, t, width=W, band=2, cls=cls, rows=len(rows))
+    # the placement as built (for retarget/compact/audit): islands, widths, first columns
+    c.chain = {"rows": rows, "widths": widths, "default_w": default_w, "gaps": gaps,
+               "cols": [cols for _, cols, _ in laid], "shift": 1 if len(rows) == 2 else 0}
     row_cells, placed = [], []
     shift = 1 if len(rows) == 2 else 0
     for k, ((parsed, cols, _), isl) in enumerate(zip(laid, rows)):

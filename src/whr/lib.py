@@ -42,9 +42,16 @@ def merged_lef(lef_dir: Path, names: list) -> str:
 
 
 def collected_cdl(names: list, tname: str) -> str:
-    parts = [f"* whr_{tname}: hand-written schematics of every cell (cells/*.cdl)\n"]
+    from .template import Template
+    t = Template.load(tname)
+    if all(library.drawn_on(n) == tname for n in names):
+        head = f"* whr_{tname}: hand-written schematics of every cell (cells/*.cdl)\n"
+    else:   # a retargeted library: whr.retarget.target_cdl derives them from the hand CDL
+        head = (f"* whr_{tname}: schematics of every cell, derived from the hand-written cells/*.cdl\n"
+                f"* by whr.retarget.target_cdl (device model substitution, re-folded fingers)\n")
+    parts = [head]
     for n in names:
-        parts.append(library.cdl_path(n).read_text().rstrip() + "\n")
+        parts.append(library.cdl_path(n, t).read_text().rstrip() + "\n")
     return "\n".join(parts)
 
 

@@ -38,12 +38,24 @@ def load_source(name: str):
     return mod
 
 
+DRAWN_ON = "hd272"     # the template the cell sources are drawn on (a source may set TEMPLATE)
+
+
+def drawn_on(name: str) -> str:
+    """Name of the template cell `name` is drawn on; on any other template the cell is
+    retargeted (whr.retarget) from this one."""
+    return getattr(load_source(name), "TEMPLATE", DRAWN_ON)
+
+
 def _fingerprint(name: str, template) -> str:
     """Hash of everything a built model depends on: the cell source, the generator
-    package, the template and the rule table."""
+    package, the template (and the source template of a retargeted cell) and the rule table."""
     h = hashlib.sha256()
     files = [source_path(name), Path(template.path)] + sorted((ROOT / "src" / "whr").glob("*.py")) \
         + sorted((ROOT / "rules").glob("*.yaml")) + sorted(CELLS.glob("*.py"))
+    src = drawn_on(name)
+    if src != template.name:
+        files.append(ROOT / "templates" / f"{src}.yaml")
     for f in files:
         h.update(f.read_bytes())
     return h.hexdigest()[:16]
@@ -62,8 +74,12 @@ def build(name: str, template) -> Cell:
                 return cell
         except Exception:
             pass
-    mod = load_source(name)
-    cell = mod.build(template)
+    src = drawn_on(name)
+    if src != template.name:         # drawn on another template: retarget (issue 6)
+        from .retarget import retarget
+        cell = retarget(name, src, template).cell
+    else:
+        cell = build_native(name, template)
     if cell.width % template.site_width:
         raise WhrError(f"{source_path(name)}: width {cell.width} nm is not a whole number of sites")
     cache.parent.mkdir(parents=True, exist_ok=True)
@@ -76,5 +92,17 @@ def build(name: str, template) -> Cell:
     return cell
 
 
-def cdl_path(name: str) -> Path:
-    return CELLS / f"{Path(name).stem}.cdl"
+def build_native(name: str, template) -> Cell:
+    """Evaluate the cell source on `template` as written (no cache, no retargeting)."""
+    return load_source(name).build(template)
+
+
+def cdl_path(name: str, template=None) -> Path:
+    """The schematic for LVS: the hand CDL in cells/ on the template the cell is drawn
+    on (or template=None); on another template the CDL whr.retarget derives from it."""
+    hand = CELLS / f"{Path(name).stem}.cdl"
+    if template is None or not (CELLS / f"{Path(name).stem}.py").exists() \
+            or drawn_on(name) == template.name:
+        return hand
+    from .retarget import target_cdl_path
+    return target_cdl_path(name, template)

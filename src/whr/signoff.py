@@ -189,12 +189,12 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
     mcount, mwhy = parse_magic(log)
 
     cdl = dict(cdl or {})
-    tap_cdl = cdl.get(TAP, library.cdl_path(TAP))
+    tap_cdl = cdl.get(TAP) or library.cdl_path(TAP, t)
     tap_pins = subckt_pins(Path(tap_cdl).read_text(), TAP)
     pairs = []
     (work / "sch").mkdir(exist_ok=True)
     for c in cells:
-        sch = Path(cdl.get(c.name, library.cdl_path(c.name)))
+        sch = Path(cdl.get(c.name) or library.cdl_path(c.name, t))
         if not sch.exists():
             raise WhrError(f"{sch}: hand schematic missing for {c.name}")
         pairs.append((c.name, work / "spice" / f"{c.name}.spice", sch, work / "lvs" / f"{c.name}.out"))
@@ -204,7 +204,7 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
         wsch.write_text(text + "\n" + tap_text + "\n" + wrap_cdl(c, text, tap_pins))
         pairs.append((wrap_name(c.name), work / "spice" / f"{wrap_name(c.name)}.spice", wsch,
                       work / "lvs" / f"{wrap_name(c.name)}.out"))
-    texts = {c.name: Path(cdl.get(c.name, library.cdl_path(c.name))).read_text() for c in cells}
+    texts = {c.name: Path(cdl.get(c.name) or library.cdl_path(c.name, t)).read_text() for c in cells}
     asch = work / "sch" / f"{tag}__array.cdl"
     asch.write_text("\n".join(texts.values()) + "\n" + array_cdl(placed, texts, tag))
     pairs.append((f"{tag}__array", work / "spice" / f"{tag}__array.spice", asch,

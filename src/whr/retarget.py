@@ -1,0 +1,183 @@
+"""Retargeting a cell from the template it is drawn on to another one (issue 6).
+
+    res = retarget("whr__xor2_1", "hd272", Template.load("templates/hs333.yaml"))
+    res.cell          # the model on the target template
+    res.write_mag()   # build/<target>/retarget/<cell>/mag/<cell>.mag (+ gds/<cell>.gds)
+
+What happens:
+  * the cell source is evaluated on the target template, so every placement lands on the
+    target's placement/li1/met1 grids and the rows, rails, wells and implants are the
+    target's (re-quantisation: a source places and routes by grid index only);
+  * device flavours come from the target (Template.model(): pfet_01v8_hvt -> pfet_01v8
+    on hs333; the Magic type too: pmoshvt -> pmos);
+  * chain cells (whr.chains) are re-folded for the target's diffusion band before they are
+    placed (whr.refold: consecutive fingers of one device merged or split, total W of each
+    device exactly kept), then routed by the same router (whr.autoroute) on the target's
+    grids;
+  * hand-routed cells (inv_1, buf_2, ...) fix their finger count in code: their folding is
+    kept as drawn (their fingers fit the taller hs333 band unchanged).
+
+The LVS schematic on the target is derived from the hand CDL of the source (never from
+the layout): see target_cdl().
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import chains, library
+from .errors import WhrError
+from .layout import Cell
+from .refold import refold
+from .template import Template
+
+ROOT = Path(__file__).resolve().parents[2]
+
+def _template(t) -> Template:
+    return t if isinstance(t, Template) else Template.load(t)
+
+@dataclass
+class Retargeted:
+    name: str
+    source: Template
+    target: Template
+    cell: Cell
+    folds: dict = field(default_factory=dict)
+
+    @property
+    def source_cell(self) -> Cell:
+        return library.build(self.name, self.source)
+
+    def write_mag(self, out: Path | None = None) -> Path:
+        """GDS (gdstk) and .mag (Magic batch) of the retargeted cell under
+        build/<target>/retarget/<cell>/; returns the .mag path."""
+        from .gds import write_library
+        from .signoff import magic_cells_script
+        from .tools import magic
+        out = Path(out or ROOT / "build" / self.target.name / "retarget" / self.name).resolve()
+        mag = out / "mag" / f"{self.name}.mag"
+        mag.unlink(missing_ok=True)          # Magic's load adds to an existing .mag
+        gds = write_library([self.cell], out / "gds" / f"{self.name}.gds")
+        script = out / "write_mag.tcl"
+        script.write_text(magic_cells_script([self.cell], self.target, gds) + "quit -noprompt\n")
+        magic(script, out, out / "write_mag.log")
+        if not mag.exists():
+            raise WhrError(f"{self.name}: Magic wrote no {mag} (see {out / 'write_mag.log'})")
+        return mag
+
+    def summary(self) -> str:
+        s, t = self.source_cell, self.cell
+        lines = [f"{self.name}: {self.source.name} {s.width/1000:.2f} um ({s.sites} sites) -> "
+                 f"{self.target.name} {t.width/1000:.2f} um ({t.sites} sites)"]
+        for dev, f in sorted(self.folds.items()):
+            lines.append(f"  {dev}: {f['nf_from']} -> {f['nf_to']} fingers of {f['w']:.3f} um "
+                         f"(total {f['w_total']:.3f} um)")
+        if not self.folds:
+            lines.append("  folding kept" + ("" if hasattr(t, "chain") else " (hand-routed cell)"))
+        return "\n".join(lines)
+
+def build_on(name: str, target: Template) -> tuple:
+    """Evaluate the source on the target with chain re-folding; -> (cell, folds)."""
+    folds = {}
+
+    def rewrite(t, cname, rows, widths, default_w, gaps):
+        new_rows, new_widths, f = refold(t, cname, rows, widths, default_w)
+        folds.update(f)
+        if f and gaps:            # an island split shifts the row-0 gap list: keep it aligned
+            gaps = None
+        return new_rows, new_widths, gaps
+
+    saved = chains.REWRITE
+    chains.REWRITE = rewrite
+    try:
+        cell = library.build_native(name, target)
+    finally:
+        chains.REWRITE = saved
+    cell.folds = folds
+    return cell, folds
+
+def retarget(cell, source, target) -> Retargeted:
+    """Retarget `cell` (a name or cells/<name>.py) from template `source` onto `target`
+    (template names, YAML paths or Template objects)."""
+    name = Path(str(cell)).stem
+    library.source_path(name)               # unknown cell -> WhrError
+    src, dst = _template(source), _template(target)
+    drawn = library.drawn_on(name)
+    if src.name != drawn:
+        raise WhrError(f"{name}: drawn on {drawn}, not on {src.name} (retarget from {drawn})")
+    if dst.name == src.name:
+        c = library.build(name, dst)
+        return Retargeted(name, src, dst, c, {})
+    c, folds = build_on(name, dst)
+    return Retargeted(name, src, dst, c, folds)
+
+# ------------------------------------------------------------------ schematics --
+def _models(t: Template) -> dict:
+    return {kind: t.model(kind) for kind in ("nmos", "pmos")}
+
+def target_cdl(name: str, source: Template, target: Template, folds: dict) -> str:
+    """The target's schematic of `name`, from the source's hand CDL by substitution:
+      * every device model of the source template is replaced by the target's model of
+        the same kind (hd272 -> hs333: sky130_fd_pr__pfet_01v8_hvt -> sky130_fd_pr__pfet_01v8;
+        nfet_01v8 stays);
+      * a re-folded device X<name> (total W = w x m kept) gets w = W/nf_to and m = nf_to.
+    Nothing is read from the layout."""
+    text = library.CELLS.joinpath(f"{name}.cdl").read_text()
+    subst = {_models(source)[k]: _models(target)[k] for k in ("nmos", "pmos")}
+    out = [f"* {name} on {target.name}: derived by whr.retarget from the hand CDL "
+           f"cells/{name}.cdl ({source.name})",
+           "* models: " + ", ".join(f"{a} -> {b}" for a, b in subst.items() if a != b)]
+    if folds:
+        out.append("* re-folded: " + ", ".join(f"{d} {f['nf_from']}x -> {f['nf_to']}x{f['w']:g}"
+                                              for d, f in sorted(folds.items())))
+    seen = set()
+    for line in text.splitlines():
+        toks = line.split()
+        if toks and toks[0][0] in "Xx" and not line.lstrip().startswith("*"):
+            dev = toks[0][1:]
+            # the model is the last token before the first key=value parameter
+            kv = [i for i, tok in enumerate(toks) if "=" in tok]
+            mi = (kv[0] if kv else len(toks)) - 1
+            if toks[mi] in subst:
+                toks[mi] = subst[toks[mi]]
+            if dev in folds:
+                f = folds[dev]
+                params = dict(tok.split("=", 1) for tok in toks[mi + 1:])
+                w_tot = round(float(params.get("w", "0")) * float(params.get("m", "1")) * 1000)
+                if w_tot != round(f["w_total"] * 1000):
+                    raise WhrError(f"{name}: hand CDL gives {dev} total W {w_tot/1000:g} um, the "
+                                   f"layout source {f['w_total']:g} um")
+                params["w"] = f"{f['w']:g}"
+                if f["nf_to"] > 1:
+                    params["m"] = str(f["nf_to"])
+                else:
+                    params.pop("m", None)
+                toks = toks[:mi + 1] + [f"{k}={v}" for k, v in params.items()]
+                seen.add(dev)
+            line = " ".join(toks)
+        out.append(line)
+    missing = set(folds) - seen
+    if missing:
+        raise WhrError(f"{name}: re-folded devices {', '.join(sorted(missing))} not in the hand CDL")
+    return "\n".join(out) + "\n"
+
+def target_cdl_path(name: str, target: Template) -> Path:
+    """Write build/<target>/cdl/<name>.cdl (from the hand CDL of the drawn template and
+    the target model's fold record) and return it."""
+    from .lib import atomic_write
+    src = _template(library.drawn_on(name))
+    cell = library.build(name, target)
+    path = ROOT / "build" / target.name / "cdl" / f"{name}.cdl"
+    text = target_cdl(name, src, target, getattr(cell, "folds", {}) or {})
+    if not path.exists() or path.read_text() != text:
+        atomic_write(path, text)
+    return path
+
+def total_w(cell: Cell) -> dict:
+    """Total W (nm) per device name of a built model (first-finger W x fingers)."""
+    out = {}
+    for d in cell.devices:
+        out[d.name] = out.get(d.name, 0) + d.w * d.nf
+    return out
+
