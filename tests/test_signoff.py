@@ -4,7 +4,7 @@ import time
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_damage
 from whr import library
 from whr.damage import change_w, met1_gap
 from whr.signoff import passed, signoff
@@ -51,6 +51,7 @@ def test_met1_gap_is_caught_by_both_drc_engines(hd272, tmp_path):
     assert w["magic_drc"] > 0 and any("met1.2" in why for why in w["magic_why"]), w
     assert w["klayout_drc"] > 0 and "m1.2" in w["klayout_rules"], w
     assert not passed(rep)
+    record_damage("spacing", "Magic drc(full) met1.2 and KLayout m1.2")
 
 
 def test_changed_w_fails_lvs(hd272, tmp_path):
@@ -62,3 +63,4 @@ def test_changed_w_fails_lvs(hd272, tmp_path):
     assert w["magic_drc"] == 0 and w["klayout_drc"] == 0     # only LVS can see it
     assert w["lvs_cell"] == "property-errors"
     assert not passed(rep)
+    record_damage("width", "netgen LVS property error (W)")

@@ -33,3 +33,58 @@ def change_w(cdl_text: str, device: str, new_w: float) -> str:
     if n != 1:
         raise ValueError(f"device {device} not found once in the CDL")
     return out
+
+
+def renamed(cell, suffix: str):
+    """A deep copy under a new name (so several damaged copies share one sign-off run)."""
+    c = copy.deepcopy(cell)
+    c.name = f"{cell.name}__{suffix}"
+    return c
+
+
+def drop_contacts(cell, net: str, suffix="contact"):
+    """Remove every licon1 under the first li1 strip of `net` that sits on diffusion:
+    that S/D terminal loses its only contact (LVS must see it)."""
+    c = renamed(cell, suffix)
+    diff = [r for r in c.rects if r.layer == "diff"]
+    licons = [r for r in c.rects if r.layer == "licon1" and any(_inside(r, d) for d in diff)]
+    cuts = []
+    for strip in (r for r in c.rects if r.layer == "li1" and r.net == net):
+        cuts = [r for r in licons if _inside(r, strip)]
+        if cuts:
+            break
+    if not cuts:
+        raise ValueError(f"{cell.name}: no diffusion contact of {net}")
+    for r in cuts:
+        c.rects.remove(r)
+    return c
+
+
+def cut_net(cell, net: str, layers=("met1", "met2"), suffix="cut"):
+    """Remove the routed metal of one net (its met1/met2 wires): an inner node is split."""
+    c = renamed(cell, suffix)
+    gone = [r for r in c.rects if r.layer in layers and r.net == net]
+    if not gone:
+        raise ValueError(f"{cell.name}: net {net} has no {'/'.join(layers)} wires")
+    for r in gone:
+        c.rects.remove(r)
+    return c
+
+
+def swap_pins(cell, a: str, b: str, suffix="swap"):
+    """Exchange two pins' names (an asymmetric cell then fails LVS)."""
+    c = renamed(cell, suffix)
+    for p in c.pins:
+        if p.name == a:
+            p.name = b
+        elif p.name == b:
+            p.name = a
+    return c
+
+
+def _overlap(a, b):
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def _inside(a, b):
+    return a.x0 >= b.x0 and a.x1 <= b.x1 and a.y0 >= b.y0 and a.y1 <= b.y1
