@@ -18,6 +18,9 @@ Keeping the island legal:
   * a group with an odd change in finger count ends on the other S/D net: at the start of
     a chain it is started from the other net instead; inside a chain the island is split
     after it (both chains at the same column, the cut S/D node becomes a routed net);
+  * a re-folded group whose finger W now differs from its neighbour's on the same
+    diffusion is cut off from it (a diffusion step at a shared S/D column would leave the
+    wider finger less than poly.7 0.25 of diffusion past its gate);
   * an uncontacted node ('.') that has to be contacted by the new folding gets a net name.
 """
 from __future__ import annotations
@@ -155,7 +158,6 @@ def _refold_island(isl, where, lim, widths, default_w, folds, fresh):
         plan[(kind, c0, c1)] = plan[(other, c0, c1)] = mm
     if not plan:
         return [isl]
-    cuts = set()          # island columns (old numbering) where the island is split
     for (c0, c1), m in sorted({(c0, c1): m for (_, c0, c1), m in plan.items()}.items(),
                               key=lambda e: -e[0][0]):
         k = c1 - c0
@@ -190,18 +192,47 @@ def _refold_island(isl, where, lim, widths, default_w, folds, fresh):
                     raise WhrError(f"{where}: {dev} is folded in two places to different W")
                 folds[dev] = {"kind": kind, "w_total": w_total / 1000, "nf_from": k,
                               "nf_to": m, "w": w_total // m / 1000}
-            elif cut and 0 < i1 < len(ch.gate):
-                # the other chain continues past the cut column: cut it there too
-                j = i1
-                node = ch.sd[j]
-                if node == ".":
-                    node = next(fresh)
-                    ch.sd[j] = node
-                ch.sd = ch.sd[:j + 1] + [node] + ch.sd[j + 1:]
-                ch.gate = ch.gate[:j] + ["CUT"] + ch.gate[j:]
-        if cut:
-            cuts.add(c0 + m)
+    # a diffusion step between fingers of different W at a shared S/D column breaks
+    # poly.7 (the wider finger's diffusion must extend 0.25 past its gate): cut there too
+    neww = {d: nm(f["w"]) for d, f in folds.items()}
+    steps = set()
+    for kind, ch in chains.items():
+        col, prev, owner = ch.shift, None, None
+        for g in ch.gate:
+            if g == "CUT":
+                prev = None
+                continue
+            owner = g[0] if g is not None else owner
+            w = neww.get(owner, nm(widths.get(owner, default_w[kind]))) if owner else None
+            if prev is not None and w != prev:
+                steps.add(col)
+            prev = w
+            col += 1
+    for ch in chains.values():
+        _cut_at(ch, steps, fresh)
     return _split(isl, chains)
+
+
+def _cut_at(ch, cols, fresh):
+    """Insert CUT markers at the S/D columns `cols` where the chain has fingers on both
+    sides (an uncontacted node there gets a net name)."""
+    if not ch.gate:
+        return
+    sd, gate = [ch.sd[0]], []
+    col = ch.shift
+    for i, g in enumerate(ch.gate):
+        if i > 0 and col in cols and g != "CUT" and gate and gate[-1] != "CUT":
+            node = sd[-1]
+            if node == ".":
+                node = next(fresh)
+                sd[-1] = node
+            gate.append("CUT")
+            sd.append(node)
+        gate.append(g)
+        sd.append(ch.sd[i + 1])
+        if g != "CUT":
+            col += 1
+    ch.sd, ch.gate = sd, gate
 
 
 def _split(isl, chains):
