@@ -87,12 +87,21 @@ class Template:
         return {"placement": self.placement, "li1": self.li1, "met1": self.met1}
 
     def x_of(self, col: int) -> int:
-        """x (nm) of li1 track / placement column `col`."""
-        return int(self.li1[col][0]) if hasattr(self.li1[col], "__len__") else int(self.li1[col])
+        """x (nm) of li1 track / placement column `col` (laygo2 grid lookups, memoised:
+        the router asks millions of times)."""
+        cache = self.__dict__.setdefault("_xc", {})
+        if col not in cache:
+            v = self.li1[col]
+            cache[col] = int(v[0]) if hasattr(v, "__len__") else int(v)
+        return cache[col]
 
     def y_of(self, track: int) -> int:
-        """y (nm) of met1 track `track`."""
-        return int(self.met1[track][0]) if hasattr(self.met1[track], "__len__") else int(self.met1[track])
+        """y (nm) of met1 track `track` (memoised laygo2 lookup)."""
+        cache = self.__dict__.setdefault("_yc", {})
+        if track not in cache:
+            v = self.met1[track]
+            cache[track] = int(v[0]) if hasattr(v, "__len__") else int(v)
+        return cache[track]
 
     def model(self, kind: str) -> str:
         return self.data["devices"][kind]["model"]
