@@ -2,7 +2,7 @@
 #   make lib TEMPLATE=hd272   cells -> GDS/.mag (build/), sign-off, LEF into lib/<template>/
 #   make test                 the sign-off of every template + pytest (what CI runs)
 TEMPLATE ?= hd272
-TEMPLATES ?= hd272
+TEMPLATES ?= hd272 hs333
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -42,3 +42,12 @@ views-%: signoff-%
 # issue 3: abutment with kit cells (Magic + KLayout DRC) and XOR against kit cells
 kitcheck-%: signoff-%
 	$(PY) -m whr.kitcheck $*
+
+# issue 6: hs333 is built by retargeting (library.build -> whr.retarget); these add the
+# retarget report (widths, re-folds, sign-off, compaction: lib/<t>/retarget.md) and the
+# sensitive-pair / nwell audit of the built library
+retarget-%: signoff-%
+	$(PY) -m whr.retarget $*
+
+audit-%: setup
+	$(PY) -m whr.cli audit $* --pairs --wells

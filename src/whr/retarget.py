@@ -156,6 +156,10 @@ def target_cdl(name: str, source: Template, target: Template, folds: dict) -> st
                 toks = toks[:mi + 1] + [f"{k}={v}" for k, v in params.items()]
                 seen.add(dev)
             line = " ".join(toks)
+        elif line.lstrip().startswith("*"):      # comments name the flavour too
+            for a, b in subst.items():
+                if a != b:
+                    line = re.sub(rf"\b{re.escape(a.split('__')[-1])}\b", b.split("__")[-1], line)
         out.append(line)
     missing = set(folds) - seen
     if missing:
@@ -181,3 +185,68 @@ def total_w(cell: Cell) -> dict:
         out[d.name] = out.get(d.name, 0) + d.w * d.nf
     return out
 
+
+
+# ------------------------------------------------------------------ report -----
+def report(tname: str) -> str:
+    """lib/<t>/retarget.md: every cell's width on its drawn template and on `tname`, the
+    re-folded devices, the sign-off result (build/<t>/signoff/signoff.json) and what
+    whr compact saves (keeping the pairs of tests/cases/<cell>_pairs.yaml where it exists)."""
+    import json as _json
+    from .audit import pairs_path
+    from .compact import compact
+    t = _template(tname)
+    so = ROOT / "build" / t.name / "signoff" / "signoff.json"
+    sign = _json.loads(so.read_text()) if so.exists() else {}
+    rows = [f"# whr_{t.name}: retargeted cells",
+            "",
+            f"Every cell is drawn once (on hd272) and built on {t.name} by `whr.retarget` "
+            f"(`library.build(name, {t.name})`); the LVS schematics are derived from the hand CDL "
+            "(model substitution, re-folded fingers).  Sign-off: `python -m whr.signoff "
+            f"{t.name}` (Magic drc(full) in tap wraps and the abutment array, kit KLayout deck, "
+            "netgen).  Compaction: `whr compact`, keeping the sensitive pairs of "
+            "tests/cases/<cell>_pairs.yaml at least as far apart as on hd272.",
+            "",
+            "| cell | source W (um) | target W (um) | re-folded | Magic DRC | KLayout DRC | LVS | compacted W (um) | saved (um) |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for n in library.cell_names():
+        src = _template(library.drawn_on(n))
+        try:
+            a, b = library.build(n, src), library.build(n, t)
+        except WhrError as e:
+            rows.append(f"| {n} | | | | | | not built: {e} | | |")
+            continue
+        folds = ", ".join(f"{d} {f['nf_from']}->{f['nf_to']}" for d, f in sorted(getattr(b, "folds", {}).items())) or "-"
+        s = sign.get(f"{n}__wrap", {})
+        lvs = s.get("lvs_cell", "?") if s else "?"
+        comp, saved = "-", "-"
+        if getattr(b, "chain", None) is not None:
+            keep = pairs_path(n) if pairs_path(n).exists() else None
+            c = compact(n, t, keep)
+            comp = f"{c.cell.width / 1000:.2f}" + ("" if keep else " (no pairs file)")
+            saved = f"{c.saved_sites * t.site_width / 1000:.2f}"
+        rows.append(f"| {n} | {a.width / 1000:.2f} ({src.name}) | {b.width / 1000:.2f} | {folds} | "
+                    f"{s.get('magic_drc', '?')} | {s.get('klayout_drc', '?')} | {lvs} | {comp} | {saved} |")
+    arr = sign.get(f"{t.name}__array")
+    if arr:
+        rows += ["", f"Abutment array: Magic {arr['magic_drc']}, KLayout {arr['klayout_drc']}, LVS {arr['lvs_wrap']}."]
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    import sys
+    from .lib import atomic_write
+    argv = argv if argv is not None else sys.argv[1:]
+    try:
+        t = _template(argv[0] if argv else "hs333")
+        path = ROOT / "lib" / t.name / "retarget.md"
+        atomic_write(path, report(t.name))
+    except WhrError as e:
+        print(f"whr retarget: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -28,7 +28,12 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
 
     whr build [cells...] --template hd272     # GDS (gdstk) + .mag (Magic) into build/hd272/
     python -m whr.signoff hd272               # the sign-off harness; table + build/hd272/signoff/signoff.json
-    whr retarget | compact | sens | audit     # the hs333 issues fill these
+    whr retarget cells/whr__xor2_1.py --from hd272 --to hs333   # .mag + GDS into build/hs333/retarget/<cell>/
+    python -m whr.signoff hs333               # the whole library, retargeted, signed off on hs333
+    whr compact hs333/whr__dice_1 --keep tests/cases/whr__dice_1_pairs.yaml
+    whr audit hs333 --pairs --wells [--json]  # pair distances hs333 vs hd272, nwell islands
+    make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
+    make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
 
 ## The sign-off harness (issue #2)
 
@@ -51,3 +56,46 @@ W=0.55 instead of 0.65 fails LVS with property errors.
 
 Device names survive into the extraction: each device's first gate carries a poly label
 `<name>^` (a Magic gate attribute), so the extracted netlist has `XMN0`, `XMP0`, ... .
+
+## hs333 and the retargeter (issue 6)
+
+`templates/hs333.yaml` is the 3.33 um row of `sky130_fd_sc_hs` (SITE `unit` 0.48, 0.49 met1
+rails, met1 tracks 0.37/0.185, nwell 1.66..3.52, kit hs implant and tap plans), each number
+with its kit fact or rule, but with `nfet_01v8` and `pfet_01v8` (no lvtn, no hvtp).  Its
+vertical plan: one poly-contact level at 1.38 for the hand-routed cells (nfets up to 0.955,
+pfets up to 1.255 um) and, for the auto-routed cells, the two levels 1.05 / 1.59 with
+nfets up to 0.625 and pfets up to 0.965 um per finger (hd272: 0.42 / 0.635).
+
+The cells are drawn once, on hd272 (a source may say `TEMPLATE = "..."`).
+`library.build(name, hs333)` calls `whr.retarget.retarget(name, "hd272", hs333)`, which
+evaluates the source on hs333: every placement is re-quantised onto the hs333 grids (a
+source places by grid index), the rows/rails/wells are hs333's, the device flavours are the
+template's (`Template.model()`: `pfet_01v8_hvt` -> `pfet_01v8`) and the same router routes
+on the hs333 grids.  Chain cells are **re-folded** first (`whr.refold`, through the
+`whr.chains.REWRITE` hook): each run of consecutive fingers of one device becomes the fewest
+equal fingers that fit the target band, total W exactly kept; the nfet and pfet runs on the
+same gate columns are folded together; a run that now ends on the other S/D net, or whose W
+now differs from its diffusion neighbour's (poly.7), is cut into its own island.  Hand-routed
+cells (inv, buf, clkbuf, conb, tap, fill) fix their finger count in code: their folding is
+kept (it fits the taller band unchanged).  Today's library cells all keep their folding on
+hs333 (their fingers are 0.42/0.63 um, and an nfet cannot merge: two hd272 nfet fingers are
+at least 0.84 um); `tests/cases/refold/whr__rf_1.py` is a test cell whose pfets merge
+(2 x 0.45 -> 0.90, 3 x 0.45 -> 2 x 0.675) and, drawn on hs333, split again on hd272.
+
+LVS on hs333 compares against schematics derived from the hand hd272 CDL, never from the
+layout (`whr.retarget.target_cdl`, written to `build/hs333/cdl/` and collected into
+`lib/hs333/whr_hs333.cdl`): each model is replaced by the target's model of the same kind
+and a re-folded device's `w`/`m` become W/nf and nf (its total W checked against the source).
+
+`whr compact` moves the islands of a chain cell left along a constraint graph (longest path
+over: the cell edge, difftap.3 between neighbouring islands' diffusions (poly.2 checked, never
+binding), and for each sensitive pair of `--keep` an edge keeping its drain-diffusion
+distance at least the hd272 one); the width stays whole sites, and the router re-routes the
+result (one more column per gap until it routes).  It prints the width saved and the
+critical path and writes `build/hs333/compact/<cell>.{pkl,json}`.  `whr audit` measures, for
+each pair of `tests/cases/<cell>_pairs.yaml` (pairs and the pairs of each triple), the
+closest distance between the two devices' drain diffusions (the diffusion of their non-rail
+S/D columns between the gate edges) on the target and on the source model, FAIL where the
+target is closer (exit 1), and counts nwell islands (connected nwell rectangles).
+Must-fail: the DICE compacted without its pair edges is 4 sites narrower than with them and
+the audit FAILs 8 of its 12 Table I pairs (`tests/test_compact.py`).
