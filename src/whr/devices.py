@@ -73,6 +73,12 @@ class Mos:
             raise WhrError(f"{cell.name}: device {self.name}: unknown kind {self.kind}")
 
         spans = [span(wf) for wf in ws]
+        for k in range(1, self.nf):
+            if ws[k] != ws[k - 1] and self.gates[k] is not None and self.gates[k - 1] is not None:
+                # a W step at a shared S/D column sits closer to the narrower gate than
+                # poly.7 allows: give such fingers their own diffusion
+                raise WhrError(f"{cell.name}: {self.name}: fingers {k - 1} and {k} differ in W on one "
+                               f"diffusion (poly.7); split the island there")
         ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
         for k, (yb, yt) in enumerate(spans):
             x0 = t.x_of(self.col + k) - (ext if k == 0 else 0)
@@ -102,8 +108,11 @@ class Mos:
                 cell.label("poly", names[k] + "^", xg, (yb + yt) // 2)
                 cell.devices.append(Device(names[k], self.kind, t.model(self.kind), ws[k], lg, 1,
                                            {"g": net, "sd": (self.sd[k], self.sd[k + 1])}))
-            elif cell.devices and cell.devices[-1].name == (names[0] or self.name):
-                cell.devices[-1].nf += 1
+            else:                    # a further finger of the device named last before it
+                owner = next((names[j] for j in range(k, -1, -1) if names[j]), self.name)
+                dev = next((d for d in reversed(cell.devices) if d.name == owner), None)
+                if dev is not None:
+                    dev.nf += 1
         return out
 
 
