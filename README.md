@@ -16,8 +16,8 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (li1/met1/contacts on the grids), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment array), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `lib.py` (committed views), `damage.py` (must-fail copies), `cli.py` |
-| `templates/` | `hd272.yaml` (and later `hs333.yaml`): site, rails, grids, vertical plan, each number with its kit rule or fact |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` (hs333), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `cli.py` |
+| `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
 | `lib/<template>/` | committed LEF and collected CDL |
@@ -34,6 +34,28 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
     whr audit hs333 --pairs --wells [--json]  # pair distances hs333 vs hd272, nwell islands
     make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
+
+## How a cell is drawn
+
+Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`):
+
+* **hand-routed** (inv, buf, clkbuf, conb, tap, fill): our `Mos` template placed by column
+  index, one poly-contact level in the mid-row band, li1 routed on the li1 grid by
+  `route.py`; sizes as a library designer picks them for each drive.
+* **chain cells** (xor2, maj3, the latches, the C-element): the source lists diffusion
+  islands as S/D nets and named gates (`"X MN6:out VGND MN1:A . MN2:B out"`, `=` = a spacer
+  column, one island = an nfet chain over a pfet chain on the same gate columns).
+  `chains.py` places the islands (difftap.3 between them), every gate gets an on-gate
+  contact on one of two poly-contact levels (alternating, so poly.2/li.3 hold at the 0.46
+  gate pitch; a transmission gate's split column puts its second contact on a free
+  neighbouring half-column), and `autoroute.py` routes every net: met1 on half-columns x
+  tracks, met2 jumps over the band and between rows, every shape checked against the rule
+  table (m1.2, m2.2, ct.2, via.2, notches filled), nets negotiated PathFinder-style.
+  A cell may be **double height** (`rows=[row0, row1]`, SITE `unithddbl`): row 1 mirrored
+  above row 0 sharing VPWR, the two VGND rails joined by a met2 strap (the DICE).
+
+The two-level band costs drive: in hd272 a routed cell's fingers are at most 0.42 (n) and
+0.635 (p) um, so the latches are 1x cells; the hand-routed logic cells use the full band.
 
 ## The sign-off harness (issue #2)
 
