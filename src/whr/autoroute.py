@@ -96,6 +96,8 @@ class _Terminal:
 
 
 class Router:
+    PRES_GROWTH = 1.3       # PathFinder present-price growth per round
+
     def __init__(self, cell: Cell):
         if cell.band != 2:
             raise WhrError(f"{cell.name}: the router needs a two-level band cell (band=2)")
@@ -327,7 +329,7 @@ class Router:
         self.history, self.paths, self.ripcount, self.edges = {}, {}, {}, {}
         self.pf = True
         for it in range(iters):
-            self.pres = self.half * (1.3 ** it)
+            self.pres = self.half * (self.PRES_GROWTH ** it)
             for net in order:
                 self._unroute(net)
                 self._route_net(net, by_net[net])
