@@ -51,3 +51,7 @@ retarget-%: signoff-%
 
 audit-%: setup
 	$(PY) -m whr.cli audit $* --pairs --wells
+
+# issue 10: RC extraction, functional checks at tt/ss, Liberty into lib/<template>/ (whr.char)
+char-%: signoff-%
+	$(PY) -m whr.char $*

@@ -41,15 +41,17 @@ FUNC_TOL = 0.10        # outputs within 10 % of VDD of the rail
 TIE_TOL = 0.02         # tie outputs within 2 % of VDD with a 1 uA load
 TIE_LOAD = 1e-6        # A
 SETTLE_TOL = 0.01      # a grid point must settle within 1 % of VDD before the next edge
-WIN_MULT = 3           # each edge gets r + 3 windows before the next edge
-# maximum time step: a fifth of the input ramp and 1/300 of the output window; against a run
-# with 32x finer steps this keeps every table entry within 0.6 % (or 2 ps / 2 fJ) on whr__inv_1
-
-
-def tmax_step(r: float, w: float) -> float:
-    return min(r / 5, w / 300)
-
-
+WIN_MULT = 3           # each edge gets r + 3 windows w before the next edge
+WIN_BASE = 0.3         # ns, intrinsic part of the window estimate w
+# Time step.  A dense train of breakpoints (a PULSE source with NP pulses, 4 corners per
+# period w/BP_FINE) covers [edge, edge + w]: ngspice cuts its step at every breakpoint, so the
+# edges are resolved finely while the settling tail runs at the coarse maximum step w/BP_COARSE.
+# Against a run with ~30x finer steps everywhere this keeps delays, transitions and energies of
+# whr__clkbuf_4 within 0.4 % and input capacitance within 1.5 %, at 1/4 of the run time.
+# A point whose output edge ends outside the dense span is re-run with a longer window.
+BP_FINE = 40
+BP_COARSE = 30
+RAMP_POINTS = 6
 K_NS_PER_PF = 60.0     # window estimate: output transition ~ K * C / drive (ns)
 
 
@@ -67,31 +69,95 @@ class CellSpec:
     area: float = 0.0          # um2
     devices: int = 0
 
+    celem: dict | None = None  # KIND 'celem': {'inputs': [...], 'inverting': bool}
+
     def exprs(self) -> dict:
+        if self.kind == "celem":
+            return {}
         return {o: Expr(self.function[o]) for o in self.outputs if o in self.function}
 
 
 @dataclass
 class Arc:
-    pin: str
+    pin: str             # related input pin
     out: str
-    side: dict           # side-input values
-    unate: str           # positive | negative
+    side: dict           # side-input values held during the arc
+    unate: str           # positive | negative (comb); for 'edge' arcs: 'non'
+    kind: str = "comb"   # comb (combinational; a latch's transparent D->Q) | edge (enable->Q)
+    env1: dict = field(default_factory=dict)   # input vector settled after window 1
+    env2: dict = field(default_factory=dict)   # ... after window 2
+    in_first: str = "rise"                     # direction of the input's first edge
 
     @property
     def key(self) -> str:
         s = "".join(f"_{k}{v}" for k, v in sorted(self.side.items()))
-        return f"{self.pin}__{self.out}{s}"
+        return f"{self.pin}__{self.out}{s}" + ("__edge" if self.kind == "edge" else "")
+
+    @property
+    def out_first(self) -> str:
+        """Direction of the output's edge in window 1."""
+        return "fall" if self.unate == "negative" else "rise"
+
+
+@dataclass(frozen=True)
+class LatchInfo:
+    enable: str          # enable pin
+    open_level: int      # enable level at which the latch is transparent
+    data: str            # data pin
+    data_pol: int        # 1: IQ = D, 0: IQ = !D
+    outputs: dict        # output -> level of the output when IQ = 1
+
+
+def latch_info(spec: CellSpec) -> LatchInfo:
+    """LATCH = {'enable': 'GATE' | '!GATE_N', 'data_in': 'D' | '!D'} on exactly two inputs."""
+    src = f"{spec.name}: LATCH"
+    if not spec.latch or "enable" not in spec.latch or "data_in" not in spec.latch:
+        raise WhrError(f"{spec.name}: KIND 'latch' needs LATCH = {{'enable': .., 'data_in': ..}}")
+    def single(text):
+        e = Expr(text)
+        if len(e.names) != 1:
+            raise WhrError(f"{src} {text!r}: must name exactly one input pin")
+        pin = e.names[0]
+        if pin not in spec.inputs:
+            raise WhrError(f"{src} {text!r}: {pin} is not an input pin of {spec.name}")
+        return pin, e.eval({pin: 1})
+    en, lvl = single(spec.latch["enable"])
+    d, pol = single(spec.latch["data_in"])
+    if en == d or set(spec.inputs) != {en, d}:
+        raise WhrError(f"{src}: only latches with exactly the inputs enable and data are supported "
+                       f"(inputs {spec.inputs})")
+    outs = {}
+    for o, e in spec.exprs().items():
+        hi, lo = e.eval({"IQ": 1, "IQN": 0}), e.eval({"IQ": 0, "IQN": 1})
+        if hi == lo:
+            raise WhrError(f"{spec.name}: output {o} = {spec.function[o]!r} does not depend on IQ")
+        outs[o] = hi
+    return LatchInfo(en, lvl, d, pol, outs)
 
 
 def arcs(spec: CellSpec) -> list:
-    if spec.kind != "comb":
-        return []
+    """Timing arcs: comb -> one per (input, output, sensitizing side vector); latch -> per
+    output the transparent data->output arc (enable held open) and the enable->output edge."""
     out = []
-    for o, e in spec.exprs().items():
-        for pin in spec.inputs:
-            for side, unate in sensitizing(e, spec.inputs, pin):
-                out.append(Arc(pin, o, side, unate))
+    if spec.kind == "comb":
+        for o, e in spec.exprs().items():
+            for pin in spec.inputs:
+                for side, unate in sensitizing(e, spec.inputs, pin):
+                    out.append(Arc(pin, o, side, unate, env1={**side, pin: 1}, env2={**side, pin: 0}))
+    elif spec.kind == "latch":
+        li = latch_info(spec)
+        for o, q1 in li.outputs.items():
+            # D rising gives IQ = data_pol, output level q1 if IQ = 1
+            lvl = q1 if li.data_pol else 1 - q1
+            side = {li.enable: li.open_level}
+            out.append(Arc(li.data, o, side, "positive" if lvl else "negative",
+                           env1={**side, li.data: 1}, env2={**side, li.data: 0}))
+        for o, q1 in li.outputs.items():
+            d_hi = 1 if (q1 == 1) == (li.data_pol == 1) else 0      # D value giving output 1
+            out.append(Arc(li.enable, o, {}, "non", kind="edge",
+                           env1={li.enable: li.open_level, li.data: d_hi},
+                           env2={li.enable: li.open_level, li.data: 1 - d_hi},
+                           in_first="rise" if li.open_level else "fall"))
     return out
 
 
@@ -99,8 +165,12 @@ def geom(lo: float, hi: float, n: int) -> list:
     return [float(f"{lo * (hi / lo) ** (k / (n - 1)):.5g}") for k in range(n)]
 
 
-def axes(drive: int, n: int = 7) -> tuple:
+GRID_N = 6             # table size (GRID_N x GRID_N)
+
+
+def axes(drive: int, n: int | None = None) -> tuple:
     """Slew 0.01..1.5 ns; load 0.0005..0.1 pF times the drive (geometric, n points)."""
+    n = n or GRID_N
     return geom(0.01, 1.5, n), geom(0.0005 * drive, 0.1 * drive, n)
 
 
@@ -110,11 +180,56 @@ def _num(v: float) -> str:
 
 
 
-def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool = True) -> list:
+FULL_LIB = False       # True: always `.lib combined/sky130.lib.spice <corner>` (see model_lines)
+
+
+def _lib_section(lib: Path, section: str) -> list:
+    lines, on = [], False
+    for line in lib.read_text().splitlines():
+        w = line.split()
+        if w[:2] == [".lib", section]:
+            on = True
+        elif on and w[:1] == [".endl"]:
+            return lines
+        elif on:
+            lines.append(line)
+    raise WhrError(f"{lib}: no .lib {section} section")
+
+
+def model_lines(corner: Corner, netlist: Path) -> list:
+    """The kit models for ngspice.  `.lib combined/sky130.lib.spice <corner>` takes ~4 s to load,
+    nearly all of it in the legacy discrete, BJT, diode and R/C model files that a MOS-only
+    netlist never uses.  When every device of the netlist is a subcircuit of
+    continuous/models_fet.spice, the same section is used with only its .param lines, its
+    continuous/parameters_* files, models_global and models_fet (0.1 s); tests/test_char.py
+    checks that this gives bit-identical results to the full `.lib` at both corners."""
     lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    full = [f".lib {lib} {corner.process}"]
+    if FULL_LIB:
+        return full
+    fet = lib.parent / "continuous" / "models_fet.spice"
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", fet.read_text(), re.M | re.I))
+    used = set(re.findall(r"^[Xx]\S*\s.*?\s(sky130_fd_pr__\S+)", Path(netlist).read_text(), re.M))
+    if not used <= defined:
+        return full
+    keep = []
+    for line in _lib_section(lib, corner.process):
+        w = line.split()
+        if w[:1] == [".param"]:
+            keep.append(line)
+        elif w[:1] == [".include"]:
+            f = w[1].strip("'\"")
+            name = Path(f).name
+            if f.startswith("continuous/") and (name.startswith("parameters_") or
+                                                 name in ("models_global.spice", "models_fet.spice")):
+                keep.append(f".include {lib.parent / f}")
+    return [f"* kit models: .lib {lib} {corner.process}, MOS part only"] + keep
+
+
+def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool = True) -> list:
     L = [f"* whr.char bench: {spec.name} at {corner.name}"]
     if with_models:
-        L.append(f".lib {lib} {corner.process}")
+        L += model_lines(corner, spec.netlist)
     L += [f".include {spec.netlist}", f".temp {_num(corner.temp)}",
           f"Vdd vdd 0 {_num(corner.vdd)}"]
     conn = []
@@ -130,6 +245,9 @@ def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool
     for p in spec.inputs:
         L.append(f"V_{p} in_{p} 0 PWL(0 0 1n 0)")
     L.append(f"X0 {' '.join(conn)} {spec.name}")
+    # breakpoint trains for the timing points (see BP_FINE)
+    L += ["Vbp1 bp1 0 PULSE(0 1 1 1p 1p 1p 2p 1)", "Rbp1 bp1 0 1G",
+          "Vbp2 bp2 0 PULSE(0 1 1 1p 1p 1p 2p 1)", "Rbp2 bp2 0 1G"]
     for o in spec.outputs:
         L.append(f"C_{o} out_{o} 0 {_num(cload)}p")
         L.append(f"I_{o} out_{o} 0 0")
@@ -138,7 +256,7 @@ def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool
 
 def _window(slew: float, cload: float, drive: int, stretch: float) -> float:
     r = slew / 0.6
-    return stretch * (r + 0.3 + K_NS_PER_PF * cload / max(drive, 1))
+    return stretch * (r + WIN_BASE + K_NS_PER_PF * cload / max(drive, 1))
 
 
 def func_sequence(spec: CellSpec) -> list:
@@ -149,21 +267,36 @@ def func_sequence(spec: CellSpec) -> list:
         for env in vectors(spec.inputs):
             seq.append((env, {o: e.eval(env) for o, e in ex.items()}))
     elif spec.kind == "latch":
-        if not spec.latch or "enable" not in spec.latch or "data_in" not in spec.latch:
-            raise WhrError(f"{spec.name}: KIND 'latch' needs LATCH = {{'enable': .., 'data_in': ..}}")
-        en, d = Expr(spec.latch["enable"]), Expr(spec.latch["data_in"])
+        # one input changes per step (no races).  (enable, data): transparent 0; close; data
+        # rises behind the closed latch (hold 0); open (capture 1); close with data 1; data
+        # falls behind it (hold 1); open (capture 0); transparent rise and fall; close at 0.
+        li = latch_info(spec)
+        op, cl = li.open_level, 1 - li.open_level
+        iq = None
+        for e, d in ((op, 0), (cl, 0), (cl, 1), (op, 1), (cl, 1), (cl, 0), (op, 0), (op, 1),
+                     (op, 0), (cl, 0)):
+            env = {li.enable: e, li.data: d}
+            if e == op:
+                iq = d if li.data_pol else 1 - d
+            seq.append((env, {o: (q1 if iq else 1 - q1) for o, q1 in li.outputs.items()}))
+    elif spec.kind == "celem":
+        # Gray cycle forwards, then backwards: one input changes per step
         n = len(spec.inputs)
         gray = [k ^ (k >> 1) for k in range(2 ** n)]
         walk = gray + [gray[0]] + list(reversed(gray[1:])) + [gray[0]]
         iq = None
+        ce = spec.celem or {}
+        cin = ce.get("inputs", spec.inputs)
+        if sorted(cin) != sorted(spec.inputs) or len(spec.outputs) != 1:
+            raise WhrError(f"{spec.name}: CELEM inputs {cin} must be the input pins {spec.inputs} "
+                           f"and the cell must have one output")
         for g in walk:
             env = {p: (g >> (n - 1 - i)) & 1 for i, p in enumerate(spec.inputs)}
-            if en.eval(env):
-                iq = d.eval(env)
-            want = {}
-            for o, e in ex.items():
-                want[o] = None if iq is None else e.eval({**env, "IQ": iq, "IQN": 1 - iq})
-            seq.append((env, want))
+            vals = {env[p] for p in spec.inputs}
+            if len(vals) == 1:          # all inputs equal: the C-element takes their value
+                iq = vals.pop()
+            q = None if iq is None else (1 - iq if ce.get("inverting") else iq)
+            seq.append((env, {spec.outputs[0]: q}))
     return seq
 
 
@@ -206,6 +339,65 @@ def control_leak(spec: CellSpec, corner: Corner) -> list:
     return L
 
 
+def leak_states(spec: CellSpec) -> list:
+    """Static states for leakage: every input vector; for a latch also the stored IQ where the
+    latch is closed (where it is open IQ follows the data)."""
+    if spec.kind != "latch":
+        return list(vectors(spec.inputs))
+    li = latch_info(spec)
+    out = []
+    for env in vectors(spec.inputs):
+        if env[li.enable] == li.open_level:
+            out.append({**env, "IQ": env[li.data] if li.data_pol else 1 - env[li.data]})
+        else:
+            out += [{**env, "IQ": 0}, {**env, "IQ": 1}]
+    return out
+
+
+LEAK_STEP = 1.0     # ns per preset step of the latch leakage transient
+LEAK_HOLD = 5.0     # ns held in the state before the supply current is read
+
+
+def control_leak_latch(spec: CellSpec, corner: Corner) -> list:
+    """Latch leakage: one transient (gmin 1e-15, abstol 1e-16) that writes each state (latch
+    open with the data for IQ, closes, data set) and holds it; the supply current is read at
+    the end of each hold, when the cell is static (a DC point cannot pick the stored state)."""
+    li = latch_info(spec)
+    vdd, rp = corner.vdd, PRESET_RAMP
+    en_pts, d_pts = [], []
+    t, samples = 0.0, []
+    cur = {li.enable: li.open_level, li.data: 0}
+
+    def move(pin, val):
+        nonlocal t
+        pts = en_pts if pin == li.enable else d_pts
+        if cur[pin] != val:
+            pts += [(t, cur[pin] * vdd), (t + rp, val * vdd)]
+            cur[pin] = val
+        t += LEAK_STEP
+    en_pts.append((0.0, li.open_level * vdd))
+    d_pts.append((0.0, 0.0))
+    for st in leak_states(spec):
+        d_for_iq = st["IQ"] if li.data_pol else 1 - st["IQ"]
+        move(li.enable, li.open_level)
+        move(li.data, d_for_iq)
+        move(li.enable, st[li.enable])
+        move(li.data, st[li.data])
+        t += LEAK_HOLD
+        samples.append(t)
+    t += LEAK_STEP
+    en_pts.append((t, cur[li.enable] * vdd))
+    d_pts.append((t, cur[li.data] * vdd))
+    L = [_pwl_alter(li.enable, en_pts), _pwl_alter(li.data, d_pts),
+         "option gmin=1e-15 abstol=1e-16 method=gear",
+         f"tran {_num(LEAK_STEP / 50)}n {_num(t)}n 0 {_num(LEAK_STEP / 20)}n"]
+    for k, ts in enumerate(samples):
+        L += [f"meas tran l_{k} avg i(Vdd) from={_num(ts - LEAK_HOLD / 2)}n to={_num(ts)}n",
+              f"echo LEAK {k} $&l_{k}"]
+    L += ["destroy all", "option gmin=1e-12 abstol=1e-12 method=trap"]
+    return L
+
+
 def control_tie(spec: CellSpec) -> list:
     L = []
     for o in spec.outputs:
@@ -225,21 +417,28 @@ def control_tie(spec: CellSpec) -> list:
 
 def control_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cload: float,
                   tag: str, stretch: float, cbase: float) -> list:
+    if arc.kind == "edge":
+        return control_edge_point(arc, spec, corner, slew, cload, tag, stretch, cbase)
     vdd = corner.vdd
     r = slew / 0.6
     w = _window(slew, cload, spec.drive, stretch)
     t0 = 0.05
     t1 = t0 + r + WIN_MULT * w
     te = t1 + r + WIN_MULT * w
-    tm = tmax_step(r, w)
-    out_first = "rise" if arc.unate == "positive" else "fall"
+    out_first = arc.out_first
     out_second = "fall" if out_first == "rise" else "rise"
     lo, mid, hi = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
     L = []
     for o in spec.outputs:
         L.append(f"alter C_{o} c={_num(cload if o == arc.out else cbase)}p")
-    L.append(f"alter @V_{arc.pin}[pwl] = [ 0 0 {_num(t0)}e-9 0 {_num(t0 + r)}e-9 {_num(vdd)} "
-             f"{_num(t1)}e-9 {_num(vdd)} {_num(t1 + r)}e-9 0 ]")
+    dt = w / BP_FINE
+    # the ramps carry RAMP_POINTS-1 inner (collinear) points: breakpoints inside the ramp
+    pts = [(0.0, 0.0)] + _ramp(t0, r, 0.0, vdd) + _ramp(t1, r, vdd, 0.0)
+    L.append(f"alter @V_{arc.pin}[pwl] = [ " + " ".join(f"{_num(t)}e-9 {_num(v)}" for t, v in pts) + " ]")
+    for nm, tt in (("Vbp1", t0), ("Vbp2", t1)):
+        L.append(f"alter @{nm}[pulse] = [ 0 1 {_num(tt)}e-9 {_num(dt / 4)}e-9 {_num(dt / 4)}e-9 "
+                 f"{_num(dt / 4)}e-9 {_num(dt)}e-9 {BP_FINE + 1} ]")
+    tm = w / BP_COARSE
     L.append(f"tran {_num(tm)}n {_num(te)}n 0 {_num(tm)}n")
     vin, vout = f"v(in_{arc.pin})", f"v(out_{arc.out})"
 
@@ -253,16 +452,85 @@ def control_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cload: 
           slew_meas("s1", out_first, 0), slew_meas("s2", out_second, t1),
           f"meas tran e1 integ i(Vdd) from=0 to={_num(t1)}n",
           f"meas tran e2 integ i(Vdd) from={_num(t1)}n to={_num(te)}n",
-          f"meas tran q1 avg i(Vdd) from={_num(t1 - 0.05 * (t1 - t0))}n to={_num(t1)}n",
-          f"meas tran q2 avg i(Vdd) from={_num(te - 0.05 * (te - t1))}n to={_num(te)}n",
-          f"meas tran c1 integ i(V_{arc.pin}) from=0 to={_num(t1)}n",
-          f"meas tran c2 integ i(V_{arc.pin}) from={_num(t1)}n to={_num(te)}n",
+          f"meas tran c1 integ i(V_{arc.pin}) from={_num(t0)}n to={_num(t0 + r)}n",
+          f"meas tran c2 integ i(V_{arc.pin}) from={_num(t1)}n to={_num(t1 + r)}n",
           f"meas tran v1 find {vout} at={_num(t1 - tm)}n",
           f"meas tran v2 find {vout} at={_num(te - 2 * tm)}n",
-          f"echo PT {tag} {_num(t1)} {_num(te - t1)} $&d1 $&d2 $&s1 $&s2 $&e1 $&e2 $&q1 $&q2 "
+          f"echo PT {tag} {_num(t1)} {_num(te - t1)} {_num(r)} {_num(w)} $&d1 $&d2 $&s1 $&s2 $&e1 $&e2 "
           f"$&c1 $&c2 $&v1 $&v2",
           "destroy all"]
     return L
+
+
+def _slew_meas(name: str, vout: str, edge: str, td: float, vdd: float) -> str:
+    a, b = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    return (f"meas tran {name} trig {vout} val={_num(a)} td={_num(td)}n {edge}=1 "
+            f"targ {vout} val={_num(b)} td={_num(td)}n {edge}=1")
+
+
+def _pwl_alter(pin: str, pts: list) -> str:
+    return f"alter @V_{pin}[pwl] = [ " + " ".join(f"{_num(t)}e-9 {_num(v)}" for t, v in pts) + " ]"
+
+
+def _bp_alters(t0: float, t1: float, w: float) -> list:
+    dt = w / BP_FINE
+    return [f"alter @{nm}[pulse] = [ 0 1 {_num(tt)}e-9 {_num(dt / 4)}e-9 {_num(dt / 4)}e-9 "
+            f"{_num(dt / 4)}e-9 {_num(dt)}e-9 {BP_FINE + 1} ]" for nm, tt in (("Vbp1", t0), ("Vbp2", t1))]
+
+
+PRESET_RAMP = 0.05 / 0.6   # ns: ramp of the data input while it is preset behind a closed latch
+PRESET_GAP = 0.3           # ns: settle time after each preset edge
+
+
+def control_edge_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cload: float,
+                       tag: str, stretch: float, cbase: float) -> list:
+    """enable->output of a latch.  Latch open, data at the value for output 0; enable closes,
+    data changes (latch closed), enable opens at t0 (slew under test): output rises (window 1,
+    until the enable closes again at tC); data changes back, enable opens at t1: output falls
+    (window 2).  All enable edges use the slew under test; data edges are fast presets."""
+    vdd = corner.vdd
+    li = latch_info(spec)
+    r = slew / 0.6
+    w = _window(slew, cload, spec.drive, stretch)
+    op, cl = li.open_level * vdd, (1 - li.open_level) * vdd
+    d1 = arc.env1[li.data] * vdd           # data giving output 1
+    d0 = arc.env2[li.data] * vdd
+    tA = 0.05                               # enable closes
+    tB = tA + r + PRESET_GAP                # data -> d1
+    t0 = tB + PRESET_RAMP + PRESET_GAP      # enable opens: output rises
+    tC = t0 + r + WIN_MULT * w              # enable closes
+    tD = tC + r + PRESET_GAP                # data -> d0
+    t1 = tD + PRESET_RAMP + PRESET_GAP      # enable opens: output falls
+    te = t1 + r + WIN_MULT * w
+    en = [(0.0, op)] + _ramp(tA, r, op, cl) + _ramp(t0, r, cl, op) + _ramp(tC, r, op, cl) + _ramp(t1, r, cl, op)
+    dd = [(0.0, d0), (tB, d0), (tB + PRESET_RAMP, d1), (tD, d1), (tD + PRESET_RAMP, d0)]
+    tm = w / BP_COARSE
+    open_edge = arc.in_first
+    vin, vout = f"v(in_{li.enable})", f"v(out_{arc.out})"
+    mid = 0.5 * vdd
+    L = [f"alter C_{o} c={_num(cload if o == arc.out else cbase)}p" for o in spec.outputs]
+    L += [_pwl_alter(li.enable, en), _pwl_alter(li.data, dd)] + _bp_alters(t0, t1, w)
+    L += [f"tran {_num(tm)}n {_num(te)}n 0 {_num(tm)}n",
+          f"meas tran d1 trig {vin} val={_num(mid)} td={_num(t0)}n {open_edge}=1 "
+          f"targ {vout} val={_num(mid)} td={_num(t0)}n rise=1",
+          f"meas tran d2 trig {vin} val={_num(mid)} td={_num(t1)}n {open_edge}=1 "
+          f"targ {vout} val={_num(mid)} td={_num(t1)}n fall=1",
+          _slew_meas("s1", vout, "rise", t0, vdd), _slew_meas("s2", vout, "fall", t1, vdd),
+          f"meas tran e1 integ i(Vdd) from={_num(t0)}n to={_num(tC)}n",
+          f"meas tran e2 integ i(Vdd) from={_num(t1)}n to={_num(te)}n",
+          # enable charge: opening edge (t0) and closing edge (tC)
+          f"meas tran c1 integ i(V_{li.enable}) from={_num(t0)}n to={_num(t0 + r)}n",
+          f"meas tran c2 integ i(V_{li.enable}) from={_num(tC)}n to={_num(tC + r)}n",
+          f"meas tran v1 find {vout} at={_num(tC - tm)}n",
+          f"meas tran v2 find {vout} at={_num(te - 2 * tm)}n",
+          f"echo PT {tag} {_num(tC - t0)} {_num(te - t1)} {_num(r)} {_num(w)} $&d1 $&d2 $&s1 $&s2 "
+          f"$&e1 $&e2 $&c1 $&c2 $&v1 $&v2",
+          "destroy all"]
+    return L
+
+
+def _ramp(t: float, r: float, v0: float, v1: float) -> list:
+    return [(t + r * k / RAMP_POINTS, v0 + (v1 - v0) * k / RAMP_POINTS) for k in range(RAMP_POINTS + 1)]
 
 
 def control_arc_side(arc: Arc, spec: CellSpec, corner: Corner) -> list:
@@ -315,6 +583,9 @@ class BenchResult:
     func: dict = field(default_factory=dict)      # {'ok', 'checks': [...], 'note'}
     leak: list = field(default_factory=list)      # [(env, nW)]
     grid: dict = field(default_factory=dict)      # arc key -> {'arc', 'points': {(i,j): {...}}}
+    extra: dict = field(default_factory=dict)     # tag -> point values (re-simulation points)
+    constraints: dict = field(default_factory=dict)   # 'setup'|'hold' -> {(edge, i, j): ns}
+    failed: list = field(default_factory=list)        # grid points that never settled
     slews: list = field(default_factory=list)
     loads: list = field(default_factory=list)
     seconds: float = 0.0
@@ -327,21 +598,27 @@ def _parse_points(text: str) -> dict:
     return pts
 
 
-def _point_values(vals: list, arc: Arc, corner: Corner, cload: float) -> dict | None:
-    """Turn one PT line into table quantities; None if a measurement is missing/unsettled."""
+def _point_values(vals: list, arc: Arc, corner: Corner, cload: float,
+                  p_static: tuple = (0.0, 0.0)) -> dict | None:
+    """Turn one PT line into table quantities; None if a measurement is missing or the output
+    did not settle within SETTLE_TOL of the rail before the next edge / the end.
+    p_static: DC supply power (W) of the state after window 1 (input high) and window 2."""
     if vals is None or len(vals) != 14 or any(v is None for v in vals):
         return None
-    w1, w2, d1, d2, s1, s2, e1, e2, q1, q2, c1, c2, v1, v2 = vals
+    w1, w2, r, w, d1, d2, s1, s2, e1, e2, c1, c2, v1, v2 = vals
+    # the output edge (to its 20/80 % point) must end inside the finely stepped span [0, w]
+    # after the input edge starts: 50 % input at r/2, then the delay, then half the transition
+    if max(r / 2 + d1 * 1e9 + s1 * 1e9 / 2, r / 2 + d2 * 1e9 + s2 * 1e9 / 2) > w:
+        return None
     vdd = corner.vdd
-    first_high = arc.unate == "positive"
+    first_high = arc.out_first == "rise"
     want1, want2 = (vdd, 0.0) if first_high else (0.0, vdd)
     if abs(v1 - want1) > SETTLE_TOL * vdd or abs(v2 - want2) > SETTLE_TOL * vdd:
         return None
-    # supply energy per window minus the settled static current over the window (J)
-    en1 = -vdd * (e1 - q1 * w1 * 1e-9)
-    en2 = -vdd * (e2 - q2 * w2 * 1e-9)
+    # supply energy per window less the DC (leakage) power of the settled state over it (J)
+    en1 = -vdd * e1 - p_static[0] * w1 * 1e-9
+    en2 = -vdd * e2 - p_static[1] * w2 * 1e-9
     half_cv2 = 0.5 * cload * 1e-12 * vdd ** 2
-    # first window: input rises
     rise = {"delay": d1, "slew": s1, "energy": en1} if first_high else {"delay": d2, "slew": s2, "energy": en2}
     fall = {"delay": d2, "slew": s2, "energy": en2} if first_high else {"delay": d1, "slew": s1, "energy": en1}
     return {
@@ -350,40 +627,51 @@ def _point_values(vals: list, arc: Arc, corner: Corner, cload: float) -> dict | 
         # kit convention: the 1/2 C V^2 of the load is folded in: rise_power = E_supply(rise)
         # - 1/2 C V^2 (= internal + 1/2 C V^2), fall_power = E_supply(fall) - 1/2 C V^2
         "rise_power": (rise["energy"] - half_cv2) * 1e12, "fall_power": (fall["energy"] - half_cv2) * 1e12,
-        # input pin charge: rising input (window 1) and falling input (window 2), pF
-        "cin_rise": -c1 / vdd * 1e12, "cin_fall": c2 / vdd * 1e12,
+        # input pin charge over the input's first ramp (c1) and second ramp (c2) / VDD, pF
+        "cin_" + arc.in_first: abs(c1) / vdd * 1e12,
+        "cin_" + ("fall" if arc.in_first == "rise" else "rise"): abs(c2) / vdd * 1e12,
     }
 
 
+def _static_power(res: BenchResult, spec: CellSpec, arc: Arc) -> tuple:
+    """DC supply power (W) of the settled states after window 1 and after window 2."""
+    def p(env):
+        for e, nw in res.leak:
+            if all(e[k] == env[k] for k in env):
+                return nw * 1e-9
+        return 0.0
+    return (p(arc.env1), p(arc.env2)) if res.leak else (0.0, 0.0)
+
+
 def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: list,
-              stretch: float = 1.0) -> BenchResult:
-    """The full bench for one cell at one corner (see module docstring)."""
+              arc_list: list | None = None, func: bool = True, extra: list = ()) -> BenchResult:
+    """One ngspice process for one cell at one corner: the functional/tie check (if func),
+    leakage per vector, the (slew, load) grid of every arc in arc_list (default: all arcs) and
+    the extra single points [(tag, arc, slew, load)] (the off-grid re-simulation).  Grid
+    points that did not settle are simulated again, alone, with 3x and then 9x longer windows."""
     t_start = time.monotonic()
     res = BenchResult(spec.name, corner.name, slews=list(slews), loads=list(loads))
     cbase = loads[0]
     head = netlist_head(spec, corner, cbase, with_models=spec.devices > 0)
-    control, seq, all_arcs = [], [], []
-    if spec.kind in ("comb", "latch"):
+    arc_list = arcs(spec) if arc_list is None else arc_list
+    control, seq = [], []
+    if func and spec.kind in ("comb", "latch", "celem"):
         c, seq = control_func(spec, corner, loads[len(loads) // 2])
         control += c
-    if spec.kind == "tie":
+    if func and spec.kind == "tie":
         control += control_tie(spec)
     if spec.kind in ("comb", "tie"):
         control += control_leak(spec, corner)
-    if spec.kind == "comb":
-        all_arcs = arcs(spec)
-        for a in all_arcs:
-            control += control_arc_side(a, spec, corner)
-            for i, s in enumerate(slews):
-                for j, cl in enumerate(loads):
-                    control += control_point(a, spec, corner, s, cl, f"{a.key}:{i}:{j}", stretch, cbase)
-            # restore the side inputs' default (0) for the next arc
-            control += [f"alter @V_{p}[pwl] = [ 0 0 1 0 ]" for p in a.side]
+    if spec.kind == "latch":
+        control += control_leak_latch(spec, corner)
+    points = [(f"{a.key}:{i}:{j}", a, s, cl) for a in arc_list
+              for i, s in enumerate(slews) for j, cl in enumerate(loads)] + list(extra)
+    control += _control_points(points, spec, corner, 1.0, cbase)
     text = run_ngspice(deck(head, control), work)
 
     # functional ----------------------------------------------------------------
     checks, ok = [], True
-    if spec.kind in ("comb", "latch"):
+    if func and spec.kind in ("comb", "latch", "celem"):
         got = {(int(m[1]), m[2]): _f(m[3]) for m in re.finditer(r"^FUNC (\d+) (\S+) (\S+)", text, re.M)}
         for k, (env, want) in enumerate(seq):
             for o, w in want.items():
@@ -393,10 +681,9 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
                 good = v is not None and abs(v - w * corner.vdd) <= FUNC_TOL * corner.vdd
                 ok &= good
                 checks.append({"step": k, "inputs": env, "output": o, "want": w, "volts": v, "ok": good})
-        if not checks:
-            ok = False
-        res.func = {"ok": ok, "checks": checks, "note": f"{len(checks)} samples, tolerance {FUNC_TOL:.0%} of VDD"}
-    elif spec.kind == "tie":
+        res.func = {"ok": ok and bool(checks), "checks": checks,
+                    "note": f"{len(checks)} samples, tolerance {FUNC_TOL:.0%} of VDD"}
+    elif func and spec.kind == "tie":
         got = {m[1]: _f(m[2]) for m in re.finditer(r"^TIE (\S+) (\S+)", text, re.M)}
         for o in spec.outputs:
             w = 1 if spec.function[o].strip() == "1" else 0
@@ -407,42 +694,169 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         res.func = {"ok": ok and bool(checks), "checks": checks,
                     "note": f"1 uA load, tolerance {TIE_TOL:.0%} of VDD"}
     # leakage -------------------------------------------------------------------
-    if spec.kind in ("comb", "tie"):
+    if spec.kind in ("comb", "tie", "latch"):
         got = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAK (\d+) (\S+)", text, re.M)}
-        for k, env in enumerate(vectors(spec.inputs)):
+        for k, env in enumerate(leak_states(spec)):
             if got.get(k) is None:
                 raise WhrError(f"{work / 'bench.spice'}: no leakage result for vector {env}")
             res.leak.append((env, -got[k] * corner.vdd * 1e9))
-    # timing grid ---------------------------------------------------------------
-    pts = _parse_points(text)
-    for a in all_arcs:
-        table = {}
-        for i in range(len(slews)):
-            for j, cl in enumerate(loads):
-                v = _point_values(pts.get(f"{a.key}:{i}:{j}"), a, corner, cl)
-                if v is None:
-                    if stretch < 9:      # unsettled or missing: widen every window and rerun
-                        return run_bench(spec, corner, work, slews, loads, stretch * 3)
-                    raise WhrError(f"{work / 'bench.spice'}: {a.key} point slew {slews[i]} ns load "
-                                   f"{cl} pF did not settle or failed to measure")
-                table[(i, j)] = v
-        res.grid[a.key] = {"arc": a, "points": table}
+    if res.func and not res.func["ok"]:
+        res.seconds = time.monotonic() - t_start
+        return res          # a broken cell: its timing would mean nothing
+    # timing grid and extra points, with per-point retries -----------------------
+    raw = _parse_points(text)
+    values = {}
+    todo = points
+    for stretch in (1.0, 3.0, 9.0):
+        if stretch > 1.0:
+            rdir = work / f"retry{int(stretch)}"
+            raw = _parse_points(run_ngspice(deck(head, _control_points(todo, spec, corner, stretch, cbase)), rdir))
+        left = []
+        for tag, a, s, cl in todo:
+            v = _point_values(raw.get(tag), a, corner, cl, _static_power(res, spec, a))
+            if v is None:
+                left.append((tag, a, s, cl))
+            else:
+                values[tag] = v
+        todo = left
+        if not todo:
+            break
+    # a point that still fails is left to the caller (an error for a functional cell)
+    res.failed = [f"{a.key} at slew {s} ns, load {cl} pF" for _, a, s, cl in todo]
+    for a in arc_list:
+        keys = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+        if all(f"{a.key}:{i}:{j}" in values for i, j in keys):
+            res.grid[a.key] = {"arc": a, "points": {(i, j): values[f"{a.key}:{i}:{j}"] for i, j in keys}}
+    res.extra = {tag: values[tag] for tag, *_ in extra if tag in values}
     res.seconds = time.monotonic() - t_start
     return res
 
 
-def run_point(spec: CellSpec, corner: Corner, work: Path, arc: Arc, slew: float, cload: float,
-              cbase: float) -> dict:
-    """One (slew, load) point of one arc in its own ngspice process (the re-simulation)."""
-    head = netlist_head(spec, corner, cbase)
-    for stretch in (1.0, 3.0, 9.0):
-        control = control_arc_side(arc, spec, corner) + \
-            control_point(arc, spec, corner, slew, cload, "resim", stretch, cbase)
-        text = run_ngspice(deck(head, control), work)
-        v = _point_values(_parse_points(text).get("resim"), arc, corner, cload)
-        if v is not None:
-            return v
-    raise WhrError(f"{work / 'bench.spice'}: re-simulation point did not settle")
+def _control_points(points: list, spec: CellSpec, corner: Corner, stretch: float, cbase: float) -> list:
+    L, side = [], None
+    for tag, a, s, cl in points:
+        if a.side != side:
+            L += [f"alter @V_{p}[pwl] = [ 0 0 1 0 ]" for p in spec.inputs if p != a.pin]
+            L += control_arc_side(a, spec, corner)
+            side = a.side
+        L += control_point(a, spec, corner, s, cl, tag, stretch, cbase)
+    return L
+
+
+# ------------------------------------------------------------------ latch constraints --
+CONSTRAINT_SLEWS = (0.01, 0.5, 1.5)   # ns, related (enable) and constrained (data) pin: the kit's
+CONSTRAINT_RES = 0.005                # ns: bisection stops below this bracket width
+CONSTRAINT_TMAX = 0.010               # ns: maximum time step of the constraint transients
+DEGRADE = 0.10                        # setup: output 50 % no later than 1.1 x the nominal delay
+
+
+def _vq(li: LatchInfo, out: str, d: int) -> int:
+    """Output level once the latch has taken data value d."""
+    iq = d if li.data_pol else 1 - d
+    return li.outputs[out] if iq else 1 - li.outputs[out]
+
+
+def control_constraint(spec: CellSpec, corner: Corner, kind: str, edge: str, i: int, j: int,
+                       rel: float, con: float, cload: float) -> list:
+    """Setup or hold of the data pin against the closing edge of the enable, for a data edge
+    'rise'/'fall', by bisection in the .control block on the skew sk (ns):
+      setup: sk = t(enable 50 %) - t(data 50 %); passes if the output reaches 50 % of the new
+             value no later than (1 + DEGRADE) x the nominal data->output delay after the data
+             edge and ends within 10 % of VDD of the new rail;
+      hold:  sk = t(data 50 %) - t(enable 50 %); passes if the output stays within 10 % of VDD
+             of the old rail from the enable edge to the end.
+    Both pass for large sk; the bracket ends are simulated first and must fail / pass.
+    The reported value is the passing end of the final bracket (resolution CONSTRAINT_RES)."""
+    li = latch_info(spec)
+    out = next(iter(li.outputs))
+    vdd = corner.vdd
+    old = 0 if edge == "rise" else 1
+    new = 1 - old
+    qo, qn = _vq(li, out, old), _vq(li, out, new)
+    op, cl = li.open_level * vdd, (1 - li.open_level) * vdd
+    rg, rd = rel / 0.6, con / 0.6
+    base = 0.1 + max(rg, rd)
+    tag = f"{kind}:{edge}:{i}:{j}"
+    vout = f"v(out_{out})"
+    tm = CONSTRAINT_TMAX
+    L = [f"alter C_{out} c={_num(cload)}p"]
+    # nominal data->output delay: enable stays open
+    t_n = base
+    L += [_pwl_alter(li.enable, [(0, op), (1, op)]),
+          _pwl_alter(li.data, [(0, old * vdd), (t_n - rd / 2, old * vdd), (t_n + rd / 2, new * vdd)]),
+          f"tran {_num(tm)}n {_num(t_n + rd + 3.0)}n 0 {_num(tm)}n",
+          f"meas tran dn trig v(in_{li.data}) val={_num(vdd / 2)} {edge}=1 "
+          f"targ {vout} val={_num(vdd / 2)} {'rise' if qn else 'fall'}=1",
+          "let dnv = dn * 1e9", 'set dn = "$&dnv"', "destroy all"]
+    tail = 0.2 + max(rg, rd) / 2
+
+    def sim(sk_expr: str) -> list:
+        S = [f"let sk = {sk_expr}", "let pos = sk gt 0"]
+        if kind == "setup":
+            S += [f"let td = {_num(base)} + (1 - pos) * (0 - sk)", "let tg = td + sk"]
+        else:
+            S += [f"let tg = {_num(base)} + (1 - pos) * (0 - sk)", "let td = tg + sk"]
+        S += [f"let da = (td - {_num(rd / 2)}) * 1e-9", f"let db = (td + {_num(rd / 2)}) * 1e-9",
+              f"let ga = (tg - {_num(rg / 2)}) * 1e-9", f"let gb = (tg + {_num(rg / 2)}) * 1e-9",
+              f"let te = (td + tg + abs(td - tg)) / 2 + {_num(tail)} + 2 * $dn",
+              f"let tq = (td + {1 + DEGRADE} * $dn) * 1e-9", "let tz = te * 1e-9 - 2e-12",
+              "let tend = te * 1e-9", f"let tw = (tg - {_num(rg / 2)}) * 1e-9",
+              f"alter @V_{li.data}[pwl] = [ 0 {_num(old * vdd)} $&da {_num(old * vdd)} $&db {_num(new * vdd)} ]",
+              f"alter @V_{li.enable}[pwl] = [ 0 {_num(op)} $&ga {_num(op)} $&gb {_num(cl)} ]",
+              f"tran {_num(tm)}n $&tend 0 {_num(tm)}n"]
+        hi_rail, lo_rail = 0.9 * vdd, 0.1 * vdd
+        if kind == "setup":
+            cmp_a = f"qa gt {_num(vdd / 2)}" if qn else f"qa lt {_num(vdd / 2)}"
+            cmp_e = f"qe gt {_num(hi_rail)}" if qn else f"qe lt {_num(lo_rail)}"
+            S += [f"meas tran qa find {vout} at=$&tq", f"meas tran qe find {vout} at=$&tz",
+                  f"let pass = ({cmp_a}) and ({cmp_e})"]
+        else:
+            if qo:
+                S += [f"meas tran qx min {vout} from=$&tw to=$&tz", f"let pass = qx gt {_num(hi_rail)}"]
+            else:
+                S += [f"meas tran qx max {vout} from=$&tw to=$&tz", f"let pass = qx lt {_num(lo_rail)}"]
+        return S
+
+    # bracket: the data edge clear of the enable edge by 0.2 ns (plus two nominal delays on
+    # the side where a late capture or a pushed-out output would still pass)
+    edge_sum = rg / 2 + rd / 2 + 0.2
+    if kind == "setup":
+        L += [f"let lo = -{_num(edge_sum)}", f"let hi = {_num(edge_sum)} + 2 * $dn"]
+    else:
+        L += [f"let lo = -{_num(edge_sum)} - 2 * $dn", f"let hi = {_num(edge_sum)}"]
+    L += ['set lo = "$&lo"', 'set hi = "$&hi"', 'set bad = "0"', "destroy all"]
+    L += sim("$hi") + ["if not pass", '  set bad = "1"', "end", "destroy all"]
+    L += sim("$lo") + ["if pass", '  set bad = "1"', "end", "destroy all"]
+    L += ["let width = $hi - $lo", f"while width gt {_num(CONSTRAINT_RES)}"] + \
+         ["  " + x for x in sim("($lo + $hi) / 2")] + \
+         ["  if pass", '    set hi = "$&sk"', "  else", '    set lo = "$&sk"', "  end",
+          "  destroy all", "  let width = $hi - $lo", "end"]
+    L.append(f"echo CN {tag} $hi $lo $bad $dn")
+    return L
+
+
+def run_constraints(spec: CellSpec, corner: Corner, work: Path, kind: str, cload: float) -> dict:
+    """{(edge, i, j): value ns} of setup or hold over CONSTRAINT_SLEWS (related x constrained)."""
+    head = netlist_head(spec, corner, cload)
+    control = []
+    for edge in ("rise", "fall"):
+        for i, rel in enumerate(CONSTRAINT_SLEWS):
+            for j, con in enumerate(CONSTRAINT_SLEWS):
+                control += control_constraint(spec, corner, kind, edge, i, j, rel, con, cload)
+    text = run_ngspice(deck(head, control), work)
+    got = {}
+    for m in re.finditer(r"^CN (\w+):(\w+):(\d+):(\d+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
+        hi, lo, bad, dn = _f(m[5]), _f(m[6]), m[7], _f(m[8])
+        key = (m[2], int(m[3]), int(m[4]))
+        if bad.strip() != "0" or hi is None or dn is None:
+            raise WhrError(f"{work / 'bench.spice'}: {kind} {key}: the bisection bracket does not "
+                           f"fail at one end and pass at the other, or the nominal delay failed "
+                           f"(log {work / 'ngspice.log'})")
+        got[key] = hi
+    if len(got) != 2 * len(CONSTRAINT_SLEWS) ** 2:
+        raise WhrError(f"{work / 'bench.spice'}: {kind}: {len(got)} of {2 * len(CONSTRAINT_SLEWS) ** 2} "
+                       f"constraint results (log {work / 'ngspice.log'})")
+    return got
 
 
 # ------------------------------------------------------------------ tap -------

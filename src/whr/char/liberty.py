@@ -13,7 +13,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import WhrError
-from .bench import FUNC_TOL, SETTLE_TOL, TIE_LOAD, TIE_TOL, BenchResult, CellSpec
+from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FUNC_TOL, SETTLE_TOL, TIE_LOAD, TIE_TOL,
+                    BenchResult, CellSpec, latch_info)
 from .corners import Corner
 from .expr import minterm
 
@@ -60,14 +61,23 @@ def header_comment(tname: str, corner: Corner, n: int) -> list:
         " *   without the cell's own output capacitance); other outputs carry index_2[0].",
         " * Internal power (energy, pJ = pF*V^2, per output transition), computed the way the kit's",
         " *   tables are: E = VDD * integral of the VPWR(+VPB) supply current over the edge's window,",
-        " *   less the settled static current over that window; rise_power = E(output rise) - 1/2 C V^2",
+        " *   less the DC (leakage) power of the settled state over that window; rise_power = E(output rise) - 1/2 C V^2",
         " *   (= internal + 1/2 C V^2, since the supply delivered C V^2), fall_power = E(output fall)",
         " *   - 1/2 C V^2 (= internal - 1/2 C V^2), C = index_2.  Input-pin (hidden) power is not listed.",
-        " * Leakage (nW): DC operating point per input vector (gmin 1e-15 S, abstol 1e-16 A), VDD times",
-        " *   the supply current; cell_leakage_power is the mean over all vectors.",
-        " * Pin capacitance (pF): charge drawn from the input source over the edge's window / VDD, at",
+        " * Leakage (nW): VDD times the supply current (gmin 1e-15 S, abstol 1e-16 A) per input vector:",
+        " *   a DC operating point for logic cells; for latches per (inputs, stored state), averaged",
+        " *   over 2.5 ns of a static hold in a transient that wrote the state.  cell_leakage_power is",
+        " *   the mean over the states.",
+        " * Pin capacitance (pF): charge drawn from the input source during the input ramp / VDD, at",
         " *   the middle table point (index_1[mid], index_2[mid]), mean over the pin's arcs;",
         " *   capacitance = mean of rise_capacitance and fall_capacitance.",
+        " * Latches: data->output 'combinational' arc with the latch held transparent; enable->output",
+        " *   edge arc (data preset behind the closed latch, output switches when the enable opens);",
+        f" *   setup/hold of the data against the closing enable edge by bisection to {CONSTRAINT_RES * 1e3:g} ps",
+        f" *   (index_1 enable transition, index_2 data transition, ns): setup passes when the output",
+        f" *   reaches 50 % no later than {1 + DEGRADE:g} x the nominal data->output delay after the data edge",
+        " *   and ends within 10 % of VDD of the new rail; hold passes when the output stays within",
+        " *   10 % of VDD of the old rail; the passing end of the final bracket is reported.",
         " * Area: cell width x row height (um2).",
         f" * Checked before writing: function at every input vector (outputs within {FUNC_TOL:.0%} of VDD),",
         f" *   tie outputs within {TIE_TOL:.0%} of VDD at {TIE_LOAD * 1e6:g} uA, every table point settled within",
@@ -134,6 +144,13 @@ def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: 
               "        variable_1 : input_transition_time;",
               "        variable_2 : total_output_net_capacitance;",
               f"        index_1 ({i1});", f"        index_2 ({i2});", "    }"]
+    if any(s.kind == "latch" for s in specs):
+        n = len(CONSTRAINT_SLEWS)
+        ix = '"' + ", ".join(str(k + 1) for k in range(n)) + '"'
+        L += [f"    lu_table_template (\"whr_constraint_{n}x{n}\") {{",
+              "        variable_1 : related_pin_transition;",
+              "        variable_2 : constrained_pin_transition;",
+              f"        index_1 ({ix});", f"        index_2 ({ix});", "    }"]
     for spec in sorted(specs, key=lambda s: s.name):
         L += _cell(spec, results[spec.name], corner)
     L.append("}")
@@ -142,38 +159,76 @@ def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: 
     return text
 
 
+def arc_when(arc, spec: CellSpec) -> str | None:
+    """The 'when' of a timing/power group: the side inputs of a combinational arc (a latch's
+    transparent arc has none: the latch group says when it is transparent)."""
+    if spec.kind != "comb":
+        return None
+    side = [p for p in spec.inputs if p in arc.side]
+    return minterm(arc.side, side) if side else None
+
+
+def _leak_when(env: dict, spec: CellSpec) -> str:
+    parts = [minterm(env, spec.inputs)] if spec.inputs else []
+    if spec.kind == "latch":
+        li = latch_info(spec)
+        parts += [o if (q1 if env["IQ"] else 1 - q1) else f"!{o}" for o, q1 in li.outputs.items()]
+    return "&".join(parts)
+
+
 def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
-    if spec.kind not in ("comb", "tie"):
-        raise WhrError(f"{spec.name}: Liberty for KIND '{spec.kind}' is not implemented "
-                       "(latch setup/hold and D->Q/GATE->Q arcs come with the latch issue)")
+    if spec.kind not in ("comb", "tie", "latch"):
+        raise WhrError(f"{spec.name}: no Liberty for KIND '{spec.kind}'")
     I = "        "
     leak = [p for _, p in res.leak]
     L = ["", f"    cell (\"{spec.name}\") {{",
          f"{I}area : {fmt(spec.area)};",
-         f"{I}cell_leakage_power : {fmt(sum(leak) / len(leak), 7)};"]
+         f"{I}cell_leakage_power : {fmt(sum(leak) / len(leak), 10)};"]
     for env, p in res.leak:
-        L += [f"{I}leakage_power () {{", f"{I}    value : {fmt(p, 7)};"]
+        L += [f"{I}leakage_power () {{", f"{I}    value : {fmt(p, 10)};"]
         if spec.inputs:
-            L.append(f"{I}    when : \"{minterm(env, spec.inputs)}\";")
+            L.append(f"{I}    when : \"{_leak_when(env, spec)}\";")
         L.append(f"{I}}}")
+    li = latch_info(spec) if spec.kind == "latch" else None
+    if li:
+        L += [f"{I}latch (\"IQ\", \"IQN\") {{", f"{I}    enable : \"{spec.latch['enable']}\";",
+              f"{I}    data_in : \"{spec.latch['data_in']}\";", f"{I}}}"]
     for name, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
                       ("VPB", "nwell"), ("VNB", "pwell")):
         L += [f"{I}pg_pin (\"{name}\") {{", f"{I}    pg_type : {typ};",
               f"{I}    voltage_name : \"{name}\";", f"{I}}}"]
     mid_i, mid_j = len(res.slews) // 2, len(res.loads) // 2
     grids = list(res.grid.values())
+    n1, n2 = len(res.slews), len(res.loads)
     for pin in spec.inputs:
         mine = [g["points"][(mid_i, mid_j)] for g in grids if g["arc"].pin == pin]
         if not mine:
             raise WhrError(f"{spec.name}: input {pin} has no timing arc, so no capacitance")
         cr = sum(p["cin_rise"] for p in mine) / len(mine)
         cf = sum(p["cin_fall"] for p in mine) / len(mine)
-        L += [f"{I}pin (\"{pin}\") {{", f"{I}    direction : input;",
-              f"{I}    capacitance : {fmt((cr + cf) / 2)};",
+        L += [f"{I}pin (\"{pin}\") {{", f"{I}    direction : input;"]
+        if li and pin == li.enable:
+            L.append(f"{I}    clock : true;")
+        L += [f"{I}    capacitance : {fmt((cr + cf) / 2)};",
               f"{I}    rise_capacitance : {fmt(cr)};", f"{I}    fall_capacitance : {fmt(cf)};",
-              f"{I}    max_transition : {fmt(res.slews[-1]) if res.slews else '1.500000'};",
-              f"{I}    related_power_pin : \"VPWR\";", f"{I}    related_ground_pin : \"VGND\";",
-              f"{I}}}"]
+              f"{I}    max_transition : {fmt(res.slews[-1])};",
+              f"{I}    related_power_pin : \"VPWR\";", f"{I}    related_ground_pin : \"VGND\";"]
+        if li and pin == li.data:
+            closing = "falling" if li.open_level else "rising"
+            J = I + "    "
+            for kind in ("setup", "hold"):
+                tab = res.constraints.get(kind)
+                if not tab:
+                    raise WhrError(f"{spec.name}: no {kind} results at {corner.name}")
+                L += [f"{J}timing () {{", f"{J}    related_pin : \"{li.enable}\";",
+                      f"{J}    timing_type : {kind}_{closing};"]
+                ax = list(CONSTRAINT_SLEWS)
+                for edge in ("rise", "fall"):
+                    rows = [[tab[(edge, i, j)] for j in range(len(ax))] for i in range(len(ax))]
+                    L += _table(f"{edge}_constraint", f"whr_constraint_{len(ax)}x{len(ax)}", ax, ax, rows,
+                                J + "    ")
+                L.append(f"{J}}}")
+        L.append(f"{I}}}")
     for out in spec.outputs:
         L += [f"{I}pin (\"{out}\") {{", f"{I}    direction : output;",
               f"{I}    function : \"{spec.function[out]}\";",
@@ -182,14 +237,16 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
         if mine:
             L += [f"{I}    max_capacitance : {fmt(res.loads[-1])};",
                   f"{I}    max_transition : {fmt(res.slews[-1])};"]
-        n1, n2 = len(res.slews), len(res.loads)
         J = I + "    "
         for g in mine:
             a = g["arc"]
-            side = [p for p in spec.inputs if p in a.side]
-            when = minterm(a.side, side) if side else None
-            L += [f"{J}timing () {{", f"{J}    related_pin : \"{a.pin}\";",
-                  f"{J}    timing_sense : {a.unate}_unate;", f"{J}    timing_type : combinational;"]
+            when = arc_when(a, spec)
+            L += [f"{J}timing () {{", f"{J}    related_pin : \"{a.pin}\";"]
+            if a.kind == "edge":
+                L += [f"{J}    timing_sense : non_unate;",
+                      f"{J}    timing_type : {'rising' if a.in_first == 'rise' else 'falling'}_edge;"]
+            else:
+                L += [f"{J}    timing_sense : {a.unate}_unate;", f"{J}    timing_type : combinational;"]
             if when:
                 L += [f"{J}    when : \"{when}\";", f"{J}    sdf_cond : \"{when}\";"]
             for t in TABLES:
@@ -198,8 +255,7 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
             L.append(f"{J}}}")
         for g in mine:
             a = g["arc"]
-            side = [p for p in spec.inputs if p in a.side]
-            when = minterm(a.side, side) if side else None
+            when = arc_when(a, spec)
             L += [f"{J}internal_power () {{", f"{J}    related_pin : \"{a.pin}\";"]
             if when:
                 L.append(f"{J}    when : \"{when}\";")

@@ -18,6 +18,7 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -34,7 +35,8 @@ from .extract import rc_extract, subckt_ports
 from .liberty import atomic_write, bilinear, write_liberty
 
 ROOT = Path(__file__).resolve().parents[3]
-KINDS = ("comb", "tie", "tap", "fill", "latch")
+KINDS = ("comb", "tie", "tap", "fill", "latch", "celem")
+LIBERTY_KINDS = ("comb", "tie", "latch")     # 'celem': functional check only (no Liberty model yet)
 
 
 def drive_of(name: str) -> int:
@@ -54,7 +56,7 @@ def cell_spec(name: str, t: Template) -> CellSpec:
     sig = [p for p in cell.pins if p.use == "signal"]
     inputs = [p.name for p in sig if p.direction == "input"]
     outputs = [p.name for p in sig if p.direction == "output"]
-    if kind in ("comb", "tie", "latch"):
+    if kind in LIBERTY_KINDS:
         missing = [o for o in outputs if o not in function]
         extra = [o for o in function if o not in outputs]
         if missing or extra or not outputs:
@@ -62,21 +64,41 @@ def cell_spec(name: str, t: Template) -> CellSpec:
                            f"the output pins {outputs}")
     return CellSpec(name=name, netlist=Path(), ports=[], inputs=inputs, outputs=outputs, kind=kind,
                     function=dict(function), latch=getattr(mod, "LATCH", None),
-                    drive=drive_of(name), area=cell.width * t.height / 1e6,
+                    celem=getattr(mod, "CELEM", None),
+                    drive=drive_of(name), area=cell.width * getattr(cell, "height", t.height) / 1e6,
                     devices=len(cell.devices))
 
 
 # --------------------------------------------------------------- pool jobs -----
-def _job_bench(spec, corner, work, slews, loads):
-    return bench.run_bench(spec, corner, work, slews, loads)
+ARCS_PER_JOB = 1       # arcs per ngspice process (loading the MOS models takes ~0.1 s)
+
+
+def _job_bench(spec, corner, work, slews, loads, arc_list, func, extra):
+    return bench.run_bench(spec, corner, work, slews, loads, arc_list, func, extra)
+
+
+def _job_constraints(spec, corner, work, kind, cload):
+    return bench.run_constraints(spec, corner, work, kind, cload)
+
+
+def _job_spec(name, t):
+    return cell_spec(name, t)
 
 
 def _job_tap(spec, corner, work):
     return bench.tap_check(spec, corner, work)
 
 
-def _job_point(spec, corner, work, arc, slew, load, cbase):
-    return bench.run_point(spec, corner, work, arc, slew, load, cbase)
+def merge(parts: list):
+    """One BenchResult per cell and corner from the per-chunk results."""
+    first = parts[0]
+    for p in parts[1:]:
+        first.grid.update(p.grid)
+        first.extra.update(p.extra)
+        first.constraints.update(p.constraints)
+        first.failed += p.failed
+        first.seconds += p.seconds
+    return first
 
 
 def _progress(msg: str):
@@ -89,8 +111,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     need("magic")
     need("ngspice")
     t = Template.load(ROOT / "templates" / f"{tname}.yaml")
-    work = Path(work or ROOT / "build" / tname / "char")
-    lib_dir = Path(lib_dir or ROOT / "lib" / tname)
+    work = Path(work or ROOT / "build" / tname / "char").resolve()
+    lib_dir = Path(lib_dir or ROOT / "lib" / tname).resolve()
     mag_dir = ROOT / "build" / tname / "signoff" / "mag"
     if not names:
         # the library cells that the sign-off has built (a source without a signed-off .mag,
@@ -101,8 +123,13 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             raise WhrError(f"{mag_dir}: no signed-off cell .mag (run `python -m whr.signoff {tname}` first)")
         if skipped:
             _progress(f"char {tname}: not in {mag_dir} (not signed off), left out: {', '.join(skipped)}")
-    specs = [cell_spec(n, t) for n in names]
+    ncpu = min(workers or os.cpu_count() or 1, len(os.sched_getaffinity(0))
+               if hasattr(os, "sched_getaffinity") else 10 ** 6)
+    with ProcessPoolExecutor(max_workers=max(1, min(ncpu, len(names)))) as pool:
+        specs = list(pool.map(_job_spec, names, [t] * len(names)))
+    _progress(f"char {tname}: {len(specs)} cell models built ({time.monotonic() - t0:.1f} s)")
 
+    shutil.rmtree(work / "sim", ignore_errors=True)
     nets = rc_extract([(s.name, s.devices > 0) for s in specs], mag_dir, work)
     for s in specs:
         s.netlist = nets[s.name].resolve()
@@ -111,23 +138,34 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     _progress(f"char {tname}: RC extraction of {len(specs)} cells in {t_rcx:.1f} s")
 
     axes = {s.name: bench.axes(s.drive) for s in specs}
-    resim_arc = {}
-    jobs = []              # (key, fn, args)
+    per_job = ARCS_PER_JOB
+    resim_arc, offgrid = {}, {}
+    jobs = []              # (key, fn, args); key = (cell, corner, part)
     for s in specs:
+        all_arcs = bench.arcs(s)
+        if all_arcs:
+            resim_arc[s.name] = all_arcs[0]
+            offgrid[s.name] = resim.offgrid(*axes[s.name])
+        chunks = [all_arcs[k:k + per_job] for k in range(0, len(all_arcs), per_job)] or [[]]
         for c in CORNERS.values():
-            d = work / "sim" / f"{s.name}__{c.name}"
-            if s.kind in ("comb", "tie", "latch"):
-                jobs.append(((s.name, c.name, "bench"), _job_bench, (s, c, d, *axes[s.name])))
-            elif s.kind == "tap":
-                jobs.append(((s.name, c.name, "tap"), _job_tap, (s, c, d)))
-            if s.kind == "comb":
-                arc = bench.arcs(s)[0]
-                resim_arc[s.name] = arc
-                sl, ld = resim.offgrid(*axes[s.name])
-                jobs.append(((s.name, c.name, "resim"), _job_point,
-                             (s, c, work / "sim" / f"{s.name}__{c.name}__resim", arc, sl, ld,
-                              axes[s.name][1][0])))
-    n_workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+            if s.kind == "tap":
+                jobs.append(((s.name, c.name, "tap"), _job_tap, (s, c, work / "sim" / f"{s.name}__{c.name}")))
+                continue
+            if s.kind == "fill":
+                continue
+            for k, chunk in enumerate(chunks):
+                extra = [("resim", resim_arc[s.name], *offgrid[s.name])] if k == 0 and all_arcs else []
+                jobs.append(((s.name, c.name, f"part{k}"), _job_bench,
+                             (s, c, work / "sim" / f"{s.name}__{c.name}__{k}", *axes[s.name],
+                              chunk, k == 0, extra)))
+            if s.kind == "latch":
+                for kind in ("setup", "hold"):
+                    jobs.append(((s.name, c.name, kind), _job_constraints,
+                                 (s, c, work / "sim" / f"{s.name}__{c.name}__{kind}", kind,
+                                  axes[s.name][1][0])))
+    # longest first: constraint bisections, then grids of the cells with the most devices
+    jobs.sort(key=lambda j: (j[1] is not _job_constraints, j[1] is not _job_bench, -j[2][0].devices))
+    n_workers = max(1, min(ncpu, len(jobs) or 1))
     done = {}
     with ProcessPoolExecutor(max_workers=n_workers) as pool:
         futs = {pool.submit(fn, *args): key for key, fn, args in jobs}
@@ -136,6 +174,15 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             done[key] = f.result()          # a WhrError propagates
             _progress(f"char {tname}: [{k}/{len(jobs)}] {key[0]} {key[1]} {key[2]} "
                       f"({time.monotonic() - t0:.1f} s)")
+    for s in specs:
+        for c in CORNERS.values():
+            parts = [done[k] for k in sorted(done) if k[0] == s.name and k[1] == c.name
+                     and k[2].startswith("part")]
+            if parts:
+                b = done[(s.name, c.name, "bench")] = merge(parts)
+                for kind in ("setup", "hold"):
+                    if (s.name, c.name, kind) in done:
+                        b.constraints[kind] = done[(s.name, c.name, kind)]
 
     # ---- report -------------------------------------------------------------
     rep = {"template": tname, "cells": {}, "ok": True}
@@ -148,40 +195,51 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 e["ok"] = True
             elif s.kind == "tap":
                 tp = done[(s.name, c.name, "tap")]
-                e.update(func=f"wells tied: VPB-VPWR {tp['ohm']['VPB-VPWR']:.3g} ohm, "
-                              f"VNB-VGND {tp['ohm']['VNB-VGND']:.3g} ohm", ok=tp["ok"], tap=tp)
+                e.update(func=("wells tied" if tp["ok"] else "WELLS NOT TIED") + ": " + ", ".join(
+                    f"{k} {v:.3g} ohm" for k, v in tp["ohm"].items()) + f" ({tp['note']})", ok=tp["ok"], tap=tp)
             else:
                 b = done[(s.name, c.name, "bench")]
                 e.update(ok=b.func["ok"], func=b.func["note"],
                          fails=[ck for ck in b.func["checks"] if not ck["ok"]],
                          leakage_nW={"&".join(f"{k}={v}" for k, v in env.items()) or "-": p
                                      for env, p in b.leak})
-                if b.grid:
+                if b.failed and b.func["ok"]:
+                    raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: {b.failed[0]} did not "
+                                   f"settle within {bench.SETTLE_TOL:.0%} of VDD or failed to measure "
+                                   f"({len(b.failed)} points; see the ngspice.log files)")
+                if b.func["ok"] and s.name in resim_arc:
                     g = b.grid[resim_arc[s.name].key]
                     e["arc"] = g["arc"].key
                     e["delay_ns@0.05ns,5fF"] = {
                         q: bilinear(b.slews, b.loads, [[g["points"][(i, j)][q] for j in range(len(b.loads))]
                                                        for i in range(len(b.slews))], 0.05, 0.005)
                         for q in ("cell_rise", "cell_fall")}
+            if s.kind not in LIBERTY_KINDS and s.kind not in ("tap", "fill"):
+                e["func"] += f"; KIND '{s.kind}': no Liberty model, left out of the .lib"
             rep["ok"] &= e["ok"]
 
     # ---- Liberty (only when every functional check passed) ---------------------
     rep["liberty"] = {}
     if rep["ok"]:
         for c in CORNERS.values():
-            libspecs = [s for s in specs if s.kind in ("comb", "tie", "latch")]
+            libspecs = [s for s in specs if s.kind in LIBERTY_KINDS]
             res = {s.name: done[(s.name, c.name, "bench")] for s in libspecs}
             path = lib_dir / f"whr_{tname}__{c.name}.lib"
             write_liberty(path, tname, c, libspecs, res)
             rep["liberty"][c.name] = str(path)
             for s in specs:
-                if s.kind != "comb":
+                if s.name not in resim_arc:
                     continue
-                p = done[(s.name, c.name, "resim")]
-                sl, ld = resim.offgrid(*axes[s.name])
-                chk = resim.check(path, {"cell": s.name, "arc": resim_arc[s.name], "inputs": s.inputs,
-                                         "slew": sl, "load": ld, "sim": p})
+                p = done[(s.name, c.name, "bench")].extra.get("resim")
+                sl, ld = offgrid[s.name]
+                if p is None:
+                    raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: the re-simulation point "
+                                   f"did not settle")
+                record = {"cell": s.name, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
+                          "slew": sl, "load": ld, "sim": p}
+                chk = resim.check(path, record)
                 rep["cells"][s.name]["corners"][c.name]["resim"] = chk
+                rep["cells"][s.name]["corners"][c.name]["resim_record"] = record
                 rep["ok"] &= chk["ok"]
     rep["wall_s"] = round(time.monotonic() - t0, 1)
     rep["workers"] = n_workers

@@ -1,0 +1,319 @@
+"""Issue 10: post-layout verification and Liberty from our own ngspice runs (whr.char).
+
+One session fixture characterises every signed-off hd272 cell at both corners (RC
+extraction, functional/tie/tap checks, Liberty, off-grid re-simulation) into
+build/hd272/char_test/; the other tests read its results and run small must-fail benches.
+"""
+import json
+import os
+import pickle
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from whr import library
+from whr.char import bench, resim
+from whr.char.bench import CellSpec
+from whr.char.corners import CORNERS
+from whr.char.extract import subckt_ports
+from whr.char.liberty import read_liberty, table_of, write_liberty
+from whr.char.run import LIBERTY_KINDS, characterise
+from whr.errors import WhrError
+
+T = "hd272"
+OUT = ROOT / "build" / T / "char_test"
+MAG = ROOT / "build" / T / "signoff" / "mag"
+SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
+
+
+def _signoff_fresh() -> bool:
+    rep = ROOT / "build" / T / "signoff" / "signoff.json"
+    if not rep.exists():
+        return False
+    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
+    return rep.stat().st_mtime > newest
+
+
+@pytest.fixture(scope="session")
+def char():
+    """`make test` runs the sign-off first; run it here only if its output is stale."""
+    if not _signoff_fresh():
+        from whr.signoff import signoff
+        from whr.template import Template
+        t = Template.load(ROOT / "templates" / f"{T}.yaml")
+        cells = [library.build(n, t) for n in library.cell_names()]
+        signoff(cells, t, ROOT / "build" / T / "signoff", T)
+    cache = OUT / "report.pickle"
+    if os.environ.get("WHR_CHAR_REUSE") and cache.exists():     # developer shortcut only
+        return pickle.loads(cache.read_bytes())
+    shutil.rmtree(OUT, ignore_errors=True)
+    rep = characterise(T, lib_dir=OUT / "lib", work=OUT / "work")
+    cache.write_bytes(pickle.dumps(rep))
+    return rep
+
+
+def _libs(rep):
+    return {c: OUT / "lib" / f"whr_{T}__{c}.lib" for c in CORNERS}
+
+
+def _spec(rep, name, **over) -> CellSpec:
+    """A CellSpec for an extracted cell of the fixture run, with fields overridden."""
+    net = OUT / "work" / "rcx" / f"{name}.spice"
+    mod = library.load_source(name)
+    from whr.char.run import cell_spec
+    from whr.template import Template
+    s = cell_spec(name, Template.load(ROOT / "templates" / f"{T}.yaml"))
+    s.netlist, s.ports = net, subckt_ports(net, name)
+    for k, v in over.items():
+        setattr(s, k, v)
+    assert mod.KIND == s.kind or "kind" in over
+    return s
+
+
+# ----------------------------------------------------------------- outcomes ----
+def test_every_cell_passes_its_check_at_both_corners(char):
+    kinds = {r["kind"] for r in char["cells"].values()}
+    assert {"comb", "tie", "tap", "fill"} <= kinds, kinds
+    for name, r in char["cells"].items():
+        assert set(r["corners"]) == set(CORNERS), name
+        for c, e in r["corners"].items():
+            assert e["ok"], (name, c, e.get("func"), e.get("fails"))
+            if r["kind"] in ("comb", "latch", "celem"):
+                # every input vector (comb) / every Gray-walk step (latch) was sampled
+                n = int(e["func"].split()[0])
+                assert n >= 2, (name, c, e["func"])
+    assert char["ok"]
+    assert set(char["liberty"]) == set(CORNERS)
+
+
+def test_every_signed_off_cell_is_characterised(char):
+    signed = {p.stem for p in MAG.glob("whr__*.mag") if "__wrap" not in p.stem}
+    assert set(char["cells"]) == signed & set(library.cell_names())
+
+
+def test_liberty_contents(char):
+    t_height = 2.72
+    for corner, path in _libs(char).items():
+        text = path.read_text()
+        lib = read_liberty(path)
+        assert lib.args == [f"whr_{T}__{corner}"]
+        for attr, want in (("slew_lower_threshold_pct_rise", "20.000000"),
+                           ("slew_upper_threshold_pct_fall", "80.000000"),
+                           ("input_threshold_pct_rise", "50.000000"),
+                           ("output_threshold_pct_fall", "50.000000")):
+            assert lib.attrs[attr] == want, attr
+        assert "rise_power = E(output rise) - 1/2 C V^2" in text          # method stated
+        cells = {g.args[0]: g for g in lib.find("cell")}
+        want = {n for n, r in char["cells"].items() if r["kind"] in LIBERTY_KINDS}
+        assert set(cells) == want
+        for name, g in cells.items():
+            w = library.build(name, __import__("whr").Template.load(ROOT / "templates" / f"{T}.yaml"))
+            assert abs(float(g.attrs["area"]) - w.width / 1000 * w.height / 1000) < 1e-5, name
+            assert w.height / 1000 in (t_height, 2 * t_height)
+            assert g.find("leakage_power") and float(g.attrs["cell_leakage_power"]) >= 0
+            for pin in g.find("pin"):
+                if pin.attrs["direction"] == "input":
+                    assert 0.0005 < float(pin.attrs["capacitance"]) < 0.05, (name, pin.args)
+                for tg in pin.find("timing"):
+                    if tg.attrs["timing_type"].startswith(("setup", "hold")):
+                        continue
+                    for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        i1, i2, rows = table_of(tg.find(tab)[0])
+                        assert len(i1) >= 5 and len(i2) >= 5 and len(rows) == len(i1)
+                        assert i1[0] == 0.01 and i1[-1] == 1.5
+                        assert i2[-1] / i2[0] == pytest.approx(200, rel=1e-3)
+                        # more load, more delay / slower edge (at the fastest input slew)
+                        assert all(b > a for a, b in zip(rows[0], rows[0][1:])), (name, tab, rows[0])
+                    for tab in ("rise_constraint", "fall_constraint"):
+                        for cg in tg.find(tab):
+                            i1, i2, rows = table_of(cg)
+                            assert len(rows) == len(i1) == 3 and all(len(r) == 3 for r in rows)
+
+
+def test_latch_liberty_has_setup_hold_and_both_arcs(char):
+    latches = [n for n, r in char["cells"].items() if r["kind"] == "latch"]
+    if not latches:
+        pytest.skip("no latch signed off yet")
+    lib = read_liberty(_libs(char)["tt_025C_1v80"])
+    for name in latches:
+        cell = lib.find("cell", name)[0]
+        assert cell.find("latch")
+        d = cell.find("pin", "D")[0]
+        types = sorted(t.attrs["timing_type"] for t in d.find("timing"))
+        assert types == ["hold_falling", "setup_falling"], types
+        q = cell.find("pin", "Q")[0]
+        types = sorted((t.attrs["related_pin"], t.attrs["timing_type"]) for t in q.find("timing"))
+        assert types == [("D", "combinational"), ("GATE", "rising_edge")], types
+
+
+# ----------------------------------------------------------------- STA ---------
+def _sta(files):
+    script = OUT / "sta_read.tcl"
+    lines = [f"read_liberty {f}" for f in files]
+    lines += ['puts "LIBCELLS [llength [get_lib_cells */*]]"', "exit"]
+    script.write_text("\n".join(lines) + "\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    return p.returncode, p.stdout
+
+
+def test_opensta_reads_every_liberty_file_cleanly(char):
+    files = list(_libs(char).values())
+    rc, out = _sta(files)
+    assert rc == 0, out
+    assert not re.search(r"warning|error", out, re.I), out
+    n = sum(len(read_liberty(f).find("cell")) for f in files)
+    assert f"LIBCELLS {n}" in out, out
+
+
+def test_opensta_check_catches_a_broken_file(char):
+    bad = OUT / "broken.lib"
+    text = _libs(char)["tt_025C_1v80"].read_text()
+    bad.write_text(text.replace("values(", "valuez(", 1))
+    rc, out = _sta([bad])
+    assert re.search(r"warning|error", out, re.I), out
+
+
+# ----------------------------------------------------------------- re-simulation
+def _records(char):
+    for name, r in char["cells"].items():
+        for c, e in r["corners"].items():
+            if "resim_record" in e:
+                yield name, c, e
+
+
+def test_resimulation_within_10_percent_of_the_table(char):
+    n = 0
+    for name, c, e in _records(char):
+        rec = e["resim_record"]
+        i1 = bench.axes(1)[0]
+        assert rec["slew"] not in i1                       # off the grid
+        chk = resim.check(_libs(char)[c], rec)
+        assert chk["ok"], (name, c, chk)
+        assert all(v["err"] <= resim.RESIM_TOL for v in chk["tables"].values())
+        n += 1
+    logic = [n_ for n_, r in char["cells"].items() if r["kind"] in ("comb", "latch")]
+    assert n == 2 * len(logic)
+
+
+def test_halved_delay_fails_the_resimulation_check(char):
+    for name, c, e in _records(char):
+        rec = e["resim_record"]
+        bad = resim.scaled_copy(_libs(char)[c], OUT / f"halved_{name}_{c}.lib", rec, "cell_rise", 0.5)
+        chk = resim.check(bad, rec)
+        assert not chk["ok"], (name, c, chk)
+        assert not chk["tables"]["cell_rise"]["ok"]
+        assert chk["tables"]["cell_fall"]["ok"]            # only the damaged table
+
+
+# ----------------------------------------------------------------- determinism --
+def test_liberty_writer_is_deterministic(char, tmp_path):
+    """Regenerating from the same results gives the same bytes (no dates, fixed formats),
+    and a fresh run of two cells gives byte-identical cell groups to the full run."""
+    rep = characterise(T, ["whr__inv_1", "whr__conb_1"], lib_dir=OUT / "det_lib",
+                       work=OUT / "det_work", workers=2)
+    assert rep["ok"]
+    for c in CORNERS:
+        small = (OUT / "det_lib" / f"whr_{T}__{c}.lib").read_text()
+        full = _libs(char)[c].read_text()
+        for cell in ("whr__inv_1", "whr__conb_1"):
+            grab = lambda t: re.search(rf'    cell \("{cell}"\) \{{.*?\n    \}}\n', t, re.S)[0]
+            assert grab(small) == grab(full), (c, cell)
+    # the writer alone, twice, from one set of results
+    s = _spec(char, "whr__inv_1")
+    c = CORNERS["tt_025C_1v80"]
+    res = bench.run_bench(s, c, OUT / "det_bench", *bench.axes(1))
+    a = write_liberty(tmp_path / "a.lib", T, c, [s], {s.name: res})
+    b = write_liberty(tmp_path / "b.lib", T, c, [s], {s.name: res})
+    assert a == b and (tmp_path / "a.lib").read_bytes() == (tmp_path / "b.lib").read_bytes()
+    assert not re.search(r"20\d\d-\d\d-\d\d|\d\d:\d\d:\d\d", a)
+
+
+def test_mos_model_subset_equals_the_full_kit_lib(char):
+    """bench.model_lines loads only the MOS part of `.lib combined/sky130.lib.spice <corner>`;
+    the results must be bit-identical to the full .lib."""
+    s = _spec(char, "whr__xor2_1")
+    arc = bench.arcs(s)[0]
+    outs = {}
+    try:
+        for full in (True, False):
+            bench.FULL_LIB = full
+            for c in CORNERS.values():
+                r = bench.run_bench(s, c, OUT / f"models_{full}_{c.name}", [0.01, 0.3], [0.001, 0.03], [arc])
+                outs[(full, c.name)] = (r.grid, r.leak, r.func["ok"])
+    finally:
+        bench.FULL_LIB = False
+    head = (OUT / f"models_False_tt_025C_1v80" / "bench.spice").read_text()
+    assert "models_bjt" not in head and "models_fet.spice" in head
+    for c in CORNERS:
+        assert outs[(True, c)] == outs[(False, c)], c
+
+
+# ----------------------------------------------------------------- must-fail ---
+def test_wrong_function_fails_the_functional_check(char):
+    s = _spec(char, "whr__inv_1", function={"Y": "A"})
+    r = bench.run_bench(s, CORNERS["tt_025C_1v80"], OUT / "mf_func", *bench.axes(1), arc_list=[])
+    assert not r.func["ok"]
+    assert all(not c["ok"] for c in r.func["checks"])
+
+
+def test_wrong_latch_polarity_fails_the_functional_check(char):
+    latches = [n for n, r in char["cells"].items() if r["kind"] == "latch"]
+    if not latches:
+        pytest.skip("no latch signed off yet")
+    for over in ({"enable": "!GATE", "data_in": "D"}, {"enable": "GATE", "data_in": "!D"}):
+        s = _spec(char, latches[0], latch=over)
+        r = bench.run_bench(s, CORNERS["ss_100C_1v60"], OUT / "mf_latch", *bench.axes(1), arc_list=[])
+        assert not r.func["ok"], over
+        # the good description passes the same bench
+    s = _spec(char, latches[0])
+    r = bench.run_bench(s, CORNERS["ss_100C_1v60"], OUT / "mf_latch_ok", *bench.axes(1), arc_list=[])
+    assert r.func["ok"]
+    steps = {(c["inputs"]["GATE"], c["inputs"]["D"], c["want"]) for c in r.func["checks"]}
+    # transparent 0 and 1; hold of 0 and of 1, each with the data at both values
+    assert steps == {(1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 1, 1), (0, 0, 1)}, steps
+
+
+def _resistive_tie(path, ohm):
+    path.write_text(f"* a tie built from resistors\n.subckt rtie VGND VPWR VPB VNB HI LO\n"
+                    f"R1 VPWR HI {ohm}\nR2 LO VGND {ohm}\n.ends\n")
+    return CellSpec("rtie", path, ["VGND", "VPWR", "VPB", "VNB", "HI", "LO"], [], ["HI", "LO"],
+                    "tie", {"HI": "1", "LO": "0"}, devices=0)
+
+
+def test_weak_tie_fails_and_strong_tie_passes(char):
+    OUT.mkdir(parents=True, exist_ok=True)
+    c = CORNERS["ss_100C_1v60"]
+    weak = bench.run_bench(_resistive_tie(OUT / "rtie_weak.spice", "100k"), c, OUT / "mf_tie_w", [0.1], [0.001])
+    strong = bench.run_bench(_resistive_tie(OUT / "rtie_ok.spice", "10k"), c, OUT / "mf_tie_s", [0.1], [0.001])
+    assert not weak.func["ok"]                  # 1 uA x 100 kohm = 0.1 V > 2 % of 1.6 V
+    assert strong.func["ok"]                    # 10 mV
+    assert all(ck["load_A"] == 1e-6 for ck in weak.func["checks"])
+
+
+def test_filler_fails_the_well_tie_check(char):
+    c = CORNERS["tt_025C_1v80"]
+    tap = bench.tap_check(_spec(char, "whr__tap_1"), c, OUT / "mf_tap")
+    fill = bench.tap_check(_spec(char, "whr__fill_1"), c, OUT / "mf_fill")
+    assert tap["ok"] and not fill["ok"], (tap, fill)
+
+
+# ----------------------------------------------------------------- CLI ---------
+def test_cli_bad_template_is_one_line_exit_2():
+    p = subprocess.run([sys.executable, "-m", "whr.char", "nosuch"], cwd=ROOT,
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=120)
+    assert p.returncode == 2
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "nosuch" in lines[0] and "template" in lines[0], p.stderr
+
+
+def test_cli_report_on_disk(char):
+    rep = json.loads((OUT / "work" / "char.json").read_text())
+    assert rep["ok"] and rep["wall_s"] > 0
+    for name, r in rep["cells"].items():
+        for e in r["corners"].values():
+            assert e["ok"], name
