@@ -2,7 +2,7 @@
 * inverting 3-input Muller C-element (hand schematic).  D, GATE -> Q (Q = D).
 * Numbering (defined here; the paper's Fig. 2 is not in our copy):
 *   P1..P4 N1..N4  DICE core on n1..n4: Pi VPWR->ni gate n(i-1); Ni ni->VGND gate n(i+1)
-*   MT1..MT4       DICE nfet write access (GATE=1): n1 = n3 = D, n2 = n4 = n6 (= !D)
+*   MT1..MT4       DICE nfet write access (GATE=1): n1 = n3 = D, n2 = n4 = DB
 *   P5/N5          D-latch inverter n5 -> n6;  P6/N6  loop inverter n6 -> f6
 *   MT5N/MT5P      input transmission gate D -> n5 (GATE=1); MT6N/MT6P loop gate f6 -> n5 (GATE=0)
 *   P7/N7 P8/N8 P9/N9  C-element stack devices with gates n1, n3, n5; P9 and N9 touch qn
@@ -10,9 +10,11 @@
 *   MNI/MPI        Q = !qn (the feedback node and the output)
 * Hold state n1..n6 = 010101 (D=0): Q=0, qn=1.
 .SUBCKT whr__hdlat_1 D GATE Q VGND VNB VPB VPWR
-* clock inverter
+* clock and data inverters
 XMNC GN GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPC GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMND DB D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPD DB D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 * D latch
 XMT5N n5 GATE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMT5P n5 GN D VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
@@ -32,9 +34,9 @@ XN2 n2 n3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 n3 n4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN4 n4 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMT1 n1 GATE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMT2 n2 GATE n6 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMT2 n2 GATE DB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMT3 n3 GATE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMT4 n4 GATE n6 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMT4 n4 GATE DB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * C-element: qn = !(n1&n3&n5 | Q&(n1|n3|n5))
 XN7 s1 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN8 s2 n3 s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,6 +1,6 @@
 cell: whr__hdlat_1
 written_by: whr sens (hand CDL cells/whr__hdlat_1.cdl)
-cdl_sha256: {ss: 049f355c5321fb09, tt: 049f355c5321fb09}
+cdl_sha256: {ss: ab97c0d49c860438, tt: ab97c0d49c860438}
 method: Q wrong 2 ns after a simultaneous strike of each pair / same-well triple of sensitive (off) transistors,
   3 x the largest single-node critical charge; tau_r 5 ps, tau_f 50 ps
 corners: [ss, tt]
@@ -29,21 +29,6 @@ pairs:
 - devices: [MPI, P6]
   state: '010101'
   corners: [ss, tt]
-- devices: [MT2, MT4]
-  state: '010101'
-  corners: [ss]
-- devices: [MT2, N4]
-  state: '010101'
-  corners: [ss]
-- devices: [MT2, N5]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [MT4, N2]
-  state: '010101'
-  corners: [ss]
-- devices: [MT4, N5]
-  state: '010101'
-  corners: [ss, tt]
 - devices: [MT5N, P9b]
   state: '101010'
   corners: [ss, tt]
@@ -68,25 +53,10 @@ pairs:
 - devices: [MT6P, NQ]
   state: '010101'
   corners: [ss, tt]
-- devices: [N2, N4]
-  state: '010101'
-  corners: [ss]
-- devices: [N2, N5]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [N4, N5]
-  state: '010101'
-  corners: [ss, tt]
 - devices: [N5, N9]
   state: '010101'
   corners: [ss, tt]
 - devices: [N5, NQ]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [N5, P1]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [N5, P3]
   state: '010101'
   corners: [ss, tt]
 - devices: [N6, P9b]
@@ -114,22 +84,52 @@ triples:
 - devices: [MNC, MNI, MT6N]
   state: '101010'
   corners: [ss, tt]
-- devices: [MNC, MT2, N5]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [MNC, MT4, N5]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [MNC, N2, N5]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [MNC, N4, N5]
-  state: '010101'
-  corners: [ss, tt]
 - devices: [MNC, N5, N9]
   state: '010101'
   corners: [ss, tt]
 - devices: [MNC, N5, NQ]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, MT2, N5]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, MT2, N9]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, MT2, NQ]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, MT4, N5]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, MT4, N9]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, MT4, NQ]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N2, N5]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N2, N9]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N2, NQ]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N4, N5]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N4, N9]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N4, NQ]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N5, N9]
+  state: '010101'
+  corners: [ss, tt]
+- devices: [MND, N5, NQ]
   state: '010101'
   corners: [ss, tt]
 - devices: [MNI, MT1, MT3]
@@ -189,6 +189,12 @@ triples:
 - devices: [MNI, N3, N6]
   state: '101010'
   corners: [ss, tt]
+- devices: [MPD, P5, P9b]
+  state: '101010'
+  corners: [ss, tt]
+- devices: [MPD, P5, PQ]
+  state: '101010'
+  corners: [ss, tt]
 - devices: [MPI, MT5P, MT6P]
   state: '010101'
   corners: [ss, tt]
@@ -237,12 +243,6 @@ triples:
 - devices: [MT1, N3, N6]
   state: '101010'
   corners: [ss, tt]
-- devices: [MT2, MT4, N2]
-  state: '010101'
-  corners: [ss]
-- devices: [MT2, MT4, N4]
-  state: '010101'
-  corners: [ss]
 - devices: [MT2, MT4, N5]
   state: '010101'
   corners: [ss, tt]
@@ -250,12 +250,6 @@ triples:
   state: '010101'
   corners: [ss, tt]
 - devices: [MT2, MT4, NQ]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [MT2, N2, N4]
-  state: '010101'
-  corners: [ss]
-- devices: [MT2, N2, N5]
   state: '010101'
   corners: [ss, tt]
 - devices: [MT2, N4, N5]
@@ -282,9 +276,6 @@ triples:
 - devices: [MT3, N1, N6]
   state: '101010'
   corners: [ss, tt]
-- devices: [MT4, N2, N4]
-  state: '010101'
-  corners: [ss]
 - devices: [MT4, N2, N5]
   state: '010101'
   corners: [ss, tt]
@@ -292,9 +283,6 @@ triples:
   state: '010101'
   corners: [ss, tt]
 - devices: [MT4, N2, NQ]
-  state: '010101'
-  corners: [ss, tt]
-- devices: [MT4, N4, N5]
   state: '010101'
   corners: [ss, tt]
 - devices: [MT4, N5, N9]
