@@ -9,6 +9,29 @@ XMN1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
 XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2
 .ENDS
 
+* whr__cel3_1 -- inverting 3-input Muller C-element (hand schematic)
+* Q = !(A&B&C | qi&(A|B|C)), qi = !Q : 000 -> Q=1, 111 -> Q=0, otherwise Q holds.
+* N9/P9 are the stack devices next to Q (gate C); *b devices form the feedback half.
+.SUBCKT whr__cel3_1 A B C Q VGND VNB VPB VPWR
+XN7 s1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 s2 B s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN9 Q C s2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNQ Q qi z VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN7b z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8b z B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN9b z C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP7 w A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP8 w B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP9 w C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XPQ Q qi w VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP7b t1 A w VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP8b t2 B t1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP9b Q C t2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+* feedback inverter
+XMNI qi Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPI qi Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+.ENDS
+
 * whr__clkbuf_4 -- clock buffer X = A, 4x (hand schematic)
 .SUBCKT whr__clkbuf_4 A X VGND VNB VPB VPWR
 XMN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -23,6 +46,52 @@ XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
 XMN0 n n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 HI n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN1 LO HI VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+
+* whr__dice_1 -- DICE latch (hand schematic), D, GATE -> Q
+* Storage nodes n1..n4 (Calin et al. 1996; names as in Table I of the hardened-latch paper):
+*   Pi: VPWR -> ni, gate n(i-1);  Ni: ni -> VGND, gate n(i+1)   (indices mod 4)
+* Write while GATE=1 through nfet access devices: n1 = n3 = D, n2 = n4 = DB = !D.  Q = !n2.
+.SUBCKT whr__dice_1 D GATE Q VGND VNB VPB VPWR
+XP1 n1 n4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP2 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP3 n3 n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XP4 n4 n3 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XN1 n1 n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 n2 n3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN3 n3 n4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 n4 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* data inverter
+XMND DB D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPD DB D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+* write access (GATE=1)
+XMT1 n1 GATE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMT2 n2 GATE DB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMT3 n3 GATE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMT4 n4 GATE DB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* output
+XMNQ Q n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPQ Q n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+.ENDS
+
+* whr__dlat_1 -- positive-transparent D latch (hand schematic)
+.SUBCKT whr__dlat_1 D GATE Q VGND VNB VPB VPWR
+* clock inverter GN = !GATE
+XMN0 GN GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0 GN GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+* TG1: D -> m while GATE=1
+XMN1 m GATE D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 m GN D VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+* mb = !m ; Q = !mb
+XMN2 mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMN3 Q mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3 Q mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+* hold loop: fb = !mb ; TG2: fb -> m while GATE=0
+XMN4 fb mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP4 fb mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMN5 m GN fb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP5 m GATE fb VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 .ENDS
 
 * whr__fill_1 -- filler (hand schematic): no devices.
@@ -58,14 +127,14 @@ XMN2 out B na VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN3 nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN4 nb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN5 out C nb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 pa A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP2 out B pa VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP3 pb A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP4 pb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP5 out C pb VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP1 pa A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP2 out B pa VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP3 pb A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP4 pb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP5 out C pb VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 * X = !out
 XMN6 X out VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP6 X out VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP6 X out VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 .ENDS
 
 * whr__tap_1 -- well tap (hand schematic): no devices; the taps short VPB to VPWR
@@ -78,13 +147,13 @@ XMP6 X out VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * NOR2
 XMN0a n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN0b n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0a p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP0b n1 B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP0a p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP0b n1 B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 * AOI21: X = !((A&B) | n1)
 XMN1a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1b q A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1c X B q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1a m A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP1b m B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP1c X n1 m VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP1a m A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP1b m B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+XMP1c X n1 m VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 .ENDS

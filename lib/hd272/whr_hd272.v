@@ -27,6 +27,38 @@ endmodule
 `endcelldefine
 
 `celldefine
+module whr__cel3_1 (
+    Q,
+    A,
+    B,
+    C
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input A;
+    input B;
+    input C;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    always @* if (~A & ~B & ~C) IQ = 1'b1;
+        else if (~(~A | ~B | ~C)) IQ = 1'b0;
+    assign Q = IQ;
+    specify
+        (A => Q) = (0.0, 0.0);
+        (B => Q) = (0.0, 0.0);
+        (C => Q) = (0.0, 0.0);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module whr__clkbuf_4 (
     X,
     A
@@ -67,6 +99,68 @@ module whr__conb_1 (
 `endif
     assign HI = 1'b1;
     assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module whr__dice_1 (
+    Q,
+    D,
+    GATE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input D;
+    input GATE;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    reg notifier;
+    always @* if (GATE) IQ = D;
+    assign Q = IQ;
+    specify
+        (D => Q) = (0.0, 0.0);
+        (posedge GATE => (Q +: D)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module whr__dlat_1 (
+    Q,
+    D,
+    GATE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input D;
+    input GATE;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    reg notifier;
+    always @* if (GATE) IQ = D;
+    assign Q = IQ;
+    specify
+        (D => Q) = (0.0, 0.0);
+        (posedge GATE => (Q +: D)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -13,6 +13,18 @@ module whr__buf_2 (X, A, VPWR, VGND, VPB, VNB);
 endmodule
 
 (* blackbox *)
+module whr__cel3_1 (Q, A, B, C, VPWR, VGND, VPB, VNB);
+    output Q;
+    input A;
+    input B;
+    input C;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
 module whr__clkbuf_4 (X, A, VPWR, VGND, VPB, VNB);
     output X;
     input A;
@@ -26,6 +38,28 @@ endmodule
 module whr__conb_1 (HI, LO, VPWR, VGND, VPB, VNB);
     output HI;
     output LO;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__dice_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__dlat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
     inout VPWR;
     inout VGND;
     inout VPB;

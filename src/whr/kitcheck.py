@@ -139,13 +139,27 @@ def kit_array(mine: dict, widths: dict, kit: dict, height_um: float, tag: str):
     sizes.update(widths)
     cells = {**mine, **kcells}
     H = height_um
+    # double-height cells (bounding box over 1.5 rows) get two more row pairs above, where
+    # every kit cell is stacked twice (one per row of the pair, the upper one mirrored)
+    def tall(n):
+        bb = cells[n].bounding_box()
+        return bb is not None and (bb[1][1] - bb[0][1]) > 1.5 * H
+    singles = [n for n in ours if not tall(n)]
+    doubles = [n for n in ours if tall(n)]
     arr = gdstk.Cell(f"{tag}__kitmix")
     placed = []
-    for row, (y, flip) in enumerate(((0, False), (2 * H, True), (0, True))):
+    rows = [(0, False, singles, 1), (2 * H, True, singles, 1), (0, True, singles, 1)]
+    if doubles:
+        rows += [(2 * H, False, doubles, 2), (6 * H, True, doubles, 2)]
+    for row, (y, flip, members, n) in enumerate(rows):
         x = 0.0
-        for name, mir in with_taps(row_sequence(ours, kit, row), sizes, kit["tap"], MAX_RUN_UM):
+        for name, mir in with_taps(row_sequence(members, kit, row), sizes, kit["tap"], MAX_RUN_UM):
             w = sizes[name]
             arr.add(_ref(cells[name], x * 1000, y * 1000, flip_row=flip, mirror_x=mir, width=w * 1000))
+            if n == 2 and name not in doubles:       # the kit cell's twin in the pair's other row
+                y2, f2 = (y - 2 * H, False) if flip else (y + 2 * H, True)
+                arr.add(_ref(cells[name], x * 1000, y2 * 1000, flip_row=f2, mirror_x=mir, width=w * 1000))
+                placed.append((name, row, round(x, 3), mir))
             placed.append((name, row, round(x, 3), mir))
             x = round(x + w, 3)
     return list(cells.values()) + [arr], arr.name, placed
@@ -313,7 +327,7 @@ def _atomic_json(path: Path, data):
 def table(rep: dict) -> str:
     a = rep["abutment"]
     L = [f"abutment with {a['kit']}: {a['placements']} placements ({a['our_placements']} ours, "
-         f"{a['kit_placements']} kit) in 3 rows",
+         f"{a['kit_placements']} kit) in 3 rows (+2 row pairs for double-height cells)",
          f"  magic drc(full): {a['magic_drc']}"]
     L += [f"    {n} x {w}" for w, n in a["magic_why"].items()]
     L.append(f"  klayout sky130A_mr.drc: {a['klayout_drc']}")

@@ -198,6 +198,9 @@ def _check(c: CellInfo):
         return
     if c.kind == "latch":
         return
+    if c.kind == "celem":
+        celem_pins(c)
+        return
     raise WhrError(f"{src}: unknown KIND '{c.kind}'")
 
 
@@ -245,6 +248,27 @@ def latch_pins(c: CellInfo) -> tuple:
     return lat["data_in"], lat["enable"], c.outputs
 
 
+def celem_pins(c: CellInfo) -> tuple:
+    """(inputs, inverting, q) of a Muller C-element: the source states
+    CELEM = {'inputs': [...], 'inverting': bool}; the output follows the (inverted) inputs
+    when they all agree and holds otherwise."""
+    mod = library.load_source(c.name)
+    ce = getattr(mod, "CELEM", None)
+    src = library.source_path(c.name).name
+    if not ce or "inputs" not in ce or len(c.outputs) != 1:
+        raise WhrError(f"{src}: KIND celem needs CELEM = {{'inputs': [...], 'inverting': ...}} "
+                       "and one output pin")
+    if sorted(ce["inputs"]) != sorted(c.inputs):
+        raise WhrError(f"{src}: CELEM inputs {ce['inputs']} != input pins {c.inputs}")
+    return list(ce["inputs"]), bool(ce.get("inverting", False)), c.outputs[0]
+
+
+def celem_next(c: CellInfo, env: dict, q):
+    ins, inv, _ = celem_pins(c)
+    vals = {1 - env[i] if inv else env[i] for i in ins}
+    return vals.pop() if len(vals) == 1 else q
+
+
 def model_text(c: CellInfo) -> str:
     L = ["`celldefine"] + _header(c.signals, c.name, False) + _decls(c, False)
     if c.kind in ("comb", "tie"):
@@ -273,6 +297,17 @@ def model_text(c: CellInfo) -> str:
             L.append(f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);")
         L.append(f"        $setuphold ({fall} {gate}, posedge {d}, 0.0, 0.0, notifier);")
         L.append(f"        $setuphold ({fall} {gate}, negedge {d}, 0.0, 0.0, notifier);")
+        L.append("    endspecify")
+    elif c.kind == "celem":
+        ins, inv, q = celem_pins(c)
+        lit = [f"~{i}" if inv else i for i in ins]
+        L.append("    reg IQ;")
+        L.append(f"    always @* if ({' & '.join(lit)}) IQ = 1'b1;")
+        L.append(f"        else if (~({' | '.join(lit)})) IQ = 1'b0;")
+        L.append(f"    assign {q} = IQ;")
+        L.append("    specify")
+        for i in ins:
+            L.append(f"        ({i} => {q}) = (0.0, 0.0);")
         L.append("    endspecify")
     L += ["endmodule", "`endcelldefine", ""]
     return "\n".join(L)
@@ -347,6 +382,18 @@ def testbench_text(infos: list) -> str:
         for idx, env in enumerate(latch_sequence(c)):
             sets = " ".join(f"{p}_{k} = {v};" for p, v in env.items())
             body += [f"        {sets} #1;", f'        $display("CHK {c.name} {idx} {outs}", {args});']
+    for k, c in enumerate(infos):
+        if c.kind != "celem":
+            continue
+        L += [f"    reg {p}_{k};" for p in c.inputs]
+        L += [f"    wire o{k}_{o};" for o in c.outputs]
+        conns = [f".{p}({p}_{k})" for p in c.inputs] + [f".{o}(o{k}_{o})" for o in c.outputs]
+        L.append(f"    {c.name} u{k} ({', '.join(conns)});")
+        outs = " ".join(f"{o}=%b" for o in c.outputs)
+        args = ", ".join(f"o{k}_{o}" for o in c.outputs)
+        for idx, env in enumerate(celem_sequence(c)):
+            sets = " ".join(f"{p}_{k} = {v};" for p, v in env.items())
+            body += [f"        {sets} #1;", f'        $display("CHK {c.name} {idx} {outs}", {args});']
     L += ["    integer v;", "    initial begin"] + body + ['        $display("TB_DONE");',
                                                          "        $finish;", "    end",
                                                          "endmodule", ""]
@@ -363,6 +410,29 @@ def latch_sequence(c: CellInfo) -> list:
     seq = [(1, 0), (1, 1), (0, 0), (0, 1), (0, 0), (1, 0), (0, 1), (0, 0)]
     base = {p: 0 for p in c.inputs}
     return [{**base, g: on if e else 1 - on, d: dv} for e, dv in seq]
+
+
+def celem_sequence(c: CellInfo) -> list:
+    """Input vectors for a C-element: all inputs to one value (set), then every other input
+    vector in Gray order (hold), all to the other value (set), every other vector (hold)."""
+    ins, _, _ = celem_pins(c)
+    n = len(ins)
+    gray = [v ^ (v >> 1) for v in range(1 << n)]
+    seq = []
+    for first in (0, (1 << n) - 1):
+        seq.append(first)
+        seq += [g for g in gray if g not in (0, (1 << n) - 1)]
+    seq.append(0)
+    return [{p: (v >> (n - 1 - j)) & 1 for j, p in enumerate(ins)} for v in seq]
+
+
+def celem_expected(c: CellInfo) -> list:
+    _, _, q = celem_pins(c)
+    iq, out = None, []
+    for env in celem_sequence(c):
+        iq = celem_next(c, env, iq)
+        out.append({q: str(iq)})
+    return out
 
 
 def latch_expected(c: CellInfo) -> list:
@@ -383,6 +453,9 @@ def expected_lines(infos: list) -> dict:
     for c in infos:
         if c.kind == "latch":
             for idx, v in enumerate(latch_expected(c)):
+                exp[(c.name, idx)] = v
+        if c.kind == "celem":
+            for idx, v in enumerate(celem_expected(c)):
                 exp[(c.name, idx)] = v
         if c.kind not in ("comb", "tie"):
             continue

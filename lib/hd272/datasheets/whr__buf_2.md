@@ -62,4 +62,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 ## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
 
-No `whr_hd272__tt_025C_1v80.lib` yet: characterize the library to fill this table.
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->X | whr | 0.1058 | 0.1378 | 0.0467 | 0.0344 | 13.735 |
+| A->X | kit buf_2 | 0.1013 | 0.1230 | 0.0374 | 0.0294 | 13.233 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).

@@ -62,4 +62,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 ## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
 
-No `whr_hd272__tt_025C_1v80.lib` yet: characterize the library to fill this table.
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->X | whr | 0.1033 | 0.1469 | 0.0360 | 0.0332 | 25.859 |
+| A->X | kit clkbuf_4 | 0.1212 | 0.1338 | 0.0351 | 0.0304 | 21.977 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).

@@ -57,4 +57,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 ## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
 
-No `whr_hd272__tt_025C_1v80.lib` yet: characterize the library to fill this table.
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->Y | whr | 0.0822 | 0.0457 | 0.0747 | 0.0338 | 3.274 |
+| A->Y | kit inv_1 | 0.0634 | 0.0448 | 0.0518 | 0.0306 | 2.780 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).

@@ -57,4 +57,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 ## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
 
-No `whr_hd272__tt_025C_1v80.lib` yet: characterize the library to fill this table.
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->Y | whr | 0.0507 | 0.0299 | 0.0315 | 0.0177 | 9.305 |
+| A->Y | kit inv_4 | 0.0457 | 0.0273 | 0.0258 | 0.0165 | 7.987 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).

@@ -38,12 +38,12 @@ Built model (layout):
 | MN5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MP6 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP5 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
+| MP6 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP5 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 
 Hand schematic (`cells/whr__maj3_1.cdl`):
 
@@ -54,13 +54,13 @@ Hand schematic (`cells/whr__maj3_1.cdl`):
 | XMN3 | nb | A | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
 | XMN4 | nb | B | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
 | XMN5 | out | C | nb | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMP1 | pa | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP2 | out | B | pa | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP3 | pb | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP4 | pb | B | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP5 | out | C | pb | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
+| XMP1 | pa | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP2 | out | B | pa | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP3 | pb | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP4 | pb | B | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP5 | out | C | pb | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
 | XMN6 | X | out | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMP6 | X | out | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
+| XMP6 | X | out | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
 
 ## Sizing choice
 
@@ -70,7 +70,7 @@ Hand schematic (`cells/whr__maj3_1.cdl`):
 > inverter X = !out.  One diffusion row each for N and P, found as an Euler path, so the
 > inverter shares the rail column with the carry gate and the gate order out, A, B, C, A,
 > B is the same in both rows; na/pa are uncontacted series nodes.
-> Sizes: nfets 0.42, pfets 0.64 (pfet_01v8_hvt); 1x drive.
+> Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt); 1x drive.
 
 ## Layout
 
@@ -80,4 +80,11 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 ## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
 
-No `whr_hd272__tt_025C_1v80.lib` yet: characterize the library to fill this table.
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->X | whr | 0.1898 | 0.2569 | 0.1207 | 0.0727 | 11.565 |
+| A->X | kit maj3_1 | 0.1638 | 0.3586 | 0.0704 | 0.0741 | 13.486 |
+| B->X | whr | 0.1887 | 0.2528 | 0.1219 | 0.0806 | 11.013 |
+| C->X | whr | 0.1815 | 0.2251 | 0.1220 | 0.0824 | 10.009 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).

@@ -33,14 +33,14 @@ Built model (layout):
 |---|---|---|---|---|---|---|
 | MN0a | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN0b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MP0a | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP0b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
+| MP0a | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP0b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MN1a | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN1b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN1c | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MP1c | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP1a | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
-| MP1b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.640 | 0.150 | 1 | 0.640 |
+| MP1c | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP1a | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP1b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 
 Hand schematic (`cells/whr__xor2_1.cdl`):
 
@@ -48,14 +48,14 @@ Hand schematic (`cells/whr__xor2_1.cdl`):
 |---|---|---|---|---|---|---|---|
 | XMN0a | n1 | A | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
 | XMN0b | n1 | B | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMP0a | p1 | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP0b | n1 | B | p1 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
+| XMP0a | p1 | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP0b | n1 | B | p1 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
 | XMN1a | X | n1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
 | XMN1b | q | A | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
 | XMN1c | X | B | q | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
-| XMP1a | m | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP1b | m | B | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
-| XMP1c | X | n1 | m | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.64 | 0.15 |
+| XMP1a | m | A | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP1b | m | B | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMP1c | X | n1 | m | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
 
 ## Sizing choice
 
@@ -65,7 +65,7 @@ Hand schematic (`cells/whr__xor2_1.cdl`):
 > Island 1 is the NOR (nfets A, B in parallel to VGND, pfets A, B in series from VPWR);
 > island 2 the AOI21: nfet chain X-n1-VGND-A-q-B-X and pfet chain X-n1-m-A-VPWR-B-m, the
 > same gate order n1, A, B in both rows.  Sizes for 1x drive in the two-level band:
-> nfets 0.42, pfets 0.64 (pfet_01v8_hvt).
+> nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
 
@@ -75,4 +75,10 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 ## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
 
-No `whr_hd272__tt_025C_1v80.lib` yet: characterize the library to fill this table.
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->X | whr | 0.2881 | 0.2298 | 0.3069 | 0.1150 | 10.646 |
+| A->X | kit xor2_1 | 0.1735 | 0.1661 | 0.1546 | 0.0553 | 8.445 |
+| B->X | whr | 0.2838 | 0.2125 | 0.3068 | 0.1148 | 10.031 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
