@@ -21,7 +21,7 @@ setup: $(VENV)/.installed
 
 # the sign-off harness over every cell of a template (one Magic, netgen, KLayout run)
 signoff-%: setup
-	$(PY) -m whr.signoff $*
+	@s=$$(date +%s); $(PY) -m whr.signoff $* && echo "stage signoff-$*: $$(( $$(date +%s) - s )) s"
 
 signoff: signoff-$(TEMPLATE)
 
@@ -30,7 +30,7 @@ lib: signoff-$(TEMPLATE)
 
 test: setup
 	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(TEMPLATES))
-	$(PY) -m pytest -q tests
+	@s=$$(date +%s); $(PY) -m pytest -q --durations=15 tests && echo "stage pytest: $$(( $$(date +%s) - s )) s"
 
 clean:
 	rm -rf build
