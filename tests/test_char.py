@@ -5,8 +5,6 @@ extraction, functional/tie/tap checks, Liberty, off-grid re-simulation) into
 build/hd272/char_test/; the other tests read its results and run small must-fail benches.
 """
 import json
-import os
-import pickle
 import re
 import shutil
 import subprocess
@@ -47,13 +45,8 @@ def char():
         t = Template.load(ROOT / "templates" / f"{T}.yaml")
         cells = [library.build(n, t) for n in library.cell_names()]
         signoff(cells, t, ROOT / "build" / T / "signoff", T)
-    cache = OUT / "report.pickle"
-    if os.environ.get("WHR_CHAR_REUSE") and cache.exists():     # developer shortcut only
-        return pickle.loads(cache.read_bytes())
     shutil.rmtree(OUT, ignore_errors=True)
-    rep = characterise(T, lib_dir=OUT / "lib", work=OUT / "work")
-    cache.write_bytes(pickle.dumps(rep))
-    return rep
+    return characterise(T, lib_dir=OUT / "lib", work=OUT / "work")
 
 
 def _libs(rep):
@@ -233,6 +226,19 @@ def test_liberty_writer_is_deterministic(char, tmp_path):
     assert not re.search(r"20\d\d-\d\d-\d\d|\d\d:\d\d:\d\d", a)
 
 
+def test_rc_extraction_is_canonical(char):
+    """Magic writes parasitics in hash order; extract.canonical makes the netlists (and so
+    the Liberty bytes) repeatable: two more extractions equal the fixture's byte for byte."""
+    from whr.char.extract import rc_extract
+    cells = [(n, library.load_source(n).KIND not in ("tap", "fill")) for n in char["cells"]]
+    for k in (1, 2):
+        got = rc_extract(cells, MAG, OUT / f"rcx_again{k}")
+        for name, path in got.items():
+            assert path.read_bytes() == (OUT / "work" / "rcx" / f"{name}.spice").read_bytes(), name
+    tap = (OUT / "work" / "rcx" / "whr__tap_1.spice").read_text()
+    assert "R0 VGND VNB 0" in tap and "R1 VPB VPWR 0" in tap          # the wells, shorted
+
+
 def test_mos_model_subset_equals_the_full_kit_lib(char):
     """bench.model_lines loads only the MOS part of `.lib combined/sky130.lib.spice <corner>`;
     the results must be bit-identical to the full .lib."""
@@ -317,3 +323,26 @@ def test_cli_report_on_disk(char):
     for name, r in rep["cells"].items():
         for e in r["corners"].values():
             assert e["ok"], name
+
+
+def test_functional_failure_means_exit_1_and_no_liberty(char, monkeypatch, capsys):
+    """A cell whose layout does not do what its FUNCTION says: the run reports FAIL, writes
+    no Liberty, and the CLI exits 1."""
+    from whr.char import run
+    real = library.load_source
+
+    def lying(name):
+        mod = real(name)
+        if mod.__name__.endswith("whr__inv_1"):
+            mod.FUNCTION = {"Y": "A"}          # claims a buffer
+        return mod
+    monkeypatch.setattr(library, "load_source", lying)
+    shutil.rmtree(OUT / "mf_lib", ignore_errors=True)
+    rep = characterise(T, ["whr__inv_1"], lib_dir=OUT / "mf_lib", work=OUT / "mf_work", workers=2)
+    assert not rep["ok"] and rep["liberty"] == {}
+    assert not (OUT / "mf_lib").exists()
+    for e in rep["cells"]["whr__inv_1"]["corners"].values():
+        assert not e["ok"] and e["fails"]
+    monkeypatch.setattr(run, "characterise", lambda *a, **k: rep)
+    assert run.main([T]) == 1
+    assert "FAIL" in capsys.readouterr().out

@@ -354,6 +354,7 @@ def leak_states(spec: CellSpec) -> list:
     return out
 
 
+LEAK_FLOOR_A = 1e-15  # A: 10 x the leakage runs' abstol; |I| below it is numerical noise
 LEAK_STEP = 1.0     # ns per preset step of the latch leakage transient
 LEAK_HOLD = 5.0     # ns held in the state before the supply current is read
 
@@ -699,7 +700,12 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         for k, env in enumerate(leak_states(spec)):
             if got.get(k) is None:
                 raise WhrError(f"{work / 'bench.spice'}: no leakage result for vector {env}")
-            res.leak.append((env, -got[k] * corner.vdd * 1e9))
+            nw = -got[k] * corner.vdd * 1e9
+            floor = LEAK_FLOOR_A * corner.vdd * 1e9
+            if nw < -floor:
+                raise WhrError(f"{work / 'bench.spice'}: supply delivers {nw:.3g} nW (negative) "
+                               f"in state {env}: the leakage simulation is wrong")
+            res.leak.append((env, max(nw, 0.0)))   # below the solver's resolution: 0
     if res.func and not res.func["ok"]:
         res.seconds = time.monotonic() - t_start
         return res          # a broken cell: its timing would mean nothing

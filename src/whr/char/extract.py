@@ -54,8 +54,37 @@ def rc_extract(cells: list, mag_dir: Path, work: Path) -> dict:
         p = work / "rcx" / f"{name}.spice"
         if not p.exists() or f".subckt {name}" not in p.read_text().lower().replace(".SUBCKT", ".subckt"):
             raise WhrError(f"{p}: Magic wrote no netlist for {name} (log {work / 'rcx.log'})")
+        canonical(p)
         out[name] = p
     return out
+
+
+def canonical(netlist: Path) -> None:
+    """Magic writes the parasitic R and C lines in hash order, which changes between runs
+    (and so the order of the matrix stamps, and the last digits of pA leakage).  Rewrite them
+    in one canonical order (node pair sorted, lines sorted, renumbered) so the same layout
+    always gives the same netlist and the same Liberty bytes."""
+    lines = Path(netlist).read_text().splitlines()
+    head, rs, cs, tail, state = [], [], [], [], "head"
+    for line in lines:
+        w = line.split()
+        if w and w[0][0] in "RC" and len(w) == 4 and state in ("head", "rc"):
+            a, b = sorted(w[1:3])
+            (rs if w[0][0] == "R" else cs).append((a, b, w[3]))
+            state = "rc"
+        elif state == "rc":
+            tail.append(line)
+            state = "tail"
+        elif state == "tail":
+            tail.append(line)
+        else:
+            head.append(line)
+    body = [f"R{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(rs))]
+    body += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(cs))]
+    text = "\n".join(head + body + tail) + "\n"
+    tmp = Path(netlist).with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(netlist)
 
 
 def subckt_ports(netlist: Path, name: str) -> list:

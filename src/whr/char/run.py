@@ -73,12 +73,17 @@ def cell_spec(name: str, t: Template) -> CellSpec:
 ARCS_PER_JOB = 1       # arcs per ngspice process (loading the MOS models takes ~0.1 s)
 
 
+def _timed(fn, *args):
+    t = time.monotonic()
+    return fn(*args), time.monotonic() - t
+
+
 def _job_bench(spec, corner, work, slews, loads, arc_list, func, extra):
-    return bench.run_bench(spec, corner, work, slews, loads, arc_list, func, extra)
+    return _timed(bench.run_bench, spec, corner, work, slews, loads, arc_list, func, extra)
 
 
 def _job_constraints(spec, corner, work, kind, cload):
-    return bench.run_constraints(spec, corner, work, kind, cload)
+    return _timed(bench.run_constraints, spec, corner, work, kind, cload)
 
 
 def _job_spec(name, t):
@@ -86,7 +91,7 @@ def _job_spec(name, t):
 
 
 def _job_tap(spec, corner, work):
-    return bench.tap_check(spec, corner, work)
+    return _timed(bench.tap_check, spec, corner, work)
 
 
 def merge(parts: list):
@@ -166,14 +171,16 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     # longest first: constraint bisections, then grids of the cells with the most devices
     jobs.sort(key=lambda j: (j[1] is not _job_constraints, j[1] is not _job_bench, -j[2][0].devices))
     n_workers = max(1, min(ncpu, len(jobs) or 1))
-    done = {}
+    done, job_s = {}, {}
+    t_sim = time.monotonic()
     with ProcessPoolExecutor(max_workers=n_workers) as pool:
         futs = {pool.submit(fn, *args): key for key, fn, args in jobs}
         for k, f in enumerate(as_completed(futs), 1):
             key = futs[f]
-            done[key] = f.result()          # a WhrError propagates
+            done[key], job_s[key] = f.result()          # a WhrError propagates
             _progress(f"char {tname}: [{k}/{len(jobs)}] {key[0]} {key[1]} {key[2]} "
-                      f"({time.monotonic() - t0:.1f} s)")
+                      f"{job_s[key]:.1f} s (elapsed {time.monotonic() - t0:.1f} s)")
+    t_sim = time.monotonic() - t_sim
     for s in specs:
         for c in CORNERS.values():
             parts = [done[k] for k in sorted(done) if k[0] == s.name and k[1] == c.name
@@ -195,8 +202,9 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 e["ok"] = True
             elif s.kind == "tap":
                 tp = done[(s.name, c.name, "tap")]
+                ohm = lambda v: "0 ohm (shorted in the extraction)" if v < 1e-3 else f"{v:.3g} ohm"
                 e.update(func=("wells tied" if tp["ok"] else "WELLS NOT TIED") + ": " + ", ".join(
-                    f"{k} {v:.3g} ohm" for k, v in tp["ohm"].items()) + f" ({tp['note']})", ok=tp["ok"], tap=tp)
+                    f"{k} {ohm(v)}" for k, v in tp["ohm"].items()) + f"; {tp['note']}", ok=tp["ok"], tap=tp)
             else:
                 b = done[(s.name, c.name, "bench")]
                 e.update(ok=b.func["ok"], func=b.func["note"],
@@ -242,6 +250,9 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 rep["cells"][s.name]["corners"][c.name]["resim_record"] = record
                 rep["ok"] &= chk["ok"]
     rep["wall_s"] = round(time.monotonic() - t0, 1)
+    rep["sim_wall_s"] = round(t_sim, 1)
+    rep["sim_job_s"] = round(sum(job_s.values()), 1)
+    rep["jobs"] = {" ".join(k): round(v, 1) for k, v in sorted(job_s.items())}
     rep["workers"] = n_workers
     atomic_write(work / "char.json", json.dumps(rep, indent=1, sort_keys=True, default=_json) + "\n")
     return rep
@@ -287,6 +298,7 @@ def main(argv=None) -> int:
         print(f"liberty {c}: {p}")
     if not rep["liberty"]:
         print("liberty: not written (a functional check failed)")
-    print(f"CHAR {rep['template']}: {'PASS' if rep['ok'] else 'FAIL'} "
-          f"(wall {rep['wall_s']} s, {rep['workers']} workers)")
+    print(f"CHAR {rep['template']}: {'PASS' if rep['ok'] else 'FAIL'} (wall {rep['wall_s']} s; "
+          f"simulation {rep['sim_wall_s']} s on {rep['workers']} workers, {rep['sim_job_s']} s summed "
+          f"over {len(rep['jobs'])} ngspice jobs)")
     return 0 if rep["ok"] else 1
