@@ -33,7 +33,9 @@ def test_abutment_with_kit_cells_is_clean(report, cells, hd272):
     kit = kit_for(hd272)
     assert set(cells) | {kit["inv"], kit["tap"]} == set(a["cells_placed"])
     # every cell placed plain and mirrored in each of the three rows
-    assert a["our_placements"] == 3 * 2 * len(cells)
+    # every cell twice (as drawn and mirrored) in each of its rows: three rows for a
+    # single-height cell, the two row pairs for a double-height one
+    assert a["our_placements"] == sum(2 * (3 if c.rows == 1 else 2) for c in cells.values())
     assert a["kit_placements"] >= 3 * 2 * len(cells)
     assert a["magic_drc"] == 0, a["magic_why"]
     assert a["klayout_drc"] == 0, a["klayout_rules"]

@@ -58,7 +58,8 @@ def test_models_equal_function_exhaustively(run, infos, tmp_path):
     rep, out = run
     model = out / f"whr_{T}.v"
     n_expected = sum(1 << len(c.inputs) for c in infos if c.kind in ("comb", "tie")) + \
-        sum(len(verilog.latch_sequence(c)) for c in infos if c.kind == "latch")
+        sum(len(verilog.latch_sequence(c)) for c in infos if c.kind == "latch") + \
+        sum(len(verilog.celem_sequence(c)) for c in infos if c.kind == "celem")
     assert rep["model_vectors"] == n_expected > 0
     sim = verilog.simulate(model, infos, tmp_path / "a")
     assert len(sim) == n_expected
@@ -239,7 +240,7 @@ def test_datasheets(run, cells):
         assert f"= **{w * h:.4f} um2**" in md
         for p in c.pins:
             assert f"| {p.name} | {p.direction} | {p.use} | {p.layer} |" in md
-        ncdl = len(re.findall(r"^X?M\w*\s", library.cdl_path(n).read_text(), re.M | re.I))
+        ncdl = len(re.findall(r"^[XM]\S*\s.*\bsky130_fd_pr__", library.cdl_path(n).read_text(), re.M | re.I))
         assert f"hand CDL: {ncdl} transistor(s)" in md
         assert f"{sum(d.nf for d in c.devices)} finger(s)" in md
         doc_first = (library.load_source(n).__doc__ or "").strip().splitlines()[0]

@@ -224,7 +224,9 @@ def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: P
     if not gds.exists():
         raise WhrError(f"{gds}: not found (run python -m whr.signoff {tname} first)")
     glib = {c.name: c for c in gdstk.read_gds(str(gds), unit=1e-6).cells}
-    libp = out_dir.parent / f"whr_{tname}__tt_025C_1v80.lib"
+    # the Liberty is an input of the datasheets (whr.char writes it into lib/<t>/), wherever
+    # the views themselves are written
+    libp = Path(__file__).resolve().parents[2] / "lib" / tname / f"whr_{tname}__tt_025C_1v80.lib"
     lib = libread.read(libp) if libp.exists() else None
     kit = kit_rows(kit_lib)
     ksz = kit_sizes_um(kit_lef)
