@@ -55,3 +55,17 @@ audit-%: setup
 # issue 10: RC extraction, functional checks at tt/ss, Liberty into lib/<template>/ (whr.char)
 char-%: signoff-%
 	$(PY) -m whr.char $*
+
+# issue 8: the parity-checked storage block on our own cells (block/): library sign-off,
+# ORFS platform from our LEF/Liberty/GDS, place & route, Magic + KLayout DRC, netgen LVS,
+# OpenSTA, gate-level simulation, PNG; numbers in block/README.md.  Wall time printed.
+BLOCK_TEMPLATES ?= hs333 hd272
+.PHONY: block
+block-%: setup
+	$(PY) block/flow.py $*
+
+block: setup
+	@start=$$(date +%s); rc=0; \
+	for t in $(BLOCK_TEMPLATES); do $(PY) block/flow.py $$t || rc=1; done; \
+	echo "make block: wall time $$(( $$(date +%s) - start )) s ($(BLOCK_TEMPLATES), $(JOBS) cores)"; \
+	exit $$rc

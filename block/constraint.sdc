@@ -1,0 +1,10 @@
+# whr_parity_store: two latch enables, write (we) then check (chk) in one 20 ns cycle.
+# Latches are transparent while their GATE is high and close on its falling edge.
+create_clock -name we  -period 20 -waveform {0 5}   [get_ports we]
+create_clock -name chk -period 20 -waveform {10 15} [get_ports chk]
+# the data word changes 1 ns after the check phase ends and is stable before we opens
+set_input_delay  1.0 -clock chk -clock_fall [get_ports {d[*]}]
+set_output_delay 1.0 -clock we  [get_ports {q[*] par}]
+set_output_delay 1.0 -clock chk [get_ports err]
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]

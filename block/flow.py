@@ -1,0 +1,780 @@
+"""Issue 8: place, route and sign off the parity-checked storage block on our own cells.
+
+    python block/flow.py <template> [--steps prep,orfs,signoff] [--word dlat|mbl4_slit|mbl4_shared]
+
+Steps (everything generated lands in build/block/<t>/):
+  prep     the library sign-off (python -m whr.signoff <t>: our cells' GDS and LEF built
+           from source), Liberty (python -m whr.char <t> when lib/<t>/ has none), the
+           netlist (block/netlist.py, checked against block/whr_parity_store.v), and the
+           ORFS platform folder build/block/<t>/platform: our LEF / Liberty / GDS / CDL /
+           Verilog models, the kit platform's tech LEF, tracks, RC and fastroute files
+           (run-time copies), our pdn.tcl, tapcell.tcl and a KLayout .lyt made from the
+           sky130hd one (the sky130hs one writes routing on wrong layers);
+  orfs     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config_<t>.mk NUM_CORES=$(nproc)
+           (synthesis skipped: SYNTH_NETLIST_FILES);
+  signoff  on 6_final.gds (our cells' GDS merged in by ORFS): Magic drc(full) of the
+           flattened block, the kit KLayout deck (feol, beol, offgrid), netgen LVS of the
+           Magic extraction against the routed netlist (openroad write_cdl) expanded with
+           our CDL, OpenSTA (Liberty + 6_final.v + SPEF), an Icarus gate-level simulation
+           of 6_final.v with our Verilog models, a PNG; block/report_<t>.json and the
+           numbers in block/README.md.
+Exit 0 when every check passes, 1 when a check fails, 2 when a step could not run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "block"))
+
+import netlist as blocknet  # noqa: E402
+
+DESIGN = blocknet.TOP
+KIT = {
+    "hs333": dict(platform="sky130hs", tlef="sky130_fd_sc_hs.tlef", site="unit", site2="unitdbl"),
+    "hd272": dict(platform="sky130hd", tlef="sky130_fd_sc_hd.tlef", site="unithd", site2="unithddbl"),
+}
+CORNER = "tt_025C_1v80"
+NPROC = os.cpu_count() or 2
+
+
+class Fail(Exception):
+    pass
+
+
+def flow_home() -> Path:
+    p = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (p / "Makefile").exists():
+        raise Fail(f"{p}: ORFS flow not found (set FLOW_HOME)")
+    return p
+
+
+def pdk() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+
+
+def sh(cmd: list, log: Path, cwd=None, env=None, timeout=3600, check=True) -> str:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    p = subprocess.run(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, timeout=timeout)
+    log.write_text(p.stdout)
+    if check and p.returncode != 0:
+        tail = "\n".join(p.stdout.splitlines()[-15:])
+        raise Fail(f"{cmd[0]} exited {p.returncode} after {time.time() - t0:.0f} s (log {log})\n{tail}")
+    return p.stdout
+
+
+def work(t: str) -> Path:
+    return ROOT / "build" / "block" / t
+
+
+def orfs_dirs(t: str) -> dict:
+    w = work(t) / "orfs"
+    plat = f"whr_{t}"
+    return {k: w / k / plat / DESIGN / "base" for k in ("results", "logs", "reports", "objects")}
+
+
+# ------------------------------------------------------------------ prep -----
+def lib_files(t: str) -> dict:
+    return {c: ROOT / "lib" / t / f"whr_{t}__{c}.lib" for c in ("tt_025C_1v80", "ss_100C_1v60")}
+
+
+def prep(t: str, word: str, log: list):
+    py = sys.executable
+    w = work(t)
+    w.mkdir(parents=True, exist_ok=True)
+    sh([py, "-m", "whr.signoff", t], w / "logs" / "signoff.log", cwd=ROOT)
+    log.append(f"library sign-off {t}: PASS")
+    if not all(p.exists() for p in lib_files(t).values()):
+        sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT, timeout=5400)
+        log.append(f"Liberty {t}: characterised (python -m whr.char {t})")
+
+    # netlist: regenerated from the cell list; the committed one must match it
+    net = w / f"{DESIGN}.v"
+    r = subprocess.run([py, str(ROOT / "block" / "netlist.py"), "--word", word, "-o", str(net)],
+                       capture_output=True, text=True)
+    if r.returncode:
+        raise Fail(r.stderr.strip() or r.stdout.strip())
+    committed = ROOT / "block" / f"{DESIGN}.v"
+    if word == "auto" and (not committed.exists() or committed.read_text() != net.read_text()):
+        log.append(f"NOTE block/{DESIGN}.v differs from the cell list: run python block/netlist.py "
+                   "and commit it (the flow uses the regenerated copy)")
+    platform(t, log)
+
+
+def library_gds(src: Path, names: list, out: Path):
+    """Our cells (and their sub-cells) out of the sign-off GDS, without the test contexts
+    (ORFS refuses orphan cells in the merged GDS)."""
+    import gdstk
+    lib = gdstk.read_gds(str(src))
+    cells = {c.name: c for c in lib.cells}
+    keep = {}
+    for n in names:
+        if n not in cells:
+            raise Fail(f"{src}: cell {n} missing")
+        keep[n] = cells[n]
+        for d in cells[n].dependencies(True):
+            keep[d.name] = d
+    new = gdstk.Library(name=f"whr_lib", unit=lib.unit, precision=lib.precision)
+    for c in keep.values():
+        new.add(c)
+    new.write_gds(str(out))
+
+
+def block_lef(mag: Path, names: list, out: Path, tlef: Path, gds: Path) -> str:
+    """LEF of our cells for the router, written by Magic from the signed-off .mag views
+    WITHOUT -hide: the sign-off LEF (-hide) covers each cell with one met1 block that
+    hides the li1 pins from the router.  OBS on layers the tech LEF does not define
+    (nwell, pwell) are dropped: OpenROAD drops the whole OBS of a macro at an unknown
+    layer (ODB-0176), and then routes over the cells' own met1/met2."""
+    from whr.lib import merged_lef
+    out.mkdir(parents=True, exist_ok=True)
+    script = out / "lef.tcl"
+    script.write_text("\n".join([f"addpath {mag}"] + [f"load {n}\nlef write {out / n}.lef" for n in names]
+                                + ["quit -noprompt", ""]))
+    sh(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), str(script)], out / "lef.log", cwd=out)
+    layers = set(re.findall(r"^LAYER\s+(\S+)", tlef.read_text(), re.M))
+    text = merged_lef(out, names)
+    def obs(m):
+        blocks = re.split(r"(?=^\s*LAYER\s)", m[1], flags=re.M)
+        keep = [b for b in blocks if not re.match(r"\s*LAYER\s", b)
+                or re.match(r"\s*LAYER\s+(\S+)", b)[1] in layers]
+        return "  OBS\n" + "".join(keep).lstrip("\n") + "  END\n"
+    text = re.sub(r"^  OBS\n(.*?)^  END\n", obs, text, flags=re.M | re.S)
+    return add_cuts(text, gds)
+
+
+CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
+
+
+def add_cuts(lef: str, gds: Path) -> str:
+    """Magic's LEF has no cut shapes, so the router cannot keep its own vias 0.17 um
+    (via.2) / 0.19 um (ct.2) from the cells' vias: every mcon/via1/via2 cut of a cell
+    goes into its OBS (cut spacing holds between nets and within one)."""
+    import gdstk
+    cells = {c.name: c for c in gdstk.read_gds(str(gds)).cells}
+
+    def one(m):
+        name, body = m[1], m[2]
+        c = cells.get(name)
+        if c is None:
+            return m[0]
+        extra = []
+        for layer, (l, d) in CUTS.items():
+            rects = [p.bounding_box() for p in c.get_polygons(layer=l, datatype=d)]
+            if rects:
+                extra.append(f"      LAYER {layer} ;")
+                extra += [f"        RECT {a[0]:.3f} {a[1]:.3f} {b[0]:.3f} {b[1]:.3f} ;" for a, b in rects]
+        if not extra:
+            return m[0]
+        add = "\n".join(extra) + "\n"
+        if "\n  OBS\n" in body:
+            body = body.replace("\n  OBS\n", "\n  OBS\n" + add, 1)
+        else:
+            body = body + "  OBS\n" + add + "  END\n"
+        return f"MACRO {name}\n{body}END {name}"
+
+    return re.sub(r"^MACRO (\S+)\n(.*?)^END \1\b", one, lef, flags=re.M | re.S)
+
+
+def rail_width(lef: str, cell: str) -> float:
+    m = re.search(rf"MACRO {cell}\b.*?PIN VPWR.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s*;",
+                  lef, re.S)
+    return round(float(m[2]) - float(m[1]), 3)
+
+
+def platform(t: str, log: list):
+    from whr import library
+    from whr.lib import collected_cdl, merged_lef
+    from whr.template import Template
+    from whr import verilog
+
+    kit = KIT[t]
+    tpl = Template.load(t)
+    fh = flow_home()
+    kdir = fh / "platforms" / kit["platform"]
+    pd = work(t) / "platform"
+    if pd.exists():
+        shutil.rmtree(pd)
+    pd.mkdir(parents=True)
+    names = library.cell_names()
+    so = ROOT / "build" / t / "signoff"
+    library_gds(so / f"{t}.gds", names, pd / f"whr_{t}.gds")
+    lef = block_lef(so / "mag", names, pd / "lef", kdir / "lef" / kit["tlef"], pd / f"whr_{t}.gds")
+    (pd / f"whr_{t}.lef").write_text(lef)
+    (pd / f"whr_{t}.cdl").write_text(collected_cdl(names, t))
+    for c, p in lib_files(t).items():
+        shutil.copy(p, pd / p.name)          # tt for the flow; ss for the sign-off STA
+    infos = [verilog.cell_info(n, tpl) for n in names]
+    verilog.write_verilog(t, infos, pd)
+    # run-time copies of the kit platform's technology files
+    shutil.copy(kdir / "lef" / kit["tlef"], pd / kit["tlef"])
+    for f in ("make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
+              f"{kit['platform']}.lyp"):
+        shutil.copy(kdir / f, pd / f)
+    # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
+    lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
+    lyt = lyt.replace("./platforms/sky130hd/", f"{pd}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
+    (pd / f"whr_{t}.lyt").write_text(lyt)
+
+    row_h = tpl.height / 1000 if tpl.height > 100 else tpl.height
+    rail = rail_width(lef, "whr__inv_1")
+    (pd / "pdn.tcl").write_text(f"""\
+# whr_{t} power grid: met1 follow-pins on our rails ({rail} um wide, rows {row_h} um),
+# met4/met5 straps as in the kit platform's pdn.tcl
+add_global_connection -net {{VDD}} -inst_pattern {{.*}} -pin_pattern {{VPWR}} -power
+add_global_connection -net {{VDD}} -inst_pattern {{.*}} -pin_pattern {{VPB}}
+add_global_connection -net {{VSS}} -inst_pattern {{.*}} -pin_pattern {{VGND}} -ground
+add_global_connection -net {{VSS}} -inst_pattern {{.*}} -pin_pattern {{VNB}}
+global_connect
+set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
+define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{met5}}
+add_pdn_stripe -grid {{grid}} -layer {{met1}} -width {{{rail}}} -pitch {{{2 * row_h:.2f}}} -offset {{0}} -followpins
+add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{1.600}} -pitch {{27.140}} -offset {{13.570}}
+add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{1.600}} -pitch {{27.200}} -offset {{13.600}}
+add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
+add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
+""")
+    (pd / "tapcell.tcl").write_text('tapcell -distance 14 -tapcell_master "$::env(TAP_CELL_NAME)"\n')
+    # the hand netlist is kept as written: its signal nets and cells are dont_touch (no
+    # buffering, no clock tree, no tie cloning); the supplies are connected before the
+    # cells are dont_touch (pdn.tcl's global_connect skips dont_touch instances) and their
+    # nets are made after the dont_touch of the signal nets (pdn must add pins to them)
+    (pd / "pre_floorplan.tcl").write_text("""\
+set_dont_touch [get_nets *]
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
+global_connect
+set_dont_touch [get_cells *]
+""")
+    # the clocks' buffering is in the hand netlist (whr__clkbuf_4 on we, inv_1 + inv_4 on
+    # chk) and CTS would re-drive dont_touch pins: it runs with the clocks removed, which
+    # come back from the SDC right after it
+    (pd / "pre_cts.tcl").write_text("delete_clock [all_clocks]\n")
+    (pd / "post_cts.tcl").write_text("read_sdc $::env(RESULTS_DIR)/3_place.sdc\n")
+    fills = " ".join(n for n in names if n.startswith("whr__fill_"))
+    (pd / "config.mk").write_text(f"""\
+# whr_{t}: ORFS platform generated by block/flow.py from our LEF/Liberty/GDS
+export PROCESS = 130
+export TECH_LEF = $(PLATFORM_DIR)/{kit['tlef']}
+export SC_LEF = $(PLATFORM_DIR)/whr_{t}.lef
+export LIB_FILES = $(PLATFORM_DIR)/whr_{t}__{CORNER}.lib $(ADDITIONAL_LIBS)
+export GDS_FILES = $(PLATFORM_DIR)/whr_{t}.gds $(ADDITIONAL_GDS)
+export DONT_USE_CELLS += whr__tap_1 {fills}
+export FILL_CELLS = {fills}
+export TIEHI_CELL_AND_PORT = whr__conb_1 HI
+export TIELO_CELL_AND_PORT = whr__conb_1 LO
+export MIN_BUF_CELL_AND_PORTS = whr__buf_2 A X
+export ABC_DRIVER_CELL = whr__buf_2
+export ABC_LOAD_IN_FF = 5
+export PLACE_SITE = {kit['site']}
+export IO_PLACER_H ?= met3
+export IO_PLACER_V ?= met2
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export TAP_CELL_NAME = whr__tap_1
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export PLACE_DENSITY ?= 0.50
+export MIN_ROUTING_LAYER = met1
+export MIN_CLK_ROUTING_LAYER = met3
+export MAX_ROUTING_LAYER = met5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/whr_{t}.lyt
+export FILL_CONFIG = $(PLATFORM_DIR)/fill.json
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+export CDL_FILE = $(PLATFORM_DIR)/whr_{t}.cdl
+export PWR_NETS_VOLTAGES ?= VDD 1.8
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= met1
+export REMOVE_CELLS_FOR_LEC = whr__tap_1
+""")
+    log.append(f"platform {pd.relative_to(ROOT)}: {len(names)} cells, rail {rail} um, row {row_h} um")
+
+
+# ------------------------------------------------------------------ ORFS -----
+def orfs(t: str, log: list):
+    fh = flow_home()
+    d = orfs_dirs(t)
+    shutil.rmtree(work(t) / "orfs", ignore_errors=True)
+    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / f'config_{t}.mk'}",
+           f"WORK_HOME={work(t) / 'orfs'}", f"NUM_CORES={NPROC}", f"FLOW_HOME={fh}"]
+    t0 = time.time()
+    sh(cmd, work(t) / "logs" / "orfs.log", cwd=fh, timeout=3600)
+    gds = d["results"] / "6_final.gds"
+    if not gds.exists():
+        raise Fail(f"ORFS finished without {gds}")
+    log.append(f"ORFS {t}: {time.time() - t0:.0f} s")
+
+
+# --------------------------------------------------------------- sign-off ----
+def magic_rc() -> str:
+    return str(pdk() / "libs.tech" / "magic" / f"{pdk().name}.magicrc")
+
+
+def magic_drc(gds: Path, out: Path) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "drc.tcl").write_text(f"""\
+drc off
+gds readonly true
+gds read {gds}
+load {DESIGN}
+select top cell
+flatten {DESIGN}_flat
+load {DESIGN}_flat
+select top cell
+drc euclidean on
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set n 0
+foreach {{why boxes}} [drc listall why] {{ incr n [llength $boxes]; puts "DRCWHY [llength $boxes] $why" }}
+puts "DRC_TOTAL $n"
+quit -noprompt
+""")
+    txt = sh(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), str(out / "drc.tcl")],
+             out / "magic_drc.log", cwd=out)
+    m = re.search(r"^DRC_TOTAL (\d+)", txt, re.M)
+    if not m:
+        raise Fail(f"magic DRC did not finish (log {out / 'magic_drc.log'})")
+    why = [l[7:] for l in txt.splitlines() if l.startswith("DRCWHY ")]
+    return {"count": int(m[1]), "why": why}
+
+
+def klayout_drc(gds: Path, out: Path) -> dict:
+    deck = pdk() / "libs.tech" / "klayout" / "drc" / f"{pdk().name}_mr.drc"
+    rep = (out / "klayout_drc.lyrdb").resolve()
+    rep.unlink(missing_ok=True)
+    sh(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={DESIGN}",
+        "-rd", f"report={rep}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
+        "-rd", f"thr={NPROC}"], out / "klayout_drc.log", cwd=out)
+    root = ET.parse(rep).getroot()
+    ncat = len(list(root.iter("category")))
+    items = [(it.findtext("category") or "").strip("'") for it in root.find("items").iter("item")]
+    if ncat < 100:
+        raise Fail(f"{rep}: only {ncat} rule categories: the deck checked nothing")
+    cats = {}
+    for c in items:
+        cats[c] = cats.get(c, 0) + 1
+    return {"count": len(items), "categories_run": ncat, "by_rule": cats}
+
+
+def lvs(t: str, gds: Path, out: Path) -> dict:
+    d = orfs_dirs(t)
+    pd = work(t) / "platform"
+    out.mkdir(parents=True, exist_ok=True)
+    # schematic: the routed design (supplies, taps, fillers) from openroad + our CDL
+    (out / "cdl.tcl").write_text(f"""\
+read_db {d['results'] / '6_final.odb'}
+write_cdl -masters {pd / f'whr_{t}.cdl'} -include_fillers {out / 'top.cdl'}
+""")
+    sh(["openroad", "-no_init", "-exit", str(out / "cdl.tcl")], out / "cdl.log", cwd=out)
+    (out / "extract.tcl").write_text(f"""\
+gds readonly true
+gds read {gds}
+load {DESIGN}
+select top cell
+extract path {out}
+extract do local
+extract no capacitance
+extract no coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice -p {out} -o {out / 'layout.spice'}
+quit -noprompt
+""")
+    sh(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), str(out / "extract.tcl")],
+       out / "extract.log", cwd=out)
+    # one schematic file: our cell CDL then the top
+    sch = out / "schematic.cdl"
+    sch.write_text((pd / f"whr_{t}.cdl").read_text() + "\n" + (out / "top.cdl").read_text())
+    setup = pdk() / "libs.tech" / "netgen" / f"{pdk().name}_setup.tcl"
+    rpt = out / "lvs.out"
+    rpt.unlink(missing_ok=True)
+    sh(["netgen", "-batch", "lvs", f"{out / 'layout.spice'} {DESIGN}", f"{sch} {DESIGN}", str(setup),
+        str(rpt), "-json"], out / "netgen.log", cwd=out, check=False)
+    from whr.signoff import lvs_result
+    res = lvs_result(rpt)
+    text = rpt.read_text() if rpt.exists() else ""
+    m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
+    # must-fail control: the same schematic with the A inputs of two XOR gates swapped
+    lines = sch.read_text().splitlines()
+    xs = [i for i, l in enumerate(lines) if l.startswith("X") and l.split()[-1] == "whr__xor2_1"]
+    bad = out / "schematic_swapped.cdl"
+    i, j = xs[0], next(k for k in xs[1:] if lines[k].split()[1] != lines[xs[0]].split()[1])
+    a, b = lines[i].split(), lines[j].split()
+    a[1], b[1] = b[1], a[1]
+    lines[i], lines[j] = " ".join(a), " ".join(b)
+    bad.write_text("\n".join(lines) + "\n")
+    brpt = out / "lvs_swapped.out"
+    brpt.unlink(missing_ok=True)
+    sh(["netgen", "-batch", "lvs", f"{out / 'layout.spice'} {DESIGN}", f"{bad} {DESIGN}", str(setup),
+        str(brpt)], out / "netgen_swapped.log", cwd=out, check=False)
+    return {"result": res, "devices": m[-1] if m else None, "must_fail_control": lvs_result(brpt)}
+
+
+def sta(t: str, out: Path, corner: str = CORNER) -> dict:
+    d = orfs_dirs(t)
+    pd = work(t) / "platform"
+    out.mkdir(parents=True, exist_ok=True)
+    script = out / "sta.tcl"
+    script.write_text(f"""\
+read_liberty {pd / f"whr_{t}__{corner}.lib"}
+read_verilog {d['results'] / '6_final.v'}
+link_design {DESIGN}
+read_sdc {d['results'] / '6_final.sdc'}
+read_spef {d['results'] / '6_final.spef'}
+set_propagated_clock [all_clocks]
+puts "STA_BEGIN"
+report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 3
+report_checks -path_delay min -digits 3
+puts "WNS_MAX [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+puts "WNS_MIN [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+report_tns
+report_check_types -max_slew -max_capacitance -violators
+puts "UNCONSTRAINED_BEGIN"
+report_checks -unconstrained -path_delay max -group_path_count 1000 -format end
+puts "UNCONSTRAINED_END"
+check_setup -verbose -unconstrained_endpoints
+puts "CHECK_SETUP_END"
+""")
+    txt = sh(["sta", "-no_init", "-exit", str(script)], out / "sta.log", cwd=out, check=False)
+    res = {"log": str((out / 'sta.log').relative_to(ROOT))}
+    for k in ("WNS_MAX", "WNS_MIN"):
+        m = re.search(rf"^{k} (\S+)", txt, re.M)
+        res[k.lower()] = float(m[1]) if m else None
+    cs = txt.split("UNCONSTRAINED_END")[-1].split("CHECK_SETUP_END")[0]
+    m = re.search(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?", cs)
+    res["unconstrained_endpoints"] = int(m[1]) if m else 0
+    res["unconstrained_list"] = [l.strip() for l in cs.splitlines()[1:] if l.strip() and "Warning" not in l]
+    res["errors"] = [l for l in txt.splitlines() if l.startswith("Error")]
+    # the worst max path (report_checks prints the worst path of each path group)
+    body = txt.split("STA_BEGIN")[-1].split("WNS_MAX")[0]
+    paths = []
+    for blk in body.split("Startpoint: ")[1:]:
+        ep = re.search(r"Endpoint: (.*)", blk)
+        sl = re.search(r"(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", blk)
+        typ = re.search(r"Path Type: (\w+)", blk)
+        if ep and sl and typ and typ[1] == "max":
+            paths.append((float(sl[1]), blk.splitlines()[0].strip(), ep[1].strip()))
+    if paths:
+        sl, sp, ep = min(paths)
+        res["worst_path"] = f"{sp} -> {ep}, slack {sl:.3f} ns"
+    res["black_boxes"] = re.findall(r"module (\S+) not found\. Creating black box for (\S+)\.", txt)
+    return res
+
+
+SIM_TB = r"""
+`timescale 1ns / 1ps
+module tb;
+    reg  [7:0] d;
+    reg        we, chk;
+    wire [7:0] q;
+    wire       par, err;
+    integer    i, fails, k, bit;
+    reg [7:0]  w;
+    reg        fv;
+    {top} dut (.d(d), .we(we), .chk(chk), .q(q), .par(par), .err(err));
+
+    task write(input [7:0] v);
+        begin d = v; #2 we = 1; #5 we = 0; #2 d = $random; end
+    endtask
+    task check(input expect);
+        begin
+            #2 chk = 1; #5 chk = 0; #2;
+            if (err !== expect) begin
+                fails = fails + 1;
+                $display("FAIL word %h q %h par %b: err %b, expected %b", w, q, par, err, expect);
+            end
+        end
+    endtask
+
+    initial begin
+        fails = 0; we = 0; chk = 0; d = 0;
+        for (i = 0; i < 64; i = i + 1) begin
+            w = $random;
+            write(w);
+            if (q !== w || par !== ^w) begin
+                fails = fails + 1; $display("FAIL write %h: q %h par %b", w, q, par);
+            end
+            check(1'b0);
+            bit = {{$random}} % 9;
+            fv = ~(bit < 8 ? w[bit] : ^w);
+            // upset one stored bit (the latch's state) and see the flag
+            case (bit)
+{cases}
+            endcase
+            #1;
+            check(1'b1);
+            case (bit)
+{releases}
+            endcase
+            write(w ^ 8'h5a);            // a new word clears the error at the next check
+            check(1'b0);
+        end
+        $display("SIM_DONE words=%0d fails=%0d", i, fails);
+        $finish;
+    end
+endmodule
+"""
+
+
+def simulate(t: str, out: Path) -> dict:
+    d = orfs_dirs(t)
+    pd = work(t) / "platform"
+    out.mkdir(parents=True, exist_ok=True)
+    netv = (d["results"] / "6_final.v").read_text()
+    # the storage instances: data bits u_d<i> (or u_w<k> of mbl4 cells) and the parity latch
+    insts = {n: c for c, n in re.findall(r"^\s*(whr__\w+)\s+(u_(?:d\d|par))\s*\(", netv, re.M)}
+    if len(insts) != 9:
+        raise Fail(f"simulation: expected u_d0..u_d7 and u_par in 6_final.v, found {sorted(insts)}")
+    order = [f"u_d{i}" for i in range(8)] + ["u_par"]
+    cases = "\n".join(f"                {k}: force dut.{n}.IQ = fv;" for k, n in enumerate(order))
+    rel = "\n".join(f"                {k}: release dut.{n}.IQ;" for k, n in enumerate(order))
+    tb = out / "tb.v"
+    tb.write_text(SIM_TB.replace("{top}", DESIGN).replace("{cases}", cases).replace("{releases}", rel)
+                  .replace("{{", "{").replace("}}", "}"))
+    exe = out / "tb.vvp"
+    sh(["iverilog", "-g2005", "-o", str(exe), str(pd / f"whr_{t}.v"), str(d["results"] / "6_final.v"), str(tb)],
+       out / "iverilog.log", cwd=out)
+    txt = sh(["vvp", "-n", str(exe)], out / "vvp.log", cwd=out)
+    m = re.search(r"SIM_DONE words=(\d+) fails=(\d+)", txt)
+    if not m:
+        raise Fail(f"simulation did not finish (log {out / 'vvp.log'})")
+    return {"words": int(m[1]), "fails": int(m[2]),
+            "upset_cells": sorted(set(insts.values()))}
+
+
+def png(gds: Path, dest: Path, out: Path):
+    script = out / "png.py"
+    script.write_text(f"""
+import pya
+lv = pya.LayoutView()
+lv.load_layout({str(gds)!r}, 0)
+lv.max_hier()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.set_config("text-visible", "false")
+lv.load_layer_props({str(work_t_lyp(gds))!r}) if {work_t_lyp(gds).exists()!r} else None
+lv.zoom_fit()
+lv.save_image({str(dest)!r}, 900, 900)
+""")
+    sh(["klayout", "-b", "-r", str(script)], out / "png.log", cwd=out)
+
+
+def work_t_lyp(gds: Path) -> Path:
+    return pdk() / "libs.tech" / "klayout" / "tech" / f"{pdk().name}.lyp"
+
+
+def design_numbers(t: str) -> dict:
+    d = orfs_dirs(t)
+    res = {}
+    rpt = d["logs"] / "6_report.log"
+    txt = rpt.read_text() if rpt.exists() else ""
+    m = re.search(r"Design area (\S+) um\^2 (\S+)% utilization", txt)
+    if m:
+        res["cell_area_um2"], res["utilisation_pct"] = float(m[1]), float(m[2])
+    odb_info = work(t) / "signoff" / "die.txt"
+    (work(t) / "signoff").mkdir(parents=True, exist_ok=True)
+    script = work(t) / "signoff" / "die.tcl"
+    script.write_text(f"""\
+read_db {d['results'] / '6_final.odb'}
+set b [ord::get_db_block]
+set die [$b getDieArea]
+set core [$b getCoreArea]
+puts "DIE [ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]"
+puts "CORE [ord::dbu_to_microns [$core dx]] [ord::dbu_to_microns [$core dy]]"
+set n 0; set m {{}}
+foreach i [$b getInsts] {{ incr n; dict incr m [[$i getMaster] getName] }}
+puts "INSTS $n"
+dict for {{k v}} $m {{ puts "MASTER $k $v" }}
+""")
+    txt = sh(["openroad", "-no_init", "-exit", str(script)], odb_info, cwd=script.parent)
+    m = re.search(r"^DIE (\S+) (\S+)", txt, re.M)
+    if m:
+        res["die_um"] = [float(m[1]), float(m[2])]
+    m = re.search(r"^CORE (\S+) (\S+)", txt, re.M)
+    if m:
+        res["core_um"] = [float(m[1]), float(m[2])]
+    res["masters"] = {k: int(v) for k, v in re.findall(r"^MASTER (\S+) (\d+)", txt, re.M)}
+    return res
+
+
+def signoff(t: str, log: list) -> dict:
+    d = orfs_dirs(t)
+    gds = d["results"] / "6_final.gds"
+    out = work(t) / "signoff"
+    out.mkdir(parents=True, exist_ok=True)
+    rep = {"template": t, "design": DESIGN}
+    steps = [("magic_drc", lambda: magic_drc(gds, out / "magic")),
+             ("klayout_drc", lambda: klayout_drc(gds, out / "klayout")),
+             ("lvs", lambda: lvs(t, gds, out / "lvs")),
+             ("sta", lambda: sta(t, out / "sta")),
+             ("sta_ss", lambda: sta(t, out / "sta_ss", "ss_100C_1v60")),
+             ("sim", lambda: simulate(t, out / "sim")),
+             ("design", lambda: design_numbers(t))]
+    for name, fn in steps:
+        t0 = time.time()
+        try:
+            rep[name] = fn()
+        except Fail as e:
+            rep[name] = {"error": str(e)}
+        rep[name]["seconds"] = round(time.time() - t0, 1) if isinstance(rep[name], dict) else None
+        log.append(f"  {name}: {summary(name, rep[name])}")
+    try:
+        png(gds, ROOT / "block" / f"{DESIGN}_{t}.png", out)
+    except Fail as e:
+        log.append(f"  png: {e}")
+    return rep
+
+
+def summary(name: str, r: dict) -> str:
+    if "error" in r:
+        return "ERROR " + r["error"].splitlines()[0]
+    if name in ("magic_drc", "klayout_drc"):
+        return f"{r['count']} errors" + (f" {r.get('by_rule') or r.get('why')}" if r["count"] else "")
+    if name == "lvs":
+        return (f"{r['result']} (top-level instances {r['devices']}; must-fail control with two "
+                f"XOR inputs swapped: {r['must_fail_control']})")
+    if name in ("sta", "sta_ss"):
+        return (f"WNS max {r['wns_max']} ns, min {r['wns_min']} ns, unconstrained endpoints "
+                f"{r['unconstrained_endpoints']}, worst {r.get('worst_path')}"
+                + (f", black boxes (no Liberty) {r['black_boxes']}" if r.get("black_boxes") else "")
+                + (f", errors {r['errors']}" if r["errors"] else ""))
+    if name == "sim":
+        return f"{r['words']} words, {r['fails']} failures"
+    if name == "design":
+        return f"die {r.get('die_um')} um, cell area {r.get('cell_area_um2')} um2, utilisation {r.get('utilisation_pct')} %"
+    return str(r)
+
+
+def passed(rep: dict) -> bool:
+    try:
+        return (rep["magic_drc"]["count"] == 0 and rep["klayout_drc"]["count"] == 0
+                and rep["lvs"]["result"] == "match" and rep["lvs"]["must_fail_control"] != "match"
+                and rep["sim"]["fails"] == 0
+                and rep["sta"]["unconstrained_endpoints"] == 0 and not rep["sta"]["errors"]
+                and rep["sta"]["wns_max"] is not None and rep["sta"]["wns_max"] >= 0
+                and rep["sta"]["wns_min"] is not None and rep["sta"]["wns_min"] >= 0)
+    except (KeyError, TypeError):
+        return False
+
+
+def orfs_failure(t: str, msg: str) -> str:
+    """The first ORFS error (stage log and message) for the report."""
+    logs = sorted(orfs_dirs(t)["logs"].glob("*.log"), key=lambda p: p.stat().st_mtime)
+    for lg in reversed(logs):
+        m = re.search(r"^\[ERROR [^\]]+\].*$", lg.read_text(errors="replace"), re.M)
+        if m:
+            return f"{lg.name}: {m[0]}"
+    return msg.splitlines()[0]
+
+
+def write_report(t: str, rep: dict):
+    (work(t) / "report.json").write_text(json.dumps(rep, indent=1, default=str))
+    (ROOT / "block" / f"report_{t}.json").write_text(json.dumps(rep, indent=1, default=str) + "\n")
+    update_readme()
+
+
+def update_readme():
+    """The results table of block/README.md (between the RESULTS markers) from the
+    committed reports."""
+    readme = ROOT / "block" / "README.md"
+    if not readme.exists():
+        return
+    rows = ["| | hs333 | hd272 |", "|---|---|---|"]
+    reps = {}
+    for t in ("hs333", "hd272"):
+        p = ROOT / "block" / f"report_{t}.json"
+        reps[t] = json.loads(p.read_text()) if p.exists() else {}
+
+    def cell(r, f):
+        try:
+            return f(r)
+        except (KeyError, TypeError, IndexError):
+            return "-"
+    items = [
+        ("result", lambda r: "PASS" if r["pass"] else ("FAIL: " + r["blocked"] if r.get("blocked") else "FAIL")),
+        ("die / core (um)", lambda r: f"{r['design']['die_um'][0]:g} x {r['design']['die_um'][1]:g} / "
+                                      f"{r['design']['core_um'][0]:g} x {r['design']['core_um'][1]:g}"),
+        ("cell area (um2), utilisation", lambda r: f"{r['design']['cell_area_um2']:g}, {r['design']['utilisation_pct']:g} %"),
+        ("instances (with taps, fill)", lambda r: str(sum(r['design']['masters'].values()))),
+        ("worst setup slack tt / ss (ns)", lambda r: f"{r['sta']['wns_max']:.3f} / {r['sta_ss']['wns_max']:.3f}"),
+        ("worst hold slack tt / ss (ns)", lambda r: f"{r['sta']['wns_min']:.3f} / {r['sta_ss']['wns_min']:.3f}"),
+        ("worst path (tt)", lambda r: r["sta"]["worst_path"]),
+        ("unconstrained endpoints", lambda r: str(r["sta"]["unconstrained_endpoints"])),
+        ("STA black boxes (no Liberty)", lambda r: ", ".join(f"{c} ({i})" for c, i in r["sta"]["black_boxes"]) or "none"),
+        ("Magic drc(full) errors", lambda r: str(r["magic_drc"]["count"])),
+        ("KLayout sky130A_mr.drc errors (rules run)", lambda r: f"{r['klayout_drc']['count']} ({r['klayout_drc']['categories_run']})"),
+        ("netgen LVS", lambda r: r["lvs"]["result"]),
+        ("gate-level simulation", lambda r: f"{r['sim']['words']} words, {r['sim']['fails']} failures"),
+        ("wall time (s)", lambda r: f"{r['wall_seconds']:g}"),
+    ]
+    for label, f in items:
+        rows.append(f"| {label} | {cell(reps['hs333'], f)} | {cell(reps['hd272'], f)} |")
+    text = readme.read_text()
+    a, b = "<!-- RESULTS -->", "<!-- /RESULTS -->"
+    if a in text and b in text:
+        text = text[:text.index(a) + len(a)] + "\n" + "\n".join(rows) + "\n" + text[text.index(b):]
+        readme.write_text(text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("template", choices=sorted(KIT))
+    ap.add_argument("--steps", default="prep,orfs,signoff")
+    ap.add_argument("--word", default="auto", choices=["auto", "dlat", "mbl4_slit", "mbl4_shared"])
+    a = ap.parse_args(argv)
+    t, steps = a.template, a.steps.split(",")
+    t0 = time.time()
+    log = []
+    try:
+        if "prep" in steps:
+            prep(t, a.word, log)
+        if "orfs" in steps:
+            try:
+                orfs(t, log)
+            except Fail as e:
+                blocked = orfs_failure(t, str(e))
+                rep = {"template": t, "design": DESIGN, "pass": False, "blocked": blocked,
+                       "wall_seconds": round(time.time() - t0, 1)}
+                write_report(t, rep)
+                print("\n".join(log))
+                print(f"BLOCK {t}: FAIL in ORFS: {blocked}")
+                return 1
+        rep = None
+        if "signoff" in steps:
+            log.append(f"sign-off {t}:")
+            rep = signoff(t, log)
+    except Fail as e:
+        print("\n".join(log))
+        print(f"BLOCK {t}: cannot run: {e}", file=sys.stderr)
+        return 2
+    wall = time.time() - t0
+    print("\n".join(log))
+    if rep is not None:
+        rep["wall_seconds"] = round(wall, 1)
+        rep["steps"] = steps
+        rep["pass"] = passed(rep)
+        write_report(t, rep)
+        print(f"BLOCK {t}: {'PASS' if rep['pass'] else 'FAIL'} ({wall:.0f} s)")
+        return 0 if rep["pass"] else 1
+    print(f"BLOCK {t}: steps {','.join(steps)} done ({wall:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

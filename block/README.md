@@ -1,0 +1,109 @@
+# block/: a parity-checked storage block on our own cells (issue 8)
+
+```sh
+make block                 # hs333 then hd272: library sign-off, ORFS, block sign-off; prints the wall time
+make block-hs333           # one template
+python block/flow.py hs333 --steps signoff    # re-run one step (prep, orfs, signoff)
+python block/netlist.py    # rewrite whr_parity_store.v from the cell list
+```
+
+## The design: `whr_parity_store` (`whr_parity_store.v`, written by `netlist.py`)
+
+Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), `err` out.
+
+* **Write** (`we` high): an XOR tree of seven `whr__xor2_1` makes the parity of `d`; the
+  word goes into eight `whr__dlat_1`, its parity into one more `whr__dlat_1` (`u_par`), and a
+  `valid` latch (`whr__dlat_1`) stores the tie-HI of `whr__conb_1`.  The nine data latches and
+  `valid` share one enable net driven by `whr__clkbuf_4`.
+* **Check** (`chk` high): a second tree of seven `whr__xor2_1` makes the parity of the stored
+  word, one more `whr__xor2_1` compares it with the stored parity bit (`mism`).
+  `mism` is filtered against single-event transients: `whr__inv_1` gives `mism_n`,
+  `whr__buf_2` delays it, and the inverting C-element `whr__cel3_1` (A = `mism_n`,
+  B = C = delayed `mism_n`) changes its output only when both agree.
+  `whr__maj3_1` with the tie-LO is the AND `mism_f & valid`.
+* **Flag**: the error flag is held in **`whr__dice_1`** (`u_flag`), because
+  `cells/whr__hdlat_1.py` does not exist yet (only its hand CDL); `netlist.py` switches the
+  flag to `whr__hdlat_1` (and moves the DICE to the parity bit) once the source appears.
+  Its enable is `chk` through `whr__inv_1` + `whr__inv_4`.
+* The other hardened latches, when their sources appear in `cells/` (`whr__tmr_1`,
+  `whr__dmr_1`), hold the parity and valid bits, then the top data bits.  Two 4-bit latches
+  `whr__mbl4_slit` / `whr__mbl4_shared` hold the word when they exist
+  (`python block/flow.py <t> --word mbl4_slit|mbl4_shared`; default: slit if present).
+* Fill (`whr__fill_1/2/4`) and tap (`whr__tap_1`, `tapcell -distance 14`) cells are inserted
+  by the flow.  `netlist.py` fails when a cell of `cells/` is not instanced.
+
+34 instances of 10 cell types; with taps and fill every cell of the library is in the GDS.
+
+Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 ns; `d` changes
+1 ns after `chk` falls; outputs 1 ns before the next edge of their clock.
+
+## The flow (`flow.py`, everything generated under `build/block/<t>/`)
+
+1. **prep**: `python -m whr.signoff <t>` (our cells' GDS and .mag built from source and signed
+   off), `python -m whr.char <t>` if `lib/<t>/` has no Liberty, the netlist, and the ORFS
+   platform folder `build/block/<t>/platform`:
+   * LEF: written by Magic from the signed-off `.mag` **without `-hide`** (the sign-off LEF
+     covers each cell with one met1 block, which hides the li1 pins from the router), with
+     OBS on `nwell`/`pwell` dropped (the kit tech LEF has no such layers, and OpenROAD then
+     drops the whole OBS of a macro, ODB-0176: the router ran over the cells' met1/met2) and
+     every mcon/via1/via2 cut of a cell added to its OBS (Magic writes none; without them the
+     router put its vias 0.09 um from the cells' own: KLayout `via.2`);
+   * the library GDS (our cells only, out of the sign-off GDS), Liberty (tt for the flow),
+     collected CDL (`whr.lib.collected_cdl`), Verilog models (`whr.verilog`);
+   * run-time copies of the kit platform's tech LEF, `make_tracks.tcl`, `setRC.tcl`,
+     `fastroute.tcl`, RC rules; a `.lyt` made from the **sky130hd** one (the sky130hs `.lyt`
+     streams routing onto wrong layers);
+   * `pdn.tcl`: met1 follow-pins as wide as our rails (hs333 0.49, hd272 0.48 um), met4/met5
+     straps as in the kit `pdn.tcl`; `tapcell.tcl`: `tapcell -distance 14` with `whr__tap_1`;
+     fill `whr__fill_1/2/4`, tie `whr__conb_1`, site `unit`/`unithd` (+ `unitdbl`/`unithddbl`
+     rows for the DICE, `ADDITIONAL_SITES`).
+2. **orfs**: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config_<t>.mk NUM_CORES=$(nproc)`.
+   `SYNTH_NETLIST_FILES` skips synthesis.  The netlist is kept as written: every signal net and
+   cell is `dont_touch` (no resizing, no tie cloning, no buffer removal); the supplies are
+   connected in `PRE_FLOORPLAN_TCL` before that.  The clocks are buffered in the netlist, so CTS
+   runs with the clocks removed (`PRE_CTS_TCL`) and `3_place.sdc` is read again after it.
+3. **signoff** on `6_final.gds` (our cells' GDS merged in by ORFS):
+   * Magic `drc(full)`, euclidean, on the flattened block (count of `drc listall why` boxes);
+   * the kit deck `sky130A_mr.drc` with `feol`, `beol`, `offgrid` (items counted; an error if
+     fewer than 100 rule categories ran);
+   * LVS: Magic extraction of the whole block (hierarchical, our cells as subcircuits) against
+     `openroad write_cdl -include_fillers` of `6_final.odb` expanded with our CDL, netgen with the
+     kit setup; pass only on "Circuits match uniquely" without property errors in the `.out`;
+   * OpenSTA: our Liberty (tt and ss) + `6_final.v` + `6_final.sdc` + `6_final.spef`, propagated
+     clocks, worst setup/hold slack, `check_setup -unconstrained_endpoints`;
+   * Icarus: `6_final.v` with our Verilog models; 64 random words written, checked (no flag),
+     one stored bit (a data latch or the parity latch, `force` of its state `IQ`) flipped,
+     checked (flag must rise), released, a new word written, checked (flag must fall);
+   * `whr_parity_store_<t>.png` (KLayout render of the GDS), `report_<t>.json`, the table below.
+
+## Results
+
+<!-- RESULTS -->
+| | hs333 | hd272 |
+|---|---|---|
+| result | PASS | FAIL: 5_1_grt.log: [ERROR DRT-0073] No access point for u_and/C (whr__maj3_1). |
+| die / core (um) | 50 x 50 / 39.36 x 36.63 | - |
+| cell area (um2), utilisation | 604, 42 % | - |
+| instances (with taps, fill) | 203 | - |
+| worst setup slack tt / ss (ns) | 3.341 / 3.017 | - |
+| worst hold slack tt / ss (ns) | 1.340 / 1.513 | - |
+| worst path (tt) | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.341 ns | - |
+| unconstrained endpoints | 0 | - |
+| STA black boxes (no Liberty) | whr__cel3_1 (u_filt) | - |
+| Magic drc(full) errors | 0 | - |
+| KLayout sky130A_mr.drc errors (rules run) | 0 (236) | - |
+| netgen LVS | match | - |
+| gate-level simulation | 64 words, 0 failures | - |
+| wall time (s) | 80.8 | 54.4 |
+<!-- /RESULTS -->
+
+## Known gaps
+
+* `whr__cel3_1` has no Liberty model yet (`whr.char` characterises KIND `celem` functionally
+  only), so OpenSTA links it as a black box: the branch `mism -> u_filt -> u_and/A` is not
+  timed (the `u_and -> u_flag` endpoint is, through `valid`).  ORFS places and routes it from
+  its LEF.
+* hd272: see the table; the router cannot reach pin C of `whr__maj3_1` on hd272 (its li1 pin
+  lies under pin A's met1 strap, no free spot for an li1-met1 via), so routing stops at
+  pin access (DRT-0073).  This needs a change in the cell/router (a free met1 window over each
+  li1 pin), not in the flow.
