@@ -20,7 +20,6 @@ from whr.char.corners import CORNERS
 from whr.char.extract import subckt_ports
 from whr.char.liberty import read_liberty, table_of, write_liberty
 from whr.char.run import LIBERTY_KINDS, characterise
-from whr.errors import WhrError
 
 T = "hd272"
 OUT = ROOT / "build" / T / "char_test"

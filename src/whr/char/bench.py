@@ -1,22 +1,25 @@
-"""ngspice benches on the RC netlist: one ngspice process per cell and corner.
+"""ngspice benches on the RC netlist of one cell.
 
-Loading the kit models costs ~4 s per process, so a bench holds one instance of the cell
-and loops over every point in a ``.control`` block (``alter`` of the PWL input sources and
-of the load capacitor, one ``tran`` per point, ``meas``, ``echo``), which is also faster than
-one big netlist because each ``tran`` takes its own time step.
+A bench holds one instance of the cell and loops over its points in a ``.control`` block
+(``alter`` of the PWL input sources and of the load capacitor, one ``tran`` per point,
+``meas``, ``echo``): faster than one big netlist, since each ``tran`` takes its own time
+step, and the kit models are loaded once per process (model_lines: 0.1 s for the MOS part).
+The driver (run.py) runs one process per cell, corner and arc, plus one per latch
+constraint kind, in a process pool.
 
-Sections of a cell bench (what ``run_bench`` returns):
-  * ``func``   -- transient: the inputs walk through input vectors (all 2^n in binary order
-                  for 'comb'; a Gray cycle forwards then backwards for 'latch', so exactly one
-                  input changes per step: transparent rise/fall, hold of 0 and 1, capture on
-                  the enable edge with either data value); each output is sampled at the end
-                  of the step and must be within 10 % of VDD of the expected rail;
+Sections (what ``run_bench`` returns):
+  * ``func``   -- transient walk, one input change per step: comb every input vector; latch
+                  transparent 0/1, hold of 0 and of 1 with the data at both values, capture on
+                  the opening edge, closing at 0 and 1; celem a Gray cycle forwards and back.
+                  Each output is sampled at the end of the step: within 10 % of VDD of the rail;
   * ``tie``    -- DC: HI/LO with a 1 uA load (sink on HI, source into LO), within 2 % of VDD;
-  * ``leak``   -- DC (gmin 1e-15, abstol 1e-16, so pA leakage is not swamped by gmin):
-                  supply current per input vector;
-  * ``grid``   -- per arc (input, output, side-input vector) and per (slew, load) point:
-                  input rises at t0, falls at t1; 50 % delays, 20-80 % output transitions,
-                  supply energy per window, input-pin charge, settle voltages.
+  * ``leak``   -- supply current per input vector (DC, gmin 1e-15, abstol 1e-16) or, for a
+                  latch, per (inputs, stored state) from a static hold in a transient;
+  * ``grid``   -- per arc and per (slew, load) point: input rises at t0, falls at t1 (latch
+                  enable arcs: data preset behind the closed latch, enable opens); 50 % delays,
+                  20-80 % output transitions, supply energy per window, input-pin charge over
+                  the ramp, settle voltages; points that do not settle are re-run longer;
+  * ``run_constraints`` -- latch setup/hold by bisection (see control_constraint).
 Input waveforms are linear ramps; the 0-100 % ramp time is slew/0.6, so the 20-80 % time
 equals the table's input slew (the kit's 'ramp' driver waveform does the same).
 """
