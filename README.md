@@ -34,6 +34,12 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
     whr audit hs333 --pairs --wells [--json]  # pair distances hs333 vs hd272, nwell islands
     make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
+    make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
+    make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
+    whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
+    python -m whr.latchtable hd272            # lib/hd272/latches.md cost section
+    make block                                # the parity-checked storage block through ORFS (block/)
+    python -m whr.summary hd272 hs333         # the CI table: per cell each check, per damage kind its catcher
 
 ## How a cell is drawn
 
@@ -121,3 +127,21 @@ S/D columns between the gate edges) on the target and on the source model, FAIL 
 target is closer (exit 1), and counts nwell islands (connected nwell rectangles).
 Must-fail: the DICE compacted without its pair edges is 4 sites narrower than with them and
 the audit FAILs 8 of its 12 Table I pairs (`tests/test_compact.py`).
+
+## Characterisation (issue 10)
+
+`python -m whr.char <t>` (`make char-<t>`) extracts every signed-off cell with R and C
+(one Magic run), checks it at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist
+(every input vector; latches transparent, hold and both edges; tie HI/LO within 2% under
+1 uA; tap wells tied) and writes `lib/<t>/whr_<t>__<corner>.lib` (NLDM 6x6, 50% delay,
+20-80% slew, the kit's power convention, stated in the file header), byte-identical run to
+run.  One arc per cell is re-simulated off-grid and must land within 10% of the table.
+The C-element has a functional check but no Liberty model yet.
+
+## Status (end of the first session)
+
+Done: issues 2 (foundation), 3 (logic cells and views), most of 5, 6, 9, 10; `make block`
+on hs333.  Open: whr__hdlat_1, whr__dmr_1, whr__tmr_1 and the 4-bit latches have hand CDLs
+and sensitivity sweeps but no layout yet: the cell router does not converge for these
+30-40-transistor cells (see the issue notes).  `make block` on hd272 stops in detailed
+routing: maj3_1's pin C has no free met1 access point under the cell's own met1.
