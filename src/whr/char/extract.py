@@ -79,12 +79,24 @@ def canonical(netlist: Path) -> None:
             tail.append(line)
         else:
             head.append(line)
+    # Magic's sums of the same tiles in another order differ in the 5th digit (0.54543f vs
+    # 0.54544f): keep 4 significant digits, far below any parasitic's accuracy
+    rs = [(a, b, _sig4(v)) for a, b, v in rs]
+    cs = [(a, b, _sig4(v)) for a, b, v in cs]
     body = [f"R{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(rs))]
     body += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(cs))]
     text = "\n".join(head + body + tail) + "\n"
     tmp = Path(netlist).with_suffix(".tmp")
     tmp.write_text(text)
     tmp.replace(netlist)
+
+
+def _sig4(value: str) -> str:
+    """'0.54543f' -> '0.5454f' (4 significant digits, SPICE suffix kept)."""
+    m = re.match(r"^([-+]?[\d.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$", value)
+    if not m:
+        return value
+    return f"{float(m[1]):.4g}{m[2]}"
 
 
 def subckt_ports(netlist: Path, name: str) -> list:

@@ -104,6 +104,6 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 |---|---|---|---|---|---|---|
 | D->Q | whr | 0.3416 | 0.2564 | 0.1265 | 0.0729 | 53.892 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.3163 | 0.2331 | 0.1265 | 0.0729 | 47.064 |
+| GATE->Q | whr | 0.3163 | 0.2331 | 0.1265 | 0.0729 | 47.065 |
 
 Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).

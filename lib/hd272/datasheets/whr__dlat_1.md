@@ -87,6 +87,6 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 |---|---|---|---|---|---|---|
 | D->Q | whr | 0.2205 | 0.1984 | 0.1324 | 0.0685 | 16.078 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.2567 | 0.2043 | 0.1324 | 0.0685 | 14.684 |
+| GATE->Q | whr | 0.2567 | 0.2043 | 0.1324 | 0.0685 | 14.685 |
 
 Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
