@@ -145,3 +145,15 @@ on hs333.  Open: whr__hdlat_1, whr__dmr_1, whr__tmr_1 and the 4-bit latches have
 and sensitivity sweeps but no layout yet: the cell router does not converge for these
 30-40-transistor cells (see the issue notes).  `make block` on hd272 stops in detailed
 routing: maj3_1's pin C has no free met1 access point under the cell's own met1.
+
+## CI stage times
+
+Measured on a fresh clone with `taskset -c 0,1 bash .ci/run` (2 cores; the machine was
+shared with other jobs, so these are upper bounds):
+
+| stage | wall |
+|---|---|
+| venv + `pip install -e .[test]` | ~40 s |
+| `whr.signoff hd272` and `whr.signoff hs333` (in parallel) | 25 s / 17 s |
+| pytest (all tests; char fixture 200 s, sens 100 s) | 6 min 45 s |
+| whole `.ci/run` | 7 min 37 s |
