@@ -1,0 +1,52 @@
+"""whr__hdlat_1: the hardened latch of Xu Hui and Zeng Yun (a normal D latch and a DICE
+latch voted by a 3-input Muller C-element), D, GATE -> Q.  40 transistors, double height.
+
+Device numbering (the paper's Fig. 2 is not in our copy; this defines it so that its
+Tables IV and V can be stated):
+  P1..P4, N1..N4  DICE core on n1..n4 (Pi: gate n(i-1), Ni: gate n(i+1)), written through
+                  nfet access devices MT1..MT4 (n1 = n3 = D, n2 = n4 = DB = !D from MND/MPD;
+                  its own inverter keeps the D latch and the DICE apart)
+  P5/N5           D-latch inverter n5 -> n6;  P6/N6  D-latch loop inverter n6 -> f6,
+                  passed back to n5 by a transmission gate while GATE = 0
+  P7/N7, P8/N8, P9/N9   C-element stack devices driven by n1, n3, n5 (P9/N9 next to the
+                  output node qn); P7b..P9b, N7b..N9b, PQ, NQ the C-element feedback half
+  MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
+Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
+
+Placement, and why: the paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6)
+join the C-element to the D latch, so the D latch sits at the left end of row 0 and the
+C-element at the right end of row 1, the two far corners of the cell.  A double strike
+inside the DICE is outvoted by the D latch (the paper's Table IV has no DICE pair), so
+the DICE is kept compact in the middle (columns A, B in row 0, C, D in row 1), which keeps
+its storage nodes short for the router.
+Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
+"""
+from whr.chains import Island, build_chains
+
+KIND = "latch"
+FUNCTION = {"Q": "IQ"}
+LATCH = {"enable": "GATE", "data_in": "D"}
+KIT = "dlxtp_1"
+GAP = 1      # empty columns after each island: routing room
+
+ROW0 = [
+    Island(n="GN MNC:GATE VGND", p="GN MPC:GATE VPWR", gap_after=GAP),                                   # clock inverter
+    Island(n="D MT5N:GATE n5 MT6N:GN f6", p="D MT5P:GN n5 MT6P:GATE f6", gap_after=GAP),                 # D-latch gates
+    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", gap_after=GAP),                       # D-latch loop
+    Island(n="n1 N1:n2 VGND N2:n3 n2", p="n3 P3:n2 VPWR P4:n3 n4", gap_after=GAP),                       # DICE A, B
+    Island(n="n1 MT1:GATE D MT3:GATE n3", gap_after=GAP),                                               # write n1, n3
+    Island(n="DB MND:D VGND", p="DB MPD:D VPWR"),                                                       # D inverter
+]
+ROW1 = [
+    Island(n="n3 N3:n4 VGND N4:n1 n4", p="n1 P1:n4 VPWR P2:n1 n2", gap_after=GAP),                       # DICE C, D
+    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=GAP),                                               # write n2, n4
+    Island(n="VGND N7:n1 . N8:n3 . N9:n5 qn", p="w P7b:n1 . P8b:n3 . P9b:n5 qn", gap_after=GAP),        # C-element stacks
+    Island(n="qn NQ:Q z N7b:n1 VGND N8b:n3 z N9b:n5 VGND", p="qn PQ:Q w P7:n1 VPWR P8:n3 w P9:n5 VPWR",
+           gap_after=GAP),                                                                          # C-element feedback
+    Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q"),                                                   # Q = !qn
+]
+
+
+def build(t, name="whr__hdlat_1"):
+    return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
+                        default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1])

@@ -1,0 +1,10 @@
+# Cells in progress (not built)
+
+These sources do not route yet with `whr.autoroute` (the router does not converge for these
+30-40 transistor cells; see the issue notes), so they live here, outside `cells/`, where
+`whr.library` does not look.  Their hand CDLs are already in `cells/` (hdlat, dmr, tmr) and
+`whr sens` sweeps them.  Move a source up to `cells/` once it routes and signs off.
+
+- whr__hdlat_1.py: the paper's hardened latch, double height (D latch | DICE | C-element).
+- whr__dmr_1.py, whr__tmr_1.py: redundant latches, double height.
+- whr__mbl4_shared.py: 4-bit latch, one row, shared wells (the slit variant is not written).
