@@ -369,31 +369,21 @@ def testbench_text(infos: list) -> str:
                      "        end"]
         else:
             body += ["        #1;", f'        $display("CHK {c.name} 0 {outs}", {args});']
-    for k, c in enumerate(infos):
-        if c.kind != "latch":
-            continue
-        d, en, _ = latch_pins(c)
-        L += [f"    reg {p}_{k};" for p in c.inputs]
-        L += [f"    wire o{k}_{o};" for o in c.outputs]
-        conns = [f".{p}({p}_{k})" for p in c.inputs] + [f".{o}(o{k}_{o})" for o in c.outputs]
-        L.append(f"    {c.name} u{k} ({', '.join(conns)});")
-        outs = " ".join(f"{o}=%b" for o in c.outputs)
-        args = ", ".join(f"o{k}_{o}" for o in c.outputs)
-        for idx, env in enumerate(latch_sequence(c)):
-            sets = " ".join(f"{p}_{k} = {v};" for p, v in env.items())
-            body += [f"        {sets} #1;", f'        $display("CHK {c.name} {idx} {outs}", {args});']
-    for k, c in enumerate(infos):
-        if c.kind != "celem":
-            continue
-        L += [f"    reg {p}_{k};" for p in c.inputs]
-        L += [f"    wire o{k}_{o};" for o in c.outputs]
-        conns = [f".{p}({p}_{k})" for p in c.inputs] + [f".{o}(o{k}_{o})" for o in c.outputs]
-        L.append(f"    {c.name} u{k} ({', '.join(conns)});")
-        outs = " ".join(f"{o}=%b" for o in c.outputs)
-        args = ", ".join(f"o{k}_{o}" for o in c.outputs)
-        for idx, env in enumerate(celem_sequence(c)):
-            sets = " ".join(f"{p}_{k} = {v};" for p, v in env.items())
-            body += [f"        {sets} #1;", f'        $display("CHK {c.name} {idx} {outs}", {args});']
+    # sequential cells (latches, then C-elements): one instance each, driven through the
+    # input sequence of its kind
+    for kind, sequence in (("latch", latch_sequence), ("celem", celem_sequence)):
+        for k, c in enumerate(infos):
+            if c.kind != kind:
+                continue
+            L += [f"    reg {p}_{k};" for p in c.inputs]
+            L += [f"    wire o{k}_{o};" for o in c.outputs]
+            conns = [f".{p}({p}_{k})" for p in c.inputs] + [f".{o}(o{k}_{o})" for o in c.outputs]
+            L.append(f"    {c.name} u{k} ({', '.join(conns)});")
+            outs = " ".join(f"{o}=%b" for o in c.outputs)
+            args = ", ".join(f"o{k}_{o}" for o in c.outputs)
+            for idx, env in enumerate(sequence(c)):
+                sets = " ".join(f"{p}_{k} = {v};" for p, v in env.items())
+                body += [f"        {sets} #1;", f'        $display("CHK {c.name} {idx} {outs}", {args});']
     L += ["    integer v;", "    initial begin"] + body + ['        $display("TB_DONE");',
                                                          "        $finish;", "    end",
                                                          "endmodule", ""]
