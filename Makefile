@@ -44,10 +44,11 @@ kitcheck-%: signoff-%
 	$(PY) -m whr.kitcheck $*
 
 # issue 6: hs333 is built by retargeting (library.build -> whr.retarget); these add the
-# retarget report (widths, re-folds, sign-off, compaction: lib/<t>/retarget.md) and the
-# sensitive-pair / nwell audit of the built library
+# retarget report (widths, re-folds, sign-off, compaction: lib/<t>/retarget.md), the area
+# table (lib/<t>/area.md) and the sensitive-pair / nwell audit of the built library
 retarget-%: signoff-%
 	$(PY) -m whr.retarget $*
+	$(PY) -m whr.area $*
 
 audit-%: setup
 	$(PY) -m whr.cli audit $* --pairs --wells

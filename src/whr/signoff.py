@@ -115,13 +115,39 @@ def lvs_result(out: Path) -> str:
     text = out.read_text()
     if "has no elements and/or nodes" in text:
         return "empty"
-    if "Property errors were found" in text:
+    # a wrap's or the array's .out names the subcells with property errors at its end
+    # ("The following cells had property errors:") without "Property errors were found"
+    if "Property errors were found" in text or "had property errors" in text:
         return "property-errors"
     if re.search(r"do not match|Netlists do not match|mismatch", text, re.I) and \
             "Circuits match uniquely" not in text.split("Final result")[-1]:
         return "mismatch"
     final = text.split("Final result:")[-1] if "Final result:" in text else ""
     return "match" if "Circuits match uniquely" in final else "mismatch"
+
+
+def property_errors(out: Path) -> list:
+    """The property errors netgen lists in an .out file, as dicts {'layout', 'schematic'
+    (device class:name, circuit 1 / circuit 2), 'prop' (w, l, ...), 'layout_value',
+    'schematic_value' (floats, or strings where not a number)}."""
+    path = Path(out)
+    if not path.exists():
+        return []
+    errs, pair = [], None
+    for line in path.read_text().splitlines():
+        m = re.match(r"^(\S+) vs\. (\S+):$", line)
+        if m:
+            pair = (m[1], m[2])
+            continue
+        m = re.match(r"^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)", line)
+        if m and pair:
+            num = lambda v: float(v) if re.fullmatch(r"[-+0-9.eE]+", v) else v
+            errs.append({"layout": pair[0], "schematic": pair[1], "prop": m[1],
+                         "layout_value": num(m[2]), "schematic_value": num(m[3])})
+            continue
+        if not line.strip():
+            pair = None
+    return errs
 
 
 def netgen_lvs(pairs: list, work: Path) -> dict:

@@ -16,7 +16,7 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` (hs333), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
@@ -34,6 +34,7 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
     whr audit hs333 --pairs --wells [--json]  # pair distances hs333 vs hd272, nwell islands
     make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
+    python -m whr.area hs333                  # lib/hs333/area.md (area vs hd272 and kit hs, compaction gain)
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
     make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
     whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
@@ -127,6 +128,24 @@ S/D columns between the gate edges) on the target and on the source model, FAIL 
 target is closer (exit 1), and counts nwell islands (connected nwell rectangles).
 Must-fail: the DICE compacted without its pair edges is 4 sites narrower than with them and
 the audit FAILs 8 of its 12 Table I pairs (`tests/test_compact.py`).
+
+Must-fail, a finger lost in re-folding (`tests/test_damage.py -k finger`): every hs333 cell
+with a device of more than one finger whose total W also folds into one more equal finger
+(`whr.damage.finger_candidates`; today `whr__clkbuf_4` MN1 and `whr__inv_4` MN0, hand-routed:
+no library chain device has more than one finger on hs333, and none of their 0.42/0.63 um
+fingers halves into a contactable one) is built through the retargeter with a damaged
+re-fold (`whr.damage.lost_finger`, through the `whr.devices.REFOLD` hook): the device's W is
+folded into k + 1 fingers and only its k finger columns are drawn.  One sign-off run holds
+the damaged copies and the undamaged cells; the undamaged ones match, the damaged ones are
+DRC-clean and netgen lists exactly the device's `w` (0.52 vs 0.65) as a property error, in
+the cell and in its tap wrap (`whr.signoff.property_errors`).  A wrap's `.out` names a
+subcell's property errors only as "The following cells had property errors": `lvs_result`
+now counts that as `property-errors` too (before, the wrap said `match`).
+
+`lib/hs333/area.md` (`python -m whr.area hs333`, checked by `tests/test_area.py` to equal
+its regeneration and the built cells' widths): per cell the hd272 source and hs333 width and
+area, the kit's `sky130_fd_sc_hs` cell (the source's `KIT` name, else our name; numbers from
+`/work/shared/anchors/kit_cells.csv`) and the width `whr compact` takes off.
 
 ## Characterisation (issue 10)
 
