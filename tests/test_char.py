@@ -142,6 +142,116 @@ def test_latch_liberty_has_setup_hold_and_both_arcs(char):
         assert types == [("D", "combinational"), ("GATE", "rising_edge")], types
 
 
+def _statetable(cell):
+    """{(input levels, IQ before): IQ after} of a Liberty statetable ('N' = hold)."""
+    st = cell.find("statetable")
+    assert len(st) == 1
+    ins, nodes = st[0].args[0].split(), st[0].args[1].split()
+    assert nodes == ["IQ"]
+    rows = [r.split(":") for r in st[0].attrs["table"].replace("\\\n", " ").split(",")]
+    out = {}
+    for lv, cur, nxt in rows:
+        lv, cur, nxt = lv.split(), cur.strip(), nxt.strip()
+        assert len(lv) == len(ins) and cur == "-", (lv, cur)
+        for q in (0, 1):
+            key = (tuple("LH".index(x) for x in lv), q)
+            assert key not in out, key                       # no overlapping rows
+            out[key] = q if nxt == "N" else "LH".index(nxt)
+    assert len(out) == 2 ** (len(ins) + 1)                   # every vector, both states
+    return ins, out
+
+
+def test_celem_liberty_is_a_statetable_cell_that_agrees_with_the_verilog_model(char, tmp_path):
+    """The C-element in the Liberty: statetable on IQ, Q = state_function IQ, one negative-unate
+    arc per input, leakage per (inputs, held Q).  Its statetable equals the Verilog model:
+    iverilog drives the model into each state and then to each vector."""
+    from whr import verilog
+    from whr.template import Template
+    celems = [n for n, r in char["cells"].items() if r["kind"] == "celem"]
+    if not celems:
+        pytest.skip("no C-element signed off yet")
+    hd = Template.load(ROOT / "templates" / f"{T}.yaml")
+    for corner, path in _libs(char).items():
+        lib = read_liberty(path)
+        for name in celems:
+            info = verilog.cell_info(name, hd)
+            ins_v, inv, q = verilog.celem_pins(info)
+            cell = lib.find("cell", name)[0]
+            ins, table = _statetable(cell)
+            assert sorted(ins) == sorted(info.inputs)
+            iq = cell.find("pin", "IQ")[0]
+            assert iq.attrs["direction"] == "internal" and iq.attrs["internal_node"] == "IQ"
+            qp = cell.find("pin", q)[0]
+            assert qp.attrs["state_function"] == "IQ" and "function" not in qp.attrs
+            arcs = {t.attrs["related_pin"]: t for t in qp.find("timing")}
+            assert set(arcs) == set(info.inputs)
+            for t in arcs.values():
+                assert t.attrs["timing_type"] == "combinational"
+                assert t.attrs["timing_sense"] == ("negative_unate" if inv else "positive_unate")
+                assert "when" not in t.attrs
+            assert {p.attrs["related_pin"] for p in qp.find("internal_power")} == set(info.inputs)
+            whens = sorted(g.attrs["when"] for g in cell.find("leakage_power"))
+            n = len(info.inputs)
+            assert len(whens) == 2 + 2 * (2 ** n - 2) == len(set(whens)), whens
+            # Liberty statetable == Python model of the Verilog writer
+            for (lv, q0), q1 in table.items():
+                env = dict(zip(ins, lv))
+                assert verilog.celem_next(info, env, q0) == q1, (name, env, q0)
+    # ... and == the Verilog model simulated: per (state, vector) write the state (all inputs to
+    # the value that gives it), step one input at a time to the vector, read Q
+    for name in celems:
+        info = verilog.cell_info(name, hd)
+        _, _, q = verilog.celem_pins(info)
+        ins, table = _statetable(read_liberty(_libs(char)["tt_025C_1v80"]).find("cell", name)[0])
+        tb = ["`timescale 1ns / 1ps", "module tb;"] + [f"    reg {p};" for p in ins] + \
+             [f"    wire {q};", f"    {name} u ({', '.join(f'.{p}({p})' for p in ins)}, .{q}({q}));",
+              "    initial begin"]
+        for k, ((lv, q0), q1) in enumerate(sorted(table.items())):
+            write = next(v for v in (0, 1) if table[((v,) * len(ins), 0)] == q0)
+            tb.append("        " + " ".join(f"{p} = {write};" for p in ins) + " #1;")
+            for p, v in zip(ins, lv):
+                tb.append(f"        {p} = {v}; #1;")
+            tb.append(f'        $display("ST {k} %b {q1}", {q});')
+        tb += ['        $display("TB_DONE");', "        $finish;", "    end", "endmodule", ""]
+        (tmp_path / "tb.v").write_text("\n".join(tb))
+        (tmp_path / "m.v").write_text("`timescale 1ns / 1ps\n" + verilog.model_text(info))
+        subprocess.run(["iverilog", "-g2005", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "m.v"),
+                        str(tmp_path / "tb.v")], check=True, capture_output=True, text=True)
+        out = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True,
+                             text=True).stdout
+        assert "TB_DONE" in out
+        lines = re.findall(r"^ST (\d+) (\S+) (\S+)$", out, re.M)
+        assert len(lines) == len(table) and all(a == b for _, a, b in lines), (name, out)
+
+
+def test_celem_leakage_state_check_catches_a_state_the_cell_does_not_hold(char, monkeypatch):
+    """The C-element leakage forces the output to the held level; a state the cell cannot hold
+    (all inputs 0 with Q = 0) must be refused, the true states pass."""
+    celems = [n for n, r in char["cells"].items() if r["kind"] == "celem"]
+    if not celems:
+        pytest.skip("no C-element signed off yet")
+    s = _spec(char, celems[0])
+    c = CORNERS["tt_025C_1v80"]
+    good = bench.run_bench(s, c, OUT / "mf_celem_ok", [0.1], [0.001], arc_list=[], func=False)
+    assert not good.failed and len(good.leak) == len(bench.leak_states(s))
+    real = bench.leak_states
+
+    def flipped(spec):
+        return [{**e, "IQ": 1 - e["IQ"]} if len({e[p] for p in spec.inputs}) == 1 else e
+                for e in real(spec)]
+    monkeypatch.setattr(bench, "leak_states", flipped)
+    bad = bench.run_bench(s, c, OUT / "mf_celem_bad", [0.1], [0.001], arc_list=[], func=False)
+    assert len(bad.failed) == 2 and all("does not hold" in f for f in bad.failed), bad.failed
+
+
+def test_committed_liberty_equals_the_regenerated(char):
+    """lib/hd272/*.lib are exactly what the characterisation writes from the current cells."""
+    for c, path in _libs(char).items():
+        committed = ROOT / "lib" / T / path.name
+        assert committed.exists(), committed
+        assert committed.read_bytes() == path.read_bytes(), f"{committed} is stale (run make char-{T})"
+
+
 # ----------------------------------------------------------------- STA ---------
 def _sta(files):
     script = OUT / "sta_read.tcl"
@@ -188,8 +298,11 @@ def test_resimulation_within_10_percent_of_the_table(char):
         assert chk["ok"], (name, c, chk)
         assert all(v["err"] <= resim.RESIM_TOL for v in chk["tables"].values())
         n += 1
-    logic = [n_ for n_, r in char["cells"].items() if r["kind"] in ("comb", "latch")]
+    logic = [n_ for n_, r in char["cells"].items() if r["kind"] in ("comb", "latch", "celem")]
     assert n == 2 * len(logic)
+    # the C-element's arc is among them (once it is signed off)
+    celems = [n_ for n_, r in char["cells"].items() if r["kind"] == "celem"]
+    assert all(any(nm == c for nm, _, _ in _records(char)) for c in celems)
 
 
 def test_halved_delay_fails_the_resimulation_check(char):

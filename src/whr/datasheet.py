@@ -20,7 +20,7 @@ from . import libread, library
 from .errors import WhrError
 from .lib import atomic_write
 from .rules import layers
-from .verilog import CellInfo, latch_pins, parse, support
+from .verilog import CellInfo, celem_pins, latch_pins, parse, support
 
 ANCHORS = Path(os.environ.get("WHR_ANCHORS", "/work/shared/anchors")) / "kit_cells.csv"
 SLEW_NS, LOAD_FF = 0.05, 5.0
@@ -107,6 +107,9 @@ def arcs(info: CellInfo) -> list:
         d, en, outs = latch_pins(info)
         g = support(parse(en))[0]
         return [(x, o) for o in outs for x in (d, g)]
+    if info.kind == "celem":
+        ins, _, q = celem_pins(info)
+        return [(i, q) for i in ins]
     return []
 
 
@@ -130,7 +133,11 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
     L.append("")
     if info.function:
         for o, f in info.function.items():
-            L.append(f"- `{o} = {f}` (Liberty syntax)")
+            if info.kind == "celem":
+                L.append(f"- `{o} = {f}` (C-element; in the Liberty a statetable on `IQ`: set when every "
+                         f"input agrees, held otherwise; `{o}` = state_function `IQ`)")
+            else:
+                L.append(f"- `{o} = {f}` (Liberty syntax)")
         if info.kind == "latch":
             d, en, _ = latch_pins(info)
             L.append(f"- latch: `IQ` follows `{d}` while `{en}` is true, holds otherwise")

@@ -14,9 +14,13 @@ Sections (what ``run_bench`` returns):
                   Each output is sampled at the end of the step: within 10 % of VDD of the rail;
   * ``tie``    -- DC: HI/LO with a 1 uA load (sink on HI, source into LO), within 2 % of VDD;
   * ``leak``   -- supply current per input vector (DC, gmin 1e-15, abstol 1e-16) or, for a
-                  latch, per (inputs, stored state) from a static hold in a transient;
+                  latch, per (inputs, stored state) from a static hold in a transient; for a
+                  C-element per (inputs, held output) from a DC point with the output held at
+                  its level (see control_leak_celem);
   * ``grid``   -- per arc and per (slew, load) point: input rises at t0, falls at t1 (latch
-                  enable arcs: data preset behind the closed latch, enable opens); 50 % delays,
+                  enable arcs: data preset behind the closed latch, enable opens; C-element
+                  arcs: the other inputs preset to the switching value, the pin under test is
+                  the last to switch); 50 % delays,
                   20-80 % output transitions, supply energy per window, input-pin charge over
                   the ramp, settle voltages; points that do not settle are re-run longer;
   * ``run_constraints`` -- latch setup/hold by bisection (see control_constraint).
@@ -87,6 +91,7 @@ class Arc:
     side: dict           # side-input values held during the arc
     unate: str           # positive | negative (comb); for 'edge' arcs: 'non'
     kind: str = "comb"   # comb (combinational; a latch's transparent D->Q) | edge (enable->Q)
+                         # | celem (C-element: the last input to switch -> Q)
     env1: dict = field(default_factory=dict)   # input vector settled after window 1
     env2: dict = field(default_factory=dict)   # ... after window 2
     in_first: str = "rise"                     # direction of the input's first edge
@@ -138,9 +143,33 @@ def latch_info(spec: CellSpec) -> LatchInfo:
     return LatchInfo(en, lvl, d, pol, outs)
 
 
+@dataclass(frozen=True)
+class CelemInfo:
+    inputs: tuple        # the C-element's inputs (all input pins)
+    inverting: bool      # Q = !value when all inputs agree
+    out: str             # the one output pin
+
+
+def celem_info(spec: CellSpec) -> CelemInfo:
+    """CELEM = {'inputs': [...], 'inverting': bool} on all input pins and one output."""
+    ce = spec.celem or {}
+    cin = list(ce.get("inputs", []))
+    if not cin or sorted(cin) != sorted(spec.inputs) or len(spec.outputs) != 1:
+        raise WhrError(f"{spec.name}: CELEM inputs {cin} must be the input pins {spec.inputs} "
+                       f"and the cell must have one output")
+    return CelemInfo(tuple(cin), bool(ce.get("inverting", False)), spec.outputs[0])
+
+
+def celem_out(ci: CelemInfo, v: int) -> int:
+    """Output level once every input is at v."""
+    return 1 - v if ci.inverting else v
+
+
 def arcs(spec: CellSpec) -> list:
     """Timing arcs: comb -> one per (input, output, sensitizing side vector); latch -> per
-    output the transparent data->output arc (enable held open) and the enable->output edge."""
+    output the transparent data->output arc (enable held open) and the enable->output edge;
+    celem -> one per input: the other inputs already at the new value, this input switches
+    last and the output changes (both directions in one arc)."""
     out = []
     if spec.kind == "comb":
         for o, e in spec.exprs().items():
@@ -161,6 +190,11 @@ def arcs(spec: CellSpec) -> list:
                            env1={li.enable: li.open_level, li.data: d_hi},
                            env2={li.enable: li.open_level, li.data: 1 - d_hi},
                            in_first="rise" if li.open_level else "fall"))
+    elif spec.kind == "celem":
+        ci = celem_info(spec)
+        for pin in spec.inputs:
+            out.append(Arc(pin, ci.out, {}, "negative" if ci.inverting else "positive", kind="celem",
+                           env1={p: 1 for p in spec.inputs}, env2={p: 0 for p in spec.inputs}))
     return out
 
 
@@ -254,6 +288,10 @@ def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool
     for o in spec.outputs:
         L.append(f"C_{o} out_{o} 0 {_num(cload)}p")
         L.append(f"I_{o} out_{o} 0 0")
+    if spec.kind == "celem":
+        # state forcing for the leakage operating points (control_leak_celem); off otherwise
+        for o in spec.outputs:
+            L += [f"Rf_{o} out_{o} f_{o} {_num(FORCE_OFF)}", f"Vf_{o} f_{o} 0 0"]
     return L
 
 
@@ -288,17 +326,13 @@ def func_sequence(spec: CellSpec) -> list:
         gray = [k ^ (k >> 1) for k in range(2 ** n)]
         walk = gray + [gray[0]] + list(reversed(gray[1:])) + [gray[0]]
         iq = None
-        ce = spec.celem or {}
-        cin = ce.get("inputs", spec.inputs)
-        if sorted(cin) != sorted(spec.inputs) or len(spec.outputs) != 1:
-            raise WhrError(f"{spec.name}: CELEM inputs {cin} must be the input pins {spec.inputs} "
-                           f"and the cell must have one output")
+        ci = celem_info(spec)
         for g in walk:
             env = {p: (g >> (n - 1 - i)) & 1 for i, p in enumerate(spec.inputs)}
             vals = {env[p] for p in spec.inputs}
             if len(vals) == 1:          # all inputs equal: the C-element takes their value
                 iq = vals.pop()
-            q = None if iq is None else (1 - iq if ce.get("inverting") else iq)
+            q = None if iq is None else celem_out(ci, iq)
             seq.append((env, {spec.outputs[0]: q}))
     return seq
 
@@ -344,7 +378,18 @@ def control_leak(spec: CellSpec, corner: Corner) -> list:
 
 def leak_states(spec: CellSpec) -> list:
     """Static states for leakage: every input vector; for a latch also the stored IQ where the
-    latch is closed (where it is open IQ follows the data)."""
+    latch is closed (where it is open IQ follows the data); for a C-element the output level
+    IQ (= the output's value), both where the inputs disagree (hold)."""
+    if spec.kind == "celem":
+        ci = celem_info(spec)
+        out = []
+        for env in vectors(spec.inputs):
+            vals = {env[p] for p in spec.inputs}
+            if len(vals) == 1:
+                out.append({**env, "IQ": celem_out(ci, vals.pop())})
+            else:
+                out += [{**env, "IQ": 0}, {**env, "IQ": 1}]
+        return out
     if spec.kind != "latch":
         return list(vectors(spec.inputs))
     li = latch_info(spec)
@@ -357,6 +402,9 @@ def leak_states(spec: CellSpec) -> list:
     return out
 
 
+FORCE_MAX_A = 1e-7    # A: C-element leakage state: most the forced output may carry.  A held state
+                      # passes an off-path leakage (<= 2 nA seen, hs333 ss 100 C); a state the cell
+                      # does not hold fights an on device at full VDS (tens of uA and more)
 LEAK_FLOOR_A = 1e-15  # A: 10 x the leakage runs' abstol; |I| below it is numerical noise
 LEAK_STEP = 1.0     # ns per preset step of the latch leakage transient
 LEAK_HOLD = 5.0     # ns held in the state before the supply current is read
@@ -402,6 +450,38 @@ def control_leak_latch(spec: CellSpec, corner: Corner) -> list:
     return L
 
 
+FORCE_OFF = 1e15      # ohm: the C-element's state-forcing resistor when it is off (1e-15 S, = gmin)
+FORCE_ON = 1.0        # ohm: ... while a leakage operating point is solved
+
+
+def control_leak_celem(spec: CellSpec, corner: Corner) -> list:
+    """C-element leakage per (inputs, held output IQ): a DC operating point (gmin 1e-15,
+    abstol 1e-16) per state with the inputs at the vector and the output tied through
+    FORCE_ON ohm to the source Vf_<out> at the level IQ (a DC point alone cannot pick the held
+    state; a transient hold does not reach DC within ns: internal nodes charged through a
+    nearly-off device approach their level with a 1/t current tail of nA).  The supply power
+    counts Vf as a supply (it carries the off-path leakage that the holding device conducts
+    in the real cell); the current through Vf is reported (LEAKF) and must be a leakage-sized
+    current: a large one means the cell does not hold that state."""
+    ci = celem_info(spec)
+    vdd = corner.vdd
+    o = ci.out
+    L = ["option gmin=1e-15 abstol=1e-16", f"alter Rf_{o} r={_num(FORCE_ON)}"]
+    for k, env in enumerate(leak_states(spec)):
+        for p in spec.inputs:
+            v = vdd * env[p]
+            L.append(f"alter @V_{p}[pwl] = [ 0 {_num(v)} 1 {_num(v)} ]")
+        vf = vdd * env["IQ"]
+        L += [f"alter Vf_{o} dc={_num(vf)}", "op",
+              # supply current equivalent: (power of Vdd + power of Vf) / VDD, same sign as i(Vdd)
+              f"let l_{k} = vdd#branch + {_num(vf / vdd)} * vf_{o.lower()}#branch",
+              f"let lf_{k} = vf_{o.lower()}#branch",
+              f"echo LEAK {k} $&l_{k}", f"echo LEAKF {k} $&lf_{k}", "destroy all"]
+    L += [f"alter Vf_{o} dc=0", f"alter Rf_{o} r={_num(FORCE_OFF)}",
+          "option gmin=1e-12 abstol=1e-12"]
+    return L
+
+
 def control_tie(spec: CellSpec) -> list:
     L = []
     for o in spec.outputs:
@@ -423,6 +503,8 @@ def control_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cload: 
                   tag: str, stretch: float, cbase: float) -> list:
     if arc.kind == "edge":
         return control_edge_point(arc, spec, corner, slew, cload, tag, stretch, cbase)
+    if arc.kind == "celem":
+        return control_celem_point(arc, spec, corner, slew, cload, tag, stretch, cbase)
     vdd = corner.vdd
     r = slew / 0.6
     w = _window(slew, cload, spec.drive, stretch)
@@ -525,6 +607,49 @@ def control_edge_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cl
           # enable charge: opening edge (t0) and closing edge (tC)
           f"meas tran c1 integ i(V_{li.enable}) from={_num(t0)}n to={_num(t0 + r)}n",
           f"meas tran c2 integ i(V_{li.enable}) from={_num(tC)}n to={_num(tC + r)}n",
+          f"meas tran v1 find {vout} at={_num(tC - tm)}n",
+          f"meas tran v2 find {vout} at={_num(te - 2 * tm)}n",
+          f"echo PT {tag} {_num(tC - t0)} {_num(te - t1)} {_num(r)} {_num(w)} $&d1 $&d2 $&s1 $&s2 "
+          f"$&e1 $&e2 $&c1 $&c2 $&v1 $&v2",
+          "destroy all"]
+    return L
+
+
+def control_celem_point(arc: Arc, spec: CellSpec, corner: Corner, slew: float, cload: float,
+                        tag: str, stretch: float, cbase: float) -> list:
+    """The last input of a C-element -> output.  Every input 0 (output set); the other inputs
+    rise (fast presets, output holds) at tA; the pin rises at t0 (slew under test): every
+    input is 1, the output switches (window 1, until tC); the other inputs fall (presets,
+    output holds) at tC; the pin falls at t1: every input is 0, the output switches back
+    (window 2).  Energies are integrated over [t0, tC] and [t1, te], clear of the presets."""
+    vdd = corner.vdd
+    r = slew / 0.6
+    w = _window(slew, cload, spec.drive, stretch)
+    others = [p for p in spec.inputs if p != arc.pin]
+    tA = 0.05
+    t0 = tA + PRESET_RAMP + PRESET_GAP
+    tC = t0 + r + WIN_MULT * w
+    t1 = tC + PRESET_RAMP + PRESET_GAP
+    te = t1 + r + WIN_MULT * w
+    side = [(0.0, 0.0), (tA, 0.0), (tA + PRESET_RAMP, vdd), (tC, vdd), (tC + PRESET_RAMP, 0.0)]
+    pin = [(0.0, 0.0)] + _ramp(t0, r, 0.0, vdd) + _ramp(t1, r, vdd, 0.0)
+    tm = w / BP_COARSE
+    out_first = arc.out_first
+    out_second = "fall" if out_first == "rise" else "rise"
+    vin, vout = f"v(in_{arc.pin})", f"v(out_{arc.out})"
+    mid = 0.5 * vdd
+    L = [f"alter C_{o} c={_num(cload if o == arc.out else cbase)}p" for o in spec.outputs]
+    L += [_pwl_alter(p, side) for p in others] + [_pwl_alter(arc.pin, pin)] + _bp_alters(t0, t1, w)
+    L += [f"tran {_num(tm)}n {_num(te)}n 0 {_num(tm)}n",
+          f"meas tran d1 trig {vin} val={_num(mid)} td={_num(t0)}n rise=1 "
+          f"targ {vout} val={_num(mid)} td={_num(t0)}n {out_first}=1",
+          f"meas tran d2 trig {vin} val={_num(mid)} td={_num(t1)}n fall=1 "
+          f"targ {vout} val={_num(mid)} td={_num(t1)}n {out_second}=1",
+          _slew_meas("s1", vout, out_first, t0, vdd), _slew_meas("s2", vout, out_second, t1, vdd),
+          f"meas tran e1 integ i(Vdd) from={_num(t0)}n to={_num(tC)}n",
+          f"meas tran e2 integ i(Vdd) from={_num(t1)}n to={_num(te)}n",
+          f"meas tran c1 integ i(V_{arc.pin}) from={_num(t0)}n to={_num(t0 + r)}n",
+          f"meas tran c2 integ i(V_{arc.pin}) from={_num(t1)}n to={_num(t1 + r)}n",
           f"meas tran v1 find {vout} at={_num(tC - tm)}n",
           f"meas tran v2 find {vout} at={_num(te - 2 * tm)}n",
           f"echo PT {tag} {_num(tC - t0)} {_num(te - t1)} {_num(r)} {_num(w)} $&d1 $&d2 $&s1 $&s2 "
@@ -668,6 +793,8 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         control += control_leak(spec, corner)
     if spec.kind == "latch":
         control += control_leak_latch(spec, corner)
+    if spec.kind == "celem":
+        control += control_leak_celem(spec, corner)
     points = [(f"{a.key}:{i}:{j}", a, s, cl) for a in arc_list
               for i, s in enumerate(slews) for j, cl in enumerate(loads)] + list(extra)
     control += _control_points(points, spec, corner, 1.0, cbase)
@@ -698,7 +825,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         res.func = {"ok": ok and bool(checks), "checks": checks,
                     "note": f"1 uA load, tolerance {TIE_TOL:.0%} of VDD"}
     # leakage -------------------------------------------------------------------
-    if spec.kind in ("comb", "tie", "latch"):
+    if spec.kind in ("comb", "tie", "latch", "celem"):
         got = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAK (\d+) (\S+)", text, re.M)}
         for k, env in enumerate(leak_states(spec)):
             if got.get(k) is None:
@@ -709,7 +836,17 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
                 raise WhrError(f"{work / 'bench.spice'}: supply delivers {nw:.3g} nW (negative) "
                                f"in state {env}: the leakage simulation is wrong")
             res.leak.append((env, max(nw, 0.0)))   # below the solver's resolution: 0
+    leak_failed = []
+    if spec.kind == "celem":
+        # the forced output must carry no more than a leakage current: the cell holds the state
+        fq = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAKF (\d+) (\S+)", text, re.M)}
+        for k, env in enumerate(leak_states(spec)):
+            i = fq.get(k)
+            if i is None or abs(i) > FORCE_MAX_A:
+                leak_failed.append(f"leakage state {env}: the output forced to its held level carries "
+                                   f"{i} A (> {FORCE_MAX_A:g} A): the cell does not hold this state")
     if res.func and not res.func["ok"]:
+        res.failed = leak_failed
         res.seconds = time.monotonic() - t_start
         return res          # a broken cell: its timing would mean nothing
     # timing grid and extra points, with per-point retries -----------------------
@@ -731,7 +868,8 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         if not todo:
             break
     # a point that still fails is left to the caller (an error for a functional cell)
-    res.failed = [f"{a.key} at slew {s} ns, load {cl} pF" for _, a, s, cl in todo]
+    res.failed = leak_failed + [f"{a.key} at slew {s} ns, load {cl} pF: did not settle within "
+                                f"{SETTLE_TOL:.0%} of VDD or failed to measure" for _, a, s, cl in todo]
     for a in arc_list:
         keys = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
         if all(f"{a.key}:{i}:{j}" in values for i, j in keys):

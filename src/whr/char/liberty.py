@@ -13,8 +13,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import WhrError
-from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FUNC_TOL, SETTLE_TOL, TIE_LOAD, TIE_TOL,
-                    BenchResult, CellSpec, latch_info)
+from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FORCE_MAX_A, FUNC_TOL, SETTLE_TOL,
+                    TIE_LOAD, TIE_TOL, BenchResult, CellSpec, celem_info, celem_out, latch_info)
 from .corners import Corner
 from .expr import minterm
 
@@ -66,7 +66,10 @@ def header_comment(tname: str, corner: Corner, n: int) -> list:
         " *   - 1/2 C V^2 (= internal - 1/2 C V^2), C = index_2.  Input-pin (hidden) power is not listed.",
         " * Leakage (nW): VDD times the supply current (gmin 1e-15 S, abstol 1e-16 A) per input vector:",
         " *   a DC operating point for logic cells; for latches per (inputs, stored state), averaged",
-        " *   over 2.5 ns of a static hold in a transient that wrote the state.  cell_leakage_power is",
+        " *   over 2.5 ns of a static hold in a transient that wrote the state; for C-elements per",
+        " *   (inputs, held output) from a DC operating point with the output tied (1 ohm) to a source at",
+        " *   its held level, that source counted as a supply (it must carry only a leakage current,",
+        f" *   at most {FORCE_MAX_A:g} A, or the cell does not hold the state).  cell_leakage_power is",
         " *   the mean over the states.  A supply current below 1 fA (10 x abstol) is numerical noise",
         " *   and is written as 0.",
         " * Pin capacitance (pF): charge drawn from the input source during the input ramp / VDD, at",
@@ -79,6 +82,10 @@ def header_comment(tname: str, corner: Corner, n: int) -> list:
         f" *   reaches 50 % no later than {1 + DEGRADE:g} x the nominal data->output delay after the data edge",
         " *   and ends within 10 % of VDD of the new rail; hold passes when the output stays within",
         " *   10 % of VDD of the old rail; the passing end of the final bracket is reported.",
+        " * C-elements: statetable on the internal node IQ (the output's value: set when every input",
+        " *   agrees, held otherwise), output state_function IQ; one 'combinational' arc per input, the",
+        " *   arc of that input switching last: the other inputs are preset to the new value (output",
+        " *   holds), then the input switches and the output changes (rise and fall in one arc).",
         " * Area: cell width x row height (um2).",
         f" * Checked before writing: function at every input vector (outputs within {FUNC_TOL:.0%} of VDD),",
         f" *   tie outputs within {TIE_TOL:.0%} of VDD at {TIE_LOAD * 1e6:g} uA, every table point settled within",
@@ -88,7 +95,7 @@ def header_comment(tname: str, corner: Corner, n: int) -> list:
 
 
 def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: dict) -> str:
-    """specs: CellSpec of every cell that belongs in the Liberty (comb, tie); results: name ->
+    """specs: CellSpec of every cell that belongs in the Liberty (comb, tie, latch, celem); results: name ->
     BenchResult at this corner.  Returns the text (also written atomically to path)."""
     lib = f"whr_{tname}__{corner.name}"
     v = fmt(corner.vdd, 4)
@@ -171,6 +178,9 @@ def arc_when(arc, spec: CellSpec) -> str | None:
 
 def _leak_when(env: dict, spec: CellSpec) -> str:
     parts = [minterm(env, spec.inputs)] if spec.inputs else []
+    if spec.kind == "celem":
+        out = celem_info(spec).out
+        parts.append(out if env["IQ"] else f"!{out}")
     if spec.kind == "latch":
         li = latch_info(spec)
         parts += [o if (q1 if env["IQ"] else 1 - q1) else f"!{o}" for o, q1 in li.outputs.items()]
@@ -178,7 +188,7 @@ def _leak_when(env: dict, spec: CellSpec) -> str:
 
 
 def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
-    if spec.kind not in ("comb", "tie", "latch"):
+    if spec.kind not in ("comb", "tie", "latch", "celem"):
         raise WhrError(f"{spec.name}: no Liberty for KIND '{spec.kind}'")
     I = "        "
     leak = [p for _, p in res.leak]
@@ -230,9 +240,13 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
                                 J + "    ")
                 L.append(f"{J}}}")
         L.append(f"{I}}}")
+    ci = celem_info(spec) if spec.kind == "celem" else None
+    if ci:
+        L += [f"{I}pin (\"IQ\") {{", f"{I}    direction : internal;",
+              f"{I}    internal_node : \"IQ\";", f"{I}}}"]
     for out in spec.outputs:
-        L += [f"{I}pin (\"{out}\") {{", f"{I}    direction : output;",
-              f"{I}    function : \"{spec.function[out]}\";",
+        fn = f"state_function : \"IQ\"" if ci else f"function : \"{spec.function[out]}\""
+        L += [f"{I}pin (\"{out}\") {{", f"{I}    direction : output;", f"{I}    {fn};",
               f"{I}    related_power_pin : \"VPWR\";", f"{I}    related_ground_pin : \"VGND\";"]
         mine = [g for g in grids if g["arc"].out == out]
         if mine:
@@ -265,7 +279,33 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
                 L += _table(t, f"whr_power_{n1}x{n2}", res.slews, res.loads, rows, J + "    ")
             L.append(f"{J}}}")
         L.append(f"{I}}}")
+    if ci:
+        L += statetable(ci, I)
     L.append("    }")
+    return L
+
+
+def celem_table(ci) -> list:
+    """[(input levels, next IQ or None for 'hold')] of a C-element, every input vector in
+    binary order (first input most significant)."""
+    rows = []
+    for k in range(2 ** len(ci.inputs)):
+        lv = [(k >> (len(ci.inputs) - 1 - i)) & 1 for i in range(len(ci.inputs))]
+        rows.append((lv, celem_out(ci, lv[0]) if len(set(lv)) == 1 else None))
+    return rows
+
+
+def statetable(ci, I: str) -> list:
+    """Liberty statetable of a C-element: IQ (the output's value) is set when every input
+    agrees and held (N) otherwise; the output is state_function IQ."""
+    rows = [" ".join("HL"[1 - v] for v in lv) + " : - : " + ("N" if nxt is None else "HL"[1 - nxt])
+            for lv, nxt in celem_table(ci)]
+    L = [f"{I}statetable (\"{' '.join(ci.inputs)}\", \"IQ\") {{"]
+    for k, r in enumerate(rows):
+        head = f"{I}    table : \"" if k == 0 else f"{I}             "
+        tail = "\";" if k == len(rows) - 1 else ", \\"
+        L.append(head + r + tail)
+    L.append(f"{I}}}")
     return L
 
 

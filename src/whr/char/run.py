@@ -36,7 +36,7 @@ from .liberty import atomic_write, bilinear, write_liberty
 
 ROOT = Path(__file__).resolve().parents[3]
 KINDS = ("comb", "tie", "tap", "fill", "latch", "celem")
-LIBERTY_KINDS = ("comb", "tie", "latch")     # 'celem': functional check only (no Liberty model yet)
+LIBERTY_KINDS = ("comb", "tie", "latch", "celem")
 
 
 def drive_of(name: str) -> int:
@@ -212,9 +212,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                          leakage_nW={"&".join(f"{k}={v}" for k, v in env.items()) or "-": p
                                      for env, p in b.leak})
                 if b.failed and b.func["ok"]:
-                    raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: {b.failed[0]} did not "
-                                   f"settle within {bench.SETTLE_TOL:.0%} of VDD or failed to measure "
-                                   f"({len(b.failed)} points; see the ngspice.log files)")
+                    raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: {b.failed[0]} "
+                                   f"({len(b.failed)} failures; see the ngspice.log files)")
                 if b.func["ok"] and s.name in resim_arc:
                     g = b.grid[resim_arc[s.name].key]
                     e["arc"] = g["arc"].key

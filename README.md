@@ -155,7 +155,13 @@ area, the kit's `sky130_fd_sc_hs` cell (the source's `KIT` name, else our name; 
 1 uA; tap wells tied) and writes `lib/<t>/whr_<t>__<corner>.lib` (NLDM 6x6, 50% delay,
 20-80% slew, the kit's power convention, stated in the file header), byte-identical run to
 run.  One arc per cell is re-simulated off-grid and must land within 10% of the table.
-The C-element has a functional check but no Liberty model yet.
+The C-element (KIND `celem`) is a Liberty `statetable` cell like the kit's sequential cells:
+internal node `IQ` (set when every input agrees, held otherwise), `Q` = `state_function`
+`IQ`, one combinational arc per input for that input switching last (the other inputs preset
+to the new value, then the pin switches and Q changes), leakage per (inputs, held Q) from DC
+operating points with Q held at its level (the current that takes must be a leakage).
+`tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
+committed `lib/hd272/*.lib` equal the regenerated ones.
 
 ## Status (end of the first session)
 

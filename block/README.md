@@ -89,20 +89,19 @@ Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 n
 | worst hold slack tt / ss (ns) | 1.340 / 1.513 | - |
 | worst path (tt) | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.341 ns | - |
 | unconstrained endpoints | 0 | - |
-| STA black boxes (no Liberty) | whr__cel3_1 (u_filt) | - |
+| STA black boxes (no Liberty) | none | - |
 | Magic drc(full) errors | 0 | - |
 | KLayout sky130A_mr.drc errors (rules run) | 0 (236) | - |
 | netgen LVS | match | - |
 | gate-level simulation | 64 words, 0 failures | - |
-| wall time (s) | 80.8 | 54.4 |
+| wall time (s) | 85.8 | 54.4 |
 <!-- /RESULTS -->
 
 ## Known gaps
 
-* `whr__cel3_1` has no Liberty model yet (`whr.char` characterises KIND `celem` functionally
-  only), so OpenSTA links it as a black box: the branch `mism -> u_filt -> u_and/A` is not
-  timed (the `u_and -> u_flag` endpoint is, through `valid`).  ORFS places and routes it from
-  its LEF.
+* `whr__cel3_1` has had a Liberty model since issue 10 (statetable cell, one arc per input),
+  so OpenSTA times the branch `mism -> u_filt -> u_and -> u_flag` (on hs333 the worst max path
+  through `u_filt/Q` has 7.23 ns slack at tt, min 6.34 ns).
 * hd272: see the table; the router cannot reach pin C of `whr__maj3_1` on hd272 (its li1 pin
   lies under pin A's met1 strap, no free spot for an li1-met1 via), so routing stops at
   pin access (DRT-0073).  This needs a change in the cell/router (a free met1 window over each

@@ -4,7 +4,7 @@ Template **hd272**, kind **celem**, LEF class `CORE`.
 
 ## Function
 
-- `Q = C(!A,!B,!C)` (Liberty syntax)
+- `Q = C(!A,!B,!C)` (C-element; in the Liberty a statetable on `IQ`: set when every input agrees, held otherwise; `Q` = state_function `IQ`)
 
 ## Pins
 
@@ -88,3 +88,13 @@ Hand schematic (`cells/whr__cel3_1.cdl`):
 ![whr__cel3_1](whr__cel3_1.png)
 
 Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black), li1 (blue), mcon (dark blue), met1 (violet).
+
+## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
+
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| A->Q | whr | 0.6844 | 0.2294 | 0.5977 | 0.2349 | 21.741 |
+| B->Q | whr | 0.6661 | 0.2192 | 0.6003 | 0.2384 | 21.159 |
+| C->Q | whr | 0.6475 | 0.2205 | 0.5976 | 0.2348 | 20.998 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
