@@ -70,3 +70,18 @@ block: setup
 	for t in $(BLOCK_TEMPLATES); do $(PY) block/flow.py $$t || rc=1; done; \
 	echo "make block: wall time $$(( $$(date +%s) - start )) s ($(BLOCK_TEMPLATES), $(JOBS) cores)"; \
 	exit $$rc
+
+# issue 5: the full strike sweep (every stored state, tt and ss) of the five latches on their
+# hand CDL: build/sens/<cell>_<corner>.yaml, tests/cases/<cell>_pairs.yaml, then the
+# sensitivity section of lib/hd272/latches.md (whr.sensreport).  Progress on stderr.
+SENS_CELLS ?= whr__dlat_1 whr__dice_1 whr__dmr_1 whr__tmr_1 whr__hdlat_1
+SENS_CORNERS ?= tt,ss
+.PHONY: sens
+sens: setup
+	@start=$$(date +%s); i=0; n=$(words $(SENS_CELLS)); \
+	for c in $(SENS_CELLS); do i=$$((i + 1)); s=$$(date +%s); \
+	  echo "== make sens [$$i/$$n] $$c ($(SENS_CORNERS))" >&2; \
+	  $(PY) -m whr.cli sens $$c --corner $(SENS_CORNERS) || exit 2; \
+	  echo "== make sens [$$i/$$n] $$c: $$(( $$(date +%s) - s )) s" >&2; \
+	done; \
+	$(PY) -m whr.sensreport && echo "make sens: wall time $$(( $$(date +%s) - start )) s ($(JOBS) cores)"

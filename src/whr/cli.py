@@ -45,7 +45,8 @@ def cmd_compact(a):
 
 def cmd_sens(a):
     from .sens import sens_cli
-    sens_cli(a.cell, a.corner.split(","), a.extracted)
+    sens_cli(a.cell, a.corner.split(","), a.extracted,
+             states=a.states.split(",") if a.states is not None else None, out=a.out)
 
 
 def cmd_audit(a):
@@ -64,6 +65,9 @@ def parser():
     c.set_defaults(func=cmd_compact)
     s = sub.add_parser("sens", help="ngspice double-strike sensitivity sweep")
     s.add_argument("cell"); s.add_argument("--corner", default="tt"); s.add_argument("--extracted", action="store_true")
+    s.add_argument("--states", help="comma-separated state labels to run (default: every stored state)")
+    s.add_argument("--out", help="write the YAML report and the pairs file into this folder instead of "
+                                 "build/sens/ and tests/cases/")
     s.set_defaults(func=cmd_sens)
     au = sub.add_parser("audit", help="sensitive-pair distances and nwell islands of a built library")
     au.add_argument("template"); au.add_argument("--pairs", action="store_true"); au.add_argument("--wells", action="store_true")

@@ -45,14 +45,37 @@ sensitive when Q is wrong at the sample (|V(Q) - VDD*D| > VDD/2).  Devices shari
 struck node give two current sources on that node; identical strike sets are simulated
 once.
 
-Speed.  Many strike cases per ngspice process (one instance per case, so the 4 s model
-load is paid once per process), os.cpu_count() processes in parallel, OMP_NUM_THREADS=1
-per process; progress on stderr.
+Double-strike critical charge.  For each state and corner, the least charge per node
+that leaves Q wrong when two distinct struck nodes are hit at the same instant,
+minimised over the pairs found sensitive above (a pair whose two devices share one
+struck node is one node struck twice and is left out): the grid points below the strike
+charge, then three rounds of quad-section on every node pair whose bracket can still
+hold the minimum.  Reported with its lower bound and the pair that reaches it.
+
+Speed.  A few strike cases per ngspice process (CASES_PER_JOB = 4, one instance per
+case; all instances of a deck share ngspice's time step, so larger decks were not faster
+in the measured mix of charges).  The model load is short because the models are the kit's
+section cut to the MOS subckts the cell uses (``Bench.reduced_models``: 0.4 s to load
+instead of 6 s, same measurements, checked by a test; ``Bench(full_models=True)`` takes
+the whole section).  One process per core this process may run on (os.sched_getaffinity,
+so under ``taskset -c 0,1`` two), one thread each (``set num_threads=1`` in the
+.spiceinit: ngspice's OpenMP default of 2 threads per process, OMP_NUM_THREADS
+notwithstanding, makes parallel processes spin against each other, ~10x slower); progress
+on stderr (at most every 2 s per batch, and at its end).
+
+Options.  ``--corner tt,ss`` (default tt); ``--states LABEL[,LABEL]`` restricts the run to
+some stored states by their labels above (``0101``, ``010101``, ``D=0``; default: all; the
+reduced CI run is ``--states 0101`` / ``--states 010101`` at tt); ``--out DIR`` writes the
+report YAML and the pairs file into DIR (work files in DIR/work) and leaves build/sens/ and
+tests/cases/ alone; ``--extracted`` as above.  An unknown cell, corner or state, or a cell
+that is not a latch (no storage nodes, e.g. whr__inv_1), is a one-line error, exit code 2.
 
 Outputs.  build/sens/<cell>_<corner>.yaml (``_rcx`` appended for --extracted) and a table
 on stdout; for the hand CDL also tests/cases/<cell>_pairs.yaml (pairs and triples by
 device name, union over states and corners, with the state each came from; entries
-from corners not rerun are kept).  Files are written to a temp name and renamed.
+from (corner, state)s not rerun are kept).  Each report YAML lists ``states_run``; the
+latches.md section (``python -m whr.sensreport``, ``make sens``) takes only reports of
+every state on the current CDL.  Files are written to a temp name and renamed.
 """
 from __future__ import annotations
 
@@ -64,6 +87,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -94,7 +118,7 @@ GRID_FC = [0.5 * 2 ** k for k in range(10)]      # 0.5 .. 256 fC
 REFINE_ROUNDS = 3
 REFINE_POINTS = 3
 TIE_V = 0.05
-CASES_PER_JOB_MIN = 12
+CASES_PER_JOB = 4               # strike cases per ngspice process (see "Speed")
 
 SUPPLY_PORTS = {"VPWR", "VGND", "VPB", "VNB"}
 DRIVEN_PORTS = SUPPLY_PORTS | {"D", "GATE"}
@@ -231,7 +255,8 @@ def parse_netlist(path: Path, cell: str, kind: str = "cdl") -> Netlist:
         raise WhrError(f"{path}: .subckt {cell} has no MOS devices")
     extra = set(ports) - DRIVEN_PORTS - {"Q"}
     if extra or not {"D", "GATE", "Q"} <= set(ports):
-        raise WhrError(f"{path}: ports {' '.join(ports)} are not a latch's D GATE Q VGND VNB VPB VPWR")
+        raise WhrError(f"{cell}: not a latch, no storage nodes to strike ({path.name}: ports {' '.join(ports)}; "
+                       f"a latch has D GATE Q VGND VNB VPB VPWR)")
     return Netlist(cell, path, ports, devices, kind, others)
 
 
@@ -277,6 +302,24 @@ def states_of(cell: str) -> list:
     return STATES.get(cell, DEFAULT_STATES)
 
 
+def select_states(cell: str, labels: list | None) -> list:
+    """The stored states of cell named by labels (all of them for None)."""
+    known = states_of(cell)
+    if labels is None:
+        return list(known)
+    labels = [x.strip() for x in labels if x.strip()]
+    if not labels:
+        raise WhrError("--states: no state given (known for %s: %s)" % (cell, ", ".join(k[0] for k in known)))
+    out = []
+    for lab in labels:
+        hit = [k for k in known if k[0] == lab]
+        if not hit:
+            raise WhrError(f"{lab}: unknown state of {cell} (known: {', '.join(k[0] for k in known)})")
+        if hit[0] not in out:
+            out.append(hit[0])
+    return out
+
+
 # ---------------------------------------------------------------- simulation
 @dataclass
 class Case:
@@ -296,6 +339,14 @@ class Result:
     vth: dict = field(default_factory=dict)
 
 
+def _cores() -> int:
+    """The cores this process may run on (taskset / cgroup affinity), not the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def _num(x: float) -> str:
     return f"{x:.6g}"
 
@@ -305,9 +356,11 @@ class Bench:
     in parallel."""
 
     def __init__(self, net: Netlist, workdir: Path | None = None, jobs: int | None = None,
-                 progress: bool = True):
+                 progress: bool = True, full_models: bool = False):
         self.net = net
-        self.jobs = jobs or os.cpu_count() or 1
+        self.full_models = full_models
+        self._models = {}
+        self.jobs = jobs or _cores()
         self.progress = progress
         self.workdir = Path(workdir or ROOT / "build" / "sens" / "work" / f"{net.cell}_{net.kind}")
         self.ngspice = shutil.which("ngspice")
@@ -327,7 +380,7 @@ class Bench:
         c = CORNERS[corner]
         vdd = c["vdd"]
         L = [f"* whr sens: {self.net.cell} ({self.net.kind}) corner {corner}",
-             f".lib {self.lib} {c['section']}", f".temp {c['temp']}",
+             self._models_line(corner), f".temp {c['temp']}",
              f".include {self.net.path.resolve()}",
              f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0",
              f"VGATE gate 0 PWL(0 {vdd} {_num(T_GATE_FALL)} {vdd} {_num(T_GATE_FALL + T_EDGE)} 0)"]
@@ -362,6 +415,58 @@ class Bench:
         L += [f".tran {_num(T_STEP)} {_num(T_SAMPLE)} 0 {_num(T_STEP)}", ".end", ""]
         return "\n".join(L)
 
+    def _models_line(self, corner: str) -> str:
+        if self.full_models:
+            return f".lib {self.lib} {CORNERS[corner]['section']}"
+        return f".include {self._models[corner]}"
+
+    def reduced_models(self, corner: str) -> Path:
+        """The kit's ``.lib <section>`` cut to what a MOS-only netlist needs: its .param
+        lines, the fet/res/cap parameter files and models_global.spice as the section
+        includes them, and from continuous/models_fet.spice only the .subckt of each MOS
+        model the netlist uses (those subckts are defined nowhere else in the section).
+        Loads in ~0.4 s instead of ~6 s; tests/test_sens.py checks that a deck gives the
+        same measurements with this file as with the full section."""
+        sec = CORNERS[corner]["section"]
+        kit = self.lib.parent
+        text = self.lib.read_text().splitlines()
+        try:
+            i0 = next(i for i, ln in enumerate(text) if ln.split()[:2] == [".lib", sec])
+        except StopIteration:
+            raise WhrError(f"{self.lib}: no .lib {sec}") from None
+        out = [f"* whr sens: {self.lib} section {sec}, reduced to the MOS models of {self.net.path.name}"]
+        fet = None
+        for ln in text[i0 + 1:]:
+            tok = ln.split()
+            if tok[:1] == [".endl"]:
+                break
+            if tok[:1] == [".param"]:
+                out.append(ln)
+            elif tok[:1] == [".include"] and len(tok) > 1:
+                inc = tok[1].strip('"')
+                if re.fullmatch(r"continuous/(parameters_\w+|models_global)\.spice", inc):
+                    out.append(f".include {kit / inc}")
+                elif inc == "continuous/models_fet.spice":
+                    fet = kit / inc
+        if fet is None:
+            raise WhrError(f"{self.lib}: .lib {sec} has no continuous/models_fet.spice")
+        want = {dv.model for dv in self.net.devices}
+        got, cur = set(), None
+        for ln in fet.read_text().splitlines():
+            tok = ln.split()
+            if cur is None and tok[:1] == [".subckt"] and len(tok) > 1 and tok[1] in want:
+                cur = tok[1]
+                got.add(cur)
+            if cur is not None:
+                out.append(ln)
+                if tok[:1] == [".ends"]:
+                    cur = None
+        if want - got:
+            raise WhrError(f"{fet}: no .subckt for {', '.join(sorted(want - got))} (use the full section)")
+        p = self.workdir / f"models_{sec}.spice"
+        _write(p, "\n".join(out) + "\n")
+        return p
+
     @staticmethod
     def _sid(label: str) -> str:
         return re.sub(r"\W", "_", label)
@@ -374,7 +479,9 @@ class Bench:
 
     def _run_job(self, d: Path, corner: str, cases: list) -> list:
         d.mkdir(parents=True, exist_ok=True)
-        shutil.copy(self.spinit, d / ".spiceinit")
+        # ngspice built with OpenMP runs 2 threads per process unless told (OMP_NUM_THREADS
+        # is overridden): with one process per core they spin against each other (10x slower)
+        (d / ".spiceinit").write_text(self.spinit.read_text() + "\nset num_threads=1\n")
         (d / "deck.spice").write_text(self._deck(corner, cases))
         env = dict(os.environ, OMP_NUM_THREADS="1")
         log = d / "ngspice.log"
@@ -417,24 +524,34 @@ class Bench:
                 raise WhrError(f"{cs.corner}: unknown corner (known: {', '.join(CORNERS)})")
             by_corner.setdefault(cs.corner, []).append(idx)
         total = len(cases)
-        per_job = max(CASES_PER_JOB_MIN, math.ceil(total / self.jobs))
+        per_job = CASES_PER_JOB
         for corner, idxs in by_corner.items():
             nj = math.ceil(len(idxs) / per_job)
             for k in range(nj):
                 part = idxs[k::nj]
                 tasks.append((bdir / f"{corner}_{k:02d}", corner, part))
+        if not self.full_models:
+            for corner in by_corner:
+                if corner not in self._models:
+                    self._models[corner] = self.reduced_models(corner)
         results = [None] * total
         done = [0, 0]
         t0 = time.time()
+        last = [0.0]
+        lock = threading.Lock()
 
         def work(t):
             d, corner, part = t
             res = self._run_job(d, corner, [cases[i] for i in part])
             for i, r in zip(part, res):
                 results[i] = r
-            done[0] += 1
-            done[1] += len(part)
-            if self.progress:
+            with lock:
+                done[0] += 1
+                done[1] += len(part)
+                now = time.time()
+                if not self.progress or (done[0] < len(tasks) and now - last[0] < 2.0):
+                    return True
+                last[0] = now
                 print(f"whr sens {self.net.cell}: {what}: {done[0]}/{len(tasks)} jobs, "
                       f"{done[1]}/{total} cases, {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
             return True
@@ -502,14 +619,15 @@ class Study:
     """The whole method for one netlist over some corners; every step is also usable alone
     (the tests use small subsets)."""
 
-    def __init__(self, net: Netlist, corners: list, bench: Bench | None = None, progress: bool = True):
+    def __init__(self, net: Netlist, corners: list, bench: Bench | None = None, progress: bool = True,
+                 states: list | None = None):
         for c in corners:
             if c not in CORNERS:
                 raise WhrError(f"{c}: unknown corner (known: {', '.join(CORNERS)})")
         self.net = net
         self.corners = list(corners)
         self.bench = bench or Bench(net, progress=progress)
-        self.states = states_of(net.cell)
+        self.states = select_states(net.cell, states)
         self.ops = {}            # (corner, state) -> dict(op, vth, off, sens)
 
     def vdd(self, corner):
@@ -541,6 +659,9 @@ class Study:
                                f"(expected {' '.join(f'{n}={v}' for n, v in expect.items())} Q={d}; got {', '.join(bad)})")
             off, sens = sensitive_devices(self.net, r.op, r.vth, vdd, d)
             self.ops[(c, lab)] = dict(op=r.op, vth=r.vth, off=off, sens=sens)
+        if not any(o["sens"] for o in self.ops.values()):
+            raise WhrError(f"{self.net.cell}: no storage nodes to strike (no off transistor holds a node "
+                           f"in any state of {self.net.path.name})")
         return self.ops
 
     def critical_charges(self, nodes: dict | None = None) -> dict:
@@ -630,6 +751,63 @@ class Study:
             out.setdefault(key, {})[what] = {g: bysig[s] for g, s in sig.items()}
         return out
 
+    def pair_critical_charge(self, groups: dict, charges: dict) -> dict:
+        """The smallest double-strike critical charge of each (corner, state): the least
+        charge per node that upsets Q when two distinct struck nodes are hit at once,
+        minimised over the given device pairs.  groups: {(corner, state): [(dev, dev), ...]}
+        (pairs found sensitive at charges[(corner, state)] fC); pairs whose two devices
+        share a struck node are left out (that is one node struck twice).  Search: the
+        critical-charge grid below the strike charge, then REFINE_ROUNDS rounds of
+        REFINE_POINTS-point section on every node pair whose bracket can still hold the
+        minimum.  Returns {(corner, state): dict(fC, lo_fC, pair=[dev, dev], node_pairs=n)}
+        (fC None when no pair of distinct nodes is sensitive)."""
+        cand = {}                          # (c, lab, signature) -> first device pair
+        for (c, lab), pairs in groups.items():
+            sens = {s.device: s for s in self.ops[(c, lab)]["sens"]}
+            for g in pairs:
+                sig = tuple(sorted((sens[n].node, sens[n].pol) for n in g))
+                if sig[0] != sig[1]:
+                    cand.setdefault((c, lab, sig), list(g))
+        seen = {k: {charges[k[:2]]: True} for k in cand}
+
+        def run(pts, what):
+            cases = [Case(k[0], k[1], strikes=tuple((n, p, q) for n, p in k[2]), key=(k, q))
+                     for k, qs in pts.items() for q in qs]
+            if not cases:
+                return
+            for cs, r in zip(cases, self.bench.run(cases, what)):
+                k, q = cs.key
+                seen[k][q] = q_wrong(r.q, self.dval(k[1]), self.vdd(k[0]))
+
+        def bracket(k):
+            pts = sorted(seen[k].items())
+            hi = min(q for q, bad in pts if bad)
+            lo = max([q for q, bad in pts if not bad and q < hi], default=0.0)
+            return lo, hi
+
+        run({k: [q for q in GRID_FC if q < charges[k[:2]]] for k in cand}, "double-strike grid")
+        for rnd in range(REFINE_ROUNDS):
+            best = {}
+            for k in cand:
+                best[k[:2]] = min(best.get(k[:2], math.inf), bracket(k)[1])
+            pts = {}
+            for k in cand:
+                lo, hi = bracket(k)
+                if lo < best[k[:2]]:
+                    pts[k] = [lo + (hi - lo) * j / (REFINE_POINTS + 1) for j in range(1, REFINE_POINTS + 1)]
+            run(pts, f"double-strike section {rnd + 1}")
+        out = {}
+        for key in groups:
+            ks = [k for k in cand if k[:2] == key]
+            if not ks:
+                out[key] = dict(fC=None, lo_fC=None, pair=None, node_pairs=0)
+                continue
+            kb = min(ks, key=lambda k: (bracket(k)[1], k[2]))
+            hi = bracket(kb)[1]
+            lo = min(min(bracket(k)[0] for k in ks), hi)
+            out[key] = dict(fC=hi, lo_fC=lo, pair=cand[kb], nodes=[n for n, _ in kb[2]], node_pairs=len(ks))
+        return out
+
     def run(self) -> dict:
         t0 = time.time()
         self.operating_points()
@@ -640,6 +818,8 @@ class Study:
             qmax[(c, lab)] = max(fl) if fl else GRID_FC[-1]
             charges[(c, lab)] = PAIR_FACTOR * qmax[(c, lab)]
         sw = self.sweep(charges)
+        dbl = self.pair_critical_charge({k: [g for g, bad in sw[k]["pair"].items() if bad] for k in charges},
+                                        charges)
         report = {}
         for c in self.corners:
             states = []
@@ -667,6 +847,12 @@ class Study:
                                           upset_lo_fC=_r(v["upset_lo"]))
                                      for k, v in crit.items() if k[:2] == (c, lab)],
                     max_critical_charge_fC=_r(qmax[(c, lab)]),
+                    min_upset_charge_fC=_r(min([v["upset"] for k, v in crit.items()
+                                                if k[:2] == (c, lab) and v["upset"] is not None], default=None)),
+                    double_strike_critical_charge=dict(
+                        fC=_r(dbl[(c, lab)]["fC"]), lo_fC=_r(dbl[(c, lab)]["lo_fC"]), pair=dbl[(c, lab)]["pair"],
+                        nets=[self.net.label(n) for n in dbl[(c, lab)].get("nodes", [])],
+                        node_pairs_searched=dbl[(c, lab)]["node_pairs"]),
                     strike_charge_fC=_r(charges[(c, lab)]),
                     single_upsets=singles,
                     pairs=pairs,
@@ -722,6 +908,9 @@ def method_dict() -> dict:
                         % (FLIP_WINDOW * 1e9, GRID_FC[0], GRID_FC[-1], REFINE_ROUNDS, REFINE_POINTS),
         strike_charge="%g x largest single-node critical charge of the state and corner" % PAIR_FACTOR,
         triples="same well: all-NMOS or all-PMOS sensitive devices",
+        double_strike_critical_charge="least charge per node upsetting Q when two distinct struck nodes are hit at once, "
+                                      "minimised over the sensitive pairs: grid below the strike charge, %d rounds of "
+                                      "%d-point section" % (REFINE_ROUNDS, REFINE_POINTS),
         tran_step_ps=T_STEP * 1e12,
     )
 
@@ -739,8 +928,8 @@ def table(report: dict) -> str:
     (CORE_RE); the paper's per-state count is in brackets."""
     rows = ["| cell | corner | state | sensitive devices | single upsets | pairs: sensitive/tested | node pairs "
             "| core pairs (paper) | same-well triples: sensitive/tested | core triples (paper) "
-            "| Qcrit min..max (fC) | strike (fC) |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| Qcrit min..max (fC) | strike (fC) | double-strike Qcrit (fC) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, rep in report.items():
         paper = rep["paper"] or {}
         pp = paper.get("pairs")
@@ -751,10 +940,18 @@ def table(report: dict) -> str:
             qs = f"{min(q):.1f}..{max(q):.1f}" if q else "-"
             rows.append(f"| {rep['cell']} | {c} | {st['state']} | {k['sensitive']} | {k['singles']} | "
                         f"{k['pairs']}/{k['pairs_tested']} | {k['node_pairs']} | "
-                        f"{k['core_pairs']} ({'-' if pp is None else pp}) | "
-                        f"{k['triples']}/{k['triples_tested']} | {k['core_triples']} ({'-' if pt is None else pt}) | "
-                        f"{qs} | {st['strike_charge_fC']:.1f} |")
+                        f"{'-' if pp is None else k['core_pairs']} ({'-' if pp is None else pp}) | "
+                        f"{k['triples']}/{k['triples_tested']} | "
+                        f"{'-' if pt is None else k['core_triples']} ({'-' if pt is None else pt}) | "
+                        f"{qs} | {st['strike_charge_fC']:.1f} | {_dbl(st)} |")
     return "\n".join(rows)
+
+
+def _dbl(st: dict) -> str:
+    d = st.get("double_strike_critical_charge") or {}
+    if d.get("fC") is None:
+        return "-"
+    return f"{d['fC']:.1f} ({','.join(d['pair'])})"
 
 
 def details(report: dict) -> str:
@@ -768,6 +965,11 @@ def details(report: dict) -> str:
                 out.append("  single upsets: " + " ".join(st["single_upsets"]))
             out.append("  pairs: " + (" ".join("(" + ",".join(p) + ")" for p in st["pairs"]) or "none"))
             out.append("  triples: " + (" ".join("(" + ",".join(t) + ")" for t in st["triples"]) or "none"))
+            d = st.get("double_strike_critical_charge") or {}
+            if d.get("fC") is not None:
+                out.append(f"  double-strike critical charge: {d['lo_fC']}..{d['fC']} fC per node, "
+                           f"pair ({','.join(d['pair'])}) on {'+'.join(d['nets'])}, "
+                           f"{d['node_pairs_searched']} node pairs searched")
             for what in ("pairs", "triples"):
                 pc = st.get(f"paper_{what}")
                 if pc:
@@ -781,13 +983,13 @@ def pairs_file(cell: str) -> Path:
 
 
 def merge_pairs(cell: str, report: dict, existing: dict | None) -> dict:
-    """Union over states and corners; entries of corners not in report are kept."""
-    run_corners = set(report)
+    """Union over states and corners; entries of (corner, state)s not in report are kept."""
+    run = {(c, st["state"]) for c, rep in report.items() for st in rep["states"]}
     acc = {"pairs": {}, "triples": {}}
     if existing:
         for what in ("pairs", "triples"):
             for e in existing.get(what) or []:
-                keep = [c for c in e.get("corners", []) if c not in run_corners]
+                keep = [c for c in e.get("corners", []) if (c, str(e["state"])) not in run]
                 if keep:
                     acc[what][(tuple(e["devices"]), str(e["state"]))] = set(keep)
     for c, rep in report.items():
@@ -819,7 +1021,8 @@ def _devkey(name: str):
     return (m[1], int(m[2]) if m[2] else -1, m[3]) if m else (name, -1, "")
 
 
-def sens_cli(cell: str, corners: list, extracted: bool = False):
+def sens_cli(cell: str, corners: list, extracted: bool = False, states: list | None = None,
+             out: str | Path | None = None):
     corners = [c.strip() for c in corners if c.strip()]
     if not corners:
         raise WhrError("--corner: no corner given (known: tt, ss)")
@@ -827,24 +1030,30 @@ def sens_cli(cell: str, corners: list, extracted: bool = False):
         if c not in CORNERS:
             raise WhrError(f"{c}: unknown corner (known: {', '.join(CORNERS)})")
     net = extracted_netlist(cell) if extracted else cdl_netlist(cell)
+    chosen = select_states(cell, states)
+    outdir = Path(out).resolve() if out else ROOT / "build" / "sens"
     t0 = time.time()
-    study = Study(net, corners)
+    bench = Bench(net, workdir=outdir / "work" / f"{net.cell}_{net.kind}") if out else None
+    study = Study(net, corners, bench=bench, states=states)
     report = study.run()
     wall = time.time() - t0
     texts = {}
     suffix = "_rcx" if extracted else ""
     for c, rep in report.items():
         rep["wall_s"] = round(wall, 1)
-        texts[ROOT / "build" / "sens" / f"{cell}_{c}{suffix}.yaml"] = yaml.safe_dump(rep, sort_keys=False)
+        rep["states_run"] = [lab for lab, _, _ in chosen]
+        rep["all_states"] = [lab for lab, _, _ in states_of(cell)]
+        texts[outdir / f"{cell}_{c}{suffix}.yaml"] = yaml.safe_dump(rep, sort_keys=False)
     if not extracted:
-        pf = pairs_file(cell)
+        pf = outdir / pairs_file(cell).name if out else pairs_file(cell)
         old = yaml.safe_load(pf.read_text()) if pf.exists() else None
         texts[pf] = yaml.safe_dump(merge_pairs(cell, report, old), sort_keys=False,
                                    default_flow_style=None, width=100)
     for p, t in texts.items():
         _write(p, t)
     m = method_dict()
-    print(f"# whr sens {cell} ({_rel(net.path)}), corners {', '.join(corners)}")
+    print(f"# whr sens {cell} ({_rel(net.path)}), corners {', '.join(corners)}, "
+          f"states {', '.join(lab for lab, _, _ in chosen)}")
     print(f"# strike: double exponential, tau_r {m['tau_r_ps']:g} ps, tau_f {m['tau_f_ps']:g} ps at "
           f"{m['strike_time_ns']:g} ns after a write (GATE=1 with D) and hold (GATE=0); Q sampled at "
           f"{m['q_sample_ns']:g} ns; 5 fF on Q")

@@ -38,6 +38,8 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
     make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
     whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
+    whr sens whr__dice_1 --states 0101 --out DIR   # one stored state, files into DIR (the CI run)
+    make sens                                 # all five latches, every state, tt+ss; lib/hd272/latches.md sensitivity section
     python -m whr.latchtable hd272            # lib/hd272/latches.md cost section
     make block                                # the parity-checked storage block through ORFS (block/)
     python -m whr.summary hd272 hs333         # the CI table: per cell each check, per damage kind its catcher
