@@ -236,7 +236,7 @@ def test_datasheets(run, cells):
     kit = kit_rows("hd")
     for n, c in cells.items():
         md = (out / "datasheets" / f"{n}.md").read_text()
-        w, h = c.width / 1000, c.template.height / 1000
+        w, h = c.width / 1000, c.template.height * getattr(c, "rows", 1) / 1000   # two rows if double height
         assert f"= **{w * h:.4f} um2**" in md
         for p in c.pins:
             assert f"| {p.name} | {p.direction} | {p.use} | {p.layer} |" in md

@@ -30,20 +30,22 @@ KIT = "dlxtp_1"
 GAP = 1      # empty columns after each island: routing room
 
 ROW0 = [
-    Island(n="GN MNC:GATE VGND", p="GN MPC:GATE VPWR", gap_after=GAP),                                   # clock inverter
-    Island(n="D MT5N:GATE n5 MT6N:GN f6", p="D MT5P:GN n5 MT6P:GATE f6", gap_after=GAP),                 # D-latch gates
-    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", gap_after=GAP),                       # D-latch loop
-    Island(n="n1 N1:n2 VGND N2:n3 n2", p="n3 P3:n2 VPWR P4:n3 n4", gap_after=GAP),                       # DICE A, B
-    Island(n="n1 MT1:GATE D MT3:GATE n3", gap_after=GAP),                                               # write n1, n3
-    Island(n="DB MND:D VGND", p="DB MPD:D VPWR"),                                                       # D inverter
+    Island(n="GN MNC:GATE VGND", p="GN MPC:GATE VPWR", group="DL"),                          # clock inverter
+    Island(n="D MT5N:GATE n5 MT6N:GN f6", p="D MT5P:GN n5 MT6P:GATE f6", group="DL"),        # D-latch gates
+    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", gap_after=GAP, group="DL"),  # D-latch loop
+    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", gap_after=1, group="DICE"),                # DICE column A
+    Island(n="DB MND:D VGND", p="DB MPD:D VPWR", gap_after=1, group="DICE"),                 # D inverter
+    Island(n="n1 MT1:GATE D MT3:GATE n3", gap_after=1, group="DICE"),                        # write n1, n3
+    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", gap_after=GAP, group="DICE"),              # DICE column B
+    Island(n="VGND N7:n1 . N8:n3 . N9:n5 qn", p="w P7b:n1 . P8b:n3 . P9b:n5 qn", group="C"),  # C-element stacks
 ]
 ROW1 = [
-    Island(n="n3 N3:n4 VGND N4:n1 n4", p="n1 P1:n4 VPWR P2:n1 n2", gap_after=GAP),                       # DICE C, D
-    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=GAP),                                               # write n2, n4
-    Island(n="VGND N7:n1 . N8:n3 . N9:n5 qn", p="w P7b:n1 . P8b:n3 . P9b:n5 qn", gap_after=GAP),        # C-element stacks
+    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", gap_after=1, group="DICE"),                # DICE column C
+    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=1, group="DICE"),                       # write n2, n4
+    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", gap_after=GAP, group="DICE"),              # DICE column D
     Island(n="qn NQ:Q z N7b:n1 VGND N8b:n3 z N9b:n5 VGND", p="qn PQ:Q w P7:n1 VPWR P8:n3 w P9:n5 VPWR",
-           gap_after=GAP),                                                                          # C-element feedback
-    Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q"),                                                   # Q = !qn
+           group="C"),                                                                      # C-element feedback
+    Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q", group="C"),                                # Q = !qn
 ]
 
 

@@ -131,6 +131,17 @@ module whr__tap_1 (VPWR, VGND, VPB, VNB);
 endmodule
 
 (* blackbox *)
+module whr__tmr_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
 module whr__xor2_1 (X, A, B, VPWR, VGND, VPB, VNB);
     output X;
     input A;

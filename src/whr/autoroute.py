@@ -15,12 +15,21 @@ Model (all numbers from the template and the rule table):
     other nets may still need, every mcon against all mcons (ct.2) and every via
     against all vias (via.2), with Euclidean distances as both DRC decks measure.
 A net the router cannot connect is a WhrError naming the cell and the net.
+
+Modular cells (islands with a `group`, e.g. the three latches and the voter of a TMR
+latch) are routed as a designer routes a cell built of sub-blocks: each net is cut into
+one piece per module it lives in ('D@L1', ...), each piece kept to its module's columns
+and to met1 where it can; once the pieces route, joins connect the pieces of each net on
+met2 across the modules and along a channel over the shared VPWR rail.  Flat cells
+(no groups) route exactly as before.
 """
 from __future__ import annotations
 
 import heapq
 import math
 import random
+
+import gdstk
 
 from .errors import WhrError
 from .layout import Cell
@@ -90,9 +99,15 @@ class Store:
 
 
 class _Terminal:
-    def __init__(self, net, cands, x, li):
+    def __init__(self, net, cands, x, li, tree=False):
         self.net, self.cands, self.x, self.li = net, cands, x, li
         self.chosen = None
+        self.tree = tree        # a join's end: a module's piece of the net (cands = its name)
+
+
+def _real(net):
+    """The electrical net of a routing net: 'D@m1' (net D inside module m1) -> 'D'."""
+    return net.split("@", 1)[0] if isinstance(net, str) else net
 
 
 class Router:
@@ -134,9 +149,23 @@ class Router:
                 self.vias.add("VGND", rect.box)
         self.terms: list[_Terminal] = []
         self._displaced = set()
+        # A double-height cell's shared VPWR rail has room for two met2 wires along it,
+        # one space clear of the via pads on the rows' outer tracks: a channel for the
+        # joins of a modular cell (the rows' met2 jumps never reach it).
+        self.ychan = self.t.y_of(self.k1) + self.v2pad[1] + self.space[2] + self.w[2]
+        self.channel = False
+        self.modules = None         # [(name, {row: (x0, x1)})]: route module by module
+        self.regions = {}           # net -> {row: (x0, x1)}: where its wires may go
+        self._reg = None
+        self._mode = None           # None (flat cell), 'local' or 'join' (modular cell)
+
+    CHANNEL = 50    # track id of the met2 channel over the shared VPWR rail (row 0 side)
 
     def y(self, tid):
-        y = self.t.y_of(tid % 100)
+        if tid % 100 == self.CHANNEL:
+            y = self.ychan
+        else:
+            y = self.t.y_of(tid % 100)
         return 2 * self.t.height - y if tid >= 100 else y
 
     def _ys(self, row, y0, y1):
@@ -237,14 +266,17 @@ class Router:
         rails and for contacts that unrouted terminals still need."""
         sp = self.space[layer]
         out = set()
+        rn = _real(net)
         for n, o in self.shapes[layer].near(rect, sp):
             if n != net and n not in out and _dist(rect, o) < sp:
-                if n in RAILS:
+                if _real(n) == rn:      # another piece of the same net
+                    continue
+                elif n in RAILS:
                     return {self.HARD}
                 out.add(n)
         if layer == 1 and ph is not None:
             for (n, hard), o in ph.near(rect, sp):
-                if n != net and _dist(rect, o) < sp:
+                if _real(n) != rn and _dist(rect, o) < sp:
                     if hard:
                         return {self.HARD}
                     out.add(("phantom", n))
@@ -254,7 +286,9 @@ class Router:
         out = set()
         for n, o in store.near(rect, space):
             if _dist(rect, o) < space:
-                if n == net or n in RAILS:
+                if n != net and _real(n) == _real(net) and o == rect:
+                    continue            # landing on a contact of the same net's subtree
+                if n == net or n in RAILS or _real(n) == _real(net):
                     return {self.HARD}
                 out.add(n)
         return out
@@ -285,6 +319,8 @@ class Router:
     def route(self, restarts: int = 3, max_routes: int = 80):
         """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
         then seeded shuffles) until one converges.  Deterministic."""
+        if self.modules and len(self.modules) > 1:
+            return self._route_modules(restarts)
         by_net = {}
         for term in self.terms:
             by_net.setdefault(term.net, []).append(term)
@@ -321,12 +357,91 @@ class Router:
         self._draw()
         return by_net
 
-    def _pathfinder(self, order, by_net, iters: int = 60):
+    # ------------------------------------------------------------ modules --
+    MODULE_MARGIN = 1       # sites a module's wires may stray past its outer S/D columns
+    MODULE_ITERS = 150      # PathFinder rounds per phase (a round of a module cell is cheap)
+      # sites a module's wires may stray past its outer S/D columns
+
+    def _module_of(self, term):
+        row = term.cands[0][2] // 100
+        best = None
+        for name, reg in self.modules:
+            if row not in reg:
+                continue
+            x0, x1 = reg[row]
+            d = max(0, x0 - term.x, term.x - x1)
+            if best is None or d < best[0]:
+                best = (d, name)
+        return best[1]
+
+    def _route_modules(self, restarts):
+        """Two phases, as a designer routes a cell built of sub-blocks.  First every net
+        inside each module (a latch, the voter, ...), as one piece per module, its wires
+        kept to the module's columns and on met1 where they can (COSTS 'local'); all
+        modules negotiate together.  Then, starting from that solution, the joins are
+        added: one per net that lives in several modules, from piece to piece, on met2
+        across the modules and along the channel over the shared VPWR rail; every round
+        reroutes each module's pieces before the joins that land on them."""
+        m = self.MODULE_MARGIN * self.t.site_width
+        self.regions = {}
+        self.channel = self.nrows == 2
+        for term in self.terms:
+            term.net = f"{term.net}@{self._module_of(term)}"
+        by_v = {}
+        for term in self.terms:
+            by_v.setdefault(term.net, []).append(term)
+        regs = dict(self.modules)
+        for v in by_v:      # a module on two rows may use, in each, the span of both
+            reg = regs[v.split("@", 1)[1]]
+            lo, hi = min(x0 for x0, _ in reg.values()) - m, max(x1 for _, x1 in reg.values()) + m
+            self.regions[v] = {row: (lo, hi) for row in reg}
+        self.by_net = by_v
+        span = lambda n: max(t.x for t in by_v[n]) - min(t.x for t in by_v[n])
+        # every piece, even a lone contact, is placed in phase 1 (a join then lands on it)
+        local = sorted(by_v, key=lambda n: (-span(n), n))
+        # the joins: one per net that lives in more than one module, from subtree to subtree
+        parts = {}
+        for v in sorted(by_v):
+            real = v.split("@", 1)[0]
+            parts.setdefault(real, []).append(_Terminal(real, v, by_v[v][0].x, None, tree=True))
+        joins = {n: ps for n, ps in parts.items() if len(ps) > 1}
+        spanj = lambda n: max(t.x for t in joins[n]) - min(t.x for t in joins[n])
+        jorder = sorted(joins, key=lambda n: (-spanj(n), n))
+        self.by_net = {**by_v, **joins}
+        base = {layer: d.copy() for layer, d in self.shapes.items()}
+        self._base_vias = self.vias.copy()
+        rng, err = random.Random(1), None
+        for attempt in range(restarts):
+            order = list(local)
+            if attempt:
+                rng.shuffle(order)
+            self.shapes = {layer: d.copy() for layer, d in base.items()}
+            for ts in self.by_net.values():
+                for term in ts:
+                    term.chosen = None
+            try:
+                self._pathfinder(order, self.by_net, iters=self.MODULE_ITERS)
+            except WhrError as e:
+                err = WhrError(f"{e} (inside the modules)")
+                continue
+            try:    # from there, all together: each round a module's pieces, then the joins
+                self._pathfinder(order + jorder, self.by_net, keep=True, iters=self.MODULE_ITERS)
+                break
+            except WhrError as e:
+                err = WhrError(f"{e} (joining the modules)")
+        else:
+            raise err
+        self._draw()
+        return self.by_net
+
+    def _pathfinder(self, order, by_net, iters: int = 60, keep: bool = False):
         """Negotiated congestion (PathFinder): every round reroutes every net; a net may
         cross other nets' wires at a present-sharing price that doubles each round, and
         every contested node keeps a history cost, until a round ends with no conflict."""
-        self.mcons, self.vias = Store(), self._base_vias.copy()
-        self.history, self.paths, self.ripcount, self.edges = {}, {}, {}, {}
+        if not keep:        # keep: a later phase, over an earlier phase's wires and contacts
+            self.mcons, self.vias = Store(), self._base_vias.copy()
+            self.paths, self.edges = {}, {}
+        self.history, self.ripcount = {}, {}
         self.pf = True
         for it in range(iters):
             self.pres = self.half * (self.PRES_GROWTH ** it)
@@ -356,7 +471,7 @@ class Router:
     def _contested(self, order, by_net):
         """Nodes where a net's wires or contacts still break spacing to another net."""
         def others(store, rect, space, net):
-            return any(n != net and _dist(rect, o) < space for n, o in store.near(rect, space))
+            return any(_real(n) != _real(net) and _dist(rect, o) < space for n, o in store.near(rect, space))
 
         bad = set()
         for net in order:
@@ -372,7 +487,7 @@ class Router:
                 if hit:
                     bad.add(v[1:])
             for t in by_net[net]:
-                if t.chosen:
+                if t.chosen and not t.tree:
                     _, x, k = t.chosen
                     y = self.y(k)
                     if self._conflicts(1, _box(x, y, *self.mpad), net) or \
@@ -419,15 +534,19 @@ class Router:
         """Contacts that unrouted terminals may still need: hard if it is their only one."""
         ph = Store()
         for t in self.terms:
-            if t.chosen is None and t.net != net:
+            if t.chosen is None and _real(t.net) != _real(net):
                 for _, x, k in t.cands:
                     ph.add((t.net, len(t.cands) == 1), _box(x, self.y(k), *self.mpad))
         return ph
 
     def _route_net(self, net, terms) -> set:
+        self._reg = self.regions.get(net)
+        self._mode = None if not self.regions else ("local" if self._reg else "join")
         ph = self._phantoms(net)
         ripped = set()
         first = terms[0]
+        if first.tree:
+            return self._grow(net, set(self._tree(first)), terms[1:], ph, ripped)
         best = None
         for cand in first.cands:
             conf = self._term_conf(cand, net, ph)
@@ -442,11 +561,18 @@ class Router:
         if not getattr(self, "pf", False):
             self._strip(best[1])
         self._choose(first, best[0], net)
-        tree = {best[0]}
-        todo = list(terms[1:])
+        return self._grow(net, {best[0]}, terms[1:], ph, ripped)
+
+    def _grow(self, net, tree, todo, ph, ripped) -> set:
+        """Connect the terminals (contacts or routed subtrees) in todo to the tree."""
+        todo = list(todo)
         while todo:
             goals = {}
             for t in todo:
+                if t.tree:
+                    for n in self._tree(t):
+                        goals[n] = (t, set())
+                    continue
                 for n in t.cands:
                     conf = self._term_conf(n, net, ph)
                     if self.HARD not in conf:
@@ -462,9 +588,13 @@ class Router:
             ripped |= conf
             if not getattr(self, "pf", False):
                 self._strip(conf)
-            self._choose(term, path[-1], net)
             self._commit(path, net)
             tree.update(path)
+            if term.tree:
+                tree.update(self._tree(term))
+                term.chosen = path[-1]
+            else:
+                self._choose(term, path[-1], net)
             todo.remove(term)
         return ripped
 
@@ -485,32 +615,50 @@ class Router:
             if not isinstance(n, tuple):        # ('phantom', net) costs, but rips nothing
                 self._rip(n)
 
+    # step prices in half-columns.  Flat cell: met1 along tracks, met2 jumps over the band
+    # (vertical met1 walls off the tracks), met2 along tracks (the cell's OBS on met2) only
+    # where met1 has no room.  Modular cell: a module's own wires stay on met1 (via=0: no
+    # met2) and leave met2 to the joins between modules, which run on met2 across them.
+    COSTS = {None: dict(m1h=1, m1v=4, via=2, m2v=1, m2h=3, rail=4),
+             "local": dict(m1h=1, m1v=2, via=3, m2v=2, m2h=6, rail=4),
+             "join": dict(m1h=3, m1v=4, via=2, m2v=1, m2h=2, rail=2)}
+
     def _neighbours(self, u):
         layer, x, k = u
+        c, h = self.COSTS[self._mode], self.half
         if layer == 1:
-            for dx in (-self.half, self.half):
+            for dx in (-h, h):
                 if x + dx in self._x1set:
-                    yield (1, x + dx, k), self.half
-            # vertical met1 walls off the horizontal tracks: dearer than a met2 jump
+                    yield (1, x + dx, k), c["m1h"] * h
             for dk in (-1, 1):
                 if k + dk in self._kset and (k + dk) // 100 == k // 100:
-                    yield (1, x, k + dk), 4 * self.half
-            if x in self._x2set:
-                yield (2, x, k), 2 * self.half
+                    yield (1, x, k + dk), c["m1v"] * h
+            if x in self._x2set and c["via"]:
+                yield (2, x, k), c["via"] * h
         else:
             for dk in (-1, 1):
                 if k + dk in self._kset and (k + dk) // 100 == k // 100:
-                    yield (2, x, k + dk), self.half
+                    yield (2, x, k + dk), c["m2v"] * h
+            if self.channel and self._mode == "join" and k % 100 in (self.k1, self.CHANNEL):
+                kk = k % 100
+                row = k // 100
+                if kk == self.k1:
+                    yield (2, x, 100 * row + self.CHANNEL), c["m2v"] * h
+                else:
+                    yield (2, x, 100 * row + self.k1), c["m2v"] * h
+                    yield (2, x, 100 * (1 - row) + self.CHANNEL), c["m2v"] * h
+                    for dx in (-2 * h, 2 * h):
+                        if x + dx in self._x2set:
+                            yield (2, x + dx, k), c["m2v"] * h
+                    return
             if k % 100 == self.k1:      # met2 over the shared VPWR rail into the other row
                 other = k + 100 if k < 100 else k - 100
                 if other in self._kset:
-                    yield (2, x, other), 4 * self.half
-            # met2 may also run along a track between S/D columns (the cell's OBS on
-            # met2): dearer than met1, used where met1 has no room left
-            for dx in (-2 * self.half, 2 * self.half):
+                    yield (2, x, other), c["rail"] * h
+            for dx in (-2 * h, 2 * h):
                 if x + dx in self._x2set:
-                    yield (2, x + dx, k), 3 * self.half
-            yield (1, x, k), 2 * self.half
+                    yield (2, x + dx, k), c["m2h"] * h
+            yield (1, x, k), c["via"] * h
 
     def _dijkstra(self, tree, goals, net, ph):
         self._x1set, self._x2set, self._kset = set(self.x1), set(self.x2), set(self.tracks)
@@ -529,6 +677,8 @@ class Router:
                     path.append(prev[path[-1]])
                 return path[::-1], conf
             for v, cost in self._neighbours(u):
+                if self._reg is not None and not self._inside(v):
+                    continue
                 nd = d + cost + self.history.get(v[1:], 0) * self._hist_w()
                 if nd >= dist.get(v, math.inf):
                     continue
@@ -544,6 +694,17 @@ class Router:
                     pconf[v] = conf
                     heapq.heappush(heap, (nd, v))
         return None
+
+    def _tree(self, term):
+        """Nodes of the routed piece a join terminal stands for (its wires and contacts)."""
+        v = term.cands
+        nodes = {n for e in self.edges.get(v, ()) for n in e}
+        nodes |= {t.chosen for t in self.by_net[v] if t.chosen}
+        return sorted(nodes)
+
+    def _inside(self, node):
+        rng = self._reg.get(node[2] // 100)
+        return rng is not None and rng[0] <= node[1] <= rng[1]
 
     def _commit(self, path, net):
         self.paths.setdefault(net, []).extend(p[1:] for p in path)
@@ -568,6 +729,34 @@ class Router:
         self.mcons.add(net, _box(x, y, self.ms, self.ms))
 
     # ------------------------------------------------------------ drawing ----
+    def _close(self, layer, net, rects):
+        """The fills of a modular cell's net (its pieces and joins meet at any angle): a
+        morphological closing of the net's metal by the spacing rule (grow by half the
+        space, shrink back), so no gap, corner or hole narrower than the space is left;
+        the added area as rectangles, each checked against the other nets."""
+        half = self.space[layer] / 2
+        metal = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in rects], [], "or")
+        closed = gdstk.offset(gdstk.offset(metal, half, join="miter"), -half, join="miter")
+        out = []
+        for poly in gdstk.boolean(closed, metal, "not"):
+            pts = [(round(x), round(y)) for x, y in poly.points]
+            xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
+            for y0, y1 in zip(ys, ys[1:]):
+                run = None
+                for x0, x1 in zip(xs, xs[1:]):
+                    if poly.contain(((x0 + x1) / 2, (y0 + y1) / 2)):
+                        run = (run[0], x1) if run else (x0, x1)
+                    elif run:
+                        out.append((run[0], y0, run[1], y1))
+                        run = None
+                if run:
+                    out.append((run[0], y0, run[1], y1))
+        for f in out:
+            if self._conflicts(layer, f, net):
+                raise WhrError(f"{self.c.name}: net {net}: cannot close a notch at "
+                               f"({f[0]/1000:.3f}, {f[1]/1000:.3f})")
+        return out
+
     def _fill_notches(self, layer, net, rects):
         """Same-net shapes closer than the spacing rule but not touching make a notch
         that both DRC decks flag: bridge the gap with the box between them."""
@@ -589,10 +778,14 @@ class Router:
     def _draw(self):
         c, r = self.c, self.r
         for layer, name in ((1, "met1"), (2, "met2")):
+            by_real = {}
             for net, rects in self.shapes[layer].items():
-                if net in RAILS:
-                    continue
-                for rect in rects + self._fill_notches(layer, net, rects):
+                if net not in RAILS:
+                    by_real.setdefault(_real(net), []).extend(rects)
+            for net, rects in by_real.items():
+                fills = self._close(layer, net, rects) if self.modules else \
+                    self._fill_notches(layer, net, rects)
+                for rect in rects + fills:
                     c.add(name, *rect, net)
         for n, rects in self.vias.items():
             if n in RAILS:
@@ -607,13 +800,13 @@ class Router:
             y = self.y(k)
             c.add("mcon", *_box(x, y, self.ms, self.ms))
             lo, hi = term.li      # li1 under the mcon: extend the strip or the contact (ct.4)
-            c.add("li1", x - h, min(lo, y - self.ms), x + h, max(hi, y + self.ms), term.net)
+            c.add("li1", x - h, min(lo, y - self.ms), x + h, max(hi, y + self.ms), _real(term.net))
 
     def li_of(self, net):
         """A li1 rect of the net's first terminal (for the pin)."""
         h = self.r("li.width") // 2
         for term in self.terms:
-            if term.net == net:
+            if _real(term.net) == net:
                 lo, hi = term.li
                 if term.chosen:
                     y = self.y(term.chosen[2])
@@ -622,11 +815,14 @@ class Router:
         raise WhrError(f"{self.c.name}: no terminal on net {net}")
 
 
-def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None) -> Router:
+def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
+              modules: list | None = None) -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
     (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
-    multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later)."""
+    multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later).
+    modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join."""
     rt = Router(cell)
+    rt.modules = modules
     for row, (rc, ns, ps) in enumerate(rows or [(cell, nmos, pmos)]):
         for d in ns:
             rt.add_device(d, "nmos", row)

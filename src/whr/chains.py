@@ -37,6 +37,7 @@ class Island:
     n_shift: int = 0      # columns the nfet chain starts after the island's first column
     p_shift: int = 0      # (a transmission gate puts its pfet one column after its nfet)
     gap_after: int = 0    # extra empty columns after the island (routing room)
+    group: str = ""       # module (a latch, the voter): routed inside first, then joined
 
 
 def parse(spec: str, where: str):
@@ -140,12 +141,24 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         placed.append((rc, ns, ps))
     if len(rows) == 2:
         _vgnd_strap(c)
-    rt = autoroute(c, None, None, rows=placed)
+    rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift))
     for k, rc in enumerate(row_cells):
         c.merge(rc, None if k == 0 else t.height)
     for net, direction in pins.items():
         c.pin(net, "li1", rt.li_of(net), direction=direction)
     return c
+
+
+def _modules(t, rows, laid, shift):
+    """[(group, {row: (x0, x1)})] from the islands' groups and columns; None if one group."""
+    regs = {}
+    for r, ((parsed, cols, _), isl) in enumerate(zip(laid, rows)):
+        for (pn, pp), col, i in zip(parsed, cols, isl):
+            n = max(len(pn[0]) + i.n_shift if pn[0] else 0, len(pp[0]) + i.p_shift if pp[0] else 0)
+            x0, x1 = t.x_of(col + shift), t.x_of(col + shift + n - 1)
+            lo, hi = regs.setdefault(i.group, {}).get(r, (x0, x1))
+            regs[i.group][r] = (min(lo, x0), max(hi, x1))
+    return sorted(regs.items()) if len(regs) > 1 else None
 
 
 def _vgnd_strap(c: Cell):

@@ -121,9 +121,14 @@ def _f(v, nd=4):
     return "-" if x != x else f"{x:.{nd}f}"
 
 
+def cell_height(cell) -> int:
+    """Height (nm) of a cell of one or more rows (a double-height cell spans two)."""
+    return cell.template.height * getattr(cell, "rows", 1)
+
+
 def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib) -> str:
     t = cell.template
-    w, h = cell.width / 1000, t.height / 1000
+    w, h = cell.width / 1000, cell_height(cell) / 1000
     kn = kit_name(info.name)
     krow = kit.get(kn)
     L = [f"# {info.name}", ""]
@@ -247,11 +252,11 @@ def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: P
         written.append(md)
         if png:
             p = out_dir / f"{info.name}.png"
-            render_png(glib[info.name], cell.width / 1000, cell.template.height / 1000, p,
+            render_png(glib[info.name], cell.width / 1000, cell_height(cell) / 1000, p,
                        [x.name for x in cell.pins])
             written.append(p)
         kn = kit_name(info.name)
-        w, a = cell.width / 1000, cell.width * cell.template.height / 1e6
+        w, a = cell.width / 1000, cell.width * cell_height(cell) / 1e6
         if kn in kit:
             kw, ka = float(kit[kn]["width_um"]), float(kit[kn]["area_um2"])
         else:

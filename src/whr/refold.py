@@ -268,5 +268,5 @@ def _split(isl, chains):
         base = min(st for st, _ in g.values())
         n, p = g.get("nmos", (base, "")), g.get("pmos", (base, ""))
         out.append(Island(n=n[1], p=p[1], n_shift=n[0] - base, p_shift=p[0] - base,
-                          gap_after=isl.gap_after if k == last else 0))
+                          gap_after=isl.gap_after if k == last else 0, group=isl.group))
     return out

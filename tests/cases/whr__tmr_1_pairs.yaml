@@ -1,6 +1,6 @@
 cell: whr__tmr_1
 written_by: whr sens (hand CDL cells/whr__tmr_1.cdl)
-cdl_sha256: {ss: 3411feebb0b29fe9, tt: 3411feebb0b29fe9}
+cdl_sha256: {ss: a28ac8a037f5f057, tt: a28ac8a037f5f057}
 method: Q wrong 2 ns after a simultaneous strike of each pair / same-well triple of sensitive (off) transistors,
   3 x the largest single-node critical charge; tau_r 5 ps, tau_f 50 ps
 corners: [ss, tt]
@@ -294,6 +294,222 @@ pairs:
   state: D=0
   corners: [ss, tt]
 triples:
+- devices: [MC1N, MF1N, MF2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MF3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MN2b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MN3b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF2N, MF3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF2N, MN3b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF2N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF2N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF3N, MN2b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF3N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF3N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN1a, MN2a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN1a, MN3a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN2a, MN3a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN2b, MN3b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN2b, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN2b, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN3b, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN3b, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MT1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MT1N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MT2N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MF2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MF3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MN3b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MF3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MN1b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MN3b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF3N, MN1b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF3N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF3N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN1a, MN2a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN1a, MN3a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN1b, MN3b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN1b, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN1b, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN2a, MN3a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN3b, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN3b, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MT1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MT1N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MT2N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF1N, MF2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF1N, MF3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF1N, MN2b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF1N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF2N, MF3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF2N, MN1b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF2N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF2N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF3N, MN1b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF3N, MN2b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF3N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MF3N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MN1a, MN2a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC3N, MN1a, MN3a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC3N, MN1b, MN2b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MN1b, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MN1b, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MN2a, MN3a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC3N, MN2b, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MN2b, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MT1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MT1N, MT3N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC3N, MT2N, MT3N]
+  state: D=1
+  corners: [ss, tt]
 - devices: [MF1N, MF2N, MF3N]
   state: D=1
   corners: [ss, tt]
@@ -933,13 +1149,7 @@ triples:
 - devices: [MN1a, MN2a, MN3a]
   state: D=0
   corners: [ss, tt]
-- devices: [MN1a, MN2a, MNC]
-  state: D=0
-  corners: [ss, tt]
 - devices: [MN1a, MN2a, MNO1]
-  state: D=0
-  corners: [ss, tt]
-- devices: [MN1a, MN3a, MNC]
   state: D=0
   corners: [ss, tt]
 - devices: [MN1a, MN3a, MNO1]
@@ -1010,9 +1220,6 @@ triples:
   corners: [ss, tt]
 - devices: [MN1b, MT3N, MV5]
   state: D=1
-  corners: [ss, tt]
-- devices: [MN2a, MN3a, MNC]
-  state: D=0
   corners: [ss, tt]
 - devices: [MN2a, MN3a, MNO1]
   state: D=0

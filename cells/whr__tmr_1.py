@@ -1,0 +1,44 @@
+"""whr__tmr_1: triple-modular-redundant latch, D, GATE -> Q.  44 transistors, double height.
+
+Three D latches (each: its own clock inverter, input transmission gate, m -> mb and
+mb -> fb inverters, loop transmission gate) hold m1, m2, m3; a majority voter (the mirror
+carry gate on mb1..mb3, out = !maj(mb) = maj(m), and an output inverter pair) gives
+Q = maj(m1, m2, m3).  One latch upset is outvoted; two (a sensitive pair) are not.  Each
+latch has its own clock inverter: a shared GN node would be one strike that opens all
+three latches at once.
+Placement, and why: the cell is routed as four modules (group L1, L2, L3, V: each
+latch's wires stay inside its own columns; only D, GATE and mb1..mb3 join modules).
+Latches 1 and 2 fill row 0 left to right, latch 3 the left of row 1 and the voter its
+right: a cross-latch pair is at least one latch width apart, and latches 1 and 3, which
+share columns, are a row apart.
+Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
+"""
+from whr.chains import Island, build_chains
+
+KIND = "latch"
+FUNCTION = {"Q": "IQ"}
+LATCH = {"enable": "GATE", "data_in": "D"}
+KIT = "dlxtp_1"
+GAP = 1      # empty columns after each module: room for the joins
+
+
+def _latch(k):
+    g = f"L{k}"
+    return [Island(n=f"GN{k} MC{k}N:GATE VGND", p=f"GN{k} MC{k}P:GATE VPWR", group=g),
+            Island(n=f"D MT{k}N:GATE m{k} MF{k}N:GN{k} fb{k}", p=f"D MT{k}P:GN{k} m{k} MF{k}P:GATE fb{k}", group=g),
+            Island(n=f"fb{k} MN{k}b:mb{k} VGND MN{k}a:m{k} mb{k}", p=f"fb{k} MP{k}b:mb{k} VPWR MP{k}a:m{k} mb{k}",
+                   gap_after=GAP, group=g)]
+
+
+ROW0 = _latch(1) + _latch(2)
+ROW1 = _latch(3) + [
+    # voter: out = !(mb1&mb2 | mb3&(mb1|mb2)) = maj(m1, m2, m3); Q = out buffered twice
+    Island(n="VGND MV1:mb1 . MV2:mb2 out MV5:mb3 nb MV3:mb1 VGND MV4:mb2 nb",
+           p="VPWR MW1:mb1 . MW2:mb2 out MW5:mb3 pb MW3:mb1 VPWR MW4:mb2 pb", gap_after=GAP, group="V"),
+    Island(n="ob MNO1:out VGND MNO2:ob Q", p="ob MPO1:out VPWR MPO2:ob Q", group="V"),
+]
+
+
+def build(t, name="whr__tmr_1"):
+    return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
+                        default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1])

@@ -1,0 +1,153 @@
+// whr_hs333: blackbox modules with power pins (yosys, openroad)
+// written by python -m whr.views hs333 from cells/whr__*.py (KIND, FUNCTION, pins)
+
+
+(* blackbox *)
+module whr__buf_2 (X, A, VPWR, VGND, VPB, VNB);
+    output X;
+    input A;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__cel3_1 (Q, A, B, C, VPWR, VGND, VPB, VNB);
+    output Q;
+    input A;
+    input B;
+    input C;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__clkbuf_4 (X, A, VPWR, VGND, VPB, VNB);
+    output X;
+    input A;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__conb_1 (HI, LO, VPWR, VGND, VPB, VNB);
+    output HI;
+    output LO;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__dice_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__dlat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__fill_1 (VPWR, VGND, VPB, VNB);
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__fill_2 (VPWR, VGND, VPB, VNB);
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__fill_4 (VPWR, VGND, VPB, VNB);
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__inv_1 (Y, A, VPWR, VGND, VPB, VNB);
+    output Y;
+    input A;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__inv_4 (Y, A, VPWR, VGND, VPB, VNB);
+    output Y;
+    input A;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__maj3_1 (X, A, B, C, VPWR, VGND, VPB, VNB);
+    output X;
+    input A;
+    input B;
+    input C;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__tap_1 (VPWR, VGND, VPB, VNB);
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__tmr_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
+module whr__xor2_1 (X, A, B, VPWR, VGND, VPB, VNB);
+    output X;
+    input A;
+    input B;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule

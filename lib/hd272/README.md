@@ -11,7 +11,7 @@ Written by `python -m whr.views hd272`.
 | [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.44 | 17.5168 | cel3_1 (none) | - | - | - |
 | [whr__clkbuf_4](datasheets/whr__clkbuf_4.md) | 4.14 | 11.2608 | clkbuf_4 | 2.76 | 7.5072 | 1.500 |
 | [whr__conb_1](datasheets/whr__conb_1.md) | 1.84 | 5.0048 | conb_1 | 1.38 | 3.7536 | 1.333 |
-| [whr__dice_1](datasheets/whr__dice_1.md) | 8.28 | 22.5216 | dlxtp_1 | 5.52 | 15.0144 | 1.500 |
+| [whr__dice_1](datasheets/whr__dice_1.md) | 8.28 | 45.0432 | dlxtp_1 | 5.52 | 15.0144 | 3.000 |
 | [whr__dlat_1](datasheets/whr__dlat_1.md) | 6.44 | 17.5168 | dlxtp_1 | 5.52 | 15.0144 | 1.167 |
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.46 | 1.2512 | fill_1 | 0.46 | 1.2512 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.92 | 2.5024 | fill_2 | 0.92 | 2.5024 | 1.000 |
@@ -20,4 +20,5 @@ Written by `python -m whr.views hd272`.
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.76 | 7.5072 | inv_4 | 2.30 | 6.2560 | 1.200 |
 | [whr__maj3_1](datasheets/whr__maj3_1.md) | 3.68 | 10.0096 | maj3_1 | 3.68 | 10.0096 | 1.000 |
 | [whr__tap_1](datasheets/whr__tap_1.md) | 0.46 | 1.2512 | tap_1 | 0.46 | 1.2512 | 1.000 |
+| [whr__tmr_1](datasheets/whr__tmr_1.md) | 11.50 | 62.5600 | dlxtp_1 | 5.52 | 15.0144 | 4.167 |
 | [whr__xor2_1](datasheets/whr__xor2_1.md) | 4.14 | 11.2608 | xor2_1 | 3.22 | 8.7584 | 1.286 |

@@ -9,7 +9,7 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | whr__clkbuf_4 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | - | - |
 | whr__conb_1 | 1.84 (hd272) | 1.92 | - | 0 | 0 | match | - | - |
 | whr__dice_1 | 8.28 (hd272) | 8.64 | - | 0 | 0 | match | 8.16 | 0.48 |
-| whr__dlat_1 | 6.44 (hd272) | 6.72 | - | 0 | 0 | match | 6.72 (no pairs file) | 0.00 |
+| whr__dlat_1 | 6.44 (hd272) | 6.72 | - | 0 | 0 | match | 6.72 | 0.00 |
 | whr__fill_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |
 | whr__fill_2 | 0.92 (hd272) | 0.96 | - | 0 | 0 | empty | - | - |
 | whr__fill_4 | 1.84 (hd272) | 1.92 | - | 0 | 0 | empty | - | - |
@@ -17,6 +17,7 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | whr__inv_4 | 2.76 (hd272) | 2.88 | - | 0 | 0 | match | - | - |
 | whr__maj3_1 | 3.68 (hd272) | 3.84 | - | 0 | 0 | match | 3.84 (no pairs file) | 0.00 |
 | whr__tap_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |
+| whr__tmr_1 | 11.50 (hd272) | 12.00 | - | 0 | 0 | match | 12.00 | 0.00 |
 | whr__xor2_1 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | 4.32 (no pairs file) | 0.00 |
 
 Abutment array: Magic 0, KLayout 0, LVS match.

@@ -23,8 +23,8 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-8.28 um x 2.72 um = **22.5216 um2** (18 sites).
-Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 1.500).
+8.28 um x 5.44 um = **45.0432 um2** (18 sites).
+Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 3.000).
 
 ## Transistors
 

@@ -1,0 +1,24 @@
+# whr_hs333
+
+Cells of the **hs333** template.  Views: `whr_hs333.lef`, `whr_hs333.cdl`, `whr_hs333.v` (functional models), `whr_hs333__blackbox.v`, `datasheets/`.
+Written by `python -m whr.views hs333`.
+
+## Area against the kit (sky130_fd_sc_hs)
+
+| cell | W (um) | area (um2) | kit cell | kit W (um) | kit area (um2) | ours / kit |
+|---|---|---|---|---|---|---|
+| [whr__buf_2](datasheets/whr__buf_2.md) | 3.36 | 11.1888 | buf_2 | 2.40 | 7.9920 | 1.400 |
+| [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.72 | 22.3776 | cel3_1 (none) | - | - | - |
+| [whr__clkbuf_4](datasheets/whr__clkbuf_4.md) | 4.32 | 14.3856 | clkbuf_4 | 2.88 | 9.5904 | 1.500 |
+| [whr__conb_1](datasheets/whr__conb_1.md) | 1.92 | 6.3936 | conb_1 | 1.44 | 4.7952 | 1.333 |
+| [whr__dice_1](datasheets/whr__dice_1.md) | 8.64 | 57.5424 | dlxtp_1 | 7.68 | 25.5744 | 2.250 |
+| [whr__dlat_1](datasheets/whr__dlat_1.md) | 6.72 | 22.3776 | dlxtp_1 | 7.68 | 25.5744 | 0.875 |
+| [whr__fill_1](datasheets/whr__fill_1.md) | 0.48 | 1.5984 | fill_1 | 0.48 | 1.5984 | 1.000 |
+| [whr__fill_2](datasheets/whr__fill_2.md) | 0.96 | 3.1968 | fill_2 | 0.96 | 3.1968 | 1.000 |
+| [whr__fill_4](datasheets/whr__fill_4.md) | 1.92 | 6.3936 | fill_4 | 1.92 | 6.3936 | 1.000 |
+| [whr__inv_1](datasheets/whr__inv_1.md) | 1.44 | 4.7952 | inv_1 | 1.44 | 4.7952 | 1.000 |
+| [whr__inv_4](datasheets/whr__inv_4.md) | 2.88 | 9.5904 | inv_4 | 2.40 | 7.9920 | 1.200 |
+| [whr__maj3_1](datasheets/whr__maj3_1.md) | 3.84 | 12.7872 | maj3_1 | 3.84 | 12.7872 | 1.000 |
+| [whr__tap_1](datasheets/whr__tap_1.md) | 0.48 | 1.5984 | tap_1 | 0.48 | 1.5984 | 1.000 |
+| [whr__tmr_1](datasheets/whr__tmr_1.md) | 12.00 | 79.9200 | dlxtp_1 | 7.68 | 25.5744 | 3.125 |
+| [whr__xor2_1](datasheets/whr__xor2_1.md) | 4.32 | 14.3856 | xor2_1 | 3.84 | 12.7872 | 1.125 |

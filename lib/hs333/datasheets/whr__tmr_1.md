@@ -1,0 +1,162 @@
+# whr__tmr_1
+
+Template **hs333**, kind **latch**, LEF class `CORE`.
+
+## Function
+
+- `Q = IQ` (Liberty syntax)
+- latch: `IQ` follows `D` while `GATE` is true, holds otherwise
+
+## Pins
+
+| pin | direction | use | layer |
+|---|---|---|---|
+| VGND | inout | ground | met1 |
+| VPWR | inout | power | met1 |
+| VPB | inout | power | nwell |
+| VNB | inout | ground | pwell |
+| VGND | inout | ground | met1 |
+| VNB | inout | ground | pwell |
+| D | input | signal | li1 |
+| GATE | input | signal | li1 |
+| Q | output | signal | li1 |
+
+## Area
+
+12.00 um x 6.66 um = **79.9200 um2** (25 sites).
+Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.125).
+
+## Transistors
+
+Built model: 44 device(s), 44 finger(s); hand CDL: 44 transistor(s); kit dlxtp_1: 18.
+
+Built model (layout):
+
+| name | kind | model | W per finger (um) | L (um) | nf | W total (um) |
+|---|---|---|---|---|---|---|
+| MC1N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MC1P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT1N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MF1N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT1P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MF1P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MN1b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MN1a | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MP1b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MP1a | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MC2N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MC2P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT2N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MF2N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT2P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MF2P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MN2b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MN2a | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MP2b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MP2a | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MC3N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MC3P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT3N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MF3N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT3P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MF3P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MN3b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MN3a | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MP3b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MP3a | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MV1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MW1 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MW2 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MW5 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MW3 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MW4 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MNO1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MNO2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MPO1 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MPO2 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+
+Hand schematic (`cells/whr__tmr_1.cdl`):
+
+| name | d | g | s | b | model | W (um) | L (um) |
+|---|---|---|---|---|---|---|---|
+| XMC1N | GN1 | GATE | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMC1P | GN1 | GATE | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMT1N | m1 | GATE | D | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT1P | m1 | GN1 | D | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMN1a | mb1 | m1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP1a | mb1 | m1 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMN1b | fb1 | mb1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP1b | fb1 | mb1 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMF1N | m1 | GN1 | fb1 | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMF1P | m1 | GATE | fb1 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMC2N | GN2 | GATE | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMC2P | GN2 | GATE | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMT2N | m2 | GATE | D | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT2P | m2 | GN2 | D | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMN2a | mb2 | m2 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP2a | mb2 | m2 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMN2b | fb2 | mb2 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP2b | fb2 | mb2 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMF2N | m2 | GN2 | fb2 | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMF2P | m2 | GATE | fb2 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMC3N | GN3 | GATE | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMC3P | GN3 | GATE | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMT3N | m3 | GATE | D | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT3P | m3 | GN3 | D | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMN3a | mb3 | m3 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP3a | mb3 | m3 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMN3b | fb3 | mb3 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMP3b | fb3 | mb3 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMF3N | m3 | GN3 | fb3 | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMF3P | m3 | GATE | fb3 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMV1 | na | mb1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMV2 | out | mb2 | na | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMV3 | nb | mb1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMV4 | nb | mb2 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMV5 | out | mb3 | nb | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMW1 | pa | mb1 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMW2 | out | mb2 | pa | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMW3 | pb | mb1 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMW4 | pb | mb2 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMW5 | out | mb3 | pb | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMNO1 | ob | out | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMPO1 | ob | out | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMNO2 | Q | ob | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMPO2 | Q | ob | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+
+## Sizing choice
+
+> whr__tmr_1: triple-modular-redundant latch, D, GATE -> Q.  44 transistors, double height.
+>
+> Three D latches (each: its own clock inverter, input transmission gate, m -> mb and
+> mb -> fb inverters, loop transmission gate) hold m1, m2, m3; a majority voter (the mirror
+> carry gate on mb1..mb3, out = !maj(mb) = maj(m), and an output inverter pair) gives
+> Q = maj(m1, m2, m3).  One latch upset is outvoted; two (a sensitive pair) are not.  Each
+> latch has its own clock inverter: a shared GN node would be one strike that opens all
+> three latches at once.
+> Placement, and why: the cell is routed as four modules (group L1, L2, L3, V: each
+> latch's wires stay inside its own columns; only D, GATE and mb1..mb3 join modules).
+> Latches 1 and 2 fill row 0 left to right, latch 3 the left of row 1 and the voter its
+> right: a cross-latch pair is at least one latch width apart, and latches 1 and 3, which
+> share columns, are a row apart.
+> Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
+
+## Layout
+
+![whr__tmr_1](whr__tmr_1.png)
+
+Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black), li1 (blue), mcon (dark blue), met1 (violet).
+
+## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
+
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| D->Q | whr | 0.3199 | 0.3008 | 0.0927 | 0.0551 | 66.353 |
+| D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0308 | 40.073 |
+| GATE->Q | whr | 0.3523 | 0.3100 | 0.0927 | 0.0551 | 60.533 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
