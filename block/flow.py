@@ -194,6 +194,46 @@ def rail_width(lef: str, cell: str) -> float:
     return round(float(m[2]) - float(m[1]), 3)
 
 
+STRAP_CLEAR = """\
+# place each instance of a rail-channel cell (@CELLS@) FIRM in a double-height row,
+# clear of the VDD met4 straps (pdn.tcl: the VDD straps fall every 27.14 um from the
+# core's left edge, 1.6 wide; only their via stacks land on the VPWR rail)
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+set core [$block getCoreArea]
+set cx0 [$core xMin]
+set cx1 [$core xMax]
+set rows {}
+foreach row [$block getRows] {
+  if {[string match "*dbl*" [[$row getSite] getName]]} { lappend rows $row }
+}
+set slot 0
+foreach inst [$block getInsts] {
+  if {[lsearch -exact {@CELLS@} [[$inst getMaster] getName]] < 0} { continue }
+  set w [[$inst getMaster] getWidth]
+  set placed 0
+  while {!$placed && $slot < 100} {
+    set row [lindex $rows [expr {($slot / 2) * 2}]]
+    if {$row eq ""} { break }
+    set lo [expr {$cx0 + ($slot % 2) * 27140 * $dbu / 1000 + 900 * $dbu / 1000}]
+    set hi [expr {$cx0 + ($slot % 2 + 1) * 27140 * $dbu / 1000 - 900 * $dbu / 1000}]
+    set sw [[$row getSite] getWidth]
+    set x0 [lindex [$row getOrigin] 0]
+    set x [expr {$x0 + (($lo - $x0 + $sw - 1) / $sw) * $sw}]
+    incr slot
+    if {$x + $w <= $hi && $x + $w <= $cx1} {
+      $inst setOrient [$row getOrient]
+      $inst setLocation $x [lindex [$row getOrigin] 1]
+      $inst setPlacementStatus FIRM
+      puts "whr: [$inst getName] ([[$inst getMaster] getName]) FIRM at [expr {$x / double($dbu)}] um, clear of the straps"
+      set placed 1
+    }
+  }
+  if {!$placed} { error "whr: no strap-free place for [$inst getName]" }
+}
+"""
+
+
 def platform(t: str, log: list):
     from whr import library
     from whr.lib import collected_cdl, merged_lef
@@ -246,7 +286,13 @@ add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{1.600}} -pitch {{27.200}}
 add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
 add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
 """)
-    (pd / "tapcell.tcl").write_text('tapcell -distance 14 -tapcell_master "$::env(TAP_CELL_NAME)"\n')
+    # Modular cells (whr.autoroute) join their modules on met2 along the shared VPWR rail;
+    # a met4 strap's via stack on that rail would short it, so they are placed (FIRM)
+    # between the straps before the taps and the power grid go in.
+    chan = [n for n in names if any(i.group for row in getattr(library.build(n, tpl), "chain", {}).get("rows", [])
+                                      for i in row)] if names else []
+    (pd / "tapcell.tcl").write_text(STRAP_CLEAR.replace("@CELLS@", " ".join(chan)) +
+                                    'tapcell -distance 14 -tapcell_master "$::env(TAP_CELL_NAME)"\n')
     # the hand netlist is kept as written: its signal nets and cells are dont_touch (no
     # buffering, no clock tree, no tie cloning); the supplies are connected before the
     # cells are dont_touch (pdn.tcl's global_connect skips dont_touch instances) and their

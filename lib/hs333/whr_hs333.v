@@ -165,6 +165,37 @@ endmodule
 `endcelldefine
 
 `celldefine
+module whr__dmr_1 (
+    Q,
+    D,
+    GATE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input D;
+    input GATE;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    reg notifier;
+    always @* if (GATE) IQ = D;
+    assign Q = IQ;
+    specify
+        (D => Q) = (0.0, 0.0);
+        (posedge GATE => (Q +: D)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module whr__fill_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB

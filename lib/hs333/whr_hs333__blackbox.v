@@ -67,6 +67,17 @@ module whr__dlat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
 endmodule
 
 (* blackbox *)
+module whr__dmr_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
 module whr__fill_1 (VPWR, VGND, VPB, VNB);
     inout VPWR;
     inout VGND;

@@ -1,6 +1,6 @@
 cell: whr__dmr_1
 written_by: whr sens (hand CDL cells/whr__dmr_1.cdl)
-cdl_sha256: {ss: 514ae545ebfad860, tt: 514ae545ebfad860}
+cdl_sha256: {ss: 5f809a7cb47ae428, tt: 5f809a7cb47ae428}
 method: Q wrong 2 ns after a simultaneous strike of each pair / same-well triple of sensitive (off) transistors,
   3 x the largest single-node critical charge; tau_r 5 ps, tau_f 50 ps
 corners: [ss, tt]
@@ -246,13 +246,106 @@ pairs:
   state: D=0
   corners: [ss, tt]
 triples:
+- devices: [MC1N, MF1N, MF2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MN2b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MNI]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF2N, MNI]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MF2N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN1a, MN2a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN1a, NB]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN1a, NQ]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN2a, NB]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN2a, NQ]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC1N, MN2b, MNI]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MN2b, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MNI, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MNI, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC1N, MT1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MF2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MNI]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MN1b]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MNI]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MF2N, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN1a, MN2a]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN1a, NB]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN1a, NQ]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN1b, MNI]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN1b, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MN2a, NB]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MN2a, NQ]
+  state: D=0
+  corners: [ss, tt]
+- devices: [MC2N, MNI, MT1N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MNI, MT2N]
+  state: D=1
+  corners: [ss, tt]
+- devices: [MC2N, MT1N, MT2N]
+  state: D=1
+  corners: [ss, tt]
 - devices: [MF1N, MF2N, MN1b]
   state: D=1
   corners: [ss, tt]
 - devices: [MF1N, MF2N, MN2b]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MF1N, MF2N, MNC]
   state: D=1
   corners: [ss, tt]
 - devices: [MF1N, MF2N, MNI]
@@ -280,12 +373,6 @@ triples:
   state: D=1
   corners: [ss, tt]
 - devices: [MF1N, MN2b, MT2N]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MF1N, MNC, MNI]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MF1N, MNC, MT2N]
   state: D=1
   corners: [ss, tt]
 - devices: [MF1N, MNI, MT1N]
@@ -357,12 +444,6 @@ triples:
 - devices: [MF2N, MN2b, MT1N]
   state: D=1
   corners: [ss, tt]
-- devices: [MF2N, MNC, MNI]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MF2N, MNC, MT1N]
-  state: D=1
-  corners: [ss, tt]
 - devices: [MF2N, MNI, MT1N]
   state: D=1
   corners: [ss, tt]
@@ -399,19 +480,10 @@ triples:
 - devices: [MF2P, MT1P, MT2P]
   state: D=0
   corners: [ss, tt]
-- devices: [MN1a, MN2a, MNC]
-  state: D=0
-  corners: [ss, tt]
 - devices: [MN1a, MN2a, NB]
   state: D=0
   corners: [ss, tt]
 - devices: [MN1a, MN2a, NQ]
-  state: D=0
-  corners: [ss, tt]
-- devices: [MN1a, MNC, NB]
-  state: D=0
-  corners: [ss, tt]
-- devices: [MN1a, MNC, NQ]
   state: D=0
   corners: [ss, tt]
 - devices: [MN1a, NB, NQ]
@@ -435,12 +507,6 @@ triples:
 - devices: [MN1b, MT1N, MT2N]
   state: D=1
   corners: [ss, tt]
-- devices: [MN2a, MNC, NB]
-  state: D=0
-  corners: [ss, tt]
-- devices: [MN2a, MNC, NQ]
-  state: D=0
-  corners: [ss, tt]
 - devices: [MN2a, NB, NQ]
   state: D=0
   corners: [ss, tt]
@@ -451,15 +517,6 @@ triples:
   state: D=1
   corners: [ss, tt]
 - devices: [MN2b, MT1N, MT2N]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MNC, MNI, MT1N]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MNC, MNI, MT2N]
-  state: D=1
-  corners: [ss, tt]
-- devices: [MNC, MT1N, MT2N]
   state: D=1
   corners: [ss, tt]
 - devices: [MNI, MT1N, MT2N]

@@ -32,8 +32,8 @@ def _latch(k):
 
 ROW0 = _latch(1) + _latch(2)
 ROW1 = [
-    Island(n="VGND NA:m1 . NB:m2 qn", p="w PA2:m1 . PB2:m2 qn", gap_after=GAP, group="C"),          # C-element stacks
-    Island(n="qn NQ:Q z NA2:m1 VGND NB2:m2 z", p="qn PQ:Q w PA:m1 VPWR PB:m2 w", gap_after=GAP, group="C"),  # feedback
+    Island(n="qn NB:m2 . NA:m1 VGND", p="qn PB2:m2 . PA2:m1 w", gap_after=GAP, group="C"),              # C-element stacks
+    Island(n="z NB2:m2 VGND NA2:m1 z NQ:Q qn", p="w PB:m2 VPWR PA:m1 w PQ:Q qn", gap_after=GAP, group="C"),  # feedback
     Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q", group="C"),                                       # Q = !qn
 ]
 

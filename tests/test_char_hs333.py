@@ -1,0 +1,65 @@
+"""Issues 6 and 10 on hs333: the retargeted library's extraction, functional checks at tt
+and ss, and Liberty regenerated equal to the committed lib/hs333/*.lib.
+
+One session fixture characterises every signed-off hs333 cell (whr.char, the same run as
+`make char-hs333`) into build/hs333/char_test/; the must-fail benches live in test_char.py
+(hd272), they test the checker, not the template.
+"""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from whr import library
+from whr.char.corners import CORNERS
+from whr.char.liberty import read_liberty
+from whr.char.run import characterise
+
+T = "hs333"
+OUT = ROOT / "build" / T / "char_test"
+SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
+
+
+@pytest.fixture(scope="session")
+def char():
+    rep = ROOT / "build" / T / "signoff" / "signoff.json"
+    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
+    if not rep.exists() or rep.stat().st_mtime < newest:     # `make test` runs it first
+        from whr.signoff import signoff
+        from whr.template import Template
+        t = Template.load(ROOT / "templates" / f"{T}.yaml")
+        signoff([library.build(n, t) for n in library.cell_names()], t,
+                ROOT / "build" / T / "signoff", T)
+    shutil.rmtree(OUT, ignore_errors=True)
+    return characterise(T, lib_dir=OUT / "lib", work=OUT / "work")
+
+
+def test_every_hs333_cell_passes_its_check_at_both_corners(char):
+    assert set(char["cells"]) == set(library.cell_names())
+    for name, r in char["cells"].items():
+        assert set(r["corners"]) == set(CORNERS), name
+        for c, e in r["corners"].items():
+            assert e["ok"], (name, c, e.get("func"), e.get("fails"))
+    assert char["ok"]
+
+
+def test_committed_hs333_liberty_equals_the_regenerated(char):
+    for c in CORNERS:
+        made = OUT / "lib" / f"whr_{T}__{c}.lib"
+        committed = ROOT / "lib" / T / made.name
+        assert committed.read_bytes() == made.read_bytes(), f"{committed} is stale (run make char-{T})"
+
+
+def test_opensta_reads_the_hs333_liberty_cleanly(char):
+    files = [OUT / "lib" / f"whr_{T}__{c}.lib" for c in CORNERS]
+    script = OUT / "sta_read.tcl"
+    script.write_text("".join(f"read_liberty {f}\n" for f in files)
+                      + 'puts "LIBCELLS [llength [get_lib_cells */*]]"\nexit\n')
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout
+    assert not re.search(r"warning|error", p.stdout, re.I), p.stdout
+    n = sum(len(read_liberty(f).find("cell")) for f in files)
+    assert f"LIBCELLS {n}" in p.stdout, p.stdout

@@ -62,6 +62,12 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   table (m1.2, m2.2, ct.2, via.2, notches filled), nets negotiated PathFinder-style.
   A cell may be **double height** (`rows=[row0, row1]`, SITE `unithddbl`): row 1 mirrored
   above row 0 sharing VPWR, the two VGND rails joined by a met2 strap (the DICE).
+* **modular chain cells** (tmr, dmr): islands carry a `group` (a latch, the voter).  The
+  router cuts each net into one piece per module, routes every piece inside its module's
+  columns (met1 first), then joins the pieces on met2 and on a met2 channel along the
+  shared VPWR rail of the double-height cell.  Because that channel lies over the rail,
+  a PDN via stack there would short it: `block/flow.py` places such cells FIRM between
+  the VDD met4 straps before the power grid is built.
 
 The two-level band costs drive: in hd272 a routed cell's fingers are at most 0.42 (n) and
 0.635 (p) um, so the latches are 1x cells; the hand-routed logic cells use the full band.
@@ -165,13 +171,14 @@ operating points with Q held at its level (the current that takes must be a leak
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
 
-## Status (end of the first session)
+## Status (end of the second session)
 
-Done: issues 2 (foundation), 3 (logic cells and views), most of 5, 6, 9, 10; `make block`
-on hs333.  Open: whr__hdlat_1, whr__dmr_1, whr__tmr_1 and the 4-bit latches have hand CDLs
-and sensitivity sweeps but no layout yet: the cell router does not converge for these
-30-40-transistor cells (see the issue notes).  `make block` on hd272 stops in detailed
-routing: maj3_1's pin C has no free met1 access point under the cell's own met1.
+Done: issues 2, 3, 5, most of 6, 9, 10; whr__tmr_1 and whr__dmr_1 (modular cells) sign
+off on hd272 and hs333 with Liberty and datasheets; `make block` passes on hs333 with
+every cell of the library (tmr and dmr placed clear of the VDD straps).  Open:
+whr__hdlat_1 and the 4-bit latches (sources in `cells/wip/`: the hardened latch's
+modules route, its joins do not converge yet); `make block` on hd272 stops in detailed
+routing (maj3_1's pin C has no free met1 access point under the cell's own met1).
 
 ## CI stage times
 

@@ -83,18 +83,18 @@ Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 n
 |---|---|---|
 | result | PASS | FAIL: 5_1_grt.log: [ERROR DRT-0073] No access point for u_and/C (whr__maj3_1). |
 | die / core (um) | 50 x 50 / 39.36 x 36.63 | - |
-| cell area (um2), utilisation | 604, 42 % | - |
-| instances (with taps, fill) | 203 | - |
-| worst setup slack tt / ss (ns) | 3.341 / 3.017 | - |
-| worst hold slack tt / ss (ns) | 1.340 / 1.513 | - |
-| worst path (tt) | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.341 ns | - |
+| cell area (um2), utilisation | 719, 50 % | - |
+| instances (with taps, fill) | 188 | - |
+| worst setup slack tt / ss (ns) | 3.022 / 2.612 | - |
+| worst hold slack tt / ss (ns) | 1.340 / 1.512 | - |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.022 ns | - |
 | unconstrained endpoints | 0 | - |
 | STA black boxes (no Liberty) | none | - |
 | Magic drc(full) errors | 0 | - |
 | KLayout sky130A_mr.drc errors (rules run) | 0 (236) | - |
 | netgen LVS | match | - |
 | gate-level simulation | 64 words, 0 failures | - |
-| wall time (s) | 85.8 | 54.4 |
+| wall time (s) | 70.3 | 54.4 |
 <!-- /RESULTS -->
 
 ## Known gaps

@@ -6,5 +6,5 @@ These sources do not route yet with `whr.autoroute` (the router does not converg
 `whr sens` sweeps them.  Move a source up to `cells/` once it routes and signs off.
 
 - whr__hdlat_1.py: the paper's hardened latch, double height (D latch | DICE | C-element).
-- whr__dmr_1.py, whr__tmr_1.py: redundant latches, double height.
+- (whr__dmr_1 and whr__tmr_1 route as modular cells and moved up to cells/.)
 - whr__mbl4_shared.py: 4-bit latch, one row, shared wells (the slit variant is not written).

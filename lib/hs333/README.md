@@ -13,6 +13,7 @@ Written by `python -m whr.views hs333`.
 | [whr__conb_1](datasheets/whr__conb_1.md) | 1.92 | 6.3936 | conb_1 | 1.44 | 4.7952 | 1.333 |
 | [whr__dice_1](datasheets/whr__dice_1.md) | 8.64 | 57.5424 | dlxtp_1 | 7.68 | 25.5744 | 2.250 |
 | [whr__dlat_1](datasheets/whr__dlat_1.md) | 6.72 | 22.3776 | dlxtp_1 | 7.68 | 25.5744 | 0.875 |
+| [whr__dmr_1](datasheets/whr__dmr_1.md) | 12.00 | 79.9200 | dlxtp_1 | 7.68 | 25.5744 | 3.125 |
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.48 | 1.5984 | fill_1 | 0.48 | 1.5984 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.96 | 3.1968 | fill_2 | 0.96 | 3.1968 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.92 | 6.3936 | fill_4 | 1.92 | 6.3936 | 1.000 |

@@ -10,6 +10,7 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__conb_1 | 1.84 (hd272) | 5.0048 | 1.92 | 6.3936 | 1.277 | conb_1 | 1.44 | 4.7952 | 1.333 | - | - | - |
 | whr__dice_1 | 8.28 (hd272) | 45.0432 | 8.64 | 57.5424 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 2.250 | 8.16 | 0.48 | 2.125 |
 | whr__dlat_1 | 6.44 (hd272) | 17.5168 | 6.72 | 22.3776 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 0.875 | 6.72 | 0.00 | 0.875 |
+| whr__dmr_1 | 11.50 (hd272) | 62.5600 | 12.00 | 79.9200 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.125 | 11.52 | 0.48 | 3.000 |
 | whr__fill_1 | 0.46 (hd272) | 1.2512 | 0.48 | 1.5984 | 1.277 | fill_1 | 0.48 | 1.5984 | 1.000 | - | - | - |
 | whr__fill_2 | 0.92 (hd272) | 2.5024 | 0.96 | 3.1968 | 1.277 | fill_2 | 0.96 | 3.1968 | 1.000 | - | - | - |
 | whr__fill_4 | 1.84 (hd272) | 5.0048 | 1.92 | 6.3936 | 1.277 | fill_4 | 1.92 | 6.3936 | 1.000 | - | - | - |
@@ -20,4 +21,4 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__tmr_1 | 11.50 (hd272) | 62.5600 | 12.00 | 79.9200 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.125 | 12.00 | 0.00 | 3.125 |
 | whr__xor2_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | xor2_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 
-Cells with a kit cell, summed: source 191.4336 um2, hs333 244.5552 um2 (1.645 x kit), compacted 241.3584 um2 (1.624 x kit), kit 148.6512 um2 (a kit cell listed twice counts twice).
+Cells with a kit cell, summed: source 253.9936 um2, hs333 324.4752 um2 (1.862 x kit), compacted 318.0816 um2 (1.826 x kit), kit 174.2256 um2 (a kit cell listed twice counts twice).
