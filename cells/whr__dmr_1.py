@@ -13,7 +13,7 @@ row 0 side by side (a cross-latch pair is at least a latch width apart) and the
 C-element sits in row 1 under them.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
-from whr.chains import Island, build_chains
+from whr.chains import Island, build_chains, latch_module
 
 KIND = "latch"
 FUNCTION = {"Q": "IQ"}
@@ -22,15 +22,7 @@ KIT = "dlxtp_1"
 GAP = 1      # empty columns after each module: room for the joins
 
 
-def _latch(k):
-    g = f"L{k}"
-    return [Island(n=f"GN{k} MC{k}N:GATE VGND", p=f"GN{k} MC{k}P:GATE VPWR", group=g),
-            Island(n=f"D MT{k}N:GATE m{k} MF{k}N:GN{k} fb{k}", p=f"D MT{k}P:GN{k} m{k} MF{k}P:GATE fb{k}", group=g),
-            Island(n=f"fb{k} MN{k}b:mb{k} VGND MN{k}a:m{k} mb{k}", p=f"fb{k} MP{k}b:mb{k} VPWR MP{k}a:m{k} mb{k}",
-                   gap_after=GAP, group=g)]
-
-
-ROW0 = _latch(1) + _latch(2)
+ROW0 = latch_module(1, GAP) + latch_module(2, GAP)
 ROW1 = [
     Island(n="qn NB:m2 . NA:m1 VGND", p="qn PB2:m2 . PA2:m1 w", gap_after=GAP, group="C"),              # C-element stacks
     Island(n="z NB2:m2 VGND NA2:m1 z NQ:Q qn", p="w PB:m2 VPWR PA:m1 w PQ:Q qn", gap_after=GAP, group="C"),  # feedback

@@ -13,7 +13,7 @@ right: a cross-latch pair is at least one latch width apart, and latches 1 and 3
 share columns, are a row apart.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
-from whr.chains import Island, build_chains
+from whr.chains import Island, build_chains, latch_module
 
 KIND = "latch"
 FUNCTION = {"Q": "IQ"}
@@ -22,16 +22,8 @@ KIT = "dlxtp_1"
 GAP = 1      # empty columns after each module: room for the joins
 
 
-def _latch(k):
-    g = f"L{k}"
-    return [Island(n=f"GN{k} MC{k}N:GATE VGND", p=f"GN{k} MC{k}P:GATE VPWR", group=g),
-            Island(n=f"D MT{k}N:GATE m{k} MF{k}N:GN{k} fb{k}", p=f"D MT{k}P:GN{k} m{k} MF{k}P:GATE fb{k}", group=g),
-            Island(n=f"fb{k} MN{k}b:mb{k} VGND MN{k}a:m{k} mb{k}", p=f"fb{k} MP{k}b:mb{k} VPWR MP{k}a:m{k} mb{k}",
-                   gap_after=GAP, group=g)]
-
-
-ROW0 = _latch(1) + _latch(2)
-ROW1 = _latch(3) + [
+ROW0 = latch_module(1, GAP) + latch_module(2, GAP)
+ROW1 = latch_module(3, GAP) + [
     # voter: out = !(mb1&mb2 | mb3&(mb1|mb2)) = maj(m1, m2, m3); Q = out buffered twice
     Island(n="VGND MV1:mb1 . MV2:mb2 out MV5:mb3 nb MV3:mb1 VGND MV4:mb2 nb",
            p="VPWR MW1:mb1 . MW2:mb2 out MW5:mb3 pb MW3:mb1 VPWR MW4:mb2 pb", gap_after=GAP, group="V"),

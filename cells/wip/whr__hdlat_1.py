@@ -13,12 +13,12 @@ Tables IV and V can be stated):
   MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
 Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
 
-Placement, and why: the paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6)
-join the C-element to the D latch, so the D latch sits at the left end of row 0 and the
-C-element at the right end of row 1, the two far corners of the cell.  A double strike
-inside the DICE is outvoted by the D latch (the paper's Table IV has no DICE pair), so
-the DICE is kept compact in the middle (columns A, B in row 0, C, D in row 1), which keeps
-its storage nodes short for the router.
+Placement, and why (this attempt): routed as a modular cell (groups DL, DICE, C, see
+whr.autoroute), the D latch at the left of row 0 above the C-element at the left of row 1,
+the DICE (columns A, B in row 0, C, D in row 1, with its write devices and D inverter)
+beside them, so every join (D, GATE, n1, n3, n5) is short.  This gives up distance on the
+paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6), which join the C-element
+to the D latch: a row apart instead of the far corners.  It does not route yet.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains
@@ -32,20 +32,20 @@ GAP = 1      # empty columns after each island: routing room
 ROW0 = [
     Island(n="GN MNC:GATE VGND", p="GN MPC:GATE VPWR", group="DL"),                          # clock inverter
     Island(n="D MT5N:GATE n5 MT6N:GN f6", p="D MT5P:GN n5 MT6P:GATE f6", group="DL"),        # D-latch gates
-    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", gap_after=GAP, group="DL"),  # D-latch loop
+    Island(n="f6 N6:n6 VGND N5:n5 n6", p="f6 P6:n6 VPWR P5:n5 n6", gap_after=GAP, group="DL"),  # D-latch loop
     Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", gap_after=1, group="DICE"),                # DICE column A
     Island(n="DB MND:D VGND", p="DB MPD:D VPWR", gap_after=1, group="DICE"),                 # D inverter
     Island(n="n1 MT1:GATE D MT3:GATE n3", gap_after=1, group="DICE"),                        # write n1, n3
-    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", gap_after=GAP, group="DICE"),              # DICE column B
-    Island(n="VGND N7:n1 . N8:n3 . N9:n5 qn", p="w P7b:n1 . P8b:n3 . P9b:n5 qn", group="C"),  # C-element stacks
+    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", group="DICE"),                             # DICE column B
 ]
 ROW1 = [
-    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", gap_after=1, group="DICE"),                # DICE column C
-    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=1, group="DICE"),                       # write n2, n4
-    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", gap_after=GAP, group="DICE"),              # DICE column D
+    Island(n="VGND N7:n1 . N8:n3 . N9:n5 qn", p="w P7b:n1 . P8b:n3 . P9b:n5 qn", group="C"),  # C-element stacks
     Island(n="qn NQ:Q z N7b:n1 VGND N8b:n3 z N9b:n5 VGND", p="qn PQ:Q w P7:n1 VPWR P8:n3 w P9:n5 VPWR",
            group="C"),                                                                      # C-element feedback
-    Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q", group="C"),                                # Q = !qn
+    Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q", gap_after=GAP, group="C"),                 # Q = !qn
+    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", gap_after=1, group="DICE"),                # DICE column C
+    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=1, group="DICE"),                       # write n2, n4
+    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", group="DICE"),                             # DICE column D
 ]
 
 

@@ -40,6 +40,19 @@ class Island:
     group: str = ""       # module (a latch, the voter): routed inside first, then joined
 
 
+def latch_module(k: int, gap_after: int = 1) -> list:
+    """The islands of one D latch of a redundant latch, as module f"L{k}": its own clock
+    inverter (GN{k} = !GATE), the transmission gates D -> m{k} (GATE) and fb{k} -> m{k}
+    (GN{k}), and the inverters m{k} -> mb{k} -> fb{k}; the loop island ends on mb{k}, the
+    latch's output, at the module's right edge.  Device names carry k (MC{k}N, MT{k}P ...),
+    as in the hand CDLs of whr__dmr_1 and whr__tmr_1."""
+    g = f"L{k}"
+    return [Island(n=f"GN{k} MC{k}N:GATE VGND", p=f"GN{k} MC{k}P:GATE VPWR", group=g),
+            Island(n=f"D MT{k}N:GATE m{k} MF{k}N:GN{k} fb{k}", p=f"D MT{k}P:GN{k} m{k} MF{k}P:GATE fb{k}", group=g),
+            Island(n=f"fb{k} MN{k}b:mb{k} VGND MN{k}a:m{k} mb{k}", p=f"fb{k} MP{k}b:mb{k} VPWR MP{k}a:m{k} mb{k}",
+                   gap_after=gap_after, group=g)]
+
+
 def parse(spec: str, where: str):
     """-> (sd nets, gate nets, finger names)."""
     toks = spec.split()
