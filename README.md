@@ -182,12 +182,14 @@ routing (maj3_1's pin C has no free met1 access point under the cell's own met1)
 
 ## CI stage times
 
-Measured on a fresh clone with `taskset -c 0,1 bash .ci/run` (2 cores; the machine was
-shared with other jobs, so these are upper bounds):
+Measured on fresh clones (session 2; the machine was shared with other jobs, so these are
+upper bounds): `taskset -c 0,1 bash .ci/run` (2 cores) and `taskset -c 2-7` (6 cores).
 
-| stage | wall |
-|---|---|
-| venv + `pip install -e .[test]` | ~40 s |
-| `whr.signoff hd272` and `whr.signoff hs333` (in parallel) | 25 s / 17 s |
-| pytest (all tests; char fixture 200 s, sens 100 s) | 6 min 45 s |
-| whole `.ci/run` | 7 min 37 s |
+| stage | 2 cores | 6 cores |
+|---|---|---|
+| venv + `pip install -e .[test]` | ~40 s | ~30 s |
+| `whr.signoff hd272` / `whr.signoff hs333` (in parallel) | 27 s / 16 s | 33 s / 21 s |
+| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 715 s | 272 s |
+| pytest: hs333 characterisation fixture | 664 s | 230 s |
+| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck) | ~170 s | ~170 s |
+| whole `.ci/run` | 1596 s (26.6 min) | 728 s (12.1 min) |
