@@ -290,7 +290,7 @@ add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
     # a met4 strap's via stack on that rail would short it, so they are placed (FIRM)
     # between the straps before the taps and the power grid go in.
     chan = [n for n in names if any(i.group for row in getattr(library.build(n, tpl), "chain", {}).get("rows", [])
-                                      for i in row)] if names else []
+                                      for i in row)]
     (pd / "tapcell.tcl").write_text(STRAP_CLEAR.replace("@CELLS@", " ".join(chan)) +
                                     'tapcell -distance 14 -tapcell_master "$::env(TAP_CELL_NAME)"\n')
     # the hand netlist is kept as written: its signal nets and cells are dont_touch (no

@@ -360,7 +360,6 @@ class Router:
     # ------------------------------------------------------------ modules --
     MODULE_MARGIN = 1       # sites a module's wires may stray past its outer S/D columns
     MODULE_ITERS = 150      # PathFinder rounds per phase (a round of a module cell is cheap)
-      # sites a module's wires may stray past its outer S/D columns
 
     def _module_of(self, term):
         row = term.cands[0][2] // 100
@@ -392,17 +391,16 @@ class Router:
             by_v.setdefault(term.net, []).append(term)
         regs = dict(self.modules)
         for v in by_v:      # a module on two rows may use, in each, the span of both
-            reg = regs[v.split("@", 1)[1]]
+            reg = regs[v.split("@", 1)[1]]      # the module's name
             lo, hi = min(x0 for x0, _ in reg.values()) - m, max(x1 for _, x1 in reg.values()) + m
             self.regions[v] = {row: (lo, hi) for row in reg}
-        self.by_net = by_v
         span = lambda n: max(t.x for t in by_v[n]) - min(t.x for t in by_v[n])
         # every piece, even a lone contact, is placed in phase 1 (a join then lands on it)
         local = sorted(by_v, key=lambda n: (-span(n), n))
         # the joins: one per net that lives in more than one module, from subtree to subtree
         parts = {}
         for v in sorted(by_v):
-            real = v.split("@", 1)[0]
+            real = _real(v)
             parts.setdefault(real, []).append(_Terminal(real, v, by_v[v][0].x, None, tree=True))
         joins = {n: ps for n, ps in parts.items() if len(ps) > 1}
         spanj = lambda n: max(t.x for t in joins[n]) - min(t.x for t in joins[n])
@@ -617,8 +615,8 @@ class Router:
 
     # step prices in half-columns.  Flat cell: met1 along tracks, met2 jumps over the band
     # (vertical met1 walls off the tracks), met2 along tracks (the cell's OBS on met2) only
-    # where met1 has no room.  Modular cell: a module's own wires stay on met1 (via=0: no
-    # met2) and leave met2 to the joins between modules, which run on met2 across them.
+    # where met1 has no room.  Modular cell: a module's own wires prefer met1 (met2 and
+    # vias dearer) and leave met2 to the joins between modules, which run on it across them.
     COSTS = {None: dict(m1h=1, m1v=4, via=2, m2v=1, m2h=3, rail=4),
              "local": dict(m1h=1, m1v=2, via=3, m2v=2, m2h=6, rail=4),
              "join": dict(m1h=3, m1v=4, via=2, m2v=1, m2h=2, rail=2)}
@@ -633,16 +631,15 @@ class Router:
             for dk in (-1, 1):
                 if k + dk in self._kset and (k + dk) // 100 == k // 100:
                     yield (1, x, k + dk), c["m1v"] * h
-            if x in self._x2set and c["via"]:
+            if x in self._x2set:
                 yield (2, x, k), c["via"] * h
         else:
             for dk in (-1, 1):
                 if k + dk in self._kset and (k + dk) // 100 == k // 100:
                     yield (2, x, k + dk), c["m2v"] * h
             if self.channel and self._mode == "join" and k % 100 in (self.k1, self.CHANNEL):
-                kk = k % 100
                 row = k // 100
-                if kk == self.k1:
+                if k % 100 == self.k1:
                     yield (2, x, 100 * row + self.CHANNEL), c["m2v"] * h
                 else:
                     yield (2, x, 100 * row + self.k1), c["m2v"] * h

@@ -96,6 +96,11 @@ def island_gap(t) -> int:
     return math.ceil((2 * ext + r("diff.space")) / t.site_width)
 
 
+def _columns(pn, pp, isl) -> int:
+    """S/D columns an island spans (its longer chain, with its shift)."""
+    return max(len(pn[0]) + isl.n_shift if pn[0] else 0, len(pp[0]) + isl.p_shift if pp[0] else 0)
+
+
 def _layout_row(t, islands, where, gaps=None):
     """Parse a row's islands and give each its first column; -> (parsed, cols, last col)."""
     parsed = [(parse(i.n, where), parse(i.p, where)) for i in islands]
@@ -104,7 +109,7 @@ def _layout_row(t, islands, where, gaps=None):
     for k, (pn, pp) in enumerate(parsed):
         cols.append(col)
         isl = islands[k]
-        length = max(len(pn[0]) + isl.n_shift if pn[0] else 0, len(pp[0]) + isl.p_shift if pp[0] else 0)
+        length = _columns(pn, pp, isl)
         extra = gaps[k] if gaps and k < len(gaps) else isl.gap_after
         col += length - 1 + gap + extra
     return parsed, cols, col - gap
@@ -167,8 +172,7 @@ def _modules(t, rows, laid, shift):
     regs = {}
     for r, ((parsed, cols, _), isl) in enumerate(zip(laid, rows)):
         for (pn, pp), col, i in zip(parsed, cols, isl):
-            n = max(len(pn[0]) + i.n_shift if pn[0] else 0, len(pp[0]) + i.p_shift if pp[0] else 0)
-            x0, x1 = t.x_of(col + shift), t.x_of(col + shift + n - 1)
+            x0, x1 = t.x_of(col + shift), t.x_of(col + shift + _columns(pn, pp, i) - 1)
             lo, hi = regs.setdefault(i.group, {}).get(r, (x0, x1))
             regs[i.group][r] = (min(lo, x0), max(hi, x1))
     return sorted(regs.items()) if len(regs) > 1 else None
