@@ -47,4 +47,4 @@ def test_cli_json_and_exit_code():
     assert rep["template"] == "hs333"
     built = {k: v for k, v in rep["cells"].items() if v["model"] == "built"}
     assert built and all(v["nwell_islands"] >= 1 for v in built.values())
-    assert r.returncode == (1 if rep["fail"] or rep["errors"] else 0)
+    assert r.returncode == (1 if rep["fail"] or rep["errors"] or rep["well_fail"] else 0)

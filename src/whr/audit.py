@@ -16,6 +16,9 @@ poly; the device name is the gate label `<name>^` on its first finger, and later
 fingers on the same diffusion belong to the last named finger to their left.
 
 nwell islands: connected components (overlapping or touching) of the nwell rectangles.
+A cell whose placement asks for well slits (whr__mbl4_slit: chain wells 'slit') must show
+one island per tap column of its placement (and a cell without slits one island per
+row pair); a cell with fewer islands than its placement plans FAILs (a bridged slit).
 A compacted model (build/<t>/compact/<cell>.pkl, from `whr compact`) is audited too.
 Exit code 1 if any pair FAILs or a cell cannot be built.
 """
@@ -63,6 +66,15 @@ def _components(rects) -> list:
 
 def nwell_islands(cell) -> int:
     return len(_components(cell.layer_rects("nwell")))
+
+
+def planned_islands(cell) -> int:
+    """Nwell islands the placement plans (not the geometry): one per tap column of a
+    well-slit chain cell, else one (rows of a double-height cell share their nwell)."""
+    chain = getattr(cell, "chain", None) or {}
+    if not (chain.get("wells") or {}).get("slit"):
+        return 1
+    return len(chain["taps"])
 
 
 def fingers(cell) -> list:
@@ -207,7 +219,9 @@ def compacted_model(name: str, t: Template):
     return cell
 
 
-def audit(tname: str, pairs: bool = True, wells: bool = True, names=None) -> dict:
+def audit(tname: str, pairs: bool = True, wells: bool = True, names=None, models=None) -> dict:
+    """models = {name: Cell} audits the given model in place of the built one (a damaged
+    copy in the must-fail test)."""
     t = Template.load(tname)
     names = names or library.cell_names()
     out = {"template": t.name, "cells": {}}
@@ -215,7 +229,7 @@ def audit(tname: str, pairs: bool = True, wells: bool = True, names=None) -> dic
     for n in names:
         src = Template.load(library.drawn_on(n))
         try:
-            models = [("built", library.build(n, t))]
+            models_ = [("built", (models or {}).get(n) or library.build(n, t))]
             if pairs and pairs_path(n).exists():
                 library.build(n, src)
         except WhrError as e:          # a cell that does not build is reported, not skipped
@@ -223,16 +237,19 @@ def audit(tname: str, pairs: bool = True, wells: bool = True, names=None) -> dic
             continue
         comp = compacted_model(n, t)
         if comp is not None:
-            models.append(("compacted", comp))
-        for which, cell in models:
+            models_.append(("compacted", comp))
+        for which, cell in models_:
             key = n if which == "built" else f"{n} (compacted)"
             e = {"model": which, "width_um": cell.width / 1000, "source": src.name}
             if wells:
                 e["nwell_islands"] = nwell_islands(cell)
+                e["planned_islands"] = planned_islands(cell)
+                e["wells"] = "ok" if e["nwell_islands"] == e["planned_islands"] else "FAIL"
             if pairs and pairs_path(n).exists():
                 e["pairs"] = audit_pairs(cell, library.build(n, src), load_pairs(pairs_path(n)))
             out["cells"][key] = e
     out["fail"] = sum(1 for e in out["cells"].values() for p in e.get("pairs", []) if p["status"] == "FAIL")
+    out["well_fail"] = sum(1 for e in out["cells"].values() if e.get("wells") == "FAIL")
     return out
 
 
@@ -241,7 +258,7 @@ def table(rep: dict) -> str:
     for name, e in rep["cells"].items():
         head = f"{name}: {e['width_um']:.2f} um"
         if "nwell_islands" in e:
-            head += f", nwell islands {e['nwell_islands']}"
+            head += f", nwell islands {e['nwell_islands']} (planned {e['planned_islands']}) {e['wells']}"
         lines.append(head)
         for p in e.get("pairs", []):
             lines.append(f"  {p['a']:>6s} {p['b']:<6s} {p['origin']:6s} {rep['template']} "
@@ -249,6 +266,7 @@ def table(rep: dict) -> str:
     for name, err in rep.get("errors", {}).items():
         lines.append(f"{name}: ERROR {err}")
     bad = [f"{rep['fail']} pairs closer"] if rep["fail"] else []
+    bad += [f"{rep['well_fail']} cells with bridged wells"] if rep.get("well_fail") else []
     bad += [f"{len(rep['errors'])} cells not built"] if rep.get("errors") else []
     lines.append(f"AUDIT {rep['template']}: {'FAIL (' + ', '.join(bad) + ')' if bad else 'PASS'}")
     return "\n".join(lines)
@@ -259,5 +277,5 @@ def audit_cli(template, pairs=False, wells=False, as_json=False):
         pairs = wells = True
     rep = audit(template, pairs=pairs, wells=wells)
     print(json.dumps(rep, indent=1) if as_json else table(rep))
-    if rep["fail"] or rep["errors"]:
+    if rep["fail"] or rep["errors"] or rep.get("well_fail"):
         sys.exit(1)

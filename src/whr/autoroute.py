@@ -403,6 +403,9 @@ class Router:
             real = _real(v)
             parts.setdefault(real, []).append(_Terminal(real, v, by_v[v][0].x, None, tree=True))
         joins = {n: ps for n, ps in parts.items() if len(ps) > 1}
+        # a lone contact that no join lands on (an input pin used in one module only)
+        # stays on li1, as in a flat cell: its met1 pad would be below m1.6
+        local = [v for v in local if len(by_v[v]) > 1 or _real(v) in joins]
         spanj = lambda n: max(t.x for t in joins[n]) - min(t.x for t in joins[n])
         jorder = sorted(joins, key=lambda n: (-spanj(n), n))
         self.by_net = {**by_v, **joins}

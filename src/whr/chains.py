@@ -18,7 +18,7 @@ import math
 from dataclasses import dataclass
 
 from .autoroute import autoroute
-from .devices import Mos, row_furniture
+from .devices import Mos, row_furniture, slit_wells, tap_columns
 from .errors import WhrError
 from .layout import Cell
 from .route import tie_rails
@@ -101,18 +101,53 @@ def _columns(pn, pp, isl) -> int:
     return max(len(pn[0]) + isl.n_shift if pn[0] else 0, len(pp[0]) + isl.p_shift if pp[0] else 0)
 
 
-def _layout_row(t, islands, where, gaps=None):
-    """Parse a row's islands and give each its first column; -> (parsed, cols, last col)."""
+def slit_columns(t) -> int:
+    """Columns from a module's last S/D column to the next module's tap column in a
+    well-slit cell: the diffusion end (licon.5c), nwell enclosure of pdiff / ntap
+    (difftap.8 / difftap.10) on both sides of the slit, the slit itself (nwell.2a) and
+    half the tap."""
+    from .devices import TAP_HALF_WIDTH
+    r = rules()
+    ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
+    enc = max(r("diff.nwell_enclose_pdiff"), r("tap.nwell_enclose_ntap"))
+    need = ext + 2 * enc + r("nwell.space") + round(TAP_HALF_WIDTH * 1000)
+    return math.ceil(need / t.site_width)
+
+
+def _layout_row(t, islands, where, gaps=None, wells=None):
+    """Parse a row's islands and give each its first column; -> (parsed, cols, last col,
+    taps).  wells = {'align': True | {group: parity}, 'slit': bool, 'join': groups}:
+    'align' starts every module (group) on an odd column (or on a column of the parity
+    given for its group), so a module's gates get the poly-contact levels they have in a
+    cell of their own (the router's two levels alternate by column);
+    'slit' puts a tap column before every module and a well slit between modules, but
+    for the modules in 'join', which share the well of the module before them; 'taps' puts
+    a tap column (no slit) before the modules named (taps = the tap columns)."""
+    wells = wells or {}
     parsed = [(parse(i.n, where), parse(i.p, where)) for i in islands]
     gap = island_gap(t)
-    cols, col = [], 1
+    cols, taps, col = [], [], 1
     for k, (pn, pp) in enumerate(parsed):
-        cols.append(col)
         isl = islands[k]
+        if k == 0 or isl.group != islands[k - 1].group:
+            slit = wells.get("slit") and (k == 0 or isl.group not in wells.get("join", ()))
+            tap = slit or isl.group in wells.get("taps", ())
+            if tap:
+                if k and slit:
+                    col += slit_columns(t) - gap - (gaps[k - 1] if gaps and k - 1 < len(gaps)
+                                                    else islands[k - 1].gap_after)
+                col += gap
+            al = wells.get("align")
+            par = al.get(isl.group) if isinstance(al, dict) else (1 if al else None)
+            if par is not None and col % 2 != par:
+                col += 1
+            if tap:
+                taps.append(col - gap)
+        cols.append(col)
         length = _columns(pn, pp, isl)
         extra = gaps[k] if gaps and k < len(gaps) else isl.gap_after
         col += length - 1 + gap + extra
-    return parsed, cols, col - gap
+    return parsed, cols, col - gap, taps
 
 
 def _place_row(t, rc, islands, parsed, cols, widths, default_w):
@@ -130,30 +165,41 @@ def _place_row(t, rc, islands, parsed, cols, widths, default_w):
 
 
 def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
-                 gaps: list | None = None, cls: str = "CORE", rows: list | None = None) -> Cell:
+                 gaps: list | None = None, cls: str = "CORE", rows: list | None = None,
+                 wells: dict | None = None) -> Cell:
     """Place the islands, tie rails, route; pins = {net: 'input'|'output'}.  rows = [row 0
     islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
-    two sharing the VPWR rail; the two VGND rails are joined by a met2 strap)."""
+    two sharing the VPWR rail; the two VGND rails are joined by a met2 strap).
+    wells = {'align': True} starts each module on an odd column; {'slit': True} gives
+    each module its own nwell island and tap (one-row cells; see devices.slit_wells)."""
     rows = rows or [islands]
     if REWRITE is not None:
         rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
-    laid = [_layout_row(t, isl, f"{name} row {r}", gaps if r == 0 else None) for r, isl in enumerate(rows)]
+    if wells and wells.get("slit") and len(rows) != 1:
+        raise WhrError(f"{name}: a well-slit cell has one row")
+    laid = [_layout_row(t, isl, f"{name} row {r}", gaps if r == 0 else None, wells)
+            for r, isl in enumerate(rows)]
     r = rules()
     ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
     edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
-    sites = max(math.ceil((t.x_of(last) + ext + edge) / t.site_width) for _, _, last in laid)
+    sites = max(math.ceil((t.x_of(last) + ext + edge) / t.site_width) for _, _, last, _ in laid)
     if len(rows) == 2:
         sites += 1                                    # room for the VGND strap at the left edge
     W = sites * t.site_width
     c = Cell(name, t, width=W, band=2, cls=cls, rows=len(rows))
     # the placement as built (for retarget/compact/audit): islands, widths, first columns
     c.chain = {"rows": rows, "widths": widths, "default_w": default_w, "gaps": gaps,
-               "cols": [cols for _, cols, _ in laid], "shift": 1 if len(rows) == 2 else 0}
+               "cols": [cols for _, cols, _, _ in laid], "shift": 1 if len(rows) == 2 else 0,
+               "wells": wells, "taps": [tp for _, _, _, taps in laid for tp in taps]}
     row_cells, placed = [], []
     shift = 1 if len(rows) == 2 else 0
-    for k, ((parsed, cols, _), isl) in enumerate(zip(laid, rows)):
+    for k, ((parsed, cols, _, taps), isl) in enumerate(zip(laid, rows)):
         rc = Cell(f"{name}_row{k}", t, width=W, band=2)
         row_furniture(rc)
+        if taps and wells.get("slit"):
+            slit_wells(rc, [t.x_of(x + shift) for x in taps], _spans(t, isl, parsed, cols, shift, wells.get("join", ())))
+        elif taps:
+            tap_columns(rc, [t.x_of(x + shift) for x in taps])
         ns, ps = _place_row(t, rc, isl, parsed, [col + shift for col in cols], widths, default_w)
         row_cells.append(rc)
         placed.append((rc, ns, ps))
@@ -167,10 +213,22 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     return c
 
 
+def _spans(t, islands, parsed, cols, shift, join=()):
+    """[(x0, x1)] of each well island's S/D columns, in order (one row)."""
+    out = []
+    for k, ((pn, pp), col, i) in enumerate(zip(parsed, cols, islands)):
+        x0, x1 = t.x_of(col + shift), t.x_of(col + shift + _columns(pn, pp, i) - 1)
+        if k and (i.group == islands[k - 1].group or i.group in join):
+            out[-1] = (min(out[-1][0], x0), max(out[-1][1], x1))
+        else:
+            out.append((x0, x1))
+    return out
+
+
 def _modules(t, rows, laid, shift):
     """[(group, {row: (x0, x1)})] from the islands' groups and columns; None if one group."""
     regs = {}
-    for r, ((parsed, cols, _), isl) in enumerate(zip(laid, rows)):
+    for r, ((parsed, cols, _, _), isl) in enumerate(zip(laid, rows)):
         for (pn, pp), col, i in zip(parsed, cols, isl):
             x0, x1 = t.x_of(col + shift), t.x_of(col + shift + _columns(pn, pp, i) - 1)
             lo, hi = regs.setdefault(i.group, {}).get(r, (x0, x1))

@@ -177,3 +177,17 @@ def lost_finger(name: str, target, device: str, suffix: str = "finger"):
     cell.name = f"{name}__{suffix}"
     cell.lost = lost
     return cell
+
+
+def bridge_slits(cell, which: int | None = None):
+    """Bridge well slits with a strip of nwell (the rows' nwell height, from one island's
+    edge to the next): every slit, or only slit `which` (0 = between islands 0 and 1)."""
+    c = renamed(cell, "bridge")
+    wells = sorted((r for r in c.rects if r.layer == "nwell"), key=lambda r: r.x0)
+    if len(wells) < 2:
+        raise ValueError(f"{cell.name}: no well slit to bridge")
+    gaps = [(a, b) for a, b in zip(wells, wells[1:]) if b.x0 > a.x1]
+    for k, (a, b) in enumerate(gaps):
+        if which is None or k == which:
+            c.add("nwell", a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1), "VPB")
+    return c

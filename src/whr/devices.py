@@ -208,3 +208,86 @@ def row_furniture(cell: Cell, *, tap: bool = False, npc: bool = True):
     xm = t.x_of(0) + nm(rails["mcon_x0"])
     cell.pin("VPB", "nwell", (xm, H - lw, xm + mc, H + lw), "power", "inout")
     cell.pin("VNB", "pwell", (xm, -lw, xm + mc, lw), "ground", "inout")
+
+
+TAP_HALF_WIDTH = 0.095  # 0.19 wide: tap|tap abutment keeps difftap.3 (0.27); licon.7 enclosure taken vertically
+
+
+def well_tap(cell: Cell, x: int):
+    """A tap column at x: VGND to the substrate through a p+ tap, VPWR to the nwell through
+    an n+ tap, each contacted and joined to its rail on li1 (the whr__tap_1 column)."""
+    from .route import to_rail
+    t = cell.template
+    hw = nm(TAP_HALF_WIDTH)
+    enc = rules()("licon.tap_enclose_1dir")
+    for net, key in (("VGND", "ptap"), ("VPWR", "ntap")):
+        y0, y1 = (nm(v) for v in t["tapcell"][key])
+        cell.add("tap", x - hw, y0, x + hw, y1, net)
+        li = diff_contacts(cell, x, y0, y1, net, enclose=enc)
+        to_rail(cell, (x, li[0], li[1], net), net)
+
+
+def _cut(cell: Cell, layer: str, x0: int, x1: int):
+    """Remove the part x0..x1 of every `layer` rectangle (full-width strips)."""
+    keep = []
+    for r in cell.rects:
+        if r.layer != layer or r.x1 <= x0 or r.x0 >= x1:
+            keep.append(r)
+            continue
+        if r.x0 < x0:
+            keep.append(type(r)(layer, r.x0, r.y0, x0, r.y1, r.net))
+        if r.x1 > x1:
+            keep.append(type(r)(layer, x1, r.y0, r.x1, r.y1, r.net))
+    cell.rects = keep
+
+
+def slit_wells(cell: Cell, taps: list, spans: list):
+    """Well-slit plan of a one-row cell (whr__mbl4_slit): one nwell island per module,
+    each with its own tap column, neighbouring islands a slit apart.
+    taps[k] is the x of module k's tap column, spans[k] = (x0, x1) the x extent of its
+    diffusion.  An island encloses its pdiff and ntap by difftap.8 / difftap.10, the slit
+    keeps nwell.2a (else WhrError: the module gap is too small); hvtp follows the islands;
+    at each tap column a tap (tap_columns)."""
+    t, r = cell.template, rules()
+    W = cell.width
+    hw = nm(TAP_HALF_WIDTH)
+    enc = max(r("diff.nwell_enclose_pdiff"), r("tap.nwell_enclose_ntap"))
+    ov = nm(t["wells"]["nwell_x_overhang"])
+    nw = [nm(v) for v in t["wells"]["nwell"]]
+    ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")     # diffusion past its last column
+    isl = []
+    for k, (tx, (_, x1)) in enumerate(zip(taps, spans)):
+        a = -ov if k == 0 else tx - hw - enc
+        b = W + ov if k == len(taps) - 1 else x1 + ext + enc
+        isl.append((a, b))
+    for (_, b), (a, _) in zip(isl, isl[1:]):
+        if a - b < r("nwell.space"):
+            raise WhrError(f"{cell.name}: well slit {(a - b)/1000:.3f} um < nwell.2a {r('nwell.space')/1000:.3f} um")
+    hv = [rc for rc in cell.rects if rc.layer == "hvtp"]
+    cell.rects = [rc for rc in cell.rects if rc.layer not in ("nwell", "hvtp")]
+    for a, b in isl:
+        cell.add("nwell", a, nw[0], b, nw[1], "VPB")
+        for h in hv:
+            cell.add("hvtp", max(a, 0), h.y0, min(b, W), h.y1)
+    tap_columns(cell, taps)
+
+
+def tap_columns(cell: Cell, taps: list):
+    """Tap columns inside a cell (well-slit islands, or a wide cell's own taps): at each x
+    the implant strips give way, over one site, to the tap cell's implant plan (a window
+    that would leave a strip narrower than nsd.1 / psd.1 at the cell edge reaches the
+    edge), and a well_tap is drawn.  The cell then ties its own wells (VPB = VPWR,
+    VNB = VGND inside it), so it has only VPWR and VGND, as a tap cell."""
+    t, r = cell.template, rules()
+    half, W = t.site_width // 2, cell.width
+    for tx in taps:
+        x0, x1 = tx - half, tx + half
+        x0 = 0 if x0 < r("implant.width") else x0
+        x1 = W if W - x1 < r("implant.width") else x1
+        for lay in ("nsdm", "psdm", "npc"):
+            _cut(cell, lay, x0, x1)
+        for lay in ("nsdm", "psdm"):
+            for y0, y1 in t["tapcell"][lay]:
+                cell.add(lay, x0, nm(y0), x1, nm(y1))
+        well_tap(cell, tx)
+    cell.pins = [p for p in cell.pins if p.name not in ("VPB", "VNB")]
