@@ -1,4 +1,4 @@
-"""whr__mbl4_shared: 4-bit multi-bit latch (D0..D3, GATE -> Q0..Q3), shared wells.  42 transistors.
+"""whr__mbl4_shared: 4-bit multi-bit latch (D0..D3, GATE -> Q0..Q3), shared wells.  52 transistors.
 
 One shared clock buffer (GB = !GATE, G = !GB) drives the clock input G of all four
 D latches; each bit is whr__dlat_1 on G (its own complement GNi = !G, transmission gates

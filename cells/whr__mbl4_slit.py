@@ -24,6 +24,7 @@ FUNCTION = shared.FUNCTION
 LATCH = shared.LATCH
 KIT = shared.KIT
 ISLANDS = shared.ISLANDS
+SHARED_VARIANT = "whr__mbl4_shared"     # the datasheet states the slit's area against it
 
 
 def build(t, name="whr__mbl4_slit"):

@@ -107,6 +107,11 @@ def arcs(info: CellInfo) -> list:
         d, en, outs = latch_pins(info)
         g = support(parse(en))[0]
         return [(x, o) for o in outs for x in (d, g)]
+    if info.kind == "mlatch":
+        ds, en, outs = latch_pins(info)
+        g = support(parse(en))[0]
+        return [(x, o) for k, d in enumerate(ds) for o in outs if f"IQ{k}" in info.function[o]
+                for x in (d, g)]
     if info.kind == "celem":
         ins, _, q = celem_pins(info)
         return [(i, q) for i in ins]
@@ -146,6 +151,10 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
         if info.kind == "latch":
             d, en, _ = latch_pins(info)
             L.append(f"- latch: `IQ` follows `{d}` while `{en}` is true, holds otherwise")
+        if info.kind == "mlatch":
+            ds, en, _ = latch_pins(info)
+            L.append(f"- {len(ds)}-bit latch: `IQk` follows `{ds[0][:-1]}k` while `{en}` is true, holds "
+                     f"otherwise (one `latch` group per bit in the Liberty)")
     else:
         L.append(f"- none ({info.kind} cell: power and body pins only)")
     L += ["", "## Pins", "", "| pin | direction | use | layer |", "|---|---|---|---|"]
@@ -157,6 +166,7 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
         ka = float(krow["area_um2"])
         L.append(f"Kit `sky130_fd_sc_{kit_lib}__{kn}`: {float(krow['width_um']):.2f} um wide, "
                  f"{ka:.4f} um2 (ours / kit = {w * h / ka:.3f}).")
+    L += wells_md(info, cell)
     L += ["", "## Transistors", ""]
     nf = sum(d.nf for d in cell.devices)
     cdl = _cdl_devices(info.name)
@@ -228,6 +238,45 @@ def kit_sizes_um(kit_lef: Path | None) -> dict:
         short = n.split("__", 1)[-1]
         out[short] = (m.size[0] / 1000, m.size[0] * m.size[1] / 1e6)
     return out
+
+
+def wells_md(info, cell) -> list:
+    """The well plan of a cell with tap columns of its own (the multi-bit latches): nwell
+    islands and slit widths measured on the built geometry; for a well-slit cell
+    (SHARED_VARIANT in its source) the area against the shared-well cell of the same
+    circuit on the same template."""
+    from . import library
+    from .audit import _components
+    chain = getattr(cell, "chain", None) or {}
+    if not chain.get("taps"):
+        return []
+    isl = sorted((min(r.x0 for r in g), max(r.x1 for r in g)) for g in _components(cell.layer_rects("nwell")))
+    slits = [b[0] - a[1] for a, b in zip(isl, isl[1:])]
+    L = ["", "## Wells", "",
+         f"{len(isl)} nwell island(s) (measured on the layout), {len(chain['taps'])} tap column(s) "
+         f"of the cell's own (n+ tap to VPWR in the nwell, p+ tap to VGND); the cell ties its own "
+         f"wells, so it has no VPB/VNB pins."]
+    if slits:
+        L.append(f"Slits (nwell to nwell): {', '.join(f'{g / 1000:.3f}' for g in slits)} um; rules: nwell.2a "
+                 f"1.27 um spacing, difftap.8 / difftap.10 0.18 um nwell enclosure of pdiff / n+ tap, "
+                 f"LU.2 / LU.3 latch-up tap distance (a tap in every island).")
+    shared = getattr(library.load_source(info.name), "SHARED_VARIANT", None)
+    if shared:
+        other = library.build(shared, cell.template)
+        a, b = cell.width * cell.height / 1e6, other.width * other.height / 1e6
+        L += ["", f"Area overhead against `{shared}` (same circuit, one nwell) on {cell.template.name}: "
+                  f"{a:.2f} um2 vs {b:.2f} um2 = **{100 * (a / b - 1):+.1f}%** "
+                  f"({cell.sites - other.sites:+d} sites; the paper: 5.4% for a whole 28 nm macro with "
+                  f"clock buffer and checker, 0.22 um slits)."]
+        L += ["", "What the slit isolates in SKY130: each bit's pfets sit in an nwell island of their own "
+              "(tied by the island's own tap), so charge collected by one island's junctions, and the "
+              "island's potential bump, stay out of the neighbours' nwell (the paper's Pwell-slit role). "
+              "What it cannot isolate: the nfets of all bits share the p-type substrate (there is no "
+              "pwell layer to cut; only a deep nwell (dnwell) around each bit would give separate "
+              "p-wells, at a large area cost), so a strike in the p-region can still reach "
+              "neighbouring bits' n-diffusions by diffusion and a substrate potential rise; the p+ tap "
+              "in every slit region only shortens that path."]
+    return L
 
 
 def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: Path,

@@ -159,6 +159,7 @@ class CellInfo:
                  doc: str = ""):
         self.name, self.kind, self.function = name, kind, dict(function)
         self.inputs, self.outputs, self.doc = inputs, outputs, doc
+        self.power = list(POWER)     # a cell that ties its own wells has VPWR and VGND only
 
     @property
     def signals(self) -> list:
@@ -175,6 +176,8 @@ def cell_info(name: str, template, cell=None) -> CellInfo:
     inputs = [p.name for p in sig if p.direction == "input"]
     outputs = [p.name for p in sig if p.direction == "output"]
     info = CellInfo(name, mod.KIND, mod.FUNCTION, inputs, outputs, (mod.__doc__ or "").strip())
+    have = {p.name for p in cell.pins}
+    info.power = [p for p in POWER if p in have]
     _check(info)
     return info
 
@@ -196,7 +199,7 @@ def _check(c: CellInfo):
             if c.kind == "tie" and str(f).strip() not in ("0", "1"):
                 raise WhrError(f"{src}: tie output {out} must be 0 or 1, not '{f}'")
         return
-    if c.kind == "latch":
+    if c.kind in ("latch", "mlatch"):
         return
     if c.kind == "celem":
         celem_pins(c)
@@ -205,23 +208,23 @@ def _check(c: CellInfo):
 
 
 # ------------------------------------------------------------ writers --------
-def _header(ports: list, name: str, blackbox: bool) -> list:
+def _header(ports: list, name: str, blackbox: bool, power=POWER) -> list:
     L = []
     if blackbox:
         L.append("(* blackbox *)")
-        L.append(f"module {name} ({', '.join(ports + list(POWER))});")
+        L.append(f"module {name} ({', '.join(ports + list(power))});")
         return L
     if ports:
         L.append(f"module {name} (")
         L.append("    " + ",\n    ".join(ports))
         L.append("`ifdef USE_POWER_PINS")
-        L.append("    , " + ", ".join(POWER))
+        L.append("    , " + ", ".join(power))
         L.append("`endif")
         L.append(");")
     else:
         L.append(f"module {name} (")
         L.append("`ifdef USE_POWER_PINS")
-        L.append("    " + ", ".join(POWER))
+        L.append("    " + ", ".join(power))
         L.append("`endif")
         L.append(");")
     return L
@@ -230,9 +233,9 @@ def _header(ports: list, name: str, blackbox: bool) -> list:
 def _decls(c: CellInfo, blackbox: bool) -> list:
     L = [f"    output {p};" for p in c.outputs] + [f"    input {p};" for p in c.inputs]
     if blackbox:
-        L += [f"    inout {p};" for p in POWER]
+        L += [f"    inout {p};" for p in c.power]
     else:
-        L += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in POWER] + ["`endif"]
+        L += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in c.power] + ["`endif"]
     return L
 
 
@@ -243,8 +246,10 @@ def latch_pins(c: CellInfo) -> tuple:
     mod = library.load_source(c.name)
     lat = getattr(mod, "LATCH", None)
     if not lat or "enable" not in lat or "data_in" not in lat:
-        raise WhrError(f"{library.source_path(c.name).name}: KIND latch needs "
+        raise WhrError(f"{library.source_path(c.name).name}: KIND {c.kind} needs "
                        "LATCH = {'enable': ..., 'data_in': ...}")
+    if c.kind == "mlatch" and not isinstance(lat["data_in"], (list, tuple)):
+        raise WhrError(f"{library.source_path(c.name).name}: KIND mlatch needs a list of data_in pins")
     return lat["data_in"], lat["enable"], c.outputs
 
 
@@ -270,7 +275,7 @@ def celem_next(c: CellInfo, env: dict, q):
 
 
 def model_text(c: CellInfo) -> str:
-    L = ["`celldefine"] + _header(c.signals, c.name, False) + _decls(c, False)
+    L = ["`celldefine"] + _header(c.signals, c.name, False, c.power) + _decls(c, False)
     if c.kind in ("comb", "tie"):
         for out in c.outputs:
             L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
@@ -298,6 +303,26 @@ def model_text(c: CellInfo) -> str:
         L.append(f"        $setuphold ({fall} {gate}, posedge {d}, 0.0, 0.0, notifier);")
         L.append(f"        $setuphold ({fall} {gate}, negedge {d}, 0.0, 0.0, notifier);")
         L.append("    endspecify")
+    elif c.kind == "mlatch":
+        ds, en, outs = latch_pins(c)
+        en_ast = parse(en)
+        gate = support(en_ast)[0]
+        edge = "posedge" if en_ast[0] != "not" else "negedge"
+        fall = "negedge" if edge == "posedge" else "posedge"
+        L += [f"    reg IQ{k};" for k in range(len(ds))] + ["    reg notifier;"]
+        L.append(f"    always @* if ({to_verilog(en_ast)}) begin")
+        L += [f"        IQ{k} = {to_verilog(parse(d))};" for k, d in enumerate(ds)]
+        L.append("    end")
+        for out in outs:
+            L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
+        L.append("    specify")
+        for k, d in enumerate(ds):
+            out = next(o for o in outs if f"IQ{k}" in c.function[o])
+            L.append(f"        ({d} => {out}) = (0.0, 0.0);")
+            L.append(f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);")
+            L.append(f"        $setuphold ({fall} {gate}, posedge {d}, 0.0, 0.0, notifier);")
+            L.append(f"        $setuphold ({fall} {gate}, negedge {d}, 0.0, 0.0, notifier);")
+        L.append("    endspecify")
     elif c.kind == "celem":
         ins, inv, q = celem_pins(c)
         lit = [f"~{i}" if inv else i for i in ins]
@@ -314,7 +339,7 @@ def model_text(c: CellInfo) -> str:
 
 
 def blackbox_text(c: CellInfo) -> str:
-    L = _header(c.signals, c.name, True) + _decls(c, True) + ["endmodule", ""]
+    L = _header(c.signals, c.name, True, c.power) + _decls(c, True) + ["endmodule", ""]
     return "\n".join(L)
 
 
@@ -371,7 +396,8 @@ def testbench_text(infos: list) -> str:
             body += ["        #1;", f'        $display("CHK {c.name} 0 {outs}", {args});']
     # sequential cells (latches, then C-elements): one instance each, driven through the
     # input sequence of its kind
-    for kind, sequence in (("latch", latch_sequence), ("celem", celem_sequence)):
+    for kind, sequence in (("latch", latch_sequence), ("mlatch", mlatch_sequence),
+                           ("celem", celem_sequence)):
         for k, c in enumerate(infos):
             if c.kind != kind:
                 continue
@@ -402,6 +428,29 @@ def latch_sequence(c: CellInfo) -> list:
     return [{**base, g: on if e else 1 - on, d: dv} for e, dv in seq]
 
 
+def mlatch_sequence(c: CellInfo) -> list:
+    """Input vectors for a multi-bit latch: transparent writes of alternating words, the
+    data changing while it is opaque (every bit holds), open again (every bit captures),
+    and each bit alone toggled while transparent (the others keep theirs)."""
+    ds, en, _ = latch_pins(c)
+    en_ast = parse(en)
+    g = support(en_ast)[0]
+    on = next(v for v in (0, 1) if evaluate(en_ast, {g: v}))
+    n = len(ds)
+    alt = [k % 2 for k in range(n)]
+    words = [(1, alt), (0, alt), (0, [1 - v for v in alt]), (1, [1 - v for v in alt]), (0, [0] * n),
+             (0, [1] * n), (1, [1] * n), (1, [0] * n)]
+    for k in range(n):
+        words.append((1, [1 if j == k else 0 for j in range(n)]))
+    words.append((0, [1] * n))
+    seq = []
+    for e, word in words:
+        # the data settle before the gate moves: one change per step (no races)
+        seq.append({g: seq[-1][g] if seq else on, **dict(zip(ds, word))})
+        seq.append({g: on if e else 1 - on, **dict(zip(ds, word))})
+    return seq
+
+
 def celem_sequence(c: CellInfo) -> list:
     """Input vectors for a C-element: all inputs to one value (set), then every other input
     vector in Gray order (hold), all to the other value (set), every other vector (hold)."""
@@ -425,6 +474,18 @@ def celem_expected(c: CellInfo) -> list:
     return out
 
 
+def mlatch_expected(c: CellInfo) -> list:
+    ds, en, _ = latch_pins(c)
+    en_ast = parse(en)
+    iq, out = {}, []
+    for env in mlatch_sequence(c):
+        if evaluate(en_ast, env):
+            iq = {f"IQ{k}": evaluate(parse(d), env) for k, d in enumerate(ds)}
+        out.append({o: str(evaluate(parse(c.function[o]), {**env, **iq})) if iq else "x"
+                    for o in c.outputs})
+    return out
+
+
 def latch_expected(c: CellInfo) -> list:
     d, en, _ = latch_pins(c)
     en_ast, d_ast = parse(en), parse(d)
@@ -443,6 +504,9 @@ def expected_lines(infos: list) -> dict:
     for c in infos:
         if c.kind == "latch":
             for idx, v in enumerate(latch_expected(c)):
+                exp[(c.name, idx)] = v
+        if c.kind == "mlatch":
+            for idx, v in enumerate(mlatch_expected(c)):
                 exp[(c.name, idx)] = v
         if c.kind == "celem":
             for idx, v in enumerate(celem_expected(c)):

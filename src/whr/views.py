@@ -32,7 +32,7 @@ def instance_top(infos: list, name: str = "whr_views_top") -> str:
     L = [f"module {name} (VPWR, VGND);", "    inout VPWR, VGND;"]
     for k, c in enumerate(infos):
         conns = [f".{p}(n{k}_{p})" for p in c.signals]
-        conns += [".VPWR(VPWR)", ".VGND(VGND)", ".VPB(VPWR)", ".VNB(VGND)"]
+        conns += [f".{p}({'VPWR' if p in ('VPWR', 'VPB') else 'VGND'})" for p in c.power]
         L += [f"    wire {', '.join(f'n{k}_{p}' for p in c.signals)};"] if c.signals else []
         L.append(f"    {c.name} u{k} ({', '.join(conns)});")
     return "\n".join(L + ["endmodule", ""])
