@@ -18,7 +18,7 @@ from whr.char import bench, resim
 from whr.char.bench import CellSpec
 from whr.char.corners import CORNERS
 from whr.char.extract import subckt_ports
-from whr.char.liberty import read_liberty, table_of, write_liberty
+from whr.char.liberty import read_liberty, table_of, without_cells, write_liberty
 from whr.char.run import LIBERTY_KINDS, characterise
 
 T = "hd272"
@@ -45,7 +45,18 @@ def char():
         cells = [library.build(n, t) for n in library.cell_names()]
         signoff(cells, t, ROOT / "build" / T / "signoff", T)
     shutil.rmtree(OUT, ignore_errors=True)
-    return characterise(T, lib_dir=OUT / "lib", work=OUT / "work")
+    return characterise(T, lib_dir=OUT / "lib", work=OUT / "work", multibit="check")
+
+
+def multibit(char) -> list:
+    """The multi-bit latches (check mode: functional check and one arc against lib/<t>/)."""
+    return sorted(n for n, r in char["cells"].items() if r["kind"] == "mlatch")
+
+
+def _lib_of(char, name, corner):
+    """The Liberty an arc of `name` is checked against: the regenerated one, or for a
+    multi-bit latch the committed one (its tables come from `make char-<t>`)."""
+    return (ROOT / "lib" / T / _libs(char)[corner].name) if name in multibit(char) else _libs(char)[corner]
 
 
 def _libs(rep):
@@ -74,7 +85,7 @@ def test_every_cell_passes_its_check_at_both_corners(char):
         assert set(r["corners"]) == set(CORNERS), name
         for c, e in r["corners"].items():
             assert e["ok"], (name, c, e.get("func"), e.get("fails"))
-            if r["kind"] in ("comb", "latch", "celem"):
+            if r["kind"] in ("comb", "latch", "celem", "mlatch"):
                 # every input vector (comb) / every Gray-walk step (latch) was sampled
                 n = int(e["func"].split()[0])
                 assert n >= 2, (name, c, e["func"])
@@ -246,10 +257,25 @@ def test_celem_leakage_state_check_catches_a_state_the_cell_does_not_hold(char, 
 
 def test_committed_liberty_equals_the_regenerated(char):
     """lib/hd272/*.lib are exactly what the characterisation writes from the current cells."""
+    mb = multibit(char)
+    assert mb, "no multi-bit latch in the library"
     for c, path in _libs(char).items():
         committed = ROOT / "lib" / T / path.name
         assert committed.exists(), committed
-        assert committed.read_bytes() == path.read_bytes(), f"{committed} is stale (run make char-{T})"
+        text = committed.read_text()
+        for n in mb:        # written by make char-<t> bit by bit: one latch group per bit
+            body = text[text.index(f'cell ("{n}")'):]
+            body = body[:body.index('\n    cell (') if '\n    cell (' in body else len(body)]
+            assert body.count("latch (") == 4 and 'data_in : "D3"' in body, n
+        assert without_cells(text, mb) == path.read_text(), f"{committed} is stale (run make char-{T})"
+
+
+def test_opensta_reads_the_committed_liberty_with_the_multibit_latches():
+    files = [ROOT / "lib" / T / f"whr_{T}__{c}.lib" for c in CORNERS]
+    rc, out = _sta(files)
+    assert rc == 0 and not re.search(r"warning|error", out, re.I), out
+    n = sum(len(read_liberty(f).find("cell")) for f in files)
+    assert f"LIBCELLS {n}" in out, out
 
 
 # ----------------------------------------------------------------- STA ---------
@@ -294,11 +320,11 @@ def test_resimulation_within_10_percent_of_the_table(char):
         rec = e["resim_record"]
         i1 = bench.axes(1)[0]
         assert rec["slew"] not in i1                       # off the grid
-        chk = resim.check(_libs(char)[c], rec)
+        chk = resim.check(_lib_of(char, name, c), rec)
         assert chk["ok"], (name, c, chk)
         assert all(v["err"] <= resim.RESIM_TOL for v in chk["tables"].values())
         n += 1
-    logic = [n_ for n_, r in char["cells"].items() if r["kind"] in ("comb", "latch", "celem")]
+    logic = [n_ for n_, r in char["cells"].items() if r["kind"] in ("comb", "latch", "celem", "mlatch")]
     assert n == 2 * len(logic)
     # the C-element's arc is among them (once it is signed off)
     celems = [n_ for n_, r in char["cells"].items() if r["kind"] == "celem"]
@@ -308,7 +334,7 @@ def test_resimulation_within_10_percent_of_the_table(char):
 def test_halved_delay_fails_the_resimulation_check(char):
     for name, c, e in _records(char):
         rec = e["resim_record"]
-        bad = resim.scaled_copy(_libs(char)[c], OUT / f"halved_{name}_{c}.lib", rec, "cell_rise", 0.5)
+        bad = resim.scaled_copy(_lib_of(char, name, c), OUT / f"halved_{name}_{c}.lib", rec, "cell_rise", 0.5)
         chk = resim.check(bad, rec)
         assert not chk["ok"], (name, c, chk)
         assert not chk["tables"]["cell_rise"]["ok"]

@@ -59,7 +59,9 @@ def test_models_equal_function_exhaustively(run, infos, tmp_path):
     model = out / f"whr_{T}.v"
     n_expected = sum(1 << len(c.inputs) for c in infos if c.kind in ("comb", "tie")) + \
         sum(len(verilog.latch_sequence(c)) for c in infos if c.kind == "latch") + \
-        sum(len(verilog.celem_sequence(c)) for c in infos if c.kind == "celem")
+        sum(len(verilog.celem_sequence(c)) for c in infos if c.kind == "celem") + \
+        sum(len(verilog.mlatch_sequence(c)) for c in infos if c.kind == "mlatch")
+    assert any(c.kind == "mlatch" for c in infos)
     assert rep["model_vectors"] == n_expected > 0
     sim = verilog.simulate(model, infos, tmp_path / "a")
     assert len(sim) == n_expected

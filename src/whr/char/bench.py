@@ -77,6 +77,13 @@ class CellSpec:
     devices: int = 0
 
     celem: dict | None = None  # KIND 'celem': {'inputs': [...], 'inverting': bool}
+    # a per-bit view of a multi-bit cell (KIND 'mlatch'): the cell's subcircuit, the other
+    # bits' data inputs held (pin -> level) and their outputs loaded but not measured
+    subckt: str = ""
+    held: dict = field(default_factory=dict)
+    loaded: list = field(default_factory=list)
+    view_of: str = ""
+    resim_only: bool = False   # check mode: only the re-simulation point of this view
 
     def exprs(self) -> dict:
         if self.kind == "celem":
@@ -277,11 +284,16 @@ def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool
             conn.append(f"in_{p}")
         elif p in spec.outputs:
             conn.append(f"out_{p}")
+        elif p in spec.held:
+            conn.append("vdd" if spec.held[p] else "0")
+        elif p in spec.loaded:
+            conn.append(f"q_{p}")
+            L.append(f"C_{p} q_{p} 0 {_num(cload)}p")
         else:
             raise WhrError(f"{spec.netlist}: port {p} of {spec.name} is neither a supply nor a signal pin")
     for p in spec.inputs:
         L.append(f"V_{p} in_{p} 0 PWL(0 0 1n 0)")
-    L.append(f"X0 {' '.join(conn)} {spec.name}")
+    L.append(f"X0 {' '.join(conn)} {spec.subckt or spec.name}")
     # breakpoint trains for the timing points (see BP_FINE)
     L += ["Vbp1 bp1 0 PULSE(0 1 1 1p 1p 1p 2p 1)", "Rbp1 bp1 0 1G",
           "Vbp2 bp2 0 PULSE(0 1 1 1p 1p 1p 2p 1)", "Rbp2 bp2 0 1G"]
@@ -320,6 +332,32 @@ def func_sequence(spec: CellSpec) -> list:
             if e == op:
                 iq = d if li.data_pol else 1 - d
             seq.append((env, {o: (q1 if iq else 1 - q1) for o, q1 in li.outputs.items()}))
+    elif spec.kind == "mlatch":
+        # every bit at once: alternating words written, the data changed behind the closed
+        # latch (all hold), captured, each bit alone toggled while transparent; one input
+        # changes per step (the data settle before the enable moves)
+        en, ds = spec.latch["enable"], list(spec.latch["data_in"])
+        n = len(ds)
+        alt = [k % 2 for k in range(n)]
+        words = [(1, alt), (0, alt), (0, [1 - v for v in alt]), (1, [1 - v for v in alt]),
+                 (0, [0] * n), (0, [1] * n), (1, [1] * n), (1, [0] * n)]
+        words += [(1, [int(j == k) for j in range(n)]) for k in range(n)] + [(0, [1] * n)]
+        outs = {k: o for o in spec.outputs for k in range(n) if spec.function[o] == f"IQ{k}"}
+        env = {en: 1, **{d: 0 for d in ds}}         # open, all zero: the start state
+        iq = [0] * n
+        seq.append((dict(env), {o: 0 for o in outs.values()}))
+        for e, word in words:
+            for d, v in zip(ds, word):          # one data input at a time
+                if env.get(d) != v:
+                    env = {**env, d: v}
+                    if env[en]:
+                        iq = [env[x] for x in ds]
+                    seq.append((dict(env), {o: iq[k] for k, o in outs.items()}))
+            if env[en] != e:
+                env = {**env, en: e}
+                if e:
+                    iq = [env[x] for x in ds]
+                seq.append((dict(env), {o: iq[k] for k, o in outs.items()}))
     elif spec.kind == "celem":
         # Gray cycle forwards, then backwards: one input changes per step
         n = len(spec.inputs)
@@ -784,7 +822,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
     head = netlist_head(spec, corner, cbase, with_models=spec.devices > 0)
     arc_list = arcs(spec) if arc_list is None else arc_list
     control, seq = [], []
-    if func and spec.kind in ("comb", "latch", "celem"):
+    if func and spec.kind in ("comb", "latch", "celem", "mlatch"):
         c, seq = control_func(spec, corner, loads[len(loads) // 2])
         control += c
     if func and spec.kind == "tie":
@@ -802,7 +840,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
 
     # functional ----------------------------------------------------------------
     checks, ok = [], True
-    if func and spec.kind in ("comb", "latch", "celem"):
+    if func and spec.kind in ("comb", "latch", "celem", "mlatch"):
         got = {(int(m[1]), m[2]): _f(m[3]) for m in re.finditer(r"^FUNC (\d+) (\S+) (\S+)", text, re.M)}
         for k, (env, want) in enumerate(seq):
             for o, w in want.items():

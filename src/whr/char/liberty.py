@@ -159,8 +159,14 @@ def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: 
               "        variable_1 : related_pin_transition;",
               "        variable_2 : constrained_pin_transition;",
               f"        index_1 ({ix});", f"        index_2 ({ix});", "    }"]
+    views = {}
     for spec in sorted(specs, key=lambda s: s.name):
-        L += _cell(spec, results[spec.name], corner)
+        if spec.view_of:
+            views.setdefault(spec.view_of, []).append(spec)
+        else:
+            L += _cell(spec, results[spec.name], corner)
+    for name, vs in sorted(views.items()):
+        L += _multibit_cell(name, vs, results, corner)
     L.append("}")
     text = "\n".join(L) + "\n"
     atomic_write(path, text)
@@ -187,6 +193,63 @@ def _leak_when(env: dict, spec: CellSpec) -> str:
     return "&".join(parts)
 
 
+def _blocks(lines: list, indent: str) -> list:
+    """Split a cell group's body into top-level groups/attributes at `indent`: a list of
+    (head line, [lines])."""
+    out, depth = [], 0
+    for ln in lines:
+        if depth == 0:
+            out.append((ln.strip(), [ln]))
+        else:
+            out[-1][1].append(ln)
+        depth += ln.count("{") - ln.count("}")
+    return out
+
+
+def without_cells(text: str, names) -> str:
+    """Liberty text with the cell groups of `names` (and the blank line before each) removed:
+    the check-mode characterisation leaves the multi-bit latches out of the file it writes,
+    so the committed file is compared with it without them."""
+    lines, out, skip, depth = text.split("\n"), [], False, 0
+    for ln in lines:
+        if not skip and any(ln.strip() == f'cell ("{n}") {{' for n in names):
+            skip, depth = True, 0
+            if out and out[-1] == "":
+                out.pop()
+        if skip:
+            depth += ln.count("{") - ln.count("}")
+            if depth == 0:
+                skip = False
+            continue
+        out.append(ln)
+    return "\n".join(out)
+
+
+def _multibit_cell(name: str, views: list, results: dict, corner: Corner) -> list:
+    """One Liberty cell from the per-bit views of a multi-bit latch (whr.char.run.bit_views):
+    area, leakage and the enable pin from bit 0's view (the other data inputs low), then per
+    bit k its latch group ("IQk", "IQNk"), its data pin with setup/hold and its output pin
+    (function IQk) with the timing and power of view k."""
+    I = "        "
+    head, latches, pins, pg = [], [], [], []
+    for k, v in enumerate(views):
+        body = _cell(v, results[v.name], corner)[2:-1]       # inside cell ("...") { ... }
+        ren = lambda ln: ln.replace('"IQ"', f'"IQ{k}"').replace('"IQN"', f'"IQN{k}"')
+        for hdr, lines in _blocks(body, I):
+            if hdr.startswith("latch ("):
+                latches += [ren(x) for x in lines]
+            elif hdr.startswith("pin ("):
+                pin = hdr.split('"')[1]
+                if pin in v.outputs or pin == v.latch["data_in"] or (k == 0 and pin == v.latch["enable"]):
+                    pins += [ren(x) for x in lines]
+            elif hdr.startswith("pg_pin ("):
+                if k == 0:
+                    pg += lines
+            elif k == 0:
+                head += lines
+    return ["", f"    cell (\"{name}\") {{"] + head + latches + pg + pins + ["    }"]
+
+
 def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
     if spec.kind not in ("comb", "tie", "latch", "celem"):
         raise WhrError(f"{spec.name}: no Liberty for KIND '{spec.kind}'")
@@ -206,6 +269,8 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
               f"{I}    data_in : \"{spec.latch['data_in']}\";", f"{I}}}"]
     for name, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
                       ("VPB", "nwell"), ("VNB", "pwell")):
+        if spec.ports and name not in spec.ports:
+            continue            # a cell that ties its own wells has no body pins
         L += [f"{I}pg_pin (\"{name}\") {{", f"{I}    pg_type : {typ};",
               f"{I}    voltage_name : \"{name}\";", f"{I}}}"]
     mid_i, mid_j = len(res.slews) // 2, len(res.loads) // 2

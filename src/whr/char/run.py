@@ -22,6 +22,7 @@ import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import replace
 from pathlib import Path
 
 from .. import library
@@ -35,7 +36,7 @@ from .extract import rc_extract, subckt_ports
 from .liberty import atomic_write, bilinear, write_liberty
 
 ROOT = Path(__file__).resolve().parents[3]
-KINDS = ("comb", "tie", "tap", "fill", "latch", "celem")
+KINDS = ("comb", "tie", "tap", "fill", "latch", "celem", "mlatch")
 LIBERTY_KINDS = ("comb", "tie", "latch", "celem")
 
 
@@ -62,11 +63,59 @@ def cell_spec(name: str, t: Template) -> CellSpec:
         if missing or extra or not outputs:
             raise WhrError(f"{library.source_path(name)}: FUNCTION keys {sorted(function)} do not match "
                            f"the output pins {outputs}")
+    area = cell.width * getattr(cell, "height", t.height) / 1e6
+    if kind == "mlatch":
+        return bit_views(name, mod, inputs, outputs, area, len(cell.devices))
     return CellSpec(name=name, netlist=Path(), ports=[], inputs=inputs, outputs=outputs, kind=kind,
                     function=dict(function), latch=getattr(mod, "LATCH", None),
                     celem=getattr(mod, "CELEM", None),
-                    drive=drive_of(name), area=cell.width * getattr(cell, "height", t.height) / 1e6,
-                    devices=len(cell.devices))
+                    drive=drive_of(name), area=area, devices=len(cell.devices))
+
+
+def _check_views(specs: list) -> list:
+    """Check mode: each multi-bit latch's bit views become one whole-cell spec (KIND
+    'mlatch', functional check of every bit) and bit 0's view, kept for one re-simulated arc."""
+    out, seen = [], set()
+    for s in specs:
+        if not s.view_of:
+            out.append(s)
+            continue
+        if s.view_of in seen:
+            continue
+        seen.add(s.view_of)
+        views = [v for v in specs if v.view_of == s.view_of]
+        ds = [v.latch["data_in"] for v in views]
+        outs = [v.outputs[0] for v in views]
+        out.append(CellSpec(name=s.view_of, netlist=Path(), ports=[], inputs=[s.latch["enable"]] + ds,
+                            outputs=outs, kind="mlatch", latch={"enable": s.latch["enable"], "data_in": ds},
+                            function={o: f"IQ{k}" for k, o in enumerate(outs)}, drive=s.drive, area=s.area,
+                            devices=s.devices, subckt=s.view_of))
+        out.append(replace(views[0], resim_only=True))
+    return out
+
+
+def bit_views(name, mod, inputs, outputs, area, devices) -> list:
+    """A multi-bit latch (KIND 'mlatch', LATCH data_in = [D0, D1, ...], FUNCTION
+    {Qk: 'IQk'}) is characterised bit by bit: view k is the cell's netlist as a one-bit
+    latch (enable, Dk -> Qk) with the other data inputs held low and the other outputs
+    loaded; whr.char.liberty writes the views back as one cell with a latch group per bit."""
+    lat = getattr(mod, "LATCH", None) or {}
+    ds = lat.get("data_in")
+    if not isinstance(ds, (list, tuple)) or lat.get("enable") not in inputs:
+        raise WhrError(f"{library.source_path(name)}: KIND mlatch needs LATCH = {{'enable': pin, "
+                       f"'data_in': [pins]}}")
+    views = []
+    for k, d in enumerate(ds):
+        out = [o for o in outputs if mod.FUNCTION.get(o) == f"IQ{k}"]
+        if d not in inputs or len(out) != 1:
+            raise WhrError(f"{library.source_path(name)}: bit {k}: data {d} or output (FUNCTION 'IQ{k}') missing")
+        views.append(CellSpec(name=f"{name}.b{k}", netlist=Path(), ports=[], inputs=[lat["enable"], d],
+                              outputs=out, kind="latch", function={out[0]: "IQ"},
+                              latch={"enable": lat["enable"], "data_in": d}, drive=drive_of(name),
+                              area=area, devices=devices, subckt=name,
+                              held={x: 0 for x in ds if x != d},
+                              loaded=[o for o in outputs if o != out[0]], view_of=name))
+    return views
 
 
 # --------------------------------------------------------------- pool jobs -----
@@ -111,7 +160,12 @@ def _progress(msg: str):
 
 
 def characterise(tname: str, names: list | None = None, workers: int | None = None,
-                 lib_dir: Path | None = None, work: Path | None = None) -> dict:
+                 lib_dir: Path | None = None, work: Path | None = None, multibit: str = "full") -> dict:
+    """multibit 'full': a multi-bit latch is characterised bit by bit into the Liberty (the
+    tables of a 52-transistor cell take ~30 ngspice-minutes a bit and corner, so this is
+    `make char-<t>`); 'check' (the CI fixtures): each multi-bit latch gets its post-layout
+    functional check (all bits in one transient) at every corner and one arc re-simulated
+    against the committed Liberty (lib/<t>/), and is left out of the written Liberty."""
     t0 = time.monotonic()
     need("magic")
     need("ngspice")
@@ -131,14 +185,19 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     ncpu = min(workers or os.cpu_count() or 1, len(os.sched_getaffinity(0))
                if hasattr(os, "sched_getaffinity") else 10 ** 6)
     with ProcessPoolExecutor(max_workers=max(1, min(ncpu, len(names)))) as pool:
-        specs = list(pool.map(_job_spec, names, [t] * len(names)))
+        specs = [v for x in pool.map(_job_spec, names, [t] * len(names))
+                 for v in (x if isinstance(x, list) else [x])]
+    committed = {c.name: (ROOT / "lib" / tname / f"whr_{tname}__{c.name}.lib") for c in CORNERS.values()}
+    if multibit == "check":
+        specs = _check_views(specs)
     _progress(f"char {tname}: {len(specs)} cell models built ({time.monotonic() - t0:.1f} s)")
 
     shutil.rmtree(work / "sim", ignore_errors=True)
-    nets = rc_extract([(s.name, s.devices > 0) for s in specs], mag_dir, work)
+    cells = list(dict.fromkeys((s.subckt or s.name, s.devices > 0) for s in specs))
+    nets = rc_extract(cells, mag_dir, work)
     for s in specs:
-        s.netlist = nets[s.name].resolve()
-        s.ports = subckt_ports(s.netlist, s.name)
+        s.netlist = nets[s.subckt or s.name].resolve()
+        s.ports = subckt_ports(s.netlist, s.subckt or s.name)
     t_rcx = time.monotonic() - t0
     _progress(f"char {tname}: RC extraction of {len(specs)} cells in {t_rcx:.1f} s")
 
@@ -152,6 +211,13 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             resim_arc[s.name] = all_arcs[0]
             offgrid[s.name] = resim.offgrid(*axes[s.name])
         chunks = [all_arcs[k:k + per_job] for k in range(0, len(all_arcs), per_job)] or [[]]
+        if s.kind == "mlatch" or s.resim_only:       # check mode (see characterise)
+            for c in CORNERS.values():
+                extra = [("resim", all_arcs[0], *offgrid[s.name])] if s.resim_only else []
+                jobs.append(((s.name, c.name, "part0"), _job_bench,
+                             (s, c, work / "sim" / f"{s.name}__{c.name}__0", *axes[s.name], [],
+                              not s.resim_only, extra)))
+            continue
         for c in CORNERS.values():
             if s.kind == "tap":
                 jobs.append(((s.name, c.name, "tap"), _job_tap, (s, c, work / "sim" / f"{s.name}__{c.name}")))
@@ -194,6 +260,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     # ---- report -------------------------------------------------------------
     rep = {"template": tname, "cells": {}, "ok": True}
     for s in specs:
+        if s.resim_only:
+            continue            # reported with its cell, after the Liberty
         r = rep["cells"][s.name] = {"kind": s.kind, "corners": {}}
         for c in CORNERS.values():
             e = r["corners"][c.name] = {}
@@ -221,7 +289,10 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                         q: bilinear(b.slews, b.loads, [[g["points"][(i, j)][q] for j in range(len(b.loads))]
                                                        for i in range(len(b.slews))], 0.05, 0.005)
                         for q in ("cell_rise", "cell_fall")}
-            if s.kind not in LIBERTY_KINDS and s.kind not in ("tap", "fill"):
+            if s.kind == "mlatch":
+                e["func"] += (f"; tables by bit from `make char-{tname}` (check mode: functional "
+                              f"check here, one arc re-simulated against {committed[c.name].name})")
+            elif s.kind not in LIBERTY_KINDS and s.kind not in ("tap", "fill"):
                 e["func"] += f"; KIND '{s.kind}': no Liberty model, left out of the .lib"
             rep["ok"] &= e["ok"]
 
@@ -229,25 +300,41 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     rep["liberty"] = {}
     if rep["ok"]:
         for c in CORNERS.values():
-            libspecs = [s for s in specs if s.kind in LIBERTY_KINDS]
+            libspecs = [s for s in specs if s.kind in LIBERTY_KINDS and not s.resim_only]
             res = {s.name: done[(s.name, c.name, "bench")] for s in libspecs}
             path = lib_dir / f"whr_{tname}__{c.name}.lib"
             write_liberty(path, tname, c, libspecs, res)
             rep["liberty"][c.name] = str(path)
             for s in specs:
-                if s.name not in resim_arc:
+                if s.name not in resim_arc or s.resim_only:
                     continue
                 p = done[(s.name, c.name, "bench")].extra.get("resim")
                 sl, ld = offgrid[s.name]
                 if p is None:
                     raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: the re-simulation point "
                                    f"did not settle")
-                record = {"cell": s.name, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
+                record = {"cell": s.subckt or s.name, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
                           "slew": sl, "load": ld, "sim": p}
                 chk = resim.check(path, record)
                 rep["cells"][s.name]["corners"][c.name]["resim"] = chk
                 rep["cells"][s.name]["corners"][c.name]["resim_record"] = record
                 rep["ok"] &= chk["ok"]
+    # check mode: a multi-bit latch's arc against the committed Liberty (tables by make char-<t>)
+    for s in (s for s in specs if s.resim_only):
+        for c in CORNERS.values():
+            e = rep["cells"][s.view_of]["corners"][c.name]
+            p = done[(s.name, c.name, "bench")].extra.get("resim")
+            if p is None:
+                raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: the re-simulation point did not settle")
+            sl, ld = offgrid[s.name]
+            record = {"cell": s.view_of, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
+                      "slew": sl, "load": ld, "sim": p}
+            if not committed[c.name].exists():
+                raise WhrError(f"{committed[c.name]}: no committed Liberty for {s.view_of} (run make char-{tname})")
+            chk = resim.check(committed[c.name], record)
+            e["resim"], e["resim_record"] = chk, record
+            e["ok"] &= chk["ok"]
+            rep["ok"] &= chk["ok"]
     rep["wall_s"] = round(time.monotonic() - t0, 1)
     rep["sim_wall_s"] = round(t_sim, 1)
     rep["sim_job_s"] = round(sum(job_s.values()), 1)
