@@ -17,8 +17,10 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__inv_1 | 1.38 (hd272) | 3.7536 | 1.44 | 4.7952 | 1.277 | inv_1 | 1.44 | 4.7952 | 1.000 | - | - | - |
 | whr__inv_4 | 2.76 (hd272) | 7.5072 | 2.88 | 9.5904 | 1.277 | inv_4 | 2.40 | 7.9920 | 1.200 | - | - | - |
 | whr__maj3_1 | 3.68 (hd272) | 10.0096 | 3.84 | 12.7872 | 1.277 | maj3_1 | 3.84 | 12.7872 | 1.000 | 3.84 | 0.00 (no pairs file) | 1.000 |
+| whr__mbl4_shared | 32.20 (hd272) | 87.5840 | 33.60 | 111.8880 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 4.375 | 30.24 | 3.36 (no pairs file) | 3.938 |
+| whr__mbl4_slit | 37.72 (hd272) | 102.5984 | 36.48 | 121.4784 | 1.184 | dlxtp_1 | 7.68 | 25.5744 | 4.750 | 36.00 | 0.48 (no pairs file) | 4.688 |
 | whr__tap_1 | 0.46 (hd272) | 1.2512 | 0.48 | 1.5984 | 1.277 | tap_1 (not in anchors) | - | - | - | - | - | - |
 | whr__tmr_1 | 11.50 (hd272) | 62.5600 | 12.00 | 79.9200 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.125 | 12.00 | 0.00 | 3.125 |
 | whr__xor2_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | xor2_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 
-Cells with a kit cell, summed: source 253.9936 um2, hs333 324.4752 um2 (1.862 x kit), compacted 318.0816 um2 (1.826 x kit), kit 174.2256 um2 (a kit cell listed twice counts twice).
+Cells with a kit cell, summed: source 444.1760 um2, hs333 557.8416 um2 (2.475 x kit), compacted 538.6608 um2 (2.390 x kit), kit 225.3744 um2 (a kit cell listed twice counts twice).
