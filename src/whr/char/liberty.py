@@ -225,6 +225,11 @@ def without_cells(text: str, names) -> str:
     return "\n".join(out)
 
 
+def _bit(pin: str) -> int:
+    m = re.search(r"(\d+)$", pin)
+    return int(m[1]) if m else 0
+
+
 def _multibit_cell(name: str, views: list, results: dict, corner: Corner) -> list:
     """One Liberty cell from the per-bit views of a multi-bit latch (whr.char.run.bit_views):
     area, leakage and the enable pin from bit 0's view (the other data inputs low), then per
@@ -232,15 +237,27 @@ def _multibit_cell(name: str, views: list, results: dict, corner: Corner) -> lis
     (function IQk) with the timing and power of view k."""
     I = "        "
     head, latches, pins, pg = [], [], [], []
+    v0 = views[0]
+    ds = [v0.latch["data_in"]] + sorted(v0.held, key=_bit)
+    qs = v0.outputs + sorted(v0.loaded, key=_bit)
+    if len(views) == 1 and len(ds) > 1:
+        # bit 0 characterised alone (multibit 'first'): every bit gets its tables
+        views = [v0] * len(ds)
     for k, v in enumerate(views):
         body = _cell(v, results[v.name], corner)[2:-1]       # inside cell ("...") { ... }
-        ren = lambda ln: ln.replace('"IQ"', f'"IQ{k}"').replace('"IQN"', f'"IQN{k}"')
+        d0, q0 = v.latch["data_in"], v.outputs[0]
+
+        def ren(ln, k=k, d0=d0, q0=q0):
+            ln = ln.replace('"IQ"', f'"IQ{k}"').replace('"IQN"', f'"IQN{k}"')
+            if v is v0 and k:     # bit 0's tables under bit k's pins
+                ln = re.sub(rf'\b{d0}\b', ds[k], re.sub(rf'\b{q0}\b', qs[k], ln))
+            return ln
         for hdr, lines in _blocks(body, I):
             if hdr.startswith("latch ("):
                 latches += [ren(x) for x in lines]
             elif hdr.startswith("pin ("):
                 pin = hdr.split('"')[1]
-                if pin in v.outputs or pin == v.latch["data_in"] or (k == 0 and pin == v.latch["enable"]):
+                if pin in v.outputs or pin == d0 or (k == 0 and pin == v.latch["enable"]):
                     pins += [ren(x) for x in lines]
             elif hdr.startswith("pg_pin ("):
                 if k == 0:

@@ -1,6 +1,6 @@
 """The characterisation driver: extraction, functional checks, Liberty, re-simulation.
 
-    python -m whr.char <template> [cell ...]
+    python -m whr.char <template> [cell ...] [--multibit=first|full|check]
 
 1. one Magic run: R+C extraction of every cell (copies of build/<t>/signoff/mag/*.mag)
    -> build/<t>/char/rcx/<cell>.spice;
@@ -160,10 +160,12 @@ def _progress(msg: str):
 
 
 def characterise(tname: str, names: list | None = None, workers: int | None = None,
-                 lib_dir: Path | None = None, work: Path | None = None, multibit: str = "full") -> dict:
-    """multibit 'full': a multi-bit latch is characterised bit by bit into the Liberty (the
-    tables of a 52-transistor cell take ~30 ngspice-minutes a bit and corner, so this is
-    `make char-<t>`); 'check' (the CI fixtures): each multi-bit latch gets its post-layout
+                 lib_dir: Path | None = None, work: Path | None = None, multibit: str = "first") -> dict:
+    """multibit 'first' (`make char-<t>`): of a multi-bit latch only bit 0 is characterised
+    (its tables take ~40 ngspice-minutes a corner: setup and hold bisections and the two arcs
+    of a 52-transistor extracted netlist) and the Liberty gives every bit bit 0's tables (the
+    bits are one module drawn four times); 'full': every bit on its own (4x the time);
+    'check' (the CI fixtures): each multi-bit latch gets its post-layout
     functional check (all bits in one transient) at every corner and one arc re-simulated
     against the committed Liberty (lib/<t>/), and is left out of the written Liberty."""
     t0 = time.monotonic()
@@ -190,6 +192,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     committed = {c.name: (ROOT / "lib" / tname / f"whr_{tname}__{c.name}.lib") for c in CORNERS.values()}
     if multibit == "check":
         specs = _check_views(specs)
+    elif multibit == "first":
+        specs = [s for s in specs if not s.view_of or s.name.endswith(".b0")]
     _progress(f"char {tname}: {len(specs)} cell models built ({time.monotonic() - t0:.1f} s)")
 
     shutil.rmtree(work / "sim", ignore_errors=True)
@@ -371,11 +375,13 @@ def table(rep: dict) -> str:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0].startswith("-"):
-        print("usage: python -m whr.char <template> [cell ...]", file=sys.stderr)
+    mode = [a.split("=", 1)[1] for a in argv if a.startswith("--multibit=")]
+    argv = [a for a in argv if not a.startswith("--multibit=")]
+    if not argv or argv[0].startswith("-") or (mode and mode[0] not in ("full", "first", "check")):
+        print("usage: python -m whr.char <template> [cell ...] [--multibit=first|full|check]", file=sys.stderr)
         return 2
     try:
-        rep = characterise(argv[0], argv[1:] or None)
+        rep = characterise(argv[0], argv[1:] or None, multibit=mode[0] if mode else "first")
     except WhrError as e:
         print(f"whr char: {e}", file=sys.stderr)
         return 2

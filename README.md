@@ -155,6 +155,38 @@ its regeneration and the built cells' widths): per cell the hd272 source and hs3
 area, the kit's `sky130_fd_sc_hs` cell (the source's `KIT` name, else our name; numbers from
 `/work/shared/anchors/kit_cells.csv`) and the width `whr compact` takes off.
 
+## Multi-bit latches and well slits (issue 7)
+
+`whr__mbl4_shared` and `whr__mbl4_slit` are one circuit (52 transistors: a shared clock
+buffer GATE -> GB -> G driving four D latches, each with its own complement of G) in one
+row, each bit a module of the router (`wells={'align': ...}` in `build_chains` starts every
+bit on the column parity on which a bit routes: the router's two poly-contact levels
+alternate by column, and a module that routes at one parity may not at the other).
+The slit variant gives each bit (bit 0 with the clock buffer) its own nwell island and a
+tap column (`devices.slit_wells` / `tap_columns`): the module gap comes from the rules
+(`chains.slit_columns`: licon.5c, difftap.8 / difftap.10 enclosures, nwell.2a spacing, half
+the tap), the implant strips give way to the tap cell's plan at each tap, hvtp follows the
+islands.  The shared cell is 31-34 um wide, so like any cell that wide it needs a tap of its
+own (LU.2 / LU.3: every diffusion within 15 um of a tap; the wrap's DRC flagged it): one
+tap column between bits 1 and 2.  Both cells tie their own wells and so have only VPWR and
+VGND (no VPB/VNB), as the kit's tap cells.
+
+`whr audit <t> --wells` counts nwell islands from the geometry and compares them with the
+islands the placement plans (one per tap column of a slit cell): 4 in `whr__mbl4_slit`, 1 in
+`whr__mbl4_shared` on both templates; a copy with a slit bridged by nwell
+(`whr.damage.bridge_slits`) counts 3 and FAILs (`tests/test_wells.py`).  The datasheets'
+Wells section gives the measured slits and the area overhead of the slit option (hd272
++17.1%, hs333 +8.6%: the slit is 4-5 columns and each bit module starts on an even column)
+and what a slit can and cannot isolate in SKY130 (nwell islands yes; the p-substrate is
+common without deep nwell).
+
+Characterisation: `make char-<t>` characterises bit 0 of each multi-bit latch (its
+setup/hold bisections and arcs on the 52-transistor extracted netlist take ~40
+ngspice-minutes a corner) and gives every bit bit 0's tables (one `latch` group per bit);
+`--multibit=full` does every bit.  The CI fixtures run `multibit="check"`: every bit's
+post-layout function in one transient at tt and ss, and one arc re-simulated against the
+committed Liberty; the rest of the file must equal the regenerated one byte for byte.
+
 ## Characterisation (issue 10)
 
 `python -m whr.char <t>` (`make char-<t>`) extracts every signed-off cell with R and C
