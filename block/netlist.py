@@ -18,7 +18,8 @@ What the block does (whr_parity_store):
 The other hardened latches that exist in cells/ (dice when the flag is an hdlat, tmr,
 dmr) hold the parity bit and the valid bit; any left over hold the top data bits.
 The word is held in whr__dlat_1 per bit, or in two 4-bit whr__mbl4_slit / _shared
-(--word) when those cells exist.
+(--word) when those cells exist; the other well option then keeps a shadow copy of the
+low nibble (GATE = chk), so the block uses both.
 Ports: d[7:0], we, chk in; q[7:0] (stored word), par (stored parity), err out.
 Fill and tap cells are inserted by the flow; every other cell of cells/ must appear.
 """
@@ -147,6 +148,13 @@ def build(word: str = "auto") -> Netlist:
         for i, c in enumerate(hardened):           # leftover hardened latches: shadow bits
             n.wires.append(f"sh{i}")
             n.add(c, f"u_sh{i}", D=f"q[{i}]", GATE="chk_g", Q=f"sh{i}")
+        other = "whr__mbl4_shared" if word == "mbl4_slit" else "whr__mbl4_slit"
+        if have(other):     # the other well option: a shadow copy of the low nibble at chk
+            dp, gp, qp = mbl4_pins(other)
+            pins = {gp: "chk_g", **{dp[j]: f"q[{j}]" for j in range(4)}}
+            pins.update({qp[j]: f"shw{j}" for j in range(4)})
+            n.wires += [f"shw{j}" for j in range(4)]
+            n.add(other, "u_shw", **pins)
 
     # check-side parity and compare
     p_exp = xor_tree(n, "cp", [f"q[{i}]" for i in range(8)])
@@ -163,13 +171,8 @@ def build(word: str = "auto") -> Netlist:
 
 
 def missing(n: Netlist) -> list:
-    """Cells of cells/ the netlist does not instance (fill/tap: the flow inserts them;
-    of the two multi-bit latches only the one --word picks)."""
-    skip = set()
-    if n.word in ("mbl4_slit", "mbl4_shared"):
-        skip.add("whr__mbl4_shared" if n.word == "mbl4_slit" else "whr__mbl4_slit")
-    return [c for c in library_cells()
-            if not c.startswith(FLOW_CELLS) and c not in n.used() and c not in skip]
+    """Cells of cells/ the netlist does not instance (fill/tap: the flow inserts them)."""
+    return [c for c in library_cells() if not c.startswith(FLOW_CELLS) and c not in n.used()]
 
 
 def header(n: Netlist) -> str:

@@ -829,7 +829,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         control += control_tie(spec)
     if spec.kind in ("comb", "tie"):
         control += control_leak(spec, corner)
-    if spec.kind == "latch":
+    if spec.kind == "latch" and not spec.resim_only:
         control += control_leak_latch(spec, corner)
     if spec.kind == "celem":
         control += control_leak_celem(spec, corner)
@@ -863,7 +863,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         res.func = {"ok": ok and bool(checks), "checks": checks,
                     "note": f"1 uA load, tolerance {TIE_TOL:.0%} of VDD"}
     # leakage -------------------------------------------------------------------
-    if spec.kind in ("comb", "tie", "latch", "celem"):
+    if spec.kind in ("comb", "tie", "latch", "celem") and not spec.resim_only:
         got = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAK (\d+) (\S+)", text, re.M)}
         for k, env in enumerate(leak_states(spec)):
             if got.get(k) is None:
