@@ -316,6 +316,134 @@ endmodule
 `endcelldefine
 
 `celldefine
+module whr__mbl4_shared (
+    Q0,
+    Q1,
+    Q2,
+    Q3,
+    GATE,
+    D0,
+    D1,
+    D2,
+    D3
+`ifdef USE_POWER_PINS
+    , VPWR, VGND
+`endif
+);
+    output Q0;
+    output Q1;
+    output Q2;
+    output Q3;
+    input GATE;
+    input D0;
+    input D1;
+    input D2;
+    input D3;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`endif
+    reg IQ0;
+    reg IQ1;
+    reg IQ2;
+    reg IQ3;
+    reg notifier;
+    always @* if (GATE) begin
+        IQ0 = D0;
+        IQ1 = D1;
+        IQ2 = D2;
+        IQ3 = D3;
+    end
+    assign Q0 = IQ0;
+    assign Q1 = IQ1;
+    assign Q2 = IQ2;
+    assign Q3 = IQ3;
+    specify
+        (D0 => Q0) = (0.0, 0.0);
+        (posedge GATE => (Q0 +: D0)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D0, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D0, 0.0, 0.0, notifier);
+        (D1 => Q1) = (0.0, 0.0);
+        (posedge GATE => (Q1 +: D1)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D1, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D1, 0.0, 0.0, notifier);
+        (D2 => Q2) = (0.0, 0.0);
+        (posedge GATE => (Q2 +: D2)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D2, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D2, 0.0, 0.0, notifier);
+        (D3 => Q3) = (0.0, 0.0);
+        (posedge GATE => (Q3 +: D3)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D3, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D3, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module whr__mbl4_slit (
+    Q0,
+    Q1,
+    Q2,
+    Q3,
+    GATE,
+    D0,
+    D1,
+    D2,
+    D3
+`ifdef USE_POWER_PINS
+    , VPWR, VGND
+`endif
+);
+    output Q0;
+    output Q1;
+    output Q2;
+    output Q3;
+    input GATE;
+    input D0;
+    input D1;
+    input D2;
+    input D3;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`endif
+    reg IQ0;
+    reg IQ1;
+    reg IQ2;
+    reg IQ3;
+    reg notifier;
+    always @* if (GATE) begin
+        IQ0 = D0;
+        IQ1 = D1;
+        IQ2 = D2;
+        IQ3 = D3;
+    end
+    assign Q0 = IQ0;
+    assign Q1 = IQ1;
+    assign Q2 = IQ2;
+    assign Q3 = IQ3;
+    specify
+        (D0 => Q0) = (0.0, 0.0);
+        (posedge GATE => (Q0 +: D0)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D0, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D0, 0.0, 0.0, notifier);
+        (D1 => Q1) = (0.0, 0.0);
+        (posedge GATE => (Q1 +: D1)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D1, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D1, 0.0, 0.0, notifier);
+        (D2 => Q2) = (0.0, 0.0);
+        (posedge GATE => (Q2 +: D2)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D2, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D2, 0.0, 0.0, notifier);
+        (D3 => Q3) = (0.0, 0.0);
+        (posedge GATE => (Q3 +: D3)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D3, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D3, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module whr__tap_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB

@@ -134,6 +134,36 @@ module whr__maj3_1 (X, A, B, C, VPWR, VGND, VPB, VNB);
 endmodule
 
 (* blackbox *)
+module whr__mbl4_shared (Q0, Q1, Q2, Q3, GATE, D0, D1, D2, D3, VPWR, VGND);
+    output Q0;
+    output Q1;
+    output Q2;
+    output Q3;
+    input GATE;
+    input D0;
+    input D1;
+    input D2;
+    input D3;
+    inout VPWR;
+    inout VGND;
+endmodule
+
+(* blackbox *)
+module whr__mbl4_slit (Q0, Q1, Q2, Q3, GATE, D0, D1, D2, D3, VPWR, VGND);
+    output Q0;
+    output Q1;
+    output Q2;
+    output Q3;
+    input GATE;
+    input D0;
+    input D1;
+    input D2;
+    input D3;
+    inout VPWR;
+    inout VGND;
+endmodule
+
+(* blackbox *)
 module whr__tap_1 (VPWR, VGND, VPB, VNB);
     inout VPWR;
     inout VGND;

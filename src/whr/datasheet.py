@@ -209,6 +209,11 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
                              f"{_f(krow['avg_int_energy_fJ'], 3)} |")
             L.append("")
             L.append("Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).")
+            if info.kind == "mlatch":
+                L.append("The bits are one module drawn four times: `make char-<t>` characterises bit 0 "
+                         "(the other data inputs low) and gives every bit its tables "
+                         "(`python -m whr.char <t> --multibit=full` characterises each bit); CI checks "
+                         "every bit's function on the extracted netlist at tt and ss.")
     return "\n".join(L) + "\n"
 
 

@@ -184,13 +184,14 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D0->Q0 | whr | - | - | - | - | - |
-| GATE->Q0 | whr | - | - | - | - | - |
-| D1->Q1 | whr | - | - | - | - | - |
-| GATE->Q1 | whr | - | - | - | - | - |
-| D2->Q2 | whr | - | - | - | - | - |
-| GATE->Q2 | whr | - | - | - | - | - |
-| D3->Q3 | whr | - | - | - | - | - |
-| GATE->Q3 | whr | - | - | - | - | - |
+| D0->Q0 | whr | 0.2159 | 0.1965 | 0.1228 | 0.0636 | 15.134 |
+| GATE->Q0 | whr | 0.5726 | 0.5235 | 0.1229 | 0.0639 | 65.504 |
+| D1->Q1 | whr | 0.2159 | 0.1965 | 0.1228 | 0.0636 | 15.134 |
+| GATE->Q1 | whr | 0.5726 | 0.5235 | 0.1229 | 0.0639 | 65.504 |
+| D2->Q2 | whr | 0.2159 | 0.1965 | 0.1228 | 0.0636 | 15.134 |
+| GATE->Q2 | whr | 0.5726 | 0.5235 | 0.1229 | 0.0639 | 65.504 |
+| D3->Q3 | whr | 0.2159 | 0.1965 | 0.1228 | 0.0636 | 15.134 |
+| GATE->Q3 | whr | 0.5726 | 0.5235 | 0.1229 | 0.0639 | 65.504 |
 
 Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.
