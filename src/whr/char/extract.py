@@ -1,4 +1,4 @@
-"""RC extraction of every cell of a template: one Magic run over copies of the sign-off .mag.
+"""RC extraction of every cell of a template: one Magic process a cell, over copies of the sign-off .mag.
 
 Cells with devices: ``extract do resistance``, ``extract all``, ``ext2sim``, ``extresist all``
 and ``ext2spice`` with ``cthresh 0`` and ``extresist on`` (R+C, the recipe's b2 netlist).
@@ -9,8 +9,10 @@ VPWR) appear as explicit zero-ohm resistors, so the tie is visible to a DC check
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..errors import WhrError
@@ -35,28 +37,41 @@ def magic_rcx_script(cells: list) -> str:
 
 
 def rc_extract(cells: list, mag_dir: Path, work: Path) -> dict:
-    """Copy <cell>.mag from mag_dir into work/, run one Magic batch, return {cell: netlist}."""
+    """Copy <cell>.mag from mag_dir, extract each cell in a Magic process of its own (in
+    parallel, one per core), return {cell: netlist} (work/rcx/<cell>.spice).  One process a
+    cell, because extresist numbers a net's tap nodes (VPWR.t7 ...) differently depending
+    on what the session extracted before: a cell's netlist, and so its Liberty, must not
+    depend on which other cells are in the library."""
     work.mkdir(parents=True, exist_ok=True)
     for name, _ in cells:
-        src = mag_dir / f"{name}.mag"
-        if not src.exists():
-            raise WhrError(f"{src}: missing (run `python -m whr.signoff <template>` first)")
-        shutil.copyfile(src, work / f"{name}.mag")
-    for d in ("ext", "rcx"):
+        if not (mag_dir / f"{name}.mag").exists():
+            raise WhrError(f"{mag_dir / (name + '.mag')}: missing (run `python -m whr.signoff <template>` first)")
+    for d in ("ext", "rcx", "one"):
         shutil.rmtree(work / d, ignore_errors=True)
-    script = work / "rcx.tcl"
-    script.write_text(magic_rcx_script(cells))
-    log = magic(script, work, work / "rcx.log")
+    (work / "rcx").mkdir()
+    workers = max(1, min(len(cells), len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity")
+                         else os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(lambda c: _extract_one(c, mag_dir, work), cells))
+
+
+def _extract_one(cell: tuple, mag_dir: Path, work: Path) -> tuple:
+    name, _ = cell
+    d = work / "one" / name
+    d.mkdir(parents=True)
+    shutil.copyfile(mag_dir / f"{name}.mag", d / f"{name}.mag")
+    script = d / "rcx.tcl"
+    script.write_text(magic_rcx_script([cell]))
+    log = magic(script, d, d / "rcx.log")
     if "MAGIC_DONE" not in log:
-        raise WhrError(f"magic: RC extraction did not finish (log {work / 'rcx.log'})")
-    out = {}
-    for name, _ in cells:
-        p = work / "rcx" / f"{name}.spice"
-        if not p.exists() or f".subckt {name}" not in p.read_text().lower().replace(".SUBCKT", ".subckt"):
-            raise WhrError(f"{p}: Magic wrote no netlist for {name} (log {work / 'rcx.log'})")
-        canonical(p)
-        out[name] = p
-    return out
+        raise WhrError(f"magic: RC extraction of {name} did not finish (log {d / 'rcx.log'})")
+    src = d / "rcx" / f"{name}.spice"
+    if not src.exists() or f".subckt {name}" not in src.read_text().lower():
+        raise WhrError(f"{src}: Magic wrote no netlist for {name} (log {d / 'rcx.log'})")
+    p = work / "rcx" / f"{name}.spice"
+    shutil.copyfile(src, p)
+    canonical(p)
+    return name, p
 
 
 def canonical(netlist: Path) -> None:

@@ -2,7 +2,7 @@
 
     python -m whr.char <template> [cell ...] [--multibit=first|full|check]
 
-1. one Magic run: R+C extraction of every cell (copies of build/<t>/signoff/mag/*.mag)
+1. R+C extraction of every cell, one Magic process a cell (copies of build/<t>/signoff/mag/*.mag)
    -> build/<t>/char/rcx/<cell>.spice;
 2. a process pool (os.cpu_count() workers) runs one ngspice bench per cell and corner
    (functional check, tie check, leakage, timing/power grid), the well-tie DC check of tap

@@ -190,7 +190,7 @@ committed Liberty; the rest of the file must equal the regenerated one byte for 
 ## Characterisation (issue 10)
 
 `python -m whr.char <t>` (`make char-<t>`) extracts every signed-off cell with R and C
-(one Magic run), checks it at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist
+(one Magic process a cell: extresist numbers nodes by session history), checks it at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist
 (every input vector; latches transparent, hold and both edges; tie HI/LO within 2% under
 1 uA; tap wells tied) and writes `lib/<t>/whr_<t>__<corner>.lib` (NLDM 6x6, 50% delay,
 20-80% slew, the kit's power convention, stated in the file header), byte-identical run to
@@ -203,13 +203,15 @@ operating points with Q held at its level (the current that takes must be a leak
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
 
-## Status (end of the second session)
+## Status (end of the third session)
 
-Done: issues 2, 3, 5, most of 6, 9, 10; whr__tmr_1 and whr__dmr_1 (modular cells) sign
-off on hd272 and hs333 with Liberty and datasheets; `make block` passes on hs333 with
-every cell of the library (tmr and dmr placed clear of the VDD straps).  Open:
-whr__hdlat_1 and the 4-bit latches (sources in `cells/wip/`: the hardened latch's
-modules route, its joins do not converge yet); `make block` on hd272 stops in detailed
+Done: issues 2, 3, 5, 6, 7 (pending the block), 9 and 10 as far as the cells go;
+whr__tmr_1 and whr__dmr_1 (modular cells) and the multi-bit latches whr__mbl4_shared /
+whr__mbl4_slit sign off on hd272 and hs333 with Liberty and datasheets; `whr audit --wells`
+counts 4 / 1 nwell islands and catches a bridged slit.  Open: whr__hdlat_1 (source in
+`cells/wip/`: the router's PathFinder routes neither a C-element nor a D-latch module, see
+the notes there); `make block` with the multi-bit latches (the netlist uses both well
+options; the flow was last run before they existed); `make block` on hd272 stops in detailed
 routing (maj3_1's pin C has no free met1 access point under the cell's own met1).
 
 ## CI stage times
