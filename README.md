@@ -227,3 +227,8 @@ upper bounds): `taskset -c 0,1 bash .ci/run` (2 cores) and `taskset -c 2-7` (6 c
 | pytest: hs333 characterisation fixture | 664 s | 230 s |
 | pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck) | ~170 s | ~170 s |
 | whole `.ci/run` | 1596 s (26.6 min) | 728 s (12.1 min) |
+
+Session 3 (with whr__mbl4_shared / whr__mbl4_slit, measured on 8 cores, not re-measured on
+2): `make test` 927 s (signoff-hd272 30 s; hd272 characterisation fixture 341 s, hs333 261 s,
+of which the multi-bit latches' check-mode jobs are ~20 s each; the rest as above).  The
+2-core CI time is expected near 35 min (the table above plus the two new cells).
