@@ -320,7 +320,7 @@ class Router:
         """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
         then seeded shuffles) until one converges.  Deterministic."""
         if self.modules and len(self.modules) > 1:
-            return self._route_modules(restarts)
+            return self._route_modules(restarts, max_routes)
         by_net = {}
         for term in self.terms:
             by_net.setdefault(term.net, []).append(term)
@@ -360,6 +360,8 @@ class Router:
     # ------------------------------------------------------------ modules --
     MODULE_MARGIN = 1       # sites a module's wires may stray past its outer S/D columns
     MODULE_ITERS = 150      # PathFinder rounds per phase (a round of a module cell is cheap)
+    STALL = 40              # PathFinder rounds without fewer contested nodes before giving up
+    MODULE_TRIES = 24       # greedy orders per module (a C-element routes in a few of them)
 
     def _module_of(self, term):
         row = term.cands[0][2] // 100
@@ -373,7 +375,7 @@ class Router:
                 best = (d, name)
         return best[1]
 
-    def _route_modules(self, restarts):
+    def _route_modules(self, restarts, max_routes):
         """Two phases, as a designer routes a cell built of sub-blocks.  First every net
         inside each module (a latch, the voter, ...), as one piece per module, its wires
         kept to the module's columns and on met1 where they can (COSTS 'local'); all
@@ -416,17 +418,24 @@ class Router:
             order = list(local)
             if attempt:
                 rng.shuffle(order)
-            self.shapes = {layer: d.copy() for layer, d in base.items()}
-            for ts in self.by_net.values():
-                for term in ts:
-                    term.chosen = None
-            try:
-                self._pathfinder(order, self.by_net, iters=self.MODULE_ITERS)
+            self._reset(base)
+            try:        # the modules' pieces: PathFinder, else greedy rip-up as a flat cell
+                try:
+                    self._pathfinder(order, self.by_net, iters=self.MODULE_ITERS)
+                except WhrError:
+                    self._reset(base)
+                    self._greedy_modules(order, max_routes, restarts, rng)
             except WhrError as e:
                 err = WhrError(f"{e} (inside the modules)")
                 continue
+            snap = self._snapshot()
             try:    # from there, all together: each round a module's pieces, then the joins
                 self._pathfinder(order + jorder, self.by_net, keep=True, iters=self.MODULE_ITERS)
+                break
+            except WhrError as e:
+                err = WhrError(f"{e} (joining the modules)")
+            try:    # else the joins greedily over the pieces; a ripped piece takes its join
+                self._greedy_joins(snap, jorder, max_routes * len(self.modules), rng)
                 break
             except WhrError as e:
                 err = WhrError(f"{e} (joining the modules)")
@@ -434,6 +443,59 @@ class Router:
             raise err
         self._draw()
         return self.by_net
+
+    def _greedy_modules(self, order, max_routes, restarts, rng):
+        """Greedy rip-up module by module, each as a flat cell of its own (its wires stay
+        in its columns and rows), restarted from shuffled orders until it routes."""
+        self.mcons, self.vias = Store(), self._base_vias.copy()
+        self.paths, self.edges = {}, {}
+        for name, _ in self.modules:
+            pieces = [v for v in order if v.split("@", 1)[1] == name]
+            snap = self._snapshot()
+            for attempt in range(self.MODULE_TRIES):
+                try:
+                    self._negotiate(list(pieces), self.by_net, 2 * max_routes, keep=True)
+                    break
+                except WhrError as e:
+                    err = e
+                self._restore(snap)
+                rng.shuffle(pieces)
+            else:
+                raise err
+
+    def _greedy_joins(self, snap, jorder, max_routes, rng):
+        order = list(jorder)
+        for attempt in range(self.MODULE_TRIES):
+            self._restore(snap)
+            try:
+                self._negotiate(list(order), self.by_net, max_routes, keep=True)
+                return
+            except WhrError as e:
+                err = e
+            rng.shuffle(order)
+        raise err
+
+    def _reset(self, base):
+        self.shapes = {layer: d.copy() for layer, d in base.items()}
+        for ts in self.by_net.values():
+            for term in ts:
+                term.chosen = None
+
+    def _snapshot(self):
+        return ({layer: d.copy() for layer, d in self.shapes.items()}, self.mcons.copy(),
+                self.vias.copy(), {n: list(p) for n, p in self.paths.items()},
+                {n: list(e) for n, e in self.edges.items()},
+                {id(t): t.chosen for ts in self.by_net.values() for t in ts})
+
+    def _restore(self, snap):
+        shapes, mcons, vias, paths, edges, chosen = snap
+        self.shapes = {layer: d.copy() for layer, d in shapes.items()}
+        self.mcons, self.vias = mcons.copy(), vias.copy()
+        self.paths = {n: list(p) for n, p in paths.items()}
+        self.edges = {n: list(e) for n, e in edges.items()}
+        for ts in self.by_net.values():
+            for t in ts:
+                t.chosen = chosen[id(t)]
 
     def _pathfinder(self, order, by_net, iters: int = 60, keep: bool = False):
         """Negotiated congestion (PathFinder): every round reroutes every net; a net may
@@ -444,6 +506,7 @@ class Router:
             self.paths, self.edges = {}, {}
         self.history, self.ripcount = {}, {}
         self.pf = True
+        best = None
         for it in range(iters):
             self.pres = self.half * (self.PRES_GROWTH ** it)
             for net in order:
@@ -453,10 +516,14 @@ class Router:
             if not bad:
                 self.pf = False
                 return
+            if best is None or len(bad) < best[0]:
+                best = (len(bad), it)
+            elif it - best[1] >= self.STALL:       # no better for STALL rounds: give up early
+                break
             for node in bad:
                 self.history[node] = self.history.get(node, 0) + 1
         self.pf = False
-        raise WhrError(f"{self.c.name}: router did not converge in {iters} rounds "
+        raise WhrError(f"{self.c.name}: router did not converge in {it + 1} rounds "
                        f"({len(bad)} contested nodes); place devices differently")
 
     def _unroute(self, net):
@@ -496,27 +563,36 @@ class Router:
                         bad.add(t.chosen[1:])
         return bad
 
-    def _negotiate(self, queue, by_net, max_routes):
+    def _negotiate(self, queue, by_net, max_routes, keep: bool = False):
         """A net may route through other nets' wires at a price that grows with each
-        time they were ripped; the nets it crosses are ripped up and queued again."""
-        self.mcons, self.vias = Store(), self._base_vias.copy()
-        self.history, self.paths, self.ripcount = {}, {}, {}
-        routed = set()
+        time they were ripped; the nets it crosses are ripped up and queued again.
+        keep: over an earlier phase's wires (a modular cell's pieces, for its joins)."""
+        if not keep:
+            self.mcons, self.vias = Store(), self._base_vias.copy()
+            self.paths = {}
+        self.history, self.ripcount = {}, {}
+        joins = {n for n in by_net if by_net[n] and by_net[n][0].tree}
         count = 0
         while queue:
             net = queue.pop(0)
+            if net in joins and any(t.cands in queue for t in by_net[net]):
+                queue.append(net)       # a join waits for its pieces
             count += 1
             if count > max_routes:
                 raise WhrError(f"{self.c.name}: router gave up after {max_routes} net routes "
                                f"(still open: {', '.join(sorted(set(queue) | {net}))}); place devices differently")
+            if net in joins and net in queue:
+                continue
             self.penalty = 60 * self.half
             ripped = self._route_net(net, by_net[net])
-            routed.add(net)
             for r_ in sorted(x for x in ripped if not isinstance(x, tuple)):
                 self._rip(r_)
-                routed.discard(r_)
                 if r_ not in queue:
                     queue.append(r_)
+                j = _real(r_)       # a piece ripped from under its join takes the join along
+                if j != r_ and j in joins and j not in queue and self.paths.get(j):
+                    self._rip(j)
+                    queue.append(j)
 
     def _rip(self, net):
         self.ripcount[net] = self.ripcount.get(net, 0) + 1
@@ -526,6 +602,7 @@ class Router:
             self.shapes[layer].clear(net)
         self.mcons.clear(net)
         self.vias.clear(net)
+        getattr(self, "edges", {}).pop(net, None)
         for t in self.by_net[net]:
             if t.chosen:
                 self.history[t.chosen[1:]] = self.history.get(t.chosen[1:], 0) + 1

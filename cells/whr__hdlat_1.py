@@ -13,12 +13,14 @@ Tables IV and V can be stated):
   MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
 Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
 
-Placement, and why (this attempt): routed as a modular cell (groups DL, DICE, C, see
-whr.autoroute), the D latch at the left of row 0 above the C-element at the left of row 1,
-the DICE (columns A, B in row 0, C, D in row 1, with its write devices and D inverter)
-beside them, so every join (D, GATE, n1, n3, n5) is short.  This gives up distance on the
-paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6), which join the C-element
-to the D latch: a row apart instead of the far corners.  It does not route yet.
+Placement, and why: a modular cell (groups DL, DICE, C; see whr.autoroute): the D latch
+at the left of row 0 above the C-element at the left of row 1, the DICE (columns A, B in
+row 0, C, D in row 1, with its write devices and D inverter) beside them, so every join
+(D, GATE, n1, n3, n5) is short.  Each module starts on the column parity it routes on
+(ALIGN: the router's two poly-contact levels alternate by column).  This gives up
+distance on the paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6), which
+join the C-element to the D latch: a row apart instead of the far corners (whr audit
+--pairs reports the distances); the DICE pairs keep their columns apart as in whr__dice_1.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains
@@ -28,6 +30,7 @@ FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
 KIT = "dlxtp_1"
 GAP = 1      # empty columns after each island: routing room
+ALIGN = {"DL": 1, "C": 0, "DICE": 0}   # first-column parity of each module
 
 ROW0 = [
     Island(n="GN MNC:GATE VGND", p="GN MPC:GATE VPWR", group="DL"),                          # clock inverter
@@ -51,4 +54,5 @@ ROW1 = [
 
 def build(t, name="whr__hdlat_1"):
     return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
-                        default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1])
+                        default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1],
+                        wells={"align": ALIGN})
