@@ -18,7 +18,7 @@ from whr.char import bench, resim
 from whr.char.bench import CellSpec
 from whr.char.corners import CORNERS
 from whr.char.extract import subckt_ports
-from whr.char.liberty import read_liberty, table_of, without_cells, write_liberty
+from whr.char.liberty import read_liberty, table_of, with_cells_of, without_cells, write_liberty
 from whr.char.run import LIBERTY_KINDS, characterise
 
 T = "hd272"
@@ -53,10 +53,16 @@ def multibit(char) -> list:
     return sorted(n for n, r in char["cells"].items() if r["kind"] == "mlatch")
 
 
+def checked(char) -> list:
+    """The cells whose tables the check mode does not rewrite (the multi-bit latches and
+    the latches of more than CHECK_DEVICES devices): checked against lib/<t>/."""
+    return sorted(n for n, r in char["cells"].items() if r["tables"] == "committed")
+
+
 def _lib_of(char, name, corner):
     """The Liberty an arc of `name` is checked against: the regenerated one, or for a
     multi-bit latch the committed one (its tables come from `make char-<t>`)."""
-    return (ROOT / "lib" / T / _libs(char)[corner].name) if name in multibit(char) else _libs(char)[corner]
+    return (ROOT / "lib" / T / _libs(char)[corner].name) if name in checked(char) else _libs(char)[corner]
 
 
 def _libs(rep):
@@ -111,7 +117,7 @@ def test_liberty_contents(char):
             assert lib.attrs[attr] == want, attr
         assert "rise_power = E(output rise) - 1/2 C V^2" in text          # method stated
         cells = {g.args[0]: g for g in lib.find("cell")}
-        want = {n for n, r in char["cells"].items() if r["kind"] in LIBERTY_KINDS}
+        want = {n for n, r in char["cells"].items() if r["kind"] in LIBERTY_KINDS and r["tables"] == "written"}
         assert set(cells) == want
         for name, g in cells.items():
             w = library.build(name, __import__("whr").Template.load(ROOT / "templates" / f"{T}.yaml"))
@@ -141,9 +147,8 @@ def test_latch_liberty_has_setup_hold_and_both_arcs(char):
     latches = [n for n, r in char["cells"].items() if r["kind"] == "latch"]
     if not latches:
         pytest.skip("no latch signed off yet")
-    lib = read_liberty(_libs(char)["tt_025C_1v80"])
-    for name in latches:
-        cell = lib.find("cell", name)[0]
+    for name in latches:        # the checked latches' groups: the committed Liberty
+        cell = read_liberty(_lib_of(char, name, "tt_025C_1v80")).find("cell", name)[0]
         assert cell.find("latch")
         d = cell.find("pin", "D")[0]
         types = sorted(t.attrs["timing_type"] for t in d.find("timing"))
@@ -267,7 +272,11 @@ def test_committed_liberty_equals_the_regenerated(char):
             body = text[text.index(f'cell ("{n}")'):]
             body = body[:body.index('\n    cell (') if '\n    cell (' in body else len(body)]
             assert body.count("latch (") == 4 and 'data_in : "D3"' in body, n
-        assert without_cells(text, mb) == path.read_text(), f"{committed} is stale (run make char-{T})"
+        ck = checked(char)
+        assert set(mb) < set(ck) and {"whr__hdlat_1", "whr__tmr_1"} <= set(ck), ck
+        for n in ck:        # their tables: make char-<t>; here their function and one arc
+            assert all(char["cells"][n]["corners"][cn]["resim"]["ok"] for cn in CORNERS), n
+        assert without_cells(text, ck) == path.read_text(), f"{committed} is stale (run make char-{T})"
 
 
 def test_opensta_reads_the_committed_liberty_with_the_multibit_latches():
@@ -489,3 +498,14 @@ def test_functional_failure_means_exit_1_and_no_liberty(char, monkeypatch, capsy
     monkeypatch.setattr(run, "characterise", lambda *a, **k: rep)
     assert run.main([T]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_check_mode_keeps_the_multibit_tables_of_the_committed_liberty():
+    """whr.char --multibit=check rewrites lib/<t>/ with the multi-bit latches' groups carried
+    over: taking them out and putting them back gives the committed bytes."""
+    mb = ["whr__dmr_1", "whr__hdlat_1", "whr__mbl4_shared", "whr__mbl4_slit", "whr__tmr_1"]
+    for c in CORNERS:
+        text = (ROOT / "lib" / T / f"whr_{T}__{c}.lib").read_text()
+        bare = without_cells(text, mb)
+        assert not any(f'cell ("{n}")' in bare for n in mb) and 'cell ("whr__dlat_1")' in bare
+        assert with_cells_of(bare, text, mb) == text

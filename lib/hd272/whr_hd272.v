@@ -241,6 +241,37 @@ endmodule
 `endcelldefine
 
 `celldefine
+module whr__hdlat_1 (
+    Q,
+    D,
+    GATE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input D;
+    input GATE;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    reg IQ;
+    reg notifier;
+    always @* if (GATE) IQ = D;
+    assign Q = IQ;
+    specify
+        (D => Q) = (0.0, 0.0);
+        (posedge GATE => (Q +: D)) = (0.0, 0.0);
+        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
+        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module whr__inv_1 (
     Y,
     A

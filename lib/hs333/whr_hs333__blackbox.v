@@ -102,6 +102,17 @@ module whr__fill_4 (VPWR, VGND, VPB, VNB);
 endmodule
 
 (* blackbox *)
+module whr__hdlat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
+    output Q;
+    input D;
+    input GATE;
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+endmodule
+
+(* blackbox *)
 module whr__inv_1 (Y, A, VPWR, VGND, VPB, VNB);
     output Y;
     input A;

@@ -97,8 +97,19 @@ def section(tname: str) -> str:
         if not any({"DMR": "whr__dmr_1", "TMR": "whr__tmr_1", "proposed (hdlat)": "whr__hdlat_1"}.get(key) == r[0] for r in rows):
             pt = PAPER[key]
             out.append(f"| (paper only) {key} | - | - | - | {pt[0] / pd[0]:.2f} | {pt[1] / pd[1]:.2f} |")
-    out += ["", "Missing rows: a latch whose layout does not yet route (see the issue notes) has no",
-            "model, no Liberty and no row here.", END]
+    by = {r[0]: r for r in rows}
+    if "whr__hdlat_1" in by and "whr__dice_1" in by and by["whr__hdlat_1"][4] and by["whr__dice_1"][4]:
+        h, d = by["whr__hdlat_1"], by["whr__dice_1"]
+        dq = lambda r: max(r[4]["cell_rise_ns"], r[4]["cell_fall_ns"])
+        out += ["", f"Reading: the paper's hardened latch costs {PAPER['proposed (hdlat)'][0] / pd[0]:.2f}x a DICE in "
+                f"transistors and {PAPER['proposed (hdlat)'][1] / pd[1]:.2f}x in delay; ours costs "
+                f"{h[1] / d[1]:.2f}x our DICE in transistors",
+                f"({h[1]} against the paper's {PAPER['proposed (hdlat)'][0]}: its Fig. 2 is not in our copy; our devices "
+                "are listed in the",
+                f"CDL header) and {dq(h) / dq(d):.2f}x in D->Q: D -> D latch -> C-element -> output inverter "
+                "is two stages",
+                "longer than the DICE's path, on 1x routed devices (0.42 / 0.63 um fingers)."]
+    out += ["", "A latch of cells/ without a Liberty (not yet characterised) has no row here.", END]
     return "\n".join(out) + "\n"
 
 

@@ -84,6 +84,7 @@ class CellSpec:
     loaded: list = field(default_factory=list)
     view_of: str = ""
     resim_only: bool = False   # check mode: only the re-simulation point of this view
+    check_only: bool = False   # check mode: the functional check only (tables committed)
 
     def exprs(self) -> dict:
         if self.kind == "celem":

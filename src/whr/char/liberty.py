@@ -47,7 +47,7 @@ def _table(name: str, template: str, slews: list, loads: list, rows: list, ind: 
              f"{ind}    index_2({_index(loads)});"] + _values(rows, ind + "    ") + [f"{ind}}}"])
 
 
-def header_comment(tname: str, corner: Corner, n: int) -> list:
+def header_comment(tname: str, corner: Corner) -> list:
     return [
         "/*",
         f" * whr_{tname}__{corner.name}: Liberty (NLDM) of the whr {tname} cells, written by",
@@ -89,7 +89,7 @@ def header_comment(tname: str, corner: Corner, n: int) -> list:
         " * Area: cell width x row height (um2).",
         f" * Checked before writing: function at every input vector (outputs within {FUNC_TOL:.0%} of VDD),",
         f" *   tie outputs within {TIE_TOL:.0%} of VDD at {TIE_LOAD * 1e6:g} uA, every table point settled within",
-        f" *   {SETTLE_TOL:.0%} of VDD before the next edge.  {n} cells.",
+        f" *   {SETTLE_TOL:.0%} of VDD before the next edge.",
         " */",
     ]
 
@@ -99,7 +99,7 @@ def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: 
     BenchResult at this corner.  Returns the text (also written atomically to path)."""
     lib = f"whr_{tname}__{corner.name}"
     v = fmt(corner.vdd, 4)
-    L = header_comment(tname, corner, len(specs)) + [
+    L = header_comment(tname, corner) + [
         f"library (\"{lib}\") {{",
         "    technology (\"cmos\");",
         "    delay_model : \"table_lookup\";",
@@ -206,23 +206,64 @@ def _blocks(lines: list, indent: str) -> list:
     return out
 
 
+def _split_cells(text: str, names):
+    """(lines outside the cell groups of `names`, [group lines with the blank line before])."""
+    out, groups, cur, depth = [], [], None, 0
+    for ln in text.split("\n"):
+        if cur is None and any(ln.strip() == f'cell ("{n}") {{' for n in names):
+            cur, depth = [], 0
+            if out and out[-1] == "":
+                cur.append(out.pop())
+        if cur is not None:
+            cur.append(ln)
+            depth += ln.count("{") - ln.count("}")
+            if depth == 0:
+                groups.append(cur)
+                cur = None
+            continue
+        out.append(ln)
+    return out, groups
+
+
 def without_cells(text: str, names) -> str:
     """Liberty text with the cell groups of `names` (and the blank line before each) removed:
     the check-mode characterisation leaves the multi-bit latches out of the file it writes,
     so the committed file is compared with it without them."""
-    lines, out, skip, depth = text.split("\n"), [], False, 0
-    for ln in lines:
-        if not skip and any(ln.strip() == f'cell ("{n}") {{' for n in names):
-            skip, depth = True, 0
-            if out and out[-1] == "":
-                out.pop()
-        if skip:
-            depth += ln.count("{") - ln.count("}")
-            if depth == 0:
-                skip = False
-            continue
-        out.append(ln)
-    return "\n".join(out)
+    return "\n".join(_split_cells(text, names)[0])
+
+
+def with_cells_of(text: str, donor: str, names) -> str:
+    """`text` with the cell groups of `names` taken from `donor`, each put where it stands in
+    `donor` (after the group before it, else before the library's closing brace): check mode
+    keeps the committed tables of the cells it only checks."""
+    groups = _split_cells(donor, names)[1]
+    order = re.findall(r'^    cell \("([^"]+)"\) \{$', donor, re.M)
+    lines = text.rstrip("\n").split("\n")
+    assert lines[-1] == "}", "a Liberty file ends with the library's closing brace"
+    for g in groups:
+        name = re.search(r'cell \("([^"]+)"\)', "\n".join(g))[1]
+        at = len(lines) - 1
+        for prev in reversed(order[:order.index(name)]):
+            end = _group_end(lines, prev)
+            if end is not None:
+                at = end + 1
+                break
+        lines[at:at] = g
+    return "\n".join(lines) + "\n"
+
+
+def _group_end(lines: list, name: str):
+    """Index of the closing line of cell group `name` in lines, None if absent."""
+    head = f'    cell ("{name}") {{'
+    if head not in lines:
+        return None
+    i = lines.index(head)
+    depth = 0
+    for k in range(i, len(lines)):
+        depth += lines[k].count("{") - lines[k].count("}")
+        if depth == 0:
+            return k
+    return None
 
 
 def _bit(pin: str) -> int:

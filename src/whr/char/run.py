@@ -33,7 +33,7 @@ from . import bench, resim
 from .bench import Arc, CellSpec
 from .corners import CORNERS
 from .extract import rc_extract, subckt_ports
-from .liberty import atomic_write, bilinear, write_liberty
+from .liberty import atomic_write, bilinear, with_cells_of, write_liberty
 
 ROOT = Path(__file__).resolve().parents[3]
 KINDS = ("comb", "tie", "tap", "fill", "latch", "celem", "mlatch")
@@ -72,11 +72,26 @@ def cell_spec(name: str, t: Template) -> CellSpec:
                     drive=drive_of(name), area=area, devices=len(cell.devices))
 
 
+# Check mode (the CI fixtures): a latch of more devices than this is checked, not
+# re-characterised: its post-layout function at every corner and one arc re-simulated
+# against the committed tables (written by make char-<t>).  The redundant latches' setup /
+# hold bisections and 6x6 grids on 32-52-transistor R+C netlists are ~80 % of the
+# library's ngspice time; the CI has 60 minutes on two cores.
+CHECK_DEVICES = 24
+
+
 def _check_views(specs: list) -> list:
     """Check mode: each multi-bit latch's bit views become one whole-cell spec (KIND
-    'mlatch', functional check of every bit) and bit 0's view, kept for one re-simulated arc."""
+    'mlatch', functional check of every bit) and bit 0's view, kept for one re-simulated arc;
+    a latch of more than CHECK_DEVICES devices becomes its functional check and a copy kept
+    for one re-simulated arc."""
     out, seen = [], set()
     for s in specs:
+        if not s.view_of and s.kind == "latch" and s.devices > CHECK_DEVICES:
+            out.append(replace(s, check_only=True))
+            out.append(replace(s, name=f"{s.name}.arc", subckt=s.subckt or s.name, view_of=s.name,
+                               resim_only=True))
+            continue
         if not s.view_of:
             out.append(s)
             continue
@@ -215,7 +230,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             resim_arc[s.name] = all_arcs[0]
             offgrid[s.name] = resim.offgrid(*axes[s.name])
         chunks = [all_arcs[k:k + per_job] for k in range(0, len(all_arcs), per_job)] or [[]]
-        if s.kind == "mlatch" or s.resim_only:       # check mode (see characterise)
+        if s.kind == "mlatch" or s.resim_only or s.check_only:      # check mode (see characterise)
             for c in CORNERS.values():
                 extra = [("resim", all_arcs[0], *offgrid[s.name])] if s.resim_only else []
                 jobs.append(((s.name, c.name, "part0"), _job_bench,
@@ -266,7 +281,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     for s in specs:
         if s.resim_only:
             continue            # reported with its cell, after the Liberty
-        r = rep["cells"][s.name] = {"kind": s.kind, "corners": {}}
+        r = rep["cells"][s.name] = {"kind": s.kind, "corners": {},
+                                    "tables": "committed" if s.kind == "mlatch" or s.check_only else "written"}
         for c in CORNERS.values():
             e = r["corners"][c.name] = {}
             if s.kind == "fill":
@@ -286,7 +302,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 if b.failed and b.func["ok"]:
                     raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: {b.failed[0]} "
                                    f"({len(b.failed)} failures; see the ngspice.log files)")
-                if b.func["ok"] and s.name in resim_arc:
+                if b.func["ok"] and s.name in resim_arc and not s.check_only:
                     g = b.grid[resim_arc[s.name].key]
                     e["arc"] = g["arc"].key
                     e["delay_ns@0.05ns,5fF"] = {
@@ -296,6 +312,10 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             if s.kind == "mlatch":
                 e["func"] += (f"; tables by bit from `make char-{tname}` (check mode: functional "
                               f"check here, one arc re-simulated against {committed[c.name].name})")
+            elif s.check_only:
+                e["func"] += (f"; tables from `make char-{tname}` (check mode: {s.devices} devices > "
+                              f"{CHECK_DEVICES}: functional check here, one arc re-simulated against "
+                              f"{committed[c.name].name})")
             elif s.kind not in LIBERTY_KINDS and s.kind not in ("tap", "fill"):
                 e["func"] += f"; KIND '{s.kind}': no Liberty model, left out of the .lib"
             rep["ok"] &= e["ok"]
@@ -304,13 +324,17 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     rep["liberty"] = {}
     if rep["ok"]:
         for c in CORNERS.values():
-            libspecs = [s for s in specs if s.kind in LIBERTY_KINDS and not s.resim_only]
+            libspecs = [s for s in specs if s.kind in LIBERTY_KINDS and not (s.resim_only or s.check_only)]
             res = {s.name: done[(s.name, c.name, "bench")] for s in libspecs}
             path = lib_dir / f"whr_{tname}__{c.name}.lib"
-            write_liberty(path, tname, c, libspecs, res)
+            before = path.read_text() if path.exists() else ""
+            text = write_liberty(path, tname, c, libspecs, res)
+            mb = sorted({s.view_of for s in specs if s.view_of})
+            if multibit == "check" and before:      # keep the multi-bit tables it checks against
+                atomic_write(path, with_cells_of(text, before, mb))
             rep["liberty"][c.name] = str(path)
             for s in specs:
-                if s.name not in resim_arc or s.resim_only:
+                if s.name not in resim_arc or s.resim_only or s.check_only:
                     continue
                 p = done[(s.name, c.name, "bench")].extra.get("resim")
                 sl, ld = offgrid[s.name]

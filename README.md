@@ -62,10 +62,15 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   table (m1.2, m2.2, ct.2, via.2, notches filled), nets negotiated PathFinder-style.
   A cell may be **double height** (`rows=[row0, row1]`, SITE `unithddbl`): row 1 mirrored
   above row 0 sharing VPWR, the two VGND rails joined by a met2 strap (the DICE).
-* **modular chain cells** (tmr, dmr): islands carry a `group` (a latch, the voter).  The
-  router cuts each net into one piece per module, routes every piece inside its module's
-  columns (met1 first), then joins the pieces on met2 and on a met2 channel along the
-  shared VPWR rail of the double-height cell.  Because that channel lies over the rail,
+* **modular chain cells** (tmr, dmr, hdlat, mbl4): islands carry a `group` (a latch, the
+  voter, the C-element).  The router cuts each net into one piece per module, routes every
+  piece inside its module's columns (met1 first), then joins the pieces on met2 and on a
+  met2 channel along the shared VPWR rail of the double-height cell.  Pieces and joins are
+  negotiated PathFinder-style; where that does not converge (a C-element or a D-latch
+  module: whr__hdlat_1), greedy rip-up routes each module as a flat cell of its own, from
+  shuffled net orders, and then the joins over the pieces (a piece ripped from under its
+  join takes the join along).  whr__hdlat_1 takes ~5 CPU-minutes to route on hd272 (the
+  model is cached under build/<t>/models/).  Because that channel lies over the rail,
   a PDN via stack there would short it: `block/flow.py` places such cells FIRM between
   the VDD met4 straps before the power grid is built.
 
@@ -186,6 +191,14 @@ ngspice-minutes a corner) and gives every bit bit 0's tables (one `latch` group 
 `--multibit=full` does every bit.  The CI fixtures run `multibit="check"`: every bit's
 post-layout function in one transient at tt and ss, and one arc re-simulated against the
 committed Liberty; the rest of the file must equal the regenerated one byte for byte.
+The same check mode applies to every latch of more than 24 devices
+(`whr.char.run.CHECK_DEVICES`: whr__dmr_1, whr__tmr_1, whr__hdlat_1): their setup/hold
+bisections and 6x6 grids on 32-44-transistor R+C netlists were ~80 % of the library's
+ngspice time, which does not fit the CI's 60 minutes on two cores.  Their tables are
+written by `make char-<t>`; CI checks their post-layout function at tt and ss and
+re-simulates one arc against the committed tables (within 10 %, the Liberty-delay damage
+is caught there).  `python -m whr.char <t> --multibit=check` rewrites `lib/<t>/` keeping
+those cells' committed groups in place.
 
 ## Characterisation (issue 10)
 
@@ -203,16 +216,14 @@ operating points with Q held at its level (the current that takes must be a leak
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
 
-## Status (end of the third session)
+## Status (session 4)
 
-Done: issues 2, 3, 5, 6, 7 (pending the block), 9 and 10 as far as the cells go;
-whr__tmr_1 and whr__dmr_1 (modular cells) and the multi-bit latches whr__mbl4_shared /
-whr__mbl4_slit sign off on hd272 and hs333 with Liberty and datasheets; `whr audit --wells`
-counts 4 / 1 nwell islands and catches a bridged slit.  Open: whr__hdlat_1 (source in
-`cells/wip/`: the router's PathFinder routes neither a C-element nor a D-latch module, see
-the notes there); `make block` with the multi-bit latches (the netlist uses both well
-options; the flow was last run before they existed); `make block` on hd272 stops in detailed
-routing (maj3_1's pin C has no free met1 access point under the cell's own met1).
+Done: issues 2, 3, 5, 6, 7, 10; issue 4: all six latches (dlat, dice, dmr, tmr, cel3 and
+the paper's hardened latch whr__hdlat_1) sign off on hd272 and hs333 (DRC 0 in Magic and
+KLayout, LVS match with device names kept), have Liberty at tt and ss, datasheets and rows
+in `lib/hd272/latches.md`; whr__hdlat_1 routes with the modular router's greedy fallback.
+`whr audit hs333 --pairs` keeps every hdlat pair and triple at least as far apart as on
+hd272.  Issue 8 (`make block`) and the block in CI (issue 9): see block/README.md.
 
 ## CI stage times
 

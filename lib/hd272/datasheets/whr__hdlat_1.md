@@ -1,0 +1,164 @@
+# whr__hdlat_1
+
+Template **hd272**, kind **latch**, LEF class `CORE`.
+
+## Function
+
+- `Q = IQ` (Liberty syntax)
+- latch: `IQ` follows `D` while `GATE` is true, holds otherwise
+
+## Pins
+
+| pin | direction | use | layer |
+|---|---|---|---|
+| VGND | inout | ground | met1 |
+| VPWR | inout | power | met1 |
+| VPB | inout | power | nwell |
+| VNB | inout | ground | pwell |
+| VGND | inout | ground | met1 |
+| VNB | inout | ground | pwell |
+| D | input | signal | li1 |
+| GATE | input | signal | li1 |
+| Q | output | signal | li1 |
+
+## Area
+
+13.80 um x 5.44 um = **75.0720 um2** (30 sites).
+Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 5.000).
+
+## Transistors
+
+Built model: 40 device(s), 40 finger(s); hand CDL: 40 transistor(s); kit dlxtp_1: 18.
+
+Built model (layout):
+
+| name | kind | model | W per finger (um) | L (um) | nf | W total (um) |
+|---|---|---|---|---|---|---|
+| MNC | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MPC | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MT5N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT6N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT5P | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MT6P | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| N6 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P6 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| P5 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| N1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MND | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MPD | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MT1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| N7 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N8 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N9 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P7b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| P8b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| P9b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| NQ | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N7b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N8b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N9b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| PQ | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| P7 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| P8 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| P9 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MNI | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MPI | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| N3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MT2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+
+Hand schematic (`cells/whr__hdlat_1.cdl`):
+
+| name | d | g | s | b | model | W (um) | L (um) |
+|---|---|---|---|---|---|---|---|
+| XMNC | GN | GATE | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMPC | GN | GATE | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMND | DB | D | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMPD | DB | D | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMT5N | n5 | GATE | D | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT5P | n5 | GN | D | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XN5 | n6 | n5 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XP5 | n6 | n5 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XN6 | f6 | n6 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XP6 | f6 | n6 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMT6N | n5 | GN | f6 | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT6P | n5 | GATE | f6 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP1 | n1 | n4 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP2 | n2 | n1 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP3 | n3 | n2 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP4 | n4 | n3 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XN1 | n1 | n2 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN2 | n2 | n3 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN3 | n3 | n4 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN4 | n4 | n1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT1 | n1 | GATE | D | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT2 | n2 | GATE | DB | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT3 | n3 | GATE | D | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMT4 | n4 | GATE | DB | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN7 | s1 | n1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN8 | s2 | n3 | s1 | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN9 | qn | n5 | s2 | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XNQ | qn | Q | z | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN7b | z | n1 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN8b | z | n3 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XN9b | z | n5 | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XP7 | w | n1 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP8 | w | n3 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP9 | w | n5 | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XPQ | qn | Q | w | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP7b | t1 | n1 | w | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP8b | t2 | n3 | t1 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XP9b | qn | n5 | t2 | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+| XMNI | Q | qn | VGND | VNB | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 |
+| XMPI | Q | qn | VPWR | VPB | sky130_fd_pr__pfet_01v8_hvt | 0.63 | 0.15 |
+
+## Sizing choice
+
+> whr__hdlat_1: the hardened latch of Xu Hui and Zeng Yun (a normal D latch and a DICE
+> latch voted by a 3-input Muller C-element), D, GATE -> Q.  40 transistors, double height.
+>
+> Device numbering (the paper's Fig. 2 is not in our copy; this defines it so that its
+> Tables IV and V can be stated):
+>   P1..P4, N1..N4  DICE core on n1..n4 (Pi: gate n(i-1), Ni: gate n(i+1)), written through
+>                   nfet access devices MT1..MT4 (n1 = n3 = D, n2 = n4 = DB = !D from MND/MPD;
+>                   its own inverter keeps the D latch and the DICE apart)
+>   P5/N5           D-latch inverter n5 -> n6;  P6/N6  D-latch loop inverter n6 -> f6,
+>                   passed back to n5 by a transmission gate while GATE = 0
+>   P7/N7, P8/N8, P9/N9   C-element stack devices driven by n1, n3, n5 (P9/N9 next to the
+>                   output node qn); P7b..P9b, N7b..N9b, PQ, NQ the C-element feedback half
+>   MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
+> Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
+>
+> Placement, and why: a modular cell (groups DL, DICE, C; see whr.autoroute): the D latch
+> at the left of row 0 above the C-element at the left of row 1, the DICE (columns A, B in
+> row 0, C, D in row 1, with its write devices and D inverter) beside them, so every join
+> (D, GATE, n1, n3, n5) is short.  Each module starts on the column parity it routes on
+> (ALIGN: the router's two poly-contact levels alternate by column).  This gives up
+> distance on the paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6), which
+> join the C-element to the D latch: a row apart instead of the far corners (whr audit
+> --pairs reports the distances); the DICE pairs keep their columns apart as in whr__dice_1.
+> Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
+
+## Layout
+
+![whr__hdlat_1](whr__hdlat_1.png)
+
+Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black), li1 (blue), mcon (dark blue), met1 (violet).
+
+## Timing and energy at 0.05 ns input slew, 5 fF load (tt, 25 C, 1.80 V)
+
+| arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
+|---|---|---|---|---|---|---|
+| D->Q | whr | 0.6777 | 0.6893 | 0.1765 | 0.1381 | 93.583 |
+| D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
+| GATE->Q | whr | 0.6549 | 0.6809 | 0.1765 | 0.1379 | 86.858 |
+
+Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
