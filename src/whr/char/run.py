@@ -320,6 +320,19 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 e["func"] += f"; KIND '{s.kind}': no Liberty model, left out of the .lib"
             rep["ok"] &= e["ok"]
 
+    def _resim(e, lib, cell, s, c):
+        """Re-simulated arc of spec s at corner c against the tables of `cell` in `lib`."""
+        p = done[(s.name, c.name, "bench")].extra.get("resim")
+        if p is None:
+            raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: the re-simulation point did not settle")
+        sl, ld = offgrid[s.name]
+        record = {"cell": cell, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
+                  "slew": sl, "load": ld, "sim": p}
+        chk = resim.check(lib, record)
+        e["resim"], e["resim_record"] = chk, record
+        e["ok"] &= chk["ok"]
+        rep["ok"] &= chk["ok"]
+
     # ---- Liberty (only when every functional check passed) ---------------------
     rep["liberty"] = {}
     if rep["ok"]:
@@ -336,33 +349,13 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             for s in specs:
                 if s.name not in resim_arc or s.resim_only or s.check_only:
                     continue
-                p = done[(s.name, c.name, "bench")].extra.get("resim")
-                sl, ld = offgrid[s.name]
-                if p is None:
-                    raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: the re-simulation point "
-                                   f"did not settle")
-                record = {"cell": s.subckt or s.name, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
-                          "slew": sl, "load": ld, "sim": p}
-                chk = resim.check(path, record)
-                rep["cells"][s.name]["corners"][c.name]["resim"] = chk
-                rep["cells"][s.name]["corners"][c.name]["resim_record"] = record
-                rep["ok"] &= chk["ok"]
-    # check mode: a multi-bit latch's arc against the committed Liberty (tables by make char-<t>)
+                _resim(rep["cells"][s.name]["corners"][c.name], path, s.subckt or s.name, s, c)
+    # check mode: a checked cell's arc against the committed Liberty (tables by make char-<t>)
     for s in (s for s in specs if s.resim_only):
         for c in CORNERS.values():
-            e = rep["cells"][s.view_of]["corners"][c.name]
-            p = done[(s.name, c.name, "bench")].extra.get("resim")
-            if p is None:
-                raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: the re-simulation point did not settle")
-            sl, ld = offgrid[s.name]
-            record = {"cell": s.view_of, "kind": s.kind, "arc": resim_arc[s.name], "inputs": s.inputs,
-                      "slew": sl, "load": ld, "sim": p}
             if not committed[c.name].exists():
                 raise WhrError(f"{committed[c.name]}: no committed Liberty for {s.view_of} (run make char-{tname})")
-            chk = resim.check(committed[c.name], record)
-            e["resim"], e["resim_record"] = chk, record
-            e["ok"] &= chk["ok"]
-            rep["ok"] &= chk["ok"]
+            _resim(rep["cells"][s.view_of]["corners"][c.name], committed[c.name], s.view_of, s, c)
     rep["wall_s"] = round(time.monotonic() - t0, 1)
     rep["sim_wall_s"] = round(t_sim, 1)
     rep["sim_job_s"] = round(sum(job_s.values()), 1)

@@ -14,6 +14,7 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__fill_1 | 0.46 (hd272) | 1.2512 | 0.48 | 1.5984 | 1.277 | fill_1 | 0.48 | 1.5984 | 1.000 | - | - | - |
 | whr__fill_2 | 0.92 (hd272) | 2.5024 | 0.96 | 3.1968 | 1.277 | fill_2 | 0.96 | 3.1968 | 1.000 | - | - | - |
 | whr__fill_4 | 1.84 (hd272) | 5.0048 | 1.92 | 6.3936 | 1.277 | fill_4 | 1.92 | 6.3936 | 1.000 | - | - | - |
+| whr__hdlat_1 | 13.80 (hd272) | 75.0720 | 14.40 | 95.9040 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.750 | 14.40 | 0.00 | 3.750 |
 | whr__inv_1 | 1.38 (hd272) | 3.7536 | 1.44 | 4.7952 | 1.277 | inv_1 | 1.44 | 4.7952 | 1.000 | - | - | - |
 | whr__inv_4 | 2.76 (hd272) | 7.5072 | 2.88 | 9.5904 | 1.277 | inv_4 | 2.40 | 7.9920 | 1.200 | - | - | - |
 | whr__maj3_1 | 3.68 (hd272) | 10.0096 | 3.84 | 12.7872 | 1.277 | maj3_1 | 3.84 | 12.7872 | 1.000 | 3.84 | 0.00 (no pairs file) | 1.000 |
@@ -23,4 +24,4 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__tmr_1 | 11.50 (hd272) | 62.5600 | 12.00 | 79.9200 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.125 | 12.00 | 0.00 | 3.125 |
 | whr__xor2_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | xor2_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 
-Cells with a kit cell, summed: source 444.1760 um2, hs333 557.8416 um2 (2.475 x kit), compacted 538.6608 um2 (2.390 x kit), kit 225.3744 um2 (a kit cell listed twice counts twice).
+Cells with a kit cell, summed: source 519.2480 um2, hs333 653.7456 um2 (2.605 x kit), compacted 634.5648 um2 (2.529 x kit), kit 250.9488 um2 (a kit cell listed twice counts twice).

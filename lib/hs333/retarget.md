@@ -14,6 +14,7 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | whr__fill_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |
 | whr__fill_2 | 0.92 (hd272) | 0.96 | - | 0 | 0 | empty | - | - |
 | whr__fill_4 | 1.84 (hd272) | 1.92 | - | 0 | 0 | empty | - | - |
+| whr__hdlat_1 | 13.80 (hd272) | 14.40 | - | 0 | 0 | match | 14.40 | 0.00 |
 | whr__inv_1 | 1.38 (hd272) | 1.44 | - | 0 | 0 | match | - | - |
 | whr__inv_4 | 2.76 (hd272) | 2.88 | - | 0 | 0 | match | - | - |
 | whr__maj3_1 | 3.68 (hd272) | 3.84 | - | 0 | 0 | match | 3.84 (no pairs file) | 0.00 |
