@@ -227,7 +227,24 @@ hd272.  Issue 8 (`make block`) and the block in CI (issue 9): see block/README.m
 
 ## CI stage times
 
-Measured on fresh clones (session 2; the machine was shared with other jobs, so these are
+Session 4, measured on a fresh clone of main at 9531af8 (all six latches, the multi-bit
+latches, check-mode characterisation of the latches above 24 devices; the block not yet in
+CI): `taskset -c 0,1 bash .ci/run`.
+
+| stage | 2 cores |
+|---|---|
+| venv + `pip install -e .[test]` | ~15 s |
+| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 73 s / 383 s |
+| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 401 s |
+| pytest: hs333 characterisation fixture | 333 s |
+| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area) | ~345 s |
+| pytest total | 1079 s |
+| whole `.ci/run` | **1490 s (24.8 min)** |
+
+On 8 cores (`make test`, same commit, machine shared with a block run): 702 s of pytest
+after a cached sign-off; 12.2 min wall in all.
+
+Earlier (session 2), measured on fresh clones (session 2; the machine was shared with other jobs, so these are
 upper bounds): `taskset -c 0,1 bash .ci/run` (2 cores) and `taskset -c 2-7` (6 cores).
 
 | stage | 2 cores | 6 cores |
