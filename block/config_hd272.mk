@@ -15,8 +15,8 @@ export SDC_FILE      = $(WHR_ROOT)/block/constraint.sdc
 # double-height cells (whr__dice_1) sit on rows of the unithddbl site
 export ADDITIONAL_SITES = unithddbl
 
-export DIE_AREA  = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.40
 
 # the hand netlist is kept as written: power connected before dont_touch, no resizing,

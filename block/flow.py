@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -90,12 +91,33 @@ def lib_files(t: str) -> dict:
     return {c: ROOT / "lib" / t / f"whr_{t}__{c}.lib" for c in ("tt_025C_1v80", "ss_100C_1v60")}
 
 
-def prep(t: str, word: str, log: list):
+SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
+
+
+def fresh_signoff(t: str) -> bool:
+    """build/<t>/signoff holds a passing sign-off of every library cell, newer than every
+    source (cells, src, templates, rules): what `make test`'s signoff-<t> stage leaves."""
+    from whr import library
+    from whr.signoff import passed as signoff_passed
+    rep = ROOT / "build" / t / "signoff" / "signoff.json"
+    if not rep.exists():
+        return False
+    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
+    if rep.stat().st_mtime < newest:
+        return False
+    r = json.loads(rep.read_text())
+    return signoff_passed(r) and all(f"{n}__wrap" in r for n in library.cell_names())
+
+
+def prep(t: str, word: str, log: list, reuse: bool = False):
     py = sys.executable
     w = work(t)
     w.mkdir(parents=True, exist_ok=True)
-    sh([py, "-m", "whr.signoff", t], w / "logs" / "signoff.log", cwd=ROOT)
-    log.append(f"library sign-off {t}: PASS")
+    if reuse and fresh_signoff(t):
+        log.append(f"library sign-off {t}: PASS (reused build/{t}/signoff, newer than the sources)")
+    else:
+        sh([py, "-m", "whr.signoff", t], w / "logs" / "signoff.log", cwd=ROOT)
+        log.append(f"library sign-off {t}: PASS")
     if not all(p.exists() for p in lib_files(t).values()):
         sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT, timeout=5400)
         log.append(f"Liberty {t}: characterised (python -m whr.char {t})")
@@ -145,14 +167,81 @@ def block_lef(mag: Path, names: list, out: Path, tlef: Path, gds: Path) -> str:
                                 + ["quit -noprompt", ""]))
     sh(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), str(script)], out / "lef.log", cwd=out)
     layers = set(re.findall(r"^LAYER\s+(\S+)", tlef.read_text(), re.M))
-    text = merged_lef(out, names)
-    def obs(m):
-        blocks = re.split(r"(?=^\s*LAYER\s)", m[1], flags=re.M)
-        keep = [b for b in blocks if not re.match(r"\s*LAYER\s", b)
-                or re.match(r"\s*LAYER\s+(\S+)", b)[1] in layers]
-        return "  OBS\n" + "".join(keep).lstrip("\n") + "  END\n"
-    text = re.sub(r"^  OBS\n(.*?)^  END\n", obs, text, flags=re.M | re.S)
-    return add_cuts(text, gds)
+    return add_cuts(known_layers(merged_lef(out, names), layers), gds)
+
+
+def known_layers(lef: str, layers: set) -> str:
+    """Drop the shapes on layers the tech LEF does not define (nwell, pwell), in OBS and
+    in pin PORTs alike: OpenROAD drops a whole OBS, and a whole PORT, that names an
+    unknown layer (ODB-0176).  Magic puts the wells into the VPWR/VGND ports of a
+    self-tapped cell (whr__tap_1, the multi-bit latches: wells tied to the rails, no
+    VPB/VNB pins), so those cells' supply pins had no geometry at all in the router's
+    view: their met1 rails were neither pins nor obstructions."""
+    out, skip = [], False
+    for line in lef.splitlines(keepends=True):
+        m = re.match(r"\s*LAYER\s+(\S+)\s*;", line)
+        if m:
+            skip = m[1] not in layers
+            if skip:
+                continue
+        elif skip and re.match(r"\s*(RECT|POLYGON)\b", line):
+            continue
+        else:
+            skip = False
+        out.append(line)
+    return "".join(out)
+
+
+def _rects(block: str, layer: str) -> list:
+    out, cur = [], None
+    for line in block.splitlines():
+        m = re.match(r"\s*LAYER\s+(\S+)", line)
+        if m:
+            cur = m[1]
+            continue
+        m = re.match(r"\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", line)
+        if m and cur == layer:
+            out.append(tuple(round(float(v) * 1000) for v in m.groups()))
+    return out
+
+
+def _gap(a, b) -> float:
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return math.hypot(dx, dy)
+
+
+# sky130 (nm): mcon 0.17 (ct.1), mcon spacing 0.19 (ct.2), met1 spacing 0.14 (m1.2),
+# met1 enclosure of mcon 0.03 / 0.06 on one pair of sides (m1.4 / m1.5)
+MCON, CT2, M12, M1ENC = 170, 190, 140, ((30, 60), (60, 30))
+
+
+def li1_pin_access(lef: str) -> list:
+    """Signal pins that are li1 only (a lone poly-contact pad, no met1 of their own): the
+    block router (MIN_ROUTING_LAYER met1) reaches them only through an mcon inside the pad
+    whose met1 pad keeps m1.2 from every other met1 of the cell and ct.2 from its mcons.
+    -> [(cell, pin)] without such a spot (the router would stop at DRT-0073)."""
+    bad = []
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\b", lef, re.M | re.S):
+        name, body = m[1], m[2]
+        pins = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\b", body, re.M | re.S))
+        obs = body.split("\n  OBS\n", 1)[1] if "\n  OBS\n" in body else ""
+        for p, pb in pins.items():
+            if not re.search(r"USE SIGNAL", pb) or _rects(pb, "met1") or not _rects(pb, "li1"):
+                continue
+            m1 = _rects(obs, "met1") + [r for q, qb in pins.items() if q != p for r in _rects(qb, "met1")]
+            cuts = _rects(obs, "mcon")
+
+            def fits(x, y):
+                c = (x, y, x + MCON, y + MCON)
+                if any(_gap(c, o) < CT2 for o in cuts):
+                    return False
+                return any(all(_gap((x - ex, y - ey, x + MCON + ex, y + MCON + ey), o) >= M12 for o in m1)
+                           for ex, ey in M1ENC)
+            if not any(fits(x, y) for a in _rects(pb, "li1")
+                       for x in range(a[0], a[2] - MCON + 1, 5) for y in range(a[1], a[3] - MCON + 1, 5)):
+                bad.append((name, p))
+    return bad
 
 
 CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
@@ -186,6 +275,28 @@ def add_cuts(lef: str, gds: Path) -> str:
         return f"MACRO {name}\n{body}END {name}"
 
     return re.sub(r"^MACRO (\S+)\n(.*?)^END \1\b", one, lef, flags=re.M | re.S)
+
+
+def our_tracks(kit_tracks: str, tpl) -> str:
+    """The kit's make_tracks.tcl with the vertical li1 and met2 tracks moved onto our cells'
+    column grid (template grids.li1: x = offset + k * pitch, the site edges).  The kit's
+    cells have their pins and vertical wires on half-sites (x offset 0.23 / 0.24) and its
+    tracks follow them; ours put S/D contacts, poly-contact pads and the cell router's
+    vertical met2 on the site edges (whr.autoroute), so on the kit's grid our pins'
+    contacts lie half a pitch off the tracks.  Measured: with the kit's tracks hd272 ended with a
+    short left by the detailed router at u_par (whr__tmr_1, GATE / we_g; LVS mismatch),
+    with ours it routes clean (hs333 routes clean either way)."""
+    g = tpl["grids"]["li1"]
+    off = float(g.get("offset", 0.0))
+
+    def one(m):
+        layer, xo, xp = m[1], m[2], float(m[3])
+        if layer in ("li1", "met2"):
+            if abs(xp - float(g["pitch"])) > 1e-9:
+                raise Fail(f"make_tracks {layer}: x pitch {xp} is not our column pitch {g['pitch']}")
+            xo = f"{off:.2f}"
+        return f"make_tracks {layer} -x_offset {xo} -x_pitch {m[3]}"
+    return re.sub(r"make_tracks (\S+) -x_offset (\S+) -x_pitch (\S+)", one, kit_tracks)
 
 
 def rail_width(lef: str, cell: str) -> float:
@@ -234,6 +345,57 @@ foreach inst [$block getInsts] {
 """
 
 
+SELF_TAPPED = """\
+# place each instance of a self-tapped cell (@SELF@: wells tied inside the cell, no VPB/VNB;
+# wider than the tap spacing, so no row gap between two taps holds one) FIRM in a single
+# row from the top of the core down, every third row (the rows between are left to the
+# placer: room for the many pins of these cells to escape), clear of the cells already
+# FIRM, before tapcell: tapcell then leaves their span free (their own tap columns serve it)
+set site_rows {}
+foreach row [$block getRows] {
+  if {![string match "*dbl*" [[$row getSite] getName]]} { lappend site_rows [list [lindex [$row getOrigin] 1] $row] }
+}
+set site_rows [lsort -integer -decreasing -index 0 $site_rows]
+set used {}
+foreach inst [$block getInsts] {
+  if {[$inst getPlacementStatus] eq "FIRM"} { lappend used [$inst getBBox] }
+}
+set r 0
+foreach inst [$block getInsts] {
+  if {[lsearch -exact {@SELF@} [[$inst getMaster] getName]] < 0} { continue }
+  set w [[$inst getMaster] getWidth]
+  set h [[$inst getMaster] getHeight]
+  set placed 0
+  while {!$placed && $r < [llength $site_rows]} {
+    set row [lindex $site_rows $r 1]
+    incr r
+    set y [lindex [$row getOrigin] 1]
+    set x [lindex [$row getOrigin] 0]
+    set free 1
+    foreach b $used {
+      if {[$b yMin] < $y + $h && [$b yMax] > $y && [$b xMin] < $x + $w && [$b xMax] > $x} { set free 0 }
+    }
+    if {$free && $x + $w <= $cx1} {
+      $inst setOrient [$row getOrient]
+      $inst setLocation $x $y
+      $inst setPlacementStatus FIRM
+      lappend used [$inst getBBox]
+      puts "whr: [$inst getName] ([[$inst getMaster] getName]) FIRM at row y [expr {$y / double($dbu)}] um"
+      set placed 1
+      incr r 2
+    }
+  }
+  if {!$placed} { error "whr: no free row for [$inst getName]" }
+}
+"""
+
+
+def self_tapped(lef: str) -> list:
+    """Core cells whose LEF has no VPB pin: they tie their own wells (not the tap itself)."""
+    return [m[1] for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\b", lef, re.M | re.S)
+            if re.search(r"^\s*CLASS CORE ;", m[2], re.M) and not re.search(r"^\s*PIN VPB\b", m[2], re.M)]
+
+
 def platform(t: str, log: list):
     from whr import library
     from whr.lib import collected_cdl, merged_lef
@@ -253,6 +415,10 @@ def platform(t: str, log: list):
     library_gds(so / f"{t}.gds", names, pd / f"whr_{t}.gds")
     lef = block_lef(so / "mag", names, pd / "lef", kdir / "lef" / kit["tlef"], pd / f"whr_{t}.gds")
     (pd / f"whr_{t}.lef").write_text(lef)
+    blocked = li1_pin_access(lef)
+    if blocked:
+        raise Fail("no free mcon + met1 spot over the li1 pin of " +
+                   ", ".join(f"{c}/{p}" for c, p in blocked) + " (the router would stop at DRT-0073)")
     (pd / f"whr_{t}.cdl").write_text(collected_cdl(names, t))
     for c, p in lib_files(t).items():
         shutil.copy(p, pd / p.name)          # tt for the flow; ss for the sign-off STA
@@ -263,9 +429,18 @@ def platform(t: str, log: list):
     for f in ("make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
               f"{kit['platform']}.lyp"):
         shutil.copy(kdir / f, pd / f)
+    tracks = our_tracks((pd / "make_tracks.tcl").read_text(), tpl)
+    (pd / "make_tracks.tcl").write_text(tracks)
     # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
     lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
     lyt = lyt.replace("./platforms/sky130hd/", f"{pd}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
+    # a DEF pin's port is metal: stream it on the drawing layer as well as on the pin
+    # purpose (the kit .lyt maps it to <layer>.pin only, 70/16 for met3, which KLayout's
+    # deck does not count as metal: the router, counting the pin, ended a top-level pin's
+    # wire short and KLayout found m3.6 (min area) on the drawn part)
+    lyt, n = re.subn(r"'(li1|met[1-5])\.pin : (\d+)/16'", r"'\1.pin : \2/16';'+\1.pin : \2/20'", lyt)
+    if n != 6:
+        raise Fail(f"sky130hd.lyt: expected the 6 routing-layer pin maps, found {n}")
     (pd / f"whr_{t}.lyt").write_text(lyt)
 
     row_h = tpl.height / 1000 if tpl.height > 100 else tpl.height
@@ -286,12 +461,17 @@ add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{1.600}} -pitch {{27.200}}
 add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
 add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
 """)
-    # Modular cells (whr.autoroute) join their modules on met2 along the shared VPWR rail;
-    # a met4 strap's via stack on that rail would short it, so they are placed (FIRM)
-    # between the straps before the taps and the power grid go in.
-    chan = [n for n in names if any(i.group for row in getattr(library.build(n, tpl), "chain", {}).get("rows", [])
-                                      for i in row)]
+    # Modular double-height cells (whr.autoroute: channel = two rows) join their modules
+    # on met2 along the shared VPWR rail; a met4 strap's via stack on that rail would short
+    # it, so they are placed (FIRM) between the straps before the taps and the power grid
+    # go in.  Single-row modular cells (the multi-bit latches) have no such channel.
+    def rail_channel(n):
+        rows = getattr(library.build(n, tpl), "chain", {}).get("rows", [])
+        return len(rows) == 2 and any(i.group for row in rows for i in row)
+    chan = [n for n in names if rail_channel(n)]
+    selft = self_tapped(lef)
     (pd / "tapcell.tcl").write_text(STRAP_CLEAR.replace("@CELLS@", " ".join(chan)) +
+                                    SELF_TAPPED.replace("@SELF@", " ".join(selft)) +
                                     'tapcell -distance 14 -tapcell_master "$::env(TAP_CELL_NAME)"\n')
     # the hand netlist is kept as written: its signal nets and cells are dont_touch (no
     # buffering, no clock tree, no tie cloning); the supplies are connected before the
@@ -311,6 +491,14 @@ set_dont_touch [get_cells *]
     # come back from the SDC right after it
     (pd / "pre_cts.tcl").write_text("delete_clock [all_clocks]\n")
     (pd / "post_cts.tcl").write_text("read_sdc $::env(RESULTS_DIR)/3_place.sdc\n")
+    # via1 for the detailed router: M1M2_PR_M (met1 and met2 pads both 0.32 along x, 0.26
+    # along y) instead of M1M2_PR (met2 pad 0.32 along y).  Our cells run met2 buses along
+    # x just above their pins' mcon pads (the multi-bit latches on hd272: the GATE bus at
+    # y 0.78, the Q pads at 0.395..0.625 over the VGND rail): on a Q pad M1M2_PR's met2
+    # (y 0.35..0.67) comes 0.11 from that bus (m2.2: 0.14), M1M2_PR_M's (0.38..0.64) keeps
+    # 0.14; with M1M2_PR the router ran 64 iterations without a legal way out.  Every via
+    # is still checked by both DRC decks.
+    (pd / "pre_detail_route.tcl").write_text("detailed_route_set_default_via M1M2_PR_M\n")
     fills = " ".join(n for n in names if n.startswith("whr__fill_"))
     (pd / "config.mk").write_text(f"""\
 # whr_{t}: ORFS platform generated by block/flow.py from our LEF/Liberty/GDS
@@ -330,6 +518,7 @@ export PLACE_SITE = {kit['site']}
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export PRE_DETAIL_ROUTE_TCL = $(PLATFORM_DIR)/pre_detail_route.tcl
 export TAP_CELL_NAME = whr__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_DENSITY ?= 0.50
@@ -530,7 +719,7 @@ module tb;
     reg        we, chk;
     wire [7:0] q;
     wire       par, err;
-    integer    i, fails, k, bit;
+    integer    i, fails, bit;
     reg [7:0]  w;
     reg        fv;
     {top} dut (.d(d), .we(we), .chk(chk), .q(q), .par(par), .err(err));
@@ -545,6 +734,7 @@ module tb;
                 fails = fails + 1;
                 $display("FAIL word %h q %h par %b: err %b, expected %b", w, q, par, err, expect);
             end
+{shadows}
         end
     endtask
 
@@ -564,6 +754,9 @@ module tb;
 {cases}
             endcase
             #1;
+            if ((bit < 8 ? q[bit] : par) !== fv) begin
+                fails = fails + 1; $display("FAIL upset of bit %0d did not reach its output", bit);
+            end
             check(1'b1);
             case (bit)
 {releases}
@@ -577,31 +770,73 @@ module tb;
 endmodule
 """
 
+INST_RE = re.compile(r"^\s*(whr__\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
+
+
+def instances(netv: str) -> dict:
+    """{instance: (cell, {pin: net})} of a flat structural netlist."""
+    return {n: (c, {p: x.strip() for p, x in re.findall(r"\.(\w+)\(([^()]*)\)", body)})
+            for c, n, body in INST_RE.findall(netv)}
+
+
+def state_regs(models: str) -> dict:
+    """{cell: {output pin: state reg}} from our Verilog models (`assign Q = IQ;`)."""
+    res = {}
+    for cell, body in re.findall(r"^module (\w+)\s*\((.*?)^endmodule", models, re.M | re.S):
+        regs = set(re.findall(r"^\s*reg (\w+);", body, re.M))
+        pins = {p: r for p, r in re.findall(r"^\s*assign (\w+) = (\w+);", body, re.M) if r in regs}
+        if pins:
+            res[cell] = pins
+    return res
+
+
+def storage_bits(netv: str, models: str) -> tuple:
+    """The state reg holding each stored bit (q[0..7], then par: the latch output that
+    drives the port) and the shadow copies (a latch output that copies q[j] at chk)."""
+    insts, regs = instances(netv), state_regs(models)
+    drives, shadows = {}, []
+    for name, (cell, pins) in insts.items():
+        for pin, reg in regs.get(cell, {}).items():
+            net = pins.get(pin)
+            drives[net] = f"{name}.{reg}"
+            dpin = "D" + pin[1:]                       # Q -> D, Q2 -> D2
+            src = pins.get(dpin)
+            if pins.get("GATE") == "chk_g" and src and re.fullmatch(r"q\[\d\]", src):
+                shadows.append((net, src))
+    want = [f"q[{i}]" for i in range(8)] + ["par"]
+    miss = [n for n in want if n not in drives]
+    if miss:
+        raise Fail(f"simulation: no latch of ours drives {', '.join(miss)} in 6_final.v")
+    return [drives[n] for n in want], shadows
+
 
 def simulate(t: str, out: Path) -> dict:
     d = orfs_dirs(t)
     pd = work(t) / "platform"
     out.mkdir(parents=True, exist_ok=True)
     netv = (d["results"] / "6_final.v").read_text()
-    # the storage instances: data bits u_d<i> (or u_w<k> of mbl4 cells) and the parity latch
-    insts = {n: c for c, n in re.findall(r"^\s*(whr__\w+)\s+(u_(?:d\d|par))\s*\(", netv, re.M)}
-    if len(insts) != 9:
-        raise Fail(f"simulation: expected u_d0..u_d7 and u_par in 6_final.v, found {sorted(insts)}")
-    order = [f"u_d{i}" for i in range(8)] + ["u_par"]
-    cases = "\n".join(f"                {k}: force dut.{n}.IQ = fv;" for k, n in enumerate(order))
-    rel = "\n".join(f"                {k}: release dut.{n}.IQ;" for k, n in enumerate(order))
+    models = pd / f"whr_{t}.v"
+    order, shadows = storage_bits(netv, models.read_text())
+    cases = "\n".join(f"                {k}: force dut.{s} = fv;" for k, s in enumerate(order))
+    rel = "\n".join(f"                {k}: release dut.{s};" for k, s in enumerate(order))
+    # each shadow copy of a stored bit (captured at chk) must equal it after every check
+    sig = lambda n: n if n.startswith("q[") else f"dut.{n}"  # noqa: E731
+    shadow_chk = "\n".join(
+        f"            if ({sig(net)} !== {sig(src)}) begin fails = fails + 1; "
+        f"$display(\"FAIL shadow {net} %b != {src} %b\", {sig(net)}, {sig(src)}); end"
+        for net, src in shadows)
     tb = out / "tb.v"
     tb.write_text(SIM_TB.replace("{top}", DESIGN).replace("{cases}", cases).replace("{releases}", rel)
-                  .replace("{{", "{").replace("}}", "}"))
+                  .replace("{shadows}", shadow_chk).replace("{{", "{").replace("}}", "}"))
     exe = out / "tb.vvp"
-    sh(["iverilog", "-g2005", "-o", str(exe), str(pd / f"whr_{t}.v"), str(d["results"] / "6_final.v"), str(tb)],
+    sh(["iverilog", "-g2005", "-o", str(exe), str(models), str(d["results"] / "6_final.v"), str(tb)],
        out / "iverilog.log", cwd=out)
     txt = sh(["vvp", "-n", str(exe)], out / "vvp.log", cwd=out)
     m = re.search(r"SIM_DONE words=(\d+) fails=(\d+)", txt)
     if not m:
         raise Fail(f"simulation did not finish (log {out / 'vvp.log'})")
-    return {"words": int(m[1]), "fails": int(m[2]),
-            "upset_cells": sorted(set(insts.values()))}
+    return {"words": int(m[1]), "fails": int(m[2]), "upset_states": order,
+            "shadows_checked": [f"{a} = {b}" for a, b in shadows]}
 
 
 def png(gds: Path, dest: Path, out: Path):
@@ -659,6 +894,16 @@ dict for {{k v}} $m {{ puts "MASTER $k $v" }}
     return res
 
 
+def router_drc(t: str) -> dict:
+    """Violations the detailed router left (ORFS goes on after its last iteration): a short
+    between two nets there is caught by LVS, not by either DRC deck."""
+    rpt = orfs_dirs(t)["reports"] / "5_route_drc.rpt"
+    if not rpt.exists():
+        raise Fail(f"{rpt} missing")
+    kinds = re.findall(r"^violation type: (.*)$", rpt.read_text(), re.M)
+    return {"count": len(kinds), "types": sorted(set(kinds))}
+
+
 def signoff(t: str, log: list) -> dict:
     d = orfs_dirs(t)
     gds = d["results"] / "6_final.gds"
@@ -671,7 +916,8 @@ def signoff(t: str, log: list) -> dict:
              ("sta", lambda: sta(t, out / "sta")),
              ("sta_ss", lambda: sta(t, out / "sta_ss", "ss_100C_1v60")),
              ("sim", lambda: simulate(t, out / "sim")),
-             ("design", lambda: design_numbers(t))]
+             ("design", lambda: design_numbers(t)),
+             ("router", lambda: router_drc(t))]
     for name, fn in steps:
         t0 = time.time()
         try:
@@ -681,7 +927,7 @@ def signoff(t: str, log: list) -> dict:
         rep[name]["seconds"] = round(time.time() - t0, 1) if isinstance(rep[name], dict) else None
         log.append(f"  {name}: {summary(name, rep[name])}")
     try:
-        png(gds, ROOT / "block" / f"{DESIGN}_{t}.png", out)
+        png(gds, out_dir() / f"{DESIGN}_{t}.png", out)
     except Fail as e:
         log.append(f"  png: {e}")
     return rep
@@ -702,6 +948,8 @@ def summary(name: str, r: dict) -> str:
                 + (f", errors {r['errors']}" if r["errors"] else ""))
     if name == "sim":
         return f"{r['words']} words, {r['fails']} failures"
+    if name == "router":
+        return f"{r['count']} violations left by the detailed router" + (f" {r['types']}" if r["count"] else "")
     if name == "design":
         return f"die {r.get('die_um')} um, cell area {r.get('cell_area_um2')} um2, utilisation {r.get('utilisation_pct')} %"
     return str(r)
@@ -710,6 +958,7 @@ def summary(name: str, r: dict) -> str:
 def passed(rep: dict) -> bool:
     try:
         return (rep["magic_drc"]["count"] == 0 and rep["klayout_drc"]["count"] == 0
+                and rep["router"]["count"] == 0
                 and rep["lvs"]["result"] == "match" and rep["lvs"]["must_fail_control"] != "match"
                 and rep["sim"]["fails"] == 0
                 and rep["sta"]["unconstrained_endpoints"] == 0 and not rep["sta"]["errors"]
@@ -729,10 +978,21 @@ def orfs_failure(t: str, msg: str) -> str:
     return msg.splitlines()[0]
 
 
+OUT = None     # --out: reports and PNG elsewhere, README untouched
+
+
+def out_dir() -> Path:
+    if OUT is None:
+        return ROOT / "block"
+    OUT.mkdir(parents=True, exist_ok=True)
+    return OUT
+
+
 def write_report(t: str, rep: dict):
     (work(t) / "report.json").write_text(json.dumps(rep, indent=1, default=str))
-    (ROOT / "block" / f"report_{t}.json").write_text(json.dumps(rep, indent=1, default=str) + "\n")
-    update_readme()
+    (out_dir() / f"report_{t}.json").write_text(json.dumps(rep, indent=1, default=str) + "\n")
+    if OUT is None:
+        update_readme()
 
 
 def update_readme():
@@ -766,6 +1026,7 @@ def update_readme():
         ("Magic drc(full) errors", lambda r: str(r["magic_drc"]["count"])),
         ("KLayout sky130A_mr.drc errors (rules run)", lambda r: f"{r['klayout_drc']['count']} ({r['klayout_drc']['categories_run']})"),
         ("netgen LVS", lambda r: r["lvs"]["result"]),
+        ("violations left by the detailed router", lambda r: str(r["router"]["count"])),
         ("gate-level simulation", lambda r: f"{r['sim']['words']} words, {r['sim']['fails']} failures"),
         ("wall time (s)", lambda r: f"{r['wall_seconds']:g}"),
     ]
@@ -783,13 +1044,21 @@ def main(argv=None):
     ap.add_argument("template", choices=sorted(KIT))
     ap.add_argument("--steps", default="prep,orfs,signoff")
     ap.add_argument("--word", default="auto", choices=["auto", "dlat", "mbl4_slit", "mbl4_shared"])
+    ap.add_argument("--reuse-signoff", action="store_true",
+                    help="skip the library sign-off when build/<t>/signoff passed and is newer "
+                         "than the sources (make test runs it first)")
+    ap.add_argument("--out", default=None,
+                    help="write report_<t>.json and the PNG into this folder instead of block/ "
+                         "(block/README.md is then left alone)")
     a = ap.parse_args(argv)
+    global OUT
+    OUT = Path(a.out).resolve() if a.out else None
     t, steps = a.template, a.steps.split(",")
     t0 = time.time()
     log = []
     try:
         if "prep" in steps:
-            prep(t, a.word, log)
+            prep(t, a.word, log, a.reuse_signoff)
         if "orfs" in steps:
             try:
                 orfs(t, log)

@@ -12,27 +12,25 @@ python block/netlist.py    # rewrite whr_parity_store.v from the cell list
 Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), `err` out.
 
 * **Write** (`we` high): an XOR tree of seven `whr__xor2_1` makes the parity of `d`; the
-  word goes into eight `whr__dlat_1`, its parity into one more `whr__dlat_1` (`u_par`), and a
-  `valid` latch (`whr__dlat_1`) stores the tie-HI of `whr__conb_1`.  The nine data latches and
-  `valid` share one enable net driven by `whr__clkbuf_4`.
+  word goes into two `whr__mbl4_slit` (`u_w0`, `u_w1`: 4 bits each, one nwell island and tap
+  per bit), its parity into `whr__dice_1` (`u_par`), and a `valid` latch (`whr__dlat_1`)
+  stores the tie-HI of `whr__conb_1`.  They share one enable net driven by `whr__clkbuf_4`.
+* **Shadows** (enable `chk`): `whr__mbl4_shared` (`u_shw`) holds the low nibble, the shared-
+  well option beside the slit one; `whr__tmr_1` and `whr__dmr_1` hold q[0] and q[1].
 * **Check** (`chk` high): a second tree of seven `whr__xor2_1` makes the parity of the stored
   word, one more `whr__xor2_1` compares it with the stored parity bit (`mism`).
   `mism` is filtered against single-event transients: `whr__inv_1` gives `mism_n`,
   `whr__buf_2` delays it, and the inverting C-element `whr__cel3_1` (A = `mism_n`,
   B = C = delayed `mism_n`) changes its output only when both agree.
   `whr__maj3_1` with the tie-LO is the AND `mism_f & valid`.
-* **Flag**: the error flag is held in **`whr__dice_1`** (`u_flag`), because
-  `cells/whr__hdlat_1.py` does not exist yet (only its hand CDL); `netlist.py` switches the
-  flag to `whr__hdlat_1` (and moves the DICE to the parity bit) once the source appears.
-  Its enable is `chk` through `whr__inv_1` + `whr__inv_4`.
-* The other hardened latches, when their sources appear in `cells/` (`whr__tmr_1`,
-  `whr__dmr_1`), hold the parity and valid bits, then the top data bits.  Two 4-bit latches
-  `whr__mbl4_slit` / `whr__mbl4_shared` hold the word when they exist
-  (`python block/flow.py <t> --word mbl4_slit|mbl4_shared`; default: slit if present).
-* Fill (`whr__fill_1/2/4`) and tap (`whr__tap_1`, `tapcell -distance 14`) cells are inserted
-  by the flow.  `netlist.py` fails when a cell of `cells/` is not instanced.
+* **Flag**: the error flag is held in **`whr__hdlat_1`** (`u_flag`, the paper's hardened
+  latch); its enable is `chk` through `whr__inv_1` + `whr__inv_4`.
+* `python block/flow.py <t> --word mbl4_shared` puts the word into the shared-well latches
+  instead (the slit ones then shadow).  Fill (`whr__fill_1/2/4`) and tap (`whr__tap_1`,
+  `tapcell -distance 14`) cells are inserted by the flow.  `netlist.py` fails when a cell of
+  `cells/` is not instanced.
 
-34 instances of 10 cell types; with taps and fill every cell of the library is in the GDS.
+31 instances of 15 cell types; with taps and fill every cell of the library is in the GDS.
 
 Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 ns; `d` changes
 1 ns after `chk` falls; outputs 1 ns before the next edge of their clock.
@@ -81,20 +79,21 @@ Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 n
 <!-- RESULTS -->
 | | hs333 | hd272 |
 |---|---|---|
-| result | PASS | FAIL: 5_1_grt.log: [ERROR DRT-0073] No access point for u_and/C (whr__maj3_1). |
-| die / core (um) | 50 x 50 / 39.36 x 36.63 | - |
-| cell area (um2), utilisation | 719, 50 % | - |
-| instances (with taps, fill) | 188 | - |
-| worst setup slack tt / ss (ns) | 3.022 / 2.612 | - |
-| worst hold slack tt / ss (ns) | 1.340 / 1.512 | - |
-| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.022 ns | - |
-| unconstrained endpoints | 0 | - |
-| STA black boxes (no Liberty) | none | - |
-| Magic drc(full) errors | 0 | - |
-| KLayout sky130A_mr.drc errors (rules run) | 0 (236) | - |
-| netgen LVS | match | - |
-| gate-level simulation | 64 words, 0 failures | - |
-| wall time (s) | 70.3 | 54.4 |
+| result | PASS | FAIL |
+| die / core (um) | 60 x 60 / 49.44 x 46.62 | 60 x 60 / 49.68 x 48.96 |
+| cell area (um2), utilisation | 930, 40 % | 751, 31 % |
+| instances (with taps, fill) | 302 | 440 |
+| worst setup slack tt / ss (ns) | 2.949 / 2.516 | 2.635 / 1.929 |
+| worst hold slack tt / ss (ns) | 1.408 / 1.604 | 1.438 / 1.662 |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.949 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.635 ns |
+| unconstrained endpoints | 0 | 0 |
+| STA black boxes (no Liberty) | none | none |
+| Magic drc(full) errors | 0 | 0 |
+| KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) |
+| netgen LVS | match | mismatch |
+| violations left by the detailed router | 0 | 1 |
+| gate-level simulation | 64 words, 0 failures | 64 words, 0 failures |
+| wall time (s) | 110 | 280.6 |
 <!-- /RESULTS -->
 
 ## Known gaps

@@ -20,7 +20,7 @@ Written by `python -m whr.views hd272`.
 | [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.80 | 75.0720 | dlxtp_1 | 5.52 | 15.0144 | 5.000 |
 | [whr__inv_1](datasheets/whr__inv_1.md) | 1.38 | 3.7536 | inv_1 | 1.38 | 3.7536 | 1.000 |
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.76 | 7.5072 | inv_4 | 2.30 | 6.2560 | 1.200 |
-| [whr__maj3_1](datasheets/whr__maj3_1.md) | 3.68 | 10.0096 | maj3_1 | 3.68 | 10.0096 | 1.000 |
+| [whr__maj3_1](datasheets/whr__maj3_1.md) | 4.14 | 11.2608 | maj3_1 | 3.68 | 10.0096 | 1.125 |
 | [whr__mbl4_shared](datasheets/whr__mbl4_shared.md) | 32.20 | 87.5840 | dlxtp_1 | 5.52 | 15.0144 | 5.833 |
 | [whr__mbl4_slit](datasheets/whr__mbl4_slit.md) | 37.72 | 102.5984 | dlxtp_1 | 5.52 | 15.0144 | 6.833 |
 | [whr__tap_1](datasheets/whr__tap_1.md) | 0.46 | 1.2512 | tap_1 | 0.46 | 1.2512 | 1.000 |

@@ -20,7 +20,7 @@ Written by `python -m whr.views hs333`.
 | [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 14.40 | 95.9040 | dlxtp_1 | 7.68 | 25.5744 | 3.750 |
 | [whr__inv_1](datasheets/whr__inv_1.md) | 1.44 | 4.7952 | inv_1 | 1.44 | 4.7952 | 1.000 |
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.88 | 9.5904 | inv_4 | 2.40 | 7.9920 | 1.200 |
-| [whr__maj3_1](datasheets/whr__maj3_1.md) | 3.84 | 12.7872 | maj3_1 | 3.84 | 12.7872 | 1.000 |
+| [whr__maj3_1](datasheets/whr__maj3_1.md) | 4.32 | 14.3856 | maj3_1 | 3.84 | 12.7872 | 1.125 |
 | [whr__mbl4_shared](datasheets/whr__mbl4_shared.md) | 33.60 | 111.8880 | dlxtp_1 | 7.68 | 25.5744 | 4.375 |
 | [whr__mbl4_slit](datasheets/whr__mbl4_slit.md) | 36.48 | 121.4784 | dlxtp_1 | 7.68 | 25.5744 | 4.750 |
 | [whr__tap_1](datasheets/whr__tap_1.md) | 0.48 | 1.5984 | tap_1 | 0.48 | 1.5984 | 1.000 |

@@ -17,11 +17,11 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__hdlat_1 | 13.80 (hd272) | 75.0720 | 14.40 | 95.9040 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.750 | 14.40 | 0.00 | 3.750 |
 | whr__inv_1 | 1.38 (hd272) | 3.7536 | 1.44 | 4.7952 | 1.277 | inv_1 | 1.44 | 4.7952 | 1.000 | - | - | - |
 | whr__inv_4 | 2.76 (hd272) | 7.5072 | 2.88 | 9.5904 | 1.277 | inv_4 | 2.40 | 7.9920 | 1.200 | - | - | - |
-| whr__maj3_1 | 3.68 (hd272) | 10.0096 | 3.84 | 12.7872 | 1.277 | maj3_1 | 3.84 | 12.7872 | 1.000 | 3.84 | 0.00 (no pairs file) | 1.000 |
+| whr__maj3_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | maj3_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 | whr__mbl4_shared | 32.20 (hd272) | 87.5840 | 33.60 | 111.8880 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 4.375 | 30.24 | 3.36 (no pairs file) | 3.938 |
 | whr__mbl4_slit | 37.72 (hd272) | 102.5984 | 36.48 | 121.4784 | 1.184 | dlxtp_1 | 7.68 | 25.5744 | 4.750 | 36.00 | 0.48 (no pairs file) | 4.688 |
 | whr__tap_1 | 0.46 (hd272) | 1.2512 | 0.48 | 1.5984 | 1.277 | tap_1 (not in anchors) | - | - | - | - | - | - |
 | whr__tmr_1 | 11.50 (hd272) | 62.5600 | 12.00 | 79.9200 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.125 | 12.00 | 0.00 | 3.125 |
 | whr__xor2_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | xor2_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 
-Cells with a kit cell, summed: source 519.2480 um2, hs333 653.7456 um2 (2.605 x kit), compacted 634.5648 um2 (2.529 x kit), kit 250.9488 um2 (a kit cell listed twice counts twice).
+Cells with a kit cell, summed: source 520.4992 um2, hs333 655.3440 um2 (2.611 x kit), compacted 636.1632 um2 (2.535 x kit), kit 250.9488 um2 (a kit cell listed twice counts twice).

@@ -17,7 +17,7 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | whr__hdlat_1 | 13.80 (hd272) | 14.40 | - | 0 | 0 | match | 14.40 | 0.00 |
 | whr__inv_1 | 1.38 (hd272) | 1.44 | - | 0 | 0 | match | - | - |
 | whr__inv_4 | 2.76 (hd272) | 2.88 | - | 0 | 0 | match | - | - |
-| whr__maj3_1 | 3.68 (hd272) | 3.84 | - | 0 | 0 | match | 3.84 (no pairs file) | 0.00 |
+| whr__maj3_1 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | 4.32 (no pairs file) | 0.00 |
 | whr__mbl4_shared | 32.20 (hd272) | 33.60 | - | 0 | 0 | match | 30.24 (no pairs file) | 3.36 |
 | whr__mbl4_slit | 37.72 (hd272) | 36.48 | - | 0 | 0 | match | 36.00 (no pairs file) | 0.48 |
 | whr__tap_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |

@@ -21,8 +21,8 @@ Template **hd272**, kind **comb**, LEF class `CORE`.
 
 ## Area
 
-3.68 um x 2.72 um = **10.0096 um2** (8 sites).
-Kit `sky130_fd_sc_hd__maj3_1`: 3.68 um wide, 10.0096 um2 (ours / kit = 1.000).
+4.14 um x 2.72 um = **11.2608 um2** (9 sites).
+Kit `sky130_fd_sc_hd__maj3_1`: 3.68 um wide, 10.0096 um2 (ours / kit = 1.125).
 
 ## Transistors
 
@@ -33,17 +33,17 @@ Built model (layout):
 | name | kind | model | W per finger (um) | L (um) | nf | W total (um) |
 |---|---|---|---|---|---|---|
 | MN6 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MN4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MN3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MN5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MN3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MN4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MP6 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MP3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MP1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MP2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MP5 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MP3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MP4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 
 Hand schematic (`cells/whr__maj3_1.cdl`):
 
@@ -64,12 +64,22 @@ Hand schematic (`cells/whr__maj3_1.cdl`):
 
 ## Sizing choice
 
-> whr__maj3_1: X = majority(A, B, C).  12 transistors, 8 sites, two-level band.
+> whr__maj3_1: X = majority(A, B, C).  12 transistors, 9 sites, two-level band.
 >
 > Circuit: the mirror carry gate out = !(A&B | C&(A|B)) (10 transistors) and an output
 > inverter X = !out.  One diffusion row each for N and P, found as an Euler path, so the
-> inverter shares the rail column with the carry gate and the gate order out, A, B, C, A,
-> B is the same in both rows; na/pa are uncontacted series nodes.
+> inverter shares the rail column with the carry gate and the gate order out, B, A, A, B, C
+> is the same in both rows; na/pa are uncontacted series nodes.
+> Pin access: C has one gate, so its pin is a lone li1 poly-contact pad with no met1 of its
+> own; a block router must find room over it for an mcon and its met1 pad, and over A and B
+> room for a via to met2 (or a met1 way out).  C is the last gate, at the cell's right edge,
+> and its S/D node nb/pb runs on over one empty column (`nb = nb`: a little more diffusion
+> on that internal node, no device).  A geometric check of the built cells (an approximation
+> of the detailed router's pin access) found every single-island Euler order without such a
+> spacer leaving one of these pins unreachable on hd272 or on hs333 (the old order out, A, B,
+> C, A, B: C under A's met1 strap on hd272, where block routing stopped at DRT-0073); this
+> order gives each pin a legal mcon / via1 on both templates and signs off, one site wider
+> (hd272 4.14 um, hs333 4.32 um).  block/flow.py checks the li1-only pins before ORFS runs.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt); 1x drive.
 
 ## Layout
@@ -82,9 +92,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->X | whr | 0.1898 | 0.2569 | 0.1207 | 0.0727 | 11.565 |
+| A->X | whr | 0.2152 | 0.2979 | 0.1306 | 0.0817 | 14.050 |
 | A->X | kit maj3_1 | 0.1638 | 0.3586 | 0.0704 | 0.0741 | 13.486 |
-| B->X | whr | 0.1887 | 0.2528 | 0.1219 | 0.0806 | 11.013 |
-| C->X | whr | 0.1815 | 0.2251 | 0.1220 | 0.0824 | 10.009 |
+| B->X | whr | 0.2117 | 0.2944 | 0.1320 | 0.0889 | 13.460 |
+| C->X | whr | 0.1997 | 0.2555 | 0.1320 | 0.0904 | 11.730 |
 
 Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
