@@ -337,6 +337,23 @@ foreach inst [$block getInsts] {
       $inst setLocation $x [lindex [$row getOrigin] 1]
       $inst setPlacementStatus FIRM
       puts "whr: [$inst getName] ([[$inst getMaster] getName]) FIRM at [expr {$x / double($dbu)}] um, clear of the straps"
+      # a tap cell against each side in both of its rows: tapcell leaves a FIRM cell's span
+      # free, and a cell 12-14 um wide with the nearest row taps beyond its ends has
+      # diffusion more than 15 um from a tap (LU.2 / LU.3)
+      set tap [[$block getDataBase] findMaster $::env(TAP_CELL_NAME)]
+      set tw [$tap getWidth]
+      set y [lindex [$row getOrigin] 1]
+      foreach r1 [$block getRows] {
+        if {[string match "*dbl*" [[$r1 getSite] getName]]} { continue }
+        set ry [lindex [$r1 getOrigin] 1]
+        if {$ry < $y || $ry >= $y + [[$inst getMaster] getHeight]} { continue }
+        foreach {side tx} [list L [expr {$x - $tw}] R [expr {$x + $w}]] {
+          set t [odb::dbInst_create $block $tap "whr_tap_[$inst getName]_${side}_$ry"]
+          $t setOrient [$r1 getOrient]
+          $t setLocation $tx $ry
+          $t setPlacementStatus FIRM
+        }
+      }
       set placed 1
     }
   }

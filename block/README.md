@@ -79,29 +79,29 @@ Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 n
 <!-- RESULTS -->
 | | hs333 | hd272 |
 |---|---|---|
-| result | PASS | FAIL |
+| result | PASS | PASS |
 | die / core (um) | 60 x 60 / 49.44 x 46.62 | 60 x 60 / 49.68 x 48.96 |
-| cell area (um2), utilisation | 930, 40 % | 751, 31 % |
-| instances (with taps, fill) | 302 | 440 |
-| worst setup slack tt / ss (ns) | 2.949 / 2.516 | 2.635 / 1.929 |
-| worst hold slack tt / ss (ns) | 1.408 / 1.604 | 1.438 / 1.662 |
-| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.949 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.635 ns |
+| cell area (um2), utilisation | 1041, 45 % | 837, 34 % |
+| instances (with taps, fill) | 293 | 427 |
+| worst setup slack tt / ss (ns) | 2.714 / 2.441 | 2.375 / 1.937 |
+| worst hold slack tt / ss (ns) | 1.429 / 1.644 | 1.452 / 1.694 |
+| worst path (tt) | d[4] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.714 ns | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.375 ns |
 | unconstrained endpoints | 0 | 0 |
 | STA black boxes (no Liberty) | none | none |
 | Magic drc(full) errors | 0 | 0 |
 | KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) |
-| netgen LVS | match | mismatch |
-| violations left by the detailed router | 0 | 1 |
+| netgen LVS | match | match |
+| violations left by the detailed router | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures |
-| wall time (s) | 110 | 280.6 |
+| wall time (s) | 312.1 | 301.3 |
 <!-- /RESULTS -->
 
 ## Known gaps
 
-* `whr__cel3_1` has had a Liberty model since issue 10 (statetable cell, one arc per input),
-  so OpenSTA times the branch `mism -> u_filt -> u_and -> u_flag` (on hs333 the worst max path
-  through `u_filt/Q` has 7.23 ns slack at tt, min 6.34 ns).
-* hd272: see the table; the router cannot reach pin C of `whr__maj3_1` on hd272 (its li1 pin
-  lies under pin A's met1 strap, no free spot for an li1-met1 via), so routing stops at
-  pin access (DRT-0073).  This needs a change in the cell/router (a free met1 window over each
-  li1 pin), not in the flow.
+* `whr__cel3_1` has a Liberty model (statetable cell, one arc per input), so OpenSTA times the
+  branch `mism -> u_filt -> u_and -> u_flag`.
+* The modular double-height cells (tmr, dmr, hdlat) are placed FIRM between the VDD straps
+  with a `whr__tap_1` against each side in both rows (tapcell leaves a FIRM cell's span free;
+  without those taps the 13.8-14.4 um hdlat had diffusion > 15 um from a tap: Magic LU.2/LU.3).
+* CI (`tests/test_block.py`) runs both templates with `--reuse-signoff`; ~5 min each on 8
+  cores (ORFS ~4 min of it).  The 2-core CI time with the block is not measured yet.
