@@ -223,7 +223,11 @@ the paper's hardened latch whr__hdlat_1) sign off on hd272 and hs333 (DRC 0 in M
 KLayout, LVS match with device names kept), have Liberty at tt and ss, datasheets and rows
 in `lib/hd272/latches.md`; whr__hdlat_1 routes with the modular router's greedy fallback.
 `whr audit hs333 --pairs` keeps every hdlat pair and triple at least as far apart as on
-hd272.  Issue 8 (`make block`) and the block in CI (issue 9): see block/README.md.
+hd272.  Issue 8: `make block` passes on hs333 and hd272 (word in two whr__mbl4_slit, the
+shared option shadowing, flag in whr__hdlat_1; Magic and KLayout DRC 0, LVS match, STA with
+no unconstrained endpoint, gate-level simulation), ~5 min per template on 8 cores; CI runs
+it (`tests/test_block.py`).  Issue 9: the 2-core CI time with the block is still to be
+measured (without it: 24.8 min, table below).
 
 ## CI stage times
 
