@@ -248,6 +248,11 @@ CI): `taskset -c 0,1 bash .ci/run`.
 On 8 cores (`make test`, same commit, machine shared with a block run): 702 s of pytest
 after a cached sign-off; 12.2 min wall in all.
 
+With the block in CI (commit after 4fb0ecc, `make test` on 8 cores, sign-off models cached):
+19.5 min wall, 61.7 CPU-min (user); the block tests 203 s (hs333) + 201 s (hd272).  On 2
+cores, from the CPU time plus hdlat's routing in a fresh clone, expect ~35-40 min; not yet
+measured with `taskset -c 0,1`.
+
 Earlier (session 2), measured on fresh clones (session 2; the machine was shared with other jobs, so these are
 upper bounds): `taskset -c 0,1 bash .ci/run` (2 cores) and `taskset -c 2-7` (6 cores).
 
