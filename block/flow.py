@@ -91,21 +91,14 @@ def lib_files(t: str) -> dict:
     return {c: ROOT / "lib" / t / f"whr_{t}__{c}.lib" for c in ("tt_025C_1v80", "ss_100C_1v60")}
 
 
-SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
-
-
 def fresh_signoff(t: str) -> bool:
     """build/<t>/signoff holds a passing sign-off of every library cell, newer than every
-    source (cells, src, templates, rules): what `make test`'s signoff-<t> stage leaves."""
+    source: what `make test`'s signoff-<t> stage leaves."""
     from whr import library
-    from whr.signoff import passed as signoff_passed
-    rep = ROOT / "build" / t / "signoff" / "signoff.json"
-    if not rep.exists():
+    from whr.signoff import fresh, passed as signoff_passed
+    if not fresh(t):
         return False
-    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
-    if rep.stat().st_mtime < newest:
-        return False
-    r = json.loads(rep.read_text())
+    r = json.loads((ROOT / "build" / t / "signoff" / "signoff.json").read_text())
     return signoff_passed(r) and all(f"{n}__wrap" in r for n in library.cell_names())
 
 

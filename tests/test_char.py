@@ -20,25 +20,17 @@ from whr.char.corners import CORNERS
 from whr.char.extract import subckt_ports
 from whr.char.liberty import read_liberty, table_of, with_cells_of, without_cells, write_liberty
 from whr.char.run import LIBERTY_KINDS, characterise
+from whr.signoff import fresh
 
 T = "hd272"
 OUT = ROOT / "build" / T / "char_test"
 MAG = ROOT / "build" / T / "signoff" / "mag"
-SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
-
-
-def _signoff_fresh() -> bool:
-    rep = ROOT / "build" / T / "signoff" / "signoff.json"
-    if not rep.exists():
-        return False
-    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
-    return rep.stat().st_mtime > newest
 
 
 @pytest.fixture(scope="session")
 def char():
     """`make test` runs the sign-off first; run it here only if its output is stale."""
-    if not _signoff_fresh():
+    if not fresh(T):
         from whr.signoff import signoff
         from whr.template import Template
         t = Template.load(ROOT / "templates" / f"{T}.yaml")

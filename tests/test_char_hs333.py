@@ -16,17 +16,15 @@ from whr import library
 from whr.char.corners import CORNERS
 from whr.char.liberty import read_liberty, without_cells
 from whr.char.run import characterise
+from whr.signoff import fresh
 
 T = "hs333"
 OUT = ROOT / "build" / T / "char_test"
-SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
 
 
 @pytest.fixture(scope="session")
 def char():
-    rep = ROOT / "build" / T / "signoff" / "signoff.json"
-    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
-    if not rep.exists() or rep.stat().st_mtime < newest:     # `make test` runs it first
+    if not fresh(T):     # `make test` runs it first
         from whr.signoff import signoff
         from whr.template import Template
         t = Template.load(ROOT / "templates" / f"{T}.yaml")

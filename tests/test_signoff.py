@@ -7,24 +7,14 @@ import pytest
 from conftest import ROOT, record_damage
 from whr import library
 from whr.damage import change_w, met1_gap
-from whr.signoff import passed, signoff
-
-SOURCES = [ROOT / d for d in ("cells", "src", "templates", "rules")]
-
-
-def _fresh(report):
-    if not report.exists():
-        return False
-    newest = max(p.stat().st_mtime for d in SOURCES for p in d.rglob("*") if p.is_file())
-    return report.stat().st_mtime > newest
-
+from whr.signoff import fresh, passed, signoff
 
 @pytest.fixture(scope="module")
 def report(hd272):
     """`make test` runs `python -m whr.signoff hd272` first; reuse its report if no source
     changed since, else run the harness here."""
     path = ROOT / "build" / "hd272" / "signoff" / "signoff.json"
-    if _fresh(path):
+    if fresh("hd272"):
         return json.loads(path.read_text())
     cells = [library.build(n, hd272) for n in library.cell_names()]
     return signoff(cells, hd272, path.parent, "hd272")

@@ -424,7 +424,7 @@ class Router:
                     self._pathfinder(order, self.by_net, iters=self.MODULE_ITERS)
                 except WhrError:
                     self._reset(base)
-                    self._greedy_modules(order, max_routes, restarts, rng)
+                    self._greedy_modules(order, max_routes, rng)
             except WhrError as e:
                 err = WhrError(f"{e} (inside the modules)")
                 continue
@@ -435,7 +435,7 @@ class Router:
             except WhrError as e:
                 err = WhrError(f"{e} (joining the modules)")
             try:    # else the joins greedily over the pieces; a ripped piece takes its join
-                self._greedy_joins(snap, jorder, max_routes * len(self.modules), rng)
+                self._greedy(jorder, max_routes * len(self.modules), rng, snap)
                 break
             except WhrError as e:
                 err = WhrError(f"{e} (joining the modules)")
@@ -444,27 +444,18 @@ class Router:
         self._draw()
         return self.by_net
 
-    def _greedy_modules(self, order, max_routes, restarts, rng):
+    def _greedy_modules(self, order, max_routes, rng):
         """Greedy rip-up module by module, each as a flat cell of its own (its wires stay
         in its columns and rows), restarted from shuffled orders until it routes."""
         self.mcons, self.vias = Store(), self._base_vias.copy()
         self.paths, self.edges = {}, {}
         for name, _ in self.modules:
             pieces = [v for v in order if v.split("@", 1)[1] == name]
-            snap = self._snapshot()
-            for attempt in range(self.MODULE_TRIES):
-                try:
-                    self._negotiate(list(pieces), self.by_net, 2 * max_routes, keep=True)
-                    break
-                except WhrError as e:
-                    err = e
-                self._restore(snap)
-                rng.shuffle(pieces)
-            else:
-                raise err
+            self._greedy(pieces, 2 * max_routes, rng, self._snapshot())
 
-    def _greedy_joins(self, snap, jorder, max_routes, rng):
-        order = list(jorder)
+    def _greedy(self, queue, max_routes, rng, snap):
+        """Greedy rip-up of queue over the state snap, from up to MODULE_TRIES shuffled orders."""
+        order = list(queue)
         for attempt in range(self.MODULE_TRIES):
             self._restore(snap)
             try:

@@ -261,6 +261,19 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
     return report
 
 
+SOURCES = ("cells", "src", "templates", "rules")     # what a sign-off is built from
+
+
+def fresh(t: str) -> bool:
+    """build/<t>/signoff/signoff.json exists and is newer than every source file (what
+    `make test`'s signoff-<t> stage leaves; reused by the CI fixtures and the block flow)."""
+    rep = ROOT / "build" / t / "signoff" / "signoff.json"
+    if not rep.exists():
+        return False
+    newest = max(f.stat().st_mtime for d in SOURCES for f in (ROOT / d).rglob("*") if f.is_file())
+    return rep.stat().st_mtime > newest
+
+
 def passed(report: dict) -> bool:
     for ctx, r in report.items():
         if r.get("klayout_drc"):
