@@ -12,7 +12,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_damage
 from whr import library
 from whr.char import bench, resim
 from whr.char.bench import CellSpec
@@ -333,6 +333,7 @@ def test_resimulation_within_10_percent_of_the_table(char):
 
 
 def test_halved_delay_fails_the_resimulation_check(char):
+    n = 0
     for name, c, e in _records(char):
         rec = e["resim_record"]
         bad = resim.scaled_copy(_lib_of(char, name, c), OUT / f"halved_{name}_{c}.lib", rec, "cell_rise", 0.5)
@@ -340,6 +341,9 @@ def test_halved_delay_fails_the_resimulation_check(char):
         assert not chk["ok"], (name, c, chk)
         assert not chk["tables"]["cell_rise"]["ok"]
         assert chk["tables"]["cell_fall"]["ok"]            # only the damaged table
+        n += 1
+    assert n
+    record_damage("liberty-delay", f"arc re-simulation ({n} arcs, {T} cell_rise x0.5)")
 
 
 # ----------------------------------------------------------------- determinism --

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_damage
 from whr import Template, library
 from whr.audit import audit_pairs, load_pairs
 from whr.compact import compact
@@ -50,6 +50,7 @@ def test_compaction_without_pairs_makes_audit_fail(hd272, hs333, kept, dropped):
     assert fails, rows
     assert all(r["target_um"] < r["source_um"] for r in fails)
     assert all(e["why"].startswith(("difftap.3", "cell edge", "island span")) for e in dropped.critical)
+    record_damage("pair-constraint", f"whr audit --pairs (whr__dice_1 hs333: {len(fails)} pairs FAIL)")
 
 
 def test_hand_cell_is_not_compacted(hs333):

@@ -38,6 +38,9 @@ def damaged(hd272, tmp_path_factory):
     return cases, rep
 
 
+DAMAGE_KIND = {"contact": "contact", "swap": "swap", "inner": "inner-node", "dice": "dice-cut"}
+
+
 @pytest.mark.parametrize("kind", ["contact:inv_1", "contact:xor2_1", "swap:dlat_1", "inner:buf_2",
                                   "inner:xor2_1", "dice:n2"])
 def test_damage_fails_lvs(damaged, kind):
@@ -45,7 +48,7 @@ def test_damage_fails_lvs(damaged, kind):
     cell, _ = cases[kind]
     r = rep[f"{cell.name}__wrap"]
     assert r["lvs_cell"] != "match", (kind, r)
-    record_damage(kind.split(":")[0] if kind != "dice:n2" else "dice", f"netgen LVS ({r['lvs_cell']}) on {cell.name}")
+    record_damage(DAMAGE_KIND[kind.split(":")[0]], f"netgen LVS ({r['lvs_cell']}) on {cell.name}")
 
 
 # ------------------------------------------------- issue 6: a finger lost in re-folding --

@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_damage
 from whr import library, libread, pincheck, verilog
 from whr.datasheet import ANCHORS, kit_rows
 from whr.signoff import signoff
@@ -216,6 +216,7 @@ def test_moved_pin_rect_is_reported(run, cells, tmp_path):
         res = pincheck.check(bad, GDS)
         assert any(x.startswith(f"{name}/{pin}:") for x in res[name]), (name, pin, res[name])
         assert all(v == [] for k, v in res.items() if k != name)
+    record_damage("lef-pin", f"LEF/GDS pin check ({len(cases)} cells, {T})")
 
 
 def test_body_pin_in_nwell_is_reported(run, tmp_path):

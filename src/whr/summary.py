@@ -1,9 +1,11 @@
 """The CI summary: per template and cell, each check's result; per damage kind, the check
 that caught it.  Reads what the runs left under build/ (never re-runs anything):
-  build/<t>/signoff/signoff.json   Magic DRC, KLayout DRC, LVS per context
-  build/<t>/char/*.json            post-layout functional checks (if present)
-  build/damage.json                written by the must-fail tests (tests/conftest.py)
-Usage: python -m whr.summary hd272 [hs333 ...]; exit 1 if anything failed or is missing.
+  build/<t>/signoff/signoff.json            Magic DRC, KLayout DRC, LVS per context
+  build/<t>/char_test/work/char.json        post-layout function at each corner, arc re-sim
+  build/block/<t>/ci/report_<t>.json        the block: router, DRC, LVS, STA, gate-level sim
+  build/damage.json                         written by the must-fail tests (tests/conftest.py)
+Usage: python -m whr.summary hd272 [hs333 ...]; exit 1 if anything failed or is missing,
+and if any of the issue's damage kinds has no catcher recorded.
 """
 from __future__ import annotations
 
@@ -13,48 +15,96 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
+# issue 9: every one of these must be caught on every CI run
+DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
+                "pair-constraint", "slit-bridge", "dice-cut", "finger")
+
+
+def _load(p: Path):
+    return json.loads(p.read_text()) if p.exists() else None
+
 
 def signoff_rows(t: str):
-    p = ROOT / "build" / t / "signoff" / "signoff.json"
-    if not p.exists():
+    rep = _load(ROOT / "build" / t / "signoff" / "signoff.json")
+    if rep is None:
         return None
-    rep = json.loads(p.read_text())
-    rows = []
+    rows = {}
     for ctx, r in sorted(rep.items()):
         if not ctx.endswith("__wrap"):
             continue
-        cell = ctx[:-len("__wrap")]
         lvs_ok = {"match"} if r.get("devices", 1) else {"match", "empty"}
-        rows.append((cell, r["magic_drc"] == 0, r["klayout_drc"] == 0,
-                     r.get("lvs_cell") in lvs_ok and r.get("lvs_wrap") in lvs_ok))
+        rows[ctx[:-len("__wrap")]] = {
+            "magic drc": r["magic_drc"] == 0, "klayout drc": r["klayout_drc"] == 0,
+            "lvs": r.get("lvs_cell") in lvs_ok and r.get("lvs_wrap") in lvs_ok}
     arr = rep.get(f"{t}__array", {})
-    rows.append((f"({t} array)", arr.get("magic_drc") == 0, arr.get("klayout_drc") == 0,
-                 arr.get("lvs_wrap") == "match"))
+    rows[f"({t} array)"] = {"magic drc": arr.get("magic_drc") == 0,
+                            "klayout drc": arr.get("klayout_drc") == 0,
+                            "lvs": arr.get("lvs_wrap") == "match"}
     return rows
+
+
+def char_columns(t: str, rows: dict) -> list:
+    """Adds 'func <corner>' and 'arc' (re-simulated within tolerance at every corner) from
+    the CI characterisation; returns the column names (none if the report is missing)."""
+    rep = _load(ROOT / "build" / t / "char_test" / "work" / "char.json")
+    if rep is None:
+        return []
+    corners = sorted({c for r in rep["cells"].values() for c in r["corners"]})
+    for cell, r in rep["cells"].items():
+        row = rows.setdefault(cell, {})
+        for c in corners:
+            e = r["corners"].get(c)
+            row[f"func {c.split('_')[0]}"] = None if e is None else bool(e["ok"])
+        res = [e["resim"]["ok"] for e in r["corners"].values() if "resim" in e]
+        row["arc"] = all(res) if res else None
+    return [f"func {c.split('_')[0]}" for c in corners] + ["arc"]
+
+
+def block_line(t: str):
+    r = _load(ROOT / "build" / "block" / t / "ci" / f"report_{t}.json")
+    if r is None:
+        return None, f"{t}: block: no report (build/block/{t}/ci)"
+    checks = {
+        "route": not r.get("blocked") and r.get("router", {}).get("count") == 0,
+        "magic drc": r.get("magic_drc", {}).get("count") == 0,
+        "klayout drc": r.get("klayout_drc", {}).get("count") == 0,
+        "lvs": r.get("lvs", {}).get("result") == "match",
+        "sta tt/ss": all(r.get(k, {}).get("unconstrained_endpoints") == 0
+                         and r.get(k, {}).get("wns_max") is not None
+                         and r[k]["wns_max"] >= 0 for k in ("sta", "sta_ss")),
+        "gate sim": not r.get("sim", {}).get("error") and r.get("sim", {}).get("fails", 1) == 0,
+    }
+    text = "  ".join(f"{k} {'pass' if v else 'FAIL'}" for k, v in checks.items())
+    return all(checks.values()), f"{t}: block: {text}"
 
 
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
     ok = True
-    mark = lambda b: "pass" if b else "FAIL"
+    mark = lambda b: "-" if b is None else ("pass" if b else "FAIL")
     for t in argv or ["hd272"]:
         rows = signoff_rows(t)
         if rows is None:
             print(f"{t}: no sign-off report (build/{t}/signoff/signoff.json)")
             ok = False
             continue
-        print(f"\n{t}: {'cell':24s} {'magic drc':>10s} {'klayout drc':>12s} {'lvs':>6s}")
-        for cell, m, k, l in rows:
-            print(f"{t}: {cell:24s} {mark(m):>10s} {mark(k):>12s} {mark(l):>6s}")
-            ok &= m and k and l
-    dmg = ROOT / "build" / "damage.json"
-    if dmg.exists():
-        print()
-        for kind, by in sorted(json.loads(dmg.read_text()).items()):
-            print(f"damage {kind}: caught by {by}")
-    else:
-        print("no damage report (build/damage.json)")
-        ok = False
+        cols = ["magic drc", "klayout drc", "lvs"] + char_columns(t, rows)
+        print(f"\n{t}: {'cell':24s} " + " ".join(f"{c:>11s}" for c in cols))
+        for cell, row in rows.items():
+            vals = [row.get(c) for c in cols]
+            print(f"{t}: {cell:24s} " + " ".join(f"{mark(v):>11s}" for v in vals))
+            # a cell the sign-off built must have every check; '-' only where a check does not apply
+            ok &= all(v is not False for v in vals) and all(row.get(c) is not None for c in cols[:3])
+        bok, line = block_line(t)
+        print(line)
+        ok &= bool(bok)
+    recorded = _load(ROOT / "build" / "damage.json") or {}
+    print()
+    for kind in DAMAGE_KINDS:
+        print(f"damage {kind}: " + (f"caught by {recorded[kind]}" if kind in recorded else "NOT CAUGHT"))
+        ok &= kind in recorded
+    for kind in sorted(set(recorded) - set(DAMAGE_KINDS)):
+        print(f"damage {kind} (extra): caught by {recorded[kind]}")
     print(f"\nSUMMARY: {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1
 

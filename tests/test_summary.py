@@ -1,0 +1,38 @@
+"""The CI summary (issue 9) fails when a damage kind has no catcher or a check failed."""
+import json
+
+from whr import summary
+
+
+def _tree(root, damage, klayout=0):
+    so = root / "build" / "hd272" / "signoff"
+    so.mkdir(parents=True)
+    ctx = {"magic_drc": 0, "klayout_drc": klayout, "lvs_cell": "match", "lvs_wrap": "match", "devices": 2}
+    so.joinpath("signoff.json").write_text(json.dumps({
+        "whr__inv_1__wrap": ctx, "hd272__array": {"magic_drc": 0, "klayout_drc": 0, "lvs_wrap": "match"}}))
+    blk = root / "build" / "block" / "hd272" / "ci"
+    blk.mkdir(parents=True)
+    sta = {"unconstrained_endpoints": 0, "wns_max": 0.0}
+    blk.joinpath("report_hd272.json").write_text(json.dumps({
+        "router": {"count": 0}, "magic_drc": {"count": 0}, "klayout_drc": {"count": 0},
+        "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0}}))
+    root.joinpath("build", "damage.json").write_text(json.dumps(damage))
+
+
+def test_summary_needs_every_damage_kind(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    every = {k: "a check" for k in summary.DAMAGE_KINDS}
+    _tree(tmp_path, every)
+    assert summary.main(["hd272"]) == 0
+    out = capsys.readouterr().out
+    assert all(f"damage {k}: caught by a check" in out for k in summary.DAMAGE_KINDS)
+    del every["finger"]
+    (tmp_path / "build" / "damage.json").write_text(json.dumps(every))
+    assert summary.main(["hd272"]) == 1
+    assert "damage finger: NOT CAUGHT" in capsys.readouterr().out
+
+
+def test_summary_fails_on_a_failed_check(tmp_path, monkeypatch):
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: "a check" for k in summary.DAMAGE_KINDS}, klayout=3)
+    assert summary.main(["hd272"]) == 1
