@@ -34,14 +34,18 @@ def test_every_cell_every_context_is_clean(report):
     assert passed(report)
 
 
+SPACING_DAMAGE = ("whr__inv_1", "whr__xor2_1")     # a hand-routed and an auto-routed cell
+
+
 def test_met1_gap_is_caught_by_both_drc_engines(hd272, tmp_path):
-    cells = [library.build("whr__tap_1", hd272), met1_gap(library.build("whr__inv_1", hd272))]
+    cells = [library.build("whr__tap_1", hd272)] + [met1_gap(library.build(n, hd272)) for n in SPACING_DAMAGE]
     rep = signoff(cells, hd272, tmp_path, "dmg")
-    w = rep["whr__inv_1__wrap"]
-    assert w["magic_drc"] > 0 and any("met1.2" in why for why in w["magic_why"]), w
-    assert w["klayout_drc"] > 0 and "m1.2" in w["klayout_rules"], w
+    for n in SPACING_DAMAGE:
+        w = rep[f"{n}__wrap"]
+        assert w["magic_drc"] > 0 and any("met1.2" in why for why in w["magic_why"]), (n, w)
+        assert w["klayout_drc"] > 0 and "m1.2" in w["klayout_rules"], (n, w)
     assert not passed(rep)
-    record_damage("spacing", "Magic drc(full) met1.2 and KLayout m1.2")
+    record_damage("spacing", f"Magic drc(full) met1.2 and KLayout m1.2 ({', '.join(SPACING_DAMAGE)})")
 
 
 def test_changed_w_fails_lvs(hd272, tmp_path):
