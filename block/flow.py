@@ -132,17 +132,14 @@ def library_gds(src: Path, names: list, out: Path):
     """Our cells (and their sub-cells) out of the sign-off GDS, without the test contexts
     (ORFS refuses orphan cells in the merged GDS)."""
     import gdstk
-    lib = gdstk.read_gds(str(src))
-    cells = {c.name: c for c in lib.cells}
-    keep = {}
-    for n in names:
-        if n not in cells:
-            raise Fail(f"{src}: cell {n} missing")
-        keep[n] = cells[n]
-        for d in cells[n].dependencies(True):
-            keep[d.name] = d
-    new = gdstk.Library(name=f"whr_lib", unit=lib.unit, precision=lib.precision)
-    for c in keep.values():
+    from whr.errors import WhrError
+    from whr.kitcheck import read_cells
+    try:
+        cells = read_cells(src, names)
+    except WhrError as e:
+        raise Fail(str(e))
+    new = gdstk.Library(name="whr_lib", unit=1e-6, precision=1e-9)
+    for c in cells.values():
         new.add(c)
     new.write_gds(str(out))
 

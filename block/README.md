@@ -55,7 +55,7 @@ Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 n
      straps as in the kit `pdn.tcl`; `tapcell.tcl`: `tapcell -distance 14` with `whr__tap_1`;
      fill `whr__fill_1/2/4`, tie `whr__conb_1`, site `unit`/`unithd` (+ `unitdbl`/`unithddbl`
      rows for the DICE, `ADDITIONAL_SITES`).
-2. **orfs**: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config_<t>.mk NUM_CORES=$(nproc)`.
+2. **orfs**: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config_<t>.mk NUM_CORES=$(nproc)` (`config_<t>.mk` sets the template and its double-height site, then includes the shared `config.mk`).
    `SYNTH_NETLIST_FILES` skips synthesis.  The netlist is kept as written: every signal net and
    cell is `dont_touch` (no resizing, no tie cloning, no buffer removal); the supplies are
    connected in `PRE_FLOORPLAN_TCL` before that.  The clocks are buffered in the netlist, so CTS
