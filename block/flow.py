@@ -39,6 +39,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "block"))
 
 import netlist as blocknet  # noqa: E402
+from whr.tools import ncpu  # noqa: E402
 
 DESIGN = blocknet.TOP
 KIT = {
@@ -46,7 +47,7 @@ KIT = {
     "hd272": dict(platform="sky130hd", tlef="sky130_fd_sc_hd.tlef", site="unithd", site2="unithddbl"),
 }
 CORNER = "tt_025C_1v80"
-NPROC = os.cpu_count() or 2
+NPROC = ncpu()      # the cores we may run on (taskset), not the machine's
 
 
 class Fail(Exception):

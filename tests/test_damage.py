@@ -6,7 +6,8 @@ import pytest
 
 from conftest import ROOT, record_damage
 from whr import library
-from whr.damage import cut_net, drop_contacts, swap_pins
+from whr.damage import (asymmetric_inputs, cheapest_per_style, cut_net, dice_nodes, drop_contacts,
+                        inner_net, output_net, swap_pins, wire_layers)
 from whr.signoff import signoff
 
 
@@ -15,40 +16,72 @@ def _cdl_as(name, new):
     return re.sub(rf"^\.SUBCKT\s+{re.escape(name)}\b", f".SUBCKT {new}", text, flags=re.M | re.I)
 
 
+def _lvs_cases(hd272):
+    """The damaged copies, chosen from the built hd272 library by rule (whr.damage), never
+    by name: {kind: [(damaged copy, original name, what was done)]}."""
+    cells = [library.build(n, hd272) for n in library.cell_names()]
+    cases = {k: [] for k in ("contact", "swap", "inner-node", "dice-cut")}
+    # the only contact of a node: the output's drain contacts, in the cheapest cell of
+    # each drawing style (hand-routed, chain, double height)
+    for cell, net in cheapest_per_style(cells, output_net):
+        cases["contact"].append((drop_contacts(cell, net), cell.name, f"{net} contacts"))
+    # an inner node cut: its met1/met2 wires (li1 in a hand-routed cell), same choice
+    for cell, (net, layers) in cheapest_per_style(cells, inner_net):
+        cases["inner-node"].append((cut_net(cell, net, layers=layers), cell.name,
+                                    f"{net} {'/'.join(layers)}"))
+    # two inputs of an asymmetric cell swapped: the three smallest cells whose function
+    # changes when two of their inputs are exchanged
+    asym = [(c, asymmetric_inputs(c.name)) for c in sorted(cells, key=lambda c: (len(c.devices), c.name))]
+    for cell, (a, b) in [x for x in asym if x[1]][:SWAP_CELLS]:
+        cases["swap"].append((swap_pins(cell, a, b), cell.name, f"{a}<->{b}"))
+    # a DICE cross-coupling node cut: every storage node of the smallest cell holding a
+    # DICE, the first node of every other one
+    dice = [(c, dice_nodes(c)) for c in sorted(cells, key=lambda c: (len(c.devices), c.name))]
+    dice = [x for x in dice if x[1]]
+    for k, (cell, nodes) in enumerate(dice):
+        for node in nodes if k == 0 else nodes[:1]:
+            cases["dice-cut"].append((cut_net(cell, node, layers=wire_layers(cell, node),
+                                              suffix=f"cut_{node}"), cell.name, node))
+    return cases
+
+
+SWAP_CELLS = 3
+
+
 @pytest.fixture(scope="module")
 def damaged(hd272, tmp_path_factory):
+    """Every damaged copy in one sign-off run, each against its original's hand CDL."""
     tmp = tmp_path_factory.mktemp("damage")
-    built = {n: library.build(n, hd272) for n in ("whr__inv_1", "whr__buf_2", "whr__dlat_1", "whr__dice_1", "whr__xor2_1")}
-    cases = {
-        # kind: (damaged copy, original)
-        "contact:inv_1": (drop_contacts(built["whr__inv_1"], "Y"), "whr__inv_1"),
-        "contact:xor2_1": (drop_contacts(built["whr__xor2_1"], "n1"), "whr__xor2_1"),
-        "swap:dlat_1": (swap_pins(built["whr__dlat_1"], "D", "GATE"), "whr__dlat_1"),
-        "inner:buf_2": (cut_net(built["whr__buf_2"], "n1", layers=("li1",)), "whr__buf_2"),
-        "inner:xor2_1": (cut_net(built["whr__xor2_1"], "m"), "whr__xor2_1"),
-        "dice:n2": (cut_net(built["whr__dice_1"], "n2"), "whr__dice_1"),
-    }
+    cases = _lvs_cases(hd272)
     cdl = {}
-    for kind, (cell, orig) in cases.items():
+    for cell, orig, _ in (x for v in cases.values() for x in v):
         p = tmp / f"{cell.name}.cdl"
         p.write_text(_cdl_as(orig, cell.name))
         cdl[cell.name] = p
-    cells = [library.build("whr__tap_1", hd272)] + [c for c, _ in cases.values()]
+    cells = [library.build("whr__tap_1", hd272)] + [c for v in cases.values() for c, _, _ in v]
     rep = signoff(cells, hd272, tmp / "run", "dmg", cdl=cdl)
     return cases, rep
 
 
-DAMAGE_KIND = {"contact": "contact", "swap": "swap", "inner": "inner-node", "dice": "dice-cut"}
+def test_damage_targets_are_real_and_several(damaged):
+    """The rules find more than one victim per kind in today's library, and the DICE rule
+    finds exactly the four storage nodes of the DICE cell (n1..n4 of its hand CDL)."""
+    cases, _ = damaged
+    assert all(len(v) >= 2 for v in cases.values()), {k: len(v) for k, v in cases.items()}
+    assert [what for c, orig, what in cases["dice-cut"] if orig == "whr__dice_1"] == ["n1", "n2", "n3", "n4"]
+    # the rules never pick a cell whose swapped inputs commute
+    assert asymmetric_inputs("whr__xor2_1") is None and asymmetric_inputs("whr__maj3_1") is None
 
 
-@pytest.mark.parametrize("kind", ["contact:inv_1", "contact:xor2_1", "swap:dlat_1", "inner:buf_2",
-                                  "inner:xor2_1", "dice:n2"])
+@pytest.mark.parametrize("kind", ["contact", "swap", "inner-node", "dice-cut"])
 def test_damage_fails_lvs(damaged, kind):
     cases, rep = damaged
-    cell, _ = cases[kind]
-    r = rep[f"{cell.name}__wrap"]
-    assert r["lvs_cell"] != "match", (kind, r)
-    record_damage(DAMAGE_KIND[kind.split(":")[0]], f"netgen LVS ({r['lvs_cell']}) on {cell.name}")
+    caught = []
+    for cell, orig, what in cases[kind]:
+        r = rep[f"{cell.name}__wrap"]
+        assert r["lvs_cell"] != "match" and r["lvs_wrap"] != "match", (kind, cell.name, what, r)
+        caught.append(f"{orig} {what}: {r['lvs_cell']}")
+    record_damage(kind, "netgen LVS (" + "; ".join(caught) + ")")
 
 
 # ------------------------------------------------- issue 6: a finger lost in re-folding --

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT, record_damage
 from whr import library
-from whr.damage import change_w, met1_gap
+from whr.damage import change_w, cheapest_per_style, met1_gap
 from whr.signoff import fresh, passed, signoff
 
 @pytest.fixture(scope="module")
@@ -34,18 +34,20 @@ def test_every_cell_every_context_is_clean(report):
     assert passed(report)
 
 
-SPACING_DAMAGE = ("whr__inv_1", "whr__xor2_1")     # a hand-routed and an auto-routed cell
-
-
 def test_met1_gap_is_caught_by_both_drc_engines(hd272, tmp_path):
-    cells = [library.build("whr__tap_1", hd272)] + [met1_gap(library.build(n, hd272)) for n in SPACING_DAMAGE]
+    """The VPWR met1 rail cut below m1.2 in the cheapest cell of each drawing style
+    (hand-routed, chain, double height: whr.damage.cheapest_per_style)."""
+    built = [library.build(n, hd272) for n in library.cell_names()]
+    chosen = [c for c, _ in cheapest_per_style(built, lambda c: c.layer_rects("met1") or None)]
+    assert len(chosen) == 3, [c.name for c in chosen]
+    cells = [library.build("whr__tap_1", hd272)] + [met1_gap(c) for c in chosen]
     rep = signoff(cells, hd272, tmp_path, "dmg")
-    for n in SPACING_DAMAGE:
-        w = rep[f"{n}__wrap"]
-        assert w["magic_drc"] > 0 and any("met1.2" in why for why in w["magic_why"]), (n, w)
-        assert w["klayout_drc"] > 0 and "m1.2" in w["klayout_rules"], (n, w)
+    for c in chosen:
+        w = rep[f"{c.name}__wrap"]
+        assert w["magic_drc"] > 0 and any("met1.2" in why for why in w["magic_why"]), (c.name, w)
+        assert w["klayout_drc"] > 0 and "m1.2" in w["klayout_rules"], (c.name, w)
     assert not passed(rep)
-    record_damage("spacing", f"Magic drc(full) met1.2 and KLayout m1.2 ({', '.join(SPACING_DAMAGE)})")
+    record_damage("spacing", f"Magic drc(full) met1.2 and KLayout m1.2 ({', '.join(c.name for c in chosen)})")
 
 
 def test_changed_w_fails_lvs(hd272, tmp_path):

@@ -11,20 +11,27 @@ from .units import nm
 
 
 def met1_gap(cell, gap_nm: int | None = None):
-    """Cut the VPWR met1 rail in the middle with a gap below m1.2 (default m1.2 - 40 nm)."""
+    """Cut the VPWR met1 rail in the middle with a gap below m1.2 (default m1.2 - 40 nm).
+    Every VPWR met1 shape across the cut goes (a double-height cell's shared rail is
+    drawn by both rows: cutting one copy would leave the other bridging the gap)."""
     gap = gap_nm if gap_nm is not None else rules()("met1.space") - 40
     c = copy.deepcopy(cell)
     rail = next(r for r in c.rects if r.layer == "met1" and r.net == "VPWR")
     # cut between two rail mcons so both halves keep their li1 connection
     xm = (c.width // 2 // c.template.site_width) * c.template.site_width
-    left = copy.copy(rail); left.x1 = xm - gap // 2
-    right = copy.copy(rail); right.x0 = xm + (gap - gap // 2)
-    c.rects.remove(rail)
-    c.rects += [left, right]
+    g0, g1 = xm - gap // 2, xm + (gap - gap // 2)
+    across = [r for r in c.rects if r.layer == "met1" and r.net == "VPWR" and r.x0 < g1 and r.x1 > g0
+              and r.y0 < rail.y1 and r.y1 > rail.y0]
+    for r in across:
+        c.rects.remove(r)
+        left = copy.copy(r); left.x1 = g0
+        right = copy.copy(r); right.x0 = g1
+        c.rects += [x for x in (left, right) if x.x1 > x.x0]
     # the pin shape (met1.pin) is metal too: it is cut the same way
-    pin = next(p for p in c.pins if p.name == "VPWR")
-    x0, y0, x1, y1 = pin.rect
-    pin.rect = (x0, y0, left.x1, y1)
+    for pin in (p for p in c.pins if p.name == "VPWR"):
+        x0, y0, x1, y1 = pin.rect
+        if x0 < g1 and x1 > g0 and y0 < rail.y1 and y1 > rail.y0:
+            pin.rect = (x0, y0, g0, y1)
     return c
 
 
@@ -191,3 +198,95 @@ def bridge_slits(cell, which: int | None = None):
         if which is None or k == which:
             c.add("nwell", a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1), "VPB")
     return c
+
+
+# --------------------------------------------------- choosing the cells to damage --
+# The must-fail tests pick their victims from the built library by these rules, never by
+# name, so a new cell of a kind is damaged too when it is the cheapest of its kind.
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def style(cell) -> str:
+    """How a cell is drawn: 'hand' (one poly-contact level, li1 routing), 'chain' (auto-
+    routed, one row) or 'double' (auto-routed, two rows)."""
+    return "hand" if cell.band == 1 else ("double" if cell.rows == 2 else "chain")
+
+
+def cheapest_per_style(cells, target) -> list:
+    """For each drawing style, the cell with the fewest devices (then by name) for which
+    target(cell) is not None: [(cell, target(cell))], ordered hand, chain, double."""
+    best = {}
+    for c in sorted(cells, key=lambda c: (len(c.devices), c.name)):
+        s = style(c)
+        if s not in best and c.devices:
+            t = target(c)
+            if t is not None:
+                best[s] = (c, t)
+    return [best[s] for s in ("hand", "chain", "double") if s in best]
+
+
+def output_net(cell):
+    """The first output pin (drop_contacts cuts the contacts of its first drain strip)."""
+    return next((p.name for p in cell.pins if p.direction == "output"), None)
+
+
+def inner_net(cell):
+    """The first internal net (a device terminal that is neither a pin nor a rail) with
+    routed wires, and the layers its wires are on: met1/met2 where it has any, else li1."""
+    pins = {p.name for p in cell.pins}
+    nets = sorted({n for d in cell.devices for n in (d.nets["g"], *d.nets["sd"])}
+                  - pins - set(RAILS) - {None})
+    for net in nets:
+        layers = wire_layers(cell, net)
+        if layers:
+            return net, layers
+    return None
+
+
+def wire_layers(cell, net) -> tuple:
+    on = {r.layer for r in cell.rects if r.net == net}
+    return tuple(sorted(on & {"met1", "met2"})) or (("li1",) if "li1" in on else ())
+
+
+def asymmetric_inputs(name: str):
+    """Two input pins whose exchange changes the cell's function, from the source's KIND
+    and FUNCTION: a latch's data and enable; for logic, the first pair for which some input
+    vector gives another output when the two are swapped.  None when every pair commutes
+    (an inverter, xor2, maj3, the C-element)."""
+    from . import library
+    from .char.expr import Expr, vectors
+    mod = library.load_source(name)
+    kind = getattr(mod, "KIND", None)
+    if kind in ("latch", "mlatch"):
+        d = mod.LATCH["data_in"]
+        return (d[0] if isinstance(d, list) else d), mod.LATCH["enable"]
+    if kind != "comb":
+        return None
+    exprs = [Expr(f) for f in mod.FUNCTION.values()]
+    names = sorted({n for e in exprs for n in e.names})
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            for env in vectors(names):
+                sw = {**env, a: env[b], b: env[a]}
+                if any(e.eval(env) != e.eval(sw) for e in exprs):
+                    return a, b
+    return None
+
+
+def dice_nodes(cell) -> list:
+    """The storage nodes of a DICE in the cell's devices: nets that gate a pfet pulling
+    another such node up and an nfet pulling a third one down (Calin's cross-coupling: ni
+    gates P(i+1) and N(i-1)), found as a fixpoint so inverters and stacks drop out."""
+    up, down = {}, {}
+    for d in cell.devices:
+        sd = set(d.nets["sd"]) - {None}
+        rail = "VPWR" if d.kind == "pmos" else "VGND"
+        if rail in sd and len(sd) == 2:
+            (up if d.kind == "pmos" else down).setdefault(d.nets["g"], set()).update(sd - {rail})
+    nodes = set(up) & set(down)
+    while True:
+        keep = {n for n in nodes
+                if any(x != y for x in up[n] & nodes for y in down[n] & nodes)}
+        if keep == nodes:
+            return sorted(nodes)
+        nodes = keep

@@ -96,6 +96,7 @@ from pathlib import Path
 import yaml
 
 from .errors import WhrError
+from .tools import ncpu
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
@@ -339,14 +340,6 @@ class Result:
     vth: dict = field(default_factory=dict)
 
 
-def _cores() -> int:
-    """The cores this process may run on (taskset / cgroup affinity), not the machine's."""
-    try:
-        return len(os.sched_getaffinity(0)) or 1
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def _num(x: float) -> str:
     return f"{x:.6g}"
 
@@ -360,7 +353,7 @@ class Bench:
         self.net = net
         self.full_models = full_models
         self._models = {}
-        self.jobs = jobs or _cores()
+        self.jobs = jobs or ncpu()
         self.progress = progress
         self.workdir = Path(workdir or ROOT / "build" / "sens" / "work" / f"{net.cell}_{net.kind}")
         self.ngspice = shutil.which("ngspice")

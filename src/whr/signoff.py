@@ -12,7 +12,6 @@ Usage: python -m whr.signoff hd272   (writes build/hd272/signoff.json and prints
 from __future__ import annotations
 
 import json
-import os
 import re
 import sys
 import xml.etree.ElementTree as ET
@@ -23,7 +22,7 @@ from .contexts import TAP, build_contexts, wrap_name
 from .errors import WhrError
 from .gds import write_library
 from .template import Template
-from .tools import magic, need, pdk_root, run
+from .tools import magic, ncpu, need, pdk_root, run
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -169,7 +168,7 @@ def klayout_drc(gds: Path, top: str, report: Path, work: Path) -> list:
     report.unlink(missing_ok=True)
     run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
          "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true",
-         "-rd", "offgrid=true", "-rd", f"thr={os.cpu_count() or 2}"], work, work / "klayout.log")
+         "-rd", "offgrid=true", "-rd", f"thr={ncpu()}"], work, work / "klayout.log")
     if not report.exists():
         raise WhrError(f"klayout: no report {report} (see {work / 'klayout.log'})")
     root = ET.parse(report).getroot()

@@ -9,6 +9,15 @@ from pathlib import Path
 from .errors import WhrError
 
 
+def ncpu() -> int:
+    """Cores this process may run on (its CPU affinity: `taskset -c 0,1` gives 2 on an
+    8-core machine, where os.cpu_count() would say 8)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = os.environ.get("PDK", "sky130A")

@@ -9,14 +9,13 @@ VPWR) appear as explicit zero-ohm resistors, so the tie is visible to a DC check
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..errors import WhrError
-from ..tools import magic
+from ..tools import magic, ncpu
 
 
 def magic_rcx_script(cells: list) -> str:
@@ -49,8 +48,7 @@ def rc_extract(cells: list, mag_dir: Path, work: Path) -> dict:
     for d in ("ext", "rcx", "one"):
         shutil.rmtree(work / d, ignore_errors=True)
     (work / "rcx").mkdir()
-    workers = max(1, min(len(cells), len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity")
-                         else os.cpu_count() or 1))
+    workers = max(1, min(len(cells), ncpu()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(lambda c: _extract_one(c, mag_dir, work), cells))
 

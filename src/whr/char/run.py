@@ -4,7 +4,7 @@
 
 1. R+C extraction of every cell, one Magic process a cell (copies of build/<t>/signoff/mag/*.mag)
    -> build/<t>/char/rcx/<cell>.spice;
-2. a process pool (os.cpu_count() workers) runs one ngspice bench per cell and corner
+2. a process pool (one worker per core this process may run on, whr.tools.ncpu) runs one ngspice bench per cell and corner
    (functional check, tie check, leakage, timing/power grid), the well-tie DC check of tap
    cells, and one off-grid re-simulation point per logic cell and corner;
 3. lib/<t>/whr_<t>__<corner>.lib per corner (only if every functional check passed);
@@ -16,7 +16,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -28,7 +27,7 @@ from pathlib import Path
 from .. import library
 from ..errors import WhrError
 from ..template import Template
-from ..tools import need
+from ..tools import ncpu, need
 from . import bench, resim
 from .bench import Arc, CellSpec
 from .corners import CORNERS
@@ -199,9 +198,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             raise WhrError(f"{mag_dir}: no signed-off cell .mag (run `python -m whr.signoff {tname}` first)")
         if skipped:
             _progress(f"char {tname}: not in {mag_dir} (not signed off), left out: {', '.join(skipped)}")
-    ncpu = min(workers or os.cpu_count() or 1, len(os.sched_getaffinity(0))
-               if hasattr(os, "sched_getaffinity") else 10 ** 6)
-    with ProcessPoolExecutor(max_workers=max(1, min(ncpu, len(names)))) as pool:
+    jobs = min(workers or ncpu(), ncpu())
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names)))) as pool:
         specs = [v for x in pool.map(_job_spec, names, [t] * len(names))
                  for v in (x if isinstance(x, list) else [x])]
     committed = {c.name: (ROOT / "lib" / tname / f"whr_{tname}__{c.name}.lib") for c in CORNERS.values()}
