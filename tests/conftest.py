@@ -1,9 +1,11 @@
-import sys
+import json
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+DAMAGE = ROOT / "build" / "damage.json"     # per damage kind, what caught it
+CHECKS = ROOT / "build" / "checks.json"     # per template, the library checks that passed
 
 
 @pytest.fixture(scope="session")
@@ -12,16 +14,31 @@ def hd272():
     return Template.load(ROOT / "templates" / "hd272.yaml")
 
 
-import json as _json
+def pytest_sessionstart(session):
+    """A run starts with nothing recorded: the summary may only name what this run did."""
+    DAMAGE.unlink(missing_ok=True)
+    CHECKS.unlink(missing_ok=True)
+
+
+def _update(path, fn):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = json.loads(path.read_text()) if path.exists() else {}
+    fn(data)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
+    tmp.replace(path)
+
+
+def record_check(template: str, check: str, detail: str):
+    """A library-level check passed (its test calls this after its asserts): the CI
+    summary lists every check of whr.summary.LIBRARY_CHECKS per template."""
+    _update(CHECKS, lambda d: d.setdefault(template, {}).__setitem__(check, detail))
 
 
 def record_damage(kind: str, caught_by: str):
     """Must-fail tests call this once the damage they made was caught: the CI summary
-    prints one line per kind (build/damage.json)."""
-    p = ROOT / "build" / "damage.json"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    data = _json.loads(p.read_text()) if p.exists() else {}
-    data[kind] = caught_by
-    tmp = p.with_suffix(".tmp")
-    tmp.write_text(_json.dumps(data, indent=1, sort_keys=True))
-    tmp.replace(p)
+    prints one line per kind, with every catch of that kind."""
+    def add(data):
+        if caught_by not in data.setdefault(kind, []):
+            data[kind].append(caught_by)
+    _update(DAMAGE, add)

@@ -12,7 +12,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, record_damage
+from conftest import ROOT, record_check, record_damage
 from whr import library
 from whr.char import bench, resim
 from whr.char.bench import CellSpec
@@ -269,6 +269,8 @@ def test_committed_liberty_equals_the_regenerated(char):
         for n in ck:        # their tables: make char-<t>; here their function and one arc
             assert all(char["cells"][n]["corners"][cn]["resim"]["ok"] for cn in CORNERS), n
         assert without_cells(text, ck) == path.read_text(), f"{committed} is stale (run make char-{T})"
+    record_check(T, "Liberty committed", f"{len(_libs(char))} corners equal the regenerated "
+                 f"({len(ck)} latches' tables re-simulated, not regenerated)")
 
 
 def test_opensta_reads_the_committed_liberty_with_the_multibit_latches():
@@ -297,6 +299,7 @@ def test_opensta_reads_every_liberty_file_cleanly(char):
     assert not re.search(r"warning|error", out, re.I), out
     n = sum(len(read_liberty(f).find("cell")) for f in files)
     assert f"LIBCELLS {n}" in out, out
+    record_check(T, "OpenSTA reads Liberty", f"{n} cells in {len(files)} files, no warning")
 
 
 def test_opensta_check_catches_a_broken_file(char):

@@ -11,7 +11,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_check
 from whr import library
 from whr.char.corners import CORNERS
 from whr.char.liberty import read_liberty, without_cells
@@ -55,6 +55,8 @@ def test_committed_hs333_liberty_equals_the_regenerated(char):
         assert all(char["cells"][n]["corners"][c]["resim"]["ok"] for n in mb)
         assert without_cells(committed.read_text(), mb) == made.read_text(), \
             f"{committed} is stale (run make char-{T})"
+    record_check(T, "Liberty committed", f"{len(CORNERS)} corners equal the regenerated "
+                 f"({len(mb)} latches' tables re-simulated, not regenerated)")
 
 
 def test_opensta_reads_the_hs333_liberty_cleanly(char):
@@ -68,3 +70,4 @@ def test_opensta_reads_the_hs333_liberty_cleanly(char):
     assert not re.search(r"warning|error", p.stdout, re.I), p.stdout
     n = sum(len(read_liberty(f).find("cell")) for f in files)
     assert f"LIBCELLS {n}" in p.stdout, p.stdout
+    record_check(T, "OpenSTA reads Liberty", f"{n} cells in {len(files)} files, no warning")

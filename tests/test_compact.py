@@ -53,6 +53,24 @@ def test_compaction_without_pairs_makes_audit_fail(hd272, hs333, kept, dropped):
     record_damage("pair-constraint", f"whr audit --pairs (whr__dice_1 hs333: {len(fails)} pairs FAIL)")
 
 
+def test_every_cell_compacted_without_its_pairs_fails_the_audit(hd272, hs333, dropped):
+    """Must-fail on every cell with a pairs file (tests/cases/<cell>_pairs.yaml, the strike
+    sweep's sensitive pairs) that packs tighter once the pair edges are dropped (a cell
+    that does not move has no damage to catch): the audit FAILs each of them."""
+    caught = []
+    for path in sorted((ROOT / "tests" / "cases").glob("whr__*_pairs.yaml")):
+        name = path.name[:-len("_pairs.yaml")]
+        res = dropped if name == dropped.name else compact(name, hs333, None)
+        if res.saved_sites == 0:
+            continue
+        rows = audit_pairs(res.cell, library.build(name, hd272), load_pairs(path))
+        fails = [r for r in rows if r["status"] == "FAIL"]
+        assert fails, (name, res.sites, res.base_sites)
+        caught.append(f"{name} {len(fails)}/{len(rows)} pairs")
+    assert len(caught) >= 2, caught
+    record_damage("pair-constraint", f"whr audit --pairs (hs333, pair edges dropped: {', '.join(caught)})")
+
+
 def test_hand_cell_is_not_compacted(hs333):
     res = compact("whr__inv_1", hs333, None)
     assert res.saved_sites == 0 and "hand-routed" in res.note

@@ -4,33 +4,37 @@ deck), and no cell is a copy of a kit cell (XOR).  The must-fail tests use a rea
 import gdstk
 import pytest
 
-from conftest import ROOT
-from whr import library
+from conftest import ROOT, record_check
+from whr import Template, library
 from whr.damage import met1_gap
 from whr.gds import atomic_write_gds, to_gdstk
 from whr.kitcheck import abutment, kit_for, kitcheck, passed, read_cells, xor_against_kit
 from whr.signoff import signoff
 from whr.views import stale_cells
 
-T = "hd272"
-GDS = ROOT / "build" / T / "signoff" / f"{T}.gds"
+@pytest.fixture(scope="module", params=["hd272", "hs333"])
+def tmpl(request):
+    return Template.load(ROOT / "templates" / f"{request.param}.yaml")
 
 
 @pytest.fixture(scope="module")
-def cells(hd272):
-    return {n: library.build(n, hd272) for n in library.cell_names()}
+def cells(tmpl):
+    return {n: library.build(n, tmpl) for n in library.cell_names()}
 
 
 @pytest.fixture(scope="module")
-def report(cells, hd272, tmp_path_factory):
-    if not GDS.exists() or stale_cells(cells, GDS):
-        signoff(list(cells.values()), hd272, GDS.parent, T)
-    return kitcheck(T, work=tmp_path_factory.mktemp("kit"))
+def report(cells, tmpl):
+    """The kit check of the template's signed-off library, into build/<t>/kit/ (the CI
+    summary reads its XOR per cell)."""
+    gds = ROOT / "build" / tmpl.name / "signoff" / f"{tmpl.name}.gds"
+    if not gds.exists() or stale_cells(cells, gds):
+        signoff(list(cells.values()), tmpl, gds.parent, tmpl.name)
+    return kitcheck(tmpl.name)
 
 
-def test_abutment_with_kit_cells_is_clean(report, cells, hd272):
+def test_abutment_with_kit_cells_is_clean(report, cells, tmpl):
     a = report["abutment"]
-    kit = kit_for(hd272)
+    kit = kit_for(tmpl)
     assert set(cells) | {kit["inv"], kit["tap"]} == set(a["cells_placed"])
     # every cell placed plain and mirrored in each of the three rows
     # every cell twice (as drawn and mirrored) in each of its rows: three rows for a
@@ -39,9 +43,11 @@ def test_abutment_with_kit_cells_is_clean(report, cells, hd272):
     assert a["kit_placements"] >= 3 * 2 * len(cells)
     assert a["magic_drc"] == 0, a["magic_why"]
     assert a["klayout_drc"] == 0, a["klayout_rules"]
+    record_check(tmpl.name, "kit abutment", f"{a['our_placements']} of ours beside {kit['lib']}: "
+                 "Magic and KLayout DRC 0")
 
 
-def test_no_cell_equals_a_kit_cell(report, cells):
+def test_no_cell_equals_a_kit_cell(report, cells, tmpl):
     x = report["xor"]
     assert sorted(x) == sorted(cells)
     compared = [n for n, r in x.items() if r["candidates"]]
@@ -49,6 +55,8 @@ def test_no_cell_equals_a_kit_cell(report, cells):
     for n in compared:
         assert x[n]["equal"] == [] and x[n]["min_area"] > 0, (n, x[n])
     assert passed(report)
+    record_check(tmpl.name, "kit XOR", f"{len(compared)} cells XORed (diff, poly, met1) "
+                 "against the kit cells of their width: none equal")
 
 
 def test_rail_gap_is_caught_next_to_kit_cells(hd272, tmp_path):

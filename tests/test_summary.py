@@ -17,11 +17,13 @@ def _tree(root, damage, klayout=0):
         "router": {"count": 0}, "magic_drc": {"count": 0}, "klayout_drc": {"count": 0},
         "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0}}))
     root.joinpath("build", "damage.json").write_text(json.dumps(damage))
+    root.joinpath("build", "checks.json").write_text(json.dumps(
+        {"hd272": {c: "passed" for c in summary.LIBRARY_CHECKS}}))
 
 
 def test_summary_needs_every_damage_kind(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(summary, "ROOT", tmp_path)
-    every = {k: "a check" for k in summary.DAMAGE_KINDS}
+    every = {k: ["a check"] for k in summary.DAMAGE_KINDS}
     _tree(tmp_path, every)
     assert summary.main(["hd272"]) == 0
     out = capsys.readouterr().out
@@ -34,5 +36,26 @@ def test_summary_needs_every_damage_kind(tmp_path, monkeypatch, capsys):
 
 def test_summary_fails_on_a_failed_check(tmp_path, monkeypatch):
     monkeypatch.setattr(summary, "ROOT", tmp_path)
-    _tree(tmp_path, {k: "a check" for k in summary.DAMAGE_KINDS}, klayout=3)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS}, klayout=3)
     assert summary.main(["hd272"]) == 1
+
+
+def test_summary_fails_when_a_library_check_did_not_pass(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    checks = {c: "passed" for c in summary.LIBRARY_CHECKS if c != "kit XOR"}
+    (tmp_path / "build" / "checks.json").write_text(json.dumps({"hd272": checks}))
+    assert summary.main(["hd272"]) == 1
+    assert "hd272: kit XOR: NOT RUN OR FAILED" in capsys.readouterr().out
+
+
+def test_summary_fails_on_a_kit_copy(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    kit = tmp_path / "build" / "hd272" / "kit"
+    kit.mkdir(parents=True)
+    kit.joinpath("kitcheck.json").write_text(json.dumps(
+        {"xor": {"whr__inv_1": {"equal": ["sky130_fd_sc_hd__inv_1"]}}}))
+    assert summary.main(["hd272"]) == 1
+    line = next(l for l in capsys.readouterr().out.splitlines() if "whr__inv_1" in l)
+    assert line.split()[-1] == "FAIL"

@@ -1,7 +1,8 @@
 """Issue 3 views: Verilog models and blackbox, LEF/GDS pin check, datasheets.
 
-Every test runs on the real cells of hd272 after the sign-off (run here if stale), and
-every must-fail test damages a real view and asserts the check reports it."""
+Every test runs on the real cells of each template (hd272, hs333) after its sign-off (run
+here if stale), and every must-fail test damages a real view and asserts the check
+reports it.  The committed lib/<t>/ views must equal the regenerated ones."""
 import re
 import subprocess
 import sys
@@ -10,33 +11,47 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from conftest import ROOT, record_damage
-from whr import library, libread, pincheck, verilog
+from conftest import ROOT, record_check, record_damage
+from whr import Template, library, libread, pincheck, verilog
+from whr.area import KIT_LIB
 from whr.datasheet import ANCHORS, kit_rows
 from whr.signoff import signoff
 from whr.views import instance_top, passed, stale_cells, views, yosys_reads
 
-T = "hd272"
-GDS = ROOT / "build" / T / "signoff" / f"{T}.gds"
 PDK = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 
-@pytest.fixture(scope="module")
-def cells(hd272):
-    return {n: library.build(n, hd272) for n in library.cell_names()}
+@pytest.fixture(scope="module", params=["hd272", "hs333"])
+def T(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def signed(cells, hd272):
+def tmpl(T):
+    return Template.load(ROOT / "templates" / f"{T}.yaml")
+
+
+@pytest.fixture(scope="module")
+def GDS(T):
+    return ROOT / "build" / T / "signoff" / f"{T}.gds"
+
+
+@pytest.fixture(scope="module")
+def cells(tmpl):
+    return {n: library.build(n, tmpl) for n in library.cell_names()}
+
+
+@pytest.fixture(scope="module")
+def signed(cells, tmpl, T, GDS):
     """The sign-off GDS/LEF of exactly these cells (re-run when stale)."""
     if not GDS.exists() or stale_cells(cells, GDS):
-        signoff(list(cells.values()), hd272, GDS.parent, T)
+        signoff(list(cells.values()), tmpl, GDS.parent, T)
     assert not stale_cells(cells, GDS)
     return GDS
 
 
 @pytest.fixture(scope="module")
-def run(signed, tmp_path_factory):
+def run(signed, T, tmp_path_factory):
     """The whole views step into a temporary lib directory (PNGs included)."""
     out = tmp_path_factory.mktemp("lib") / T
     rep = views(T, out=out)
@@ -44,8 +59,8 @@ def run(signed, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def infos(cells, hd272):
-    return [verilog.cell_info(n, hd272, c) for n, c in cells.items()]
+def infos(cells, tmpl):
+    return [verilog.cell_info(n, tmpl, c) for n, c in cells.items()]
 
 
 # ---------------------------------------------------------------- Verilog ---
@@ -54,7 +69,7 @@ def test_views_pass(run):
     assert passed(rep), rep
 
 
-def test_models_equal_function_exhaustively(run, infos, tmp_path):
+def test_models_equal_function_exhaustively(run, infos, tmp_path, T):
     rep, out = run
     model = out / f"whr_{T}.v"
     n_expected = sum(1 << len(c.inputs) for c in infos if c.kind in ("comb", "tie")) + \
@@ -69,7 +84,7 @@ def test_models_equal_function_exhaustively(run, infos, tmp_path):
     assert verilog.model_mismatches(model, infos, tmp_path / "c", ["USE_POWER_PINS"]) == []
 
 
-def test_damaged_model_is_caught(run, infos, tmp_path):
+def test_damaged_model_is_caught(run, infos, tmp_path, T):
     """Every comb cell, its output assign replaced by the AND/identity of its inputs
     where that differs from FUNCTION, must show mismatching vectors (of that cell only)."""
     _, out = run
@@ -101,18 +116,22 @@ def test_latch_model_sequence(infos):
             assert exp[2] == exp[1] and exp[3] == exp[1] and exp[6] == exp[5]
 
 
-def test_hand_cdl_gives_function(infos):
+def test_hand_cdl_gives_function(infos, tmpl):
+    """The LVS schematic of the template (hd272: the hand CDL; hs333: the one derived
+    from it) gives FUNCTION."""
     comb = [c for c in infos if c.kind == "comb"]
     assert comb
     for c in comb:
-        assert verilog.cdl_mismatches(c, library.cdl_path(c.name).read_text()) == [], c.name
+        assert verilog.cdl_mismatches(c, library.cdl_path(c.name, tmpl).read_text()) == [], c.name
 
 
-def test_cdl_with_wrong_device_fails(infos):
+def test_cdl_with_wrong_device_fails(infos, tmpl):
     """A CDL whose first pfet is an nfet no longer gives FUNCTION (every comb cell)."""
     for c in [c for c in infos if c.kind == "comb"]:
-        text = library.cdl_path(c.name).read_text()
-        bad = re.sub(r"sky130_fd_pr__pfet_01v8\w*", "sky130_fd_pr__nfet_01v8", text, count=1)
+        text = library.cdl_path(c.name, tmpl).read_text()
+        # on a device line, not in a comment (the derived hs333 CDL names the models in one)
+        bad = re.sub(r"^([XM]\S*\s.*?)sky130_fd_pr__pfet_01v8\w*", r"\1sky130_fd_pr__nfet_01v8", text,
+                     count=1, flags=re.M | re.I)
         assert bad != text
         assert verilog.cdl_mismatches(c, bad), c.name
 
@@ -124,7 +143,7 @@ def test_function_parser_against_python():
             assert v == fn(a, b), (f, a, b)
 
 
-def test_yosys_reads_blackbox(run, infos, tmp_path):
+def test_yosys_reads_blackbox(run, infos, tmp_path, T):
     _, out = run
     bb = out / f"whr_{T}__blackbox.v"
     assert yosys_reads(bb, infos, tmp_path) == sorted(c.name for c in infos)
@@ -137,7 +156,7 @@ def test_yosys_reads_blackbox(run, infos, tmp_path):
     assert yosys_reads(bad, infos, tmp_path / "bad") == []
 
 
-def test_blackbox_ports_equal_lef_pins(run, infos):
+def test_blackbox_ports_equal_lef_pins(run, infos, T):
     _, out = run
     macros = pincheck.parse_lef((out / f"whr_{T}.lef").read_text())
     text = (out / f"whr_{T}__blackbox.v").read_text()
@@ -146,11 +165,18 @@ def test_blackbox_ports_equal_lef_pins(run, infos):
         assert sorted(ports) == sorted(macros[c.name].pins), c.name
 
 
-def test_openroad_accepts(run, infos, tmp_path):
+TECH_LEF = {     # the technology LEF of the kit rows each template abuts
+    "hd272": lambda: PDK / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef",
+    "hs333": lambda: Path(__import__("os").environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "lef"
+    / "sky130_fd_sc_hs.tlef",
+}
+
+
+def test_openroad_accepts(run, infos, tmp_path, T):
     """OpenROAD reads the blackbox file, and a netlist of every cell (power pins
     included) links to our LEF masters."""
     _, out = run
-    tlef = PDK / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    tlef = TECH_LEF[T]()
     top = tmp_path / "top.v"
     top.write_text(instance_top(infos))
     lef = out / f"whr_{T}.lef"
@@ -171,7 +197,7 @@ def test_openroad_accepts(run, infos, tmp_path):
 
 
 # ---------------------------------------------------------------- pins ------
-def test_every_lef_pin_rect_on_its_gds_net(run, cells):
+def test_every_lef_pin_rect_on_its_gds_net(run, cells, T, GDS):
     rep, out = run
     lef = out / f"whr_{T}.lef"
     res = pincheck.check(lef, GDS)
@@ -179,6 +205,7 @@ def test_every_lef_pin_rect_on_its_gds_net(run, cells):
     assert all(v == [] for v in res.values()), res
     n = sum(len(p.rects) for m in pincheck.parse_lef(lef.read_text()).values() for p in m.pins.values())
     assert rep["pin_rects"] == n >= 4 * len(cells)
+    record_check(T, "LEF/GDS pins", f"{n} LEF pin rects on their GDS nets")
 
 
 def _covered_by_model(cell, layer, net, box) -> bool:
@@ -189,7 +216,7 @@ def _covered_by_model(cell, layer, net, box) -> bool:
     return sum(p.area() for p in rest) == 0
 
 
-def test_moved_pin_rect_is_reported(run, cells, tmp_path):
+def test_moved_pin_rect_is_reported(run, cells, tmp_path, T, GDS):
     """Signal pins of several cells: their first RECT shifted (up or down, inside the
     cell) to where the model says it is off its net must be reported, for that pin only."""
     _, out = run
@@ -219,7 +246,7 @@ def test_moved_pin_rect_is_reported(run, cells, tmp_path):
     record_damage("lef-pin", f"LEF/GDS pin check ({len(cases)} cells, {T})")
 
 
-def test_body_pin_in_nwell_is_reported(run, tmp_path):
+def test_body_pin_in_nwell_is_reported(run, tmp_path, T, GDS):
     """VNB moved up into the nwell is off the substrate (two cells)."""
     _, out = run
     text = (out / f"whr_{T}.lef").read_text()
@@ -234,16 +261,17 @@ def test_body_pin_in_nwell_is_reported(run, tmp_path):
 
 
 # ---------------------------------------------------------------- datasheets --
-def test_datasheets(run, cells):
+def test_datasheets(run, cells, tmpl):
     rep, out = run
-    kit = kit_rows("hd")
+    kit = kit_rows(KIT_LIB[tmpl.site])
     for n, c in cells.items():
         md = (out / "datasheets" / f"{n}.md").read_text()
         w, h = c.width / 1000, c.template.height * getattr(c, "rows", 1) / 1000   # two rows if double height
         assert f"= **{w * h:.4f} um2**" in md
         for p in c.pins:
             assert f"| {p.name} | {p.direction} | {p.use} | {p.layer} |" in md
-        ncdl = len(re.findall(r"^[XM]\S*\s.*\bsky130_fd_pr__", library.cdl_path(n).read_text(), re.M | re.I))
+        ncdl = len(re.findall(r"^[XM]\S*\s.*\bsky130_fd_pr__", library.cdl_path(n, c.template).read_text(),
+                              re.M | re.I))
         assert f"hand CDL: {ncdl} transistor(s)" in md
         assert f"{sum(d.nf for d in c.devices)} finger(s)" in md
         doc_first = (library.load_source(n).__doc__ or "").strip().splitlines()[0]
@@ -279,7 +307,7 @@ def test_liberty_reader_reproduces_kit_anchors():
         assert abs(got["avg_int_energy_fJ"] - float(kit[n]["avg_int_energy_fJ"])) < 1e-3
 
 
-def test_our_liberty_numbers_in_datasheets(run, infos):
+def test_our_liberty_numbers_in_datasheets(run, infos, T):
     _, out = run
     libp = ROOT / "lib" / T / f"whr_{T}__tt_025C_1v80.lib"
     if not libp.exists():
@@ -294,7 +322,7 @@ def test_our_liberty_numbers_in_datasheets(run, infos):
 
 
 # ---------------------------------------------------------------- outputs ---
-def test_deterministic_and_committed(run, tmp_path):
+def test_deterministic_and_committed(run, tmp_path, T):
     """A second run writes byte-identical text views, equal to the committed ones."""
     _, out = run
     out2 = tmp_path / T
@@ -308,6 +336,8 @@ def test_deterministic_and_committed(run, tmp_path):
             continue
         assert committed.exists(), f"{committed} not written by python -m whr.views {T}"
         assert committed.read_bytes() == (out / f).read_bytes(), f"{committed} is stale"
+    record_check(T, "views committed", f"{len(files)} files (LEF, Verilog, CDL, datasheets) "
+                 "equal the regenerated")
 
 
 @pytest.mark.parametrize("mod", ["whr.views", "whr.kitcheck"])
@@ -320,6 +350,6 @@ def test_bad_template_exits_2(mod):
 @pytest.mark.parametrize("mod,tool", [("whr.views", "iverilog"), ("whr.kitcheck", "magic")])
 def test_missing_tool_exits_2(mod, tool):
     env = dict(__import__("os").environ, PATH=str(Path(sys.executable).parent))
-    p = subprocess.run([sys.executable, "-m", mod, T], capture_output=True, text=True, cwd=ROOT, env=env)
+    p = subprocess.run([sys.executable, "-m", mod, "hd272"], capture_output=True, text=True, cwd=ROOT, env=env)
     assert p.returncode == 2
     assert p.stderr.strip() == f"whr {mod.split('.')[1]}: {tool}: not found on PATH"

@@ -2,7 +2,10 @@
 that caught it.  Reads what the runs left under build/ (never re-runs anything):
   build/<t>/signoff/signoff.json            Magic DRC, KLayout DRC, LVS per context
   build/<t>/char_test/work/char.json        post-layout function at each corner, arc re-sim
+  build/<t>/views/views.json                LEF/GDS pin check per cell
+  build/<t>/kit/kitcheck.json               KLayout XOR against the kit cells per cell
   build/block/<t>/ci/report_<t>.json        the block: router, DRC, LVS, STA, gate-level sim
+  build/checks.json                         library checks that passed (tests/conftest.py)
   build/damage.json                         written by the must-fail tests (tests/conftest.py)
 Usage: python -m whr.summary hd272 [hs333 ...]; exit 1 if anything failed or is missing,
 and if any of the issue's damage kinds has no catcher recorded.
@@ -18,6 +21,9 @@ ROOT = Path(__file__).resolve().parents[2]
 # issue 9: every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
                 "pair-constraint", "slit-bridge", "dice-cut", "finger")
+# and every one of these must have passed for every template
+LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "Liberty committed", "OpenSTA reads Liberty",
+                  "kit abutment", "kit XOR")
 
 
 def _load(p: Path):
@@ -60,6 +66,23 @@ def char_columns(t: str, rows: dict) -> list:
     return [f"func {c.split('_')[0]}" for c in corners] + ["arc"]
 
 
+def view_columns(t: str, rows: dict) -> list:
+    """Adds 'pins' (every LEF pin rect on its GDS net) and 'kit xor' (no kit cell of the
+    same width equal in diff/poly/met1) per cell; the columns whose reports exist."""
+    cols = []
+    v = _load(ROOT / "build" / t / "views" / "views.json")
+    if v is not None and not v.get("subset"):
+        cols.append("pins")
+        for cell, errs in v["pincheck"].items():
+            rows.setdefault(cell, {})["pins"] = not errs
+    k = _load(ROOT / "build" / t / "kit" / "kitcheck.json")
+    if k is not None:
+        cols.append("kit xor")
+        for cell, x in k["xor"].items():
+            rows.setdefault(cell, {})["kit xor"] = not x["equal"]
+    return cols
+
+
 def block_line(t: str):
     r = _load(ROOT / "build" / "block" / t / "ci" / f"report_{t}.json")
     if r is None:
@@ -88,23 +111,31 @@ def main(argv=None):
             print(f"{t}: no sign-off report (build/{t}/signoff/signoff.json)")
             ok = False
             continue
-        cols = ["magic drc", "klayout drc", "lvs"] + char_columns(t, rows)
+        cols = ["magic drc", "klayout drc", "lvs"] + char_columns(t, rows) + view_columns(t, rows)
         print(f"\n{t}: {'cell':24s} " + " ".join(f"{c:>11s}" for c in cols))
         for cell, row in rows.items():
             vals = [row.get(c) for c in cols]
             print(f"{t}: {cell:24s} " + " ".join(f"{mark(v):>11s}" for v in vals))
-            # a cell the sign-off built must have every check; '-' only where a check does not apply
-            ok &= all(v is not False for v in vals) and all(row.get(c) is not None for c in cols[:3])
+            # a cell the sign-off built must have every check; '-' only where a check does not
+            # apply (no function to simulate; the abutment array is not a cell)
+            must = cols[:3] + ([c for c in ("pins", "kit xor") if c in cols] if not cell.startswith("(") else [])
+            ok &= all(v is not False for v in vals) and all(row.get(c) is not None for c in must)
+        done = (_load(ROOT / "build" / "checks.json") or {}).get(t, {})
+        for check in LIBRARY_CHECKS:
+            print(f"{t}: {check}: " + (f"pass ({done[check]})" if check in done else "NOT RUN OR FAILED"))
+            ok &= check in done
         bok, line = block_line(t)
         print(line)
         ok &= bool(bok)
-    recorded = _load(ROOT / "build" / "damage.json") or {}
+    recorded = {k: v if isinstance(v, list) else [v]
+                for k, v in (_load(ROOT / "build" / "damage.json") or {}).items()}
     print()
     for kind in DAMAGE_KINDS:
-        print(f"damage {kind}: " + (f"caught by {recorded[kind]}" if kind in recorded else "NOT CAUGHT"))
-        ok &= kind in recorded
+        print(f"damage {kind}: " + (f"caught by {'; '.join(recorded[kind])}" if recorded.get(kind)
+                                    else "NOT CAUGHT"))
+        ok &= bool(recorded.get(kind))
     for kind in sorted(set(recorded) - set(DAMAGE_KINDS)):
-        print(f"damage {kind} (extra): caught by {recorded[kind]}")
+        print(f"damage {kind} (extra): caught by {'; '.join(recorded[kind])}")
     print(f"\nSUMMARY: {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1
 
