@@ -198,8 +198,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             raise WhrError(f"{mag_dir}: no signed-off cell .mag (run `python -m whr.signoff {tname}` first)")
         if skipped:
             _progress(f"char {tname}: not in {mag_dir} (not signed off), left out: {', '.join(skipped)}")
-    jobs = min(workers or ncpu(), ncpu())
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names)))) as pool:
+    cores = min(workers or ncpu(), ncpu())
+    with ProcessPoolExecutor(max_workers=max(1, min(cores, len(names)))) as pool:
         specs = [v for x in pool.map(_job_spec, names, [t] * len(names))
                  for v in (x if isinstance(x, list) else [x])]
     committed = {c.name: (ROOT / "lib" / tname / f"whr_{tname}__{c.name}.lib") for c in CORNERS.values()}
@@ -253,7 +253,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                                   axes[s.name][1][0])))
     # longest first: constraint bisections, then grids of the cells with the most devices
     jobs.sort(key=lambda j: (j[1] is not _job_constraints, j[1] is not _job_bench, -j[2][0].devices))
-    n_workers = max(1, min(ncpu, len(jobs) or 1))
+    n_workers = max(1, min(cores, len(jobs) or 1))
     done, job_s = {}, {}
     t_sim = time.monotonic()
     with ProcessPoolExecutor(max_workers=n_workers) as pool:

@@ -92,9 +92,10 @@ Cells without devices (tap, fill) give netgen nothing to compare ("empty"); thei
 connectivity (taps tie VPB to VPWR and VNB to VGND) is proved by the array LVS, whose
 schematic is written from the placement list.
 
-Must-fail tests (`tests/test_signoff.py`): a copy of `whr__inv_1` whose VPWR met1 rail is
-cut with a 0.10 um gap gives `met1.2` in Magic and `m1.2` in KLayout; a CDL with MN0 at
-W=0.55 instead of 0.65 fails LVS with property errors.
+Must-fail tests (`tests/test_signoff.py`): the VPWR met1 rail cut with a 0.10 um gap (every
+met1 shape of the rail across the cut: a double-height cell draws its shared rail twice)
+gives `met1.2` in Magic and `m1.2` in KLayout; a CDL with MN0 at W=0.55 instead of 0.65
+fails LVS with property errors.  The other damage kinds: see "CI" below.
 
 Device names survive into the extraction: each device's first gate carries a poly label
 `<name>^` (a Magic gate attribute), so the extracted netlist has `XMN0`, `XMP0`, ... .
@@ -215,6 +216,41 @@ to the new value, then the pin switches and Q changes), leakage per (inputs, hel
 operating points with Q held at its level (the current that takes must be a leakage).
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
+
+## CI (issue 9)
+
+`.ci/run` (on a fresh clone: the venv from `pyproject.toml`, then the README's `make test`)
+rebuilds every cell of both templates from source and signs them off (`make -j$(nproc)
+signoff-hd272 signoff-hs333`: Magic `drc(full)` and the kit's KLayout deck with feol, beol
+and offgrid on each cell between two taps and on an abutment array, netgen LVS against the
+hand CDL or the hs333 CDL derived from it), then runs pytest: RC extraction and ngspice at
+tt and ss against each cell's function, one arc re-simulated within 10 % of the committed
+table, the committed Liberty equal to the regenerated (OpenSTA reads it), the committed LEF,
+Verilog, CDL and datasheets equal to the regenerated, every LEF pin rect on its GDS net,
+kit abutment and the KLayout XOR of diff/poly/met1 against every kit cell of the same width
+(both templates), the block through ORFS with its DRC, LVS, STA and gate-level simulation
+(both templates), and the must-fail tests.  Last, `python -m whr.summary hd272 hs333`
+prints the table: per template and cell each check (`magic drc`, `klayout drc`, `lvs`,
+`func tt`, `func ss`, `arc`, `pins`, `kit xor`), the library checks and the block line per
+template, and one line per damage kind, `damage <kind>: caught by <check> (<victims>)`.
+The summary reads only what this run wrote under `build/` (`build/damage.json` and
+`build/checks.json` are emptied when a pytest session starts); a kind with no catch, a
+library check that did not pass or a failed cell check fails the run.
+
+The damage is done to real built cells, chosen by rule (`whr.damage`), never by name:
+
+| kind | victims (today) | caught by |
+|---|---|---|
+| spacing | VPWR met1 rail cut below m1.2 in the cheapest cell of each drawing style (hand-routed, chain, double height: inv_1, xor2_1, dice_1) | Magic met1.2 and KLayout m1.2 |
+| contact | the drain contacts of the output, same choice (inv_1 Y, xor2_1 X, dice_1 Q) | netgen LVS |
+| swap | two inputs whose exchange changes the function (`asymmetric_inputs`: a latch's D and GATE; logic by truth table, so xor2/maj3 are never picked), the three smallest such cells (dlat_1, dice_1, dmr_1) | netgen LVS |
+| inner-node | the first internal net with wires, its met1/met2 (li1 in a hand cell), cheapest cell of each style (conb_1 n, xor2_1 m, dice_1 DB) | netgen LVS |
+| dice-cut | the DICE storage nodes found in the devices (`dice_nodes`: gates of a rail pfet and a rail nfet pulling two other such nodes): all four of dice_1, n1 of hdlat_1 | netgen LVS |
+| lef-pin | a signal pin rect moved off its net, every cell where that is possible, both templates | LEF/GDS pin check |
+| liberty-delay | cell_rise halved in every re-simulated arc, both templates | arc re-simulation |
+| pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
+| slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
+| finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
 
 ## Status (session 4)
 
