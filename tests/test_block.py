@@ -1,6 +1,6 @@
 """Issue 9: CI runs the block (issue 8) through place & route and its sign-off.
 
-`python block/flow.py <t> --reuse-signoff --out build/block/<t>/ci` for hs333 and hd272:
+`python block/flow.py <t> --reuse-signoff --out build/block/<t>/ci` for hs333 and hd272 at once:
 the library sign-off `make test` ran first (build/<t>/signoff, reused when it passed and is
 newer than the sources), the ORFS platform, ORFS place & route, then Magic and KLayout DRC,
 netgen LVS, OpenSTA at tt and ss and the Icarus gate-level simulation of the routed
@@ -18,17 +18,36 @@ from conftest import ROOT
 TEMPLATES = ["hs333", "hd272"]
 
 
+@pytest.fixture(scope="module")
+def flows():
+    """Both templates' flows at once: much of ORFS (placement, CTS, most of the sign-off)
+    runs on one core, so on a 2-core machine the two overlap.  Output into a log each."""
+    procs = {}
+    for t in TEMPLATES:
+        out = ROOT / "build" / "block" / t / "ci"
+        out.mkdir(parents=True, exist_ok=True)
+        (out / f"report_{t}.json").unlink(missing_ok=True)
+        log = (out / "flow.log").open("w")
+        procs[t] = (subprocess.Popen([sys.executable, str(ROOT / "block" / "flow.py"), t, "--reuse-signoff",
+                                      "--out", str(out)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                     text=True), log, out)
+    done = {}
+    for t, (p, log, out) in procs.items():
+        try:
+            p.wait(timeout=3600)
+        finally:
+            log.close()
+        done[t] = (p.returncode, (out / "flow.log").read_text(), out / f"report_{t}.json")
+    return done
+
+
 @pytest.fixture(scope="module", params=TEMPLATES)
-def block(request):
+def block(request, flows):
     t = request.param
-    out = ROOT / "build" / "block" / t / "ci"
-    rep = out / f"report_{t}.json"
-    rep.unlink(missing_ok=True)
-    p = subprocess.run([sys.executable, str(ROOT / "block" / "flow.py"), t, "--reuse-signoff",
-                        "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    assert rep.exists(), f"block/flow.py {t} wrote no report (exit {p.returncode}):\n{p.stdout}\n{p.stderr}"
+    rc, log, rep = flows[t]
+    assert rep.exists(), f"block/flow.py {t} wrote no report (exit {rc}):\n{log[-4000:]}"
     r = json.loads(rep.read_text())
-    return t, p, r
+    return t, (rc, log), r
 
 
 def test_block_routes_and_signs_off(block):
@@ -62,4 +81,5 @@ def test_block_gate_level_simulation(block):
     # every stored bit (8 data bits and the parity) was upset in turn: the multi-bit
     # latches' bit states when the word is held in them
     assert len(s["upset_states"]) == 9
-    assert r["pass"] and p.returncode == 0, p.stdout[-2000:]
+    rc, log = p
+    assert r["pass"] and rc == 0, log[-2000:]
