@@ -252,56 +252,40 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
 
-## Status (session 4)
+## Status (session 5)
 
-Done: issues 2, 3, 5, 6, 7, 10; issue 4: all six latches (dlat, dice, dmr, tmr, cel3 and
-the paper's hardened latch whr__hdlat_1) sign off on hd272 and hs333 (DRC 0 in Magic and
-KLayout, LVS match with device names kept), have Liberty at tt and ss, datasheets and rows
-in `lib/hd272/latches.md`; whr__hdlat_1 routes with the modular router's greedy fallback.
-`whr audit hs333 --pairs` keeps every hdlat pair and triple at least as far apart as on
-hd272.  Issue 8: `make block` passes on hs333 and hd272 (word in two whr__mbl4_slit, the
-shared option shadowing, flag in whr__hdlat_1; Magic and KLayout DRC 0, LVS match, STA with
-no unconstrained endpoint, gate-level simulation), ~5 min per template on 8 cores; CI runs
-it (`tests/test_block.py`).  Issue 9: the 2-core CI time with the block is still to be
-measured (without it: 24.8 min, table below).
+Done: issues 2, 3, 4, 5, 6, 7, 8, 10 (see the sections above and `block/README.md`).
+Issue 9: `.ci/run` does every check of the issue on both templates and prints the summary
+table with one `damage <kind>: caught by ...` line per kind (section "CI"); the 2-core and
+8-core wall times are measured on fresh clones (below).  This session: damage victims chosen
+by rule with two or more per kind, views and kit checks on hs333 too, per-template library
+checks and per-cell pin/XOR columns in the summary, the two block flows at once, and the
+affinity-aware core count (`whr.tools.ncpu`) for KLayout, ORFS, extraction and ngspice.
+Two damages that had damaged nothing were found and fixed: the met1 rail cut on a
+double-height cell (its shared rail is drawn twice) and the wrong-device CDL on hs333 (it
+edited the header comment).
 
 ## CI stage times
 
-Session 4, measured on a fresh clone of main at 9531af8 (all six latches, the multi-bit
-latches, check-mode characterisation of the latches above 24 devices; the block not yet in
-CI): `taskset -c 0,1 bash .ci/run`.
+Session 5, fresh clones of main, `CI=true taskset -c 0,1 bash .ci/run` (2 cores; the other
+cores of the 8-core machine ran another 2-core clone, so shared memory bandwidth) and
+`CI=true bash .ci/run` (all `nproc` = 8 cores, machine otherwise idle).  179 tests.
 
-| stage | 2 cores |
-|---|---|
-| venv + `pip install -e .[test]` | ~15 s |
-| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 73 s / 383 s |
-| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 401 s |
-| pytest: hs333 characterisation fixture | 333 s |
-| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area) | ~345 s |
-| pytest total | 1079 s |
-| whole `.ci/run` | **1490 s (24.8 min)** |
-
-On 8 cores (`make test`, same commit, machine shared with a block run): 702 s of pytest
-after a cached sign-off; 12.2 min wall in all.
-
-With the block in CI (commit after 4fb0ecc, `make test` on 8 cores, sign-off models cached):
-19.5 min wall, 61.7 CPU-min (user); the block tests 203 s (hs333) + 201 s (hd272).  On 2
-cores, from the CPU time plus hdlat's routing in a fresh clone, expect ~35-40 min; not yet
-measured with `taskset -c 0,1`.
-
-Earlier (session 2), measured on fresh clones (session 2; the machine was shared with other jobs, so these are
-upper bounds): `taskset -c 0,1 bash .ci/run` (2 cores) and `taskset -c 2-7` (6 cores).
-
-| stage | 2 cores | 6 cores |
+| stage | 2 cores (284744b) | 8 cores (284744b) |
 |---|---|---|
-| venv + `pip install -e .[test]` | ~40 s | ~30 s |
-| `whr.signoff hd272` / `whr.signoff hs333` (in parallel) | 27 s / 16 s | 33 s / 21 s |
-| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 715 s | 272 s |
-| pytest: hs333 characterisation fixture | 664 s | 230 s |
-| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck) | ~170 s | ~170 s |
-| whole `.ci/run` | 1596 s (26.6 min) | 728 s (12.1 min) |
+| venv + `pip install -e .[test]` | ~30 s | ~24 s |
+| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 64 s / 293 s | 73 s / 354 s |
+| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 406 s | 90 s |
+| pytest: hs333 characterisation fixture | 376 s | 89 s |
+| pytest: the block through ORFS and its sign-off, both templates at once | 433 s | 202 s |
+| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area, audit) | ~370 s | ~321 s |
+| pytest total | 1585 s | 702 s |
+| whole `.ci/run` | **1909 s (31.8 min)** | **1080 s (18.0 min)** |
 
-Session 3 (with whr__mbl4_shared / whr__mbl4_slit, measured on 8 cores, not re-measured on
-2): `make test` 927 s (signoff-hd272 30 s; hd272 characterisation fixture 341 s, hs333 261 s,
-of which the multi-bit latches' check-mode jobs are ~20 s each; the rest as above).  The
-2-core CI time is expected near 35 min (the table above plus the two new cells).
+On 8 cores the hd272 sign-off (routing whr__hdlat_1 is one process, ~5 min) and the
+serial rest of pytest are the long poles; on 2 cores the characterisation and the block.
+The commit before it (64cec6c, the block flows one after the other: 275 s + 222 s) took
+1915 s on 2 cores; session 4's code (818b539) 1920 s.
+
+Earlier sessions (no block in CI): session 4 1490 s on 2 cores; session 2 1596 s on 2 cores
+and 728 s on 6 cores.
