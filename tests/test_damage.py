@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT, record_damage
 from whr import library
-from whr.damage import (asymmetric_inputs, cheapest_per_style, cut_net, dice_nodes, drop_contacts,
+from whr.damage import (asymmetric_inputs, by_size, cheapest_per_style, cut_net, dice_nodes, drop_contacts,
                         inner_net, output_net, swap_pins, wire_layers)
 from whr.signoff import signoff
 
@@ -31,12 +31,12 @@ def _lvs_cases(hd272):
                                     f"{net} {'/'.join(layers)}"))
     # two inputs of an asymmetric cell swapped: the three smallest cells whose function
     # changes when two of their inputs are exchanged
-    asym = [(c, asymmetric_inputs(c.name)) for c in sorted(cells, key=lambda c: (len(c.devices), c.name))]
+    asym = [(c, asymmetric_inputs(c.name)) for c in by_size(cells)]
     for cell, (a, b) in [x for x in asym if x[1]][:SWAP_CELLS]:
         cases["swap"].append((swap_pins(cell, a, b), cell.name, f"{a}<->{b}"))
     # a DICE cross-coupling node cut: every storage node of the smallest cell holding a
     # DICE, the first node of every other one
-    dice = [(c, dice_nodes(c)) for c in sorted(cells, key=lambda c: (len(c.devices), c.name))]
+    dice = [(c, dice_nodes(c)) for c in by_size(cells)]
     dice = [x for x in dice if x[1]]
     for k, (cell, nodes) in enumerate(dice):
         for node in nodes if k == 0 else nodes[:1]:

@@ -212,11 +212,16 @@ def style(cell) -> str:
     return "hand" if cell.band == 1 else ("double" if cell.rows == 2 else "chain")
 
 
+def by_size(cells) -> list:
+    """Cells from the fewest devices up (then by name): the cheapest victims first."""
+    return sorted(cells, key=lambda c: (len(c.devices), c.name))
+
+
 def cheapest_per_style(cells, target) -> list:
     """For each drawing style, the cell with the fewest devices (then by name) for which
     target(cell) is not None: [(cell, target(cell))], ordered hand, chain, double."""
     best = {}
-    for c in sorted(cells, key=lambda c: (len(c.devices), c.name)):
+    for c in by_size(cells):
         s = style(c)
         if s not in best and c.devices:
             t = target(c)

@@ -127,8 +127,7 @@ def main(argv=None):
         bok, line = block_line(t)
         print(line)
         ok &= bool(bok)
-    recorded = {k: v if isinstance(v, list) else [v]
-                for k, v in (_load(ROOT / "build" / "damage.json") or {}).items()}
+    recorded = _load(ROOT / "build" / "damage.json") or {}     # kind -> [catches]
     print()
     for kind in DAMAGE_KINDS:
         print(f"damage {kind}: " + (f"caught by {'; '.join(recorded[kind])}" if recorded.get(kind)
