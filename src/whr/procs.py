@@ -1,0 +1,43 @@
+"""Child processes that end with their parent.
+
+A pool worker or a tool run (ngspice, Magic) started through here asks the kernel
+(prctl PR_SET_PDEATHSIG) for SIGTERM when the process that started it ends, however it
+ends (SIGTERM, SIGKILL, an exception): killing `python -m whr.char` by its PID leaves no
+worker and no ngspice behind under PID 1.
+
+    pool(n)                     a ProcessPoolExecutor whose workers die with their parent
+    die_with_parent()           preexec_fn for subprocess.run/Popen
+"""
+from __future__ import annotations
+
+import ctypes
+import ctypes.util
+import os
+import signal
+from concurrent.futures import ProcessPoolExecutor
+
+PR_SET_PDEATHSIG = 1
+_libc = None
+
+
+def die_with_parent(sig: int = signal.SIGTERM) -> None:
+    """Ask for `sig` when the parent ends (Linux); if the parent is already gone, end now."""
+    global _libc
+    if _libc is None:
+        _libc = ctypes.CDLL(ctypes.util.find_library("c") or "libc.so.6", use_errno=True)
+    parent = os.getppid()
+    if _libc.prctl(PR_SET_PDEATHSIG, int(sig), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:          # the parent ended before prctl took effect
+        os.kill(os.getpid(), sig)
+
+
+def _worker_init() -> None:
+    die_with_parent()
+    # a worker leaves SIGINT to its parent (which shuts the pool down): Ctrl-C prints one
+    # message, not one traceback per worker
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def pool(workers: int) -> ProcessPoolExecutor:
+    return ProcessPoolExecutor(max_workers=max(1, workers), initializer=_worker_init)
