@@ -11,11 +11,9 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def _template(name_or_path: str):
+    """A template name (hd272) or YAML path, relative paths from any working folder."""
     from .template import Template
-    p = Path(name_or_path)
-    if p.suffix not in (".yaml", ".yml"):
-        p = ROOT / "templates" / f"{name_or_path}.yaml"
-    return Template.load(p)
+    return Template.load(name_or_path)
 
 
 def cmd_build(a):

@@ -3,9 +3,16 @@
 The placement grid and the li1/met1 routing grids are laygo2 OneDimGrid/PlacementGrid
 objects (integer nm), so a cell source places and routes by grid index (mn), never by
 raw coordinates.
+
+A template is checked against SCHEMA when it is loaded (every key the code reads, its
+type, lengths > 0 and on the 5 nm grid, ordered pairs ordered, ORDER between keys);
+each failure is one WhrError "<file>: <key.path>: <cause>".  A template is named by a
+path (absolute, or relative to the working folder or to the repository) or by its name
+(templates/<name>.yaml of the repository), so it loads from any working folder.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,10 +23,209 @@ from .errors import WhrError
 from .units import nm
 
 ROOT = Path(__file__).resolve().parents[2]
-REQUIRED = {
-    "name": str, "row": dict, "rails": dict, "grids": dict, "devices": dict,
-    "diffusion": dict, "polycont": dict, "wells": dict, "implants": dict, "tapcell": dict,
+TEMPLATES = ROOT / "templates"
+GRID_NM = 5             # the manufacturing grid
+
+# ---- the schema: key path -> kind (+ "?" optional: may be absent, "|null": may be null) --
+# kinds: ident   a name (letters, digits, _): template, site, model and Magic type names
+#        sym     LEF SYMMETRY tokens (X, Y, R90)
+#        =word   exactly that word
+#        len     a length in um: a number > 0 on the 5 nm grid
+#        coord   a coordinate in um: a number on the 5 nm grid (any sign)
+#        span    [low, high] coordinates, low < high
+#        spans   a list of spans, each ordered, in ascending order without overlap
+#        tracks  [first, last] met1 track indices, integers 0 <= first < last
+#        count   an integer > 0
+SCHEMA = {
+    "name": "ident",
+    "row.height": "len",
+    "row.site": "ident",
+    "row.site_double": "ident",
+    "row.site_width": "len",
+    "row.symmetry": "sym",
+    "rails.met1_width": "len",
+    "rails.li1_width": "len",
+    "rails.mcon_x0": "len",
+    "grids.placement.x_pitch": "len",
+    "grids.placement.y_pitch": "len",
+    "grids.li1.direction": "=vertical",
+    "grids.li1.pitch": "len",
+    "grids.li1.offset": "coord",
+    "grids.met1.direction": "=horizontal",
+    "grids.met1.pitch": "len",
+    "grids.met1.offset": "coord",
+    "pins.li1_x_tracks.pitch": "len?",
+    "pins.li1_x_tracks.offset": "coord?",
+    "pins.met1_tracks": "tracks?",
+    "devices.nmos.model": "ident",
+    "devices.nmos.magic": "ident",
+    "devices.pmos.model": "ident",
+    "devices.pmos.magic": "ident",
+    "devices.l": "len",
+    "diffusion.n_bottom": "coord",
+    "diffusion.n_top_max": "coord",
+    "diffusion.p_top": "coord",
+    "diffusion.p_bottom_min": "coord",
+    "diffusion.nmos_w_min": "len",
+    "polycont.y": "coord",
+    "band2.n_top_max": "coord",
+    "band2.p_bottom_min": "coord",
+    "band2.levels": "span",
+    "band2.npc": "span",
+    "band2.psdm_bottom": "coord",
+    "band2.hvtp_bottom": "coord|null",
+    "band2.tracks": "tracks",
+    "wells.nwell": "span",
+    "wells.nwell_x_overhang": "len",
+    "implants.nsdm": "span",
+    "implants.psdm": "span",
+    "implants.npc": "span?|null",
+    "implants.hvtp": "span?|null",
+    "tapcell.nsdm": "spans",
+    "tapcell.psdm": "spans",
+    "tapcell.ptap": "span",
+    "tapcell.ntap": "span",
+    "tapcell.distance": "count?",
 }
+# (a, b): a < b, between keys (a row's vertical plan; an offset inside its pitch)
+ORDER = [
+    ("diffusion.n_bottom", "diffusion.n_top_max"),
+    ("diffusion.n_bottom", "band2.n_top_max"),
+    ("diffusion.n_top_max", "diffusion.p_bottom_min"),
+    ("band2.n_top_max", "band2.p_bottom_min"),
+    ("diffusion.p_bottom_min", "diffusion.p_top"),
+    ("band2.p_bottom_min", "diffusion.p_top"),
+    ("diffusion.p_top", "row.height"),
+    ("rails.mcon_x0", "row.site_width"),
+    ("grids.li1.offset", "grids.li1.pitch"),
+    ("grids.met1.offset", "grids.met1.pitch"),
+]
+SYMMETRY = {"X", "Y", "R90"}
+_MISSING = object()
+
+
+def _num(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+def _on_grid(v) -> bool:
+    q = v * 1000 / GRID_NM
+    return abs(q - round(q)) < 1e-6
+
+
+def _check(kind: str, v):
+    """None if v is a valid `kind`, else the cause (one phrase)."""
+    if kind == "ident":
+        if not isinstance(v, str) or not re.fullmatch(r"[A-Za-z0-9_]+", v):
+            return f"{v!r} must be a name (letters, digits, _)"
+    elif kind == "sym":
+        if not isinstance(v, str) or not v.split() or set(v.split()) - SYMMETRY:
+            return f"{v!r} must be LEF SYMMETRY tokens ({', '.join(sorted(SYMMETRY))})"
+    elif kind.startswith("="):
+        if v != kind[1:]:
+            return f"{v!r} must be {kind[1:]!r}"
+    elif kind in ("len", "coord"):
+        if not _num(v):
+            return f"{v!r} must be a number (um), not {type(v).__name__}"
+        if kind == "len" and v <= 0:
+            return f"{v} must be a length > 0 (um)"
+        if not _on_grid(v):
+            return f"{v} is not on the {GRID_NM} nm grid"
+    elif kind in ("span", "tracks"):
+        if not isinstance(v, list) or len(v) != 2:
+            return f"{v!r} must be a pair [low, high]"
+        for x in v:
+            bad = (f"{x!r} must be an integer" if kind == "tracks" and (not isinstance(x, int) or isinstance(x, bool))
+                   else _check("coord", x) if kind == "span" else None)
+            if bad:
+                return f"{v}: {bad}"
+        if kind == "tracks" and v[0] < 0:
+            return f"{v}: track {v[0]} < 0"
+        if not v[0] < v[1]:
+            return f"{v} is not ordered (low < high)"
+    elif kind == "spans":
+        if not isinstance(v, list) or not v:
+            return f"{v!r} must be a non-empty list of [low, high] pairs"
+        for k, s in enumerate(v):
+            bad = _check("span", s)
+            if bad:
+                return f"[{k}] {bad}"
+            if k and s[0] < v[k - 1][1]:
+                return f"{v}: [{k}] starts below [{k - 1}] ends (not ascending)"
+    elif kind == "count":
+        if not isinstance(v, int) or isinstance(v, bool) or v <= 0:
+            return f"{v!r} must be an integer > 0"
+    else:
+        raise ValueError(f"schema kind {kind}")
+    return None
+
+
+def _get(data: dict, key: str, where: str):
+    """The value at dotted `key` (_MISSING if absent); a non-mapping on the way is an error."""
+    v, path = data, []
+    for part in key.split("."):
+        if not isinstance(v, dict):
+            raise WhrError(f"{where}: {'.'.join(path)}: must be a mapping, not {type(v).__name__}")
+        path.append(part)
+        v = v.get(part, _MISSING)
+        if v is _MISSING:
+            return _MISSING
+    return v
+
+
+def validate(data, where: str):
+    """Check a loaded template mapping against SCHEMA and ORDER; `where` names the file."""
+    if not isinstance(data, dict):
+        raise WhrError(f"{where}: template must be a YAML mapping")
+    for key, spec in SCHEMA.items():
+        kind, _, null = spec.partition("|")
+        optional = kind.endswith("?")
+        kind = kind.rstrip("?")
+        v = _get(data, key, where)
+        if v is _MISSING:
+            if optional:
+                continue
+            head = next((p for p in _prefixes(key) if _get(data, p, where) is _MISSING), key)
+            raise WhrError(f"{where}: {head}: missing key")
+        if v is None and null:
+            continue
+        bad = _check(kind, v)
+        if bad:
+            raise WhrError(f"{where}: {key}: {bad}")
+    _unknown(data, "", where)
+    for a, b in ORDER:
+        va, vb = _get(data, a, where), _get(data, b, where)
+        if _num(va) and _num(vb) and not va < vb:
+            raise WhrError(f"{where}: {a}: {va} must be below {b} ({vb})")
+
+
+def _prefixes(key: str):
+    parts = key.split(".")
+    return [".".join(parts[:i]) for i in range(1, len(parts) + 1)]
+
+
+def _unknown(d: dict, prefix: str, where: str):
+    """A key the schema does not know (a typo would silently drop what it sets)."""
+    for k, v in d.items():
+        key = f"{prefix}{k}"
+        if key in SCHEMA:
+            continue
+        if not any(s.startswith(key + ".") for s in SCHEMA):
+            raise WhrError(f"{where}: {key}: unknown key")
+        _unknown(v, key + ".", where)
+
+
+def resolve(name_or_path) -> Path:
+    """The template file: an existing path as given (absolute or relative to the working
+    folder), else the same path under the repository, else templates/<name>.yaml."""
+    p = Path(name_or_path)
+    for c in (p, ROOT / p, TEMPLATES / f"{p}.yaml"):
+        if c.is_file():
+            return c
+    if p.suffix in (".yaml", ".yml") or len(p.parts) > 1:
+        raise WhrError(f"{p}: template file not found")
+    known = ", ".join(sorted(q.stem for q in TEMPLATES.glob("*.yaml")))
+    raise WhrError(f"{p}: unknown template (no templates/{p}.yaml; known: {known})")
 
 
 @dataclass
@@ -31,29 +237,23 @@ class Template:
     # ---- loading -----------------------------------------------------------
     @classmethod
     def load(cls, path) -> "Template":
-        path = Path(path)
-        if not path.exists() and (ROOT / "templates" / f"{path}.yaml").exists():
-            path = ROOT / "templates" / f"{path}.yaml"
+        """Load and check a template: a name (hd272) or a YAML path (see resolve())."""
+        path = resolve(path)
+        where = str(path)
         try:
             data = yaml.safe_load(path.read_text())
-        except FileNotFoundError:
-            raise WhrError(f"{path}: template file not found") from None
+        except (OSError, UnicodeDecodeError) as e:
+            raise WhrError(f"{where}: cannot read the template ({type(e).__name__}: {e})") from None
         except yaml.YAMLError as e:
             mark = getattr(e, "problem_mark", None)
-            where = f" line {mark.line + 1}" if mark else ""
-            raise WhrError(f"{path}:{where} malformed YAML ({getattr(e, 'problem', e)})") from None
-        if not isinstance(data, dict):
-            raise WhrError(f"{path}: template must be a YAML mapping")
-        for key, typ in REQUIRED.items():
-            if key not in data:
-                raise WhrError(f"{path}: missing key '{key}'")
-            if not isinstance(data[key], typ):
-                raise WhrError(f"{path}: key '{key}' must be a {typ.__name__}")
-        t = cls(data["name"], path, data)
+            line = f" line {mark.line + 1}" if mark else ""
+            raise WhrError(f"{where}:{line} malformed YAML ({getattr(e, 'problem', e)})") from None
+        validate(data, where)
+        t = cls(data["name"], path.resolve(), data)
         try:
             t._build_grids()
         except (KeyError, TypeError, ValueError) as e:
-            raise WhrError(f"{path}: bad grid/row definition ({e})") from None
+            raise WhrError(f"{where}: bad grid/row definition ({e})") from None
         return t
 
     def _build_grids(self):
@@ -61,11 +261,7 @@ class Template:
         self.height = nm(d["row"]["height"])
         self.site_width = nm(d["row"]["site_width"])
         self.site = d["row"]["site"]
-        g = d["grids"]
-        if g["li1"]["direction"] != "vertical" or g["met1"]["direction"] != "horizontal":
-            raise ValueError("li1 must be vertical and met1 horizontal")
-        if self.height <= 0 or self.site_width <= 0:
-            raise ValueError("row height and site width must be positive")
+        g = d["grids"]          # directions, pitches and signs: checked by SCHEMA
         self.placement = PlacementGrid(
             name="placement",
             vgrid=OneDimGrid(name="px", scope=[0, nm(g["placement"]["x_pitch"])], elements=[0]),
