@@ -163,28 +163,79 @@ def pairs_path(cell: str) -> Path:
     return CASES / f"{cell}_pairs.yaml"
 
 
-def load_pairs(path) -> list:
-    """[(a, b, origin)] from a pairs file: `pairs` (lists of two names or
-    {devices: [a, b]}) and every pair of each `triples` entry."""
+def cdl_devices(cell: str) -> set:
+    """Device names (without the leading X/M) of the cell's hand CDL, cells/<cell>.cdl:
+    the names a pairs file may use (the layout labels its gates with them)."""
+    path = library.CELLS / f"{cell}.cdl"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise WhrError(f"{path}: no hand CDL for cell {cell}") from None
+    out, inside = set(), False
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith(("*", "+")):
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0] in "XxMm":
+            out.add(tok[0][1:])
+    return out
+
+
+def load_pairs(path, cell: str | None = None) -> list:
+    """[(a, b, origin)] from a pairs (keep) file: a mapping whose `pairs` (lists of two
+    names or {devices: [a, b]}) and `triples` (three names) are lists; every pair of each
+    triple too.  With `cell`, the file's `cell:` (if any) must be that cell and every
+    device one of its hand CDL.  Each defect: one WhrError naming the file and the cause."""
     path = Path(path)
     try:
-        data = yaml.safe_load(path.read_text()) or {}
+        data = yaml.safe_load(path.read_text())
     except FileNotFoundError:
         raise WhrError(f"{path}: pairs file not found") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise WhrError(f"{path}: cannot read the pairs file ({type(e).__name__}: {e})") from None
     except yaml.YAMLError as e:
-        raise WhrError(f"{path}: malformed YAML ({e})") from None
+        mark = getattr(e, "problem_mark", None)
+        line = f" line {mark.line + 1}" if mark else ""
+        raise WhrError(f"{path}:{line} malformed YAML ({getattr(e, 'problem', e)})") from None
+    if data is None:
+        data = {}
+    if not isinstance(data, dict):
+        raise WhrError(f"{path}: a pairs file must be a YAML mapping (pairs:, triples:), "
+                       f"not a {type(data).__name__}")
+    known = None
+    if cell is not None:
+        if data.get("cell") not in (None, cell):
+            raise WhrError(f"{path}: cell: {data['cell']!r} is not the cell {cell}")
+        known = cdl_devices(cell)
 
-    def devs(e):
-        return list(e["devices"] if isinstance(e, dict) else e)
+    def devs(kind, i, e, n):
+        ds = e.get("devices") if isinstance(e, dict) else e
+        if not isinstance(ds, list) or len(ds) != n or not all(isinstance(d, str) for d in ds):
+            raise WhrError(f"{path}: {kind}[{i}]: {e!r} must name {n} devices "
+                           f"([a, b{', c' if n == 3 else ''}] or {{devices: [...]}})")
+        if len(set(ds)) != n:
+            raise WhrError(f"{path}: {kind}[{i}]: {ds} names a device twice")
+        for d in ds:
+            if known is not None and d not in known:
+                raise WhrError(f"{path}: {kind}[{i}]: device {d} is not a device of {cell} "
+                               f"(cells/{cell}.cdl)")
+        return ds
     out, seen = [], set()
     for kind, n in (("pairs", 2), ("triples", 3)):
-        for e in data.get(kind) or []:
-            ds = devs(e)
-            if len(ds) != n:
-                raise WhrError(f"{path}: {kind} entry {ds} must name {n} devices")
-            for i in range(n):
-                for j in range(i + 1, n):
-                    key = tuple(sorted((ds[i], ds[j])))
+        entries = data.get(kind)
+        if entries is None:
+            continue
+        if not isinstance(entries, list):
+            raise WhrError(f"{path}: {kind}: must be a list, not a {type(entries).__name__}")
+        for i, e in enumerate(entries):
+            ds = devs(kind, i, e, n)
+            for a in range(n):
+                for b in range(a + 1, n):
+                    key = tuple(sorted((ds[a], ds[b])))
                     if key not in seen:
                         seen.add(key)
                         out.append((key[0], key[1], "pair" if n == 2 else "triple"))
@@ -224,13 +275,15 @@ def audit(tname: str, pairs: bool = True, wells: bool = True, names=None, models
     copy in the must-fail test)."""
     t = Template.load(tname)
     names = names or library.cell_names()
+    # every pairs file is read and checked before anything is built
+    keep = {n: load_pairs(pairs_path(n), cell=n) for n in names if pairs and pairs_path(n).exists()}
     out = {"template": t.name, "cells": {}}
     out["errors"] = {}
     for n in names:
         src = Template.load(library.drawn_on(n))
         try:
             models_ = [("built", (models or {}).get(n) or library.build(n, t))]
-            if pairs and pairs_path(n).exists():
+            if n in keep:
                 library.build(n, src)
         except WhrError as e:          # a cell that does not build is reported, not skipped
             out["errors"][n] = str(e)
@@ -245,8 +298,8 @@ def audit(tname: str, pairs: bool = True, wells: bool = True, names=None, models
                 e["nwell_islands"] = nwell_islands(cell)
                 e["planned_islands"] = planned_islands(cell)
                 e["wells"] = "ok" if e["nwell_islands"] == e["planned_islands"] else "FAIL"
-            if pairs and pairs_path(n).exists():
-                e["pairs"] = audit_pairs(cell, library.build(n, src), load_pairs(pairs_path(n)))
+            if n in keep:
+                e["pairs"] = audit_pairs(cell, library.build(n, src), keep[n])
             out["cells"][key] = e
     out["fail"] = sum(1 for e in out["cells"].values() for p in e.get("pairs", []) if p["status"] == "FAIL")
     out["well_fail"] = sum(1 for e in out["cells"].values() if e.get("wells") == "FAIL")

@@ -118,7 +118,7 @@ def _pair_edge(dr, a, b, d_src, site, limit=80):
     return -1, -d
 
 
-def solve(t, rows, base_cols, dr, pairs, d_src, slack=0):
+def solve(t, rows, base_cols, dr, pairs, d_src, slack=0, keep=None):
     """Longest path over the constraint graph.  Returns (cols per row, critical path)."""
     r = rules()
     site = t.site_width
@@ -134,12 +134,13 @@ def solve(t, rows, base_cols, dr, pairs, d_src, slack=0):
             w = spans[i] + max(G, Gp) + slack
             edges.append(((k, i), (k, i + 1), w,
                           f"difftap.3 island {i}->{i + 1}" + (f" +{slack} routing" if slack else "")))
-    where = _island_of(rows)
+    island = _island_of(rows)
     binding = []
     for a, b, _ in pairs:
-        if a not in where or b not in where:
-            raise WhrError(f"pair ({a}, {b}): device not in the cell's chains")
-        A, B = where[a], where[b]
+        if a not in island or b not in island:
+            raise WhrError(f"{keep or 'pairs'}: pair ({a}, {b}): device "
+                           f"{a if a not in island else b} is not in the cell's chains")
+        A, B = island[a], island[b]
         if A == B:
             continue
         sign, delta = _pair_edge(dr, a, b, d_src[(a, b)], site)
@@ -206,15 +207,16 @@ def _realise(rows, cols, base_cols, t):
 
 
 def compact(name: str, t: Template, keep=None, max_slack: int = 3) -> Compacted:
-    """Compact cell `name` on template t; keep = a pairs YAML path (None: no pair edges)."""
+    """Compact cell `name` on template t; keep = a pairs YAML path (None: no pair edges),
+    read and checked (whr.audit.load_pairs) before anything is built."""
     name = Path(name).stem
+    pairs = load_pairs(keep, cell=name) if keep else []
     base = library.build(name, t)
     ch = getattr(base, "chain", None)
     if ch is None:
         return Compacted(name, t, base, base.sites, base.sites,
                          note="hand-routed cell: its columns are fixed in code, nothing to compact")
     src_t = Template.load(library.drawn_on(name))
-    pairs = load_pairs(keep) if keep else []
     d_src = {}
     if pairs:
         ds = drains(library.build(name, src_t))
@@ -224,7 +226,7 @@ def compact(name: str, t: Template, keep=None, max_slack: int = 3) -> Compacted:
     base_cols = ch["cols"]
     last_err = None
     for slack in range(0, max_slack + 1):
-        cols, path = solve(t, rows, base_cols, dr, pairs, d_src, slack)
+        cols, path = solve(t, rows, base_cols, dr, pairs, d_src, slack, keep=keep)
         new_rows = _realise(rows, cols, base_cols, t)
         saved = chains.REWRITE
 
