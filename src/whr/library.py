@@ -4,6 +4,7 @@ from __future__ import annotations
 import hashlib
 import importlib.util
 import pickle
+import traceback
 from pathlib import Path
 
 from .errors import WhrError
@@ -28,12 +29,30 @@ def source_path(name: str) -> Path:
     return p
 
 
+def _cause(e: BaseException) -> str:
+    """'Type: message at file:line' (innermost frame) of an exception, on one line."""
+    msg = " ".join(str(e).split())
+    tb = traceback.extract_tb(e.__traceback__)
+    if not tb:
+        return f"{type(e).__name__}: {msg}"
+    f = Path(tb[-1].filename)
+    f = f.relative_to(ROOT) if f.is_relative_to(ROOT) else f
+    return f"{type(e).__name__}: {msg} at {f}:{tb[-1].lineno}"
+
+
 def load_source(name: str):
+    """The cell source as a module; a source that fails to load or has no build() is a
+    one-line WhrError naming the file and the cause."""
     path = source_path(name)
     spec = importlib.util.spec_from_file_location(f"whr_cells.{path.stem}", path)
     mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    if not hasattr(mod, "build"):
+    try:
+        spec.loader.exec_module(mod)
+    except WhrError:
+        raise
+    except Exception as e:
+        raise WhrError(f"{path}: cell source failed to load ({_cause(e)})") from None
+    if not callable(getattr(mod, "build", None)):
         raise WhrError(f"{path}: cell source has no build(template) function")
     return mod
 
@@ -93,8 +112,21 @@ def build(name: str, template) -> Cell:
 
 
 def build_native(name: str, template) -> Cell:
-    """Evaluate the cell source on `template` as written (no cache, no retargeting)."""
-    return load_source(name).build(template)
+    """Evaluate the cell source on `template` as written (no cache, no retargeting).
+    A build() that raises (other than a WhrError, already one line) or returns anything
+    but a Cell is a one-line WhrError naming the source file and the cause."""
+    mod = load_source(name)
+    path = source_path(name)
+    try:
+        cell = mod.build(template)
+    except WhrError:
+        raise
+    except Exception as e:
+        raise WhrError(f"{path}: build({template.name}) raised {_cause(e)}") from None
+    if not isinstance(cell, Cell):
+        what = "None" if cell is None else type(cell).__name__
+        raise WhrError(f"{path}: build({template.name}) returned {what}, not a Cell")
+    return cell
 
 
 def cdl_path(name: str, template=None) -> Path:
