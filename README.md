@@ -44,6 +44,23 @@ Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
     make block                                # the parity-checked storage block through ORFS (block/)
     python -m whr.summary hd272 hs333         # the CI table: per cell each check, per damage kind its catcher
 
+## Python
+
+The same from Python, from any working folder (a template, here and in the commands'
+`--template`, `--from`, `--to`, is a name, `hs333`, or a path, relative to the working
+folder or to the repository):
+
+```python
+from whr import Template, retarget
+t = Template.load("templates/hs333.yaml")
+print(retarget("whr__inv_1", "hd272", t).write_mag())
+```
+
+It prints the written `build/hs333/retarget/whr__inv_1/mag/whr__inv_1.mag` (needs Magic).
+A template is checked when it loads (`whr.template.SCHEMA`: every key with its type,
+lengths positive and on the 5 nm grid, ordered pairs ordered); a defect is one error
+naming the file and the key, e.g. `x.yaml: band2: missing key`.
+
 ## How a cell is drawn
 
 Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`):
