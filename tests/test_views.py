@@ -342,9 +342,9 @@ def test_deterministic_and_committed(run, tmp_path, T):
 
 @pytest.mark.parametrize("mod", ["whr.views", "whr.kitcheck"])
 def test_bad_template_exits_2(mod):
-    p = subprocess.run([sys.executable, "-m", mod, "nosuch"], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", mod, "nokit"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2
-    assert len(p.stderr.strip().splitlines()) == 1 and "nosuch" in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1 and "nokit" in p.stderr
 
 
 @pytest.mark.parametrize("mod,tool", [("whr.views", "iverilog"), ("whr.kitcheck", "magic")])
