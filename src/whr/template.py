@@ -35,7 +35,7 @@ GRID_NM = 5             # the manufacturing grid
 #        span    [low, high] coordinates, low < high
 #        spans   a list of spans, each ordered, in ascending order without overlap
 #        tracks  [first, last] met1 track indices, integers 0 <= first < last
-#        count   an integer > 0
+#        count   an integer > 0 (index: an integer >= 0)
 SCHEMA = {
     "name": "ident",
     "row.height": "len",
@@ -135,12 +135,9 @@ def _check(kind: str, v):
         if not isinstance(v, list) or len(v) != 2:
             return f"{v!r} must be a pair [low, high]"
         for x in v:
-            bad = (f"{x!r} must be an integer" if kind == "tracks" and (not isinstance(x, int) or isinstance(x, bool))
-                   else _check("coord", x) if kind == "span" else None)
+            bad = _check("coord" if kind == "span" else "index", x)
             if bad:
                 return f"{v}: {bad}"
-        if kind == "tracks" and v[0] < 0:
-            return f"{v}: track {v[0]} < 0"
         if not v[0] < v[1]:
             return f"{v} is not ordered (low < high)"
     elif kind == "spans":
@@ -152,9 +149,10 @@ def _check(kind: str, v):
                 return f"[{k}] {bad}"
             if k and s[0] < v[k - 1][1]:
                 return f"{v}: [{k}] starts below [{k - 1}] ends (not ascending)"
-    elif kind == "count":
-        if not isinstance(v, int) or isinstance(v, bool) or v <= 0:
-            return f"{v!r} must be an integer > 0"
+    elif kind in ("count", "index"):
+        low = 1 if kind == "count" else 0
+        if not isinstance(v, int) or isinstance(v, bool) or v < low:
+            return f"{v!r} must be an integer >= {low}"
     else:
         raise ValueError(f"schema kind {kind}")
     return None
