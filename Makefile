@@ -7,6 +7,10 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
+# tool caches and state under build/, never under $HOME (the same as whr.tools.tool_caches)
+export MPLCONFIGDIR := $(CURDIR)/build/.home/matplotlib
+export XDG_CACHE_HOME := $(CURDIR)/build/.home/cache
+export XDG_STATE_HOME := $(CURDIR)/build/.home/state
 
 .PHONY: all setup lib signoff test clean
 all: lib

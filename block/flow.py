@@ -55,14 +55,22 @@ class Fail(Exception):
 
 
 def flow_home() -> Path:
-    p = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    from whr import WhrError, tools
+    try:
+        p = tools.flow_home()
+    except WhrError as e:
+        raise Fail(str(e)) from None
     if not (p / "Makefile").exists():
-        raise Fail(f"{p}: ORFS flow not found (set FLOW_HOME)")
+        raise Fail(f"$FLOW_HOME={p}: no ORFS Makefile there")
     return p
 
 
 def pdk() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    from whr import WhrError, tools
+    try:
+        return tools.pdk_root()
+    except WhrError as e:
+        raise Fail(str(e)) from None
 
 
 def sh(cmd: list, log: Path, cwd=None, env=None, timeout=3600, check=True) -> str:

@@ -3,6 +3,7 @@
 Every test runs on the real cells of each template (hd272, hs333) after its sign-off (run
 here if stale), and every must-fail test damages a real view and asserts the check
 reports it.  The committed lib/<t>/ views must equal the regenerated ones."""
+import math
 import re
 import subprocess
 import sys
@@ -12,13 +13,12 @@ import gdstk
 import pytest
 
 from conftest import ROOT, record_check, record_damage
-from whr import Template, library, libread, pincheck, verilog
-from whr.area import KIT_LIB
-from whr.datasheet import ANCHORS, kit_rows
+from whr import Template, kitlib, library, libread, pincheck, verilog
+from whr.datasheet import kit_name
+from whr.kitlib import KIT_LIB
 from whr.signoff import signoff
+from whr.tools import flow_home, pdk_root
 from whr.views import instance_top, passed, stale_cells, views, yosys_reads
-
-PDK = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 
 @pytest.fixture(scope="module", params=["hd272", "hs333"])
@@ -166,9 +166,8 @@ def test_blackbox_ports_equal_lef_pins(run, infos, T):
 
 
 TECH_LEF = {     # the technology LEF of the kit rows each template abuts
-    "hd272": lambda: PDK / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef",
-    "hs333": lambda: Path(__import__("os").environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "lef"
-    / "sky130_fd_sc_hs.tlef",
+    "hd272": lambda: pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef",
+    "hs333": lambda: flow_home() / "platforms" / "sky130hs" / "lef" / "sky130_fd_sc_hs.tlef",
 }
 
 
@@ -263,7 +262,8 @@ def test_body_pin_in_nwell_is_reported(run, tmp_path, T, GDS):
 # ---------------------------------------------------------------- datasheets --
 def test_datasheets(run, cells, tmpl):
     rep, out = run
-    kit = kit_rows(KIT_LIB[tmpl.site])
+    kit = kitlib.cells(KIT_LIB[tmpl.site], [kit_name(n) for n in cells])
+    assert {"inv_1", "dlxtp_1", "xor2_1"} <= set(kit)
     for n, c in cells.items():
         md = (out / "datasheets" / f"{n}.md").read_text()
         w, h = c.width / 1000, c.template.height * getattr(c, "rows", 1) / 1000   # two rows if double height
@@ -278,40 +278,78 @@ def test_datasheets(run, cells, tmpl):
         assert doc_first in md
         png = out / "datasheets" / f"{n}.png"
         assert png.exists() and 1000 < png.stat().st_size < 150_000
-        short = n[len("whr__"):]
+        short = kit_name(n)
         if short in kit:
-            assert f"{float(kit[short]['area_um2']):.4f}" in md
+            assert f"{kit[short]['area_um2']:.4f}" in md
     readme = (out / "README.md").read_text()
     assert all(f"[{n}](datasheets/{n}.md)" in readme for n in cells)
 
 
-def test_liberty_reader_reproduces_kit_anchors():
-    """The datasheet's Liberty lookup, run on the kit's own tt lib, gives the anchors'
-    numbers (same conventions), so our numbers sit beside comparable kit numbers."""
-    lib = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-    if not ANCHORS.exists():
-        pytest.skip("no anchors")
-    text = lib.read_text()
-    kit = kit_rows("hd")
-    parts = [text[:text.index("    cell (")]]
-    names = ["inv_1", "xor2_1", "maj3_1"]
-    for n in names:
-        i = text.index(f'cell ("sky130_fd_sc_hd__{n}")')
-        parts.append(text[i:text.index("\n    cell (", i + 10)])
-    parsed = libread.parse("\n".join(parts) + "\n}\n")
-    for n in names:
-        i, o = kit[n]["arc"].split("->")
-        got = libread.arc_numbers(parsed, f"sky130_fd_sc_hd__{n}", i, o)
-        for k in ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns"):
-            assert abs(got[k] - float(kit[n][k])) < 1e-5, (n, k)
-        assert abs(got["avg_int_energy_fJ"] - float(kit[n]["avg_int_energy_fJ"])) < 1e-3
+@pytest.mark.parametrize("t", ["hd272", "hs333"])
+def test_datasheet_pins_once(t):
+    """Each committed datasheet lists every pin of its LEF macro exactly once (a
+    double-height cell's VGND and VNB, drawn in both rows, were listed twice)."""
+    macros = pincheck.parse_lef((ROOT / "lib" / t / f"whr_{t}.lef").read_text())
+    double = 0
+    for n, m in macros.items():
+        md = (ROOT / "lib" / t / "datasheets" / f"{n}.md").read_text()
+        table = md.split("## Pins", 1)[1].split("\n## ", 1)[0]
+        rows = [ln.split("|")[1].strip() for ln in table.splitlines() if ln.startswith("| ")][1:]
+        assert sorted(rows) == sorted(m.pins), (n, rows)
+        double += m.size[1] > 3330
+    assert double >= 3          # the double-height cells are among them
+
+
+def _printed_equal(csv_text: str, got) -> bool:
+    """got equals the CSV's number to the CSV's printed precision (half its last digit)."""
+    m = re.fullmatch(r"-?\d*\.?(\d*)(?:e([-+]?\d+))?", csv_text)
+    assert m, csv_text
+    ulp = 10.0 ** (int(m[2] or 0) - len(m[1]))
+    return got is not None and abs(got - float(csv_text)) <= 0.5 * ulp * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("lib_short", ["hd", "hs"])
+def test_kit_figures_equal_anchors_csv(lib_short):
+    """The kit's figures read from its own Liberty and LEF (whr.kitlib, what the datasheets,
+    area.md and latches.md print) equal every row of the anchors CSV to its printed
+    precision: area, width, height, the compared arc and its timing type, input caps,
+    delays, transitions, internal energies, leakage, group counts, grid points.  The CSV's
+    transistor count is the one figure taken from it (no hs netlist here).  The average
+    energy is compared to one last digit: the CSV averaged its rounded rise/fall values."""
+    rows = kitlib.anchors(lib_short)
+    assert len(rows) == 17
+    got = kitlib.cells(lib_short, [r["cell"] for r in rows])
+    checked = 0
+    for r in rows:
+        g = got[r["cell"]]
+        for k, v in r.items():
+            if k in ("lib", "cell", "note", "transistor_count"):
+                continue
+            if v == "":                    # the CSV has no such figure: neither has the kit
+                assert k not in g, (r["cell"], k, g[k])
+                continue
+            try:
+                x = float(v)
+            except ValueError:             # arc, main input, timing type, grid point
+                assert g[k] == v, (r["cell"], k, v, g[k])
+                checked += 1
+                continue
+            if math.isnan(x):
+                assert math.isnan(g[k]), (r["cell"], k, g[k])
+            elif k == "avg_int_energy_fJ":
+                assert _printed_equal(v, g[k]) or abs(g[k] - x) <= 10.0 ** -len(v.split(".")[1]), \
+                    (r["cell"], k, v, g[k])
+            else:
+                assert _printed_equal(v, g[k]), (r["cell"], k, v, g[k])
+            checked += 1
+        assert g["transistor_count"] == int(r["transistor_count"])
+    assert checked > 200         # 268 figures per library today
 
 
 def test_our_liberty_numbers_in_datasheets(run, infos, T):
     _, out = run
     libp = ROOT / "lib" / T / f"whr_{T}__tt_025C_1v80.lib"
-    if not libp.exists():
-        pytest.skip("the library is not characterized yet")
+    assert libp.exists(), f"{libp}: not characterised (make char-{T})"
     lib = libread.read(libp)
     for c in infos:
         md = (ROOT / "lib" / T / "datasheets" / f"{c.name}.md").read_text()
@@ -342,9 +380,9 @@ def test_deterministic_and_committed(run, tmp_path, T):
 
 @pytest.mark.parametrize("mod", ["whr.views", "whr.kitcheck"])
 def test_bad_template_exits_2(mod):
-    p = subprocess.run([sys.executable, "-m", mod, "nosuch"], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", mod, "nokit"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2
-    assert len(p.stderr.strip().splitlines()) == 1 and "nosuch" in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1 and "nokit" in p.stderr
 
 
 @pytest.mark.parametrize("mod,tool", [("whr.views", "iverilog"), ("whr.kitcheck", "magic")])

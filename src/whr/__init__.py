@@ -1,6 +1,13 @@
 """wholerow-retarget: hardened SKY130 standard cells drawn once on hd272 and moved to hs333."""
+import os as _os
+from pathlib import Path as _Path
+
 from .errors import WhrError
 from .template import Template
+from .tools import tool_caches as _tool_caches
+
+# tool caches under build/, never under $HOME (whr.tools.tool_caches)
+_os.environ.update(_tool_caches(_Path(__file__).resolve().parents[2]))
 
 
 def retarget(cell, source, target):

@@ -2,9 +2,9 @@
 
 Per cell: the width and area on the template it is drawn on (hd272), on the target
 template as retargeted (library.build), against the same cell of the kit library whose
-rows the target abuts (sky130_fd_sc_hs for hs333; numbers from the anchors CSV
-/work/shared/anchors/kit_cells.csv, kit cell = the source's KIT name or our name without
-whr__, see whr.datasheet.kit_name), and the width `whr compact` takes off (keeping the
+rows the target abuts (sky130_fd_sc_hs for hs333; numbers read from the kit's Liberty and
+LEF by whr.kitlib, kit cell = the source's KIT name or our name without whr__, see
+whr.datasheet.kit_name), and the width `whr compact` takes off (keeping the
 sensitive pairs of tests/cases/<cell>_pairs.yaml where that file exists, as the retarget
 report does).  Area = width x cell height (rows x row height).  Nothing is hand-entered.
 
@@ -15,12 +15,12 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from . import library
+from . import kitlib, library
 from .errors import WhrError
+from .kitlib import KIT_LIB
 from .template import Template
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT_LIB = {"unit": "hs", "unithd": "hd"}          # kit library by site name
 
 
 def _t(t) -> Template:
@@ -29,13 +29,15 @@ def _t(t) -> Template:
 
 def rows(tname) -> list:
     """One dict per cell (um, um2): cell, src (template name), src_w, src_a, w, a, kit,
-    kit_w, kit_a (None where the anchors have no such cell), comp_w, saved (None for a
+    kit_w, kit_a (None where the kit has no such cell), comp_w, saved (None for a
     hand-routed cell), pairs (a pairs file was kept), note."""
     from .audit import pairs_path
     from .compact import compact
-    from .datasheet import kit_name, kit_rows
+    from .datasheet import kit_name
     t = _t(tname)
-    kit = kit_rows(KIT_LIB.get(t.site, ""))
+    if t.site not in KIT_LIB:
+        raise WhrError(f"{t.name}: no kit library for site '{t.site}'")
+    kit = kitlib.cells(KIT_LIB[t.site], [kit_name(n) for n in library.cell_names()])
     out = []
     for n in library.cell_names():
         src_t = _t(library.drawn_on(n))
@@ -48,7 +50,7 @@ def rows(tname) -> list:
         k = kit.get(kn)
         r = {"cell": n, "src": src_t.name, "src_w": a.width / 1000, "src_a": a.width * a.height / 1e6,
              "w": b.width / 1000, "a": b.width * b.height / 1e6, "kit": kn,
-             "kit_w": float(k["width_um"]) if k else None, "kit_a": float(k["area_um2"]) if k else None,
+             "kit_w": k["width_um"] if k else None, "kit_a": k["area_um2"] if k else None,
              "comp_w": None, "saved": None, "pairs": False, "note": ""}
         if getattr(b, "chain", None) is not None:
             keep = pairs_path(n) if pairs_path(n).exists() else None
@@ -68,9 +70,9 @@ def report(tname) -> str:
     L = [f"# whr_{t.name}: area against the source and the kit",
          "",
          f"Written by `python -m whr.area {t.name}` from the built cells (`library.build`, "
-         f"retargeted by `whr.retarget`), the kit's {kl} rows of the anchors CSV "
-         "(`/work/shared/anchors/kit_cells.csv`; kit cell = the source's `KIT` name, else our "
-         "name without `whr__`) and `whr compact` (keeping the sensitive pairs of "
+         f"retargeted by `whr.retarget`), the kit's {kl} cells (area from its "
+         f"`{kl}__{kitlib.CORNER}.lib`, width from its LEF; kit cell = the source's `KIT` name, "
+         "else our name without `whr__`) and `whr compact` (keeping the sensitive pairs of "
          "`tests/cases/<cell>_pairs.yaml` where it exists).  Area = width x cell height "
          f"({t.name} row {t.height / 1000:.2f} um; a double-height cell two rows).  "
          "Compaction gain = width `whr compact` takes off the retargeted cell (hand-routed "
@@ -89,7 +91,7 @@ def report(tname) -> str:
         gain = "-" if r["saved"] is None else f"{r['saved']:.2f}" + ("" if r["pairs"] else " (no pairs file)")
         L.append(f"| {r['cell']} | {f2(r['src_w'])} ({r['src']}) | {f4(r['src_a'])} | {f2(r['w'])} | "
                  f"{f4(r['a'])} | {ratio(r['a'], r['src_a'])} | "
-                 f"{r['kit'] if r['kit_a'] else r['kit'] + ' (not in anchors)'} | {f2(r['kit_w'])} | "
+                 f"{r['kit'] if r['kit_a'] else r['kit'] + ' (not in the kit)'} | {f2(r['kit_w'])} | "
                  f"{f4(r['kit_a'])} | {ratio(r['a'], r['kit_a'])} | {f2(r['comp_w'])} | {gain} | "
                  f"{ratio(comp_a, r['kit_a'])} |")
         if r["kit_a"]:

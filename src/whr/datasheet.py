@@ -4,26 +4,23 @@ Each datasheet gives the function, the pins, area, the transistors of the built 
 (name, kind, W per finger, nf) and of the hand CDL, the sizing choice (the cell source's
 module docstring), a layout picture, and - when lib/<t>/whr_<t>__tt_025C_1v80.lib
 exists - delay, transition and internal energy at 0.05 ns input slew / 5 fF load next to
-the kit's row of /work/shared/anchors/kit_cells.csv (kit cell = our name without the
-whr__ prefix, or the cell source's KIT name).
+the kit cell's, read from the kit's own Liberty and LEF by whr.kitlib (kit cell = our name
+without the whr__ prefix, or the cell source's KIT name).
 """
 from __future__ import annotations
 
-import csv
-import os
-import tempfile
 from pathlib import Path
 
 import gdstk
 
-from . import libread, library
+from . import kitlib, libread, library
+from .atomic import staged
 from .errors import WhrError
 from .lib import atomic_write
 from .rules import layers
 from .verilog import CellInfo, celem_pins, latch_pins, parse, support
 
-ANCHORS = Path(os.environ.get("WHR_ANCHORS", "/work/shared/anchors")) / "kit_cells.csv"
-SLEW_NS, LOAD_FF = 0.05, 5.0
+SLEW_NS, LOAD_FF = kitlib.SLEW_NS, kitlib.LOAD_FF
 
 # layer, face colour, alpha, z order (drawing order)
 STYLE = [("nwell", "#f2e394", 0.35), ("diff", "#3c9d3c", 0.55), ("tap", "#1f5f1f", 0.6),
@@ -31,15 +28,7 @@ STYLE = [("nwell", "#f2e394", 0.35), ("diff", "#3c9d3c", 0.55), ("tap", "#1f5f1f
          ("mcon", "#222266", 0.9), ("met1", "#9467bd", 0.35)]
 
 
-# ------------------------------------------------------------ kit anchors ----
-def kit_rows(lib_short: str) -> dict:
-    """{cell: row} of the anchors CSV for one kit library ('hd' or 'hs'); {} if absent."""
-    if not ANCHORS.exists():
-        return {}
-    with ANCHORS.open() as f:
-        return {r["cell"]: r for r in csv.DictReader(f) if r["lib"] == lib_short}
-
-
+# ------------------------------------------------------------ kit cells ------
 def kit_name(name: str) -> str:
     mod = library.load_source(name)
     return getattr(mod, "KIT", name[len("whr__"):] if name.startswith("whr__") else name)
@@ -72,11 +61,11 @@ def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path,
     ax.set_aspect("equal")
     ax.axis("off")
     path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".png.tmp")
-    os.close(fd)
-    fig.savefig(tmp, format="png", metadata={"Software": None})
-    plt.close(fig)
-    os.replace(tmp, path)
+    try:
+        with staged(path) as tmp:
+            fig.savefig(str(tmp), format="png", metadata={"Software": None})
+    finally:
+        plt.close(fig)
 
 
 # ------------------------------------------------------------ tables ---------
@@ -126,6 +115,19 @@ def _f(v, nd=4):
     return "-" if x != x else f"{x:.{nd}f}"
 
 
+def pin_rows(cell) -> dict:
+    """{pin: (direction, use, [layers])}, each pin once in first-seen order (cell.pins has
+    one entry per pin shape: a double-height cell draws VGND and VNB in both rows)."""
+    out = {}
+    for p in cell.pins:
+        d, u, lays = out.setdefault(p.name, (p.direction, p.use, []))
+        if (p.direction, p.use) != (d, u):
+            raise WhrError(f"{cell.name}: pin {p.name} is both {d}/{u} and {p.direction}/{p.use}")
+        if p.layer not in lays:
+            lays.append(p.layer)
+    return out
+
+
 def cell_height(cell) -> int:
     """Height (nm) of a cell of one or more rows (a double-height cell spans two)."""
     return cell.template.height * getattr(cell, "rows", 1)
@@ -158,20 +160,21 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
     else:
         L.append(f"- none ({info.kind} cell: power and body pins only)")
     L += ["", "## Pins", "", "| pin | direction | use | layer |", "|---|---|---|---|"]
-    for p in cell.pins:
-        L.append(f"| {p.name} | {p.direction} | {p.use} | {p.layer} |")
+    for name, (direction, use, lays) in pin_rows(cell).items():
+        L.append(f"| {name} | {direction} | {use} | {', '.join(lays)} |")
     L += ["", "## Area", "",
           f"{w:.2f} um x {h:.2f} um = **{w * h:.4f} um2** ({cell.sites} sites)."]
     if krow:
-        ka = float(krow["area_um2"])
-        L.append(f"Kit `sky130_fd_sc_{kit_lib}__{kn}`: {float(krow['width_um']):.2f} um wide, "
+        ka = krow["area_um2"]
+        L.append(f"Kit `sky130_fd_sc_{kit_lib}__{kn}`: {krow['width_um']:.2f} um wide, "
                  f"{ka:.4f} um2 (ours / kit = {w * h / ka:.3f}).")
     L += wells_md(info, cell)
     L += ["", "## Transistors", ""]
     nf = sum(d.nf for d in cell.devices)
     cdl = _cdl_devices(info.name)
     L.append(f"Built model: {len(cell.devices)} device(s), {nf} finger(s); hand CDL: "
-             f"{len(cdl)} transistor(s)" + (f"; kit {kn}: {krow['transistor_count']}" if krow else "") + ".")
+             f"{len(cdl)} transistor(s)" + (f"; kit {kn}: {krow['transistor_count']}"
+                                            if krow and krow["transistor_count"] is not None else "") + ".")
     if cell.devices:
         L += ["", "Built model (layout):", "",
               "| name | kind | model | W per finger (um) | L (um) | nf | W total (um) |",
@@ -208,7 +211,8 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
                              f"{_f(krow['rise_transition_ns'])} | {_f(krow['fall_transition_ns'])} | "
                              f"{_f(krow['avg_int_energy_fJ'], 3)} |")
             L.append("")
-            L.append("Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).")
+            L.append(f"Kit numbers: the kit's `sky130_fd_sc_{kit_lib}__{kitlib.CORNER}.lib` "
+                     "(bilinear at the same point).")
             if info.kind == "mlatch":
                 L.append("The bits are one module drawn four times: `make char-<t>` characterises bit 0 "
                          "(the other data inputs low) and gives every bit its tables "
@@ -230,19 +234,6 @@ def readme_md(rows: list, tname: str, kit_lib: str) -> str:
         L.append(f"| [{name}](datasheets/{name}.md) | {w:.2f} | {a:.4f} | {kn if ka else kn + ' (none)'} | "
                  f"{_f(kw, 2) if ka else '-'} | {_f(ka) if ka else '-'} | {ratio} |")
     return "\n".join(L) + "\n"
-
-
-def kit_sizes_um(kit_lef: Path | None) -> dict:
-    """{cell without library prefix: (width um, area um2)} from the kit LEF, for cells the
-    anchors CSV does not list (tap_1, ...)."""
-    if not kit_lef or not Path(kit_lef).exists():
-        return {}
-    from .pincheck import parse_lef
-    out = {}
-    for n, m in parse_lef(Path(kit_lef).read_text()).items():
-        short = n.split("__", 1)[-1]
-        out[short] = (m.size[0] / 1000, m.size[0] * m.size[1] / 1e6)
-    return out
 
 
 def wells_md(info, cell) -> list:
@@ -285,7 +276,7 @@ def wells_md(info, cell) -> list:
 
 
 def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: Path,
-                     kit_lib: str, kit_lef: Path | None = None, png: bool = True) -> list:
+                     kit_lib: str, png: bool = True) -> list:
     gds = Path(gds)
     if not gds.exists():
         raise WhrError(f"{gds}: not found (run python -m whr.signoff {tname} first)")
@@ -294,8 +285,7 @@ def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: P
     # the views themselves are written
     libp = Path(__file__).resolve().parents[2] / "lib" / tname / f"whr_{tname}__tt_025C_1v80.lib"
     lib = libread.read(libp) if libp.exists() else None
-    kit = kit_rows(kit_lib)
-    ksz = kit_sizes_um(kit_lef)
+    kit = kitlib.cells(kit_lib, [kit_name(i.name) for i in infos])
     written, rows = [], []
     for info in infos:
         cell = cells[info.name]
@@ -311,10 +301,7 @@ def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: P
             written.append(p)
         kn = kit_name(info.name)
         w, a = cell.width / 1000, cell.width * cell_height(cell) / 1e6
-        if kn in kit:
-            kw, ka = float(kit[kn]["width_um"]), float(kit[kn]["area_um2"])
-        else:
-            kw, ka = ksz.get(kn, (None, None))
+        kw, ka = (kit[kn]["width_um"], kit[kn]["area_um2"]) if kn in kit else (None, None)
         rows.append((info.name, w, a, kn, kw, ka))
     readme = out_dir.parent / "README.md"
     atomic_write(readme, readme_md(rows, tname, kit_lib))

@@ -26,14 +26,14 @@ from pathlib import Path
 
 import gdstk
 
-from . import library
+from . import kitlib, library
 from .contexts import _ref
 from .errors import WhrError
 from .gds import UM, atomic_write_gds
 from .pincheck import parse_lef
 from .signoff import klayout_drc
 from .template import Template
-from .tools import magic, need, pdk_root, run
+from .tools import magic, need, run
 
 ROOT = Path(__file__).resolve().parents[2]
 XOR_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
@@ -43,22 +43,10 @@ MAX_RUN_UM = 12.0      # taps every 12 um (below the 14 um ORFS tapcell distance
 # ---------------------------------------------------------------- the kit ----
 def kit_for(t: Template) -> dict:
     """The kit library whose rows the template abuts: hd for unithd, hs for unit."""
-    if t.site == "unithd":
-        base = pdk_root() / "libs.ref" / "sky130_fd_sc_hd"
-        kit = {"lib": "sky130_fd_sc_hd", "gds": base / "gds" / "sky130_fd_sc_hd.gds",
-               "lef": base / "lef" / "sky130_fd_sc_hd.lef"}
-    elif t.site == "unit":
-        fh = os.environ.get("FLOW_HOME")
-        if not fh:
-            raise WhrError(f"{t.name}: kit sky130_fd_sc_hs needs $FLOW_HOME (platforms/sky130hs)")
-        base = Path(fh) / "platforms" / "sky130hs"
-        kit = {"lib": "sky130_fd_sc_hs", "gds": base / "gds" / "sky130_fd_sc_hs.gds",
-               "lef": base / "lef" / "sky130_fd_sc_hs_merged.lef"}
-    else:
+    if t.site not in kitlib.KIT_LIB:
         raise WhrError(f"{t.name}: no kit library for site '{t.site}'")
-    for k in ("gds", "lef"):
-        if not kit[k].exists():
-            raise WhrError(f"{kit[k]}: kit {k.upper()} not found")
+    f = kitlib.files(kitlib.KIT_LIB[t.site])       # $PDK_ROOT/$PDK or $FLOW_HOME, checked
+    kit = {"lib": f["name"], "gds": f["gds"], "lef": f["lef"]}
     kit["inv"] = f"{kit['lib']}__inv_1"
     kit["tap"] = f"{kit['lib']}__tapvpwrvgnd_1"
     return kit

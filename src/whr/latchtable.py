@@ -3,23 +3,23 @@ sky130_fd_sc_hd__dlxtp_1 and beside the paper's Table III (65 nm, ratios to the 
 latch).  Numbers come from our Liberty (tt_025C_1v80, D->Q transparent at 0.05 ns input
 slew and 5 fF load; energy = the average of the rise and fall internal energy per output
 transition, which cancels the 1/2 C V^2 the tables fold in; leakage = cell_leakage_power)
-and from the models (transistor count from the hand CDL, area = width x height).
+and from the models (transistor count from the hand CDL, area = width x height); the kit's
+dlxtp_1 from the kit's own Liberty and LEF (whr.kitlib; its transistor count from the
+anchors CSV ../shared/anchors/kit_cells.csv: no kit netlist of hs on this machine).
 Usage: python -m whr.latchtable hd272  (rewrites only its own section of latches.md)
 """
 from __future__ import annotations
 
-import csv
 import re
 import sys
 from pathlib import Path
 
-from . import library
+from . import kitlib, library
 from .errors import WhrError
 from .libread import arc_numbers, read
 from .template import Template
 
 ROOT = Path(__file__).resolve().parents[2]
-ANCHORS = Path("/work/shared/anchors/kit_cells.csv")
 # the paper's Table III (transistors, D->Q ps, power W).  Our text copy lost the row labels;
 # they follow the order the text names the latches (DICE, DMR, TMR, double DICE, proposed),
 # which the text confirms: the proposed latch is the slowest (43 ps, "the C-element makes
@@ -39,16 +39,13 @@ def transistors(name: str) -> int:
 
 
 def kit_row(lib_short: str, cell: str) -> dict | None:
-    if not ANCHORS.exists():
-        return None
-    for row in csv.DictReader(ANCHORS.open()):
-        if row["lib"] == lib_short and row["cell"] == cell:
-            return row
-    return None
+    """The kit cell's figures (whr.kitlib), None if the kit has no such cell."""
+    return kitlib.cells(lib_short, [cell]).get(cell)
 
 
 def section(tname: str) -> str:
     t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+    k = kit_row(kitlib.KIT_LIB[t.site], "dlxtp_1")      # the kit first: a missing kit fails fast
     libf = ROOT / "lib" / tname / f"whr_{tname}__tt_025C_1v80.lib"
     lib = read(libf) if libf.exists() else None
     rows = []
@@ -74,11 +71,10 @@ def section(tname: str) -> str:
         out.append(f"| {name} | {nt} | {area:.2f} | {nrows} | {d} | {e} | {lk} |")
         if name == "whr__dlat_1":
             base = (nt, area, arc)
-    k = kit_row("hd" if tname == "hd272" else "hs", "dlxtp_1")
     if k:
-        out.append(f"| kit dlxtp_1 | {k['transistor_count']} | {float(k['area_um2']):.2f} | 1 | "
-                   f"{float(k['cell_rise_ns']):.4f} / {float(k['cell_fall_ns']):.4f} | "
-                   f"{float(k['avg_int_energy_fJ']):.2f} | {float(k['leakage_nW']):.4f} |")
+        out.append(f"| kit dlxtp_1 | {k['transistor_count']} | {k['area_um2']:.2f} | 1 | "
+                   f"{k['cell_rise_ns']:.4f} / {k['cell_fall_ns']:.4f} | "
+                   f"{k['avg_int_energy_fJ']:.2f} | {k['leakage_nW']:.4f} |")
     out += ["", "Ratios to our plain latch (whr__dlat_1), and the paper's Table III (65 nm, 1.0 V) as",
             "ratios to its DICE row (it has no plain-latch row):", "",
             "| latch | ours: transistors / dlat | area / dlat | D->Q / dlat | paper: transistors / DICE | D->Q / DICE |",

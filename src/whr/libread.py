@@ -2,7 +2,7 @@
 
 A small group parser (groups, simple and complex attributes, comments, line
 continuations) and a bilinear lookup at one (input slew, output load) point, with the
-conventions of /work/shared/anchors/kit_tech.md: delays from cell_rise/cell_fall,
+conventions of ../shared/anchors/kit_tech.md (next to the repository): delays from cell_rise/cell_fall,
 transitions from rise/fall_transition, internal energy from the output pin's
 internal_power group related to the arc input, reported as fJ per output transition and
 averaged (rise+fall)/2; where several timing groups share an arc the max is taken.
@@ -49,9 +49,24 @@ def _tokens(text: str):
             yield m[4]
 
 
-def parse(text: str) -> Group:
+def parse(text: str, cells=None) -> Group:
+    """The library group; with `cells` (names), only those cell groups are kept (the others
+    are skipped unparsed: a kit library has hundreds)."""
     toks = list(_tokens(text))
+    keep = None if cells is None else set(cells)
     i = 0
+
+    def skip_group():
+        nonlocal i
+        depth = 0
+        while True:
+            t = toks[i]; i += 1
+            if t == "{":
+                depth += 1
+            elif t == "}":
+                depth -= 1
+                if depth == 0:
+                    return
 
     def statement():
         nonlocal i
@@ -73,9 +88,15 @@ def parse(text: str) -> Group:
         i += 1
         if i < len(toks) and toks[i] == "{":
             i += 1
+            if keep is not None and name == "cell" and (not args or args[0] not in keep):
+                i -= 1
+                skip_group()
+                return ("skipped",)
             g = Group(name, args)
             while toks[i] != "}":
                 st = statement()
+                if st[0] == "skipped":
+                    continue
                 if st[0] == "group":
                     g.groups.append(st[1])
                 else:
@@ -86,7 +107,10 @@ def parse(text: str) -> Group:
             i += 1
         return ("complex", name, args)
 
-    st = statement()
+    try:
+        st = statement()
+    except IndexError:
+        raise WhrError("liberty: truncated (unbalanced braces)") from None
     if st[0] != "group" or st[1].kind != "library":
         raise WhrError("liberty: no library group")
     return st[1]
@@ -136,8 +160,42 @@ class Table:
                 (v[i1][j0] * (1 - fj) + v[i1][j1] * fj) * fi)
 
 
-def read(path: Path) -> Group:
-    return parse(Path(path).read_text())
+def read(path: Path, cells=None) -> Group:
+    """The library group of a Liberty file (only the cell groups `cells` if given)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise WhrError(f"{path}: cannot read ({e.strerror})") from None
+    try:
+        return parse(text, cells)
+    except WhrError as e:
+        raise WhrError(f"{path}: {e}") from None
+
+
+def templates(lib: Group) -> dict:
+    """{name: group} of the table templates (delay and power)."""
+    return {g.args[0]: g for g in lib.groups
+            if g.kind in ("lu_table_template", "power_lut_template") and g.args}
+
+
+def units(lib: Group) -> tuple:
+    """(ns per time unit, pF per capacitive load unit) of a library."""
+    tu = _unit(lib, "time_unit", 1.0)
+    cl = lib.attrs.get("capacitive_load_unit")     # complex attribute: [value, "pf"|"ff"]
+    cu = 1.0
+    if isinstance(cl, list) and len(cl) == 2:
+        cu = float(cl[0]) * {"pf": 1.0, "ff": 1e-3}[cl[1].lower()]
+    return tu, cu
+
+
+def leakage_unit_nw(lib: Group) -> float:
+    """nW per leakage power unit."""
+    v = str(lib.attrs.get("leakage_power_unit", "1nW")).strip()
+    m = re.fullmatch(r"([\d.eE+-]*)\s*([a-zA-Z]+)", v)
+    scale = {"nw": 1.0, "pw": 1e-3, "uw": 1e3, "mw": 1e6, "w": 1e9}
+    if not m or m[2].lower() not in scale:
+        raise WhrError(f"liberty: leakage_power_unit '{v}' not understood")
+    return float(m[1] or 1) * scale[m[2].lower()]
 
 
 def arc_numbers(lib: Group, cell: str, related: str, out: str, slew_ns=0.05, load_ff=5.0) -> dict | None:
@@ -147,26 +205,21 @@ def arc_numbers(lib: Group, cell: str, related: str, out: str, slew_ns=0.05, loa
     if not cells:
         return None
     c = cells[0]
-    tu = _unit(lib, "time_unit", 1.0)               # ns per lib time unit
-    cl = lib.attrs.get("capacitive_load_unit")     # complex attribute: [value, "pf"|"ff"]
-    cu = 1.0                                        # pF per lib cap unit
-    if isinstance(cl, list) and len(cl) == 2:
-        cu = float(cl[0]) * {"pf": 1.0, "ff": 1e-3}[cl[1].lower()]
-    templates = {g.args[0]: g for g in lib.groups
-                 if g.kind in ("lu_table_template", "power_lut_template") and g.args}
+    tu, cu = units(lib)                             # ns per time unit, pF per cap unit
+    tpl = templates(lib)
     pins = c.find("pin", out)
     if not pins:
         return None
     slew, load = slew_ns / tu, load_ff * 1e-3 / cu
     res = {}
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        vals = [Table(t, templates).at(slew, load) * tu
+        vals = [Table(t, tpl).at(slew, load) * tu
                 for tg in pins[0].find("timing") if tg.attrs.get("related_pin") == related
                 for t in tg.find(key)]
         if vals:
             res[f"{key}_ns"] = max(vals)
     for key in ("rise_power", "fall_power"):
-        vals = [Table(t, templates).at(slew, load) * cu * 1000     # pF*V^2 = pJ -> fJ
+        vals = [Table(t, tpl).at(slew, load) * cu * 1000     # pF*V^2 = pJ -> fJ
                 for pg in pins[0].find("internal_power") if pg.attrs.get("related_pin") == related
                 for t in pg.find(key)]
         if vals:

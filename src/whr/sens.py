@@ -359,7 +359,8 @@ class Bench:
         self.ngspice = shutil.which("ngspice")
         if not self.ngspice:
             raise WhrError("ngspice: not found on PATH")
-        root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+        from .tools import pdk_root
+        root = pdk_root()
         self.lib = root / "libs.tech" / "combined" / "sky130.lib.spice"
         self.spinit = root / "libs.tech" / "combined" / "spinit"
         for f in (self.lib, self.spinit):

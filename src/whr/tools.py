@@ -18,13 +18,40 @@ def ncpu() -> int:
         return os.cpu_count() or 1
 
 
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    pdk = os.environ.get("PDK", "sky130A")
-    p = Path(root) / pdk
+def _env_folder(var: str) -> Path:
+    v = os.environ.get(var)
+    if not v:
+        raise WhrError(f"${var}: not set")
+    p = Path(v)
     if not p.is_dir():
-        raise WhrError(f"{p}: process kit not found (set PDK_ROOT/PDK)")
+        raise WhrError(f"${var}={v}: not a folder")
     return p
+
+
+def pdk_root() -> Path:
+    """The process kit folder $PDK_ROOT/$PDK ($PDK: the kit's name, sky130A when unset;
+    the project's rules and decks are sky130A's)."""
+    root = _env_folder("PDK_ROOT")
+    pdk = os.environ.get("PDK") or "sky130A"
+    p = root / pdk
+    if not p.is_dir():
+        raise WhrError(f"$PDK_ROOT/$PDK={p}: process kit '{pdk}' not found")
+    return p
+
+
+def flow_home() -> Path:
+    """The OpenROAD-flow-scripts flow folder $FLOW_HOME (its Makefile, platforms/)."""
+    return _env_folder("FLOW_HOME")
+
+
+def tool_caches(root: Path) -> dict:
+    """The caches and state files the tools would write under $HOME, moved under
+    <root>/build/ (matplotlib's font cache: MPLCONFIGDIR; pip, fontconfig...: XDG_CACHE_HOME;
+    yosys's history: XDG_STATE_HOME), so a run needs no writable HOME.  Set in os.environ
+    at import of whr (every subprocess inherits it) and exported by the Makefile."""
+    b = Path(root) / "build" / ".home"
+    return {"MPLCONFIGDIR": str(b / "matplotlib"), "XDG_CACHE_HOME": str(b / "cache"),
+            "XDG_STATE_HOME": str(b / "state")}
 
 
 def need(tool: str) -> str:

@@ -113,7 +113,7 @@ def views(tname: str, names: list | None = None, png: bool = True, out: Path | N
     from .kitcheck import kit_for
     kit = kit_for(t)
     written = write_datasheets(tname, infos, cells, gds, out / "datasheets",
-                               kit["lib"].rsplit("_", 1)[-1], kit["lef"], png=png)
+                               kit["lib"].rsplit("_", 1)[-1], png=png)
     rep["written"] = [str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
                       for p in [model, bb, lef] + written]
     rep["subset"] = subset

@@ -9,8 +9,16 @@ Soft-error-hardened SKY130 latches and their standard-cell library, drawn once a
 sources on **hd272** (2.72 um rows that abut `sky130_fd_sc_hd`) and moved by the `whr`
 tool onto **hs333** (3.33 um rows in the style of `sky130_fd_sc_hs`).
 
-Needs only what the image ships: Magic, netgen, KLayout, ngspice and the kit in
-`$PDK_ROOT` (`sky130A`); `make` creates `.venv` with the pinned Python packages.
+Needs only what the image ships: Magic, netgen, KLayout, ngspice, Yosys, OpenROAD, OpenSTA
+(`sta`), Icarus Verilog (`iverilog`, `vvp`), the kit in `$PDK_ROOT/$PDK` (`sky130A`) and
+OpenROAD-flow-scripts in `$FLOW_HOME` (the block flow and the kit's `sky130_fd_sc_hs`);
+`make` creates `.venv` with the pinned Python packages.  Nothing of this machine is written
+into the repository: the kit and ORFS are found from `$PDK_ROOT`/`$PDK` and `$FLOW_HOME`
+(`whr.tools.pdk_root`, `flow_home`; unset or not a folder: a one-line error, exit 2), the
+shared notes from the repository's parent (`../shared/`).  Tool caches (matplotlib's font
+cache, yosys's history, pip) go under `build/.home/` (the Makefile exports `MPLCONFIGDIR`,
+`XDG_CACHE_HOME`, `XDG_STATE_HOME`; `import whr` sets the same), so `HOME` may be empty or
+read-only.
 
 ## Layout of the repository
 
@@ -158,8 +166,18 @@ now counts that as `property-errors` too (before, the wrap said `match`).
 
 `lib/hs333/area.md` (`python -m whr.area hs333`, checked by `tests/test_area.py` to equal
 its regeneration and the built cells' widths): per cell the hd272 source and hs333 width and
-area, the kit's `sky130_fd_sc_hs` cell (the source's `KIT` name, else our name; numbers from
-`/work/shared/anchors/kit_cells.csv`) and the width `whr compact` takes off.
+area, the kit's `sky130_fd_sc_hs` cell (the source's `KIT` name, else our name; numbers read
+from the kit's own Liberty and LEF by `whr.kitlib`) and the width `whr compact` takes off.
+
+The kit's figures beside ours (datasheets, `area.md`, `latches.md`: area, width, delay,
+transition, internal energy, leakage, input capacitance) are read by `whr.kitlib` from the
+kit's files: `$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/{lib/sky130_fd_sc_hd__tt_025C_1v80.lib,lef/}`
+and `$FLOW_HOME/platforms/sky130hs/{lib/sky130_fd_sc_hs__tt_025C_1v80.lib,lef/}`, with the
+conventions of `../shared/anchors/kit_tech.md` (bilinear at 0.05 ns / 5 fF, max over the
+arc's timing groups).  The anchors CSV `../shared/anchors/kit_cells.csv` is a cross-check
+(`tests/test_views.py`: every row equals the kit-read figures to its printed precision) and
+the source of the one figure the kit files here lack, the kit's transistor count (no hs
+netlist on this machine).
 
 ## Multi-bit latches and well slits (issue 7)
 
@@ -219,7 +237,12 @@ committed `lib/hd272/*.lib` equal the regenerated ones.
 
 ## CI (issue 9)
 
-`.ci/run` (on a fresh clone: the venv from `pyproject.toml`, then the README's `make test`)
+`.ci/run` first checks every tool and variable that it, `make test`, the tests and the block
+flow use (magic, netgen, klayout, ngspice, python3.11, yosys, openroad, sta, iverilog, vvp,
+make, git; `$PDK_ROOT`, `$PDK_ROOT/$PDK`, `$FLOW_HOME` set and folders), installs with
+apt-get the missing tools Debian packages (openroad and sta are not: a one-line error, exit
+2; `.ci/run --check` only checks).  Then (on a fresh clone: the venv from `pyproject.toml`,
+then the README's `make test`; `HOME=$(mktemp -d) CI=true bash .ci/run` works) it
 rebuilds every cell of both templates from source and signs them off (`make -j$(nproc)
 signoff-hd272 signoff-hs333`: Magic `drc(full)` and the kit's KLayout deck with feol, beol
 and offgrid on each cell between two taps and on an abutment array, netgen LVS against the
