@@ -1,11 +1,11 @@
 # whr_hs333: area against the source and the kit
 
-Written by `python -m whr.area hs333` from the built cells (`library.build`, retargeted by `whr.retarget`), the kit's sky130_fd_sc_hs rows of the anchors CSV (`/work/shared/anchors/kit_cells.csv`; kit cell = the source's `KIT` name, else our name without `whr__`) and `whr compact` (keeping the sensitive pairs of `tests/cases/<cell>_pairs.yaml` where it exists).  Area = width x cell height (hs333 row 3.33 um; a double-height cell two rows).  Compaction gain = width `whr compact` takes off the retargeted cell (hand-routed cells: columns fixed in code, `-`).
+Written by `python -m whr.area hs333` from the built cells (`library.build`, retargeted by `whr.retarget`), the kit's sky130_fd_sc_hs cells (area from its `sky130_fd_sc_hs__tt_025C_1v80.lib`, width from its LEF; kit cell = the source's `KIT` name, else our name without `whr__`) and `whr compact` (keeping the sensitive pairs of `tests/cases/<cell>_pairs.yaml` where it exists).  Area = width x cell height (hs333 row 3.33 um; a double-height cell two rows).  Compaction gain = width `whr compact` takes off the retargeted cell (hand-routed cells: columns fixed in code, `-`).
 
 | cell | source W (um) | source area (um2) | hs333 W (um) | hs333 area (um2) | hs333 / source | kit cell | kit W (um) | kit area (um2) | hs333 / kit | compacted W (um) | compaction gain (um) | compacted / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | whr__buf_2 | 3.22 (hd272) | 8.7584 | 3.36 | 11.1888 | 1.277 | buf_2 | 2.40 | 7.9920 | 1.400 | - | - | - |
-| whr__cel3_1 | 6.44 (hd272) | 17.5168 | 6.72 | 22.3776 | 1.277 | cel3_1 (not in anchors) | - | - | - | 6.72 | 0.00 (no pairs file) | - |
+| whr__cel3_1 | 6.44 (hd272) | 17.5168 | 6.72 | 22.3776 | 1.277 | cel3_1 (not in the kit) | - | - | - | 6.72 | 0.00 (no pairs file) | - |
 | whr__clkbuf_4 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | clkbuf_4 | 2.88 | 9.5904 | 1.500 | - | - | - |
 | whr__conb_1 | 1.84 (hd272) | 5.0048 | 1.92 | 6.3936 | 1.277 | conb_1 | 1.44 | 4.7952 | 1.333 | - | - | - |
 | whr__dice_1 | 8.28 (hd272) | 45.0432 | 8.64 | 57.5424 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 2.250 | 8.16 | 0.48 | 2.125 |
@@ -20,8 +20,8 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | whr__maj3_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | maj3_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 | whr__mbl4_shared | 32.20 (hd272) | 87.5840 | 33.60 | 111.8880 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 4.375 | 30.24 | 3.36 (no pairs file) | 3.938 |
 | whr__mbl4_slit | 37.72 (hd272) | 102.5984 | 36.48 | 121.4784 | 1.184 | dlxtp_1 | 7.68 | 25.5744 | 4.750 | 36.00 | 0.48 (no pairs file) | 4.688 |
-| whr__tap_1 | 0.46 (hd272) | 1.2512 | 0.48 | 1.5984 | 1.277 | tap_1 (not in anchors) | - | - | - | - | - | - |
+| whr__tap_1 | 0.46 (hd272) | 1.2512 | 0.48 | 1.5984 | 1.277 | tap_1 | 0.48 | 1.5984 | 1.000 | - | - | - |
 | whr__tmr_1 | 11.50 (hd272) | 62.5600 | 12.00 | 79.9200 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 3.125 | 12.00 | 0.00 | 3.125 |
 | whr__xor2_1 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | xor2_1 | 3.84 | 12.7872 | 1.125 | 4.32 | 0.00 (no pairs file) | 1.125 |
 
-Cells with a kit cell, summed: source 520.4992 um2, hs333 655.3440 um2 (2.611 x kit), compacted 636.1632 um2 (2.535 x kit), kit 250.9488 um2 (a kit cell listed twice counts twice).
+Cells with a kit cell, summed: source 521.7504 um2, hs333 656.9424 um2 (2.601 x kit), compacted 637.7616 um2 (2.525 x kit), kit 252.5472 um2 (a kit cell listed twice counts twice).

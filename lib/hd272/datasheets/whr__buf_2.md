@@ -67,4 +67,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->X | whr | 0.1058 | 0.1378 | 0.0467 | 0.0344 | 13.735 |
 | A->X | kit buf_2 | 0.1013 | 0.1230 | 0.0374 | 0.0294 | 13.233 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

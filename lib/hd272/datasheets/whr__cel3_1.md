@@ -97,4 +97,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | B->Q | whr | 0.6661 | 0.2192 | 0.6003 | 0.2384 | 21.159 |
 | C->Q | whr | 0.6475 | 0.2205 | 0.5976 | 0.2348 | 20.998 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

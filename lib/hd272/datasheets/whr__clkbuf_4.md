@@ -67,4 +67,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->X | whr | 0.1033 | 0.1469 | 0.0360 | 0.0332 | 25.859 |
 | A->X | kit clkbuf_4 | 0.1212 | 0.1338 | 0.0351 | 0.0304 | 21.977 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

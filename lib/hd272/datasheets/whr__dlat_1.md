@@ -89,4 +89,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
 | GATE->Q | whr | 0.2567 | 0.2043 | 0.1324 | 0.0685 | 14.685 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -15,8 +15,6 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 | VPWR | inout | power | met1 |
 | VPB | inout | power | nwell |
 | VNB | inout | ground | pwell |
-| VGND | inout | ground | met1 |
-| VNB | inout | ground | pwell |
 | D | input | signal | li1 |
 | GATE | input | signal | li1 |
 | Q | output | signal | li1 |
@@ -135,4 +133,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
 | GATE->Q | whr | 0.4467 | 0.5172 | 0.1629 | 0.1137 | 36.326 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -62,4 +62,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->Y | whr | 0.0822 | 0.0457 | 0.0747 | 0.0338 | 3.274 |
 | A->Y | kit inv_1 | 0.0634 | 0.0448 | 0.0518 | 0.0306 | 2.780 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

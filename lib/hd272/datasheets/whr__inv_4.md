@@ -62,4 +62,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->Y | whr | 0.0507 | 0.0299 | 0.0315 | 0.0177 | 9.305 |
 | A->Y | kit inv_4 | 0.0457 | 0.0273 | 0.0258 | 0.0165 | 7.987 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

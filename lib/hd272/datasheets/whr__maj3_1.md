@@ -97,4 +97,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | B->X | whr | 0.2117 | 0.2944 | 0.1320 | 0.0889 | 13.460 |
 | C->X | whr | 0.1997 | 0.2555 | 0.1320 | 0.0904 | 11.730 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -190,5 +190,5 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | D3->Q3 | whr | 0.2154 | 0.1991 | 0.1231 | 0.0649 | 15.393 |
 | GATE->Q3 | whr | 0.5719 | 0.5264 | 0.1232 | 0.0652 | 65.800 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

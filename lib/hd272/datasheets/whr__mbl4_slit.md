@@ -193,5 +193,5 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | D3->Q3 | whr | 0.2159 | 0.1965 | 0.1228 | 0.0636 | 15.134 |
 | GATE->Q3 | whr | 0.5726 | 0.5235 | 0.1229 | 0.0639 | 65.504 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

@@ -18,6 +18,7 @@ Template **hd272**, kind **tap**, LEF class `CORE WELLTAP`.
 ## Area
 
 0.46 um x 2.72 um = **1.2512 um2** (1 sites).
+Kit `sky130_fd_sc_hd__tap_1`: 0.46 um wide, 1.2512 um2 (ours / kit = 1.000).
 
 ## Transistors
 

@@ -81,4 +81,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->X | kit xor2_1 | 0.1735 | 0.1661 | 0.1546 | 0.0553 | 8.445 |
 | B->X | whr | 0.2838 | 0.2125 | 0.3068 | 0.1148 | 10.031 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

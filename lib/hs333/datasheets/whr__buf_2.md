@@ -67,4 +67,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->X | whr | 0.0970 | 0.1167 | 0.0400 | 0.0319 | 14.264 |
 | A->X | kit buf_2 | 0.0750 | 0.0880 | 0.0327 | 0.0221 | 16.754 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

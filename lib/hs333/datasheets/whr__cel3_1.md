@@ -97,4 +97,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | B->Q | whr | 0.5118 | 0.2279 | 0.4789 | 0.2314 | 21.707 |
 | C->Q | whr | 0.4914 | 0.2230 | 0.4766 | 0.2267 | 21.217 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

@@ -67,4 +67,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->X | whr | 0.0960 | 0.1238 | 0.0317 | 0.0297 | 26.972 |
 | A->X | kit clkbuf_4 | 0.0966 | 0.0997 | 0.0280 | 0.0240 | 24.792 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

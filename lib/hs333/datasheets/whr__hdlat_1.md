@@ -15,8 +15,6 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 | VPWR | inout | power | met1 |
 | VPB | inout | power | nwell |
 | VNB | inout | ground | pwell |
-| VGND | inout | ground | met1 |
-| VNB | inout | ground | pwell |
 | D | input | signal | li1 |
 | GATE | input | signal | li1 |
 | Q | output | signal | li1 |
@@ -158,7 +156,7 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
 | D->Q | whr | 0.6705 | 0.6141 | 0.1441 | 0.1272 | 107.709 |
-| D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0308 | 40.073 |
+| D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
 | GATE->Q | whr | 0.6396 | 0.6029 | 0.1441 | 0.1271 | 99.082 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

@@ -62,4 +62,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->Y | whr | 0.0656 | 0.0461 | 0.0621 | 0.0340 | 3.399 |
 | A->Y | kit inv_1 | 0.0481 | 0.0343 | 0.0435 | 0.0261 | 6.749 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

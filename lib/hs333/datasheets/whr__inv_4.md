@@ -62,4 +62,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->Y | whr | 0.0406 | 0.0304 | 0.0291 | 0.0178 | 9.567 |
 | A->Y | kit inv_4 | 0.0343 | 0.0202 | 0.0240 | 0.0149 | 19.671 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

@@ -97,4 +97,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | B->X | whr | 0.1848 | 0.2423 | 0.1031 | 0.0822 | 13.292 |
 | C->X | whr | 0.1720 | 0.2168 | 0.1033 | 0.0832 | 11.565 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

@@ -190,5 +190,5 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | D3->Q3 | whr | 0.1822 | 0.1748 | 0.0989 | 0.0630 | 15.826 |
 | GATE->Q3 | whr | 0.4755 | 0.4430 | 0.0989 | 0.0632 | 67.737 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

@@ -193,5 +193,5 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | D3->Q3 | whr | 0.1827 | 0.1728 | 0.0987 | 0.0620 | 15.590 |
 | GATE->Q3 | whr | 0.4758 | 0.4406 | 0.0988 | 0.0621 | 67.344 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

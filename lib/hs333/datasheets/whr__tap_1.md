@@ -18,6 +18,7 @@ Template **hs333**, kind **tap**, LEF class `CORE WELLTAP`.
 ## Area
 
 0.48 um x 3.33 um = **1.5984 um2** (1 sites).
+Kit `sky130_fd_sc_hs__tap_1`: 0.48 um wide, 1.5984 um2 (ours / kit = 1.000).
 
 ## Transistors
 

@@ -15,8 +15,6 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 | VPWR | inout | power | met1 |
 | VPB | inout | power | nwell |
 | VNB | inout | ground | pwell |
-| VGND | inout | ground | met1 |
-| VNB | inout | ground | pwell |
 | D | input | signal | li1 |
 | GATE | input | signal | li1 |
 | Q | output | signal | li1 |
@@ -156,7 +154,7 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
 | D->Q | whr | 0.3199 | 0.3008 | 0.0927 | 0.0551 | 66.353 |
-| D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0308 | 40.073 |
+| D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
 | GATE->Q | whr | 0.3523 | 0.3100 | 0.0927 | 0.0551 | 60.533 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

@@ -81,4 +81,4 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 | A->X | kit xor2_1 | 0.1388 | 0.1200 | 0.1253 | 0.0454 | 17.449 |
 | B->X | whr | 0.2139 | 0.1784 | 0.2375 | 0.1123 | 9.597 |
 
-Kit numbers: /work/shared/anchors/kit_cells.csv (bilinear at the same point).
+Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
