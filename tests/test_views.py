@@ -346,6 +346,18 @@ def test_kit_figures_equal_anchors_csv(lib_short):
     assert checked > 200         # 268 figures per library today
 
 
+def test_latch_cost_section_is_regenerated():
+    """lib/hd272/latches.md's cost section is what `python -m whr.latchtable hd272` writes,
+    its kit row the kit's dlxtp_1 as read from the kit's Liberty and LEF."""
+    from whr import latchtable
+    sec = latchtable.section("hd272")
+    assert sec in (ROOT / "lib" / "hd272" / "latches.md").read_text(), \
+        "lib/hd272/latches.md is stale: run python -m whr.latchtable hd272"
+    k = kitlib.cells("hd", ["dlxtp_1"])["dlxtp_1"]
+    assert (f"| kit dlxtp_1 | 18 | {k['area_um2']:.2f} | 1 | {k['cell_rise_ns']:.4f} / "
+            f"{k['cell_fall_ns']:.4f} | {k['avg_int_energy_fJ']:.2f} | {k['leakage_nW']:.4f} |") in sec
+
+
 def test_our_liberty_numbers_in_datasheets(run, infos, T):
     _, out = run
     libp = ROOT / "lib" / T / f"whr_{T}__tt_025C_1v80.lib"

@@ -2,12 +2,14 @@
 import os as _os
 from pathlib import Path as _Path
 
-from .errors import WhrError
-from .template import Template
 from .tools import tool_caches as _tool_caches
 
-# tool caches under build/, never under $HOME (whr.tools.tool_caches)
+# tool caches under build/, never under $HOME (whr.tools.tool_caches); first, before laygo2
+# (imported by .template) imports matplotlib
 _os.environ.update(_tool_caches(_Path(__file__).resolve().parents[2]))
+
+from .errors import WhrError  # noqa: E402
+from .template import Template  # noqa: E402
 
 
 def retarget(cell, source, target):
