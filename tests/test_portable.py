@@ -161,8 +161,9 @@ def test_ci_checks_kit_variables(tmp_path, changes, named):
 
 
 def test_ci_installs_missing_debian_tools(tmp_path):
-    """A tool Debian packages (yosys, vvp from iverilog) missing: .ci/run calls apt-get
-    install with its package; here a stand-in apt-get that fails, so the run stops (exit 2)."""
+    """Tools Debian packages (yosys, vvp from iverilog) missing: .ci/run calls apt-get
+    install with each package; here a stand-in apt-get that fails, so each tool is still
+    missing, named with its package, and the run stops (exit 2) before make test."""
     d = _tool_dir(tmp_path, leave_out=["yosys", "vvp"], extra=["id", "cat", "env"])
     log = tmp_path / "apt.log"
     (d / "apt-get").write_text(f"#!/bin/bash\necho \"$*\" >> {log}\n[ \"$1\" = update ] && exit 0\nexit 100\n")
@@ -172,9 +173,29 @@ def test_ci_installs_missing_debian_tools(tmp_path):
     p = _ci(d, args=())
     assert p.returncode == 2, p.stderr
     calls = log.read_text().splitlines()
-    assert calls[0].startswith("update") and "install" in calls[1], calls
-    assert calls[1].split()[-2:] == ["yosys", "iverilog"], calls
-    assert p.stderr.strip().splitlines()[-1] == ".ci/run: apt-get install yosys iverilog failed"
+    assert calls[0].startswith("update") and len(calls) == 3, calls
+    assert [c.split()[0] for c in calls[1:]] == ["install"] * 2, calls
+    assert [c.split()[-1] for c in calls[1:]] == ["yosys", "iverilog"], calls
+    err = p.stderr.strip().splitlines()
+    assert ".ci/run: apt-get install yosys failed" in err and ".ci/run: apt-get install iverilog failed" in err
+    assert err[-2:] == [".ci/run: yosys not found on PATH (Debian package: yosys)",
+                        ".ci/run: vvp not found on PATH (Debian package: iverilog)"], err
+
+
+def test_ci_uses_the_installed_tool(tmp_path):
+    """A stand-in apt-get that installs yosys: .ci/run finds it afterwards and goes on to
+    the variable checks (here $FLOW_HOME unset, so it stops there, before make test)."""
+    d = _tool_dir(tmp_path, leave_out=["yosys"], extra=["id", "env"])
+    real = subprocess.run(["bash", "-c", "command -v yosys"], capture_output=True, text=True).stdout.strip()
+    (d / "apt-get").write_text(f"#!/bin/bash\n[ \"$1\" = update ] && exit 0\n"
+                               f"[ \"${{@: -1}}\" = yosys ] && exec /bin/ln -s {real} {d}/yosys\nexit 100\n")
+    (d / "apt-get").chmod(0o755)
+    (d / "sudo").write_text("#!/bin/bash\n[ \"$1\" = -n ] && shift\nexec \"$@\"\n")
+    (d / "sudo").chmod(0o755)
+    p = _ci(d, {"FLOW_HOME": None}, args=())
+    assert p.returncode == 2
+    assert p.stderr.strip().splitlines() == [".ci/run: apt-get install yosys", ".ci/run: $FLOW_HOME not set"], p.stderr
+    assert (d / "yosys").is_symlink()
 
 
 # ------------------------------------------------------------ empty HOME -------

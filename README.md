@@ -18,7 +18,9 @@ into the repository: the kit and ORFS are found from `$PDK_ROOT`/`$PDK` and `$FL
 shared notes from the repository's parent (`../shared/`).  Tool caches (matplotlib's font
 cache, yosys's history, pip) go under `build/.home/` (the Makefile exports `MPLCONFIGDIR`,
 `XDG_CACHE_HOME`, `XDG_STATE_HOME`; `import whr` sets the same), so `HOME` may be empty or
-read-only.
+read-only.  `tests/test_portable.py` greps every tracked file of `src`, `tests`, `block`,
+`lib`, `cells`, `templates`, `rules`, `.ci`, the README and the Makefile for absolute machine
+paths, and runs `whr build` and `python -m whr.views` with an empty read-only `HOME`.
 
 ## Layout of the repository
 
