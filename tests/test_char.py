@@ -18,7 +18,7 @@ from whr.char import bench, resim
 from whr.char.bench import CellSpec
 from whr.char.corners import CORNERS
 from whr.char.extract import subckt_ports
-from whr.char.liberty import read_liberty, table_of, with_cells_of, without_cells, write_liberty
+from whr.char.liberty import PHYSICAL_KINDS, read_liberty, table_of, with_cells_of, without_cells, write_liberty
 from whr.char.run import LIBERTY_KINDS, characterise
 from whr.signoff import fresh
 
@@ -109,12 +109,17 @@ def test_liberty_contents(char):
             assert lib.attrs[attr] == want, attr
         assert "rise_power = E(output rise) - 1/2 C V^2" in text          # method stated
         cells = {g.args[0]: g for g in lib.find("cell")}
-        want = {n for n, r in char["cells"].items() if r["kind"] in LIBERTY_KINDS and r["tables"] == "written"}
+        want = {n for n, r in char["cells"].items()
+                if r["kind"] in LIBERTY_KINDS + PHYSICAL_KINDS and r["tables"] == "written"}
+        assert {n for n, r in char["cells"].items() if r["kind"] in PHYSICAL_KINDS} <= set(cells)
         assert set(cells) == want
         for name, g in cells.items():
             w = library.build(name, __import__("whr").Template.load(ROOT / "templates" / f"{T}.yaml"))
             assert abs(float(g.attrs["area"]) - w.width / 1000 * w.height / 1000) < 1e-5, name
             assert w.height / 1000 in (t_height, 2 * t_height)
+            if char["cells"][name]["kind"] in PHYSICAL_KINDS:     # tap, fill: no logic
+                assert not g.find("pin") and float(g.attrs["cell_leakage_power"]) == 0
+                continue
             assert g.find("leakage_power") and float(g.attrs["cell_leakage_power"]) >= 0
             for pin in g.find("pin"):
                 if pin.attrs["direction"] == "input":
@@ -137,8 +142,7 @@ def test_liberty_contents(char):
 
 def test_latch_liberty_has_setup_hold_and_both_arcs(char):
     latches = [n for n, r in char["cells"].items() if r["kind"] == "latch"]
-    if not latches:
-        pytest.skip("no latch signed off yet")
+    assert latches, "no latch signed off"
     for name in latches:        # the checked latches' groups: the committed Liberty
         cell = read_liberty(_lib_of(char, name, "tt_025C_1v80")).find("cell", name)[0]
         assert cell.find("latch")
@@ -176,8 +180,7 @@ def test_celem_liberty_is_a_statetable_cell_that_agrees_with_the_verilog_model(c
     from whr import verilog
     from whr.template import Template
     celems = [n for n, r in char["cells"].items() if r["kind"] == "celem"]
-    if not celems:
-        pytest.skip("no C-element signed off yet")
+    assert celems, "no C-element signed off"
     hd = Template.load(ROOT / "templates" / f"{T}.yaml")
     for corner, path in _libs(char).items():
         lib = read_liberty(path)
@@ -236,8 +239,7 @@ def test_celem_leakage_state_check_catches_a_state_the_cell_does_not_hold(char, 
     """The C-element leakage forces the output to the held level; a state the cell cannot hold
     (all inputs 0 with Q = 0) must be refused, the true states pass."""
     celems = [n for n, r in char["cells"].items() if r["kind"] == "celem"]
-    if not celems:
-        pytest.skip("no C-element signed off yet")
+    assert celems, "no C-element signed off"
     s = _spec(char, celems[0])
     c = CORNERS["tt_025C_1v80"]
     good = bench.run_bench(s, c, OUT / "mf_celem_ok", [0.1], [0.001], arc_list=[], func=False)
@@ -288,7 +290,7 @@ def _sta(files):
     lines += ['puts "LIBCELLS [llength [get_lib_cells */*]]"', "exit"]
     script.write_text("\n".join(lines) + "\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     return p.returncode, p.stdout
 
 
@@ -420,8 +422,7 @@ def test_wrong_function_fails_the_functional_check(char):
 
 def test_wrong_latch_polarity_fails_the_functional_check(char):
     latches = [n for n, r in char["cells"].items() if r["kind"] == "latch"]
-    if not latches:
-        pytest.skip("no latch signed off yet")
+    assert latches, "no latch signed off"
     for over in ({"enable": "!GATE", "data_in": "D"}, {"enable": "GATE", "data_in": "!D"}):
         s = _spec(char, latches[0], latch=over)
         r = bench.run_bench(s, CORNERS["ss_100C_1v60"], OUT / "mf_latch", *bench.axes(1), arc_list=[])
@@ -461,11 +462,11 @@ def test_filler_fails_the_well_tie_check(char):
 
 # ----------------------------------------------------------------- CLI ---------
 def test_cli_bad_template_is_one_line_exit_2():
-    p = subprocess.run([sys.executable, "-m", "whr.char", "nosuch"], cwd=ROOT,
-                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=120)
+    p = subprocess.run([sys.executable, "-m", "whr.char", "nokit"], cwd=ROOT,
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert p.returncode == 2
     lines = p.stderr.strip().splitlines()
-    assert len(lines) == 1 and "nosuch" in lines[0] and "template" in lines[0], p.stderr
+    assert len(lines) == 1 and "nokit" in lines[0] and "template" in lines[0], p.stderr
 
 
 def test_cli_report_on_disk(char):

@@ -65,7 +65,7 @@ def test_opensta_reads_the_hs333_liberty_cleanly(char):
     script.write_text("".join(f"read_liberty {f}\n" for f in files)
                       + 'puts "LIBCELLS [llength [get_lib_cells */*]]"\nexit\n')
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 0, p.stdout
     assert not re.search(r"warning|error", p.stdout, re.I), p.stdout
     n = sum(len(read_liberty(f).find("cell")) for f in files)

@@ -39,6 +39,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import WhrError
+from ..procs import die_with_parent
 from ..tools import need, pdk_root
 from .corners import Corner
 from .expr import Expr, sensitizing, vectors
@@ -710,7 +711,9 @@ def control_arc_side(arc: Arc, spec: CellSpec, corner: Corner) -> list:
 
 
 # ------------------------------------------------------------------ running ----
-def run_ngspice(deck: str, work: Path, timeout: int = 1800) -> str:
+def run_ngspice(deck: str, work: Path) -> str:
+    """Run one deck (no time limit: every loop in a deck is bounded by a count).  ngspice
+    ends with the process that started it (a pool worker: whr.procs.die_with_parent)."""
     need("ngspice")
     work.mkdir(parents=True, exist_ok=True)
     init = pdk_root() / "libs.tech" / "combined" / "spinit"
@@ -718,11 +721,8 @@ def run_ngspice(deck: str, work: Path, timeout: int = 1800) -> str:
         shutil.copyfile(init, work / ".spiceinit")
     (work / "bench.spice").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=work, stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, timeout=timeout, env=env)
-    except subprocess.TimeoutExpired:
-        raise WhrError(f"{work / 'bench.spice'}: ngspice timed out after {timeout} s") from None
+    p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=work, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, env=env, preexec_fn=die_with_parent)
     (work / "ngspice.log").write_text(p.stdout)
     if p.returncode != 0 or "BENCH_END" not in p.stdout:
         err = next((l.strip() for l in p.stdout.splitlines()

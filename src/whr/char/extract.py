@@ -49,8 +49,13 @@ def rc_extract(cells: list, mag_dir: Path, work: Path) -> dict:
         shutil.rmtree(work / d, ignore_errors=True)
     (work / "rcx").mkdir()
     workers = max(1, min(len(cells), ncpu()))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
         return dict(pool.map(lambda c: _extract_one(c, mag_dir, work), cells))
+    finally:
+        # on an error or Ctrl-C/SIGTERM the cells not started yet are not extracted; the
+        # Magic runs in progress finish (each one cell, seconds)
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 def _extract_one(cell: tuple, mag_dir: Path, work: Path) -> tuple:

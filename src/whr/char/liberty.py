@@ -6,18 +6,18 @@ order, every number through one fixed format, no dates or host names.
 """
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..atomic import atomic_write
 from ..errors import WhrError
 from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FORCE_MAX_A, FUNC_TOL, SETTLE_TOL,
                     TIE_LOAD, TIE_TOL, BenchResult, CellSpec, celem_info, celem_out, latch_info)
 from .corners import Corner
 from .expr import minterm
 
+PHYSICAL_KINDS = ("tap", "fill")     # cells without logic: area and supply pins only
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 
@@ -87,6 +87,9 @@ def header_comment(tname: str, corner: Corner) -> list:
         " *   arc of that input switching last: the other inputs are preset to the new value (output",
         " *   holds), then the input switches and the output changes (rise and fall in one arc).",
         " * Area: cell width x row height (um2).",
+        " * Tap and fill cells (the kit's decap cells are the model): area, cell_footprint, pg_pins with",
+        " *   their bias pins, no signal pin, no timing; cell_leakage_power 0: their extracted netlists",
+        " *   hold no device, so no current flows between the supplies (the tap's well ties are shorts).",
         f" * Checked before writing: function at every input vector (outputs within {FUNC_TOL:.0%} of VDD),",
         f" *   tie outputs within {TIE_TOL:.0%} of VDD at {TIE_LOAD * 1e6:g} uA, every table point settled within",
         f" *   {SETTLE_TOL:.0%} of VDD before the next edge.",
@@ -94,12 +97,11 @@ def header_comment(tname: str, corner: Corner) -> list:
     ]
 
 
-def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: dict) -> str:
-    """specs: CellSpec of every cell that belongs in the Liberty (comb, tie, latch, celem); results: name ->
-    BenchResult at this corner.  Returns the text (also written atomically to path)."""
+def library_head(tname: str, corner: Corner) -> list:
+    """The lines of a Liberty file before its templates and cells."""
     lib = f"whr_{tname}__{corner.name}"
     v = fmt(corner.vdd, 4)
-    L = header_comment(tname, corner) + [
+    return header_comment(tname, corner) + [
         f"library (\"{lib}\") {{",
         "    technology (\"cmos\");",
         "    delay_model : \"table_lookup\";",
@@ -139,8 +141,15 @@ def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: 
         "    voltage_map (\"VGND\", 0.000000);",
         "    voltage_map (\"VNB\", 0.000000);",
     ]
-    sizes = sorted({(len(results[s.name].slews), len(results[s.name].loads)) for s in specs
-                    if results[s.name].grid})
+
+
+def templates(cell_lines: list) -> list:
+    """The table templates the cell groups refer to (delay and power per grid size, sorted,
+    then the constraint tables'): derived from the groups, so a file of any set of cells
+    declares exactly the templates its cells use."""
+    text = "\n".join(cell_lines)
+    sizes = sorted({(int(a), int(b)) for a, b in re.findall(r'"whr_delay_(\d+)x(\d+)"', text)})
+    L = []
     for n1, n2 in sizes:
         i1 = '"' + ", ".join(str(k + 1) for k in range(n1)) + '"'
         i2 = '"' + ", ".join(str(k + 1) for k in range(n2)) + '"'
@@ -152,23 +161,51 @@ def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: 
               "        variable_1 : input_transition_time;",
               "        variable_2 : total_output_net_capacitance;",
               f"        index_1 ({i1});", f"        index_2 ({i2});", "    }"]
-    if any(s.kind == "latch" for s in specs):
-        n = len(CONSTRAINT_SLEWS)
+    for n in sorted({int(a) for a, b in re.findall(r'"whr_constraint_(\d+)x(\d+)"', text) if a == b}):
         ix = '"' + ", ".join(str(k + 1) for k in range(n)) + '"'
         L += [f"    lu_table_template (\"whr_constraint_{n}x{n}\") {{",
               "        variable_1 : related_pin_transition;",
               "        variable_2 : constrained_pin_transition;",
               f"        index_1 ({ix});", f"        index_2 ({ix});", "    }"]
-    views = {}
-    for spec in sorted(specs, key=lambda s: s.name):
+    return L
+
+
+def _multibit_group(lines: list) -> bool:
+    """A multi-bit latch's group (one latch group per bit: "IQ0", ...)."""
+    return any(ln.strip().startswith('latch ("IQ0"') for ln in lines)
+
+
+def assemble(head: list, groups: dict) -> str:
+    """One Liberty file: `head` (library_head), the templates the cells use, the cell groups
+    (name -> lines, each starting with its blank line) in the order of a full run: the
+    one-bit cells by name, then the multi-bit latches by name."""
+    order = sorted(groups, key=lambda n: (_multibit_group(groups[n]), n))
+    L = list(head) + templates([ln for g in groups.values() for ln in g])
+    for n in order:
+        L += groups[n]
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def liberty_text(tname: str, corner: Corner, specs: list, results: dict) -> str:
+    """specs: CellSpec of every cell that belongs in the Liberty (comb, tie, latch, celem,
+    tap, fill); results: name -> BenchResult at this corner (logic cells)."""
+    groups, views = {}, {}
+    for spec in specs:
         if spec.view_of:
             views.setdefault(spec.view_of, []).append(spec)
+        elif spec.kind in PHYSICAL_KINDS:
+            groups[spec.name] = _physical_cell(spec)
         else:
-            L += _cell(spec, results[spec.name], corner)
-    for name, vs in sorted(views.items()):
-        L += _multibit_cell(name, vs, results, corner)
-    L.append("}")
-    text = "\n".join(L) + "\n"
+            groups[spec.name] = _cell(spec, results[spec.name], corner)
+    for name, vs in views.items():
+        groups[name] = _multibit_cell(name, sorted(vs, key=lambda s: s.name), results, corner)
+    return assemble(library_head(tname, corner), groups)
+
+
+def write_liberty(path: Path, tname: str, corner: Corner, specs: list, results: dict) -> str:
+    """liberty_text, also written atomically to path."""
+    text = liberty_text(tname, corner, specs, results)
     atomic_write(path, text)
     return text
 
@@ -232,38 +269,43 @@ def without_cells(text: str, names) -> str:
     return "\n".join(_split_cells(text, names)[0])
 
 
+def cell_names(text: str) -> list:
+    """The names of the cell groups of a Liberty text written by this module, in file order."""
+    return re.findall(r'^    cell \("([^"]+)"\) \{$', text, re.M)
+
+
+def _name_of(group: list) -> str:
+    return re.search(r'cell \("([^"]+)"\)', "\n".join(group))[1]
+
+
+def _head_of(outside: list) -> list:
+    """The library head of a file's lines outside its cell groups: without the templates
+    (assemble writes those the cells use) and without the closing brace."""
+    lines = list(outside)
+    while lines and lines[-1] == "":
+        lines.pop()
+    assert lines and lines[-1] == "}", "a Liberty file ends with the library's closing brace"
+    lines.pop()
+    head, depth = [], 0          # depth: inside a template group
+    for ln in lines:
+        if depth or ln.startswith(("    lu_table_template (", "    power_lut_template (")):
+            depth += ln.count("{") - ln.count("}")
+            continue
+        head.append(ln)
+    return head
+
+
 def with_cells_of(text: str, donor: str, names) -> str:
-    """`text` with the cell groups of `names` taken from `donor`, each put where it stands in
-    `donor` (after the group before it, else before the library's closing brace): check mode
-    keeps the committed tables of the cells it only checks."""
-    groups = _split_cells(donor, names)[1]
-    order = re.findall(r'^    cell \("([^"]+)"\) \{$', donor, re.M)
-    lines = text.rstrip("\n").split("\n")
-    assert lines[-1] == "}", "a Liberty file ends with the library's closing brace"
-    for g in groups:
-        name = re.search(r'cell \("([^"]+)"\)', "\n".join(g))[1]
-        at = len(lines) - 1
-        for prev in reversed(order[:order.index(name)]):
-            end = _group_end(lines, prev)
-            if end is not None:
-                at = end + 1
-                break
-        lines[at:at] = g
-    return "\n".join(lines) + "\n"
-
-
-def _group_end(lines: list, name: str):
-    """Index of the closing line of cell group `name` in lines, None if absent."""
-    head = f'    cell ("{name}") {{'
-    if head not in lines:
-        return None
-    i = lines.index(head)
-    depth = 0
-    for k in range(i, len(lines)):
-        depth += lines[k].count("{") - lines[k].count("}")
-        if depth == 0:
-            return k
-    return None
+    """`text` with the cell groups of `names` taken from `donor` (replacing text's group of a
+    name if it has one): check mode keeps the committed tables of the cells it only checks,
+    and a run on some cells keeps every other cell of the existing file.  The result is the
+    file a full run writes: text's head, the templates its cells use, the groups in full-run
+    order (assemble)."""
+    outside, mine = _split_cells(text, cell_names(text))
+    groups = {_name_of(g): g for g in mine}
+    for g in _split_cells(donor, names)[1]:
+        groups[_name_of(g)] = g
+    return assemble(_head_of(outside), groups)
 
 
 def _bit(pin: str) -> int:
@@ -306,6 +348,28 @@ def _multibit_cell(name: str, views: list, results: dict, corner: Corner) -> lis
             elif k == 0:
                 head += lines
     return ["", f"    cell (\"{name}\") {{"] + head + latches + pg + pins + ["    }"]
+
+
+def _physical_cell(spec: CellSpec) -> list:
+    """A tap or fill cell as the kit's decap cells are written: area, footprint, leakage
+    (0: no device, see the header), the supply pins with their bias pins; no signal pin."""
+    I = "        "
+    L = ["", f"    cell (\"{spec.name}\") {{",
+         f"{I}area : {fmt(spec.area)};",
+         f"{I}cell_footprint : \"{re.sub(r'_[0-9]+$', '', spec.name)}\";",
+         f"{I}cell_leakage_power : {fmt(0.0, 10)};"]
+    for name, typ, bias in (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"),
+                            ("VPB", "nwell", None), ("VNB", "pwell", None)):
+        if spec.ports and name not in spec.ports:
+            continue
+        L += [f"{I}pg_pin (\"{name}\") {{", f"{I}    pg_type : {typ};"]
+        if bias is None:
+            L.append(f"{I}    physical_connection : device_layer;")
+        elif not spec.ports or bias in spec.ports:
+            L.append(f"{I}    related_bias_pin : \"{bias}\";")
+        L += [f"{I}    voltage_name : \"{name}\";", f"{I}}}"]
+    L.append("    }")
+    return L
 
 
 def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
@@ -430,19 +494,6 @@ def statetable(ci, I: str) -> list:
         L.append(head + r + tail)
     L.append(f"{I}}}")
     return L
-
-
-def atomic_write(path: Path, text: str) -> None:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
 
 
 # ------------------------------------------------------------------ reader -----

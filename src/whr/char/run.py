@@ -7,24 +7,34 @@
 2. a process pool (one worker per core this process may run on, whr.tools.ncpu) runs one ngspice bench per cell and corner
    (functional check, tie check, leakage, timing/power grid), the well-tie DC check of tap
    cells, and one off-grid re-simulation point per logic cell and corner;
-3. lib/<t>/whr_<t>__<corner>.lib per corner (only if every functional check passed);
-4. the re-simulation check against the written Liberty; build/<t>/char/char.json; a table.
+3. lib/<t>/whr_<t>__<corner>.lib per corner (only if every functional check passed): the
+   cells of this run are (re)written, every other cell group of the existing file is kept
+   (a run on some cells never shrinks the library), cells in the order of a full run; each
+   corner goes to a temporary file beside its target;
+4. the re-simulation check against the temporary files; only if every check passed are all
+   corners renamed over their targets together (whr.atomic.commit_all), else none;
+   build/<t>/char/char.json; a table.
 Exit 0 all pass, 1 a functional/tie/tap or re-simulation check failed, 2 bad input, missing
-tool or failed simulation (one line naming the file and the cause).
+tool or failed simulation (one line naming the file and the cause), 130 / 143 interrupted by
+SIGINT / SIGTERM (one line; the pool workers and their ngspice end with it: whr.procs).
 """
 from __future__ import annotations
 
 import json
 import math
+import multiprocessing
 import re
 import shutil
+import signal
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
+from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
-from .. import library
+from .. import library, procs
+from ..atomic import _tmp_name, atomic_write, commit_all
 from ..errors import WhrError
 from ..template import Template
 from ..tools import ncpu, need
@@ -32,7 +42,7 @@ from . import bench, resim
 from .bench import Arc, CellSpec
 from .corners import CORNERS
 from .extract import rc_extract, subckt_ports
-from .liberty import atomic_write, bilinear, with_cells_of, write_liberty
+from .liberty import PHYSICAL_KINDS, bilinear, cell_names, liberty_text, with_cells_of
 
 ROOT = Path(__file__).resolve().parents[3]
 KINDS = ("comb", "tie", "tap", "fill", "latch", "celem", "mlatch")
@@ -173,6 +183,25 @@ def _progress(msg: str):
     print(msg, file=sys.stderr, flush=True)
 
 
+@contextmanager
+def _pool(n: int):
+    """whr.procs.pool(n) (workers die with this process, SIGINT left to it); when the block
+    ends by an exception (a failed job, Ctrl-C, SIGTERM) the queued jobs are cancelled and
+    the running workers are ended now (their ngspice ends with them, bench.run_ngspice)
+    instead of every queued job running to completion first."""
+    pool = procs.pool(n)
+    try:
+        yield pool
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        for p in multiprocessing.active_children():
+            p.terminate()
+        for p in multiprocessing.active_children():
+            p.join()
+        raise
+    pool.shutdown()
+
+
 def characterise(tname: str, names: list | None = None, workers: int | None = None,
                  lib_dir: Path | None = None, work: Path | None = None, multibit: str = "first") -> dict:
     """multibit 'first' (`make char-<t>`): of a multi-bit latch only bit 0 is characterised
@@ -199,7 +228,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
         if skipped:
             _progress(f"char {tname}: not in {mag_dir} (not signed off), left out: {', '.join(skipped)}")
     cores = min(workers or ncpu(), ncpu())
-    with ProcessPoolExecutor(max_workers=max(1, min(cores, len(names)))) as pool:
+    with _pool(min(cores, len(names))) as pool:
         specs = [v for x in pool.map(_job_spec, names, [t] * len(names))
                  for v in (x if isinstance(x, list) else [x])]
     committed = {c.name: (ROOT / "lib" / tname / f"whr_{tname}__{c.name}.lib") for c in CORNERS.values()}
@@ -256,7 +285,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     n_workers = max(1, min(cores, len(jobs) or 1))
     done, job_s = {}, {}
     t_sim = time.monotonic()
-    with ProcessPoolExecutor(max_workers=n_workers) as pool:
+    with _pool(n_workers) as pool:
         futs = {pool.submit(fn, *args): key for key, fn, args in jobs}
         for k, f in enumerate(as_completed(futs), 1):
             key = futs[f]
@@ -331,29 +360,54 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
         e["ok"] &= chk["ok"]
         rep["ok"] &= chk["ok"]
 
-    # ---- Liberty (only when every functional check passed) ---------------------
-    rep["liberty"] = {}
-    if rep["ok"]:
-        for c in CORNERS.values():
-            libspecs = [s for s in specs if s.kind in LIBERTY_KINDS and not (s.resim_only or s.check_only)]
-            res = {s.name: done[(s.name, c.name, "bench")] for s in libspecs}
-            path = lib_dir / f"whr_{tname}__{c.name}.lib"
-            before = path.read_text() if path.exists() else ""
-            text = write_liberty(path, tname, c, libspecs, res)
-            mb = sorted({s.view_of for s in specs if s.view_of})
-            if multibit == "check" and before:      # keep the multi-bit tables it checks against
-                atomic_write(path, with_cells_of(text, before, mb))
-            rep["liberty"][c.name] = str(path)
-            for s in specs:
-                if s.name not in resim_arc or s.resim_only or s.check_only:
-                    continue
-                _resim(rep["cells"][s.name]["corners"][c.name], path, s.subckt or s.name, s, c)
     # check mode: a checked cell's arc against the committed Liberty (tables by make char-<t>)
     for s in (s for s in specs if s.resim_only):
         for c in CORNERS.values():
             if not committed[c.name].exists():
                 raise WhrError(f"{committed[c.name]}: no committed Liberty for {s.view_of} (run make char-{tname})")
             _resim(rep["cells"][s.view_of]["corners"][c.name], committed[c.name], s.view_of, s, c)
+
+    # ---- Liberty (only when every functional check passed) ---------------------
+    # every corner to a temporary file, the re-simulation checks on those, then all renamed
+    # together: a failed check or a kill leaves the previous files, as a pair
+    rep["liberty"] = {}
+    if rep["ok"]:
+        libspecs = [s for s in specs if s.kind in LIBERTY_KINDS + PHYSICAL_KINDS
+                    and not (s.resim_only or s.check_only)]
+        final = {c.name: lib_dir / f"whr_{tname}__{c.name}.lib" for c in CORNERS.values()}
+        made_dir = not lib_dir.exists()
+        lib_dir.mkdir(parents=True, exist_ok=True)
+        tmp = {}
+        try:
+            for c in CORNERS.values():
+                res = {s.name: done[(s.name, c.name, "bench")] for s in libspecs if s.kind in LIBERTY_KINDS}
+                text = liberty_text(tname, c, libspecs, res)
+                if final[c.name].exists():
+                    # a run on some cells keeps every other cell of the file (check mode: the
+                    # tables of the cells it only checks)
+                    before = final[c.name].read_text()
+                    mine = set(cell_names(text))
+                    text = with_cells_of(text, before, [n for n in cell_names(before) if n not in mine])
+                tmp[c.name] = _tmp_name(final[c.name])
+                tmp[c.name].write_text(text)
+            for c in CORNERS.values():
+                for s in specs:
+                    if s.name not in resim_arc or s.resim_only or s.check_only:
+                        continue
+                    _resim(rep["cells"][s.name]["corners"][c.name], tmp[c.name], s.subckt or s.name, s, c)
+            if rep["ok"]:
+                # no SIGINT/SIGTERM between the renames (delivered right after them)
+                held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+                try:
+                    commit_all([(tmp[c], final[c]) for c in tmp])
+                    rep["liberty"] = {c: str(final[c]) for c in tmp}
+                finally:
+                    signal.pthread_sigmask(signal.SIG_SETMASK, held)
+        finally:
+            for p in tmp.values():
+                p.unlink(missing_ok=True)
+            if made_dir and not rep["liberty"]:
+                shutil.rmtree(lib_dir, ignore_errors=True)
     rep["wall_s"] = round(time.monotonic() - t0, 1)
     rep["sim_wall_s"] = round(t_sim, 1)
     rep["sim_job_s"] = round(sum(job_s.values()), 1)
@@ -388,6 +442,15 @@ def table(rep: dict) -> str:
     return "\n".join(rows)
 
 
+class Terminated(BaseException):
+    """SIGTERM, raised in the main thread so that the run ends as on Ctrl-C: pool workers
+    ended, temporary Liberty files removed."""
+
+
+def _terminated(signum, frame):
+    raise Terminated()
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     mode = [a.split("=", 1)[1] for a in argv if a.startswith("--multibit=")]
@@ -395,16 +458,23 @@ def main(argv=None) -> int:
     if not argv or argv[0].startswith("-") or (mode and mode[0] not in ("full", "first", "check")):
         print("usage: python -m whr.char <template> [cell ...] [--multibit=first|full|check]", file=sys.stderr)
         return 2
+    previous = signal.signal(signal.SIGTERM, _terminated)
     try:
         rep = characterise(argv[0], argv[1:] or None, multibit=mode[0] if mode else "first")
     except WhrError as e:
         print(f"whr char: {e}", file=sys.stderr)
         return 2
+    except (KeyboardInterrupt, Terminated) as e:
+        sig = "SIGTERM" if isinstance(e, Terminated) else "SIGINT"
+        print(f"whr char: interrupted by {sig}: workers ended, no Liberty file changed", file=sys.stderr)
+        return 143 if sig == "SIGTERM" else 130
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     print(table(rep))
     for c, p in rep["liberty"].items():
         print(f"liberty {c}: {p}")
     if not rep["liberty"]:
-        print("liberty: not written (a functional check failed)")
+        print("liberty: not written (a check failed; the files in place are unchanged)")
     print(f"CHAR {rep['template']}: {'PASS' if rep['ok'] else 'FAIL'} (wall {rep['wall_s']} s; "
           f"simulation {rep['sim_wall_s']} s on {rep['workers']} workers, {rep['sim_job_s']} s summed "
           f"over {len(rep['jobs'])} ngspice jobs)")
