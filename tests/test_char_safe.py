@@ -19,6 +19,7 @@ from whr.char import bench, resim
 from whr.char.corners import CORNERS
 from whr.char.liberty import cell_names, read_liberty
 from whr.char.run import characterise
+from whr.errors import WhrError
 from whr.signoff import fresh
 from whr.template import Template
 
@@ -102,6 +103,20 @@ def test_failed_check_of_the_second_corner_changes_neither_file(signed, tmp_path
     assert after == before
 
 
+def test_damaged_existing_liberty_is_one_error_and_nothing_is_written(signed, tmp_path):
+    """The file a run on some cells would merge into is cut in the middle of a cell group:
+    the run stops with an error naming it (its other cells cannot be carried over), both
+    corners' files stay as they were, no temporary file is left."""
+    lib = _lib_copy(tmp_path)
+    ss = lib / f"whr_{T}__ss_100C_1v60.lib"
+    text = ss.read_text()
+    ss.write_text(text[:text.index('    cell ("whr__dlat_1")') + 200])
+    before = {p.name: (p.stat().st_ino, p.read_bytes()) for p in lib.iterdir()}
+    with pytest.raises(WhrError, match=re.escape(str(ss))):
+        characterise(T, ["whr__inv_1"], lib_dir=lib, work=OUT / "damaged", workers=2)
+    assert {p.name: (p.stat().st_ino, p.read_bytes()) for p in lib.iterdir()} == before
+
+
 # -------------------------------------------- item 3: workers end with the run ----------
 def _children() -> dict:
     """pid -> (ppid, name, cwd) of every process of this user."""
@@ -138,14 +153,16 @@ def _ours(procs: dict) -> set:
     return {p for p, (_, name, cwd) in procs.items() if name == "ngspice" and cwd.startswith(work)}
 
 
-def _start_and_stop(sig: int, group: bool):
+def _start_and_stop(sig: int, group: bool, tmp_path):
     """Start `python -m whr.char hd272 whr__dlat_1`, poll until pool workers run ngspice,
     send `sig` (to the process, or to its process group as Ctrl-C does), poll until the
     process has ended; return (exit code, stderr, the pids that were running, the pids of
-    those still running)."""
-    p = subprocess.Popen([sys.executable, "-m", "whr.char", T, "whr__dlat_1"], cwd=ROOT,
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                         start_new_session=True)
+    those still running).  Output goes to files, not pipes: an orphaned worker would hold a
+    pipe open."""
+    err_path = tmp_path / "stderr"
+    with open(tmp_path / "stdout", "w") as out, open(err_path, "w") as err:
+        p = subprocess.Popen([sys.executable, "-m", "whr.char", T, "whr__dlat_1"], cwd=ROOT,
+                             stdout=out, stderr=err, text=True, start_new_session=True)
     try:
         running = set()
         for _ in range(3000):                  # the model is cached: RC extraction, then the pool
@@ -157,13 +174,16 @@ def _start_and_stop(sig: int, group: bool):
             if len(workers) >= 2 and spice:
                 running = kids
                 break
-            assert p.poll() is None, p.communicate()
+            assert p.poll() is None, err_path.read_text()
         assert running, "the characteriser never ran ngspice in its workers"
         if group:
             os.killpg(p.pid, sig)
         else:
             os.kill(p.pid, sig)
-        _, err = p.communicate()
+        for _ in range(600):
+            if p.poll() is not None:
+                break
+            time.sleep(0.05)
         left = running
         for _ in range(100):                   # PR_SET_PDEATHSIG: the kernel ends them
             procs = _children()
@@ -171,15 +191,17 @@ def _start_and_stop(sig: int, group: bool):
             if not left:
                 break
             time.sleep(0.05)
-        return p.returncode, err, running, left
+        return p.poll(), err_path.read_text(), running, left
     finally:
-        if p.poll() is None:
+        try:                                   # whatever is left of the run (a failed test)
             os.killpg(p.pid, signal.SIGKILL)
-            p.wait()
+        except ProcessLookupError:
+            pass
+        p.wait()
 
 
-def test_sigterm_to_the_characteriser_ends_its_workers_and_ngspice(signed):
-    rc, err, running, left = _start_and_stop(signal.SIGTERM, group=False)
+def test_sigterm_to_the_characteriser_ends_its_workers_and_ngspice(signed, tmp_path):
+    rc, err, running, left = _start_and_stop(signal.SIGTERM, group=False, tmp_path=tmp_path)
     assert not left, (sorted(left), err)
     assert rc == 143, err
     assert "Traceback" not in err, err
@@ -187,8 +209,16 @@ def test_sigterm_to_the_characteriser_ends_its_workers_and_ngspice(signed):
         "whr char: interrupted by SIGTERM: workers ended, no Liberty file changed", err
 
 
-def test_ctrl_c_ends_the_characteriser_with_one_line(signed):
-    rc, err, running, left = _start_and_stop(signal.SIGINT, group=True)
+def test_sigkill_to_the_characteriser_ends_its_workers_and_ngspice(signed, tmp_path):
+    """No handler runs on SIGKILL: the kernel ends the workers (PR_SET_PDEATHSIG) and they
+    their ngspice."""
+    rc, err, running, left = _start_and_stop(signal.SIGKILL, group=False, tmp_path=tmp_path)
+    assert rc == -signal.SIGKILL, err
+    assert not left, (sorted(left), err)
+
+
+def test_ctrl_c_ends_the_characteriser_with_one_line(signed, tmp_path):
+    rc, err, running, left = _start_and_stop(signal.SIGINT, group=True, tmp_path=tmp_path)
     assert not left, (sorted(left), err)
     assert rc == 130, err
     assert "Traceback" not in err and "KeyboardInterrupt" not in err, err

@@ -715,6 +715,8 @@ def run_ngspice(deck: str, work: Path) -> str:
     """Run one deck (no time limit: every loop in a deck is bounded by a count).  ngspice
     ends with the process that started it (a pool worker: whr.procs.die_with_parent)."""
     need("ngspice")
+    if "\n.control\nset num_threads=1\n" not in deck:       # ngspice's own default is 2 (OpenMP)
+        raise WhrError(f"{work / 'bench.spice'}: the deck does not set num_threads=1 first in its .control block")
     work.mkdir(parents=True, exist_ok=True)
     init = pdk_root() / "libs.tech" / "combined" / "spinit"
     if init.exists():

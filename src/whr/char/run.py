@@ -23,6 +23,7 @@ from __future__ import annotations
 import json
 import math
 import multiprocessing
+import os
 import re
 import shutil
 import signal
@@ -42,7 +43,7 @@ from . import bench, resim
 from .bench import Arc, CellSpec
 from .corners import CORNERS
 from .extract import rc_extract, subckt_ports
-from .liberty import PHYSICAL_KINDS, bilinear, cell_names, liberty_text, with_cells_of
+from .liberty import PHYSICAL_KINDS, bilinear, cell_names, liberty_text, read_liberty, with_cells_of
 
 ROOT = Path(__file__).resolve().parents[3]
 KINDS = ("comb", "tie", "tap", "fill", "latch", "celem", "mlatch")
@@ -385,9 +386,14 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 if final[c.name].exists():
                     # a run on some cells keeps every other cell of the file (check mode: the
                     # tables of the cells it only checks)
+                    read_liberty(final[c.name])      # a damaged file: one line, nothing written
                     before = final[c.name].read_text()
                     mine = set(cell_names(text))
                     text = with_cells_of(text, before, [n for n in cell_names(before) if n not in mine])
+                    lost = set(cell_names(before)) - set(cell_names(text))
+                    if lost:
+                        raise WhrError(f"{final[c.name]}: cell groups {', '.join(sorted(lost))} could not be "
+                                       f"carried over (not in the layout this writer gives them)")
                 tmp[c.name] = _tmp_name(final[c.name])
                 tmp[c.name].write_text(text)
             for c in CORNERS.values():
@@ -447,7 +453,16 @@ class Terminated(BaseException):
     ended, temporary Liberty files removed."""
 
 
+_MAIN_PID = os.getpid()
+
+
 def _terminated(signum, frame):
+    if os.getpid() != _MAIN_PID:
+        # a pool worker (forked: it inherits this handler) ends as SIGTERM ends a process;
+        # raising here would leave it waiting on a pool whose parent is gone
+        signal.signal(signal.SIGTERM, signal.SIG_DFL)
+        os.kill(os.getpid(), signal.SIGTERM)
+        return
     raise Terminated()
 
 
@@ -458,6 +473,8 @@ def main(argv=None) -> int:
     if not argv or argv[0].startswith("-") or (mode and mode[0] not in ("full", "first", "check")):
         print("usage: python -m whr.char <template> [cell ...] [--multibit=first|full|check]", file=sys.stderr)
         return 2
+    global _MAIN_PID
+    _MAIN_PID = os.getpid()
     previous = signal.signal(signal.SIGTERM, _terminated)
     try:
         rep = characterise(argv[0], argv[1:] or None, multibit=mode[0] if mode else "first")
