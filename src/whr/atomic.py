@@ -17,7 +17,8 @@ from contextlib import contextmanager
 from pathlib import Path
 
 
-def _tmp_name(path: Path) -> Path:
+def temp_beside(path: Path) -> Path:
+    """A new empty temporary file in `path`'s folder (so a rename over `path` is atomic)."""
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
     os.close(fd)
     return Path(tmp)
@@ -27,7 +28,7 @@ def atomic_write(path, data) -> Path:
     """Write text or bytes to `path` through a temporary file in the same folder."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = _tmp_name(path)
+    tmp = temp_beside(path)
     try:
         if isinstance(data, (bytes, bytearray)):
             tmp.write_bytes(data)
@@ -46,7 +47,7 @@ def staged(path):
     exception it is removed and `path` is left as it was."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = _tmp_name(path)
+    tmp = temp_beside(path)
     try:
         yield tmp
         os.replace(tmp, path)

@@ -34,6 +34,8 @@ def die_with_parent(sig: int = signal.SIGTERM) -> None:
 
 def _worker_init() -> None:
     die_with_parent()
+    # a forked worker inherits its parent's handlers: SIGTERM ends it as by default
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
     # a worker leaves SIGINT to its parent (which shuts the pool down): Ctrl-C prints one
     # message, not one traceback per worker
     signal.signal(signal.SIGINT, signal.SIG_IGN)

@@ -35,7 +35,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .. import library, procs
-from ..atomic import _tmp_name, atomic_write, commit_all
+from ..atomic import temp_beside, atomic_write, commit_all
 from ..errors import WhrError
 from ..template import Template
 from ..tools import ncpu, need
@@ -394,7 +394,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                     if lost:
                         raise WhrError(f"{final[c.name]}: cell groups {', '.join(sorted(lost))} could not be "
                                        f"carried over (not in the layout this writer gives them)")
-                tmp[c.name] = _tmp_name(final[c.name])
+                tmp[c.name] = temp_beside(final[c.name])
                 tmp[c.name].write_text(text)
             for c in CORNERS.values():
                 for s in specs:
