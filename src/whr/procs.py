@@ -17,14 +17,14 @@ import signal
 from concurrent.futures import ProcessPoolExecutor
 
 PR_SET_PDEATHSIG = 1
-_libc = None
+# loaded here, in the parent: as a preexec_fn die_with_parent runs in a child forked from a
+# process that may have threads (whr.sens runs ngspice from a thread pool), where
+# find_library (it runs ldconfig) or a dlopen could deadlock
+_libc = ctypes.CDLL(ctypes.util.find_library("c") or "libc.so.6", use_errno=True)
 
 
 def die_with_parent(sig: int = signal.SIGTERM) -> None:
     """Ask for `sig` when the parent ends (Linux); if the parent is already gone, end now."""
-    global _libc
-    if _libc is None:
-        _libc = ctypes.CDLL(ctypes.util.find_library("c") or "libc.so.6", use_errno=True)
     parent = os.getppid()
     if _libc.prctl(PR_SET_PDEATHSIG, int(sig), 0, 0, 0) != 0:
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")

@@ -34,16 +34,16 @@ def need(tool: str) -> str:
     return path
 
 
-def run(cmd: list, cwd, log: Path, timeout: int = 1800) -> str:
-    """Run cmd in cwd, save stdout+stderr to log, raise WhrError on a non-zero exit."""
+def run(cmd: list, cwd, log: Path) -> str:
+    """Run cmd in cwd, save stdout+stderr to log, raise WhrError on a non-zero exit.
+    No wall-clock limit (a slow machine must not change a result); the tool ends with
+    this process (PR_SET_PDEATHSIG)."""
+    from .procs import die_with_parent
     need(cmd[0])
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
-    try:
-        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise WhrError(f"{cmd[0]}: timed out after {timeout} s (log {log})") from None
+    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, preexec_fn=die_with_parent)
     log.write_text(p.stdout)
     if p.returncode != 0:
         raise WhrError(f"{cmd[0]}: exit code {p.returncode} (log {log})")
