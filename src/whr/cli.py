@@ -21,11 +21,12 @@ def _template(name_or_path: str):
 def cmd_build(a):
     """Generate GDS (gdstk) and .mag (Magic) of cells into build/<template>/."""
     from . import library
-    from .writers import write_cells
+    from .writers import need_tools, write_cells
     t = _template(a.template)
+    need_tools()                           # before building: a missing Magic writes nothing
     names = a.cells or library.cell_names()
     cells = [library.build(n, t) for n in names]
-    out = write_cells(cells, t, ROOT / "build" / t.name)
+    out = write_cells(cells, t, Path(a.out) if a.out else ROOT / "build" / t.name)
     print(f"wrote {len(cells)} cells to {out}")
 
 
@@ -34,8 +35,10 @@ def cmd_retarget(a):
     library.source_path(a.cell)            # unknown cell -> one-line error
     src, dst = _template(a.source), _template(a.to)
     from .retarget import retarget
+    from .writers import need_tools
+    need_tools()
     res = retarget(a.cell, src, dst)
-    print(res.write_mag())
+    print(res.write_mag(Path(a.out) if a.out else None))
 
 
 def cmd_compact(a):
@@ -59,6 +62,7 @@ def parser():
     sub = p.add_subparsers(dest="verb", required=True, metavar="{retarget,compact,sens,audit,build}")
     r = sub.add_parser("retarget", help="move a cell from one row template to another")
     r.add_argument("cell"); r.add_argument("--from", dest="source", required=True); r.add_argument("--to", required=True)
+    r.add_argument("--out", help="output folder (default build/<to>/retarget/<cell>/)")
     r.set_defaults(func=cmd_retarget)
     c = sub.add_parser("compact", help="x-compact a retargeted cell with a constraint graph")
     c.add_argument("cell"); c.add_argument("--keep", help="sensitive pairs YAML to keep apart")
@@ -75,6 +79,7 @@ def parser():
     au.set_defaults(func=cmd_audit)
     b = sub.add_parser("build", help="generate GDS and .mag of cells into build/<template>/")
     b.add_argument("cells", nargs="*"); b.add_argument("--template", default="hd272")
+    b.add_argument("--out", help="output folder (default build/<template>/)")
     b.set_defaults(func=cmd_build)
     return p
 

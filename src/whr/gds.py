@@ -1,12 +1,11 @@
 """GDS writer (gdstk, 1 nm database unit) for the cell model; layer numbers from rules/layers.yaml."""
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
 import gdstk
 
+from .atomic import staged
 from .layout import Cell
 from .rules import layers
 
@@ -42,10 +41,9 @@ def write_library(cells, path, extra=()) -> Path:
 
 
 def atomic_write_gds(lib: gdstk.Library, path) -> Path:
+    """gdstk writes a temporary file beside `path`, renamed over it once whole (removed
+    if the write fails)."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".gds.tmp")
-    os.close(fd)
-    lib.write_gds(tmp)
-    os.replace(tmp, path)
+    with staged(path) as tmp:
+        lib.write_gds(str(tmp))
     return path

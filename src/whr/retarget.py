@@ -51,20 +51,13 @@ class Retargeted:
 
     def write_mag(self, out: Path | None = None) -> Path:
         """GDS (gdstk) and .mag (Magic batch) of the retargeted cell under
-        build/<target>/retarget/<cell>/; returns the .mag path."""
-        from .gds import write_library
-        from .signoff import magic_cells_script
-        from .tools import magic
+        build/<target>/retarget/<cell>/ (or `out`); returns the .mag path.  Magic is
+        checked first and every output is staged (whr.writers.write_cells): a missing or
+        failing Magic leaves the previous .mag, GDS, script and log as they were."""
+        from .writers import write_cells
         out = Path(out or ROOT / "build" / self.target.name / "retarget" / self.name).resolve()
-        mag = out / "mag" / f"{self.name}.mag"
-        mag.unlink(missing_ok=True)          # Magic's load adds to an existing .mag
-        gds = write_library([self.cell], out / "gds" / f"{self.name}.gds")
-        script = out / "write_mag.tcl"
-        script.write_text(magic_cells_script([self.cell], self.target, gds) + "quit -noprompt\n")
-        magic(script, out, out / "write_mag.log")
-        if not mag.exists():
-            raise WhrError(f"{self.name}: Magic wrote no {mag} (see {out / 'write_mag.log'})")
-        return mag
+        write_cells([self.cell], self.target, out, gds_name=f"{self.name}.gds")
+        return out / "mag" / f"{self.name}.mag"
 
     def summary(self) -> str:
         s, t = self.source_cell, self.cell
