@@ -6,6 +6,7 @@ import importlib.util
 import pickle
 from pathlib import Path
 
+from .atomic import atomic_write
 from .errors import WhrError
 from .layout import Cell
 
@@ -82,13 +83,15 @@ def build(name: str, template) -> Cell:
         cell = build_native(name, template)
     if cell.width % template.site_width:
         raise WhrError(f"{source_path(name)}: width {cell.width} nm is not a whole number of sites")
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
     t = cell.template
     cell.template = None
-    tmp.write_bytes(pickle.dumps((key, cell)))
-    cell.template = t
-    tmp.replace(cache)
+    try:
+        data = pickle.dumps((key, cell))
+    finally:
+        cell.template = t
+    # a temporary file of this writer's own (concurrent builds of one cell in several
+    # processes each rename a whole pickle; none renames another's half-written file)
+    atomic_write(cache, data)
     return cell
 
 
