@@ -58,10 +58,14 @@ in the measured mix of charges).  The model load is short because the models are
 section cut to the MOS subckts the cell uses (``Bench.reduced_models``: 0.4 s to load
 instead of 6 s, same measurements, checked by a test; ``Bench(full_models=True)`` takes
 the whole section).  One process per core this process may run on (os.sched_getaffinity,
-so under ``taskset -c 0,1`` two), one thread each (``set num_threads=1`` in the
-.spiceinit: ngspice's OpenMP default of 2 threads per process, OMP_NUM_THREADS
-notwithstanding, makes parallel processes spin against each other, ~10x slower); progress
-on stderr (at most every 2 s per batch, and at its end).
+so under ``taskset -c 0,1`` two), one thread each (``pre_set num_threads=1`` in each deck's
+.control section, set before the circuit is parsed, and in the .spiceinit: ngspice's OpenMP
+default of 2 threads per process, OMP_NUM_THREADS=1 notwithstanding, makes parallel
+processes spin against each other, ~10x slower, and one thread per run keeps a result
+independent of the machine); no wall-clock limit on a run; progress on stderr (at most
+every 2 s per batch, and at its end).  Work files: a folder of this run's own under
+build/sens/work/ (concurrent runs share none; removed after a run that succeeded) or,
+with ``--out DIR``, under DIR/work/ (kept).
 
 Options.  ``--corner tt,ss`` (default tt); ``--states LABEL[,LABEL]`` restricts the run to
 some stored states by their labels above (``0101``, ``010101``, ``D=0``; default: all; the
@@ -87,6 +91,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -96,6 +101,7 @@ from pathlib import Path
 import yaml
 
 from .errors import WhrError
+from .procs import die_with_parent
 from .tools import ncpu
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -120,6 +126,9 @@ REFINE_ROUNDS = 3
 REFINE_POINTS = 3
 TIE_V = 0.05
 CASES_PER_JOB = 4               # strike cases per ngspice process (see "Speed")
+# one thread per ngspice run, set in the deck itself before the circuit is parsed
+# (ngspice runs 2 OpenMP threads even with OMP_NUM_THREADS=1; tests/test_sens.py counts them)
+ONE_THREAD = ".control\npre_set num_threads=1\n.endc"
 
 SUPPLY_PORTS = {"VPWR", "VGND", "VPB", "VNB"}
 DRIVEN_PORTS = SUPPLY_PORTS | {"D", "GATE"}
@@ -344,6 +353,13 @@ def _num(x: float) -> str:
     return f"{x:.6g}"
 
 
+def work_folder(base: Path, net: Netlist) -> Path:
+    """A new work folder of this run's own under base/work/ (<cell>_<kind>.XXXXXXXX):
+    concurrent runs on one cell never share one."""
+    (base / "work").mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{net.cell}_{net.kind}.", dir=base / "work"))
+
+
 class Bench:
     """Runs strike cases on one netlist: many instances per ngspice process, processes
     in parallel."""
@@ -355,7 +371,8 @@ class Bench:
         self._models = {}
         self.jobs = jobs or ncpu()
         self.progress = progress
-        self.workdir = Path(workdir or ROOT / "build" / "sens" / "work" / f"{net.cell}_{net.kind}")
+        self._workdir = Path(workdir) if workdir else None     # default: made on first use
+        self.own_workdir = workdir is None
         self.ngspice = shutil.which("ngspice")
         if not self.ngspice:
             raise WhrError("ngspice: not found on PATH")
@@ -372,7 +389,7 @@ class Bench:
     def _deck(self, corner: str, cases: list) -> str:
         c = CORNERS[corner]
         vdd = c["vdd"]
-        L = [f"* whr sens: {self.net.cell} ({self.net.kind}) corner {corner}",
+        L = [f"* whr sens: {self.net.cell} ({self.net.kind}) corner {corner}", ONE_THREAD,
              self._models_line(corner), f".temp {c['temp']}",
              f".include {self.net.path.resolve()}",
              f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0",
@@ -473,16 +490,14 @@ class Bench:
     def _run_job(self, d: Path, corner: str, cases: list) -> list:
         d.mkdir(parents=True, exist_ok=True)
         # ngspice built with OpenMP runs 2 threads per process unless told (OMP_NUM_THREADS
-        # is overridden): with one process per core they spin against each other (10x slower)
+        # is overridden): with one process per core they spin against each other (10x slower).
+        # The deck sets it (ONE_THREAD); the .spiceinit too
         (d / ".spiceinit").write_text(self.spinit.read_text() + "\nset num_threads=1\n")
         (d / "deck.spice").write_text(self._deck(corner, cases))
         env = dict(os.environ, OMP_NUM_THREADS="1")
         log = d / "ngspice.log"
-        try:
-            p = subprocess.run([self.ngspice, "-b", "deck.spice"], cwd=d, env=env, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=3600)
-        except subprocess.TimeoutExpired:
-            raise WhrError(f"{log}: ngspice timed out") from None
+        p = subprocess.run([self.ngspice, "-b", "deck.spice"], cwd=d, env=env, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, preexec_fn=die_with_parent)
         log.write_text(p.stdout)
         if p.returncode != 0:
             raise WhrError(f"{log}: ngspice failed (exit code {p.returncode})")
@@ -503,6 +518,17 @@ class Bench:
                 r.vth = {dv.name: get(f"t{i}_{j}") for j, dv in enumerate(self.net.devices)}
             out.append(r)
         return out
+
+    @property
+    def workdir(self) -> Path:
+        if self._workdir is None:
+            self._workdir = work_folder(ROOT / "build" / "sens", self.net)
+        return self._workdir
+
+    def cleanup(self):
+        """Remove the work folder if this bench made it (the default one)."""
+        if self.own_workdir and self._workdir is not None:
+            shutil.rmtree(self._workdir, ignore_errors=True)
 
     def run(self, cases: list, what: str = "strikes") -> list:
         """Simulate cases (any corners/states mixed); results in the same order."""
@@ -1026,9 +1052,10 @@ def sens_cli(cell: str, corners: list, extracted: bool = False, states: list | N
     chosen = select_states(cell, states)
     outdir = Path(out).resolve() if out else ROOT / "build" / "sens"
     t0 = time.time()
-    bench = Bench(net, workdir=outdir / "work" / f"{net.cell}_{net.kind}") if out else None
+    bench = Bench(net, workdir=work_folder(outdir, net)) if out else None
     study = Study(net, corners, bench=bench, states=states)
     report = study.run()
+    study.bench.cleanup()          # the default work folder (with --out it is kept)
     wall = time.time() - t0
     texts = {}
     suffix = "_rcx" if extracted else ""
