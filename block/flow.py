@@ -39,6 +39,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "block"))
 
 import netlist as blocknet  # noqa: E402
+from whr.procs import die_with_parent  # noqa: E402
 from whr.tools import ncpu  # noqa: E402
 
 DESIGN = blocknet.TOP
@@ -65,11 +66,13 @@ def pdk() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 
 
-def sh(cmd: list, log: Path, cwd=None, env=None, timeout=3600, check=True) -> str:
+def sh(cmd: list, log: Path, cwd=None, env=None, check=True) -> str:
+    """Run a tool (no wall-clock limit: a slow machine must not fail a step; the tool
+    ends with this process), its output into log."""
     log.parent.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     p = subprocess.run(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout)
+                       text=True, preexec_fn=die_with_parent)
     log.write_text(p.stdout)
     if check and p.returncode != 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])
@@ -113,7 +116,7 @@ def prep(t: str, word: str, log: list, reuse: bool = False):
         sh([py, "-m", "whr.signoff", t], w / "logs" / "signoff.log", cwd=ROOT)
         log.append(f"library sign-off {t}: PASS")
     if not all(p.exists() for p in lib_files(t).values()):
-        sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT, timeout=5400)
+        sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT)
         log.append(f"Liberty {t}: characterised (python -m whr.char {t})")
 
     # netlist: regenerated from the cell list; the committed one must match it
@@ -554,7 +557,7 @@ def orfs(t: str, log: list):
     cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / f'config_{t}.mk'}",
            f"WORK_HOME={work(t) / 'orfs'}", f"NUM_CORES={NPROC}", f"FLOW_HOME={fh}"]
     t0 = time.time()
-    sh(cmd, work(t) / "logs" / "orfs.log", cwd=fh, timeout=3600)
+    sh(cmd, work(t) / "logs" / "orfs.log", cwd=fh)
     gds = d["results"] / "6_final.gds"
     if not gds.exists():
         raise Fail(f"ORFS finished without {gds}")
@@ -720,6 +723,11 @@ puts "CHECK_SETUP_END"
     return res
 
 
+# The test bench's $random seed: every $random draws from one integer set to this, so every
+# run (and every simulator) applies the same words.  0 is where Icarus starts its unseeded
+# $random: the words are those of the runs before the seed was explicit.
+SIM_SEED = 0
+
 SIM_TB = r"""
 `timescale 1ns / 1ps
 module tb;
@@ -728,12 +736,13 @@ module tb;
     wire [7:0] q;
     wire       par, err;
     integer    i, fails, bit;
+    integer    seed;              // every $random draws from it: the same vectors on every run
     reg [7:0]  w;
     reg        fv;
     {top} dut (.d(d), .we(we), .chk(chk), .q(q), .par(par), .err(err));
 
     task write(input [7:0] v);
-        begin d = v; #2 we = 1; #5 we = 0; #2 d = $random; end
+        begin d = v; #2 we = 1; #5 we = 0; #2 d = $random(seed); end
     endtask
     task check(input expect);
         begin
@@ -747,15 +756,15 @@ module tb;
     endtask
 
     initial begin
-        fails = 0; we = 0; chk = 0; d = 0;
+        seed = {seed}; fails = 0; we = 0; chk = 0; d = 0;
         for (i = 0; i < 64; i = i + 1) begin
-            w = $random;
+            w = $random(seed);
             write(w);
             if (q !== w || par !== ^w) begin
                 fails = fails + 1; $display("FAIL write %h: q %h par %b", w, q, par);
             end
             check(1'b0);
-            bit = {{$random}} % 9;
+            bit = {{$random(seed)}} % 9;
             fv = ~(bit < 8 ? w[bit] : ^w);
             // upset one stored bit (the latch's state) and see the flag
             case (bit)
@@ -772,7 +781,7 @@ module tb;
             write(w ^ 8'h5a);            // a new word clears the error at the next check
             check(1'b0);
         end
-        $display("SIM_DONE words=%0d fails=%0d", i, fails);
+        $display("SIM_DONE words=%0d fails=%0d seed={seed}", i, fails);
         $finish;
     end
 endmodule
@@ -818,13 +827,9 @@ def storage_bits(netv: str, models: str) -> tuple:
     return [drives[n] for n in want], shadows
 
 
-def simulate(t: str, out: Path) -> dict:
-    d = orfs_dirs(t)
-    pd = work(t) / "platform"
-    out.mkdir(parents=True, exist_ok=True)
-    netv = (d["results"] / "6_final.v").read_text()
-    models = pd / f"whr_{t}.v"
-    order, shadows = storage_bits(netv, models.read_text())
+def bench_text(order: list, shadows: list, seed: int = SIM_SEED) -> str:
+    """The gate-level test bench: `order` the state regs of q[0..7] and par (instance.reg
+    under dut), `shadows` the (net, source) shadow copies checked after every check."""
     cases = "\n".join(f"                {k}: force dut.{s} = fv;" for k, s in enumerate(order))
     rel = "\n".join(f"                {k}: release dut.{s};" for k, s in enumerate(order))
     # each shadow copy of a stored bit (captured at chk) must equal it after every check
@@ -833,9 +838,20 @@ def simulate(t: str, out: Path) -> dict:
         f"            if ({sig(net)} !== {sig(src)}) begin fails = fails + 1; "
         f"$display(\"FAIL shadow {net} %b != {src} %b\", {sig(net)}, {sig(src)}); end"
         for net, src in shadows)
+    return (SIM_TB.replace("{top}", DESIGN).replace("{cases}", cases).replace("{releases}", rel)
+            .replace("{shadows}", shadow_chk).replace("{seed}", str(int(seed)))
+            .replace("{{", "{").replace("}}", "}"))
+
+
+def simulate(t: str, out: Path) -> dict:
+    d = orfs_dirs(t)
+    pd = work(t) / "platform"
+    out.mkdir(parents=True, exist_ok=True)
+    netv = (d["results"] / "6_final.v").read_text()
+    models = pd / f"whr_{t}.v"
+    order, shadows = storage_bits(netv, models.read_text())
     tb = out / "tb.v"
-    tb.write_text(SIM_TB.replace("{top}", DESIGN).replace("{cases}", cases).replace("{releases}", rel)
-                  .replace("{shadows}", shadow_chk).replace("{{", "{").replace("}}", "}"))
+    tb.write_text(bench_text(order, shadows))
     exe = out / "tb.vvp"
     sh(["iverilog", "-g2005", "-o", str(exe), str(models), str(d["results"] / "6_final.v"), str(tb)],
        out / "iverilog.log", cwd=out)
