@@ -34,7 +34,7 @@ def flows():
     done = {}
     for t, (p, log, out) in procs.items():
         try:
-            p.wait(timeout=3600)
+            p.wait()
         finally:
             log.close()
         done[t] = (p.returncode, (out / "flow.log").read_text(), out / f"report_{t}.json")

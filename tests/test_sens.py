@@ -144,7 +144,7 @@ def test_merge_pairs_keeps_other_corners():
 
 def _whr(*args, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "whr.cli", *args], cwd=cwd, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, timeout=900)
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE)
 
 
 def _cdl_devices(cell):

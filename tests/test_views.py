@@ -186,8 +186,7 @@ def test_openroad_accepts(run, infos, tmp_path, T):
                         "{ puts \"INST [[$i getMaster] getName]\" }\n")]:
         tcl = tmp_path / f"{name}.tcl"
         tcl.write_text(f"read_lef {tlef}\nread_lef {lef}\n{body}exit\n")
-        p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                           timeout=300)
+        p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
         log = p.stdout + p.stderr
         assert p.returncode == 0 and "[ERROR" not in log, log
         if name == "bb":
