@@ -312,3 +312,67 @@ def test_sensreport_takes_only_full_current_reports(cli_dice, tmp_path):
     (tmp_path / "whr__dice_1_tt.yaml").write_text(yaml.safe_dump(dict(full, netlist_sha256="0" * 16)))
     with pytest.raises(WhrError, match="another netlist"):
         sensreport.load("whr__dice_1", "tt", tmp_path)
+
+
+# ------------------------------------------------------------------ issue 17 item 10
+def _max_threads(cmd, cwd, env) -> tuple:
+    """Run cmd; the most threads /proc showed for it while it ran (looked at until it
+    ended: no time limit), and its output."""
+    p = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    most = 0
+    status = Path(f"/proc/{p.pid}/status")
+    while p.poll() is None:
+        try:
+            m = re.search(r"^Threads:\s+(\d+)", status.read_text(), re.M)
+        except OSError:
+            break
+        if m:
+            most = max(most, int(m[1]))
+    out = p.communicate()[0]
+    return most, out
+
+
+def test_deck_sets_one_thread(tmp_path):
+    """Every deck sets num_threads=1 itself (before the circuit is parsed): run alone, with the
+    kit's plain spinit and OMP_NUM_THREADS=1, ngspice runs one thread; the same deck without
+    that line runs two (the control: ngspice's OpenMP default ignores OMP_NUM_THREADS)."""
+    net = sens.cdl_netlist("whr__dice_1")
+    b = sens.Bench(net, workdir=tmp_path / "w", progress=False)
+    b._models["tt"] = b.reduced_models("tt")
+    cases = [sens.Case("tt", STATE, strikes=(("n2", "low", q),)) for q in (1.0, 2.0, 4.0, 8.0)] * 2
+    deck = b._deck("tt", cases)
+    head = deck.split(".include")[0]
+    assert re.search(r"^\.control\n(.*\n)*?pre_set num_threads=1\n(.*\n)*?\.endc$", head, re.M), head
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    seen = {}
+    for kind, text in (("deck", deck), ("without", deck.replace(sens.ONE_THREAD + "\n", ""))):
+        d = tmp_path / kind
+        d.mkdir()
+        (d / ".spiceinit").write_text(b.spinit.read_text())       # the kit's: no num_threads
+        (d / "deck.spice").write_text(text)
+        seen[kind], out = _max_threads([b.ngspice, "-b", "deck.spice"], d, env)
+        assert re.search(r"^q7\s+=", out, re.M), out[-2000:]
+    assert seen == {"deck": 1, "without": 2}, seen
+
+
+def test_default_work_folder_is_per_run():
+    """Two benches (two concurrent `whr sens` runs) on one cell never share a work folder;
+    the default folder is removed after the run (cleanup), a given one is kept."""
+    net = sens.cdl_netlist("whr__dice_1")
+    a, b = sens.Bench(net, progress=False), sens.Bench(net, progress=False)
+    try:
+        assert a.workdir != b.workdir
+        for x in (a, b):
+            assert x.workdir.is_dir() and x.workdir.parent == ROOT / "build" / "sens" / "work"
+            assert x.workdir.name.startswith("whr__dice_1_cdl.")
+    finally:
+        a.cleanup()
+        b.cleanup()
+    assert not a.workdir.exists() and not b.workdir.exists()
+
+
+def test_given_work_folder_is_kept(tmp_path):
+    b = sens.Bench(sens.cdl_netlist("whr__dice_1"), workdir=tmp_path / "w", progress=False)
+    b.reduced_models("tt")
+    b.cleanup()
+    assert (tmp_path / "w" / "models_tt.spice").exists()

@@ -38,9 +38,11 @@ def write_cells(cells, t, out: Path, gds_name: str | None = None) -> Path:
     into `out`; returns `out`."""
     need_tools()
     out = Path(out).resolve()
+    made = [d for d in [out, *out.parents] if not d.exists()]     # removed again on failure
     out.mkdir(parents=True, exist_ok=True)
     gds_rel = Path("gds") / (gds_name or f"whr_{t.name}.gds")
     stage = Path(tempfile.mkdtemp(prefix=".write_mag.", suffix=".tmp", dir=out))
+    ok = False
     try:
         write_library(cells, stage / gds_rel)
         script = stage / "write_mag.tcl"
@@ -63,6 +65,13 @@ def write_cells(cells, t, out: Path, gds_name: str | None = None) -> Path:
         for _, final in pairs:
             final.parent.mkdir(parents=True, exist_ok=True)
         commit_all(pairs)
+        ok = True
     finally:
         shutil.rmtree(stage, ignore_errors=True)
+        if not ok:
+            for d in made:                        # deepest first; only folders left empty
+                try:
+                    d.rmdir()
+                except OSError:
+                    break
     return out
