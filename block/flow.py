@@ -408,6 +408,16 @@ def self_tapped(lef: str) -> list:
 
 
 def platform(t: str, log: list):
+    """The ORFS platform folder build/block/<t>/platform, written into a temporary folder
+    that replaces the previous platform only once it is whole (whr.atomic.staged_dir)."""
+    from whr.atomic import staged_dir
+    final = work(t) / "platform"
+    with staged_dir(final) as pd:
+        write_platform(t, log, pd, final)
+
+
+def write_platform(t: str, log: list, pd: Path, final: Path):
+    """Write the platform into pd; `final` is where it will be (the paths files name)."""
     from whr import library
     from whr.lib import collected_cdl, merged_lef
     from whr.template import Template
@@ -417,10 +427,6 @@ def platform(t: str, log: list):
     tpl = Template.load(t)
     fh = flow_home()
     kdir = fh / "platforms" / kit["platform"]
-    pd = work(t) / "platform"
-    if pd.exists():
-        shutil.rmtree(pd)
-    pd.mkdir(parents=True)
     names = library.cell_names()
     so = ROOT / "build" / t / "signoff"
     library_gds(so / f"{t}.gds", names, pd / f"whr_{t}.gds")
@@ -444,7 +450,7 @@ def platform(t: str, log: list):
     (pd / "make_tracks.tcl").write_text(tracks)
     # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
     lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
-    lyt = lyt.replace("./platforms/sky130hd/", f"{pd}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
+    lyt = lyt.replace("./platforms/sky130hd/", f"{final}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
     # a DEF pin's port is metal: stream it on the drawing layer as well as on the pin
     # purpose (the kit .lyt maps it to <layer>.pin only, 70/16 for met3, which KLayout's
     # deck does not count as metal: the router, counting the pin, ended a top-level pin's
@@ -546,7 +552,7 @@ export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
 export REMOVE_CELLS_FOR_LEC = whr__tap_1
 """)
-    log.append(f"platform {pd.relative_to(ROOT)}: {len(names)} cells, rail {rail} um, row {row_h} um")
+    log.append(f"platform {final.relative_to(ROOT)}: {len(names)} cells, rail {rail} um, row {row_h} um")
 
 
 # ------------------------------------------------------------------ ORFS -----
@@ -1013,8 +1019,9 @@ def out_dir() -> Path:
 
 
 def write_report(t: str, rep: dict):
-    (work(t) / "report.json").write_text(json.dumps(rep, indent=1, default=str))
-    (out_dir() / f"report_{t}.json").write_text(json.dumps(rep, indent=1, default=str) + "\n")
+    from whr.atomic import atomic_write
+    atomic_write(work(t) / "report.json", json.dumps(rep, indent=1, default=str))
+    atomic_write(out_dir() / f"report_{t}.json", json.dumps(rep, indent=1, default=str) + "\n")
     if OUT is None:
         update_readme()
 
@@ -1060,7 +1067,8 @@ def update_readme():
     a, b = "<!-- RESULTS -->", "<!-- /RESULTS -->"
     if a in text and b in text:
         text = text[:text.index(a) + len(a)] + "\n" + "\n".join(rows) + "\n" + text[text.index(b):]
-        readme.write_text(text)
+        from whr.atomic import atomic_write
+        atomic_write(readme, text)
 
 
 def main(argv=None):

@@ -305,6 +305,24 @@ def test_block_bench_is_seeded(tmp_path):
     assert a != _bench_words(flow, tmp_path / "c", flow.SIM_SEED + 1)
 
 
+def test_block_platform_is_staged(tmp_path, monkeypatch):
+    """A platform step that fails half way (here: the library GDS) leaves the previous
+    ORFS platform folder as it was and no temporary folder."""
+    flow = _flow()
+    monkeypatch.setattr(flow, "work", lambda t: tmp_path / t)
+    old = tmp_path / "hd272" / "platform"
+    old.mkdir(parents=True)
+    (old / "config.mk").write_text("the previous platform\n")
+    before = snapshot(tmp_path)
+
+    def broken(*a, **k):
+        raise flow.Fail("library GDS: broken")
+    monkeypatch.setattr(flow, "library_gds", broken)
+    with pytest.raises(flow.Fail, match="broken"):
+        flow.platform("hd272", [])
+    assert snapshot(tmp_path) == before
+
+
 # ------------------------------------------------ item 11: limits by count ---
 WALL_CLOCK = [
     (re.compile(r"\btimeout\s*="), "a timeout argument"),
