@@ -143,6 +143,24 @@ def test_api_without_magic_writes_nothing(bad_path, tmp_path, monkeypatch, hd272
     assert snapshot(tmp_path) == before, kind
 
 
+def test_signoff_cli_keeps_previous_signoff(bad_path, tmp_path, monkeypatch):
+    """python -m whr.signoff with Magic missing or failing: exit 2 and the previous
+    build/<t>/signoff folder (here under a stand-in root) byte for byte, nothing new."""
+    from whr import signoff as so
+    kind, path = bad_path
+    root = tmp_path / "root"
+    (root / "build" / "hd272" / "signoff").mkdir(parents=True)
+    (root / "templates").symlink_to(ROOT / "templates")
+    prev = root / "build" / "hd272" / "signoff"
+    (prev / "signoff.json").write_text('{"previous": "sign-off"}')
+    (prev / "magic.log").write_text("the previous log\n")
+    before = snapshot(root / "build")
+    monkeypatch.setattr(so, "ROOT", root)
+    monkeypatch.setenv("PATH", path)
+    assert so.main(["hd272", "whr__tap_1", CELL]) == 2
+    assert snapshot(root / "build") == before, kind
+
+
 # ------------------------------------------------ item 10: the model cache ---
 def test_model_cache_temp_file_is_the_writers_own(tmp_path, monkeypatch, hd272):
     """Another writer's temporary file (a build of the same cell in another process, half

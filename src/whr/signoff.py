@@ -18,6 +18,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from . import library
+from .atomic import staged_dir
 from .contexts import TAP, build_contexts, wrap_name
 from .errors import WhrError
 from .gds import write_library
@@ -308,7 +309,10 @@ def main(argv=None):
         t = Template.load(ROOT / "templates" / f"{tname}.yaml")
         names = argv[1:] or library.cell_names()
         cells = [library.build(n, t) for n in names]
-        rep = signoff(cells, t, ROOT / "build" / tname / "signoff", tname)
+        # the whole folder is staged: a tool that is missing or fails half way leaves the
+        # previous sign-off (and its signoff.json) as it was
+        with staged_dir(ROOT / "build" / tname / "signoff") as work:
+            rep = signoff(cells, t, work, tname)
     except WhrError as e:
         print(f"whr signoff: {e}", file=sys.stderr)
         return 2
