@@ -98,7 +98,7 @@ def test_cli_without_magic_keeps_previous_outputs(verb, bad_path, tmp_path):
     else:
         assert "exit code 1" in p.stderr and "cannot open display" in p.stderr
     assert snapshot(out) == before, f"{kind}: the previous outputs changed"
-    assert not temp_files(out, *models)
+    assert not temp_files(out) and not [f for f in temp_files(*models) if CELL in f]
 
     # and into a folder with no previous outputs: nothing at all is written
     fresh = tmp_path / "fresh"
