@@ -39,6 +39,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "block"))
 
 import netlist as blocknet  # noqa: E402
+from whr.procs import die_with_parent  # noqa: E402
 from whr.tools import ncpu  # noqa: E402
 
 DESIGN = blocknet.TOP
@@ -73,11 +74,13 @@ def pdk() -> Path:
         raise Fail(str(e)) from None
 
 
-def sh(cmd: list, log: Path, cwd=None, env=None, timeout=3600, check=True) -> str:
+def sh(cmd: list, log: Path, cwd=None, env=None, check=True) -> str:
+    """Run a tool (no wall-clock limit: a slow machine must not fail a step; the tool
+    ends with this process), its output into log."""
     log.parent.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     p = subprocess.run(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout)
+                       text=True, preexec_fn=die_with_parent)
     log.write_text(p.stdout)
     if check and p.returncode != 0:
         tail = "\n".join(p.stdout.splitlines()[-15:])
@@ -121,7 +124,7 @@ def prep(t: str, word: str, log: list, reuse: bool = False):
         sh([py, "-m", "whr.signoff", t], w / "logs" / "signoff.log", cwd=ROOT)
         log.append(f"library sign-off {t}: PASS")
     if not all(p.exists() for p in lib_files(t).values()):
-        sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT, timeout=5400)
+        sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT)
         log.append(f"Liberty {t}: characterised (python -m whr.char {t})")
 
     # netlist: regenerated from the cell list; the committed one must match it
@@ -413,6 +416,16 @@ def self_tapped(lef: str) -> list:
 
 
 def platform(t: str, log: list):
+    """The ORFS platform folder build/block/<t>/platform, written into a temporary folder
+    that replaces the previous platform only once it is whole (whr.atomic.staged_dir)."""
+    from whr.atomic import staged_dir
+    final = work(t) / "platform"
+    with staged_dir(final) as pd:
+        write_platform(t, log, pd, final)
+
+
+def write_platform(t: str, log: list, pd: Path, final: Path):
+    """Write the platform into pd; `final` is where it will be (the paths files name)."""
     from whr import library
     from whr.lib import collected_cdl, merged_lef
     from whr.template import Template
@@ -422,10 +435,6 @@ def platform(t: str, log: list):
     tpl = Template.load(t)
     fh = flow_home()
     kdir = fh / "platforms" / kit["platform"]
-    pd = work(t) / "platform"
-    if pd.exists():
-        shutil.rmtree(pd)
-    pd.mkdir(parents=True)
     names = library.cell_names()
     so = ROOT / "build" / t / "signoff"
     library_gds(so / f"{t}.gds", names, pd / f"whr_{t}.gds")
@@ -449,7 +458,7 @@ def platform(t: str, log: list):
     (pd / "make_tracks.tcl").write_text(tracks)
     # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
     lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
-    lyt = lyt.replace("./platforms/sky130hd/", f"{pd}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
+    lyt = lyt.replace("./platforms/sky130hd/", f"{final}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
     # a DEF pin's port is metal: stream it on the drawing layer as well as on the pin
     # purpose (the kit .lyt maps it to <layer>.pin only, 70/16 for met3, which KLayout's
     # deck does not count as metal: the router, counting the pin, ended a top-level pin's
@@ -551,7 +560,7 @@ export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
 export REMOVE_CELLS_FOR_LEC = whr__tap_1
 """)
-    log.append(f"platform {pd.relative_to(ROOT)}: {len(names)} cells, rail {rail} um, row {row_h} um")
+    log.append(f"platform {final.relative_to(ROOT)}: {len(names)} cells, rail {rail} um, row {row_h} um")
 
 
 # ------------------------------------------------------------------ ORFS -----
@@ -562,7 +571,7 @@ def orfs(t: str, log: list):
     cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / f'config_{t}.mk'}",
            f"WORK_HOME={work(t) / 'orfs'}", f"NUM_CORES={NPROC}", f"FLOW_HOME={fh}"]
     t0 = time.time()
-    sh(cmd, work(t) / "logs" / "orfs.log", cwd=fh, timeout=3600)
+    sh(cmd, work(t) / "logs" / "orfs.log", cwd=fh)
     gds = d["results"] / "6_final.gds"
     if not gds.exists():
         raise Fail(f"ORFS finished without {gds}")
@@ -728,6 +737,11 @@ puts "CHECK_SETUP_END"
     return res
 
 
+# The test bench's $random seed: every $random draws from one integer set to this, so every
+# run (and every simulator) applies the same words.  0 is where Icarus starts its unseeded
+# $random: the words are those of the runs before the seed was explicit.
+SIM_SEED = 0
+
 SIM_TB = r"""
 `timescale 1ns / 1ps
 module tb;
@@ -736,12 +750,13 @@ module tb;
     wire [7:0] q;
     wire       par, err;
     integer    i, fails, bit;
+    integer    seed;              // every $random draws from it: the same vectors on every run
     reg [7:0]  w;
     reg        fv;
     {top} dut (.d(d), .we(we), .chk(chk), .q(q), .par(par), .err(err));
 
     task write(input [7:0] v);
-        begin d = v; #2 we = 1; #5 we = 0; #2 d = $random; end
+        begin d = v; #2 we = 1; #5 we = 0; #2 d = $random(seed); end
     endtask
     task check(input expect);
         begin
@@ -755,15 +770,15 @@ module tb;
     endtask
 
     initial begin
-        fails = 0; we = 0; chk = 0; d = 0;
+        seed = {seed}; fails = 0; we = 0; chk = 0; d = 0;
         for (i = 0; i < 64; i = i + 1) begin
-            w = $random;
+            w = $random(seed);
             write(w);
             if (q !== w || par !== ^w) begin
                 fails = fails + 1; $display("FAIL write %h: q %h par %b", w, q, par);
             end
             check(1'b0);
-            bit = {{$random}} % 9;
+            bit = {{$random(seed)}} % 9;
             fv = ~(bit < 8 ? w[bit] : ^w);
             // upset one stored bit (the latch's state) and see the flag
             case (bit)
@@ -780,7 +795,7 @@ module tb;
             write(w ^ 8'h5a);            // a new word clears the error at the next check
             check(1'b0);
         end
-        $display("SIM_DONE words=%0d fails=%0d", i, fails);
+        $display("SIM_DONE words=%0d fails=%0d seed={seed}", i, fails);
         $finish;
     end
 endmodule
@@ -826,13 +841,9 @@ def storage_bits(netv: str, models: str) -> tuple:
     return [drives[n] for n in want], shadows
 
 
-def simulate(t: str, out: Path) -> dict:
-    d = orfs_dirs(t)
-    pd = work(t) / "platform"
-    out.mkdir(parents=True, exist_ok=True)
-    netv = (d["results"] / "6_final.v").read_text()
-    models = pd / f"whr_{t}.v"
-    order, shadows = storage_bits(netv, models.read_text())
+def bench_text(order: list, shadows: list, seed: int = SIM_SEED) -> str:
+    """The gate-level test bench: `order` the state regs of q[0..7] and par (instance.reg
+    under dut), `shadows` the (net, source) shadow copies checked after every check."""
     cases = "\n".join(f"                {k}: force dut.{s} = fv;" for k, s in enumerate(order))
     rel = "\n".join(f"                {k}: release dut.{s};" for k, s in enumerate(order))
     # each shadow copy of a stored bit (captured at chk) must equal it after every check
@@ -841,9 +852,20 @@ def simulate(t: str, out: Path) -> dict:
         f"            if ({sig(net)} !== {sig(src)}) begin fails = fails + 1; "
         f"$display(\"FAIL shadow {net} %b != {src} %b\", {sig(net)}, {sig(src)}); end"
         for net, src in shadows)
+    return (SIM_TB.replace("{top}", DESIGN).replace("{cases}", cases).replace("{releases}", rel)
+            .replace("{shadows}", shadow_chk).replace("{seed}", str(int(seed)))
+            .replace("{{", "{").replace("}}", "}"))
+
+
+def simulate(t: str, out: Path) -> dict:
+    d = orfs_dirs(t)
+    pd = work(t) / "platform"
+    out.mkdir(parents=True, exist_ok=True)
+    netv = (d["results"] / "6_final.v").read_text()
+    models = pd / f"whr_{t}.v"
+    order, shadows = storage_bits(netv, models.read_text())
     tb = out / "tb.v"
-    tb.write_text(SIM_TB.replace("{top}", DESIGN).replace("{cases}", cases).replace("{releases}", rel)
-                  .replace("{shadows}", shadow_chk).replace("{{", "{").replace("}}", "}"))
+    tb.write_text(bench_text(order, shadows))
     exe = out / "tb.vvp"
     sh(["iverilog", "-g2005", "-o", str(exe), str(models), str(d["results"] / "6_final.v"), str(tb)],
        out / "iverilog.log", cwd=out)
@@ -1005,8 +1027,9 @@ def out_dir() -> Path:
 
 
 def write_report(t: str, rep: dict):
-    (work(t) / "report.json").write_text(json.dumps(rep, indent=1, default=str))
-    (out_dir() / f"report_{t}.json").write_text(json.dumps(rep, indent=1, default=str) + "\n")
+    from whr.atomic import atomic_write
+    atomic_write(work(t) / "report.json", json.dumps(rep, indent=1, default=str))
+    atomic_write(out_dir() / f"report_{t}.json", json.dumps(rep, indent=1, default=str) + "\n")
     if OUT is None:
         update_readme()
 
@@ -1052,7 +1075,8 @@ def update_readme():
     a, b = "<!-- RESULTS -->", "<!-- /RESULTS -->"
     if a in text and b in text:
         text = text[:text.index(a) + len(a)] + "\n" + "\n".join(rows) + "\n" + text[text.index(b):]
-        readme.write_text(text)
+        from whr.atomic import atomic_write
+        atomic_write(readme, text)
 
 
 def main(argv=None):
