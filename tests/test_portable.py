@@ -51,6 +51,15 @@ def test_no_machine_paths_in_tracked_files():
     assert not hits, "absolute machine paths:\n" + "\n".join(hits)
 
 
+def test_nothing_skipped():
+    """No test may be skipped or expected to fail: a check that cannot run is a failure."""
+    pat = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
+    hits = [f"{p.relative_to(ROOT)}:{n}: {line.strip()}"
+            for p in sorted((ROOT / "tests").rglob("*.py")) if p.name != "test_portable.py"
+            for n, line in enumerate(p.read_text().splitlines(), 1) if pat.search(line)]
+    assert not hits, "skipped tests:\n" + "\n".join(hits)
+
+
 # ------------------------------------------------------------ kit variables ----
 def _run(args, env_changes, cwd=ROOT):
     env = dict(os.environ)

@@ -23,13 +23,6 @@ def hs333():
     return Template.load(ROOT / "templates" / "hs333.yaml")
 
 
-def _builds(name, t):
-    try:
-        return library.build(name, t)
-    except WhrError as e:               # a cell being drawn right now by someone else
-        pytest.skip(f"{name} does not build on {t.name}: {e}")
-
-
 def test_hs333_template_numbers(hs333):
     assert hs333.site == "unit" and hs333["row"]["site_double"] == "unitdbl"
     assert hs333.site_width == 480 and hs333.height == 3330
@@ -49,7 +42,7 @@ def test_taller_row_allows_wider_fingers(hd272, hs333):
 
 @pytest.mark.parametrize("name", library.cell_names())
 def test_retargeted_cell_keeps_total_w_and_swaps_flavour(hd272, hs333, name):
-    src, dst = _builds(name, hd272), _builds(name, hs333)
+    src, dst = library.build(name, hd272), library.build(name, hs333)
     assert device_w(dst) == device_w(src)                 # from the geometry, nm exact
     assert dst.width % hs333.site_width == 0
     assert not dst.layer_rects("hvtp")
