@@ -11,6 +11,7 @@ JOBS ?= $(shell nproc)
 export MPLCONFIGDIR := $(CURDIR)/build/.home/matplotlib
 export XDG_CACHE_HOME := $(CURDIR)/build/.home/cache
 export XDG_STATE_HOME := $(CURDIR)/build/.home/state
+export KLAYOUT_HOME := $(CURDIR)/build/.home/klayout
 
 .PHONY: all setup lib signoff test clean
 all: lib

@@ -210,13 +210,28 @@ def test_ci_uses_the_installed_tool(tmp_path):
 # ------------------------------------------------------------ empty HOME -------
 def test_makefile_exports_tool_caches(tmp_path):
     mk = tmp_path / "show.mk"
-    mk.write_text("show:\n\t@echo \"$$MPLCONFIGDIR|$$XDG_CACHE_HOME|$$XDG_STATE_HOME\"\n")
+    mk.write_text("show:\n\t@echo \"$$MPLCONFIGDIR|$$XDG_CACHE_HOME|$$XDG_STATE_HOME|$$KLAYOUT_HOME\"\n")
     p = subprocess.run(["make", "-s", "--no-print-directory", "-f", "Makefile", "-f", str(mk), "show"],
                        cwd=ROOT, capture_output=True, text=True, check=True)
     want = tool_caches(ROOT)
     assert p.stdout.strip().split("|") == [want["MPLCONFIGDIR"], want["XDG_CACHE_HOME"],
-                                           want["XDG_STATE_HOME"]]
+                                           want["XDG_STATE_HOME"], want["KLAYOUT_HOME"]]
     assert all(v.startswith(str(ROOT / "build") + "/") for v in want.values())
+
+
+def test_klayout_gui_mode_writes_nothing_under_home(tmp_path):
+    """`klayout -zz` (the ORFS flow's GDS merge) makes ~/.klayout unless KLAYOUT_HOME says
+    otherwise: with the environment `import whr` sets, HOME stays empty."""
+    home = tmp_path / "home"
+    home.mkdir()
+    script = tmp_path / "hello.rb"
+    script.write_text("puts 'hello'\n")
+    env = {**os.environ, **tool_caches(ROOT), "HOME": str(home)}
+    p = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True,
+                       cwd=tmp_path, env=env)
+    assert p.returncode == 0 and "hello" in p.stdout, p.stderr
+    assert list(home.iterdir()) == []
+    assert os.environ["KLAYOUT_HOME"] == tool_caches(ROOT)["KLAYOUT_HOME"]     # set by import whr
 
 
 @pytest.fixture(scope="module")
@@ -239,7 +254,8 @@ def test_cli_with_empty_readonly_home(tmp_path, signed_hd272):
     home.mkdir()
     home.chmod(stat.S_IRUSR | stat.S_IXUSR)
     env = {k: v for k, v in os.environ.items()
-           if k not in ("MPLCONFIGDIR", "XDG_CACHE_HOME", "XDG_STATE_HOME", "XDG_CONFIG_HOME")}
+           if k not in ("MPLCONFIGDIR", "XDG_CACHE_HOME", "XDG_STATE_HOME", "XDG_CONFIG_HOME",
+                        "KLAYOUT_HOME")}
     env["HOME"] = str(home)
     try:
         for args in (["whr.cli", "build", "whr__inv_1", "--template", "hd272"],

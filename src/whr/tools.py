@@ -47,11 +47,12 @@ def flow_home() -> Path:
 def tool_caches(root: Path) -> dict:
     """The caches and state files the tools would write under $HOME, moved under
     <root>/build/ (matplotlib's font cache: MPLCONFIGDIR; pip, fontconfig...: XDG_CACHE_HOME;
-    yosys's history: XDG_STATE_HOME), so a run needs no writable HOME.  Set in os.environ
+    yosys's history: XDG_STATE_HOME; KLayout's ~/.klayout, made by `klayout -zz` in the ORFS
+    flow: KLAYOUT_HOME), so a run needs no writable HOME.  Set in os.environ
     at import of whr (every subprocess inherits it) and exported by the Makefile."""
     b = Path(root) / "build" / ".home"
     return {"MPLCONFIGDIR": str(b / "matplotlib"), "XDG_CACHE_HOME": str(b / "cache"),
-            "XDG_STATE_HOME": str(b / "state")}
+            "XDG_STATE_HOME": str(b / "state"), "KLAYOUT_HOME": str(b / "klayout")}
 
 
 def need(tool: str) -> str:

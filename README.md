@@ -16,8 +16,8 @@ OpenROAD-flow-scripts in `$FLOW_HOME` (the block flow and the kit's `sky130_fd_s
 into the repository: the kit and ORFS are found from `$PDK_ROOT`/`$PDK` and `$FLOW_HOME`
 (`whr.tools.pdk_root`, `flow_home`; unset or not a folder: a one-line error, exit 2), the
 shared notes from the repository's parent (`../shared/`).  Tool caches (matplotlib's font
-cache, yosys's history, pip) go under `build/.home/` (the Makefile exports `MPLCONFIGDIR`,
-`XDG_CACHE_HOME`, `XDG_STATE_HOME`; `import whr` sets the same), so `HOME` may be empty or
+cache, yosys's history, pip, KLayout's `~/.klayout`) go under `build/.home/` (the Makefile
+exports `MPLCONFIGDIR`, `XDG_CACHE_HOME`, `XDG_STATE_HOME`, `KLAYOUT_HOME`; `import whr` sets the same), so `HOME` may be empty or
 read-only.  `tests/test_portable.py` greps every tracked file of `src`, `tests`, `block`,
 `lib`, `cells`, `templates`, `rules`, `.ci`, the README and the Makefile for absolute machine
 paths, and runs `whr build` and `python -m whr.views` with an empty read-only `HOME`.
@@ -26,7 +26,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
@@ -253,6 +253,34 @@ to the new value, then the pin switches and Q changes), leakage per (inputs, hel
 operating points with Q held at its level (the current that takes must be a leakage).
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
+
+## Safe outputs, bad input, determinism (issue 17)
+
+* **Nothing half-written, nothing lost.** Every output goes through `whr.atomic`: a
+  temporary file or folder beside the target, renamed over it once whole.  `whr build` and
+  `whr retarget` check Magic first and stage GDS, Tcl, log and every `.mag` (`--out DIR`
+  writes elsewhere than `build/`); the sign-off stages `build/<t>/signoff`; the block flow
+  stages its ORFS platform.  `python -m whr.char <t> <cells...>` merges the named cells into
+  the existing Liberty (every other cell's group kept, the file as a full run writes it: the
+  library never shrinks); every corner is written to a temporary file, all re-simulation
+  checks run on those, and only then are all corners renamed together.
+* **Children end with their parent** (`whr.procs`: `PR_SET_PDEATHSIG`): pool workers,
+  ngspice, Magic and the ORFS tools.  SIGTERM / Ctrl-C end the characteriser with one line
+  (exit 143 / 130), no Liberty changed (`tests/test_char_safe.py` kills it by PID and counts
+  the processes left: none).
+* **Bad input is one line, exit 2**: a template is checked against `whr.template.SCHEMA`
+  and `ORDER` at load; keep/pairs files (`whr.audit.load_pairs`) are checked, devices against
+  the hand CDL, before anything is built; a cell source that fails to load, raises or
+  returns no `Cell` names its file and the cause; an unset `$PDK_ROOT` / `$FLOW_HOME` or an
+  unknown kit (`nokit` in the tests) names the variable (`tests/test_inputs.py`,
+  `tests/test_portable.py`).
+* **Determinism**: every ngspice deck sets `set num_threads=1` itself (the runner refuses a
+  deck without it; measured: 2 threads with only `OMP_NUM_THREADS=1`); each sens run has its
+  own work folder; the model cache is written per writer; the block bench draws every
+  `$random` from one seed (`SIM_SEED`); no wall-clock limit anywhere (`tests/test_outputs.py`
+  greps for them).
+* **Complete library**: `whr__tap_1` and `whr__fill_1/2/4` are Liberty cells as the kit's
+  physical cells are (area, footprint, pg_pins, no timing, leakage 0: no device).
 
 ## CI (issue 9)
 
