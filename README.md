@@ -322,35 +322,36 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
 
-## Status (session 5)
+## Status (session 6)
 
-Done: issues 2, 3, 4, 5, 6, 7, 8, 10 (see the sections above and `block/README.md`).
-Issue 9: `.ci/run` does every check of the issue on both templates and prints the summary
-table with one `damage <kind>: caught by ...` line per kind (section "CI"); the 2-core and
-8-core wall times are measured on fresh clones (below).  This session: damage victims chosen
-by rule with two or more per kind, views and kit checks on hs333 too, per-template library
-checks and per-cell pin/XOR columns in the summary, the two block flows at once, and the
-affinity-aware core count (`whr.tools.ncpu`) for KLayout, ORFS, extraction and ngspice.
-Two damages that had damaged nothing were found and fixed: the met1 rail cut on a
-double-height cell (its shared rail is drawn twice) and the wrong-device CDL on hs333 (it
-edited the header comment).
+Done: issues 2-10 (see the sections above and `block/README.md`) and 17 (section "Safe
+outputs, bad input, determinism"; portability in the opening paragraph): each of its 13
+items has a test that fails on session 5's main and passes now (`tests/test_char_safe.py`,
+`test_inputs.py`, `test_outputs.py`, `test_portable.py`, new cases in `test_views.py` and
+`test_sens.py`); no machine path in the tracked files; no skipped test; the committed
+Liberty changed only by the tap/fill cells, the datasheets and `area.md` only by the path
+text, the kit `tap_1` row (the kit LEF has it; the CSV did not) and one kit transition read
+from the kit's own Liberty (hs dlxtp_1 fall transition 0.030854 ns, the CSV's 0.03085
+printed 0.0308).  Left as is: `python3.11 -m venv` (ensurepip, the machine's Python) writes
+`~/.rustup/settings.toml` under an empty HOME; nothing of ours writes under HOME.
 
 ## CI stage times
 
-Session 5, fresh clones of main, `CI=true taskset -c 0,1 bash .ci/run` (2 cores; the other
-cores of the 8-core machine ran another 2-core clone, so shared memory bandwidth) and
-`CI=true bash .ci/run` (all `nproc` = 8 cores, machine otherwise idle).  179 tests.
+Session 6 (d95f660): fresh clones of main run at once with an empty HOME,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` (2 cores) and the same on the other
+6 cores (`taskset -c 2-7`), so the two shared the machine's memory bandwidth.  291 tests.
+Session 5 (284744b): a 2-core clone beside another 2-core clone, and all 8 cores alone; 179 tests.
 
-| stage | 2 cores (284744b) | 8 cores (284744b) |
-|---|---|---|
-| venv + `pip install -e .[test]` | ~30 s | ~24 s |
-| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 64 s / 293 s | 73 s / 354 s |
-| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 406 s | 90 s |
-| pytest: hs333 characterisation fixture | 376 s | 89 s |
-| pytest: the block through ORFS and its sign-off, both templates at once | 433 s | 202 s |
-| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area, audit) | ~370 s | ~321 s |
-| pytest total | 1585 s | 702 s |
-| whole `.ci/run` | **1909 s (31.8 min)** | **1080 s (18.0 min)** |
+| stage | 2 cores (d95f660) | 6 cores (d95f660) | 2 cores (284744b) | 8 cores (284744b) |
+|---|---|---|---|---|
+| venv + `pip install -e .[test]` | ~30 s | ~30 s | ~30 s | ~24 s |
+| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 56 s / 281 s | 56 s / 289 s | 64 s / 293 s | 73 s / 354 s |
+| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 307 s | 121 s | 406 s | 90 s |
+| pytest: hs333 characterisation fixture | 313 s | 101 s | 376 s | 89 s |
+| pytest: the block through ORFS and its sign-off, both templates at once | 436 s | 230 s | 433 s | 202 s |
+| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area, audit, issue 17's tests) | ~324 s | ~346 s | ~370 s | ~321 s |
+| pytest total | 1380 s | 798 s | 1585 s | 702 s |
+| whole `.ci/run` | **1689 s (28.2 min)** | **1115 s (18.6 min)** | **1909 s (31.8 min)** | **1080 s (18.0 min)** |
 
 On 8 cores the hd272 sign-off (routing whr__hdlat_1 is one process, ~5 min) and the
 serial rest of pytest are the long poles; on 2 cores the characterisation and the block.
