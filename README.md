@@ -341,6 +341,9 @@ Session 6 (d95f660): fresh clones of main run at once with an empty HOME,
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` (2 cores) and the same on the other
 6 cores (`taskset -c 2-7`), so the two shared the machine's memory bandwidth.  291 tests.
 Session 5 (284744b): a 2-core clone beside another 2-core clone, and all 8 cores alone; 179 tests.
+The same pair at 6fcee52 (292 tests, the machine otherwise idle): 1353 s on 2 cores (sign-off
+43 s / 214 s, pytest 1118 s: block 282 s, characterisation 274 s / 263 s) and 840 s on 6 cores.
+Both HOMEs held only `.rustup/settings.toml` afterwards (the machine's ensurepip).
 
 | stage | 2 cores (d95f660) | 6 cores (d95f660) | 2 cores (284744b) | 8 cores (284744b) |
 |---|---|---|---|---|
