@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from noskip import pytest_make_collect_report, pytest_runtest_makereport  # noqa: F401 (hooks)
+
 ROOT = Path(__file__).resolve().parents[1]
 DAMAGE = ROOT / "build" / "damage.json"     # per damage kind, what caught it
 CHECKS = ROOT / "build" / "checks.json"     # per template, the library checks that passed

@@ -51,13 +51,26 @@ def test_no_machine_paths_in_tracked_files():
     assert not hits, "absolute machine paths:\n" + "\n".join(hits)
 
 
-def test_nothing_skipped():
-    """No test may be skipped or expected to fail: a check that cannot run is a failure."""
-    pat = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
-    hits = [f"{p.relative_to(ROOT)}:{n}: {line.strip()}"
-            for p in sorted((ROOT / "tests").rglob("*.py")) if p.name != "test_portable.py"
-            for n, line in enumerate(p.read_text().splitlines(), 1) if pat.search(line)]
-    assert not hits, "skipped tests:\n" + "\n".join(hits)
+def test_a_test_that_does_not_run_fails(tmp_path):
+    """tests/noskip.py (loaded by conftest.py): a test or a module that raises unittest's
+    SkipTest, at run time or at collection, is reported as failed, naming the rule."""
+    (tmp_path / "test_cannot_run.py").write_text(
+        "import unittest\n\n"
+        "def test_runs():\n    assert True\n\n"
+        "def test_tool_missing():\n    raise unittest.SkipTest('nokit: not found')\n")
+    (tmp_path / "test_module_cannot_run.py").write_text(
+        "import unittest\nraise unittest.SkipTest('nokit: not found')\n")
+    def run(name):
+        return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "noskip", "-p",
+                               "no:cacheprovider", name], capture_output=True, text=True,
+                              cwd=tmp_path, env={**os.environ, "PYTHONPATH": str(ROOT / "tests")})
+    p = run("test_cannot_run.py")
+    assert p.returncode == 1 and p.stdout.splitlines()[-1].startswith("1 failed, 1 passed"), p.stdout
+    assert "test_cannot_run.py::test_tool_missing did not run (Skipped: nokit: not found); nothing may be skipped" \
+        in p.stdout, p.stdout
+    p = run("test_module_cannot_run.py")          # at collection: an error, the session stops
+    assert p.returncode == 2 and "1 error" in p.stdout.splitlines()[-1], p.stdout
+    assert "test_module_cannot_run.py did not run" in p.stdout and "nothing may be skipped" in p.stdout
 
 
 # ------------------------------------------------------------ kit variables ----

@@ -63,9 +63,9 @@ so under ``taskset -c 0,1`` two), one thread each (``pre_set num_threads=1`` in 
 default of 2 threads per process, OMP_NUM_THREADS=1 notwithstanding, makes parallel
 processes spin against each other, ~10x slower, and one thread per run keeps a result
 independent of the machine); no wall-clock limit on a run; progress on stderr (at most
-every 2 s per batch, and at its end).  Work files: a folder of this run's own under
-build/sens/work/ (concurrent runs share none; removed after a run that succeeded) or,
-with ``--out DIR``, under DIR/work/ (kept).
+every 2 s per batch, and at its end).  Work files: a folder of this run's own in the
+``work`` folder of build/sens (concurrent runs share none; removed after a run that
+succeeded) or, with ``--out DIR``, in the ``work`` folder of DIR (kept).
 
 Options.  ``--corner tt,ss`` (default tt); ``--states LABEL[,LABEL]`` restricts the run to
 some stored states by their labels above (``0101``, ``010101``, ``D=0``; default: all; the
@@ -354,7 +354,7 @@ def _num(x: float) -> str:
 
 
 def work_folder(base: Path, net: Netlist) -> Path:
-    """A new work folder of this run's own under base/work/ (<cell>_<kind>.XXXXXXXX):
+    """A new work folder of this run's own in base / "work" (<cell>_<kind>.XXXXXXXX):
     concurrent runs on one cell never share one."""
     (base / "work").mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix=f"{net.cell}_{net.kind}.", dir=base / "work"))

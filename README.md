@@ -328,7 +328,8 @@ Done: issues 2-10 (see the sections above and `block/README.md`) and 17 (section
 outputs, bad input, determinism"; portability in the opening paragraph): each of its 13
 items has a test that fails on session 5's main and passes now (`tests/test_char_safe.py`,
 `test_inputs.py`, `test_outputs.py`, `test_portable.py`, new cases in `test_views.py` and
-`test_sens.py`); no machine path in the tracked files; no skipped test; the committed
+`test_sens.py`); no machine path in the tracked files; no skipped test (`tests/noskip.py`, loaded by `conftest.py`, reports a test
+or module that does not run as failed); the committed
 Liberty changed only by the tap/fill cells, the datasheets and `area.md` only by the path
 text, the kit `tap_1` row (the kit LEF has it; the CSV did not) and one kit transition read
 from the kit's own Liberty (hs dlxtp_1 fall transition 0.030854 ns, the CSV's 0.03085
