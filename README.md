@@ -324,6 +324,10 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 
 ## Status (session 6)
 
+**Figures not yet met: `UNMET.md`** (area against the kit's cells, whr__hdlat_1 area and
+D->Q against dlxtp_1, the multi-bit latch's area, the compaction gain, Liberty corners);
+`.ci/run` prints it after the summary.  No release is cut while it holds a row.
+
 Done: issues 2-10 (see the sections above and `block/README.md`) and 17 (section "Safe
 outputs, bad input, determinism"; portability in the opening paragraph): each of its 13
 items has a test that fails on session 5's main and passes now (`tests/test_char_safe.py`,
