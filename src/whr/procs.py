@@ -5,16 +5,19 @@ A pool worker or a tool run (ngspice, Magic) started through here asks the kerne
 ends (SIGTERM, SIGKILL, an exception): killing `python -m whr.char` by its PID leaves no
 worker and no ngspice behind under PID 1.
 
-    pool(n)                     a ProcessPoolExecutor whose workers die with their parent
+    with pool(n) as ex: ...     a ProcessPoolExecutor whose workers die with their parent,
+                                and are ended at once when the block ends by an exception
     die_with_parent()           preexec_fn for subprocess.run/Popen
 """
 from __future__ import annotations
 
 import ctypes
 import ctypes.util
+import multiprocessing
 import os
 import signal
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
 
 PR_SET_PDEATHSIG = 1
 # loaded here, in the parent: as a preexec_fn die_with_parent runs in a child forked from a
@@ -41,5 +44,22 @@ def _worker_init() -> None:
     signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
-def pool(workers: int) -> ProcessPoolExecutor:
-    return ProcessPoolExecutor(max_workers=max(1, workers), initializer=_worker_init)
+@contextmanager
+def pool(workers: int):
+    """A ProcessPoolExecutor of `workers` workers that die with this process.  When the
+    block ends by an exception (a failed job, Ctrl-C, SIGTERM raised as an exception) the
+    queued jobs are cancelled and the running workers are ended now, instead of every queued
+    job running to completion first."""
+    before = set(multiprocessing.active_children())
+    ex = ProcessPoolExecutor(max_workers=max(1, workers), initializer=_worker_init)
+    try:
+        yield ex
+    except BaseException:
+        ex.shutdown(wait=False, cancel_futures=True)
+        mine = [p for p in multiprocessing.active_children() if p not in before]
+        for p in mine:
+            p.terminate()
+        for p in mine:
+            p.join()
+        raise
+    ex.shutdown()

@@ -22,15 +22,12 @@ from __future__ import annotations
 
 import json
 import math
-import multiprocessing
-import os
 import re
 import shutil
 import signal
 import sys
 import time
 from concurrent.futures import as_completed
-from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
@@ -184,25 +181,6 @@ def _progress(msg: str):
     print(msg, file=sys.stderr, flush=True)
 
 
-@contextmanager
-def _pool(n: int):
-    """whr.procs.pool(n) (workers die with this process, SIGINT left to it); when the block
-    ends by an exception (a failed job, Ctrl-C, SIGTERM) the queued jobs are cancelled and
-    the running workers are ended now (their ngspice ends with them, bench.run_ngspice)
-    instead of every queued job running to completion first."""
-    pool = procs.pool(n)
-    try:
-        yield pool
-    except BaseException:
-        pool.shutdown(wait=False, cancel_futures=True)
-        for p in multiprocessing.active_children():
-            p.terminate()
-        for p in multiprocessing.active_children():
-            p.join()
-        raise
-    pool.shutdown()
-
-
 def characterise(tname: str, names: list | None = None, workers: int | None = None,
                  lib_dir: Path | None = None, work: Path | None = None, multibit: str = "first") -> dict:
     """multibit 'first' (`make char-<t>`): of a multi-bit latch only bit 0 is characterised
@@ -229,7 +207,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
         if skipped:
             _progress(f"char {tname}: not in {mag_dir} (not signed off), left out: {', '.join(skipped)}")
     cores = min(workers or ncpu(), ncpu())
-    with _pool(min(cores, len(names))) as pool:
+    with procs.pool(min(cores, len(names))) as pool:
         specs = [v for x in pool.map(_job_spec, names, [t] * len(names))
                  for v in (x if isinstance(x, list) else [x])]
     committed = {c.name: (ROOT / "lib" / tname / f"whr_{tname}__{c.name}.lib") for c in CORNERS.values()}
@@ -286,7 +264,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     n_workers = max(1, min(cores, len(jobs) or 1))
     done, job_s = {}, {}
     t_sim = time.monotonic()
-    with _pool(n_workers) as pool:
+    with procs.pool(n_workers) as pool:
         futs = {pool.submit(fn, *args): key for key, fn, args in jobs}
         for k, f in enumerate(as_completed(futs), 1):
             key = futs[f]
@@ -453,16 +431,8 @@ class Terminated(BaseException):
     ended, temporary Liberty files removed."""
 
 
-_MAIN_PID = os.getpid()
-
-
 def _terminated(signum, frame):
-    if os.getpid() != _MAIN_PID:
-        # a pool worker (forked: it inherits this handler) ends as SIGTERM ends a process;
-        # raising here would leave it waiting on a pool whose parent is gone
-        signal.signal(signal.SIGTERM, signal.SIG_DFL)
-        os.kill(os.getpid(), signal.SIGTERM)
-        return
+    # (a pool worker resets SIGTERM to its default: whr.procs)
     raise Terminated()
 
 
@@ -473,8 +443,6 @@ def main(argv=None) -> int:
     if not argv or argv[0].startswith("-") or (mode and mode[0] not in ("full", "first", "check")):
         print("usage: python -m whr.char <template> [cell ...] [--multibit=first|full|check]", file=sys.stderr)
         return 2
-    global _MAIN_PID
-    _MAIN_PID = os.getpid()
     previous = signal.signal(signal.SIGTERM, _terminated)
     try:
         rep = characterise(argv[0], argv[1:] or None, multibit=mode[0] if mode else "first")
