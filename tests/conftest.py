@@ -2,6 +2,7 @@ import json
 from pathlib import Path
 
 import pytest
+from whr.atomic import atomic_write
 
 from noskip import pytest_make_collect_report, pytest_runtest_makereport  # noqa: F401 (hooks)
 
@@ -26,9 +27,7 @@ def _update(path, fn):
     path.parent.mkdir(parents=True, exist_ok=True)
     data = json.loads(path.read_text()) if path.exists() else {}
     fn(data)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
-    tmp.replace(path)
+    atomic_write(path, json.dumps(data, indent=1, sort_keys=True))
 
 
 def record_check(template: str, check: str, detail: str):

@@ -111,7 +111,7 @@ def path(tname) -> Path:
 
 
 def main(argv=None):
-    from .lib import atomic_write
+    from .atomic import atomic_write
     argv = argv if argv is not None else sys.argv[1:]
     try:
         t = _t(argv[0] if argv else "hs333")

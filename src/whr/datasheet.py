@@ -16,7 +16,7 @@ import gdstk
 from . import kitlib, libread, library
 from .atomic import staged
 from .errors import WhrError
-from .lib import atomic_write
+from .atomic import atomic_write
 from .rules import layers
 from .verilog import CellInfo, celem_pins, latch_pins, parse, support
 

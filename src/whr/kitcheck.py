@@ -18,18 +18,17 @@ a kit cell, 1 otherwise, 2 on bad input or a missing tool/kit.
 from __future__ import annotations
 
 import json
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
 from . import kitlib, library
+from .atomic import atomic_write
 from .contexts import _ref
 from .errors import WhrError
-from .gds import UM, atomic_write_gds
+from .gds import atomic_write_gds
 from .pincheck import parse_lef
 from .signoff import klayout_drc
 from .template import Template
@@ -293,7 +292,7 @@ def kitcheck(tname: str, names: list | None = None, our_gds: Path | None = None,
     rep = {"template": tname, "abutment": abutment(mine, widths, t, work, tname)}
     rep["xor"] = xor_against_kit(our_gds, {n: round(w * 1000) for n, w in widths.items()},
                                  kit_for(t), work)
-    _atomic_json(work / "kitcheck.json", rep)
+    atomic_write(work / "kitcheck.json", json.dumps(rep, indent=1, sort_keys=True) + "\n")
     return rep
 
 
@@ -301,15 +300,6 @@ def passed(rep: dict) -> bool:
     a = rep["abutment"]
     return a["magic_drc"] == 0 and a["klayout_drc"] == 0 and \
         not any(x["equal"] for x in rep["xor"].values())
-
-
-def _atomic_json(path: Path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        json.dump(data, f, indent=1, sort_keys=True)
-        f.write("\n")
-    os.replace(tmp, path)
 
 
 def table(rep: dict) -> str:

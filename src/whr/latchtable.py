@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 from . import kitlib, library
+from .atomic import atomic_write
 from .errors import WhrError
 from .libread import arc_numbers, read
 from .template import Template
@@ -117,9 +118,7 @@ def write(tname: str) -> Path:
         text = text[:text.index(BEGIN)] + sec.rstrip("\n") + text[text.index(END) + len(END):]
     else:
         text = text.rstrip("\n") + "\n\n" + sec
-    tmp = p.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(p)
+    atomic_write(p, text)
     return p
 
 

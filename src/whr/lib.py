@@ -6,24 +6,15 @@ Usage: python -m whr.lib hd272   (after python -m whr.signoff hd272)
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 from . import library
+from .atomic import atomic_write
 from .errors import WhrError
 
 ROOT = Path(__file__).resolve().parents[2]
-
-
-def atomic_write(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 def merged_lef(lef_dir: Path, names: list) -> str:

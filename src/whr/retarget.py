@@ -162,7 +162,7 @@ def target_cdl(name: str, source: Template, target: Template, folds: dict) -> st
 def target_cdl_path(name: str, target: Template) -> Path:
     """Write build/<target>/cdl/<name>.cdl (from the hand CDL of the drawn template and
     the target model's fold record) and return it."""
-    from .lib import atomic_write
+    from .atomic import atomic_write
     src = _template(library.drawn_on(name))
     cell = library.build(name, target)
     path = ROOT / "build" / target.name / "cdl" / f"{name}.cdl"
@@ -228,7 +228,7 @@ def report(tname: str) -> str:
 
 def main(argv=None):
     import sys
-    from .lib import atomic_write
+    from .atomic import atomic_write
     argv = argv if argv is not None else sys.argv[1:]
     try:
         t = _template(argv[0] if argv else "hs333")

@@ -100,6 +100,7 @@ from pathlib import Path
 
 import yaml
 
+from .atomic import atomic_write
 from .errors import WhrError
 from .procs import die_with_parent
 from .tools import ncpu
@@ -937,10 +938,7 @@ def method_dict() -> dict:
 
 # ---------------------------------------------------------------- output
 def _write(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + f".tmp{os.getpid()}")
-    tmp.write_text(text)
-    tmp.replace(path)
+    atomic_write(path, text)
 
 
 def table(report: dict) -> str:

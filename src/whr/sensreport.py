@@ -21,6 +21,7 @@ from pathlib import Path
 import yaml
 
 from . import sens
+from .atomic import atomic_write
 from .errors import WhrError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -169,9 +170,7 @@ def write(path: Path | None = None, folder: Path | None = None) -> Path:
         text = text[:i] + sec.rstrip("\n") + text[j:]
     else:
         text = text.rstrip("\n") + "\n\n" + sec
-    tmp = p.with_name(p.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(p)
+    atomic_write(p, text)
     return p
 
 

@@ -359,7 +359,7 @@ def library_texts(infos: list, tname: str) -> tuple:
 
 def write_verilog(tname: str, infos: list, out_dir) -> list:
     """Write whr_<t>.v and whr_<t>__blackbox.v into out_dir; returns the paths."""
-    from .lib import atomic_write
+    from .atomic import atomic_write
     model, bb = library_texts(infos, tname)
     out_dir = Path(out_dir)
     p1, p2 = out_dir / f"whr_{tname}.v", out_dir / f"whr_{tname}__blackbox.v"

@@ -20,7 +20,8 @@ from pathlib import Path
 from . import library, pincheck, verilog
 from .datasheet import write_datasheets
 from .errors import WhrError
-from .lib import atomic_write, collected_cdl, merged_lef
+from .atomic import atomic_write
+from .lib import collected_cdl, merged_lef
 from .template import Template
 from .tools import need, run
 

@@ -14,6 +14,7 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..atomic import atomic_write
 from ..errors import WhrError
 from ..tools import magic, ncpu
 
@@ -104,9 +105,7 @@ def canonical(netlist: Path) -> None:
     body = [f"R{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(rs))]
     body += [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(sorted(cs))]
     text = "\n".join(head + body + tail) + "\n"
-    tmp = Path(netlist).with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(netlist)
+    atomic_write(netlist, text)
 
 
 def _sig4(value: str) -> str:
