@@ -476,7 +476,7 @@ class Bench:
         if want - got:
             raise WhrError(f"{fet}: no .subckt for {', '.join(sorted(want - got))} (use the full section)")
         p = self.workdir / f"models_{sec}.spice"
-        _write(p, "\n".join(out) + "\n")
+        atomic_write(p, "\n".join(out) + "\n")
         return p
 
     @staticmethod
@@ -937,10 +937,6 @@ def method_dict() -> dict:
 
 
 # ---------------------------------------------------------------- output
-def _write(path: Path, text: str):
-    atomic_write(path, text)
-
-
 def table(report: dict) -> str:
     """One row per corner and state.  "core" counts only the paper's kind of devices
     (CORE_RE); the paper's per-state count is in brackets."""
@@ -1069,7 +1065,7 @@ def sens_cli(cell: str, corners: list, extracted: bool = False, states: list | N
         texts[pf] = yaml.safe_dump(merge_pairs(cell, report, old), sort_keys=False,
                                    default_flow_style=None, width=100)
     for p, t in texts.items():
-        _write(p, t)
+        atomic_write(p, t)
     m = method_dict()
     print(f"# whr sens {cell} ({_rel(net.path)}), corners {', '.join(corners)}, "
           f"states {', '.join(lab for lab, _, _ in chosen)}")
