@@ -54,23 +54,24 @@ class Fail(Exception):
     pass
 
 
-def flow_home() -> Path:
+def _kit(lookup: str) -> Path:
+    """whr.tools.<lookup>() (flow_home, pdk_root, magicrc); its one-line error is a Fail."""
     from whr import WhrError, tools
     try:
-        p = tools.flow_home()
+        return getattr(tools, lookup)()
     except WhrError as e:
         raise Fail(str(e)) from None
+
+
+def flow_home() -> Path:
+    p = _kit("flow_home")
     if not (p / "Makefile").exists():
         raise Fail(f"$FLOW_HOME={p}: no ORFS Makefile there")
     return p
 
 
 def pdk() -> Path:
-    from whr import WhrError, tools
-    try:
-        return tools.pdk_root()
-    except WhrError as e:
-        raise Fail(str(e)) from None
+    return _kit("pdk_root")
 
 
 def sh(cmd: list, log: Path, cwd=None, env=None, check=True) -> str:
@@ -579,7 +580,7 @@ def orfs(t: str, log: list):
 
 # --------------------------------------------------------------- sign-off ----
 def magic_rc() -> str:
-    return str(pdk() / "libs.tech" / "magic" / f"{pdk().name}.magicrc")
+    return str(_kit("magicrc"))
 
 
 def magic_drc(gds: Path, out: Path) -> dict:

@@ -78,6 +78,13 @@ def run(cmd: list, cwd, log: Path) -> str:
     return p.stdout
 
 
-def magic(script: Path, cwd, log: Path, env_extra: dict | None = None) -> str:
+def magicrc() -> Path:
+    """The kit's Magic setup ($PDK_ROOT/$PDK/libs.tech/magic/<pdk>.magicrc)."""
     rc = pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.magicrc"
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd, log)
+    if not rc.is_file():
+        raise WhrError(f"{rc}: Magic setup of the kit not found (set PDK_ROOT/PDK)")
+    return rc
+
+
+def magic(script: Path, cwd, log: Path, env_extra: dict | None = None) -> str:
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd, log)

@@ -16,15 +16,13 @@ from .atomic import commit_all
 from .errors import WhrError
 from .gds import write_library
 from .signoff import magic_cells_script
-from .tools import magic, need, pdk_root
+from .tools import magic, magicrc, need
 
 
 def need_tools() -> None:
     """What write_cells runs: Magic and the kit's magicrc (one-line WhrError if missing)."""
     need("magic")
-    rc = pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.magicrc"
-    if not rc.exists():
-        raise WhrError(f"{rc}: Magic setup of the kit not found (set PDK_ROOT/PDK)")
+    magicrc()
 
 
 def _last_line(log: Path) -> str:
