@@ -282,7 +282,7 @@ def abutment(mine: dict, widths: dict, t: Template, work: Path, tag: str) -> dic
 
 def kitcheck(tname: str, names: list | None = None, our_gds: Path | None = None,
              work: Path | None = None) -> dict:
-    t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+    t = Template.load(tname)
     names = names or library.cell_names()
     our_gds = Path(our_gds or ROOT / "build" / tname / "signoff" / f"{tname}.gds")
     if not our_gds.exists():

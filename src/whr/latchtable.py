@@ -45,7 +45,7 @@ def kit_row(lib_short: str, cell: str) -> dict | None:
 
 
 def section(tname: str) -> str:
-    t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+    t = Template.load(tname)
     k = kit_row(kitlib.KIT_LIB[t.site], "dlxtp_1")      # the kit first: a missing kit fails fast
     libf = ROOT / "lib" / tname / f"whr_{tname}__tt_025C_1v80.lib"
     lib = read(libf) if libf.exists() else None

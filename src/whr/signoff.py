@@ -306,7 +306,7 @@ def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
     try:
         tname = argv[0] if argv else "hd272"
-        t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+        t = Template.load(tname)
         names = argv[1:] or library.cell_names()
         cells = [library.build(n, t) for n in names]
         # the whole folder is staged: a tool that is missing or fails half way leaves the

@@ -70,12 +70,9 @@ def stale_cells(cells: dict, gds: Path) -> list:
 def views(tname: str, names: list | None = None, png: bool = True, out: Path | None = None) -> dict:
     """All views and checks, written to `out` (default lib/<t>/; with `names`, a subset of
     the cells for work in progress, build/<t>/views/lib/)."""
-    tpath = ROOT / "templates" / f"{tname}.yaml"
-    if not tpath.exists():
-        raise WhrError(f"{tpath.relative_to(ROOT)}: no such template")
+    t = Template.load(tname)
     for tool in ("iverilog", "vvp", "yosys"):
         need(tool)
-    t = Template.load(tpath)
     sign = ROOT / "build" / tname / "signoff"
     gds = sign / f"{tname}.gds"
     if not gds.exists():

@@ -193,7 +193,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     t0 = time.monotonic()
     need("magic")
     need("ngspice")
-    t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+    t = Template.load(tname)
     work = Path(work or ROOT / "build" / tname / "char").resolve()
     lib_dir = Path(lib_dir or ROOT / "lib" / tname).resolve()
     mag_dir = ROOT / "build" / tname / "signoff" / "mag"
