@@ -163,28 +163,6 @@ def pairs_path(cell: str) -> Path:
     return CASES / f"{cell}_pairs.yaml"
 
 
-def cdl_devices(cell: str) -> set:
-    """Device names (without the leading X/M) of the cell's hand CDL, cells/<cell>.cdl:
-    the names a pairs file may use (the layout labels its gates with them)."""
-    path = library.CELLS / f"{cell}.cdl"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise WhrError(f"{path}: no hand CDL for cell {cell}") from None
-    out, inside = set(), False
-    for line in lines:
-        tok = line.split()
-        if not tok or tok[0].startswith(("*", "+")):
-            continue
-        if tok[0].lower() == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-        elif tok[0].lower() == ".ends":
-            inside = False
-        elif inside and tok[0][0] in "XxMm":
-            out.add(tok[0][1:])
-    return out
-
-
 def load_pairs(path, cell: str | None = None) -> list:
     """[(a, b, origin)] from a pairs (keep) file: a mapping whose `pairs` (lists of two
     names or {devices: [a, b]}) and `triples` (three names) are lists; every pair of each
@@ -210,7 +188,7 @@ def load_pairs(path, cell: str | None = None) -> list:
     if cell is not None:
         if data.get("cell") not in (None, cell):
             raise WhrError(f"{path}: cell: {data['cell']!r} is not the cell {cell}")
-        known = cdl_devices(cell)
+        known = {d[0][1:] for d in library.hand_devices(cell)}   # the names the gates carry
 
     def devs(kind, i, e, n):
         ds = e.get("devices") if isinstance(e, dict) else e

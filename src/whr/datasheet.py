@@ -69,26 +69,6 @@ def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path,
 
 
 # ------------------------------------------------------------ tables ---------
-def _cdl_devices(name: str) -> list:
-    """[(name, d, g, s, b, model, w, l)] of the hand CDL's .SUBCKT."""
-    text = library.cdl_path(name).read_text()
-    out, inside = [], False
-    for ln in text.splitlines():
-        tok = ln.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].upper() == ".SUBCKT":
-            inside = tok[1] == name
-        elif tok[0].upper() == ".ENDS":
-            inside = False
-        elif inside and tok[0][0] in "XxMm":
-            kv = dict(t.lower().split("=", 1) for t in tok if "=" in t)
-            pos = [t for t in tok if "=" not in t]
-            out.append((pos[0], *pos[1:5], pos[5] if len(pos) > 5 else "",
-                        kv.get("w", ""), kv.get("l", "")))
-    return out
-
-
 def arcs(info: CellInfo) -> list:
     if info.kind == "comb":
         return [(i, o) for o in info.outputs for i in support(parse(info.function[o]))]
@@ -171,7 +151,7 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
     L += wells_md(info, cell)
     L += ["", "## Transistors", ""]
     nf = sum(d.nf for d in cell.devices)
-    cdl = _cdl_devices(info.name)
+    cdl = library.hand_devices(info.name)
     L.append(f"Built model: {len(cell.devices)} device(s), {nf} finger(s); hand CDL: "
              f"{len(cdl)} transistor(s)" + (f"; kit {kn}: {krow['transistor_count']}"
                                             if krow and krow["transistor_count"] is not None else "") + ".")

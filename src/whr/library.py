@@ -132,6 +132,31 @@ def build_native(name: str, template) -> Cell:
     return cell
 
 
+def hand_devices(name: str) -> list:
+    """[(name, d, g, s, b, model, w, l)] of the devices of the cell's hand CDL
+    (cells/<cell>.cdl), name as written (XMN0)."""
+    path = CELLS / f"{Path(name).stem}.cdl"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise WhrError(f"{path}: no hand CDL for cell {name}") from None
+    out, inside = [], False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            inside = tok[1] == name
+        elif tok[0].upper() == ".ENDS":
+            inside = False
+        elif inside and tok[0][0] in "XxMm":
+            kv = dict(t.lower().split("=", 1) for t in tok if "=" in t)
+            pos = [t for t in tok if "=" not in t]
+            out.append((pos[0], *pos[1:5], pos[5] if len(pos) > 5 else "",
+                        kv.get("w", ""), kv.get("l", "")))
+    return out
+
+
 def cdl_path(name: str, template=None) -> Path:
     """The schematic for LVS: the hand CDL in cells/ on the template the cell is drawn
     on (or template=None); on another template the CDL whr.retarget derives from it."""
