@@ -14,9 +14,8 @@ from pathlib import Path
 import gdstk
 
 from . import kitlib, libread, library
-from .atomic import staged
+from .atomic import atomic_write, staged
 from .errors import WhrError
-from .atomic import atomic_write
 from .rules import layers
 from .verilog import CellInfo, celem_pins, latch_pins, parse, support
 
