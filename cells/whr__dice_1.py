@@ -8,34 +8,41 @@ each node pair is driven low from one side, which a DICE accepts because its two
 pull-ups are then cut by the other pair; Q = !n2 (= D).
 Hold state 0101 (n1..n4) leaves P1, P3, N2, N4 off; 1010 leaves P2, P4, N1, N3 off.
 
-Placement, and why: a shared gate net forces N1/P3 (gate n2), N2/P4 (n3), N3/P1 (n4)
-and N4/P2 (n1) into one column each.  Every pair of these four columns holds a
-sensitive pair of Table I (A-B: P3,N2 / N1,P4; A-C: N1,N3 / P3,P1; A-D: N1,P2 / P3,N4;
-B-C: N2,P1 / P4,N3; B-D: N2,N4 / P4,P2; C-D: N3,P2 / P1,N4), so the four columns sit at
-the four corners of the cell: A and B at the two ends of row 0, C and D at the two ends
-of row 1, with the write gates and inverters between them.
+Placement, and why (issue 18): a shared gate net forces N1/P3 (gate n2), N2/P4 (n3),
+N3/P1 (n4) and N4/P2 (n1) into one column each (A, B, C, D), and every two of these
+columns hold a sensitive pair of Table I, so each must sit 3.0 um (drain to drain) from
+the three others.  Two columns stacked across the shared VPWR rail are only 0.47 um
+apart (their pfets face each other), so no two sit above one another: the four columns
+alternate between the rows along the cell, A (row 0), B (row 1), C (row 0), D (row 1),
+five columns (2.3 um) apart, which puts a row-0 and a row-1 column 3.04 um apart
+(2.0 um across, 2.3 um from the row-0 pfet to the row-1 nfet), and two columns of one row
+(A, C and B, D: pairs of one kind, N1,N3 and P2,P4) ten columns apart.  D's diffusion is
+mirrored so that its drains face the cell edge.  The write gates, the D inverter and the
+output fill the columns between; the width is the 18 sites of the previous placement.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt), L 0.15.
 """
 from whr.chains import Island, build_chains
+from whr.hardness import DICE_TABLE_I
 
 KIND = "latch"
 FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
 KIT = "dlxtp_1"
-GAP = 1      # empty columns after each island: routing room for the four storage nodes
 
 ROW0 = [
-    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", gap_after=GAP),                                      # column A
-    Island(n="DB MND:D VGND", p="DB MPD:D VPWR", gap_after=GAP),                                      # D inverter
-    Island(n="n1 MT1:GATE D MT3:GATE n3", gap_after=GAP),                                             # write n1, n3
-    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", gap_after=GAP),                                      # column B
+    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR"),                                                     # column A
+    Island(n="n1 MT1:GATE D MT3:GATE n3"),                                                            # write n1, n3
+    Island(n="DB MND:D VGND", p="DB MPD:D VPWR"),                                                     # D inverter
+    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR"),                                                     # column C
 ]
 ROW1 = [
-    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", gap_after=GAP),                                      # column C
-    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=GAP),                                            # write n2, n4
-    Island(n="Q MNQ:n2 VGND", p="Q MPQ:n2 VPWR", gap_after=GAP),                                      # output
-    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", gap_after=GAP),                                      # column D
+    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=1),                                              # write n2, n4
+    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR"),                                                     # column B
+    Island(n="Q MNQ:n2 VGND", p="Q MPQ:n2 VPWR", gap_after=3),                                        # output
+    Island(n="VGND N4:n1 n4", p="VPWR P2:n1 n2"),                                                     # column D, mirrored
 ]
+# what the placement is for (whr audit --pairs checks it on every template)
+HARD = {"DICE Table I": {"pairs": DICE_TABLE_I, "min_um": 3.0}}
 
 
 def build(t, name="whr__dice_1"):

@@ -10,7 +10,10 @@ Placement, and why: the cell is routed as three modules (group L1, L2, C: each l
 wires stay inside its own columns; only D, GATE, m1 and m2 join modules).  Every pair
 with one device in each latch is a candidate sensitive pair, so the two latches fill
 row 0 side by side (a cross-latch pair is at least a latch width apart) and the
-C-element sits in row 1 under them.
+C-element sits in row 1 under them.  The closest devices of the two copies (whr audit
+--pairs) are then latch 2's clock inverter and latch 1's loop inverter, one island gap
+apart (1.09 um on hd272); row 0 has no spare column to widen it, and mirroring a latch only
+puts another island pair at that gap, so it stays at no area cost.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains, latch_module
@@ -19,6 +22,7 @@ KIND = "latch"
 FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
 KIT = "dlxtp_1"
+COPIES = ("L1", "L2")         # the redundant latches (whr audit --pairs: closest devices of two)
 GAP = 1      # empty columns after each module: room for the joins
 
 

@@ -11,7 +11,10 @@ LU.3: every diffusion within 15 um of a tap): like a normal cell that wide it ha
 column of its own, between bits 1 and 2, and so ties its own wells (no VPB/VNB pins).
 whr__mbl4_slit is the same circuit with a well slit between bits and a tap in each well.
 Placement: clock buffer | bit 0 | bit 1 | bit 2 | bit 3, each bit a module (routed inside
-its own columns, joined on G by met2) starting on an even column (ALIGN).
+its own columns, joined on G by met2) starting on an even column (ALIGN).  Neighbouring
+bits are one island gap apart (whr audit --pairs: bit 1's clock inverter to bit 0's loop
+inverter, 1.55 um on hd272); the gap is the routing room of the joins, so widening it
+costs area (the slit variant gives 3.39 um for +17 % area).
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains
@@ -21,6 +24,7 @@ BITS = 4
 FUNCTION = {f"Q{i}": f"IQ{i}" for i in range(BITS)}
 LATCH = {"enable": "GATE", "data_in": [f"D{i}" for i in range(BITS)]}
 KIT = "dlxtp_1"
+COPIES = tuple(f"B{i}" for i in range(BITS))   # one bit cannot upset another (whr audit --pairs)
 GAP = 1      # empty columns after each bit: room for the joins
 CGAP = 1     # empty columns after the clock buffer
 # every bit starts on an even column (the parity on which a bit module routes; the

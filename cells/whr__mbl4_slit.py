@@ -23,6 +23,7 @@ KIND = shared.KIND
 FUNCTION = shared.FUNCTION
 LATCH = shared.LATCH
 KIT = shared.KIT
+COPIES = shared.COPIES
 ISLANDS = shared.ISLANDS
 SHARED_VARIANT = "whr__mbl4_shared"     # the datasheet states the slit's area against it
 

@@ -9,8 +9,11 @@ three latches at once.
 Placement, and why: the cell is routed as four modules (group L1, L2, L3, V: each
 latch's wires stay inside its own columns; only D, GATE and mb1..mb3 join modules).
 Latches 1 and 2 fill row 0 left to right, latch 3 the left of row 1 and the voter its
-right: a cross-latch pair is at least one latch width apart, and latches 1 and 3, which
-share columns, are a row apart.
+right: a pair across latches 1 and 2 is at least one island gap apart, but latch 3 sits
+under latch 1, and the pfets of the two rows face each other across the shared VPWR rail:
+the closest devices of two copies (whr audit --pairs: MF1P, MF3P) are 0.47 um apart.
+Raising that costs area (row 0 is full, so latch 3 lies under latch 1 or 2 wherever it
+goes in row 1; only a wider cell or a third row takes it out from under them).
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains, latch_module
@@ -19,6 +22,7 @@ KIND = "latch"
 FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
 KIT = "dlxtp_1"
+COPIES = ("L1", "L2", "L3")   # the redundant latches (whr audit --pairs: closest devices of two)
 GAP = 1      # empty columns after each module: room for the joins
 
 

@@ -32,7 +32,7 @@ from pathlib import Path
 
 import yaml
 
-from . import library
+from . import hardness, library
 from .errors import WhrError
 from .template import Template
 
@@ -278,35 +278,87 @@ def audit(tname: str, pairs: bool = True, wells: bool = True, names=None, models
                 e["wells"] = "ok" if e["nwell_islands"] == e["planned_islands"] else "FAIL"
             if n in keep:
                 e["pairs"] = audit_pairs(cell, library.build(n, src), keep[n])
+            if pairs:
+                e.update(hardness_report(n, cell, keep.get(n)))
             out["cells"][key] = e
     out["fail"] = sum(1 for e in out["cells"].values() for p in e.get("pairs", []) if p["status"] == "FAIL")
+    out["hard_fail"] = sum(1 for e in out["cells"].values() for p in e.get("hard", []) if p["status"] == "FAIL")
+    out["hard_fail"] += sum(1 for e in out["cells"].values() if (e.get("copies") or {}).get("status") == "FAIL")
     out["well_fail"] = sum(1 for e in out["cells"].values() if e.get("wells") == "FAIL")
     return out
 
 
-def table(rep: dict) -> str:
+def hardness_report(name: str, cell, pairs) -> dict:
+    """The cell's hardness figures (whr.hardness): the smallest distance of its pairs file,
+    its HARD targets pair by pair, the closest devices of two redundant copies."""
+    dm = drains(cell)
+    e = {}
+    if pairs:
+        e["smallest"] = hardness.smallest(pairs, dm)
+    hard = hardness.targets(name)
+    if hard:
+        e["hard"] = hardness.check_targets(cell, hard, dm)
+    mod = library.load_source(name)
+    copies = getattr(mod, "COPIES", None)
+    if copies:
+        sens = {d for a, b, _ in pairs for d in (a, b)} if pairs else None
+        cd = hardness.copy_distance(cell, copies, dm, sens)
+        if cd is None:
+            raise WhrError(f"{library.source_path(name)}: COPIES {copies}: no devices of two copies in the layout")
+        floor = getattr(mod, "COPY_MIN_UM", None)
+        cd["min_um"] = floor
+        cd["status"] = "ok" if floor is None or cd["um"] >= floor else "FAIL"
+        e["copies"] = cd
+    return e
+
+
+def table(rep: dict, every_pair: bool = False) -> str:
+    """Per cell: width, wells, the pairs (each with --all, else the count and any FAIL), the
+    smallest pair distance, the hardness targets pair by pair, the redundant copies."""
     lines = []
     for name, e in rep["cells"].items():
         head = f"{name}: {e['width_um']:.2f} um"
         if "nwell_islands" in e:
             head += f", nwell islands {e['nwell_islands']} (planned {e['planned_islands']}) {e['wells']}"
         lines.append(head)
-        for p in e.get("pairs", []):
-            lines.append(f"  {p['a']:>6s} {p['b']:<6s} {p['origin']:6s} {rep['template']} "
-                         f"{p['target_um']:6.3f} um  {e['source']} {p['source_um']:6.3f} um  {p['status']}")
+        ps = e.get("pairs", [])
+        for p in ps:
+            if every_pair or p["status"] != "ok":
+                lines.append(f"  {p['a']:>6s} {p['b']:<6s} {p['origin']:6s} {rep['template']} "
+                             f"{p['target_um']:6.3f} um  {e['source']} {p['source_um']:6.3f} um  {p['status']}")
+        if ps:
+            nfail = sum(p["status"] != "ok" for p in ps)
+            lines.append(f"  pairs: {len(ps)} ({nfail} closer than on {e['source']})")
+        if e.get("smallest"):
+            s = e["smallest"]
+            line = f"  smallest pair distance: {s['um']:.3f} um ({s['a']}, {s['b']})"
+            if s["shared"]:
+                line += f"; {s['shared']} pair(s) share a drain node"
+                if s["apart"]:
+                    line += f", closest on separate diffusions {s['apart']['um']:.3f} um ({s['apart']['a']}, {s['apart']['b']})"
+            lines.append(line)
+        for h in e.get("hard", []):
+            lines.append(f"  target {h['target']}: {h['a']:>4s},{h['b']:<4s} {h['um']:6.3f} um >= "
+                         f"{h['min_um']:6.3f} um ({h['rule']})  {h['status']}")
+        if e.get("copies"):
+            c = e["copies"]
+            floor = f" >= {c['min_um']:.3f} um" if c["min_um"] is not None else ""
+            lines.append(f"  redundant copies: closest {c['um']:.3f} um ({c['a']}, {c['b']}; "
+                         f"{c['devices']} sensitive devices){floor}  {c['status']}")
     for name, err in rep.get("errors", {}).items():
         lines.append(f"{name}: ERROR {err}")
     bad = [f"{rep['fail']} pairs closer"] if rep["fail"] else []
+    bad += [f"{rep['hard_fail']} below a hardness target"] if rep.get("hard_fail") else []
     bad += [f"{rep['well_fail']} cells with bridged wells"] if rep.get("well_fail") else []
     bad += [f"{len(rep['errors'])} cells not built"] if rep.get("errors") else []
     lines.append(f"AUDIT {rep['template']}: {'FAIL (' + ', '.join(bad) + ')' if bad else 'PASS'}")
     return "\n".join(lines)
 
 
-def audit_cli(template, pairs=False, wells=False, as_json=False):
+def audit_cli(template, pairs=False, wells=False, as_json=False, every_pair=False):
     if not pairs and not wells:
         pairs = wells = True
     rep = audit(template, pairs=pairs, wells=wells)
-    print(json.dumps(rep, indent=1) if as_json else table(rep))
-    if rep["fail"] or rep["errors"] or rep.get("well_fail"):
+    print(json.dumps(rep, indent=1) if as_json else table(rep, every_pair))
+    if rep["fail"] or rep["errors"] or rep.get("well_fail") or rep.get("hard_fail"):
         sys.exit(1)

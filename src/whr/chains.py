@@ -28,6 +28,10 @@ from .rules import rules
 # (t, name, rows, widths, default_w, gaps) -> (rows, widths, gaps) that may rewrite the
 # islands (re-folded fingers, compacted gaps) before they are placed.
 REWRITE = None
+# Hook for whr.library.placement: False = place the islands and stop (no gate contacts,
+# no routing, no pins): the device geometry whr.audit measures, for a placement that is
+# only audited (tests/cases/hardness/, the placement a cell had before).
+ROUTE = True
 
 
 @dataclass
@@ -205,9 +209,11 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         placed.append((rc, ns, ps))
     if len(rows) == 2:
         _vgnd_strap(c)
-    rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift))
+    rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift)) if ROUTE else None
     for k, rc in enumerate(row_cells):
         c.merge(rc, None if k == 0 else t.height)
+    if rt is None:
+        return c
     for net, direction in pins.items():
         c.pin(net, "li1", rt.li_of(net), direction=direction)
     return c

@@ -52,7 +52,7 @@ def cmd_sens(a):
 
 def cmd_audit(a):
     from .audit import audit_cli
-    audit_cli(a.template, pairs=a.pairs, wells=a.wells, as_json=a.json)
+    audit_cli(a.template, pairs=a.pairs, wells=a.wells, as_json=a.json, every_pair=a.all)
 
 
 def parser():
@@ -74,6 +74,7 @@ def parser():
     au = sub.add_parser("audit", help="sensitive-pair distances and nwell islands of a built library")
     au.add_argument("template"); au.add_argument("--pairs", action="store_true"); au.add_argument("--wells", action="store_true")
     au.add_argument("--json", action="store_true")
+    au.add_argument("--all", action="store_true", help="list every pair (default: the count, the smallest and any FAIL)")
     au.set_defaults(func=cmd_audit)
     b = sub.add_parser("build", help="generate GDS and .mag of cells into build/<template>/")
     b.add_argument("cells", nargs="*"); b.add_argument("--template", default="hd272")

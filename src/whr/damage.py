@@ -295,3 +295,31 @@ def dice_nodes(cell) -> list:
         if keep == nodes:
             return sorted(nodes)
         nodes = keep
+
+
+def move_island(cell, device: str, columns: int, suffix: str = "moved"):
+    """A copy with the diffusion chain that holds `device` (its diff, the gates and S/D
+    li1 strips over it, their labels) moved right by `columns` gate pitches (left if
+    negative): a sensitive device placed closer to (or farther from) its partner."""
+    from .audit import _components
+    c = renamed(cell, suffix)
+    dx = columns * c.template.site_width
+    labels = [lab for lab in c.labels if lab.layer == "poly" and lab.text == f"{device}^"]
+    if not labels:
+        raise ValueError(f"{cell.name}: no device {device}")
+    lab = labels[0]
+    chains = _components([r for r in c.rects if r.layer == "diff"])
+    chain = next(g for g in chains if any(d.x0 <= lab.x <= d.x1 and d.y0 <= lab.y <= d.y1 for d in g))
+    x0, x1 = min(d.x0 for d in chain), max(d.x1 for d in chain)
+    y0, y1 = min(d.y0 for d in chain), max(d.y1 for d in chain)
+    over = lambda r: r.x0 >= x0 and r.x1 <= x1 and r.y0 < y1 and r.y1 > y0
+    moved = set(id(d) for d in chain)
+    moved |= {id(r) for r in c.rects if r.layer in ("poly", "li1", "licon1") and over(r)}
+    for r in c.rects:
+        if id(r) in moved:
+            r.x0 += dx
+            r.x1 += dx
+    for lb in c.labels:
+        if lb.layer == "poly" and x0 <= lb.x <= x1 and y0 <= lb.y <= y1:
+            lb.x += dx
+    return c

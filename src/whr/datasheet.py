@@ -34,7 +34,10 @@ def kit_name(name: str) -> str:
 
 
 # ------------------------------------------------------------ picture --------
-def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path, pins: list):
+def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path, pins: list,
+               marks: list = ()):
+    """marks = [(x0, y0, x1, y1, text)] (um): a line between two devices' drains, labelled
+    (the sensitive pairs the placement keeps apart, whr.hardness)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -55,6 +58,11 @@ def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path,
         if (lb.layer, lb.texttype) in textld and lb.text in pins and lb.text not in ("VPB", "VNB"):
             ax.text(lb.origin[0], lb.origin[1], lb.text, fontsize=8, ha="center", va="center",
                     zorder=30, color="black", fontweight="bold")
+    for x0, y0, x1, y1, text in marks:
+        ax.plot([x0, x1], [y0, y1], color="#e6550d", linewidth=1.6, zorder=40, marker="o", markersize=5)
+        ax.text((x0 + x1) / 2, (y0 + y1) / 2, text, fontsize=7, ha="center", va="bottom", zorder=41,
+                color="#a63603", fontweight="bold",
+                bbox=dict(boxstyle="round,pad=0.1", facecolor="white", edgecolor="none", alpha=0.8))
     ax.set_xlim(-0.25, width_um + 0.25)
     ax.set_ylim(-0.3, height_um + 0.3)
     ax.set_aspect("equal")
@@ -148,6 +156,7 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
         L.append(f"Kit `sky130_fd_sc_{kit_lib}__{kn}`: {krow['width_um']:.2f} um wide, "
                  f"{ka:.4f} um2 (ours / kit = {w * h / ka:.3f}).")
     L += wells_md(info, cell)
+    L += hardness_md(info, cell)
     L += ["", "## Transistors", ""]
     nf = sum(d.nf for d in cell.devices)
     cdl = library.hand_devices(info.name)
@@ -254,6 +263,69 @@ def wells_md(info, cell) -> list:
     return L
 
 
+def _hardness(info, cell):
+    """whr.audit's hardness figures of a cell with a pairs file, HARD targets or COPIES."""
+    from .audit import hardness_report, load_pairs, pairs_path
+    p = pairs_path(info.name)
+    pairs = load_pairs(p, cell=info.name) if p.exists() else None
+    return hardness_report(info.name, cell, pairs)
+
+
+def hardness_md(info, cell) -> list:
+    """Hardness by layout (issue 18): the distances whr audit --pairs measures."""
+    e = _hardness(info, cell)
+    if not e:
+        return []
+    L = ["", "## Hardness by layout", "",
+         "Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each "
+         f"device between its gate edges), measured on this layout by `whr audit {cell.template.name} --pairs`."]
+    if e.get("smallest"):
+        s = e["smallest"]
+        txt = (f"Smallest distance of a sensitive pair of `tests/cases/{info.name}_pairs.yaml` (the strike "
+               f"sweep's pairs and triples): {s['um']:.3f} um ({s['a']}, {s['b']})")
+        if s["shared"]:
+            txt += f"; {s['shared']} pair(s) share a drain node (one diffusion, 0 apart)"
+            if s["apart"]:
+                txt += (f"; the closest pair on separate diffusions is {s['apart']['a']}, {s['apart']['b']}, "
+                        f"{s['apart']['um']:.3f} um")
+        L.append(txt + ".")
+    if e.get("hard"):
+        L += ["", "| target | pair | distance (um) | at least (um) | |", "|---|---|---|---|---|"]
+        for h in e["hard"]:
+            L.append(f"| {h['target']} | {h['a']}, {h['b']} | {h['um']:.3f} | {h['min_um']:.3f} ({h['rule']}) | "
+                     f"{h['status']} |")
+    if e.get("copies"):
+        c = e["copies"]
+        L += ["", f"Redundant copies: the closest two sensitive devices of different copies are "
+                  f"{c['a']} and {c['b']}, {c['um']:.3f} um apart ({c['devices']} sensitive devices)."]
+    L += ["", "The picture marks " + ("the first target's pairs" if e.get("hard") else
+                                      "the closest devices of two copies") + " (orange)."]
+    return L
+
+
+def hardness_marks(info, cell) -> list:
+    """[(x0, y0, x1, y1, text)] um: the first HARD target's pairs (the paper's pairs of
+    whr__hdlat_1, Table I of the DICE), else the closest devices of two copies."""
+    from .audit import drains
+    e = _hardness(info, cell)
+    if e.get("hard"):
+        first = e["hard"][0]["target"]
+        pairs = [(h["a"], h["b"], h["um"]) for h in e["hard"] if h["target"] == first]
+    elif e.get("copies"):
+        pairs = [(e["copies"]["a"], e["copies"]["b"], e["copies"]["um"])]
+    else:
+        return []
+    dm = drains(cell)
+    out = []
+    for a, b, um in pairs:
+        from .audit import rect_dist
+        ra, rb = min(((x, y) for x in dm[a] for y in dm[b]), key=lambda xy: rect_dist(*xy))
+        ca = ((ra[0] + ra[2]) / 2000, (ra[1] + ra[3]) / 2000)
+        cb = ((rb[0] + rb[2]) / 2000, (rb[1] + rb[3]) / 2000)
+        out.append((*ca, *cb, f"{a}-{b} {um:.2f}"))
+    return out
+
+
 def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: Path,
                      kit_lib: str, png: bool = True) -> list:
     gds = Path(gds)
@@ -276,7 +348,7 @@ def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: P
         if png:
             p = out_dir / f"{info.name}.png"
             render_png(glib[info.name], cell.width / 1000, cell_height(cell) / 1000, p,
-                       [x.name for x in cell.pins])
+                       [x.name for x in cell.pins], hardness_marks(info, cell))
             written.append(p)
         kn = kit_name(info.name)
         w, a = cell.width / 1000, cell.width * cell_height(cell) / 1e6

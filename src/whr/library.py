@@ -132,6 +132,17 @@ def build_native(name: str, template) -> Cell:
     return cell
 
 
+def placement(name: str, template) -> Cell:
+    """The cell's devices placed as its source places them, not routed (whr.chains.ROUTE):
+    enough for whr.audit's distances, in a fraction of the routing time.  Not cached."""
+    from . import chains
+    saved, chains.ROUTE = chains.ROUTE, False
+    try:
+        return build_native(name, template)
+    finally:
+        chains.ROUTE = saved
+
+
 def hand_devices(name: str) -> list:
     """[(name, d, g, s, b, model, w, l)] of the devices of the cell's hand CDL
     (cells/<cell>.cdl), name as written (XMN0)."""

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # issue 9: every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
-                "pair-constraint", "slit-bridge", "dice-cut", "finger")
+                "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "Liberty committed", "OpenSTA reads Liberty",
                   "kit abutment", "kit XOR")
