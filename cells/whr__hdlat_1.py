@@ -13,46 +13,62 @@ Tables IV and V can be stated):
   MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
 Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
 
-Placement, and why: a modular cell (groups DL, DICE, C; see whr.autoroute): the D latch
-at the left of row 0 above the C-element at the left of row 1, the DICE (columns A, B in
-row 0, C, D in row 1, with its write devices and D inverter) beside them, so every join
-(D, GATE, n1, n3, n5) is short.  Each module starts on the column parity it routes on
-(ALIGN: the router's two poly-contact levels alternate by column).  This gives up
-distance on the paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6), which
-join the C-element to the D latch: a row apart instead of the far corners (whr audit
---pairs reports the distances); the DICE pairs keep their columns apart as in whr__dice_1.
+Placement, and why (issue 18): the paper's point is the layout: its four sensitive pairs
+(N9,N5), (N9,P6), (P9,P5), (P9,N6) (our P9b: the C-element stack pfet on n5) join the
+C-element's n5 stack to the D latch's loop, and Fig. 3 puts them "as far apart as
+possible".  So the D latch fills the left of row 0 with its loop inverters (N5/P5, N6/P6)
+at the left edge, and the C-element the right of row 0 with its n5 stack (N9, P9b) at the
+right edge: the four pairs are 9.0-9.8 um apart on hd272, more than half the cell's
+diagonal (7.2 um).  Row 0 between them stays empty: the D latch's node n5 crosses there to
+the C-element (module joins on met2), the only net that must run the cell's length.
+The DICE fills row 1, under both.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2)
+each hold a Table I pair with each other one (see whr__dice_1), so they sit seven columns
+(3.2 um) apart, alternating odd (A, C) and even (B, D) columns, B A D C from the left; each
+pair of write gates sits beside the column whose nodes it writes (MT2/MT4 between B and A,
+MT1/MT3 between A and D), the D inverter at the left under the D latch's D input: every
+Table I pair is 3.16 um or more apart.  Of 30 column orders tried that meet the spacing,
+this is the one whose DICE routes as a one-row cell of its own (in the others the four
+storage nodes do not fit one row); so that it routes inside the cell too, the modules'
+wires are priced as in a flat cell (module_costs=None: met2 jumps as cheap as there).
+Other floorplans tried and not routed: the DICE split over both rows with the D latch and
+the C-element at opposite corners (n5 then has to cross the DICE's row-to-row wires).
+Each module starts on the column parity it routes on (ALIGN).  29 sites (13.34 um), one
+less than the previous placement (tests/cases/hardness/whr__hdlat_1_rowpaired.py).
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains
+from whr.hardness import DICE_TABLE_I, HALF_DIAGONAL
 
 KIND = "latch"
 FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
 KIT = "dlxtp_1"
-GAP = 1      # empty columns after each island: routing room
-ALIGN = {"DL": 1, "C": 0, "DICE": 0}   # first-column parity of each module
+ALIGN = {"DL": 0, "C": 1}   # first-column parity of each module
+# what the placement is for (whr audit --pairs checks it on every template)
+HARD = {"paper pairs (Fig. 3)": {"pairs": [("N5", "N9"), ("N9", "P6"), ("P9b", "P5"), ("P9b", "N6")],
+                                 "min": HALF_DIAGONAL},
+        "DICE Table I": {"pairs": DICE_TABLE_I, "min_um": 3.0}}
 
 ROW0 = [
-    Island(n="GN MNC:GATE VGND", p="GN MPC:GATE VPWR", group="DL"),                          # clock inverter
-    Island(n="D MT5N:GATE n5 MT6N:GN f6", p="D MT5P:GN n5 MT6P:GATE f6", group="DL"),        # D-latch gates
-    Island(n="f6 N6:n6 VGND N5:n5 n6", p="f6 P6:n6 VPWR P5:n5 n6", gap_after=GAP, group="DL"),  # D-latch loop
-    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", gap_after=1, group="DICE"),                # DICE column A
-    Island(n="DB MND:D VGND", p="DB MPD:D VPWR", gap_after=1, group="DICE"),                 # D inverter
-    Island(n="n1 MT1:GATE D MT3:GATE n3", gap_after=1, group="DICE"),                        # write n1, n3
-    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", group="DICE"),                             # DICE column B
+    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", group="DL"),               # D-latch loop, left edge
+    Island(n="f6 MT6N:GN n5 MT5N:GATE D", p="f6 MT6P:GATE n5 MT5P:GN D", group="DL"),        # D-latch gates
+    Island(n="VGND MNC:GATE GN", p="VPWR MPC:GATE GN", gap_after=4, group="DL"),             # clock inverter
+    Island(n="Q MNI:qn VGND N9b:n5 z N8b:n3 VGND N7b:n1 z NQ:Q qn",
+           p="Q MPI:qn VPWR P9:n5 w P8:n3 VPWR P7:n1 w PQ:Q qn", group="C"),                # Q = !qn, C-element feedback
+    Island(n="qn N9:n5 . N8:n3 . N7:n1 VGND", p="qn P9b:n5 . P8b:n3 . P7b:n1 w", group="C"),  # C-element stacks, right edge
 ]
 ROW1 = [
-    Island(n="VGND N7:n1 . N8:n3 . N9:n5 qn", p="w P7b:n1 . P8b:n3 . P9b:n5 qn", group="C"),  # C-element stacks
-    Island(n="qn NQ:Q z N7b:n1 VGND N8b:n3 z N9b:n5 VGND", p="qn PQ:Q w P7:n1 VPWR P8:n3 w P9:n5 VPWR",
-           group="C"),                                                                      # C-element feedback
-    Island(n="VGND MNI:qn Q", p="VPWR MPI:qn Q", gap_after=GAP, group="C"),                 # Q = !qn
-    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", gap_after=1, group="DICE"),                # DICE column C
-    Island(n="n2 MT2:GATE DB MT4:GATE n4", gap_after=1, group="DICE"),                       # write n2, n4
-    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", group="DICE"),                             # DICE column D
+    Island(n="DB MND:D VGND", p="DB MPD:D VPWR", group="DICE"),                              # D inverter
+    Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", group="DICE"),                              # DICE column B
+    Island(n="n2 MT2:GATE DB MT4:GATE n4", group="DICE"),                                    # write n2, n4
+    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", group="DICE"),                              # DICE column A
+    Island(n="n1 MT1:GATE D MT3:GATE n3", group="DICE"),                                     # write n1, n3
+    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", gap_after=4, group="DICE"),                 # DICE column D
+    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", group="DICE"),                              # DICE column C
 ]
 
 
 def build(t, name="whr__hdlat_1"):
     return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
                         default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1],
-                        wells={"align": ALIGN})
+                        wells={"align": ALIGN}, module_costs=None)

@@ -155,6 +155,7 @@ class Router:
         self.ychan = self.t.y_of(self.k1) + self.v2pad[1] + self.space[2] + self.w[2]
         self.channel = False
         self.modules = None         # [(name, {row: (x0, x1)})]: route module by module
+        self.module_costs = "local"  # step prices of a module's own wires (COSTS key; None: a flat cell's)
         self.regions = {}           # net -> {row: (x0, x1)}: where its wires may go
         self._reg = None
         self._mode = None           # None (flat cell), 'local' or 'join' (modular cell)
@@ -694,7 +695,7 @@ class Router:
 
     def _neighbours(self, u):
         layer, x, k = u
-        c, h = self.COSTS[self._mode], self.half
+        c, h = self.COSTS[self.module_costs if self._mode == "local" else self._mode], self.half
         if layer == 1:
             for dx in (-h, h):
                 if x + dx in self._x1set:
@@ -884,13 +885,19 @@ class Router:
 
 
 def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
-              modules: list | None = None) -> Router:
+              modules: list | None = None, module_costs: str = "local") -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
     (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
     multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later).
-    modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join."""
+    modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join.
+    module_costs: the step prices of the wires inside a module, "local" (met1 preferred,
+    met2 left to the joins) or None (a flat cell's: met2 jumps as cheap as in a flat
+    cell, for a module whose one row is too full for met1 alone: whr__hdlat_1's DICE)."""
+    if module_costs not in Router.COSTS:
+        raise WhrError(f"{cell.name}: module_costs {module_costs!r} is not one of {sorted(Router.COSTS, key=str)}")
     rt = Router(cell)
     rt.modules = modules
+    rt.module_costs = module_costs
     for row, (rc, ns, ps) in enumerate(rows or [(cell, nmos, pmos)]):
         for d in ns:
             rt.add_device(d, "nmos", row)

@@ -170,12 +170,13 @@ def _place_row(t, rc, islands, parsed, cols, widths, default_w):
 
 def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
                  gaps: list | None = None, cls: str = "CORE", rows: list | None = None,
-                 wells: dict | None = None) -> Cell:
+                 wells: dict | None = None, module_costs: str = "local") -> Cell:
     """Place the islands, tie rails, route; pins = {net: 'input'|'output'}.  rows = [row 0
     islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
     two sharing the VPWR rail; the two VGND rails are joined by a met2 strap).
     wells = {'align': True} starts each module on an odd column; {'slit': True} gives
-    each module its own nwell island and tap (one-row cells; see devices.slit_wells)."""
+    each module its own nwell island and tap (one-row cells; see devices.slit_wells).
+    module_costs: how a module's own wires are priced (whr.autoroute.autoroute)."""
     rows = rows or [islands]
     if REWRITE is not None:
         rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
@@ -209,7 +210,8 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         placed.append((rc, ns, ps))
     if len(rows) == 2:
         _vgnd_strap(c)
-    rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift)) if ROUTE else None
+    rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift),
+                   module_costs=module_costs) if ROUTE else None
     for k, rc in enumerate(row_cells):
         c.merge(rc, None if k == 0 else t.height)
     if rt is None:
