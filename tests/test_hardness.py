@@ -12,7 +12,7 @@ from conftest import ROOT, record_damage
 from whr import Template, hardness, library
 from whr.audit import audit, drains, pairs_path
 from whr.compact import compact, save
-from whr.damage import move_island
+from whr.damage import move_islands
 from whr.errors import WhrError
 
 PREVIOUS = ROOT / "tests" / "cases" / "hardness" / "whr__hdlat_1_rowpaired.py"
@@ -96,16 +96,17 @@ def test_previous_hdlat_placement_fails():
                                  f"{len(fails)} target pairs FAIL)")
 
 
-def _one_column_past(name, cell, a, b, target):
-    """Move a's diffusion toward b column by column; -> (columns, distance) of the first
-    move below target and the distance one column before it."""
+def _one_column_past(name, cell, a, b, target, devices):
+    """Move `devices` (a and what moves with it) toward b column by column; -> (columns,
+    moved copy, its row of the pair) of the first move below the target, and the pair's
+    row one column before it."""
     dm = drains(cell)
     xa = sum(r[0] + r[2] for r in dm[a]) / len(dm[a])
     xb = sum(r[0] + r[2] for r in dm[b]) / len(dm[b])
     step = 1 if xb > xa else -1
     before = None
     for k in range(0, 60):
-        moved = move_island(cell, a, step * k)
+        moved = move_islands(cell, devices, step * k)
         d = [r for r in _rows(name, moved) if {r["a"], r["b"]} == {a, b} and r["target"] == target][0]
         if d["status"] == "FAIL":
             return k, moved, d, before
@@ -117,18 +118,27 @@ def _one_column_past(name, cell, a, b, target):
                                               ("whr__hdlat_1", "dice")])
 def test_one_column_past_the_target_fails(hd272, name, target_kind):
     """Just past the limit, each side: the pair with the least margin, its device moved one
-    column at a time toward its partner; the first column below the target FAILs (and the
-    audit of that copy exits 1 through its count), the column before it holds."""
+    column at a time toward its partner (for the paper's pairs the whole D latch, which has
+    the free middle of row 0 to move into; for a DICE pair its column); the first column
+    below the target FAILs (and the audit of that copy counts it), the column before holds."""
     cell = library.build(name, hd272)
     rows = _rows(name, cell)
     rows = [r for r in rows if (r["rule"] == hardness.HALF_DIAGONAL) == (target_kind == "paper")]
     worst = min(rows, key=lambda r: r["um"] - r["min_um"])
-    k, moved, bad, before = _one_column_past(name, cell, worst["a"], worst["b"], worst["target"])
+    a, b = worst["a"], worst["b"]
+    groups = hardness.device_groups(cell)
+    if target_kind == "paper":
+        if groups[a] != "DL":
+            a, b = b, a
+        devices = sorted(d for d, g in groups.items() if g == "DL")
+    else:
+        devices = [a]
+    k, moved, bad, before = _one_column_past(name, cell, a, b, worst["target"], devices)
     assert k >= 1 and bad["um"] < bad["min_um"]
     assert before["status"] == "ok" and before["um"] >= before["min_um"]
     rep = audit("hd272", pairs=True, wells=False, names=[name], models={name: moved})
-    assert rep["hard_fail"] >= 1
-    record_damage("pair-target", f"whr audit --pairs ({name} {worst['a']},{worst['b']} moved {k} column(s): "
+    assert rep["cells"][name]["hard"] and rep["hard_fail"] >= 1
+    record_damage("pair-target", f"whr audit --pairs ({name} {a},{b} moved {k} column(s): "
                                  f"{bad['um']:.3f} < {bad['min_um']:.3f} um)")
 
 

@@ -297,29 +297,40 @@ def dice_nodes(cell) -> list:
         nodes = keep
 
 
-def move_island(cell, device: str, columns: int, suffix: str = "moved"):
-    """A copy with the diffusion chain that holds `device` (its diff, the gates and S/D
-    li1 strips over it, their labels) moved right by `columns` gate pitches (left if
-    negative): a sensitive device placed closer to (or farther from) its partner."""
+def move_islands(cell, devices, columns: int, suffix: str = "moved"):
+    """A copy with the diffusion chains that hold `devices` (their diff, the gates and S/D
+    li1 strips over them, their labels) moved right by `columns` gate pitches (left if
+    negative): sensitive devices placed closer to (or farther from) their partners.  A
+    placement copy for whr.audit's distances, never signed off; a move that lands a chain
+    on another device's diffusion is refused (ValueError)."""
     from .audit import _components
     c = renamed(cell, suffix)
     dx = columns * c.template.site_width
-    labels = [lab for lab in c.labels if lab.layer == "poly" and lab.text == f"{device}^"]
-    if not labels:
-        raise ValueError(f"{cell.name}: no device {device}")
-    lab = labels[0]
     chains = _components([r for r in c.rects if r.layer == "diff"])
-    chain = next(g for g in chains if any(d.x0 <= lab.x <= d.x1 and d.y0 <= lab.y <= d.y1 for d in g))
-    x0, x1 = min(d.x0 for d in chain), max(d.x1 for d in chain)
-    y0, y1 = min(d.y0 for d in chain), max(d.y1 for d in chain)
-    over = lambda r: r.x0 >= x0 and r.x1 <= x1 and r.y0 < y1 and r.y1 > y0
-    moved = set(id(d) for d in chain)
-    moved |= {id(r) for r in c.rects if r.layer in ("poly", "li1", "licon1") and over(r)}
+    box = lambda g: (min(d.x0 for d in g), min(d.y0 for d in g), max(d.x1 for d in g), max(d.y1 for d in g))
+    picked = []
+    for dev in devices:
+        lab = next((lb for lb in c.labels if lb.layer == "poly" and lb.text == f"{dev}^"), None)
+        if lab is None:
+            raise ValueError(f"{cell.name}: no device {dev}")
+        g = next(g for g in chains if any(d.x0 <= lab.x <= d.x1 and d.y0 <= lab.y <= d.y1 for d in g))
+        if all(g is not p for p in picked):
+            picked.append(g)
+    boxes = [box(g) for g in picked]
+    for g in chains:
+        if any(g is p for p in picked):
+            continue
+        gx0, gy0, gx1, gy1 = box(g)
+        if any(gx0 < x1 + dx and gx1 > x0 + dx and gy0 < y1 and gy1 > y0 for x0, y0, x1, y1 in boxes):
+            raise ValueError(f"{cell.name}: moving {', '.join(devices)} by {columns} column(s) lands on another device")
+    over = lambda r, b: r.x0 >= b[0] and r.x1 <= b[2] and r.y0 < b[3] and r.y1 > b[1]
+    moved = {id(d) for g in picked for d in g}
+    moved |= {id(r) for r in c.rects if r.layer in ("poly", "li1", "licon1") and any(over(r, b) for b in boxes)}
     for r in c.rects:
         if id(r) in moved:
             r.x0 += dx
             r.x1 += dx
     for lb in c.labels:
-        if lb.layer == "poly" and x0 <= lb.x <= x1 and y0 <= lb.y <= y1:
+        if lb.layer == "poly" and any(b[0] <= lb.x <= b[2] and b[1] <= lb.y <= b[3] for b in boxes):
             lb.x += dx
     return c
