@@ -58,9 +58,10 @@ def render_png(gcell: gdstk.Cell, width_um: float, height_um: float, path: Path,
         if (lb.layer, lb.texttype) in textld and lb.text in pins and lb.text not in ("VPB", "VNB"):
             ax.text(lb.origin[0], lb.origin[1], lb.text, fontsize=8, ha="center", va="center",
                     zorder=30, color="black", fontweight="bold")
-    for x0, y0, x1, y1, text in marks:
+    for i, (x0, y0, x1, y1, text) in enumerate(marks):
         ax.plot([x0, x1], [y0, y1], color="#e6550d", linewidth=1.6, zorder=40, marker="o", markersize=5)
-        ax.text((x0 + x1) / 2, (y0 + y1) / 2, text, fontsize=7, ha="center", va="bottom", zorder=41,
+        f = 0.3 + 0.4 * (i % 2)          # labels of crossing lines at different points
+        ax.text(x0 + (x1 - x0) * f, y0 + (y1 - y0) * f, text, fontsize=7, ha="center", va="bottom", zorder=41,
                 color="#a63603", fontweight="bold",
                 bbox=dict(boxstyle="round,pad=0.1", facecolor="white", edgecolor="none", alpha=0.8))
     ax.set_xlim(-0.25, width_um + 0.25)
@@ -298,7 +299,7 @@ def hardness_md(info, cell) -> list:
         c = e["copies"]
         L += ["", f"Redundant copies: the closest two sensitive devices of different copies are "
                   f"{c['a']} and {c['b']}, {c['um']:.3f} um apart ({c['devices']} sensitive devices)."]
-    L += ["", "The picture marks " + ("the first target's pairs" if e.get("hard") else
+    L += ["", "The picture marks " + (f"the pairs of the target {e['hard'][0]['target']}" if e.get("hard") else
                                       "the closest devices of two copies") + " (orange)."]
     return L
 

@@ -66,7 +66,7 @@ def check_targets(cell, hard: dict, drain_map: dict) -> list:
         for a, b in t["pairs"]:
             d = pair_distance(drain_map, a, b)
             rows.append({"target": title, "a": a, "b": b, "um": _um(d), "min_um": _um(need),
-                         "rule": t.get("min", f"{t.get('min_um')} um"),
+                         "rule": t.get("min", "fixed"),
                          "status": "ok" if round(d) >= round(need) else "FAIL"})
     return rows
 

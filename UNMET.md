@@ -2,7 +2,7 @@
 
 The one list of every figure the project has set itself and does not meet yet.  `.ci/run`
 prints it.  No release is cut while this table holds a row.  The "measured now" column was
-read from the committed views at 7e2a064 (`lib/<t>/datasheets/`, `lib/hs333/area.md`,
+read from the committed views (hdlat and dice rows after issue 18's re-placement) (`lib/<t>/datasheets/`, `lib/hs333/area.md`,
 `lib/<t>/*.lib`); recomputing it in CI from the run's own outputs, and failing when a row is
 met but still listed, is issue 19.
 
@@ -14,8 +14,8 @@ met but still listed, is issue 19.
 | whr__inv_4 area / kit inv_4 | <= 1.0 | hd272 1.20 (2.76 / 2.30 um), hs333 1.20 | same |
 | whr__xor2_1 area / kit xor2_1 | <= 1.0 | hd272 1.29 (4.14 / 3.22 um), hs333 1.125 | same |
 | whr__maj3_1 area / kit maj3_1 | <= 1.0 | hd272 1.125 (4.14 / 3.68 um), hs333 1.125 | same |
-| whr__hdlat_1 area / kit dlxtp_1 | <= 2.0 | hd272 5.00 (75.07 / 15.01 um2), hs333 3.75 | same |
-| whr__hdlat_1 D->Q / kit dlxtp_1 D->Q, tt_025C_1v80, 0.05 ns / 5 fF, worse edge | <= 1.3 | hd272 2.94 (fall 0.6893 / 0.2346 ns; rise 2.01), hs333 3.14 (fall 0.6141 / 0.1953; rise 2.81) | `python -m whr.views <t>` (datasheet timing table) |
+| whr__hdlat_1 area / kit dlxtp_1 | <= 2.0 | hd272 4.83 (72.57 / 15.01 um2), hs333 3.63 (92.71 / 25.57) | same |
+| whr__hdlat_1 D->Q / kit dlxtp_1 D->Q, tt_025C_1v80, 0.05 ns / 5 fF, worse edge | <= 1.3 | hd272 2.88 (fall 0.6757 / 0.2346 ns; rise 1.94), hs333 2.88 (fall 0.5617 / 0.1953; rise 2.56) | `python -m whr.views <t>` (datasheet timing table) |
 | whr__mbl4_shared area / 4 x whr__dlat_1 | <= 0.9 | 1.25 on both (hd272 87.58 / 70.07 um2) | `python -m whr.area hs333`; datasheets |
-| `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 5.6 %, dmr 4.0 %, tmr 0 %, hdlat 0 % | `python -m whr.area hs333` (compaction gain column) |
+| `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 4.0 %, tmr 0 %, hdlat 0 % (dice and hdlat are placed for their pairs since issue 18: no slack left) | `python -m whr.area hs333` (compaction gain column) |
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |

@@ -17,7 +17,7 @@ Written by `python -m whr.views hd272`.
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.46 | 1.2512 | fill_1 | 0.46 | 1.2512 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.92 | 2.5024 | fill_2 | 0.92 | 2.5024 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.84 | 5.0048 | fill_4 | 1.84 | 5.0048 | 1.000 |
-| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.80 | 75.0720 | dlxtp_1 | 5.52 | 15.0144 | 5.000 |
+| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.34 | 72.5696 | dlxtp_1 | 5.52 | 15.0144 | 4.833 |
 | [whr__inv_1](datasheets/whr__inv_1.md) | 1.38 | 3.7536 | inv_1 | 1.38 | 3.7536 | 1.000 |
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.76 | 7.5072 | inv_4 | 2.30 | 6.2560 | 1.200 |
 | [whr__maj3_1](datasheets/whr__maj3_1.md) | 4.14 | 11.2608 | maj3_1 | 3.68 | 10.0096 | 1.125 |

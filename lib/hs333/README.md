@@ -17,7 +17,7 @@ Written by `python -m whr.views hs333`.
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.48 | 1.5984 | fill_1 | 0.48 | 1.5984 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.96 | 3.1968 | fill_2 | 0.96 | 3.1968 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.92 | 6.3936 | fill_4 | 1.92 | 6.3936 | 1.000 |
-| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 14.40 | 95.9040 | dlxtp_1 | 7.68 | 25.5744 | 3.750 |
+| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.92 | 92.7072 | dlxtp_1 | 7.68 | 25.5744 | 3.625 |
 | [whr__inv_1](datasheets/whr__inv_1.md) | 1.44 | 4.7952 | inv_1 | 1.44 | 4.7952 | 1.000 |
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.88 | 9.5904 | inv_4 | 2.40 | 7.9920 | 1.200 |
 | [whr__maj3_1](datasheets/whr__maj3_1.md) | 4.32 | 14.3856 | maj3_1 | 3.84 | 12.7872 | 1.125 |

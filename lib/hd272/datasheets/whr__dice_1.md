@@ -24,6 +24,28 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 8.28 um x 5.44 um = **45.0432 um2** (18 sites).
 Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 3.000).
 
+## Hardness by layout
+
+Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hd272 --pairs`.
+Smallest distance of a sensitive pair of `tests/cases/whr__dice_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MPD, P4, 0.778 um.
+
+| target | pair | distance (um) | at least (um) | |
+|---|---|---|---|---|
+| DICE Table I | P1, P3 | 4.300 | 3.000 (fixed) | ok |
+| DICE Table I | N2, N4 | 4.290 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N2 | 3.048 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N4 | 3.041 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N2 | 3.048 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N4 | 6.980 | 3.000 (fixed) | ok |
+| DICE Table I | P2, P4 | 4.290 | 3.000 (fixed) | ok |
+| DICE Table I | N1, N3 | 4.300 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N1 | 6.980 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N3 | 3.041 | 3.000 (fixed) | ok |
+| DICE Table I | P4, N1 | 3.048 | 3.000 (fixed) | ok |
+| DICE Table I | P4, N3 | 3.048 | 3.000 (fixed) | ok |
+
+The picture marks the pairs of the target DICE Table I (orange).
+
 ## Transistors
 
 Built model: 16 device(s), 16 finger(s); hand CDL: 16 transistor(s); kit dlxtp_1: 18.
@@ -34,16 +56,16 @@ Built model (layout):
 |---|---|---|---|---|---|---|
 | N1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | P3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MND | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MPD | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MT1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MT3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MND | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MPD | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | N3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | P1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MT2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MT4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MNQ | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MPQ | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | N4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
@@ -82,12 +104,17 @@ Hand schematic (`cells/whr__dice_1.cdl`):
 > pull-ups are then cut by the other pair; Q = !n2 (= D).
 > Hold state 0101 (n1..n4) leaves P1, P3, N2, N4 off; 1010 leaves P2, P4, N1, N3 off.
 >
-> Placement, and why: a shared gate net forces N1/P3 (gate n2), N2/P4 (n3), N3/P1 (n4)
-> and N4/P2 (n1) into one column each.  Every pair of these four columns holds a
-> sensitive pair of Table I (A-B: P3,N2 / N1,P4; A-C: N1,N3 / P3,P1; A-D: N1,P2 / P3,N4;
-> B-C: N2,P1 / P4,N3; B-D: N2,N4 / P4,P2; C-D: N3,P2 / P1,N4), so the four columns sit at
-> the four corners of the cell: A and B at the two ends of row 0, C and D at the two ends
-> of row 1, with the write gates and inverters between them.
+> Placement, and why (issue 18): a shared gate net forces N1/P3 (gate n2), N2/P4 (n3),
+> N3/P1 (n4) and N4/P2 (n1) into one column each (A, B, C, D), and every two of these
+> columns hold a sensitive pair of Table I, so each must sit 3.0 um (drain to drain) from
+> the three others.  Two columns stacked across the shared VPWR rail are only 0.47 um
+> apart (their pfets face each other), so no two sit above one another: the four columns
+> alternate between the rows along the cell, A (row 0), B (row 1), C (row 0), D (row 1),
+> five columns (2.3 um) apart, which puts a row-0 and a row-1 column 3.04 um apart
+> (2.0 um across, 2.3 um from the row-0 pfet to the row-1 nfet), and two columns of one row
+> (A, C and B, D: pairs of one kind, N1,N3 and P2,P4) ten columns apart.  D's diffusion is
+> mirrored so that its drains face the cell edge.  The write gates, the D inverter and the
+> output fill the columns between; the width is the 18 sites of the previous placement.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt), L 0.15.
 
 ## Layout
@@ -100,8 +127,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3416 | 0.2564 | 0.1265 | 0.0729 | 53.892 |
+| D->Q | whr | 0.3556 | 0.2605 | 0.1358 | 0.0751 | 56.340 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.3163 | 0.2331 | 0.1265 | 0.0729 | 47.065 |
+| GATE->Q | whr | 0.3237 | 0.2314 | 0.1358 | 0.0751 | 47.905 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

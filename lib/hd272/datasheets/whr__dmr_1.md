@@ -24,6 +24,15 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 11.50 um x 5.44 um = **62.5600 um2** (25 sites).
 Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 4.167).
 
+## Hardness by layout
+
+Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hd272 --pairs`.
+Smallest distance of a sensitive pair of `tests/cases/whr__dmr_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MF1N, MT1N); 4 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MP1a, PQ, 0.496 um.
+
+Redundant copies: the closest two sensitive devices of different copies are MC2N and MN1a, 1.090 um apart (18 sensitive devices).
+
+The picture marks the closest devices of two copies (orange).
+
 ## Transistors
 
 Built model: 32 device(s), 32 finger(s); hand CDL: 32 transistor(s); kit dlxtp_1: 18.
@@ -116,7 +125,10 @@ Hand schematic (`cells/whr__dmr_1.cdl`):
 > wires stay inside its own columns; only D, GATE, m1 and m2 join modules).  Every pair
 > with one device in each latch is a candidate sensitive pair, so the two latches fill
 > row 0 side by side (a cross-latch pair is at least a latch width apart) and the
-> C-element sits in row 1 under them.
+> C-element sits in row 1 under them.  The closest devices of the two copies (whr audit
+> --pairs) are then latch 2's clock inverter and latch 1's loop inverter, one island gap
+> apart (1.09 um on hd272); row 0 has no spare column to widen it, and mirroring a latch only
+> puts another island pair at that gap, so it stays at no area cost.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout

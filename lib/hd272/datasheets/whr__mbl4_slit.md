@@ -40,6 +40,14 @@ Area overhead against `whr__mbl4_shared` (same circuit, one nwell) on hd272: 102
 
 What the slit isolates in SKY130: each bit's pfets sit in an nwell island of their own (tied by the island's own tap), so charge collected by one island's junctions, and the island's potential bump, stay out of the neighbours' nwell (the paper's Pwell-slit role). What it cannot isolate: the nfets of all bits share the p-type substrate (there is no pwell layer to cut; only a deep nwell (dnwell) around each bit would give separate p-wells, at a large area cost), so a strike in the p-region can still reach neighbouring bits' n-diffusions by diffusion and a substrate potential rise; the p+ tap in every slit region only shortens that path.
 
+## Hardness by layout
+
+Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hd272 --pairs`.
+
+Redundant copies: the closest two sensitive devices of different copies are MC1N and MN0a, 3.390 um apart (48 sensitive devices).
+
+The picture marks the closest devices of two copies (orange).
+
 ## Transistors
 
 Built model: 52 device(s), 52 finger(s); hand CDL: 52 transistor(s); kit dlxtp_1: 18.

@@ -21,8 +21,34 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-14.40 um x 6.66 um = **95.9040 um2** (30 sites).
-Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.750).
+13.92 um x 6.66 um = **92.7072 um2** (29 sites).
+Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.625).
+
+## Hardness by layout
+
+Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
+Smallest distance of a sensitive pair of `tests/cases/whr__hdlat_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 4 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MPD, P5, 0.500 um.
+
+| target | pair | distance (um) | at least (um) | |
+|---|---|---|---|---|
+| paper pairs (Fig. 3) | N5, N9 | 10.250 | 7.716 (half diagonal) | ok |
+| paper pairs (Fig. 3) | N9, P6 | 9.484 | 7.716 (half diagonal) | ok |
+| paper pairs (Fig. 3) | P9b, P5 | 10.250 | 7.716 (half diagonal) | ok |
+| paper pairs (Fig. 3) | P9b, N6 | 9.484 | 7.716 (half diagonal) | ok |
+| DICE Table I | P1, P3 | 6.410 | 3.000 (fixed) | ok |
+| DICE Table I | N2, N4 | 6.410 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N2 | 9.936 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N4 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N2 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N4 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P2, P4 | 6.410 | 3.000 (fixed) | ok |
+| DICE Table I | N1, N3 | 6.410 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N1 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N3 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P4, N1 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P4, N3 | 9.936 | 3.000 (fixed) | ok |
+
+The picture marks the pairs of the target paper pairs (Fig. 3) (orange).
 
 ## Transistors
 
@@ -32,46 +58,46 @@ Built model (layout):
 
 | name | kind | model | W per finger (um) | L (um) | nf | W total (um) |
 |---|---|---|---|---|---|---|
+| N5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N6 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P5 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| P6 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT6N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT5N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT6P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT5P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | MNC | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MPC | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| MT5N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MT6N | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MT5P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| MT6P | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| N6 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P6 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| P5 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| N1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P3 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MNI | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N9b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N8b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N7b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| NQ | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MPI | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| P9 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| P8 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| P7 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| PQ | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| N9 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N8 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N7 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P9b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| P8b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| P7b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | MND | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MPD | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| MT1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MT3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | N2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | P4 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| N7 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N8 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N9 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P7b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| P8b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| P9b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| NQ | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N7b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N8b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N9b | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| PQ | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| P7 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| P8 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| P9 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| MNI | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MPI | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| N3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P1 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | MT2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MT4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P3 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | N4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | P2 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| N3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P1 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 
 Hand schematic (`cells/whr__hdlat_1.cdl`):
 
@@ -135,14 +161,27 @@ Hand schematic (`cells/whr__hdlat_1.cdl`):
 >   MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
 > Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
 >
-> Placement, and why: a modular cell (groups DL, DICE, C; see whr.autoroute): the D latch
-> at the left of row 0 above the C-element at the left of row 1, the DICE (columns A, B in
-> row 0, C, D in row 1, with its write devices and D inverter) beside them, so every join
-> (D, GATE, n1, n3, n5) is short.  Each module starts on the column parity it routes on
-> (ALIGN: the router's two poly-contact levels alternate by column).  This gives up
-> distance on the paper's sensitive pairs (N9, N5), (N9, P6), (P9, P5), (P9, N6), which
-> join the C-element to the D latch: a row apart instead of the far corners (whr audit
-> --pairs reports the distances); the DICE pairs keep their columns apart as in whr__dice_1.
+> Placement, and why (issue 18): the paper's point is the layout: its four sensitive pairs
+> (N9,N5), (N9,P6), (P9,P5), (P9,N6) (our P9b: the C-element stack pfet on n5) join the
+> C-element's n5 stack to the D latch's loop, and Fig. 3 puts them "as far apart as
+> possible".  So the D latch fills the left of row 0 with its loop inverters (N5/P5, N6/P6)
+> at the left edge, and the C-element the right of row 0 with its n5 stack (N9, P9b) at the
+> right edge: the four pairs are 9.0-9.8 um apart on hd272, more than half the cell's
+> diagonal (7.2 um).  Row 0 between them stays empty: the D latch's node n5 crosses there to
+> the C-element (module joins on met2), the only net that must run the cell's length.
+> The DICE fills row 1, under both.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2)
+> each hold a Table I pair with each other one (see whr__dice_1), so they sit seven columns
+> (3.2 um) apart, alternating odd (A, C) and even (B, D) columns, B A D C from the left; each
+> pair of write gates sits beside the column whose nodes it writes (MT2/MT4 between B and A,
+> MT1/MT3 between A and D), the D inverter at the left under the D latch's D input: every
+> Table I pair is 3.16 um or more apart.  Of 30 column orders tried that meet the spacing,
+> this is the one whose DICE routes as a one-row cell of its own (in the others the four
+> storage nodes do not fit one row); so that it routes inside the cell too, the modules'
+> wires are priced as in a flat cell (module_costs=None: met2 jumps as cheap as there).
+> Other floorplans tried and not routed: the DICE split over both rows with the D latch and
+> the C-element at opposite corners (n5 then has to cross the DICE's row-to-row wires).
+> Each module starts on the column parity it routes on (ALIGN).  29 sites (13.34 um), one
+> less than the previous placement (tests/cases/hardness/whr__hdlat_1_rowpaired.py).
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
@@ -155,8 +194,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.6705 | 0.6141 | 0.1441 | 0.1272 | 107.709 |
+| D->Q | whr | 0.6100 | 0.5617 | 0.1389 | 0.1173 | 97.500 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.6396 | 0.6029 | 0.1441 | 0.1271 | 99.082 |
+| GATE->Q | whr | 0.5932 | 0.5539 | 0.1390 | 0.1173 | 92.195 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

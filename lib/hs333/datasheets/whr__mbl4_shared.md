@@ -35,6 +35,14 @@ Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 4.375).
 
 1 nwell island(s) (measured on the layout), 1 tap column(s) of the cell's own (n+ tap to VPWR in the nwell, p+ tap to VGND); the cell ties its own wells, so it has no VPB/VNB pins.
 
+## Hardness by layout
+
+Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
+
+Redundant copies: the closest two sensitive devices of different copies are MC1N and MN0a, 1.630 um apart (48 sensitive devices).
+
+The picture marks the closest devices of two copies (orange).
+
 ## Transistors
 
 Built model: 52 device(s), 52 finger(s); hand CDL: 52 transistor(s); kit dlxtp_1: 18.
@@ -168,7 +176,10 @@ Hand schematic (`cells/whr__mbl4_shared.cdl`):
 > column of its own, between bits 1 and 2, and so ties its own wells (no VPB/VNB pins).
 > whr__mbl4_slit is the same circuit with a well slit between bits and a tap in each well.
 > Placement: clock buffer | bit 0 | bit 1 | bit 2 | bit 3, each bit a module (routed inside
-> its own columns, joined on G by met2) starting on an even column (ALIGN).
+> its own columns, joined on G by met2) starting on an even column (ALIGN).  Neighbouring
+> bits are one island gap apart (whr audit --pairs: bit 1's clock inverter to bit 0's loop
+> inverter, 1.55 um on hd272); the gap is the routing room of the joins, so widening it
+> costs area (the slit variant gives 3.39 um for +17 % area).
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout

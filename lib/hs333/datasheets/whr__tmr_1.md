@@ -24,6 +24,15 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 12.00 um x 6.66 um = **79.9200 um2** (25 sites).
 Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.125).
 
+## Hardness by layout
+
+Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
+Smallest distance of a sensitive pair of `tests/cases/whr__tmr_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MF1N, MT1N); 6 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MF1P, MF3P, 0.470 um.
+
+Redundant copies: the closest two sensitive devices of different copies are MF1P and MF3P, 0.470 um apart (27 sensitive devices).
+
+The picture marks the closest devices of two copies (orange).
+
 ## Transistors
 
 Built model: 44 device(s), 44 finger(s); hand CDL: 44 transistor(s); kit dlxtp_1: 18.
@@ -139,8 +148,11 @@ Hand schematic (`cells/whr__tmr_1.cdl`):
 > Placement, and why: the cell is routed as four modules (group L1, L2, L3, V: each
 > latch's wires stay inside its own columns; only D, GATE and mb1..mb3 join modules).
 > Latches 1 and 2 fill row 0 left to right, latch 3 the left of row 1 and the voter its
-> right: a cross-latch pair is at least one latch width apart, and latches 1 and 3, which
-> share columns, are a row apart.
+> right: a pair across latches 1 and 2 is at least one island gap apart, but latch 3 sits
+> under latch 1, and the pfets of the two rows face each other across the shared VPWR rail:
+> the closest devices of two copies (whr audit --pairs: MF1P, MF3P) are 0.47 um apart.
+> Raising that costs area (row 0 is full, so latch 3 lies under latch 1 or 2 wherever it
+> goes in row 1; only a wider cell or a third row takes it out from under them).
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
