@@ -35,6 +35,19 @@ def die_with_parent(sig: int = signal.SIGTERM) -> None:
         os.kill(os.getpid(), sig)
 
 
+ADDR_NO_RANDOMIZE = 0x0040000      # personality(2) flag: the layout `setarch -R` gives
+
+
+def fixed_addresses() -> None:
+    """preexec_fn: run the child at the same addresses every time (no ASLR for it, as
+    `setarch -R`).  Magic keys some hash tables by address, so the order in which its
+    extraction sums a node's capacitances, and with it the last digit of a sum, otherwise
+    changes from run to run (whr__hdlat_1: 0.06226f or 0.06227f)."""
+    cur = _libc.personality(0xffffffff)
+    if cur == -1 or _libc.personality(cur | ADDR_NO_RANDOMIZE) == -1:
+        raise OSError(ctypes.get_errno(), "personality(ADDR_NO_RANDOMIZE) failed")
+
+
 def _worker_init() -> None:
     die_with_parent()
     # a forked worker inherits its parent's handlers: SIGTERM ends it as by default

@@ -62,16 +62,21 @@ def need(tool: str) -> str:
     return path
 
 
-def run(cmd: list, cwd, log: Path) -> str:
+def run(cmd: list, cwd, log: Path, fixed: bool = False) -> str:
     """Run cmd in cwd, save stdout+stderr to log, raise WhrError on a non-zero exit.
     No wall-clock limit (a slow machine must not change a result); the tool ends with
-    this process (PR_SET_PDEATHSIG)."""
-    from .procs import die_with_parent
+    this process (PR_SET_PDEATHSIG); fixed: at the same addresses every run (procs.fixed_addresses)."""
+    from .procs import die_with_parent, fixed_addresses
     need(cmd[0])
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
+
+    def pre():
+        die_with_parent()
+        if fixed:
+            fixed_addresses()
     p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, preexec_fn=die_with_parent)
+                       text=True, preexec_fn=pre)
     log.write_text(p.stdout)
     if p.returncode != 0:
         raise WhrError(f"{cmd[0]}: exit code {p.returncode} (log {log})")
@@ -87,4 +92,4 @@ def magicrc() -> Path:
 
 
 def magic(script: Path, cwd, log: Path, env_extra: dict | None = None) -> str:
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd, log)
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd, log, fixed=True)

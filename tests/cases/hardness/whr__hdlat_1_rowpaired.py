@@ -1,3 +1,8 @@
+# The placement cells/whr__hdlat_1.py had before issue 18 (main at 59bab00), kept unchanged as
+# a must-fail case of `whr audit --pairs`: its paper pairs are 2.05-4.59 um apart (the D latch
+# a row above the C-element) and its DICE's P1,P3 / P2,P4 0.47 um (columns stacked across
+# VPWR).  tests/test_hardness.py places it (whr.library.placement: no routing) and audits it
+# against the targets the current source states.
 """whr__hdlat_1: the hardened latch of Xu Hui and Zeng Yun (a normal D latch and a DICE
 latch voted by a 3-input Muller C-element), D, GATE -> Q.  40 transistors, double height.
 

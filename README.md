@@ -26,7 +26,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
@@ -41,7 +41,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     whr retarget cells/whr__xor2_1.py --from hd272 --to hs333   # .mag + GDS into build/hs333/retarget/<cell>/
     python -m whr.signoff hs333               # the whole library, retargeted, signed off on hs333
     whr compact hs333/whr__dice_1 --keep tests/cases/whr__dice_1_pairs.yaml
-    whr audit hs333 --pairs --wells [--json]  # pair distances hs333 vs hd272, nwell islands
+    whr audit hs333 --pairs --wells [--json] [--all]  # pair distances hs333 vs hd272, hardness targets, nwell islands
     make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
     python -m whr.area hs333                  # lib/hs333/area.md (area vs hd272 and kit hs, compaction gain)
@@ -96,7 +96,10 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   negotiated PathFinder-style; where that does not converge (a C-element or a D-latch
   module: whr__hdlat_1), greedy rip-up routes each module as a flat cell of its own, from
   shuffled net orders, and then the joins over the pieces (a piece ripped from under its
-  join takes the join along).  whr__hdlat_1 takes ~5 CPU-minutes to route on hd272 (the
+  join takes the join along).  A source may price its modules' own wires as a flat
+  cell's (`build_chains(..., module_costs=None)`: met2 jumps as cheap as met1 turns), for a
+  module whose one row is too full for met1 alone (whr__hdlat_1's one-row DICE); every other
+  cell keeps the `local` prices.  whr__hdlat_1 takes ~3 CPU-minutes to route on hd272 (the
   model is cached under build/<t>/models/).  Because that channel lies over the rail,
   a PDN via stack there would short it: `block/flow.py` places such cells FIRM between
   the VDD met4 straps before the power grid is built.
@@ -167,8 +170,8 @@ each pair of `tests/cases/<cell>_pairs.yaml` (pairs and the pairs of each triple
 closest distance between the two devices' drain diffusions (the diffusion of their non-rail
 S/D columns between the gate edges) on the target and on the source model, FAIL where the
 target is closer (exit 1), and counts nwell islands (connected nwell rectangles).
-Must-fail: the DICE compacted without its pair edges is 4 sites narrower than with them and
-the audit FAILs 8 of its 12 Table I pairs (`tests/test_compact.py`).
+Must-fail: the DICE compacted without its pair edges is 3 sites narrower than with them
+(14 against 17) and the audit FAILs 6 of its 12 Table I pairs (`tests/test_compact.py`).
 
 Must-fail, a finger lost in re-folding (`tests/test_damage.py -k finger`): every hs333 cell
 with a device of more than one finger whose total W also folds into one more equal finger
@@ -321,6 +324,52 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
+| pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
+
+## Hardness by layout (issue 18)
+
+The hardened latches are placed so that one ion cannot reach both devices of a sensitive
+pair.  Each source states what its placement is for (`whr.hardness`): `HARD` targets (pairs
+and a distance) and `COPIES` (the island groups that are redundant copies), and says why
+its floorplan meets them.  `whr audit <t> --pairs` measures on the built layout (drain
+diffusion to drain diffusion, as for the pairs files) and prints per cell the smallest
+distance of its pairs file (pairs sharing a drain node are 0 apart: one diffusion; the
+closest pair on separate diffusions is printed beside it), every target pair against its
+distance, and the closest sensitive devices of two redundant copies; it exits 1 below a
+target.  `.ci/run` prints `whr audit hd272 --pairs` and `whr audit hs333 --pairs` (hs333
+with the models pytest compacted keeping the full pairs files).  Each latch's datasheet has
+a "Hardness by layout" section and a picture with the target's pairs marked.
+
+| cell | target | hd272 | hs333 (retargeted; `whr compact --keep` saves nothing) |
+|---|---|---|---|
+| whr__hdlat_1 | the paper's four pairs (N5,N9), (N9,P6), (P9b,P5), (P9b,N6) >= half the cell's diagonal | 8.99-9.82 um >= 7.20 | 9.48-10.25 um >= 7.72 |
+| whr__hdlat_1 | its DICE's 12 Table I pairs >= 3.0 um | >= 3.157 | >= 3.547 |
+| whr__dice_1 | Table I pairs >= 3.0 um | >= 3.041 | >= 3.571 |
+| whr__dmr_1 | closest devices of the two latches (reported) | 1.09 um (MC2N, MN1a) | 1.15 |
+| whr__tmr_1 | same, three latches | 0.47 um (MF1P, MF3P: latch 3 under latch 1, pfets across VPWR) | 0.47 |
+| whr__mbl4_shared / _slit | same, four bits | 1.55 / 3.39 um | 1.63 / 2.59 |
+
+Before: hdlat's pairs were 2.05-4.59 um apart (the D latch above the C-element), the DICE's
+P1,P3 and P2,P4 0.47 um (columns stacked across the shared VPWR rail).  Now: whr__dice_1's
+four columns alternate between the rows five columns apart (same 18 sites); whr__hdlat_1
+has the D latch (loop at the left edge) and the C-element (n5 stack at the right edge) in
+row 0 with the middle left free for n5, and its DICE in row 1, columns seven apart (29
+sites, one less than before).  Areas did not grow (dice 45.04 um2, hdlat 72.57 from
+75.07).  Both were re-characterised (Liberty tt/ss, both templates), signed off and their
+views regenerated; the `whr sens` tables are computed on the hand schematic, which did not
+change.  dmr/tmr/mbl4 are reported, not moved: the sources say why raising their distance
+costs area.  Left: the hs333 slit cell's bit distance (2.59 um) is below hd272's (3.39 um),
+because hs333's slit is fewer columns; compaction keeps pairs files only, and mbl4 has none.
+
+Must-fail (`tests/test_hardness.py`): hdlat's previous placement (placed, not routed:
+`library.placement`) fails all four paper pairs and P1,P3 / P2,P4 on both templates; for
+each target the least-margin pair moved column by column (`damage.move_islands`) fails one
+column past the target and holds the column before; a malformed `HARD` is one error naming
+the source.
+
+## Status (session 7)
+
+Issue 18 (section "Hardness by layout"): done, see there.
 
 ## Status (session 6)
 
