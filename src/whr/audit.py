@@ -20,7 +20,10 @@ A cell whose placement asks for well slits (whr__mbl4_slit: chain wells 'slit') 
 one island per tap column of its placement (and a cell without slits one island per
 row pair); a cell with fewer islands than its placement plans FAILs (a bridged slit).
 A compacted model (build/<t>/compact/<cell>.pkl, from `whr compact`) is audited too.
-Exit code 1 if any pair FAILs or a cell cannot be built.
+With --pairs also each cell's hardness figures (whr.hardness): the smallest distance of its
+pairs file, the targets its source states (HARD) pair by pair, the closest devices of two
+redundant copies (COPIES).  Exit code 1 if any pair FAILs, a target pair is closer than
+its target, a cell's wells are bridged or a cell cannot be built.
 """
 from __future__ import annotations
 
