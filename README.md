@@ -369,7 +369,12 @@ the source.
 
 ## Status (session 7)
 
-Issue 18 (section "Hardness by layout"): done, see there.
+Issue 18 (section "Hardness by layout"): done, see there.  CI at fe8eb0c on fresh clones
+with an empty HOME (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, and the same
+on the other 6 cores at once): 1325 s on 2 cores (sign-off hs333 32 s / hd272 210 s,
+pytest 1093 s), 833 s on 6 cores; 308 tests, SUMMARY PASS, both audits PASS.
+Every cell but dice_1 and hdlat_1 has the GDS it had at 59bab00 (polygons compared cell
+by cell on both templates).
 
 ## Status (session 6)
 
