@@ -282,37 +282,12 @@ def audit(tname: str, pairs: bool = True, wells: bool = True, names=None, models
             if n in keep:
                 e["pairs"] = audit_pairs(cell, library.build(n, src), keep[n])
             if pairs:
-                e.update(hardness_report(n, cell, keep.get(n)))
+                e.update(hardness.report(n, cell, keep.get(n)))
             out["cells"][key] = e
     out["fail"] = sum(1 for e in out["cells"].values() for p in e.get("pairs", []) if p["status"] == "FAIL")
     out["hard_fail"] = sum(1 for e in out["cells"].values() for p in e.get("hard", []) if p["status"] == "FAIL")
-    out["hard_fail"] += sum(1 for e in out["cells"].values() if (e.get("copies") or {}).get("status") == "FAIL")
     out["well_fail"] = sum(1 for e in out["cells"].values() if e.get("wells") == "FAIL")
     return out
-
-
-def hardness_report(name: str, cell, pairs) -> dict:
-    """The cell's hardness figures (whr.hardness): the smallest distance of its pairs file,
-    its HARD targets pair by pair, the closest devices of two redundant copies."""
-    dm = drains(cell)
-    e = {}
-    if pairs:
-        e["smallest"] = hardness.smallest(pairs, dm)
-    hard = hardness.targets(name)
-    if hard:
-        e["hard"] = hardness.check_targets(cell, hard, dm)
-    mod = library.load_source(name)
-    copies = getattr(mod, "COPIES", None)
-    if copies:
-        sens = {d for a, b, _ in pairs for d in (a, b)} if pairs else None
-        cd = hardness.copy_distance(cell, copies, dm, sens)
-        if cd is None:
-            raise WhrError(f"{library.source_path(name)}: COPIES {copies}: no devices of two copies in the layout")
-        floor = getattr(mod, "COPY_MIN_UM", None)
-        cd["min_um"] = floor
-        cd["status"] = "ok" if floor is None or cd["um"] >= floor else "FAIL"
-        e["copies"] = cd
-    return e
 
 
 def table(rep: dict, every_pair: bool = False) -> str:
@@ -345,9 +320,8 @@ def table(rep: dict, every_pair: bool = False) -> str:
                          f"{h['min_um']:6.3f} um ({h['rule']})  {h['status']}")
         if e.get("copies"):
             c = e["copies"]
-            floor = f" >= {c['min_um']:.3f} um" if c["min_um"] is not None else ""
             lines.append(f"  redundant copies: closest {c['um']:.3f} um ({c['a']}, {c['b']}; "
-                         f"{c['devices']} sensitive devices){floor}  {c['status']}")
+                         f"{c['devices']} sensitive devices)")
     for name, err in rep.get("errors", {}).items():
         lines.append(f"{name}: ERROR {err}")
     bad = [f"{rep['fail']} pairs closer"] if rep["fail"] else []

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import kitlib, libread, library
+from . import hardness, kitlib, libread, library
 from .atomic import atomic_write, staged
 from .errors import WhrError
 from .rules import layers
@@ -121,7 +121,7 @@ def cell_height(cell) -> int:
     return cell.template.height * getattr(cell, "rows", 1)
 
 
-def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib) -> str:
+def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib, hard: dict) -> str:
     t = cell.template
     w, h = cell.width / 1000, cell_height(cell) / 1000
     kn = kit_name(info.name)
@@ -157,7 +157,7 @@ def datasheet_md(info: CellInfo, cell, tname: str, kit_lib: str, kit: dict, lib)
         L.append(f"Kit `sky130_fd_sc_{kit_lib}__{kn}`: {krow['width_um']:.2f} um wide, "
                  f"{ka:.4f} um2 (ours / kit = {w * h / ka:.3f}).")
     L += wells_md(info, cell)
-    L += hardness_md(info, cell)
+    L += hardness_md(info, cell, hard)
     L += ["", "## Transistors", ""]
     nf = sum(d.nf for d in cell.devices)
     cdl = library.hand_devices(info.name)
@@ -264,17 +264,16 @@ def wells_md(info, cell) -> list:
     return L
 
 
-def _hardness(info, cell):
-    """whr.audit's hardness figures of a cell with a pairs file, HARD targets or COPIES."""
-    from .audit import hardness_report, load_pairs, pairs_path
+def _hardness(info, cell) -> dict:
+    """The hardness figures of a cell (whr.hardness.report, as whr audit --pairs gives them)."""
+    from .audit import load_pairs, pairs_path
     p = pairs_path(info.name)
     pairs = load_pairs(p, cell=info.name) if p.exists() else None
-    return hardness_report(info.name, cell, pairs)
+    return hardness.report(info.name, cell, pairs)
 
 
-def hardness_md(info, cell) -> list:
-    """Hardness by layout (issue 18): the distances whr audit --pairs measures."""
-    e = _hardness(info, cell)
+def hardness_md(info, cell, e: dict) -> list:
+    """Hardness by layout (issue 18): the distances whr audit --pairs measures (e = _hardness)."""
     if not e:
         return []
     L = ["", "## Hardness by layout", "",
@@ -304,11 +303,10 @@ def hardness_md(info, cell) -> list:
     return L
 
 
-def hardness_marks(info, cell) -> list:
+def hardness_marks(cell, e: dict) -> list:
     """[(x0, y0, x1, y1, text)] um: the first HARD target's pairs (the paper's pairs of
-    whr__hdlat_1, Table I of the DICE), else the closest devices of two copies."""
-    from .audit import drains
-    e = _hardness(info, cell)
+    whr__hdlat_1, Table I of the DICE), else the closest devices of two copies (e = _hardness)."""
+    from .audit import drains, rect_dist
     if e.get("hard"):
         first = e["hard"][0]["target"]
         pairs = [(h["a"], h["b"], h["um"]) for h in e["hard"] if h["target"] == first]
@@ -319,7 +317,6 @@ def hardness_marks(info, cell) -> list:
     dm = drains(cell)
     out = []
     for a, b, um in pairs:
-        from .audit import rect_dist
         ra, rb = min(((x, y) for x in dm[a] for y in dm[b]), key=lambda xy: rect_dist(*xy))
         ca = ((ra[0] + ra[2]) / 2000, (ra[1] + ra[3]) / 2000)
         cb = ((rb[0] + rb[2]) / 2000, (rb[1] + rb[3]) / 2000)
@@ -344,12 +341,13 @@ def write_datasheets(tname: str, infos: list, cells: dict, gds: Path, out_dir: P
         if info.name not in glib:
             raise WhrError(f"{gds}: no cell {info.name} (sign-off is stale)")
         md = out_dir / f"{info.name}.md"
-        atomic_write(md, datasheet_md(info, cell, tname, kit_lib, kit, lib))
+        hard = _hardness(info, cell)
+        atomic_write(md, datasheet_md(info, cell, tname, kit_lib, kit, lib, hard))
         written.append(md)
         if png:
             p = out_dir / f"{info.name}.png"
             render_png(glib[info.name], cell.width / 1000, cell_height(cell) / 1000, p,
-                       [x.name for x in cell.pins], hardness_marks(info, cell))
+                       [x.name for x in cell.pins], hardness_marks(cell, hard))
             written.append(p)
         kn = kit_name(info.name)
         w, a = cell.width / 1000, cell.width * cell_height(cell) / 1e6

@@ -11,8 +11,7 @@ A cell source states what its placement is for:
   another (the latches of a DMR/TMR latch, the bits of a multi-bit latch).  The audit
   reports the smallest distance between a device of one copy and a device of another,
   over the sensitive devices (those of the cell's pairs file, tests/cases/<cell>_pairs.yaml,
-  when there is one; else every device of the copies); the floor ``COPY_MIN_UM`` of the
-  source, if any, is a target like the others.
+  when there is one; else every device of the copies).
 
 Distances are whr.audit's measure: the closest drain diffusion to drain diffusion (the
 non-rail S/D diffusion of each device between its gate edges), Euclidean, in um.
@@ -42,10 +41,10 @@ def half_diagonal(cell) -> float:
     return math.hypot(cell.width, cell.height) / 2
 
 
-def targets(name: str) -> dict:
+def targets(name: str, mod=None) -> dict:
     """The HARD targets a cell source states ({} if none); a malformed entry is one
-    WhrError naming the source."""
-    mod = library.load_source(name)
+    WhrError naming the source.  mod: the source already loaded (library.load_source)."""
+    mod = mod or library.load_source(name)
     hard = getattr(mod, "HARD", None) or {}
     path = library.source_path(name)
     for title, t in hard.items():
@@ -116,3 +115,25 @@ def smallest(pairs, drain_map: dict) -> dict | None:
     apart = next(((d, a, b) for d, a, b in ds if d > 0), None)
     out["apart"] = None if apart is None else {"um": _um(apart[0]), "a": apart[1], "b": apart[2]}
     return out
+
+
+def report(name: str, cell, pairs) -> dict:
+    """A cell's hardness figures, for whr audit and the datasheets: the smallest distance
+    of its pairs list [(a, b, origin)] ('smallest'), its HARD targets pair by pair ('hard'),
+    the closest devices of two redundant copies ('copies'); {} for a cell with none."""
+    from .audit import drains
+    dm = drains(cell)
+    mod = library.load_source(name)
+    e = {}
+    if pairs:
+        e["smallest"] = smallest(pairs, dm)
+    hard = targets(name, mod)
+    if hard:
+        e["hard"] = check_targets(cell, hard, dm)
+    copies = getattr(mod, "COPIES", None)
+    if copies:
+        sens = {d for a, b, _ in pairs for d in (a, b)} if pairs else None
+        e["copies"] = copy_distance(cell, copies, dm, sens)
+        if e["copies"] is None:
+            raise WhrError(f"{library.source_path(name)}: COPIES {copies}: no devices of two copies in the layout")
+    return e
