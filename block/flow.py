@@ -24,7 +24,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import re
 import shutil
 import subprocess
@@ -156,151 +155,6 @@ def library_gds(src: Path, names: list, out: Path):
     new.write_gds(str(out))
 
 
-def block_lef(mag: Path, names: list, out: Path, tlef: Path, gds: Path) -> str:
-    """LEF of our cells for the router, written by Magic from the signed-off .mag views
-    WITHOUT -hide: the sign-off LEF (-hide) covers each cell with one met1 block that
-    hides the li1 pins from the router.  OBS on layers the tech LEF does not define
-    (nwell, pwell) are dropped: OpenROAD drops the whole OBS of a macro at an unknown
-    layer (ODB-0176), and then routes over the cells' own met1/met2."""
-    from whr.lib import merged_lef
-    out.mkdir(parents=True, exist_ok=True)
-    script = out / "lef.tcl"
-    script.write_text("\n".join([f"addpath {mag}"] + [f"load {n}\nlef write {out / n}.lef" for n in names]
-                                + ["quit -noprompt", ""]))
-    sh(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), str(script)], out / "lef.log", cwd=out)
-    layers = set(re.findall(r"^LAYER\s+(\S+)", tlef.read_text(), re.M))
-    return add_cuts(known_layers(merged_lef(out, names), layers), gds)
-
-
-def known_layers(lef: str, layers: set) -> str:
-    """Drop the shapes on layers the tech LEF does not define (nwell, pwell), in OBS and
-    in pin PORTs alike: OpenROAD drops a whole OBS, and a whole PORT, that names an
-    unknown layer (ODB-0176).  Magic puts the wells into the VPWR/VGND ports of a
-    self-tapped cell (whr__tap_1, the multi-bit latches: wells tied to the rails, no
-    VPB/VNB pins), so those cells' supply pins had no geometry at all in the router's
-    view: their met1 rails were neither pins nor obstructions."""
-    out, skip = [], False
-    for line in lef.splitlines(keepends=True):
-        m = re.match(r"\s*LAYER\s+(\S+)\s*;", line)
-        if m:
-            skip = m[1] not in layers
-            if skip:
-                continue
-        elif skip and re.match(r"\s*(RECT|POLYGON)\b", line):
-            continue
-        else:
-            skip = False
-        out.append(line)
-    return "".join(out)
-
-
-def _rects(block: str, layer: str) -> list:
-    out, cur = [], None
-    for line in block.splitlines():
-        m = re.match(r"\s*LAYER\s+(\S+)", line)
-        if m:
-            cur = m[1]
-            continue
-        m = re.match(r"\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", line)
-        if m and cur == layer:
-            out.append(tuple(round(float(v) * 1000) for v in m.groups()))
-    return out
-
-
-def _gap(a, b) -> float:
-    dx = max(0, a[0] - b[2], b[0] - a[2])
-    dy = max(0, a[1] - b[3], b[1] - a[3])
-    return math.hypot(dx, dy)
-
-
-# sky130 (nm): mcon 0.17 (ct.1), mcon spacing 0.19 (ct.2), met1 spacing 0.14 (m1.2),
-# met1 enclosure of mcon 0.03 / 0.06 on one pair of sides (m1.4 / m1.5)
-MCON, CT2, M12, M1ENC = 170, 190, 140, ((30, 60), (60, 30))
-
-
-def li1_pin_access(lef: str) -> list:
-    """Signal pins that are li1 only (a lone poly-contact pad, no met1 of their own): the
-    block router (MIN_ROUTING_LAYER met1) reaches them only through an mcon inside the pad
-    whose met1 pad keeps m1.2 from every other met1 of the cell and ct.2 from its mcons.
-    -> [(cell, pin)] without such a spot (the router would stop at DRT-0073)."""
-    bad = []
-    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\b", lef, re.M | re.S):
-        name, body = m[1], m[2]
-        pins = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\b", body, re.M | re.S))
-        obs = body.split("\n  OBS\n", 1)[1] if "\n  OBS\n" in body else ""
-        for p, pb in pins.items():
-            if not re.search(r"USE SIGNAL", pb) or _rects(pb, "met1") or not _rects(pb, "li1"):
-                continue
-            m1 = _rects(obs, "met1") + [r for q, qb in pins.items() if q != p for r in _rects(qb, "met1")]
-            cuts = _rects(obs, "mcon")
-
-            def fits(x, y):
-                c = (x, y, x + MCON, y + MCON)
-                if any(_gap(c, o) < CT2 for o in cuts):
-                    return False
-                return any(all(_gap((x - ex, y - ey, x + MCON + ex, y + MCON + ey), o) >= M12 for o in m1)
-                           for ex, ey in M1ENC)
-            if not any(fits(x, y) for a in _rects(pb, "li1")
-                       for x in range(a[0], a[2] - MCON + 1, 5) for y in range(a[1], a[3] - MCON + 1, 5)):
-                bad.append((name, p))
-    return bad
-
-
-CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44)}
-
-
-def add_cuts(lef: str, gds: Path) -> str:
-    """Magic's LEF has no cut shapes, so the router cannot keep its own vias 0.17 um
-    (via.2) / 0.19 um (ct.2) from the cells' vias: every mcon/via1/via2 cut of a cell
-    goes into its OBS (cut spacing holds between nets and within one)."""
-    import gdstk
-    cells = {c.name: c for c in gdstk.read_gds(str(gds)).cells}
-
-    def one(m):
-        name, body = m[1], m[2]
-        c = cells.get(name)
-        if c is None:
-            return m[0]
-        extra = []
-        for layer, (l, d) in CUTS.items():
-            rects = [p.bounding_box() for p in c.get_polygons(layer=l, datatype=d)]
-            if rects:
-                extra.append(f"      LAYER {layer} ;")
-                extra += [f"        RECT {a[0]:.3f} {a[1]:.3f} {b[0]:.3f} {b[1]:.3f} ;" for a, b in rects]
-        if not extra:
-            return m[0]
-        add = "\n".join(extra) + "\n"
-        if "\n  OBS\n" in body:
-            body = body.replace("\n  OBS\n", "\n  OBS\n" + add, 1)
-        else:
-            body = body + "  OBS\n" + add + "  END\n"
-        return f"MACRO {name}\n{body}END {name}"
-
-    return re.sub(r"^MACRO (\S+)\n(.*?)^END \1\b", one, lef, flags=re.M | re.S)
-
-
-def our_tracks(kit_tracks: str, tpl) -> str:
-    """The kit's make_tracks.tcl with the vertical li1 and met2 tracks moved onto our cells'
-    column grid (template grids.li1: x = offset + k * pitch, the site edges).  The kit's
-    cells have their pins and vertical wires on half-sites (x offset 0.23 / 0.24) and its
-    tracks follow them; ours put S/D contacts, poly-contact pads and the cell router's
-    vertical met2 on the site edges (whr.autoroute), so on the kit's grid our pins'
-    contacts lie half a pitch off the tracks.  Measured: with the kit's tracks hd272 ended with a
-    short left by the detailed router at u_par (whr__tmr_1, GATE / we_g; LVS mismatch),
-    with ours it routes clean (hs333 routes clean either way)."""
-    g = tpl["grids"]["li1"]
-    off = float(g.get("offset", 0.0))
-
-    def one(m):
-        layer, xo, xp = m[1], m[2], float(m[3])
-        if layer in ("li1", "met2"):
-            if abs(xp - float(g["pitch"])) > 1e-9:
-                raise Fail(f"make_tracks {layer}: x pitch {xp} is not our column pitch {g['pitch']}")
-            xo = f"{off:.2f}"
-        return f"make_tracks {layer} -x_offset {xo} -x_pitch {m[3]}"
-    return re.sub(r"make_tracks (\S+) -x_offset (\S+) -x_pitch (\S+)", one, kit_tracks)
-
-
 def rail_width(lef: str, cell: str) -> float:
     m = re.search(rf"MACRO {cell}\b.*?PIN VPWR.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s*;",
                   lef, re.S)
@@ -427,7 +281,9 @@ def platform(t: str, log: list):
 def write_platform(t: str, log: list, pd: Path, final: Path):
     """Write the platform into pd; `final` is where it will be (the paths files name)."""
     from whr import library
-    from whr.lib import collected_cdl, merged_lef
+    from whr.abstract import library_lef
+    from whr.errors import WhrError
+    from whr.lib import collected_cdl
     from whr.template import Template
     from whr import verilog
 
@@ -438,12 +294,13 @@ def write_platform(t: str, log: list, pd: Path, final: Path):
     names = library.cell_names()
     so = ROOT / "build" / t / "signoff"
     library_gds(so / f"{t}.gds", names, pd / f"whr_{t}.gds")
-    lef = block_lef(so / "mag", names, pd / "lef", kdir / "lef" / kit["tlef"], pd / f"whr_{t}.gds")
+    # the library's LEF abstract, as lib/<t>/ has it (whr.abstract): every pin the shapes
+    # of its own net, the other nets' metal and every cut as OBS
+    try:
+        lef = library_lef(t, names, so)
+    except WhrError as e:
+        raise Fail(str(e))
     (pd / f"whr_{t}.lef").write_text(lef)
-    blocked = li1_pin_access(lef)
-    if blocked:
-        raise Fail("no free mcon + met1 spot over the li1 pin of " +
-                   ", ".join(f"{c}/{p}" for c, p in blocked) + " (the router would stop at DRT-0073)")
     (pd / f"whr_{t}.cdl").write_text(collected_cdl(names, t))
     for c, p in lib_files(t).items():
         shutil.copy(p, pd / p.name)          # tt for the flow; ss for the sign-off STA
@@ -454,8 +311,6 @@ def write_platform(t: str, log: list, pd: Path, final: Path):
     for f in ("make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
               f"{kit['platform']}.lyp"):
         shutil.copy(kdir / f, pd / f)
-    tracks = our_tracks((pd / "make_tracks.tcl").read_text(), tpl)
-    (pd / "make_tracks.tcl").write_text(tracks)
     # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
     lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
     lyt = lyt.replace("./platforms/sky130hd/", f"{final}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")

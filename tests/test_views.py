@@ -14,6 +14,7 @@ import pytest
 
 from conftest import ROOT, record_check, record_damage
 from whr import Template, kitlib, library, libread, pincheck, verilog
+from whr.lef import macro_text, parse_lef
 from whr.datasheet import kit_name
 from whr.kitlib import KIT_LIB
 from whr.signoff import signoff
@@ -158,7 +159,7 @@ def test_yosys_reads_blackbox(run, infos, tmp_path, T):
 
 def test_blackbox_ports_equal_lef_pins(run, infos, T):
     _, out = run
-    macros = pincheck.parse_lef((out / f"whr_{T}.lef").read_text())
+    macros = parse_lef((out / f"whr_{T}.lef").read_text())
     text = (out / f"whr_{T}__blackbox.v").read_text()
     for c in infos:
         ports = re.search(rf"module {c.name} \((.*?)\);", text)[1].split(", ")
@@ -195,13 +196,13 @@ def test_openroad_accepts(run, infos, tmp_path, T):
 
 
 # ---------------------------------------------------------------- pins ------
-def test_every_lef_pin_rect_on_its_gds_net(run, cells, T, GDS):
+def test_every_lef_pin_rect_on_its_gds_net(run, cells, T, GDS, tmpl):
     rep, out = run
     lef = out / f"whr_{T}.lef"
-    res = pincheck.check(lef, GDS)
+    res = pincheck.check(lef, GDS, body_pins=tmpl["lef"]["body_pins"])
     assert sorted(res) == sorted(cells)
     assert all(v == [] for v in res.values()), res
-    n = sum(len(p.rects) for m in pincheck.parse_lef(lef.read_text()).values() for p in m.pins.values())
+    n = sum(len(p.rects) for m in parse_lef(lef.read_text()).values() for p in m.pins.values())
     assert rep["pin_rects"] == n >= 4 * len(cells)
     record_check(T, "LEF/GDS pins", f"{n} LEF pin rects on their GDS nets")
 
@@ -214,12 +215,12 @@ def _covered_by_model(cell, layer, net, box) -> bool:
     return sum(p.area() for p in rest) == 0
 
 
-def test_moved_pin_rect_is_reported(run, cells, tmp_path, T, GDS):
+def test_moved_pin_rect_is_reported(run, cells, tmp_path, T, GDS, tmpl):
     """Signal pins of several cells: their first RECT shifted (up or down, inside the
     cell) to where the model says it is off its net must be reported, for that pin only."""
     _, out = run
     text = (out / f"whr_{T}.lef").read_text()
-    macros = pincheck.parse_lef(text)
+    macros = parse_lef(text)
     cases = []
     for name in sorted(cells):
         c = cells[name]
@@ -238,24 +239,37 @@ def test_moved_pin_rect_is_reported(run, cells, tmp_path, T, GDS):
     for name, pin, dy in cases:
         bad = tmp_path / f"{name}_{pin}.lef"
         bad.write_text(pincheck.move_rect(text, name, pin, 0, dy))
-        res = pincheck.check(bad, GDS)
+        res = pincheck.check(bad, GDS, body_pins=tmpl["lef"]["body_pins"])
         assert any(x.startswith(f"{name}/{pin}:") for x in res[name]), (name, pin, res[name])
         assert all(v == [] for k, v in res.items() if k != name)
     record_damage("lef-pin", f"LEF/GDS pin check ({len(cases)} cells, {T})")
 
 
-def test_body_pin_in_nwell_is_reported(run, tmp_path, T, GDS):
-    """VNB moved up into the nwell is off the substrate (two cells)."""
+def test_body_pin_in_nwell_is_reported(run, tmp_path, T, GDS, tmpl):
+    """Where body pins are drawn (lef.body_pins well): VNB moved up into the nwell is off
+    the substrate (two cells).  Where they have no geometry (none): a VNB RECT, even one on
+    the VGND rail, is reported."""
     _, out = run
     text = (out / f"whr_{T}.lef").read_text()
-    macros = pincheck.parse_lef(text)
-    names = sorted(macros)[:2]
+    macros = parse_lef(text)
+    names = sorted(n for n, m in macros.items() if "VNB" in m.pins)[:2]
+    assert len(names) == 2
+    body = tmpl["lef"]["body_pins"]
     for n in names:
-        lay, x0, y0, x1, y1 = macros[n].pins["VNB"].rects[0]
-        dy = macros[n].size[1] - 300 - y0
         bad = tmp_path / f"{n}.lef"
-        bad.write_text(pincheck.move_rect(text, n, "VNB", 0, dy))
-        assert any("pwell RECT overlaps nwell" in x for x in pincheck.check(bad, GDS, [n])[n])
+        if body == "well":
+            lay, x0, y0, x1, y1 = macros[n].pins["VNB"].rects[0]
+            dy = macros[n].size[1] - 300 - y0
+            bad.write_text(pincheck.move_rect(text, n, "VNB", 0, dy))
+            assert any("pwell RECT overlaps nwell" in x for x in pincheck.check(bad, GDS, [n], body)[n])
+        else:
+            m = macros[n]
+            assert m.pins["VNB"].rects == []
+            m.pins["VNB"].rects = [m.pins["VGND"].rects[0]]
+            head, _, rest = text.partition(f"MACRO {n}\n")
+            bad.write_text(head + macro_text(m) + rest.split(f"END {n}\n", 1)[1])
+            assert pincheck.check(bad, GDS, [n], body)[n] == [
+                f"{n}/VNB: 1 RECT(s), but this template's body pins have no geometry (lef.body_pins none)"]
 
 
 # ---------------------------------------------------------------- datasheets --
@@ -288,7 +302,7 @@ def test_datasheets(run, cells, tmpl):
 def test_datasheet_pins_once(t):
     """Each committed datasheet lists every pin of its LEF macro exactly once (a
     double-height cell's VGND and VNB, drawn in both rows, were listed twice)."""
-    macros = pincheck.parse_lef((ROOT / "lib" / t / f"whr_{t}.lef").read_text())
+    macros = parse_lef((ROOT / "lib" / t / f"whr_{t}.lef").read_text())
     double = 0
     for n, m in macros.items():
         md = (ROOT / "lib" / t / "datasheets" / f"{n}.md").read_text()

@@ -29,7 +29,7 @@ from .atomic import atomic_write
 from .contexts import _ref
 from .errors import WhrError
 from .gds import atomic_write_gds
-from .pincheck import parse_lef
+from .lef import parse_lef
 from .signoff import klayout_drc
 from .template import Template
 from .tools import magic, need, run

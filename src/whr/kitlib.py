@@ -133,7 +133,7 @@ def cell_figures(lib: libread.Group, lib_short: str, short: str, size_nm: tuple)
 
 @lru_cache(maxsize=None)
 def _read(lib_short: str, names: tuple) -> dict:
-    from .pincheck import parse_lef
+    from .lef import parse_lef
     f = files(lib_short)
     macros = parse_lef(f["lef"].read_text())
     lib = libread.read(f["lib"], cells=[f"{f['name']}__{n}" for n in names])

@@ -1,35 +1,21 @@
 """lib/<template>/: the committed views, collected from a signed-off build.
 
-  whr_<t>.lef   every MACRO as Magic wrote it from the built layout (header once)
+  whr_<t>.lef   every cell's abstract (whr.abstract: the kit's style, from Magic's
+                net-resolved LEF of the built layout and its GDS)
   whr_<t>.cdl   the hand schematics of cells/, collected
 Usage: python -m whr.lib hd272   (after python -m whr.signoff hd272)
 """
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
 from . import library
+from .abstract import library_lef
 from .atomic import atomic_write
 from .errors import WhrError
 
 ROOT = Path(__file__).resolve().parents[2]
-
-
-def merged_lef(lef_dir: Path, names: list) -> str:
-    header, macros = None, []
-    for n in names:
-        p = lef_dir / f"{n}.lef"
-        if not p.exists():
-            raise WhrError(f"{p}: LEF missing (run the sign-off first)")
-        text = p.read_text()
-        m = re.search(rf"^MACRO {re.escape(n)}\b.*?^END {re.escape(n)}\s*$", text, re.M | re.S)
-        if not m:
-            raise WhrError(f"{p}: no MACRO {n}")
-        header = header or text[:text.index("MACRO")]
-        macros.append(m[0])
-    return header + "\n".join(macros) + "\nEND LIBRARY\n"
 
 
 def collected_cdl(names: list, tname: str) -> str:
@@ -50,7 +36,7 @@ def write_lib(tname: str) -> Path:
     names = library.cell_names()
     out = ROOT / "lib" / tname
     build = ROOT / "build" / tname / "signoff"
-    atomic_write(out / f"whr_{tname}.lef", merged_lef(build / "lef", names))
+    atomic_write(out / f"whr_{tname}.lef", library_lef(tname, names, build))
     atomic_write(out / f"whr_{tname}.cdl", collected_cdl(names, tname))
     return out
 

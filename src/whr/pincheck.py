@@ -5,83 +5,26 @@ For each MACRO of the LEF and each RECT of each PIN port, on its LEF layer L:
   * the shapes of L (drawing purpose) are merged into connected pieces.  pwell is not
     drawn in a cell (it is the substrate): its shape is the cell boundary (prBoundary
     235/4) plus the pwell pin shapes, minus nwell;
-  * the pieces that touch a label of the pin's name (L's label or pin purpose) are the
-    pin's net on L;
+  * the pieces that touch a label of the pin's name (a metal's label or pin purpose), and
+    every piece joined to them through an mcon or via cut inside both, transitively,
+    are the pin's net on L (a pin labelled on li1 may have met1 and met2 shapes);
   * the RECT must be covered by the union of those pieces: RECT NOT union = empty.
 A pwell RECT must in addition not overlap nwell (it would not be on the substrate).
+Where the template's body pins have no geometry (lef.body_pins none), VPB / VNB must
+have none.
 Coordinates are compared in integer database units (1 nm), so there is no tolerance.
 """
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 from .errors import WhrError
+from .lef import LefMacro, _nm, parse_lef
 from .rules import layers
 
-
-
-@dataclass
-class LefPin:
-    name: str
-    direction: str = ""
-    use: str = ""
-    rects: list = field(default_factory=list)     # (layer, x0, y0, x1, y1) in nm
-
-
-@dataclass
-class LefMacro:
-    name: str
-    size: tuple = (0, 0)
-    pins: dict = field(default_factory=dict)
-
-
-def _nm(v: str) -> int:
-    return int(round(float(v) * 1000))
-
-
-def parse_lef(text: str) -> dict:
-    """{macro name: LefMacro} with PIN port RECTs (OBS is skipped)."""
-    macros, mac, pin, layer, in_port = {}, None, None, None, False
-    for raw in text.splitlines():
-        tok = raw.replace(";", " ; ").split()
-        if not tok:
-            continue
-        k = tok[0]
-        if k == "MACRO":
-            mac = macros[tok[1]] = LefMacro(tok[1])
-        elif mac is None:
-            continue
-        elif k == "SIZE":
-            mac.size = (_nm(tok[1]), _nm(tok[3]))
-        elif k == "PIN":
-            pin = mac.pins[tok[1]] = LefPin(tok[1])
-        elif k == "DIRECTION" and pin:
-            pin.direction = tok[1]
-        elif k == "USE" and pin:
-            pin.use = tok[1]
-        elif k == "PORT" and pin:
-            in_port = True
-        elif k == "LAYER" and in_port:
-            layer = tok[1]
-        elif k == "RECT" and in_port:
-            nums = [t for t in tok[1:] if t not in (";", "MASK")]
-            if len(nums) != 4:
-                raise WhrError(f"LEF MACRO {mac.name} PIN {pin.name}: bad RECT '{raw.strip()}'")
-            pin.rects.append((layer, *(_nm(v) for v in nums)))
-        elif k in ("POLYGON",) and in_port:
-            raise WhrError(f"LEF MACRO {mac.name} PIN {pin.name}: POLYGON ports are not checked")
-        elif k == "END":
-            if len(tok) > 1 and pin and tok[1] == pin.name:
-                pin, in_port = None, False
-            elif len(tok) > 1 and tok[1] == mac.name:
-                mac, pin, in_port = None, None, False
-            elif in_port and (len(tok) == 1 or tok[1] == ";"):
-                in_port = False
-    return macros
 
 
 def _polys(cell: gdstk.Cell, ld: tuple) -> list:
@@ -107,30 +50,83 @@ def layer_shapes(cell: gdstk.Cell, lay: str, mac: LefMacro) -> list:
     return gdstk.boolean(shapes, nw, "not", precision=1e-3)
 
 
-def check_cell(mac: LefMacro, cell: gdstk.Cell) -> list:
+STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"))    # lower metal, cut, upper metal
+BODY = ("VPB", "VNB")
+
+
+def net_pieces(cell: gdstk.Cell, mac: LefMacro, name: str, pieces: dict, labels: list) -> dict:
+    """{layer: [pieces of the net]}: the pieces of each metal layer that hold a label
+    `name` (the layer's label or pin purpose), and every piece joined to them through a
+    cut (mcon li1-met1, via met1-met2) that lies inside both, transitively."""
+    lmap = layers()
+    net = {}
+    for lay, ps in pieces.items():
+        textld = {tuple(lmap[lay][pur]) for pur in ("label", "pin") if pur in lmap[lay]}
+        pts = [lb.origin for lb in labels if lb.text == name and (lb.layer, lb.texttype) in textld]
+        net[lay] = {k for k, pc in enumerate(ps) if any(pc.contain(pt) or _on_edge(pc, pt) for pt in pts)}
+    cuts = {cut: [p.bounding_box() for p in _polys(cell, lmap[cut]["drawing"])]
+            for _, cut, _ in STACK if cut in lmap}
+    grew = True
+    while grew:
+        grew = False
+        for lo, cut, hi in STACK:
+            if lo not in pieces or hi not in pieces:
+                continue
+            for (x0, y0), (x1, y1) in cuts.get(cut, []):
+                c = ((x0 + x1) / 2, (y0 + y1) / 2)
+                a = [k for k, pc in enumerate(pieces[lo]) if pc.contain(c)]
+                b = [k for k, pc in enumerate(pieces[hi]) if pc.contain(c)]
+                if (set(a) & net[lo]) or (set(b) & net[hi]):
+                    for lay, ks in ((lo, a), (hi, b)):
+                        if not set(ks) <= net[lay]:
+                            net[lay] |= set(ks)
+                            grew = True
+    return {lay: [pieces[lay][k] for k in sorted(ks)] for lay, ks in net.items()}
+
+
+def check_cell(mac: LefMacro, cell: gdstk.Cell, body_pins: str = "well") -> list:
     """Problems (strings) of one macro against its GDS cell; [] when every RECT is on
-    a shape of its layer connected to the pin's label."""
+    a shape of its layer connected to the pin's label.  body_pins 'none' (the template's
+    lef.body_pins): VPB / VNB are named without geometry, and a RECT of theirs is a problem."""
     lmap = layers()
     problems = []
     labels = cell.get_labels(depth=None)
+    metals = [lay for lay in ("li1", "met1", "met2") if lay in lmap]
+    pieces = {}
+    for lay in metals:
+        shapes = layer_shapes(cell, lay, mac)
+        pieces[lay] = gdstk.boolean(shapes, [], "or", precision=1e-3) if shapes else []
     for pin in mac.pins.values():
+        body_none = pin.name in BODY and body_pins == "none"
+        if body_none:
+            if pin.rects:
+                problems.append(f"{mac.name}/{pin.name}: {len(pin.rects)} RECT(s), but this template's "
+                                f"body pins have no geometry (lef.body_pins none)")
+            continue
         if not pin.rects:
             problems.append(f"{mac.name}/{pin.name}: PIN has no RECT")
+        net = None
         for lay, *box in pin.rects:
             if lay not in lmap:
                 problems.append(f"{mac.name}/{pin.name}: LEF layer {lay} not in rules/layers.yaml")
                 continue
-            shapes = layer_shapes(cell, lay, mac)
-            pieces = gdstk.boolean(shapes, [], "or", precision=1e-3) if shapes else []
-            textld = {tuple(lmap[lay][pur]) for pur in ("label", "pin") if pur in lmap[lay]}
-            pts = [lb.origin for lb in labels
-                   if lb.text == pin.name and (lb.layer, lb.texttype) in textld]
-            if not pts:
-                problems.append(f"{mac.name}/{pin.name}: no {lay} label '{pin.name}' in the GDS")
-                continue
-            net = [pc for pc in pieces if any(pc.contain(pt) or _on_edge(pc, pt) for pt in pts)]
+            if lay in pieces:
+                net = net if net is not None else net_pieces(cell, mac, pin.name, pieces, labels)
+                on = net[lay]
+                if not any(net.values()):
+                    problems.append(f"{mac.name}/{pin.name}: no label '{pin.name}' on any metal in the GDS")
+                    continue
+            else:       # a well: its own label
+                shapes = layer_shapes(cell, lay, mac)
+                ps = gdstk.boolean(shapes, [], "or", precision=1e-3) if shapes else []
+                textld = {tuple(lmap[lay][pur]) for pur in ("label", "pin") if pur in lmap[lay]}
+                pts = [lb.origin for lb in labels if lb.text == pin.name and (lb.layer, lb.texttype) in textld]
+                if not pts:
+                    problems.append(f"{mac.name}/{pin.name}: no {lay} label '{pin.name}' in the GDS")
+                    continue
+                on = [pc for pc in ps if any(pc.contain(pt) or _on_edge(pc, pt) for pt in pts)]
             r = _rect(*box)
-            outside = gdstk.boolean(r, net, "not", precision=1e-3)
+            outside = gdstk.boolean(r, on, "not", precision=1e-3)
             a = _area(outside)
             if a > 0:
                 problems.append(f"{mac.name}/{pin.name}: {lay} RECT "
@@ -142,11 +138,18 @@ def check_cell(mac: LefMacro, cell: gdstk.Cell) -> list:
                 if ov > 0:
                     problems.append(f"{mac.name}/{pin.name}: pwell RECT overlaps nwell ({ov:.4f} um2)")
     # the other way round: every pin label of the GDS is a PIN of the LEF
-    pinld = {tuple(v[pur]) for v in lmap.values() for pur in ("label",) if pur in v and "pin" in v}
-    gds_pins = {lb.text for lb in labels if (lb.layer, lb.texttype) in pinld and not lb.text.endswith("^")}
-    for missing in sorted(gds_pins - set(mac.pins)):
+    for missing in sorted(gds_pin_names(cell) - set(mac.pins)):
         problems.append(f"{mac.name}/{missing}: labelled in the GDS but not a PIN of the LEF")
     return problems
+
+
+def gds_pin_names(cell: gdstk.Cell) -> set:
+    """The pin names labelled in a GDS cell (label purpose of a layer that has pins; a
+    device's gate label, ending in ^, is not a pin)."""
+    lmap = layers()
+    pinld = {tuple(v["label"]) for v in lmap.values() if "label" in v and "pin" in v}
+    return {lb.text for lb in cell.get_labels(depth=None)
+            if (lb.layer, lb.texttype) in pinld and not lb.text.endswith("^")}
 
 
 def _on_edge(poly, pt) -> bool:
@@ -160,9 +163,9 @@ def _on_edge(poly, pt) -> bool:
     return False
 
 
-def check(lef: Path, gds: Path, names: list | None = None) -> dict:
+def check(lef: Path, gds: Path, names: list | None = None, body_pins: str = "well") -> dict:
     """{cell: [problems]} for every MACRO of the LEF (or `names`, each of which must be
-    in both the LEF and the GDS)."""
+    in both the LEF and the GDS); body_pins as the template's lef.body_pins."""
     lef, gds = Path(lef), Path(gds)
     for p in (lef, gds):
         if not p.exists():
@@ -176,7 +179,7 @@ def check(lef: Path, gds: Path, names: list | None = None) -> dict:
             raise WhrError(f"{lef}: no MACRO {n}")
         if n not in cells:
             raise WhrError(f"{gds}: no cell {n}")
-        out[n] = check_cell(macros[n], cells[n])
+        out[n] = check_cell(macros[n], cells[n], body_pins)
     return out
 
 

@@ -2,7 +2,8 @@
 
 One GDS holds every cell, every tap|cell|tap wrap and the abutment array.  Then:
   * one Magic run: GDS -> .mag (ports, LEF properties), drc(full) on every wrap and on
-    the array, extraction (LVS netlist) of every cell and wrap, LEF of every cell;
+    the array, extraction (LVS netlist) of every cell and wrap, the net-resolved LEF of
+    every cell (each pin all of its net, the rest OBS: whr.abstract makes the abstract);
   * one netgen run: LVS of every cell and wrap against the hand CDL; pass/fail is read
     from each .out file (stdout says "match" even with property errors);
   * one KLayout run of the kit deck sky130A_mr.drc with feol, beol and offgrid on, over
@@ -59,7 +60,7 @@ def magic_script(cells, t, gds: Path, contexts: list) -> str:
         L += [f"load {name}", "select top cell", "extract all", "ext2spice lvs",
               f"ext2spice -p ext -o spice/{name}.spice"]
     for c in cells:
-        L += [f"load {c.name}", "select top cell", f"lef write lef/{c.name}.lef -hide"]
+        L += [f"load {c.name}", "select top cell", f"lef write lef/{c.name}.lef"]
     L += ['puts "MAGIC_DONE"', "quit -noprompt"]
     return "\n".join(L) + "\n"
 

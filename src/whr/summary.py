@@ -3,6 +3,7 @@ that caught it.  Reads what the runs left under build/ (never re-runs anything):
   build/<t>/signoff/signoff.json            Magic DRC, KLayout DRC, LVS per context
   build/<t>/char_test/work/char.json        post-layout function at each corner, arc re-sim
   build/<t>/views/views.json                LEF/GDS pin check per cell
+  build/<t>/pinaccess/pinaccess.json        OpenROAD pin access per cell (whr.pinaccess)
   build/<t>/kit/kitcheck.json               KLayout XOR against the kit cells per cell
   build/block/<t>/ci/report_<t>.json        the block: router, DRC, LVS, STA, gate-level sim
   build/checks.json                         library checks that passed (tests/conftest.py)
@@ -20,10 +21,10 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # issue 9: every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
-                "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target")
+                "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden", "footprint")
 # and every one of these must have passed for every template
-LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "Liberty committed", "OpenSTA reads Liberty",
-                  "kit abutment", "kit XOR")
+LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
+                  "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR")
 
 
 def _load(p: Path):
@@ -67,7 +68,8 @@ def char_columns(t: str, rows: dict) -> list:
 
 
 def view_columns(t: str, rows: dict) -> list:
-    """Adds 'pins' (every LEF pin rect on its GDS net) and 'kit xor' (no kit cell of the
+    """Adds 'pins' (every LEF pin rect on its GDS net), 'access' (OpenROAD reaches every
+    signal pin of the committed LEF in every placement) and 'kit xor' (no kit cell of the
     same width equal in diff/poly/met1) per cell; the columns whose reports exist."""
     cols = []
     v = _load(ROOT / "build" / t / "views" / "views.json")
@@ -75,6 +77,12 @@ def view_columns(t: str, rows: dict) -> list:
         cols.append("pins")
         for cell, errs in v["pincheck"].items():
             rows.setdefault(cell, {})["pins"] = not errs
+    a = _load(ROOT / "build" / t / "pinaccess" / "pinaccess.json")
+    if a is not None and not a.get("stopped") and a.get("lef", "").endswith(f"lib/{t}/whr_{t}.lef"):
+        cols.append("access")
+        failed = {c for c, *_ in a["failed"]}
+        for cell, pins in a["reached"].items():
+            rows.setdefault(cell, {})["access"] = cell not in failed and all(x == n for x, n in pins.values())
     k = _load(ROOT / "build" / t / "kit" / "kitcheck.json")
     if k is not None:
         cols.append("kit xor")
@@ -118,7 +126,7 @@ def main(argv=None):
             print(f"{t}: {cell:24s} " + " ".join(f"{mark(v):>11s}" for v in vals))
             # a cell the sign-off built must have every check; '-' only where a check does not
             # apply (no function to simulate; the abutment array is not a cell)
-            must = cols[:3] + ([c for c in ("pins", "kit xor") if c in cols] if not cell.startswith("(") else [])
+            must = cols[:3] + ([c for c in ("pins", "access", "kit xor") if c in cols] if not cell.startswith("(") else [])
             ok &= all(v is not False for v in vals) and all(row.get(c) is not None for c in must)
         done = (_load(ROOT / "build" / "checks.json") or {}).get(t, {})
         for check in LIBRARY_CHECKS:

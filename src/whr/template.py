@@ -29,7 +29,8 @@ GRID_NM = 5             # the manufacturing grid
 # ---- the schema: key path -> kind (+ "?" optional: may be absent, "|null": may be null) --
 # kinds: ident   a name (letters, digits, _): template, site, model and Magic type names
 #        sym     LEF SYMMETRY tokens (X, Y, R90)
-#        =word   exactly that word
+#        =word   exactly that word (=a/b: one of the words)
+#        file    a file name (letters, digits, _, -, .)
 #        len     a length in um: a number > 0 on the 5 nm grid
 #        coord   a coordinate in um: a number on the 5 nm grid (any sign)
 #        span    [low, high] coordinates, low < high
@@ -86,6 +87,9 @@ SCHEMA = {
     "tapcell.ptap": "span",
     "tapcell.ntap": "span",
     "tapcell.distance": "count?",
+    "lef.platform": "ident",
+    "lef.tech_lef": "file",
+    "lef.body_pins": "=well/none",
 }
 # (a, b): a < b, between keys (a row's vertical plan; an offset inside its pitch)
 ORDER = [
@@ -122,8 +126,12 @@ def _check(kind: str, v):
         if not isinstance(v, str) or not v.split() or set(v.split()) - SYMMETRY:
             return f"{v!r} must be LEF SYMMETRY tokens ({', '.join(sorted(SYMMETRY))})"
     elif kind.startswith("="):
-        if v != kind[1:]:
-            return f"{v!r} must be {kind[1:]!r}"
+        words = kind[1:].split("/")
+        if v not in words:
+            return f"{v!r} must be " + " or ".join(repr(w) for w in words)
+    elif kind == "file":
+        if not isinstance(v, str) or not re.fullmatch(r"[A-Za-z0-9_.-]+", v):
+            return f"{v!r} must be a file name (letters, digits, _, -, .)"
     elif kind in ("len", "coord"):
         if not _num(v):
             return f"{v!r} must be a number (um), not {type(v).__name__}"

@@ -21,7 +21,9 @@ from . import library, pincheck, verilog
 from .datasheet import write_datasheets
 from .errors import WhrError
 from .atomic import atomic_write
-from .lib import collected_cdl, merged_lef
+from .abstract import library_lef
+from .lef import parse_lef
+from .lib import collected_cdl
 from .template import Template
 from .tools import need, run
 
@@ -88,7 +90,7 @@ def views(tname: str, names: list | None = None, png: bool = True, out: Path | N
     work.mkdir(parents=True, exist_ok=True)
     out = Path(out) if out else (work / "lib" if subset else ROOT / "lib" / tname)
     # the LEF and CDL exactly as python -m whr.lib writes them
-    atomic_write(out / f"whr_{tname}.lef", merged_lef(sign / "lef", names))
+    atomic_write(out / f"whr_{tname}.lef", library_lef(tname, names, sign))
     atomic_write(out / f"whr_{tname}.cdl", collected_cdl(names, tname))
 
     infos = [verilog.cell_info(n, t, cells[n]) for n in names]
@@ -103,10 +105,10 @@ def views(tname: str, names: list | None = None, png: bool = True, out: Path | N
     rep["yosys_blackbox_missing"] = sorted(set(names) - set(got))
 
     lef = out / f"whr_{tname}.lef"
-    macros = set(pincheck.parse_lef(lef.read_text()))
+    macros = set(parse_lef(lef.read_text()))
     rep["lef_missing"] = sorted(set(names) - macros)
     rep["pin_rects"] = pincheck.pin_rect_count(lef)
-    rep["pincheck"] = {k: v for k, v in pincheck.check(lef, gds, sorted(macros & set(names))).items()}
+    rep["pincheck"] = {k: v for k, v in pincheck.check(lef, gds, sorted(macros & set(names)), t["lef"]["body_pins"]).items()}
 
     from .kitcheck import kit_for
     kit = kit_for(t)

@@ -346,8 +346,32 @@ def _multibit_cell(name: str, views: list, results: dict, corner: Corner) -> lis
                 if k == 0:
                     pg += lines
             elif k == 0:
-                head += lines
+                head += [re.sub(r'cell_footprint : ".*";', f'cell_footprint : "{footprint(name)}";', x)
+                         for x in lines]
     return ["", f"    cell (\"{name}\") {{"] + head + latches + pg + pins + ["    }"]
+
+
+def footprint(name: str) -> str:
+    """The cell's footprint, as the kit's: its name without the drive suffix, so that only
+    drives of one kind share one (whr__inv_1 and whr__inv_4: whr__inv) and a hardened latch
+    never shares one with a plain, DMR or TMR latch (a resizer told to match footprints
+    cannot swap them)."""
+    return re.sub(r"_[0-9]+$", "", name)
+
+
+def footprint_problems(text: str) -> list:
+    """What keeps a Liberty's footprints from telling kinds apart: a cell without a
+    cell_footprint, or one whose footprint is not its own kind's (footprint(name)), so
+    that it shares one with a cell of another kind."""
+    from ..libread import parse
+    out = []
+    for c in parse(text).find("cell"):
+        name, fp = c.args[0], c.attrs.get("cell_footprint")
+        if fp is None:
+            out.append(f"{name}: no cell_footprint")
+        elif fp != footprint(name):
+            out.append(f"{name}: cell_footprint {fp!r} is not its kind's {footprint(name)!r}")
+    return out
 
 
 def _physical_cell(spec: CellSpec) -> list:
@@ -356,7 +380,7 @@ def _physical_cell(spec: CellSpec) -> list:
     I = "        "
     L = ["", f"    cell (\"{spec.name}\") {{",
          f"{I}area : {fmt(spec.area)};",
-         f"{I}cell_footprint : \"{re.sub(r'_[0-9]+$', '', spec.name)}\";",
+         f"{I}cell_footprint : \"{footprint(spec.name)}\";",
          f"{I}cell_leakage_power : {fmt(0.0, 10)};"]
     for name, typ, bias in (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"),
                             ("VPB", "nwell", None), ("VNB", "pwell", None)):
@@ -379,6 +403,7 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
     leak = [p for _, p in res.leak]
     L = ["", f"    cell (\"{spec.name}\") {{",
          f"{I}area : {fmt(spec.area)};",
+         f"{I}cell_footprint : \"{footprint(spec.name)}\";",
          f"{I}cell_leakage_power : {fmt(sum(leak) / len(leak), 10)};"]
     for env, p in res.leak:
         L += [f"{I}leakage_power () {{", f"{I}    value : {fmt(p, 10)};"]

@@ -1,0 +1,62 @@
+# wholerow-retarget: specification
+
+What the library's views promise a user's flow, each with the check that holds it.
+
+## 1. Views
+
+### 1.1 LEF abstracts
+
+`lib/<t>/whr_<t>.lef` is written by `whr.abstract` from Magic's net-resolved LEF of the
+signed-off layout (`lef write`, each pin all the geometry of its net, the rest OBS) and the
+cell's GDS, in the style of the kit's cells of the row the template abuts:
+
+| what | in the abstract |
+|---|---|
+| a signal pin | every li1, met1 and met2 shape of its own net: where a router may land (li1 with an mcon, as the kit's cells, or met1 / met2) |
+| VPWR, VGND | their met1 (the rails); their li1 and met2 are obstructions, as in the kit's cells |
+| VPB, VNB | `lef.body_pins` of the template: `well` (hd272, as sky130_fd_sc_hd): the nwell and pwell shapes; `none` (hs333): named without geometry, because sky130hs's technology LEF has no well layer and OpenROAD drops a PORT on an unknown layer (ODB-0176). A cell that ties its wells to the rails (`whr__tap_1`) keeps VPB and VNB as pins |
+| OBS | the li1, met1 and met2 of every other net and of the supplies off their rails, and every mcon and via cut of the cell (a router keeps ct.2 / via.2 from them) |
+| never | an obstruction over a pin's own metal on the same layer (`whr.abstract.covered_pins`) |
+| grid | every coordinate on the manufacturing grid, 0.005 um |
+
+Checks: `tests/test_pinaccess.py` (the style above, cell by cell); the LEF/GDS pin check
+(`whr.pincheck`: every pin shape lies on its net in the GDS, followed through mcon and via
+cuts; body pins as the template says); the committed LEF equals its regeneration.
+
+### 1.2 Pin access
+
+Every signal pin of every cell is reachable by OpenROAD's detailed router (`whr.pinaccess`,
+`python -m whr.pinaccess <t>`): every cell of the committed LEF is placed in rows of the
+template's ORFS platform (`lef.platform`: sky130hd for hd272, sky130hs for hs333; its
+technology LEF and its `make_tracks.tcl` as shipped) in every orientation its SITE and
+SYMMETRY allow in a row (N, FN in an N row; FS, S in an FS row), at an even and at an odd
+site, and the router's pin access analysis (`pin_access`, met1..met5) must give each signal
+pin of each placement at least one access point; no DRT-0073.  Must fail: a copy of the LEF
+with one pin hidden as a blanket abstract hides it (the pin only its li1, met1 over it and
+its own met1/met2 as obstructions) is named in every orientation, while a second pin hidden
+but for the shapes under its access point still passes.
+
+### 1.3 Liberty footprints and the cells a block should not pick
+
+Every cell of every Liberty has `cell_footprint` of its own kind: its name without the
+drive suffix (`whr__inv_1` and `whr__inv_4`: `whr__inv`; `whr__hdlat_1`: `whr__hdlat`).
+A hardened latch never shares a footprint with a plain, DMR or TMR latch, so a resizer told
+to match footprints (ORFS `MATCH_CELL_FOOTPRINT=1`, OpenROAD `-match_cell_footprint`)
+cannot swap it.  Checked by `tests/test_footprints.py`: OpenROAD's resizer, on a
+`whr__hdlat_1` too weak for its load, keeps it with the committed Liberty and swaps it for
+`whr__dlat_1` when its footprint is the plain latch's or when the Liberty has none.
+
+A block's flow sets, beside its own choices:
+
+    export DONT_USE_CELLS += whr__tap_1 whr__fill_* whr__dice_1 whr__dmr_1 whr__tmr_1 \
+                             whr__hdlat_1 whr__mbl4_* whr__cel3_1
+    export MATCH_CELL_FOOTPRINT = 1
+
+`whr__tap_1` and the fill cells are physical cells (tapcell and filler insertion place
+them).  The hardened storage cells (DICE, DMR, TMR, the hardened latch, the multi-bit
+latches) are instantiated by the designer where the state must survive a strike: a
+synthesis or resizing tool picking one for timing or area would spend 3-5x the area where
+nobody asked for hardness.  The C-element `whr__cel3_1` is a filter with state (a Liberty
+`statetable`), not a logic function for mapping.  `dont_use` keeps tools from picking these
+cells; it does not keep a resizer from swapping an instantiated one for a plain latch:
+`MATCH_CELL_FOOTPRINT = 1` does (or `set_dont_touch` on the instances).
