@@ -44,6 +44,10 @@ clean:
 views-%: signoff-%
 	$(PY) -m whr.views $*
 
+# OpenROAD pin access of every cell of lib/<template>/ (SPEC.md 1.2)
+pinaccess-%: setup
+	$(PY) -m whr.pinaccess $*
+
 # issue 3: abutment with kit cells (Magic + KLayout DRC) and XOR against kit cells
 kitcheck-%: signoff-%
 	$(PY) -m whr.kitcheck $*

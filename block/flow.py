@@ -155,6 +155,30 @@ def library_gds(src: Path, names: list, out: Path):
     new.write_gds(str(out))
 
 
+def our_tracks(kit_tracks: str, tpl) -> str:
+    """The kit's make_tracks.tcl with the vertical li1 and met2 tracks moved onto our cells'
+    column grid (template grids.li1: x = offset + k * pitch, the site edges).  The kit's
+    cells have their pins and vertical wires on half-sites (x offset 0.23 / 0.24) and its
+    tracks follow them; ours put S/D contacts, poly-contact pads and the cell router's
+    vertical met2 on the site edges (whr.autoroute), so on the kit's grid our pins'
+    contacts lie half a pitch off the tracks.  Measured with the kit-style LEF abstract
+    (every cell reaches every pin on the kit's tracks in whr.pinaccess): with the kit's
+    tracks the hd272 block still ends with one short left by the detailed router at a
+    whr__tmr_1 GATE (met1 over the cell's obstruction beside its GATE bar), with ours it
+    routes clean; hs333 routes clean either way."""
+    g = tpl["grids"]["li1"]
+    off = float(g.get("offset", 0.0))
+
+    def one(m):
+        layer, xo, xp = m[1], m[2], float(m[3])
+        if layer in ("li1", "met2"):
+            if abs(xp - float(g["pitch"])) > 1e-9:
+                raise Fail(f"make_tracks {layer}: x pitch {xp} is not our column pitch {g['pitch']}")
+            xo = f"{off:.2f}"
+        return f"make_tracks {layer} -x_offset {xo} -x_pitch {m[3]}"
+    return re.sub(r"make_tracks (\S+) -x_offset (\S+) -x_pitch (\S+)", one, kit_tracks)
+
+
 def rail_width(lef: str, cell: str) -> float:
     m = re.search(rf"MACRO {cell}\b.*?PIN VPWR.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s*;",
                   lef, re.S)
@@ -311,6 +335,8 @@ def write_platform(t: str, log: list, pd: Path, final: Path):
     for f in ("make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
               f"{kit['platform']}.lyp"):
         shutil.copy(kdir / f, pd / f)
+    tracks = our_tracks((pd / "make_tracks.tcl").read_text(), tpl)
+    (pd / "make_tracks.tcl").write_text(tracks)
     # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
     lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
     lyt = lyt.replace("./platforms/sky130hd/", f"{final}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")

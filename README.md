@@ -26,11 +26,11 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (issue 3 views), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
-| `lib/<template>/` | committed LEF and collected CDL |
+| `lib/<template>/` | committed views: LEF abstract, Liberty, Verilog, collected CDL, datasheets |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` third-party inputs |
 | `build/` | everything generated (GDS, .mag, extraction, reports); git-ignored |
 
@@ -47,6 +47,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     python -m whr.area hs333                  # lib/hs333/area.md (area vs hd272 and kit hs, compaction gain)
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
     make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
+    python -m whr.pinaccess hd272             # OpenROAD pin access of every cell, orientation and site parity
     whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
     whr sens whr__dice_1 --states 0101 --out DIR   # one stored state, files into DIR (the CI run)
     make sens                                 # all five latches, every state, tt+ss; lib/hd272/latches.md sensitivity section
@@ -107,13 +108,14 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
 The two-level band costs drive: in hd272 a routed cell's fingers are at most 0.42 (n) and
 0.635 (p) um, so the latches are 1x cells; the hand-routed logic cells use the full band.
 
-## The sign-off harness (issue #2)
+## The sign-off harness
 
 For every cell of a template, one GDS holds the cell between two `whr__tap_1` cells
 (`<cell>__wrap`) and an abutment array (three rows sharing rails, two of them flipped,
 every second cell of row 0 mirrored in X, taps inserted every 12 um).  Then one Magic run
-does `drc(full)` on each wrap and the array, extracts every cell and context and writes the
-LEF; one netgen run compares each against the hand CDL (pass only if the `.out` file says
+does `drc(full)` on each wrap and the array, extracts every cell and context and writes
+each cell's net-resolved LEF (each pin all of its net; `whr.abstract` makes the abstract of
+it, below); one netgen run compares each against the hand CDL (pass only if the `.out` file says
 `Circuits match uniquely` and has no property errors); one KLayout run of the kit's
 `sky130A_mr.drc` with `feol`, `beol` and `offgrid` on checks the whole GDS (a report with
 fewer than 100 rule categories is an error: the deck would have checked nothing).
@@ -129,6 +131,32 @@ fails LVS with property errors.  The other damage kinds: see "CI" below.
 
 Device names survive into the extraction: each device's first gate carries a poly label
 `<name>^` (a Magic gate attribute), so the extracted netlist has `XMN0`, `XMP0`, ... .
+
+## Using the library in a block: LEF, pin access, footprints, dont_use
+
+The LEF abstract (`lib/<t>/whr_<t>.lef`, SPEC.md 1.1) is in the style of the kit's cells:
+each signal pin is every li1/met1/met2 shape of its own net, the supplies are their met1
+rails, the other nets' metal and every mcon and via cut are obstructions, and no
+obstruction lies over a pin's own metal.  VPB/VNB are drawn on nwell/pwell on hd272 (as
+sky130_fd_sc_hd) and named without geometry on hs333 (sky130hs's technology LEF has no well
+layers).  `python -m whr.pinaccess <t>` places every cell in every row orientation at an
+even and an odd site in rows of the template's ORFS platform (sky130hd / sky130hs tech LEF
+and `make_tracks.tcl` as shipped) and runs OpenROAD's pin access analysis: every signal pin
+of every placement must get an access point (432 pins in 152 placements per template).
+
+Every Liberty cell has the footprint of its kind (`whr__hdlat_1`: `whr__hdlat`, SPEC.md
+1.3).  In a block, add to the flow's configuration:
+
+    export DONT_USE_CELLS += whr__tap_1 whr__fill_* whr__dice_1 whr__dmr_1 whr__tmr_1 \
+                             whr__hdlat_1 whr__mbl4_* whr__cel3_1
+    export MATCH_CELL_FOOTPRINT = 1
+
+The tap and fill cells are placed by tapcell and filler insertion, not by synthesis; the
+hardened storage cells and the C-element are instantiated where the design asks for them
+and must never be picked for timing or area.  `dont_use` does not stop a resizer from
+swapping an instantiated `whr__hdlat_1` for the faster plain `whr__dlat_1` (OpenROAD's
+`repair_timing` does exactly that on a weak latch: `tests/test_footprints.py`);
+`MATCH_CELL_FOOTPRINT = 1` with our footprints does.
 
 ## hs333 and the retargeter (issue 6)
 

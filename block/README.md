@@ -40,16 +40,12 @@ Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 n
 1. **prep**: `python -m whr.signoff <t>` (our cells' GDS and .mag built from source and signed
    off), `python -m whr.char <t>` if `lib/<t>/` has no Liberty, the netlist, and the ORFS
    platform folder `build/block/<t>/platform`:
-   * LEF: written by Magic from the signed-off `.mag` **without `-hide`** (the sign-off LEF
-     covers each cell with one met1 block, which hides the li1 pins from the router), with
-     OBS on `nwell`/`pwell` dropped (the kit tech LEF has no such layers, and OpenROAD then
-     drops the whole OBS of a macro, ODB-0176: the router ran over the cells' met1/met2) and
-     every mcon/via1/via2 cut of a cell added to its OBS (Magic writes none; without them the
-     router put its vias 0.09 um from the cells' own: KLayout `via.2`);
+   * LEF: the library's abstract, the text `lib/<t>/whr_<t>.lef` holds (`whr.abstract`,
+     SPEC.md 1.1: each pin the shapes of its own net, other nets' metal and every cut as OBS);
    * the library GDS (our cells only, out of the sign-off GDS), Liberty (tt for the flow),
      collected CDL (`whr.lib.collected_cdl`), Verilog models (`whr.verilog`);
-   * run-time copies of the kit platform's tech LEF, `make_tracks.tcl`, `setRC.tcl`,
-     `fastroute.tcl`, RC rules; a `.lyt` made from the **sky130hd** one (the sky130hs `.lyt`
+   * run-time copies of the kit platform's tech LEF, `make_tracks.tcl` (li1 and met2 x tracks
+     moved onto our column grid, `our_tracks`), `setRC.tcl`, `fastroute.tcl`, RC rules; a `.lyt` made from the **sky130hd** one (the sky130hs `.lyt`
      streams routing onto wrong layers);
    * `pdn.tcl`: met1 follow-pins as wide as our rails (hs333 0.49, hd272 0.48 um), met4/met5
      straps as in the kit `pdn.tcl`; `tapcell.tcl`: `tapcell -distance 14` with `whr__tap_1`;
