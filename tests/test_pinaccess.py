@@ -14,7 +14,7 @@ import pytest
 from conftest import ROOT, record_check, record_damage
 from whr import Template, library, pinaccess
 from whr.abstract import BODY, RAILS, covered_pins
-from whr.lef import macro_text, off_grid, parse_lef
+from whr.lef import off_grid, parse_lef, replace_macro
 
 VICTIM = ("whr__hdlat_1", "D")      # the pin a user's router first stopped at (DRT-0073)
 NEAR = ("whr__hdlat_1", "Q")        # hidden but for the shapes under its access point
@@ -31,8 +31,9 @@ def lef_text(T):
 
 
 @pytest.fixture(scope="module")
-def reached(T, tmp_path_factory):
-    return pinaccess.check(T, work=tmp_path_factory.mktemp(f"pa_{T}"))
+def reached(T):
+    """The committed LEF's run, in build/<t>/pinaccess (the CI summary's access column)."""
+    return pinaccess.check(T)
 
 
 def hide(text: str, macro: str, pin: str, keep_at=None) -> str:
@@ -53,9 +54,7 @@ def hide(text: str, macro: str, pin: str, keep_at=None) -> str:
             kept.append(r)
     p.rects = kept
     m.obs.sort(key=lambda r: (r[0], r[1:]))
-    head, _, rest = text.partition(f"MACRO {macro}\n")
-    tail = rest.split(f"END {macro}\n", 1)[1]
-    return head + macro_text(m) + tail
+    return replace_macro(text, m)
 
 
 def test_every_signal_pin_is_reached(T, reached, lef_text):

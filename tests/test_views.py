@@ -14,7 +14,7 @@ import pytest
 
 from conftest import ROOT, record_check, record_damage
 from whr import Template, kitlib, library, libread, pincheck, verilog
-from whr.lef import macro_text, parse_lef
+from whr.lef import parse_lef, replace_macro
 from whr.datasheet import kit_name
 from whr.kitlib import KIT_LIB
 from whr.signoff import signoff
@@ -266,8 +266,7 @@ def test_body_pin_in_nwell_is_reported(run, tmp_path, T, GDS, tmpl):
             m = macros[n]
             assert m.pins["VNB"].rects == []
             m.pins["VNB"].rects = [m.pins["VGND"].rects[0]]
-            head, _, rest = text.partition(f"MACRO {n}\n")
-            bad.write_text(head + macro_text(m) + rest.split(f"END {n}\n", 1)[1])
+            bad.write_text(replace_macro(text, m))
             assert pincheck.check(bad, GDS, [n], body)[n] == [
                 f"{n}/VNB: 1 RECT(s), but this template's body pins have no geometry (lef.body_pins none)"]
 

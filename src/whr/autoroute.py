@@ -136,6 +136,11 @@ class Router:
         self.mpad = (self.ms + r("met1.enclose_mcon_1dir"), self.ms + r("met1.enclose_mcon"))
         self.v1pad = (self.vs + r("via.met1_enclose_1dir"), self.vs + r("via.met1_enclose"))
         self.v2pad = (self.vs + r("met2.enclose_via"), self.vs + r("met2.enclose_via_1dir"))
+        # the rail keep-out (SPEC.md 2.1): no met2 or via nearer a rail's centre line than
+        # pdn.rail_keepout, where the platform's via stacks land.  Double-height cells cross
+        # their shared rail on met2 and are not held to it yet (UNMET.md).
+        self.keepout = r("pdn.rail_keepout")
+        self.keep_rails = [i * self.t.height for i in range(self.nrows + 1)] if self.nrows == 1 else []
         self.shapes = {1: Store(), 2: Store()}
         H = self.t.height
         hw = nm(self.t["rails"]["met1_width"]) // 2
@@ -159,6 +164,18 @@ class Router:
         self.regions = {}           # net -> {row: (x0, x1)}: where its wires may go
         self._reg = None
         self._mode = None           # None (flat cell), 'local' or 'join' (modular cell)
+
+    def _clear(self, y0, y1) -> bool:
+        """Is the y extent y0..y1 outside every rail's keep-out band?"""
+        return all(max(y0 - yc, yc - y1, 0) >= self.keepout for yc in self.keep_rails)
+
+    def _v2pad(self, y):
+        """The met2 pad of a via1 at y: long along y (m2.5 on the vertical ends), or turned
+        (long along x) where the long one would enter a rail's keep-out band."""
+        tall = self.v2pad
+        if self._clear(y - tall[1], y + tall[1]):
+            return tall
+        return (tall[1], tall[0])
 
     CHANNEL = 50    # track id of the met2 channel over the shared VPWR rail (row 0 side)
 
@@ -268,6 +285,8 @@ class Router:
         sp = self.space[layer]
         out = set()
         rn = _real(net)
+        if layer == 2 and not self._clear(rect[1], rect[3]):
+            return {self.HARD}
         for n, o in self.shapes[layer].near(rect, sp):
             if n != net and n not in out and _dist(rect, o) < sp:
                 if _real(n) == rn:      # another piece of the same net
@@ -311,7 +330,7 @@ class Router:
             _, x, k = u
             y = self.y(k)
             return (self._conflicts(1, _box(x, y, *self.v1pad), net, ph)
-                    | self._conflicts(2, _box(x, y, *self.v2pad), net)
+                    | self._conflicts(2, _box(x, y, *self._v2pad(y)), net)
                     | self._cut_conflicts(self.vias, _box(x, y, self.vs, self.vs), self.r("via.space"), net))
         layer = u[0]
         return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else None)
@@ -540,7 +559,7 @@ class Router:
                     _, x, k = u
                     y = self.y(k)
                     hit = (self._conflicts(1, _box(x, y, *self.v1pad), net)
-                           or self._conflicts(2, _box(x, y, *self.v2pad), net)
+                           or self._conflicts(2, _box(x, y, *self._v2pad(y)), net)
                            or others(self.vias, _box(x, y, self.vs, self.vs), self.r("via.space"), net))
                 else:
                     hit = self._conflicts(u[0], self._seg(u[0], u[1:], v[1:]), net)
@@ -785,7 +804,7 @@ class Router:
                 y = self.y(k)
                 self.vias.add(net, _box(x, y, self.vs, self.vs))
                 self.shapes[1].add(net, _box(x, y, *self.v1pad))
-                self.shapes[2].add(net, _box(x, y, *self.v2pad))
+                self.shapes[2].add(net, _box(x, y, *self._v2pad(y)))
             else:
                 layer = u[0]
                 self.shapes[layer].add(net, self._seg(layer, u[1:], v[1:]))

@@ -160,3 +160,11 @@ def macro_text(mac: LefMacro) -> str:
 
 def macro_names(text: str) -> list:
     return re.findall(r"^MACRO (\S+)", text, re.M)
+
+
+def replace_macro(text: str, mac: LefMacro) -> str:
+    """The LEF text with the MACRO of mac's name written anew from mac."""
+    head, found, rest = text.partition(f"MACRO {mac.name}\n")
+    if not found or f"END {mac.name}\n" not in rest:
+        raise WhrError(f"LEF: no MACRO {mac.name}")
+    return head + macro_text(mac) + rest.split(f"END {mac.name}\n", 1)[1]

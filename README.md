@@ -48,6 +48,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
     make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
     python -m whr.pinaccess hd272             # OpenROAD pin access of every cell, orientation and site parity
+    python -m whr.railcheck hd272             # no met2/via within 0.38 um of a rail centre (SPEC.md 2.1)
     whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
     whr sens whr__dice_1 --states 0101 --out DIR   # one stored state, files into DIR (the CI run)
     make sens                                 # all five latches, every state, tt+ss; lib/hd272/latches.md sensitivity section
@@ -87,7 +88,9 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   gate pitch; a transmission gate's split column puts its second contact on a free
   neighbouring half-column), and `autoroute.py` routes every net: met1 on half-columns x
   tracks, met2 jumps over the band and between rows, every shape checked against the rule
-  table (m1.2, m2.2, ct.2, via.2, notches filled), nets negotiated PathFinder-style.
+  table (m1.2, m2.2, ct.2, via.2, notches filled) and, in a single-height cell, kept out
+  of the band within 0.38 um of a rail's centre line where the platform's via stacks land
+  (SPEC.md 2.1: a via's met2 pad turns along x there), nets negotiated PathFinder-style.
   A cell may be **double height** (`rows=[row0, row1]`, SITE `unithddbl`): row 1 mirrored
   above row 0 sharing VPWR, the two VGND rails joined by a met2 strap (the DICE).
 * **modular chain cells** (tmr, dmr, hdlat, mbl4): islands carry a `group` (a latch, the

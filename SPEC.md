@@ -60,3 +60,20 @@ nobody asked for hardness.  The C-element `whr__cel3_1` is a filter with state (
 `statetable`), not a logic function for mapping.  `dont_use` keeps tools from picking these
 cells; it does not keep a resizer from swapping an instantiated one for a plain latch:
 `MATCH_CELL_FOOTPRINT = 1` does (or `set_dont_touch` on the instances).
+
+## 2. Cells in a user's block
+
+### 2.1 Rail keep-out
+
+A cell is placed at any site of a row, and the platform's power grid (ORFS sky130hd and
+sky130hs `pdn.tcl`: met1 followpins 0.48 um wide on every rail, met4 straps every
+27.14 um, a met1->met4 via stack at every strap-rail crossing whose met2 and met3 pads are
+0.48 um high on the rail) may drop a via stack on any point of a rail.  So no met2, via1 or
+via2 shape of a cell may come nearer than **0.38 um** to the centre line of any of its rails
+(rules `pdn.rail_keepout` = `pdn.followpin_width` / 2 + m2.2 = 0.24 + 0.14 um).  Checked by
+`whr.railcheck` (`python -m whr.railcheck <t>`) on every cell of the sign-off GDS; a shape
+5 nm inside the band, on either side of a rail, is reported with the cell and the rail
+(`tests/test_railcheck.py`).  The cell router holds every single-height cell to it (a via's
+met2 pad turns along x where its long side would enter the band).  The double-height cells
+still cross their shared VPWR rail on met2 and join their VGND rails with a met2 strap:
+they are listed in UNMET.md until their rows cross without met2.

@@ -93,8 +93,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->Q | whr | 0.6844 | 0.2294 | 0.5977 | 0.2349 | 21.741 |
-| B->Q | whr | 0.6661 | 0.2192 | 0.6003 | 0.2384 | 21.159 |
-| C->Q | whr | 0.6475 | 0.2205 | 0.5976 | 0.2348 | 20.998 |
+| A->Q | whr | 0.6886 | 0.2309 | 0.6008 | 0.2366 | 21.842 |
+| B->Q | whr | 0.6702 | 0.2208 | 0.6033 | 0.2401 | 21.259 |
+| C->Q | whr | 0.6565 | 0.2234 | 0.6007 | 0.2366 | 21.189 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -92,9 +92,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->X | whr | 0.2152 | 0.2979 | 0.1306 | 0.0817 | 14.050 |
+| A->X | whr | 0.2143 | 0.2953 | 0.1310 | 0.0816 | 13.996 |
 | A->X | kit maj3_1 | 0.1638 | 0.3586 | 0.0704 | 0.0741 | 13.486 |
-| B->X | whr | 0.2117 | 0.2944 | 0.1320 | 0.0889 | 13.460 |
-| C->X | whr | 0.1997 | 0.2555 | 0.1320 | 0.0904 | 11.730 |
+| B->X | whr | 0.2115 | 0.2916 | 0.1322 | 0.0889 | 13.405 |
+| C->X | whr | 0.1994 | 0.2547 | 0.1323 | 0.0904 | 11.716 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -77,8 +77,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->X | whr | 0.2881 | 0.2298 | 0.3069 | 0.1150 | 10.646 |
+| A->X | whr | 0.2880 | 0.2298 | 0.3067 | 0.1149 | 10.638 |
 | A->X | kit xor2_1 | 0.1735 | 0.1661 | 0.1546 | 0.0553 | 8.445 |
-| B->X | whr | 0.2838 | 0.2125 | 0.3068 | 0.1148 | 10.031 |
+| B->X | whr | 0.2836 | 0.2124 | 0.3067 | 0.1147 | 10.023 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
