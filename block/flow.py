@@ -367,14 +367,12 @@ add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{1.600}} -pitch {{27.200}}
 add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
 add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
 """)
-    # Modular double-height cells (whr.autoroute: channel = two rows) join their modules
-    # on met2 along the shared VPWR rail; a met4 strap's via stack on that rail would short
-    # it, so they are placed (FIRM) between the straps before the taps and the power grid
-    # go in.  Single-row modular cells (the multi-bit latches) have no such channel.
-    def rail_channel(n):
-        rows = getattr(library.build(n, tpl), "chain", {}).get("rows", [])
-        return len(rows) == 2 and any(i.group for row in rows for i in row)
-    chan = [n for n in names if rail_channel(n)]
+    # The cells not yet held to the rail keep-out (SPEC.md 2.1; UNMET.md: met2 over their
+    # shared VPWR rail) would be shorted by a met4 strap's via stack there, so they are
+    # placed (FIRM) between the straps before the taps and the power grid go in.
+    from whr.gds import to_gdstk
+    from whr.railcheck import cell_problems
+    chan = [n for n in names if cell_problems(to_gdstk(library.build(n, tpl)), tpl.height, 1000)]
     selft = self_tapped(lef)
     (pd / "tapcell.tcl").write_text(STRAP_CLEAR.replace("@CELLS@", " ".join(chan)) +
                                     SELF_TAPPED.replace("@SELF@", " ".join(selft)) +

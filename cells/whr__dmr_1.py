@@ -14,6 +14,9 @@ C-element sits in row 1 under them.  The closest devices of the two copies (whr 
 --pairs) are then latch 2's clock inverter and latch 1's loop inverter, one island gap
 apart (1.09 um on hd272); row 0 has no spare column to widen it, and mirroring a latch only
 puts another island pair at that gap, so it stays at no area cost.
+m1 and m2 cross the shared VPWR rail to the C-element on li1, in columns free of pfets
+in both rows (SPEC.md 2.1: no met2 where the platform's via stacks land); the VGND rails
+are joined by an li1 strap in the first column.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains, latch_module

@@ -71,4 +71,5 @@ ROW1 = [
 def build(t, name="whr__hdlat_1"):
     return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
                         default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1],
-                        wells={"align": ALIGN}, module_costs=None)
+                        wells={"align": ALIGN}, module_costs=None,
+                        rail_crossing="met2")    # not yet on li1: UNMET.md (rail keep-out)

@@ -37,4 +37,5 @@ ROW1 = latch_module(3, GAP) + [
 
 def build(t, name="whr__tmr_1"):
     return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
-                        default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1])
+                        default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1],
+                        rail_crossing="met2")    # not yet on li1: UNMET.md (rail keep-out)

@@ -1,4 +1,4 @@
-"""The CI summary (issue 9) fails when a damage kind has no catcher or a check failed."""
+"""The CI summary fails when a damage kind has no catcher or a check failed."""
 import json
 
 from whr import summary
@@ -59,3 +59,27 @@ def test_summary_fails_on_a_kit_copy(tmp_path, monkeypatch, capsys):
     assert summary.main(["hd272"]) == 1
     line = next(l for l in capsys.readouterr().out.splitlines() if "whr__inv_1" in l)
     assert line.split()[-1] == "FAIL"
+
+
+def test_summary_fails_on_a_pin_without_access(tmp_path, monkeypatch, capsys):
+    """The access column: a cell of the committed LEF whose pin the router cannot reach
+    fails; a cell without signal pins (tap, fill) passes; the rest as reported."""
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    so = tmp_path / "build" / "hd272" / "signoff" / "signoff.json"
+    ctxs = json.loads(so.read_text())
+    ctxs["whr__tap_1__wrap"] = {**ctxs["whr__inv_1__wrap"], "devices": 0, "lvs_cell": "empty"}
+    so.write_text(json.dumps(ctxs))
+    pa = tmp_path / "build" / "hd272" / "pinaccess"
+    pa.mkdir(parents=True)
+    rep = {"lef": str(tmp_path / "lib" / "hd272" / "whr_hd272.lef"), "stopped": False,
+           "cells": ["whr__inv_1", "whr__tap_1"], "failed": [], "reached": {"whr__inv_1": {"A": [8, 8]}}}
+    pa.joinpath("pinaccess.json").write_text(json.dumps(rep))
+    assert summary.main(["hd272"]) == 0
+    rep["reached"]["whr__inv_1"]["A"] = [7, 8]
+    rep["failed"] = [["whr__inv_1", "S", 1, "A"]]
+    pa.joinpath("pinaccess.json").write_text(json.dumps(rep))
+    capsys.readouterr()
+    assert summary.main(["hd272"]) == 1
+    line = next(l for l in capsys.readouterr().out.splitlines() if "whr__inv_1" in l)
+    assert "FAIL" in line.split()

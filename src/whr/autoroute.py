@@ -20,8 +20,18 @@ Modular cells (islands with a `group`, e.g. the three latches and the voter of a
 latch) are routed as a designer routes a cell built of sub-blocks: each net is cut into
 one piece per module it lives in ('D@L1', ...), each piece kept to its module's columns
 and to met1 where it can; once the pieces route, joins connect the pieces of each net on
-met2 across the modules and along a channel over the shared VPWR rail.  Flat cells
-(no groups) route exactly as before.
+met2 across the modules.  Flat cells (no groups) route exactly as before.
+
+Rail keep-out (SPEC.md 2.1): no met2 or via comes nearer a rail's centre line than
+pdn.rail_keepout, where the platform's via stacks land (a via's met2 pad turns along x
+where its long side would enter the band).  So a double-height cell crosses its shared
+VPWR rail on li1: a crossing is an li1 strip in a free column (no li1 of the rows within
+li.3) from the top track of row 0 to the top track of row 1, an mcon at each end, and the
+VPWR li1 rail is cut around it (the met1 rail above stays whole; a piece of the cut li1
+rail that still joins a pfet to VPWR must keep a rail mcon, chains._cut_rail).
+A double-height cell not yet drawn for that (rail_crossing 'met2', listed in UNMET.md)
+crosses on met2 over the rail, joins its modules along a met2 channel over it and joins
+its VGND rails with a met2 strap: it is not held to the keep-out.
 """
 from __future__ import annotations
 
@@ -129,19 +139,26 @@ class Router:
         W = cell.width
         self.x1 = list(range(self.half, W - self.half + 1, self.half))
         self.x2 = list(range(self.t.site_width, W - self.t.site_width + 1, self.t.site_width))
-        self.w = {1: r("met1.width") // 2, 2: r("met2.width") // 2}
-        self.space = {1: r("met1.space"), 2: r("met2.space")}
+        self.w = {0: r("li.width") // 2, 1: r("met1.width") // 2, 2: r("met2.width") // 2}
+        # layer 0: the li1 crossings of a double-height cell's shared rail (li.3 apart)
+        self.space = {0: r("li.space"), 1: r("met1.space"), 2: r("met2.space")}
         self.ms = r("mcon.size") // 2
         self.vs = r("via.size") // 2
         self.mpad = (self.ms + r("met1.enclose_mcon_1dir"), self.ms + r("met1.enclose_mcon"))
         self.v1pad = (self.vs + r("via.met1_enclose_1dir"), self.vs + r("via.met1_enclose"))
         self.v2pad = (self.vs + r("met2.enclose_via"), self.vs + r("met2.enclose_via_1dir"))
         # the rail keep-out (SPEC.md 2.1): no met2 or via nearer a rail's centre line than
-        # pdn.rail_keepout, where the platform's via stacks land.  Double-height cells cross
-        # their shared rail on met2 and are not held to it yet (UNMET.md).
+        # pdn.rail_keepout, where the platform's via stacks land
         self.keepout = r("pdn.rail_keepout")
-        self.keep_rails = [i * self.t.height for i in range(self.nrows + 1)] if self.nrows == 1 else []
-        self.shapes = {1: Store(), 2: Store()}
+        self.crossing = "li1"       # how a double-height cell crosses its shared rail (autoroute)
+        self.keep_rails = [i * self.t.height for i in range(self.nrows + 1)]
+        self.xcross = set()         # free columns for li1 crossings of the shared rail (autoroute)
+        # rail_crossing 'met2': a double-height cell's shared VPWR rail has room for two met2
+        # wires along it, one space clear of the via pads on the rows' outer tracks: a
+        # channel for the joins of a modular cell (the rows' met2 jumps never reach it)
+        self.ychan = self.t.y_of(self.k1) + self.v2pad[1] + self.space[2] + self.w[2]
+        self.channel = False
+        self.shapes = {0: Store(), 1: Store(), 2: Store()}
         H = self.t.height
         hw = nm(self.t["rails"]["met1_width"]) // 2
         for i in range(self.nrows + 1):
@@ -154,11 +171,6 @@ class Router:
                 self.vias.add("VGND", rect.box)
         self.terms: list[_Terminal] = []
         self._displaced = set()
-        # A double-height cell's shared VPWR rail has room for two met2 wires along it,
-        # one space clear of the via pads on the rows' outer tracks: a channel for the
-        # joins of a modular cell (the rows' met2 jumps never reach it).
-        self.ychan = self.t.y_of(self.k1) + self.v2pad[1] + self.space[2] + self.w[2]
-        self.channel = False
         self.modules = None         # [(name, {row: (x0, x1)})]: route module by module
         self.module_costs = "local"  # step prices of a module's own wires (COSTS key; None: a flat cell's)
         self.regions = {}           # net -> {row: (x0, x1)}: where its wires may go
@@ -325,7 +337,27 @@ class Router:
         c = self._conflicts(1, _box(x, y, *self.mpad), net, ph)
         return c | self._cut_conflicts(self.mcons, _box(x, y, self.ms, self.ms), self.r("mcon.space"), net)
 
+    @staticmethod
+    def _crossing(u, v) -> bool:
+        """An li1 crossing of the shared rail: a met1-to-met1 step between the two rows."""
+        return u[0] == v[0] == 1 and u[2] // 100 != v[2] // 100
+
+    def _xrect(self, x, ka, kb):
+        ya, yb = sorted((self.y(ka), self.y(kb)))
+        return (x - self.w[0], ya - self.ms, x + self.w[0], yb + self.ms)
+
+    def _cross_conf(self, u, v, net, ph):
+        _, x, ka = u
+        out = self._conflicts(0, self._xrect(x, ka, v[2]), net)
+        for k in (ka, v[2]):
+            y = self.y(k)
+            out |= self._conflicts(1, _box(x, y, *self.mpad), net, ph)
+            out |= self._cut_conflicts(self.mcons, _box(x, y, self.ms, self.ms), self.r("mcon.space"), net)
+        return out
+
     def _edge_conf(self, u, v, net, ph):
+        if self._crossing(u, v):
+            return self._cross_conf(u, v, net, ph)
         if u[0] != v[0]:
             _, x, k = u
             y = self.y(k)
@@ -401,11 +433,12 @@ class Router:
         kept to the module's columns and on met1 where they can (COSTS 'local'); all
         modules negotiate together.  Then, starting from that solution, the joins are
         added: one per net that lives in several modules, from piece to piece, on met2
-        across the modules and along the channel over the shared VPWR rail; every round
+        across the modules (and on li1 under the shared VPWR rail, or, rail_crossing
+        'met2', along the met2 channel over it); every round
         reroutes each module's pieces before the joins that land on them."""
         m = self.MODULE_MARGIN * self.t.site_width
         self.regions = {}
-        self.channel = self.nrows == 2
+        self.channel = self.nrows == 2 and self.crossing == "met2"
         for term in self.terms:
             term.net = f"{term.net}@{self._module_of(term)}"
         by_v = {}
@@ -538,7 +571,7 @@ class Router:
                        f"({len(bad)} contested nodes); place devices differently")
 
     def _unroute(self, net):
-        for layer in (1, 2):
+        for layer in (0, 1, 2):
             self.shapes[layer].clear(net)
         self.mcons.clear(net)
         self.vias.clear(net)
@@ -555,7 +588,9 @@ class Router:
         bad = set()
         for net in order:
             for u, v in self.edges.get(net, ()):
-                if u[0] != v[0]:
+                if self._crossing(u, v):
+                    hit = self._cross_conf(u, v, net, None)
+                elif u[0] != v[0]:
                     _, x, k = u
                     y = self.y(k)
                     hit = (self._conflicts(1, _box(x, y, *self.v1pad), net)
@@ -609,7 +644,7 @@ class Router:
         self.ripcount[net] = self.ripcount.get(net, 0) + 1
         for node in self.paths.pop(net, ()):       # PathFinder-style history on contested nodes
             self.history[node] = self.history.get(node, 0) + 1
-        for layer in (1, 2):
+        for layer in (0, 1, 2):
             self.shapes[layer].clear(net)
         self.mcons.clear(net)
         self.vias.clear(net)
@@ -724,6 +759,10 @@ class Router:
                     yield (1, x, k + dk), c["m1v"] * h
             if x in self._x2set:
                 yield (2, x, k), c["via"] * h
+            if k % 100 == self.k1 and x in self.xcross:     # li1 under the shared VPWR rail
+                other = k + 100 if k < 100 else k - 100
+                if other in self._kset:
+                    yield (1, x, other), c["rail"] * h
         else:
             for dk in (-1, 1):
                 if k + dk in self._kset and (k + dk) // 100 == k // 100:
@@ -739,7 +778,7 @@ class Router:
                         if x + dx in self._x2set:
                             yield (2, x + dx, k), c["m2v"] * h
                     return
-            if k % 100 == self.k1:      # met2 over the shared VPWR rail into the other row
+            if self.crossing == "met2" and k % 100 == self.k1:   # met2 over the shared VPWR rail
                 other = k + 100 if k < 100 else k - 100
                 if other in self._kset:
                     yield (2, x, other), c["rail"] * h
@@ -799,7 +838,14 @@ class Router:
         if hasattr(self, "edges"):
             self.edges.setdefault(net, []).extend(zip(path, path[1:]))
         for u, v in zip(path, path[1:]):
-            if u[0] != v[0]:
+            if self._crossing(u, v):
+                _, x, ka = u
+                self.shapes[0].add(net, self._xrect(x, ka, v[2]))
+                for k in (ka, v[2]):
+                    y = self.y(k)
+                    self.shapes[1].add(net, _box(x, y, *self.mpad))
+                    self.mcons.add(net, _box(x, y, self.ms, self.ms))
+            elif u[0] != v[0]:
                 _, x, k = u
                 y = self.y(k)
                 self.vias.add(net, _box(x, y, self.vs, self.vs))
@@ -850,18 +896,36 @@ class Router:
         that both DRC decks flag: bridge the gap with the box between them."""
         sp = self.space[layer]
         out = []
-        for i, a in enumerate(rects):
-            for b in rects[i + 1:]:
-                d = _dist(a, b)
-                if 0 < d < sp:
-                    gx0, gx1 = sorted((min(a[2], b[2]), max(a[0], b[0])))
-                    gy0, gy1 = sorted((min(a[3], b[3]), max(a[1], b[1])))
-                    fill = (gx0, gy0, gx1, gy1)
-                    if self.HARD in self._conflicts(layer, fill, net) or self._conflicts(layer, fill, net):
-                        raise WhrError(f"{self.c.name}: net {net}: cannot close a notch at "
-                                       f"({gx0/1000:.3f}, {gy0/1000:.3f})")
-                    out.append(fill)
+        for _ in range(4):          # fills may leave a notch of their own (two fills meeting at a corner)
+            have = list(rects) + out
+            new = []
+            for i, a in enumerate(have):
+                for b in have[i + 1:]:
+                    d = _dist(a, b)
+                    if 0 < d < sp:
+                        gx0, gx1 = sorted((min(a[2], b[2]), max(a[0], b[0])))
+                        gy0, gy1 = sorted((min(a[3], b[3]), max(a[1], b[1])))
+                        fill = (gx0, gy0, gx1, gy1)
+                        if out and (fill in out or fill in new or gx0 == gx1 or gy0 == gy1
+                                    or self._covered(fill, have + new)):
+                            continue        # a later round adds only a box that closes a real gap
+                        if self.HARD in self._conflicts(layer, fill, net) or self._conflicts(layer, fill, net):
+                            raise WhrError(f"{self.c.name}: net {net}: cannot close a notch at "
+                                           f"({gx0/1000:.3f}, {gy0/1000:.3f})")
+                        new.append(fill)
+            if not new:
+                break
+            out += new
         return out
+
+    @staticmethod
+    def _covered(box, rects) -> bool:
+        """Is box inside the union of rects (a gap already closed by other shapes)?"""
+        x0, y0, x1, y1 = box
+        pieces = [gdstk.rectangle((r[0], r[1]), (r[2], r[3])) for r in rects
+                  if r[0] < x1 and x0 < r[2] and r[1] < y1 and y0 < r[3]]
+        rest = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), pieces, "not") if pieces else [1]
+        return not rest
 
     def _draw(self):
         c, r = self.c, self.r
@@ -880,6 +944,11 @@ class Router:
                 continue
             for v in rects:
                 c.add("via", *v)
+        for n, rects in self.shapes[0].items():       # li1 crossings of the shared rail
+            for x0, y0, x1, y1 in rects:
+                c.add("li1", x0, y0, x1, y1, _real(n))
+                for y in (y0 + self.ms, y1 - self.ms):
+                    c.add("mcon", x0 + self.w[0] - self.ms, y - self.ms, x0 + self.w[0] + self.ms, y + self.ms)
         h = r("li.width") // 2
         for term in self.terms:
             if term.chosen is None:
@@ -904,17 +973,25 @@ class Router:
 
 
 def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
-              modules: list | None = None, module_costs: str = "local") -> Router:
+              modules: list | None = None, module_costs: str = "local",
+              rail_crossing: str = "li1") -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
     (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
     multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later).
     modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join.
     module_costs: the step prices of the wires inside a module, "local" (met1 preferred,
     met2 left to the joins) or None (a flat cell's: met2 jumps as cheap as in a flat
-    cell, for a module whose one row is too full for met1 alone: whr__hdlat_1's DICE)."""
+    cell, for a module whose one row is too full for met1 alone: whr__hdlat_1's DICE).
+    rail_crossing: how a double-height cell crosses its shared VPWR rail, 'li1' (SPEC.md
+    2.1) or 'met2' (over the rail: a cell not yet drawn for the keep-out, UNMET.md)."""
     if module_costs not in Router.COSTS:
         raise WhrError(f"{cell.name}: module_costs {module_costs!r} is not one of {sorted(Router.COSTS, key=str)}")
+    if rail_crossing not in ("li1", "met2"):
+        raise WhrError(f"{cell.name}: rail_crossing {rail_crossing!r} is neither 'li1' nor 'met2'")
     rt = Router(cell)
+    rt.crossing = rail_crossing
+    if rail_crossing == "met2" and rt.nrows == 2:
+        rt.keep_rails = []
     rt.modules = modules
     rt.module_costs = module_costs
     for row, (rc, ns, ps) in enumerate(rows or [(cell, nmos, pmos)]):
@@ -923,5 +1000,40 @@ def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
         for d in ps:
             rt.add_device(d, "pmos", row)
         rt.add_gates(ns, ps, row, rc)
+    if rows and len(rows) == 2 and rail_crossing == "li1":
+        rt.xcross = free_columns(cell, [rc for rc, _, _ in rows], rt)
     rt.route()
     return rt
+
+
+def free_columns(cell: Cell, row_cells: list, rt: "Router") -> set:
+    """Site columns where an li1 crossing of the shared VPWR rail fits: from row 0's top
+    track to row 1's, li.3 clear of every li1 of the rows (the VPWR li1 rail excepted: it
+    is cut there) and over no licon; three columns or more from the left edge (the VGND
+    strap's cut) and two from the right, so that each piece of the cut rail keeps a mcon."""
+    t, H = cell.template, cell.template.height
+    lw = rules()("li.width") // 2
+    sp = rules()("li.space")
+    shapes = []
+    for k, rc in enumerate(row_cells):
+        f = (lambda y: y) if k == 0 else (lambda y: 2 * H - y)
+        for r in rc.rects:
+            if r.layer in ("li1", "licon1"):
+                y0, y1 = sorted((f(r.y0), f(r.y1)))
+                shapes.append((r.layer, r.net, (r.x0, y0, r.x1, y1)))
+    shapes += [(r.layer, r.net, r.box) for r in cell.rects if r.layer in ("li1", "licon1")]
+    out = set()
+    for x in rt.x2:
+        if not 3 * t.site_width <= x <= cell.width - 2 * t.site_width:
+            continue
+        xr = rt._xrect(x, rt.k1, 100 + rt.k1)
+        ok = True
+        for layer, net, b in shapes:
+            if layer == "li1" and net == "VPWR" and b[1] <= H - lw and b[3] >= H + lw and b[2] - b[0] > 2 * sp:
+                continue        # the shared VPWR li1 rail
+            if _dist(xr, b) < (sp if layer == "li1" else 1):
+                ok = False
+                break
+        if ok:
+            out.add(x)
+    return out

@@ -170,13 +170,16 @@ def _place_row(t, rc, islands, parsed, cols, widths, default_w):
 
 def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
                  gaps: list | None = None, cls: str = "CORE", rows: list | None = None,
-                 wells: dict | None = None, module_costs: str = "local") -> Cell:
+                 wells: dict | None = None, module_costs: str = "local", rail_crossing: str = "li1") -> Cell:
     """Place the islands, tie rails, route; pins = {net: 'input'|'output'}.  rows = [row 0
     islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
-    two sharing the VPWR rail; the two VGND rails are joined by a met2 strap).
+    two sharing the VPWR rail; the two VGND rails are joined by an li1 strap in the first
+    site column, and signals cross the shared rail on li1: SPEC.md 2.1 keeps met2 off it).
     wells = {'align': True} starts each module on an odd column; {'slit': True} gives
     each module its own nwell island and tap (one-row cells; see devices.slit_wells).
-    module_costs: how a module's own wires are priced (whr.autoroute.autoroute)."""
+    module_costs: how a module's own wires are priced (whr.autoroute.autoroute).
+    rail_crossing: 'li1' (SPEC.md 2.1) or 'met2', the crossings and VGND strap of a
+    double-height cell not yet drawn for the rail keep-out (listed in UNMET.md)."""
     rows = rows or [islands]
     if REWRITE is not None:
         rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
@@ -188,16 +191,15 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
     edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
     sites = max(math.ceil((t.x_of(last) + ext + edge) / t.site_width) for _, _, last, _ in laid)
-    if len(rows) == 2:
-        sites += 1                                    # room for the VGND strap at the left edge
+    shift = (DOUBLE_SHIFT if rail_crossing == "li1" else 1) if len(rows) == 2 else 0
+    sites += shift                                    # room for the VGND strap at the left edge
     W = sites * t.site_width
     c = Cell(name, t, width=W, band=2, cls=cls, rows=len(rows))
     # the placement as built (for retarget/compact/audit): islands, widths, first columns
     c.chain = {"rows": rows, "widths": widths, "default_w": default_w, "gaps": gaps,
-               "cols": [cols for _, cols, _, _ in laid], "shift": 1 if len(rows) == 2 else 0,
+               "cols": [cols for _, cols, _, _ in laid], "shift": shift,
                "wells": wells, "taps": [tp for _, _, _, taps in laid for tp in taps]}
     row_cells, placed = [], []
-    shift = 1 if len(rows) == 2 else 0
     for k, ((parsed, cols, _, taps), isl) in enumerate(zip(laid, rows)):
         rc = Cell(f"{name}_row{k}", t, width=W, band=2)
         row_furniture(rc)
@@ -209,11 +211,14 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         row_cells.append(rc)
         placed.append((rc, ns, ps))
     if len(rows) == 2:
-        _vgnd_strap(c)
+        (_vgnd_strap if rail_crossing == "li1" else _vgnd_strap_met2)(c)
     rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift),
-                   module_costs=module_costs) if ROUTE else None
+                   module_costs=module_costs, rail_crossing=rail_crossing) if ROUTE else None
     for k, rc in enumerate(row_cells):
         c.merge(rc, None if k == 0 else t.height)
+    if len(rows) == 2 and rail_crossing == "li1":
+        crossings = sorted((r[0] + r[2]) // 2 for _, rs in rt.shapes[0].items() for r in rs) if rt else []
+        _cut_rail(c, [t.site_width] + crossings)
     if rt is None:
         return c
     for net, direction in pins.items():
@@ -244,9 +249,20 @@ def _modules(t, rows, laid, shift):
     return sorted(regs.items()) if len(regs) > 1 else None
 
 
+DOUBLE_SHIFT = 2     # a double-height cell's islands start on its third column (strap, li.3)
+
+
 def _vgnd_strap(c: Cell):
-    """Join the two VGND rails of a double-height cell with met2 at the left edge (vias on
-    the rails; the strap crosses the shared VPWR rail on met2)."""
+    """Join the two VGND rails of a double-height cell on li1 in its first site column, under
+    the shared VPWR met1 rail (its li1 rail is cut there, _cut_rail): no met2 on a rail."""
+    r, t = rules(), c.template
+    lw = r("li.width") // 2
+    c.add("li1", t.site_width - lw, 0, t.site_width + lw, 2 * t.height, "VGND")
+
+
+def _vgnd_strap_met2(c: Cell):
+    """rail_crossing 'met2': the two VGND rails joined with met2 at the left edge (vias on
+    the rails; the strap crosses the shared VPWR rail on met2, inside the keep-out)."""
     r, t = rules(), c.template
     x = t.site_width // 2
     vs = r("via.size") // 2
@@ -256,6 +272,45 @@ def _vgnd_strap(c: Cell):
         c.add("via", x - vs, y - vs, x + vs, y + vs)
         c.add("met2", x - vs - e, y - vs - e1, x + vs + e, y + vs + e1, "VGND")
     c.add("met2", x - w, 0, x + w, 2 * t.height, "VGND")
+
+
+def _cut_rail(c: Cell, xs: list):
+    """Cut the shared VPWR li1 rail of a double-height cell li.3 around each li1 strip that
+    crosses it at x in xs (the first, the VGND strap, from the cell's left edge), and drop
+    the rail mcons in the cuts.  Every piece of the rail left must keep a rail mcon."""
+    r, t = rules(), c.template
+    H, lw, sp = t.height, r("li.width") // 2, r("li.space")
+    cuts = [(0 if k == 0 else x - lw - sp, x + lw + sp) for k, x in enumerate(xs)]
+    rail = lambda q: q.layer == "li1" and q.net == "VPWR" and q.y0 <= H - lw and q.y1 >= H + lw \
+        and q.x1 - q.x0 > 2 * (lw + sp)
+    in_band = lambda q: q.y0 >= H - lw and q.y1 <= H + lw
+    keep = []
+    for q in c.rects:
+        if rail(q):
+            x0 = q.x0
+            for a, b in sorted(cuts):
+                if a > x0:
+                    keep.append(type(q)(q.layer, x0, q.y0, min(a, q.x1), q.y1, q.net))
+                x0 = max(x0, b)
+            if x0 < q.x1:
+                keep.append(type(q)(q.layer, x0, q.y0, q.x1, q.y1, q.net))
+        elif q.layer == "mcon" and in_band(q) and any(q.x0 < b and a < q.x1 for a, b in cuts):
+            continue
+        else:
+            keep.append(q)
+    c.rects = keep
+    piece = lambda q: q.layer == "li1" and q.net == "VPWR" and q.y0 == H - lw and q.y1 == H + lw
+    mcons = [q for q in c.rects if q.layer == "mcon" and in_band(q)]
+    li = [q for q in c.rects if q.layer == "li1" and not piece(q)]
+    orphans = []
+    for q in [q for q in c.rects if piece(q)]:
+        if any(q.x0 <= m.x0 and m.x1 <= q.x1 for m in mcons):
+            continue
+        if any(o.x0 <= q.x1 and q.x0 <= o.x1 and o.y0 <= q.y1 and q.y0 <= o.y1 for o in li):
+            raise WhrError(f"{c.name}: a piece of the VPWR li1 rail, x {q.x0 / 1000:.3f}..{q.x1 / 1000:.3f} um, "
+                           f"joins li1 to VPWR but keeps no rail mcon between li1 crossings")
+        orphans.append(q)       # a piece between two crossings that joins nothing: dropped
+    c.rects = [q for q in c.rects if not any(q is o for o in orphans)]
 
 
 def _owner(labels, i):

@@ -106,7 +106,7 @@ exit
 
 def check(tname: str, lef: Path | None = None, work: Path | None = None) -> dict:
     """Run the pin access analysis; the report (also written to work/pinaccess.json):
-    placements, signal pins placed, failed [[cell, orientation, parity, pin]], and per
+    placements, signal pins placed, the cells placed, failed [[cell, orientation, parity, pin]], and per
     cell and pin [placements where the router found an access point, placements], and per
     placement ("cell orientation parity") and pin the preferred access point [x, y, layer]
     in nm, relative to the placed cell's origin."""
@@ -152,6 +152,7 @@ def check(tname: str, lef: Path | None = None, work: Path | None = None) -> dict
         r[1] += 1
     rep = {"template": t.name, "lef": str(lef), "placements": len(insts), "pins": len(expected),
            "stopped": stopped,
+           "cells": sorted({c for _, c, _, _, _ in insts}),
            "failed": sorted([*by_inst[i], p] for i, p in bad), "reached": reached,
            "access_points": points}
     atomic_write(work / "pinaccess.json", json.dumps(rep, indent=1, sort_keys=True) + "\n")

@@ -83,7 +83,8 @@ def view_columns(t: str, rows: dict) -> list:
     if a is not None and not a.get("stopped") and a.get("lef", "").endswith(f"lib/{t}/whr_{t}.lef"):
         cols.append("access")
         failed = {c for c, *_ in a["failed"]}
-        for cell, pins in a["reached"].items():
+        for cell in a.get("cells", []):     # a cell without signal pins has nothing to reach
+            pins = a["reached"].get(cell, {})
             rows.setdefault(cell, {})["access"] = cell not in failed and all(x == n for x, n in pins.values())
     k = _load(ROOT / "build" / t / "kit" / "kitcheck.json")
     if k is not None:

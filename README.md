@@ -92,11 +92,16 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   of the band within 0.38 um of a rail's centre line where the platform's via stacks land
   (SPEC.md 2.1: a via's met2 pad turns along x there), nets negotiated PathFinder-style.
   A cell may be **double height** (`rows=[row0, row1]`, SITE `unithddbl`): row 1 mirrored
-  above row 0 sharing VPWR, the two VGND rails joined by a met2 strap (the DICE).
+  above row 0 sharing VPWR.  Its rows cross the shared rail on li1 (an li1 strip in a
+  column free of pfets in both rows, an mcon at each end, the VPWR li1 rail cut around it
+  under the whole met1 rail) and its two VGND rails are joined by an li1 strap in its
+  first column, so no met2 lies where a platform's via stack lands (SPEC.md 2.1; dice_1,
+  dmr_1).  A source may still say `rail_crossing="met2"` (met2 over the rail, a met2
+  channel along it and a met2 VGND strap): tmr_1 and hdlat_1, listed in UNMET.md.
 * **modular chain cells** (tmr, dmr, hdlat, mbl4): islands carry a `group` (a latch, the
   voter, the C-element).  The router cuts each net into one piece per module, routes every
-  piece inside its module's columns (met1 first), then joins the pieces on met2 and on a
-  met2 channel along the shared VPWR rail of the double-height cell.  Pieces and joins are
+  piece inside its module's columns (met1 first), then joins the pieces on met2 (and on
+  li1 under the shared rail, or a met2 channel along it where the source still says so).  Pieces and joins are
   negotiated PathFinder-style; where that does not converge (a C-element or a D-latch
   module: whr__hdlat_1), greedy rip-up routes each module as a flat cell of its own, from
   shuffled net orders, and then the joins over the pieces (a piece ripped from under its
@@ -104,9 +109,9 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   cell's (`build_chains(..., module_costs=None)`: met2 jumps as cheap as met1 turns), for a
   module whose one row is too full for met1 alone (whr__hdlat_1's one-row DICE); every other
   cell keeps the `local` prices.  whr__hdlat_1 takes ~3 CPU-minutes to route on hd272 (the
-  model is cached under build/<t>/models/).  Because that channel lies over the rail,
-  a PDN via stack there would short it: `block/flow.py` places such cells FIRM between
-  the VDD met4 straps before the power grid is built.
+  model is cached under build/<t>/models/).  A cell that still puts met2 over a rail
+  (`python -m whr.railcheck <t>`) would be shorted by a PDN via stack there: `block/flow.py`
+  places such cells FIRM between the VDD met4 straps before the power grid is built.
 
 The two-level band costs drive: in hd272 a routed cell's fingers are at most 0.42 (n) and
 0.635 (p) um, so the latches are 1x cells; the hand-routed logic cells use the full band.
@@ -161,7 +166,7 @@ swapping an instantiated `whr__hdlat_1` for the faster plain `whr__dlat_1` (Open
 `repair_timing` does exactly that on a weak latch: `tests/test_footprints.py`);
 `MATCH_CELL_FOOTPRINT = 1` with our footprints does.
 
-## hs333 and the retargeter (issue 6)
+## hs333 and the retargeter
 
 `templates/hs333.yaml` is the 3.33 um row of `sky130_fd_sc_hs` (SITE `unit` 0.48, 0.49 met1
 rails, met1 tracks 0.37/0.185, nwell 1.66..3.52, kit hs implant and tap plans), each number
@@ -232,7 +237,7 @@ arc's timing groups).  The anchors CSV `../shared/anchors/kit_cells.csv` is a cr
 the source of the one figure the kit files here lack, the kit's transistor count (no hs
 netlist on this machine).
 
-## Multi-bit latches and well slits (issue 7)
+## Multi-bit latches and well slits
 
 `whr__mbl4_shared` and `whr__mbl4_slit` are one circuit (52 transistors: a shared clock
 buffer GATE -> GB -> G driving four D latches, each with its own complement of G) in one
@@ -272,7 +277,7 @@ re-simulates one arc against the committed tables (within 10 %, the Liberty-dela
 is caught there).  `python -m whr.char <t> --multibit=check` rewrites `lib/<t>/` keeping
 those cells' committed groups in place.
 
-## Characterisation (issue 10)
+## Characterisation
 
 `python -m whr.char <t>` (`make char-<t>`) extracts every signed-off cell with R and C
 (one Magic process a cell: extresist numbers nodes by session history), checks it at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist
@@ -288,7 +293,7 @@ operating points with Q held at its level (the current that takes must be a leak
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
 
-## Safe outputs, bad input, determinism (issue 17)
+## Safe outputs, bad input, determinism
 
 * **Nothing half-written, nothing lost.** Every output goes through `whr.atomic`: a
   temporary file or folder beside the target, renamed over it once whole.  `whr build` and
@@ -316,7 +321,7 @@ committed `lib/hd272/*.lib` equal the regenerated ones.
 * **Complete library**: `whr__tap_1` and `whr__fill_1/2/4` are Liberty cells as the kit's
   physical cells are (area, footprint, pg_pins, no timing, leakage 0: no device).
 
-## CI (issue 9)
+## CI
 
 `.ci/run` first checks every tool and variable that it, `make test`, the tests and the block
 flow use (magic, netgen, klayout, ngspice, python3.11, yosys, openroad, sta, iverilog, vvp,
@@ -357,7 +362,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
-## Hardness by layout (issue 18)
+## Hardness by layout
 
 The hardened latches are placed so that one ion cannot reach both devices of a sensitive
 pair.  Each source states what its placement is for (`whr.hardness`): `HARD` targets (pairs
@@ -375,22 +380,21 @@ a "Hardness by layout" section and a picture with the target's pairs marked.
 |---|---|---|---|
 | whr__hdlat_1 | the paper's four pairs (N5,N9), (N9,P6), (P9b,P5), (P9b,N6) >= half the cell's diagonal | 8.99-9.82 um >= 7.20 | 9.48-10.25 um >= 7.72 |
 | whr__hdlat_1 | its DICE's 12 Table I pairs >= 3.0 um | >= 3.157 | >= 3.547 |
-| whr__dice_1 | Table I pairs >= 3.0 um | >= 3.041 | >= 3.571 |
+| whr__dice_1 | Table I pairs >= 3.0 um | >= 3.048 | >= 3.583 |
 | whr__dmr_1 | closest devices of the two latches (reported) | 1.09 um (MC2N, MN1a) | 1.15 |
 | whr__tmr_1 | same, three latches | 0.47 um (MF1P, MF3P: latch 3 under latch 1, pfets across VPWR) | 0.47 |
 | whr__mbl4_shared / _slit | same, four bits | 1.55 / 3.39 um | 1.63 / 2.59 |
 
-Before: hdlat's pairs were 2.05-4.59 um apart (the D latch above the C-element), the DICE's
-P1,P3 and P2,P4 0.47 um (columns stacked across the shared VPWR rail).  Now: whr__dice_1's
-four columns alternate between the rows five columns apart (same 18 sites); whr__hdlat_1
+whr__dice_1's four columns alternate between the rows, a row-0 and a row-1 column 3.05 um
+or more apart; its output island leaves four empty columns before column D, where the rows
+cross the shared VPWR rail on li1 (SPEC.md 2.1), and an li1 strap in its first column joins
+the VGND rails: 20 sites (45.04 um2 when it crossed on met2, 50.05 now).  whr__hdlat_1
 has the D latch (loop at the left edge) and the C-element (n5 stack at the right edge) in
 row 0 with the middle left free for n5, and its DICE in row 1, columns seven apart (29
-sites, one less than before).  Areas did not grow (dice 45.04 um2, hdlat 72.57 from
-75.07).  Both were re-characterised (Liberty tt/ss, both templates), signed off and their
-views regenerated; the `whr sens` tables are computed on the hand schematic, which did not
-change.  dmr/tmr/mbl4 are reported, not moved: the sources say why raising their distance
-costs area.  Left: the hs333 slit cell's bit distance (2.59 um) is below hd272's (3.39 um),
-because hs333's slit is fewer columns; compaction keeps pairs files only, and mbl4 has none.
+sites).  The `whr sens` tables are computed on the hand schematic.  dmr/tmr/mbl4 are
+reported, not moved: the sources say why raising their distance costs area.  Left: the
+hs333 slit cell's bit distance (2.59 um) is below hd272's (3.39 um), because hs333's slit
+is fewer columns; compaction keeps pairs files only, and mbl4 has none.
 
 Must-fail (`tests/test_hardness.py`): hdlat's previous placement (placed, not routed:
 `library.placement`) fails all four paper pairs and P1,P3 / P2,P4 on both templates; for
@@ -398,58 +402,31 @@ each target the least-margin pair moved column by column (`damage.move_islands`)
 column past the target and holds the column before; a malformed `HARD` is one error naming
 the source.
 
-## Status (session 7)
+## Status
 
-Issue 18 (section "Hardness by layout"): done, see there.  CI at fe8eb0c on fresh clones
-with an empty HOME (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, and the same
-on the other 6 cores at once): 1325 s on 2 cores (sign-off hs333 32 s / hd272 210 s,
-pytest 1093 s), 833 s on 6 cores; 308 tests, SUMMARY PASS, both audits PASS.
-Every cell but dice_1 and hdlat_1 has the GDS it had at 59bab00 (polygons compared cell
-by cell on both templates).
-
-## Status (session 6)
-
-**Figures not yet met: `UNMET.md`** (area against the kit's cells, whr__hdlat_1 area and
-D->Q against dlxtp_1, the multi-bit latch's area, the compaction gain, Liberty corners);
-`.ci/run` prints it after the summary.  No release is cut while it holds a row.
-
-Done: issues 2-10 (see the sections above and `block/README.md`) and 17 (section "Safe
-outputs, bad input, determinism"; portability in the opening paragraph): each of its 13
-items has a test that fails on session 5's main and passes now (`tests/test_char_safe.py`,
-`test_inputs.py`, `test_outputs.py`, `test_portable.py`, new cases in `test_views.py` and
-`test_sens.py`); no machine path in the tracked files; no skipped test (`tests/noskip.py`, loaded by `conftest.py`, reports a test
-or module that does not run as failed); the committed
-Liberty changed only by the tap/fill cells, the datasheets and `area.md` only by the path
-text, the kit `tap_1` row (the kit LEF has it; the CSV did not) and one kit transition read
-from the kit's own Liberty (hs dlxtp_1 fall transition 0.030854 ns, the CSV's 0.03085
-printed 0.0308).  Left as is: `python3.11 -m venv` (ensurepip, the machine's Python) writes
-`~/.rustup/settings.toml` under an empty HOME; nothing of ours writes under HOME.
+What is not met or not built yet: `UNMET.md` (`.ci/run` prints it after the summary; no
+release while it holds a row).  CI on a fresh clone with an empty HOME
+(`HOME=$(mktemp -d) CI=true bash .ci/run`) on 4 cores: 1321 s, 330 tests, SUMMARY PASS.
 
 ## CI stage times
 
-Session 6 (d95f660): fresh clones of main run at once with an empty HOME,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` (2 cores) and the same on the other
-6 cores (`taskset -c 2-7`), so the two shared the machine's memory bandwidth.  291 tests.
-Session 5 (284744b): a 2-core clone beside another 2-core clone, and all 8 cores alone; 179 tests.
-The same pair at 6fcee52 (292 tests, the machine otherwise idle): 1353 s on 2 cores (sign-off
-43 s / 214 s, pytest 1118 s: block 282 s, characterisation 274 s / 263 s) and 840 s on 6 cores.
-Both HOMEs held only `.rustup/settings.toml` afterwards (the machine's ensurepip).
+Fresh clones of main with an empty HOME; `taskset` chooses the cores.  At d95f660 (291
+tests), 2 cores (`taskset -c 0,1`) and 6 cores (`taskset -c 2-7`) at once, so the two
+shared the machine's memory bandwidth:
 
-| stage | 2 cores (d95f660) | 6 cores (d95f660) | 2 cores (284744b) | 8 cores (284744b) |
-|---|---|---|---|---|
-| venv + `pip install -e .[test]` | ~30 s | ~30 s | ~30 s | ~24 s |
-| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 56 s / 281 s | 56 s / 289 s | 64 s / 293 s | 73 s / 354 s |
-| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 307 s | 121 s | 406 s | 90 s |
-| pytest: hs333 characterisation fixture | 313 s | 101 s | 376 s | 89 s |
-| pytest: the block through ORFS and its sign-off, both templates at once | 436 s | 230 s | 433 s | 202 s |
-| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area, audit, issue 17's tests) | ~324 s | ~346 s | ~370 s | ~321 s |
-| pytest total | 1380 s | 798 s | 1585 s | 702 s |
-| whole `.ci/run` | **1689 s (28.2 min)** | **1115 s (18.6 min)** | **1909 s (31.8 min)** | **1080 s (18.0 min)** |
+| stage | 2 cores | 6 cores |
+|---|---|---|
+| venv + `pip install -e .[test]` | ~30 s | ~30 s |
+| `whr.signoff hs333` / `whr.signoff hd272` (in parallel; hd272 routes whr__hdlat_1, ~5 CPU-min) | 56 s / 281 s | 56 s / 289 s |
+| pytest: hd272 characterisation fixture (extraction, tt/ss checks, Liberty) | 307 s | 121 s |
+| pytest: hs333 characterisation fixture | 313 s | 101 s |
+| pytest: the block through ORFS and its sign-off, both templates at once | 436 s | 230 s |
+| pytest: everything else (sign-off, damage, sens, retarget, views, kitcheck, area, audit, inputs) | ~324 s | ~346 s |
+| pytest total | 1380 s | 798 s |
+| whole `.ci/run` | **1689 s (28.2 min)** | **1115 s (18.6 min)** |
 
-On 8 cores the hd272 sign-off (routing whr__hdlat_1 is one process, ~5 min) and the
+On many cores the hd272 sign-off (routing whr__hdlat_1 is one process, ~5 min) and the
 serial rest of pytest are the long poles; on 2 cores the characterisation and the block.
-The commit before it (64cec6c, the block flows one after the other: 275 s + 222 s) took
-1915 s on 2 cores; session 4's code (818b539) 1920 s.
-
-Earlier sessions (no block in CI): session 4 1490 s on 2 cores; session 2 1596 s on 2 cores
-and 728 s on 6 cores.
+At 6fcee52 (292 tests, the machine otherwise idle) 1353 s on 2 cores and 840 s on 6; at
+fe8eb0c (308 tests) 1325 s on 2 cores; with the pin access, footprint and rail keep-out
+tests (330 tests) 1321 s on 4 cores.

@@ -73,7 +73,10 @@ via2 shape of a cell may come nearer than **0.38 um** to the centre line of any 
 (rules `pdn.rail_keepout` = `pdn.followpin_width` / 2 + m2.2 = 0.24 + 0.14 um).  Checked by
 `whr.railcheck` (`python -m whr.railcheck <t>`) on every cell of the sign-off GDS; a shape
 5 nm inside the band, on either side of a rail, is reported with the cell and the rail
-(`tests/test_railcheck.py`).  The cell router holds every single-height cell to it (a via's
-met2 pad turns along x where its long side would enter the band).  The double-height cells
-still cross their shared VPWR rail on met2 and join their VGND rails with a met2 strap:
-they are listed in UNMET.md until their rows cross without met2.
+(`tests/test_railcheck.py`).  The cell router holds every cell to it: a via's met2 pad
+turns along x where its long side would enter the band, and a double-height cell crosses
+its shared VPWR rail on li1 (an li1 strip in a column free of pfets in both rows, an mcon
+at each end, the VPWR li1 rail cut around it under the whole met1 rail) and joins its two
+VGND rails with an li1 strap in its first column.  `whr__tmr_1` and `whr__hdlat_1` still
+cross on met2 (their sources say `rail_crossing="met2"`; they do not route on li1 in
+their present floorplans) and are listed in UNMET.md.

@@ -18,8 +18,8 @@ the ones listed); recomputing every row in CI is still to come.
 | whr__hdlat_1 area / kit dlxtp_1 | <= 2.0 | hd272 4.83 (72.57 / 15.01 um2), hs333 3.63 (92.71 / 25.57) | same |
 | whr__hdlat_1 D->Q / kit dlxtp_1 D->Q, tt_025C_1v80, 0.05 ns / 5 fF, worse edge | <= 1.3 | hd272 2.88 (fall 0.6757 / 0.2346 ns; rise 1.94), hs333 2.88 (fall 0.5617 / 0.1953; rise 2.56) | `python -m whr.views <t>` (datasheet timing table) |
 | whr__mbl4_shared area / 4 x whr__dlat_1 | <= 0.9 | 1.25 on both (hd272 87.58 / 70.07 um2) | `python -m whr.area hs333`; datasheets |
-| `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 4.0 %, tmr 0 %, hdlat 0 % (dice and hdlat are placed for their pairs: no slack left) | `python -m whr.area hs333` (compaction gain column) |
+| `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 0 %, hdlat 0 % (dice and hdlat are placed for their pairs: no slack left) | `python -m whr.area hs333` (compaction gain column) |
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
-| cells with met2, via1 or via2 nearer a rail's centre line than 0.38 um (SPEC.md 2.1) | none | hd272: whr__dice_1 whr__dmr_1 whr__hdlat_1 whr__tmr_1; hs333: whr__dice_1 whr__dmr_1 whr__hdlat_1 whr__tmr_1; the double-height cells cross their shared VPWR rail on met2 and join their VGND rails with a met2 strap | `python -m whr.railcheck <t>` |
+| cells with met2, via1 or via2 nearer a rail's centre line than 0.38 um (SPEC.md 2.1) | none | hd272: whr__hdlat_1 whr__tmr_1; hs333: whr__hdlat_1 whr__tmr_1; they cross their shared VPWR rail on met2 and join their VGND rails with a met2 strap (their floorplans have too few columns free of pfets in both rows for li1 crossings: re-placing them is still to do) | `python -m whr.railcheck <t>` |
 | the parity-store block through the platform's own flow (its pdn.tcl, tapcell.tcl, make_tracks.tcl and config.mk as shipped; no FIRM placement) | built, DRC 0, LVS match | not built: `block/flow.py` writes its own pdn.tcl, moves the li1/met2 tracks and places the double-height cells FIRM between the straps | `make block` |
 | a synthesised block holding its state in >= 50 whr__hdlat_1, through the same flow | built, DRC 0, LVS match | not built | - |

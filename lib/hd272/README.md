@@ -11,9 +11,9 @@ Written by `python -m whr.views hd272`.
 | [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.44 | 17.5168 | cel3_1 (none) | - | - | - |
 | [whr__clkbuf_4](datasheets/whr__clkbuf_4.md) | 4.14 | 11.2608 | clkbuf_4 | 2.76 | 7.5072 | 1.500 |
 | [whr__conb_1](datasheets/whr__conb_1.md) | 1.84 | 5.0048 | conb_1 | 1.38 | 3.7536 | 1.333 |
-| [whr__dice_1](datasheets/whr__dice_1.md) | 8.28 | 45.0432 | dlxtp_1 | 5.52 | 15.0144 | 3.000 |
+| [whr__dice_1](datasheets/whr__dice_1.md) | 9.20 | 50.0480 | dlxtp_1 | 5.52 | 15.0144 | 3.333 |
 | [whr__dlat_1](datasheets/whr__dlat_1.md) | 6.44 | 17.5168 | dlxtp_1 | 5.52 | 15.0144 | 1.167 |
-| [whr__dmr_1](datasheets/whr__dmr_1.md) | 11.50 | 62.5600 | dlxtp_1 | 5.52 | 15.0144 | 4.167 |
+| [whr__dmr_1](datasheets/whr__dmr_1.md) | 11.96 | 65.0624 | dlxtp_1 | 5.52 | 15.0144 | 4.333 |
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.46 | 1.2512 | fill_1 | 0.46 | 1.2512 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.92 | 2.5024 | fill_2 | 0.92 | 2.5024 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.84 | 5.0048 | fill_4 | 1.84 | 5.0048 | 1.000 |

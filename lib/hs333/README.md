@@ -11,9 +11,9 @@ Written by `python -m whr.views hs333`.
 | [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.72 | 22.3776 | cel3_1 (none) | - | - | - |
 | [whr__clkbuf_4](datasheets/whr__clkbuf_4.md) | 4.32 | 14.3856 | clkbuf_4 | 2.88 | 9.5904 | 1.500 |
 | [whr__conb_1](datasheets/whr__conb_1.md) | 1.92 | 6.3936 | conb_1 | 1.44 | 4.7952 | 1.333 |
-| [whr__dice_1](datasheets/whr__dice_1.md) | 8.64 | 57.5424 | dlxtp_1 | 7.68 | 25.5744 | 2.250 |
+| [whr__dice_1](datasheets/whr__dice_1.md) | 9.60 | 63.9360 | dlxtp_1 | 7.68 | 25.5744 | 2.500 |
 | [whr__dlat_1](datasheets/whr__dlat_1.md) | 6.72 | 22.3776 | dlxtp_1 | 7.68 | 25.5744 | 0.875 |
-| [whr__dmr_1](datasheets/whr__dmr_1.md) | 12.00 | 79.9200 | dlxtp_1 | 7.68 | 25.5744 | 3.125 |
+| [whr__dmr_1](datasheets/whr__dmr_1.md) | 12.48 | 83.1168 | dlxtp_1 | 7.68 | 25.5744 | 3.250 |
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.48 | 1.5984 | fill_1 | 0.48 | 1.5984 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.96 | 3.1968 | fill_2 | 0.96 | 3.1968 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.92 | 6.3936 | fill_4 | 1.92 | 6.3936 | 1.000 |

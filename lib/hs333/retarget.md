@@ -8,9 +8,9 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | whr__cel3_1 | 6.44 (hd272) | 6.72 | - | 0 | 0 | match | 6.72 (no pairs file) | 0.00 |
 | whr__clkbuf_4 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | - | - |
 | whr__conb_1 | 1.84 (hd272) | 1.92 | - | 0 | 0 | match | - | - |
-| whr__dice_1 | 8.28 (hd272) | 8.64 | - | 0 | 0 | match | 8.64 | 0.00 |
+| whr__dice_1 | 9.20 (hd272) | 9.60 | - | 0 | 0 | match | 9.60 | 0.00 |
 | whr__dlat_1 | 6.44 (hd272) | 6.72 | - | 0 | 0 | match | 6.72 | 0.00 |
-| whr__dmr_1 | 11.50 (hd272) | 12.00 | - | 0 | 0 | match | 11.52 | 0.48 |
+| whr__dmr_1 | 11.96 (hd272) | 12.48 | - | 0 | 0 | match | 12.00 | 0.48 |
 | whr__fill_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |
 | whr__fill_2 | 0.92 (hd272) | 0.96 | - | 0 | 0 | empty | - | - |
 | whr__fill_4 | 1.84 (hd272) | 1.92 | - | 0 | 0 | empty | - | - |

@@ -21,8 +21,8 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-8.28 um x 5.44 um = **45.0432 um2** (18 sites).
-Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 3.000).
+9.20 um x 5.44 um = **50.0480 um2** (20 sites).
+Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 3.333).
 
 ## Hardness by layout
 
@@ -32,15 +32,15 @@ Smallest distance of a sensitive pair of `tests/cases/whr__dice_1_pairs.yaml` (t
 | target | pair | distance (um) | at least (um) | |
 |---|---|---|---|---|
 | DICE Table I | P1, P3 | 4.300 | 3.000 (fixed) | ok |
-| DICE Table I | N2, N4 | 4.290 | 3.000 (fixed) | ok |
+| DICE Table I | N2, N4 | 4.750 | 3.000 (fixed) | ok |
 | DICE Table I | P1, N2 | 3.048 | 3.000 (fixed) | ok |
-| DICE Table I | P1, N4 | 3.041 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N4 | 3.360 | 3.000 (fixed) | ok |
 | DICE Table I | P3, N2 | 3.048 | 3.000 (fixed) | ok |
-| DICE Table I | P3, N4 | 6.980 | 3.000 (fixed) | ok |
-| DICE Table I | P2, P4 | 4.290 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N4 | 7.416 | 3.000 (fixed) | ok |
+| DICE Table I | P2, P4 | 4.750 | 3.000 (fixed) | ok |
 | DICE Table I | N1, N3 | 4.300 | 3.000 (fixed) | ok |
-| DICE Table I | P2, N1 | 6.980 | 3.000 (fixed) | ok |
-| DICE Table I | P2, N3 | 3.041 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N1 | 7.416 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N3 | 3.360 | 3.000 (fixed) | ok |
 | DICE Table I | P4, N1 | 3.048 | 3.000 (fixed) | ok |
 | DICE Table I | P4, N3 | 3.048 | 3.000 (fixed) | ok |
 
@@ -104,17 +104,20 @@ Hand schematic (`cells/whr__dice_1.cdl`):
 > pull-ups are then cut by the other pair; Q = !n2 (= D).
 > Hold state 0101 (n1..n4) leaves P1, P3, N2, N4 off; 1010 leaves P2, P4, N1, N3 off.
 >
-> Placement, and why (issue 18): a shared gate net forces N1/P3 (gate n2), N2/P4 (n3),
-> N3/P1 (n4) and N4/P2 (n1) into one column each (A, B, C, D), and every two of these
-> columns hold a sensitive pair of Table I, so each must sit 3.0 um (drain to drain) from
-> the three others.  Two columns stacked across the shared VPWR rail are only 0.47 um
-> apart (their pfets face each other), so no two sit above one another: the four columns
-> alternate between the rows along the cell, A (row 0), B (row 1), C (row 0), D (row 1),
-> five columns (2.3 um) apart, which puts a row-0 and a row-1 column 3.04 um apart
-> (2.0 um across, 2.3 um from the row-0 pfet to the row-1 nfet), and two columns of one row
-> (A, C and B, D: pairs of one kind, N1,N3 and P2,P4) ten columns apart.  D's diffusion is
-> mirrored so that its drains face the cell edge.  The write gates, the D inverter and the
-> output fill the columns between; the width is the 18 sites of the previous placement.
+> Placement, and why: a shared gate net forces N1/P3 (gate n2), N2/P4 (n3), N3/P1 (n4) and
+> N4/P2 (n1) into one column each (A, B, C, D), and every two of these columns hold a
+> sensitive pair of Table I, so each must sit 3.0 um (drain to drain) from the three others.
+> Two columns stacked across the shared VPWR rail are only 0.47 um apart (their pfets face
+> each other), so no two sit above one another: the four columns alternate between the rows
+> along the cell, A (row 0), B (row 1), C (row 0), D (row 1), which puts a row-0 and a row-1
+> column 3.05 um or more apart (2.0 um across, the rest along the cell), and two columns of
+> one row (A, C and B, D: pairs of one kind, N1,N3 and P2,P4) four or more um apart.  D's
+> diffusion is mirrored so that its drains face the cell edge.  The write gates, the D
+> inverter and the output fill the columns between.
+> The rows cross their shared VPWR rail on li1 only (SPEC.md 2.1: no met2 where the
+> platform's via stacks land): n1..n4, DB and GATE each need a column free of pfets in both
+> rows, so the output island leaves four empty columns before column D (the crossings at the
+> right), and the VGND rails are joined by an li1 strap in the first column: 20 sites.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt), L 0.15.
 
 ## Layout
@@ -127,8 +130,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3556 | 0.2605 | 0.1358 | 0.0751 | 56.340 |
+| D->Q | whr | 0.3633 | 0.2640 | 0.1391 | 0.0764 | 57.645 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.3237 | 0.2314 | 0.1358 | 0.0751 | 47.905 |
+| GATE->Q | whr | 0.3320 | 0.2354 | 0.1391 | 0.0764 | 49.165 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -21,8 +21,8 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-11.50 um x 5.44 um = **62.5600 um2** (25 sites).
-Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 4.167).
+11.96 um x 5.44 um = **65.0624 um2** (26 sites).
+Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 4.333).
 
 ## Hardness by layout
 
@@ -129,6 +129,9 @@ Hand schematic (`cells/whr__dmr_1.cdl`):
 > --pairs) are then latch 2's clock inverter and latch 1's loop inverter, one island gap
 > apart (1.09 um on hd272); row 0 has no spare column to widen it, and mirroring a latch only
 > puts another island pair at that gap, so it stays at no area cost.
+> m1 and m2 cross the shared VPWR rail to the C-element on li1, in columns free of pfets
+> in both rows (SPEC.md 2.1: no met2 where the platform's via stacks land); the VGND rails
+> are joined by an li1 strap in the first column.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
@@ -141,8 +144,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.4115 | 0.5035 | 0.1629 | 0.1137 | 40.373 |
+| D->Q | whr | 0.4128 | 0.5032 | 0.1593 | 0.1127 | 39.010 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.4467 | 0.5172 | 0.1629 | 0.1137 | 36.326 |
+| GATE->Q | whr | 0.4505 | 0.5152 | 0.1593 | 0.1127 | 36.158 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -21,8 +21,8 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-12.00 um x 6.66 um = **79.9200 um2** (25 sites).
-Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.125).
+12.48 um x 6.66 um = **83.1168 um2** (26 sites).
+Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.250).
 
 ## Hardness by layout
 
@@ -129,6 +129,9 @@ Hand schematic (`cells/whr__dmr_1.cdl`):
 > --pairs) are then latch 2's clock inverter and latch 1's loop inverter, one island gap
 > apart (1.09 um on hd272); row 0 has no spare column to widen it, and mirroring a latch only
 > puts another island pair at that gap, so it stays at no area cost.
+> m1 and m2 cross the shared VPWR rail to the C-element on li1, in columns free of pfets
+> in both rows (SPEC.md 2.1: no met2 where the platform's via stacks land); the VGND rails
+> are joined by an li1 strap in the first column.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
@@ -141,8 +144,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3554 | 0.4350 | 0.1301 | 0.1076 | 41.280 |
+| D->Q | whr | 0.3568 | 0.4300 | 0.1323 | 0.1075 | 39.993 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.3903 | 0.4507 | 0.1301 | 0.1076 | 37.559 |
+| GATE->Q | whr | 0.3930 | 0.4459 | 0.1323 | 0.1075 | 35.951 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
