@@ -44,13 +44,15 @@ def test_sources_state_the_targets():
 @pytest.mark.parametrize("name", HARDENED)
 def test_targets_hold(tmpl, name):
     """Every pair of every target at least its distance, on both templates; area not grown
-    (hd272: dice 45.04 um2, hdlat 75.07 um2 before issue 18)."""
+    past the placement's own (hd272: dice 50.05 um2, 20 sites: the 18 of its Table I
+    placement, the column of its li1 VGND strap and one more column free for the li1
+    crossings of its shared rail, SPEC.md 2.1; hdlat 75.07 um2, its previous placement's)."""
     cell = library.build(name, tmpl)
     rows = _rows(name, cell)
     assert rows and all(r["status"] == "ok" for r in rows), [r for r in rows if r["status"] != "ok"]
     if tmpl.name == "hd272":
         area = cell.width * cell.height / 1e6
-        assert area <= {"whr__dice_1": 45.0432, "whr__hdlat_1": 75.072}[name] + 1e-9, area
+        assert area <= {"whr__dice_1": 50.048, "whr__hdlat_1": 75.072}[name] + 1e-9, area
     if name == "whr__hdlat_1":
         half = hardness.half_diagonal(cell) / 1000
         paper = [r for r in rows if (r["a"], r["b"]) in PAPER]
