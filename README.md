@@ -406,7 +406,10 @@ the source.
 
 What is not met or not built yet: `UNMET.md` (`.ci/run` prints it after the summary; no
 release while it holds a row).  CI on a fresh clone with an empty HOME
-(`HOME=$(mktemp -d) CI=true bash .ci/run`) on 4 cores: 1321 s, 330 tests, SUMMARY PASS.
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores, the other cores busy
+for its first 10 minutes): 2632 s (sign-off hs333 90 s / hd272 474 s, pytest 2124 s:
+characterisation 406 s / 407 s, block 372 s, pin access 149 s + 53 s), 331 tests,
+SUMMARY PASS, both audits PASS.
 
 ## CI stage times
 
@@ -429,4 +432,4 @@ On many cores the hd272 sign-off (routing whr__hdlat_1 is one process, ~5 min) a
 serial rest of pytest are the long poles; on 2 cores the characterisation and the block.
 At 6fcee52 (292 tests, the machine otherwise idle) 1353 s on 2 cores and 840 s on 6; at
 fe8eb0c (308 tests) 1325 s on 2 cores; with the pin access, footprint and rail keep-out
-tests (330 tests) 1321 s on 4 cores.
+tests and the re-routed cells (331 tests) 2632 s on 2 cores (see Status).
