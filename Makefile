@@ -40,7 +40,7 @@ test: setup
 clean:
 	rm -rf build
 
-# issue 3: Verilog models, blackbox, LEF/GDS pin check, datasheets (lib/<template>/)
+# Verilog models, blackbox, LEF/GDS pin check, datasheets (lib/<template>/)
 views-%: signoff-%
 	$(PY) -m whr.views $*
 
@@ -48,11 +48,11 @@ views-%: signoff-%
 pinaccess-%: setup
 	$(PY) -m whr.pinaccess $*
 
-# issue 3: abutment with kit cells (Magic + KLayout DRC) and XOR against kit cells
+# abutment with kit cells (Magic + KLayout DRC) and XOR against kit cells
 kitcheck-%: signoff-%
 	$(PY) -m whr.kitcheck $*
 
-# issue 6: hs333 is built by retargeting (library.build -> whr.retarget); these add the
+# hs333 is built by retargeting (library.build -> whr.retarget); these add the
 # retarget report (widths, re-folds, sign-off, compaction: lib/<t>/retarget.md), the area
 # table (lib/<t>/area.md) and the sensitive-pair / nwell audit of the built library
 retarget-%: signoff-%
@@ -62,11 +62,11 @@ retarget-%: signoff-%
 audit-%: setup
 	$(PY) -m whr.cli audit $* --pairs --wells
 
-# issue 10: RC extraction, functional checks at tt/ss, Liberty into lib/<template>/ (whr.char)
+# RC extraction, functional checks at tt/ss, Liberty into lib/<template>/ (whr.char)
 char-%: signoff-%
 	$(PY) -m whr.char $*
 
-# issue 8: the parity-checked storage block on our own cells (block/): library sign-off,
+# the parity-checked storage block on our own cells (block/): library sign-off,
 # ORFS platform from our LEF/Liberty/GDS, place & route, Magic + KLayout DRC, netgen LVS,
 # OpenSTA, gate-level simulation, PNG; numbers in block/README.md.  Wall time printed.
 BLOCK_TEMPLATES ?= hs333 hd272
@@ -80,7 +80,7 @@ block: setup
 	echo "make block: wall time $$(( $$(date +%s) - start )) s ($(BLOCK_TEMPLATES), $(JOBS) cores)"; \
 	exit $$rc
 
-# issue 5: the full strike sweep (every stored state, tt and ss) of the five latches on their
+# the full strike sweep (every stored state, tt and ss) of the five latches on their
 # hand CDL: build/sens/<cell>_<corner>.yaml, tests/cases/<cell>_pairs.yaml, then the
 # sensitivity section of lib/hd272/latches.md (whr.sensreport).  Progress on stderr.
 SENS_CELLS ?= whr__dlat_1 whr__dice_1 whr__dmr_1 whr__tmr_1 whr__hdlat_1

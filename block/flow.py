@@ -1,4 +1,4 @@
-"""Issue 8: place, route and sign off the parity-checked storage block on our own cells.
+"""Place, route and sign off the parity-checked storage block on our own cells.
 
     python block/flow.py <template> [--steps prep,orfs,signoff] [--word dlat|mbl4_slit|mbl4_shared]
 

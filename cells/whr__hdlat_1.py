@@ -13,7 +13,7 @@ Tables IV and V can be stated):
   MNI/MPI         Q = !qn, the output (= D) and the C-element's feedback node
 Hold state n1..n6 = 010101 (D = 0) leaves P1, P3, N2, N4, N5, P6 and N9 off, as in the paper.
 
-Placement, and why (issue 18): the paper's point is the layout: its four sensitive pairs
+Placement, and why: the paper's point is the layout: its four sensitive pairs
 (N9,N5), (N9,P6), (P9,P5), (P9,N6) (our P9b: the C-element stack pfet on n5) join the
 C-element's n5 stack to the D latch's loop, and Fig. 3 puts them "as far apart as
 possible".  So the D latch fills the left of row 0 with its loop inverters (N5/P5, N6/P6)

@@ -24,7 +24,8 @@ from . import library
 from .chains import parse
 from .errors import WhrError
 
-# The DICE's sensitive pairs, Table I of the hardened-latch paper (../shared/seeds, 000_):
+# The DICE's sensitive pairs, Table I of "Circuit and layout combination technique to
+# enhance multiple nodes upset tolerance in latches" (section 2.1, Circuit structure):
 # Pi pulls ni up with gate n(i-1), Ni pulls ni down with gate n(i+1).  Struck together,
 # each pair flips the DICE.  whr__dice_1 and the DICE inside whr__hdlat_1 use these names.
 DICE_TABLE_I = [("P1", "P3"), ("N2", "N4"), ("P1", "N2"), ("P1", "N4"), ("P3", "N2"), ("P3", "N4"),

@@ -1,4 +1,4 @@
-"""Kit checks of a template's cells (issue 3): abutment with kit cells, and XOR.
+"""Kit checks of a template's cells: abutment with kit cells, and XOR.
 
 1. Abutment: build/<t>/kit/<t>__kitmix.gds holds an array of three rows that share rails
    (row 0 as drawn, row 1 flipped above sharing VPWR, row 2 flipped below sharing VGND).

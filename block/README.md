@@ -1,4 +1,4 @@
-# block/: a parity-checked storage block on our own cells (issue 8)
+# block/: a parity-checked storage block on our own cells
 
 ```sh
 make block                 # hs333 then hd272: library sign-off, ORFS, block sign-off; prints the wall time
