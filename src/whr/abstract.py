@@ -27,14 +27,13 @@ from pathlib import Path
 import gdstk
 
 from .errors import WhrError
-from .lef import LefMacro, LefPin, macro_text, off_grid, parse_lef
+from .lef import BODY, RAILS, LefMacro, LefPin, macro_text, off_grid, parse_lef
+from .pincheck import gds_pin_names
 from .rules import layers
 
 ROOT = Path(__file__).resolve().parents[2]
 ROUTING = ("li1", "met1", "met2")      # the metal layers our cells draw (layers.yaml)
 CUTS = ("mcon", "via")                 # their cuts
-RAILS = ("VPWR", "VGND")
-BODY = {"VPB": "nwell", "VNB": "pwell"}
 ORDER = {lay: k for k, lay in enumerate(ROUTING + CUTS)}
 
 
@@ -76,7 +75,6 @@ def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str) -> LefMacro:
         pins[p.name] = q
     # a cell that ties its wells to the rails (the tap) has VPB / VNB on the rails' nets:
     # Magic writes them into VPWR / VGND; the abstract keeps every port of the cell
-    from .pincheck import gds_pin_names
     for b in sorted(set(BODY) & gds_pin_names(cell) - set(pins)):
         well = [r for p in raw.pins.values() for r in p.rects if r[0] == BODY[b]]
         pins[b] = LefPin(b, "INOUT", "POWER" if b == "VPB" else "GROUND",

@@ -14,6 +14,9 @@ from dataclasses import dataclass, field
 from .errors import WhrError
 
 GRID_NM = 5      # the kit's manufacturing grid (tech LEF MANUFACTURINGGRID 0.005)
+RAILS = ("VPWR", "VGND")                      # the supply pins on the met1 rails
+BODY = {"VPB": "nwell", "VNB": "pwell"}       # the body pins and their wells
+PIN_FIELDS = {"DIRECTION": "direction", "USE": "use", "SHAPE": "shape"}   # in the kit's order
 
 
 @dataclass
@@ -86,12 +89,8 @@ def parse_lef(text: str) -> dict:
         elif k == "PIN":
             pin = mac.pins[args[0]] = LefPin(args[0])
         elif pin is not None:
-            if k == "DIRECTION":
-                pin.direction = args[0]
-            elif k == "USE":
-                pin.use = args[0]
-            elif k == "SHAPE":
-                pin.shape = args[0]
+            if k in PIN_FIELDS:
+                setattr(pin, PIN_FIELDS[k], args[0])
             else:
                 pin.attrs.append(" ".join(tok[:-1] if tok[-1] == ";" else tok))
         elif k == "SIZE":
@@ -143,12 +142,7 @@ def macro_text(mac: LefMacro) -> str:
     for p in mac.pins.values():
         L.append(f"  PIN {p.name}")
         L += [f"    {a} ;" for a in p.attrs]
-        if p.direction:
-            L.append(f"    DIRECTION {p.direction} ;")
-        if p.use:
-            L.append(f"    USE {p.use} ;")
-        if p.shape:
-            L.append(f"    SHAPE {p.shape} ;")
+        L += [f"    {k} {getattr(p, f)} ;" for k, f in PIN_FIELDS.items() if getattr(p, f)]
         if p.rects:
             L += ["    PORT"] + _layers(p.rects, "      ") + ["    END"]
         L.append(f"  END {p.name}")

@@ -22,7 +22,7 @@ from pathlib import Path
 import gdstk
 
 from .errors import WhrError
-from .lef import LefMacro, _nm, parse_lef
+from .lef import BODY, LefMacro, _nm, parse_lef
 from .rules import layers
 
 
@@ -51,19 +51,23 @@ def layer_shapes(cell: gdstk.Cell, lay: str, mac: LefMacro) -> list:
 
 
 STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"))    # lower metal, cut, upper metal
-BODY = ("VPB", "VNB")
 
 
-def net_pieces(cell: gdstk.Cell, mac: LefMacro, name: str, pieces: dict, labels: list) -> dict:
+def _labelled(ps: list, labels: list, lay: str, name: str) -> tuple:
+    """(the points of the labels `name` on layer lay (label or pin purpose), the indices of
+    the pieces ps that hold one)."""
+    lmap = layers()
+    textld = {tuple(lmap[lay][pur]) for pur in ("label", "pin") if pur in lmap[lay]}
+    pts = [lb.origin for lb in labels if lb.text == name and (lb.layer, lb.texttype) in textld]
+    return pts, {k for k, pc in enumerate(ps) if any(pc.contain(pt) or _on_edge(pc, pt) for pt in pts)}
+
+
+def net_pieces(cell: gdstk.Cell, name: str, pieces: dict, labels: list) -> dict:
     """{layer: [pieces of the net]}: the pieces of each metal layer that hold a label
     `name` (the layer's label or pin purpose), and every piece joined to them through a
     cut (mcon li1-met1, via met1-met2) that lies inside both, transitively."""
     lmap = layers()
-    net = {}
-    for lay, ps in pieces.items():
-        textld = {tuple(lmap[lay][pur]) for pur in ("label", "pin") if pur in lmap[lay]}
-        pts = [lb.origin for lb in labels if lb.text == name and (lb.layer, lb.texttype) in textld]
-        net[lay] = {k for k, pc in enumerate(ps) if any(pc.contain(pt) or _on_edge(pc, pt) for pt in pts)}
+    net = {lay: _labelled(ps, labels, lay, name)[1] for lay, ps in pieces.items()}
     cuts = {cut: [p.bounding_box() for p in _polys(cell, lmap[cut]["drawing"])]
             for _, cut, _ in STACK if cut in lmap}
     grew = True
@@ -111,7 +115,7 @@ def check_cell(mac: LefMacro, cell: gdstk.Cell, body_pins: str = "well") -> list
                 problems.append(f"{mac.name}/{pin.name}: LEF layer {lay} not in rules/layers.yaml")
                 continue
             if lay in pieces:
-                net = net if net is not None else net_pieces(cell, mac, pin.name, pieces, labels)
+                net = net if net is not None else net_pieces(cell, pin.name, pieces, labels)
                 on = net[lay]
                 if not any(net.values()):
                     problems.append(f"{mac.name}/{pin.name}: no label '{pin.name}' on any metal in the GDS")
@@ -119,12 +123,11 @@ def check_cell(mac: LefMacro, cell: gdstk.Cell, body_pins: str = "well") -> list
             else:       # a well: its own label
                 shapes = layer_shapes(cell, lay, mac)
                 ps = gdstk.boolean(shapes, [], "or", precision=1e-3) if shapes else []
-                textld = {tuple(lmap[lay][pur]) for pur in ("label", "pin") if pur in lmap[lay]}
-                pts = [lb.origin for lb in labels if lb.text == pin.name and (lb.layer, lb.texttype) in textld]
+                pts, idx = _labelled(ps, labels, lay, pin.name)
                 if not pts:
                     problems.append(f"{mac.name}/{pin.name}: no {lay} label '{pin.name}' in the GDS")
                     continue
-                on = [pc for pc in ps if any(pc.contain(pt) or _on_edge(pc, pt) for pt in pts)]
+                on = [ps[k] for k in sorted(idx)]
             r = _rect(*box)
             outside = gdstk.boolean(r, on, "not", precision=1e-3)
             a = _area(outside)
