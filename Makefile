@@ -66,18 +66,20 @@ audit-%: setup
 char-%: signoff-%
 	$(PY) -m whr.char $*
 
-# the parity-checked storage block on our own cells (block/): library sign-off,
-# ORFS platform from our LEF/Liberty/GDS, place & route, Magic + KLayout DRC, netgen LVS,
+# the blocks of our cells through the platform's own ORFS flow (block/README.md): the
+# parity store (hand netlist) and the configuration register (RTL, 64 whr__hdlat_1) on
+# each template: library sign-off, platform, ORFS, Magic + KLayout DRC, netgen LVS,
 # OpenSTA, gate-level simulation, PNG; numbers in block/README.md.  Wall time printed.
 BLOCK_TEMPLATES ?= hs333 hd272
+BLOCK_DESIGNS ?= whr_parity_store whr_config_bank
 .PHONY: block
 block-%: setup
-	$(PY) block/flow.py $*
+	@rc=0; for d in $(BLOCK_DESIGNS); do $(PY) block/flow.py $* --design $$d || rc=1; done; exit $$rc
 
 block: setup
 	@start=$$(date +%s); rc=0; \
-	for t in $(BLOCK_TEMPLATES); do $(PY) block/flow.py $$t || rc=1; done; \
-	echo "make block: wall time $$(( $$(date +%s) - start )) s ($(BLOCK_TEMPLATES), $(JOBS) cores)"; \
+	for t in $(BLOCK_TEMPLATES); do for d in $(BLOCK_DESIGNS); do $(PY) block/flow.py $$t --design $$d || rc=1; done; done; \
+	echo "make block: wall time $$(( $$(date +%s) - start )) s ($(BLOCK_TEMPLATES); $(BLOCK_DESIGNS); $(JOBS) cores)"; \
 	exit $$rc
 
 # the full strike sweep (every stored state, tt and ss) of the five latches on their

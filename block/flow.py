@@ -1,28 +1,37 @@
-"""Place, route and sign off the parity-checked storage block on our own cells.
+"""Place, route and sign off a block of our cells through the platform's own ORFS flow.
 
-    python block/flow.py <template> [--steps prep,orfs,signoff] [--word dlat|mbl4_slit|mbl4_shared]
+    python block/flow.py <template> [--design whr_parity_store|whr_config_bank]
+                                    [--steps prep,orfs,signoff] [--word dlat|mbl4_slit|mbl4_shared]
 
+Designs (block/<design>/: config_<t>.mk, config.mk, constraint.sdc, the netlist or RTL):
+  whr_parity_store  the parity-checked storage block, a structural netlist of our cells
+                    written by block/netlist.py (synthesis skipped);
+  whr_config_bank   a 64-bit configuration register, RTL synthesised by Yosys in ORFS, every
+                    latch mapped onto whr__hdlat_1 (block/whr_config_bank/cells_latch_whr.v).
+Platforms (SPEC.md 2): hd272 runs on a run-time copy of ORFS's sky130hd platform as shipped
+(its config.mk, pdn.tcl, tapcell.tcl, make_tracks.tcl; the kit's taps and fill), our
+cells added by the design config (ADDITIONAL_LEFS / _LIBS / _GDS, DONT_USE_CELLS); hs333
+runs on a platform generated from our views (no kit of that row height has a CDL here for
+LVS) whose pdn.tcl, tapcell.tcl and make_tracks.tcl are run-time copies of ORFS's sky130hs
+ones as shipped.  No placement of our own, no PDN of our own.
 Steps (everything generated lands in build/block/<t>/):
-  prep     the library sign-off (python -m whr.signoff <t>: our cells' GDS and LEF built
-           from source), Liberty (python -m whr.char <t> when lib/<t>/ has none), the
-           netlist (block/netlist.py, checked against block/whr_parity_store.v), and the
-           ORFS platform folder build/block/<t>/platform: our LEF / Liberty / GDS / CDL /
-           Verilog models, the kit platform's tech LEF, tracks, RC and fastroute files
-           (run-time copies), our pdn.tcl, tapcell.tcl and a KLayout .lyt made from the
-           sky130hd one (the sky130hs one writes routing on wrong layers);
-  orfs     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config_<t>.mk NUM_CORES=$(nproc)
-           (synthesis skipped: SYNTH_NETLIST_FILES);
+  prep     the library sign-off (python -m whr.signoff <t>), Liberty (python -m whr.char <t>
+           when lib/<t>/ has none), our views for the flow in build/block/<t>/whr (LEF, GDS,
+           Liberty, CDL, Verilog models), the platform folder build/block/<t>/platform, and
+           for the parity store its netlist (block/netlist.py, checked against the committed one);
+  orfs     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/<design>/config_<t>.mk NUM_CORES=$(nproc);
   signoff  on 6_final.gds (our cells' GDS merged in by ORFS): Magic drc(full) of the
            flattened block, the kit KLayout deck (feol, beol, offgrid), netgen LVS of the
            Magic extraction against the routed netlist (openroad write_cdl) expanded with
-           our CDL, OpenSTA (Liberty + 6_final.v + SPEF), an Icarus gate-level simulation
-           of 6_final.v with our Verilog models, a PNG; block/report_<t>.json and the
-           numbers in block/README.md.
+           our CDL (and the kit's for its cells), OpenSTA (Liberty + 6_final.v + SPEF, tt and
+           ss), an Icarus gate-level simulation of 6_final.v, a PNG;
+           block/<design>/report_<t>.json and the numbers in block/README.md.
 Exit 0 when every check passes, 1 when a check fails, 2 when a step could not run.
 """
 from __future__ import annotations
 
 import argparse
+import filecmp
 import json
 import re
 import shutil
@@ -40,11 +49,16 @@ import netlist as blocknet  # noqa: E402
 from whr.procs import die_with_parent  # noqa: E402
 from whr.tools import ncpu  # noqa: E402
 
-DESIGN = blocknet.TOP
+DESIGNS = ("whr_parity_store", "whr_config_bank")
+DESIGN = blocknet.TOP         # --design
+# platform: the ORFS platform the flow runs on; kit: the kit platform whose pdn.tcl,
+# tapcell.tcl and make_tracks.tcl it uses as shipped (hd272: the same, whole)
 KIT = {
-    "hs333": dict(platform="sky130hs", tlef="sky130_fd_sc_hs.tlef", site="unit", site2="unitdbl"),
-    "hd272": dict(platform="sky130hd", tlef="sky130_fd_sc_hd.tlef", site="unithd", site2="unithddbl"),
+    "hs333": dict(platform="whr_hs333", kit="sky130hs", tlef="sky130_fd_sc_hs.tlef", site="unit"),
+    "hd272": dict(platform="sky130hd", kit="sky130hd", tlef="sky130_fd_sc_hd.tlef", site="unithd",
+                  lib="sky130_fd_sc_hd"),
 }
+AS_SHIPPED = ("pdn.tcl", "tapcell.tcl", "make_tracks.tcl")   # never edited (SPEC.md 2)
 CORNER = "tt_025C_1v80"
 NPROC = ncpu()      # the cores we may run on (taskset), not the machine's
 
@@ -88,13 +102,36 @@ def sh(cmd: list, log: Path, cwd=None, env=None, check=True) -> str:
 
 
 def work(t: str) -> Path:
-    return ROOT / "build" / "block" / t
+    """The design's run folder (ORFS, sign-off, logs)."""
+    return ROOT / "build" / "block" / t / DESIGN
+
+
+def platform_dir(t: str) -> Path:
+    return ROOT / "build" / "block" / t / "platform"
+
+
+def views_dir(t: str) -> Path:
+    """Our views as the flow reads them (LEF, GDS, Liberty, CDL, Verilog models)."""
+    return ROOT / "build" / "block" / t / "whr"
 
 
 def orfs_dirs(t: str) -> dict:
     w = work(t) / "orfs"
-    plat = f"whr_{t}"
-    return {k: w / k / plat / DESIGN / "base" for k in ("results", "logs", "reports", "objects")}
+    return {k: w / k / KIT[t]["platform"] / DESIGN / "base" for k in ("results", "logs", "reports", "objects")}
+
+
+def kit_files(t: str, kind: str, corner: str = CORNER) -> list:
+    """The kit library's files the hd272 flow's kit cells need ('cdl', 'lib', 'verilog');
+    none on hs333 (its platform holds only our cells)."""
+    lib = KIT[t].get("lib")
+    if not lib:
+        return []
+    if kind == "cdl":
+        return [platform_dir(t) / "cdl" / f"{KIT[t]['platform']}.cdl"]
+    ref = pdk() / "libs.ref" / lib
+    if kind == "lib":
+        return [ref / "lib" / f"{lib}__{corner}.lib"]
+    return [ref / "verilog" / "primitives.v", ref / "verilog" / f"{lib}.v"]
 
 
 # ------------------------------------------------------------------ prep -----
@@ -125,18 +162,22 @@ def prep(t: str, word: str, log: list, reuse: bool = False):
     if not all(p.exists() for p in lib_files(t).values()):
         sh([py, "-m", "whr.char", t], w / "logs" / "char.log", cwd=ROOT)
         log.append(f"Liberty {t}: characterised (python -m whr.char {t})")
-
-    # netlist: regenerated from the cell list; the committed one must match it
-    net = w / f"{DESIGN}.v"
-    r = subprocess.run([py, str(ROOT / "block" / "netlist.py"), "--word", word, "-o", str(net)],
-                       capture_output=True, text=True)
-    if r.returncode:
-        raise Fail(r.stderr.strip() or r.stdout.strip())
-    committed = ROOT / "block" / f"{DESIGN}.v"
-    if word == "auto" and (not committed.exists() or committed.read_text() != net.read_text()):
-        log.append(f"NOTE block/{DESIGN}.v differs from the cell list: run python block/netlist.py "
-                   "and commit it (the flow uses the regenerated copy)")
-    platform(t, log)
+    if DESIGN == blocknet.TOP:
+        # the netlist: regenerated from the cell list; the committed one must match it
+        net = w / f"{DESIGN}.v"
+        r = subprocess.run([py, str(ROOT / "block" / "netlist.py"), "--word", word, "-o", str(net)],
+                           capture_output=True, text=True)
+        if r.returncode:
+            raise Fail(r.stderr.strip() or r.stdout.strip())
+        committed = ROOT / "block" / DESIGN / f"{DESIGN}.v"
+        if word == "auto" and (not committed.exists() or committed.read_text() != net.read_text()):
+            log.append(f"NOTE block/{DESIGN}/{DESIGN}.v differs from the cell list: run python "
+                       "block/netlist.py and commit it (the flow uses the regenerated copy)")
+    from whr.atomic import staged_dir
+    with staged_dir(views_dir(t)) as vd:
+        write_views(t, log, vd)
+    with staged_dir(platform_dir(t)) as pd:
+        write_platform(t, log, pd, platform_dir(t))
 
 
 def library_gds(src: Path, names: list, out: Path):
@@ -155,306 +196,123 @@ def library_gds(src: Path, names: list, out: Path):
     new.write_gds(str(out))
 
 
-def our_tracks(kit_tracks: str, tpl) -> str:
-    """The kit's make_tracks.tcl with the vertical li1 and met2 tracks moved onto our cells'
-    column grid (template grids.li1: x = offset + k * pitch, the site edges).  The kit's
-    cells have their pins and vertical wires on half-sites (x offset 0.23 / 0.24) and its
-    tracks follow them; ours put S/D contacts, poly-contact pads and the cell router's
-    vertical met2 on the site edges (whr.autoroute), so on the kit's grid our pins'
-    contacts lie half a pitch off the tracks.  Measured with the kit-style LEF abstract
-    (every cell reaches every pin on the kit's tracks in whr.pinaccess): with the kit's
-    tracks the hd272 block still ends with one short left by the detailed router at a
-    whr__tmr_1 GATE (met1 over the cell's obstruction beside its GATE bar), with ours it
-    routes clean; hs333 routes clean either way."""
-    g = tpl["grids"]["li1"]
-    off = float(g.get("offset", 0.0))
-
-    def one(m):
-        layer, xo, xp = m[1], m[2], float(m[3])
-        if layer in ("li1", "met2"):
-            if abs(xp - float(g["pitch"])) > 1e-9:
-                raise Fail(f"make_tracks {layer}: x pitch {xp} is not our column pitch {g['pitch']}")
-            xo = f"{off:.2f}"
-        return f"make_tracks {layer} -x_offset {xo} -x_pitch {m[3]}"
-    return re.sub(r"make_tracks (\S+) -x_offset (\S+) -x_pitch (\S+)", one, kit_tracks)
-
-
-def rail_width(lef: str, cell: str) -> float:
-    m = re.search(rf"MACRO {cell}\b.*?PIN VPWR.*?LAYER met1 ;\s*RECT\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s*;",
-                  lef, re.S)
-    return round(float(m[2]) - float(m[1]), 3)
-
-
-STRAP_CLEAR = """\
-# place each instance of a rail-channel cell (@CELLS@) FIRM in a double-height row,
-# clear of the VDD met4 straps (pdn.tcl: the VDD straps fall every 27.14 um from the
-# core's left edge, 1.6 wide; only their via stacks land on the VPWR rail)
-set block [ord::get_db_block]
-set dbu [$block getDefUnits]
-set core [$block getCoreArea]
-set cx0 [$core xMin]
-set cx1 [$core xMax]
-set rows {}
-foreach row [$block getRows] {
-  if {[string match "*dbl*" [[$row getSite] getName]]} { lappend rows $row }
-}
-set slot 0
-foreach inst [$block getInsts] {
-  if {[lsearch -exact {@CELLS@} [[$inst getMaster] getName]] < 0} { continue }
-  set w [[$inst getMaster] getWidth]
-  set placed 0
-  while {!$placed && $slot < 100} {
-    set row [lindex $rows [expr {($slot / 2) * 2}]]
-    if {$row eq ""} { break }
-    set lo [expr {$cx0 + ($slot % 2) * 27140 * $dbu / 1000 + 900 * $dbu / 1000}]
-    set hi [expr {$cx0 + ($slot % 2 + 1) * 27140 * $dbu / 1000 - 900 * $dbu / 1000}]
-    set sw [[$row getSite] getWidth]
-    set x0 [lindex [$row getOrigin] 0]
-    set x [expr {$x0 + (($lo - $x0 + $sw - 1) / $sw) * $sw}]
-    incr slot
-    if {$x + $w <= $hi && $x + $w <= $cx1} {
-      $inst setOrient [$row getOrient]
-      $inst setLocation $x [lindex [$row getOrigin] 1]
-      $inst setPlacementStatus FIRM
-      puts "whr: [$inst getName] ([[$inst getMaster] getName]) FIRM at [expr {$x / double($dbu)}] um, clear of the straps"
-      # a tap cell against each side in both of its rows: tapcell leaves a FIRM cell's span
-      # free, and a cell 12-14 um wide with the nearest row taps beyond its ends has
-      # diffusion more than 15 um from a tap (LU.2 / LU.3)
-      set tap [[$block getDataBase] findMaster $::env(TAP_CELL_NAME)]
-      set tw [$tap getWidth]
-      set y [lindex [$row getOrigin] 1]
-      foreach r1 [$block getRows] {
-        if {[string match "*dbl*" [[$r1 getSite] getName]]} { continue }
-        set ry [lindex [$r1 getOrigin] 1]
-        if {$ry < $y || $ry >= $y + [[$inst getMaster] getHeight]} { continue }
-        foreach {side tx} [list L [expr {$x - $tw}] R [expr {$x + $w}]] {
-          set t [odb::dbInst_create $block $tap "whr_tap_[$inst getName]_${side}_$ry"]
-          $t setOrient [$r1 getOrient]
-          $t setLocation $tx $ry
-          $t setPlacementStatus FIRM
-        }
-      }
-      set placed 1
-    }
-  }
-  if {!$placed} { error "whr: no strap-free place for [$inst getName]" }
-}
-"""
-
-
-SELF_TAPPED = """\
-# place each instance of a self-tapped cell (@SELF@: wells tied inside the cell, no VPB/VNB;
-# wider than the tap spacing, so no row gap between two taps holds one) FIRM in a single
-# row from the top of the core down, every third row (the rows between are left to the
-# placer: room for the many pins of these cells to escape), clear of the cells already
-# FIRM, before tapcell: tapcell then leaves their span free (their own tap columns serve it)
-set site_rows {}
-foreach row [$block getRows] {
-  if {![string match "*dbl*" [[$row getSite] getName]]} { lappend site_rows [list [lindex [$row getOrigin] 1] $row] }
-}
-set site_rows [lsort -integer -decreasing -index 0 $site_rows]
-set used {}
-foreach inst [$block getInsts] {
-  if {[$inst getPlacementStatus] eq "FIRM"} { lappend used [$inst getBBox] }
-}
-set r 0
-foreach inst [$block getInsts] {
-  if {[lsearch -exact {@SELF@} [[$inst getMaster] getName]] < 0} { continue }
-  set w [[$inst getMaster] getWidth]
-  set h [[$inst getMaster] getHeight]
-  set placed 0
-  while {!$placed && $r < [llength $site_rows]} {
-    set row [lindex $site_rows $r 1]
-    incr r
-    set y [lindex [$row getOrigin] 1]
-    set x [lindex [$row getOrigin] 0]
-    set free 1
-    foreach b $used {
-      if {[$b yMin] < $y + $h && [$b yMax] > $y && [$b xMin] < $x + $w && [$b xMax] > $x} { set free 0 }
-    }
-    if {$free && $x + $w <= $cx1} {
-      $inst setOrient [$row getOrient]
-      $inst setLocation $x $y
-      $inst setPlacementStatus FIRM
-      lappend used [$inst getBBox]
-      puts "whr: [$inst getName] ([[$inst getMaster] getName]) FIRM at row y [expr {$y / double($dbu)}] um"
-      set placed 1
-      incr r 2
-    }
-  }
-  if {!$placed} { error "whr: no free row for [$inst getName]" }
-}
-"""
-
-
-def self_tapped(lef: str) -> list:
-    """Core cells whose LEF has no VPB pin: they tie their own wells (not the tap itself)."""
-    return [m[1] for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\b", lef, re.M | re.S)
-            if re.search(r"^\s*CLASS CORE ;", m[2], re.M) and not re.search(r"^\s*PIN VPB\b", m[2], re.M)]
-
-
-def platform(t: str, log: list):
-    """The ORFS platform folder build/block/<t>/platform, written into a temporary folder
-    that replaces the previous platform only once it is whole (whr.atomic.staged_dir)."""
-    from whr.atomic import staged_dir
-    final = work(t) / "platform"
-    with staged_dir(final) as pd:
-        write_platform(t, log, pd, final)
-
-
-def write_platform(t: str, log: list, pd: Path, final: Path):
-    """Write the platform into pd; `final` is where it will be (the paths files name)."""
-    from whr import library
+def write_views(t: str, log: list, vd: Path):
+    """Our views as the flow reads them, into vd: the library GDS, the LEF abstract as
+    lib/<t>/ has it (whr.abstract: each pin the shapes of its own net, other nets' metal
+    and every cut as OBS), Liberty (tt for the flow, ss for the sign-off STA), the collected
+    CDL and the Verilog models."""
+    from whr import library, verilog
     from whr.abstract import library_lef
     from whr.errors import WhrError
     from whr.lib import collected_cdl
     from whr.template import Template
-    from whr import verilog
-
-    kit = KIT[t]
     tpl = Template.load(t)
-    fh = flow_home()
-    kdir = fh / "platforms" / kit["platform"]
     names = library.cell_names()
     so = ROOT / "build" / t / "signoff"
-    library_gds(so / f"{t}.gds", names, pd / f"whr_{t}.gds")
-    # the library's LEF abstract, as lib/<t>/ has it (whr.abstract): every pin the shapes
-    # of its own net, the other nets' metal and every cut as OBS
+    library_gds(so / f"{t}.gds", names, vd / f"whr_{t}.gds")
     try:
         lef = library_lef(t, names, so)
     except WhrError as e:
         raise Fail(str(e))
-    (pd / f"whr_{t}.lef").write_text(lef)
-    (pd / f"whr_{t}.cdl").write_text(collected_cdl(names, t))
+    (vd / f"whr_{t}.lef").write_text(lef)
+    (vd / f"whr_{t}.cdl").write_text(collected_cdl(names, t))
     for c, p in lib_files(t).items():
-        shutil.copy(p, pd / p.name)          # tt for the flow; ss for the sign-off STA
-    infos = [verilog.cell_info(n, tpl) for n in names]
-    verilog.write_verilog(t, infos, pd)
-    # run-time copies of the kit platform's technology files
+        shutil.copy(p, vd / p.name)
+    verilog.write_verilog(t, [verilog.cell_info(n, tpl) for n in names], vd)
+    log.append(f"views {views_dir(t).relative_to(ROOT)}: {len(names)} cells")
+
+
+def as_shipped(t: str, pd: Path) -> dict:
+    """{file: True when byte-equal to the kit platform's} for the files never edited."""
+    kdir = flow_home() / "platforms" / KIT[t]["kit"]
+    files = AS_SHIPPED + (("config.mk",) if KIT[t]["platform"] == KIT[t]["kit"] else ())
+    return {f: filecmp.cmp(pd / f, kdir / f, shallow=False) for f in files}
+
+
+def write_platform(t: str, log: list, pd: Path, final: Path):
+    """hd272: a run-time copy of ORFS's sky130hd platform, whole and unedited.  hs333: a
+    platform of our cells, its pdn.tcl, tapcell.tcl and make_tracks.tcl copied unedited
+    from ORFS's sky130hs; `final` is where the folder will be (the paths files name)."""
+    from whr import library
+    kit = KIT[t]
+    fh = flow_home()
+    kdir = fh / "platforms" / kit["kit"]
+    if kit["platform"] == kit["kit"]:
+        shutil.copytree(kdir, pd, dirs_exist_ok=True)
+        log.append(f"platform {final.relative_to(ROOT)}: a copy of {kdir}")
+        return
+    names = library.cell_names()
+    vd = views_dir(t)
     shutil.copy(kdir / "lef" / kit["tlef"], pd / kit["tlef"])
-    for f in ("make_tracks.tcl", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
-              f"{kit['platform']}.lyp"):
+    for f in AS_SHIPPED + ("setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
+                           f"{kit['kit']}.lyp"):
         shutil.copy(kdir / f, pd / f)
-    tracks = our_tracks((pd / "make_tracks.tcl").read_text(), tpl)
-    (pd / "make_tracks.tcl").write_text(tracks)
     # KLayout tech from the hd .lyt (the hs .lyt writes routing on wrong layers)
     lyt = (fh / "platforms" / "sky130hd" / "sky130hd.lyt").read_text()
-    lyt = lyt.replace("./platforms/sky130hd/", f"{final}/").replace("sky130hd.lyp", f"{kit['platform']}.lyp")
-    # a DEF pin's port is metal: stream it on the drawing layer as well as on the pin
-    # purpose (the kit .lyt maps it to <layer>.pin only, 70/16 for met3, which KLayout's
-    # deck does not count as metal: the router, counting the pin, ended a top-level pin's
-    # wire short and KLayout found m3.6 (min area) on the drawn part)
-    lyt, n = re.subn(r"'(li1|met[1-5])\.pin : (\d+)/16'", r"'\1.pin : \2/16';'+\1.pin : \2/20'", lyt)
-    if n != 6:
-        raise Fail(f"sky130hd.lyt: expected the 6 routing-layer pin maps, found {n}")
-    (pd / f"whr_{t}.lyt").write_text(lyt)
-
-    row_h = tpl.height / 1000 if tpl.height > 100 else tpl.height
-    rail = rail_width(lef, "whr__inv_1")
-    (pd / "pdn.tcl").write_text(f"""\
-# whr_{t} power grid: met1 follow-pins on our rails ({rail} um wide, rows {row_h} um),
-# met4/met5 straps as in the kit platform's pdn.tcl
-add_global_connection -net {{VDD}} -inst_pattern {{.*}} -pin_pattern {{VPWR}} -power
-add_global_connection -net {{VDD}} -inst_pattern {{.*}} -pin_pattern {{VPB}}
-add_global_connection -net {{VSS}} -inst_pattern {{.*}} -pin_pattern {{VGND}} -ground
-add_global_connection -net {{VSS}} -inst_pattern {{.*}} -pin_pattern {{VNB}}
-global_connect
-set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
-define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{met5}}
-add_pdn_stripe -grid {{grid}} -layer {{met1}} -width {{{rail}}} -pitch {{{2 * row_h:.2f}}} -offset {{0}} -followpins
-add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{1.600}} -pitch {{27.140}} -offset {{13.570}}
-add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{1.600}} -pitch {{27.200}} -offset {{13.600}}
-add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
-add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
-""")
-    # The cells not yet held to the rail keep-out (SPEC.md 2.1; UNMET.md: met2 over their
-    # shared VPWR rail) would be shorted by a met4 strap's via stack there, so they are
-    # placed (FIRM) between the straps before the taps and the power grid go in.
-    from whr.gds import to_gdstk
-    from whr.railcheck import cell_problems
-    chan = [n for n in names if cell_problems(to_gdstk(library.build(n, tpl)), tpl.height, 1000)]
-    selft = self_tapped(lef)
-    (pd / "tapcell.tcl").write_text(STRAP_CLEAR.replace("@CELLS@", " ".join(chan)) +
-                                    SELF_TAPPED.replace("@SELF@", " ".join(selft)) +
-                                    'tapcell -distance 14 -tapcell_master "$::env(TAP_CELL_NAME)"\n')
-    # the hand netlist is kept as written: its signal nets and cells are dont_touch (no
-    # buffering, no clock tree, no tie cloning); the supplies are connected before the
-    # cells are dont_touch (pdn.tcl's global_connect skips dont_touch instances) and their
-    # nets are made after the dont_touch of the signal nets (pdn must add pins to them)
-    (pd / "pre_floorplan.tcl").write_text("""\
-set_dont_touch [get_nets *]
-add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
-add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
-add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
-add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
-global_connect
-set_dont_touch [get_cells *]
-""")
-    # the clocks' buffering is in the hand netlist (whr__clkbuf_4 on we, inv_1 + inv_4 on
-    # chk) and CTS would re-drive dont_touch pins: it runs with the clocks removed, which
-    # come back from the SDC right after it
-    (pd / "pre_cts.tcl").write_text("delete_clock [all_clocks]\n")
-    (pd / "post_cts.tcl").write_text("read_sdc $::env(RESULTS_DIR)/3_place.sdc\n")
-    # via1 for the detailed router: M1M2_PR_M (met1 and met2 pads both 0.32 along x, 0.26
-    # along y) instead of M1M2_PR (met2 pad 0.32 along y).  Our cells run met2 buses along
-    # x just above their pins' mcon pads (the multi-bit latches on hd272: the GATE bus at
-    # y 0.78, the Q pads at 0.395..0.625 over the VGND rail): on a Q pad M1M2_PR's met2
-    # (y 0.35..0.67) comes 0.11 from that bus (m2.2: 0.14), M1M2_PR_M's (0.38..0.64) keeps
-    # 0.14; with M1M2_PR the router ran 64 iterations without a legal way out.  Every via
-    # is still checked by both DRC decks.
-    (pd / "pre_detail_route.tcl").write_text("detailed_route_set_default_via M1M2_PR_M\n")
+    lyt = lyt.replace("./platforms/sky130hd/", f"{final}/").replace("sky130hd.lyp", f"{kit['kit']}.lyp")
+    (pd / f"{kit['platform']}.lyt").write_text(lyt)
     fills = " ".join(n for n in names if n.startswith("whr__fill_"))
     (pd / "config.mk").write_text(f"""\
-# whr_{t}: ORFS platform generated by block/flow.py from our LEF/Liberty/GDS
+# {kit['platform']}: ORFS platform of our cells (block/flow.py); pdn.tcl, tapcell.tcl and
+# make_tracks.tcl are ORFS's {kit['kit']} ones as shipped
 export PROCESS = 130
 export TECH_LEF = $(PLATFORM_DIR)/{kit['tlef']}
-export SC_LEF = $(PLATFORM_DIR)/whr_{t}.lef
-export LIB_FILES = $(PLATFORM_DIR)/whr_{t}__{CORNER}.lib $(ADDITIONAL_LIBS)
-export GDS_FILES = $(PLATFORM_DIR)/whr_{t}.gds $(ADDITIONAL_GDS)
+export SC_LEF = {vd}/whr_{t}.lef
+export LIB_FILES = {vd}/whr_{t}__{CORNER}.lib $(ADDITIONAL_LIBS)
+export GDS_FILES = {vd}/whr_{t}.gds $(ADDITIONAL_GDS)
 export DONT_USE_CELLS += whr__tap_1 {fills}
-export FILL_CELLS = {fills}
+export FILL_CELLS ?= {fills}
 export TIEHI_CELL_AND_PORT = whr__conb_1 HI
 export TIELO_CELL_AND_PORT = whr__conb_1 LO
 export MIN_BUF_CELL_AND_PORTS = whr__buf_2 A X
 export ABC_DRIVER_CELL = whr__buf_2
 export ABC_LOAD_IN_FF = 5
+export MATCH_CELL_FOOTPRINT = 1
 export PLACE_SITE = {kit['site']}
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
-export PRE_DETAIL_ROUTE_TCL = $(PLATFORM_DIR)/pre_detail_route.tcl
 export TAP_CELL_NAME = whr__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_DENSITY ?= 0.50
-export MIN_ROUTING_LAYER = met1
-export MIN_CLK_ROUTING_LAYER = met3
-export MAX_ROUTING_LAYER = met5
+export MIN_ROUTING_LAYER ?= met1
+export MIN_CLK_ROUTING_LAYER ?= met3
+export MAX_ROUTING_LAYER ?= met5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
-export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/whr_{t}.lyt
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/{kit['platform']}.lyt
 export FILL_CONFIG = $(PLATFORM_DIR)/fill.json
 export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
-export CDL_FILE = $(PLATFORM_DIR)/whr_{t}.cdl
+export CDL_FILE = {vd}/whr_{t}.cdl
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
 export REMOVE_CELLS_FOR_LEC = whr__tap_1
 """)
-    log.append(f"platform {final.relative_to(ROOT)}: {len(names)} cells, rail {rail} um, row {row_h} um")
+    log.append(f"platform {final.relative_to(ROOT)}: our {len(names)} cells, {', '.join(AS_SHIPPED)} of {kit['kit']}")
 
 
 # ------------------------------------------------------------------ ORFS -----
+def make_args(t: str) -> list:
+    """Settings the design needs over the platform's own: the platform's config.mk sets
+    LATCH_MAP_FILE (the kit's latch), so the configuration register's map onto
+    whr__hdlat_1 is given on the make line, which make ranks above every makefile."""
+    if DESIGN == "whr_config_bank":
+        return [f"LATCH_MAP_FILE={ROOT / 'block' / DESIGN / 'cells_latch_whr.v'}"]
+    return []
+
+
 def orfs(t: str, log: list):
     fh = flow_home()
     d = orfs_dirs(t)
     shutil.rmtree(work(t) / "orfs", ignore_errors=True)
-    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / f'config_{t}.mk'}",
-           f"WORK_HOME={work(t) / 'orfs'}", f"NUM_CORES={NPROC}", f"FLOW_HOME={fh}"]
+    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / DESIGN / f'config_{t}.mk'}",
+           f"WORK_HOME={work(t) / 'orfs'}", f"NUM_CORES={NPROC}", f"FLOW_HOME={fh}"] + make_args(t)
     t0 = time.time()
     sh(cmd, work(t) / "logs" / "orfs.log", cwd=fh)
     gds = d["results"] / "6_final.gds"
     if not gds.exists():
         raise Fail(f"ORFS finished without {gds}")
-    log.append(f"ORFS {t}: {time.time() - t0:.0f} s")
+    log.append(f"ORFS {t} {DESIGN}: {time.time() - t0:.0f} s")
 
 
 # --------------------------------------------------------------- sign-off ----
@@ -512,12 +370,12 @@ def klayout_drc(gds: Path, out: Path) -> dict:
 
 def lvs(t: str, gds: Path, out: Path) -> dict:
     d = orfs_dirs(t)
-    pd = work(t) / "platform"
     out.mkdir(parents=True, exist_ok=True)
-    # schematic: the routed design (supplies, taps, fillers) from openroad + our CDL
+    masters = [views_dir(t) / f"whr_{t}.cdl"] + kit_files(t, "cdl")
+    # schematic: the routed design (supplies, taps, fillers) from openroad + the cells' CDL
     (out / "cdl.tcl").write_text(f"""\
 read_db {d['results'] / '6_final.odb'}
-write_cdl -masters {pd / f'whr_{t}.cdl'} -include_fillers {out / 'top.cdl'}
+write_cdl -masters {{{' '.join(str(m) for m in masters)}}} -include_fillers {out / 'top.cdl'}
 """)
     sh(["openroad", "-no_init", "-exit", str(out / "cdl.tcl")], out / "cdl.log", cwd=out)
     (out / "extract.tcl").write_text(f"""\
@@ -537,9 +395,9 @@ quit -noprompt
 """)
     sh(["magic", "-dnull", "-noconsole", "-rcfile", magic_rc(), str(out / "extract.tcl")],
        out / "extract.log", cwd=out)
-    # one schematic file: our cell CDL then the top
+    # one schematic file: the cells' CDL then the top
     sch = out / "schematic.cdl"
-    sch.write_text((pd / f"whr_{t}.cdl").read_text() + "\n" + (out / "top.cdl").read_text())
+    sch.write_text("\n".join(m.read_text() for m in masters) + "\n" + (out / "top.cdl").read_text())
     setup = pdk() / "libs.tech" / "netgen" / f"{pdk().name}_setup.tcl"
     rpt = out / "lvs.out"
     rpt.unlink(missing_ok=True)
@@ -549,9 +407,11 @@ quit -noprompt
     res = lvs_result(rpt)
     text = rpt.read_text() if rpt.exists() else ""
     m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
-    # must-fail control: the same schematic with the A inputs of two XOR gates swapped
+    # must-fail control: the same schematic with the first inputs of two instances of one
+    # of our cells swapped (two XOR gates in the parity store, two latches' D elsewhere)
     lines = sch.read_text().splitlines()
-    xs = [i for i, l in enumerate(lines) if l.startswith("X") and l.split()[-1] == "whr__xor2_1"]
+    master = "whr__xor2_1" if DESIGN == blocknet.TOP else "whr__hdlat_1"
+    xs = [i for i, l in enumerate(lines) if l.startswith("X") and l.split()[-1] == master]
     bad = out / "schematic_swapped.cdl"
     i, j = xs[0], next(k for k in xs[1:] if lines[k].split()[1] != lines[xs[0]].split()[1])
     a, b = lines[i].split(), lines[j].split()
@@ -567,11 +427,12 @@ quit -noprompt
 
 def sta(t: str, out: Path, corner: str = CORNER) -> dict:
     d = orfs_dirs(t)
-    pd = work(t) / "platform"
     out.mkdir(parents=True, exist_ok=True)
+    libs = [views_dir(t) / f"whr_{t}__{corner}.lib"] + kit_files(t, "lib", corner)
     script = out / "sta.tcl"
+    reads = "\n".join(f"read_liberty {p}" for p in libs)
     script.write_text(f"""\
-read_liberty {pd / f"whr_{t}__{corner}.lib"}
+{reads}
 read_verilog {d['results'] / '6_final.v'}
 link_design {DESIGN}
 read_sdc {d['results'] / '6_final.sdc'}
@@ -737,23 +598,32 @@ def bench_text(order: list, shadows: list, seed: int = SIM_SEED) -> str:
 
 
 def simulate(t: str, out: Path) -> dict:
+    """Icarus on the routed 6_final.v with our cells' Verilog models (and the kit's for its
+    cells): the parity store's generated bench (bench_text), the configuration register's
+    block/whr_config_bank/tb.v."""
     d = orfs_dirs(t)
-    pd = work(t) / "platform"
     out.mkdir(parents=True, exist_ok=True)
-    netv = (d["results"] / "6_final.v").read_text()
-    models = pd / f"whr_{t}.v"
-    order, shadows = storage_bits(netv, models.read_text())
-    tb = out / "tb.v"
-    tb.write_text(bench_text(order, shadows))
+    final = d["results"] / "6_final.v"
+    netv = final.read_text()
+    models = views_dir(t) / f"whr_{t}.v"
+    kit = kit_files(t, "verilog") if re.search(r"^\s*sky130_fd_sc_\w+\s", netv, re.M) else []
+    res = {}
+    if DESIGN == blocknet.TOP:
+        order, shadows = storage_bits(netv, models.read_text())
+        tb = out / "tb.v"
+        tb.write_text(bench_text(order, shadows))
+        res = {"upset_states": order, "shadows_checked": [f"{a} = {b}" for a, b in shadows]}
+    else:
+        tb = ROOT / "block" / DESIGN / "tb.v"
     exe = out / "tb.vvp"
-    sh(["iverilog", "-g2005", "-o", str(exe), str(models), str(d["results"] / "6_final.v"), str(tb)],
+    defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] if kit else []
+    sh(["iverilog", "-g2005", *defs, "-o", str(exe), *map(str, kit), str(models), str(final), str(tb)],
        out / "iverilog.log", cwd=out)
     txt = sh(["vvp", "-n", str(exe)], out / "vvp.log", cwd=out)
     m = re.search(r"SIM_DONE words=(\d+) fails=(\d+)", txt)
     if not m:
         raise Fail(f"simulation did not finish (log {out / 'vvp.log'})")
-    return {"words": int(m[1]), "fails": int(m[2]), "upset_states": order,
-            "shadows_checked": [f"{a} = {b}" for a, b in shadows]}
+    return {"words": int(m[1]), "fails": int(m[2]), **res}
 
 
 def png(gds: Path, dest: Path, out: Path):
@@ -826,7 +696,8 @@ def signoff(t: str, log: list) -> dict:
     gds = d["results"] / "6_final.gds"
     out = work(t) / "signoff"
     out.mkdir(parents=True, exist_ok=True)
-    rep = {"template": t, "design": DESIGN}
+    rep = {"template": t, "design": DESIGN,
+           "platform": {"name": KIT[t]["platform"], "as_shipped": as_shipped(t, platform_dir(t))}}
     steps = [("magic_drc", lambda: magic_drc(gds, out / "magic")),
              ("klayout_drc", lambda: klayout_drc(gds, out / "klayout")),
              ("lvs", lambda: lvs(t, gds, out / "lvs")),
@@ -874,7 +745,8 @@ def summary(name: str, r: dict) -> str:
 
 def passed(rep: dict) -> bool:
     try:
-        return (rep["magic_drc"]["count"] == 0 and rep["klayout_drc"]["count"] == 0
+        return (all(rep["platform"]["as_shipped"].values())
+                and rep["magic_drc"]["count"] == 0 and rep["klayout_drc"]["count"] == 0
                 and rep["router"]["count"] == 0
                 and rep["lvs"]["result"] == "match" and rep["lvs"]["must_fail_control"] != "match"
                 and rep["sim"]["fails"] == 0
@@ -900,7 +772,7 @@ OUT = None     # --out: reports and PNG elsewhere, README untouched
 
 def out_dir() -> Path:
     if OUT is None:
-        return ROOT / "block"
+        return ROOT / "block" / DESIGN
     OUT.mkdir(parents=True, exist_ok=True)
     return OUT
 
@@ -919,11 +791,12 @@ def update_readme():
     readme = ROOT / "block" / "README.md"
     if not readme.exists():
         return
-    rows = ["| | hs333 | hd272 |", "|---|---|---|"]
+    cols = [(d, t) for d in DESIGNS for t in ("hs333", "hd272")]
+    rows = ["| | " + " | ".join(f"{d} {t}" for d, t in cols) + " |", "|---" * (len(cols) + 1) + "|"]
     reps = {}
-    for t in ("hs333", "hd272"):
-        p = ROOT / "block" / f"report_{t}.json"
-        reps[t] = json.loads(p.read_text()) if p.exists() else {}
+    for d, t in cols:
+        p = ROOT / "block" / d / f"report_{t}.json"
+        reps[d, t] = json.loads(p.read_text()) if p.exists() else {}
 
     def cell(r, f):
         try:
@@ -935,7 +808,10 @@ def update_readme():
         ("die / core (um)", lambda r: f"{r['design']['die_um'][0]:g} x {r['design']['die_um'][1]:g} / "
                                       f"{r['design']['core_um'][0]:g} x {r['design']['core_um'][1]:g}"),
         ("cell area (um2), utilisation", lambda r: f"{r['design']['cell_area_um2']:g}, {r['design']['utilisation_pct']:g} %"),
+        ("platform (files as shipped)", lambda r: f"{r['platform']['name']} (" + ", ".join(
+            f"{f} {'yes' if ok else 'NO'}" for f, ok in r['platform']['as_shipped'].items()) + ")"),
         ("instances (with taps, fill)", lambda r: str(sum(r['design']['masters'].values()))),
+        ("whr__hdlat_1 instances", lambda r: str(r['design']['masters'].get('whr__hdlat_1', 0))),
         ("worst setup slack tt / ss (ns)", lambda r: f"{r['sta']['wns_max']:.3f} / {r['sta_ss']['wns_max']:.3f}"),
         ("worst hold slack tt / ss (ns)", lambda r: f"{r['sta']['wns_min']:.3f} / {r['sta_ss']['wns_min']:.3f}"),
         ("worst path (tt)", lambda r: r["sta"]["worst_path"]),
@@ -949,7 +825,7 @@ def update_readme():
         ("wall time (s)", lambda r: f"{r['wall_seconds']:g}"),
     ]
     for label, f in items:
-        rows.append(f"| {label} | {cell(reps['hs333'], f)} | {cell(reps['hd272'], f)} |")
+        rows.append(f"| {label} | " + " | ".join(cell(reps[c], f) for c in cols) + " |")
     text = readme.read_text()
     a, b = "<!-- RESULTS -->", "<!-- /RESULTS -->"
     if a in text and b in text:
@@ -959,8 +835,10 @@ def update_readme():
 
 
 def main(argv=None):
+    global OUT, DESIGN
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("template", choices=sorted(KIT))
+    ap.add_argument("--design", default=DESIGN, choices=DESIGNS)
     ap.add_argument("--steps", default="prep,orfs,signoff")
     ap.add_argument("--word", default="auto", choices=["auto", "dlat", "mbl4_slit", "mbl4_shared"])
     ap.add_argument("--reuse-signoff", action="store_true",
@@ -970,8 +848,8 @@ def main(argv=None):
                     help="write report_<t>.json and the PNG into this folder instead of block/ "
                          "(block/README.md is then left alone)")
     a = ap.parse_args(argv)
-    global OUT
     OUT = Path(a.out).resolve() if a.out else None
+    DESIGN = a.design
     t, steps = a.template, a.steps.split(",")
     t0 = time.time()
     log = []

@@ -18,10 +18,12 @@ What the block does (whr_parity_store):
 The other hardened latches that exist in cells/ (dice when the flag is an hdlat, tmr,
 dmr) hold the parity bit and the valid bit; any left over hold the top data bits.
 The word is held in whr__dlat_1 per bit, or in two 4-bit whr__mbl4_slit / _shared
-(--word) when those cells exist; the other well option then keeps a shadow copy of the
-low nibble (GATE = chk), so the block uses both.
+(--word) when those cells exist and fit the platform's tap gap; the other well option
+then keeps a shadow copy of the low nibble (GATE = chk), so the block uses both.
 Ports: d[7:0], we, chk in; q[7:0] (stored word), par (stored parity), err out.
-Fill and tap cells are inserted by the flow; every other cell of cells/ must appear.
+Fill and tap cells are inserted by the flow; every other cell of cells/ must appear, but
+for the cells wider than the gap the platform's taps leave on either template (SPEC.md
+2.2, read from the committed LEFs: the flow could not place them).
 """
 from __future__ import annotations
 
@@ -38,6 +40,25 @@ FLOW_CELLS = ("whr__tap_", "whr__fill_")      # inserted by the flow (tapcell, f
 
 def library_cells() -> list:
     return sorted(p.stem for p in CELLS.glob("whr__*.py"))
+
+
+def too_wide() -> dict:
+    """{cell: why} of the cells wider than the platform's tap gap (SPEC.md 2.2) on either
+    template, from the SIZE of the committed LEFs lib/<t>/whr_<t>.lef."""
+    sys.path.insert(0, str(ROOT / "src"))
+    from whr.lef import parse_lef
+    from whr.railcheck import tap_gap
+    from whr.template import Template
+    out = {}
+    for name in ("hd272", "hs333"):
+        t = Template.load(name)
+        lef = ROOT / "lib" / name / f"whr_{name}.lef"
+        for m in parse_lef(lef.read_text()).values():
+            sites = round(m.size[0] / t.site_width)
+            rows = max(1, round(m.size[1] / t.height))
+            if sites > tap_gap(t, rows):
+                out.setdefault(m.name, f"{name}: {sites} sites, {rows} row(s), tap gap {tap_gap(t, rows)}")
+    return out
 
 
 def cdl_pins(cell: str) -> list:
@@ -98,14 +119,16 @@ def mbl4_pins(cell: str) -> tuple:
 
 
 def build(word: str = "auto") -> Netlist:
-    cells = set(library_cells())
+    wide = too_wide()
+    cells = set(library_cells()) - set(wide)
     have = lambda c: c in cells
     n = Netlist()
 
     if word == "auto":
         word = "mbl4_slit" if have("whr__mbl4_slit") else "mbl4_shared" if have("whr__mbl4_shared") else "dlat"
     if word != "dlat" and not have(f"whr__{word}"):
-        raise SystemExit(f"netlist: --word {word}: cells/whr__{word}.py does not exist")
+        raise SystemExit(f"netlist: --word {word}: cells/whr__{word}.py does not exist"
+                         + (f" or is too wide ({wide[f'whr__{word}']})" if f"whr__{word}" in wide else ""))
 
     n.wires += ["tie_hi", "tie_lo", "we_g", "chk_n", "chk_g", "valid",
                 "mism", "mism_n", "mism_nd", "mism_f", "err_d"]
@@ -171,20 +194,24 @@ def build(word: str = "auto") -> Netlist:
 
 
 def missing(n: Netlist) -> list:
-    """Cells of cells/ the netlist does not instance (fill/tap: the flow inserts them)."""
-    return [c for c in library_cells() if not c.startswith(FLOW_CELLS) and c not in n.used()]
+    """Cells of cells/ the netlist does not instance (fill/tap: the flow inserts them; the
+    cells too wide for the platform's tap gap are left out)."""
+    wide = too_wide()
+    return [c for c in library_cells() if not c.startswith(FLOW_CELLS) and c not in n.used() and c not in wide]
 
 
 def header(n: Netlist) -> str:
     return (f"// {TOP}: 8-bit word + parity in whr latches, parity check, hardened error flag\n"
             f"// written by block/netlist.py (word: {n.word}; flag: {n.flag_cell}); "
-            f"cells: {', '.join(sorted(n.used()))}\n")
+            f"cells: {', '.join(sorted(n.used()))}\n"
+            + "".join(f"// left out, wider than the platform's tap gap (SPEC.md 2.2): {c} ({why})\n"
+                      for c, why in sorted(too_wide().items())))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--word", default="auto", choices=["auto", "dlat", "mbl4_slit", "mbl4_shared"])
-    ap.add_argument("-o", "--out", default=str(ROOT / "block" / f"{TOP}.v"))
+    ap.add_argument("-o", "--out", default=str(ROOT / "block" / TOP / f"{TOP}.v"))
     ap.add_argument("--check", action="store_true",
                     help="only compare with the existing file (exit 1 if it differs)")
     a = ap.parse_args(argv)

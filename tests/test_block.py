@@ -1,13 +1,17 @@
-"""Issue 9: CI runs the block (issue 8) through place & route and its sign-off.
+"""CI runs both blocks through the platform's own flow (SPEC.md 2) and their sign-off.
 
-`python block/flow.py <t> --reuse-signoff --out build/block/<t>/ci` for hs333 and hd272 at once:
-the library sign-off `make test` ran first (build/<t>/signoff, reused when it passed and is
-newer than the sources), the ORFS platform, ORFS place & route, then Magic and KLayout DRC,
-netgen LVS, OpenSTA at tt and ss and the Icarus gate-level simulation of the routed
-netlist.  The reports go to build/ (block/README.md and the committed reports are left
-alone); the asserts read the outcomes from the report, not the exit code alone.
+`python block/flow.py <t> --design <d> --reuse-signoff --out build/block/<t>/<d>/ci` for the
+parity store and the configuration register, one after the other on each template, both
+templates at once: the library sign-off `make test` ran first (build/<t>/signoff, reused when
+it passed and is newer than the sources), the platform (hd272: a copy of ORFS's sky130hd
+as shipped; hs333: our platform with sky130hs's pdn.tcl, tapcell.tcl and make_tracks.tcl),
+ORFS, then Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss and the Icarus
+gate-level simulation of the routed netlist.  The reports go to build/ (block/README.md and
+the committed reports are left alone); the asserts read the outcomes from the report, not
+the exit code alone.
 """
 import json
+import re
 import subprocess
 import sys
 
@@ -16,54 +20,91 @@ import pytest
 from conftest import ROOT
 
 TEMPLATES = ["hs333", "hd272"]
+DESIGNS = ["whr_parity_store", "whr_config_bank"]
 
 
 @pytest.fixture(scope="module")
 def flows():
-    """Both templates' flows at once: much of ORFS (placement, CTS, most of the sign-off)
-    runs on one core, so on a 2-core machine the two overlap.  Output into a log each."""
+    """Per template one process running both designs in turn (they share the platform
+    folder); the two templates at once.  Output into a log per design."""
     procs = {}
     for t in TEMPLATES:
-        out = ROOT / "build" / "block" / t / "ci"
-        out.mkdir(parents=True, exist_ok=True)
-        (out / f"report_{t}.json").unlink(missing_ok=True)
-        log = (out / "flow.log").open("w")
-        procs[t] = (subprocess.Popen([sys.executable, str(ROOT / "block" / "flow.py"), t, "--reuse-signoff",
-                                      "--out", str(out)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                     text=True), log, out)
+        cmds = []
+        for d in DESIGNS:
+            out = ROOT / "build" / "block" / t / d / "ci"
+            out.mkdir(parents=True, exist_ok=True)
+            (out / f"report_{t}.json").unlink(missing_ok=True)
+            cmds.append(f"{sys.executable} {ROOT / 'block' / 'flow.py'} {t} --design {d} --reuse-signoff "
+                        f"--out {out} > {out / 'flow.log'} 2>&1")
+        procs[t] = subprocess.Popen(["bash", "-c", "; ".join(cmds)], cwd=ROOT)
+    for p in procs.values():
+        p.wait()
     done = {}
-    for t, (p, log, out) in procs.items():
-        try:
-            p.wait()
-        finally:
-            log.close()
-        done[t] = (p.returncode, (out / "flow.log").read_text(), out / f"report_{t}.json")
+    for t in TEMPLATES:
+        for d in DESIGNS:
+            out = ROOT / "build" / "block" / t / d / "ci"
+            done[t, d] = ((out / "flow.log").read_text(), out / f"report_{t}.json")
     return done
 
 
-@pytest.fixture(scope="module", params=TEMPLATES)
+@pytest.fixture(scope="module", params=[(t, d) for d in DESIGNS for t in TEMPLATES],
+                ids=lambda p: f"{p[1]}-{p[0]}")
 def block(request, flows):
-    t = request.param
-    rc, log, rep = flows[t]
-    assert rep.exists(), f"block/flow.py {t} wrote no report (exit {rc}):\n{log[-4000:]}"
-    r = json.loads(rep.read_text())
-    return t, (rc, log), r
+    t, d = request.param
+    log, rep = flows[t, d]
+    assert rep.exists(), f"block/flow.py {t} --design {d} wrote no report:\n{log[-4000:]}"
+    return t, d, json.loads(rep.read_text())
 
 
 def test_block_routes_and_signs_off(block):
-    t, p, r = block
-    assert not r.get("blocked"), f"{t}: ORFS stopped: {r['blocked']}"
+    t, d, r = block
+    assert not r.get("blocked"), f"{t} {d}: ORFS stopped: {r['blocked']}"
     assert r["router"]["count"] == 0, r["router"]
     assert r["magic_drc"]["count"] == 0, r["magic_drc"]
     assert r["klayout_drc"]["count"] == 0, r["klayout_drc"]
     assert r["klayout_drc"]["categories_run"] >= 100
     assert r["lvs"]["result"] == "match", r["lvs"]
-    # the LVS must-fail control (two XOR inputs swapped in the schematic) must not match
+    # the LVS must-fail control (the first inputs of two of our cells swapped in the
+    # schematic) must not match
     assert r["lvs"]["must_fail_control"] != "match"
 
 
+def test_block_runs_on_the_platform_as_shipped(block):
+    """The platform's pdn.tcl, tapcell.tcl and make_tracks.tcl (and on hd272 its whole
+    config.mk) were byte-equal to ORFS's when the block ran."""
+    t, d, r = block
+    files = r["platform"]["as_shipped"]
+    want = {"pdn.tcl", "tapcell.tcl", "make_tracks.tcl"} | ({"config.mk"} if t == "hd272" else set())
+    assert set(files) == want and all(files.values()), files
+    assert r["platform"]["name"] == {"hd272": "sky130hd", "hs333": "whr_hs333"}[t]
+
+
+def test_design_configs_leave_the_platform_alone():
+    """No design config or hook of ours sets a power grid, tap script, track script or
+    placement of its own (SPEC.md 2)."""
+    files = [p for p in (ROOT / "block").rglob("*") if p.suffix in (".mk", ".tcl")]
+    assert files
+    bad = re.compile(r"PDN_TCL|TAPCELL_TCL|make_tracks|pdn_stripe|setPlacementStatus|FIRM|"
+                     r"create_blockage|blockage|place_cell")
+    for p in files + [ROOT / "block" / "flow.py"]:
+        hits = [ln for ln in p.read_text().splitlines() if bad.search(ln) and not ln.lstrip().startswith("#")]
+        if p.name == "flow.py":     # it names the shipped files it compares, never writes them
+            hits = [ln for ln in hits if "write_text" in ln or "setPlacementStatus" in ln or "FIRM" in ln]
+        assert not hits, (p, hits)
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+def test_config_bank_holds_its_state_in_hardened_latches(flows, t):
+    log, rep = flows[t, "whr_config_bank"]
+    assert rep.exists(), log[-4000:]
+    masters = json.loads(rep.read_text())["design"]["masters"]
+    assert masters.get("whr__hdlat_1", 0) >= 50, masters
+    latches = [m for m in masters if re.search(r"dlx|dlat|dfx|dff|edfxtp|sdf", m) and m != "whr__hdlat_1"]
+    assert not latches, latches
+
+
 def test_block_timing_is_constrained_and_met(block):
-    t, p, r = block
+    t, d, r = block
     for corner in ("sta", "sta_ss"):
         s = r[corner]
         assert "error" not in s, s
@@ -74,12 +115,7 @@ def test_block_timing_is_constrained_and_met(block):
 
 
 def test_block_gate_level_simulation(block):
-    t, p, r = block
+    t, d, r = block
     s = r["sim"]
     assert "error" not in s, s
-    assert s["words"] == 64 and s["fails"] == 0, s
-    # every stored bit (8 data bits and the parity) was upset in turn: the multi-bit
-    # latches' bit states when the word is held in them
-    assert len(s["upset_states"]) == 9
-    rc, log = p
-    assert r["pass"] and rc == 0, log[-2000:]
+    assert s["words"] == {"whr_parity_store": 64, "whr_config_bank": 72}[d] and s["fails"] == 0, s

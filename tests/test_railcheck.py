@@ -82,3 +82,57 @@ def test_planted_shape_is_named_with_its_rail(built, layer):
         assert "0.375 um from" in got[0], got
         assert railcheck.cell_problems(_plant(inv, layer, *limit), H) == []
     record_damage("rail-keepout", f"rail keep-out ({layer} 5 nm inside, whr__inv_1, {t.name})")
+
+
+# ---------------------------------------------------------------- tap gap (SPEC.md 2.2) --
+def test_tap_gap_is_derived_from_the_platforms_tapcell():
+    """rules pdn.tap_distance is the -distance of both platforms' tapcell.tcl, and the gaps
+    are those of the checkerboard snapped to whole sites (hd272 30 sites, hs333 29)."""
+    d = rules()("pdn.tap_distance")
+    for platform in ("sky130hd", "sky130hs"):
+        tcl = (flow_home() / "platforms" / platform / "tapcell.tcl").read_text()
+        m = re.search(r"-distance\s+([\d.]+)", tcl)
+        assert m and round(float(m[1]) * 1000) == d, platform
+    want = {"hd272": (59, 29), "hs333": (57, 28)}
+    for name, (one, two) in want.items():
+        t = Template.load(name)
+        assert (railcheck.tap_gap(t, 1), railcheck.tap_gap(t, 2)) == (one, two), name
+
+
+def unmet_wide(t: str) -> set:
+    row = next(ln for ln in (ROOT / "UNMET.md").read_text().splitlines()
+               if ln.startswith("| cells wider than the platform's tap gap"))
+    part = re.search(rf"{t}: ([^;|]*)", row)
+    return set(re.findall(r"whr__\w+", part[1])) if part else set()
+
+
+def test_cells_against_the_tap_gap(built):
+    t, gds = built
+    res = railcheck.check_taps(gds, library.cell_names(), t)
+    wide = {n for n, p in res.items() if p}
+    assert wide == unmet_wide(t.name), {n: p for n, p in res.items() if p}
+    record_check(t.name, "tap gap", f"{len(res) - len(wide)} of {len(res)} cells fit; "
+                                    f"{len(wide)} listed in UNMET.md")
+
+
+def _boxed(name: str, sites: int, rows: int, t) -> gdstk.Cell:
+    c = gdstk.Cell(name)
+    bl, bd = layers()["prBoundary"]["drawing"]
+    for r in range(rows):           # a boundary per row, as our double-height cells have
+        c.add(gdstk.rectangle((0, r * t.height), (sites * t.site_width, (r + 1) * t.height), layer=bl, datatype=bd))
+    return c
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+@pytest.mark.parametrize("name", ["hd272", "hs333"])
+def test_one_site_past_the_tap_gap_fails(name, rows):
+    """A cell one site wider than the gap is named with its width and the gap; one at the
+    gap passes; a single-height cell as wide as the double-height gap passes."""
+    t = Template.load(name)
+    gap = railcheck.tap_gap(t, rows)
+    got = railcheck.too_wide(t, _boxed("wide", gap + 1, rows, t))
+    assert got and got.startswith(f"wide: {gap + 1} sites wide, {rows} row") and f"leave {gap} sites" in got
+    assert railcheck.too_wide(t, _boxed("fits", gap, rows, t)) is None
+    if rows == 2:
+        assert railcheck.too_wide(t, _boxed("one_row", gap + 1, 1, t)) is None
+    record_damage("tap-gap", f"tap gap ({rows} row(s), one site past it, {name})")

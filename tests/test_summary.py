@@ -10,12 +10,14 @@ def _tree(root, damage, klayout=0):
     ctx = {"magic_drc": 0, "klayout_drc": klayout, "lvs_cell": "match", "lvs_wrap": "match", "devices": 2}
     so.joinpath("signoff.json").write_text(json.dumps({
         "whr__inv_1__wrap": ctx, "hd272__array": {"magic_drc": 0, "klayout_drc": 0, "lvs_wrap": "match"}}))
-    blk = root / "build" / "block" / "hd272" / "ci"
-    blk.mkdir(parents=True)
     sta = {"unconstrained_endpoints": 0, "wns_max": 0.0}
-    blk.joinpath("report_hd272.json").write_text(json.dumps({
-        "router": {"count": 0}, "magic_drc": {"count": 0}, "klayout_drc": {"count": 0},
-        "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0}}))
+    for design in summary.BLOCKS:
+        blk = root / "build" / "block" / "hd272" / design / "ci"
+        blk.mkdir(parents=True)
+        blk.joinpath("report_hd272.json").write_text(json.dumps({
+            "platform": {"as_shipped": {"pdn.tcl": True}},
+            "router": {"count": 0}, "magic_drc": {"count": 0}, "klayout_drc": {"count": 0},
+            "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0}}))
     root.joinpath("build", "damage.json").write_text(json.dumps(damage))
     root.joinpath("build", "checks.json").write_text(json.dumps(
         {"hd272": {c: "passed" for c in summary.LIBRARY_CHECKS}}))
@@ -83,3 +85,18 @@ def test_summary_fails_on_a_pin_without_access(tmp_path, monkeypatch, capsys):
     assert summary.main(["hd272"]) == 1
     line = next(l for l in capsys.readouterr().out.splitlines() if "whr__inv_1" in l)
     assert "FAIL" in line.split()
+
+
+def test_summary_fails_on_a_block_off_the_shipped_platform(tmp_path, monkeypatch, capsys):
+    """One of the two blocks ran on a platform file that was not the shipped one: FAIL,
+    naming that block; the other block's line still passes."""
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    rep = tmp_path / "build" / "block" / "hd272" / "whr_config_bank" / "ci" / "report_hd272.json"
+    r = json.loads(rep.read_text())
+    r["platform"]["as_shipped"]["tapcell.tcl"] = False
+    rep.write_text(json.dumps(r))
+    assert summary.main(["hd272"]) == 1
+    out = capsys.readouterr().out
+    assert "hd272: block whr_config_bank: platform as shipped FAIL" in out
+    assert "hd272: block whr_parity_store: platform as shipped pass" in out

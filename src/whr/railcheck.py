@@ -1,4 +1,7 @@
-"""The rail keep-out: no met2, via1 or via2 of a cell near a rail's centre line (SPEC.md 2.1).
+"""The platform's power grid and taps over a cell: the rail keep-out (SPEC.md 2.1) and the
+tap gap (SPEC.md 2.2).
+
+Rail keep-out: no met2, via1 or via2 of a cell near a rail's centre line.
 
 A standard cell is placed at any site of a row, and the platform's power grid drops a
 met1->met4 via stack wherever a met4 strap crosses a met1 rail, with met2 and met3 pads as
@@ -8,8 +11,14 @@ to the centre line of any of its rails (y = 0, the template's row height, twice 
 double-height cell).  A shape is measured by its y extent: its distance to the line is
 max(y0 - yc, yc - y1, 0), and it fails when that is below the keep-out.
 
+Tap gap: the platform's tapcell.tcl (`tapcell -distance 14`) puts a tap every 2 x d sites
+in a row and offsets the next row by d sites (d = rules pdn.tap_distance snapped down to
+whole sites); a tap is one site wide.  A cell is placed only where no tap is: one row high
+it must fit the 2 d - 1 sites between two taps of its row, two rows high the d - 1 sites
+between a tap of one row and the next tap of the other.
+
 Usage: python -m whr.railcheck hd272   (the sign-off GDS build/<t>/signoff/<t>.gds)
-Exit 1 when a cell has a shape in the band.
+Exit 1 when a cell has a shape in the band or is wider than the tap gap.
 """
 from __future__ import annotations
 
@@ -57,6 +66,30 @@ def cell_problems(cell: gdstk.Cell, row_h: int, nm_per_unit: float = 1) -> list:
     return out
 
 
+def tap_gap(t, rows: int) -> int:
+    """The most sites a cell `rows` rows high may span between the platform's taps."""
+    d = rules()("pdn.tap_distance") // t.site_width
+    return 2 * d - 1 if rows == 1 else d - 1
+
+
+def too_wide(t, cell: gdstk.Cell, nm_per_unit: float = 1) -> str | None:
+    """'<cell>: n sites, the tap gap of a k-row cell is m' for a cell wider than tap_gap()."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    lmap = layers()
+    bl, bd = lmap["prBoundary"]["drawing"]
+    box = cell.get_polygons(depth=None, layer=bl, datatype=bd)
+    if box:                 # a boundary per row: their union
+        x0, y0 = (min(p.bounding_box()[0][k] for p in box) for k in (0, 1))
+        x1, y1 = (max(p.bounding_box()[1][k] for p in box) for k in (0, 1))
+    width, height = round((x1 - x0) * nm_per_unit), round((y1 - y0) * nm_per_unit)
+    sites, rows = round(width / t.site_width), max(1, round(height / t.height))
+    gap = tap_gap(t, rows)
+    if sites > gap:
+        return (f"{cell.name}: {sites} sites wide, {rows} row{'s' if rows > 1 else ''} high: the platform's "
+                f"taps leave {gap} sites (SPEC.md 2.2)")
+    return None
+
+
 def check(gds: Path, names: list, row_h: int) -> dict:
     """{cell: [problems]} for the named cells of a GDS (nm units)."""
     gds = Path(gds)
@@ -69,6 +102,12 @@ def check(gds: Path, names: list, row_h: int) -> dict:
     return {n: cell_problems(cells[n], row_h) for n in names}
 
 
+def check_taps(gds: Path, names: list, t) -> dict:
+    """{cell: problem or None} of the tap gap for the named cells of a GDS (nm units)."""
+    cells = {c.name: c for c in gdstk.read_gds(str(gds), unit=1e-9).cells}
+    return {n: too_wide(t, cells[n]) for n in names}
+
+
 def main(argv=None) -> int:
     from . import library
     from .template import Template
@@ -79,14 +118,19 @@ def main(argv=None) -> int:
     except WhrError as e:
         print(f"whr railcheck: {e}", file=sys.stderr)
         return 2
+    taps = check_taps(ROOT / "build" / t.name / "signoff" / f"{t.name}.gds", library.cell_names(), t)
     bad = {n: p for n, p in res.items() if p}
+    wide = {n: p for n, p in taps.items() if p}
     for n, ps in sorted(res.items()):
-        print(f"{n:22s} {'pass' if not ps else f'{len(ps)} shapes in the band'}")
+        print(f"{n:22s} {'pass' if not ps else f'{len(ps)} shapes in the band'}"
+              f"{'; ' + taps[n] if taps[n] else ''}")
     for ps in bad.values():
         for p in ps[:3]:
             print("  " + p)
     print(f"rail keep-out {t.name}: {len(res) - len(bad)} of {len(res)} cells pass")
-    return 1 if bad else 0
+    print(f"tap gap {t.name} ({tap_gap(t, 1)} sites one row high, {tap_gap(t, 2)} two): "
+          f"{len(taps) - len(wide)} of {len(taps)} cells fit")
+    return 1 if bad or wide else 0
 
 
 if __name__ == "__main__":

@@ -22,11 +22,11 @@ ROOT = Path(__file__).resolve().parents[2]
 # every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
-                "footprint", "rail-keepout")
+                "footprint", "rail-keepout", "tap-gap")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
                   "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",
-                  "rail keep-out")
+                  "rail keep-out", "tap gap")
 
 
 def _load(p: Path):
@@ -94,11 +94,15 @@ def view_columns(t: str, rows: dict) -> list:
     return cols
 
 
-def block_line(t: str):
-    r = _load(ROOT / "build" / "block" / t / "ci" / f"report_{t}.json")
+BLOCKS = ("whr_parity_store", "whr_config_bank")     # block/<design>/, run by tests/test_block.py
+
+
+def block_line(t: str, design: str):
+    r = _load(ROOT / "build" / "block" / t / design / "ci" / f"report_{t}.json")
     if r is None:
-        return None, f"{t}: block: no report (build/block/{t}/ci)"
+        return None, f"{t}: block {design}: no report (build/block/{t}/{design}/ci)"
     checks = {
+        "platform as shipped": all(r.get("platform", {}).get("as_shipped", {"-": False}).values()),
         "route": not r.get("blocked") and r.get("router", {}).get("count") == 0,
         "magic drc": r.get("magic_drc", {}).get("count") == 0,
         "klayout drc": r.get("klayout_drc", {}).get("count") == 0,
@@ -109,7 +113,7 @@ def block_line(t: str):
         "gate sim": not r.get("sim", {}).get("error") and r.get("sim", {}).get("fails", 1) == 0,
     }
     text = "  ".join(f"{k} {'pass' if v else 'FAIL'}" for k, v in checks.items())
-    return all(checks.values()), f"{t}: block: {text}"
+    return all(checks.values()), f"{t}: block {design}: {text}"
 
 
 def main(argv=None):
@@ -135,9 +139,10 @@ def main(argv=None):
         for check in LIBRARY_CHECKS:
             print(f"{t}: {check}: " + (f"pass ({done[check]})" if check in done else "NOT RUN OR FAILED"))
             ok &= check in done
-        bok, line = block_line(t)
-        print(line)
-        ok &= bool(bok)
+        for design in BLOCKS:
+            bok, line = block_line(t, design)
+            print(line)
+            ok &= bool(bok)
     recorded = _load(ROOT / "build" / "damage.json") or {}     # kind -> [catches]
     print()
     for kind in DAMAGE_KINDS:

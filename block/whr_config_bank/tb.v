@@ -1,0 +1,36 @@
+// Gate-level bench of whr_config_bank (block/flow.py runs it on the routed 6_final.v with
+// the cells' Verilog models): every byte written once, then 64 writes of random bytes to
+// random words; after each write all 64 bits must equal the model, and a write must not
+// disturb the other bytes.  Fixed seed: the same vectors on every run.
+`timescale 1ns / 1ps
+module tb;
+    reg  [7:0]  d, we;
+    wire [63:0] q;
+    reg  [63:0] want;
+    integer     seed, i, k, fails;
+    whr_config_bank dut (.d(d), .we(we), .q(q));
+
+    task write(input integer byte_, input [7:0] v);
+        begin
+            d = v; #2 we[byte_] = 1'b1; #5 we[byte_] = 1'b0;
+            want[8 * byte_ +: 8] = v;
+            #2 d = $random(seed);       // the bus moves on after the enable falls
+            #1 if (q !== want) begin
+                fails = fails + 1;
+                $display("FAIL write %h to byte %0d: q %h, expected %h", v, byte_, q, want);
+            end
+        end
+    endtask
+
+    initial begin
+        seed = 1; fails = 0; we = 8'h00; d = 8'h00;
+        for (i = 0; i < 8; i = i + 1)
+            write(i, $random(seed));
+        for (i = 0; i < 64; i = i + 1) begin
+            k = {$random(seed)} % 8;
+            write(k, $random(seed));
+        end
+        $display("SIM_DONE words=%0d fails=%0d seed=1", i + 8, fails);
+        $finish;
+    end
+endmodule

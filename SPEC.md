@@ -63,6 +63,15 @@ cells; it does not keep a resizer from swapping an instantiated one for a plain 
 
 ## 2. Cells in a user's block
 
+A user puts our cells into a block with the platform's own flow: on hd272 ORFS's sky130hd
+platform as shipped (its `config.mk`, `pdn.tcl`, `tapcell.tcl`, `make_tracks.tcl`, the kit's
+taps and fill), our LEF, Liberty and GDS added by the design config (`ADDITIONAL_LEFS`,
+`ADDITIONAL_LIBS`, `ADDITIONAL_GDS`) and our taps and fill `dont_use`; on hs333 a platform
+of our cells whose `pdn.tcl`, `tapcell.tcl` and `make_tracks.tcl` are ORFS's sky130hs ones
+as shipped.  No placement, blockage or power grid of our own.  `block/` proves it with two
+blocks on each template (`block/README.md`); their reports say whether the platform's
+files were byte-equal to the shipped ones, and a block whose were not fails.
+
 ### 2.1 Rail keep-out
 
 A cell is placed at any site of a row, and the platform's power grid (ORFS sky130hd and
@@ -80,3 +89,16 @@ at each end, the VPWR li1 rail cut around it under the whole met1 rail) and join
 VGND rails with an li1 strap in its first column.  `whr__tmr_1` and `whr__hdlat_1` still
 cross on met2 (their sources say `rail_crossing="met2"`; they do not route on li1 in
 their present floorplans) and are listed in UNMET.md.
+
+### 2.2 Tap gap
+
+The platform's `tapcell.tcl` (`tapcell -distance 14`, rules `pdn.tap_distance`) places its
+taps before any cell, in a checkerboard: with d = 14 um snapped down to whole sites (hd272
+30 sites, hs333 29), a tap every 2 d in each row, the next row's taps offset by d; a tap is
+one site wide.  A cell can only go where no tap is, so a cell one row high may be at most
+**2 d - 1 sites** wide (hd272 59, hs333 57) and a double-height cell, which meets the taps of
+both its rows, at most **d - 1 sites** (hd272 29, hs333 28).  Measured on ORFS's floorplan
+of the hd272 block: taps at x = 18.86 and 46.46 um in one row, 32.66 um in the next
+(13.8 um = 30 sites apart).  Checked by `whr.railcheck` (`python -m whr.railcheck <t>`) on
+every cell of the sign-off GDS; cells wider than the gap are listed in UNMET.md and left out
+of the blocks (`block/netlist.py` reads the gap from the committed LEFs).

@@ -21,5 +21,4 @@ the ones listed); recomputing every row in CI is still to come.
 | `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 0 %, hdlat 0 % (dice and hdlat are placed for their pairs: no slack left) | `python -m whr.area hs333` (compaction gain column) |
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
 | cells with met2, via1 or via2 nearer a rail's centre line than 0.38 um (SPEC.md 2.1) | none | hd272: whr__hdlat_1 whr__tmr_1; hs333: whr__hdlat_1 whr__tmr_1; they cross their shared VPWR rail on met2 and join their VGND rails with a met2 strap (their floorplans have too few columns free of pfets in both rows for li1 crossings: re-placing them is still to do) | `python -m whr.railcheck <t>` |
-| the parity-store block through the platform's own flow (its pdn.tcl, tapcell.tcl, make_tracks.tcl and config.mk as shipped; no FIRM placement) | built, DRC 0, LVS match | not built: `block/flow.py` writes its own pdn.tcl, moves the li1/met2 tracks and places the double-height cells FIRM between the straps | `make block` |
-| a synthesised block holding its state in >= 50 whr__hdlat_1, through the same flow | built, DRC 0, LVS match | not built | - |
+| cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high: four latches side by side, against 59 / 57; the flow cannot place them, so the blocks leave them out) | `python -m whr.railcheck <t>` |
