@@ -121,14 +121,14 @@ def orfs_dirs(t: str) -> dict:
 
 
 def kit_files(t: str, kind: str, corner: str = CORNER) -> list:
-    """The kit library's files the hd272 flow's kit cells need ('cdl', 'lib', 'verilog');
-    none on hs333 (its platform holds only our cells)."""
+    """The kit library's files the hd272 flow's kit cells need ('cdl': the kit's spice
+    netlist, 'lib', 'verilog'); none on hs333 (its platform holds only our cells)."""
     lib = KIT[t].get("lib")
     if not lib:
         return []
-    if kind == "cdl":
-        return [platform_dir(t) / "cdl" / f"{KIT[t]['platform']}.cdl"]
     ref = pdk() / "libs.ref" / lib
+    if kind == "cdl":       # the kit's LVS netlist (its devices named as Magic extracts them)
+        return [ref / "spice" / f"{lib}.spice"]
     if kind == "lib":
         return [ref / "lib" / f"{lib}__{corner}.lib"]
     return [ref / "verilog" / "primitives.v", ref / "verilog" / f"{lib}.v"]
@@ -292,12 +292,34 @@ export REMOVE_CELLS_FOR_LEC = whr__tap_1
 
 
 # ------------------------------------------------------------------ ORFS -----
+# the configuration register's latches, in this order of preference: the first one the
+# platform's flow can take (block/netlist.py unplaceable(): SPEC.md 2)
+BANK_LATCHES = ("whr__hdlat_1", "whr__tmr_1", "whr__dmr_1", "whr__dice_1")
+
+
+def bank_latch() -> str:
+    bad = blocknet.unplaceable()
+    ok = [c for c in BANK_LATCHES if c not in bad]
+    if not ok:
+        raise Fail(f"no hardened latch the platform's flow can take: {bad}")
+    return ok[0]
+
+
 def make_args(t: str) -> list:
     """Settings the design needs over the platform's own: the platform's config.mk sets
-    LATCH_MAP_FILE (the kit's latch), so the configuration register's map onto
-    whr__hdlat_1 is given on the make line, which make ranks above every makefile."""
+    LATCH_MAP_FILE (the kit's latch), so the configuration register's map
+    (block/whr_config_bank/cells_latch_whr.v, onto whr__hdlat_1; onto the next latch of
+    BANK_LATCHES while UNMET.md lists hdlat as one the flow cannot take) is given on the
+    make line, which make ranks above every makefile."""
     if DESIGN == "whr_config_bank":
-        return [f"LATCH_MAP_FILE={ROOT / 'block' / DESIGN / 'cells_latch_whr.v'}"]
+        src = ROOT / "block" / DESIGN / "cells_latch_whr.v"
+        cell = bank_latch()
+        if cell == BANK_LATCHES[0]:
+            return [f"LATCH_MAP_FILE={src}"]
+        out = work(t) / "cells_latch.v"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(src.read_text().replace(BANK_LATCHES[0], cell))
+        return [f"LATCH_MAP_FILE={out}"]
     return []
 
 
@@ -409,8 +431,8 @@ quit -noprompt
     m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
     # must-fail control: the same schematic with the first inputs of two instances of one
     # of our cells swapped (two XOR gates in the parity store, two latches' D elsewhere)
-    lines = sch.read_text().splitlines()
-    master = "whr__xor2_1" if DESIGN == blocknet.TOP else "whr__hdlat_1"
+    lines = re.sub(r"\n\+", " ", sch.read_text()).splitlines()     # continuation lines joined
+    master = "whr__xor2_1" if DESIGN == blocknet.TOP else bank_latch()
     xs = [i for i, l in enumerate(lines) if l.startswith("X") and l.split()[-1] == master]
     bad = out / "schematic_swapped.cdl"
     i, j = xs[0], next(k for k in xs[1:] if lines[k].split()[1] != lines[xs[0]].split()[1])
@@ -698,6 +720,8 @@ def signoff(t: str, log: list) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     rep = {"template": t, "design": DESIGN,
            "platform": {"name": KIT[t]["platform"], "as_shipped": as_shipped(t, platform_dir(t))}}
+    if DESIGN == "whr_config_bank":
+        rep["latch"] = bank_latch()
     steps = [("magic_drc", lambda: magic_drc(gds, out / "magic")),
              ("klayout_drc", lambda: klayout_drc(gds, out / "klayout")),
              ("lvs", lambda: lvs(t, gds, out / "lvs")),
@@ -727,8 +751,8 @@ def summary(name: str, r: dict) -> str:
     if name in ("magic_drc", "klayout_drc"):
         return f"{r['count']} errors" + (f" {r.get('by_rule') or r.get('why')}" if r["count"] else "")
     if name == "lvs":
-        return (f"{r['result']} (top-level instances {r['devices']}; must-fail control with two "
-                f"XOR inputs swapped: {r['must_fail_control']})")
+        return (f"{r['result']} (top-level instances {r['devices']}; must-fail control with the first "
+                f"inputs of two cells swapped: {r['must_fail_control']})")
     if name in ("sta", "sta_ss"):
         return (f"WNS max {r['wns_max']} ns, min {r['wns_min']} ns, unconstrained endpoints "
                 f"{r['unconstrained_endpoints']}, worst {r.get('worst_path')}"

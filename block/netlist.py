@@ -22,8 +22,9 @@ The word is held in whr__dlat_1 per bit, or in two 4-bit whr__mbl4_slit / _share
 then keeps a shadow copy of the low nibble (GATE = chk), so the block uses both.
 Ports: d[7:0], we, chk in; q[7:0] (stored word), par (stored parity), err out.
 Fill and tap cells are inserted by the flow; every other cell of cells/ must appear, but
-for the cells wider than the gap the platform's taps leave on either template (SPEC.md
-2.2, read from the committed LEFs: the flow could not place them).
+for the cells the platform's flow cannot take on either template (SPEC.md 2, read from the
+committed LEFs): wider than the gap its taps leave, or with met2 or a via in a rail's
+keep-out, where its power grid's via stacks would short them.
 """
 from __future__ import annotations
 
@@ -42,13 +43,17 @@ def library_cells() -> list:
     return sorted(p.stem for p in CELLS.glob("whr__*.py"))
 
 
-def too_wide() -> dict:
-    """{cell: why} of the cells wider than the platform's tap gap (SPEC.md 2.2) on either
-    template, from the SIZE of the committed LEFs lib/<t>/whr_<t>.lef."""
+def unplaceable() -> dict:
+    """{cell: why} of the cells the platform's own flow cannot take (SPEC.md 2), on either
+    template, read from the committed LEFs lib/<t>/whr_<t>.lef: wider than the gap its taps
+    leave (SPEC.md 2.2), or with met2 or a via nearer a rail's centre line than the keep-out
+    (SPEC.md 2.1: a via stack of the power grid would short it)."""
     sys.path.insert(0, str(ROOT / "src"))
     from whr.lef import parse_lef
     from whr.railcheck import tap_gap
+    from whr.rules import rules
     from whr.template import Template
+    keep = rules()("pdn.rail_keepout")
     out = {}
     for name in ("hd272", "hs333"):
         t = Template.load(name)
@@ -58,6 +63,11 @@ def too_wide() -> dict:
             rows = max(1, round(m.size[1] / t.height))
             if sites > tap_gap(t, rows):
                 out.setdefault(m.name, f"{name}: {sites} sites, {rows} row(s), tap gap {tap_gap(t, rows)}")
+            shapes = m.obs + [r for p in m.pins.values() for r in p.rects]
+            rails = [k * t.height for k in range(rows + 1)]
+            if any(lay in ("met2", "via", "via2") and max(y0 - yc, yc - y1, 0) < keep
+                   for lay, _, y0, _, y1 in shapes for yc in rails):
+                out.setdefault(m.name, f"{name}: met2 or a via within the rail keep-out")
     return out
 
 
@@ -119,7 +129,7 @@ def mbl4_pins(cell: str) -> tuple:
 
 
 def build(word: str = "auto") -> Netlist:
-    wide = too_wide()
+    wide = unplaceable()
     cells = set(library_cells()) - set(wide)
     have = lambda c: c in cells
     n = Netlist()
@@ -196,7 +206,7 @@ def build(word: str = "auto") -> Netlist:
 def missing(n: Netlist) -> list:
     """Cells of cells/ the netlist does not instance (fill/tap: the flow inserts them; the
     cells too wide for the platform's tap gap are left out)."""
-    wide = too_wide()
+    wide = unplaceable()
     return [c for c in library_cells() if not c.startswith(FLOW_CELLS) and c not in n.used() and c not in wide]
 
 
@@ -204,8 +214,8 @@ def header(n: Netlist) -> str:
     return (f"// {TOP}: 8-bit word + parity in whr latches, parity check, hardened error flag\n"
             f"// written by block/netlist.py (word: {n.word}; flag: {n.flag_cell}); "
             f"cells: {', '.join(sorted(n.used()))}\n"
-            + "".join(f"// left out, wider than the platform's tap gap (SPEC.md 2.2): {c} ({why})\n"
-                      for c, why in sorted(too_wide().items())))
+            + "".join(f"// left out, the platform's flow cannot take it (SPEC.md 2): {c} ({why})\n"
+                      for c, why in sorted(unplaceable().items())))
 
 
 def main(argv=None):

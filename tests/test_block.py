@@ -95,12 +95,19 @@ def test_design_configs_leave_the_platform_alone():
 
 @pytest.mark.parametrize("t", TEMPLATES)
 def test_config_bank_holds_its_state_in_hardened_latches(flows, t):
+    """64 latches, all of one hardened cell: whr__hdlat_1, or while the platform's flow
+    cannot take it (SPEC.md 2), the next of block/flow.py's BANK_LATCHES it can take, and
+    UNMET.md then lists the block's hdlat target; no other latch or flip-flop."""
     log, rep = flows[t, "whr_config_bank"]
     assert rep.exists(), log[-4000:]
-    masters = json.loads(rep.read_text())["design"]["masters"]
-    assert masters.get("whr__hdlat_1", 0) >= 50, masters
-    latches = [m for m in masters if re.search(r"dlx|dlat|dfx|dff|edfxtp|sdf", m) and m != "whr__hdlat_1"]
-    assert not latches, latches
+    r = json.loads(rep.read_text())
+    latch, masters = r["latch"], r["design"]["masters"]
+    assert masters.get(latch, 0) == 64, masters
+    others = [m for m in masters if re.search(r"dlx|dlat|dfx|dff|edfxtp|sdf|dice|dmr|tmr|hdlat|mbl4", m) and m != latch]
+    assert not others, others
+    if latch != "whr__hdlat_1":
+        unmet = (ROOT / "UNMET.md").read_text()
+        assert "| a synthesised block holding its state in >= 50 whr__hdlat_1" in unmet, latch
 
 
 def test_block_timing_is_constrained_and_met(block):

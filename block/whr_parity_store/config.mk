@@ -14,7 +14,7 @@ export SDC_FILE      = $(WHR_ROOT)/block/whr_parity_store/constraint.sdc
 
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
-export PLACE_DENSITY = 0.40
+export PLACE_DENSITY = 0.35
 
 # the hand netlist is kept as written: power connected before dont_touch, no resizing,
 # no tie cloning, no buffer removal

@@ -152,7 +152,7 @@ class Router:
         self.keepout = r("pdn.rail_keepout")
         self.crossing = "li1"       # how a double-height cell crosses its shared rail (autoroute)
         self.keep_rails = [i * self.t.height for i in range(self.nrows + 1)]
-        self.xcross = {}            # {x: net or None}: li1 crossings of the shared rail (free_columns)
+        self.xcross = set()         # free columns for li1 crossings of the shared rail (autoroute)
         # rail_crossing 'met2': a double-height cell's shared VPWR rail has room for two met2
         # wires along it, one space clear of the via pads on the rows' outer tracks: a
         # channel for the joins of a modular cell (the rows' met2 jumps never reach it)
@@ -335,10 +335,7 @@ class Router:
         _, x, k = node
         y = self.y(k)
         c = self._conflicts(1, _box(x, y, *self.mpad), net, ph)
-        m = _box(x, y, self.ms, self.ms)
-        if any(o == m and _real(n) == _real(net) for n, o in self.mcons.near(m, 0)):
-            return c            # an li1 crossing of the same net already put its mcon there
-        return c | self._cut_conflicts(self.mcons, m, self.r("mcon.space"), net)
+        return c | self._cut_conflicts(self.mcons, _box(x, y, self.ms, self.ms), self.r("mcon.space"), net)
 
     @staticmethod
     def _crossing(u, v) -> bool:
@@ -351,17 +348,11 @@ class Router:
 
     def _cross_conf(self, u, v, net, ph):
         _, x, ka = u
-        own = self.xcross.get(x)
-        if own is not None and own != _real(net):      # another net's S/D strip there
-            return {self.HARD}
         out = self._conflicts(0, self._xrect(x, ka, v[2]), net)
         for k in (ka, v[2]):
             y = self.y(k)
             out |= self._conflicts(1, _box(x, y, *self.mpad), net, ph)
-            m = _box(x, y, self.ms, self.ms)
-            if own is not None and any(o == m and _real(n) == own for n, o in self.mcons.near(m, 0)):
-                continue        # on the mcon of its own S/D strip
-            out |= self._cut_conflicts(self.mcons, m, self.r("mcon.space"), net)
+            out |= self._cut_conflicts(self.mcons, _box(x, y, self.ms, self.ms), self.r("mcon.space"), net)
         return out
 
     def _edge_conf(self, u, v, net, ph):
@@ -983,7 +974,7 @@ class Router:
 
 def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
               modules: list | None = None, module_costs: str = "local",
-              rail_crossing: str = "li1", cross_from: int = 3, crossings: dict | None = None) -> Router:
+              rail_crossing: str = "li1") -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
     (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
     multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later).
@@ -992,10 +983,7 @@ def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
     met2 left to the joins) or None (a flat cell's: met2 jumps as cheap as in a flat
     cell, for a module whose one row is too full for met1 alone: whr__hdlat_1's DICE).
     rail_crossing: how a double-height cell crosses its shared VPWR rail, 'li1' (SPEC.md
-    2.1) or 'met2' (over the rail: a cell not yet drawn for the keep-out, UNMET.md).
-    cross_from: the first site column an li1 crossing may take (free_columns).
-    crossings: {net: site column} the designer gives a double-height cell's li1 crossings
-    (each column must be free for that net); None: the router may cross in any free column."""
+    2.1) or 'met2' (over the rail: a cell not yet drawn for the keep-out, UNMET.md)."""
     if module_costs not in Router.COSTS:
         raise WhrError(f"{cell.name}: module_costs {module_costs!r} is not one of {sorted(Router.COSTS, key=str)}")
     if rail_crossing not in ("li1", "met2"):
@@ -1013,38 +1001,16 @@ def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
             rt.add_device(d, "pmos", row)
         rt.add_gates(ns, ps, row, rc)
     if rows and len(rows) == 2 and rail_crossing == "li1":
-        rt.xcross = free_columns(cell, [rc for rc, _, _ in rows], rt, cross_from)
-        if crossings is not None:
-            rt.xcross = assigned_crossings(cell, rt.xcross, crossings)
+        rt.xcross = free_columns(cell, [rc for rc, _, _ in rows], rt)
     rt.route()
     return rt
 
 
-def assigned_crossings(cell: Cell, free: dict, crossings: dict) -> dict:
-    """{x: net} of the crossings a cell source assigns ({net: site column}); a column not
-    free for its net is a WhrError naming the cell, the net and the column."""
-    sw = cell.template.site_width
-    out = {}
-    for net, col in crossings.items():
-        x = col * sw
-        if x not in free or free[x] not in (None, net):
-            why = "not free" if x not in free else f"free for {free[x]} only"
-            raise WhrError(f"{cell.name}: li1 crossing of {net} in column {col}: that column is {why} "
-                           f"(free: {', '.join(f'{k // sw}' + (f' ({n})' if n else '') for k, n in sorted(free.items()))})")
-        if x in out:
-            raise WhrError(f"{cell.name}: li1 crossings of {out[x]} and {net} both in column {col}")
-        out[x] = net
-    return out
-
-
-def free_columns(cell: Cell, row_cells: list, rt: "Router", first: int = 3) -> dict:
-    """{x: net or None} of the site columns where an li1 crossing of the shared VPWR rail
-    fits: from row 0's top track to row 1's, li.3 clear of every li1 of the rows and of the
-    VGND strap (the VPWR li1 rail excepted: it is cut there) and over no licon (None: any
-    net may cross there), or touching only li1 and licons of one signal net, a pfet S/D
-    strip of that net in either row (that net only: the crossing extends its strip); `first`
-    columns or more from the left edge (three when the VGND strap's cut runs from it) and two
-    from the right, so that each piece of the cut rail keeps a mcon."""
+def free_columns(cell: Cell, row_cells: list, rt: "Router") -> set:
+    """Site columns where an li1 crossing of the shared VPWR rail fits: from row 0's top
+    track to row 1's, li.3 clear of every li1 of the rows (the VPWR li1 rail excepted: it
+    is cut there) and over no licon; three columns or more from the left edge (the VGND
+    strap's cut) and two from the right, so that each piece of the cut rail keeps a mcon."""
     t, H = cell.template, cell.template.height
     lw = rules()("li.width") // 2
     sp = rules()("li.space")
@@ -1056,25 +1022,18 @@ def free_columns(cell: Cell, row_cells: list, rt: "Router", first: int = 3) -> d
                 y0, y1 = sorted((f(r.y0), f(r.y1)))
                 shapes.append((r.layer, r.net, (r.x0, y0, r.x1, y1)))
     shapes += [(r.layer, r.net, r.box) for r in cell.rects if r.layer in ("li1", "licon1")]
-    li = [(n, b) for layer, n, b in shapes if layer == "li1"]
-    out = {}
+    out = set()
     for x in rt.x2:
-        if not first * t.site_width <= x <= cell.width - 2 * t.site_width:
+        if not 3 * t.site_width <= x <= cell.width - 2 * t.site_width:
             continue
         xr = rt._xrect(x, rt.k1, 100 + rt.k1)
-        nets, ok = set(), True
+        ok = True
         for layer, net, b in shapes:
             if layer == "li1" and net == "VPWR" and b[1] <= H - lw and b[3] >= H + lw and b[2] - b[0] > 2 * sp:
                 continue        # the shared VPWR li1 rail
-            if _dist(xr, b) >= (sp if layer == "li1" else 1):
-                continue
-            if layer == "licon1":       # a contact under li1 of one net: that net's
-                net = next((n for n, o in li if n and o[0] <= b[0] and b[2] <= o[2]
-                            and o[1] <= b[1] and b[3] <= o[3]), None)
-            if not net or net in RAILS:
+            if _dist(xr, b) < (sp if layer == "li1" else 1):
                 ok = False
                 break
-            nets.add(net)
-        if ok and len(nets) <= 1:
-            out[x] = next(iter(nets), None)
+        if ok:
+            out.add(x)
     return out

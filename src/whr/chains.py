@@ -170,8 +170,7 @@ def _place_row(t, rc, islands, parsed, cols, widths, default_w):
 
 def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
                  gaps: list | None = None, cls: str = "CORE", rows: list | None = None,
-                 wells: dict | None = None, module_costs: str = "local", rail_crossing: str = "li1",
-                 strap: str = "edge", crossings: dict | None = None) -> Cell:
+                 wells: dict | None = None, module_costs: str = "local", rail_crossing: str = "li1") -> Cell:
     """Place the islands, tie rails, route; pins = {net: 'input'|'output'}.  rows = [row 0
     islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
     two sharing the VPWR rail; the two VGND rails are joined by an li1 strap in the first
@@ -180,12 +179,7 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     each module its own nwell island and tap (one-row cells; see devices.slit_wells).
     module_costs: how a module's own wires are priced (whr.autoroute.autoroute).
     rail_crossing: 'li1' (SPEC.md 2.1) or 'met2', the crossings and VGND strap of a
-    double-height cell not yet drawn for the rail keep-out (listed in UNMET.md).
-    strap: where a double-height cell's li1 VGND strap goes, 'edge' (its own column at
-    the left edge: the islands start two columns later) or 'inside' (a column empty in
-    both rows between the islands, the one nearest the cell's middle: no column added).
-    crossings: {net: site column} of a double-height cell's li1 crossings, as the designer
-    assigns them (whr.autoroute.assigned_crossings); None: any free column."""
+    double-height cell not yet drawn for the rail keep-out (listed in UNMET.md)."""
     rows = rows or [islands]
     if REWRITE is not None:
         rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
@@ -197,19 +191,14 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
     edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
     sites = max(math.ceil((t.x_of(last) + ext + edge) / t.site_width) for _, _, last, _ in laid)
-    if strap not in ("edge", "inside"):
-        raise WhrError(f"{name}: strap {strap!r} is neither 'edge' nor 'inside'")
-    inside = len(rows) == 2 and rail_crossing == "li1" and strap == "inside"
-    strap_col = _strap_column(t, name, rows, laid) if inside else None
-    shift = (0 if inside else DOUBLE_SHIFT if rail_crossing == "li1" else 1) if len(rows) == 2 else 0
+    shift = (DOUBLE_SHIFT if rail_crossing == "li1" else 1) if len(rows) == 2 else 0
     sites += shift                                    # room for the VGND strap at the left edge
     W = sites * t.site_width
     c = Cell(name, t, width=W, band=2, cls=cls, rows=len(rows))
     # the placement as built (for retarget/compact/audit): islands, widths, first columns
     c.chain = {"rows": rows, "widths": widths, "default_w": default_w, "gaps": gaps,
                "cols": [cols for _, cols, _, _ in laid], "shift": shift,
-               "wells": wells, "taps": [tp for _, _, _, taps in laid for tp in taps],
-               "strap": strap_col}
+               "wells": wells, "taps": [tp for _, _, _, taps in laid for tp in taps]}
     row_cells, placed = [], []
     for k, ((parsed, cols, _, taps), isl) in enumerate(zip(laid, rows)):
         rc = Cell(f"{name}_row{k}", t, width=W, band=2)
@@ -221,20 +210,15 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         ns, ps = _place_row(t, rc, isl, parsed, [col + shift for col in cols], widths, default_w)
         row_cells.append(rc)
         placed.append((rc, ns, ps))
-    strap_x = t.x_of(1 if strap_col is None else strap_col)
     if len(rows) == 2:
-        if rail_crossing == "li1":
-            _vgnd_strap(c, strap_x)
-        else:
-            _vgnd_strap_met2(c)
+        (_vgnd_strap if rail_crossing == "li1" else _vgnd_strap_met2)(c)
     rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift),
-                   module_costs=module_costs, rail_crossing=rail_crossing,
-                   cross_from=2 if inside else 3, crossings=crossings) if ROUTE else None
+                   module_costs=module_costs, rail_crossing=rail_crossing) if ROUTE else None
     for k, rc in enumerate(row_cells):
         c.merge(rc, None if k == 0 else t.height)
     if len(rows) == 2 and rail_crossing == "li1":
         crossings = sorted((r[0] + r[2]) // 2 for _, rs in rt.shapes[0].items() for r in rs) if rt else []
-        _cut_rail(c, [strap_x] + crossings, edge=not inside)
+        _cut_rail(c, [t.site_width] + crossings)
     if rt is None:
         return c
     for net, direction in pins.items():
@@ -268,29 +252,12 @@ def _modules(t, rows, laid, shift):
 DOUBLE_SHIFT = 2     # a double-height cell's islands start on its third column (strap, li.3)
 
 
-def _strap_column(t, name, rows, laid) -> int:
-    """strap 'inside': the column (island coordinates) empty in both rows (inside no
-    island's S/D columns, tap columns included) nearest the cell's middle, two columns
-    or more from either edge; a cell without one is a WhrError."""
-    busy, last = set(), 0
-    for (parsed, cols, end, taps), isl in zip(laid, rows):
-        for (pn, pp), col, i in zip(parsed, cols, isl):
-            busy.update(range(col, col + _columns(pn, pp, i)))
-        busy.update(taps)
-        last = max(last, end)
-    empty = [k for k in range(2, last - 1) if k not in busy]
-    if not empty:
-        raise WhrError(f"{name}: no column is empty in both rows for the VGND strap (strap='inside')")
-    return min(empty, key=lambda k: (abs(2 * k - last), k))
-
-
-def _vgnd_strap(c: Cell, x: int):
-    """Join the two VGND rails of a double-height cell on li1 at x (its first site column,
-    or a column empty in both rows), under the shared VPWR met1 rail (its li1 rail is cut
-    there, _cut_rail): no met2 on a rail."""
+def _vgnd_strap(c: Cell):
+    """Join the two VGND rails of a double-height cell on li1 in its first site column, under
+    the shared VPWR met1 rail (its li1 rail is cut there, _cut_rail): no met2 on a rail."""
     r, t = rules(), c.template
     lw = r("li.width") // 2
-    c.add("li1", x - lw, 0, x + lw, 2 * t.height, "VGND")
+    c.add("li1", t.site_width - lw, 0, t.site_width + lw, 2 * t.height, "VGND")
 
 
 def _vgnd_strap_met2(c: Cell):
@@ -307,14 +274,13 @@ def _vgnd_strap_met2(c: Cell):
     c.add("met2", x - w, 0, x + w, 2 * t.height, "VGND")
 
 
-def _cut_rail(c: Cell, xs: list, edge: bool = True):
+def _cut_rail(c: Cell, xs: list):
     """Cut the shared VPWR li1 rail of a double-height cell li.3 around each li1 strip that
-    crosses it at x in xs (the first is the VGND strap; edge: it stands in the first
-    column, and the cut runs from the cell's left edge), and drop the rail mcons in the
-    cuts.  Every piece of the rail left must keep a rail mcon."""
+    crosses it at x in xs (the first, the VGND strap, from the cell's left edge), and drop
+    the rail mcons in the cuts.  Every piece of the rail left must keep a rail mcon."""
     r, t = rules(), c.template
     H, lw, sp = t.height, r("li.width") // 2, r("li.space")
-    cuts = [(0 if k == 0 and edge else x - lw - sp, x + lw + sp) for k, x in enumerate(xs)]
+    cuts = [(0 if k == 0 else x - lw - sp, x + lw + sp) for k, x in enumerate(xs)]
     rail = lambda q: q.layer == "li1" and q.net == "VPWR" and q.y0 <= H - lw and q.y1 >= H + lw \
         and q.x1 - q.x0 > 2 * (lw + sp)
     in_band = lambda q: q.y0 >= H - lw and q.y1 <= H + lw

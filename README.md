@@ -53,7 +53,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     whr sens whr__dice_1 --states 0101 --out DIR   # one stored state, files into DIR (the CI run)
     make sens                                 # all five latches, every state, tt+ss; lib/hd272/latches.md sensitivity section
     python -m whr.latchtable hd272            # lib/hd272/latches.md cost section
-    make block                                # the parity-checked storage block through ORFS (block/)
+    make block                                # both blocks through the platform's own ORFS flow (block/README.md)
     python -m whr.summary hd272 hs333         # the CI table: per cell each check, per damage kind its catcher
 
 ## Python
@@ -110,8 +110,9 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   module whose one row is too full for met1 alone (whr__hdlat_1's one-row DICE); every other
   cell keeps the `local` prices.  whr__hdlat_1 takes ~3 CPU-minutes to route on hd272 (the
   model is cached under build/<t>/models/).  A cell that still puts met2 over a rail
-  (`python -m whr.railcheck <t>`) would be shorted by a PDN via stack there: `block/flow.py`
-  places such cells FIRM between the VDD met4 straps before the power grid is built.
+  (`python -m whr.railcheck <t>`) would be shorted by a PDN via stack there, and a cell
+  wider than the gap the platform's taps leave (SPEC.md 2.2) cannot be placed: the blocks
+  (`block/`, run through the platform's own flow) leave such cells out, and UNMET.md lists them.
 
 The two-level band costs drive: in hd272 a routed cell's fingers are at most 0.42 (n) and
 0.635 (p) um, so the latches are 1x cells; the hand-routed logic cells use the full band.
@@ -159,6 +160,11 @@ Every Liberty cell has the footprint of its kind (`whr__hdlat_1`: `whr__hdlat`, 
                              whr__hdlat_1 whr__mbl4_* whr__cel3_1
     export MATCH_CELL_FOOTPRINT = 1
 
+On hd272 the platform is ORFS's sky130hd as shipped, our views added as a library
+(`block/hd272.mk`: `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS`, `ADDITIONAL_GDS`, the kit's taps and
+fill); on hs333 a platform of our cells with sky130hs's `pdn.tcl`, `tapcell.tcl` and
+`make_tracks.tcl` (block/README.md).  The cells UNMET.md lists against the rail keep-out
+or the tap gap (SPEC.md 2) are not for a block yet.
 The tap and fill cells are placed by tapcell and filler insertion, not by synthesis; the
 hardened storage cells and the C-element are instantiated where the design asks for them
 and must never be picked for timing or area.  `dont_use` does not stop a resizer from

@@ -59,6 +59,10 @@ A 64-bit configuration register: eight bytes, byte `i` transparent to `d[7:0]` w
 is high.  Yosys infers 64 latches and `cells_latch_whr.v` maps every one onto
 `whr__hdlat_1` (the platform's `config.mk` sets `LATCH_MAP_FILE` to the kit's latch, so
 block/flow.py gives ours on the make command line, which make ranks above every makefile).
+While the platform's flow cannot take `whr__hdlat_1` (UNMET.md: its met2 crosses the shared
+rail, and on hs333 it is one site wider than the tap gap), block/flow.py maps onto the
+first of `whr__tmr_1`, `whr__dmr_1`, `whr__dice_1` it can take (`BANK_LATCHES`; the report's
+`latch`), and UNMET.md keeps the block's hdlat target.
 Timing: the enables are one 20 ns clock, high 0-5 ns; `d` changes 2 ns after they fall.
 Simulation (`tb.v`): every byte written, then 64 random bytes into random words; after each
 write all 64 outputs must equal the model.
@@ -86,4 +90,23 @@ write all 64 outputs must equal the model.
 ## Results
 
 <!-- RESULTS -->
+| | whr_parity_store hs333 | whr_parity_store hd272 | whr_config_bank hs333 | whr_config_bank hd272 |
+|---|---|---|---|---|
+| result | FAIL | PASS | PASS | PASS |
+| die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 123.32 x 123.32 / 114.72 x 109.89 | 110.03 x 110.03 / 101.66 x 97.92 |
+| cell area (um2), utilisation | 713, 21 % | 568, 17 % | 6784, 54 % | 5401, 54 % |
+| platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
+| instances (with taps, fill) | 539 | 477 | 1401 | 1052 |
+| whr__hdlat_1 instances | 0 | 0 | 0 | 0 |
+| worst setup slack tt / ss (ns) | 3.059 / 2.683 | 2.838 / 2.248 | 7.463 / 7.361 | 7.638 / 7.456 |
+| worst hold slack tt / ss (ns) | 1.353 / 1.534 | 1.373 / 1.567 | 1.794 / 2.025 | 2.099 / 2.177 |
+| worst path (tt) | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.059 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.838 ns | d[7] (input port clocked by we) -> r[63]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.463 ns | d[2] (input port clocked by we) -> r[2]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.638 ns |
+| unconstrained endpoints | 0 | 0 | 0 | 0 |
+| STA black boxes (no Liberty) | none | none | none | none |
+| Magic drc(full) errors | 6 | 0 | 0 | 0 |
+| KLayout sky130A_mr.drc errors (rules run) | 1 (237) | 0 (236) | 0 (236) | 0 (236) |
+| netgen LVS | match | match | match | match |
+| violations left by the detailed router | 1 | 0 | 0 | 0 |
+| gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
+| wall time (s) | 214.1 | 11.4 | 13.4 | 17.6 |
 <!-- /RESULTS -->
