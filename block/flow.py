@@ -835,7 +835,8 @@ def update_readme():
         ("platform (files as shipped)", lambda r: f"{r['platform']['name']} (" + ", ".join(
             f"{f} {'yes' if ok else 'NO'}" for f, ok in r['platform']['as_shipped'].items()) + ")"),
         ("instances (with taps, fill)", lambda r: str(sum(r['design']['masters'].values()))),
-        ("whr__hdlat_1 instances", lambda r: str(r['design']['masters'].get('whr__hdlat_1', 0))),
+        ("hardened latches", lambda r: ", ".join(f"{m} {n}" for m, n in sorted(r['design']['masters'].items())
+                                                 if m in BANK_LATCHES) or "none"),
         ("worst setup slack tt / ss (ns)", lambda r: f"{r['sta']['wns_max']:.3f} / {r['sta_ss']['wns_max']:.3f}"),
         ("worst hold slack tt / ss (ns)", lambda r: f"{r['sta']['wns_min']:.3f} / {r['sta_ss']['wns_min']:.3f}"),
         ("worst path (tt)", lambda r: r["sta"]["worst_path"]),

@@ -92,21 +92,21 @@ write all 64 outputs must equal the model.
 <!-- RESULTS -->
 | | whr_parity_store hs333 | whr_parity_store hd272 | whr_config_bank hs333 | whr_config_bank hd272 |
 |---|---|---|---|---|
-| result | FAIL | PASS | PASS | PASS |
+| result | PASS | PASS | PASS | PASS |
 | die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 123.32 x 123.32 / 114.72 x 109.89 | 110.03 x 110.03 / 101.66 x 97.92 |
 | cell area (um2), utilisation | 713, 21 % | 568, 17 % | 6784, 54 % | 5401, 54 % |
 | platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
-| instances (with taps, fill) | 539 | 477 | 1401 | 1052 |
-| whr__hdlat_1 instances | 0 | 0 | 0 | 0 |
-| worst setup slack tt / ss (ns) | 3.059 / 2.683 | 2.838 / 2.248 | 7.463 / 7.361 | 7.638 / 7.456 |
-| worst hold slack tt / ss (ns) | 1.353 / 1.534 | 1.373 / 1.567 | 1.794 / 2.025 | 2.099 / 2.177 |
-| worst path (tt) | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.059 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.838 ns | d[7] (input port clocked by we) -> r[63]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.463 ns | d[2] (input port clocked by we) -> r[2]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.638 ns |
+| instances (with taps, fill) | 529 | 475 | 1401 | 1052 |
+| hardened latches | whr__dice_1 1, whr__dmr_1 1 | whr__dice_1 1, whr__dmr_1 1 | whr__dmr_1 64 | whr__dmr_1 64 |
+| worst setup slack tt / ss (ns) | 3.085 / 2.706 | 2.827 / 2.237 | 7.463 / 7.361 | 7.638 / 7.456 |
+| worst hold slack tt / ss (ns) | 1.353 / 1.534 | 1.373 / 1.568 | 1.794 / 2.025 | 2.099 / 2.177 |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.085 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.827 ns | d[7] (input port clocked by we) -> r[63]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.463 ns | d[2] (input port clocked by we) -> r[2]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.638 ns |
 | unconstrained endpoints | 0 | 0 | 0 | 0 |
 | STA black boxes (no Liberty) | none | none | none | none |
-| Magic drc(full) errors | 6 | 0 | 0 | 0 |
-| KLayout sky130A_mr.drc errors (rules run) | 1 (237) | 0 (236) | 0 (236) | 0 (236) |
+| Magic drc(full) errors | 0 | 0 | 0 | 0 |
+| KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) | 0 (236) | 0 (236) |
 | netgen LVS | match | match | match | match |
-| violations left by the detailed router | 1 | 0 | 0 | 0 |
+| violations left by the detailed router | 0 | 0 | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 214.1 | 11.4 | 13.4 | 17.6 |
+| wall time (s) | 195.6 | 85.8 | 177.2 | 155.2 |
 <!-- /RESULTS -->
