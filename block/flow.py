@@ -173,6 +173,12 @@ def prep(t: str, word: str, log: list, reuse: bool = False):
         if word == "auto" and (not committed.exists() or committed.read_text() != net.read_text()):
             log.append(f"NOTE block/{DESIGN}/{DESIGN}.v differs from the cell list: run python "
                        "block/netlist.py and commit it (the flow uses the regenerated copy)")
+    platform(t, log)
+
+
+def platform(t: str, log: list):
+    """Our views and the platform folder, each written into a temporary folder that
+    replaces the previous one only once it is whole (whr.atomic.staged_dir)."""
     from whr.atomic import staged_dir
     with staged_dir(views_dir(t)) as vd:
         write_views(t, log, vd)

@@ -161,8 +161,11 @@ def _start_and_stop(sig: int, group: bool, tmp_path):
     pipe open."""
     err_path = tmp_path / "stderr"
     with open(tmp_path / "stdout", "w") as out, open(err_path, "w") as err:
+        # SIGINT as a terminal has it: a shell's background job (a CI started with `&`)
+        # inherits it ignored, and Python then keeps ignoring it
         p = subprocess.Popen([sys.executable, "-m", "whr.char", T, "whr__dlat_1"], cwd=ROOT,
-                             stdout=out, stderr=err, text=True, start_new_session=True)
+                             stdout=out, stderr=err, text=True, start_new_session=True,
+                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         running = set()
         for _ in range(3000):                  # the model is cached: RC extraction, then the pool

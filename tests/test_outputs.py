@@ -324,13 +324,15 @@ def test_block_bench_is_seeded(tmp_path):
 
 
 def test_block_platform_is_staged(tmp_path, monkeypatch):
-    """A platform step that fails half way (here: the library GDS) leaves the previous
-    ORFS platform folder as it was and no temporary folder."""
+    """A platform step that fails half way (here: the library GDS of our views) leaves the
+    previous views and ORFS platform folders as they were and no temporary folder."""
     flow = _flow()
-    monkeypatch.setattr(flow, "work", lambda t: tmp_path / t)
-    old = tmp_path / "hd272" / "platform"
-    old.mkdir(parents=True)
-    (old / "config.mk").write_text("the previous platform\n")
+    monkeypatch.setattr(flow, "views_dir", lambda t: tmp_path / t / "whr")
+    monkeypatch.setattr(flow, "platform_dir", lambda t: tmp_path / t / "platform")
+    for name, text in (("platform", "the previous platform\n"), ("whr", "the previous views\n")):
+        old = tmp_path / "hd272" / name
+        old.mkdir(parents=True)
+        (old / "config.mk").write_text(text)
     before = snapshot(tmp_path)
 
     def broken(*a, **k):

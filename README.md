@@ -343,10 +343,11 @@ tt and ss against each cell's function, one arc re-simulated within 10 % of the 
 table, the committed Liberty equal to the regenerated (OpenSTA reads it), the committed LEF,
 Verilog, CDL and datasheets equal to the regenerated, every LEF pin rect on its GDS net,
 kit abutment and the KLayout XOR of diff/poly/met1 against every kit cell of the same width
-(both templates), the block through ORFS with its DRC, LVS, STA and gate-level simulation
-(both templates), and the must-fail tests.  Last, `python -m whr.summary hd272 hs333`
+(both templates), both blocks (the parity store and the configuration register) through
+the platform's own ORFS flow with their DRC, LVS, STA and gate-level simulation (both
+templates), and the must-fail tests.  Last, `python -m whr.summary hd272 hs333`
 prints the table: per template and cell each check (`magic drc`, `klayout drc`, `lvs`,
-`func tt`, `func ss`, `arc`, `pins`, `kit xor`), the library checks and the block line per
+`func tt`, `func ss`, `arc`, `pins`, `kit xor`), the library checks and a line per block and
 template, and one line per damage kind, `damage <kind>: caught by <check> (<victims>)`.
 The summary reads only what this run wrote under `build/` (`build/damage.json` and
 `build/checks.json` are emptied when a pytest session starts); a kind with no catch, a
