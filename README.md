@@ -413,10 +413,10 @@ the source.
 
 What is not met or not built yet: `UNMET.md` (`.ci/run` prints it after the summary; no
 release while it holds a row).  CI on a fresh clone with an empty HOME
-(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores, the other cores busy
-for its first 10 minutes): 2632 s (sign-off hs333 90 s / hd272 474 s, pytest 2124 s:
-characterisation 406 s / 407 s, block 372 s, pin access 149 s + 53 s), 331 tests,
-SUMMARY PASS, both audits PASS.
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores, another CI on 4 other
+cores at the same time): 2414 s (sign-off hs333 83 s / hd272 362 s, pytest 2023 s:
+characterisation 366 s / 334 s, both blocks on both templates 476 s, pin access 75 s + 45 s),
+352 tests.
 
 ## CI stage times
 
