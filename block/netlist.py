@@ -1,5 +1,5 @@
-"""The structural netlist of the parity-checked storage block (issue 8), written from the
-cell list so that every cell of the library is instanced at least once.
+"""The structural netlist of the parity-checked storage block, written from the cell list
+so that every cell of the library the platform's flow can take is instanced at least once.
 
     python block/netlist.py [--word dlat|mbl4_slit|mbl4_shared] [-o FILE] [--check]
 

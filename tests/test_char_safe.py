@@ -1,4 +1,4 @@
-"""Issue 17, the characteriser (whr.char): a run on some cells keeps every other cell of the
+"""The characteriser (whr.char) runs safely: a run on some cells keeps every other cell of the
 Liberty; the corners are written to temporary files, checked, then renamed together; the
 pool workers and their ngspice end with the run (SIGTERM, Ctrl-C); every ngspice deck runs
 one thread; tap and fill cells are in the Liberty as the kit's decap cells are.
@@ -56,7 +56,7 @@ def _lib_copy(tmp_path):
     return d
 
 
-# ------------------------------------------------- item 1: the library never shrinks ----
+# --------------------------------------------------------- the library never shrinks ----
 def test_run_on_one_cell_keeps_every_other_cell_and_the_full_run_bytes(signed, tmp_path):
     """whr.char on whr__inv_1 alone, into a copy of lib/hd272: every committed cell is still
     there, every other group byte-identical, inv_1's group regenerated equal, so the file
@@ -77,7 +77,7 @@ def test_run_on_one_cell_keeps_every_other_cell_and_the_full_run_bytes(signed, t
         assert sorted(p.name for p in lib.iterdir()) == sorted(f"whr_{T}__{k}.lib" for k in CORNERS)
 
 
-# ------------------------------------ item 2: every corner checked, then all renamed ----
+# -------------------------------------------- every corner checked, then all renamed ----
 def test_failed_check_of_the_second_corner_changes_neither_file(signed, tmp_path, monkeypatch):
     """The re-simulation check of the ss corner fails (the check reads the temporary file):
     neither corner's file is replaced (same inode, same bytes), no temporary file is left,
@@ -117,7 +117,7 @@ def test_damaged_existing_liberty_is_one_error_and_nothing_is_written(signed, tm
     assert {p.name: (p.stat().st_ino, p.read_bytes()) for p in lib.iterdir()} == before
 
 
-# -------------------------------------------- item 3: workers end with the run ----------
+# ---------------------------------------------------- workers end with the run ----------
 def _children() -> dict:
     """pid -> (ppid, name, cwd) of every process of this user."""
     out = {}
@@ -229,7 +229,7 @@ def test_ctrl_c_ends_the_characteriser_with_one_line(signed, tmp_path):
         ["whr char: interrupted by SIGINT: workers ended, no Liberty file changed"], err
 
 
-# ---------------------------------------------- item 10: one thread per ngspice run ------
+# ------------------------------------------------------ one thread per ngspice run ------
 def _max_threads(deck_text: str, work) -> int:
     """Run a deck in ngspice and return the most threads its process had (sampled)."""
     work.mkdir(parents=True, exist_ok=True)
@@ -277,7 +277,7 @@ def test_every_bench_deck_sets_one_thread_and_ngspice_runs_one(signed, tmp_path)
         assert lines[k + 1] == "set num_threads=1", d
 
 
-# -------------------------------------------- item 12: tap and fill in the Liberty ------
+# ---------------------------------------------------- tap and fill in the Liberty ------
 def _lef_sizes(tname: str) -> dict:
     text = (ROOT / "lib" / tname / f"whr_{tname}.lef").read_text()
     out = {}

@@ -1,4 +1,4 @@
-"""Issue 17: safe outputs (item 4), determinism (item 10) and limits by count (item 11).
+"""Safe outputs, determinism and limits by count.
 
 * `whr build` and `whr retarget` with Magic missing or failing exit 2 with one line and
   leave the previous outputs byte for byte, and no new or temporary file;
@@ -77,7 +77,7 @@ PRODUCTS = {   # what a good run writes into --out
 }
 
 
-# ------------------------------------------------------- item 4: CLI outputs ---
+# ------------------------------------------------------------- CLI outputs ---
 @pytest.mark.parametrize("verb", list(VERBS))
 def test_cli_without_magic_keeps_previous_outputs(verb, bad_path, tmp_path):
     kind, path = bad_path
@@ -123,7 +123,7 @@ def test_cli_good_run_replaces_outputs(tmp_path):
     assert sorted(snapshot(out)) == sorted(["gds", "mag", "mag/whr__inv_4.mag"] + PRODUCTS["build"])
 
 
-# ------------------------------------------------------- item 4: the API ---
+# ------------------------------------------------------------- the API ---
 def test_api_without_magic_writes_nothing(bad_path, tmp_path, monkeypatch, hd272):
     """whr.writers.write_cells and Retargeted.write_mag (their `out` argument), in process."""
     from whr.retarget import retarget
@@ -161,7 +161,7 @@ def test_signoff_cli_keeps_previous_signoff(bad_path, tmp_path, monkeypatch):
     assert snapshot(root / "build") == before, kind
 
 
-# ------------------------------------------------ item 10: the model cache ---
+# --------------------------------------------------------- the model cache ---
 def test_model_cache_temp_file_is_the_writers_own(tmp_path, monkeypatch, hd272):
     """Another writer's temporary file (a build of the same cell in another process, half
     written) is neither taken nor removed; the cache is a whole pickle."""
@@ -209,7 +209,7 @@ def test_concurrent_model_builds(tmp_path, hd272):
     assert sorted(p.name for p in models.iterdir()) == [f"{CELL}.pkl"]
 
 
-# ---------------------------------------------- item 10: tools end with us ---
+# ------------------------------------------------------- tools end with us ---
 PARENT = """
 import sys
 from pathlib import Path
@@ -277,7 +277,7 @@ def test_tool_ends_with_its_parent(kind, tmp_path):
     assert not alive, f"{kind}: cat outlived its parent"
 
 
-# --------------------------------------------- item 10: the block test bench ---
+# ------------------------------------------------------ the block test bench ---
 def _flow():
     sys.path.insert(0, str(ROOT / "block"))
     import flow
@@ -343,7 +343,7 @@ def test_block_platform_is_staged(tmp_path, monkeypatch):
     assert snapshot(tmp_path) == before
 
 
-# ------------------------------------------------ item 11: limits by count ---
+# --------------------------------------------------------- limits by count ---
 WALL_CLOCK = [
     (re.compile(r"\btimeout\s*="), "a timeout argument"),
     (re.compile(r"\btimeout\s*:[^=]*="), "a timeout parameter"),
