@@ -1,5 +1,6 @@
 """Hardness by layout: how far apart a hardened cell keeps the devices that one ion must
-not reach together (issue 18).  `whr audit --pairs` reports these with the pair distances.
+not reach together (the papers' pairs: the DICE's Table I, the hardened latch's Fig. 3).
+`whr audit --pairs` reports these with the pair distances.
 
 A cell source states what its placement is for:
 
