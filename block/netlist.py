@@ -29,6 +29,7 @@ keep-out, where its power grid's via stacks would short them.
 from __future__ import annotations
 
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
@@ -43,6 +44,7 @@ def library_cells() -> list:
     return sorted(p.stem for p in CELLS.glob("whr__*.py"))
 
 
+@functools.lru_cache(maxsize=None)
 def unplaceable() -> dict:
     """{cell: why} of the cells the platform's own flow cannot take (SPEC.md 2), on either
     template, read from the committed LEFs lib/<t>/whr_<t>.lef: wider than the gap its taps
@@ -50,7 +52,7 @@ def unplaceable() -> dict:
     (SPEC.md 2.1: a via stack of the power grid would short it)."""
     sys.path.insert(0, str(ROOT / "src"))
     from whr.lef import parse_lef
-    from whr.railcheck import tap_gap
+    from whr.railcheck import band_gap, wider_than_gap
     from whr.rules import rules
     from whr.template import Template
     keep = rules()("pdn.rail_keepout")
@@ -59,13 +61,12 @@ def unplaceable() -> dict:
         t = Template.load(name)
         lef = ROOT / "lib" / name / f"whr_{name}.lef"
         for m in parse_lef(lef.read_text()).values():
-            sites = round(m.size[0] / t.site_width)
-            rows = max(1, round(m.size[1] / t.height))
-            if sites > tap_gap(t, rows):
-                out.setdefault(m.name, f"{name}: {sites} sites, {rows} row(s), tap gap {tap_gap(t, rows)}")
+            wide = wider_than_gap(t, *m.size)
+            if wide:
+                out.setdefault(m.name, f"{name}: {wide[0]} sites, {wide[1]} row(s), tap gap {wide[2]}")
             shapes = m.obs + [r for p in m.pins.values() for r in p.rects]
-            rails = [k * t.height for k in range(rows + 1)]
-            if any(lay in ("met2", "via", "via2") and max(y0 - yc, yc - y1, 0) < keep
+            rails = [k * t.height for k in range(max(1, round(m.size[1] / t.height)) + 1)]
+            if any(lay in ("met2", "via", "via2") and band_gap(y0, y1, yc) < keep
                    for lay, _, y0, _, y1 in shapes for yc in rails):
                 out.setdefault(m.name, f"{name}: met2 or a via within the rail keep-out")
     return out

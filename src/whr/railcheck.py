@@ -40,15 +40,29 @@ def rails(height: int, row_h: int) -> list:
     return [(k * row_h, "VGND" if k % 2 == 0 else "VPWR") for k in range(n + 1)]
 
 
+def outline(cell: gdstk.Cell, nm_per_unit: float = 1) -> tuple:
+    """(x0, y0, x1, y1) in nm of a cell: the union of its boundary rectangles (one per row),
+    else its bounding box."""
+    bl, bd = layers()["prBoundary"]["drawing"]
+    boxes = [p.bounding_box() for p in cell.get_polygons(depth=None, layer=bl, datatype=bd)] \
+        or [cell.bounding_box()]
+    x0, y0 = (min(b[0][k] for b in boxes) for k in (0, 1))
+    x1, y1 = (max(b[1][k] for b in boxes) for k in (0, 1))
+    return tuple(round(v * nm_per_unit) for v in (x0, y0, x1, y1))
+
+
+def band_gap(y0: int, y1: int, yc: int) -> int:
+    """How far the y extent y0..y1 stays from a rail's centre line at yc (0: across it)."""
+    return max(y0 - yc, yc - y1, 0)
+
+
 def cell_problems(cell: gdstk.Cell, row_h: int, nm_per_unit: float = 1) -> list:
     """'<cell>: <layer> y0..y1 (x0..x1) is d um from the <net> rail at y = yc (< keep-out)'
     for every met2 / via / via2 shape of the cell in a band (its coordinates times
     nm_per_unit are nm: 1 for a GDS read in nm, 1000 for gdstk's um)."""
     keep = rules()("pdn.rail_keepout")
     lmap = layers()
-    bl, bd = lmap["prBoundary"]["drawing"]
-    box = cell.get_polygons(depth=None, layer=bl, datatype=bd) or [gdstk.rectangle(*cell.bounding_box())]
-    height = round(max(p.bounding_box()[1][1] for p in box) * nm_per_unit)
+    height = outline(cell, nm_per_unit)[3]
     out = []
     for lay in LAYERS:
         if lay not in lmap:
@@ -58,7 +72,7 @@ def cell_problems(cell: gdstk.Cell, row_h: int, nm_per_unit: float = 1) -> list:
             (x0, y0), (x1, y1) = p.bounding_box()
             x0, y0, x1, y1 = (round(v * nm_per_unit) for v in (x0, y0, x1, y1))
             for yc, net in rails(height, row_h):
-                gap = max(y0 - yc, yc - y1, 0)
+                gap = band_gap(y0, y1, yc)
                 if gap < keep:
                     out.append(f"{cell.name}: {lay} y {y0 / 1000:.3f}..{y1 / 1000:.3f} "
                                f"(x {x0 / 1000:.3f}..{x1 / 1000:.3f}) is {gap / 1000:.3f} um from the "
@@ -72,26 +86,27 @@ def tap_gap(t, rows: int) -> int:
     return 2 * d - 1 if rows == 1 else d - 1
 
 
-def too_wide(t, cell: gdstk.Cell, nm_per_unit: float = 1) -> str | None:
-    """'<cell>: n sites, the tap gap of a k-row cell is m' for a cell wider than tap_gap()."""
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    lmap = layers()
-    bl, bd = lmap["prBoundary"]["drawing"]
-    box = cell.get_polygons(depth=None, layer=bl, datatype=bd)
-    if box:                 # a boundary per row: their union
-        x0, y0 = (min(p.bounding_box()[0][k] for p in box) for k in (0, 1))
-        x1, y1 = (max(p.bounding_box()[1][k] for p in box) for k in (0, 1))
-    width, height = round((x1 - x0) * nm_per_unit), round((y1 - y0) * nm_per_unit)
+def wider_than_gap(t, width: int, height: int) -> tuple | None:
+    """(sites, rows, gap) of a cell width x height nm that is wider than tap_gap(), else None."""
     sites, rows = round(width / t.site_width), max(1, round(height / t.height))
     gap = tap_gap(t, rows)
-    if sites > gap:
-        return (f"{cell.name}: {sites} sites wide, {rows} row{'s' if rows > 1 else ''} high: the platform's "
-                f"taps leave {gap} sites (SPEC.md 2.2)")
-    return None
+    return (sites, rows, gap) if sites > gap else None
 
 
-def check(gds: Path, names: list, row_h: int) -> dict:
-    """{cell: [problems]} for the named cells of a GDS (nm units)."""
+def too_wide(t, cell: gdstk.Cell, nm_per_unit: float = 1) -> str | None:
+    """'<cell>: n sites wide, k rows high: the platform's taps leave m sites' for a cell wider
+    than tap_gap()."""
+    x0, y0, x1, y1 = outline(cell, nm_per_unit)
+    wide = wider_than_gap(t, x1 - x0, y1 - y0)
+    if wide is None:
+        return None
+    sites, rows, gap = wide
+    return (f"{cell.name}: {sites} sites wide, {rows} row{'s' if rows > 1 else ''} high: the platform's "
+            f"taps leave {gap} sites (SPEC.md 2.2)")
+
+
+def read_cells(gds: Path, names: list) -> dict:
+    """{name: gdstk cell} of the named cells of a GDS (nm units)."""
     gds = Path(gds)
     if not gds.exists():
         raise WhrError(f"{gds}: not found (run python -m whr.signoff first)")
@@ -99,13 +114,17 @@ def check(gds: Path, names: list, row_h: int) -> dict:
     missing = [n for n in names if n not in cells]
     if missing:
         raise WhrError(f"{gds}: no cell {missing[0]}")
-    return {n: cell_problems(cells[n], row_h) for n in names}
+    return {n: cells[n] for n in names}
+
+
+def check(gds: Path, names: list, row_h: int) -> dict:
+    """{cell: [problems]} of the rail keep-out for the named cells of a GDS."""
+    return {n: cell_problems(c, row_h) for n, c in read_cells(gds, names).items()}
 
 
 def check_taps(gds: Path, names: list, t) -> dict:
-    """{cell: problem or None} of the tap gap for the named cells of a GDS (nm units)."""
-    cells = {c.name: c for c in gdstk.read_gds(str(gds), unit=1e-9).cells}
-    return {n: too_wide(t, cells[n]) for n in names}
+    """{cell: problem or None} of the tap gap for the named cells of a GDS."""
+    return {n: too_wide(t, c) for n, c in read_cells(gds, names).items()}
 
 
 def main(argv=None) -> int:
@@ -114,11 +133,12 @@ def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
     try:
         t = Template.load(argv[0] if argv else "hd272")
-        res = check(ROOT / "build" / t.name / "signoff" / f"{t.name}.gds", library.cell_names(), t.height)
+        cells = read_cells(ROOT / "build" / t.name / "signoff" / f"{t.name}.gds", library.cell_names())
     except WhrError as e:
         print(f"whr railcheck: {e}", file=sys.stderr)
         return 2
-    taps = check_taps(ROOT / "build" / t.name / "signoff" / f"{t.name}.gds", library.cell_names(), t)
+    res = {n: cell_problems(c, t.height) for n, c in cells.items()}
+    taps = {n: too_wide(t, c) for n, c in cells.items()}
     bad = {n: p for n, p in res.items() if p}
     wide = {n: p for n, p in taps.items() if p}
     for n, ps in sorted(res.items()):
