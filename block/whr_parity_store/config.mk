@@ -1,16 +1,11 @@
 # ORFS DESIGN_CONFIG body shared by config_<t>.mk: the parity-checked storage block, a
 # structural netlist of our cells.  config_<t>.mk names the platform and adds our cells.
-WHR_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
-WHR_BUILD := $(WHR_ROOT)/build/block/$(WHR_TEMPLATE)
-
-export PLATFORM_DIR = $(WHR_BUILD)/platform
-export DESIGN_NAME  = whr_parity_store
-export DESIGN_NICKNAME = whr_parity_store
+WHR_DESIGN := whr_parity_store
+include $(dir $(lastword $(MAKEFILE_LIST)))../design.mk
 
 # structural netlist of our cells: synthesis is skipped
 export SYNTH_NETLIST_FILES = $(WHR_BUILD)/whr_parity_store/whr_parity_store.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
-export SDC_FILE      = $(WHR_ROOT)/block/whr_parity_store/constraint.sdc
 
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
@@ -28,4 +23,3 @@ export SKIP_LAST_GASP = 1
 export PRE_CTS_TCL  = $(WHR_ROOT)/block/whr_parity_store/pre_cts.tcl
 export POST_CTS_TCL = $(WHR_ROOT)/block/whr_parity_store/post_cts.tcl
 export CTS_BUF_LIST = whr__clkbuf_4
-export TNS_END_PERCENT = 100
