@@ -18,22 +18,26 @@ Placement, and why: the paper's point is the layout: its four sensitive pairs
 C-element's n5 stack to the D latch's loop, and Fig. 3 puts them "as far apart as
 possible".  So the D latch fills the left of row 0 with its loop inverters (N5/P5, N6/P6)
 at the left edge, and the C-element the right of row 0 with its n5 stack (N9, P9b) at the
-right edge: the four pairs are 9.0-9.8 um apart on hd272, more than half the cell's
-diagonal (7.2 um).  Row 0 between them stays empty: the D latch's node n5 crosses there to
-the C-element (module joins on met2), the only net that must run the cell's length.
-The DICE fills row 1, under both.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2)
-each hold a Table I pair with each other one (see whr__dice_1), so they sit seven columns
-(3.2 um) apart, alternating odd (A, C) and even (B, D) columns, B A D C from the left; each
-pair of write gates sits beside the column whose nodes it writes (MT2/MT4 between B and A,
-MT1/MT3 between A and D), the D inverter at the left under the D latch's D input: every
-Table I pair is 3.16 um or more apart.  Of 30 column orders tried that meet the spacing,
-this is the one whose DICE routes as a one-row cell of its own (in the others the four
-storage nodes do not fit one row); so that it routes inside the cell too, the modules'
-wires are priced as in a flat cell (module_costs=None: met2 jumps as cheap as there).
-Other floorplans tried and not routed: the DICE split over both rows with the D latch and
-the C-element at opposite corners (n5 then has to cross the DICE's row-to-row wires).
-Each module starts on the column parity it routes on (ALIGN).  29 sites (13.34 um), one
-less than the previous placement (tests/cases/hardness/whr__hdlat_1_rowpaired.py).
+right: the four pairs are more than half the cell's diagonal apart (whr audit --pairs).
+The DICE fills row 1.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2) each hold a
+Table I pair with each other one (see whr__dice_1), so they sit seven columns (3.2 um)
+apart, A C B D from the left, each pair of write gates between two columns whose nodes it
+writes (MT1/MT3 between A and C, MT2/MT4 between B and D), the D inverter between C and
+B.  That order is chosen for the shared VPWR rail, which the rows cross without metal
+(SPEC.md 2.1: no met2 where the platform's via stacks land):
+  * n3 and n1 on poly: the C-element's feedback gate N8b/P8 (n3) stands over column B and
+    its stack gate N7/P7b (n1) over column D, seven columns on, so each DICE gate's poly
+    runs on under the rail into the C-element (chains.rail_joins);
+  * GATE on poly: the D latch's first transmission-gate pfet MT6P stands over the write
+    gate MT1, whose column has no pfet: one poly line from MT1 to MT6P;
+  * D on li1, in a free column between the D latch's loop and its transmission gates (the
+    one crossing the router draws); the VGND rails meet on li1 at the left edge.
+Only the D latch's n5 joins two modules of one row (on met2, inside the band).  Each
+module starts on the column parity it routes on (ALIGN); A starts two columns in and the
+D latch leaves a column after its loop (the D crossing) and two after its clock inverter
+so that the poly lines stand in line.  28 sites (12.88 um), within the platform's tap gap
+two rows high on both templates (SPEC.md 2.2).  The placement before this one crossed the
+rail on met2 (29 sites); the one before that is tests/cases/hardness/whr__hdlat_1_rowpaired.py.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 """
 from whr.chains import Island, build_chains
@@ -43,33 +47,32 @@ KIND = "latch"
 FUNCTION = {"Q": "IQ"}
 LATCH = {"enable": "GATE", "data_in": "D"}
 KIT = "dlxtp_1"
-ALIGN = {"DL": 0, "C": 1}   # first-column parity of each module
+ALIGN = {"DL": 1, "C": 1, "DICE": 1}   # first-column parity of each module
 # what the placement is for (whr audit --pairs checks it on every template)
 HARD = {"paper pairs (Fig. 3)": {"pairs": [("N5", "N9"), ("N9", "P6"), ("P9b", "P5"), ("P9b", "N6")],
                                  "min": HALF_DIAGONAL},
         "DICE Table I": {"pairs": DICE_TABLE_I, "min_um": 3.0}}
 
 ROW0 = [
-    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", group="DL"),               # D-latch loop, left edge
-    Island(n="f6 MT6N:GN n5 MT5N:GATE D", p="f6 MT6P:GATE n5 MT5P:GN D", group="DL"),        # D-latch gates
-    Island(n="VGND MNC:GATE GN", p="VPWR MPC:GATE GN", gap_after=4, group="DL"),             # clock inverter
+    Island(n="n6 N5:n5 VGND N6:n6 f6", p="n6 P5:n5 VPWR P6:n6 f6", gap_after=1, group="DL"),  # D-latch loop, left edge
+    Island(n="f6 MT6N:GN n5 MT5N:GATE D", p="f6 MT6P:GATE n5 MT5P:GN D", group="DL"),         # D-latch gates
+    Island(n="VGND MNC:GATE GN", p="VPWR MPC:GATE GN", gap_after=2, group="DL"),              # clock inverter
     Island(n="Q MNI:qn VGND N9b:n5 z N8b:n3 VGND N7b:n1 z NQ:Q qn",
            p="Q MPI:qn VPWR P9:n5 w P8:n3 VPWR P7:n1 w PQ:Q qn", group="C"),                # Q = !qn, C-element feedback
     Island(n="qn N9:n5 . N8:n3 . N7:n1 VGND", p="qn P9b:n5 . P8b:n3 . P7b:n1 w", group="C"),  # C-element stacks, right edge
 ]
 ROW1 = [
-    Island(n="DB MND:D VGND", p="DB MPD:D VPWR", group="DICE"),                              # D inverter
+    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", n_shift=2, p_shift=2, group="DICE"),        # DICE column A
+    Island(n="n1 MT1:GATE D MT3:GATE n3", group="DICE"),                                     # write n1, n3
+    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", group="DICE"),                              # DICE column C
+    Island(n="DB MND:D VGND", p="DB MPD:D VPWR", gap_after=1, group="DICE"),                 # D inverter
     Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", group="DICE"),                              # DICE column B
     Island(n="n2 MT2:GATE DB MT4:GATE n4", group="DICE"),                                    # write n2, n4
-    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", group="DICE"),                              # DICE column A
-    Island(n="n1 MT1:GATE D MT3:GATE n3", group="DICE"),                                     # write n1, n3
-    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", gap_after=4, group="DICE"),                 # DICE column D
-    Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", group="DICE"),                              # DICE column C
+    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", group="DICE"),                              # DICE column D
 ]
 
 
 def build(t, name="whr__hdlat_1"):
     return build_chains(t, name, None, {}, {"D": "input", "GATE": "input", "Q": "output"},
                         default_w={"nmos": 0.42, "pmos": 0.63}, rows=[ROW0, ROW1],
-                        wells={"align": ALIGN}, module_costs=None,
-                        rail_crossing="met2")    # not yet on li1: UNMET.md (rail keep-out)
+                        wells={"align": ALIGN}, poly_crossing=("GATE", "n1", "n3"))

@@ -46,13 +46,14 @@ def test_targets_hold(tmpl, name):
     """Every pair of every target at least its distance, on both templates; area not grown
     past the placement's own (hd272: dice 50.05 um2, 20 sites: the 18 of its Table I
     placement, the column of its li1 VGND strap and one more column free for the li1
-    crossings of its shared rail, SPEC.md 2.1; hdlat 75.07 um2, its previous placement's)."""
+    crossings of its shared rail, SPEC.md 2.1; hdlat 70.07 um2, 28 sites: the placement whose
+    rows cross their shared rail on poly and li1)."""
     cell = library.build(name, tmpl)
     rows = _rows(name, cell)
     assert rows and all(r["status"] == "ok" for r in rows), [r for r in rows if r["status"] != "ok"]
     if tmpl.name == "hd272":
         area = cell.width * cell.height / 1e6
-        assert area <= {"whr__dice_1": 50.048, "whr__hdlat_1": 75.072}[name] + 1e-9, area
+        assert area <= {"whr__dice_1": 50.048, "whr__hdlat_1": 70.0672}[name] + 1e-9, area
     if name == "whr__hdlat_1":
         half = hardness.half_diagonal(cell) / 1000
         paper = [r for r in rows if (r["a"], r["b"]) in PAPER]
@@ -82,7 +83,7 @@ def test_compacted_on_hs333_keeps_pairs_and_targets(name):
 
 
 def test_previous_hdlat_placement_fails():
-    """Must-fail: the placement whr__hdlat_1 had before issue 18 (kept in tests/cases/hardness/,
+    """Must-fail: the row-paired placement whr__hdlat_1 once had (kept in tests/cases/hardness/,
     placed but not routed: the audit measures devices only) misses every paper pair and
     two Table I pairs; the audit of that model fails."""
     for tn in ("hd272", "hs333"):

@@ -32,8 +32,8 @@ def test_keepout_is_derived_from_the_platforms_grid():
 
 def unmet_cells(t: str) -> set:
     """The cells UNMET.md lists for template t on the rail keep-out row."""
-    row = next(ln for ln in (ROOT / "UNMET.md").read_text().splitlines()
-               if ln.startswith("| cells with met2, via1 or via2 nearer a rail"))
+    row = next((ln for ln in (ROOT / "UNMET.md").read_text().splitlines()
+                if ln.startswith("| cells with met2, via1 or via2 nearer a rail")), "")
     part = re.search(rf"{t}: ([^;|]*)", row)
     return set(re.findall(r"whr__\w+", part[1])) if part else set()
 
@@ -100,8 +100,8 @@ def test_tap_gap_is_derived_from_the_platforms_tapcell():
 
 
 def unmet_wide(t: str) -> set:
-    row = next(ln for ln in (ROOT / "UNMET.md").read_text().splitlines()
-               if ln.startswith("| cells wider than the platform's tap gap"))
+    row = next((ln for ln in (ROOT / "UNMET.md").read_text().splitlines()
+                if ln.startswith("| cells wider than the platform's tap gap")), "")
     part = re.search(rf"{t}: ([^;|]*)", row)
     return set(re.findall(r"whr__\w+", part[1])) if part else set()
 

@@ -28,10 +28,9 @@ where its long side would enter the band).  So a double-height cell crosses its 
 VPWR rail on li1: a crossing is an li1 strip in a free column (no li1 of the rows within
 li.3) from the top track of row 0 to the top track of row 1, an mcon at each end, and the
 VPWR li1 rail is cut around it (the met1 rail above stays whole; a piece of the cut li1
-rail that still joins a pfet to VPWR must keep a rail mcon, chains._cut_rail).
-A double-height cell not yet drawn for that (rail_crossing 'met2', listed in UNMET.md)
-crosses on met2 over the rail, joins its modules along a met2 channel over it and joins
-its VGND rails with a met2 strap: it is not held to the keep-out.
+rail that still joins a pfet to VPWR must keep a rail mcon, chains._cut_rail).  A net
+that stands in one column in both rows crosses on its own poly or pfet S/D strip instead
+(chains.rail_joins): the router joins nothing else for those two pieces of it.
 """
 from __future__ import annotations
 
@@ -150,14 +149,8 @@ class Router:
         # the rail keep-out (SPEC.md 2.1): no met2 or via nearer a rail's centre line than
         # pdn.rail_keepout, where the platform's via stacks land
         self.keepout = r("pdn.rail_keepout")
-        self.crossing = "li1"       # how a double-height cell crosses its shared rail (autoroute)
         self.keep_rails = [i * self.t.height for i in range(self.nrows + 1)]
         self.xcross = set()         # free columns for li1 crossings of the shared rail (autoroute)
-        # rail_crossing 'met2': a double-height cell's shared VPWR rail has room for two met2
-        # wires along it, one space clear of the via pads on the rows' outer tracks: a
-        # channel for the joins of a modular cell (the rows' met2 jumps never reach it)
-        self.ychan = self.t.y_of(self.k1) + self.v2pad[1] + self.space[2] + self.w[2]
-        self.channel = False
         self.shapes = {0: Store(), 1: Store(), 2: Store()}
         H = self.t.height
         hw = nm(self.t["rails"]["met1_width"]) // 2
@@ -172,7 +165,7 @@ class Router:
         self.terms: list[_Terminal] = []
         self._displaced = set()
         self.modules = None         # [(name, {row: (x0, x1)})]: route module by module
-        self.module_costs = "local"  # step prices of a module's own wires (COSTS key; None: a flat cell's)
+        self.rail_joins = []        # [(net, x)]: poly or li1 under the shared rail (chains.rail_joins)
         self.regions = {}           # net -> {row: (x0, x1)}: where its wires may go
         self._reg = None
         self._mode = None           # None (flat cell), 'local' or 'join' (modular cell)
@@ -189,13 +182,8 @@ class Router:
             return tall
         return (tall[1], tall[0])
 
-    CHANNEL = 50    # track id of the met2 channel over the shared VPWR rail (row 0 side)
-
     def y(self, tid):
-        if tid % 100 == self.CHANNEL:
-            y = self.ychan
-        else:
-            y = self.t.y_of(tid % 100)
+        y = self.t.y_of(tid % 100)
         return 2 * self.t.height - y if tid >= 100 else y
 
     def _ys(self, row, y0, y1):
@@ -368,7 +356,7 @@ class Router:
         return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else None)
 
     # ------------------------------------------------------------ routing ----
-    def route(self, restarts: int = 3, max_routes: int = 80):
+    def route(self, restarts: int = 3, max_routes: int = 250):
         """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
         then seeded shuffles) until one converges.  Deterministic."""
         if self.modules and len(self.modules) > 1:
@@ -433,12 +421,10 @@ class Router:
         kept to the module's columns and on met1 where they can (COSTS 'local'); all
         modules negotiate together.  Then, starting from that solution, the joins are
         added: one per net that lives in several modules, from piece to piece, on met2
-        across the modules (and on li1 under the shared VPWR rail, or, rail_crossing
-        'met2', along the met2 channel over it); every round
+        across the modules (and on li1 under the shared VPWR rail); every round
         reroutes each module's pieces before the joins that land on them."""
         m = self.MODULE_MARGIN * self.t.site_width
         self.regions = {}
-        self.channel = self.nrows == 2 and self.crossing == "met2"
         for term in self.terms:
             term.net = f"{term.net}@{self._module_of(term)}"
         by_v = {}
@@ -454,8 +440,11 @@ class Router:
         local = sorted(by_v, key=lambda n: (-span(n), n))
         # the joins: one per net that lives in more than one module, from subtree to subtree
         parts = {}
+        joined = self._rail_joined()
         for v in sorted(by_v):
             real = _real(v)
+            if joined.get(v, v) != v:
+                continue        # joined to another piece under the rail: that one stands for both
             parts.setdefault(real, []).append(_Terminal(real, v, by_v[v][0].x, None, tree=True))
         joins = {n: ps for n, ps in parts.items() if len(ps) > 1}
         # a lone contact that no join lands on (an input pin used in one module only)
@@ -496,6 +485,27 @@ class Router:
             raise err
         self._draw()
         return self.by_net
+
+    def _module_at(self, row, x):
+        """The module whose columns in `row` are nearest x."""
+        best = None
+        for name, reg in self.modules:
+            if row in reg:
+                d = max(0, reg[row][0] - x, x - reg[row][1])
+                if best is None or d < best[0]:
+                    best = (d, name)
+        return best[1]
+
+    def _rail_joined(self) -> dict:
+        """{piece: the piece standing for it}: the pieces of a net that a join under the
+        shared rail connects (row 0's module at its column to row 1's) count as one."""
+        lead = {}
+        find = lambda v: v if lead.get(v, v) == v else find(lead[v])
+        for net, x in self.rail_joins:
+            a, b = (find(f"{net}@{self._module_at(row, x)}") for row in (0, 1))
+            if a != b:
+                lead[max(a, b)] = min(a, b)
+        return {v: find(v) for v in lead}
 
     def _greedy_modules(self, order, max_routes, rng):
         """Greedy rip-up module by module, each as a flat cell of its own (its wires stay
@@ -749,7 +759,7 @@ class Router:
 
     def _neighbours(self, u):
         layer, x, k = u
-        c, h = self.COSTS[self.module_costs if self._mode == "local" else self._mode], self.half
+        c, h = self.COSTS[self._mode], self.half
         if layer == 1:
             for dx in (-h, h):
                 if x + dx in self._x1set:
@@ -767,21 +777,6 @@ class Router:
             for dk in (-1, 1):
                 if k + dk in self._kset and (k + dk) // 100 == k // 100:
                     yield (2, x, k + dk), c["m2v"] * h
-            if self.channel and self._mode == "join" and k % 100 in (self.k1, self.CHANNEL):
-                row = k // 100
-                if k % 100 == self.k1:
-                    yield (2, x, 100 * row + self.CHANNEL), c["m2v"] * h
-                else:
-                    yield (2, x, 100 * row + self.k1), c["m2v"] * h
-                    yield (2, x, 100 * (1 - row) + self.CHANNEL), c["m2v"] * h
-                    for dx in (-2 * h, 2 * h):
-                        if x + dx in self._x2set:
-                            yield (2, x + dx, k), c["m2v"] * h
-                    return
-            if self.crossing == "met2" and k % 100 == self.k1:   # met2 over the shared VPWR rail
-                other = k + 100 if k < 100 else k - 100
-                if other in self._kset:
-                    yield (2, x, other), c["rail"] * h
             for dx in (-2 * h, 2 * h):
                 if x + dx in self._x2set:
                     yield (2, x + dx, k), c["m2h"] * h
@@ -973,34 +968,26 @@ class Router:
 
 
 def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
-              modules: list | None = None, module_costs: str = "local",
-              rail_crossing: str = "li1") -> Router:
+              modules: list | None = None, rail_joins: list = ()) -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
     (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
     multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later).
     modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join.
-    module_costs: the step prices of the wires inside a module, "local" (met1 preferred,
-    met2 left to the joins) or None (a flat cell's: met2 jumps as cheap as in a flat
-    cell, for a module whose one row is too full for met1 alone: whr__hdlat_1's DICE).
-    rail_crossing: how a double-height cell crosses its shared VPWR rail, 'li1' (SPEC.md
-    2.1) or 'met2' (over the rail: a cell not yet drawn for the keep-out, UNMET.md)."""
-    if module_costs not in Router.COSTS:
-        raise WhrError(f"{cell.name}: module_costs {module_costs!r} is not one of {sorted(Router.COSTS, key=str)}")
-    if rail_crossing not in ("li1", "met2"):
-        raise WhrError(f"{cell.name}: rail_crossing {rail_crossing!r} is neither 'li1' nor 'met2'")
+    rail_joins = [(net, x)]: the joins under a double-height cell's shared rail drawn by
+    chains.rail_joins (the two rows' pieces of the net there count as one)."""
     rt = Router(cell)
-    rt.crossing = rail_crossing
-    if rail_crossing == "met2" and rt.nrows == 2:
-        rt.keep_rails = []
     rt.modules = modules
-    rt.module_costs = module_costs
+    rt.rail_joins = list(rail_joins)
+    if rt.rail_joins and not (modules and len(modules) > 1):
+        raise WhrError(f"{cell.name}: joins under the rail join the pieces of a modular cell; "
+                       f"give the islands groups")
     for row, (rc, ns, ps) in enumerate(rows or [(cell, nmos, pmos)]):
         for d in ns:
             rt.add_device(d, "nmos", row)
         for d in ps:
             rt.add_device(d, "pmos", row)
         rt.add_gates(ns, ps, row, rc)
-    if rows and len(rows) == 2 and rail_crossing == "li1":
+    if rows and len(rows) == 2:
         rt.xcross = free_columns(cell, [rc for rc, _, _ in rows], rt)
     rt.route()
     return rt

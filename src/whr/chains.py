@@ -170,16 +170,17 @@ def _place_row(t, rc, islands, parsed, cols, widths, default_w):
 
 def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_w: dict,
                  gaps: list | None = None, cls: str = "CORE", rows: list | None = None,
-                 wells: dict | None = None, module_costs: str = "local", rail_crossing: str = "li1") -> Cell:
+                 wells: dict | None = None, poly_crossing: tuple = (), strip_crossing: tuple = ()) -> Cell:
     """Place the islands, tie rails, route; pins = {net: 'input'|'output'}.  rows = [row 0
     islands, row 1 islands] makes a double-height cell (row 1 mirrored above row 0, the
     two sharing the VPWR rail; the two VGND rails are joined by an li1 strap in the first
     site column, and signals cross the shared rail on li1: SPEC.md 2.1 keeps met2 off it).
     wells = {'align': True} starts each module on an odd column; {'slit': True} gives
     each module its own nwell island and tap (one-row cells; see devices.slit_wells).
-    module_costs: how a module's own wires are priced (whr.autoroute.autoroute).
-    rail_crossing: 'li1' (SPEC.md 2.1) or 'met2', the crossings and VGND strap of a
-    double-height cell not yet drawn for the rail keep-out (listed in UNMET.md)."""
+    poly_crossing / strip_crossing: nets of a double-height cell that cross the shared
+    VPWR rail where they stand in one column in both rows, on poly from gate to gate or on
+    li1 from pfet S/D strip to strip (rail_joins); the router joins nothing else for
+    those two modules' pieces of the net."""
     rows = rows or [islands]
     if REWRITE is not None:
         rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
@@ -191,7 +192,7 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     ext = r("licon.size") // 2 + r("licon.diff_enclose_1dir")
     edge = r("diff.space") // 2 + 1                   # half difftap.3 to the cell edge, rounded up
     sites = max(math.ceil((t.x_of(last) + ext + edge) / t.site_width) for _, _, last, _ in laid)
-    shift = (DOUBLE_SHIFT if rail_crossing == "li1" else 1) if len(rows) == 2 else 0
+    shift = DOUBLE_SHIFT if len(rows) == 2 else 0
     sites += shift                                    # room for the VGND strap at the left edge
     W = sites * t.site_width
     c = Cell(name, t, width=W, band=2, cls=cls, rows=len(rows))
@@ -211,19 +212,98 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         row_cells.append(rc)
         placed.append((rc, ns, ps))
     if len(rows) == 2:
-        (_vgnd_strap if rail_crossing == "li1" else _vgnd_strap_met2)(c)
+        _vgnd_strap(c)
+    joins = rail_joins(c, placed, poly_crossing, strip_crossing) \
+        if poly_crossing or strip_crossing else []
     rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift),
-                   module_costs=module_costs, rail_crossing=rail_crossing) if ROUTE else None
+                   rail_joins=[(net, x) for _, net, x in joins]) if ROUTE else None
+    if joins and rt is not None:
+        _check_joins(c, placed, joins)
     for k, rc in enumerate(row_cells):
         c.merge(rc, None if k == 0 else t.height)
-    if len(rows) == 2 and rail_crossing == "li1":
-        crossings = sorted((r[0] + r[2]) // 2 for _, rs in rt.shapes[0].items() for r in rs) if rt else []
+    if len(rows) == 2:
+        routed = [(r[0] + r[2]) // 2 for _, rs in rt.shapes[0].items() for r in rs] if rt else []
+        crossings = sorted(routed + [x for layer, _, x in joins if layer == "li1"])
         _cut_rail(c, [t.site_width] + crossings)
     if rt is None:
         return c
     for net, direction in pins.items():
         c.pin(net, "li1", rt.li_of(net), direction=direction)
     return c
+
+
+def _rail_gates(rc, ns, ps) -> dict:
+    """{x: (net, y_from)} of a row's gates on its rail side, in row coordinates: a pfet
+    gate (y_from its top), or an nfet gate with no pfet gate in its column (y_from the
+    nfet gate's top: its poly would run up through the empty pfet side)."""
+    out = {}
+    ptop = {g[0]: g for d in ps for g in d["gate"]}
+    for x, g in ptop.items():
+        out[x] = (g[3], g[2])
+    for d in ns:
+        for g in d["gate"]:
+            if g[0] not in ptop:
+                out[g[0]] = (g[3], g[2])
+    return out
+
+
+def _rail_strips(rc, ns, ps) -> dict:
+    """{x: (net, y_from)} of a row's pfet S/D contact strips (y_from the li1 top)."""
+    return {x: (net, y1) for d in ps for x, _, y1, net in d["sd"] if net is not None}
+
+
+def rail_joins(c: Cell, placed: list, poly: tuple = (), li1: tuple = ()) -> list:
+    """Draw the joins of a double-height cell's two rows under their shared VPWR rail,
+    where a net stands in the same column on the rail side of both rows: on poly, a gate
+    of the net in each row (_rail_gates): the gate poly is carried on to the row edge;
+    on li1, a pfet S/D strip of the net in each row (_rail_strips): the strip is carried
+    on to the row edge (the VPWR li1 rail is cut around it, _cut_rail).  Each is drawn
+    in both row cells and meets itself under the rail once row 1 is mirrored.
+    -> [(layer, net, x)]; a net with no such column is a WhrError."""
+    if len(placed) != 2:
+        raise WhrError(f"{c.name}: joins under the shared rail need a double-height cell")
+    H = c.template.height
+    half = {"poly": c.template_l // 2, "li1": rules()("li.width") // 2}
+    out = []
+    for layer, nets, find in (("poly", poly, _rail_gates), ("li1", li1, _rail_strips)):
+        g0, g1 = (find(*p) for p in placed)
+        for net in nets:
+            xs = sorted(x for x, (n, _) in g0.items() if n == net and g1.get(x, (None,))[0] == net)
+            if not xs:
+                at = lambda g: ", ".join(f"{x / 1000:.3f}" for x, (n, _) in sorted(g.items()) if n == net) or "none"
+                what = "gate" if layer == "poly" else "pfet S/D strip"
+                raise WhrError(f"{c.name}: net {net} has no {what} in line across the shared VPWR rail "
+                               f"(row 0 at x = {at(g0)} um, row 1 at x = {at(g1)} um)")
+            for x in xs:
+                for (rc, _, _), g in zip(placed, (g0, g1)):
+                    rc.add(layer, x - half[layer], g[x][1], x + half[layer], H, net)
+                out.append((layer, net, x))
+    return out
+
+
+def _check_joins(c: Cell, placed: list, joins: list):
+    """A join under the rail keeps its layer's spacing to every other net of its row
+    (poly: poly.2 and poly.4 to diffusion; li1: li.3), checked once the router has drawn
+    the gate contacts."""
+    r, H = rules(), c.template.height
+    space = {"poly": r("poly.space"), "li1": r("li.space")}
+    for layer, net, x in joins:
+        for k, (rc, _, _) in enumerate(placed):
+            mine = [q for q in rc.rects if q.layer == layer and q.net == net and q.x0 < x < q.x1 and q.y1 == H]
+            for ext in (q.box for q in mine):
+                for q in rc.rects:
+                    if layer == "poly" and q.layer == "diff" and _gap(ext, q.box) < r("poly.space_diff"):
+                        raise WhrError(f"{c.name}: the poly join of {net} at x={x / 1000:.3f} um passes "
+                                       f"{_gap(ext, q.box) / 1000:.3f} um from a diffusion of row {k} (poly.4)")
+                    if q.layer == layer and q.net not in (None, net, "VPWR") and _gap(ext, q.box) < space[layer]:
+                        raise WhrError(f"{c.name}: the {layer} join of {net} at x={x / 1000:.3f} um passes "
+                                       f"{_gap(ext, q.box) / 1000:.3f} um from {layer} of {q.net} in row {k}")
+
+
+def _gap(a, b) -> float:
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return math.hypot(dx, dy)
 
 
 def _spans(t, islands, parsed, cols, shift, join=()):
@@ -258,20 +338,6 @@ def _vgnd_strap(c: Cell):
     r, t = rules(), c.template
     lw = r("li.width") // 2
     c.add("li1", t.site_width - lw, 0, t.site_width + lw, 2 * t.height, "VGND")
-
-
-def _vgnd_strap_met2(c: Cell):
-    """rail_crossing 'met2': the two VGND rails joined with met2 at the left edge (vias on
-    the rails; the strap crosses the shared VPWR rail on met2, inside the keep-out)."""
-    r, t = rules(), c.template
-    x = t.site_width // 2
-    vs = r("via.size") // 2
-    e1, e = r("met2.enclose_via_1dir"), r("met2.enclose_via")
-    w = r("met2.width") // 2
-    for y in (0, 2 * t.height):
-        c.add("via", x - vs, y - vs, x + vs, y + vs)
-        c.add("met2", x - vs - e, y - vs - e1, x + vs + e, y + vs + e1, "VGND")
-    c.add("met2", x - w, 0, x + w, 2 * t.height, "VGND")
 
 
 def _cut_rail(c: Cell, xs: list):

@@ -92,25 +92,25 @@ Two kinds of cell source, both pure functions of a template (`build(t) -> Cell`)
   of the band within 0.38 um of a rail's centre line where the platform's via stacks land
   (SPEC.md 2.1: a via's met2 pad turns along x there), nets negotiated PathFinder-style.
   A cell may be **double height** (`rows=[row0, row1]`, SITE `unithddbl`): row 1 mirrored
-  above row 0 sharing VPWR.  Its rows cross the shared rail on li1 (an li1 strip in a
-  column free of pfets in both rows, an mcon at each end, the VPWR li1 rail cut around it
-  under the whole met1 rail) and its two VGND rails are joined by an li1 strap in its
-  first column, so no met2 lies where a platform's via stack lands (SPEC.md 2.1; dice_1,
-  dmr_1).  A source may still say `rail_crossing="met2"` (met2 over the rail, a met2
-  channel along it and a met2 VGND strap): tmr_1 and hdlat_1, listed in UNMET.md.
+  above row 0 sharing VPWR.  Its rows cross the shared rail without metal, so no met2
+  lies where a platform's via stack lands (SPEC.md 2.1): a net that stands in one column
+  in both rows runs on under the rail on its gate poly or its pfet S/D strip
+  (`poly_crossing=` / `strip_crossing=`: whr__hdlat_1 crosses GATE, n1 and n3 on poly,
+  whr__tmr_1 GATE and mb2 on poly and D on a strip; `chains.rail_joins` refuses a net out
+  of line), the router crosses any other net on an li1 strip in a column free of pfets in
+  both rows (an mcon at each end); the VPWR li1 rail is cut around every li1 join under
+  the whole met1 rail, and the two VGND rails are joined by an li1 strap in the first column.
 * **modular chain cells** (tmr, dmr, hdlat, mbl4): islands carry a `group` (a latch, the
   voter, the C-element).  The router cuts each net into one piece per module, routes every
   piece inside its module's columns (met1 first), then joins the pieces on met2 (and on
-  li1 under the shared rail, or a met2 channel along it where the source still says so).  Pieces and joins are
-  negotiated PathFinder-style; where that does not converge (a C-element or a D-latch
-  module: whr__hdlat_1), greedy rip-up routes each module as a flat cell of its own, from
-  shuffled net orders, and then the joins over the pieces (a piece ripped from under its
-  join takes the join along).  A source may price its modules' own wires as a flat
-  cell's (`build_chains(..., module_costs=None)`: met2 jumps as cheap as met1 turns), for a
-  module whose one row is too full for met1 alone (whr__hdlat_1's one-row DICE); every other
-  cell keeps the `local` prices.  whr__hdlat_1 takes ~3 CPU-minutes to route on hd272 (the
-  model is cached under build/<t>/models/).  A cell that still puts met2 over a rail
-  (`python -m whr.railcheck <t>`) would be shorted by a PDN via stack there, and a cell
+  li1 under the shared rail); two pieces joined under the rail by poly or a strip count as
+  one.  Pieces and joins are negotiated PathFinder-style; where that does not converge (a
+  C-element or a D-latch module), greedy rip-up routes each module as a flat cell of its
+  own, from shuffled net orders, and then the joins over the pieces (a piece ripped from
+  under its join takes the join along; at most 250 net routes a phase).  whr__hdlat_1 and
+  whr__tmr_1 take 1-8 CPU-minutes to route (the model is cached under build/<t>/models/).
+  A cell that put met2 over a rail (none does now;
+  `python -m whr.railcheck <t>`) would be shorted by a PDN via stack there, and a cell
   wider than the gap the platform's taps leave (SPEC.md 2.2) cannot be placed: the blocks
   (`block/`, run through the platform's own flow) leave such cells out, and UNMET.md lists them.
 

@@ -84,11 +84,13 @@ via2 shape of a cell may come nearer than **0.38 um** to the centre line of any 
 5 nm inside the band, on either side of a rail, is reported with the cell and the rail
 (`tests/test_railcheck.py`).  The cell router holds every cell to it: a via's met2 pad
 turns along x where its long side would enter the band, and a double-height cell crosses
-its shared VPWR rail on li1 (an li1 strip in a column free of pfets in both rows, an mcon
-at each end, the VPWR li1 rail cut around it under the whole met1 rail) and joins its two
-VGND rails with an li1 strap in its first column.  `whr__tmr_1` and `whr__hdlat_1` still
-cross on met2 (their sources say `rail_crossing="met2"`; they do not route on li1 in
-their present floorplans) and are listed in UNMET.md.
+its shared VPWR rail without metal: a net that stands in one column in both rows runs on
+under the rail on its own gate poly (gate to gate, or from an nfet gate through a column
+with no pfet) or pfet S/D li1 strip (`build_chains(..., poly_crossing=, strip_crossing=)`,
+`chains.rail_joins`; a net out of line is refused), any other net on an li1 strip in a
+column free of pfets in both rows (an mcon at each end); the VPWR li1 rail is cut around
+every li1 join under the whole met1 rail, and the two VGND rails meet on an li1 strap in
+the first column.  Every cell meets the keep-out on both templates.
 
 ### 2.2 Tap gap
 

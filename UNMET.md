@@ -4,8 +4,8 @@ The one list of every figure the project has set itself and does not meet yet, a
 every part of the specification not built yet.  `.ci/run` prints it.  No release is cut
 while this table holds a row.  The "measured now" column was read from the committed views
 (`lib/<t>/datasheets/`, `lib/hs333/area.md`, `lib/<t>/*.lib`) and, for the rail keep-out
-and the tap gap, from the sign-off GDS (`tests/test_railcheck.py` fails when the cells it
-measures are not the ones listed), for the configuration register from its block report
+(SPEC.md 2.1, met by every cell: no row) and the tap gap, from the sign-off GDS
+(`tests/test_railcheck.py` fails when the cells it measures are not the ones listed), for the configuration register from its block report
 (`tests/test_block.py`); recomputing every row in CI is still to come.
 
 | figure | target | measured now | measured by |
@@ -21,6 +21,5 @@ measures are not the ones listed), for the configuration register from its block
 | whr__mbl4_shared area / 4 x whr__dlat_1 | <= 0.9 | 1.25 on both (hd272 87.58 / 70.07 um2) | `python -m whr.area hs333`; datasheets |
 | `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 0 %, hdlat 0 % (dice and hdlat are placed for their pairs: no slack left) | `python -m whr.area hs333` (compaction gain column) |
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
-| cells with met2, via1 or via2 nearer a rail's centre line than 0.38 um (SPEC.md 2.1) | none | hd272: whr__hdlat_1 whr__tmr_1; hs333: whr__hdlat_1 whr__tmr_1; they cross their shared VPWR rail on met2 and join their VGND rails with a met2 strap.  Tried on li1 (crossings in columns free of pfets or on a pfet S/D strip of their own net, assigned per net, D and GATE routed first as trunks, the VGND strap in an empty inner column, one-row and flat variants): tmr_1 routes so on hs333 but on hd272 only with a gate stub 0.06 um from a pfet S/D strip (li.3); hdlat_1 in none of about 30 variants tried (two rows with free or assigned crossings, with and without trunks, the D inverter moved, seeds and restarts; one row; flat).  The router code of these trials is on the branch wip-li1-crossings | `python -m whr.railcheck <t>` |
-| cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__hdlat_1 whr__mbl4_shared whr__mbl4_slit (mbl4: 70 and 76-82 sites one row high, four latches side by side, against 59 / 57; hdlat_1 on hs333: 29 sites two rows high against 28) | `python -m whr.railcheck <t>` |
+| cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high, four latches side by side, against 59 / 57: the blocks leave them out) | `python -m whr.railcheck <t>` |
 | a synthesised block holding its state in >= 50 whr__hdlat_1, through the platform's own flow | built, DRC 0, LVS match | whr_config_bank is built and signed off on both templates, but its 64 latches are whr__dmr_1 (block/flow.py BANK_LATCHES: the first hardened latch the flow can take); whr__hdlat_1 fails the rows above | `make block`; block/whr_config_bank/report_<t>.json |
