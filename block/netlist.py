@@ -15,8 +15,8 @@ What the block does (whr_parity_store):
   * err_d = maj3(mism_f, valid, LO) = mism_f & valid (whr__maj3_1 with the tie-LO);
   * the flag is held in a hardened latch (whr__hdlat_1 when cells/ has it, else
     whr__dice_1), GATE = chk through whr__inv_1 + whr__inv_4.
-The other hardened latches that exist in cells/ (dice when the flag is an hdlat, tmr,
-dmr) hold the parity bit and the valid bit; any left over hold the top data bits.
+The other hardened latches that exist in cells/ (tmr, dmr, then dice when the flag is an
+hdlat) hold the parity bit and the valid bit; any left over hold the top data bits.
 The word is held in whr__dlat_1 per bit, or in two 4-bit whr__mbl4_slit / _shared
 (--word) when those cells exist and fit the platform's tap gap; the other well option
 then keeps a shadow copy of the low nibble (GATE = chk), so the block uses both.
@@ -153,7 +153,7 @@ def build(word: str = "auto") -> Netlist:
 
     # storage roles: flag, parity, valid, then top data bits
     flag_cell = "whr__hdlat_1" if have("whr__hdlat_1") else "whr__dice_1"
-    hardened = [c for c in ("whr__dice_1", "whr__tmr_1", "whr__dmr_1") if have(c) and c != flag_cell]
+    hardened = [c for c in ("whr__tmr_1", "whr__dmr_1", "whr__dice_1") if have(c) and c != flag_cell]
     par_cell = hardened.pop(0) if hardened else "whr__dlat_1"
     # the valid bit stays a plain dlat when the word is held in mbl4 cells (dlat used once)
     if word != "dlat":

@@ -20,10 +20,13 @@ possible".  So the D latch fills the left of row 0 with its loop inverters (N5/P
 at the left edge, and the C-element the right of row 0 with its n5 stack (N9, P9b) at the
 right: the four pairs are more than half the cell's diagonal apart (whr audit --pairs).
 The DICE fills row 1.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2) each hold a
-Table I pair with each other one (see whr__dice_1), so they sit seven columns (3.2 um)
+Table I pair with each other one (see whr__dice_1), so they sit seven or more columns
 apart, A C B D from the left, each pair of write gates between two columns whose nodes it
 writes (MT1/MT3 between A and C, MT2/MT4 between B and D), the D inverter between C and
-B.  That order is chosen for the shared VPWR rail, which the rows cross without metal
+B.  A and C, and B and D, hold pairs of one kind (N1,N3 and P1,P3; N2,N4 and P2,P4),
+whose drains must be eight columns apart: A starts at the row's first column and D is
+mirrored, its drains toward the cell edge (every Table I pair 3.157 um or more apart on
+hd272).  That order is chosen for the shared VPWR rail, which the rows cross without metal
 (SPEC.md 2.1: no met2 where the platform's via stacks land):
   * n3 and n1 on poly: the C-element's feedback gate N8b/P8 (n3) stands over column B and
     its stack gate N7/P7b (n1) over column D, seven columns on, so each DICE gate's poly
@@ -33,9 +36,9 @@ B.  That order is chosen for the shared VPWR rail, which the rows cross without 
   * D on li1, in a free column between the D latch's loop and its transmission gates (the
     one crossing the router draws); the VGND rails meet on li1 at the left edge.
 Only the D latch's n5 joins two modules of one row (on met2, inside the band).  Each
-module starts on the column parity it routes on (ALIGN); A starts two columns in and the
-D latch leaves a column after its loop (the D crossing) and two after its clock inverter
-so that the poly lines stand in line.  28 sites (12.88 um), within the platform's tap gap
+module starts on the column parity it routes on (ALIGN); A leaves two columns after it
+and the D latch one after its loop (the D crossing) and two after its clock inverter, so
+that the poly lines stand in line.  28 sites (12.88 um), within the platform's tap gap
 two rows high on both templates (SPEC.md 2.2).  The placement before this one crossed the
 rail on met2 (29 sites); the one before that is tests/cases/hardness/whr__hdlat_1_rowpaired.py.
 Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
@@ -62,13 +65,13 @@ ROW0 = [
     Island(n="qn N9:n5 . N8:n3 . N7:n1 VGND", p="qn P9b:n5 . P8b:n3 . P7b:n1 w", group="C"),  # C-element stacks, right edge
 ]
 ROW1 = [
-    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", n_shift=2, p_shift=2, group="DICE"),        # DICE column A
+    Island(n="n1 N1:n2 VGND", p="n3 P3:n2 VPWR", gap_after=2, group="DICE"),                 # DICE column A
     Island(n="n1 MT1:GATE D MT3:GATE n3", group="DICE"),                                     # write n1, n3
     Island(n="n3 N3:n4 VGND", p="n1 P1:n4 VPWR", group="DICE"),                              # DICE column C
     Island(n="DB MND:D VGND", p="DB MPD:D VPWR", gap_after=1, group="DICE"),                 # D inverter
     Island(n="n2 N2:n3 VGND", p="n4 P4:n3 VPWR", group="DICE"),                              # DICE column B
     Island(n="n2 MT2:GATE DB MT4:GATE n4", group="DICE"),                                    # write n2, n4
-    Island(n="n4 N4:n1 VGND", p="n2 P2:n1 VPWR", group="DICE"),                              # DICE column D
+    Island(n="VGND N4:n1 n4", p="VPWR P2:n1 n2", group="DICE"),                              # DICE column D, mirrored
 ]
 
 

@@ -21,12 +21,16 @@ JOINS = {"whr__hdlat_1": {("poly", "GATE"), ("poly", "n1"), ("poly", "n3")},
 
 
 def _spanning(cell, layer):
-    """{net: count} of the cell's shapes on `layer` across its shared VPWR rail (y = H)."""
+    """{net: number of places} where the cell's shapes on `layer` cross its shared VPWR
+    rail's centre line (y = H): a shape of the net reaching it from below and one (or the
+    same) leaving it upwards, over one x."""
     H = cell.template.height
+    below = [r for r in cell.rects if r.layer == layer and r.y0 < H <= r.y1]
+    above = [r for r in cell.rects if r.layer == layer and r.y0 <= H < r.y1]
     out = {}
-    for r in cell.rects:
-        if r.layer == layer and r.y0 < H < r.y1:
-            out[r.net] = out.get(r.net, 0) + 1
+    for a in below:
+        if any(b.net == a.net and b.x0 < a.x1 and a.x0 < b.x1 for b in above):
+            out[a.net] = out.get(a.net, 0) + 1
     return out
 
 
@@ -36,7 +40,7 @@ def test_joins_span_the_rail(tname, name):
     cell = library.build(name, Template.load(tname))
     poly = _spanning(cell, "poly")
     assert set(poly) == {n for layer, n in JOINS[name] if layer == "poly"}, poly
-    li = _spanning(cell, "li1")
+    li = {n: k for n, k in _spanning(cell, "li1").items() if n != "VPWR"}     # less the rail itself
     strips = {n for layer, n in JOINS[name] if layer == "li1"}
     assert strips <= set(li), li
     # every other li1 across the rail is a routed crossing (one per net) or the VGND strap

@@ -4,8 +4,11 @@ Magic writes, for every cell of the sign-off (`lef write`, without -hide), each 
 all the geometry of its net and every other net's geometry as OBS.  From that and the
 cell's GDS this module writes the abstract a router is given:
 
-  * a signal pin: every li1/met1/met2 shape of its own net (where the router may land:
-    li1 with an mcon, met1, met2), nothing else;
+  * a signal pin: every li1/met1/met2 shape of its own net joined to its label through
+    metal and cuts (where the router may land: li1 with an mcon, met1, met2), nothing
+    else; a piece of the net reached only through poly (a gate line carried under a
+    double-height cell's shared rail, chains.rail_joins) is an obstruction, as the kit
+    writes a pin's far side;
   * VPWR / VGND: their met1 rails (and any other met1 of the net); their li1 and met2
     are obstructions, as in the kit's cells;
   * VPB / VNB: as the kit's cells of the row the template abuts (template `lef.body_pins`):
@@ -28,7 +31,7 @@ import gdstk
 
 from .errors import WhrError
 from .lef import BODY, RAILS, LefMacro, LefPin, macro_text, off_grid, parse_lef
-from .pincheck import gds_pin_names
+from .pincheck import _rect, gds_pin_names, layer_shapes, net_pieces
 from .rules import layers
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -57,6 +60,8 @@ def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str) -> LefMacro:
     if body_pins not in ("well", "none"):
         raise WhrError(f"lef.body_pins: {body_pins!r} is neither 'well' nor 'none'")
     obs = [r for r in raw.obs if r[0] in ROUTING]
+    pieces = {lay: gdstk.boolean(layer_shapes(cell, lay, raw), [], "or", precision=1e-3) for lay in ROUTING}
+    labels = cell.get_labels(depth=None)
     pins = {}
     for p in raw.pins.values():
         q = LefPin(p.name, p.direction, p.use, p.shape, list(p.attrs))
@@ -68,7 +73,10 @@ def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str) -> LefMacro:
         elif p.name in BODY:
             q.rects = [r for r in p.rects if r[0] == BODY[p.name]] if body_pins == "well" else []
         else:
-            q.rects = [r for r in p.rects if r[0] in ROUTING]
+            net = net_pieces(cell, p.name, pieces, labels)
+            mine = lambda r: not gdstk.boolean(_rect(*r[1:]), net[r[0]], "not", precision=1e-3)
+            q.rects = [r for r in p.rects if r[0] in ROUTING and mine(r)]
+            obs += [r for r in p.rects if r[0] in ROUTING and not mine(r)]
             if not q.rects:
                 raise WhrError(f"{raw.name}/{p.name}: no li1/met1/met2 shape of its net")
         q.rects = _sorted(q.rects)

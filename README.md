@@ -385,8 +385,8 @@ a "Hardness by layout" section and a picture with the target's pairs marked.
 
 | cell | target | hd272 | hs333 (retargeted; `whr compact --keep` saves nothing) |
 |---|---|---|---|
-| whr__hdlat_1 | the paper's four pairs (N5,N9), (N9,P6), (P9b,P5), (P9b,N6) >= half the cell's diagonal | 8.99-9.82 um >= 7.20 | 9.48-10.25 um >= 7.72 |
-| whr__hdlat_1 | its DICE's 12 Table I pairs >= 3.0 um | >= 3.157 | >= 3.547 |
+| whr__hdlat_1 | the paper's four pairs (N5,N9), (N9,P6), (P9b,P5), (P9b,N6) >= half the cell's diagonal | 8.54-9.36 um >= 6.99 | 9.01-9.77 um >= 7.50 |
+| whr__hdlat_1 | its DICE's 12 Table I pairs >= 3.0 um | >= 3.157 | >= 3.510 |
 | whr__dice_1 | Table I pairs >= 3.0 um | >= 3.048 | >= 3.583 |
 | whr__dmr_1 | closest devices of the two latches (reported) | 1.09 um (MC2N, MN1a) | 1.15 |
 | whr__tmr_1 | same, three latches | 0.47 um (MF1P, MF3P: latch 3 under latch 1, pfets across VPWR) | 0.47 |
@@ -397,8 +397,8 @@ or more apart; its output island leaves four empty columns before column D, wher
 cross the shared VPWR rail on li1 (SPEC.md 2.1), and an li1 strap in its first column joins
 the VGND rails: 20 sites (45.04 um2 when it crossed on met2, 50.05 now).  whr__hdlat_1
 has the D latch (loop at the left edge) and the C-element (n5 stack at the right edge) in
-row 0 with the middle left free for n5, and its DICE in row 1, columns seven apart (29
-sites).  The `whr sens` tables are computed on the hand schematic.  dmr/tmr/mbl4 are
+row 0, and its DICE in row 1 (columns A C B D, seven or more apart, D mirrored), placed so
+that GATE, n1 and n3 cross the shared rail on their own gate poly (28 sites).  The `whr sens` tables are computed on the hand schematic.  dmr/tmr/mbl4 are
 reported, not moved: the sources say why raising their distance costs area.  Left: the
 hs333 slit cell's bit distance (2.59 um) is below hd272's (3.39 um), because hs333's slit
 is fewer columns; compaction keeps pairs files only, and mbl4 has none.

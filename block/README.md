@@ -59,10 +59,11 @@ A 64-bit configuration register: eight bytes, byte `i` transparent to `d[7:0]` w
 is high.  Yosys infers 64 latches and `cells_latch_whr.v` maps every one onto
 `whr__hdlat_1` (the platform's `config.mk` sets `LATCH_MAP_FILE` to the kit's latch, so
 block/flow.py gives ours on the make command line, which make ranks above every makefile).
-While the platform's flow cannot take `whr__hdlat_1` (UNMET.md: its met2 crosses the shared
-rail, and on hs333 it is one site wider than the tap gap), block/flow.py maps onto the
-first of `whr__tmr_1`, `whr__dmr_1`, `whr__dice_1` it can take (`BANK_LATCHES`; the report's
-`latch`), and UNMET.md keeps the block's hdlat target.
+`whr__hdlat_1` meets the rail keep-out and fits the tap gap on both templates (SPEC.md 2.1,
+2.2), so the block holds its state in 64 of them; block/flow.py takes the first latch of
+`BANK_LATCHES` (hdlat, tmr, dmr, dice) that the platform's flow can take, and the report's
+`latch` names it: should a later hdlat break either rule, the block falls back and UNMET.md
+must list the block's hdlat target (tests/test_block.py).
 Timing: the enables are one 20 ns clock, high 0-5 ns; `d` changes 2 ns after they fall.
 Simulation (`tb.v`): every byte written, then 64 random bytes into random words; after each
 write all 64 outputs must equal the model.
@@ -92,21 +93,21 @@ write all 64 outputs must equal the model.
 <!-- RESULTS -->
 | | whr_parity_store hs333 | whr_parity_store hd272 | whr_config_bank hs333 | whr_config_bank hd272 |
 |---|---|---|---|---|
-| result | PASS | PASS | PASS | PASS |
-| die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 123.32 x 123.32 / 114.72 x 109.89 | 110.03 x 110.03 / 101.66 x 97.92 |
-| cell area (um2), utilisation | 713, 21 % | 568, 17 % | 6784, 54 % | 5401, 54 % |
+| result | FAIL | PASS | PASS | PASS |
+| die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 127.675 x 127.675 / 119.04 x 116.55 | 113.88 x 113.88 / 105.34 x 103.36 |
+| cell area (um2), utilisation | 847, 25 % | 568, 17 % | 7309, 53 % | 5756, 53 % |
 | platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
-| instances (with taps, fill) | 529 | 475 | 1401 | 1052 |
-| hardened latches | whr__dice_1 1, whr__dmr_1 1 | whr__dice_1 1, whr__dmr_1 1 | whr__dmr_1 64 | whr__dmr_1 64 |
-| worst setup slack tt / ss (ns) | 3.085 / 2.706 | 2.827 / 2.237 | 7.463 / 7.361 | 7.638 / 7.456 |
-| worst hold slack tt / ss (ns) | 1.353 / 1.534 | 1.373 / 1.568 | 1.794 / 2.025 | 2.099 / 2.177 |
-| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.085 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.827 ns | d[7] (input port clocked by we) -> r[63]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.463 ns | d[2] (input port clocked by we) -> r[2]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.638 ns |
+| instances (with taps, fill) | 511 | 475 | 1519 | 1116 |
+| hardened latches | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__dice_1 1, whr__dmr_1 1 | whr__hdlat_1 64 | whr__hdlat_1 64 |
+| worst setup slack tt / ss (ns) | 2.797 / 2.602 | 2.827 / 2.237 | 7.215 / 7.251 | 7.270 / 7.057 |
+| worst hold slack tt / ss (ns) | 1.483 / 1.701 | 1.373 / 1.568 | 2.042 / 2.135 | 2.081 / 2.091 |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.797 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.827 ns | d[5] (input port clocked by we) -> r[13]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.215 ns | d[1] (input port clocked by we) -> r[25]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.270 ns |
 | unconstrained endpoints | 0 | 0 | 0 | 0 |
 | STA black boxes (no Liberty) | none | none | none | none |
-| Magic drc(full) errors | 0 | 0 | 0 | 0 |
-| KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) | 0 (236) | 0 (236) |
-| netgen LVS | match | match | match | match |
-| violations left by the detailed router | 0 | 0 | 0 | 0 |
+| Magic drc(full) errors | 8 | 0 | 0 | 0 |
+| KLayout sky130A_mr.drc errors (rules run) | 2 (238) | 0 (236) | 0 (236) | 0 (236) |
+| netgen LVS | mismatch | match | match | match |
+| violations left by the detailed router | 3 | 0 | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 195.6 | 85.8 | 177.2 | 155.2 |
+| wall time (s) | 231.6 | 85.8 | 220.2 | 342.1 |
 <!-- /RESULTS -->

@@ -17,12 +17,12 @@ Written by `python -m whr.views hd272`.
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.46 | 1.2512 | fill_1 | 0.46 | 1.2512 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.92 | 2.5024 | fill_2 | 0.92 | 2.5024 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.84 | 5.0048 | fill_4 | 1.84 | 5.0048 | 1.000 |
-| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.34 | 72.5696 | dlxtp_1 | 5.52 | 15.0144 | 4.833 |
+| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 12.88 | 70.0672 | dlxtp_1 | 5.52 | 15.0144 | 4.667 |
 | [whr__inv_1](datasheets/whr__inv_1.md) | 1.38 | 3.7536 | inv_1 | 1.38 | 3.7536 | 1.000 |
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.76 | 7.5072 | inv_4 | 2.30 | 6.2560 | 1.200 |
 | [whr__maj3_1](datasheets/whr__maj3_1.md) | 4.14 | 11.2608 | maj3_1 | 3.68 | 10.0096 | 1.125 |
 | [whr__mbl4_shared](datasheets/whr__mbl4_shared.md) | 32.20 | 87.5840 | dlxtp_1 | 5.52 | 15.0144 | 5.833 |
 | [whr__mbl4_slit](datasheets/whr__mbl4_slit.md) | 37.72 | 102.5984 | dlxtp_1 | 5.52 | 15.0144 | 6.833 |
 | [whr__tap_1](datasheets/whr__tap_1.md) | 0.46 | 1.2512 | tap_1 | 0.46 | 1.2512 | 1.000 |
-| [whr__tmr_1](datasheets/whr__tmr_1.md) | 11.50 | 62.5600 | dlxtp_1 | 5.52 | 15.0144 | 4.167 |
+| [whr__tmr_1](datasheets/whr__tmr_1.md) | 12.88 | 70.0672 | dlxtp_1 | 5.52 | 15.0144 | 4.667 |
 | [whr__xor2_1](datasheets/whr__xor2_1.md) | 4.14 | 11.2608 | xor2_1 | 3.22 | 8.7584 | 1.286 |

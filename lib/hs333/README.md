@@ -17,12 +17,12 @@ Written by `python -m whr.views hs333`.
 | [whr__fill_1](datasheets/whr__fill_1.md) | 0.48 | 1.5984 | fill_1 | 0.48 | 1.5984 | 1.000 |
 | [whr__fill_2](datasheets/whr__fill_2.md) | 0.96 | 3.1968 | fill_2 | 0.96 | 3.1968 | 1.000 |
 | [whr__fill_4](datasheets/whr__fill_4.md) | 1.92 | 6.3936 | fill_4 | 1.92 | 6.3936 | 1.000 |
-| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.92 | 92.7072 | dlxtp_1 | 7.68 | 25.5744 | 3.625 |
+| [whr__hdlat_1](datasheets/whr__hdlat_1.md) | 13.44 | 89.5104 | dlxtp_1 | 7.68 | 25.5744 | 3.500 |
 | [whr__inv_1](datasheets/whr__inv_1.md) | 1.44 | 4.7952 | inv_1 | 1.44 | 4.7952 | 1.000 |
 | [whr__inv_4](datasheets/whr__inv_4.md) | 2.88 | 9.5904 | inv_4 | 2.40 | 7.9920 | 1.200 |
 | [whr__maj3_1](datasheets/whr__maj3_1.md) | 4.32 | 14.3856 | maj3_1 | 3.84 | 12.7872 | 1.125 |
 | [whr__mbl4_shared](datasheets/whr__mbl4_shared.md) | 33.60 | 111.8880 | dlxtp_1 | 7.68 | 25.5744 | 4.375 |
 | [whr__mbl4_slit](datasheets/whr__mbl4_slit.md) | 36.48 | 121.4784 | dlxtp_1 | 7.68 | 25.5744 | 4.750 |
 | [whr__tap_1](datasheets/whr__tap_1.md) | 0.48 | 1.5984 | tap_1 | 0.48 | 1.5984 | 1.000 |
-| [whr__tmr_1](datasheets/whr__tmr_1.md) | 12.00 | 79.9200 | dlxtp_1 | 7.68 | 25.5744 | 3.125 |
+| [whr__tmr_1](datasheets/whr__tmr_1.md) | 13.44 | 89.5104 | dlxtp_1 | 7.68 | 25.5744 | 3.500 |
 | [whr__xor2_1](datasheets/whr__xor2_1.md) | 4.32 | 14.3856 | xor2_1 | 3.84 | 12.7872 | 1.125 |

@@ -14,14 +14,14 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | whr__fill_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |
 | whr__fill_2 | 0.92 (hd272) | 0.96 | - | 0 | 0 | empty | - | - |
 | whr__fill_4 | 1.84 (hd272) | 1.92 | - | 0 | 0 | empty | - | - |
-| whr__hdlat_1 | 13.34 (hd272) | 13.92 | - | 0 | 0 | match | 13.92 | 0.00 |
+| whr__hdlat_1 | 12.88 (hd272) | 13.44 | - | 0 | 0 | match | 13.44 | 0.00 |
 | whr__inv_1 | 1.38 (hd272) | 1.44 | - | 0 | 0 | match | - | - |
 | whr__inv_4 | 2.76 (hd272) | 2.88 | - | 0 | 0 | match | - | - |
 | whr__maj3_1 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | 4.32 (no pairs file) | 0.00 |
 | whr__mbl4_shared | 32.20 (hd272) | 33.60 | - | 0 | 0 | match | 30.24 (no pairs file) | 3.36 |
 | whr__mbl4_slit | 37.72 (hd272) | 36.48 | - | 0 | 0 | match | 36.00 (no pairs file) | 0.48 |
 | whr__tap_1 | 0.46 (hd272) | 0.48 | - | 0 | 0 | empty | - | - |
-| whr__tmr_1 | 11.50 (hd272) | 12.00 | - | 0 | 0 | match | 12.00 | 0.00 |
+| whr__tmr_1 | 12.88 (hd272) | 13.44 | - | 0 | 0 | match | 12.48 | 0.96 |
 | whr__xor2_1 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | 4.32 (no pairs file) | 0.00 |
 
 Abutment array: Magic 0, KLayout 0, LVS match.

@@ -21,8 +21,8 @@ Template **hd272**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-11.50 um x 5.44 um = **62.5600 um2** (25 sites).
-Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 4.167).
+12.88 um x 5.44 um = **70.0672 um2** (28 sites).
+Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 4.667).
 
 ## Hardness by layout
 
@@ -71,20 +71,20 @@ Built model (layout):
 | MN3a | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MP3b | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MP3a | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MV1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MV2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MV5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MV3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MV4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MW1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MW2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MW5 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MW3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
-| MW4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MNO1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MNO2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MPO1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 | MPO2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MV4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV5 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MV1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MW4 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MW3 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MW5 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MW2 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
+| MW1 | pmos | sky130_fd_pr__pfet_01v8_hvt | 0.630 | 0.150 | 1 | 0.630 |
 
 Hand schematic (`cells/whr__tmr_1.cdl`):
 
@@ -148,11 +148,21 @@ Hand schematic (`cells/whr__tmr_1.cdl`):
 > Placement, and why: the cell is routed as four modules (group L1, L2, L3, V: each
 > latch's wires stay inside its own columns; only D, GATE and mb1..mb3 join modules).
 > Latches 1 and 2 fill row 0 left to right, latch 3 the left of row 1 and the voter its
-> right: a pair across latches 1 and 2 is at least one island gap apart, but latch 3 sits
-> under latch 1, and the pfets of the two rows face each other across the shared VPWR rail:
-> the closest devices of two copies (whr audit --pairs: MF1P, MF3P) are 0.47 um apart.
-> Raising that costs area (row 0 is full, so latch 3 lies under latch 1 or 2 wherever it
-> goes in row 1; only a wider cell or a third row takes it out from under them).
+> right, so that the rows cross their shared VPWR rail without metal (SPEC.md 2.1: no met2
+> where the platform's via stacks land):
+>   * GATE on poly: latch 3 lies column for column under latch 1, so the gates of their
+>     clock inverters and of their loop transmission gates' pfets stand in line across the
+>     rail and their poly runs on under it (chains.rail_joins);
+>   * D on li1: the two latches' input transmission gates put their D strips in one column,
+>     carried on under the rail (the VPWR li1 rail is cut around it);
+>   * mb2 on poly: the voter's pull-up stack is written mirrored (MW4, MW3, MW5, MW2, MW1,
+>     the same circuit) so that MW2's gate stands under latch 2's mb2 inverter;
+>   * mb1 on li1 in the free columns between the modules (whr.autoroute), the only
+>     crossing the router draws; mb3 stays in row 1.
+> Two empty columns after each module (GAP) leave the router room for the joins.  A pair
+> across latches 1 and 2 is at least a module gap apart, but latch 3 sits under latch 1
+> and the pfets of the two rows face each other across the rail (whr audit --pairs gives
+> the closest devices of two copies); raising that costs area.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
@@ -165,8 +175,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3655 | 0.3437 | 0.1163 | 0.0553 | 64.345 |
+| D->Q | whr | 0.3781 | 0.3525 | 0.1188 | 0.0567 | 64.451 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.3973 | 0.3503 | 0.1163 | 0.0553 | 59.432 |
+| GATE->Q | whr | 0.4129 | 0.3597 | 0.1188 | 0.0567 | 59.871 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

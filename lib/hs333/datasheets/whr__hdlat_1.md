@@ -21,32 +21,32 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 
 ## Area
 
-13.92 um x 6.66 um = **92.7072 um2** (29 sites).
-Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.625).
+13.44 um x 6.66 um = **89.5104 um2** (28 sites).
+Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.500).
 
 ## Hardness by layout
 
 Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
-Smallest distance of a sensitive pair of `tests/cases/whr__hdlat_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 4 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MPD, P5, 0.500 um.
+Smallest distance of a sensitive pair of `tests/cases/whr__hdlat_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 4 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is N9, NQ, 0.670 um.
 
 | target | pair | distance (um) | at least (um) | |
 |---|---|---|---|---|
-| paper pairs (Fig. 3) | N5, N9 | 10.250 | 7.716 (half diagonal) | ok |
-| paper pairs (Fig. 3) | N9, P6 | 9.484 | 7.716 (half diagonal) | ok |
-| paper pairs (Fig. 3) | P9b, P5 | 10.250 | 7.716 (half diagonal) | ok |
-| paper pairs (Fig. 3) | P9b, N6 | 9.484 | 7.716 (half diagonal) | ok |
-| DICE Table I | P1, P3 | 6.410 | 3.000 (fixed) | ok |
-| DICE Table I | N2, N4 | 6.410 | 3.000 (fixed) | ok |
-| DICE Table I | P1, N2 | 9.936 | 3.000 (fixed) | ok |
-| DICE Table I | P1, N4 | 3.547 | 3.000 (fixed) | ok |
-| DICE Table I | P3, N2 | 3.547 | 3.000 (fixed) | ok |
-| DICE Table I | P3, N4 | 3.547 | 3.000 (fixed) | ok |
-| DICE Table I | P2, P4 | 6.410 | 3.000 (fixed) | ok |
-| DICE Table I | N1, N3 | 6.410 | 3.000 (fixed) | ok |
-| DICE Table I | P2, N1 | 3.547 | 3.000 (fixed) | ok |
-| DICE Table I | P2, N3 | 3.547 | 3.000 (fixed) | ok |
-| DICE Table I | P4, N1 | 3.547 | 3.000 (fixed) | ok |
-| DICE Table I | P4, N3 | 9.936 | 3.000 (fixed) | ok |
+| paper pairs (Fig. 3) | N5, N9 | 9.770 | 7.500 (half diagonal) | ok |
+| paper pairs (Fig. 3) | N9, P6 | 9.014 | 7.500 (half diagonal) | ok |
+| paper pairs (Fig. 3) | P9b, P5 | 9.770 | 7.500 (half diagonal) | ok |
+| paper pairs (Fig. 3) | P9b, N6 | 9.014 | 7.500 (half diagonal) | ok |
+| DICE Table I | P1, P3 | 4.010 | 3.000 (fixed) | ok |
+| DICE Table I | N2, N4 | 3.510 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N2 | 3.547 | 3.000 (fixed) | ok |
+| DICE Table I | P1, N4 | 7.104 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N2 | 7.589 | 3.000 (fixed) | ok |
+| DICE Table I | P3, N4 | 11.335 | 3.000 (fixed) | ok |
+| DICE Table I | P2, P4 | 3.510 | 3.000 (fixed) | ok |
+| DICE Table I | N1, N3 | 4.010 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N1 | 11.335 | 3.000 (fixed) | ok |
+| DICE Table I | P2, N3 | 7.104 | 3.000 (fixed) | ok |
+| DICE Table I | P4, N1 | 7.589 | 3.000 (fixed) | ok |
+| DICE Table I | P4, N3 | 3.547 | 3.000 (fixed) | ok |
 
 The picture marks the pairs of the target paper pairs (Fig. 3) (orange).
 
@@ -84,20 +84,20 @@ Built model (layout):
 | P9b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | P8b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | P7b | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| N1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P3 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
+| MT1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| MT3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| N3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
+| P1 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | MND | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MPD | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | N2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | P4 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 | MT2 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | MT4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| N1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P3 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| MT1 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| MT3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | N4 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
 | P2 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
-| N3 | nmos | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 1 | 0.420 |
-| P1 | pmos | sky130_fd_pr__pfet_01v8 | 0.630 | 0.150 | 1 | 0.630 |
 
 Hand schematic (`cells/whr__hdlat_1.cdl`):
 
@@ -166,22 +166,29 @@ Hand schematic (`cells/whr__hdlat_1.cdl`):
 > C-element's n5 stack to the D latch's loop, and Fig. 3 puts them "as far apart as
 > possible".  So the D latch fills the left of row 0 with its loop inverters (N5/P5, N6/P6)
 > at the left edge, and the C-element the right of row 0 with its n5 stack (N9, P9b) at the
-> right edge: the four pairs are 9.0-9.8 um apart on hd272, more than half the cell's
-> diagonal (7.2 um).  Row 0 between them stays empty: the D latch's node n5 crosses there to
-> the C-element (module joins on met2), the only net that must run the cell's length.
-> The DICE fills row 1, under both.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2)
-> each hold a Table I pair with each other one (see whr__dice_1), so they sit seven columns
-> (3.2 um) apart, alternating odd (A, C) and even (B, D) columns, B A D C from the left; each
-> pair of write gates sits beside the column whose nodes it writes (MT2/MT4 between B and A,
-> MT1/MT3 between A and D), the D inverter at the left under the D latch's D input: every
-> Table I pair is 3.16 um or more apart.  Of 30 column orders tried that meet the spacing,
-> this is the one whose DICE routes as a one-row cell of its own (in the others the four
-> storage nodes do not fit one row); so that it routes inside the cell too, the modules'
-> wires are priced as in a flat cell (module_costs=None: met2 jumps as cheap as there).
-> Other floorplans tried and not routed: the DICE split over both rows with the D latch and
-> the C-element at opposite corners (n5 then has to cross the DICE's row-to-row wires).
-> Each module starts on the column parity it routes on (ALIGN).  29 sites (13.34 um), one
-> less than the previous placement (tests/cases/hardness/whr__hdlat_1_rowpaired.py).
+> right: the four pairs are more than half the cell's diagonal apart (whr audit --pairs).
+> The DICE fills row 1.  Its columns A (N1/P3), B (N2/P4), C (N3/P1), D (N4/P2) each hold a
+> Table I pair with each other one (see whr__dice_1), so they sit seven or more columns
+> apart, A C B D from the left, each pair of write gates between two columns whose nodes it
+> writes (MT1/MT3 between A and C, MT2/MT4 between B and D), the D inverter between C and
+> B.  A and C, and B and D, hold pairs of one kind (N1,N3 and P1,P3; N2,N4 and P2,P4),
+> whose drains must be eight columns apart: A starts at the row's first column and D is
+> mirrored, its drains toward the cell edge (every Table I pair 3.157 um or more apart on
+> hd272).  That order is chosen for the shared VPWR rail, which the rows cross without metal
+> (SPEC.md 2.1: no met2 where the platform's via stacks land):
+>   * n3 and n1 on poly: the C-element's feedback gate N8b/P8 (n3) stands over column B and
+>     its stack gate N7/P7b (n1) over column D, seven columns on, so each DICE gate's poly
+>     runs on under the rail into the C-element (chains.rail_joins);
+>   * GATE on poly: the D latch's first transmission-gate pfet MT6P stands over the write
+>     gate MT1, whose column has no pfet: one poly line from MT1 to MT6P;
+>   * D on li1, in a free column between the D latch's loop and its transmission gates (the
+>     one crossing the router draws); the VGND rails meet on li1 at the left edge.
+> Only the D latch's n5 joins two modules of one row (on met2, inside the band).  Each
+> module starts on the column parity it routes on (ALIGN); A leaves two columns after it
+> and the D latch one after its loop (the D crossing) and two after its clock inverter, so
+> that the poly lines stand in line.  28 sites (12.88 um), within the platform's tap gap
+> two rows high on both templates (SPEC.md 2.2).  The placement before this one crossed the
+> rail on met2 (29 sites); the one before that is tests/cases/hardness/whr__hdlat_1_rowpaired.py.
 > Sizes: nfets 0.42, pfets 0.63 (pfet_01v8_hvt).
 
 ## Layout
@@ -194,8 +201,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.6100 | 0.5617 | 0.1389 | 0.1173 | 97.500 |
+| D->Q | whr | 0.6505 | 0.5977 | 0.1379 | 0.1203 | 101.985 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.5932 | 0.5539 | 0.1390 | 0.1173 | 92.195 |
+| GATE->Q | whr | 0.6265 | 0.5934 | 0.1379 | 0.1203 | 94.554 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
