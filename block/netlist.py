@@ -13,10 +13,12 @@ What the block does (whr_parity_store):
     (whr__inv_1) directly and delayed by whr__buf_2; its output follows only when both
     agree, so a glitch shorter than the buf_2 delay cannot reach the flag;
   * err_d = maj3(mism_f, valid, LO) = mism_f & valid (whr__maj3_1 with the tie-LO);
-  * the flag is held in a hardened latch (whr__hdlat_1 when cells/ has it, else
-    whr__dice_1), GATE = chk through whr__inv_1 + whr__inv_4.
-The other hardened latches that exist in cells/ (tmr, dmr, then dice when the flag is an
-hdlat) hold the parity bit and the valid bit; any left over hold the top data bits.
+  * the flag is held in the hardened latch FLAG (whr__dice_1), GATE = chk through
+    whr__inv_1 + whr__inv_4;
+  * the parity bit, the valid bit and the top data bits in the hardened latches of
+    HARDENED, in order (whr__dmr_1, whr__tmr_1, whr__hdlat_1 on d[7]).
+With whr__hdlat_1 as the flag and whr__dice_1 on d[7], on hs333 the detailed router left a
+met2 short at hdlat's D pin and a met1 spacing at dice's (UNMET.md: their pin access).
 The word is held in whr__dlat_1 per bit, or in two 4-bit whr__mbl4_slit / _shared
 (--word) when those cells exist and fit the platform's tap gap; the other well option
 then keeps a shadow copy of the low nibble (GATE = chk), so the block uses both.
@@ -39,6 +41,11 @@ CELLS = ROOT / "cells"
 TOP = "whr_parity_store"
 FLOW_CELLS = ("whr__tap_", "whr__fill_")      # inserted by the flow (tapcell, filler_placement)
 
+
+
+# the block's hardened latches: the flag, then the parity and valid bits (see the docstring)
+FLAG = "whr__dice_1"
+HARDENED = ("whr__dmr_1", "whr__tmr_1", "whr__hdlat_1")
 
 def library_cells() -> list:
     return sorted(p.stem for p in CELLS.glob("whr__*.py"))
@@ -152,8 +159,8 @@ def build(word: str = "auto") -> Netlist:
     p_in = xor_tree(n, "wp", [f"d[{i}]" for i in range(8)])
 
     # storage roles: flag, parity, valid, then top data bits
-    flag_cell = "whr__hdlat_1" if have("whr__hdlat_1") else "whr__dice_1"
-    hardened = [c for c in ("whr__tmr_1", "whr__dmr_1", "whr__dice_1") if have(c) and c != flag_cell]
+    flag_cell = FLAG
+    hardened = [c for c in HARDENED if have(c)]
     par_cell = hardened.pop(0) if hardened else "whr__dlat_1"
     # the valid bit stays a plain dlat when the word is held in mbl4 cells (dlat used once)
     if word != "dlat":

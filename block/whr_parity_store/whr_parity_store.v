@@ -1,5 +1,5 @@
 // whr_parity_store: 8-bit word + parity in whr latches, parity check, hardened error flag
-// written by block/netlist.py (word: dlat; flag: whr__hdlat_1); cells: whr__buf_2, whr__cel3_1, whr__clkbuf_4, whr__conb_1, whr__dice_1, whr__dlat_1, whr__dmr_1, whr__hdlat_1, whr__inv_1, whr__inv_4, whr__maj3_1, whr__tmr_1, whr__xor2_1
+// written by block/netlist.py (word: dlat; flag: whr__dice_1); cells: whr__buf_2, whr__cel3_1, whr__clkbuf_4, whr__conb_1, whr__dice_1, whr__dlat_1, whr__dmr_1, whr__hdlat_1, whr__inv_1, whr__inv_4, whr__maj3_1, whr__tmr_1, whr__xor2_1
 // left out, the platform's flow cannot take it (SPEC.md 2): whr__mbl4_shared (hd272: 70 sites, 1 row(s), tap gap 59)
 // left out, the platform's flow cannot take it (SPEC.md 2): whr__mbl4_slit (hd272: 82 sites, 1 row(s), tap gap 59)
 
@@ -21,8 +21,8 @@ module whr_parity_store (d, we, chk, q, par, err);
     whr__xor2_1 wp_x4 (.A(wp_n0), .B(wp_n1), .X(wp_n4));
     whr__xor2_1 wp_x5 (.A(wp_n2), .B(wp_n3), .X(wp_n5));
     whr__xor2_1 wp_x6 (.A(wp_n4), .B(wp_n5), .X(wp_n6));
-    whr__tmr_1 u_par (.D(wp_n6), .GATE(we_g), .Q(par));
-    whr__dmr_1 u_valid (.D(tie_hi), .GATE(we_g), .Q(valid));
+    whr__dmr_1 u_par (.D(wp_n6), .GATE(we_g), .Q(par));
+    whr__tmr_1 u_valid (.D(tie_hi), .GATE(we_g), .Q(valid));
     whr__dlat_1 u_d0 (.D(d[0]), .GATE(we_g), .Q(q[0]));
     whr__dlat_1 u_d1 (.D(d[1]), .GATE(we_g), .Q(q[1]));
     whr__dlat_1 u_d2 (.D(d[2]), .GATE(we_g), .Q(q[2]));
@@ -30,7 +30,7 @@ module whr_parity_store (d, we, chk, q, par, err);
     whr__dlat_1 u_d4 (.D(d[4]), .GATE(we_g), .Q(q[4]));
     whr__dlat_1 u_d5 (.D(d[5]), .GATE(we_g), .Q(q[5]));
     whr__dlat_1 u_d6 (.D(d[6]), .GATE(we_g), .Q(q[6]));
-    whr__dice_1 u_d7 (.D(d[7]), .GATE(we_g), .Q(q[7]));
+    whr__hdlat_1 u_d7 (.D(d[7]), .GATE(we_g), .Q(q[7]));
     whr__xor2_1 cp_x0 (.A(q[0]), .B(q[1]), .X(cp_n0));
     whr__xor2_1 cp_x1 (.A(q[2]), .B(q[3]), .X(cp_n1));
     whr__xor2_1 cp_x2 (.A(q[4]), .B(q[5]), .X(cp_n2));
@@ -43,5 +43,5 @@ module whr_parity_store (d, we, chk, q, par, err);
     whr__buf_2 u_mismd (.A(mism_n), .X(mism_nd));
     whr__cel3_1 u_filt (.A(mism_n), .B(mism_nd), .C(mism_nd), .Q(mism_f));
     whr__maj3_1 u_and (.A(mism_f), .B(valid), .C(tie_lo), .X(err_d));
-    whr__hdlat_1 u_flag (.D(err_d), .GATE(chk_g), .Q(err));
+    whr__dice_1 u_flag (.D(err_d), .GATE(chk_g), .Q(err));
 endmodule
