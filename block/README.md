@@ -44,8 +44,8 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
 * **Flag**: the error flag is held in the hardened latch `whr__dice_1`; its enable is `chk`
   through `whr__inv_1` + `whr__inv_4`.  The parity bit is held in `whr__dmr_1`, the valid
   bit in `whr__tmr_1` and the top data bit in `whr__hdlat_1` (`netlist.FLAG`, `HARDENED`);
-  with hdlat as the flag and dice on `d[7]` the detailed router left violations at their D
-  pins on hs333 (UNMET.md).
+  on hs333 the detailed router leaves a violation at hdlat's D pin wherever it is placed
+  (and at dice's on a data net), so this block does not sign off on hs333 yet (UNMET.md).
 * The hand netlist is kept as written (`pre_floorplan.tcl`: every signal net and cell
   `dont_touch`, supplies connected first; the clocks are buffered in the netlist, so CTS runs
   with them removed, `pre_cts.tcl` / `post_cts.tcl`).
@@ -99,17 +99,17 @@ write all 64 outputs must equal the model.
 | die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 127.675 x 127.675 / 119.04 x 116.55 | 113.88 x 113.88 / 105.34 x 103.36 |
 | cell area (um2), utilisation | 847, 25 % | 568, 17 % | 7309, 53 % | 5756, 53 % |
 | platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
-| instances (with taps, fill) | 514 | 475 | 1519 | 1116 |
+| instances (with taps, fill) | 519 | 475 | 1519 | 1116 |
 | hardened latches | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__dice_1 1, whr__dmr_1 1 | whr__hdlat_1 64 | whr__hdlat_1 64 |
-| worst setup slack tt / ss (ns) | 3.113 / 2.726 | 2.827 / 2.237 | 7.215 / 7.251 | 7.270 / 7.057 |
-| worst hold slack tt / ss (ns) | 1.481 / 1.698 | 1.373 / 1.568 | 2.042 / 2.135 | 2.081 / 2.091 |
-| worst path (tt) | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.113 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.827 ns | d[5] (input port clocked by we) -> r[13]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.215 ns | d[1] (input port clocked by we) -> r[25]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.270 ns |
+| worst setup slack tt / ss (ns) | 3.061 / 2.688 | 2.827 / 2.237 | 7.215 / 7.251 | 7.270 / 7.057 |
+| worst hold slack tt / ss (ns) | 1.355 / 1.537 | 1.373 / 1.568 | 2.042 / 2.135 | 2.081 / 2.091 |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.061 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.827 ns | d[5] (input port clocked by we) -> r[13]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.215 ns | d[1] (input port clocked by we) -> r[25]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.270 ns |
 | unconstrained endpoints | 0 | 0 | 0 | 0 |
 | STA black boxes (no Liberty) | none | none | none | none |
 | Magic drc(full) errors | 6 | 0 | 0 | 0 |
 | KLayout sky130A_mr.drc errors (rules run) | 1 (237) | 0 (236) | 0 (236) | 0 (236) |
-| netgen LVS | mismatch | match | match | match |
-| violations left by the detailed router | 2 | 0 | 0 | 0 |
+| netgen LVS | match | match | match | match |
+| violations left by the detailed router | 1 | 0 | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 1013.4 | 85.8 | 220.2 | 342.1 |
+| wall time (s) | 788.2 | 85.8 | 220.2 | 342.1 |
 <!-- /RESULTS -->
