@@ -44,8 +44,8 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
 * **Flag**: the error flag is held in the hardened latch `whr__dice_1`; its enable is `chk`
   through `whr__inv_1` + `whr__inv_4`.  The parity bit is held in `whr__dmr_1`, the valid
   bit in `whr__tmr_1` and the top data bit in `whr__hdlat_1` (`netlist.FLAG`, `HARDENED`);
-  on hs333 the detailed router leaves a violation at hdlat's D pin wherever it is placed
-  (and at dice's on a data net), so this block does not sign off on hs333 yet (UNMET.md).
+  the detailed router leaves violations at hdlat's D pin (hs333), at dice's D (hs333) and
+  GATE (hd272) and at tmr's Q (hd272), so this block does not sign off yet (UNMET.md).
 * The hand netlist is kept as written (`pre_floorplan.tcl`: every signal net and cell
   `dont_touch`, supplies connected first; the clocks are buffered in the netlist, so CTS runs
   with them removed, `pre_cts.tcl` / `post_cts.tcl`).
