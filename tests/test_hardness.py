@@ -1,4 +1,4 @@
-"""Issue 18: hardness by layout.  The hardened cells keep their sensitive pairs apart by
+"""Hardness by layout.  The hardened cells keep their sensitive pairs apart by
 their placement (the paper's four whr__hdlat_1 pairs at least half the cell's diagonal
 apart, every DICE Table I pair at least 3.0 um), on hd272 and, retargeted and compacted
 keeping the pairs, on hs333; whr audit --pairs checks it, and a placement one column past

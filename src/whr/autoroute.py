@@ -48,7 +48,8 @@ from .units import nm
 RAILS = ("VGND", "VPWR")
 
 
-def _dist(a, b) -> float:
+def rect_gap(a, b) -> float:
+    """Euclidean gap between two rectangles (x0, y0, x1, y1); 0 where they touch or overlap."""
     dx = max(0, a[0] - b[2], b[0] - a[2])
     dy = max(0, a[1] - b[3], b[1] - a[3])
     return math.hypot(dx, dy)
@@ -288,7 +289,7 @@ class Router:
         if layer == 2 and not self._clear(rect[1], rect[3]):
             return {self.HARD}
         for n, o in self.shapes[layer].near(rect, sp):
-            if n != net and n not in out and _dist(rect, o) < sp:
+            if n != net and n not in out and rect_gap(rect, o) < sp:
                 if _real(n) == rn:      # another piece of the same net
                     continue
                 elif n in RAILS:
@@ -296,7 +297,7 @@ class Router:
                 out.add(n)
         if layer == 1 and ph is not None:
             for (n, hard), o in ph.near(rect, sp):
-                if _real(n) != rn and _dist(rect, o) < sp:
+                if _real(n) != rn and rect_gap(rect, o) < sp:
                     if hard:
                         return {self.HARD}
                     out.add(("phantom", n))
@@ -305,7 +306,7 @@ class Router:
     def _cut_conflicts(self, store, rect, space, net):
         out = set()
         for n, o in store.near(rect, space):
-            if _dist(rect, o) < space:
+            if rect_gap(rect, o) < space:
                 if n != net and _real(n) == _real(net) and o == rect:
                     continue            # landing on a contact of the same net's subtree
                 if n == net or n in RAILS or _real(n) == _real(net):
@@ -404,16 +405,7 @@ class Router:
     MODULE_TRIES = 24       # greedy orders per module (a C-element routes in a few of them)
 
     def _module_of(self, term):
-        row = term.cands[0][2] // 100
-        best = None
-        for name, reg in self.modules:
-            if row not in reg:
-                continue
-            x0, x1 = reg[row]
-            d = max(0, x0 - term.x, term.x - x1)
-            if best is None or d < best[0]:
-                best = (d, name)
-        return best[1]
+        return self._module_at(term.cands[0][2] // 100, term.x)
 
     def _route_modules(self, restarts, max_routes):
         """Two phases, as a designer routes a cell built of sub-blocks.  First every net
@@ -593,7 +585,7 @@ class Router:
     def _contested(self, order, by_net):
         """Nodes where a net's wires or contacts still break spacing to another net."""
         def others(store, rect, space, net):
-            return any(_real(n) != _real(net) and _dist(rect, o) < space for n, o in store.near(rect, space))
+            return any(_real(n) != _real(net) and rect_gap(rect, o) < space for n, o in store.near(rect, space))
 
         bad = set()
         for net in order:
@@ -896,7 +888,7 @@ class Router:
             new = []
             for i, a in enumerate(have):
                 for b in have[i + 1:]:
-                    d = _dist(a, b)
+                    d = rect_gap(a, b)
                     if 0 < d < sp:
                         gx0, gx1 = sorted((min(a[2], b[2]), max(a[0], b[0])))
                         gy0, gy1 = sorted((min(a[3], b[3]), max(a[1], b[1])))
@@ -1018,7 +1010,7 @@ def free_columns(cell: Cell, row_cells: list, rt: "Router") -> set:
         for layer, net, b in shapes:
             if layer == "li1" and net == "VPWR" and b[1] <= H - lw and b[3] >= H + lw and b[2] - b[0] > 2 * sp:
                 continue        # the shared VPWR li1 rail
-            if _dist(xr, b) < (sp if layer == "li1" else 1):
+            if rect_gap(xr, b) < (sp if layer == "li1" else 1):
                 ok = False
                 break
         if ok:

@@ -17,7 +17,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from .autoroute import autoroute
+from .autoroute import autoroute, rect_gap
 from .devices import Mos, row_furniture, slit_wells, tap_columns
 from .errors import WhrError
 from .layout import Cell
@@ -292,18 +292,12 @@ def _check_joins(c: Cell, placed: list, joins: list):
             mine = [q for q in rc.rects if q.layer == layer and q.net == net and q.x0 < x < q.x1 and q.y1 == H]
             for ext in (q.box for q in mine):
                 for q in rc.rects:
-                    if layer == "poly" and q.layer == "diff" and _gap(ext, q.box) < r("poly.space_diff"):
+                    if layer == "poly" and q.layer == "diff" and rect_gap(ext, q.box) < r("poly.space_diff"):
                         raise WhrError(f"{c.name}: the poly join of {net} at x={x / 1000:.3f} um passes "
-                                       f"{_gap(ext, q.box) / 1000:.3f} um from a diffusion of row {k} (poly.4)")
-                    if q.layer == layer and q.net not in (None, net, "VPWR") and _gap(ext, q.box) < space[layer]:
+                                       f"{rect_gap(ext, q.box) / 1000:.3f} um from a diffusion of row {k} (poly.4)")
+                    if q.layer == layer and q.net not in (None, net, "VPWR") and rect_gap(ext, q.box) < space[layer]:
                         raise WhrError(f"{c.name}: the {layer} join of {net} at x={x / 1000:.3f} um passes "
-                                       f"{_gap(ext, q.box) / 1000:.3f} um from {layer} of {q.net} in row {k}")
-
-
-def _gap(a, b) -> float:
-    dx = max(0, a[0] - b[2], b[0] - a[2])
-    dy = max(0, a[1] - b[3], b[1] - a[3])
-    return math.hypot(dx, dy)
+                                       f"{rect_gap(ext, q.box) / 1000:.3f} um from {layer} of {q.net} in row {k}")
 
 
 def _spans(t, islands, parsed, cols, shift, join=()):
