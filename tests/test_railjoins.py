@@ -60,8 +60,8 @@ def _shifted(tmp_path: Path, name: str, *edits) -> Path:
 
 
 @pytest.mark.parametrize("name,old,new,net", [
-    # the DICE's column A one column further in: every DICE gate leaves its C-element gate
-    ("whr__hdlat_1", 'n_shift=2, p_shift=2, group="DICE"', 'n_shift=3, p_shift=3, group="DICE"', "GATE"),
+    # one column more after the DICE's column A: the write gate MT1 leaves the D latch's MT6P
+    ("whr__hdlat_1", 'p="n3 P3:n2 VPWR", gap_after=2, group="DICE"', 'p="n3 P3:n2 VPWR", gap_after=3, group="DICE"', "GATE"),
     # the voter one column to the right: MW2 leaves latch 2's mb2 inverter
     ("whr__tmr_1", 'p="ob MPO1:out VPWR MPO2:ob Q", group="V"', 'p="ob MPO1:out VPWR MPO2:ob Q", gap_after=1, group="V"', "mb2"),
 ])
