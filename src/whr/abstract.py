@@ -4,11 +4,12 @@ Magic writes, for every cell of the sign-off (`lef write`, without -hide), each 
 all the geometry of its net and every other net's geometry as OBS.  From that and the
 cell's GDS this module writes the abstract a router is given:
 
-  * a signal pin: every li1/met1/met2 shape of its own net joined to its label through
-    metal and cuts (where the router may land: li1 with an mcon, met1, met2), nothing
-    else; a piece of the net reached only through poly (a gate line carried under a
-    double-height cell's shared rail, chains.rail_joins) is an obstruction, as the kit
-    writes a pin's far side;
+  * a signal pin: the li1/met1/met2 shapes of its own net joined to its label through
+    metal and cuts that reach into the window of one of its escapes (whr.escape: where
+    a block's router can stack vias up to met3, SPEC.md 1.2), nothing else; the rest of
+    its net is an obstruction, and so is a piece of the net reached only through poly (a
+    gate line carried under a double-height cell's shared rail, chains.rail_joins), as
+    the kit writes a pin's far side;
   * VPWR / VGND: their met1 rails (and any other met1 of the net); their li1 and met2
     are obstructions, as in the kit's cells;
   * VPB / VNB: as the kit's cells of the row the template abuts (template `lef.body_pins`):
@@ -32,6 +33,7 @@ import gdstk
 from .errors import WhrError
 from .lef import BODY, RAILS, LefMacro, LefPin, macro_text, off_grid, parse_lef
 from .pincheck import _rect, gds_pin_names, layer_shapes, net_pieces
+from .escape import at_escapes
 from .rules import layers
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -138,5 +140,5 @@ def library_lef(tname: str, names: list, sign: Path | None = None) -> str:
             raise WhrError(f"{p}: no MACRO {n}")
         if n not in cells:
             raise WhrError(f"{gds}: no cell {n}")
-        parts.append(macro_text(abstract(raw, cells[n], t["lef"]["body_pins"])))
+        parts.append(macro_text(at_escapes(abstract(raw, cells[n], t["lef"]["body_pins"]), t)))
     return "\n".join(parts) + "\nEND LIBRARY\n"

@@ -31,6 +31,12 @@ VPWR li1 rail is cut around it (the met1 rail above stays whole; a piece of the 
 rail that still joins a pfet to VPWR must keep a rail mcon, chains._cut_rail).  A net
 that stands in one column in both rows crosses on its own poly or pfet S/D strip instead
 (chains.rail_joins): the router joins nothing else for those two pieces of it.
+
+Pin escape (SPEC.md 1.2): a signal pin that the routed cell leaves without a point where
+a block's router can stack vias up to met3 (whr.escape) gets one reserved: one contact
+of the pin is fixed on one node, and the stack's met1 and met2 pads there (whr.escape
+.shapes) are held free of every other net (net '<pin>@escape', never drawn); a pin
+contact that is routed nowhere else gets its li1 stub up to that node's track.
 """
 from __future__ import annotations
 
@@ -46,6 +52,7 @@ from .rules import rules
 from .units import nm
 
 RAILS = ("VGND", "VPWR")
+ESCAPE = "@escape"          # the net name suffix of a pin's reserved via stack
 
 
 def rect_gap(a, b) -> float:
@@ -113,6 +120,7 @@ class _Terminal:
         self.net, self.cands, self.x, self.li = net, cands, x, li
         self.chosen = None
         self.tree = tree        # a join's end: a module's piece of the net (cands = its name)
+        self.escape = False     # its one candidate holds the pin's reserved via stack
 
 
 def _real(net):
@@ -292,7 +300,7 @@ class Router:
             if n != net and n not in out and rect_gap(rect, o) < sp:
                 if _real(n) == rn:      # another piece of the same net
                     continue
-                elif n in RAILS:
+                elif n in RAILS or n.endswith(ESCAPE):
                     return {self.HARD}
                 out.add(n)
         if layer == 1 and ph is not None:
@@ -356,12 +364,55 @@ class Router:
         layer = u[0]
         return self._conflicts(layer, self._seg(layer, u[1:], v[1:]), net, ph if layer == 1 else None)
 
+    # ------------------------------------------------------------ escapes ----
+    def escape_sites(self, pin: str) -> list:
+        """[(node, stack configuration)] where pin's via stack may be reserved: every
+        candidate contact of the pin, each with the first configuration (whr.escape
+        .configs: stacked, then a one-track step of the via2) whose met2 keeps the rail
+        keep-out; gate contacts first, then by distance from the row's middle."""
+        from . import escape
+        ys = escape.grid(self.t)[1]
+        rails = [i * self.t.height for i in range(self.nrows + 1)]
+        fixed = [(t, _box(t.cands[0][1], self.y(t.cands[0][2]), *self.mpad)) for t in self.terms
+                 if not t.tree and len(t.cands) == 1 and _real(t.net) != pin]
+        out = []
+        for term in self.terms:
+            if _real(term.net) != pin or term.tree:
+                continue
+            gate = len(term.cands) > 1
+            for node in term.cands:
+                _, x, k = node
+                y = self.y(k)
+                for cfg in escape.configs((0, ys[1], -ys[1])):
+                    sh = escape.shapes(x, y, cfg, "li1", self.r)
+                    if any(rect_gap(b, f) < self.space[1] for b in sh["met1"] for _, f in fixed):
+                        break       # another net's only contact is there
+                    if escape.rail_clear(sh, rails, self.r):
+                        mid = min(abs(y - (i + 0.5) * self.t.height) for i in range(self.nrows))
+                        out.append(((not gate, abs(cfg[0]) > 0, mid, x, k), node, cfg))
+                        break
+        return [(node, cfg) for _, node, cfg in sorted(out)]
+
+    def reserve(self, pin: str, node, cfg):
+        """Fix one contact of pin on node and hold the via stack's pads there free of
+        every other net."""
+        from . import escape
+        term = next(t for t in self.terms if _real(t.net) == pin and node in t.cands)
+        term.cands, term.escape = [node], True
+        _, x, k = node
+        sh = escape.shapes(x, self.y(k), cfg, "li1", self.r)
+        for layer, key in ((1, "met1"), (2, "met2")):
+            for b in sh[key]:
+                self.shapes[layer].add(pin + ESCAPE, b)
+
     # ------------------------------------------------------------ routing ----
-    def route(self, restarts: int = 3, max_routes: int = 250):
+    def route(self, restarts: int = 3, max_routes: int = 250, warm=None):
         """Negotiated rip-up and reroute, restarted from fresh net orders (longest first,
-        then seeded shuffles) until one converges.  Deterministic."""
+        then seeded shuffles) until one converges.  Deterministic.  warm: the state()
+        of an earlier routing of the same cell, to be repaired around the reserved
+        escapes instead of routed from scratch (_repair)."""
         if self.modules and len(self.modules) > 1:
-            return self._route_modules(restarts, max_routes)
+            return self._route_modules(restarts, max_routes, warm)
         by_net = {}
         for term in self.terms:
             by_net.setdefault(term.net, []).append(term)
@@ -370,6 +421,10 @@ class Router:
         nets = sorted((n for n, ts in by_net.items() if len(ts) > 1), key=lambda n: (-span(n), n))
         base = {layer: d.copy() for layer, d in self.shapes.items()}
         self._base_vias = self.vias.copy()
+        if warm is not None:
+            self._repair(warm, max_routes)
+            self._draw()
+            return by_net
         rng = random.Random(1)
         err = None
         for attempt in range(restarts):
@@ -407,7 +462,7 @@ class Router:
     def _module_of(self, term):
         return self._module_at(term.cands[0][2] // 100, term.x)
 
-    def _route_modules(self, restarts, max_routes):
+    def _route_modules(self, restarts, max_routes, warm=None):
         """Two phases, as a designer routes a cell built of sub-blocks.  First every net
         inside each module (a latch, the voter, ...), as one piece per module, its wires
         kept to the module's columns and on met1 where they can (COSTS 'local'); all
@@ -447,6 +502,10 @@ class Router:
         self.by_net = {**by_v, **joins}
         base = {layer: d.copy() for layer, d in self.shapes.items()}
         self._base_vias = self.vias.copy()
+        if warm is not None:
+            self._repair(warm, max_routes * len(self.modules))
+            self._draw()
+            return self.by_net
         rng, err = random.Random(1), None
         for attempt in range(restarts):
             order = list(local)
@@ -477,6 +536,66 @@ class Router:
             raise err
         self._draw()
         return self.by_net
+
+    def state(self):
+        """The routed state (every store, path and chosen contact, terminals in order),
+        without the reserved escapes: what route(warm=) repairs in a new router of the
+        same cell."""
+        keep = lambda st: {n: list(rs) for n, rs in st.items() if not n.endswith(ESCAPE)}
+        return ({layer: keep(st) for layer, st in self.shapes.items()},
+                {n: list(rs) for n, rs in self.mcons.items()}, {n: list(rs) for n, rs in self.vias.items()},
+                {n: list(p) for n, p in self.paths.items()},
+                {n: list(e) for n, e in getattr(self, "edges", {}).items()},
+                list(self.by_net), [t.chosen for ts in self.by_net.values() for t in ts])
+
+    def _repair(self, warm, max_routes):
+        """Start from an earlier routing (warm = state()), add the reserved escapes, rip
+        the nets whose wires or contacts they displace (and a ripped piece's join), and
+        route those again by greedy rip-up over the rest, from shuffled orders."""
+        shapes, mcons, vias, paths, edges, nets, chosen = warm
+        if nets != list(self.by_net):
+            raise WhrError(f"{self.c.name}: the earlier routing has other nets")
+        held = {layer: [(n, r) for n, rs in st.items() if n.endswith(ESCAPE) for r in rs]
+                for layer, st in self.shapes.items()}
+        self.shapes = {layer: Store() for layer in shapes}
+        for layer, st in shapes.items():
+            for n, rs in st.items():
+                for r in rs:
+                    self.shapes[layer].add(n, r)
+        self.mcons, self.vias = Store(), Store()
+        for store, src in ((self.mcons, mcons), (self.vias, vias)):
+            for n, rs in src.items():
+                for r in rs:
+                    store.add(n, r)
+        self.paths, self.edges = {n: list(p) for n, p in paths.items()}, {n: list(e) for n, e in edges.items()}
+        terms = [t for ts in self.by_net.values() for t in ts]
+        for t, ch in zip(terms, chosen):
+            t.chosen = ch
+        self.history, self.ripcount = {}, {}
+        rip = set()
+        for layer, items in held.items():
+            for n, r in items:
+                for m, o in self.shapes[layer].near(r, self.space[layer]):
+                    if _real(m) != _real(n) and m not in RAILS and not m.endswith(ESCAPE) \
+                            and rect_gap(r, o) < self.space[layer]:
+                        rip.add(m)
+                self.shapes[layer].add(n, r)
+        for t in terms:
+            if t.escape and t.chosen not in (None, t.cands[0]):
+                rip.add(t.net)
+        queue = []
+        for n in sorted(rip):
+            for v in (n, _real(n)):
+                if v in self.by_net and v not in queue and (v in self.paths or v == n):
+                    queue.append(v)
+        joins = {n for n in self.by_net if self.by_net[n] and self.by_net[n][0].tree}
+        for n in queue:
+            self._rip(n)
+        order = sorted(queue, key=lambda n: (n in joins, n))
+        if self.modules and len(self.modules) > 1:
+            self._greedy(order, max_routes, random.Random(1), self._snapshot())
+        else:
+            self._negotiate(order, self.by_net, max_routes, keep=True)
 
     def _module_at(self, row, x):
         """The module whose columns in `row` are nearest x."""
@@ -876,6 +995,28 @@ class Router:
             if self._conflicts(layer, f, net):
                 raise WhrError(f"{self.c.name}: net {net}: cannot close a notch at "
                                f"({f[0]/1000:.3f}, {f[1]/1000:.3f})")
+        return out + [h for h in self._holes(rects + out) if not self._conflicts(layer, h, net)]
+
+    @staticmethod
+    def _holes(rects) -> list:
+        """The holes a net's metal encloses (a ring of wires leaves one as narrow as the
+        spacing rule, which the closing does not fill: m1.7 flags it), as rectangles: the
+        pieces of the bounding box outside the metal that touch no edge of the box.  A
+        hole is filled where no other net comes within the spacing rule of it."""
+        if not rects:
+            return []
+        bb = (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+        metal = [gdstk.rectangle(r[:2], r[2:]) for r in rects]
+        out = []
+        for poly in gdstk.boolean(gdstk.rectangle(bb[:2], bb[2:]), metal, "not"):
+            (x0, y0), (x1, y1) = poly.bounding_box()
+            if x0 > bb[0] and y0 > bb[1] and x1 < bb[2] and y1 < bb[3]:
+                pts = [(round(x), round(y)) for x, y in poly.points]
+                xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
+                for ya, yb in zip(ys, ys[1:]):
+                    for xa, xb in zip(xs, xs[1:]):
+                        if poly.contain(((xa + xb) / 2, (ya + yb) / 2)):
+                            out.append((xa, ya, xb, yb))
         return out
 
     def _fill_notches(self, layer, net, rects):
@@ -919,11 +1060,13 @@ class Router:
         for layer, name in ((1, "met1"), (2, "met2")):
             by_real = {}
             for net, rects in self.shapes[layer].items():
-                if net not in RAILS:
+                if net not in RAILS and not net.endswith(ESCAPE):
                     by_real.setdefault(_real(net), []).extend(rects)
             for net, rects in by_real.items():
                 fills = self._close(layer, net, rects) if self.modules else \
                     self._fill_notches(layer, net, rects)
+                if not self.modules:
+                    fills = fills + [h for h in self._holes(rects + fills) if not self._conflicts(layer, h, net)]
                 for rect in rects + fills:
                     c.add(name, *rect, net)
         for n, rects in self.vias.items():
@@ -938,6 +1081,11 @@ class Router:
                     c.add("mcon", x0 + self.w[0] - self.ms, y - self.ms, x0 + self.w[0] + self.ms, y + self.ms)
         h = r("li.width") // 2
         for term in self.terms:
+            if term.chosen is None and term.escape:     # an escape on the stub alone (li1)
+                _, x, k = term.cands[0]
+                y = self.y(k)
+                lo, hi = term.li
+                c.add("li1", x - h, min(lo, y - self.ms), x + h, max(hi, y + self.ms), _real(term.net))
             if term.chosen is None:
                 continue
             _, x, k = term.chosen
@@ -960,13 +1108,16 @@ class Router:
 
 
 def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
-              modules: list | None = None, rail_joins: list = ()) -> Router:
+              modules: list | None = None, rail_joins: list = (), reserve: dict | None = None,
+              warm=None) -> Router:
     """Contact every gate, register every S/D strip, route all nets; returns the router
     (use .li_of(net) for pin shapes).  rows = [(row cell, nmos, pmos), ...] for a
     multi-row cell, whose row cells hold row-local geometry (row 1 is mirrored later).
     modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join.
     rail_joins = [(net, x)]: the joins under a double-height cell's shared rail drawn by
-    chains.rail_joins (the two rows' pieces of the net there count as one)."""
+    chains.rail_joins (the two rows' pieces of the net there count as one).
+    reserve = {pin: (node, configuration)}: via stacks held for pins (Router.reserve);
+    warm: an earlier routing's Router.state(), repaired around them instead of routing anew."""
     rt = Router(cell)
     rt.modules = modules
     rt.rail_joins = list(rail_joins)
@@ -981,7 +1132,9 @@ def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
         rt.add_gates(ns, ps, row, rc)
     if rows and len(rows) == 2:
         rt.xcross = free_columns(cell, [rc for rc, _, _ in rows], rt)
-    rt.route()
+    for pin, (node, cfg) in sorted((reserve or {}).items()):
+        rt.reserve(pin, node, cfg)
+    rt.route(warm=warm)
     return rt
 
 

@@ -181,6 +181,60 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     VPWR rail where they stand in one column in both rows, on poly from gate to gate or on
     li1 from pfet S/D strip to strip (rail_joins); the router joins nothing else for
     those two modules' pieces of the net."""
+    args = (t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, poly_crossing, strip_crossing)
+    c, rt = _chains(*args, reserve={})
+    if rt is None:
+        return c
+    return _with_escapes(c, rt, args, pins)
+
+
+ESCAPE_BUILDS = 8       # repairs tried for the reserved escapes of a cell's pins
+
+
+def _with_escapes(c: Cell, rt, args, pins: dict) -> Cell:
+    """The cell, each signal pin with an escape (whr.escape, SPEC.md 1.2): a pin the
+    routing left without one gets a via stack reserved at its first site (Router
+    .escape_sites), and the routing is repaired around it (the nets it displaces are
+    routed again over the rest, Router.route(warm=)); a site that does not route or
+    still leaves the pin without an escape gives way to the pin's next, up to
+    ESCAPE_BUILDS repairs in all."""
+    from .escape import cell_escapes
+    missing = sorted(p for p, pts in cell_escapes(c, pins).items() if not pts)
+    if not missing:
+        return c
+    sites = {p: rt.escape_sites(p) for p in missing}
+    pick = {p: 0 for p in missing}
+    warm = rt.state()
+    why = ""
+    for _ in range(ESCAPE_BUILDS):
+        if any(pick[p] >= len(sites[p]) for p in pick):
+            break
+        reserve = {p: sites[p][pick[p]] for p in pick}
+        try:
+            c2, _ = _chains(*args, reserve=reserve, warm=warm)
+        except WhrError as e:
+            why = str(e)
+            p = max(pick, key=lambda q: (len(sites[q]) - pick[q], q))   # the pin with most sites left moves on
+            pick[p] += 1
+            continue
+        left = sorted(p for p, pts in cell_escapes(c2, pins).items() if not pts)
+        if not left:
+            return c2
+        why = f"no escape for {', '.join(left)} at the reserved site"
+        for p in left:
+            pick.setdefault(p, 0)
+            if p not in sites:
+                sites[p] = rt.escape_sites(p)
+            else:
+                pick[p] += 1
+    raise WhrError(f"{c.name}: pins {', '.join(missing)} have no escape (whr.escape) after "
+                   f"{ESCAPE_BUILDS} repairs with a reserved via stack ({why})")
+
+
+def _chains(t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, poly_crossing,
+            strip_crossing, reserve, warm=None) -> tuple:
+    """(cell, router) of build_chains, with the via stacks `reserve` held for pins (the
+    routing repaired from `warm`, an earlier one's Router.state(), when given)."""
     rows = rows or [islands]
     if REWRITE is not None:
         rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
@@ -216,7 +270,7 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     joins = rail_joins(c, placed, poly_crossing, strip_crossing) \
         if poly_crossing or strip_crossing else []
     rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift),
-                   rail_joins=[(net, x) for _, net, x in joins]) if ROUTE else None
+                   rail_joins=[(net, x) for _, net, x in joins], reserve=reserve, warm=warm) if ROUTE else None
     if joins and rt is not None:
         _check_joins(c, placed, joins)
     for k, rc in enumerate(row_cells):
@@ -226,10 +280,10 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
         crossings = sorted(routed + [x for layer, _, x in joins if layer == "li1"])
         _cut_rail(c, [t.site_width] + crossings)
     if rt is None:
-        return c
+        return c, None
     for net, direction in pins.items():
         c.pin(net, "li1", rt.li_of(net), direction=direction)
-    return c
+    return c, rt
 
 
 def _rail_gates(rc, ns, ps) -> dict:

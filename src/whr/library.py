@@ -1,6 +1,7 @@
 """Finding and building cell sources: cells/whr__<name>_<drive>.py, each with build(t) -> Cell."""
 from __future__ import annotations
 
+import ast
 import hashlib
 import importlib.util
 import pickle
@@ -67,11 +68,42 @@ def drawn_on(name: str) -> str:
     return getattr(load_source(name), "TEMPLATE", DRAWN_ON)
 
 
+def _generator_modules(name: str) -> list:
+    """The whr modules a build of `name` may run: the import closure (every import
+    statement, lazy ones too) of this module and of the cell source."""
+    pkg = ROOT / "src" / "whr"
+
+    def imports(path: Path) -> set:
+        out = set()
+        for n in ast.walk(ast.parse(path.read_text())):
+            if isinstance(n, ast.ImportFrom):
+                mod = n.module or ""
+                if n.level == 0 and not (mod == "whr" or mod.startswith("whr.")):
+                    continue
+                mod = mod.removeprefix("whr").lstrip(".") if n.level == 0 else mod
+                heads = [mod.split(".")[0]] if mod else [a.name for a in n.names]
+                if n.level == 0 and not mod:
+                    heads = ["__init__"] + [a.name for a in n.names]
+                out.update(heads)
+            elif isinstance(n, ast.Import):
+                out.update(a.name.split(".")[1] for a in n.names if a.name.startswith("whr."))
+        return {m for m in out if (pkg / f"{m}.py").exists()}
+
+    seen, todo = set(), list(imports(Path(__file__)) | imports(source_path(name)) | {"library", "__init__"})
+    while todo:
+        m = todo.pop()
+        if m not in seen:
+            seen.add(m)
+            todo += imports(pkg / f"{m}.py")
+    return sorted(pkg / f"{m}.py" for m in seen)
+
+
 def _fingerprint(name: str, template) -> str:
     """Hash of everything a built model depends on: the cell source, the generator
-    package, the template (and the source template of a retargeted cell) and the rule table."""
+    modules it may run (_generator_modules), the template (and the source template of a
+    retargeted cell), the rule table and the cell sources (a cell may build another)."""
     h = hashlib.sha256()
-    files = [source_path(name), Path(template.path)] + sorted((ROOT / "src" / "whr").glob("*.py")) \
+    files = [source_path(name), Path(template.path)] + _generator_modules(name) \
         + sorted((ROOT / "rules").glob("*.yaml")) + sorted(CELLS.glob("*.py"))
     src = drawn_on(name)
     if src != template.name:
@@ -112,6 +144,35 @@ def build(name: str, template) -> Cell:
     # processes each rename a whole pickle; none renames another's half-written file)
     atomic_write(cache, data)
     return cell
+
+
+def _build_in_worker(job) -> str:
+    from .template import Template
+    name, tpath = job
+    build(name, Template.load(tpath))
+    return name
+
+
+def build_all(names: list, template, jobs: int | None = None) -> list:
+    """build() of several cells: those whose model is not cached are built first in a pool
+    of `jobs` workers (default: the cores this process may use), the largest source first;
+    each worker writes its model to the cache, from which every cell is then read."""
+    from .procs import pool
+    from .tools import ncpu
+    jobs = jobs or ncpu()
+
+    def cached(n):
+        cache = ROOT / "build" / template.name / "models" / f"{Path(n).stem}.pkl"
+        try:
+            return pickle.loads(cache.read_bytes())[0] == _fingerprint(n, template)
+        except Exception:
+            return False
+
+    todo = sorted((n for n in names if not cached(n)), key=lambda n: -source_path(n).stat().st_size)
+    if jobs > 1 and len(todo) > 1:
+        with pool(min(jobs, len(todo))) as ex:
+            list(ex.map(_build_in_worker, [(n, str(template.path)) for n in todo]))
+    return [build(n, template) for n in names]
 
 
 def build_native(name: str, template) -> Cell:

@@ -309,7 +309,7 @@ def main(argv=None):
         tname = argv[0] if argv else "hd272"
         t = Template.load(tname)
         names = argv[1:] or library.cell_names()
-        cells = [library.build(n, t) for n in names]
+        cells = library.build_all(names, t)
         # the whole folder is staged: a tool that is missing or fails half way leaves the
         # previous sign-off (and its signoff.json) as it was
         with staged_dir(ROOT / "build" / tname / "signoff") as work:

@@ -55,6 +55,9 @@ SCHEMA = {
     "grids.met1.direction": "=horizontal",
     "grids.met1.pitch": "len",
     "grids.met1.offset": "coord",
+    "grids.met2.direction": "=vertical",
+    "grids.met2.pitch": "len",
+    "grids.met2.offset": "coord",
     "pins.li1_x_tracks.pitch": "len?",
     "pins.li1_x_tracks.offset": "coord?",
     "pins.met1_tracks": "tracks?",
@@ -103,6 +106,7 @@ ORDER = [
     ("rails.mcon_x0", "row.site_width"),
     ("grids.li1.offset", "grids.li1.pitch"),
     ("grids.met1.offset", "grids.met1.pitch"),
+    ("grids.met2.offset", "grids.met2.pitch"),
 ]
 SYMMETRY = {"X", "Y", "R90"}
 _MISSING = object()

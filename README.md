@@ -26,7 +26,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `escape.py` (a via stack to met3 at every pin), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
@@ -48,6 +48,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
     make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
     python -m whr.pinaccess hd272             # OpenROAD pin access of every cell, orientation and site parity
+    python -m whr.escape hd272                # every signal pin's escape: a via stack to met3 clear of the cell's metal
     python -m whr.railcheck hd272             # no met2/via within 0.38 um of a rail centre (SPEC.md 2.1)
     whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
     whr sens whr__dice_1 --states 0101 --out DIR   # one stored state, files into DIR (the CI run)
@@ -144,14 +145,20 @@ Device names survive into the extraction: each device's first gate carries a pol
 ## Using the library in a block: LEF, pin access, footprints, dont_use
 
 The LEF abstract (`lib/<t>/whr_<t>.lef`, SPEC.md 1.1) is in the style of the kit's cells:
-each signal pin is every li1/met1/met2 shape of its own net, the supplies are their met1
-rails, the other nets' metal and every mcon and via cut are obstructions, and no
-obstruction lies over a pin's own metal.  VPB/VNB are drawn on nwell/pwell on hd272 (as
+each signal pin is the li1/met1/met2 of its own net around its escapes (below), the
+supplies are their met1 rails, the rest of the metal and every mcon and via cut are
+obstructions, and no obstruction lies over a pin's own metal.  VPB/VNB are drawn on nwell/pwell on hd272 (as
 sky130_fd_sc_hd) and named without geometry on hs333 (sky130hs's technology LEF has no well
 layers).  `python -m whr.pinaccess <t>` places every cell in every row orientation at an
 even and an odd site in rows of the template's ORFS platform (sky130hd / sky130hs tech LEF
 and `make_tracks.tcl` as shipped) and runs OpenROAD's pin access analysis: every signal pin
 of every placement must get an access point (432 pins in 152 placements per template).
+An access point is not yet a route out of a dense cell, so `python -m whr.escape <t>` also
+asks every signal pin for an escape (SPEC.md 1.2): a point on a track crossing or a
+shape's centre where an mcon / via1 / via2 stack to met3 clears the cell's other metal by
+the spacing rules and keeps the rail keep-out.  The cell router reserves one where its
+routing leaves a pin none, and the abstract writes each pin only there, so a block's
+detailed router lands on nothing else.
 
 Every Liberty cell has the footprint of its kind (`whr__hdlat_1`: `whr__hdlat`, SPEC.md
 1.3).  In a block, add to the flow's configuration:
