@@ -86,6 +86,21 @@ def test_a_step_of_the_via2_is_an_escape():
     assert escape.fits(X, Y, "met1", block, RAILS_Y, R, steps=(0, 340, -340))
 
 
+def test_a_metal_pin_escapes_on_the_tracks_only():
+    """A met1 pin whose only free point is off the met2 tracks has no escape; the same
+    point on an li1-only pin, the centre of its shape, is one; moved onto a track the
+    met1 pin has one."""
+    t = Template.load("hd272")
+    xs, ys = escape.grid(t)
+    x_on, y_on = xs[0] + 10 * xs[1], ys[0] + 3 * ys[1]
+    x_off = x_on + 115
+    wire = lambda x: (x - 70, y_on - 70, x + 70, y_on + 70)
+    assert escape.escapes({"met1": [wire(x_off)]}, {}, xs, ys, RAILS_Y, R) == []
+    assert escape.escapes({"li1": [(x_off - 85, y_on - 85, x_off + 85, y_on + 85)]}, {}, xs, ys, RAILS_Y, R) \
+        == [(x_off, y_on, "li1")]
+    assert (x_on, y_on, "met1") in escape.escapes({"met1": [wire(x_on)]}, {}, xs, ys, RAILS_Y, R)
+
+
 @pytest.fixture(scope="module", params=["hd272", "hs333"])
 def T(request):
     return request.param
@@ -97,17 +112,27 @@ def lef_text(T):
 
 
 def test_every_signal_pin_has_an_escape(T, lef_text):
+    """Every signal pin of the committed LEF has an escape, and is written only where the
+    stacks of its escapes land (SPEC.md 1.1): each pin rectangle inside their landing."""
+    import gdstk
     rep = escape.check(T)
     assert sorted(rep["cells"]) == sorted(n for n in library.cell_names()
                                           if parse_lef(lef_text)[n].cls.startswith("CORE"))
     assert rep["failed"] == [], escape.table(rep)
     t = Template.load(T)
+    xs, ys = escape.grid(t)
     for name, mac in parse_lef(lef_text).items():
-        got = escape.check_macro(mac, t)
-        for pin, pts in got.items():
-            wins = [escape.window(x, y, escape.grid(t)[1]) for x, y, _ in pts]
-            for r in mac.pins[pin].rects:      # the pin is written only around its escapes
-                assert any(escape._gap(tuple(r[1:]), w) == 0 for w in wins), (name, pin, r)
+        rails = [k * t.height for k in range(round(mac.size[1] / t.height) + 1)]
+        for pin, pts in escape.check_macro(mac, t).items():
+            others = escape._others(mac, mac.pins[pin])
+            fp = {}
+            for x, y, start in pts:
+                cfg = escape.fit(x, y, start, others, rails, R, (0, ys[1], -ys[1]))
+                for lay, polys in escape.landing(x, y, start, cfg, R).items():
+                    fp.setdefault(lay, []).extend(polys)
+            for lay, *b in mac.pins[pin].rects:
+                out = gdstk.boolean(gdstk.rectangle(b[:2], b[2:]), fp.get(lay, []), "not")
+                assert not out, (name, pin, lay, b)
     n = sum(len(p) for p in rep["cells"].values())
     record_check(T, "pin escape", f"{n} signal pins, each with a via stack to met3")
 

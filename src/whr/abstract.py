@@ -4,12 +4,13 @@ Magic writes, for every cell of the sign-off (`lef write`, without -hide), each 
 all the geometry of its net and every other net's geometry as OBS.  From that and the
 cell's GDS this module writes the abstract a router is given:
 
-  * a signal pin: the li1/met1/met2 shapes of its own net joined to its label through
-    metal and cuts that reach into the window of one of its escapes (whr.escape: where
-    a block's router can stack vias up to met3, SPEC.md 1.2), nothing else; the rest of
-    its net is an obstruction, and so is a piece of the net reached only through poly (a
-    gate line carried under a double-height cell's shared rail, chains.rail_joins), as
-    the kit writes a pin's far side;
+  * a signal pin: the li1/met1/met2 of its own net joined to its label through metal and
+    cuts, inside the footprint of its escapes' via stacks (whr.escape.at_escapes: where
+    a block's router can stack vias up to met3, SPEC.md 1.2); the net's metal farther
+    than the spacing rule from them is an obstruction, the metal between written as
+    neither; a piece of the net reached only through poly (a gate line carried under a
+    double-height cell's shared rail, chains.rail_joins) is an obstruction, as the kit
+    writes a pin's far side;
   * VPWR / VGND: their met1 rails (and any other met1 of the net); their li1 and met2
     are obstructions, as in the kit's cells;
   * VPB / VNB: as the kit's cells of the row the template abuts (template `lef.body_pins`):

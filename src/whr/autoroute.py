@@ -178,6 +178,8 @@ class Router:
         self.regions = {}           # net -> {row: (x0, x1)}: where its wires may go
         self._reg = None
         self._mode = None           # None (flat cell), 'local' or 'join' (modular cell)
+        self.protected = set()      # pins whose routing a repair keeps (escape reserved on it)
+        self.stubs = []             # [(piece, from node, node)]: met1 steps onto reserved escapes
 
     def _clear(self, y0, y1) -> bool:
         """Is the y extent y0..y1 outside every rail's keep-out band?"""
@@ -300,7 +302,7 @@ class Router:
             if n != net and n not in out and rect_gap(rect, o) < sp:
                 if _real(n) == rn:      # another piece of the same net
                     continue
-                elif n in RAILS or n.endswith(ESCAPE):
+                elif n in RAILS or n.endswith(ESCAPE) or _real(n) in self.protected:
                     return {self.HARD}
                 out.add(n)
         if layer == 1 and ph is not None:
@@ -317,7 +319,7 @@ class Router:
             if rect_gap(rect, o) < space:
                 if n != net and _real(n) == _real(net) and o == rect:
                     continue            # landing on a contact of the same net's subtree
-                if n == net or n in RAILS or _real(n) == _real(net):
+                if n == net or n in RAILS or _real(n) == _real(net) or _real(n) in self.protected:
                     return {self.HARD}
                 out.add(n)
         return out
@@ -366,41 +368,74 @@ class Router:
 
     # ------------------------------------------------------------ escapes ----
     def escape_sites(self, pin: str) -> list:
-        """[(node, stack configuration)] where pin's via stack may be reserved: every
-        candidate contact of the pin, each with the first configuration (whr.escape
-        .configs: stacked, then a one-track step of the via2) whose met2 keeps the rail
-        keep-out; gate contacts first, then by distance from the row's middle."""
+        """[(node, stack configuration, wire)] where pin's via stack may be reserved, each
+        node on a track crossing (whr.escape: a pin with metal escapes only there) with the
+        first configuration (whr.escape.configs: stacked, then a one-track step of the
+        via2) whose met2 keeps the rail keep-out and whose met1 keeps clear of another
+        net's only contact.  First the pin's gate contacts (wire None); then the met1 nodes
+        its routing passes, wire = (piece, node): the piece of the pin is kept through the
+        repair (Router.protected); then a met1 step of half a column, then of one and a
+        half, off its routing onto a track crossing, wire = (piece, the node it steps
+        from); last a met2 step off its met2 (the stack there a via2 alone).  Each kind by
+        distance from the row's middle."""
         from . import escape
-        ys = escape.grid(self.t)[1]
+        xs, ys = escape.grid(self.t)
         rails = [i * self.t.height for i in range(self.nrows + 1)]
-        fixed = [(t, _box(t.cands[0][1], self.y(t.cands[0][2]), *self.mpad)) for t in self.terms
+        fixed = [_box(t.cands[0][1], self.y(t.cands[0][2]), *self.mpad) for t in self.terms
                  if not t.tree and len(t.cands) == 1 and _real(t.net) != pin]
-        out = []
+        nodes = []
         for term in self.terms:
-            if _real(term.net) != pin or term.tree:
+            if _real(term.net) == pin and not term.tree and len(term.cands) > 1:
+                nodes += [(0, n, None) for n in term.cands]
+        for net, es in sorted(getattr(self, "edges", {}).items()):
+            if _real(net) != pin or net.endswith(ESCAPE):
                 continue
-            gate = len(term.cands) > 1
-            for node in term.cands:
-                _, x, k = node
-                y = self.y(k)
-                for cfg in escape.configs((0, ys[1], -ys[1])):
-                    sh = escape.shapes(x, y, cfg, "li1", self.r)
-                    if any(rect_gap(b, f) < self.space[1] for b in sh["met1"] for _, f in fixed):
-                        break       # another net's only contact is there
-                    if escape.rail_clear(sh, rails, self.r):
-                        mid = min(abs(y - (i + 0.5) * self.t.height) for i in range(self.nrows))
-                        out.append(((not gate, abs(cfg[0]) > 0, mid, x, k), node, cfg))
-                        break
-        return [(node, cfg) for _, node, cfg in sorted(out)]
+            for n in sorted({n for e in es for n in e}):
+                if n[0] == 1:
+                    nodes.append((1, n, (net, n)))
+                for dx in (-self.half, self.half, -3 * self.half, 3 * self.half):
+                    if n[1] + dx in self.x1:
+                        kind = (2 + (abs(dx) > self.half)) if n[0] == 1 else 4
+                        nodes.append((kind, (n[0], n[1] + dx, n[2]), (net, n)))
+        out = {}
+        for kind, node, wire in nodes:
+            _, x, k = node
+            y = self.y(k)
+            if node in out or not escape.on_track(x, y, xs, ys):
+                continue
+            start = "met2" if node[0] == 2 else "li1"
+            stub = [self._seg(node[0], wire[1][1:], node[1:])] if wire and wire[1] != node else []
+            cut = _box(x, y, self.vs, self.vs)
+            if start != "met2" and any(o != cut and rect_gap(cut, o) < self.r("via.space")
+                                       for _, o in self.vias.near(cut, 400)):
+                continue        # a via of the cell (the pin's own, kept) is too near for the via1
+            if start == "met2" and any(self.HARD in self._conflicts(2, b, wire[0]) for b in stub):
+                continue        # the met2 step enters a rail's keep-out
+            for cfg in escape.configs((0, ys[1], -ys[1]) if start != "met2" else (0,)):
+                sh = escape.shapes(x, y, cfg, start, self.r)
+                if any(rect_gap(b, f) < self.space[1] for b in sh["met1"] + (stub if start != "met2" else [])
+                       for f in fixed):
+                    break       # another net's only contact is there
+                if escape.rail_clear(sh, rails, self.r):
+                    mid = min(abs(y - (i + 0.5) * self.t.height) for i in range(self.nrows))
+                    out[node] = ((kind, abs(cfg[0]) > 0, mid, x, k), cfg, wire)
+                    break
+        return [(node, cfg, wire) for node, (_, cfg, wire) in sorted(out.items(), key=lambda kv: kv[1][0])]
 
-    def reserve(self, pin: str, node, cfg):
-        """Fix one contact of pin on node and hold the via stack's pads there free of
-        every other net."""
+    def reserve(self, pin: str, node, cfg, wire=None):
+        """Hold the via stack's pads at node free of every other net.  wire None: a contact
+        of pin that may land on node is fixed there.  wire (piece, from): the node is on
+        (or half a column off) the piece's routing in the earlier routing that route(warm=)
+        repairs: the piece is kept (and stepped on to node)."""
         from . import escape
-        term = next(t for t in self.terms if _real(t.net) == pin and node in t.cands)
-        term.cands, term.escape = [node], True
+        if wire is None:
+            term = next(t for t in self.terms if _real(t.net) == pin and not t.tree and node in t.cands)
+            term.cands, term.escape = [node], True
+        else:
+            self.protected.add(pin)
+            self.stubs.append((wire[0], wire[1], node))
         _, x, k = node
-        sh = escape.shapes(x, self.y(k), cfg, "li1", self.r)
+        sh = escape.shapes(x, self.y(k), cfg, "met2" if node[0] == 2 else "li1", self.r)
         for layer, key in ((1, "met1"), (2, "met2")):
             for b in sh[key]:
                 self.shapes[layer].add(pin + ESCAPE, b)
@@ -422,7 +457,7 @@ class Router:
         base = {layer: d.copy() for layer, d in self.shapes.items()}
         self._base_vias = self.vias.copy()
         if warm is not None:
-            self._repair(warm, max_routes)
+            self._repair(warm)
             self._draw()
             return by_net
         rng = random.Random(1)
@@ -458,6 +493,8 @@ class Router:
     MODULE_ITERS = 150      # PathFinder rounds per phase (a round of a module cell is cheap)
     STALL = 40              # PathFinder rounds without fewer contested nodes before giving up
     MODULE_TRIES = 24       # greedy orders per module (a C-element routes in a few of them)
+    REPAIR_TRIES = 4        # greedy orders of a repair around a reserved escape
+    REPAIR_ROUTES = 12      # net routes per displaced net in one order of a repair
 
     def _module_of(self, term):
         return self._module_at(term.cands[0][2] // 100, term.x)
@@ -503,7 +540,7 @@ class Router:
         base = {layer: d.copy() for layer, d in self.shapes.items()}
         self._base_vias = self.vias.copy()
         if warm is not None:
-            self._repair(warm, max_routes * len(self.modules))
+            self._repair(warm)
             self._draw()
             return self.by_net
         rng, err = random.Random(1), None
@@ -548,7 +585,7 @@ class Router:
                 {n: list(e) for n, e in getattr(self, "edges", {}).items()},
                 list(self.by_net), [t.chosen for ts in self.by_net.values() for t in ts])
 
-    def _repair(self, warm, max_routes):
+    def _repair(self, warm):
         """Start from an earlier routing (warm = state()), add the reserved escapes, rip
         the nets whose wires or contacts they displace (and a ripped piece's join), and
         route those again by greedy rip-up over the rest, from shuffled orders."""
@@ -572,14 +609,22 @@ class Router:
         for t, ch in zip(terms, chosen):
             t.chosen = ch
         self.history, self.ripcount = {}, {}
+        for piece, a, b in self.stubs:           # the pin's step onto its reserved escape
+            if a != b:
+                seg = self._seg(b[0], a[1:], b[1:])
+                self.shapes[b[0]].add(piece, seg)
+                held[b[0]].append((piece, seg))
+                self.edges.setdefault(piece, []).append((a, b))
+                self.paths.setdefault(piece, []).append(b[1:])
         rip = set()
         for layer, items in held.items():
             for n, r in items:
                 for m, o in self.shapes[layer].near(r, self.space[layer]):
                     if _real(m) != _real(n) and m not in RAILS and not m.endswith(ESCAPE) \
-                            and rect_gap(r, o) < self.space[layer]:
-                        rip.add(m)
-                self.shapes[layer].add(n, r)
+                            and _real(m) not in self.protected and rect_gap(r, o) < self.space[layer]:
+                        rip.add(m)      # (a kept pin in the way: the site fails the check)
+                if n.endswith(ESCAPE):
+                    self.shapes[layer].add(n, r)
         for t in terms:
             if t.escape and t.chosen not in (None, t.cands[0]):
                 rip.add(t.net)
@@ -592,10 +637,10 @@ class Router:
         for n in queue:
             self._rip(n)
         order = sorted(queue, key=lambda n: (n in joins, n))
-        if self.modules and len(self.modules) > 1:
-            self._greedy(order, max_routes, random.Random(1), self._snapshot())
-        else:
-            self._negotiate(order, self.by_net, max_routes, keep=True)
+        # a repair is local: a few orders and a few routes per displaced net, else the
+        # site gives way to the next (chains._with_escapes)
+        budget = self.REPAIR_ROUTES * (len(order) + 1)
+        self._greedy(order, budget, random.Random(1), self._snapshot(), tries=self.REPAIR_TRIES)
 
     def _module_at(self, row, x):
         """The module whose columns in `row` are nearest x."""
@@ -627,10 +672,11 @@ class Router:
             pieces = [v for v in order if v.split("@", 1)[1] == name]
             self._greedy(pieces, 2 * max_routes, rng, self._snapshot())
 
-    def _greedy(self, queue, max_routes, rng, snap):
-        """Greedy rip-up of queue over the state snap, from up to MODULE_TRIES shuffled orders."""
+    def _greedy(self, queue, max_routes, rng, snap, tries: int | None = None):
+        """Greedy rip-up of queue over the state snap, from up to `tries` (MODULE_TRIES)
+        shuffled orders."""
         order = list(queue)
-        for attempt in range(self.MODULE_TRIES):
+        for attempt in range(tries or self.MODULE_TRIES):
             self._restore(snap)
             try:
                 self._negotiate(list(order), self.by_net, max_routes, keep=True)
@@ -736,7 +782,7 @@ class Router:
         keep: over an earlier phase's wires (a modular cell's pieces, for its joins)."""
         if not keep:
             self.mcons, self.vias = Store(), self._base_vias.copy()
-            self.paths = {}
+            self.paths, self.edges = {}, {}
         self.history, self.ripcount = {}, {}
         joins = {n for n in by_net if by_net[n] and by_net[n][0].tree}
         count = 0
@@ -1116,7 +1162,7 @@ def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
     modules = [(name, {row: (x0, x1)}), ...]: route inside each module first, then join.
     rail_joins = [(net, x)]: the joins under a double-height cell's shared rail drawn by
     chains.rail_joins (the two rows' pieces of the net there count as one).
-    reserve = {pin: (node, configuration)}: via stacks held for pins (Router.reserve);
+    reserve = {pin: (node, configuration, wire)}: via stacks held for pins (Router.reserve);
     warm: an earlier routing's Router.state(), repaired around them instead of routing anew."""
     rt = Router(cell)
     rt.modules = modules
@@ -1132,8 +1178,10 @@ def autoroute(cell: Cell, nmos: list, pmos: list, rows: list | None = None,
         rt.add_gates(ns, ps, row, rc)
     if rows and len(rows) == 2:
         rt.xcross = free_columns(cell, [rc for rc, _, _ in rows], rt)
-    for pin, (node, cfg) in sorted((reserve or {}).items()):
-        rt.reserve(pin, node, cfg)
+    for pin, site in sorted((reserve or {}).items()):
+        if site[2] is not None and warm is None:
+            raise WhrError(f"{cell.name}: pin {pin}: an escape on its routing needs the routing (warm)")
+        rt.reserve(pin, *site)
     rt.route(warm=warm)
     return rt
 

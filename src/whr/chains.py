@@ -188,7 +188,7 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     return _with_escapes(c, rt, args, pins)
 
 
-ESCAPE_BUILDS = 8       # repairs tried for the reserved escapes of a cell's pins
+ESCAPE_BUILDS = 24      # repairs tried for the reserved escapes of a cell's pins (each a few seconds)
 
 
 def _with_escapes(c: Cell, rt, args, pins: dict) -> Cell:

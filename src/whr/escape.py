@@ -36,6 +36,7 @@ from .template import Template
 
 ROOT = Path(__file__).resolve().parents[2]
 SIGNAL = ("SIGNAL", "CLOCK")
+GRID_NM = 5             # the manufacturing grid: an escape's coordinates stay on it
 
 
 def _gap(a, b) -> float:
@@ -95,8 +96,9 @@ def rail_clear(sh: dict, rails_y: list, r=None) -> bool:
     return all(max(b[1] - yc, yc - b[3], 0) >= keep for b in sh["met2"] for yc in rails_y)
 
 
-def fits(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)) -> bool:
-    """Does the stack fit at (x, y), from the pin's `start` layer (li1, met1, met2)?
+def fit(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)):
+    """The first stack configuration (configs()) that fits at (x, y), from the pin's
+    `start` layer (li1, met1, met2), or None.
     others: {'li1': [rect], 'met1': [...], 'met2': [...], 'mcon': [...], 'via': [...]} of
     the cell's other nets (cuts: every cut of the cell); rails_y: the rail centre lines;
     steps: the y offsets the via2 may take from the via1 along the vertical met2 (0:
@@ -106,10 +108,10 @@ def fits(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)) -> b
     m1s, m2s = r("met1.space"), r("met2.space")
     sh = shapes(x, y, (0, 0, 0, 0, 0), start, r)
     if sh["mcon"] and any(_gap(sh["mcon"], o) < r("li.space") for o in others.get("li1", ())):
-        return False
+        return None
     cuts = [(lay, sh[lay], r(f"{lay}.space")) for lay in ("via", "mcon") if sh[lay]]
     if any(o != c and _gap(c, o) < sp for lay, c, sp in cuts for o in others.get(lay, ())):
-        return False
+        return None
     for cfg in configs(steps if start != "met2" else (0,)):
         sh = shapes(x, y, cfg, start, r)
         if not rail_clear(sh, rails_y, r):
@@ -118,8 +120,13 @@ def fits(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)) -> b
             continue
         if any(_gap(a, o) < m2s for a in sh["met2"] for o in others.get("met2", ())):
             continue
-        return True
-    return False
+        return cfg
+    return None
+
+
+def fits(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)) -> bool:
+    """Does a stack fit at (x, y) (fit())?"""
+    return fit(x, y, start, others, rails_y, r, steps) is not None
 
 
 def _on(lo, hi, off, pitch) -> list:
@@ -136,8 +143,9 @@ def candidates(rects: list, xs: tuple, ys: tuple) -> list:
     the centre of one of the rects, y likewise; xs / ys = (offset, pitch) of the tracks.
     (The centres of all the rects: a shape written as several rectangles has the same
     points however it is cut.)"""
-    cx = {(r[0] + r[2]) // 2 for r in rects}
-    cy = {(r[1] + r[3]) // 2 for r in rects}
+    g = GRID_NM
+    cx = {(r[0] + r[2]) // 2 // g * g for r in rects}
+    cy = {(r[1] + r[3]) // 2 // g * g for r in rects}
     out = set()
     for r in rects:
         for x in {*_on(r[0], r[2], *xs), *(v for v in cx if r[0] <= v <= r[2])}:
@@ -151,15 +159,24 @@ def _near(others: dict, x, y, reach=1000) -> dict:
     return {lay: [o for o in rs if _gap(o, box) == 0] for lay, rs in others.items()}
 
 
+def on_track(x, y, xs: tuple, ys: tuple) -> bool:
+    return (x - xs[0]) % xs[1] == 0 and (y - ys[0]) % ys[1] == 0
+
+
 def escapes(pin: dict, others: dict, xs: tuple, ys: tuple, rails_y: list, r=None) -> list:
     """The escapes [(x, y, start layer)] of a pin: pin = {'li1': [rect], 'met1': [...],
     'met2': [...]}; from li1 or met1 the via2 stacked on the via1 or one met1 track above
-    or below it."""
+    or below it.  A pin with met1 or met2 (a net routed through a dense cell) escapes only
+    on a track crossing, where a router's track search lands on it; an li1 pin, as the
+    kit's, also at the centre of a shape."""
     r = r or rules()
     steps = (0, ys[1], -ys[1])
+    metal = bool(pin.get("met1") or pin.get("met2"))
     out, seen = set(), set()
     for lay in ("met2", "met1", "li1"):
         for x, y in candidates(pin.get(lay, []), xs, ys):
+            if metal and not on_track(x, y, xs, ys):
+                continue
             if (x, y) not in seen and fits(x, y, lay, _near(others, x, y), rails_y, r, steps):
                 out.add((x, y, lay))
                 seen.add((x, y))
@@ -191,6 +208,22 @@ def cell_escapes(c, pins) -> dict:
     return out
 
 
+def _others(mac, p) -> dict:
+    """{layer: [rect]} of a macro around pin p: every other pin's shapes, the OBS (every
+    cut of the cell among them, SPEC.md 1.1) and any cut written in p."""
+    others = {}
+    for q in mac.pins.values():
+        if q is not p:
+            for lay, *b in q.rects:
+                others.setdefault(lay, []).append(tuple(b))
+    for lay, *b in mac.obs:
+        others.setdefault(lay, []).append(tuple(b))
+    for lay, *b in p.rects:
+        if lay in ("mcon", "via"):
+            others.setdefault(lay, []).append(tuple(b))
+    return others
+
+
 def check_macro(mac, t: Template) -> dict:
     """{signal pin: [escapes]} of one LEF macro (others: every other pin's shapes and the OBS)."""
     xs, ys = grid(t)
@@ -203,46 +236,85 @@ def check_macro(mac, t: Template) -> dict:
         mine = {}
         for lay, *b in p.rects:
             mine.setdefault(lay, []).append(tuple(b))
-        others = {}
-        for q in mac.pins.values():
-            if q is not p:
-                for lay, *b in q.rects:
-                    others.setdefault(lay, []).append(tuple(b))
-        for lay, *b in mac.obs:
-            others.setdefault(lay, []).append(tuple(b))
-        for lay, *b in p.rects:           # cuts are OBS (SPEC.md 1.1): the pin's own count too
-            if lay in ("mcon", "via"):
-                others.setdefault(lay, []).append(tuple(b))
-        out[name] = escapes(mine, others, xs, ys, rails_y)
+        out[name] = escapes(mine, _others(mac, p), xs, ys, rails_y)
     return out
 
 
-def window(x, y, ys: tuple, r=None) -> tuple:
-    """The box around an escape at (x, y) that any stack configuration's pads, grown by
-    the metal spacing, stay inside."""
+def _rects(polys) -> list:
+    """gdstk polygons (nm) as rectangles (x0, y0, x1, y1), cut in horizontal slabs."""
+    out = []
+    for poly in polys:
+        pts = [(round(x), round(y)) for x, y in poly.points]
+        xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
+        for y0, y1 in zip(ys, ys[1:]):
+            run = None
+            for x0, x1 in zip(xs, xs[1:]):
+                if poly.contain(((x0 + x1) / 2, (y0 + y1) / 2)):
+                    run = (run[0], x1) if run else (x0, x1)
+                elif run:
+                    out.append((run[0], y0, run[1], y1))
+                    run = None
+            if run:
+                out.append((run[0], y0, run[1], y1))
+    return out
+
+
+def footprint(x, y, start: str, cfg, r=None) -> dict:
+    """{layer: [rect]} the stack of an escape occupies on the pin's own layers."""
+    sh = shapes(x, y, cfg, start, r)
+    return {"li1": [sh["mcon"]] if sh["mcon"] else [], "met1": sh["met1"], "met2": sh["met2"]}
+
+
+def landing(x, y, start: str, cfg, r=None) -> dict:
+    """{layer: [gdstk polygon]} where an escape's pin is written: on its start layer the
+    stack's footprint grown by the spacing rule, on its other layers the footprint."""
+    import gdstk
     r = r or rules()
-    boxes = [b for cfg in configs((0, ys[1], -ys[1])) for lay in ("met1", "met2")
-             for b in shapes(x, y, cfg, "li1", r)[lay]]
-    g = max(r("met1.space"), r("met2.space"))
-    return (min(b[0] for b in boxes) - g, min(b[1] for b in boxes) - g,
-            max(b[2] for b in boxes) + g, max(b[3] for b in boxes) + g)
+    space = {"li1": r("li.space"), "met1": r("met1.space"), "met2": r("met2.space")}
+    out = {}
+    for lay, bs in footprint(x, y, start, cfg, r).items():
+        if bs:
+            out[lay] = gdstk.offset([gdstk.rectangle(b[:2], b[2:]) for b in bs],
+                                    space[lay] if lay == start else 0, join="miter")
+    return out
 
 
-def at_escapes(mac, t: Template):
-    """The macro with each signal pin written only where a router should land: its shapes
-    that reach into the window of one of its escapes; the rest of its net becomes OBS (a
-    router keeps its spacing from them, as from any other metal).  A pin without an
-    escape keeps all its shapes (the check names it)."""
-    ys = grid(t)[1]
+def at_escapes(mac, t: Template, r=None):
+    """The macro with each signal pin written only where its escapes' stacks land: on the
+    layer a stack starts from, the pin's metal within the spacing rule of the stack's
+    footprint there (room for a router's access point on it); on the stack's other layers
+    the pin's metal inside the footprint (in the configuration that fits).  The pin's metal
+    farther than the spacing rule from those becomes OBS (a router keeps its spacing from
+    it, as from any other metal); the metal between the two is written as neither (a router
+    near it is within the spacing rule of the pin already).  A pin without an escape keeps
+    all its shapes (the check names it)."""
+    import gdstk
+    r = r or rules()
+    xs, ys = grid(t)
+    rows = round(mac.size[1] / t.height)
+    rails_y = [k * t.height for k in range(rows + 1)]
+    steps = (0, ys[1], -ys[1])
+    space = {"li1": r("li.space"), "met1": r("met1.space"), "met2": r("met2.space")}
     for name, pts in check_macro(mac, t).items():
         if not pts:
             continue
-        wins = [window(x, y, ys) for x, y, _ in pts]
         p = mac.pins[name]
-        keep = [rc for rc in p.rects if any(_gap(tuple(rc[1:]), w) == 0 for w in wins)]
-        drop = [rc for rc in p.rects if rc not in keep]
-        p.rects = keep
-        mac.obs = sorted(set(mac.obs) | set(drop), key=lambda rc: (rc[0], rc[1:]))
+        others = _others(mac, p)
+        region = {lay: [] for lay in space}
+        for x, y, start in pts:
+            cfg = fit(x, y, start, _near(others, x, y), rails_y, r, steps)
+            for lay, polys in landing(x, y, start, cfg, r).items():
+                region[lay] += polys
+        pin, obs = [], []
+        for lay in space:
+            metal = [gdstk.rectangle(rc[1:3], rc[3:5]) for rc in p.rects if rc[0] == lay]
+            if not metal:
+                continue
+            pin += [(lay, *b) for b in _rects(gdstk.boolean(metal, region[lay], "and"))]
+            ring = gdstk.offset(region[lay], space[lay], join="miter") if region[lay] else []
+            obs += [(lay, *b) for b in _rects(gdstk.boolean(metal, ring, "not"))]
+        p.rects = sorted(set(pin), key=lambda rc: (rc[0], rc[1:]))
+        mac.obs = sorted(set(mac.obs) | set(obs), key=lambda rc: (rc[0], rc[1:]))
     return mac
 
 

@@ -145,8 +145,8 @@ Device names survive into the extraction: each device's first gate carries a pol
 ## Using the library in a block: LEF, pin access, footprints, dont_use
 
 The LEF abstract (`lib/<t>/whr_<t>.lef`, SPEC.md 1.1) is in the style of the kit's cells:
-each signal pin is the li1/met1/met2 of its own net around its escapes (below), the
-supplies are their met1 rails, the rest of the metal and every mcon and via cut are
+each signal pin is the li1/met1/met2 of its own net where its escapes' via stacks land
+(below), the supplies are their met1 rails, the rest of the metal and every mcon and via cut are
 obstructions, and no obstruction lies over a pin's own metal.  VPB/VNB are drawn on nwell/pwell on hd272 (as
 sky130_fd_sc_hd) and named without geometry on hs333 (sky130hs's technology LEF has no well
 layers).  `python -m whr.pinaccess <t>` places every cell in every row orientation at an
@@ -157,8 +157,8 @@ An access point is not yet a route out of a dense cell, so `python -m whr.escape
 asks every signal pin for an escape (SPEC.md 1.2): a point on a track crossing or a
 shape's centre where an mcon / via1 / via2 stack to met3 clears the cell's other metal by
 the spacing rules and keeps the rail keep-out.  The cell router reserves one where its
-routing leaves a pin none, and the abstract writes each pin only there, so a block's
-detailed router lands on nothing else.
+routing leaves a pin none, and the abstract writes each pin only where those stacks land,
+so a block's detailed router lands on nothing else.
 
 Every Liberty cell has the footprint of its kind (`whr__hdlat_1`: `whr__hdlat`, SPEC.md
 1.3).  In a block, add to the flow's configuration:

@@ -12,7 +12,7 @@ cell's GDS, in the style of the kit's cells of the row the template abuts:
 
 | what | in the abstract |
 |---|---|
-| a signal pin | the li1, met1 and met2 shapes of its own net that reach into the window of one of its escapes (1.2): where a router may land (li1 with an mcon, as the kit's cells, or met1 / met2); the rest of its net is an obstruction |
+| a signal pin | its own net's li1, met1 and met2 where its escapes' via stacks land (1.2): on the layer a stack starts from, within the spacing rule of the stack's footprint; on its other layers, inside the footprint.  The net's metal farther than the spacing rule from those is an obstruction, the metal between is written as neither (a router keeps the spacing from the pin there anyway) |
 | VPWR, VGND | their met1 (the rails); their li1 and met2 are obstructions, as in the kit's cells |
 | VPB, VNB | `lef.body_pins` of the template: `well` (hd272, as sky130_fd_sc_hd): the nwell and pwell shapes; `none` (hs333): named without geometry, because sky130hs's technology LEF has no well layer and OpenROAD drops a PORT on an unknown layer (ODB-0176). A cell that ties its wells to the rails (`whr__tap_1`) keeps VPB and VNB as pins |
 | OBS | the li1, met1 and met2 of every other net, of a signal net away from its escapes and of the supplies off their rails, and every mcon and via cut of the cell (a router keeps ct.2 / via.2 from them) |
@@ -39,21 +39,30 @@ but for the shapes under its access point still passes.
 An access point is not yet a route: in a routed block a pin whose every landing is hemmed
 in by the cell's own met1 and met2 leaves the detailed router violations it cannot repair
 (seen at the hardened latches' D, GATE and Q pins).  So every signal pin also has an
-**escape** (`whr.escape`, `python -m whr.escape <t>`): a point on the pin's li1 or met1,
-x on a met2 track of the platform (template `grids.met2`) or the centre of the pin shape,
-y on a met1 track or the centre of the shape, where the stack mcon (from li1) + via1 +
-via2 in the tech LEF's via geometry (L1M1_PR, M1M2_PR, M2M3_PR; each pad either way round,
-the via2 on the via1 or one met1 track above or below it) fits among the cell's other
-nets: met1 pads m1.2 (0.14 um) from every other met1, met2 pads m2.2 (0.14 um) from every
-other met2, the mcon's li1 pad li.3 (0.17 um) from every other li1, the cuts ct.2 / via.2
-from every other cut, the met2 outside the rail keep-out (2.1).  met3 is never drawn in a
-cell, so from the via2 the router leaves in any direction.  The cell router reserves a
-stack where its routing leaves a pin none (`whr.autoroute`, `Router.reserve`), and the
-abstract writes each pin only around its escapes (1.1), so the router lands nowhere else.
-Checks (`tests/test_escape.py`): each kind of neighbour just inside and just past its rule
-on either side; every pin of both committed LEFs has an escape; a LEF copy with one pin's
-escapes under met2 names that pin alone; without the reservation (a patch to a copy of the
-sources) the C-element's inputs on hd272 have none.
+**escape** (`whr.escape`, `python -m whr.escape <t>`): a point on the pin's li1, met1 or
+met2 where the stack mcon (from li1) + via1 + via2 (from met2 the via2 alone) in the tech
+LEF's via geometry (L1M1_PR, M1M2_PR, M2M3_PR; each pad either way round, the via2 on the
+via1 or one met1 track above or below it) fits among the cell's other nets: met1 pads m1.2
+(0.14 um) from every other met1, met2 pads m2.2 (0.14 um) from every other met2, the
+mcon's li1 pad li.3 (0.17 um) from every other li1, the cuts ct.2 / via.2 from every other
+cut, the met2 outside the rail keep-out (2.1).  The point lies on a track crossing of the
+platform (x on a met2 track, template `grids.met2`; y on a met1 track), where a router's
+track search lands; an li1-only pin, as the kit's cells have, may also escape at the centre
+of one of its shapes.  met3 is never drawn in a cell, so from the via2 the router leaves in
+any direction.  Where the routing of a cell leaves a pin without one, the cell router
+reserves a stack (`whr.autoroute`, `Router.escape_sites` / `reserve`): on one of the pin's
+gate contacts, else on a met1 node of its routing, else at the end of a met1 or met2 step
+of half a column or one and a half off it; the routing is then repaired around the stack
+(the nets it displaces are routed again, the pin's own routing kept).  The abstract writes
+each pin only where its escapes' stacks land (1.1), so a router lands nowhere else: a
+detailed router also lands on a pin's shapes away from its access points, and on a
+hemmed-in stretch of the pin it leaves violations (seen at whr__dice_1's D on hs333 while
+the pin was all its net's metal).  Checks (`tests/test_escape.py`): each kind of neighbour
+just inside and just past its rule on either side; a metal pin off the tracks has no
+escape, an li1 pin at its centre has; every pin of both committed LEFs has an escape and is
+written only where its stacks land; a LEF copy with one pin's escapes under met2 names that
+pin alone; without the reservation (a patch to a copy of the sources) the C-element's
+inputs on hd272 have none.
 
 ### 1.3 Liberty footprints and the cells a block should not pick
 
