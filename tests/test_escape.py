@@ -8,7 +8,7 @@ an li1 pin's mcon pad), a cut (via.2, ct.2) and the rail keep-out (SPEC.md 2.1).
 committed LEFs: every pin of both templates has one, and a copy with one pin's escapes
 covered names that pin alone.  The cell router reserves an escape where its routing left
 none and repairs the routing around it: without that (a patch to a copy of the sources)
-the C-element's inputs on hd272 have none."""
+the C-element's inputs and output on hd272 have none."""
 import shutil
 import subprocess
 import sys
@@ -25,17 +25,21 @@ X, Y = 5000, 1360          # a point far from the rails (hd272: 2.72 um rows)
 RAILS_Y = [0, 2720, 5440]
 
 
-def narrowest(key_a, key_b=None) -> int:
-    """The least half-width along x that the stack's pads of one layer can take (each pad
-    turned its narrow side along x)."""
-    s = escape.stack(R)
-    return max(min(s[k]) for k in (key_a, key_b) if k)
+def reach(layer: str, axis: int) -> int:
+    """How far, at least, the stacked stack's pads on `layer` reach from its point along
+    x (axis 0) or y (axis 1), over the configurations whr.escape tries."""
+    out = []
+    for cfg in escape.configs((0,)):
+        sh = escape.shapes(X, Y, cfg, "met1", R)
+        boxes = sh[layer] if layer in ("met1", "met2") else [sh[layer]]
+        out.append(max(max(b[2 + axis] - (X, Y)[axis], (X, Y)[axis] - b[axis]) for b in boxes))
+    return min(out)
 
 
-# (layer, half-width of our stack's pads there at its narrowest, the spacing rule)
+# (layer, how far the stack's pads reach along x at the least, the spacing rule)
 KINDS = {
-    "met1": (narrowest("via1_m1"), R("met1.space")),
-    "met2": (narrowest("via1_m2", "via2_m2"), R("met2.space")),
+    "met1": (reach("met1", 0), R("met1.space")),
+    "met2": (reach("met2", 0), R("met2.space")),
     "via": (R("via.size") // 2, R("via.space")),
 }
 
@@ -67,11 +71,9 @@ def test_li1_pin_mcon_pad_and_cut(past):
 @pytest.mark.parametrize("rail", [0, 2720], ids=["below", "above"])
 @pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])
 def test_stack_keeps_the_rail_keepout(rail, past):
-    """Stacked (no step), the met2 pads turned their short side along y: a via at
-    pdn.rail_keepout + that half-height from a rail fits, 5 nm nearer does not."""
-    s = escape.stack(R)
-    half = max(min(s["via1_m2"]), min(s["via2_m2"]))
-    d = R("pdn.rail_keepout") + half - (5 if past else 0)
+    """Stacked (no step), the met2 pads as low as they go: a via at pdn.rail_keepout + their
+    half-height from a rail fits, 5 nm nearer does not."""
+    d = R("pdn.rail_keepout") + reach("met2", 1) - (5 if past else 0)
     y = rail + d if rail == 0 else rail - d
     assert escape.fits(X, y, "met1", {}, RAILS_Y, R, steps=(0,)) is (not past)
 
@@ -79,8 +81,7 @@ def test_stack_keeps_the_rail_keepout(rail, past):
 def test_a_step_of_the_via2_is_an_escape():
     """met2 over the via1 from above: stacked the via2's pad meets it, one met1 track down
     it does not."""
-    s = escape.stack(R)
-    top = Y + max(min(s["via1_m2"]), min(s["via2_m2"])) + R("met2.space") - 5
+    top = Y + reach("met2", 1) + R("met2.space") - 5
     block = {"met2": [(X - 500, top, X + 500, top + 140)]}
     assert not escape.fits(X, Y, "met1", block, RAILS_Y, R, steps=(0,))
     assert escape.fits(X, Y, "met1", block, RAILS_Y, R, steps=(0, 340, -340))
@@ -113,8 +114,8 @@ def lef_text(T):
 
 def test_every_signal_pin_has_an_escape(T, lef_text):
     """Every signal pin of the committed LEF has an escape, and is written only where the
-    stacks of its escapes land (SPEC.md 1.1): each pin rectangle inside their landing."""
-    import gdstk
+    stacks of its escapes land (SPEC.md 1.1): each pin rectangle inside the box of one of
+    their landings."""
     rep = escape.check(T)
     assert sorted(rep["cells"]) == sorted(n for n in library.cell_names()
                                           if parse_lef(lef_text)[n].cls.startswith("CORE"))
@@ -128,28 +129,49 @@ def test_every_signal_pin_has_an_escape(T, lef_text):
             fp = {}
             for x, y, start in pts:
                 cfg = escape.fit(x, y, start, others, rails, R, (0, ys[1], -ys[1]))
-                for lay, polys in escape.landing(x, y, start, cfg, R).items():
-                    fp.setdefault(lay, []).extend(polys)
+                for lay, bs in escape.landing(x, y, start, cfg, R).items():
+                    fp.setdefault(lay, []).extend(bs)
             for lay, *b in mac.pins[pin].rects:
-                out = gdstk.boolean(gdstk.rectangle(b[:2], b[2:]), fp.get(lay, []), "not")
-                assert not out, (name, pin, lay, b)
+                assert any(x0 <= b[0] and y0 <= b[1] and b[2] <= x1 and b[3] <= y1
+                           for x0, y0, x1, y1 in fp.get(lay, [])), (name, pin, lay, b)
     n = sum(len(p) for p in rep["cells"].values())
     record_check(T, "pin escape", f"{n} signal pins, each with a via stack to met3")
+
+
+def test_abstract_writes_all_the_metal(T, lef_text):
+    """A pin written only around its escapes leaves the rest of its metal to the OBS: on
+    li1, met1 and met2 every shape of every cell's GDS lies under the LEF's pin and OBS
+    rectangles (metal left out would let a router come too near it)."""
+    import gdstk
+    from whr.rules import layers
+    gds = {c.name: c for c in gdstk.read_gds(str(ROOT / "build" / T / "signoff" / f"{T}.gds"),
+                                              unit=1e-9).cells}
+    lmap = layers()
+    for name, mac in parse_lef(lef_text).items():
+        for lay in ("li1", "met1", "met2"):
+            drawn = gds[name].get_polygons(depth=None, layer=lmap[lay]["drawing"][0],
+                                           datatype=lmap[lay]["drawing"][1])
+            lef = [gdstk.rectangle(r[1:3], r[3:5]) for p in mac.pins.values() for r in p.rects if r[0] == lay]
+            lef += [gdstk.rectangle(r[1:3], r[3:5]) for r in mac.obs if r[0] == lay]
+            left = gdstk.boolean(drawn, lef, "not", precision=1e-3)
+            assert not [q for q in left if q.area() > 1], (name, lay, [q.bounding_box() for q in left][:3])
 
 
 VICTIM = ("whr__hdlat_1", "D")
 
 
 def test_covered_escapes_name_the_pin(T, lef_text, tmp_path):
-    """A copy of the LEF with a met2 obstruction over every escape of one pin: that pin
-    is named, every other pin of the library still passes."""
+    """A copy of the LEF with a met2 obstruction over every escape of one pin (as far as
+    a jog of the stack reaches): that pin is named, every other pin of the library still
+    passes."""
     t = Template.load(T)
     macs = parse_lef(lef_text)
     m = macs[VICTIM[0]]
     pts = escape.check_macro(m, t)[VICTIM[1]]
     assert pts
+    reach = escape.grid(t)[1][1] + 100
     for x, y, _ in pts:
-        m.obs.append(("met2", x - 70, y - 70, x + 70, y + 70))
+        m.obs.append(("met2", x - 70, y - reach, x + 70, y + reach))
     bad = tmp_path / "covered.lef"
     bad.write_text(replace_macro(lef_text, m))
     rep = escape.check(T, lef=bad)
@@ -163,7 +185,7 @@ def test_covered_escapes_name_the_pin(T, lef_text, tmp_path):
 def test_router_reserves_the_escapes(tmp_path):
     """The C-element on hd272: built from the sources every pin has an escape; built from a
     copy whose chains.py skips the reservation (tests/cases/patches/no_escape.patch), its
-    inputs A and B have none: the reservation is what gives them one."""
+    inputs A and B and its output Q have none: the reservation is what gives them one."""
     t = Template.load("hd272")
     pins = ["A", "B", "C", "Q"]
     assert all(escape.cell_escapes(library.build("whr__cel3_1", t), pins).values())
@@ -178,4 +200,4 @@ def test_router_reserves_the_escapes(tmp_path):
     r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=tree,
                        env={"PYTHONPATH": str(tree / "src"), "PATH": "/usr/bin:/bin"})
     assert r.returncode == 0, r.stderr
-    assert r.stdout.strip() == "['A', 'B']"
+    assert r.stdout.strip() == "['A', 'B', 'Q']"

@@ -405,20 +405,20 @@ class Router:
                 continue
             start = "met2" if node[0] == 2 else "li1"
             stub = [self._seg(node[0], wire[1][1:], node[1:])] if wire and wire[1] != node else []
-            cut = _box(x, y, self.vs, self.vs)
-            if start != "met2" and any(o != cut and rect_gap(cut, o) < self.r("via.space")
-                                       for _, o in self.vias.near(cut, 400)):
-                continue        # a via of the cell (the pin's own, kept) is too near for the via1
             if start == "met2" and any(self.HARD in self._conflicts(2, b, wire[0]) for b in stub):
                 continue        # the met2 step enters a rail's keep-out
             for cfg in escape.configs((0, ys[1], -ys[1]) if start != "met2" else (0,)):
                 sh = escape.shapes(x, y, cfg, start, self.r)
+                cut = sh["via"]
+                if cut and any(o != cut and rect_gap(cut, o) < self.r("via.space")
+                               for _, o in self.vias.near(cut, 400)):
+                    continue    # a via of the cell (the pin's own, kept) is too near for the via1
                 if any(rect_gap(b, f) < self.space[1] for b in sh["met1"] + (stub if start != "met2" else [])
                        for f in fixed):
-                    break       # another net's only contact is there
+                    continue    # another net's only contact is there
                 if escape.rail_clear(sh, rails, self.r):
                     mid = min(abs(y - (i + 0.5) * self.t.height) for i in range(self.nrows))
-                    out[node] = ((kind, abs(cfg[0]) > 0, mid, x, k), cfg, wire)
+                    out[node] = ((kind, abs(cfg[0]) + abs(cfg[-1]) > 0, mid, x, k), cfg, wire)
                     break
         return [(node, cfg, wire) for node, (_, cfg, wire) in sorted(out.items(), key=lambda kv: kv[1][0])]
 

@@ -13,7 +13,8 @@ must also have an escape: a point p
     by 0) li.3 from every other li1,
   * where the stack mcon (li1 only) + via1 + via2, in the platform's via geometry (tech LEF
     L1M1_PR, M1M2_PR, M2M3_PR: rules mcon.*, met1.enclose_mcon*, via.*, met2.enclose_via*,
-    via2.*), each via in either orientation, fits among the cell's other nets: its met1 pads
+    via2.*), the mcon and via1 as the default vias, the via2 either way round, each of the
+    vias on the one below or a track above or below it, fits among the cell's other nets: its met1 pads
     m1.2 from every other met1, its met2 pads m2.2 from every other met2, its mcon ct.2 and
     its via1 via.2 from every cut it does not coincide with, and its met2 outside the rail
     keep-out (pdn.rail_keepout, SPEC.md 2.1).
@@ -67,9 +68,13 @@ def stack(r=None) -> dict:
 
 
 def configs(steps=(0,)):
-    """Every way of stacking: (mcon pad, via1 met1 pad, via1 met2 pad, via2 met2 pad) turns
-    and the via2's y offset, the platform's default (nothing turned, stacked) first."""
-    return itertools.product(steps, (0, 1), (0, 1), (0, 1), (0, 1))
+    """The ways of stacking, (via2 y offset from the via1, mcon pad, via1 met1 pad, via1
+    met2 pad, via2 met2 pad turns, via1 y offset from the point), stacked first: the mcon
+    and the via1 as the tech LEF's default vias (L1M1_PR, M1M2_PR: the vias OpenROAD's pin
+    access drops on a pin, which finds no access up where only a turned one would fit, as
+    at whr__dice_1's Q on hd272), the via2, which the router places along its met2, either
+    way round; each step (a met1 jog to the via1, a met2 jog to the via2) by `steps`."""
+    return ((d2, 0, 0, 0, o2, d1) for d1 in steps for d2 in steps for o2 in (0, 1))
 
 
 def shapes(x, y, cfg, start: str, r=None) -> dict:
@@ -78,16 +83,18 @@ def shapes(x, y, cfg, start: str, r=None) -> dict:
     'met2': [...], 'mcon': box or None, 'via': box or None}."""
     r = r or rules()
     s = stack(r)
-    dy, om, o1, o12, o2 = cfg
+    dy, om, o1, o12, o2, dy1 = cfg
     t = lambda h, o: _turn(h) if o else h
     if start == "met2":
         return {"met1": [], "met2": [_box(x, y, t(s["via2_m2"], o2))], "mcon": None, "via": None}
-    w2 = r("met2.width") // 2
+    w1, w2 = r("met1.width") // 2, r("met2.width") // 2
     li = start == "li1"
-    return {"met1": [_box(x, y, t(s["via1_m1"], o1))] + ([_box(x, y, t(s["mcon_m1"], om))] if li else []),
-            "met2": [_box(x, y, t(s["via1_m2"], o12)), _box(x, y + dy, t(s["via2_m2"], o2)),
-                     (x - w2, min(y, y + dy), x + w2, max(y, y + dy))],
-            "mcon": _box(x, y, s["mcon"]) if li else None, "via": _box(x, y, s["via1"])}
+    y1, y2 = y + dy1, y + dy1 + dy
+    return {"met1": [_box(x, y1, t(s["via1_m1"], o1)), (x - w1, min(y, y1), x + w1, max(y, y1))]
+            + ([_box(x, y, t(s["mcon_m1"], om))] if li else []),
+            "met2": [_box(x, y1, t(s["via1_m2"], o12)), _box(x, y2, t(s["via2_m2"], o2)),
+                     (x - w2, min(y1, y2), x + w2, max(y1, y2))],
+            "mcon": _box(x, y, s["mcon"]) if li else None, "via": _box(x, y1, s["via1"])}
 
 
 def rail_clear(sh: dict, rails_y: list, r=None) -> bool:
@@ -101,19 +108,19 @@ def fit(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)):
     `start` layer (li1, met1, met2), or None.
     others: {'li1': [rect], 'met1': [...], 'met2': [...], 'mcon': [...], 'via': [...]} of
     the cell's other nets (cuts: every cut of the cell); rails_y: the rail centre lines;
-    steps: the y offsets the via2 may take from the via1 along the vertical met2 (0:
-    stacked; one met1 pitch: a met2 step of one track).  Each pad in either orientation
-    (the tech LEF's VIARULE GENERATE gives each layer's enclosure pair either way)."""
+    steps: the y offsets of the via1 from the point and of the via2 from the via1 (0:
+    stacked; one met1 pitch: a jog of one track)."""
     r = r or rules()
     m1s, m2s = r("met1.space"), r("met2.space")
-    sh = shapes(x, y, (0, 0, 0, 0, 0), start, r)
-    if sh["mcon"] and any(_gap(sh["mcon"], o) < r("li.space") for o in others.get("li1", ())):
-        return None
-    cuts = [(lay, sh[lay], r(f"{lay}.space")) for lay in ("via", "mcon") if sh[lay]]
-    if any(o != c and _gap(c, o) < sp for lay, c, sp in cuts for o in others.get(lay, ())):
+    sh = shapes(x, y, (0, 0, 0, 0, 0, 0), start, r)
+    if sh["mcon"] and (any(_gap(sh["mcon"], o) < r("li.space") for o in others.get("li1", ()))
+                       or any(o != sh["mcon"] and _gap(sh["mcon"], o) < r("mcon.space")
+                              for o in others.get("mcon", ()))):
         return None
     for cfg in configs(steps if start != "met2" else (0,)):
         sh = shapes(x, y, cfg, start, r)
+        if sh["via"] and any(o != sh["via"] and _gap(sh["via"], o) < r("via.space") for o in others.get("via", ())):
+            continue
         if not rail_clear(sh, rails_y, r):
             continue
         if any(_gap(a, o) < m1s for a in sh["met1"] for o in others.get("met1", ())):
@@ -266,53 +273,57 @@ def footprint(x, y, start: str, cfg, r=None) -> dict:
 
 
 def landing(x, y, start: str, cfg, r=None) -> dict:
-    """{layer: [gdstk polygon]} where an escape's pin is written: on its start layer the
-    stack's footprint grown by the spacing rule, on its other layers the footprint."""
+    """{layer: [box]} where an escape's pin is written: the boxes of the stack's footprint
+    grown by the spacing rule (on the layer the stack starts from, by twice the rule: room
+    for a router's access point on the pin), so that the pin's metal within the spacing
+    rule of the stack is the pin's own."""
     import gdstk
     r = r or rules()
     space = {"li1": r("li.space"), "met1": r("met1.space"), "met2": r("met2.space")}
     out = {}
     for lay, bs in footprint(x, y, start, cfg, r).items():
         if bs:
-            out[lay] = gdstk.offset([gdstk.rectangle(b[:2], b[2:]) for b in bs],
-                                    space[lay] if lay == start else 0, join="miter")
+            g = space[lay] * (2 if lay == start else 1)
+            polys = gdstk.offset([gdstk.rectangle(b[:2], b[2:]) for b in bs], g, join="miter")
+            out[lay] = [tuple(round(v) for xy in p.bounding_box() for v in xy) for p in polys]
     return out
 
 
 def at_escapes(mac, t: Template, r=None):
-    """The macro with each signal pin written only where its escapes' stacks land: on the
-    layer a stack starts from, the pin's metal within the spacing rule of the stack's
-    footprint there (room for a router's access point on it); on the stack's other layers
-    the pin's metal inside the footprint (in the configuration that fits).  The pin's metal
-    farther than the spacing rule from those becomes OBS (a router keeps its spacing from
-    it, as from any other metal); the metal between the two is written as neither (a router
-    near it is within the spacing rule of the pin already).  A pin without an escape keeps
-    all its shapes (the check names it)."""
+    """The macro with each signal pin written only where its escapes' stacks land: each of
+    the pin's rectangles clipped to the boxes of its escapes' landings (landing()), so no
+    sliver is written; the rest of the pin's metal becomes OBS (a router keeps its spacing
+    from it, as from any other metal; it lies at least the spacing rule from every stack).
+    A pin without an escape keeps all its shapes (the check names it)."""
     import gdstk
     r = r or rules()
     xs, ys = grid(t)
     rows = round(mac.size[1] / t.height)
     rails_y = [k * t.height for k in range(rows + 1)]
     steps = (0, ys[1], -ys[1])
-    space = {"li1": r("li.space"), "met1": r("met1.space"), "met2": r("met2.space")}
     for name, pts in check_macro(mac, t).items():
         if not pts:
             continue
         p = mac.pins[name]
         others = _others(mac, p)
-        region = {lay: [] for lay in space}
+        boxes = {}
         for x, y, start in pts:
             cfg = fit(x, y, start, _near(others, x, y), rails_y, r, steps)
-            for lay, polys in landing(x, y, start, cfg, r).items():
-                region[lay] += polys
+            for lay, bs in landing(x, y, start, cfg, r).items():
+                boxes.setdefault(lay, []).extend(bs)
         pin, obs = [], []
-        for lay in space:
-            metal = [gdstk.rectangle(rc[1:3], rc[3:5]) for rc in p.rects if rc[0] == lay]
-            if not metal:
-                continue
-            pin += [(lay, *b) for b in _rects(gdstk.boolean(metal, region[lay], "and"))]
-            ring = gdstk.offset(region[lay], space[lay], join="miter") if region[lay] else []
-            obs += [(lay, *b) for b in _rects(gdstk.boolean(metal, ring, "not"))]
+        for lay in sorted({rc[0] for rc in p.rects}):
+            rects = [tuple(rc[1:]) for rc in p.rects if rc[0] == lay]
+            mine = set()
+            for bx in boxes.get(lay, []):
+                for a in rects:
+                    c = (max(a[0], bx[0]), max(a[1], bx[1]), min(a[2], bx[2]), min(a[3], bx[3]))
+                    if c[0] < c[2] and c[1] < c[3]:
+                        mine.add(c)
+            pin += [(lay, *c) for c in mine]
+            rest = gdstk.boolean([gdstk.rectangle(a[:2], a[2:]) for a in rects],
+                                 [gdstk.rectangle(c[:2], c[2:]) for c in mine], "not")
+            obs += [(lay, *c) for c in _rects(rest)]
         p.rects = sorted(set(pin), key=lambda rc: (rc[0], rc[1:]))
         mac.obs = sorted(set(mac.obs) | set(obs), key=lambda rc: (rc[0], rc[1:]))
     return mac

@@ -41,8 +41,9 @@ in by the cell's own met1 and met2 leaves the detailed router violations it cann
 (seen at the hardened latches' D, GATE and Q pins).  So every signal pin also has an
 **escape** (`whr.escape`, `python -m whr.escape <t>`): a point on the pin's li1, met1 or
 met2 where the stack mcon (from li1) + via1 + via2 (from met2 the via2 alone) in the tech
-LEF's via geometry (L1M1_PR, M1M2_PR, M2M3_PR; each pad either way round, the via2 on the
-via1 or one met1 track above or below it) fits among the cell's other nets: met1 pads m1.2
+LEF's via geometry (the default L1M1_PR and M1M2_PR, which OpenROAD's pin access drops on a
+pin; M2M3_PR either way round; the via1 on the point or one met1 track above or below it,
+the via2 on the via1 or one track above or below it) fits among the cell's other nets: met1 pads m1.2
 (0.14 um) from every other met1, met2 pads m2.2 (0.14 um) from every other met2, the
 mcon's li1 pad li.3 (0.17 um) from every other li1, the cuts ct.2 / via.2 from every other
 cut, the met2 outside the rail keep-out (2.1).  The point lies on a track crossing of the
@@ -62,7 +63,7 @@ just inside and just past its rule on either side; a metal pin off the tracks ha
 escape, an li1 pin at its centre has; every pin of both committed LEFs has an escape and is
 written only where its stacks land; a LEF copy with one pin's escapes under met2 names that
 pin alone; without the reservation (a patch to a copy of the sources) the C-element's
-inputs on hd272 have none.
+inputs and output on hd272 have none.
 
 ### 1.3 Liberty footprints and the cells a block should not pick
 
