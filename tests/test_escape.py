@@ -128,7 +128,8 @@ def test_every_signal_pin_has_an_escape(T, lef_text):
             others = escape._others(mac, mac.pins[pin])
             fp = {}
             for x, y, start in pts:
-                cfg = escape.fit(x, y, start, others, rails, R, (0, ys[1], -ys[1]))
+                metal = any(r[0] in ("met1", "met2") for r in mac.pins[pin].rects)
+                cfg = escape.fit(x, y, start, others, rails, R, (0, ys[1], -ys[1]), not metal)
                 for lay, bs in escape.landing(x, y, start, cfg, R).items():
                     fp.setdefault(lay, []).extend(bs)
             for lay, *b in mac.pins[pin].rects:

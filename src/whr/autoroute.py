@@ -407,7 +407,7 @@ class Router:
             stub = [self._seg(node[0], wire[1][1:], node[1:])] if wire and wire[1] != node else []
             if start == "met2" and any(self.HARD in self._conflicts(2, b, wire[0]) for b in stub):
                 continue        # the met2 step enters a rail's keep-out
-            for cfg in escape.configs((0, ys[1], -ys[1]) if start != "met2" else (0,)):
+            for cfg in escape.configs((0, ys[1], -ys[1]) if start != "met2" else (0,), jog1=False):
                 sh = escape.shapes(x, y, cfg, start, self.r)
                 cut = sh["via"]
                 if cut and any(o != cut and rect_gap(cut, o) < self.r("via.space")

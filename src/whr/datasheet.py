@@ -273,7 +273,7 @@ def _hardness(info, cell) -> dict:
 
 
 def hardness_md(info, cell, e: dict) -> list:
-    """Hardness by layout (issue 18): the distances whr audit --pairs measures (e = _hardness)."""
+    """Hardness by layout: the distances whr audit --pairs measures (e = _hardness)."""
     if not e:
         return []
     L = ["", "## Hardness by layout", "",

@@ -67,14 +67,15 @@ def stack(r=None) -> dict:
             "via2_m2": (v2 + r("via2.met2_enclose"), v2 + r("via2.met2_enclose_1dir"))}
 
 
-def configs(steps=(0,)):
+def configs(steps=(0,), jog1: bool = True):
     """The ways of stacking, (via2 y offset from the via1, mcon pad, via1 met1 pad, via1
     met2 pad, via2 met2 pad turns, via1 y offset from the point), stacked first: the mcon
     and the via1 as the tech LEF's default vias (L1M1_PR, M1M2_PR: the vias OpenROAD's pin
     access drops on a pin, which finds no access up where only a turned one would fit, as
     at whr__dice_1's Q on hd272), the via2, which the router places along its met2, either
-    way round; each step (a met1 jog to the via1, a met2 jog to the via2) by `steps`."""
-    return ((d2, 0, 0, 0, o2, d1) for d1 in steps for d2 in steps for o2 in (0, 1))
+    way round; each step (a met1 jog to the via1, a met2 jog to the via2) by `steps`;
+    jog1 False: the via1 on the point (where pin access must find a way up)."""
+    return ((d2, 0, 0, 0, o2, d1) for d1 in (steps if jog1 else (0,)) for d2 in steps for o2 in (0, 1))
 
 
 def shapes(x, y, cfg, start: str, r=None) -> dict:
@@ -103,7 +104,7 @@ def rail_clear(sh: dict, rails_y: list, r=None) -> bool:
     return all(max(b[1] - yc, yc - b[3], 0) >= keep for b in sh["met2"] for yc in rails_y)
 
 
-def fit(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)):
+def fit(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,), jog1: bool = True):
     """The first stack configuration (configs()) that fits at (x, y), from the pin's
     `start` layer (li1, met1, met2), or None.
     others: {'li1': [rect], 'met1': [...], 'met2': [...], 'mcon': [...], 'via': [...]} of
@@ -117,7 +118,7 @@ def fit(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)):
                        or any(o != sh["mcon"] and _gap(sh["mcon"], o) < r("mcon.space")
                               for o in others.get("mcon", ()))):
         return None
-    for cfg in configs(steps if start != "met2" else (0,)):
+    for cfg in configs(steps if start != "met2" else (0,), jog1):
         sh = shapes(x, y, cfg, start, r)
         if sh["via"] and any(o != sh["via"] and _gap(sh["via"], o) < r("via.space") for o in others.get("via", ())):
             continue
@@ -131,9 +132,9 @@ def fit(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)):
     return None
 
 
-def fits(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,)) -> bool:
+def fits(x, y, start: str, others: dict, rails_y: list, r=None, steps=(0,), jog1: bool = True) -> bool:
     """Does a stack fit at (x, y) (fit())?"""
-    return fit(x, y, start, others, rails_y, r, steps) is not None
+    return fit(x, y, start, others, rails_y, r, steps, jog1) is not None
 
 
 def _on(lo, hi, off, pitch) -> list:
@@ -174,8 +175,10 @@ def escapes(pin: dict, others: dict, xs: tuple, ys: tuple, rails_y: list, r=None
     """The escapes [(x, y, start layer)] of a pin: pin = {'li1': [rect], 'met1': [...],
     'met2': [...]}; from li1 or met1 the via2 stacked on the via1 or one met1 track above
     or below it.  A pin with met1 or met2 (a net routed through a dense cell) escapes only
-    on a track crossing, where a router's track search lands on it; an li1 pin, as the
-    kit's, also at the centre of a shape."""
+    on a track crossing and with its via1 on the point (OpenROAD's pin access takes a
+    metal pin up only there: with a met1 jog first it left a short at whr__tmr_1's Q);
+    an li1 pin, as the kit's, also at the centre of a shape and with a met1 jog (near a
+    rail, where a via1 on the point would enter the keep-out)."""
     r = r or rules()
     steps = (0, ys[1], -ys[1])
     metal = bool(pin.get("met1") or pin.get("met2"))
@@ -184,7 +187,7 @@ def escapes(pin: dict, others: dict, xs: tuple, ys: tuple, rails_y: list, r=None
         for x, y in candidates(pin.get(lay, []), xs, ys):
             if metal and not on_track(x, y, xs, ys):
                 continue
-            if (x, y) not in seen and fits(x, y, lay, _near(others, x, y), rails_y, r, steps):
+            if (x, y) not in seen and fits(x, y, lay, _near(others, x, y), rails_y, r, steps, not metal):
                 out.add((x, y, lay))
                 seen.add((x, y))
     return sorted(out)
@@ -307,8 +310,9 @@ def at_escapes(mac, t: Template, r=None):
         p = mac.pins[name]
         others = _others(mac, p)
         boxes = {}
+        metal = any(rc[0] in ("met1", "met2") for rc in p.rects)
         for x, y, start in pts:
-            cfg = fit(x, y, start, _near(others, x, y), rails_y, r, steps)
+            cfg = fit(x, y, start, _near(others, x, y), rails_y, r, steps, not metal)
             for lay, bs in landing(x, y, start, cfg, r).items():
                 boxes.setdefault(lay, []).extend(bs)
         pin, obs = [], []

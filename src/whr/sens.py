@@ -1,4 +1,4 @@
-"""whr sens: single-event strike sensitivity of a latch netlist with ngspice (issue 5).
+"""whr sens: single-event strike sensitivity of a latch netlist with ngspice.
 
 Method
 ------

@@ -1,4 +1,4 @@
-"""Views and checks of every cell of a template (issue 3), after the sign-off:
+"""Views and checks of every cell of a template, after the sign-off:
 
   lib/<t>/whr_<t>.lef, .cdl      collected from the sign-off (whr.lib)
   lib/<t>/whr_<t>.v              functional models with specify arcs (whr.verilog)

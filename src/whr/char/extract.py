@@ -40,7 +40,7 @@ def rc_extract(cells: list, mag_dir: Path, work: Path) -> dict:
     """Copy <cell>.mag from mag_dir, extract each cell in a Magic process of its own (in
     parallel, one per core), return {cell: netlist} (work/rcx/<cell>.spice).  One process a
     cell, because extresist numbers a net's tap nodes (VPWR.t7 ...) differently depending
-    on what the session extracted before: a cell's netlist, and so its Liberty, must not
+    on what the same Magic process extracted before: a cell's netlist, and so its Liberty, must not
     depend on which other cells are in the library."""
     work.mkdir(parents=True, exist_ok=True)
     for name, _ in cells:

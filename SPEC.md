@@ -42,14 +42,16 @@ in by the cell's own met1 and met2 leaves the detailed router violations it cann
 **escape** (`whr.escape`, `python -m whr.escape <t>`): a point on the pin's li1, met1 or
 met2 where the stack mcon (from li1) + via1 + via2 (from met2 the via2 alone) in the tech
 LEF's via geometry (the default L1M1_PR and M1M2_PR, which OpenROAD's pin access drops on a
-pin; M2M3_PR either way round; the via1 on the point or one met1 track above or below it,
-the via2 on the via1 or one track above or below it) fits among the cell's other nets: met1 pads m1.2
+pin; M2M3_PR either way round; the via2 on the via1 or one track above or below it; the
+via1 on the point, or for an li1 pin also one met1 track above or below it) fits among the cell's other nets: met1 pads m1.2
 (0.14 um) from every other met1, met2 pads m2.2 (0.14 um) from every other met2, the
 mcon's li1 pad li.3 (0.17 um) from every other li1, the cuts ct.2 / via.2 from every other
 cut, the met2 outside the rail keep-out (2.1).  The point lies on a track crossing of the
 platform (x on a met2 track, template `grids.met2`; y on a met1 track), where a router's
-track search lands; an li1-only pin, as the kit's cells have, may also escape at the centre
-of one of its shapes.  met3 is never drawn in a cell, so from the via2 the router leaves in
+track search lands, and with its via1 on the point (OpenROAD's pin access takes a metal pin
+up only there: through a met1 jog it left a short at whr__tmr_1's Q); an li1-only pin, as
+the kit's cells have, may also escape at the centre of one of its shapes and through a met1
+jog (near a rail, where a via1 on the point would enter the keep-out).  met3 is never drawn in a cell, so from the via2 the router leaves in
 any direction.  Where the routing of a cell leaves a pin without one, the cell router
 reserves a stack (`whr.autoroute`, `Router.escape_sites` / `reserve`): on one of the pin's
 gate contacts, else on a met1 node of its routing, else at the end of a met1 or met2 step
