@@ -1,6 +1,6 @@
 """Issue 10: post-layout verification and Liberty from our own ngspice runs (whr.char).
 
-One session fixture characterises every signed-off hd272 cell at both corners (RC
+One fixture, for the whole test run, characterises every signed-off hd272 cell at both corners (RC
 extraction, functional/tie/tap checks, Liberty, off-grid re-simulation) into
 build/hd272/char_test/; the other tests read its results and run small must-fail benches.
 """

@@ -1,7 +1,7 @@
 """Issues 6 and 10 on hs333: the retargeted library's extraction, functional checks at tt
 and ss, and Liberty regenerated equal to the committed lib/hs333/*.lib.
 
-One session fixture characterises every signed-off hs333 cell (whr.char, the same run as
+One fixture, for the whole test run, characterises every signed-off hs333 cell (whr.char, the same run as
 `make char-hs333`) into build/hs333/char_test/; the must-fail benches live in test_char.py
 (hd272), they test the checker, not the template.
 """

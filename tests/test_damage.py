@@ -84,7 +84,7 @@ def test_damage_fails_lvs(damaged, kind):
     record_damage(kind, "netgen LVS (" + "; ".join(caught) + ")")
 
 
-# ------------------------------------------------- issue 6: a finger lost in re-folding --
+# ---------------------------------------------------------- a finger lost in re-folding --
 FINGER_CELLS = 3        # damaged copies at most (hand-routed hs333 cells build in ms)
 
 

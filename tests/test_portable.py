@@ -68,7 +68,7 @@ def test_a_test_that_does_not_run_fails(tmp_path):
     assert p.returncode == 1 and p.stdout.splitlines()[-1].startswith("1 failed, 1 passed"), p.stdout
     assert "test_cannot_run.py::test_tool_missing did not run (Skipped: nokit: not found); nothing may be skipped" \
         in p.stdout, p.stdout
-    p = run("test_module_cannot_run.py")          # at collection: an error, the session stops
+    p = run("test_module_cannot_run.py")          # at collection: an error, the run stops
     assert p.returncode == 2 and "1 error" in p.stdout.splitlines()[-1], p.stdout
     assert "test_module_cannot_run.py did not run" in p.stdout and "nothing may be skipped" in p.stdout
 

@@ -138,7 +138,7 @@ def test_merge_pairs_keeps_other_corners():
 
 
 # ------------------------------------------------------------------ the CLI, reduced run
-# issue 5: `whr sens whr__dice_1` and `whr sens whr__hdlat_1` in CI on one state at tt
+# `whr sens whr__dice_1` and `whr sens whr__hdlat_1` in CI on one state at tt
 # (the full sweep, every state at tt and ss, is `make sens`).  --out keeps build/sens/ and
 # tests/cases/ untouched.
 
@@ -314,7 +314,7 @@ def test_sensreport_takes_only_full_current_reports(cli_dice, tmp_path):
         sensreport.load("whr__dice_1", "tt", tmp_path)
 
 
-# ------------------------------------------------------------------ issue 17 item 10
+# ------------------------------------------------------------------ safe outputs
 def _max_threads(cmd, cwd, env) -> tuple:
     """Run cmd; the most threads /proc showed for it while it ran (looked at until it
     ended: no time limit), and its output."""

@@ -13,7 +13,7 @@ from .template import Template  # noqa: E402
 
 
 def retarget(cell, source, target):
-    """Retarget `cell` from template `source` onto `target` (issue #6)."""
+    """Retarget `cell` from template `source` onto `target`."""
     from .retarget import retarget as _retarget
     return _retarget(cell, source, target)
 

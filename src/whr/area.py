@@ -1,4 +1,4 @@
-"""Area of a retargeted library (issue 6): lib/<t>/area.md.
+"""Area of a retargeted library: lib/<t>/area.md.
 
 Per cell: the width and area on the template it is drawn on (hd272), on the target
 template as retargeted (library.build), against the same cell of the kit library whose

@@ -1,5 +1,5 @@
 """whr audit <template> --pairs --wells [--json]: sensitive-pair distances and nwell
-islands of a built library, measured on the models' geometry (issue 6).
+islands of a built library, measured on the models' geometry.
 
 Pair distance (the measure): for each device, its *drain diffusion* is the diffusion of
 every S/D column of its fingers that is not tied to a supply rail (contacted signal

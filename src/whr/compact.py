@@ -1,5 +1,5 @@
 """whr compact <template>/<cell> [--keep pairs.yaml]: x-compaction of a chain cell with a
-constraint graph (issue 6).
+constraint graph.
 
 Variables: the first column P[r, i] of island i of row r (the islands' own columns are
 fixed: re-folding and routing stay as the retargeter made them).  Edges (longest path,

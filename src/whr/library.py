@@ -127,7 +127,7 @@ def build(name: str, template) -> Cell:
         except Exception:
             pass
     src = drawn_on(name)
-    if src != template.name:         # drawn on another template: retarget (issue 6)
+    if src != template.name:         # drawn on another template: retarget
         from .retarget import retarget
         cell = retarget(name, src, template).cell
     else:

@@ -1,4 +1,4 @@
-"""Re-folding the fingers of chain cells for another row template (issue 6).
+"""Re-folding the fingers of chain cells for another row template.
 
 A device of a chain cell is drawn as one or more consecutive fingers on one diffusion
 ("a MP1:g b MP1:g a": parallel fingers alternate their S/D nets).  On a target template

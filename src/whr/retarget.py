@@ -1,4 +1,4 @@
-"""Retargeting a cell from the template it is drawn on to another one (issue 6).
+"""Retargeting a cell from the template it is drawn on to another one.
 
     res = retarget("whr__xor2_1", "hd272", Template.load("templates/hs333.yaml"))
     res.cell          # the model on the target template

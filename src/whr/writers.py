@@ -1,7 +1,7 @@
 """GDS + .mag of a list of model cells: gdstk writes the GDS, Magic reads it and saves .mag.
 
 Outputs under `out`: gds/<gds_name>, mag/<cell>.mag (one per cell), write_mag.tcl and
-write_mag.log.  Safe outputs (issue 17): the tools are checked before anything is written;
+write_mag.log.  Safe outputs: the tools are checked before anything is written;
 everything is staged in a temporary folder inside `out` and moved over the previous
 outputs only after Magic succeeded and wrote every .mag, so a missing or failing Magic
 deletes nothing and leaves no new or half-written file (.mag files of cells not in the

@@ -1,4 +1,4 @@
-# The placement cells/whr__hdlat_1.py had before issue 18 (main at 59bab00), kept unchanged as
+# The placement cells/whr__hdlat_1.py had before it was placed for hardness by layout (main at 59bab00), kept unchanged as
 # a must-fail case of `whr audit --pairs`: its paper pairs are 2.05-4.59 um apart (the D latch
 # a row above the C-element) and its DICE's P1,P3 / P2,P4 0.47 um (columns stacked across
 # VPWR).  tests/test_hardness.py places it (whr.library.placement: no routing) and audits it

@@ -293,7 +293,7 @@ those cells' committed groups in place.
 ## Characterisation
 
 `python -m whr.char <t>` (`make char-<t>`) extracts every signed-off cell with R and C
-(one Magic process a cell: extresist numbers nodes by session history), checks it at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist
+(one Magic process a cell: extresist numbers nodes by what the process extracted before), checks it at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist
 (every input vector; latches transparent, hold and both edges; tie HI/LO within 2% under
 1 uA; tap wells tied) and writes `lib/<t>/whr_<t>__<corner>.lib` (NLDM 6x6, 50% delay,
 20-80% slew, the kit's power convention, stated in the file header), byte-identical run to
@@ -357,7 +357,7 @@ prints the table: per template and cell each check (`magic drc`, `klayout drc`, 
 `func tt`, `func ss`, `arc`, `pins`, `kit xor`), the library checks and a line per block and
 template, and one line per damage kind, `damage <kind>: caught by <check> (<victims>)`.
 The summary reads only what this run wrote under `build/` (`build/damage.json` and
-`build/checks.json` are emptied when a pytest session starts); a kind with no catch, a
+`build/checks.json` are emptied when pytest starts); a kind with no catch, a
 library check that did not pass or a failed cell check fails the run.
 
 The damage is done to real built cells, chosen by rule (`whr.damage`), never by name:

@@ -22,4 +22,3 @@ recomputing every row in CI is still to come.
 | `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 7.1 %, hdlat 0 % (dice and hdlat are placed for their pairs and, hdlat, for its joins under the shared rail: no slack left) | `python -m whr.area hs333` (compaction gain column) |
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
 | cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high, four latches side by side, against 59 / 57: the blocks leave them out) | `python -m whr.railcheck <t>` |
-| pin access of the hardened latches in a routed block; whr_parity_store signed off on both templates | no router violation wherever they are placed; the block DRC 0 | not met: on hs333 the detailed router leaves a met2 violation at whr__hdlat_1's D pin wherever the parity store puts it (flag on err_d, or d[7]) and a met1 one at whr__dice_1's D on a data or parity net (PLACE_DENSITY 0.30, 0.35, 0.45 tried); on hd272 (dice_1 and tmr_1 re-routed) it leaves 4: at dice_1's GATE (chk_g) and at tmr_1's Q (valid) against VSS.  The configuration register holds 64 whr__hdlat_1 and signs off on hd272 | `make block`; build/block/<t>/whr_parity_store/orfs/reports/.../5_route_drc.rpt |

@@ -43,9 +43,10 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
   `whr__maj3_1` with the tie-LO is the AND `mism_f & valid`.
 * **Flag**: the error flag is held in the hardened latch `whr__dice_1`; its enable is `chk`
   through `whr__inv_1` + `whr__inv_4`.  The parity bit is held in `whr__dmr_1`, the valid
-  bit in `whr__tmr_1` and the top data bit in `whr__hdlat_1` (`netlist.FLAG`, `HARDENED`);
-  the detailed router leaves violations at hdlat's D pin (hs333), at dice's D (hs333) and
-  GATE (hd272) and at tmr's Q (hd272), so this block does not sign off yet (UNMET.md).
+  bit in `whr__tmr_1` and the top data bit in `whr__hdlat_1` (`netlist.FLAG`, `HARDENED`).
+  These dense cells route in the block because every pin of theirs has an escape (SPEC.md
+  1.2: a via stack to met3 clear of the cell's metal, which the abstract alone offers the
+  router); before that the detailed router left violations at their D, GATE and Q pins.
 * The hand netlist is kept as written (`pre_floorplan.tcl`: every signal net and cell
   `dont_touch`, supplies connected first; the clocks are buffered in the netlist, so CTS runs
   with them removed, `pre_cts.tcl` / `post_cts.tcl`).
