@@ -11,6 +11,18 @@ DAMAGE = ROOT / "build" / "damage.json"     # per damage kind, what caught it
 CHECKS = ROOT / "build" / "checks.json"     # per template, the library checks that passed
 
 
+@pytest.fixture(scope="module", params=["hd272", "hs333"])
+def T(request):
+    """Each template in turn (a test module may define its own)."""
+    return request.param
+
+
+@pytest.fixture(scope="module")
+def lef_text(T):
+    """The committed LEF of the template."""
+    return (ROOT / "lib" / T / f"whr_{T}.lef").read_text()
+
+
 @pytest.fixture(scope="session")
 def hd272():
     from whr import Template

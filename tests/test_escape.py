@@ -102,16 +102,6 @@ def test_a_metal_pin_escapes_on_the_tracks_only():
     assert (x_on, y_on, "met1") in escape.escapes({"met1": [wire(x_on)]}, {}, xs, ys, RAILS_Y, R)
 
 
-@pytest.fixture(scope="module", params=["hd272", "hs333"])
-def T(request):
-    return request.param
-
-
-@pytest.fixture(scope="module")
-def lef_text(T):
-    return (ROOT / "lib" / T / f"whr_{T}.lef").read_text()
-
-
 def test_every_signal_pin_has_an_escape(T, lef_text):
     """Every signal pin of the committed LEF has an escape, and is written only where the
     stacks of its escapes land (SPEC.md 1.1): each pin rectangle inside the box of one of

@@ -20,16 +20,6 @@ VICTIM = ("whr__hdlat_1", "D")      # the pin a user's router first stopped at (
 NEAR = ("whr__hdlat_1", "Q")        # hidden but for the shapes under its access point
 
 
-@pytest.fixture(scope="module", params=["hd272", "hs333"])
-def T(request):
-    return request.param
-
-
-@pytest.fixture(scope="module")
-def lef_text(T):
-    return (ROOT / "lib" / T / f"whr_{T}.lef").read_text()
-
-
 @pytest.fixture(scope="module")
 def reached(T):
     """The committed LEF's run, in build/<t>/pinaccess (the CI summary's access column)."""

@@ -62,6 +62,25 @@ def rect_gap(a, b) -> float:
     return math.hypot(dx, dy)
 
 
+def slabs(polys) -> list:
+    """gdstk polygons (nm) as rectangles (x0, y0, x1, y1), cut in horizontal slabs."""
+    out = []
+    for poly in polys:
+        pts = [(round(x), round(y)) for x, y in poly.points]
+        xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
+        for y0, y1 in zip(ys, ys[1:]):
+            run = None
+            for x0, x1 in zip(xs, xs[1:]):
+                if poly.contain(((x0 + x1) / 2, (y0 + y1) / 2)):
+                    run = (run[0], x1) if run else (x0, x1)
+                elif run:
+                    out.append((run[0], y0, run[1], y1))
+                    run = None
+            if run:
+                out.append((run[0], y0, run[1], y1))
+    return out
+
+
 def _box(x, y, hx, hy):
     return (x - hx, y - hy, x + hx, y + hy)
 
@@ -1023,20 +1042,7 @@ class Router:
         half = self.space[layer] / 2
         metal = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in rects], [], "or")
         closed = gdstk.offset(gdstk.offset(metal, half, join="miter"), -half, join="miter")
-        out = []
-        for poly in gdstk.boolean(closed, metal, "not"):
-            pts = [(round(x), round(y)) for x, y in poly.points]
-            xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
-            for y0, y1 in zip(ys, ys[1:]):
-                run = None
-                for x0, x1 in zip(xs, xs[1:]):
-                    if poly.contain(((x0 + x1) / 2, (y0 + y1) / 2)):
-                        run = (run[0], x1) if run else (x0, x1)
-                    elif run:
-                        out.append((run[0], y0, run[1], y1))
-                        run = None
-                if run:
-                    out.append((run[0], y0, run[1], y1))
+        out = slabs(gdstk.boolean(closed, metal, "not"))
         for f in out:
             if self._conflicts(layer, f, net):
                 raise WhrError(f"{self.c.name}: net {net}: cannot close a notch at "
@@ -1053,17 +1059,10 @@ class Router:
             return []
         bb = (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
         metal = [gdstk.rectangle(r[:2], r[2:]) for r in rects]
-        out = []
-        for poly in gdstk.boolean(gdstk.rectangle(bb[:2], bb[2:]), metal, "not"):
-            (x0, y0), (x1, y1) = poly.bounding_box()
-            if x0 > bb[0] and y0 > bb[1] and x1 < bb[2] and y1 < bb[3]:
-                pts = [(round(x), round(y)) for x, y in poly.points]
-                xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
-                for ya, yb in zip(ys, ys[1:]):
-                    for xa, xb in zip(xs, xs[1:]):
-                        if poly.contain(((xa + xb) / 2, (ya + yb) / 2)):
-                            out.append((xa, ya, xb, yb))
-        return out
+        holes = [poly for poly in gdstk.boolean(gdstk.rectangle(bb[:2], bb[2:]), metal, "not")
+                 if poly.bounding_box()[0][0] > bb[0] and poly.bounding_box()[0][1] > bb[1]
+                 and poly.bounding_box()[1][0] < bb[2] and poly.bounding_box()[1][1] < bb[3]]
+        return slabs(holes)
 
     def _fill_notches(self, layer, net, rects):
         """Same-net shapes closer than the spacing rule but not touching make a notch

@@ -25,15 +25,16 @@ check, on a LEF macro (`check`, `python -m whr.escape <t>`) or on the router's o
 """
 from __future__ import annotations
 
-import argparse
 import itertools
 import sys
 from pathlib import Path
 
+from .autoroute import slabs
 from .errors import WhrError
 from .lef import parse_lef
 from .rules import rules
 from .template import Template
+from .tools import check_main
 
 ROOT = Path(__file__).resolve().parents[2]
 SIGNAL = ("SIGNAL", "CLOCK")
@@ -250,25 +251,6 @@ def check_macro(mac, t: Template) -> dict:
     return out
 
 
-def _rects(polys) -> list:
-    """gdstk polygons (nm) as rectangles (x0, y0, x1, y1), cut in horizontal slabs."""
-    out = []
-    for poly in polys:
-        pts = [(round(x), round(y)) for x, y in poly.points]
-        xs, ys = sorted({x for x, _ in pts}), sorted({y for _, y in pts})
-        for y0, y1 in zip(ys, ys[1:]):
-            run = None
-            for x0, x1 in zip(xs, xs[1:]):
-                if poly.contain(((x0 + x1) / 2, (y0 + y1) / 2)):
-                    run = (run[0], x1) if run else (x0, x1)
-                elif run:
-                    out.append((run[0], y0, run[1], y1))
-                    run = None
-            if run:
-                out.append((run[0], y0, run[1], y1))
-    return out
-
-
 def footprint(x, y, start: str, cfg, r=None) -> dict:
     """{layer: [rect]} the stack of an escape occupies on the pin's own layers."""
     sh = shapes(x, y, cfg, start, r)
@@ -327,7 +309,7 @@ def at_escapes(mac, t: Template, r=None):
             pin += [(lay, *c) for c in mine]
             rest = gdstk.boolean([gdstk.rectangle(a[:2], a[2:]) for a in rects],
                                  [gdstk.rectangle(c[:2], c[2:]) for c in mine], "not")
-            obs += [(lay, *c) for c in _rects(rest)]
+            obs += [(lay, *c) for c in slabs(rest)]
         p.rects = sorted(set(pin), key=lambda rc: (rc[0], rc[1:]))
         mac.obs = sorted(set(mac.obs) | set(obs), key=lambda rc: (rc[0], rc[1:]))
     return mac
@@ -360,17 +342,7 @@ def table(rep: dict) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m whr.escape", description=__doc__.split("\n\n")[0])
-    ap.add_argument("template")
-    ap.add_argument("--lef", type=Path)
-    a = ap.parse_args(argv)
-    try:
-        rep = check(a.template, a.lef)
-    except WhrError as e:
-        print(f"whr escape: {e}", file=sys.stderr)
-        return 2
-    print(table(rep))
-    return 1 if rep["failed"] else 0
+    return check_main("whr.escape", __doc__, check, table, argv)
 
 
 if __name__ == "__main__":

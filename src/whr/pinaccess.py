@@ -15,7 +15,6 @@ Writes build/<t>/pinaccess/pinaccess.json; exit 1 if a pin has no access point.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import re
 import sys
@@ -25,7 +24,7 @@ from .atomic import atomic_write
 from .errors import WhrError
 from .lef import parse_lef
 from .template import Template
-from .tools import flow_home, ncpu, need, run
+from .tools import check_main, flow_home, ncpu, need, run
 
 ROOT = Path(__file__).resolve().parents[2]
 GAP_SITES = 4                 # free sites between two placements
@@ -171,17 +170,7 @@ def table(rep: dict) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m whr.pinaccess", description=__doc__.split("\n\n")[0])
-    ap.add_argument("template")
-    ap.add_argument("--lef", type=Path)
-    a = ap.parse_args(argv)
-    try:
-        rep = check(a.template, a.lef)
-    except WhrError as e:
-        print(f"whr pinaccess: {e}", file=sys.stderr)
-        return 2
-    print(table(rep))
-    return 1 if rep["failed"] else 0
+    return check_main("whr.pinaccess", __doc__, check, table, argv)
 
 
 if __name__ == "__main__":

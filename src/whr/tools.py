@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from .errors import WhrError
@@ -93,3 +94,21 @@ def magicrc() -> Path:
 
 def magic(script: Path, cwd, log: Path, env_extra: dict | None = None) -> str:
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd, log, fixed=True)
+
+
+def check_main(prog: str, doc: str, check, table, argv=None) -> int:
+    """The command line of a check of a template's committed LEF (whr.pinaccess,
+    whr.escape): `python -m <prog> <template> [--lef FILE]`; prints the table; exit 0 when
+    nothing failed, 1 when something did, 2 on bad input (one line naming the cause)."""
+    import argparse
+    ap = argparse.ArgumentParser(prog=f"python -m {prog}", description=doc.split("\n\n")[0])
+    ap.add_argument("template")
+    ap.add_argument("--lef", type=Path)
+    a = ap.parse_args(argv)
+    try:
+        rep = check(a.template, a.lef)
+    except WhrError as e:
+        print(f"{prog.replace('.', ' ')}: {e}", file=sys.stderr)
+        return 2
+    print(table(rep))
+    return 1 if rep["failed"] else 0
