@@ -93,8 +93,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->Q | whr | 0.6886 | 0.2309 | 0.6008 | 0.2366 | 21.842 |
-| B->Q | whr | 0.6702 | 0.2208 | 0.6033 | 0.2401 | 21.259 |
-| C->Q | whr | 0.6565 | 0.2234 | 0.6007 | 0.2366 | 21.189 |
+| A->Q | whr | 0.6693 | 0.2252 | 0.5902 | 0.2312 | 21.343 |
+| B->Q | whr | 0.6554 | 0.2163 | 0.5928 | 0.2347 | 20.843 |
+| C->Q | whr | 0.6574 | 0.2231 | 0.5901 | 0.2311 | 21.067 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -130,8 +130,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3619 | 0.2578 | 0.1303 | 0.0729 | 56.693 |
+| D->Q | whr | 0.3696 | 0.2640 | 0.1306 | 0.0743 | 58.021 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.3235 | 0.2234 | 0.1303 | 0.0728 | 46.382 |
+| GATE->Q | whr | 0.3299 | 0.2288 | 0.1306 | 0.0743 | 47.441 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

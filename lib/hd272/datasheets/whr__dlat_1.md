@@ -92,8 +92,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.2204 | 0.1984 | 0.1323 | 0.0684 | 16.054 |
+| D->Q | whr | 0.2230 | 0.1998 | 0.1336 | 0.0689 | 16.207 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.2565 | 0.2042 | 0.1323 | 0.0684 | 14.660 |
+| GATE->Q | whr | 0.2558 | 0.2058 | 0.1336 | 0.0688 | 14.802 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

@@ -92,9 +92,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->X | whr | 0.2143 | 0.2953 | 0.1310 | 0.0816 | 13.996 |
+| A->X | whr | 0.2158 | 0.2976 | 0.1319 | 0.0822 | 14.139 |
 | A->X | kit maj3_1 | 0.1638 | 0.3586 | 0.0704 | 0.0741 | 13.486 |
-| B->X | whr | 0.2115 | 0.2916 | 0.1322 | 0.0889 | 13.405 |
-| C->X | whr | 0.1994 | 0.2547 | 0.1323 | 0.0904 | 11.716 |
+| B->X | whr | 0.2125 | 0.2940 | 0.1332 | 0.0895 | 13.548 |
+| C->X | whr | 0.2006 | 0.2562 | 0.1332 | 0.0909 | 11.847 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

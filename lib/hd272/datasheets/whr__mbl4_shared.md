@@ -192,14 +192,14 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D0->Q0 | whr | 0.2141 | 0.1994 | 0.1214 | 0.0646 | 15.407 |
-| GATE->Q0 | whr | 0.5693 | 0.5246 | 0.1215 | 0.0649 | 65.690 |
-| D1->Q1 | whr | 0.2141 | 0.1994 | 0.1214 | 0.0646 | 15.407 |
-| GATE->Q1 | whr | 0.5693 | 0.5246 | 0.1215 | 0.0649 | 65.690 |
-| D2->Q2 | whr | 0.2141 | 0.1994 | 0.1214 | 0.0646 | 15.407 |
-| GATE->Q2 | whr | 0.5693 | 0.5246 | 0.1215 | 0.0649 | 65.690 |
-| D3->Q3 | whr | 0.2141 | 0.1994 | 0.1214 | 0.0646 | 15.407 |
-| GATE->Q3 | whr | 0.5693 | 0.5246 | 0.1215 | 0.0649 | 65.690 |
+| D0->Q0 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
+| GATE->Q0 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
+| D1->Q1 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
+| GATE->Q1 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
+| D2->Q2 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
+| GATE->Q2 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
+| D3->Q3 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
+| GATE->Q3 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

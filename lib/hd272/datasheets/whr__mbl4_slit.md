@@ -192,14 +192,14 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D0->Q0 | whr | 0.2147 | 0.1971 | 0.1211 | 0.0634 | 15.164 |
-| GATE->Q0 | whr | 0.5700 | 0.5218 | 0.1212 | 0.0636 | 65.364 |
-| D1->Q1 | whr | 0.2147 | 0.1971 | 0.1211 | 0.0634 | 15.164 |
-| GATE->Q1 | whr | 0.5700 | 0.5218 | 0.1212 | 0.0636 | 65.364 |
-| D2->Q2 | whr | 0.2147 | 0.1971 | 0.1211 | 0.0634 | 15.164 |
-| GATE->Q2 | whr | 0.5700 | 0.5218 | 0.1212 | 0.0636 | 65.364 |
-| D3->Q3 | whr | 0.2147 | 0.1971 | 0.1211 | 0.0634 | 15.164 |
-| GATE->Q3 | whr | 0.5700 | 0.5218 | 0.1212 | 0.0636 | 65.364 |
+| D0->Q0 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
+| GATE->Q0 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
+| D1->Q1 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
+| GATE->Q1 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
+| D2->Q2 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
+| GATE->Q2 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
+| D3->Q3 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
+| GATE->Q3 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

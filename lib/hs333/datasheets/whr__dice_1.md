@@ -130,8 +130,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3897 | 0.2510 | 0.1158 | 0.0735 | 70.529 |
+| D->Q | whr | 0.3899 | 0.2512 | 0.1158 | 0.0734 | 70.632 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.3456 | 0.2228 | 0.1159 | 0.0735 | 59.496 |
+| GATE->Q | whr | 0.3456 | 0.2230 | 0.1158 | 0.0735 | 59.568 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

@@ -92,8 +92,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.1896 | 0.1783 | 0.0993 | 0.0633 | 16.100 |
+| D->Q | whr | 0.1913 | 0.1796 | 0.1015 | 0.0644 | 16.379 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.2223 | 0.1877 | 0.0993 | 0.0632 | 14.383 |
+| GATE->Q | whr | 0.2240 | 0.1890 | 0.1015 | 0.0643 | 14.663 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

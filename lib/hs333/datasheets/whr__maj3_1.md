@@ -92,9 +92,9 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| A->X | whr | 0.1864 | 0.2464 | 0.1013 | 0.0755 | 13.941 |
+| A->X | whr | 0.1866 | 0.2466 | 0.1016 | 0.0757 | 13.973 |
 | A->X | kit maj3_1 | 0.1174 | 0.1807 | 0.0513 | 0.0452 | 23.584 |
-| B->X | whr | 0.1848 | 0.2423 | 0.1031 | 0.0822 | 13.292 |
-| C->X | whr | 0.1720 | 0.2168 | 0.1033 | 0.0832 | 11.565 |
+| B->X | whr | 0.1850 | 0.2425 | 0.1033 | 0.0824 | 13.323 |
+| C->X | whr | 0.1722 | 0.2170 | 0.1036 | 0.0834 | 11.597 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

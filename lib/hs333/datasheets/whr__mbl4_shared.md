@@ -192,14 +192,14 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D0->Q0 | whr | 0.1822 | 0.1748 | 0.0989 | 0.0630 | 15.826 |
-| GATE->Q0 | whr | 0.4755 | 0.4430 | 0.0989 | 0.0632 | 67.737 |
-| D1->Q1 | whr | 0.1822 | 0.1748 | 0.0989 | 0.0630 | 15.826 |
-| GATE->Q1 | whr | 0.4755 | 0.4430 | 0.0989 | 0.0632 | 67.737 |
-| D2->Q2 | whr | 0.1822 | 0.1748 | 0.0989 | 0.0630 | 15.826 |
-| GATE->Q2 | whr | 0.4755 | 0.4430 | 0.0989 | 0.0632 | 67.737 |
-| D3->Q3 | whr | 0.1822 | 0.1748 | 0.0989 | 0.0630 | 15.826 |
-| GATE->Q3 | whr | 0.4755 | 0.4430 | 0.0989 | 0.0632 | 67.737 |
+| D0->Q0 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
+| GATE->Q0 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
+| D1->Q1 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
+| GATE->Q1 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
+| D2->Q2 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
+| GATE->Q2 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
+| D3->Q3 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
+| GATE->Q3 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

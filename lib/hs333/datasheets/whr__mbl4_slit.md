@@ -192,14 +192,14 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D0->Q0 | whr | 0.1827 | 0.1728 | 0.0987 | 0.0620 | 15.590 |
-| GATE->Q0 | whr | 0.4758 | 0.4406 | 0.0988 | 0.0621 | 67.344 |
-| D1->Q1 | whr | 0.1827 | 0.1728 | 0.0987 | 0.0620 | 15.590 |
-| GATE->Q1 | whr | 0.4758 | 0.4406 | 0.0988 | 0.0621 | 67.344 |
-| D2->Q2 | whr | 0.1827 | 0.1728 | 0.0987 | 0.0620 | 15.590 |
-| GATE->Q2 | whr | 0.4758 | 0.4406 | 0.0988 | 0.0621 | 67.344 |
-| D3->Q3 | whr | 0.1827 | 0.1728 | 0.0987 | 0.0620 | 15.590 |
-| GATE->Q3 | whr | 0.4758 | 0.4406 | 0.0988 | 0.0621 | 67.344 |
+| D0->Q0 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
+| GATE->Q0 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
+| D1->Q1 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
+| GATE->Q1 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
+| D2->Q2 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
+| GATE->Q2 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
+| D3->Q3 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
+| GATE->Q3 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.
