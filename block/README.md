@@ -96,21 +96,21 @@ write all 64 outputs must equal the model.
 <!-- RESULTS -->
 | | whr_parity_store hs333 | whr_parity_store hd272 | whr_config_bank hs333 | whr_config_bank hd272 |
 |---|---|---|---|---|
-| result | FAIL | PASS | PASS | PASS |
+| result | PASS | PASS | PASS | PASS |
 | die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 127.675 x 127.675 / 119.04 x 116.55 | 113.88 x 113.88 / 105.34 x 103.36 |
-| cell area (um2), utilisation | 847, 25 % | 568, 17 % | 7309, 53 % | 5756, 53 % |
+| cell area (um2), utilisation | 847, 25 % | 673, 20 % | 7321, 53 % | 5751, 53 % |
 | platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
-| instances (with taps, fill) | 519 | 475 | 1519 | 1116 |
-| hardened latches | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__dice_1 1, whr__dmr_1 1 | whr__hdlat_1 64 | whr__hdlat_1 64 |
-| worst setup slack tt / ss (ns) | 3.061 / 2.688 | 2.827 / 2.237 | 7.215 / 7.251 | 7.270 / 7.057 |
-| worst hold slack tt / ss (ns) | 1.355 / 1.537 | 1.373 / 1.568 | 2.042 / 2.135 | 2.081 / 2.091 |
-| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.061 ns | d[2] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.827 ns | d[5] (input port clocked by we) -> r[13]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.215 ns | d[1] (input port clocked by we) -> r[25]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.270 ns |
+| instances (with taps, fill) | 513 | 457 | 1501 | 1117 |
+| hardened latches | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__hdlat_1 64 | whr__hdlat_1 64 |
+| worst setup slack tt / ss (ns) | 3.099 / 2.742 | 2.845 / 2.253 | 6.840 / 6.812 | 7.347 / 7.222 |
+| worst hold slack tt / ss (ns) | 1.355 / 1.536 | 1.387 / 1.592 | 2.033 / 2.123 | 2.034 / 2.030 |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.099 ns | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.845 ns | d[3] (input port clocked by we) -> r[35]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 6.840 ns | d[4] (input port clocked by we) -> r[60]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.347 ns |
 | unconstrained endpoints | 0 | 0 | 0 | 0 |
 | STA black boxes (no Liberty) | none | none | none | none |
-| Magic drc(full) errors | 6 | 0 | 0 | 0 |
-| KLayout sky130A_mr.drc errors (rules run) | 1 (237) | 0 (236) | 0 (236) | 0 (236) |
+| Magic drc(full) errors | 0 | 0 | 0 | 0 |
+| KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) | 0 (236) | 0 (236) |
 | netgen LVS | match | match | match | match |
-| violations left by the detailed router | 1 | 0 | 0 | 0 |
+| violations left by the detailed router | 0 | 0 | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 788.2 | 85.8 | 220.2 | 342.1 |
+| wall time (s) | 45 | 56.4 | 66.7 | 74.9 |
 <!-- /RESULTS -->
