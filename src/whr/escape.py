@@ -5,18 +5,20 @@ in a routed block a pin whose every access point is hemmed in by the cell's own 
 leaves the detailed router a violation it cannot repair (SPEC.md 1.2).  So every signal pin
 must also have an escape: a point p
 
-  * x on a met2 track of the template's platform (grids.met2) or the centre of the pin
-    shape, y on a met1 track (grids.met1) or the centre of the shape, as the detailed
-    router picks its access points (both grids are symmetric in the cell, so a point on
-    the tracks stays on them in every orientation);
-  * on the pin's met1, or on its li1: then the mcon's li1 pad (the cut, li1 encloses mcon
-    by 0) li.3 from every other li1,
-  * where the stack mcon (li1 only) + via1 + via2, in the platform's via geometry (tech LEF
-    L1M1_PR, M1M2_PR, M2M3_PR: rules mcon.*, met1.enclose_mcon*, via.*, met2.enclose_via*,
-    via2.*), the mcon and via1 as the default vias, the via2 either way round, each of the
-    vias on the one below or a track above or below it, fits among the cell's other nets: its met1 pads
-    m1.2 from every other met1, its met2 pads m2.2 from every other met2, its mcon ct.2 and
-    its via1 via.2 from every cut it does not coincide with, and its met2 outside the rail
+  * on a track crossing of the template's platform (x on a met2 track, grids.met2; y on a
+    met1 track, grids.met1), where a router's track search lands (both grids are
+    symmetric in the cell, so the point stays on them in every orientation); a pin of li1
+    alone, as the kit's, may also escape at the centre of one of its shapes;
+  * on the pin's li1, met1 or met2 (from li1 the mcon's li1 pad, the cut: li1 encloses
+    mcon by 0, li.3 from every other li1),
+  * where the stack mcon (li1 only) + via1 + via2 (from met2 the via2 alone), in the
+    platform's via geometry (tech LEF L1M1_PR, M1M2_PR, M2M3_PR: rules mcon.*,
+    met1.enclose_mcon*, via.*, met2.enclose_via*, via2.*) fits among the cell's other nets:
+    the mcon and via1 as the default vias (those OpenROAD's pin access drops on a pin),
+    the via2 either way round and on the via1 or a track above or below it; the via1 on
+    the point, or for an li1 pin also a met1 track above or below it; its met1 pads m1.2
+    from every other met1, its met2 pads m2.2 from every other met2, its mcon ct.2 and its
+    via1 via.2 from every cut it does not coincide with, and its met2 outside the rail
     keep-out (pdn.rail_keepout, SPEC.md 2.1).
 
 met3 is never drawn in a cell, so from the via2 the router leaves on met3 in any direction.
@@ -25,7 +27,6 @@ check, on a LEF macro (`check`, `python -m whr.escape <t>`) or on the router's o
 """
 from __future__ import annotations
 
-import itertools
 import sys
 from pathlib import Path
 
