@@ -30,7 +30,7 @@ def _rows(name, cell):
 
 
 def test_sources_state_the_targets():
-    """The issue's targets, as the sources state them (a source cannot quietly drop one)."""
+    """The hardness targets, as the sources state them (a source cannot quietly drop one)."""
     h = hardness.targets("whr__hdlat_1")
     paper = [t for t in h.values() if t.get("min") == hardness.HALF_DIAGONAL]
     assert len(paper) == 1 and sorted(map(tuple, paper[0]["pairs"])) == sorted(PAPER)
@@ -117,31 +117,47 @@ def _one_column_past(name, cell, a, b, target, devices):
     raise AssertionError(f"{a} never came closer than the target to {b}")
 
 
+def _one_site_past(name, cell, a, b, target):
+    """Widen a copy of the cell a site at a time, its devices where they are, until the
+    half diagonal it must keep its paper pairs apart passes the pair's distance; ->
+    (sites, widened copy, its row of the pair) of the first FAIL, and the row one site
+    before it."""
+    from whr.damage import renamed
+    before = None
+    for k in range(0, 60):
+        wide = renamed(cell, "wide")
+        wide.width += k * cell.template.site_width
+        d = [r for r in _rows(name, wide) if {r["a"], r["b"]} == {a, b} and r["target"] == target][0]
+        if d["status"] == "FAIL":
+            return k, wide, d, before
+        before = d
+    raise AssertionError(f"{a},{b} never came nearer than half the diagonal")
+
+
 @pytest.mark.parametrize("name,target_kind", [("whr__hdlat_1", "paper"), ("whr__dice_1", "dice"),
                                               ("whr__hdlat_1", "dice")])
 def test_one_column_past_the_target_fails(hd272, name, target_kind):
-    """Just past the limit, each side: the pair with the least margin, its device moved one
-    column at a time toward its partner (for the paper's pairs the whole D latch, which has
-    the free middle of row 0 to move into; for a DICE pair its column); the first column
-    below the target FAILs (and the audit of that copy counts it), the column before holds."""
+    """Just past the limit, each side: the pair with the least margin.  A DICE pair: its
+    device moved one column at a time toward its partner.  A paper pair (at least half the
+    cell's diagonal apart; the D latch and the C-element fill row 0 with no column to spare
+    between them): the cell widened a site at a time, the pair where it is.  The first
+    column (site) past the target FAILs (and the audit of that copy counts it), the one
+    before holds."""
     cell = library.build(name, hd272)
     rows = _rows(name, cell)
     rows = [r for r in rows if (r["rule"] == hardness.HALF_DIAGONAL) == (target_kind == "paper")]
     worst = min(rows, key=lambda r: r["um"] - r["min_um"])
     a, b = worst["a"], worst["b"]
-    groups = hardness.device_groups(cell)
     if target_kind == "paper":
-        if groups[a] != "DL":
-            a, b = b, a
-        devices = sorted(d for d, g in groups.items() if g == "DL")
+        k, moved, bad, before = _one_site_past(name, cell, a, b, worst["target"])
     else:
-        devices = [a]
-    k, moved, bad, before = _one_column_past(name, cell, a, b, worst["target"], devices)
+        k, moved, bad, before = _one_column_past(name, cell, a, b, worst["target"], [a])
     assert k >= 1 and bad["um"] < bad["min_um"]
     assert before["status"] == "ok" and before["um"] >= before["min_um"]
     rep = audit("hd272", pairs=True, wells=False, names=[name], models={name: moved})
     assert rep["cells"][name]["hard"] and rep["hard_fail"] >= 1
-    record_damage("pair-target", f"whr audit --pairs ({name} {a},{b} moved {k} column(s): "
+    what = f"widened {k} site(s)" if target_kind == "paper" else f"moved {k} column(s)"
+    record_damage("pair-target", f"whr audit --pairs ({name} {a},{b} {what}: "
                                  f"{bad['um']:.3f} < {bad['min_um']:.3f} um)")
 
 

@@ -71,7 +71,7 @@ def drawn_on(name: str) -> str:
 def _generator_modules(name: str) -> list:
     """The whr modules a build of `name` may run: the import closure (every import
     statement, lazy ones too) of this module and of the cell source."""
-    pkg = ROOT / "src" / "whr"
+    pkg = Path(__file__).resolve().parent         # the modules being run
 
     def imports(path: Path) -> set:
         out = set()
