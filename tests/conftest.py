@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -30,7 +31,12 @@ def hd272():
 
 
 def pytest_sessionstart(session):
-    """A run starts with nothing recorded: the summary may only name what this run did."""
+    """A run starts with nothing recorded: the summary may only name what this run did.  A
+    run started from inside a test (its process inherits WHR_PYTEST_RUN) records into the
+    same files and empties nothing."""
+    if os.environ.get("WHR_PYTEST_RUN"):
+        return
+    os.environ["WHR_PYTEST_RUN"] = str(os.getpid())
     DAMAGE.unlink(missing_ok=True)
     CHECKS.unlink(missing_ok=True)
 

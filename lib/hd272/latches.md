@@ -5,11 +5,11 @@
 
 | latch | transistors | area um^2 | rows | D->Q rise / fall ns | energy fJ/transition | leakage nW |
 |---|---|---|---|---|---|---|
-| whr__dice_1 | 16 | 50.05 | 2 | 0.3633 / 0.2640 | 57.64 | 0.0080 |
-| whr__dlat_1 | 12 | 17.52 | 1 | 0.2204 / 0.1984 | 16.05 | 0.0075 |
-| whr__dmr_1 | 32 | 65.06 | 2 | 0.4128 / 0.5032 | 39.01 | 1.3175 |
-| whr__hdlat_1 | 40 | 72.57 | 2 | 0.6535 / 0.6757 | 90.01 | 4.1174 |
-| whr__tmr_1 | 44 | 62.56 | 2 | 0.3655 / 0.3437 | 64.35 | 0.6451 |
+| whr__dice_1 | 16 | 50.05 | 2 | 0.3696 / 0.2640 | 58.02 | 0.0080 |
+| whr__dlat_1 | 12 | 17.52 | 1 | 0.2230 / 0.1998 | 16.21 | 0.0075 |
+| whr__dmr_1 | 32 | 65.06 | 2 | 0.4135 / 0.5131 | 40.31 | 1.4505 |
+| whr__hdlat_1 | 40 | 70.07 | 2 | 0.6531 / 0.6659 | 89.21 | 3.3696 |
+| whr__tmr_1 | 44 | 70.07 | 2 | 0.3776 / 0.3505 | 64.09 | 0.1897 |
 | kit dlxtp_1 | 18 | 15.01 | 1 | 0.3371 / 0.2346 | 20.28 | 0.0079 |
 
 Ratios to our plain latch (whr__dlat_1), and the paper's Table III (65 nm, 1.0 V) as
@@ -17,16 +17,16 @@ ratios to its DICE row (it has no plain-latch row):
 
 | latch | ours: transistors / dlat | area / dlat | D->Q / dlat | paper: transistors / DICE | D->Q / DICE |
 |---|---|---|---|---|---|
-| whr__dice_1 | 1.33 | 2.86 | 1.65 | 1.00 | 1.00 |
+| whr__dice_1 | 1.33 | 2.86 | 1.66 | 1.00 | 1.00 |
 | whr__dlat_1 | 1.00 | 1.00 | 1.00 | - | - |
-| whr__dmr_1 | 2.67 | 3.71 | 2.28 | 1.20 | 0.95 |
-| whr__hdlat_1 | 3.33 | 4.14 | 3.07 | 1.60 | 1.13 |
-| whr__tmr_1 | 3.67 | 3.57 | 1.66 | 1.90 | 0.97 |
+| whr__dmr_1 | 2.67 | 3.71 | 2.30 | 1.20 | 0.95 |
+| whr__hdlat_1 | 3.33 | 4.00 | 2.99 | 1.60 | 1.13 |
+| whr__tmr_1 | 3.67 | 4.00 | 1.69 | 1.90 | 0.97 |
 | (paper only) double DICE | - | - | - | 1.90 | 1.03 |
 
 Reading: the paper's hardened latch costs 1.60x a DICE in transistors and 1.13x in delay; ours costs 2.50x our DICE in transistors
 (40 against the paper's 32: its Fig. 2 is not in our copy; our devices are listed in the
-CDL header) and 1.86x in D->Q: D -> D latch -> C-element -> output inverter is two stages
+CDL header) and 1.80x in D->Q: D -> D latch -> C-element -> output inverter is two stages
 longer than the DICE's path, on 1x routed devices (0.42 / 0.63 um fingers).
 
 A latch of cells/ without a Liberty (not yet characterised) has no row here.
