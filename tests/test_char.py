@@ -1,4 +1,4 @@
-"""Issue 10: post-layout verification and Liberty from our own ngspice runs (whr.char).
+"""Post-layout verification and Liberty from our own ngspice runs (whr.char).
 
 One fixture, for the whole test run, characterises every signed-off hd272 cell at both corners (RC
 extraction, functional/tie/tap checks, Liberty, off-grid re-simulation) into
@@ -27,7 +27,7 @@ OUT = ROOT / "build" / T / "char_test"
 MAG = ROOT / "build" / T / "signoff" / "mag"
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def char():
     """`make test` runs the sign-off first; run it here only if its output is stale."""
     if not fresh(T):

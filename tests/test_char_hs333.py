@@ -22,7 +22,7 @@ T = "hs333"
 OUT = ROOT / "build" / T / "char_test"
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def char():
     if not fresh(T):     # `make test` runs it first
         from whr.signoff import signoff

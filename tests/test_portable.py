@@ -1,4 +1,4 @@
-"""Issue 17, portability: no path of this machine in the repository, the kit and ORFS only
+"""Portability: no path of this machine in the repository, the kit and ORFS only
 from $PDK_ROOT/$PDK and $FLOW_HOME (a missing one is a one-line error), .ci/run checks every
 tool and variable it uses, and the tools run with an empty, read-only HOME."""
 import os
