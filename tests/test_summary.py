@@ -63,6 +63,30 @@ def test_summary_fails_on_a_kit_copy(tmp_path, monkeypatch, capsys):
     assert line.split()[-1] == "FAIL"
 
 
+def test_summary_names_a_rails_only_cell_equal_to_a_kit_cell(tmp_path, monkeypatch, capsys):
+    """A cell without diffusion or poly equal to a kit fill cell is shown as 'rails=kit'
+    and passes; the same equality on a cell with devices fails."""
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    so = tmp_path / "build" / "hd272" / "signoff" / "signoff.json"
+    ctxs = json.loads(so.read_text())
+    ctxs["whr__fill_1__wrap"] = {**ctxs["whr__inv_1__wrap"], "devices": 0, "lvs_cell": "empty"}
+    so.write_text(json.dumps(ctxs))
+    kit = tmp_path / "build" / "hd272" / "kit"
+    kit.mkdir(parents=True)
+    xor = {"whr__inv_1": {"equal": [], "rails_only": False},
+           "whr__fill_1": {"equal": ["sky130_fd_sc_hd__fill_1"], "rails_only": True}}
+    kit.joinpath("kitcheck.json").write_text(json.dumps({"xor": xor}))
+    assert summary.main(["hd272"]) == 0
+    line = next(l for l in capsys.readouterr().out.splitlines() if "whr__fill_1" in l)
+    assert line.split()[-1] == "rails=kit"
+    xor["whr__fill_1"]["rails_only"] = False
+    kit.joinpath("kitcheck.json").write_text(json.dumps({"xor": xor}))
+    assert summary.main(["hd272"]) == 1
+    line = next(l for l in capsys.readouterr().out.splitlines() if "whr__fill_1" in l)
+    assert line.split()[-1] == "FAIL"
+
+
 def test_summary_fails_on_a_pin_without_access(tmp_path, monkeypatch, capsys):
     """The access column: a cell of the committed LEF whose pin the router cannot reach
     fails; a cell without signal pins (tap, fill) passes; the rest as reported."""

@@ -8,12 +8,17 @@
    gdstk at run time (nothing of the kit is written into the repository).  Then one
    Magic run (gds read, drc(full) on the array) and the kit KLayout deck
    sky130A_mr.drc (feol, beol, offgrid) over the same GDS; violations are counted per rule.
-2. XOR: for every one of our cells, KLayout XORs diff, tap, poly, li1 and met1 against
-   every kit cell of the same width (LEF SIZE), as drawn and mirrored in X; a cell
-   equals a kit cell if the XOR is empty.  The smallest XOR area per cell is reported.
+2. XOR: for every one of our cells, a KLayout XOR of exactly diffusion (65/20), poly
+   (66/20) and met1 (68/20), each merged, against every kit cell of the same width (LEF
+   SIZE): both cells origin-aligned at the lower left of the bounding box of these three
+   layers, ours in R0, MX, MY and R180.  A pair is equal when all three XORs are empty.
+   A cell with no diffusion and no poly on these layers is "rails only": it cannot
+   differ from a kit fill or tap cell there and still abut, so its equalities are
+   reported (cell and kit cell) but do not fail the check; any other cell equal to a
+   kit cell fails it.  The smallest XOR area per cell is reported.
 Usage: python -m whr.kitcheck hd272   (after python -m whr.signoff hd272)
-Writes build/<t>/kit/kitcheck.json; exit 0 when both DRCs are clean and no cell equals
-a kit cell, 1 otherwise, 2 on bad input or a missing tool/kit.
+Writes build/<t>/kit/kitcheck.json; exit 0 when both DRCs are clean and no cell with
+diffusion or poly equals a kit cell, 1 otherwise, 2 on bad input or a missing tool/kit.
 """
 from __future__ import annotations
 
@@ -35,7 +40,8 @@ from .template import Template
 from .tools import magic, need, run
 
 ROOT = Path(__file__).resolve().parents[2]
-XOR_LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
+XOR_LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}   # the stated layers, no more
+ORIENTS = ("R0", "MX", "MY", "R180")
 MAX_RUN_UM = 12.0      # taps every 12 um (below the 14 um ORFS tapcell distance), as contexts.py
 
 
@@ -180,26 +186,44 @@ import klayout.db as db
 spec = json.load(open(spec_path))
 lay_ours = db.Layout(); lay_ours.read(spec["ours_gds"])
 lay_kit = db.Layout(); lay_kit.read(spec["kit_gds"])
-def region(ly, cname, ln, dt):
-    ci = ly.cell_by_name(cname)
-    li = ly.find_layer(ln, dt)
-    r = db.Region()
-    if li is not None:
-        r = db.Region(ly.cell(ci).begin_shapes_rec(li))
-    r.merge()
-    return r
+LAYERS = spec["layers"]
+TRANS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+def regions(ly, name):
+    c = ly.cell(name)
+    if c is None:
+        raise RuntimeError("no cell " + name)
+    out = {}
+    for k, (ln, dt) in LAYERS.items():
+        li = ly.find_layer(ln, dt)
+        out[k] = (db.Region() if li is None else db.Region(c.begin_shapes_rec(li))).merged()
+    return out
+def aligned(regs, orient):
+    """regs in orient, moved so the lower left of their joint bounding box is the origin."""
+    t = regs if orient == "R0" else {k: r.transformed(TRANS[orient]) for k, r in regs.items()}
+    box = db.Box()
+    for r in t.values():
+        box = box + r.bbox()
+    return t if box.empty() else {k: r.moved(-box.left, -box.bottom) for k, r in t.items()}
 out = {}
-for job in spec["jobs"]:
-    ours, w = job["cell"], job["width_dbu"]
-    mine = {k: region(lay_ours, ours, *ld) for k, ld in spec["layers"].items()}
-    mine_my = {k: r.transformed(db.Trans(db.Trans.M90, w, 0)) for k, r in mine.items()}
-    res = []
-    for kc in job["kit"]:
-        theirs = {k: region(lay_kit, kc, *ld) for k, ld in spec["layers"].items()}
-        for orient, m in (("N", mine), ("MY", mine_my)):
-            per = {k: (m[k] ^ theirs[k]).area() * lay_ours.dbu ** 2 for k in spec["layers"]}
-            res.append({"kit": kc, "orient": orient, "per_layer": per, "area": sum(per.values())})
-    out[ours] = res
+if abs(lay_ours.dbu - lay_kit.dbu) > 1e-12:
+    out["error"] = "database units differ: ours %g um, kit %g um" % (lay_ours.dbu, lay_kit.dbu)
+else:
+    kit_cache = {}
+    for job in spec["jobs"]:
+        mine = regions(lay_ours, job["cell"])
+        views = {o: aligned(mine, o) for o in spec["orients"]}
+        rows = []
+        for kc in job["kit"]:
+            if kc not in kit_cache:
+                kit_cache[kc] = aligned(regions(lay_kit, kc), "R0")
+            theirs = kit_cache[kc]
+            for o, m in views.items():
+                x = {k: m[k] ^ theirs[k] for k in LAYERS}
+                rows.append({"kit": kc, "orient": o,
+                             "per_layer": {k: r.area() * lay_ours.dbu ** 2 for k, r in x.items()},
+                             "equal": all(r.is_empty() for r in x.values())})
+        out[job["cell"]] = {"rails_only": mine["diff"].is_empty() and mine["poly"].is_empty(),
+                            "rows": rows}
 json.dump(out, open(out_path, "w"), indent=1, sort_keys=True)
 '''
 
@@ -210,9 +234,10 @@ def kit_widths(kit: dict) -> dict:
 
 
 def xor_against_kit(our_gds: Path, ours: dict, kit: dict, work: Path) -> dict:
-    """ours: {cell name: width nm}.  Returns {cell: {'candidates': n, 'min_area': um2,
-    'nearest': kit cell, 'orient': .., 'per_layer': {..}, 'equal': [kit cells with
-    empty XOR]}} (KLayout, one run)."""
+    """ours: {cell name: width nm}.  Returns {cell: {'candidates': n kit cells of its
+    width, 'rails_only': no diffusion and no poly, 'min_area': um2 (the three layers),
+    'nearest': kit cell, 'orient': .., 'per_layer': {..}, 'equal': [kit cells with all
+    three XORs empty], 'equal_orients': {kit cell: [orients]}}} (KLayout, one run)."""
     need("klayout")
     widths = kit_widths(kit)
     jobs = []
@@ -223,7 +248,7 @@ def xor_against_kit(our_gds: Path, ours: dict, kit: dict, work: Path) -> dict:
     spec = work / "xor_spec.json"
     spec.write_text(json.dumps({"ours_gds": str(our_gds), "kit_gds": str(kit["gds"]),
                                 "layers": {k: list(v) for k, v in XOR_LAYERS.items()},
-                                "jobs": jobs}, indent=1))
+                                "orients": list(ORIENTS), "jobs": jobs}, indent=1))
     script = work / "xor.py"
     script.write_text(XOR_SCRIPT)
     out = work / "xor_result.json"
@@ -233,21 +258,53 @@ def xor_against_kit(our_gds: Path, ours: dict, kit: dict, work: Path) -> dict:
     if not out.exists():
         raise WhrError(f"klayout: XOR wrote no result (see {work / 'xor.log'})")
     raw = json.loads(out.read_text())
+    if "error" in raw:
+        raise WhrError(f"{our_gds}: XOR against {kit['gds']}: {raw['error']}")
     res = {}
     for job in jobs:
-        rows = raw.get(job["cell"], [])
-        if not rows:
-            res[job["cell"]] = {"candidates": 0, "min_area": None, "nearest": None, "equal": []}
-            continue
-        best = min(rows, key=lambda r: (r["area"], r["kit"], r["orient"] != "N"))
+        r = raw[job["cell"]]
+        rows = [dict(x, area=sum(x["per_layer"].values())) for x in r["rows"]]
+        eq = {}
+        for x in rows:
+            if x["equal"]:
+                eq.setdefault(x["kit"], []).append(x["orient"])
+        best = min(rows, key=lambda x: (x["area"], x["kit"], ORIENTS.index(x["orient"]))) if rows else None
         res[job["cell"]] = {
-            "candidates": len(job["kit"]),
-            "min_area": round(best["area"], 6),
-            "nearest": best["kit"], "orient": best["orient"],
-            "per_layer": {k: round(v, 6) for k, v in best["per_layer"].items()},
-            "equal": sorted({r["kit"] for r in rows if r["area"] == 0}),
+            "candidates": len(job["kit"]), "rails_only": r["rails_only"],
+            "min_area": None if best is None else round(best["area"], 6),
+            "nearest": None if best is None else best["kit"],
+            "orient": None if best is None else best["orient"],
+            "per_layer": None if best is None else {k: round(v, 6) for k, v in best["per_layer"].items()},
+            "equal": sorted(eq), "equal_orients": {k: eq[k] for k in sorted(eq)},
         }
     return res
+
+
+def xor_failures(xor: dict) -> list:
+    """Cells with diffusion or poly that equal a kit cell (the XOR's failures)."""
+    return sorted(n for n, x in xor.items() if x["equal"] and not x["rails_only"])
+
+
+def xor_line(xor: dict) -> str:
+    """One line for the CI summary: what was compared and every equality, by name."""
+    compared = [n for n, x in xor.items() if x["candidates"]]
+    lay = ", ".join(XOR_LAYERS)
+    head = (f"{len(compared)} of {len(xor)} cells XORed ({lay}; {', '.join(ORIENTS)}) against the "
+            f"kit cells of their width")
+    eq = {n: x for n, x in sorted(xor.items()) if x["equal"]}
+    if not eq:
+        return f"{head}: none equal"
+    def names(ns):
+        return "; ".join(f"{n} = {', '.join(eq[n]['equal'])}" for n in ns)
+    rails = [n for n in eq if eq[n]["rails_only"]]
+    bad = xor_failures(xor)
+    parts = [f"{len(compared) - len(eq)} differ from every one"]
+    if rails:
+        parts.append(f"{len(rails)} rails only (no diffusion, no poly) EQUAL kit cells on {lay}: "
+                     f"{names(rails)}")
+    if bad:
+        parts.append(f"{len(bad)} with diffusion or poly EQUAL kit cells: {names(bad)}")
+    return f"{head}: " + "; ".join(parts)
 
 
 # ---------------------------------------------------------------- driver -----
@@ -298,8 +355,7 @@ def kitcheck(tname: str, names: list | None = None, our_gds: Path | None = None,
 
 def passed(rep: dict) -> bool:
     a = rep["abutment"]
-    return a["magic_drc"] == 0 and a["klayout_drc"] == 0 and \
-        not any(x["equal"] for x in rep["xor"].values())
+    return a["magic_drc"] == 0 and a["klayout_drc"] == 0 and not xor_failures(rep["xor"])
 
 
 def table(rep: dict) -> str:
@@ -314,8 +370,10 @@ def table(rep: dict) -> str:
     for n, x in rep["xor"].items():
         area = "-" if x["min_area"] is None else f"{x['min_area']:.4f}"
         near = f"{x['nearest']} ({x.get('orient')})" if x["nearest"] else "-"
-        eq = f"  EQUAL: {', '.join(x['equal'])}" if x["equal"] else ""
+        eq = "" if not x["equal"] else ("  equal (rails only): " if x["rails_only"] else "  EQUAL: ") + \
+            ", ".join(f"{k} ({'/'.join(o)})" for k, o in x["equal_orients"].items())
         L.append(f"{n:20s} {x['candidates']:>20d} {area:>12s}  {near}{eq}")
+    L.append(f"kit XOR: {xor_line(rep['xor'])}")
     return "\n".join(L)
 
 

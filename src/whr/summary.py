@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
-                "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape")
+                "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "kit-copy")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
                   "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",
@@ -72,7 +72,9 @@ def char_columns(t: str, rows: dict) -> list:
 def view_columns(t: str, rows: dict) -> list:
     """Adds 'pins' (every LEF pin rect on its GDS net), 'access' (OpenROAD reaches every
     signal pin of the committed LEF in every placement) and 'kit xor' (no kit cell of the
-    same width equal in diff/poly/met1) per cell; the columns whose reports exist."""
+    same width equal in diff/poly/met1: pass; equal, and the cell has diffusion or poly:
+    FAIL; equal, and the cell is rails only on these layers: 'rails=kit', which the
+    kit XOR library line names cell by cell) per cell; the columns whose reports exist."""
     cols = []
     v = _load(ROOT / "build" / t / "views" / "views.json")
     if v is not None and not v.get("subset"):
@@ -90,7 +92,8 @@ def view_columns(t: str, rows: dict) -> list:
     if k is not None:
         cols.append("kit xor")
         for cell, x in k["xor"].items():
-            rows.setdefault(cell, {})["kit xor"] = not x["equal"]
+            rows.setdefault(cell, {})["kit xor"] = (not x["equal"]) or \
+                ("rails=kit" if x.get("rails_only") is True else False)
     return cols
 
 
@@ -119,7 +122,7 @@ def block_line(t: str, design: str):
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
     ok = True
-    mark = lambda b: "-" if b is None else ("pass" if b else "FAIL")
+    mark = lambda b: "-" if b is None else (b if isinstance(b, str) else ("pass" if b else "FAIL"))
     for t in argv or ["hd272"]:
         rows = signoff_rows(t)
         if rows is None:

@@ -349,8 +349,17 @@ hand CDL or the hs333 CDL derived from it), then runs pytest: RC extraction and 
 tt and ss against each cell's function, one arc re-simulated within 10 % of the committed
 table, the committed Liberty equal to the regenerated (OpenSTA reads it), the committed LEF,
 Verilog, CDL and datasheets equal to the regenerated, every LEF pin rect on its GDS net,
-kit abutment and the KLayout XOR of diff/poly/met1 against every kit cell of the same width
-(both templates), both blocks (the parity store and the configuration register) through
+kit abutment and the KLayout XOR of diffusion (65/20), poly (66/20) and met1 (68/20), and
+of no other layer, against every kit cell of the same width (both templates; each cell
+origin-aligned at the lower left of these layers, ours in R0, MX, MY and R180; a pair is
+equal when all three XORs are empty).  It fails for any cell with diffusion or poly that
+equals a kit cell.  The cells with neither (whr__fill_1/2/4 and whr__tap_1, rails only on
+these layers) do equal kit cells there, on both templates: fill_1 and tap_1 the kit's
+fill_1, tap_1 and tapvpwrvgnd_1, fill_2 its fill_2 and tap_2, fill_4 its fill_4 (they differ
+from them on li1, whr__tap_1 also on tap: layers the check does not compare).  A cell of two rails cannot
+differ from the kit's there and still abut; the check names these equalities, cell and kit
+cell, in its output, in the `kit XOR` line of the summary and as `rails=kit` in the `kit xor`
+column, and UNMET.md lists them.  Both blocks (the parity store and the configuration register) through
 the platform's own ORFS flow with their DRC, LVS, STA and gate-level simulation (both
 templates), and the must-fail tests.  Last, `python -m whr.summary hd272 hs333`
 prints the table: per template and cell each check (`magic drc`, `klayout drc`, `lvs`,
@@ -374,6 +383,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
+| kit-copy | kit inv_1 and nand2_1 copied as drawn, buf_2 mirrored (MY), inv_1 flipped (MX), nand2_1 turned (R180), made in tmp at run time; the kit inv_1's shapes planted under whr__inv_1 in the signed-off library, both templates (that cell alone fails); the kit inv_1 with one poly, diffusion or met1 shape moved 5 nm is not equal | kit XOR |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout

@@ -22,3 +22,4 @@ recomputing every row in CI is still to come.
 | `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 7.1 %, hdlat 0 % (dice and hdlat are placed for their pairs and, hdlat, for its joins under the shared rail: no slack left) | `python -m whr.area hs333` (compaction gain column) |
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
 | cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high, four latches side by side, against 59 / 57: the blocks leave them out) | `python -m whr.railcheck <t>` |
+| no cell equal to a kit cell in a KLayout XOR of diffusion, poly and met1 (`whr.kitcheck`) | none equal | the rails-only cells equal kit cells on these layers, both templates: whr__fill_1 and whr__tap_1 = kit fill_1, tap_1, tapvpwrvgnd_1; whr__fill_2 = kit fill_2, tap_2; whr__fill_4 = kit fill_4 (no diffusion, no poly: their two met1 rails are the row's, which a cell must share to abut, so they cannot differ there; they differ from them on li1, whr__tap_1 also on tap: layers not compared).  No cell with diffusion or poly equals a kit cell (the check fails if one does) | `python -m whr.kitcheck <t>`; the `kit XOR` line of the CI summary |
