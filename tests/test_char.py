@@ -16,7 +16,7 @@ from conftest import ROOT, record_check, record_damage
 from whr import library
 from whr.char import bench, resim
 from whr.char.bench import CellSpec
-from whr.char.corners import CORNERS
+from whr.corners import CORNERS
 from whr.char.extract import subckt_ports
 from whr.char.liberty import PHYSICAL_KINDS, read_liberty, table_of, with_cells_of, without_cells, write_liberty
 from whr.char.run import LIBERTY_KINDS, characterise

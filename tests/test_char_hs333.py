@@ -1,5 +1,6 @@
-"""Issues 6 and 10 on hs333: the retargeted library's extraction, functional checks at tt
-and ss, and Liberty regenerated equal to the committed lib/hs333/*.lib.
+"""The retargeted hs333 library: extraction, functional checks at tt and ss, the Liberty
+regenerated equal to the committed lib/hs333/*.lib, and its re-simulated arcs: each within
+10 % of the table and a copy with cell_rise halved failing them.
 
 One fixture, for the whole test run, characterises every signed-off hs333 cell (whr.char, the same run as
 `make char-hs333`) into build/hs333/char_test/; the must-fail benches live in test_char.py
@@ -11,10 +12,11 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, record_check
+from conftest import ROOT, record_check, record_damage
 from whr import library
-from whr.char.corners import CORNERS
+from whr.corners import CORNERS
 from whr.char.liberty import read_liberty, without_cells
+from whr.char import resim
 from whr.char.run import characterise
 from whr.signoff import fresh
 
@@ -71,3 +73,29 @@ def test_opensta_reads_the_hs333_liberty_cleanly(char):
     n = sum(len(read_liberty(f).find("cell")) for f in files)
     assert f"LIBCELLS {n}" in p.stdout, p.stdout
     record_check(T, "OpenSTA reads Liberty", f"{n} cells in {len(files)} files, no warning")
+
+
+def _records(char):
+    for name, r in char["cells"].items():
+        for c, e in r["corners"].items():
+            if "resim_record" in e:
+                yield name, c, e
+
+
+def _lib_of(char, name, corner):
+    checked = {n for n, r in char["cells"].items() if r["tables"] == "committed"}
+    return (ROOT / "lib" / T if name in checked else OUT / "lib") / f"whr_{T}__{corner}.lib"
+
+
+def test_hs333_halved_delay_fails_the_resimulation_check(char):
+    n = 0
+    for name, c, e in _records(char):
+        rec = e["resim_record"]
+        good = resim.check(_lib_of(char, name, c), rec)
+        assert good["ok"], (name, c, good)
+        bad = resim.scaled_copy(_lib_of(char, name, c), OUT / f"halved_{name}_{c}.lib", rec, "cell_rise", 0.5)
+        chk = resim.check(bad, rec)
+        assert not chk["tables"]["cell_rise"]["ok"] and chk["tables"]["cell_fall"]["ok"], (name, c, chk)
+        n += 1
+    assert n == 2 * sum(1 for r in char["cells"].values() if r["kind"] in ("comb", "latch", "celem", "mlatch"))
+    record_damage("liberty-delay", f"arc re-simulation ({n} arcs, {T} cell_rise x0.5)")

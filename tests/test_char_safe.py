@@ -16,7 +16,7 @@ import pytest
 from conftest import ROOT
 from whr import library
 from whr.char import bench, resim
-from whr.char.corners import CORNERS
+from whr.corners import CORNERS
 from whr.char.liberty import cell_names, read_liberty
 from whr.char.run import characterise
 from whr.errors import WhrError

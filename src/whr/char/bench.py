@@ -41,7 +41,7 @@ from pathlib import Path
 from ..errors import WhrError
 from ..procs import die_with_parent
 from ..tools import need, pdk_root
-from .corners import Corner
+from ..corners import Corner
 from .expr import Expr, sensitizing, vectors
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}

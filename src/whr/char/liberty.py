@@ -14,7 +14,7 @@ from ..atomic import atomic_write
 from ..errors import WhrError
 from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FORCE_MAX_A, FUNC_TOL, SETTLE_TOL,
                     TIE_LOAD, TIE_TOL, BenchResult, CellSpec, celem_info, celem_out, latch_info)
-from .corners import Corner
+from ..corners import Corner
 from .expr import minterm
 
 PHYSICAL_KINDS = ("tap", "fill")     # cells without logic: area and supply pins only

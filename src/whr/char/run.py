@@ -38,7 +38,7 @@ from ..template import Template
 from ..tools import ncpu, need
 from . import bench, resim
 from .bench import Arc, CellSpec
-from .corners import CORNERS
+from ..corners import CORNERS
 from .extract import rc_extract, subckt_ports
 from .liberty import PHYSICAL_KINDS, bilinear, cell_names, liberty_text, read_liberty, with_cells_of
 

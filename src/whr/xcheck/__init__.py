@@ -1,0 +1,9 @@
+"""The Liberty cross-check: every entry of a committed Liberty file compared with a bench
+that shares no code with the characteriser (whr.char): its own extraction (Magic, C only,
+whr.xcheck.netlist), its own reading of what the Liberty claims (whr.xcheck.model, on the
+project's one Liberty reader whr.libread), its own stimuli (whr.xcheck.plan) and its own
+measurement of ngspice's waveforms (whr.xcheck.sims); only the ngspice runner (whr.spice)
+and the corner table (whr.corners) are common.
+
+    python -m whr.xcheck <template> [--lib FILE] [--corner NAME] [cells...] [--all]
+"""

@@ -1,0 +1,318 @@
+"""The Liberty cross-check (whr.xcheck): every entry type of every cell of the committed
+Liberty, both templates and both corners, against a bench that shares no code with the
+characteriser; and must-fail copies of the Liberty: each entry type off by a factor of 2
+either way, rise and fall exchanged, a timing sense flipped, a greatest value written for a
+mean and a setup for a hold, the tolerance gates just inside and just past their limits,
+and the two reviewers' cases (a latch's setup and enable arc halved; a characteriser that
+halves every pin capacitance, run on a copy of the sources)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import libedit
+from conftest import ROOT, record_check, record_damage
+from whr import libread
+from whr.corners import CORNERS
+from whr.xcheck import check as xc
+from whr.xcheck import model
+
+FIX = ROOT / "tests" / "fixtures"
+TT = "tt_025C_1v80"
+
+
+def _lib(t, corner):
+    return ROOT / "lib" / t / f"whr_{t}__{corner}.lib"
+
+
+@pytest.fixture(scope="module")
+def base(T):
+    """The committed Liberty of every corner of the template, cross-checked."""
+    return {c: xc.check(T, _lib(T, c)) for c in CORNERS}
+
+
+def _entries(c: model.Cell) -> set:
+    """The entry types a Liberty cell has, as the cross-check names its rows."""
+    out = set()
+    for t in c.timings:
+        for k in t.tables:
+            out.add(k if t.ttype in ("combinational", "rising_edge", "falling_edge")
+                    else f"{t.ttype.split('_')[0]} {k}")
+        if t.sense in ("positive_unate", "negative_unate"):
+            out.add("timing_sense")
+    for p in c.powers:
+        out |= set(p.tables)
+    for caps in c.caps.values():
+        out |= set(caps)
+    if c.leakage:
+        out.add("leakage_power")
+    if c.cell_leakage is not None:
+        out.add("cell_leakage_power")
+    return out
+
+
+def test_committed_liberty_agrees_with_the_cross_check(T, base):
+    n = 0
+    for corner, rep in base.items():
+        assert not rep["failed"], xc.table(rep)
+        lib = libread.read(_lib(T, corner))
+        for g in lib.find("cell"):
+            c = model.cell(lib, g.args[0])
+            have = {r["entry"] for r in rep["rows"] if r["cell"] == c.name}
+            missing = _entries(c) - have
+            assert not missing, (corner, c.name, missing)
+        n += len(rep["rows"])
+    record_check(T, "Liberty cross-check", f"{n} entries of {len(base)} corners within the "
+                 f"cross-check's limits (whr.xcheck: own extraction, stimuli and measurement)")
+
+
+# ------------------------------------------------------------------ the limits ----
+@pytest.mark.parametrize("kind", ["delay", "trans", "power", "cap", "leak"])
+def test_each_tolerance_just_inside_passes_and_just_past_fails(kind):
+    """On both sides of the cross-check's figure, for a small and a large figure."""
+    for x in (0.01, 0.4):
+        cv2 = 0.05 if kind == "power" else 0.0
+        lim = xc.limit(kind, x, cv2)
+        for sign in (1, -1):
+            assert xc.within(kind, x + sign * lim * (1 - 1e-6), x, cv2)
+            assert not xc.within(kind, x + sign * lim * (1 + 1e-6), x, cv2)
+        # the limit is far inside a factor of 2 either way
+        assert not xc.within(kind, 2 * x, x, cv2) or kind == "power" and 2 * x - x <= lim
+        assert not xc.within(kind, x / 2, x, cv2) or kind == "power" and x / 2 <= lim
+    lo, hi = 0.01, 0.02
+    assert xc.in_range("leak", hi + xc.limit("leak", hi) * (1 - 1e-6), lo, hi)
+    assert not xc.in_range("leak", hi + xc.limit("leak", hi) * (1 + 1e-6), lo, hi)
+    assert xc.in_range("leak", lo - xc.limit("leak", lo) * (1 - 1e-6), lo, hi)
+    assert not xc.in_range("leak", lo - xc.limit("leak", lo) * (1 + 1e-6), lo, hi)
+
+
+def test_constraint_margin_is_inside_a_factor_of_2():
+    for v in (0.06, 0.3, 1.2, -0.3, -1.2):
+        m = xc.margin(v)
+        assert m < abs(v) / 2 + 1e-9 or abs(v) < 0.07
+        assert m >= xc.TOL["margin"][1]
+
+
+# ------------------------------------------------------------------ must fail ----
+def _victims(rep: dict, entry: str, kind: str) -> list:
+    """Cells whose rows of `entry` all lie far enough from the limits that a factor of 2
+    must show: the cross-check's figure at least 4 x the absolute limit."""
+    cells = {}
+    for r in rep["rows"]:
+        if r["entry"] == entry and isinstance(r["xcheck"], float):
+            cells.setdefault(r["cell"], []).append(r)
+    ok = [c for c, rows in cells.items()
+          if all(abs(r["xcheck"]) > 4 * xc.TOL[kind][1] + 1e-12 for r in rows)]
+    return sorted(ok, key=lambda c: len(cells[c]))
+
+
+def _failed(t, text, tmp_path, name, cells):
+    p = tmp_path / name
+    p.write_text(text)
+    rep = xc.check(t, p, cells)
+    return {(r["cell"], r["entry"]) for r in rep["failed"]}, rep
+
+
+TABLE_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "trans",
+              "fall_transition": "trans", "rise_power": "power", "fall_power": "power"}
+
+
+@pytest.mark.parametrize("table", sorted(TABLE_KIND))
+def test_a_table_off_by_2_either_way_fails_that_cell_alone(T, base, tmp_path, table):
+    rep = base[TT]
+    vic = _victims(rep, table, TABLE_KIND[table])
+    assert vic, table
+    cell = vic[0]
+    other = next(c for c in sorted({r["cell"] for r in rep["rows"]})
+                 if c != cell and any(r["entry"] == table for r in rep["rows"] if r["cell"] == c))
+    text = _lib(T, TT).read_text()
+    for f in (2.0, 0.5):
+        bad, r2 = _failed(T, libedit.scale_table(text, cell, table, f), tmp_path, f"x{f}.lib", [cell, other])
+        assert (cell, table) in bad, xc.table(r2)
+        assert {c for c, _ in bad} == {cell}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check ({table} x2 and x0.5 in {cell}, {T})")
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_constraint_off_by_2_either_way_fails(T, base, tmp_path, kind):
+    """The smallest latch whose checked constraints are large enough that a factor of 2
+    passes the margin: halved (optimistic for a setup) and doubled (pessimistic)."""
+    rep = base[TT]
+    rows = [r for r in rep["rows"] if r["entry"].startswith(kind) and r["entry"].endswith("rise_constraint")]
+    cells = {}
+    for r in rows:
+        cells.setdefault(r["cell"], []).append(abs(r["liberty"]))
+    cell = min((c for c, v in cells.items() if min(v) > 0.1), key=lambda c: (len(cells[c]), c))
+    text = _lib(T, TT).read_text()
+    for f in (2.0, 0.5):
+        bad, r2 = _failed(T, libedit.scale_table(text, cell, "rise_constraint", f,
+                                                 timing_type=f"{kind}_falling"),
+                          tmp_path, f"{kind}{f}.lib", [cell])
+        assert bad == {(cell, f"{kind} rise_constraint")}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check ({kind} rise_constraint x2 and x0.5 in {cell}, {T})")
+
+
+def test_a_setup_written_as_the_hold_fails(T, base, tmp_path):
+    """Min for max: the hold tables written in place of the setup tables."""
+    rep = base[TT]
+    cell = "whr__dlat_1"
+    text = _lib(T, TT).read_text()
+    setup = [r for r in rep["rows"] if r["cell"] == cell and r["entry"] == "setup rise_constraint"]
+    assert setup
+    lines = text.split("\n")
+    # the hold group's tables in place of the setup group's
+    hold_vals = [l for k, l, st in libedit._walk(text, cell)
+                 if libedit._ctx(st).get("timing_type") == "hold_falling" and l.strip().startswith('"')]
+    k_setup = [k for k, l, st in libedit._walk(text, cell)
+               if libedit._ctx(st).get("timing_type") == "setup_falling" and l.strip().startswith('"')]
+    assert len(hold_vals) == len(k_setup) > 0
+    for k, v in zip(k_setup, hold_vals):
+        lines[k] = v
+    bad, r2 = _failed(T, "\n".join(lines), tmp_path, "setup_as_hold.lib", [cell])
+    assert bad and {e for _, e in bad} <= {"setup rise_constraint", "setup fall_constraint"}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check (hold tables written as {cell}'s setup, {T})")
+
+
+@pytest.mark.parametrize("pair", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
+                                  ("rise_power", "fall_power")])
+def test_rise_and_fall_exchanged_fails(T, base, tmp_path, pair):
+    """The arc whose rise and fall figures differ most at every checked point."""
+    rep = base[TT]
+    by = {}
+    for r in rep["rows"]:
+        if r["entry"] in pair and isinstance(r["xcheck"], float):
+            key = (r["cell"], r["where"].split(" at ")[0])
+            by.setdefault(key, {}).setdefault(r["where"], {})[r["entry"]] = r["xcheck"]
+    kind = TABLE_KIND[pair[0]]
+
+    def spread(pts):
+        return min(abs(v[pair[0]] - v[pair[1]]) - 2 * xc.limit(kind, max(abs(v[pair[0]]), abs(v[pair[1]])))
+                   for v in pts.values() if len(v) == 2)
+    (cell, arc), _ = max(by.items(), key=lambda kv: spread(kv[1]))
+    assert spread(by[(cell, arc)]) > 0, "no arc whose rise and fall differ beyond the limits"
+    rel, out = arc.split(" ")[0].split("->")
+    text = _lib(T, TT).read_text()
+    group = "internal_power" if "power" in pair[0] else "timing"
+    m = re.search(r" when (\S+)", arc)
+    bad_text = libedit.swap_tables(text, cell, *pair, related_pin=rel, pin=out, **({"when": m[1]} if m else {}))
+    bad, r2 = _failed(T, bad_text, tmp_path, "swapped.lib", [cell])
+    assert {e for _, e in bad} & set(pair), xc.table(r2)
+    record_damage("liberty-figure", f"cross-check ({pair[0]} and {pair[1]} exchanged, {cell} {arc}, {T})")
+
+
+def test_a_flipped_timing_sense_fails(T, base, tmp_path):
+    text = _lib(T, TT).read_text()
+    cell = "whr__inv_1"
+    bad_text = libedit.set_attr(text, cell, "timing_sense",
+                                lambda v: {"negative_unate": "positive_unate"}.get(v, "negative_unate"))
+    bad, r2 = _failed(T, bad_text, tmp_path, "sense.lib", [cell])
+    assert bad == {(cell, "timing_sense")}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check (timing_sense of {cell} flipped, {T})")
+
+
+def test_a_pin_capacitance_off_by_2_or_written_as_the_greater_edge_fails(T, base, tmp_path):
+    rep = base[TT]
+    text = _lib(T, TT).read_text()
+    cell = "whr__inv_1"
+    for f in (2.0, 0.5):
+        bad_text = libedit.set_attr(text, cell, "fall_capacitance", lambda v: f"{float(v) * f:.6f}", pin="A")
+        bad, r2 = _failed(T, bad_text, tmp_path, f"cap{f}.lib", [cell])
+        assert (cell, "fall_capacitance") in bad and {c for c, _ in bad} == {cell}, xc.table(r2)
+    # the greater of rise and fall written as the pin capacitance (max for mean)
+    lib = libread.read(_lib(T, TT))
+    spreads = []
+    for g in lib.find("cell"):
+        c = model.cell(lib, g.args[0])
+        for p, cp in c.caps.items():
+            if {"rise_capacitance", "fall_capacitance"} <= set(cp):
+                r_, f_ = cp["rise_capacitance"], cp["fall_capacitance"]
+                spreads.append((abs(r_ - f_) / (r_ + f_), c.name, p, max(r_, f_)))
+    spread, vc, vp, mx = max(spreads)
+    assert spread > 0.01
+    bad_text = libedit.set_attr(text, vc, "capacitance", lambda v: f"{mx:.6f}", pin=vp)
+    bad, r2 = _failed(T, bad_text, tmp_path, "capmax.lib", [vc])
+    assert bad == {(vc, "capacitance")}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check (pin capacitance x2, x0.5, max for mean: {cell}, {vc}, {T})")
+
+
+def test_leakage_off_by_2_and_the_greatest_state_for_the_mean_fail(T, base, tmp_path):
+    rep = base[TT]
+    text = _lib(T, TT).read_text()
+    rows = [r for r in rep["rows"] if r["entry"] == "leakage_power" and isinstance(r["xcheck"], float)
+            and r["xcheck"] > 10 * xc.TOL["leak"][1]]
+    r = min(rows, key=lambda r: (r["cell"] != "whr__dlat_1", r["cell"]))
+    cell, when = r["cell"], r["where"]
+    for f in (2.0, 0.5):
+        bad_text = re.sub(rf'(cell \("{cell}"\).*?leakage_power \(\) {{\s*value : )([^;]+)(;\s*when : "{re.escape(when)}")',
+                          lambda m: f"{m[1]}{float(m[2]) * f:.10f}{m[3]}", text, count=1, flags=re.S)
+        assert bad_text != text
+        bad, r2 = _failed(T, bad_text, tmp_path, f"leak{f}.lib", [cell])
+        assert (cell, "leakage_power") in bad and {c for c, _ in bad} == {cell}, xc.table(r2)
+    # max of the states written as cell_leakage_power, in the cell where that differs most
+    lib = libread.read(_lib(T, TT))
+    best = max((model.cell(lib, g.args[0]) for g in lib.find("cell")),
+               key=lambda c: (max(v for _, v in c.leakage) / (c.cell_leakage or 1)) if c.leakage and c.cell_leakage else 0)
+    mx = max(v for _, v in best.leakage)
+    assert mx > 1.5 * best.cell_leakage
+    bad_text = libedit.set_attr(text, best.name, "cell_leakage_power", lambda v: f"{mx:.10f}")
+    bad, r2 = _failed(T, bad_text, tmp_path, "leakmax.lib", [best.name])
+    assert bad == {(best.name, "cell_leakage_power")}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check (leakage x2, x0.5 in {cell} {when}; max for mean in {best.name}, {T})")
+
+
+# ------------------------------------------------------------------ reviewers' cases
+HD = "hd272"        # the template of the two reviewers' cases
+
+
+def test_halved_setup_and_enable_arc_of_a_latch_fail(tmp_path):
+    """tests/fixtures/c-lib-checked-cells: whr__hdlat_1's D setup_falling tables and its
+    GATE->Q cell_rise halved in both corners' Liberty (the change the fixture's diff made to
+    the files of its day, applied to today's)."""
+    T = HD
+    cell = "whr__hdlat_1"
+    for corner in CORNERS:
+        text = _lib(T, corner).read_text()
+        for tab in ("rise_constraint", "fall_constraint"):
+            text = libedit.scale_table(text, cell, tab, 0.5, timing_type="setup_falling", pin="D")
+        text = libedit.scale_table(text, cell, "cell_rise", 0.5, related_pin="GATE", pin="Q")
+        bad, r2 = _failed(T, text, tmp_path, f"hdlat_{corner}.lib", [cell])
+        assert bad == {(cell, "setup rise_constraint"), (cell, "setup fall_constraint"),
+                       (cell, "cell_rise")}, xc.table(r2)
+    record_damage("liberty-figure", f"cross-check (whr__hdlat_1 setup and GATE->Q cell_rise halved, "
+                  f"both corners, {T})")
+
+
+def test_a_characteriser_halving_pin_capacitance_is_caught(tmp_path):
+    """tests/fixtures/c-char-independent/cap_half.patch applied to a copy of the sources;
+    the copy characterises whr__inv_1 and whr__dlat_1 (both corners) into its own lib/; the
+    cross-check of the copy's Liberty fails their pin capacitances and nothing else."""
+    T = HD
+    tree = tmp_path / "tree"
+    for d in ("src", "cells", "templates", "rules"):
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    shutil.copytree(ROOT / "lib" / T, tree / "lib" / T)
+    (tree / "build" / T).mkdir(parents=True)
+    for d in ("signoff", "models"):          # the signed-off layouts; the cell models' cache
+        shutil.copytree(ROOT / "build" / T / d, tree / "build" / T / d, symlinks=True)
+    p = subprocess.run(["git", "apply", str(FIX / "c-char-independent" / "cap_half.patch")], cwd=tree,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    cells = ["whr__inv_1", "whr__dlat_1"]
+    env = dict(os.environ, PYTHONPATH=str(tree / "src"))
+    p = subprocess.run([sys.executable, "-m", "whr.char", T, *cells], cwd=tree, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    for corner in CORNERS:
+        made = tree / "lib" / T / f"whr_{T}__{corner}.lib"
+        assert made.read_text() != _lib(T, corner).read_text()
+        rep = xc.check(T, made, cells)
+        bad = {(r["cell"], r["entry"]) for r in rep["failed"]}
+        assert {e for _, e in bad} == {"rise_capacitance", "fall_capacitance"}, xc.table(rep)
+        assert {c for c, _ in bad} == set(cells), xc.table(rep)
+    record_damage("liberty-figure", f"cross-check (a characteriser copy halving pin capacitance: "
+                  f"{', '.join(cells)}, both corners, {T})")
