@@ -24,15 +24,6 @@ from .layout import Cell
 from .route import tie_rails
 from .rules import rules
 
-# Hook for whr.retarget / whr.compact (None = build as written): a callable
-# (t, name, rows, widths, default_w, gaps) -> (rows, widths, gaps) that may rewrite the
-# islands (re-folded fingers, compacted gaps) before they are placed.
-REWRITE = None
-# Hook for whr.library.placement: False = place the islands and stop (no gate contacts,
-# no routing, no pins): the device geometry whr.audit measures, for a placement that is
-# only audited (tests/cases/hardness/, the placement a cell had before).
-ROUTE = True
-
 
 @dataclass
 class Island:
@@ -180,7 +171,10 @@ def build_chains(t, name: str, islands: list, widths: dict, pins: dict, default_
     poly_crossing / strip_crossing: nets of a double-height cell that cross the shared
     VPWR rail where they stand in one column in both rows, on poly from gate to gate or on
     li1 from pfet S/D strip to strip (rail_joins); the router joins nothing else for
-    those two modules' pieces of the net."""
+    those two modules' pieces of the net.  The template's build mode (Template.mode, set
+    by the caller on a copy of the template) places the islands re-folded for t (whr.retarget),
+    places the caller's islands instead (whr.compact) or stops before routing
+    (whr.library.placement); by default the islands are placed and routed as written."""
     args = (t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, poly_crossing, strip_crossing)
     c, rt = _chains(*args, reserve={})
     if rt is None:
@@ -236,8 +230,7 @@ def _chains(t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, p
     """(cell, router) of build_chains, with the via stacks `reserve` held for pins (the
     routing repaired from `warm`, an earlier one's Router.state(), when given)."""
     rows = rows or [islands]
-    if REWRITE is not None:
-        rows, widths, gaps = REWRITE(t, name, rows, widths, default_w, gaps)
+    rows, widths, gaps, folds = _as_built(t, name, rows, widths, default_w, gaps)
     if wells and wells.get("slit") and len(rows) != 1:
         raise WhrError(f"{name}: a well-slit cell has one row")
     laid = [_layout_row(t, isl, f"{name} row {r}", gaps if r == 0 else None, wells)
@@ -254,6 +247,8 @@ def _chains(t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, p
     c.chain = {"rows": rows, "widths": widths, "default_w": default_w, "gaps": gaps,
                "cols": [cols for _, cols, _, _ in laid], "shift": shift,
                "wells": wells, "taps": [tp for _, _, _, taps in laid for tp in taps]}
+    if folds is not None:
+        c.folds = folds
     row_cells, placed = [], []
     for k, ((parsed, cols, _, taps), isl) in enumerate(zip(laid, rows)):
         rc = Cell(f"{name}_row{k}", t, width=W, band=2)
@@ -270,7 +265,8 @@ def _chains(t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, p
     joins = rail_joins(c, placed, poly_crossing, strip_crossing) \
         if poly_crossing or strip_crossing else []
     rt = autoroute(c, None, None, rows=placed, modules=_modules(t, rows, laid, shift),
-                   rail_joins=[(net, x) for _, net, x in joins], reserve=reserve, warm=warm) if ROUTE else None
+                   rail_joins=[(net, x) for _, net, x in joins], reserve=reserve, warm=warm) \
+        if t.mode.route else None
     if joins and rt is not None:
         _check_joins(c, placed, joins)
     for k, rc in enumerate(row_cells):
@@ -284,6 +280,24 @@ def _chains(t, name, islands, widths, pins, default_w, gaps, cls, rows, wells, p
     for net, direction in pins.items():
         c.pin(net, "li1", rt.li_of(net), direction=direction)
     return c, rt
+
+
+def _as_built(t, name, rows, widths, default_w, gaps) -> tuple:
+    """The islands a build places, by the template's build mode (Template.mode):
+    the source's as written; re-folded for t (whr.refold: a retargeted cell; folds =
+    the devices whose finger count changed); or the islands the caller gives (whr.compact).
+    -> (rows, widths, gaps, folds or None)."""
+    mode = t.mode
+    if mode.islands is not None:
+        rows, widths = mode.islands
+        return rows, widths, None, None
+    if not mode.refold:
+        return rows, widths, gaps, None
+    from .refold import refold
+    rows, widths, folds = refold(t, name, rows, widths, default_w)
+    if folds and gaps:         # an island split shifts the row-0 gap list: keep it aligned
+        gaps = None
+    return rows, widths, gaps, folds
 
 
 def _rail_gates(rc, ns, ps) -> dict:

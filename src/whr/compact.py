@@ -33,7 +33,7 @@ import pickle
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import chains, library
+from . import library
 from .audit import drains, load_pairs, pair_distance
 from .errors import WhrError
 from .rules import rules
@@ -228,18 +228,12 @@ def compact(name: str, t: Template, keep=None, max_slack: int = 3) -> Compacted:
     for slack in range(0, max_slack + 1):
         cols, path = solve(t, rows, base_cols, dr, pairs, d_src, slack, keep=keep)
         new_rows = _realise(rows, cols, base_cols, t)
-        saved = chains.REWRITE
-
-        def rewrite(tt, cname, rr, widths, default_w, gaps, _rows=new_rows, _w=ch["widths"]):
-            return _rows, _w, None
-        chains.REWRITE = rewrite
-        try:
-            cell = library.build_native(name, t)
+        try:     # the source evaluated with the moved islands (already re-folded) in place of its own
+            cell = library.build_native(name, t.with_mode(islands=(new_rows, ch["widths"])))
         except WhrError as e:
             last_err = e
             continue
-        finally:
-            chains.REWRITE = saved
+        cell.template = t
         cell.folds = getattr(base, "folds", {})
         if cell.sites >= base.sites:
             break

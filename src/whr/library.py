@@ -194,14 +194,12 @@ def build_native(name: str, template) -> Cell:
 
 
 def placement(name: str, template) -> Cell:
-    """The cell's devices placed as its source places them, not routed (whr.chains.ROUTE):
-    enough for whr.audit's distances, in a fraction of the routing time.  Not cached."""
-    from . import chains
-    saved, chains.ROUTE = chains.ROUTE, False
-    try:
-        return build_native(name, template)
-    finally:
-        chains.ROUTE = saved
+    """The cell's devices placed as its source places them, not routed (the template
+    passed in with BuildMode route=False): enough for whr.audit's distances, in a fraction
+    of the routing time.  Not cached."""
+    cell = build_native(name, template.with_mode(route=False))
+    cell.template = template
+    return cell
 
 
 def hand_devices(name: str) -> list:

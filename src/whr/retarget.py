@@ -26,10 +26,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import chains, library
+from . import library
 from .errors import WhrError
 from .layout import Cell
-from .refold import refold
 from .template import Template
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -71,24 +70,12 @@ class Retargeted:
         return "\n".join(lines)
 
 def build_on(name: str, target: Template) -> tuple:
-    """Evaluate the source on the target with chain re-folding; -> (cell, folds)."""
-    folds = {}
-
-    def rewrite(t, cname, rows, widths, default_w, gaps):
-        new_rows, new_widths, f = refold(t, cname, rows, widths, default_w)
-        folds.update(f)
-        if f and gaps:            # an island split shifts the row-0 gap list: keep it aligned
-            gaps = None
-        return new_rows, new_widths, gaps
-
-    saved = chains.REWRITE
-    chains.REWRITE = rewrite
-    try:
-        cell = library.build_native(name, target)
-    finally:
-        chains.REWRITE = saved
-    cell.folds = folds
-    return cell, folds
+    """Evaluate the source on the target, its chain cells re-folded for it (the template
+    passed in with BuildMode refold: whr.chains calls whr.refold); -> (cell, folds)."""
+    cell = library.build_native(name, target.with_mode(refold=True))
+    cell.template = target
+    cell.folds = getattr(cell, "folds", None) or {}
+    return cell, cell.folds
 
 def retarget(cell, source, target) -> Retargeted:
     """Retarget `cell` (a name or cells/<name>.py) from template `source` onto `target`

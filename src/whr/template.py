@@ -12,8 +12,9 @@ path (absolute, or relative to the working folder or to the repository) or by it
 """
 from __future__ import annotations
 
+import copy
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import yaml
@@ -238,11 +239,26 @@ def resolve(name_or_path) -> Path:
     raise WhrError(f"{p}: unknown template (no templates/{p}.yaml; known: {known})")
 
 
+@dataclass(frozen=True)
+class BuildMode:
+    """How a cell source evaluated on a template builds its chain cells (whr.chains); the
+    callers that need another mode pass it in with the template (Template.with_mode):
+      refold   re-fold every island for the template (whr.refold): the source is drawn on
+               another template and is being retargeted (whr.retarget);
+      islands  (rows, widths) placed instead of the source's islands, as they stand
+               (whr.compact: the islands moved, already re-folded);
+      route    False: the islands are placed, not routed (whr.library.placement)."""
+    refold: bool = False
+    islands: tuple | None = None
+    route: bool = True
+
+
 @dataclass
 class Template:
     name: str
     path: Path
     data: dict = field(repr=False)
+    mode: BuildMode = field(default_factory=BuildMode, repr=False, compare=False)
 
     # ---- loading -----------------------------------------------------------
     @classmethod
@@ -281,6 +297,15 @@ class Template:
                               elements=[nm(g["li1"]["offset"])])
         self.met1 = OneDimGrid(name="met1_y", scope=[0, nm(g["met1"]["pitch"])],
                                elements=[nm(g["met1"]["offset"])])
+
+    def with_mode(self, **how) -> "Template":
+        """A copy of this template whose cell builds follow `how` (BuildMode fields); this
+        template is unchanged (the copy shares its memoised grid lookups)."""
+        self.__dict__.setdefault("_xc", {})
+        self.__dict__.setdefault("_yc", {})
+        t = copy.copy(self)
+        t.mode = replace(self.mode, **how)
+        return t
 
     # ---- convenient accessors (nm) ------------------------------------------
     @property

@@ -193,16 +193,18 @@ The cells are drawn once, on hd272 (a source may say `TEMPLATE = "..."`).
 evaluates the source on hs333: every placement is re-quantised onto the hs333 grids (a
 source places by grid index), the rows/rails/wells are hs333's, the device flavours are the
 template's (`Template.model()`: `pfet_01v8_hvt` -> `pfet_01v8`) and the same router routes
-on the hs333 grids.  Chain cells are **re-folded** first (`whr.refold`, through the
-`whr.chains.REWRITE` hook): each run of consecutive fingers of one device becomes the fewest
-equal fingers that fit the target band, total W exactly kept; the nfet and pfet runs on the
-same gate columns are folded together; a run that now ends on the other S/D net, or whose W
-now differs from its diffusion neighbour's (poly.7), is cut into its own island.  Hand-routed
-cells (inv, buf, clkbuf, conb, tap, fill) fix their finger count in code: their folding is
-kept (it fits the taller band unchanged).  Today's library cells all keep their folding on
-hs333 (their fingers are 0.42/0.63 um, and an nfet cannot merge: two hd272 nfet fingers are
-at least 0.84 um); `tests/cases/refold/whr__rf_1.py` is a test cell whose pfets merge
-(2 x 0.45 -> 0.90, 3 x 0.45 -> 2 x 0.675) and, drawn on hs333, split again on hd272.
+on the hs333 grids.  Chain cells are **re-folded** first (`whr.refold`, called by
+`whr.chains` when the retargeter passes the template in with the re-fold build mode,
+`Template.with_mode(refold=True)`; no module-level hook): each run of consecutive fingers
+of one device becomes the fewest equal fingers that fit the target band, total W exactly
+kept; the nfet and pfet runs on the same gate columns are folded together; a run that now
+ends on the other S/D net, or whose W now differs from its diffusion neighbour's (poly.7),
+is cut into its own island.  Hand-routed cells (inv, buf, clkbuf, conb, tap, fill) fix their
+finger count in code: their folding is kept (it fits the taller band unchanged).  Today's
+library cells all keep their folding on hs333 (their fingers are 0.42/0.63 um, and an nfet
+cannot merge: two hd272 nfet fingers are at least 0.84 um); `tests/cases/refold/whr__rf_1.py`
+is a test cell whose pfets merge (2 x 0.45 -> 0.90, 3 x 0.45 -> 2 x 0.675) and, drawn on
+hs333, split again on hd272.
 
 LVS on hs333 compares against schematics derived from the hand hd272 CDL, never from the
 layout (`whr.retarget.target_cdl`, written to `build/hs333/cdl/` and collected into
