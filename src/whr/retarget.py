@@ -101,7 +101,10 @@ def target_cdl(name: str, source: Template, target: Template, folds: dict) -> st
       * every device model of the source template is replaced by the target's model of
         the same kind (hd272 -> hs333: sky130_fd_pr__pfet_01v8_hvt -> sky130_fd_pr__pfet_01v8;
         nfet_01v8 stays);
-      * a re-folded device X<name> (total W = w x m kept) gets w = W/nf_to and m = nf_to.
+      * a re-folded device X<name> gets m = nf_to (the re-folder's finger count) and
+        w = W/nf_to, W its total W in the hand CDL (w x m there): the schematic's W is the
+        hand CDL's, never the re-folder's per-finger W, so a re-fold that draws less W than
+        the source has is an LVS W error.
     Nothing is read from the layout."""
     text = library.CELLS.joinpath(f"{name}.cdl").read_text()
     subst = {_models(source)[k]: _models(target)[k] for k in ("nmos", "pmos")}
@@ -109,8 +112,9 @@ def target_cdl(name: str, source: Template, target: Template, folds: dict) -> st
            f"cells/{name}.cdl ({source.name})",
            "* models: " + ", ".join(f"{a} -> {b}" for a, b in subst.items() if a != b)]
     if folds:
-        out.append("* re-folded: " + ", ".join(f"{d} {f['nf_from']}x -> {f['nf_to']}x{f['w']:g}"
-                                              for d, f in sorted(folds.items())))
+        out.append("* re-folded: " + ", ".join(
+            f"{d} {f['nf_from']}x -> {f['nf_to']}x{round(f['w_total'] * 1000) // f['nf_to'] / 1000:g}"
+            for d, f in sorted(folds.items())))
     seen = set()
     for line in text.splitlines():
         toks = line.split()
@@ -128,7 +132,10 @@ def target_cdl(name: str, source: Template, target: Template, folds: dict) -> st
                 if w_tot != round(f["w_total"] * 1000):
                     raise WhrError(f"{name}: hand CDL gives {dev} total W {w_tot/1000:g} um, the "
                                    f"layout source {f['w_total']:g} um")
-                params["w"] = f"{f['w']:g}"
+                if w_tot % (5 * f["nf_to"]):
+                    raise WhrError(f"{name}: {dev} total W {w_tot/1000:g} um of the hand CDL does not "
+                                   f"split into {f['nf_to']} equal fingers on the 5 nm grid")
+                params["w"] = f"{w_tot // f['nf_to'] / 1000:g}"
                 if f["nf_to"] > 1:
                     params["m"] = str(f["nf_to"])
                 else:

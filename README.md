@@ -209,7 +209,9 @@ hs333, split again on hd272.
 LVS on hs333 compares against schematics derived from the hand hd272 CDL, never from the
 layout (`whr.retarget.target_cdl`, written to `build/hs333/cdl/` and collected into
 `lib/hs333/whr_hs333.cdl`): each model is replaced by the target's model of the same kind
-and a re-folded device's `w`/`m` become W/nf and nf (its total W checked against the source).
+and a re-folded device's `w`/`m` become W/nf and nf, W its total W in the hand CDL (checked
+against the source), nf the re-folder's finger count: the schematic never takes the
+re-folder's per-finger W, so a re-fold that draws less W than the source is an LVS error.
 
 `whr compact` moves the islands of a chain cell left along a constraint graph (longest path
 over: the cell edge, difftap.3 between neighbouring islands' diffusions (poly.2 checked, never
