@@ -1,6 +1,12 @@
 """Must-fail: damaged copies of real built cells, all in one sign-off run, each caught by
 the check that should catch it (LVS here; DRC and W in test_signoff.py)."""
+import json
+import os
 import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -85,7 +91,23 @@ def test_damage_fails_lvs(damaged, kind):
 
 
 # ---------------------------------------------------------- a finger lost in re-folding --
-FINGER_CELLS = 3        # damaged copies at most (hand-routed hs333 cells build in ms)
+REFOLD_CASES = ROOT / "tests" / "cases" / "refold"        # test cells the re-folder changes
+LOST_FINGER = ROOT / "tests" / "cases" / "patches" / "lost_finger.patch"
+SIGN_OFF = """
+import json, sys
+from pathlib import Path
+import whr
+from whr import library
+from whr.signoff import signoff
+from whr.template import Template
+work, names = Path(sys.argv[1]), sys.argv[2:]
+t = Template.load("hs333")
+cells = [library.build(n, t) for n in ["whr__tap_1", *names]]
+rep = signoff(cells, t, work, "finger")
+(work / "finger.json").write_text(json.dumps({
+    "whr": whr.__file__, "report": rep, "folds": {c.name: c.folds for c in cells[1:]},
+    "cdl": {n: library.cdl_path(n, t).read_text() for n in names}}))
+"""
 
 
 @pytest.fixture(scope="module")
@@ -94,59 +116,91 @@ def hs333():
     return Template.load(ROOT / "templates" / "hs333.yaml")
 
 
+def _refolded_on(t) -> dict:
+    """The cells the undamaged re-folder changes on t (whr.damage.refolded), among the
+    library cells and the re-fold test cells: {name: (source folder, folds)}.  Each source
+    not drawn on t is evaluated on t as the retargeter evaluates it (BuildMode refold),
+    placed but not routed: the folds are settled before the router runs."""
+    from whr.damage import refolded
+    out = {}
+    for folder in (library.CELLS, REFOLD_CASES):
+        with pytest.MonkeyPatch.context() as mp:
+            mp.setattr(library, "CELLS", folder)
+            cells = [library.build_native(n, t.with_mode(refold=True, route=False))
+                     for n in library.cell_names() if library.drawn_on(n) != t.name]
+        out.update({c.name: (folder, folds) for c, folds in refolded(cells)})
+    return out
+
+
+def _tree(tmp, name, victims, patch=None):
+    """A copy of the sources (src, cells, templates, rules) with the victims' sources in its
+    cells/, the patch applied if one is given."""
+    tree = tmp / name
+    for d in ("src", "cells", "templates", "rules"):
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    for n, (folder, _) in victims.items():
+        for f in folder.glob(f"{n}.*"):
+            shutil.copy(f, tree / "cells")
+    if patch:
+        subprocess.run(["git", "apply", str(patch)], cwd=tree, check=True)
+    return tree
+
+
 @pytest.fixture(scope="module")
-def finger_damaged(hs333, tmp_path_factory):
-    """Every hs333 cell with a device of more than one finger that can lose one (whr.damage.
-    finger_candidates), up to FINGER_CELLS, built through the retargeter with a re-fold
-    that loses one finger of its first such device; one sign-off run holds the damaged
-    copies and, as controls, the same cells undamaged.  Schematics: the hs333 CDL derived
-    from the hand CDL (untouched)."""
-    from whr.damage import finger_candidates, lost_finger
+def finger_lost(hs333, tmp_path_factory):
+    """Every cell the re-folder changes on hs333, built on hs333 and signed off (Magic,
+    netgen against the derived CDL, KLayout) in two copies of the sources: as they are,
+    and with tests/cases/patches/lost_finger.patch applied (a re-folder that draws every
+    device it re-folds one finger's W short).  -> (victims, {copy: its results and run folder})."""
+    victims = _refolded_on(hs333)
+    assert victims, "the re-folder changes no cell on hs333: nothing to plant the fault in"
     tmp = tmp_path_factory.mktemp("finger")
-    chosen = []
-    for n in library.cell_names():
-        cand = finger_candidates(library.build(n, hs333))
-        if cand and len(chosen) < FINGER_CELLS:
-            chosen.append((n, cand[0]))
-    assert chosen, "no hs333 cell has a device whose re-fold can lose a finger"
-    cases, cdl = {}, {}
-    for n, dev in chosen:
-        cell = lost_finger(n, hs333, dev)
-        cases[n] = cell
-        p = tmp / f"{cell.name}.cdl"
-        text = library.cdl_path(n, hs333).read_text()
-        p.write_text(re.sub(rf"^\.SUBCKT\s+{re.escape(n)}\b", f".SUBCKT {cell.name}", text,
-                            flags=re.M | re.I))
-        cdl[cell.name] = p
-    cells = [library.build("whr__tap_1", hs333)] + [library.build(n, hs333) for n in cases] \
-        + list(cases.values())
-    work = tmp / "run"
-    rep = signoff(cells, hs333, work, "fdmg", cdl=cdl)
-    return cases, rep, work
+    runs = {}
+    for name, patch in (("good", None), ("bad", LOST_FINGER)):
+        tree = _tree(tmp, name, victims, patch)
+        work = tmp / f"{name}_run"
+        work.mkdir()
+        env = {**os.environ, "PYTHONPATH": str(tree / "src")}
+        runs[name] = (tree, work, subprocess.Popen([sys.executable, "-c", SIGN_OFF, str(work), *victims],
+                                                   cwd=tree, env=env, stderr=subprocess.PIPE, text=True))
+    errs = {name: proc.communicate()[1] for name, (_, _, proc) in runs.items()}   # both run together
+    out = {}
+    for name, (tree, work, proc) in runs.items():
+        assert proc.returncode == 0, (name, errs[name][-2000:])
+        res = json.loads((work / "finger.json").read_text())
+        assert Path(res["whr"]).is_relative_to(tree / "src"), res["whr"]   # the copy's code ran
+        out[name] = (res, work)
+    return victims, out
 
 
-def test_lost_finger_fails_lvs_on_w(finger_damaged):
+def test_refold_losing_a_finger_fails_lvs_on_w(finger_lost):
+    """The undamaged copy of each re-folded cell signs off; the copy built by the patched
+    re-folder is DRC-clean, its derived schematic unchanged, and netgen names exactly the
+    re-folded devices' w as property errors (layout: the W of one finger more, schematic:
+    the hand CDL's W over the planned fingers), in the cell and in its tap wrap."""
     from whr.signoff import property_errors
-    cases, rep, work = finger_damaged
+    victims, runs = finger_lost
+    (good, _), (bad, work) = runs["good"], runs["bad"]
     caught = []
-    for orig, cell in cases.items():
-        good = rep[f"{orig}__wrap"]
-        assert good["lvs_cell"] == "match" and good["lvs_wrap"] == "match", (orig, good)
-        r = rep[f"{cell.name}__wrap"]
-        assert r["magic_drc"] == 0 and r["klayout_drc"] == 0, (cell.name, r)   # only LVS sees it
-        lost = cell.lost
-        m = re.search(rf"^X{re.escape(lost['device'])}\s.*?\bw=([\d.]+)",
-                      library.cdl_path(orig, cell.template).read_text(), re.M | re.I)
-        hand_w = float(m[1])                          # per-finger W of the hand CDL
-        for ctx in (cell.name, f"{cell.name}__wrap"):
-            key = "lvs_cell" if ctx == cell.name else "lvs_wrap"
-            assert r[key] == "property-errors", (ctx, r)
+    for n, (_, folds) in victims.items():
+        assert good["folds"][n] == folds, (n, good["folds"][n])      # the same re-folder as the library's
+        g = good["report"][f"{n}__wrap"]
+        assert g["magic_drc"] == 0 and g["klayout_drc"] == 0, (n, g)
+        assert g["lvs_cell"] == "match" and g["lvs_wrap"] == "match", (n, g)
+        r = bad["report"][f"{n}__wrap"]
+        assert r["magic_drc"] == 0 and r["klayout_drc"] == 0, (n, r)   # only LVS sees it
+        assert bad["cdl"][n] == good["cdl"][n]                          # the schematic is the hand CDL's
+        want = {}
+        for dev, f in folds.items():
+            w_total, m = round(f["w_total"] * 1000), f["nf_to"]
+            want[dev] = (w_total // (m + 1) // 5 * 5 / 1000, w_total / m / 1000)
+            assert want[dev][0] < want[dev][1]
+        for ctx in (n, f"{n}__wrap"):
+            assert r["lvs_cell" if ctx == n else "lvs_wrap"] == "property-errors", (ctx, r)
             errs = property_errors(work / "lvs" / f"{ctx}.out")
-            # exactly the damaged device's W: layout one finger short, schematic as drawn
-            assert errs and {e["prop"] for e in errs} == {"w"}, (ctx, errs)
-            assert all(e["schematic"].endswith(f":{lost['device']}") for e in errs), (ctx, errs)
-            assert {(e["layout_value"], e["schematic_value"]) for e in errs} == \
-                {(lost["w_finger"], hand_w)}, (ctx, errs, lost)
-        assert lost["w_finger"] * lost["nf"] < lost["w_total"]
-        caught.append(f"{cell.name} {lost['device']} w {lost['w_finger']:g} vs {hand_w:g}")
-    record_damage("finger", "netgen LVS W property error (" + "; ".join(caught) + ")")
+            got = {e["schematic"].rsplit(":", 1)[-1]: (round(e["layout_value"], 4), round(e["schematic_value"], 4))
+                   for e in errs}
+            assert {e["prop"] for e in errs} == {"w"} and len(got) == len(errs), (ctx, errs)
+            assert got == {d: (round(a, 4), round(b, 4)) for d, (a, b) in want.items()}, (ctx, errs)
+        caught += [f"{n} {dev} w {a:g} vs {b:g}" for dev, (a, b) in sorted(want.items())]
+    record_damage("finger", "netgen LVS W property error (re-folder patched: " + "; ".join(caught) + ")")

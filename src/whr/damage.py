@@ -4,10 +4,8 @@ from __future__ import annotations
 
 import copy
 import re
-from dataclasses import replace
 
 from .rules import rules
-from .units import nm
 
 
 def met1_gap(cell, gap_nm: int | None = None):
@@ -97,93 +95,6 @@ def _overlap(a, b):
 
 def _inside(a, b):
     return a.x0 >= b.x0 and a.x1 <= b.x1 and a.y0 >= b.y0 and a.y1 <= b.y1
-
-
-# ------------------------------------------------------- a finger lost in re-folding --
-def _owners(mos) -> list:
-    """The device name of every finger of a Mos (None for a '=' spacer column)."""
-    names = mos.names or [mos.name] + [None] * (mos.nf - 1)
-    out, last = [], mos.name
-    for g, n in zip(mos.gates, names):
-        last = n or last
-        out.append(None if g is None else last)
-    return out
-
-
-def _lossy_w(t, kind: str, w_total: int, k: int):
-    """Per-finger W (nm) when `w_total` is re-folded into k + 1 equal fingers on the 5 nm
-    grid, no narrower than the template allows (nmos_w_min, diff.width); None if none."""
-    wmin = nm(t["diffusion"]["nmos_w_min"]) if kind == "nmos" else rules()("diff.width")
-    m = k + 1
-    if w_total % (5 * m) or w_total // m < wmin:
-        return None
-    return w_total // m
-
-
-def finger_candidates(cell) -> list:
-    """Devices of a built cell that have more than one finger on its template, whose total
-    W also folds into one more equal finger (5 nm grid, minimum W) and (in a chain cell)
-    that have their diffusion to themselves: whr.damage.lost_finger can lose one of them.
-    Sorted by name."""
-    own = None
-    if getattr(cell, "chain", None) is not None:     # devices sharing a diffusion: no
-        from .chains import parse
-        own = set()
-        for islands in cell.chain["rows"]:
-            for isl in islands:
-                for spec in (isl.n, isl.p):
-                    devs = {n for n in parse(spec, cell.name)[2] if n}
-                    if len(devs) == 1:
-                        own |= devs
-    out = []
-    for d in sorted(cell.devices, key=lambda d: d.name):
-        if d.nf < 2 or (own is not None and d.name not in own):
-            continue
-        if _lossy_w(cell.template, d.kind, d.w * d.nf, d.nf):
-            out.append(d.name)
-    return out
-
-
-def lost_finger(name: str, target, device: str, suffix: str = "finger"):
-    """Build `name` on `target` through whr.retarget (chain re-folding as usual) with a
-    damaged re-fold of `device` (through the whr.devices.REFOLD hook): its total W is
-    re-folded into k + 1 equal fingers, but only its k drawn finger columns are placed,
-    so one finger (W_total / (k + 1)) is lost.  The hand CDL is not touched: LVS must
-    report the W.  -> the cell renamed <name>__<suffix>, with
-    .lost = {device, kind, nf, w_total, w_finger} (um)."""
-    from . import devices
-    from .retarget import build_on
-    lost = {}
-
-    def damaged(t, mos):
-        owners = _owners(mos)
-        if device not in owners:
-            return mos
-        if set(owners) - {device, None}:
-            raise ValueError(f"{name}: {device} shares its diffusion with "
-                             f"{', '.join(sorted(set(owners) - {device, None}))}")
-        ws = mos.widths()
-        k = sum(1 for o in owners if o)
-        w_total = sum(w for w, o in zip(ws, owners) if o)
-        w = _lossy_w(t, mos.kind, w_total, k)
-        if w is None:
-            raise ValueError(f"{name}: {device} ({k} fingers, W {w_total} nm) has no "
-                             f"{k + 1}-finger fold on the 5 nm grid")
-        lost.update(device=device, kind=mos.kind, nf=k, w_total=w_total / 1000,
-                    w_finger=w / 1000)
-        return replace(mos, w=[w / 1000 if o else wf / 1000 for wf, o in zip(ws, owners)])
-
-    saved = devices.REFOLD
-    devices.REFOLD = damaged
-    try:
-        cell, _ = build_on(name, target)
-    finally:
-        devices.REFOLD = saved
-    if not lost:
-        raise ValueError(f"{name}: no device {device} was drawn")
-    cell.name = f"{name}__{suffix}"
-    cell.lost = lost
-    return cell
 
 
 def bridge_slits(cell, which: int | None = None):
@@ -276,6 +187,13 @@ def asymmetric_inputs(name: str):
                 if any(e.eval(env) != e.eval(sw) for e in exprs):
                     return a, b
     return None
+
+
+def refolded(cells) -> list:
+    """[(cell, folds)] of the built cells the re-folder changed on their template (whr.refold
+    through whr.retarget: folds = {device: {'nf_from', 'nf_to', 'w_total', 'w'}}), in the
+    order given: the cells a fault of the re-folder reaches."""
+    return [(c, c.folds) for c in cells if getattr(c, "folds", None)]
 
 
 def dice_nodes(cell) -> list:

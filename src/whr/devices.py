@@ -17,14 +17,6 @@ from .rules import rules
 from .units import nm
 
 
-# Hook for whr.retarget / whr.damage (None = every device drawn as its source folds it):
-# a callable (template, mos) -> mos that may re-fold a device just before it is drawn.
-# The retargeter keeps the hand-routed cells' folding (their fingers fit the hs333 band as
-# drawn; chain cells are re-folded earlier, by whr.chains.REWRITE), so only the must-fail
-# test sets it today (whr.damage.lost_finger: a re-fold that loses a finger).
-REFOLD = None
-
-
 @dataclass
 class Mos:
     """A row of nf gate fingers on one diffusion.  sd[k] is the net of S/D column k
@@ -53,11 +45,6 @@ class Mos:
     def place(self, cell: Cell) -> dict:
         """Draw the device into `cell`; return terminal geometry for routing:
         {'sd': [(x, ybot, ytop, net)], 'gate': [(x, ybot, ytop, net)]}."""
-        if REFOLD is not None:
-            return REFOLD(cell.template, self)._draw(cell)
-        return self._draw(cell)
-
-    def _draw(self, cell: Cell) -> dict:
         t, r = cell.template, rules()
         if len(self.sd) != self.nf + 1:
             raise WhrError(f"{cell.name}: device {self.name} needs {self.nf + 1} S/D nets, got {len(self.sd)}")

@@ -226,16 +226,25 @@ target is closer (exit 1), and counts nwell islands (connected nwell rectangles)
 Must-fail: the DICE compacted without its pair edges is 3 sites narrower than with them
 (14 against 17) and the audit FAILs 6 of its 12 Table I pairs (`tests/test_compact.py`).
 
-Must-fail, a finger lost in re-folding (`tests/test_damage.py -k finger`): every hs333 cell
-with a device of more than one finger whose total W also folds into one more equal finger
-(`whr.damage.finger_candidates`; today `whr__clkbuf_4` MN1 and `whr__inv_4` MN0, hand-routed:
-no library chain device has more than one finger on hs333, and none of their 0.42/0.63 um
-fingers halves into a contactable one) is built through the retargeter with a damaged
-re-fold (`whr.damage.lost_finger`, through the `whr.devices.REFOLD` hook): the device's W is
-folded into k + 1 fingers and only its k finger columns are drawn.  One sign-off run holds
-the damaged copies and the undamaged cells; the undamaged ones match, the damaged ones are
-DRC-clean and netgen lists exactly the device's `w` (0.52 vs 0.65) as a property error, in
-the cell and in its tap wrap (`whr.signoff.property_errors`).  A wrap's `.out` names a
+Must-fail, a finger lost in re-folding (`tests/test_damage.py -k finger`): the fault is
+planted in the re-folder itself, as a patch to a copy of the sources
+(`tests/cases/patches/lost_finger.patch`, a deliberate-bug header first): `whr.refold` still
+plans m fingers for a device but draws each with the W of m + 1 fingers (one finger's W
+lost), and its own refusal of a fold that changes a device's total W goes with it (with that
+refusal in place the re-folder stops the build itself).  The victims are chosen by rule,
+never by name: every cell the undamaged re-folder changes on hs333 (`whr.damage.refolded`,
+asked of every library cell and every test cell of `tests/cases/refold/`; today only the test
+cell `whr__rf_1`, MP1 2 -> 1 and MP4 3 -> 2 fingers: no library cell is re-folded on hs333).
+Two copies of `src/ cells/ templates/ rules/` (the victims' sources in their `cells/`), one
+as it is and one patched, each build the victims on hs333 through the retargeter and sign
+them off (Magic DRC and extraction, netgen against the CDL derived from the hand CDL, the
+kit KLayout deck; about 13 s on 2 cores).  The unpatched copy matches; the patched copy is
+DRC-clean, derives the same schematic, and netgen lists exactly the re-folded devices' `w`
+as property errors, in the cell and in its tap wrap (`whr.signoff.property_errors`): MP1
+0.45 vs 0.9, MP4 0.45 vs 0.675.  (Before the schematic took W from the hand CDL, the patched
+re-folder's own per-finger W went into it and LVS matched.)  Nothing in the product exists
+for this test: the retargeter, `whr compact` and `library.placement` pass their build mode
+in with the template (`Template.with_mode`), read by `whr.chains`.  A wrap's `.out` names a
 subcell's property errors only as "The following cells had property errors": `lvs_result`
 now counts that as `property-errors` too (before, the wrap said `match`).
 
@@ -377,7 +386,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | liberty-delay | cell_rise halved in every re-simulated arc, both templates | arc re-simulation |
 | pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
-| finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
+| finger | every cell the re-folder changes on hs333 (`refolded`: today the test cell `tests/cases/refold/whr__rf_1`, MP1 and MP4; no library cell), built by a copy of the sources with `tests/cases/patches/lost_finger.patch` (the re-folder draws each re-folded device one finger's W short) | netgen W property error (the unpatched copy matches) |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout
