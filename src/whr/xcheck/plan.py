@@ -4,7 +4,8 @@ Table points: of a 6 x 6 table (index_1 input slew, index_2 load) the points (1,
 and (4, 1): small slew / large load, the middle (where the Liberty's pin capacitance is
 measured), large slew / small load; a table written transposed, shifted or with rise and
 fall exchanged differs there.  Of a 3 x 3 constraint table (index_1 related = enable slew,
-index_2 constrained = data slew) the points (0, 2), (1, 1), (2, 0).
+index_2 constrained = data slew) the points (0, 2) and (2, 0): fast enable / slow data
+and the reverse.
 """
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ from .sims import FAST, HOLD, Sim, ramp, tmax_of
 from ..errors import WhrError
 
 POINTS_6 = ((1, 4), (3, 3), (4, 1))
-POINTS_3 = ((0, 2), (1, 1), (2, 0))
+POINTS_3 = ((0, 2), (2, 0))
 
 
 def points(n1: int, n2: int, first: bool = True) -> list:

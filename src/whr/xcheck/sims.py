@@ -27,6 +27,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -272,7 +273,9 @@ def run_job(cell: str, ports: list, netlist: str, inputs: list, outputs: list,
     cache = work.parent.parent / "cache" / f"{key}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
+    t0 = time.monotonic()
     spice.run(text, work, name="xcheck.spice")
+    (work / "seconds").write_text(f"{time.monotonic() - t0:.1f} {' '.join(sorted({s.kind for s in sims}))}\n")
     out = {}
     for k, s in enumerate(sims):
         f = work / f"sim{k}.dat"
