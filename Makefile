@@ -83,7 +83,7 @@ block: setup
 	exit $$rc
 
 # the full strike sweep (every stored state, tt and ss) of the five latches on their
-# hand CDL: build/sens/<cell>_<corner>.yaml, tests/cases/<cell>_pairs.yaml, then the
+# hand CDL: build/sens/<cell>_<corner>.yaml, tests/cases/<kind>_pairs.yaml, then the
 # sensitivity section of lib/hd272/latches.md (whr.sensreport).  Progress on stderr.
 SENS_CELLS ?= whr__dlat_1 whr__dice_1 whr__dmr_1 whr__tmr_1 whr__hdlat_1
 SENS_CORNERS ?= tt,ss

@@ -10,7 +10,7 @@ from whr import Template, library
 from whr.audit import audit_pairs, drains, load_pairs, nwell_islands, pair_distance
 from whr.layout import Cell
 
-PAIRS = ROOT / "tests" / "cases" / "audit" / "whr__dice_1_tableI_pairs.yaml"
+PAIRS = ROOT / "tests" / "cases" / "audit" / "dice_tableI_pairs.yaml"
 
 
 @pytest.fixture(scope="module")

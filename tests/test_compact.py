@@ -7,11 +7,11 @@ import pytest
 
 from conftest import ROOT, record_damage
 from whr import Template, library
-from whr.audit import audit_pairs, load_pairs
+from whr.audit import audit_pairs, load_pairs, pairs_files
 from whr.compact import compact
 from whr.signoff import passed, signoff
 
-PAIRS = ROOT / "tests" / "cases" / "audit" / "whr__dice_1_tableI_pairs.yaml"
+PAIRS = ROOT / "tests" / "cases" / "audit" / "dice_tableI_pairs.yaml"
 
 
 @pytest.fixture(scope="module")
@@ -54,12 +54,11 @@ def test_compaction_without_pairs_makes_audit_fail(hd272, hs333, kept, dropped):
 
 
 def test_every_cell_compacted_without_its_pairs_fails_the_audit(hd272, hs333, dropped):
-    """Must-fail on every cell with a pairs file (tests/cases/<cell>_pairs.yaml, the strike
+    """Must-fail on every cell with a pairs file (tests/cases/<kind>_pairs.yaml, the strike
     sweep's sensitive pairs) that packs tighter once the pair edges are dropped (a cell
     that does not move has no damage to catch): the audit FAILs each of them."""
     caught = []
-    for path in sorted((ROOT / "tests" / "cases").glob("whr__*_pairs.yaml")):
-        name = path.name[:-len("_pairs.yaml")]
+    for name, path in pairs_files().items():
         res = dropped if name == dropped.name else compact(name, hs333, None)
         if res.saved_sites == 0:
             continue

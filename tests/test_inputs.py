@@ -14,12 +14,12 @@ import yaml
 
 from conftest import ROOT
 from whr import Template, WhrError, cli, library
-from whr.audit import load_pairs
+from whr.audit import load_pairs, pairs_cell, pairs_files
 from whr.compact import compact
 
 DEL = object()          # the key is removed
 TEMPLATES = ROOT / "templates"
-PAIRS = ROOT / "tests" / "cases" / "audit" / "whr__dice_1_tableI_pairs.yaml"
+PAIRS = ROOT / "tests" / "cases" / "audit" / "dice_tableI_pairs.yaml"
 
 
 def whr(*args, cwd=ROOT):
@@ -127,11 +127,40 @@ def test_bad_keep_file_is_one_line_error(tmp_path, text, cause):
 
 
 def test_committed_pairs_files_pass_the_check():
-    files = sorted((ROOT / "tests" / "cases").glob("whr__*_pairs.yaml")) + [PAIRS]
-    assert len(files) >= 6
-    for f in files:
-        cell = yaml.safe_load(f.read_text())["cell"]
+    """Every pairs file of tests/cases/ is named <kind>_pairs.yaml for one cell (whr__dice_1:
+    dice_pairs.yaml), says that cell and passes the check; the Table I file too."""
+    files = pairs_files()
+    assert {n: p.name for n, p in files.items()} == {
+        f"whr__{k}_1": f"{k}_pairs.yaml" for k in ("dice", "dlat", "dmr", "hdlat", "tmr")}
+    for cell, f in list(files.items()) + [("whr__dice_1", PAIRS)]:
+        assert yaml.safe_load(f.read_text())["cell"] == cell, f
         assert load_pairs(f, cell=cell), f
+
+
+@pytest.mark.parametrize("name, cause", [
+    ("whr__dice_1_pairs.yaml", "is the kind of no cell"),      # the cell's full name
+    ("inv_pairs.yaml", "is the kind of whr__inv_1 and whr__inv_4"),   # two drives, one kind
+    ("nokit_pairs.yaml", "is the kind of no cell"),
+    ("dice_pairs.yml", "is named <kind>_pairs.yaml"),
+])
+def test_pairs_file_names_one_cell(tmp_path, name, cause):
+    assert pairs_cell(tmp_path / "dice_pairs.yaml") == "whr__dice_1"
+    (tmp_path / name).write_text("pairs: []\n")
+    with pytest.raises(WhrError) as e:
+        pairs_files(tmp_path) if name.endswith(".yaml") else pairs_cell(tmp_path / name)
+    msg = str(e.value)
+    assert msg.startswith(str(tmp_path / name)) and cause in msg and "\n" not in msg, msg
+
+
+def test_sens_never_merges_into_another_cells_pairs_file(tmp_path, capsys):
+    """A pairs file is one per kind: whr sens refuses, before any run, to merge its sweep
+    into a file of the same name that belongs to another cell."""
+    p = tmp_path / "dice_pairs.yaml"
+    p.write_text("cell: whr__dlat_1\npairs: []\n")
+    assert cli.main(["sens", "whr__dice_1", "--corner", "tt", "--out", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and str(p) in err and "the pairs file of whr__dlat_1" in err, err
+    assert sorted(x.name for x in tmp_path.iterdir()) == ["dice_pairs.yaml"]
 
 
 @pytest.fixture
@@ -164,7 +193,7 @@ def test_compact_cli_keep_list_is_one_line(tmp_path):
 def test_audit_checks_pairs_files_before_building(tmp_path, capsys, monkeypatch, no_build, text, cause):
     import whr.audit
     monkeypatch.setattr(whr.audit, "CASES", tmp_path)
-    p = tmp_path / "whr__dice_1_pairs.yaml"
+    p = tmp_path / "dice_pairs.yaml"
     p.write_text(text)
     assert cli.main(["audit", "hs333", "--pairs"]) == 2
     err = capsys.readouterr().err

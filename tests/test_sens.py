@@ -10,6 +10,7 @@ import pytest
 import yaml
 
 from whr import sens
+from whr.audit import pairs_path
 from whr.errors import WhrError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -158,13 +159,14 @@ def _cdl_devices(cell):
 
 def _cli_run(tmp_path_factory, cell, state):
     out = tmp_path_factory.mktemp(cell)
-    pairs = ROOT / "tests" / "cases" / f"{cell}_pairs.yaml"
+    pairs = pairs_path(cell)
+    assert pairs.parent == ROOT / "tests" / "cases"
     before = pairs.read_bytes() if pairs.exists() else None
     p = _whr("sens", cell, "--corner", "tt", "--states", state, "--out", str(out))
     assert p.returncode == 0, p.stderr[-2000:]
     assert (pairs.read_bytes() if pairs.exists() else None) == before, "--out must not touch tests/cases"
     rep = yaml.safe_load((out / f"{cell}_tt.yaml").read_text())
-    return p, rep, yaml.safe_load((out / f"{cell}_pairs.yaml").read_text())
+    return p, rep, yaml.safe_load((out / pairs.name).read_text())
 
 
 @pytest.fixture(scope="module")

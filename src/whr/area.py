@@ -5,7 +5,7 @@ template as retargeted (library.build), against the same cell of the kit library
 rows the target abuts (sky130_fd_sc_hs for hs333; numbers read from the kit's Liberty and
 LEF by whr.kitlib, kit cell = the source's KIT name or our name without whr__, see
 whr.datasheet.kit_name), and the width `whr compact` takes off (keeping the
-sensitive pairs of tests/cases/<cell>_pairs.yaml where that file exists, as the retarget
+sensitive pairs of tests/cases/<kind>_pairs.yaml where that file exists, as the retarget
 report does).  Area = width x cell height (rows x row height).  Nothing is hand-entered.
 
 Usage: python -m whr.area hs333   (writes lib/hs333/area.md; prints its path)
@@ -73,7 +73,7 @@ def report(tname) -> str:
          f"retargeted by `whr.retarget`), the kit's {kl} cells (area from its "
          f"`{kl}__{kitlib.CORNER}.lib`, width from its LEF; kit cell = the source's `KIT` name, "
          "else our name without `whr__`) and `whr compact` (keeping the sensitive pairs of "
-         "`tests/cases/<cell>_pairs.yaml` where it exists).  Area = width x cell height "
+         "`tests/cases/<kind>_pairs.yaml` where it exists).  Area = width x cell height "
          f"({t.name} row {t.height / 1000:.2f} um; a double-height cell two rows).  "
          "Compaction gain = width `whr compact` takes off the retargeted cell (hand-routed "
          "cells: columns fixed in code, `-`).",

@@ -8,8 +8,9 @@ nodes and uncontacted series nodes alike), cut in x at the gate edges on either 
 smallest Euclidean distance between a drain region of one device and a drain region of
 the other (0 if they share a node).  It is measured on the target model and on the
 source model (the template the cell is drawn on); FAIL where the target is closer.
-Pairs come from tests/cases/<cell>_pairs.yaml (written by whr sens): its `pairs` and
-every pair of each of its `triples`.
+Pairs come from tests/cases/<kind>_pairs.yaml (written by whr sens; kind = the cell's
+name without `whr__` and its drive suffix, pair_kind: whr__dice_1 -> dice_pairs.yaml): its
+`pairs` and every pair of each of its `triples`.
 
 Devices are found from the geometry: a finger is a diffusion rectangle crossed by a gate
 poly; the device name is the gate label `<name>^` on its first finger, and later
@@ -30,6 +31,7 @@ from __future__ import annotations
 import json
 import math
 import pickle
+import re
 import sys
 from pathlib import Path
 
@@ -162,8 +164,38 @@ def pair_distance(dr: dict, a: str, b: str, shift_a: int = 0, shift_b: int = 0) 
 
 
 # ------------------------------------------------------------------ pairs ----
-def pairs_path(cell: str) -> Path:
-    return CASES / f"{cell}_pairs.yaml"
+def pair_kind(cell: str) -> str:
+    """The kind a pairs file is named by: the cell's name without `whr__` and without its
+    drive suffix (whr__dice_1 -> dice, whr__hdlat_1 -> hdlat)."""
+    return re.sub(r"_[0-9]+$", "", Path(cell).stem.removeprefix("whr__"))
+
+
+def pairs_path(cell: str, folder: Path | None = None) -> Path:
+    """The cell's pairs file: <folder>/<kind>_pairs.yaml (folder: tests/cases/, where
+    `whr sens` writes it and `whr audit`, `whr compact`, the retarget and area reports and
+    the datasheets read it)."""
+    return Path(folder or CASES) / f"{pair_kind(cell)}_pairs.yaml"
+
+
+def pairs_cell(path) -> str:
+    """The one library cell a pairs file <kind>_pairs.yaml is named for; a name of no
+    cell's kind, or of a kind two cells share, is a WhrError naming the file."""
+    path = Path(path)
+    if not path.name.endswith("_pairs.yaml"):
+        raise WhrError(f"{path}: a pairs file is named <kind>_pairs.yaml")
+    kind = path.name[:-len("_pairs.yaml")]
+    cells = [n for n in library.cell_names() if pair_kind(n) == kind]
+    if len(cells) != 1:
+        raise WhrError(f"{path}: '{kind}' is the kind of {' and '.join(cells) or 'no cell'} "
+                       f"(a pairs file is named <kind>_pairs.yaml, kind = the cell's name "
+                       f"without whr__ and its drive suffix, and names one cell)")
+    return cells[0]
+
+
+def pairs_files(folder: Path | None = None) -> dict:
+    """{cell: path} of every pairs file in folder (default tests/cases/), each named for
+    one cell (pairs_cell)."""
+    return {pairs_cell(p): p for p in sorted(Path(folder or CASES).glob("*_pairs.yaml"))}
 
 
 def load_pairs(path, cell: str | None = None) -> list:

@@ -274,6 +274,7 @@ def _hardness(info, cell) -> dict:
 
 def hardness_md(info, cell, e: dict) -> list:
     """Hardness by layout: the distances whr audit --pairs measures (e = _hardness)."""
+    from .audit import pairs_path
     if not e:
         return []
     L = ["", "## Hardness by layout", "",
@@ -281,7 +282,7 @@ def hardness_md(info, cell, e: dict) -> list:
          f"device between its gate edges), measured on this layout by `whr audit {cell.template.name} --pairs`."]
     if e.get("smallest"):
         s = e["smallest"]
-        txt = (f"Smallest distance of a sensitive pair of `tests/cases/{info.name}_pairs.yaml` (the strike "
+        txt = (f"Smallest distance of a sensitive pair of `tests/cases/{pairs_path(info.name).name}` (the strike "
                f"sweep's pairs and triples): {s['um']:.3f} um ({s['a']}, {s['b']})")
         if s["shared"]:
             txt += f"; {s['shared']} pair(s) share a drain node (one diffusion, 0 apart)"

@@ -11,7 +11,7 @@ A cell source states what its placement is for:
 * ``COPIES = ("L1", "L2", ...)``: the island groups that are redundant copies of one
   another (the latches of a DMR/TMR latch, the bits of a multi-bit latch).  The audit
   reports the smallest distance between a device of one copy and a device of another,
-  over the sensitive devices (those of the cell's pairs file, tests/cases/<cell>_pairs.yaml,
+  over the sensitive devices (those of the cell's pairs file, tests/cases/<kind>_pairs.yaml,
   when there is one; else every device of the copies).
 
 Distances are whr.audit's measure: the closest drain diffusion to drain diffusion (the

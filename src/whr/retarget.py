@@ -184,7 +184,7 @@ def total_w(cell: Cell) -> dict:
 def report(tname: str) -> str:
     """lib/<t>/retarget.md: every cell's width on its drawn template and on `tname`, the
     re-folded devices, the sign-off result (build/<t>/signoff/signoff.json) and what
-    whr compact saves (keeping the pairs of tests/cases/<cell>_pairs.yaml where it exists)."""
+    whr compact saves (keeping the pairs of tests/cases/<kind>_pairs.yaml where it exists)."""
     import json as _json
     from .audit import pairs_path
     from .compact import compact
@@ -198,7 +198,7 @@ def report(tname: str) -> str:
             "(model substitution, re-folded fingers).  Sign-off: `python -m whr.signoff "
             f"{t.name}` (Magic drc(full) in tap wraps and the abutment array, kit KLayout deck, "
             "netgen).  Compaction: `whr compact`, keeping the sensitive pairs of "
-            "tests/cases/<cell>_pairs.yaml at least as far apart as on hd272.",
+            "tests/cases/<kind>_pairs.yaml at least as far apart as on hd272.",
             "",
             "| cell | source W (um) | target W (um) | re-folded | Magic DRC | KLayout DRC | LVS | compacted W (um) | saved (um) |",
             "|---|---|---|---|---|---|---|---|---|"]

@@ -75,7 +75,8 @@ tests/cases/ alone; ``--extracted`` as above.  An unknown cell, corner or state,
 that is not a latch (no storage nodes, e.g. whr__inv_1), is a one-line error, exit code 2.
 
 Outputs.  build/sens/<cell>_<corner>.yaml (``_rcx`` appended for --extracted) and a table
-on stdout; for the hand CDL also tests/cases/<cell>_pairs.yaml (pairs and triples by
+on stdout; for the hand CDL also tests/cases/<kind>_pairs.yaml (whr.audit.pairs_path:
+whr__dice_1 -> dice_pairs.yaml; pairs and triples by
 device name, union over states and corners, with the state each came from; entries
 from (corner, state)s not rerun are kept).  Each report YAML lists ``states_run``; the
 latches.md section (``python -m whr.sensreport``, ``make sens``) takes only reports of
@@ -993,7 +994,9 @@ def details(report: dict) -> str:
 
 
 def pairs_file(cell: str) -> Path:
-    return ROOT / "tests" / "cases" / f"{cell}_pairs.yaml"
+    """tests/cases/<kind>_pairs.yaml (whr.audit.pairs_path: the one naming of pairs files)."""
+    from .audit import pairs_path
+    return pairs_path(cell, ROOT / "tests" / "cases")
 
 
 def merge_pairs(cell: str, report: dict, existing: dict | None) -> dict:
@@ -1046,6 +1049,14 @@ def sens_cli(cell: str, corners: list, extracted: bool = False, states: list | N
     net = extracted_netlist(cell) if extracted else cdl_netlist(cell)
     chosen = select_states(cell, states)
     outdir = Path(out).resolve() if out else ROOT / "build" / "sens"
+    if not extracted:       # one pairs file per kind: never merge into another cell's
+        pf = outdir / pairs_file(cell).name if out else pairs_file(cell)
+        try:
+            other = (yaml.safe_load(pf.read_text()) or {}).get("cell") if pf.exists() else None
+        except (yaml.YAMLError, AttributeError, OSError) as e:
+            raise WhrError(f"{pf}: cannot read the pairs file ({type(e).__name__})") from None
+        if other not in (None, cell):
+            raise WhrError(f"{pf}: the pairs file of {other}, not of {cell} (one pairs file per kind)")
     t0 = time.time()
     bench = Bench(net, workdir=work_folder(outdir, net)) if out else None
     study = Study(net, corners, bench=bench, states=states)

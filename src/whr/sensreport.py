@@ -109,7 +109,7 @@ def section(folder: Path | None = None) -> str:
         "double-strike critical charge is the least charge per node that upsets Q when two distinct "
         "struck nodes are hit at once, minimised over the sensitive pairs (grid below the strike charge, "
         "then section).  tt = %.2f V %g C, ss = %.2f V %g C, %g fF on Q.  Pairs and triples by device are "
-        "in `tests/cases/<cell>_pairs.yaml`."
+        "in `tests/cases/<kind>_pairs.yaml`."
         % (sens.CORNERS["tt"]["vdd"], sens.CORNERS["tt"]["temp"], sens.CORNERS["ss"]["vdd"],
            sens.CORNERS["ss"]["temp"], m["load_fF"]))
     out = [BEGIN, "## Sensitivity (whr sens)", "", *textwrap.wrap(head, 92), "",

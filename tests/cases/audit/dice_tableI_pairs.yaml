@@ -1,5 +1,5 @@
 # Sensitive pairs of the DICE cell, from Table I of the hardened-latch paper (written by
-# hand for the retarget/compact/audit tests; `whr sens` writes tests/cases/<cell>_pairs.yaml).
+# hand for the retarget/compact/audit tests; `whr sens` writes tests/cases/<kind>_pairs.yaml).
 cell: whr__dice_1
 written_by: hand (paper Table I)
 pairs:

@@ -40,7 +40,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     python -m whr.signoff hd272               # the sign-off harness; table + build/hd272/signoff/signoff.json
     whr retarget cells/whr__xor2_1.py --from hd272 --to hs333   # .mag + GDS into build/hs333/retarget/<cell>/
     python -m whr.signoff hs333               # the whole library, retargeted, signed off on hs333
-    whr compact hs333/whr__dice_1 --keep tests/cases/whr__dice_1_pairs.yaml
+    whr compact hs333/whr__dice_1 --keep tests/cases/dice_pairs.yaml
     whr audit hs333 --pairs --wells [--json] [--all]  # pair distances hs333 vs hd272, hardness targets, nwell islands
     make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
@@ -50,7 +50,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     python -m whr.pinaccess hd272             # OpenROAD pin access of every cell, orientation and site parity
     python -m whr.escape hd272                # every signal pin's escape: a via stack to met3 clear of the cell's metal
     python -m whr.railcheck hd272             # no met2/via within 0.38 um of a rail centre (SPEC.md 2.1)
-    whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/<cell>_pairs.yaml)
+    whr sens whr__dice_1 --corner tt,ss       # double-strike sweep (build/sens/, tests/cases/dice_pairs.yaml)
     whr sens whr__dice_1 --states 0101 --out DIR   # one stored state, files into DIR (the CI run)
     make sens                                 # all five latches, every state, tt+ss; lib/hd272/latches.md sensitivity section
     python -m whr.latchtable hd272            # lib/hd272/latches.md cost section
@@ -215,10 +215,14 @@ binding), and for each sensitive pair of `--keep` an edge keeping its drain-diff
 distance at least the hd272 one); the width stays whole sites, and the router re-routes the
 result (one more column per gap until it routes).  It prints the width saved and the
 critical path and writes `build/hs333/compact/<cell>.{pkl,json}`.  `whr audit` measures, for
-each pair of `tests/cases/<cell>_pairs.yaml` (pairs and the pairs of each triple), the
+each pair of a cell's pairs file (pairs and the pairs of each triple), the
 closest distance between the two devices' drain diffusions (the diffusion of their non-rail
 S/D columns between the gate edges) on the target and on the source model, FAIL where the
 target is closer (exit 1), and counts nwell islands (connected nwell rectangles).
+A cell's pairs file is `tests/cases/<kind>_pairs.yaml`, kind = its name without `whr__` and
+the drive suffix (`dice_pairs.yaml`, `dlat_`, `dmr_`, `tmr_`, `hdlat_`; `whr.audit.pairs_path`):
+`whr sens` writes it, `whr audit`, the retarget and area reports and the datasheets read it;
+`tests/cases/audit/dice_tableI_pairs.yaml` holds the paper's Table I pairs, by hand.
 Must-fail: the DICE compacted without its pair edges is 3 sites narrower than with them
 (14 against 17) and the audit FAILs 6 of its 12 Table I pairs (`tests/test_compact.py`).
 

@@ -46,7 +46,7 @@ are struck together with 3x the largest critical charge of the state.  The doubl
 critical charge is the least charge per node that upsets Q when two distinct struck nodes
 are hit at once, minimised over the sensitive pairs (grid below the strike charge, then
 section).  tt = 1.80 V 25 C, ss = 1.60 V 100 C, 5 fF on Q.  Pairs and triples by device are
-in `tests/cases/<cell>_pairs.yaml`.
+in `tests/cases/<kind>_pairs.yaml`.
 
 ### The five latches
 

@@ -1,6 +1,6 @@
 # whr_hs333: area against the source and the kit
 
-Written by `python -m whr.area hs333` from the built cells (`library.build`, retargeted by `whr.retarget`), the kit's sky130_fd_sc_hs cells (area from its `sky130_fd_sc_hs__tt_025C_1v80.lib`, width from its LEF; kit cell = the source's `KIT` name, else our name without `whr__`) and `whr compact` (keeping the sensitive pairs of `tests/cases/<cell>_pairs.yaml` where it exists).  Area = width x cell height (hs333 row 3.33 um; a double-height cell two rows).  Compaction gain = width `whr compact` takes off the retargeted cell (hand-routed cells: columns fixed in code, `-`).
+Written by `python -m whr.area hs333` from the built cells (`library.build`, retargeted by `whr.retarget`), the kit's sky130_fd_sc_hs cells (area from its `sky130_fd_sc_hs__tt_025C_1v80.lib`, width from its LEF; kit cell = the source's `KIT` name, else our name without `whr__`) and `whr compact` (keeping the sensitive pairs of `tests/cases/<kind>_pairs.yaml` where it exists).  Area = width x cell height (hs333 row 3.33 um; a double-height cell two rows).  Compaction gain = width `whr compact` takes off the retargeted cell (hand-routed cells: columns fixed in code, `-`).
 
 | cell | source W (um) | source area (um2) | hs333 W (um) | hs333 area (um2) | hs333 / source | kit cell | kit W (um) | kit area (um2) | hs333 / kit | compacted W (um) | compaction gain (um) | compacted / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # whr_hs333: retargeted cells
 
-Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`library.build(name, hs333)`); the LVS schematics are derived from the hand CDL (model substitution, re-folded fingers).  Sign-off: `python -m whr.signoff hs333` (Magic drc(full) in tap wraps and the abutment array, kit KLayout deck, netgen).  Compaction: `whr compact`, keeping the sensitive pairs of tests/cases/<cell>_pairs.yaml at least as far apart as on hd272.
+Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`library.build(name, hs333)`); the LVS schematics are derived from the hand CDL (model substitution, re-folded fingers).  Sign-off: `python -m whr.signoff hs333` (Magic drc(full) in tap wraps and the abutment array, kit KLayout deck, netgen).  Compaction: `whr compact`, keeping the sensitive pairs of tests/cases/<kind>_pairs.yaml at least as far apart as on hd272.
 
 | cell | source W (um) | target W (um) | re-folded | Magic DRC | KLayout DRC | LVS | compacted W (um) | saved (um) |
 |---|---|---|---|---|---|---|---|---|

@@ -27,7 +27,7 @@ Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 1.167).
 ## Hardness by layout
 
 Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hd272 --pairs`.
-Smallest distance of a sensitive pair of `tests/cases/whr__dlat_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MN1, MN5); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MN3, MN4, 0.610 um.
+Smallest distance of a sensitive pair of `tests/cases/dlat_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MN1, MN5); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MN3, MN4, 0.610 um.
 
 The picture marks the closest devices of two copies (orange).
 

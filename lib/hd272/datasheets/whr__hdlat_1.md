@@ -27,7 +27,7 @@ Kit `sky130_fd_sc_hd__dlxtp_1`: 5.52 um wide, 15.0144 um2 (ours / kit = 4.667).
 ## Hardness by layout
 
 Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hd272 --pairs`.
-Smallest distance of a sensitive pair of `tests/cases/whr__hdlat_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 4 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is N9, NQ, 0.630 um.
+Smallest distance of a sensitive pair of `tests/cases/hdlat_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 4 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is N9, NQ, 0.630 um.
 
 | target | pair | distance (um) | at least (um) | |
 |---|---|---|---|---|

@@ -27,7 +27,7 @@ Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 2.500).
 ## Hardness by layout
 
 Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
-Smallest distance of a sensitive pair of `tests/cases/whr__dice_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MPD, P4, 0.802 um.
+Smallest distance of a sensitive pair of `tests/cases/dice_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MT1, MT3); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MPD, P4, 0.802 um.
 
 | target | pair | distance (um) | at least (um) | |
 |---|---|---|---|---|

@@ -27,7 +27,7 @@ Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 0.875).
 ## Hardness by layout
 
 Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
-Smallest distance of a sensitive pair of `tests/cases/whr__dlat_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MN1, MN5); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MN3, MN4, 0.630 um.
+Smallest distance of a sensitive pair of `tests/cases/dlat_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MN1, MN5); 2 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MN3, MN4, 0.630 um.
 
 The picture marks the closest devices of two copies (orange).
 

@@ -27,7 +27,7 @@ Kit `sky130_fd_sc_hs__dlxtp_1`: 7.68 um wide, 25.5744 um2 (ours / kit = 3.500).
 ## Hardness by layout
 
 Distances from drain diffusion to drain diffusion (the non-rail S/D diffusion of each device between its gate edges), measured on this layout by `whr audit hs333 --pairs`.
-Smallest distance of a sensitive pair of `tests/cases/whr__tmr_1_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MF1N, MT1N); 6 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MF1P, MF3P, 0.470 um.
+Smallest distance of a sensitive pair of `tests/cases/tmr_pairs.yaml` (the strike sweep's pairs and triples): 0.000 um (MF1N, MT1N); 6 pair(s) share a drain node (one diffusion, 0 apart); the closest pair on separate diffusions is MF1P, MF3P, 0.470 um.
 
 Redundant copies: the closest two sensitive devices of different copies are MF1P and MF3P, 0.470 um apart (27 sensitive devices).
 
