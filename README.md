@@ -40,7 +40,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     python -m whr.signoff hd272               # the sign-off harness; table + build/hd272/signoff/signoff.json
     whr retarget cells/whr__xor2_1.py --from hd272 --to hs333   # .mag + GDS into build/hs333/retarget/<cell>/
     python -m whr.signoff hs333               # the whole library, retargeted, signed off on hs333
-    whr compact hs333/whr__dice_1 --keep tests/cases/dice_pairs.yaml
+    whr compact hs333/whr__dice_1 --keep tests/cases/dice_pairs.yaml   # sites: the compaction table below
     whr audit hs333 --pairs --wells [--json] [--all]  # pair distances hs333 vs hd272, hardness targets, nwell islands
     make lib TEMPLATE=hs333                   # sign-off + lib/hs333/ (LEF, derived CDL)
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
@@ -223,8 +223,24 @@ A cell's pairs file is `tests/cases/<kind>_pairs.yaml`, kind = its name without 
 the drive suffix (`dice_pairs.yaml`, `dlat_`, `dmr_`, `tmr_`, `hdlat_`; `whr.audit.pairs_path`):
 `whr sens` writes it, `whr audit`, the retarget and area reports and the datasheets read it;
 `tests/cases/audit/dice_tableI_pairs.yaml` holds the paper's Table I pairs, by hand.
-Must-fail: the DICE compacted without its pair edges is 3 sites narrower than with them
-(14 against 17) and the audit FAILs 6 of its 12 Table I pairs (`tests/test_compact.py`).
+
+Must-fail (`tests/test_compact.py`): compacted without its pair edges, a cell that packs
+tighter brings sensitive pairs closer than on hd272, and the audit FAILs them.  The figures,
+per pairs file, are those of this table alone (sites: `sites_before` / `sites_after` of
+`build/hs333/compact/<cell>.json`; "with" is `whr compact hs333/<cell> --keep <file>`,
+"without" is `whr compact hs333/<cell>`; the audit is of the one without, against that
+file).  The test recomputes every figure from its own compactions, the "with" of a
+sweep's pairs file from `lib/hs333/area.md` (compacted width; `tests/test_area.py`
+regenerates it), and fails where one differs or a pairs file is missing from the table:
+
+| cell | pairs file | sites retargeted | with its pair edges | without | audit of the one without |
+|---|---|---|---|---|---|
+| whr__dice_1 | `tests/cases/audit/dice_tableI_pairs.yaml` (Table I) | 20 | 19 | 18 | 6 / 12 FAIL |
+| whr__dice_1 | `tests/cases/dice_pairs.yaml` | 20 | 20 | 18 | 8 / 36 FAIL |
+| whr__dlat_1 | `tests/cases/dlat_pairs.yaml` | 14 | 14 | 14 (nothing to move) | 0 / 28 FAIL |
+| whr__dmr_1 | `tests/cases/dmr_pairs.yaml` | 26 | 25 | 24 | 44 / 114 FAIL |
+| whr__hdlat_1 | `tests/cases/hdlat_pairs.yaml` | 28 | 28 | 28 (not routed: its rows' poly crossings of the shared rail fall out of line) | 0 / 100 FAIL |
+| whr__tmr_1 | `tests/cases/tmr_pairs.yaml` | 28 | 26 | 24 | 92 / 207 FAIL |
 
 Must-fail, a finger lost in re-folding (`tests/test_damage.py -k finger`): every hs333 cell
 with a device of more than one finger whose total W also folds into one more equal finger
@@ -375,9 +391,10 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | dice-cut | the DICE storage nodes found in the devices (`dice_nodes`: gates of a rail pfet and a rail nfet pulling two other such nodes): all four of dice_1, n1 of hdlat_1 | netgen LVS |
 | lef-pin | a signal pin rect moved off its net, every cell where that is possible, both templates | LEF/GDS pin check |
 | liberty-delay | cell_rise halved in every re-simulated arc, both templates | arc re-simulation |
-| pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
+| pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (the compaction table of "hs333 and the retargeter": "without" below "sites retargeted") | `whr audit --pairs` |
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
+| stated-figure | the README's compaction table with the DICE's old figures (17 sites with its Table I pair edges, 14 without) and with one pairs file left out | `tests/test_compact.py` (the table against the compactions) |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout
@@ -394,7 +411,7 @@ target.  `.ci/run` prints `whr audit hd272 --pairs` and `whr audit hs333 --pairs
 with the models pytest compacted keeping the full pairs files).  Each latch's datasheet has
 a "Hardness by layout" section and a picture with the target's pairs marked.
 
-| cell | target | hd272 | hs333 (retargeted; `whr compact --keep` saves nothing) |
+| cell | target | hd272 | hs333 (retargeted; compacted widths: the table of "hs333 and the retargeter") |
 |---|---|---|---|
 | whr__hdlat_1 | the paper's four pairs (N5,N9), (N9,P6), (P9b,P5), (P9b,N6) >= half the cell's diagonal | 8.54-9.36 um >= 6.99 | 9.01-9.77 um >= 7.50 |
 | whr__hdlat_1 | its DICE's 12 Table I pairs >= 3.0 um | >= 3.157 | >= 3.510 |
