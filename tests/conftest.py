@@ -1,5 +1,8 @@
 import json
 import os
+import shlex
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -61,3 +64,20 @@ def record_damage(kind: str, caught_by: str):
         if caught_by not in data.setdefault(kind, []):
             data[kind].append(caught_by)
     _update(DAMAGE, add)
+
+
+_WHR_RUNS = {}
+
+
+def whr_once(line: str):
+    """A `whr ...` command line as a user types it, from the repository root, run once a
+    session (memoised by the line: tests/test_commands.py runs the specification's user
+    commands and tests/test_hardness.py the compactions it audits; one `whr compact` of
+    whr__hdlat_1 is most of a minute)."""
+    if line not in _WHR_RUNS:
+        argv = shlex.split(line)
+        if argv[0] != "whr":
+            raise ValueError(f"{line}: not a whr command")
+        _WHR_RUNS[line] = subprocess.run([str(Path(sys.executable).with_name("whr")), *argv[1:]],
+                                         cwd=ROOT, capture_output=True, text=True)
+    return _WHR_RUNS[line]

@@ -3,15 +3,15 @@ their placement (the paper's four whr__hdlat_1 pairs at least half the cell's di
 apart, every DICE Table I pair at least 3.0 um), on hd272 and, retargeted and compacted
 keeping the pairs, on hs333; whr audit --pairs checks it, and a placement one column past
 a target, or the placement whr__hdlat_1 had before, fails."""
+import json
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, record_damage
+from conftest import ROOT, record_damage, whr_once
 from whr import Template, hardness, library
-from whr.audit import audit, drains, pairs_path
-from whr.compact import compact, save
+from whr.audit import audit, drains, load_pairs, pairs_path
 from whr.damage import move_islands
 from whr.errors import WhrError
 
@@ -70,11 +70,13 @@ def test_hs333_never_closer_than_hd272(name):
 
 @pytest.mark.parametrize("name", HARDENED)
 def test_compacted_on_hs333_keeps_pairs_and_targets(name):
-    """whr compact --keep <the cell's pairs file> on hs333: no pair closer than on hd272 and
-    every target held; the model is saved where whr audit hs333 --pairs reads it."""
-    hs = Template.load("hs333")
-    res = compact(name, hs, pairs_path(name))
-    save(res)
+    """whr compact hs333/<cell> --keep tests/cases/<kind>_pairs.yaml, as a user types it (for
+    whr__hdlat_1 the specification's command, SPEC.md 3): no pair closer than on hd272 and
+    every target held in the model it saves, where whr audit hs333 --pairs reads it."""
+    r = whr_once(f"whr compact hs333/{name} --keep {pairs_path(name).relative_to(ROOT)}")
+    assert r.returncode == 0, r.stderr
+    saved = json.loads((ROOT / "build" / "hs333" / "compact" / f"{name}.json").read_text())
+    assert saved["pairs_kept"] == len(load_pairs(pairs_path(name), cell=name)), saved    # no other run since
     rep = audit("hs333", pairs=True, wells=False, names=[name])
     comp = rep["cells"][f"{name} (compacted)"]
     assert all(p["status"] == "ok" for p in comp["pairs"]), [p for p in comp["pairs"] if p["status"] != "ok"]

@@ -46,6 +46,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     make retarget-hs333                       # lib/hs333/retarget.md (widths, folds, sign-off, compaction)
     python -m whr.area hs333                  # lib/hs333/area.md (area vs hd272 and kit hs, compaction gain)
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
+    make corners                              # char-<t> of every template, then exit 2: the other corners are not built (UNMET.md)
     make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
     python -m whr.pinaccess hd272             # OpenROAD pin access of every cell, orientation and site parity
     python -m whr.escape hd272                # every signal pin's escape: a via stack to met3 clear of the cell's metal
@@ -395,6 +396,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
 | stated-figure | the README's compaction table with the DICE's old figures (17 sites with its Table I pair edges, 14 without) and with one pairs file left out | `tests/test_compact.py` (the table against the compactions) |
+| user-command | a SPEC.md 3 command that neither works nor is in UNMET.md: a pairs file of another naming, a make target without a rule, a rule that says part is not built (`tests/cases/commands/unmet.mk`) while UNMET.md does not name it | `tests/test_commands.py` |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout

@@ -135,3 +135,25 @@ of the hd272 block: taps at x = 18.86 and 46.46 um in one row, 32.66 um in the n
 (13.8 um = 30 sites apart).  Checked by `whr.railcheck` (`python -m whr.railcheck <t>`) on
 every cell of the sign-off GDS; cells wider than the gap are listed in UNMET.md and left out
 of the blocks (`block/netlist.py` reads the gap from the committed LEFs).
+
+## 3. User commands
+
+The commands a user types, from the repository root, each as typed here:
+
+```sh
+make lib TEMPLATE=hs333; make block; make corners
+whr compact hs333/whr__hdlat_1 --keep tests/cases/hdlat_pairs.yaml
+```
+
+| command | what it does |
+|---|---|
+| `make lib TEMPLATE=hs333` | builds every cell on the template, signs it off, writes `lib/hs333/` (LEF, derived CDL) |
+| `make block` | both blocks of our cells (the parity store, the configuration register) through the platform's own ORFS flow on each template (2.; `block/README.md`) |
+| `make corners` | the Liberty of every template at every corner the characteriser has (`whr.char.corners`: tt_025C_1v80, ss_100C_1v60, `make char-<t>`); the other corners the project targets are not built (UNMET.md), and after building the two `make corners` says so in one line and exits 2 |
+| `whr compact <t>/<cell> --keep tests/cases/<kind>_pairs.yaml` | x-compaction keeping the sensitive pairs of the cell's pairs file apart (`whr.compact`; kind = the cell's name without `whr__` and its drive suffix: `dice`, `dlat`, `dmr`, `tmr`, `hdlat`; `whr sens` writes these files, `whr audit` and the reports read them, `whr.audit.pairs_path`) |
+
+Checked by `tests/test_commands.py`: every command of the block above is run as typed
+(a `make` target, each a full build, as `make -n` with the same arguments: the rule exists
+and resolves), or, where it does not work, UNMET.md names it as not built; a command that
+does neither fails.  A command whose rule says it is not all built (names UNMET.md) must be
+named in UNMET.md too.

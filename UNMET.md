@@ -20,5 +20,5 @@ recomputing every row in CI is still to come.
 | whr__hdlat_1 D->Q / kit dlxtp_1 D->Q, tt_025C_1v80, 0.05 ns / 5 fF, worse edge | <= 1.3 | hd272 2.84 (fall 0.6659 / 0.2346 ns; rise 1.94), hs333 3.06 (fall 0.5977 / 0.1953; rise 2.73) | `python -m whr.views <t>` (datasheet timing table) |
 | whr__mbl4_shared area / 4 x whr__dlat_1 | <= 0.9 | 1.25 on both (hd272 87.58 / 70.07 um2) | `python -m whr.area hs333`; datasheets |
 | `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 7.1 %, hdlat 0 % (dice and hdlat are placed for their pairs and, hdlat, for its joins under the shared rail: no slack left) | `python -m whr.area hs333` (compaction gain column) |
-| Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
+| Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60: the characteriser's corner table, `whr.char.corners`); the other 5 are not built, so `make corners` (SPEC.md 3) builds the two of each template and then fails in one line naming this row | `ls lib/<t>/*.lib`; `make corners` |
 | cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high, four latches side by side, against 59 / 57: the blocks leave them out) | `python -m whr.railcheck <t>` |
