@@ -243,7 +243,7 @@ XMP6 X out VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 * One shared clock buffer GB = !GATE, G = !GB drives the clock of four D latches;
 * bit i (as whr__dlat_1 on G): GNi = !G, TG D<i> -> m<i> while G=1, mb<i> = !m<i>,
 * Q<i> = !mb<i>, fb<i> = !mb<i>, TG fb<i> -> m<i> while G=0.
-.SUBCKT whr__mbl4_shared D0 D1 D2 D3 GATE Q0 Q1 Q2 Q3 VGND VPWR
+.SUBCKT whr__mbl4_shared GATE D0 D1 D2 D3 Q0 Q1 Q2 Q3 VGND VPWR
 * clock buffer
 XMNB GB GATE VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPB GB GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
@@ -309,7 +309,7 @@ XMF3P m3 G fb3 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
 * One shared clock buffer GB = !GATE, G = !GB drives the clock of four D latches;
 * bit i (as whr__dlat_1 on G): GNi = !G, TG D<i> -> m<i> while G=1, mb<i> = !m<i>,
 * Q<i> = !mb<i>, fb<i> = !mb<i>, TG fb<i> -> m<i> while G=0.
-.SUBCKT whr__mbl4_slit D0 D1 D2 D3 GATE Q0 Q1 Q2 Q3 VGND VPWR
+.SUBCKT whr__mbl4_slit GATE D0 D1 D2 D3 Q0 Q1 Q2 Q3 VGND VPWR
 * clock buffer
 XMNB GB GATE VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPB GB GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
