@@ -32,7 +32,7 @@ from pathlib import Path
 import gdstk
 
 from .errors import WhrError
-from .lef import BODY, RAILS, LefMacro, LefPin, macro_text, off_grid, parse_lef
+from .lef import BODY, RAILS, LefMacro, LefPin, macro_text, off_grid, parse_lef, port_order
 from .pincheck import _rect, gds_pin_names, layer_shapes, net_pieces
 from .escape import at_escapes
 from .rules import layers
@@ -90,8 +90,7 @@ def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str) -> LefMacro:
         well = [r for p in raw.pins.values() for r in p.rects if r[0] == BODY[b]]
         pins[b] = LefPin(b, "INOUT", "POWER" if b == "VPB" else "GROUND",
                          rects=_sorted(well) if body_pins == "well" else [])
-    sig = [n for n in pins if n not in RAILS and n not in BODY]
-    order = sig + sorted(n for n in pins if n not in sig)
+    order = port_order(pins)
     mac = LefMacro(raw.name, raw.size, raw.cls, raw.foreign or raw.name, raw.origin, raw.symmetry,
                    raw.site, {n: pins[n] for n in order}, _sorted(obs + cut_rects(cell)))
     bad = off_grid(mac)

@@ -19,6 +19,17 @@ BODY = {"VPB": "nwell", "VNB": "pwell"}       # the body pins and their wells
 PIN_FIELDS = {"DIRECTION": "direction", "USE": "use", "SHAPE": "shape"}   # in the kit's order
 
 
+def port_order(names) -> list:
+    """A cell's ports in the library's order, the one its LEF PINs and its schematic's
+    .SUBCKT line list them in: the signal pins in the order the cell declares them (its
+    source; the layout's ports follow it), then the supply pins (rails and body) by name,
+    VGND VNB VPB VPWR, as the kit's views list them.  names: pin names in the cell's
+    order (repeats ignored)."""
+    names = list(dict.fromkeys(names))
+    sig = [n for n in names if n not in RAILS and n not in BODY]
+    return sig + sorted(n for n in names if n not in sig)
+
+
 @dataclass
 class LefPin:
     name: str

@@ -5,7 +5,10 @@ One GDS holds every cell, every tap|cell|tap wrap and the abutment array.  Then:
     the array, extraction (LVS netlist) of every cell and wrap, the net-resolved LEF of
     every cell (each pin all of its net, the rest OBS: whr.abstract makes the abstract);
   * one netgen run: LVS of every cell and wrap against the hand CDL; pass/fail is read
-    from each .out file (stdout says "match" even with property errors);
+    from each .out file (stdout says "match" even with property errors); netgen pairs
+    pins by name, so the cell's LVS also compares the .SUBCKT line's port order with the
+    cell's own (whr.lef.port_order: its signal pins as declared, then VGND VNB VPB VPWR,
+    the order of its LEF): a schematic that lists them otherwise fails ("port-order");
   * one KLayout run of the kit deck sky130A_mr.drc with feol, beol and offgrid on, over
     the whole GDS; each violation is assigned to the context whose box holds it.
 Usage: python -m whr.signoff hd272   (writes build/hd272/signoff.json and prints a table)
@@ -23,6 +26,7 @@ from .atomic import staged_dir
 from .contexts import TAP, build_contexts, wrap_name
 from .errors import WhrError
 from .gds import write_library
+from .lef import port_order
 from .template import Template
 from .tools import magic, ncpu, need, pdk_root, run
 
@@ -89,10 +93,33 @@ def wrap_cdl(cell, cdl_text: str, tap_pins: list) -> str:
 
 
 def subckt_pins(cdl_text: str, name: str) -> list:
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", cdl_text, re.M | re.I)
+    """The ports of .SUBCKT name, in the order its line lists them ('+' continuation
+    lines joined, parameters key=value left out)."""
+    m = re.search(rf"^\.SUBCKT[ \t]+{re.escape(name)}(?=\s)(.*(?:\n\+.*)*)", cdl_text, re.M | re.I)
     if not m:
         raise WhrError(f"{name}: no .SUBCKT {name} in its CDL")
-    return m[1].split()
+    return [tok for tok in m[1].replace("\n+", " ").split() if "=" not in tok]
+
+
+def cell_ports(cell) -> list:
+    """The order the schematic of a built cell must list its ports in: whr.lef.port_order
+    of the model's pins (the cell source's signal pins as declared, then its supplies
+    VGND VNB VPB VPWR), the order of its LEF PINs.  Never read from the schematic checked."""
+    return port_order(p.name for p in cell.pins)
+
+
+def port_order_error(sch_text: str, name: str, ports: list) -> dict | None:
+    """None if .SUBCKT name lists exactly `ports` in that order, else {'cell', 'schematic',
+    'reference'} (the two orders)."""
+    got = subckt_pins(sch_text, name)
+    if got == list(ports):
+        return None
+    return {"cell": name, "schematic": got, "reference": list(ports)}
+
+
+def port_order_text(e: dict) -> str:
+    return (f"{e['cell']}: .SUBCKT lists {' '.join(e['schematic'])}; the cell's port order "
+            f"(LEF, layout) is {' '.join(e['reference'])}")
 
 
 def array_cdl(placed: list, cdl_texts: dict, tag: str) -> str:
@@ -151,17 +178,30 @@ def property_errors(out: Path) -> list:
     return errs
 
 
-def netgen_lvs(pairs: list, work: Path) -> dict:
-    """pairs: (name, layout_spice, schematic_file, out_file).  One netgen process."""
+def netgen_lvs(jobs: list, work: Path) -> list:
+    """The sign-off's LVS.  jobs: (name, layout_spice, schematic_file, out_file, ports),
+    ports the reference port order of `name` (cell_ports) or None (a wrap, the array: their
+    schematics are written here from the cell's).  One netgen process (the kit's setup:
+    MOS w and l within its tolerance) for all jobs; per job, in order, {'verdict',
+    'netgen' (lvs_result of the .out file), 'port_order' (port_order_error or None)}.
+    The verdict is netgen's unless netgen matched (or had nothing to compare) and the
+    schematic's .SUBCKT line lists the ports otherwise: then 'port-order'."""
     setup = pdk_root() / "libs.tech" / "netgen" / f"{pdk_root().name}_setup.tcl"
     lines = []
-    for name, lay, sch, out in pairs:
+    for name, lay, sch, out, _ in jobs:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).unlink(missing_ok=True)
         lines.append(f'lvs "{lay} {name}" "{sch} {name}" {setup} {out}')
     script = work / "lvs.tcl"
     script.write_text("\n".join(lines) + "\nquit\n")
     run(["netgen", "-batch", "source", str(script)], work, work / "netgen.log")
-    return {name: lvs_result(Path(out)) for name, _, _, out in pairs}
+    res = []
+    for name, _, sch, out, ports in jobs:
+        ng = lvs_result(Path(out))
+        po = None if ports is None else port_order_error(Path(sch).read_text(), name, ports)
+        verdict = "port-order" if po and ng in ("match", "empty") else ng
+        res.append({"verdict": verdict, "netgen": ng, "port_order": po})
+    return res
 
 
 # ---------------------------------------------------------------- KLayout ----
@@ -224,20 +264,21 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
         sch = Path(cdl.get(c.name) or library.cdl_path(c.name, t))
         if not sch.exists():
             raise WhrError(f"{sch}: hand schematic missing for {c.name}")
-        pairs.append((c.name, work / "spice" / f"{c.name}.spice", sch, work / "lvs" / f"{c.name}.out"))
+        pairs.append((c.name, work / "spice" / f"{c.name}.spice", sch, work / "lvs" / f"{c.name}.out",
+                      cell_ports(c)))
         wsch = work / "sch" / f"{wrap_name(c.name)}.cdl"
         text = sch.read_text()
         tap_text = "" if c.name == TAP else Path(tap_cdl).read_text()
         wsch.write_text(text + "\n" + tap_text + "\n" + wrap_cdl(c, text, tap_pins))
         pairs.append((wrap_name(c.name), work / "spice" / f"{wrap_name(c.name)}.spice", wsch,
-                      work / "lvs" / f"{wrap_name(c.name)}.out"))
+                      work / "lvs" / f"{wrap_name(c.name)}.out", None))
     texts = {c.name: Path(cdl.get(c.name) or library.cdl_path(c.name, t)).read_text() for c in cells}
     asch = work / "sch" / f"{tag}__array.cdl"
     asch.write_text("\n".join(texts.values()) + "\n" + array_cdl(placed, texts, tag))
     pairs.append((f"{tag}__array", work / "spice" / f"{tag}__array.spice", asch,
-                  work / "lvs" / f"{tag}__array.out"))
+                  work / "lvs" / f"{tag}__array.out", None))
     (work / "lvs").mkdir(exist_ok=True)
-    lvs = netgen_lvs(pairs, work)
+    lvs = {job[0]: r for job, r in zip(pairs, netgen_lvs(pairs, work))}
 
     items = klayout_drc(gds, top, work / f"{tag}_klayout.lyrdb", work)
     kl = assign(items, contexts, [c.name for c in cells])
@@ -252,11 +293,13 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
             "klayout_rules": sorted(set(kl.get(ctx, []))),
         }
         if cellname:
-            report[ctx]["lvs_cell"] = lvs[cellname]
-            report[ctx]["lvs_wrap"] = lvs[ctx]
+            report[ctx]["lvs_cell"] = lvs[cellname]["verdict"]
+            report[ctx]["lvs_wrap"] = lvs[ctx]["verdict"]
             report[ctx]["devices"] = len(next(c for c in cells if c.name == cellname).devices)
+            if lvs[cellname]["port_order"]:
+                report[ctx]["lvs_port_order"] = lvs[cellname]["port_order"]
         else:
-            report[ctx]["lvs_wrap"] = lvs[ctx]
+            report[ctx]["lvs_wrap"] = lvs[ctx]["verdict"]
     report["(outside)"] = {"klayout_drc": len(kl["(outside)"]), "klayout_rules": sorted(set(kl["(outside)"]))}
     (work / "signoff.json").write_text(json.dumps(report, indent=1, sort_keys=True))
     return report
@@ -281,7 +324,7 @@ def passed(report: dict) -> bool:
             return False
         if ctx == "(outside)":
             continue
-        if r.get("magic_drc") != 0:
+        if r.get("magic_drc") != 0 or r.get("lvs_port_order"):
             return False
         # a cell without devices (tap, fill) gives netgen nothing to compare: its
         # connectivity is proved by the array LVS, which must match
@@ -298,6 +341,8 @@ def table(report: dict) -> str:
                     f"{r.get('lvs_cell', '-'):>10s} {r.get('lvs_wrap', '-'):>10s}")
         for w in r.get("magic_why", []):
             rows.append(f"    magic: {w}")
+        if r.get("lvs_port_order"):
+            rows.append(f"    lvs: {port_order_text(r['lvs_port_order'])}")
         for k in r.get("klayout_rules", []):
             rows.append(f"    klayout: {k}")
     return "\n".join(rows)
