@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_damage
 from whr import Template, WhrError, library, retarget
 from whr.audit import device_w, fingers
 from whr.chains import Island
@@ -156,6 +156,30 @@ def test_refold_merge_hd272_to_hs333_signs_off(hd272, hs333, rf_cells, tmp_path)
         rep = signoff(cells, t, tmp_path / t.name, f"rf{t.name}")
         assert passed(rep), (t.name, rep["whr__rf_1__wrap"])
         assert rep["whr__rf_1__wrap"]["lvs_cell"] == "match"
+    # the re-folded w of the derived CDL against the hs333 extraction, through the sign-off's
+    # LVS: 1.2 % above or below fails (the kit setup's tolerance is 1 %), 0.8 % matches;
+    # MP1 merged to one 0.9 finger, MP4 to two of 0.675 (m=2: netgen adds parallel w)
+    from whr.damage import scale_param
+    from whr.signoff import cell_ports, netgen_lvs, property_errors
+    cell = library.build("whr__rf_1", hs333)
+    work = tmp_path / "hs333" / "edges"
+    work.mkdir()
+    jobs, want = [], []
+    for dev in ("MP1", "MP4"):
+        for f, v in ((1.012, "property-errors"), (0.988, "property-errors"), (1.008, "match"), (0.992, "match")):
+            text, old, new = scale_param(cdl, dev, "w", f)
+            sch = work / f"{dev}_{f}.cdl"
+            sch.write_text(text)
+            jobs.append(("whr__rf_1", tmp_path / "hs333" / "spice" / "whr__rf_1.spice", sch,
+                         work / f"{dev}_{f}.out", cell_ports(cell)))
+            want.append((dev, f, v))
+    got = netgen_lvs(jobs, work)
+    assert [r["verdict"] for r in got] == [v for *_, v in want], list(zip(want, got))
+    for (dev, f, v), job in zip(want, jobs):
+        if v != "match":
+            assert {(e["layout"].split(":")[-1], e["prop"]) for e in property_errors(job[3])} == {(dev, "w")}
+    record_damage("lvs-tolerance", "netgen w property error, hs333 re-folded w (whr__rf_1 MP1 1 x 0.9, "
+                                   "MP4 2 x 0.675) 1.2 % past on either side; 0.8 % inside matches")
 
 
 def test_refold_split_hs333_to_hd272_signs_off(hd272, hs333, rf_cells, tmp_path):

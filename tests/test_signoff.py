@@ -50,13 +50,48 @@ def test_met1_gap_is_caught_by_both_drc_engines(hd272, tmp_path):
     record_damage("spacing", f"Magic drc(full) met1.2 and KLayout m1.2 ({', '.join(c.name for c in chosen)})")
 
 
-def test_changed_w_fails_lvs(hd272, tmp_path):
-    bad = tmp_path / "whr__inv_1.cdl"
-    bad.write_text(change_w(library.cdl_path("whr__inv_1").read_text(), "MN0", 0.55))
-    cells = [library.build("whr__tap_1", hd272), library.build("whr__inv_1", hd272)]
-    rep = signoff(cells, hd272, tmp_path / "run", "dmg", cdl={"whr__inv_1": bad})
-    w = rep["whr__inv_1__wrap"]
-    assert w["magic_drc"] == 0 and w["klayout_drc"] == 0     # only LVS can see it
-    assert w["lvs_cell"] == "property-errors"
+@pytest.mark.parametrize("tname", ["hd272", "hs333"])
+def test_lvs_alone_fails_a_changed_w_and_swapped_ports(tname, tmp_path):
+    """One sign-off run per template: whr__inv_1's schematic with MN0 at W=0.55 instead of
+    0.65, whr__xor2_1's with A and X swapped in its .SUBCKT line (hd272: the shared case's
+    file; hs333: the same edit to the CDL derived from the hand CDL), beside the untouched
+    tap.  DRC is clean, so LVS alone fails both; the tap passes; signoff.json and the
+    table name the cell and both port orders."""
+    from whr import Template
+    from whr.damage import swap_ports
+    from whr.signoff import table
+    t = Template.load(ROOT / "templates" / f"{tname}.yaml")
+    bad_w = tmp_path / "whr__inv_1.cdl"
+    bad_w.write_text(change_w(library.cdl_path("whr__inv_1", t).read_text(), "MN0", 0.55))
+    swapped = tmp_path / "whr__xor2_1.cdl"
+    if tname == "hd272":
+        swapped.write_text((ROOT / "tests" / "fixtures" / "c-lvs-edges" / "xor2_port_swap_AX.cdl").read_text())
+    else:
+        swapped.write_text(swap_ports(library.cdl_path("whr__xor2_1", t).read_text(), "whr__xor2_1", "A", "X"))
+    cells = [library.build(n, t) for n in ("whr__tap_1", "whr__inv_1", "whr__xor2_1")]
+    rep = signoff(cells, t, tmp_path / "run", "dmg", cdl={"whr__inv_1": bad_w, "whr__xor2_1": swapped})
+    for n in ("whr__inv_1", "whr__xor2_1"):
+        w = rep[f"{n}__wrap"]
+        assert w["magic_drc"] == 0 and w["klayout_drc"] == 0, (n, w)     # only LVS can see it
+    assert rep["whr__inv_1__wrap"]["lvs_cell"] == "property-errors"
+    x = rep["whr__xor2_1__wrap"]
+    assert x["lvs_cell"] == "port-order", x
+    order = {"cell": "whr__xor2_1", "schematic": "X B A VGND VNB VPB VPWR".split(),
+             "reference": "A B X VGND VNB VPB VPWR".split()}
+    assert x["lvs_port_order"] == order
+    assert json.loads((tmp_path / "run" / "signoff.json").read_text())["whr__xor2_1__wrap"]["lvs_port_order"] == order
+    tap = rep["whr__tap_1__wrap"]
+    assert tap["lvs_cell"] == "empty" and "lvs_port_order" not in tap and "lvs_port_order" not in rep["whr__inv_1__wrap"]
+    assert ("lvs: whr__xor2_1: .SUBCKT lists X B A VGND VNB VPB VPWR; the cell's port order "
+            "(LEF, layout) is A B X VGND VNB VPB VPWR") in table(rep)
     assert not passed(rep)
-    record_damage("width", "netgen LVS property error (W)")
+    # the port order alone fails the sign-off: netgen matched the cell and its wrap
+    assert x["lvs_wrap"] == "match"
+    alone = {k: dict(rep[k]) for k in ("whr__tap_1__wrap", "whr__xor2_1__wrap", "(outside)")}
+    assert not passed(alone)
+    del alone["whr__xor2_1__wrap"]["lvs_port_order"]
+    alone["whr__xor2_1__wrap"]["lvs_cell"] = "match"
+    assert passed(alone)
+    record_damage("width", f"netgen LVS property error (W), {tname}")
+    record_damage("port-order", f"sign-off LVS port order in the table and signoff.json, {tname} "
+                                "(whr__xor2_1 A X swapped)")

@@ -37,11 +37,63 @@ def met1_gap(cell, gap_nm: int | None = None):
 
 def change_w(cdl_text: str, device: str, new_w: float) -> str:
     """The hand CDL with one device's W changed."""
-    pat = re.compile(rf"^(X?{re.escape(device)}\s.*?\bw=)([\d.]+)", re.M | re.I)
-    out, n = pat.subn(lambda m: f"{m[1]}{new_w:g}", cdl_text)
+    return change_param(cdl_text, device, "w", new_w)
+
+
+def change_param(cdl_text: str, device: str, prop: str, value: float) -> str:
+    """A CDL with one device's parameter `prop` (w, l) set to `value` (um)."""
+    pat = re.compile(rf"^(X?{re.escape(device)}\s.*?\b{re.escape(prop)}=)([\d.eE+-]+)", re.M | re.I)
+    out, n = pat.subn(lambda m: f"{m[1]}{value:.6g}", cdl_text)
     if n != 1:
-        raise ValueError(f"device {device} not found once in the CDL")
+        raise ValueError(f"device {device} with {prop}= not found once in the CDL")
     return out
+
+
+def device_param(cdl_text: str, device: str, prop: str) -> float:
+    """A device's parameter `prop` (w, l) in a CDL, um."""
+    m = re.search(rf"^X?{re.escape(device)}\s.*?\b{re.escape(prop)}=([\d.eE+-]+)", cdl_text, re.M | re.I)
+    if not m:
+        raise ValueError(f"device {device} has no {prop}= in the CDL")
+    return float(m[1])
+
+
+def scale_param(cdl_text: str, device: str, prop: str, factor: float) -> tuple:
+    """A CDL with one device's `prop` multiplied by `factor`: (text, old value, new value)."""
+    old = device_param(cdl_text, device, prop)
+    new = float(f"{old * factor:.6g}")
+    return change_param(cdl_text, device, prop, new), old, new
+
+
+def first_device(cdl_text: str, name: str, model: str | None = None) -> str:
+    """The name (without the X) of the first device of .SUBCKT name, or of the first whose
+    model is `model`."""
+    inside = False
+    for line in cdl_text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            inside = len(tok) > 1 and tok[1] == name
+        elif tok[0].upper() == ".ENDS":
+            inside = False
+        elif inside and tok[0][0] in "Xx":
+            pos = [t for t in tok if "=" not in t]
+            if model is None or pos[-1] == model:
+                return tok[0][1:]
+    raise ValueError(f"no device{' of model ' + model if model else ''} in .SUBCKT {name}")
+
+
+def swap_ports(cdl_text: str, name: str, a: str, b: str) -> str:
+    """A CDL with ports a and b exchanged in the .SUBCKT line of `name` (the body, which
+    names nets, unchanged: only the order of the ports differs)."""
+    pat = re.compile(rf"^(\.SUBCKT[ \t]+{re.escape(name)}[ \t]+)(.*)$", re.M | re.I)
+    m = pat.search(cdl_text)
+    ports = m[2].split() if m else []
+    if a not in ports or b not in ports:
+        raise ValueError(f".SUBCKT {name} does not list both {a} and {b}")
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    return cdl_text[:m.start(2)] + " ".join(ports) + cdl_text[m.end(2):]
 
 
 def renamed(cell, suffix: str):
