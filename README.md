@@ -126,7 +126,13 @@ every second cell of row 0 mirrored in X, taps inserted every 12 um).  Then one 
 does `drc(full)` on each wrap and the array, extracts every cell and context and writes
 each cell's net-resolved LEF (each pin all of its net; `whr.abstract` makes the abstract of
 it, below); one netgen run compares each against the hand CDL (pass only if the `.out` file says
-`Circuits match uniquely` and has no property errors); one KLayout run of the kit's
+`Circuits match uniquely` and has no property errors; the kit's setup compares MOS `w` and `l`
+within 1 %).  netgen pairs pins by name, so a cell's LVS (`whr.signoff.netgen_lvs`) also holds
+its schematic's `.SUBCKT` line to the cell's port order (SPEC.md 1.4: its signal pins as its
+source declares them, then `VGND VNB VPB VPWR`, the order of its LEF): a schematic listing the
+ports in another order fails with `port-order`, and the table and `signoff.json`
+(`lvs_port_order`) name the cell and both orders.  The same holds on hs333 for the CDL derived
+from the hand CDL.  One KLayout run of the kit's
 `sky130A_mr.drc` with `feol`, `beol` and `offgrid` on checks the whole GDS (a report with
 fewer than 100 rule categories is an error: the deck would have checked nothing).
 
@@ -136,8 +142,21 @@ schematic is written from the placement list.
 
 Must-fail tests (`tests/test_signoff.py`): the VPWR met1 rail cut with a 0.10 um gap (every
 met1 shape of the rail across the cut: a double-height cell draws its shared rail twice)
-gives `met1.2` in Magic and `m1.2` in KLayout; a CDL with MN0 at W=0.55 instead of 0.65
-fails LVS with property errors.  The other damage kinds: see "CI" below.
+gives `met1.2` in Magic and `m1.2` in KLayout; on each template, one sign-off run fails LVS
+alone (DRC clean) for whr__inv_1's CDL with MN0 at W=0.55 instead of 0.65 (property errors)
+and for whr__xor2_1's with A and X swapped in its `.SUBCKT` line (`port-order`; netgen
+matched), and passes the tap beside them.
+LVS at its limits (`tests/test_lvs_edges.py`: the sign-off's LVS run on the extracted
+netlists the sign-off left under `build/<t>/signoff/spice/`, one netgen process per
+template): on the cheapest cell of each drawing style of each template (inv_1, xor2_1,
+dice_1) two ports swapped (an input with the output, two inputs, VGND with VPWR) fail
+`port-order`; one device's `w` or `l` 1.2 % above or below fails with a property error naming
+it, 0.8 % above or below matches; on hs333 the edits are made to the derived CDL (its first
+device whose model was substituted) and the hand CDL itself (models not substituted) does
+not match; the shared case `c-lvs-edges` (`tests/fixtures/`: A/X and A/B swapped, w +1.19 %,
+l +1.33 % fail; w +0.79 %, l +0.80 % match) on hd272's xor2_1.  `tests/test_retarget.py`
+does the same to a re-folded `w` of the derived CDL (whr__rf_1 MP1 1 x 0.9, MP4 2 x 0.675 um).
+The other damage kinds: see "CI" below.
 
 Device names survive into the extraction: each device's first gate carries a poly label
 `<name>^` (a Magic gate attribute), so the extracted netlist has `XMN0`, `XMP0`, ... .
@@ -374,6 +393,8 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
+| port-order | two ports swapped in the `.SUBCKT` line (an input with the output, two inputs, VGND with VPWR) of the cheapest cell of each style on both templates (inv_1, xor2_1, dice_1; hs333: the derived CDL) and the shared case's xor2_1 A/X and A/B | sign-off LVS port order (netgen alone matches) |
+| lvs-tolerance | one device's `w` or `l` 1.2 % above and below its value (0.8 % either side must match), same cells and templates; the shared case's w +1.19 %, l +1.33 %; a re-folded hs333 `w` (rf_1 MP1, MP4) | netgen w/l property error |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout

@@ -92,6 +92,25 @@ nobody asked for hardness.  The C-element `whr__cel3_1` is a filter with state (
 cells; it does not keep a resizer from swapping an instantiated one for a plain latch:
 `MATCH_CELL_FOOTPRINT = 1` does (or `set_dont_touch` on the instances).
 
+### 1.4 Port order
+
+A cell's LEF PINs and its schematic's `.SUBCKT` line (the hand CDL in `cells/`, the hs333 CDL
+derived from it, the collected `lib/<t>/whr_<t>.cdl`) list its ports in one order
+(`whr.lef.port_order`): its signal pins in the order its source declares them (the layout's
+signal ports follow it), then the supply pins it has, `VGND VNB VPB VPWR`.  The Verilog models
+list the same signal pins outputs first, then `VPWR VGND VPB VNB`, as the kit's models do.
+A netlist that instantiates a cell by position (a block's CDL, a user's SPICE) can rely on
+the CDL order.  It is not the kit's CDL order (inputs, supplies, outputs, e.g.
+`.SUBCKT sky130_fd_sc_hd__xor2_1 A B VGND VNB VPB VPWR X`): a netlist written for a kit
+cell does not take ours by position.
+
+Checks: the sign-off's LVS of each cell (`whr.signoff.netgen_lvs`) fails a schematic whose
+`.SUBCKT` line lists the ports in any other order or set (`port-order`; netgen itself pairs
+pins by name and would match), naming the cell and both orders in the table and in
+`signoff.json`; `tests/test_lvs_edges.py` swaps an input with the output, two inputs and the
+rails of a cell of each drawing style on both templates, and checks that the committed LEF,
+CDL and Verilog follow the order.
+
 ## 2. Cells in a user's block
 
 A user puts our cells into a block with the platform's own flow: on hd272 ORFS's sky130hd
