@@ -132,7 +132,7 @@ def test_anchors_found_from_the_repository():
 
 # ------------------------------------------------------------ .ci/run ----------
 CI_TOOLS = ["magic", "netgen", "klayout", "ngspice", "python3.11", "yosys", "openroad", "sta",
-            "iverilog", "vvp", "make", "git"]
+            "iverilog", "vvp", "make", "git", "patch"]
 
 
 def _tool_dir(tmp_path, leave_out=(), extra=()):

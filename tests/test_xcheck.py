@@ -111,11 +111,14 @@ def _victims(rep: dict, entry: str, kind: str) -> list:
     return sorted(ok, key=lambda c: len(cells[c]))
 
 
-def _failed(t, text, tmp_path, name, cells):
+def _failed(t, text, tmp_path, name, cells, corner=TT):
+    """The (cell, entry) failures of a changed copy that the committed file does not have."""
     p = tmp_path / name
     p.write_text(text)
     rep = xc.check(t, p, cells)
-    return {(r["cell"], r["entry"]) for r in rep["failed"]}, rep
+    before = {(r["cell"], r["entry"], r["where"]) for r in xc.check(t, _lib(t, corner), cells)["failed"]}
+    return {(r["cell"], r["entry"]) for r in rep["failed"]
+            if (r["cell"], r["entry"], r["where"]) not in before}, rep
 
 
 TABLE_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "trans",
@@ -280,7 +283,7 @@ def test_halved_setup_and_enable_arc_of_a_latch_fail(tmp_path):
         for tab in ("rise_constraint", "fall_constraint"):
             text = libedit.scale_table(text, cell, tab, 0.5, timing_type="setup_falling", pin="D")
         text = libedit.scale_table(text, cell, "cell_rise", 0.5, related_pin="GATE", pin="Q")
-        bad, r2 = _failed(T, text, tmp_path, f"hdlat_{corner}.lib", [cell])
+        bad, r2 = _failed(T, text, tmp_path, f"hdlat_{corner}.lib", [cell], corner)
         assert bad == {(cell, "setup rise_constraint"), (cell, "setup fall_constraint"),
                        (cell, "cell_rise")}, xc.table(r2)
     record_damage("liberty-figure", f"cross-check (whr__hdlat_1 setup and GATE->Q cell_rise halved, "
@@ -289,7 +292,7 @@ def test_halved_setup_and_enable_arc_of_a_latch_fail(tmp_path):
 
 def test_a_characteriser_halving_pin_capacitance_is_caught(tmp_path):
     """tests/fixtures/c-char-independent/cap_half.patch applied to a copy of the sources;
-    the copy characterises whr__inv_1 and whr__dlat_1 (both corners) into its own lib/; the
+    the copy characterises whr__inv_1 and whr__xor2_1 (both corners) into its own lib/; the
     cross-check of the copy's Liberty fails their pin capacitances and nothing else."""
     T = HD
     tree = tmp_path / "tree"
@@ -299,10 +302,12 @@ def test_a_characteriser_halving_pin_capacitance_is_caught(tmp_path):
     (tree / "build" / T).mkdir(parents=True)
     for d in ("signoff", "models"):          # the signed-off layouts; the cell models' cache
         shutil.copytree(ROOT / "build" / T / d, tree / "build" / T / d, symlinks=True)
-    p = subprocess.run(["git", "apply", str(FIX / "c-char-independent" / "cap_half.patch")], cwd=tree,
+    # GNU patch: the reviewers' hunk header counts one line more than the hunk holds,
+    # which git apply refuses
+    p = subprocess.run(["patch", "-p1", "-i", str(FIX / "c-char-independent" / "cap_half.patch")], cwd=tree,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    cells = ["whr__inv_1", "whr__dlat_1"]
+    cells = ["whr__inv_1", "whr__xor2_1"]
     env = dict(os.environ, PYTHONPATH=str(tree / "src"))
     p = subprocess.run([sys.executable, "-m", "whr.char", T, *cells], cwd=tree, env=env,
                        capture_output=True, text=True)

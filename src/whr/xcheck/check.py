@@ -40,7 +40,7 @@ TOL = {"delay": (0.15, 0.003, 0.0), "trans": (0.15, 0.003, 0.0), "power": (0.20,
        "cap": (0.15, 0.0, 0.0), "leak": (0.25, 1e-4, 0.0), "margin": (0.20, 0.020, 0.0)}
 DELAY_KEYS = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
               "rise_transition": ("trans", "rise"), "fall_transition": ("trans", "fall")}
-CHUNK = 12          # simulations per ngspice process
+CHUNK = 30          # simulations per ngspice process (each loads the kit's models: ~4 s)
 
 
 def corner_of(lib) -> object:
@@ -152,21 +152,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                 continue
             for s in plan.leak_sims(c, when, vdd, f"{n}:leak{k}", _base_load(c)):
                 R.add(n, s)
-    R.run()
-    # unsettled edges: longer windows, a bounded number of times
-    for stretch in (3.0, 9.0):
-        again = [(k, tag) for k, tag in arcs.items() if R.got.get(tag) is None]
-        if not again:
-            break
-        for (n, ti, (i, j)), tag in again:
-            c, t = lc[n], lc[n].timings[ti]
-            tb = t.tables.get("cell_rise") or next(iter(t.tables.values()))
-            s = plan.edge_sim(c, t, tb.i1[i], tb.i2[j], tb.i2[0], vdd, stretch, tag)
-            R.got.pop(tag, None)
-            R.add(n, s)
-        R.run()
-
-    # ---- constraints: nominal delays first, then pass/fail at the Liberty value +- m ------
+    # ---- constraints: the nominal data->output delays here, pass/fail at +- m below ------
     cons = []
     for n, c in lc.items():
         for ti, t in enumerate(c.timings):
@@ -194,11 +180,18 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                     R.add(n, plan.nominal_sim(c, la, out, pol, edge, cs, load, vdd, ntag))
                     cons.append((n, ti, tk, (i, j), kind, edge, la, out, pol, rs, cs, load, ntag, tb.at(i, j)))
     R.run()
+    # unsettled edges and nominal delays: longer windows, a bounded number of times
     for stretch in (3.0, 9.0):
-        again = {c[12]: c for c in cons if R.got.get(c[12]) is None}
-        if not again:
+        again = [(k, tag) for k, tag in arcs.items() if R.got.get(tag) is None]
+        nominal = {x[12]: x for x in cons if R.got.get(x[12]) is None}
+        if not again and not nominal:
             break
-        for (n, ti, tk, ij, kind, edge, la, out, pol, rs, cs, load, ntag, v) in again.values():
+        for (n, ti, (i, j)), tag in again:
+            c, t = lc[n], lc[n].timings[ti]
+            tb = t.tables.get("cell_rise") or next(iter(t.tables.values()))
+            R.got.pop(tag, None)
+            R.add(n, plan.edge_sim(c, t, tb.i1[i], tb.i2[j], tb.i2[0], vdd, stretch, tag))
+        for (n, ti, tk, ij, kind, edge, la, out, pol, rs, cs, load, ntag, v) in nominal.values():
             R.got.pop(ntag, None)
             R.add(n, plan.nominal_sim(lc[n], la, out, pol, edge, cs, load, vdd, ntag, stretch))
         R.run()
@@ -297,7 +290,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
             if c.kind == "physical":
                 x = 0.0 if netlist.devices(nets[n]) == 0 else None
                 row(n, "leakage_power", when or "-", v, x, x == 0.0 and v == 0.0, "no device")
-                xs.append(0.0)
+                xs.append((0.0, 0.0))
                 continue
             res = [r for tag, r in R.got.items() if tag.startswith(f"{n}:leak{k}:")]
             if not res or not all(r["held"] for r in res):
@@ -307,15 +300,16 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
             lo, hi = min(r["nW"] for r in res), max(r["nW"] for r in res)
             ok = in_range("leak", v, lo, hi)
             row(n, "leakage_power", when or "-", v, lo if lo == hi else f"{lo:.4g}..{hi:.4g}", ok)
-            xs.append((lo + hi) / 2)
+            xs.append((lo, hi))
         if c.cell_leakage is not None:
             mean_v = sum(v for _, v in c.leakage) / len(c.leakage) if c.leakage else 0.0
             row(n, "cell_leakage_power", "mean of the states", c.cell_leakage, mean_v,
                 _rel_ok(c.cell_leakage, mean_v, 0.01, 1e-7))
             if xs and len(xs) == len(c.leakage):
-                mx = sum(xs) / len(xs)
-                row(n, "cell_leakage_power", "against the simulated states", c.cell_leakage, mx,
-                    within("leak", c.cell_leakage, mx))
+                lo = sum(a for a, _ in xs) / len(xs)
+                hi = sum(b for _, b in xs) / len(xs)
+                row(n, "cell_leakage_power", "against the simulated states", c.cell_leakage,
+                    lo if lo == hi else f"{lo:.4g}..{hi:.4g}", in_range("leak", c.cell_leakage, lo, hi))
         rows.extend(_limits(c))
         rows.extend(_arcs(c))
     failed = [r for r in rows if not r["ok"]]

@@ -31,9 +31,10 @@ def points(n1: int, n2: int, first: bool = True) -> list:
 
 
 def window(r: float, load: float, vdd: float, stretch: float) -> float:
-    """ns given to an edge to settle: generous for a 1x cell at the slow corner, then
-    stretched (x3, x9) for an edge that had not settled."""
-    return stretch * (0.6 + 1.5 * r + 40.0 * load * (1.8 / vdd) ** 2)
+    """ns given to an edge to settle: a 1x latch's output stage drives the largest load in
+    ~2.5 ns at tt and twice that at ss ((1.8 / VDD)^6 = 2 at 1.6 V); stretched (x3, x9) for
+    an edge that had not settled."""
+    return stretch * (0.6 + 1.5 * r + 100.0 * load * (1.8 / vdd) ** 6)
 
 
 def _pwl_edges(v0: float, pts: list) -> list:
