@@ -393,19 +393,16 @@ def test_rc_extraction_is_canonical(char):
 
 
 def test_mos_model_subset_equals_the_full_kit_lib(char):
-    """bench.model_lines loads only the MOS part of `.lib combined/sky130.lib.spice <corner>`;
+    """whr.spice.model_lines loads only the MOS part of `.lib combined/sky130.lib.spice <corner>`;
     the results must be bit-identical to the full .lib."""
     s = _spec(char, "whr__xor2_1")
     arc = bench.arcs(s)[0]
     outs = {}
-    try:
-        for full in (True, False):
-            bench.FULL_LIB = full
-            for c in CORNERS.values():
-                r = bench.run_bench(s, c, OUT / f"models_{full}_{c.name}", [0.01, 0.3], [0.001, 0.03], [arc])
-                outs[(full, c.name)] = (r.grid, r.leak, r.func["ok"])
-    finally:
-        bench.FULL_LIB = False
+    for full in (True, False):
+        for c in CORNERS.values():
+            r = bench.run_bench(s, c, OUT / f"models_{full}_{c.name}", [0.01, 0.3], [0.001, 0.03], [arc],
+                                full_models=full)
+            outs[(full, c.name)] = (r.grid, r.leak, r.func["ok"])
     head = (OUT / f"models_False_tt_025C_1v80" / "bench.spice").read_text()
     assert "models_bjt" not in head and "models_fet.spice" in head
     for c in CORNERS:

@@ -17,6 +17,7 @@ from conftest import ROOT
 from whr import library
 from whr.char import bench, resim
 from whr.corners import CORNERS
+from whr.spice import model_lines
 from whr.char.liberty import cell_names, read_liberty
 from whr.char.run import characterise
 from whr.errors import WhrError
@@ -256,7 +257,7 @@ def test_every_bench_deck_sets_one_thread_and_ngspice_runs_one(signed, tmp_path)
     runs one thread; without it (OMP_NUM_THREADS=1 alone) this ngspice runs two."""
     c = CORNERS["tt_025C_1v80"]
     (tmp_path / "inv.spice").write_text("XM1 out in vdd vdd sky130_fd_pr__pfet_01v8\n")
-    head = ["* one-thread check", *bench.model_lines(c, tmp_path / "inv.spice"),
+    head = ["* one-thread check", *model_lines(c, tmp_path / "inv.spice"),
             "Vdd vdd 0 1.8", "Vin in 0 pulse(0 1.8 0 10p 10p 1n 2n)",
             "XM1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
             "XM2 out in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15", "C1 out 0 1f"]

@@ -42,6 +42,7 @@ from ..errors import WhrError
 from ..procs import die_with_parent
 from ..tools import need, pdk_root
 from ..corners import Corner
+from ..spice import model_lines
 from .expr import Expr, sensitizing, vectors
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -226,56 +227,11 @@ def _num(v: float) -> str:
 
 
 
-FULL_LIB = False       # True: always `.lib combined/sky130.lib.spice <corner>` (see model_lines)
-
-
-def _lib_section(lib: Path, section: str) -> list:
-    lines, on = [], False
-    for line in lib.read_text().splitlines():
-        w = line.split()
-        if w[:2] == [".lib", section]:
-            on = True
-        elif on and w[:1] == [".endl"]:
-            return lines
-        elif on:
-            lines.append(line)
-    raise WhrError(f"{lib}: no .lib {section} section")
-
-
-def model_lines(corner: Corner, netlist: Path) -> list:
-    """The kit models for ngspice.  `.lib combined/sky130.lib.spice <corner>` takes ~4 s to load,
-    nearly all of it in the legacy discrete, BJT, diode and R/C model files that a MOS-only
-    netlist never uses.  When every device of the netlist is a subcircuit of
-    continuous/models_fet.spice, the same section is used with only its .param lines, its
-    continuous/parameters_* files, models_global and models_fet (0.1 s); tests/test_char.py
-    checks that this gives bit-identical results to the full `.lib` at both corners."""
-    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    full = [f".lib {lib} {corner.process}"]
-    if FULL_LIB:
-        return full
-    fet = lib.parent / "continuous" / "models_fet.spice"
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", fet.read_text(), re.M | re.I))
-    used = set(re.findall(r"^[Xx]\S*\s.*?\s(sky130_fd_pr__\S+)", Path(netlist).read_text(), re.M))
-    if not used <= defined:
-        return full
-    keep = []
-    for line in _lib_section(lib, corner.process):
-        w = line.split()
-        if w[:1] == [".param"]:
-            keep.append(line)
-        elif w[:1] == [".include"]:
-            f = w[1].strip("'\"")
-            name = Path(f).name
-            if f.startswith("continuous/") and (name.startswith("parameters_") or
-                                                 name in ("models_global.spice", "models_fet.spice")):
-                keep.append(f".include {lib.parent / f}")
-    return [f"* kit models: .lib {lib} {corner.process}, MOS part only"] + keep
-
-
-def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool = True) -> list:
+def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool = True,
+                 full_models: bool = False) -> list:
     L = [f"* whr.char bench: {spec.name} at {corner.name}"]
     if with_models:
-        L += model_lines(corner, spec.netlist)
+        L += model_lines(corner, spec.netlist, full_models)
     L += [f".include {spec.netlist}", f".temp {_num(corner.temp)}",
           f"Vdd vdd 0 {_num(corner.vdd)}"]
     conn = []
@@ -814,7 +770,8 @@ def _static_power(res: BenchResult, spec: CellSpec, arc: Arc) -> tuple:
 
 
 def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: list,
-              arc_list: list | None = None, func: bool = True, extra: list = ()) -> BenchResult:
+              arc_list: list | None = None, func: bool = True, extra: list = (),
+              full_models: bool = False) -> BenchResult:
     """One ngspice process for one cell at one corner: the functional/tie check (if func),
     leakage per vector, the (slew, load) grid of every arc in arc_list (default: all arcs) and
     the extra single points [(tag, arc, slew, load)] (the off-grid re-simulation).  Grid
@@ -822,7 +779,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
     t_start = time.monotonic()
     res = BenchResult(spec.name, corner.name, slews=list(slews), loads=list(loads))
     cbase = loads[0]
-    head = netlist_head(spec, corner, cbase, with_models=spec.devices > 0)
+    head = netlist_head(spec, corner, cbase, with_models=spec.devices > 0, full_models=full_models)
     arc_list = arcs(spec) if arc_list is None else arc_list
     control, seq = [], []
     if func and spec.kind in ("comb", "latch", "celem", "mlatch"):

@@ -37,7 +37,6 @@ from .. import spice
 from ..atomic import atomic_write
 from ..corners import Corner
 from ..errors import WhrError
-from ..tools import pdk_root
 
 FAST = 0.02            # ns: 0-100 % ramp of an edge that only prepares a state
 HOLD = 1e9             # ns: a leakage state is held one second
@@ -83,10 +82,9 @@ def _s(ns: float) -> str:
 
 def deck(cell: str, ports: list, netlist: Path, inputs: list, outputs: list,
          corner: Corner, sims: list) -> str:
-    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     sha = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
     L = [f"* whr.xcheck: {cell} at {corner.name} (netlist sha256 {sha})",
-         f".lib {lib} {corner.process}", f".include {netlist}", f".temp {_n(corner.temp)}",
+         *spice.model_lines(corner, Path(netlist)), f".include {netlist}", f".temp {_n(corner.temp)}",
          f"Vdd vdd 0 {_n(corner.vdd)}"]
     conn = []
     for p in ports:
