@@ -68,12 +68,12 @@ char-%: signoff-%
 	$(PY) -m whr.char $*
 
 # Liberty corners of every template: the characteriser writes every corner of its corner
-# table (whr.char.corners: tt_025C_1v80, ss_100C_1v60) for each of $(TEMPLATES); the
+# table (whr.corners: tt_025C_1v80, ss_100C_1v60) for each of $(TEMPLATES); the
 # other corners the project targets are not built (UNMET.md, "Liberty corners per
 # template"), so after building what exists make corners says so in one line and fails.
 .PHONY: corners
 corners: $(addprefix char-,$(TEMPLATES))
-	@echo "make corners: built $$($(PY) -c 'from whr.char.corners import CORNERS; print(" ".join(CORNERS))') for $(TEMPLATES); the other Liberty corners are not built (UNMET.md, Liberty corners per template)" >&2; exit 2
+	@echo "make corners: built $$($(PY) -c 'from whr.corners import CORNERS; print(" ".join(CORNERS))') for $(TEMPLATES); the other Liberty corners are not built (UNMET.md, Liberty corners per template)" >&2; exit 2
 
 # the blocks of our cells through the platform's own ORFS flow (block/README.md): the
 # parity store (hand netlist) and the configuration register (RTL, 64 whr__hdlat_1) on

@@ -168,7 +168,7 @@ whr compact hs333/whr__hdlat_1 --keep tests/cases/hdlat_pairs.yaml
 |---|---|
 | `make lib TEMPLATE=hs333` | builds every cell on the template, signs it off, writes `lib/hs333/` (LEF, derived CDL) |
 | `make block` | both blocks of our cells (the parity store, the configuration register) through the platform's own ORFS flow on each template (2.; `block/README.md`) |
-| `make corners` | the Liberty of every template at every corner the characteriser has (`whr.char.corners`: tt_025C_1v80, ss_100C_1v60, `make char-<t>`); the other corners the project targets are not built (UNMET.md), and after building the two `make corners` says so in one line and exits 2 |
+| `make corners` | the Liberty of every template at every corner the characteriser has (`whr.corners`: tt_025C_1v80, ss_100C_1v60, `make char-<t>`); the other corners the project targets are not built (UNMET.md), and after building the two `make corners` says so in one line and exits 2 |
 | `whr compact <t>/<cell> --keep tests/cases/<kind>_pairs.yaml` | x-compaction keeping the sensitive pairs of the cell's pairs file apart (`whr.compact`; kind = the cell's name without `whr__` and its drive suffix: `dice`, `dlat`, `dmr`, `tmr`, `hdlat`; `whr sens` writes these files, `whr audit` and the reports read them, `whr.audit.pairs_path`) |
 
 Checked by `tests/test_commands.py`: every command of the block above is run as typed
