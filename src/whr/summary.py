@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parents[2]
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
                 "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "kit-copy",
-                "liberty-figure", "stated-figure", "user-command", "port-order", "lvs-tolerance")
+                "liberty-figure", "stated-figure", "user-command", "port-order", "lvs-tolerance",
+                "unmet-stale")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
                   "Liberty cross-check", "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",

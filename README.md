@@ -441,6 +441,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | user-command | a SPEC.md 3 command that neither works nor is in UNMET.md: a pairs file of another naming, a make target without a rule, a rule that says part is not built (`tests/cases/commands/unmet.mk`) while UNMET.md does not name it | `tests/test_commands.py` |
 | port-order | two ports swapped in the `.SUBCKT` line (an input with the output, two inputs, VGND with VPWR) of the cheapest cell of each style on both templates (inv_1, xor2_1, dice_1; hs333: the derived CDL) and the shared case's xor2_1 A/X and A/B | sign-off LVS port order (netgen alone matches) |
 | lvs-tolerance | one device's `w` or `l` 1.2 % above and below its value (0.8 % either side must match), same cells and templates; the shared case's w +1.19 %, l +1.33 %; a re-folded hs333 `w` (rf_1 MP1, MP4) | netgen w/l property error |
+| unmet-stale | a copy of UNMET.md with one figure of one row changed, and without one row (each row in turn); a copy keeping the row of a target met; a copy of `targets.yaml` with whr__hdlat_1's area target just past its figure (its row must go; just short of it, and between the two templates' figures, it stays), as its D->Q and compaction targets | `python -m whr.unmet --check` (`tests/test_unmet.py`) |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout
@@ -485,8 +486,15 @@ the source.
 
 ## Status
 
-What is not met or not built yet: `UNMET.md` (`.ci/run` prints it after the summary; no
-release while it holds a row).  CI on a fresh clone with an empty HOME
+What is not met or not built yet: `UNMET.md` (no release while it holds a row), written by
+`python -m whr.unmet` from the targets (`targets.yaml`, each once with the SPEC.md section or
+file that sets it) and the project's measurements: the committed LEF, Liberty and block
+reports, the kit's files, and what CI builds (the sign-off GDS for the rail keep-out and the
+tap gap, `build/<t>/kit/kitcheck.json`, the `whr compact` results under
+`build/hs333/compact/`); a target met has no row.  `.ci/run` runs
+`python -m whr.unmet --check` after the summary: it prints the table as measured and fails
+the run, naming the first stale row in one line, when the committed file differs
+(`tests/test_unmet.py` runs the same check in pytest, with must-fail copies).  CI on a fresh clone with an empty HOME
 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores, another CI on 4 other
 cores at the same time): 2414 s (sign-off hs333 83 s / hd272 362 s, pytest 2023 s:
 characterisation 366 s / 334 s, both blocks on both templates 476 s, pin access 75 s + 45 s),

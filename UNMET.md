@@ -1,25 +1,28 @@
 # What is not met or not built
 
 The one list of every figure the project has set itself and does not meet yet, and of
-every part of the specification not built yet.  `.ci/run` prints it.  No release is cut
-while this table holds a row.  The "measured now" column was read from the committed views
-(`lib/<t>/datasheets/`, `lib/hs333/area.md`, `lib/<t>/*.lib`) and, for the rail keep-out
-(SPEC.md 2.1, met by every cell: no row) and the tap gap, from the sign-off GDS
-(`tests/test_railcheck.py` fails when the cells it measures are not the ones listed);
-recomputing every row in CI is still to come.
+every part of the specification not built yet.  No release is cut while this table holds a
+row; a target met has none.  Written by `python -m whr.unmet` from the targets
+(`targets.yaml`: each once, with the SPEC.md section or file that sets it) and the
+project's own measurements: the committed views (`lib/<t>/whr_<t>.lef`, `lib/<t>/*.lib`,
+`block/<design>/report_<t>.json`), the kit's files (`whr.kitlib`) and what CI builds under
+`build/` (the sign-off GDS for the rail keep-out and the tap gap,
+`build/<t>/kit/kitcheck.json`, `build/hs333/compact/`).  CI runs
+`python -m whr.unmet --check`: it prints the table as measured and fails, naming the first
+stale row, when this file differs.
 
-| figure | target | measured now | measured by |
-|---|---|---|---|
-| whr__buf_2 area / kit buf_2 | <= 1.0 | hd272 1.75 (3.22 / 1.84 um), hs333 1.40 | `python -m whr.area hs333`; datasheets (kit line) |
-| whr__clkbuf_4 area / kit clkbuf_4 | <= 1.0 | hd272 1.50 (4.14 / 2.76 um), hs333 1.50 | same |
-| whr__conb_1 area / kit conb_1 | <= 1.0 | hd272 1.33 (1.84 / 1.38 um), hs333 1.33 | same |
-| whr__inv_4 area / kit inv_4 | <= 1.0 | hd272 1.20 (2.76 / 2.30 um), hs333 1.20 | same |
-| whr__xor2_1 area / kit xor2_1 | <= 1.0 | hd272 1.29 (4.14 / 3.22 um), hs333 1.125 | same |
-| whr__maj3_1 area / kit maj3_1 | <= 1.0 | hd272 1.125 (4.14 / 3.68 um), hs333 1.125 | same |
-| whr__hdlat_1 area / kit dlxtp_1 | <= 2.0 | hd272 4.67 (70.07 / 15.01 um2), hs333 3.50 (89.51 / 25.57) | same |
-| whr__hdlat_1 D->Q / kit dlxtp_1 D->Q, tt_025C_1v80, 0.05 ns / 5 fF, worse edge | <= 1.3 | hd272 2.84 (fall 0.6659 / 0.2346 ns; rise 1.94), hs333 3.06 (fall 0.5977 / 0.1953; rise 2.73) | `python -m whr.views <t>` (datasheet timing table) |
-| whr__mbl4_shared area / 4 x whr__dlat_1 | <= 0.9 | 1.25 on both (hd272 87.58 / 70.07 um2) | `python -m whr.area hs333`; datasheets |
-| `whr compact` width gain on whr__dice_1, dmr_1, tmr_1, hdlat_1 (hs333, pairs kept) | >= 15 % each | dice 0 %, dmr 3.8 %, tmr 7.1 %, hdlat 0 % (dice and hdlat are placed for their pairs and, hdlat, for its joins under the shared rail: no slack left) | `python -m whr.area hs333` (compaction gain column) |
-| Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60: the characteriser's corner table, `whr.char.corners`); the other 5 are not built, so `make corners` (SPEC.md 3) builds the two of each template and then fails in one line naming this row | `ls lib/<t>/*.lib`; `make corners` |
-| cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high, four latches side by side, against 59 / 57: the blocks leave them out) | `python -m whr.railcheck <t>` |
-| no cell equal to a kit cell in a KLayout XOR of diffusion, poly and met1 (`whr.kitcheck`) | none equal | the rails-only cells equal kit cells on these layers, both templates: whr__fill_1 and whr__tap_1 = kit fill_1, tap_1, tapvpwrvgnd_1; whr__fill_2 = kit fill_2, tap_2; whr__fill_4 = kit fill_4 (no diffusion, no poly: their two met1 rails are the row's, which a cell must share to abut, so they cannot differ there; they differ from them on li1, whr__tap_1 also on tap: layers not compared).  No cell with diffusion or poly equals a kit cell (the check fails if one does) | `python -m whr.kitcheck <t>`; the `kit XOR` line of the CI summary |
+| figure | target | set in | measured now | measured by |
+|---|---|---|---|---|
+| whr__buf_2 area / kit buf_2 | <= 1.0 | targets.yaml | hd272 1.750 (8.76 / 5.00 um2), hs333 1.400 (11.19 / 7.99 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__clkbuf_4 area / kit clkbuf_4 | <= 1.0 | targets.yaml | hd272 1.500 (11.26 / 7.51 um2), hs333 1.500 (14.39 / 9.59 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__conb_1 area / kit conb_1 | <= 1.0 | targets.yaml | hd272 1.333 (5.00 / 3.75 um2), hs333 1.333 (6.39 / 4.80 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__inv_4 area / kit inv_4 | <= 1.0 | targets.yaml | hd272 1.200 (7.51 / 6.26 um2), hs333 1.200 (9.59 / 7.99 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__xor2_1 area / kit xor2_1 | <= 1.0 | targets.yaml | hd272 1.286 (11.26 / 8.76 um2), hs333 1.125 (14.39 / 12.79 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__maj3_1 area / kit maj3_1 | <= 1.0 | targets.yaml | hd272 1.125 (11.26 / 10.01 um2), hs333 1.125 (14.39 / 12.79 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__hdlat_1 area / kit dlxtp_1 | <= 2.0 | targets.yaml | hd272 4.667 (70.07 / 15.01 um2), hs333 3.500 (89.51 / 25.57 um2) | `lib/<t>/whr_<t>.lef` SIZE; the kit's Liberty area (`whr.kitlib`) |
+| whr__hdlat_1 D->Q / kit dlxtp_1 D->Q, tt_025C_1v80, 0.05 ns / 5 fF, worse edge | <= 1.3 | targets.yaml | hd272 2.838 (fall 0.6659 / 0.2346 ns; rise 0.6531 / 0.3371 ns = 1.938), hs333 3.060 (fall 0.5977 / 0.1953 ns; rise 0.6505 / 0.2387 ns = 2.726) | `lib/<t>/whr_<t>__tt_025C_1v80.lib` (`whr.libread`); the kit's Liberty (`whr.kitlib`) |
+| whr__mbl4_shared area / 4 x whr__dlat_1 | <= 0.9 | targets.yaml | hd272 1.250 (87.58 / 70.07 um2), hs333 1.250 (111.89 / 89.51 um2) | `lib/<t>/whr_<t>.lef` SIZE |
+| `whr compact` width gain on whr__dice_1, whr__dmr_1, whr__tmr_1, whr__hdlat_1 (hs333, pairs kept) | >= 15 % each | targets.yaml | dice 0.0 %, dmr 3.8 %, tmr 7.1 %, hdlat 0.0 %; dice and hdlat are placed for their pairs and, hdlat, for its joins under the shared rail: no slack left | `whr compact hs333/<cell> --keep tests/cases/<kind>_pairs.yaml` (`build/hs333/compact/<cell>.json`) |
+| Liberty corners per template | 7 | targets.yaml | 2 on each template (tt_025C_1v80, ss_100C_1v60); the characteriser's corner table (`whr.corners`): tt_025C_1v80, ss_100C_1v60; the other 5 are not built | `ls lib/<t>/*.lib`; `make corners` (SPEC.md 3: builds the corners of `whr.corners`, then exits 2 naming this row) |
+| cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | SPEC.md 2.2 | hd272: whr__mbl4_shared 70, whr__mbl4_slit 82 sites one row high against 59; hs333: whr__mbl4_shared 70, whr__mbl4_slit 76 sites one row high against 57; the multi-bit latches are four latches side by side; the blocks leave them out | `python -m whr.railcheck <t>` (the sign-off GDS) |
+| no cell equal to a kit cell in a KLayout XOR of diff, poly, met1 (`whr.kitcheck`) | none equal | README, CI (kit XOR) | rails-only cells (no diffusion, no poly) equal kit cells on these layers, every template: whr__fill_1 and whr__tap_1 = kit fill_1, tap_1, tapvpwrvgnd_1; whr__fill_2 = kit fill_2, tap_2; whr__fill_4 = kit fill_4; no cell with diffusion or poly equals a kit cell (the check fails if one does); the met1 of a rails-only cell is the row's two rails, which a cell must share to abut: it cannot differ from a kit fill or tap cell on these layers | `python -m whr.kitcheck <t>` (`build/<t>/kit/kitcheck.json`); the `kit XOR` line of the CI summary |
