@@ -26,7 +26,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `escape.py` (a via stack to met3 at every pin), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `xcheck/` (the Liberty cross-check: a bench sharing no code with `char/`), `spice.py` (the one ngspice runner, the kit's MOS models), `corners.py` (the one corner table), `unmet.py` (UNMET.md from `targets.yaml` and the measurements), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `escape.py` (a via stack to met3 at every pin), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
