@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from whr import sens
+from whr import sens, spice
 from whr.audit import pairs_path
 from whr.errors import WhrError
 
@@ -335,25 +335,27 @@ def _max_threads(cmd, cwd, env) -> tuple:
 
 
 def test_deck_sets_one_thread(tmp_path):
-    """Every deck sets num_threads=1 itself (before the circuit is parsed): run alone, with the
-    kit's plain spinit and OMP_NUM_THREADS=1, ngspice runs one thread; the same deck without
-    that line runs two (the control: ngspice's OpenMP default ignores OMP_NUM_THREADS)."""
+    """Every deck sets num_threads=1 itself, first in its one .control section (the check of
+    whr.spice.run): run alone, with the kit's plain spinit and OMP_NUM_THREADS=1, ngspice runs
+    one thread and the .tran once, then the end mark; the same deck without that line runs two
+    threads (the control: ngspice's OpenMP default ignores OMP_NUM_THREADS)."""
     net = sens.cdl_netlist("whr__dice_1")
     b = sens.Bench(net, workdir=tmp_path / "w", progress=False)
     b._models["tt"] = b.reduced_models("tt")
     cases = [sens.Case("tt", STATE, strikes=(("n2", "low", q),)) for q in (1.0, 2.0, 4.0, 8.0)] * 2
     deck = b._deck("tt", cases)
-    head = deck.split(".include")[0]
-    assert re.search(r"^\.control\n(.*\n)*?pre_set num_threads=1\n(.*\n)*?\.endc$", head, re.M), head
+    assert deck.count(".control\n") == 1 and "\n.control\nset num_threads=1\n" in deck, deck
     env = dict(os.environ, OMP_NUM_THREADS="1")
     seen = {}
-    for kind, text in (("deck", deck), ("without", deck.replace(sens.ONE_THREAD + "\n", ""))):
+    for kind, text in (("deck", deck), ("without", deck.replace("\nset num_threads=1\n", "\n"))):
         d = tmp_path / kind
         d.mkdir()
         (d / ".spiceinit").write_text(b.spinit.read_text())       # the kit's: no num_threads
         (d / "deck.spice").write_text(text)
-        seen[kind], out = _max_threads([b.ngspice, "-b", "deck.spice"], d, env)
-        assert re.search(r"^q7\s+=", out, re.M), out[-2000:]
+        seen[kind], out = _max_threads(["ngspice", "-b", "deck.spice"], d, env)
+        meas = list(re.finditer(r"^q7\s+=", out, re.M))
+        assert len(meas) == 1, out[-2000:]                                   # the .tran ran once
+        assert meas[0].start() < out.index(spice.END), out[-2000:]          # ... before the end mark
     assert seen == {"deck": 1, "without": 2}, seen
 
 

@@ -9,6 +9,8 @@ error naming it).  Device names are the instance names without the leading ``X``
 Bench.  Each strike case is one instance of the cell in a transient testbench:
 VPWR = VPB = VDD (1.8 V tt / 1.6 V ss), VGND = VNB = 0, temperature 25 C (tt) or
 100 C (ss), kit models ``combined/sky130.lib.spice`` section tt/ss, a 5 fF load on Q.
+The corners are the project's (whr.corners: tt_025C_1v80, ss_100C_1v60), named here by
+their model section (``process``).
 D is held at the state's value from t = 0; GATE = 1 until 0.40 ns, falls in 20 ps
 (write), then stays 0 (hold).  Strikes are at t_s = 1.0 ns; Q is sampled at
 t_s + 2 ns = 3.0 ns, when the strike current (tau_f = 50 ps) has decayed by e^-40.
@@ -58,11 +60,13 @@ in the measured mix of charges).  The model load is short because the models are
 section cut to the MOS subckts the cell uses (``Bench.reduced_models``: 0.4 s to load
 instead of 6 s, same measurements, checked by a test; ``Bench(full_models=True)`` takes
 the whole section).  One process per core this process may run on (os.sched_getaffinity,
-so under ``taskset -c 0,1`` two), one thread each (``pre_set num_threads=1`` in each deck's
-.control section, set before the circuit is parsed, and in the .spiceinit: ngspice's OpenMP
-default of 2 threads per process, OMP_NUM_THREADS=1 notwithstanding, makes parallel
-processes spin against each other, ~10x slower, and one thread per run keeps a result
-independent of the machine); no wall-clock limit on a run; progress on stderr (at most
+so under ``taskset -c 0,1`` two), each run by the project's ngspice runner (whr.spice.run)
+with one thread (``set num_threads=1`` first in each deck's .control section, which then
+runs the deck's .tran, echoes the runner's end mark and quits, so that batch mode does not
+run the .tran a second time: ngspice's OpenMP default of 2 threads per process,
+OMP_NUM_THREADS=1 notwithstanding, makes parallel processes spin against each other, ~10x
+slower, and one thread per run keeps a result independent of the machine); no wall-clock
+limit on a run; progress on stderr (at most
 every 2 s per batch, and at its end).  Work files: a folder of this run's own in the
 ``work`` folder of build/sens (concurrent runs share none; removed after a run that
 succeeded) or, with ``--out DIR``, in the ``work`` folder of DIR (kept).
@@ -87,10 +91,8 @@ from __future__ import annotations
 import hashlib
 import itertools
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import threading
@@ -101,18 +103,18 @@ from pathlib import Path
 
 import yaml
 
+from . import spice
 from .atomic import atomic_write
+from .corners import CORNERS as KIT_CORNERS
 from .errors import WhrError
-from .procs import die_with_parent
-from .tools import ncpu
+from .tools import ncpu, need
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
 
-CORNERS = {
-    "tt": dict(section="tt", vdd=1.8, temp=25.0),
-    "ss": dict(section="ss", vdd=1.6, temp=100.0),
-}
+# the corners of whr.corners by the names of the command line: their model section (tt, ss)
+CORNERS = {c.process: c for c in KIT_CORNERS.values()}
+assert len(CORNERS) == len(KIT_CORNERS), "whr.corners: two corners share a model section"
 TAU_R = 5e-12
 TAU_F = 50e-12
 T_GATE_FALL = 0.40e-9
@@ -128,9 +130,10 @@ REFINE_ROUNDS = 3
 REFINE_POINTS = 3
 TIE_V = 0.05
 CASES_PER_JOB = 4               # strike cases per ngspice process (see "Speed")
-# one thread per ngspice run, set in the deck itself before the circuit is parsed
-# (ngspice runs 2 OpenMP threads even with OMP_NUM_THREADS=1; tests/test_sens.py counts them)
-ONE_THREAD = ".control\npre_set num_threads=1\n.endc"
+# each deck's .control: one thread per ngspice run (ngspice runs 2 OpenMP threads even with
+# OMP_NUM_THREADS=1; tests/test_sens.py counts them), the deck's .tran, the end mark of
+# whr.spice.run, and quit (batch mode would run the .tran again after the .control section)
+CONTROL = f".control\nset num_threads=1\nrun\necho {spice.END}\nquit\n.endc"
 
 SUPPLY_PORTS = {"VPWR", "VGND", "VPB", "VNB"}
 DRIVEN_PORTS = SUPPLY_PORTS | {"D", "GATE"}
@@ -375,9 +378,7 @@ class Bench:
         self.progress = progress
         self._workdir = Path(workdir) if workdir else None     # default: made on first use
         self.own_workdir = workdir is None
-        self.ngspice = shutil.which("ngspice")
-        if not self.ngspice:
-            raise WhrError("ngspice: not found on PATH")
+        need("ngspice")
         from .tools import pdk_root
         root = pdk_root()
         self.lib = root / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -391,9 +392,9 @@ class Bench:
     # -- one ngspice deck
     def _deck(self, corner: str, cases: list) -> str:
         c = CORNERS[corner]
-        vdd = c["vdd"]
-        L = [f"* whr sens: {self.net.cell} ({self.net.kind}) corner {corner}", ONE_THREAD,
-             self._models_line(corner), f".temp {c['temp']}",
+        vdd = c.vdd
+        L = [f"* whr sens: {self.net.cell} ({self.net.kind}) corner {corner}",
+             self._models_line(corner), f".temp {c.temp}",
              f".include {self.net.path.resolve()}",
              f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0",
              f"VGATE gate 0 PWL(0 {vdd} {_num(T_GATE_FALL)} {vdd} {_num(T_GATE_FALL + T_EDGE)} 0)"]
@@ -425,12 +426,12 @@ class Bench:
                     L.append(f".meas tran t{i}_{j} FIND {vec} AT={_num(T_STRIKE)}")
         if saves:
             L.append(".save all " + " ".join(saves))
-        L += [f".tran {_num(T_STEP)} {_num(T_SAMPLE)} 0 {_num(T_STEP)}", ".end", ""]
+        L += [f".tran {_num(T_STEP)} {_num(T_SAMPLE)} 0 {_num(T_STEP)}", CONTROL, ".end", ""]
         return "\n".join(L)
 
     def _models_line(self, corner: str) -> str:
         if self.full_models:
-            return f".lib {self.lib} {CORNERS[corner]['section']}"
+            return f".lib {self.lib} {CORNERS[corner].process}"
         return f".include {self._models[corner]}"
 
     def reduced_models(self, corner: str) -> Path:
@@ -440,7 +441,7 @@ class Bench:
         model the netlist uses (those subckts are defined nowhere else in the section).
         Loads in ~0.4 s instead of ~6 s; tests/test_sens.py checks that a deck gives the
         same measurements with this file as with the full section."""
-        sec = CORNERS[corner]["section"]
+        sec = CORNERS[corner].process
         kit = self.lib.parent
         text = self.lib.read_text().splitlines()
         try:
@@ -491,21 +492,10 @@ class Bench:
         return f"q{i}" if net == "Q" else f"x{i}.{net}"
 
     def _run_job(self, d: Path, corner: str, cases: list) -> list:
-        d.mkdir(parents=True, exist_ok=True)
-        # ngspice built with OpenMP runs 2 threads per process unless told (OMP_NUM_THREADS
-        # is overridden): with one process per core they spin against each other (10x slower).
-        # The deck sets it (ONE_THREAD); the .spiceinit too
-        (d / ".spiceinit").write_text(self.spinit.read_text() + "\nset num_threads=1\n")
-        (d / "deck.spice").write_text(self._deck(corner, cases))
-        env = dict(os.environ, OMP_NUM_THREADS="1")
         log = d / "ngspice.log"
-        p = subprocess.run([self.ngspice, "-b", "deck.spice"], cwd=d, env=env, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, preexec_fn=die_with_parent)
-        log.write_text(p.stdout)
-        if p.returncode != 0:
-            raise WhrError(f"{log}: ngspice failed (exit code {p.returncode})")
+        text = spice.run(self._deck(corner, cases), d, name="deck.spice")
         meas = {}
-        for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M):
+        for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", text, re.M):
             meas[m[1].lower()] = float(m[2])
         out = []
         for i, cs in enumerate(cases):
@@ -653,7 +643,7 @@ class Study:
         self.ops = {}            # (corner, state) -> dict(op, vth, off, sens)
 
     def vdd(self, corner):
-        return CORNERS[corner]["vdd"]
+        return CORNERS[corner].vdd
 
     def dval(self, state):
         return next(d for lab, d, _ in self.states if lab == state)
@@ -897,7 +887,7 @@ class Study:
             report[c] = dict(
                 cell=self.net.cell, corner=c, netlist=_rel(self.net.path), netlist_kind=self.net.kind,
                 netlist_sha256=hashlib.sha256(Path(self.net.path).read_bytes()).hexdigest()[:16],
-                vdd=CORNERS[c]["vdd"], temp_C=CORNERS[c]["temp"], model_section=CORNERS[c]["section"],
+                vdd=CORNERS[c].vdd, temp_C=CORNERS[c].temp, model_section=CORNERS[c].process,
                 method=method_dict(),
                 paper={k: v for k, v in PAPER[self.net.cell].items() if k != "lists"} if self.net.cell in PAPER else None,
                 states=states,

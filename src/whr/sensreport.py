@@ -26,7 +26,7 @@ from .errors import WhrError
 
 ROOT = Path(__file__).resolve().parents[2]
 LATCHES = ["whr__dlat_1", "whr__dice_1", "whr__dmr_1", "whr__tmr_1", "whr__hdlat_1"]
-CORNERS = ["tt", "ss"]
+CORNERS = list(sens.CORNERS)          # tt, ss (whr.corners by model section)
 BEGIN, END = "<!-- sens: begin (whr.sensreport) -->", "<!-- sens: end -->"
 OLD_BEGIN = "<!-- sens: begin (whr sens) -->"
 DEFAULT = ROOT / "lib" / "hd272" / "latches.md"
@@ -110,8 +110,8 @@ def section(folder: Path | None = None) -> str:
         "struck nodes are hit at once, minimised over the sensitive pairs (grid below the strike charge, "
         "then section).  tt = %.2f V %g C, ss = %.2f V %g C, %g fF on Q.  Pairs and triples by device are "
         "in `tests/cases/<kind>_pairs.yaml`."
-        % (sens.CORNERS["tt"]["vdd"], sens.CORNERS["tt"]["temp"], sens.CORNERS["ss"]["vdd"],
-           sens.CORNERS["ss"]["temp"], m["load_fF"]))
+        % (sens.CORNERS["tt"].vdd, sens.CORNERS["tt"].temp, sens.CORNERS["ss"].vdd,
+           sens.CORNERS["ss"].temp, m["load_fF"]))
     out = [BEGIN, "## Sensitivity (whr sens)", "", *textwrap.wrap(head, 92), "",
            "### The five latches", "",
            "Both stored states summed; \"core\" counts only the paper's kind of devices (P<i>/N<i>, our",
