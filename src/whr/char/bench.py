@@ -30,17 +30,14 @@ equals the table's input slew (the kit's 'ramp' driver waveform does the same).
 from __future__ import annotations
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import spice
 from ..errors import WhrError
-from ..procs import die_with_parent
-from ..tools import need, pdk_root
+from ..tools import pdk_root
 from ..corners import Corner
 from ..spice import model_lines
 from .expr import Expr, sensitizing, vectors
@@ -667,28 +664,6 @@ def control_arc_side(arc: Arc, spec: CellSpec, corner: Corner) -> list:
 
 
 # ------------------------------------------------------------------ running ----
-def run_ngspice(deck: str, work: Path) -> str:
-    """Run one deck (no time limit: every loop in a deck is bounded by a count).  ngspice
-    ends with the process that started it (a pool worker: whr.procs.die_with_parent)."""
-    need("ngspice")
-    if "\n.control\nset num_threads=1\n" not in deck:       # ngspice's own default is 2 (OpenMP)
-        raise WhrError(f"{work / 'bench.spice'}: the deck does not set num_threads=1 first in its .control block")
-    work.mkdir(parents=True, exist_ok=True)
-    init = pdk_root() / "libs.tech" / "combined" / "spinit"
-    if init.exists():
-        shutil.copyfile(init, work / ".spiceinit")
-    (work / "bench.spice").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=work, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, env=env, preexec_fn=die_with_parent)
-    (work / "ngspice.log").write_text(p.stdout)
-    if p.returncode != 0 or "BENCH_END" not in p.stdout:
-        err = next((l.strip() for l in p.stdout.splitlines()
-                    if re.search(r"error|fatal|not found|interrupted", l, re.I)), f"exit code {p.returncode}")
-        raise WhrError(f"{work / 'bench.spice'}: ngspice failed ({err}; log {work / 'ngspice.log'})")
-    return p.stdout
-
-
 def _f(tok: str):
     try:
         v = float(tok)
@@ -796,7 +771,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
     points = [(f"{a.key}:{i}:{j}", a, s, cl) for a in arc_list
               for i, s in enumerate(slews) for j, cl in enumerate(loads)] + list(extra)
     control += _control_points(points, spec, corner, 1.0, cbase)
-    text = run_ngspice(deck(head, control), work)
+    text = spice.run(deck(head, control), work)
 
     # functional ----------------------------------------------------------------
     checks, ok = [], True
@@ -854,7 +829,7 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
     for stretch in (1.0, 3.0, 9.0):
         if stretch > 1.0:
             rdir = work / f"retry{int(stretch)}"
-            raw = _parse_points(run_ngspice(deck(head, _control_points(todo, spec, corner, stretch, cbase)), rdir))
+            raw = _parse_points(spice.run(deck(head, _control_points(todo, spec, corner, stretch, cbase)), rdir))
         left = []
         for tag, a, s, cl in todo:
             v = _point_values(raw.get(tag), a, corner, cl, _static_power(res, spec, a))
@@ -988,7 +963,7 @@ def run_constraints(spec: CellSpec, corner: Corner, work: Path, kind: str, cload
         for i, rel in enumerate(CONSTRAINT_SLEWS):
             for j, con in enumerate(CONSTRAINT_SLEWS):
                 control += control_constraint(spec, corner, kind, edge, i, j, rel, con, cload)
-    text = run_ngspice(deck(head, control), work)
+    text = spice.run(deck(head, control), work)
     got = {}
     for m in re.finditer(r"^CN (\w+):(\w+):(\d+):(\d+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
         hi, lo, bad, dn = _f(m[5]), _f(m[6]), m[7], _f(m[8])
@@ -1016,7 +991,7 @@ def tap_check(spec: CellSpec, corner: Corner, work: Path) -> dict:
             f"X0 {' '.join(conn[p] for p in spec.ports)} {spec.name}"]
     control = ["option gmin=1e-15", "op", "let ip = vpb#branch", "let in = vnb#branch",
                "echo TAP $&ip $&in", "destroy all"]
-    text = run_ngspice(deck(head, control), work)
+    text = spice.run(deck(head, control), work)
     m = re.search(r"^TAP (\S+) (\S+)", text, re.M)
     if not m or _f(m[1]) is None or _f(m[2]) is None:
         raise WhrError(f"{work / 'bench.spice'}: no well-tie result")
