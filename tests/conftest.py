@@ -71,7 +71,7 @@ _WHR_RUNS = {}
 
 def whr_once(line: str):
     """A `whr ...` command line as a user types it, from the repository root, run once a
-    session (memoised by the line: tests/test_commands.py runs the specification's user
+    test run (memoised by the line: tests/test_commands.py runs the specification's user
     commands and tests/test_hardness.py the compactions it audits; one `whr compact` of
     whr__hdlat_1 is most of a minute)."""
     if line not in _WHR_RUNS:

@@ -1,4 +1,4 @@
-"""Issue 6: the committed area table lib/hs333/area.md (hs333 against hd272 and the kit's
+"""The committed area table lib/hs333/area.md (hs333 against hd272 and the kit's
 sky130_fd_sc_hs cell, compaction gain) is what `python -m whr.area hs333` writes, and its
 numbers are the built cells'."""
 import pytest

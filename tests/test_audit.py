@@ -1,4 +1,4 @@
-"""Issue 6: whr audit (sensitive-pair distances, nwell islands) on hs333."""
+"""whr audit (sensitive-pair distances, nwell islands) on hs333."""
 import json
 import subprocess
 import sys

@@ -34,7 +34,7 @@ def unmet_names(cmd: str, unmet: str) -> bool:
 
 def run(cmd: str, cwd: Path = ROOT):
     """The command as typed: `make` with -n added, `whr` the package's own script (once a
-    session: conftest.whr_once)."""
+    test run: conftest.whr_once)."""
     argv = shlex.split(cmd)
     if argv[0] == "whr" and cwd == ROOT:
         return whr_once(cmd)

@@ -1,4 +1,4 @@
-"""Issue 17 (items 5, 6, 9): bad input is one line naming the file and the cause, exit 2.
+"""Bad input is one line naming the file and the cause, exit 2.
 
 Templates are checked against whr.template.SCHEMA at load; keep (pairs) files are read
 and checked before anything is built; a cell source that raises or returns no Cell is one

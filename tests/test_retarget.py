@@ -1,4 +1,4 @@
-"""Issue 6: the hs333 template and the retargeter (hd272 -> hs333)."""
+"""The hs333 template and the retargeter (hd272 -> hs333)."""
 import re
 import shutil
 import subprocess

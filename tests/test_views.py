@@ -1,4 +1,4 @@
-"""Issue 3 views: Verilog models and blackbox, LEF/GDS pin check, datasheets.
+"""The views (SPEC.md 1): Verilog models and blackbox, LEF/GDS pin check, datasheets.
 
 Every test runs on the real cells of each template (hd272, hs333) after its sign-off (run
 here if stale), and every must-fail test damages a real view and asserts the check

@@ -1,4 +1,4 @@
-"""Issue 7: the multi-bit latches' wells, counted from the layout geometry by whr audit;
+"""The multi-bit latches' wells, counted from the layout geometry by whr audit;
 a slit bridged with nwell in a damaged copy is caught (fewer islands than planned)."""
 import json
 import subprocess
