@@ -7,6 +7,7 @@ exists.
     with staged(path) as tmp: ...           a tool writes tmp; renamed to path on success
     with staged_dir(folder) as tmp: ...     a folder of outputs; moved over folder on success
     commit_all([(tmp, path), ...])          several files checked first, then renamed together
+    write_section(path, section, begin, end, new_head)   one generated section of a Markdown file
 """
 from __future__ import annotations
 
@@ -83,3 +84,20 @@ def staged_dir(folder):
     os.replace(tmp, folder)
     if old is not None:
         shutil.rmtree(old, ignore_errors=True)
+
+
+def write_section(path, section: str, begin: str, end: str, new_head: str, old_begins=()) -> Path:
+    """Rewrite one generated section of a Markdown file, from its `begin` marker to the first
+    `end` marker after it (or from the first of `old_begins` there, a marker an older writer
+    used, when `begin` is not in the file), and keep the rest of the file; a file without
+    the section gets it appended, a new file is `new_head` and the section."""
+    path = Path(path)
+    text = path.read_text() if path.exists() else new_head
+    b = next((m for m in (begin, *old_begins) if m in text), begin)
+    if b in text and end in text[text.index(b):]:
+        i = text.index(b)
+        j = text.index(end, i) + len(end)
+        text = text[:i] + section.rstrip("\n") + text[j:]
+    else:
+        text = text.rstrip("\n") + "\n\n" + section
+    return atomic_write(path, text)

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from . import kitlib, library
-from .atomic import atomic_write
+from .atomic import write_section
 from .errors import WhrError
 from .libread import arc_numbers, read
 from .template import Template
@@ -111,15 +111,8 @@ def section(tname: str) -> str:
 
 
 def write(tname: str) -> Path:
-    p = ROOT / "lib" / tname / "latches.md"
-    text = p.read_text() if p.exists() else f"# Latches in {tname}\n\n"
-    sec = section(tname)
-    if BEGIN in text and END in text:
-        text = text[:text.index(BEGIN)] + sec.rstrip("\n") + text[text.index(END) + len(END):]
-    else:
-        text = text.rstrip("\n") + "\n\n" + sec
-    atomic_write(p, text)
-    return p
+    return write_section(ROOT / "lib" / tname / "latches.md", section(tname), BEGIN, END,
+                         f"# Latches in {tname}\n\n")
 
 
 def main(argv=None):

@@ -21,7 +21,7 @@ from pathlib import Path
 import yaml
 
 from . import sens
-from .atomic import atomic_write
+from .atomic import write_section
 from .errors import WhrError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -160,18 +160,8 @@ def section(folder: Path | None = None) -> str:
 
 
 def write(path: Path | None = None, folder: Path | None = None) -> Path:
-    p = Path(path or DEFAULT)
-    text = p.read_text() if p.exists() else "# Latches in hd272\n\n"
-    sec = section(folder)
-    begin = BEGIN if BEGIN in text else OLD_BEGIN
-    if begin in text and END in text[text.index(begin):]:
-        i = text.index(begin)
-        j = text.index(END, i) + len(END)
-        text = text[:i] + sec.rstrip("\n") + text[j:]
-    else:
-        text = text.rstrip("\n") + "\n\n" + sec
-    atomic_write(p, text)
-    return p
+    return write_section(Path(path or DEFAULT), section(folder), BEGIN, END, "# Latches in hd272\n\n",
+                         old_begins=(OLD_BEGIN,))
 
 
 def main(argv=None):
