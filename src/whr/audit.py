@@ -35,9 +35,7 @@ import re
 import sys
 from pathlib import Path
 
-import yaml
-
-from . import hardness, library
+from . import hardness, library, yamlfile
 from .errors import WhrError
 from .template import Template
 
@@ -204,16 +202,7 @@ def load_pairs(path, cell: str | None = None) -> list:
     triple too.  With `cell`, the file's `cell:` (if any) must be that cell and every
     device one of its hand CDL.  Each defect: one WhrError naming the file and the cause."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise WhrError(f"{path}: pairs file not found") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise WhrError(f"{path}: cannot read the pairs file ({type(e).__name__}: {e})") from None
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        line = f" line {mark.line + 1}" if mark else ""
-        raise WhrError(f"{path}:{line} malformed YAML ({getattr(e, 'problem', e)})") from None
+    data = yamlfile.load(path, "pairs file")
     if data is None:
         data = {}
     if not isinstance(data, dict):

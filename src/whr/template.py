@@ -17,9 +17,9 @@ import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import yaml
 from laygo2.object.grid import OneDimGrid, PlacementGrid
 
+from . import yamlfile
 from .errors import WhrError
 from .units import nm
 
@@ -266,14 +266,7 @@ class Template:
         """Load and check a template: a name (hd272) or a YAML path (see resolve())."""
         path = resolve(path)
         where = str(path)
-        try:
-            data = yaml.safe_load(path.read_text())
-        except (OSError, UnicodeDecodeError) as e:
-            raise WhrError(f"{where}: cannot read the template ({type(e).__name__}: {e})") from None
-        except yaml.YAMLError as e:
-            mark = getattr(e, "problem_mark", None)
-            line = f" line {mark.line + 1}" if mark else ""
-            raise WhrError(f"{where}:{line} malformed YAML ({getattr(e, 'problem', e)})") from None
+        data = yamlfile.load(path, "template")
         validate(data, where)
         t = cls(data["name"], path.resolve(), data)
         try:
