@@ -274,6 +274,24 @@ def celem_next(c: CellInfo, env: dict, q):
     return vals.pop() if len(vals) == 1 else q
 
 
+def _enable(en: str) -> tuple:
+    """(enable AST, gate pin, the gate edge that opens the latch, the edge that closes it)."""
+    en_ast = parse(en)
+    edge = "posedge" if en_ast[0] != "not" else "negedge"
+    return en_ast, support(en_ast)[0], edge, "negedge" if edge == "posedge" else "posedge"
+
+
+def _latch_arcs(d: str, out: str, gate: str, edge: str) -> list:
+    """The specify paths of one latch bit: D -> out while open, the opening edge -> out."""
+    return [f"        ({d} => {out}) = (0.0, 0.0);",
+            f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);"]
+
+
+def _setuphold(d: str, gate: str, fall: str) -> list:
+    """The timing checks of one latch bit's D against the closing edge."""
+    return [f"        $setuphold ({fall} {gate}, {e} {d}, 0.0, 0.0, notifier);" for e in ("posedge", "negedge")]
+
+
 def model_text(c: CellInfo) -> str:
     L = ["`celldefine"] + _header(c.signals, c.name, False, c.power) + _decls(c, False)
     if c.kind in ("comb", "tie"):
@@ -287,28 +305,20 @@ def model_text(c: CellInfo) -> str:
             L.append("    endspecify")
     elif c.kind == "latch":
         d, en, outs = latch_pins(c)
-        en_ast = parse(en)
-        gate = support(en_ast)[0]
+        en_ast, gate, edge, fall = _enable(en)
         L.append("    reg IQ;")
         L.append("    reg notifier;")
         L.append(f"    always @* if ({to_verilog(en_ast)}) IQ = {to_verilog(parse(d))};")
         for out in outs:
             L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
-        edge = "posedge" if en_ast[0] != "not" else "negedge"
-        fall = "negedge" if edge == "posedge" else "posedge"
         L.append("    specify")
         for out in outs:
-            L.append(f"        ({d} => {out}) = (0.0, 0.0);")
-            L.append(f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);")
-        L.append(f"        $setuphold ({fall} {gate}, posedge {d}, 0.0, 0.0, notifier);")
-        L.append(f"        $setuphold ({fall} {gate}, negedge {d}, 0.0, 0.0, notifier);")
+            L += _latch_arcs(d, out, gate, edge)
+        L += _setuphold(d, gate, fall)
         L.append("    endspecify")
     elif c.kind == "mlatch":
         ds, en, outs = latch_pins(c)
-        en_ast = parse(en)
-        gate = support(en_ast)[0]
-        edge = "posedge" if en_ast[0] != "not" else "negedge"
-        fall = "negedge" if edge == "posedge" else "posedge"
+        en_ast, gate, edge, fall = _enable(en)
         L += [f"    reg IQ{k};" for k in range(len(ds))] + ["    reg notifier;"]
         L.append(f"    always @* if ({to_verilog(en_ast)}) begin")
         L += [f"        IQ{k} = {to_verilog(parse(d))};" for k, d in enumerate(ds)]
@@ -318,10 +328,7 @@ def model_text(c: CellInfo) -> str:
         L.append("    specify")
         for k, d in enumerate(ds):
             out = next(o for o in outs if f"IQ{k}" in c.function[o])
-            L.append(f"        ({d} => {out}) = (0.0, 0.0);")
-            L.append(f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);")
-            L.append(f"        $setuphold ({fall} {gate}, posedge {d}, 0.0, 0.0, notifier);")
-            L.append(f"        $setuphold ({fall} {gate}, negedge {d}, 0.0, 0.0, notifier);")
+            L += _latch_arcs(d, out, gate, edge) + _setuphold(d, gate, fall)
         L.append("    endspecify")
     elif c.kind == "celem":
         ins, inv, q = celem_pins(c)
