@@ -4,12 +4,17 @@ import json
 from whr import summary
 
 
-def _tree(root, damage, klayout=0):
+def _tree(root, damage, klayout=0, physical=()):
+    """A build tree of one signed-off cell (whr__inv_1) and the array, both blocks, the damage
+    table and every library check passed; `physical`: cells without devices (tap, fill),
+    signed off as netgen has them (nothing to compare)."""
     so = root / "build" / "hd272" / "signoff"
     so.mkdir(parents=True)
     ctx = {"magic_drc": 0, "klayout_drc": klayout, "lvs_cell": "match", "lvs_wrap": "match", "devices": 2}
-    so.joinpath("signoff.json").write_text(json.dumps({
-        "whr__inv_1__wrap": ctx, "hd272__array": {"magic_drc": 0, "klayout_drc": 0, "lvs_wrap": "match"}}))
+    ctxs = {"whr__inv_1__wrap": ctx, "hd272__array": {"magic_drc": 0, "klayout_drc": 0, "lvs_wrap": "match"}}
+    for name in physical:
+        ctxs[f"{name}__wrap"] = {**ctx, "devices": 0, "lvs_cell": "empty"}
+    so.joinpath("signoff.json").write_text(json.dumps(ctxs))
     sta = {"unconstrained_endpoints": 0, "wns_max": 0.0}
     for design in summary.BLOCKS:
         blk = root / "build" / "block" / "hd272" / design / "ci"
@@ -67,11 +72,7 @@ def test_summary_names_a_rails_only_cell_equal_to_a_kit_cell(tmp_path, monkeypat
     """A cell without diffusion or poly equal to a kit fill cell is shown as 'rails=kit'
     and passes; the same equality on a cell with devices fails."""
     monkeypatch.setattr(summary, "ROOT", tmp_path)
-    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
-    so = tmp_path / "build" / "hd272" / "signoff" / "signoff.json"
-    ctxs = json.loads(so.read_text())
-    ctxs["whr__fill_1__wrap"] = {**ctxs["whr__inv_1__wrap"], "devices": 0, "lvs_cell": "empty"}
-    so.write_text(json.dumps(ctxs))
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS}, physical=["whr__fill_1"])
     kit = tmp_path / "build" / "hd272" / "kit"
     kit.mkdir(parents=True)
     xor = {"whr__inv_1": {"equal": [], "rails_only": False},
@@ -91,11 +92,7 @@ def test_summary_fails_on_a_pin_without_access(tmp_path, monkeypatch, capsys):
     """The access column: a cell of the committed LEF whose pin the router cannot reach
     fails; a cell without signal pins (tap, fill) passes; the rest as reported."""
     monkeypatch.setattr(summary, "ROOT", tmp_path)
-    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
-    so = tmp_path / "build" / "hd272" / "signoff" / "signoff.json"
-    ctxs = json.loads(so.read_text())
-    ctxs["whr__tap_1__wrap"] = {**ctxs["whr__inv_1__wrap"], "devices": 0, "lvs_cell": "empty"}
-    so.write_text(json.dumps(ctxs))
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS}, physical=["whr__tap_1"])
     pa = tmp_path / "build" / "hd272" / "pinaccess"
     pa.mkdir(parents=True)
     rep = {"lef": str(tmp_path / "lib" / "hd272" / "whr_hd272.lef"), "stopped": False,
