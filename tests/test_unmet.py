@@ -27,7 +27,7 @@ def products():
     """The CI products the rows read: the sign-off GDS (signed off again if stale),
     kitcheck.json (newer than the GDS) and the compactions of the compaction target, each
     made here only when missing or out of date (`whr compact` as a user types it, once a
-    session: test_hardness runs the same lines)."""
+    test run: test_hardness runs the same lines)."""
     for tn in unmet.templates():
         t = Template.load(tn)
         gds = ROOT / "build" / tn / "signoff" / f"{tn}.gds"
