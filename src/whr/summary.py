@@ -22,11 +22,11 @@ ROOT = Path(__file__).resolve().parents[2]
 # every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
-                "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape")
+                "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "liberty-leakage")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
                   "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",
-                  "rail keep-out", "tap gap", "pin escape")
+                  "rail keep-out", "tap gap", "pin escape", "Liberty leakage settled")
 
 
 def _load(p: Path):

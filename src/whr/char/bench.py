@@ -14,7 +14,8 @@ Sections (what ``run_bench`` returns):
                   Each output is sampled at the end of the step: within 10 % of VDD of the rail;
   * ``tie``    -- DC: HI/LO with a 1 uA load (sink on HI, source into LO), within 2 % of VDD;
   * ``leak``   -- supply current per input vector (DC, gmin 1e-15, abstol 1e-16) or, for a
-                  latch, per (inputs, stored state) from a static hold in a transient; for a
+                  latch, per (inputs, stored state) from a DC point seeded with the node
+                  voltages of a transient that wrote the state (see leak_latch_dc); for a
                   C-element per (inputs, held output) from a DC point with the output held at
                   its level (see control_leak_celem);
   * ``grid``   -- per arc and per (slew, load) point: input rises at t0, falls at t1 (latch
@@ -85,6 +86,7 @@ class CellSpec:
     loaded: list = field(default_factory=list)
     view_of: str = ""
     resim_only: bool = False   # check mode: only the re-simulation point of this view
+    leak_check: bool = False   # check mode: a resim_only view that also gives its leakage states
     check_only: bool = False   # check mode: the functional check only (tables committed)
 
     def exprs(self) -> dict:
@@ -446,48 +448,130 @@ FORCE_MAX_A = 1e-7    # A: C-element leakage state: most the forced output may c
                       # passes an off-path leakage (<= 2 nA seen, hs333 ss 100 C); a state the cell
                       # does not hold fights an on device at full VDS (tens of uA and more)
 LEAK_FLOOR_A = 1e-15  # A: 10 x the leakage runs' abstol; |I| below it is numerical noise
-LEAK_STEP = 1.0     # ns per preset step of the latch leakage transient
-LEAK_HOLD = 5.0     # ns held in the state before the supply current is read
+LEAK_STEP = 1.0     # ns per preset step of the transient that writes a latch's leakage state
+LEAK_HOLD = 5.0     # ns held in the written state before every node voltage is read
+LEAK_NODES = "leak_{k}.ic"      # node voltages at the end of state k's write (ngspice wrnodev)
+LEAK_DC = "dc_{k}.ic"           # ... of state k's DC operating point
+LEAK_DIR = "leakop"             # subfolder of a bench's run folder: the operating-point run
+
+
+def leak_write(spec: CellSpec, corner: Corner, st: dict) -> tuple:
+    """The inputs' PWL points (enable, data) and the end time (ns) of one transient that
+    writes latch state st from a fixed start (latch open, data 0): data to the value for IQ
+    with the latch open, enable to the state's level, data to the state's level, hold."""
+    li = latch_info(spec)
+    vdd, rp = corner.vdd, PRESET_RAMP
+    pts = {li.enable: [(0.0, li.open_level * vdd)], li.data: [(0.0, 0.0)]}
+    cur = {li.enable: li.open_level, li.data: 0}
+    t = 0.0
+    d_for_iq = st["IQ"] if li.data_pol else 1 - st["IQ"]
+    for pin, val in ((li.enable, li.open_level), (li.data, d_for_iq), (li.enable, st[li.enable]),
+                     (li.data, st[li.data])):
+        if cur[pin] != val:
+            pts[pin] += [(t, cur[pin] * vdd), (t + rp, val * vdd)]
+            cur[pin] = val
+        t += LEAK_STEP
+    t += LEAK_HOLD
+    for pin in pts:
+        pts[pin].append((t, cur[pin] * vdd))
+    return pts[li.enable], pts[li.data], t
 
 
 def control_leak_latch(spec: CellSpec, corner: Corner) -> list:
-    """Latch leakage: one transient (gmin 1e-15, abstol 1e-16) that writes each state (latch
-    open with the data for IQ, closes, data set) and holds it; the supply current is read at
-    the end of each hold, when the cell is static (a DC point cannot pick the stored state)."""
+    """Latch leakage, part 1 (in the bench's deck): per state one transient (gmin 1e-15,
+    abstol 1e-16) that writes the state (leak_write) and holds it LEAK_HOLD ns; every node
+    voltage at its end goes to LEAK_NODES (wrnodev).  Part 2 (leak_latch_dc): a DC operating
+    point per state seeded with those voltages."""
     li = latch_info(spec)
-    vdd, rp = corner.vdd, PRESET_RAMP
-    en_pts, d_pts = [], []
-    t, samples = 0.0, []
-    cur = {li.enable: li.open_level, li.data: 0}
-
-    def move(pin, val):
-        nonlocal t
-        pts = en_pts if pin == li.enable else d_pts
-        if cur[pin] != val:
-            pts += [(t, cur[pin] * vdd), (t + rp, val * vdd)]
-            cur[pin] = val
-        t += LEAK_STEP
-    en_pts.append((0.0, li.open_level * vdd))
-    d_pts.append((0.0, 0.0))
-    for st in leak_states(spec):
-        d_for_iq = st["IQ"] if li.data_pol else 1 - st["IQ"]
-        move(li.enable, li.open_level)
-        move(li.data, d_for_iq)
-        move(li.enable, st[li.enable])
-        move(li.data, st[li.data])
-        t += LEAK_HOLD
-        samples.append(t)
-    t += LEAK_STEP
-    en_pts.append((t, cur[li.enable] * vdd))
-    d_pts.append((t, cur[li.data] * vdd))
-    L = [_pwl_alter(li.enable, en_pts), _pwl_alter(li.data, d_pts),
-         "option gmin=1e-15 abstol=1e-16 method=gear",
-         f"tran {_num(LEAK_STEP / 50)}n {_num(t)}n 0 {_num(LEAK_STEP / 20)}n"]
-    for k, ts in enumerate(samples):
-        L += [f"meas tran l_{k} avg i(Vdd) from={_num(ts - LEAK_HOLD / 2)}n to={_num(ts)}n",
-              f"echo LEAK {k} $&l_{k}"]
-    L += ["destroy all", "option gmin=1e-12 abstol=1e-12 method=trap"]
+    L = ["option gmin=1e-15 abstol=1e-16 method=gear"]
+    for k, st in enumerate(leak_states(spec)):
+        en, dd, t = leak_write(spec, corner, st)
+        L += [_pwl_alter(li.enable, en), _pwl_alter(li.data, dd),
+              f"tran {_num(LEAK_STEP / 50)}n {_num(t)}n 0 {_num(LEAK_STEP / 20)}n",
+              f"wrnodev {LEAK_NODES.format(k=k)}", "destroy all"]
+    L += ["option gmin=1e-12 abstol=1e-12 method=trap"]
     return L
+
+
+def read_nodev(path: Path) -> dict:
+    """{node: volts} of an ngspice wrnodev file (`.ic v(<node>) = <value>` lines)."""
+    if not path.exists():
+        raise WhrError(f"{path}: missing (ngspice wrote no node voltages)")
+    out = {}
+    for m in re.finditer(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", path.read_text(), re.M):
+        v = _f(m[2])
+        if v is None:
+            raise WhrError(f"{path}: node {m[1]}: {m[2]!r} is not a number")
+        out[m[1].lower()] = v
+    if not out:
+        raise WhrError(f"{path}: no node voltage")
+    return out
+
+
+def gate_nodes(spec: CellSpec) -> set:
+    """The nodes (as ngspice names them in the bench: x0.<net>) that drive a device's gate in
+    the cell's netlist: the logic levels that make up a latch's state (a node between
+    stacked devices or behind off devices holds no level of its own)."""
+    nodes = set()
+    for line in Path(spec.netlist).read_text().splitlines():
+        w = line.split()
+        if len(w) >= 6 and w[0][0] in "Xx" and any(t.startswith("sky130_fd_pr__") for t in w):
+            nodes.add(f"x0.{w[2].lower()}")
+    return nodes
+
+
+def control_leak_dc(spec: CellSpec, corner: Corner, k: int, st: dict) -> list:
+    """Latch leakage, part 2, for state k: the state's circuit (leak_<k>.cir: the bench's with
+    a .nodeset of every node written in part 1), its inputs at the state's levels, a DC
+    operating point (gmin 1e-15, abstol 1e-16); the supply current and every node voltage."""
+    L = [f"source leak_{k}.cir", "option gmin=1e-15 abstol=1e-16"]
+    for p in spec.inputs:
+        v = corner.vdd * st[p]
+        L.append(f"alter @V_{p}[pwl] = [ 0 {_num(v)} 1 {_num(v)} ]")
+    L += ["op", f"let l_{k} = vdd#branch", f"echo LEAK {k} $&l_{k}",
+          f"wrnodev {LEAK_DC.format(k=k)}", "destroy all", "remcirc"]
+    return L
+
+
+def leak_latch_dc(spec: CellSpec, corner: Corner, work: Path, head: list) -> tuple:
+    """Latch leakage, part 2: the stable state nearest the written one.  Per state a DC
+    operating point at the state's inputs whose solver starts from the node voltages at the
+    end of the write (a .nodeset only seeds the solver: the answer is a true DC solution; a
+    transient hold does not reach DC within ns: nodes charged through nearly-off devices
+    approach their level with a 1/t current tail of nA).  The solution must still hold the
+    state: every output at its level and every gate node that the write left within
+    FUNC_TOL of a rail still at that rail.  Returns (ngspice output, [failures])."""
+    li = latch_info(spec)
+    d = work / LEAK_DIR
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    states = leak_states(spec)
+    fixed = {"vdd", "0", "bp1", "bp2"} | {f"in_{p}".lower() for p in spec.inputs}
+    control = []
+    for k, st in enumerate(states):
+        seed = read_nodev(work / LEAK_NODES.format(k=k))
+        ns = [f".nodeset v({n})={_num(v)}" for n, v in sorted(seed.items()) if n not in fixed]
+        (d / f"leak_{k}.cir").write_text("\n".join(head + ns + [".end"]) + "\n")
+        control += control_leak_dc(spec, corner, k, st)
+    text = run_ngspice(deck([f"* whr.char leakage operating points: {spec.name} at {corner.name}"],
+                            control), d)
+    vdd, tol = corner.vdd, FUNC_TOL * corner.vdd
+    gates = gate_nodes(spec)
+    failed = []
+    for k, st in enumerate(states):
+        seed = read_nodev(work / LEAK_NODES.format(k=k))
+        dc = read_nodev(d / LEAK_DC.format(k=k))
+        want = {f"out_{o}".lower(): (q1 if st["IQ"] else 1 - q1) * vdd for o, q1 in li.outputs.items()}
+        for n in sorted(gates & set(seed)):
+            for rail in (0.0, vdd):
+                if abs(seed[n] - rail) <= tol:
+                    want.setdefault(n, rail)
+        bad = [f"{n} {want[n]:.3g} V -> {dc.get(n)}" for n in sorted(want)
+               if dc.get(n) is None or abs(dc[n] - want[n]) > tol]
+        if bad:
+            failed.append(f"leakage state {st}: the DC operating point does not hold the written "
+                          f"state ({', '.join(bad[:4])}{' ...' if len(bad) > 4 else ''})")
+    return text, failed
 
 
 FORCE_OFF = 1e15      # ohm: the C-element's state-forcing resistor when it is off (1e-15 S, = gmin)
@@ -813,6 +897,12 @@ def _static_power(res: BenchResult, spec: CellSpec, arc: Arc) -> tuple:
     return (p(arc.env1), p(arc.env2)) if res.leak else (0.0, 0.0)
 
 
+def leaks(spec: CellSpec) -> bool:
+    """Whether a bench of this spec gives its leakage states (not a check-mode re-simulation
+    view, unless it stands for its cell's leakage: leak_check)."""
+    return not spec.resim_only or spec.leak_check
+
+
 def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: list,
               arc_list: list | None = None, func: bool = True, extra: list = ()) -> BenchResult:
     """One ngspice process for one cell at one corner: the functional/tie check (if func),
@@ -832,7 +922,10 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         control += control_tie(spec)
     if spec.kind in ("comb", "tie"):
         control += control_leak(spec, corner)
-    if spec.kind == "latch" and not spec.resim_only:
+    if spec.kind == "latch" and leaks(spec):
+        # (stale node files of an earlier run in this folder must not seed this one)
+        for f in work.glob(LEAK_NODES.format(k="*")):
+            f.unlink()
         control += control_leak_latch(spec, corner)
     if spec.kind == "celem":
         control += control_leak_celem(spec, corner)
@@ -840,6 +933,9 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
               for i, s in enumerate(slews) for j, cl in enumerate(loads)] + list(extra)
     control += _control_points(points, spec, corner, 1.0, cbase)
     text = run_ngspice(deck(head, control), work)
+    leak_text, leak_failed = text, []
+    if spec.kind == "latch" and leaks(spec):
+        leak_text, leak_failed = leak_latch_dc(spec, corner, work, head)
 
     # functional ----------------------------------------------------------------
     checks, ok = [], True
@@ -866,18 +962,18 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
         res.func = {"ok": ok and bool(checks), "checks": checks,
                     "note": f"1 uA load, tolerance {TIE_TOL:.0%} of VDD"}
     # leakage -------------------------------------------------------------------
-    if spec.kind in ("comb", "tie", "latch", "celem") and not spec.resim_only:
-        got = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAK (\d+) (\S+)", text, re.M)}
+    if spec.kind in ("comb", "tie", "latch", "celem") and leaks(spec):
+        got = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAK (\d+) (\S+)", leak_text, re.M)}
+        src = work / LEAK_DIR / "bench.spice" if spec.kind == "latch" else work / "bench.spice"
         for k, env in enumerate(leak_states(spec)):
             if got.get(k) is None:
-                raise WhrError(f"{work / 'bench.spice'}: no leakage result for vector {env}")
+                raise WhrError(f"{src}: no leakage result for vector {env}")
             nw = -got[k] * corner.vdd * 1e9
             floor = LEAK_FLOOR_A * corner.vdd * 1e9
             if nw < -floor:
-                raise WhrError(f"{work / 'bench.spice'}: supply delivers {nw:.3g} nW (negative) "
+                raise WhrError(f"{src}: supply delivers {nw:.3g} nW (negative) "
                                f"in state {env}: the leakage simulation is wrong")
             res.leak.append((env, max(nw, 0.0)))   # below the solver's resolution: 0
-    leak_failed = []
     if spec.kind == "celem":
         # the forced output must carry no more than a leakage current: the cell holds the state
         fq = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAKF (\d+) (\S+)", text, re.M)}

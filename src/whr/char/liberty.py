@@ -12,8 +12,8 @@ from pathlib import Path
 
 from ..atomic import atomic_write
 from ..errors import WhrError
-from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FORCE_MAX_A, FUNC_TOL, SETTLE_TOL,
-                    TIE_LOAD, TIE_TOL, BenchResult, CellSpec, celem_info, celem_out, latch_info)
+from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FORCE_MAX_A, FUNC_TOL, LEAK_HOLD,
+                    SETTLE_TOL, TIE_LOAD, TIE_TOL, BenchResult, CellSpec, celem_info, celem_out, latch_info)
 from .corners import Corner
 from .expr import minterm
 
@@ -64,9 +64,14 @@ def header_comment(tname: str, corner: Corner) -> list:
         " *   less the DC (leakage) power of the settled state over that window; rise_power = E(output rise) - 1/2 C V^2",
         " *   (= internal + 1/2 C V^2, since the supply delivered C V^2), fall_power = E(output fall)",
         " *   - 1/2 C V^2 (= internal - 1/2 C V^2), C = index_2.  Input-pin (hidden) power is not listed.",
-        " * Leakage (nW): VDD times the supply current (gmin 1e-15 S, abstol 1e-16 A) per input vector:",
-        " *   a DC operating point for logic cells; for latches per (inputs, stored state), averaged",
-        " *   over 2.5 ns of a static hold in a transient that wrote the state; for C-elements per",
+        " * Leakage (nW): VDD times the VPWR(+VPB) supply current of a DC operating point (gmin",
+        " *   1e-15 S, abstol 1e-16 A): per input vector for logic cells; for latches per (inputs,",
+        " *   stored state): a transient writes the state (latch open with the data, closed, data set,",
+        f" *   held {LEAK_HOLD:g} ns), every node voltage at its end seeds (.nodeset) a DC operating point at",
+        " *   the state's inputs: the stable state nearest the written one, which must still hold it",
+        f" *   (every output, and every gate node the write left within {FUNC_TOL:.0%} of VDD of a rail, within",
+        f" *   {FUNC_TOL:.0%} of VDD of that rail; a transient hold is not static: nodes charged through",
+        " *   nearly-off devices still draw a 1/t current tail of nA after ns); for C-elements per",
         " *   (inputs, held output) from a DC operating point with the output tied (1 ohm) to a source at",
         " *   its held level, that source counted as a supply (it must carry only a leakage current,",
         f" *   at most {FORCE_MAX_A:g} A, or the cell does not hold the state).  cell_leakage_power is",
@@ -219,7 +224,9 @@ def arc_when(arc, spec: CellSpec) -> str | None:
     return minterm(arc.side, side) if side else None
 
 
-def _leak_when(env: dict, spec: CellSpec) -> str:
+def leak_when(env: dict, spec: CellSpec) -> str:
+    """The Liberty `when` of a leakage state (inputs, and for a latch or C-element the held
+    output levels)."""
     parts = [minterm(env, spec.inputs)] if spec.inputs else []
     if spec.kind == "celem":
         out = celem_info(spec).out
@@ -408,7 +415,7 @@ def _cell(spec: CellSpec, res: BenchResult, corner: Corner) -> list:
     for env, p in res.leak:
         L += [f"{I}leakage_power () {{", f"{I}    value : {fmt(p, 10)};"]
         if spec.inputs:
-            L.append(f"{I}    when : \"{_leak_when(env, spec)}\";")
+            L.append(f"{I}    when : \"{leak_when(env, spec)}\";")
         L.append(f"{I}}}")
     li = latch_info(spec) if spec.kind == "latch" else None
     if li:

@@ -120,3 +120,32 @@ def _scale_block(block: list, table: str, factor: float) -> list:
             on = False
         out.append(line)
     return out
+
+
+LEAK_TOL = 0.10        # a checked latch's committed leakage: within 10 % of this run's figure
+LEAK_FLOOR_NW = 1e-5   # nW: below the Liberty's resolution of a leakage figure (1 fA x VDD ~ 2e-6)
+
+
+def leak_check(lib_path: Path, cell: str, settled: dict) -> dict:
+    """Check mode: the committed leakage_power of `cell` per `when` against this run's settled
+    figure (settled: {when: nW}, whr.char.bench.leak_latch_dc): every `when` on both sides,
+    each within LEAK_TOL (+ LEAK_FLOOR_NW).  {'ok', 'states': {when: {'lib', 'sim', 'ok'}},
+    'missing': [...]} (a `when` in one and not the other)."""
+    lib = read_liberty(lib_path)
+    cells = lib.find("cell", cell)
+    if not cells:
+        raise WhrError(f"{lib_path}: no cell {cell}")
+    have = {}
+    for g in cells[0].find("leakage_power"):
+        w, v = g.attrs.get("when"), g.attrs.get("value")
+        if w is None or v is None:
+            raise WhrError(f"{lib_path}: {cell}: a leakage_power group without when or value")
+        have[w] = float(v)
+    out = {"ok": True, "states": {}, "missing": sorted(set(have) ^ set(settled))}
+    for w in sorted(set(have) & set(settled)):
+        lib_v, sim = have[w], settled[w]
+        ok = abs(lib_v - sim) <= LEAK_TOL * abs(sim) + LEAK_FLOOR_NW
+        out["states"][w] = {"lib": lib_v, "sim": sim, "ok": ok}
+        out["ok"] &= ok
+    out["ok"] &= not out["missing"] and bool(out["states"])
+    return out

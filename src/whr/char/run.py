@@ -40,7 +40,8 @@ from . import bench, resim
 from .bench import Arc, CellSpec
 from .corners import CORNERS
 from .extract import rc_extract, subckt_ports
-from .liberty import PHYSICAL_KINDS, bilinear, cell_names, liberty_text, read_liberty, with_cells_of
+from .liberty import (PHYSICAL_KINDS, bilinear, cell_names, leak_when, liberty_text, read_liberty,
+                      with_cells_of)
 
 ROOT = Path(__file__).resolve().parents[3]
 KINDS = ("comb", "tie", "tap", "fill", "latch", "celem", "mlatch")
@@ -89,9 +90,10 @@ CHECK_DEVICES = 24
 
 def _check_views(specs: list) -> list:
     """Check mode: each multi-bit latch's bit views become one whole-cell spec (KIND
-    'mlatch', functional check of every bit) and bit 0's view, kept for one re-simulated arc;
-    a latch of more than CHECK_DEVICES devices becomes its functional check and a copy kept
-    for one re-simulated arc."""
+    'mlatch', functional check of every bit) and bit 0's view, kept for one re-simulated arc
+    and its leakage states; a latch of more than CHECK_DEVICES devices becomes its functional
+    check with its leakage states and a copy kept for one re-simulated arc.  The leakage
+    states are compared with the committed Liberty (resim.leak_check)."""
     out, seen = [], set()
     for s in specs:
         if not s.view_of and s.kind == "latch" and s.devices > CHECK_DEVICES:
@@ -112,7 +114,8 @@ def _check_views(specs: list) -> list:
                             outputs=outs, kind="mlatch", latch={"enable": s.latch["enable"], "data_in": ds},
                             function={o: f"IQ{k}" for k, o in enumerate(outs)}, drive=s.drive, area=s.area,
                             devices=s.devices, subckt=s.view_of))
-        out.append(replace(views[0], resim_only=True))
+        # bit 0's view also gives the cell's leakage states (the Liberty's come from it)
+        out.append(replace(views[0], resim_only=True, leak_check=True))
     return out
 
 
@@ -305,6 +308,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                          fails=[ck for ck in b.func["checks"] if not ck["ok"]],
                          leakage_nW={"&".join(f"{k}={v}" for k, v in env.items()) or "-": p
                                      for env, p in b.leak})
+                if s.kind == "latch":
+                    e["leakage_when_nW"] = {leak_when(env, s): p for env, p in b.leak}
                 if b.failed and b.func["ok"]:
                     raise WhrError(f"{work / 'sim'}: {s.name} at {c.name}: {b.failed[0]} "
                                    f"({len(b.failed)} failures; see the ngspice.log files)")
@@ -339,12 +344,32 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
         e["ok"] &= chk["ok"]
         rep["ok"] &= chk["ok"]
 
-    # check mode: a checked cell's arc against the committed Liberty (tables by make char-<t>)
-    for s in (s for s in specs if s.resim_only):
+    def _leak(e, lib, cell, s, c):
+        """The leakage states of spec s at corner c (settled DC points) against `cell` in `lib`."""
+        b = done[(s.name, c.name, "bench")]
+        chk = resim.leak_check(lib, cell, {leak_when(env, s): p for env, p in b.leak})
+        e["leak_check"] = chk
+        bad = [w for w, v in chk["states"].items() if not v["ok"]]
+        e["func"] += (f"; leakage of {len(chk['states'])} states within {resim.LEAK_TOL:.0%} of "
+                      f"{lib.name}" if chk["ok"] else
+                      f"; LEAKAGE NOT AS COMMITTED in {lib.name}: " + ", ".join(
+                          [f"{w} {chk['states'][w]['lib']:.4g} nW (settled {chk['states'][w]['sim']:.4g})"
+                           for w in bad] + [f"{w} on one side only" for w in chk["missing"]]))
+        e["ok"] &= chk["ok"]
+        rep["ok"] &= chk["ok"]
+
+    # check mode: a checked cell's arc and leakage states against the committed Liberty
+    # (tables by make char-<t>)
+    for s in (s for s in specs if s.resim_only or s.check_only):
+        cell = s.view_of or s.name
         for c in CORNERS.values():
             if not committed[c.name].exists():
-                raise WhrError(f"{committed[c.name]}: no committed Liberty for {s.view_of} (run make char-{tname})")
-            _resim(rep["cells"][s.view_of]["corners"][c.name], committed[c.name], s.view_of, s, c)
+                raise WhrError(f"{committed[c.name]}: no committed Liberty for {cell} (run make char-{tname})")
+            e = rep["cells"][cell]["corners"][c.name]
+            if s.resim_only:
+                _resim(e, committed[c.name], cell, s, c)
+            if s.check_only or s.leak_check:
+                _leak(e, committed[c.name], cell, s, c)
 
     # ---- Liberty (only when every functional check passed) ---------------------
     # every corner to a temporary file, the re-simulation checks on those, then all renamed
