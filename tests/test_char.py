@@ -351,6 +351,73 @@ def test_halved_delay_fails_the_resimulation_check(char):
     record_damage("liberty-delay", f"arc re-simulation ({n} arcs, {T} cell_rise x0.5)")
 
 
+def _latches(char) -> list:
+    return sorted(n for n, r in char["cells"].items() if r["kind"] in ("latch", "mlatch"))
+
+
+def test_committed_latch_leakage_is_the_settled_static_power(char):
+    """Every `when` of every latch at both corners against a settled DC operating point of
+    the same state (whr.char.bench.leak_latch_dc): the latches whose tables this run writes
+    are in the regenerated Liberty (equal to the committed, test above); the ones whose
+    tables it keeps (check mode: whr__dmr_1, whr__tmr_1, whr__hdlat_1, the multi-bit latches
+    by bit 0's view) have each committed figure within resim.LEAK_TOL of this run's."""
+    ck = checked(char)
+    latches = _latches(char)
+    assert {"whr__dlat_1", "whr__hdlat_1", "whr__mbl4_shared"} <= set(latches) and set(ck) <= set(latches)
+    n = 0
+    for name in latches:
+        for c in CORNERS:
+            e = char["cells"][name]["corners"][c]
+            if name in ck:
+                chk = e["leak_check"]
+                assert chk["ok"] and not chk["missing"] and len(chk["states"]) == 6, (name, c, chk)
+                n += len(chk["states"])
+            else:
+                want = e["leakage_when_nW"]
+                lib = read_liberty(_libs(char)[c]).find("cell", name)[0]
+                have = {g.attrs["when"]: float(g.attrs["value"]) for g in lib.find("leakage_power")}
+                assert set(have) == set(want) and len(want) == 6, (name, c)
+                assert all(abs(have[w] - want[w]) <= 1e-9 + 1e-6 * want[w] for w in want), (name, c, have, want)
+                n += len(want)
+    assert n == 6 * len(latches) * len(CORNERS)
+    record_check(T, "Liberty leakage settled", f"{n} leakage states of {len(latches)} latches at "
+                 f"{len(CORNERS)} corners ({len(ck)} against the committed file within "
+                 f"{resim.LEAK_TOL:.0%})")
+
+
+def _scaled_leak(text: str, cell: str, when: str, factor: float) -> str:
+    """The Liberty text with one leakage_power value of one cell multiplied by factor."""
+    start = text.index(f'cell ("{cell}")')
+    m = re.compile(r'value : (\S+);\n\s*when : "' + re.escape(when) + '";').search(text, start)
+    assert m, (cell, when)
+    return text[:m.start(1)] + f"{float(m[1]) * factor:.10f}" + text[m.end(1):]
+
+
+@pytest.mark.parametrize("factor", [1.11, 0.89, 1.09, 0.91])
+def test_one_wrong_leakage_state_fails_the_check_alone(char, factor):
+    """Check mode: a copy of the committed Liberty with one `when` of one checked latch just
+    past resim.LEAK_TOL (x1.11, x0.89) fails that state alone, every other state of every
+    checked latch at that corner passing; just inside (x1.09, x0.91) everything passes."""
+    ck = [n for n in checked(char) if n in _latches(char)]
+    c = "tt_025C_1v80"
+    committed = ROOT / "lib" / T / _libs(char)[c].name
+    victim = "whr__hdlat_1"
+    settled = {n: char["cells"][n]["corners"][c]["leak_check"]["states"] for n in ck}
+    when = max(settled[victim], key=lambda w: settled[victim][w]["sim"])
+    bad = OUT / f"leak_{factor}.lib"
+    bad.write_text(_scaled_leak(committed.read_text(), victim, when, factor))
+    failed = []
+    for n in ck:
+        chk = resim.leak_check(bad, n, {w: v["sim"] for w, v in settled[n].items()})
+        failed += [(n, w) for w, v in chk["states"].items() if not v["ok"]]
+    if abs(factor - 1) > resim.LEAK_TOL:
+        assert failed == [(victim, when)], failed
+        record_damage("liberty-leakage", f"check-mode leakage against the settled states ({victim} "
+                                         f"{when} x{factor}, {T})")
+    else:
+        assert failed == [], failed
+
+
 # ----------------------------------------------------------------- determinism --
 def test_liberty_writer_is_deterministic(char, tmp_path):
     """Regenerating from the same results gives the same bytes (no dates, fixed formats),

@@ -13,6 +13,7 @@ import pytest
 
 from conftest import ROOT, record_check
 from whr import library
+from whr.char import resim
 from whr.char.corners import CORNERS
 from whr.char.liberty import read_liberty, without_cells
 from whr.char.run import characterise
@@ -57,6 +58,34 @@ def test_committed_hs333_liberty_equals_the_regenerated(char):
             f"{committed} is stale (run make char-{T})"
     record_check(T, "Liberty committed", f"{len(CORNERS)} corners equal the regenerated "
                  f"({len(mb)} latches' tables re-simulated, not regenerated)")
+
+
+def test_committed_hs333_latch_leakage_is_the_settled_static_power(char):
+    """Every `when` of every latch at both corners against a settled DC operating point of the
+    same state: the latches whose tables the check mode keeps within resim.LEAK_TOL of this
+    run's figure (the must-fail cases are in test_char.py), the others regenerated."""
+    latches = sorted(n for n, r in char["cells"].items() if r["kind"] in ("latch", "mlatch"))
+    kept = [n for n in latches if char["cells"][n]["tables"] == "committed"]
+    assert {"whr__dlat_1", "whr__hdlat_1", "whr__mbl4_slit"} <= set(latches) and "whr__dlat_1" not in kept
+    n = 0
+    for name in latches:
+        for c in CORNERS:
+            e = char["cells"][name]["corners"][c]
+            if name in kept:
+                chk = e["leak_check"]
+                assert chk["ok"] and not chk["missing"] and len(chk["states"]) == 6, (name, c, chk)
+                n += len(chk["states"])
+            else:
+                cell = read_liberty(OUT / "lib" / f"whr_{T}__{c}.lib").find("cell", name)[0]
+                have = {g.attrs["when"]: float(g.attrs["value"]) for g in cell.find("leakage_power")}
+                want = e["leakage_when_nW"]
+                assert set(have) == set(want) and len(want) == 6, (name, c)
+                assert all(abs(have[w] - want[w]) <= 1e-9 + 1e-6 * want[w] for w in want), (name, c)
+                n += len(want)
+    assert n == 6 * len(latches) * len(CORNERS)
+    record_check(T, "Liberty leakage settled", f"{n} leakage states of {len(latches)} latches at "
+                 f"{len(CORNERS)} corners ({len(kept)} against the committed file within "
+                 f"{resim.LEAK_TOL:.0%})")
 
 
 def test_opensta_reads_the_hs333_liberty_cleanly(char):
