@@ -395,27 +395,32 @@ def _scaled_leak(text: str, cell: str, when: str, factor: float) -> str:
 
 @pytest.mark.parametrize("factor", [1.11, 0.89, 1.09, 0.91])
 def test_one_wrong_leakage_state_fails_the_check_alone(char, factor):
-    """Check mode: a copy of the committed Liberty with one `when` of one checked latch just
-    past resim.LEAK_TOL (x1.11, x0.89) fails that state alone, every other state of every
-    checked latch at that corner passing; just inside (x1.09, x0.91) everything passes."""
+    """Check mode: a copy of the committed Liberty with one `when` of one checked latch (each
+    in turn; its state of the largest settled figure) just past resim.LEAK_TOL (x1.11, x0.89)
+    fails that state alone, every other state of every checked latch at that corner passing;
+    just inside (x1.09, x0.91) everything passes."""
     ck = [n for n in checked(char) if n in _latches(char)]
     c = "tt_025C_1v80"
-    committed = ROOT / "lib" / T / _libs(char)[c].name
-    victim = "whr__hdlat_1"
+    committed = (ROOT / "lib" / T / _libs(char)[c].name).read_text()
     settled = {n: char["cells"][n]["corners"][c]["leak_check"]["states"] for n in ck}
-    when = max(settled[victim], key=lambda w: settled[victim][w]["sim"])
-    bad = OUT / f"leak_{factor}.lib"
-    bad.write_text(_scaled_leak(committed.read_text(), victim, when, factor))
-    failed = []
-    for n in ck:
-        chk = resim.leak_check(bad, n, {w: v["sim"] for w, v in settled[n].items()})
-        failed += [(n, w) for w, v in chk["states"].items() if not v["ok"]]
-    if abs(factor - 1) > resim.LEAK_TOL:
-        assert failed == [(victim, when)], failed
-        record_damage("liberty-leakage", f"check-mode leakage against the settled states ({victim} "
-                                         f"{when} x{factor}, {T})")
-    else:
-        assert failed == [], failed
+    planted = []
+    for victim in ck:
+        when = max(settled[victim], key=lambda w: settled[victim][w]["sim"])
+        bad = OUT / f"leak_{victim}_{factor}.lib"
+        bad.write_text(_scaled_leak(committed, victim, when, factor))
+        failed = []
+        for n in ck:
+            chk = resim.leak_check(bad, n, {w: v["sim"] for w, v in settled[n].items()})
+            failed += [(n, w) for w, v in chk["states"].items() if not v["ok"]]
+        if abs(factor - 1) > resim.LEAK_TOL:
+            assert failed == [(victim, when)], (victim, failed)
+            planted.append(victim)
+        else:
+            assert failed == [], (victim, failed)
+    assert len(ck) >= 5 and (planted == ck or abs(factor - 1) <= resim.LEAK_TOL)
+    if planted:
+        record_damage("liberty-leakage", f"check-mode leakage against the settled states (one when "
+                                         f"x{factor} in each of {len(planted)} latches, {T})")
 
 
 # ----------------------------------------------------------------- determinism --

@@ -285,10 +285,12 @@ The same check mode applies to every latch of more than 24 devices
 (`whr.char.run.CHECK_DEVICES`: whr__dmr_1, whr__tmr_1, whr__hdlat_1): their setup/hold
 bisections and 6x6 grids on 32-44-transistor R+C netlists were ~80 % of the library's
 ngspice time, which does not fit the CI's 60 minutes on two cores.  Their tables are
-written by `make char-<t>`; CI checks their post-layout function at tt and ss and
+written by `make char-<t>`; CI checks their post-layout function at tt and ss,
 re-simulates one arc against the committed tables (within 10 %, the Liberty-delay damage
-is caught there).  `python -m whr.char <t> --multibit=check` rewrites `lib/<t>/` keeping
-those cells' committed groups in place.
+is caught there) and compares every committed leakage state with its settled DC figure of
+the run (within 10 %; a multi-bit latch's leakage is bit 0's view's, the other data inputs
+low).  `python -m whr.char <t> --multibit=check` rewrites `lib/<t>/` keeping those cells'
+committed groups in place.
 
 ## Characterisation
 
@@ -298,6 +300,22 @@ those cells' committed groups in place.
 1 uA; tap wells tied) and writes `lib/<t>/whr_<t>__<corner>.lib` (NLDM 6x6, 50% delay,
 20-80% slew, the kit's power convention, stated in the file header), byte-identical run to
 run.  One arc per cell is re-simulated off-grid and must land within 10% of the table.
+Leakage is static power: VDD x (I_VPWR + I_VPB) of a DC operating point (gmin 1e-15, abstol
+1e-16).  A latch's operating point cannot pick its stored state by itself, so each (inputs,
+stored state) is first written in a transient (latch open with the data, closed, data set,
+held 5 ns); every node voltage at its end seeds (`.nodeset`) the DC operating point at the
+state's inputs, the stable state nearest the written one, which must still hold it (every
+output, and every gate node the write left at a rail, within 10% of VDD of that rail; a latch
+that holds only dynamically is refused).  The supply current of the hold itself is not
+static: in the redundant latches (32-52 transistors, R+C) nodes charged through nearly-off
+devices still draw a 1/t tail of nA after ns (averaged over 2.5 ns of the hold it gave
+whr__hdlat_1 8.26 nW at hd272 tt where the settled state draws 0.0158 nW).  The cost: a second
+ngspice process per latch and corner (one circuit per state, each re-loading the models), 1-2
+ngspice-seconds more per latch and corner.  `tests/test_leakage.py` compares whr__hdlat_1
+(hd272 tt) with the reviewers' decks (`tests/fixtures/c-leak-hdlat/`): as written, on the hand
+CDL, every held state below 0.1 nW; with the characteriser's gmin, on the same R+C netlist,
+each within a factor 2 (they agree within 1%); the former hold average, a patch to a copy of
+the sources, is some 480x off and fails it.
 The C-element (KIND `celem`) is a Liberty `statetable` cell like the kit's sequential cells:
 internal node `IQ` (set when every input agrees, held otherwise), `Q` = `state_function`
 `IQ`, one combinational arc per input for that input switching last (the other inputs preset
@@ -374,6 +392,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (dice_1, dmr_1, hdlat_1, tmr_1) | `whr audit --pairs` |
 | slit-bridge | each slit of whr__mbl4_slit bridged by nwell, both templates | `whr audit --wells` |
 | finger | every hs333 device whose re-fold can lose a finger (clkbuf_4 MN1, inv_4 MN0) | netgen W property error |
+| liberty-leakage | the former leakage method (the supply current averaged over 2.5 ns of a 5 ns hold), a patch to a copy of the sources, on whr__hdlat_1 (the reviewers' case); one committed `when` (the largest) of each check-mode latch in turn x1.11 / x0.89 (x1.09 / x0.91 pass); whr__dlat_1 without its hold loop's transmission gate | the c-leak-hdlat decks (factor 2); the check-mode leakage comparison (10 %); the DC hold check |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout
