@@ -144,8 +144,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.4135 | 0.5131 | 0.1602 | 0.1152 | 40.312 |
+| D->Q | whr | 0.4135 | 0.5131 | 0.1602 | 0.1152 | 40.313 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.4503 | 0.5251 | 0.1602 | 0.1152 | 37.394 |
+| GATE->Q | whr | 0.4503 | 0.5251 | 0.1602 | 0.1152 | 37.396 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

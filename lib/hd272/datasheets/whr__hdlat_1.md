@@ -201,8 +201,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.6531 | 0.6659 | 0.1699 | 0.1300 | 89.212 |
+| D->Q | whr | 0.6531 | 0.6659 | 0.1699 | 0.1300 | 89.223 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.6308 | 0.6602 | 0.1699 | 0.1300 | 81.694 |
+| GATE->Q | whr | 0.6308 | 0.6602 | 0.1699 | 0.1300 | 81.706 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).

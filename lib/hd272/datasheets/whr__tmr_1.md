@@ -175,8 +175,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3776 | 0.3505 | 0.1188 | 0.0565 | 64.090 |
+| D->Q | whr | 0.3776 | 0.3505 | 0.1188 | 0.0565 | 64.091 |
 | D->Q | kit dlxtp_1 | 0.3371 | 0.2346 | 0.0616 | 0.0364 | 20.284 |
-| GATE->Q | whr | 0.4122 | 0.3577 | 0.1188 | 0.0566 | 59.501 |
+| GATE->Q | whr | 0.4122 | 0.3577 | 0.1188 | 0.0566 | 59.502 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
