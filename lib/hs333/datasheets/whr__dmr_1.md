@@ -144,8 +144,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3568 | 0.4300 | 0.1323 | 0.1075 | 39.993 |
+| D->Q | whr | 0.3568 | 0.4300 | 0.1323 | 0.1075 | 39.996 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.3930 | 0.4459 | 0.1323 | 0.1075 | 35.951 |
+| GATE->Q | whr | 0.3930 | 0.4459 | 0.1323 | 0.1075 | 35.954 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

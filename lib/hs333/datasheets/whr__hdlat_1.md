@@ -201,8 +201,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.6505 | 0.5977 | 0.1379 | 0.1203 | 101.985 |
+| D->Q | whr | 0.6505 | 0.5977 | 0.1379 | 0.1203 | 102.005 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.6265 | 0.5934 | 0.1379 | 0.1203 | 94.554 |
+| GATE->Q | whr | 0.6265 | 0.5934 | 0.1379 | 0.1203 | 94.574 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).

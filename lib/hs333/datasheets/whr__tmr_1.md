@@ -175,8 +175,8 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 
 | arc | | cell rise (ns) | cell fall (ns) | rise tran (ns) | fall tran (ns) | int. energy avg (fJ) |
 |---|---|---|---|---|---|---|
-| D->Q | whr | 0.3201 | 0.2998 | 0.0966 | 0.0567 | 65.324 |
+| D->Q | whr | 0.3201 | 0.2998 | 0.0966 | 0.0567 | 65.338 |
 | D->Q | kit dlxtp_1 | 0.2387 | 0.1953 | 0.0466 | 0.0309 | 40.073 |
-| GATE->Q | whr | 0.3538 | 0.3097 | 0.0966 | 0.0568 | 59.357 |
+| GATE->Q | whr | 0.3538 | 0.3097 | 0.0966 | 0.0568 | 59.371 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
