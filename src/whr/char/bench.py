@@ -38,7 +38,6 @@ from pathlib import Path
 
 from .. import spice
 from ..errors import WhrError
-from ..tools import pdk_root
 from ..corners import Corner
 from ..spice import model_lines
 from .expr import Expr, sensitizing, vectors
