@@ -85,6 +85,7 @@ class CellSpec:
     resim_only: bool = False   # check mode: only the re-simulation point of this view
     leak_check: bool = False   # check mode: a resim_only view that also gives its leakage states
     check_only: bool = False   # check mode: the functional check only (tables committed)
+    constraints_of: str = ""   # a later bit's view: setup and hold are this (bit 0's) view's
 
     def exprs(self) -> dict:
         if self.kind == "celem":

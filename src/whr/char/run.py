@@ -186,10 +186,12 @@ def _progress(msg: str):
 
 def characterise(tname: str, names: list | None = None, workers: int | None = None,
                  lib_dir: Path | None = None, work: Path | None = None, multibit: str = "first") -> dict:
-    """multibit 'first' (`make char-<t>`): of a multi-bit latch only bit 0 is characterised
-    (its tables take ~40 ngspice-minutes a corner: setup and hold bisections and the two arcs
-    of a 52-transistor extracted netlist) and the Liberty gives every bit bit 0's tables (the
-    bits are one module drawn four times); 'full': every bit on its own (4x the time);
+    """multibit 'first' (`make char-<t>`): of a multi-bit latch every bit's arcs (delay,
+    transition, power, pin capacitance) and function are characterised on its own, the setup
+    and hold bisections (most of the ~40 ngspice-minutes a corner of a bit on the
+    52-transistor extracted netlist) on bit 0 only, and every bit is given bit 0's setup and
+    hold (the bits are one module drawn four times; their arcs' power differs by a fJ with
+    the routing of their data and clock); 'full': every bit on its own (4x the time);
     'check' (the CI fixtures): each multi-bit latch gets its post-layout
     functional check (all bits in one transient) at every corner and one arc re-simulated
     against the committed Liberty (lib/<t>/), and is left out of the written Liberty."""
@@ -217,7 +219,8 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
     if multibit == "check":
         specs = _check_views(specs)
     elif multibit == "first":
-        specs = [s for s in specs if not s.view_of or s.name.endswith(".b0")]
+        specs = [replace(s, constraints_of=re.sub(r"\.b\d+$", ".b0", s.name))
+                 if s.view_of and not s.name.endswith(".b0") else s for s in specs]
     _progress(f"char {tname}: {len(specs)} cell models built ({time.monotonic() - t0:.1f} s)")
 
     shutil.rmtree(work / "sim", ignore_errors=True)
@@ -257,7 +260,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                 jobs.append(((s.name, c.name, f"part{k}"), _job_bench,
                              (s, c, work / "sim" / f"{s.name}__{c.name}__{k}", *axes[s.name],
                               chunk, k == 0, extra)))
-            if s.kind == "latch":
+            if s.kind == "latch" and not s.constraints_of:
                 for kind in ("setup", "hold"):
                     jobs.append(((s.name, c.name, kind), _job_constraints,
                                  (s, c, work / "sim" / f"{s.name}__{c.name}__{kind}", kind,
@@ -282,8 +285,9 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
             if parts:
                 b = done[(s.name, c.name, "bench")] = merge(parts)
                 for kind in ("setup", "hold"):
-                    if (s.name, c.name, kind) in done:
-                        b.constraints[kind] = done[(s.name, c.name, kind)]
+                    key = (s.constraints_of or s.name, c.name, kind)
+                    if key in done:
+                        b.constraints[kind] = done[key]
 
     # ---- report -------------------------------------------------------------
     rep = {"template": tname, "cells": {}, "ok": True}
