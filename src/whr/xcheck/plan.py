@@ -18,8 +18,8 @@ POINTS_3 = ((0, 2), (2, 0))
 
 
 def points(n1: int, n2: int, first: bool = True) -> list:
-    """The points of a table; of a multi-bit cell's later bits, whose tables the Liberty
-    gives as the first bit's, the middle one only."""
+    """The points of a table; of a multi-bit cell's later bits (each bit is the first one
+    drawn again) the middle one only."""
     if not first:
         return [(n1 // 2, n2 // 2)]
     if (n1, n2) == (6, 6):

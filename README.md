@@ -328,9 +328,12 @@ Wells section gives the measured slits and the area overhead of the slit option 
 and what a slit can and cannot isolate in SKY130 (nwell islands yes; the p-substrate is
 common without deep nwell).
 
-Characterisation: `make char-<t>` characterises bit 0 of each multi-bit latch (its
-setup/hold bisections and arcs on the 52-transistor extracted netlist take ~40
-ngspice-minutes a corner) and gives every bit bit 0's tables (one `latch` group per bit);
+Characterisation: `make char-<t>` characterises every bit of each multi-bit latch for its
+arcs (delay, transition, internal power, pin capacitance) and function, but runs the
+setup/hold bisections on bit 0 only (on the 52-transistor extracted netlist they are most
+of its ~40 ngspice-minutes a corner) and gives every bit bit 0's setup and hold (one
+`latch` group per bit); the cross-check found bits 2 and 3 of whr__mbl4_shared on hd272
+1 fJ (40 %) below bit 0's fall power when every bit carried bit 0's tables.
 `--multibit=full` does every bit.  The CI fixtures run `multibit="check"`: every bit's
 post-layout function in one transient at tt and ss, and one arc re-simulated against the
 committed Liberty.
@@ -403,8 +406,8 @@ committed Liberty files (both corners) with a bench that shares no code with `wh
 Only the ngspice runner, the kit's MOS model lines (`whr.spice`) and the corner table are
 common.  Points: of each 6 x 6 table (1, 4), (3, 3), (4, 1) (the middle one also gives the
 pin capacitance, as the header defines it), of each 3 x 3 constraint table (0, 2) and
-(2, 0); the later bits of a multi-bit latch, which the Liberty gives bit 0's tables, at
-the middle point.  Limits (`whr.xcheck.check.TOL`): delay and transition 15 % + 3 ps, power
+(2, 0); the later bits of a multi-bit latch at the middle point (a bit drawn and
+routed like bit 0; every bit's figures are compared there).  Limits (`whr.xcheck.check.TOL`): delay and transition 15 % + 3 ps, power
 20 % + 0.2 fJ + 2 % of C VDD^2 / 2, pin capacitance 15 %, leakage 25 % + 0.1 pW; the
 cross-check agrees with the characteriser within 0.3 % on delays, 1.5 % on transitions,
 6 % on power and 10 % on capacitance on the committed library.  It also checks
