@@ -370,9 +370,7 @@ def _arcs(c) -> list:
 def _counts(rows: list) -> dict:
     out = {}
     for r in rows:
-        k = r["entry"].split(" ")[-1] if r["entry"].startswith(("setup", "hold")) else r["entry"]
-        k = r["entry"]
-        d = out.setdefault(k, [0, 0])
+        d = out.setdefault(r["entry"], [0, 0])
         d[0] += 1
         d[1] += 0 if r["ok"] else 1
     return out

@@ -26,7 +26,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -65,10 +64,6 @@ class Sim:
     tstop: float                    # ns
     tmax: float                     # ns
     meta: dict = field(default_factory=dict)
-
-    def key(self) -> str:
-        return json.dumps([self.kind, self.pwl, self.loads, self.tstop, self.tmax, self.meta],
-                          sort_keys=True, default=str)
 
 
 def _n(x: float) -> str:
@@ -202,7 +197,7 @@ def measure_edges(w: dict, sim: Sim, vdd: float) -> dict | None:
         energy = vdd * integ(t, isup, t_in, t_end) * 1e-9 - p_static * span * 1e-9      # J
         qin = integ(t, iin, t_in, t_in + r) * 1e-9                                      # C
         res.append({"in": e["in"], "out": "rise" if rising_out else "fall", "delay": t_o - t_i,
-                    "trans": hi - lo, "energy": energy, "qin": abs(qin), "qin_sign": math.copysign(1, qin)})
+                    "trans": hi - lo, "energy": energy, "qin": abs(qin)})
     return {"edges": res}
 
 
