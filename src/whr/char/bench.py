@@ -32,6 +32,7 @@ from __future__ import annotations
 
 import math
 import re
+import shutil
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
