@@ -194,12 +194,12 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 |---|---|---|---|---|---|---|
 | D0->Q0 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
 | GATE->Q0 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
-| D1->Q1 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
-| GATE->Q1 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
-| D2->Q2 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
-| GATE->Q2 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
-| D3->Q3 | whr | 0.2159 | 0.2016 | 0.1212 | 0.0648 | 15.492 |
-| GATE->Q3 | whr | 0.5806 | 0.5378 | 0.1213 | 0.0650 | 67.905 |
+| D1->Q1 | whr | 0.2169 | 0.2010 | 0.1205 | 0.0640 | 15.377 |
+| GATE->Q1 | whr | 0.5816 | 0.5376 | 0.1205 | 0.0643 | 67.820 |
+| D2->Q2 | whr | 0.2098 | 0.1919 | 0.1202 | 0.0628 | 14.564 |
+| GATE->Q2 | whr | 0.5776 | 0.5245 | 0.1202 | 0.0631 | 67.011 |
+| D3->Q3 | whr | 0.2147 | 0.1940 | 0.1322 | 0.0679 | 15.313 |
+| GATE->Q3 | whr | 0.5791 | 0.5269 | 0.1322 | 0.0681 | 67.700 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

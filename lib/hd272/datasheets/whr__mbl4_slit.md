@@ -194,12 +194,12 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 |---|---|---|---|---|---|---|
 | D0->Q0 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
 | GATE->Q0 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
-| D1->Q1 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
-| GATE->Q1 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
-| D2->Q2 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
-| GATE->Q2 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
-| D3->Q3 | whr | 0.2159 | 0.1986 | 0.1209 | 0.0635 | 15.287 |
-| GATE->Q3 | whr | 0.5674 | 0.5213 | 0.1210 | 0.0637 | 64.835 |
+| D1->Q1 | whr | 0.2159 | 0.1988 | 0.1206 | 0.0634 | 15.286 |
+| GATE->Q1 | whr | 0.5668 | 0.5213 | 0.1207 | 0.0636 | 64.827 |
+| D2->Q2 | whr | 0.2160 | 0.1988 | 0.1207 | 0.0634 | 15.284 |
+| GATE->Q2 | whr | 0.5671 | 0.5215 | 0.1207 | 0.0636 | 64.825 |
+| D3->Q3 | whr | 0.2139 | 0.1921 | 0.1304 | 0.0668 | 15.161 |
+| GATE->Q3 | whr | 0.5630 | 0.5100 | 0.1304 | 0.0669 | 64.686 |
 
 Kit numbers: the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.
