@@ -23,8 +23,11 @@ Steps (everything generated lands in build/block/<t>/):
   signoff  on 6_final.gds (our cells' GDS merged in by ORFS): Magic drc(full) of the
            flattened block, the kit KLayout deck (feol, beol, offgrid), netgen LVS of the
            Magic extraction against the routed netlist (openroad write_cdl) expanded with
-           our CDL (and the kit's for its cells), OpenSTA (Liberty + 6_final.v + SPEF, tt and
-           ss), an Icarus gate-level simulation of 6_final.v, a PNG;
+           our CDL (and the kit's for its cells), one OpenRCX extraction of 6_final.odb per
+           RC corner of block/timing.yaml (the kit's rules), OpenSTA at each corner of it
+           (its Liberty + 6_final.v + 6_final.sdc + its derates + its RC corner's SPEF),
+           block/timing.py (the STA's constraints, Liberty and RC against block/timing.yaml),
+           an Icarus gate-level simulation of 6_final.v, a PNG;
            block/<design>/report_<t>.json and the numbers in block/README.md.
 Exit 0 when every check passes, 1 when a check fails, 2 when a step could not run.
 """
@@ -46,6 +49,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "block"))
 
 import netlist as blocknet  # noqa: E402
+import timing  # noqa: E402
 from whr.procs import die_with_parent  # noqa: E402
 from whr.tools import ncpu  # noqa: E402
 
@@ -453,18 +457,57 @@ quit -noprompt
     return {"result": res, "devices": m[-1] if m else None, "must_fail_control": lvs_result(brpt)}
 
 
-def sta(t: str, out: Path, corner: str = CORNER) -> dict:
+def rcx(t: str, out: Path, spec: dict) -> dict:
+    """One OpenRCX extraction of the routed block (6_final.odb) per RC corner the timing
+    specification pairs with a Liberty corner, with that corner's rules file of the kit:
+    out/rcx_<rc>/rcx.tcl writes out/rcx_<rc>/<design>.spef (block/timing.py follows each
+    STA script's SPEF back to the script beside it)."""
+    d = orfs_dirs(t)
+    res = {}
+    for rc in dict.fromkeys(c["rc"] for c in spec["corners"].values()):
+        rules = timing.rules_file(spec, rc)
+        if not rules.exists():
+            raise Fail(f"RC corner {rc}: no rules file {rules}")
+        w = out / f"rcx_{rc}"
+        w.mkdir(parents=True, exist_ok=True)
+        spef = w / f"{DESIGN}.spef"
+        spef.unlink(missing_ok=True)
+        (w / timing.RCX_SCRIPT).write_text(f"""\
+read_db {d['results'] / '6_final.odb'}
+define_process_corner -ext_model_index 0 {rc}
+extract_parasitics -ext_model_file {rules}
+write_spef {spef}
+""")
+        t0 = time.time()
+        sh(["openroad", "-no_init", "-exit", str(w / timing.RCX_SCRIPT)], w / "rcx.log", cwd=w)
+        if not spef.exists():
+            raise Fail(f"RC corner {rc}: no SPEF written (log {w / 'rcx.log'})")
+        res[rc] = {"rules": str(rules.relative_to(pdk().parent)), "spef": str(spef.relative_to(ROOT)),
+                   **timing.spef_totals(spef), "seconds": round(time.time() - t0, 1)}
+    return res
+
+
+def sta(t: str, out: Path, corner: str, spec: dict) -> dict:
+    """OpenSTA at one corner of the timing specification (block/timing.yaml): its Liberty
+    (ours, and the kit's on hd272), 6_final.v, 6_final.sdc, its derates, the SPEF of its RC
+    corner (rcx); worst setup / hold slack, max-transition and max-capacitance checks,
+    unconstrained endpoints."""
+    c = spec["corners"][corner]
     d = orfs_dirs(t)
     out.mkdir(parents=True, exist_ok=True)
-    libs = [views_dir(t) / f"whr_{t}__{corner}.lib"] + kit_files(t, "lib", corner)
+    libs = [views_dir(t) / f"whr_{t}__{c['liberty']}.lib"] + kit_files(t, "lib", c["liberty"])
+    spef = out.parent / f"rcx_{c['rc']}" / f"{DESIGN}.spef"
     script = out / "sta.tcl"
     reads = "\n".join(f"read_liberty {p}" for p in libs)
     script.write_text(f"""\
+# corner {corner} of {timing.SPEC.relative_to(ROOT)}: Liberty {c['liberty']}, RC {c['rc']}
 {reads}
 read_verilog {d['results'] / '6_final.v'}
 link_design {DESIGN}
 read_sdc {d['results'] / '6_final.sdc'}
-read_spef {d['results'] / '6_final.spef'}
+set_timing_derate -early {c['derate']['early']}
+set_timing_derate -late {c['derate']['late']}
+read_spef {spef}
 set_propagated_clock [all_clocks]
 puts "STA_BEGIN"
 report_checks -path_delay max -format full_clock_expanded -fields {{slew cap input_pins}} -digits 3
@@ -472,6 +515,11 @@ report_checks -path_delay min -digits 3
 puts "WNS_MAX [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts "WNS_MIN [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 report_tns
+puts "LIMITS_BEGIN"
+report_check_types -max_slew -max_capacitance -digits 4
+puts "LIMITS_END"
+puts "MAX_SLEW_VIOLATIONS [sta::max_slew_violation_count]"
+puts "MAX_CAP_VIOLATIONS [sta::max_capacitance_violation_count]"
 report_check_types -max_slew -max_capacitance -violators
 puts "UNCONSTRAINED_BEGIN"
 report_checks -unconstrained -path_delay max -group_path_count 1000 -format end
@@ -480,10 +528,15 @@ check_setup -verbose -unconstrained_endpoints
 puts "CHECK_SETUP_END"
 """)
     txt = sh(["sta", "-no_init", "-exit", str(script)], out / "sta.log", cwd=out, check=False)
-    res = {"log": str((out / 'sta.log').relative_to(ROOT))}
+    res = {"log": str((out / 'sta.log').relative_to(ROOT)), "liberty": c["liberty"], "rc": c["rc"],
+           "derate": dict(c["derate"])}
     for k in ("WNS_MAX", "WNS_MIN"):
         m = re.search(rf"^{k} (\S+)", txt, re.M)
         res[k.lower()] = float(m[1]) if m else None
+    for k, key in (("MAX_SLEW_VIOLATIONS", "max_slew_violations"), ("MAX_CAP_VIOLATIONS", "max_cap_violations")):
+        m = re.search(rf"^{k} (\d+)", txt, re.M)
+        res[key] = int(m[1]) if m else None
+    res.update(limit_checks(txt.split("LIMITS_BEGIN")[-1].split("LIMITS_END")[0]))
     cs = txt.split("UNCONSTRAINED_END")[-1].split("CHECK_SETUP_END")[0]
     m = re.search(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?", cs)
     res["unconstrained_endpoints"] = int(m[1]) if m else 0
@@ -502,6 +555,28 @@ puts "CHECK_SETUP_END"
         sl, sp, ep = min(paths)
         res["worst_path"] = f"{sp} -> {ep}, slack {sl:.3f} ns"
     res["black_boxes"] = re.findall(r"module (\S+) not found\. Creating black box for (\S+)\.", txt)
+    return res
+
+
+def timing_spec(t: str, out: Path, spec: dict) -> dict:
+    """block/timing.py on the STA scripts just written and block/<design>/constraint.sdc."""
+    try:
+        return timing.check(DESIGN, {c: out / timing.step(c) / "sta.tcl" for c in spec["corners"]},
+                            ROOT / "block" / DESIGN / "constraint.sdc", out / "spec", spec)
+    except timing.SpecError as e:
+        raise Fail(str(e)) from None
+
+
+def limit_checks(txt: str) -> dict:
+    """The worst pin of each design-rule check report_check_types prints (max slew, max
+    capacitance): {'max_slew': {pin, limit, value, slack}, ...}; a check with no pin to
+    report (nothing constrained) is missing, which fails the block."""
+    res = {}
+    for name, key in (("max slew", "max_slew"), ("max capacitance", "max_cap")):
+        m = re.search(rf"^{name}\s*$.*?^-+\s*$\s*^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\((MET|VIOLATED)\)",
+                      txt, re.M | re.S)
+        if m:
+            res[key] = {"pin": m[1], "limit": float(m[2]), "value": float(m[3]), "slack": float(m[4])}
     return res
 
 
@@ -724,6 +799,10 @@ def signoff(t: str, log: list) -> dict:
     gds = d["results"] / "6_final.gds"
     out = work(t) / "signoff"
     out.mkdir(parents=True, exist_ok=True)
+    try:
+        spec = timing.load()
+    except timing.SpecError as e:
+        raise Fail(str(e)) from None
     rep = {"template": t, "design": DESIGN,
            "platform": {"name": KIT[t]["platform"], "as_shipped": as_shipped(t, platform_dir(t))}}
     if DESIGN == "whr_config_bank":
@@ -731,8 +810,9 @@ def signoff(t: str, log: list) -> dict:
     steps = [("magic_drc", lambda: magic_drc(gds, out / "magic")),
              ("klayout_drc", lambda: klayout_drc(gds, out / "klayout")),
              ("lvs", lambda: lvs(t, gds, out / "lvs")),
-             ("sta", lambda: sta(t, out / "sta")),
-             ("sta_ss", lambda: sta(t, out / "sta_ss", "ss_100C_1v60")),
+             ("rcx", lambda: rcx(t, out, spec))]
+    steps += [(timing.step(c), lambda c=c: sta(t, out / timing.step(c), c, spec)) for c in spec["corners"]]
+    steps += [("timing_spec", lambda: timing_spec(t, out, spec)),
              ("sim", lambda: simulate(t, out / "sim")),
              ("design", lambda: design_numbers(t)),
              ("router", lambda: router_drc(t))]
@@ -759,9 +839,18 @@ def summary(name: str, r: dict) -> str:
     if name == "lvs":
         return (f"{r['result']} (top-level instances {r['devices']}; must-fail control with the first "
                 f"inputs of two cells swapped: {r['must_fail_control']})")
-    if name in ("sta", "sta_ss"):
-        return (f"WNS max {r['wns_max']} ns, min {r['wns_min']} ns, unconstrained endpoints "
+    if name == "rcx":
+        return "; ".join(f"RC {rc}: {x['rules']}, {x['nets']} nets, {x['total_cap_pf']} pF, {x['total_res_ohm']} ohm"
+                         for rc, x in r.items() if isinstance(x, dict))
+    if name == "timing_spec":
+        return ("as specified" if not r["mismatches"] else f"{len(r['mismatches'])} differences from "
+                f"{r['spec']}: " + "; ".join(r["mismatches"][:6])) + " (" + ", ".join(
+                    f"{c}: {x['rc']}" for c, x in r["corners"].items()) + ")"
+    if name.startswith("sta"):
+        return (f"{r['liberty']} + RC {r['rc']}: "
+                f"WNS max {r['wns_max']} ns, min {r['wns_min']} ns, unconstrained endpoints "
                 f"{r['unconstrained_endpoints']}, worst {r.get('worst_path')}"
+                + f", max slew / cap violations {r['max_slew_violations']} / {r['max_cap_violations']}"
                 + (f", black boxes (no Liberty) {r['black_boxes']}" if r.get("black_boxes") else "")
                 + (f", errors {r['errors']}" if r["errors"] else ""))
     if name == "sim":
@@ -773,18 +862,42 @@ def summary(name: str, r: dict) -> str:
     return str(r)
 
 
-def passed(rep: dict) -> bool:
+def failed_checks(rep: dict) -> list:
+    """The checks of the block that did not pass (empty: the block passes): the platform
+    as shipped, both DRCs, the router, LVS and its must-fail control, the simulation, the
+    STA at every corner of the timing specification, and the STA's constraints, Liberty
+    and RC as specified."""
     try:
-        return (all(rep["platform"]["as_shipped"].values())
-                and rep["magic_drc"]["count"] == 0 and rep["klayout_drc"]["count"] == 0
-                and rep["router"]["count"] == 0
-                and rep["lvs"]["result"] == "match" and rep["lvs"]["must_fail_control"] != "match"
-                and rep["sim"]["fails"] == 0
-                and rep["sta"]["unconstrained_endpoints"] == 0 and not rep["sta"]["errors"]
-                and rep["sta"]["wns_max"] is not None and rep["sta"]["wns_max"] >= 0
-                and rep["sta"]["wns_min"] is not None and rep["sta"]["wns_min"] >= 0)
-    except (KeyError, TypeError):
-        return False
+        corners = timing.load()["corners"]
+    except timing.SpecError as e:
+        return [f"timing specification: {e}"]
+
+    def ok(f):
+        try:
+            return bool(f())
+        except (KeyError, TypeError):
+            return False
+    checks = [("platform as shipped", lambda: all(rep["platform"]["as_shipped"].values())),
+              ("Magic DRC", lambda: rep["magic_drc"]["count"] == 0),
+              ("KLayout DRC", lambda: rep["klayout_drc"]["count"] == 0),
+              ("router", lambda: rep["router"]["count"] == 0),
+              ("LVS", lambda: rep["lvs"]["result"] == "match" and rep["lvs"]["must_fail_control"] != "match"),
+              ("simulation", lambda: rep["sim"]["fails"] == 0)]
+    for c in corners:
+        s = lambda c=c: rep[timing.step(c)]       # noqa: E731
+        checks += [(f"STA {c} slack", lambda s=s: s()["wns_max"] >= 0 and s()["wns_min"] >= 0),
+                   (f"STA {c} constrained", lambda s=s: s()["unconstrained_endpoints"] == 0
+                    and not s()["errors"] and not s()["black_boxes"]),
+                   (f"STA {c} max transition", lambda s=s: s()["max_slew_violations"] == 0 and "max_slew" in s()),
+                   (f"STA {c} max capacitance", lambda s=s: s()["max_cap_violations"] == 0 and "max_cap" in s())]
+    checks += [("timing as specified", lambda: set(rep["timing_spec"]["corners"]) == set(corners)
+                and rep["timing_spec"]["mismatches"] == [])]
+    return [name for name, f in checks if not ok(f)]
+
+
+def passed(rep: dict) -> bool:
+    """Every check of the block (failed_checks)."""
+    return not failed_checks(rep)
 
 
 def orfs_failure(t: str, msg: str) -> str:
@@ -833,8 +946,16 @@ def update_readme():
             return f(r)
         except (KeyError, TypeError, IndexError):
             return "-"
+    try:
+        corners = list(timing.load()["corners"])
+    except timing.SpecError:
+        corners = ["tt"]
+    cn = " / ".join(corners)
+
+    def per(r, f):
+        return " / ".join(f(r[timing.step(c)]) for c in corners)
     items = [
-        ("result", lambda r: "PASS" if r["pass"] else ("FAIL: " + r["blocked"] if r.get("blocked") else "FAIL")),
+        ("result", lambda r: "PASS" if r["pass"] else ("FAIL: " + (r.get("blocked") or ", ".join(r.get("failed", []))))),
         ("die / core (um)", lambda r: f"{r['design']['die_um'][0]:g} x {r['design']['die_um'][1]:g} / "
                                       f"{r['design']['core_um'][0]:g} x {r['design']['core_um'][1]:g}"),
         ("cell area (um2), utilisation", lambda r: f"{r['design']['cell_area_um2']:g}, {r['design']['utilisation_pct']:g} %"),
@@ -843,10 +964,21 @@ def update_readme():
         ("instances (with taps, fill)", lambda r: str(sum(r['design']['masters'].values()))),
         ("hardened latches", lambda r: ", ".join(f"{m} {n}" for m, n in sorted(r['design']['masters'].items())
                                                  if m in BANK_LATCHES) or "none"),
-        ("worst setup slack tt / ss (ns)", lambda r: f"{r['sta']['wns_max']:.3f} / {r['sta_ss']['wns_max']:.3f}"),
-        ("worst hold slack tt / ss (ns)", lambda r: f"{r['sta']['wns_min']:.3f} / {r['sta_ss']['wns_min']:.3f}"),
+        (f"STA corners {cn}: Liberty + RC", lambda r: ", ".join(
+            f"{r[timing.step(c)]['liberty']} + {r[timing.step(c)]['rc']}" for c in corners)),
+        ("RC extractions: total net C (pF), R (ohm)", lambda r: ", ".join(
+            f"{rc} {x['total_cap_pf']:.4f}, {x['total_res_ohm']:.0f}" for rc, x in r["rcx"].items()
+            if isinstance(x, dict))),
+        (f"worst setup slack {cn} (ns)", lambda r: per(r, lambda s: f"{s['wns_max']:.3f}")),
+        (f"worst hold slack {cn} (ns)", lambda r: per(r, lambda s: f"{s['wns_min']:.3f}")),
         ("worst path (tt)", lambda r: r["sta"]["worst_path"]),
-        ("unconstrained endpoints", lambda r: str(r["sta"]["unconstrained_endpoints"])),
+        (f"worst max-transition slack {cn} (ns)", lambda r: per(r, lambda s: f"{s['max_slew']['slack']:.3f}")),
+        (f"worst max-capacitance slack {cn} (pF)", lambda r: per(r, lambda s: f"{s['max_cap']['slack']:.4f}")),
+        (f"max-transition / max-capacitance violations {cn}", lambda r: per(
+            r, lambda s: f"{s['max_slew_violations']}, {s['max_cap_violations']}")),
+        (f"unconstrained endpoints {cn}", lambda r: per(r, lambda s: str(s["unconstrained_endpoints"]))),
+        ("constraints, Liberty, RC as block/timing.yaml", lambda r: "yes" if not r["timing_spec"]["mismatches"]
+         else f"NO: {len(r['timing_spec']['mismatches'])} differences"),
         ("STA black boxes (no Liberty)", lambda r: ", ".join(f"{c} ({i})" for c, i in r["sta"]["black_boxes"]) or "none"),
         ("Magic drc(full) errors", lambda r: str(r["magic_drc"]["count"])),
         ("KLayout sky130A_mr.drc errors (rules run)", lambda r: f"{r['klayout_drc']['count']} ({r['klayout_drc']['categories_run']})"),
@@ -911,7 +1043,8 @@ def main(argv=None):
     if rep is not None:
         rep["wall_seconds"] = round(wall, 1)
         rep["steps"] = steps
-        rep["pass"] = passed(rep)
+        rep["failed"] = failed_checks(rep)
+        rep["pass"] = not rep["failed"]
         write_report(t, rep)
         print(f"BLOCK {t}: {'PASS' if rep['pass'] else 'FAIL'} ({wall:.0f} s)")
         return 0 if rep["pass"] else 1

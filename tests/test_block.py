@@ -5,19 +5,27 @@ parity store and the configuration register, one after the other on each templat
 templates at once: the library sign-off `make test` ran first (build/<t>/signoff, reused when
 it passed and is newer than the sources), the platform (hd272: a copy of ORFS's sky130hd
 as shipped; hs333: our platform with sky130hs's pdn.tcl, tapcell.tcl and make_tracks.tcl),
-ORFS, then Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss and the Icarus
-gate-level simulation of the routed netlist.  The reports go to build/ (block/README.md and
-the committed reports are left alone); the asserts read the outcomes from the report, not
-the exit code alone.
+ORFS, then Magic and KLayout DRC, netgen LVS, one RC extraction per RC corner, OpenSTA at
+each corner of the timing specification (block/timing.yaml: tt with the nominal RC, ss with
+the maximum) and the Icarus gate-level simulation of the routed netlist.  The reports go to
+build/ (block/README.md and the committed reports are left alone); the asserts read the
+outcomes from the report, not the exit code alone.  block/timing.py compares the SDC each
+block is signed off with, block/<design>/constraint.sdc and the STA scripts the flow wrote
+with the specification, on the files as written and on copies with one value just past it.
 """
 import json
 import re
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, record_damage
+
+sys.path.insert(0, str(ROOT / "block"))
+import timing  # noqa: E402  (block/timing.py)
 
 TEMPLATES = ["hs333", "hd272"]
 DESIGNS = ["whr_parity_store", "whr_config_bank"]
@@ -111,14 +119,163 @@ def test_config_bank_holds_its_state_in_hardened_latches(flows, t):
 
 
 def test_block_timing_is_constrained_and_met(block):
+    """At every corner of the specification: every endpoint constrained, setup and hold
+    met, no max-transition or max-capacitance violation (and both checks ran), the
+    corner's Liberty and RC named in the report."""
     t, d, r = block
-    for corner in ("sta", "sta_ss"):
-        s = r[corner]
+    spec = timing.load()
+    for corner, c in spec["corners"].items():
+        s = r[timing.step(corner)]
         assert "error" not in s, s
         assert s["unconstrained_endpoints"] == 0, s["unconstrained_list"]
         assert not s["errors"] and not s["black_boxes"], s
         assert s["wns_max"] is not None and s["wns_max"] >= 0, (corner, s["worst_path"])
         assert s["wns_min"] is not None and s["wns_min"] >= 0, corner
+        assert s["max_slew_violations"] == 0 and s["max_cap_violations"] == 0, \
+            (f"{corner}: {s['max_slew_violations']} max-transition, {s['max_cap_violations']} max-capacitance "
+             f"violations; worst {s.get('max_slew')}, {s.get('max_cap')}")
+        assert s["max_slew"]["limit"] <= spec["limits"]["max_transition"] + 1e-9, (corner, s["max_slew"])
+        assert s["max_slew"]["slack"] >= 0 and s["max_cap"]["slack"] >= 0, (corner, s)
+        assert (s["liberty"], s["rc"]) == (c["liberty"], c["rc"]), (corner, s)
+        assert r["timing_spec"]["corners"][corner]["rc"] == c["rc"], r["timing_spec"]
+        x = r["rcx"][c["rc"]]
+        assert x["rules"].endswith(Path(timing.rules_file(spec, c["rc"])).name) and x["nets"] > 0, x
+    # the maximum extraction has more resistance and capacitance than the nominal one
+    assert r["rcx"]["max"]["total_res_ohm"] > r["rcx"]["nom"]["total_res_ohm"], r["rcx"]
+    assert r["rcx"]["max"]["total_cap_pf"] > r["rcx"]["nom"]["total_cap_pf"], r["rcx"]
+
+
+def _scripts(t: str, d: str) -> dict:
+    spec = timing.load()
+    w = ROOT / "build" / "block" / t / d / "signoff"
+    return {c: w / timing.step(c) / "sta.tcl" for c in spec["corners"]}
+
+
+def test_block_timing_as_specified(block, tmp_path):
+    """The SDC the block is signed off with (as each corner's STA script loads it, with its
+    derates and limits), block/<design>/constraint.sdc, each corner's Liberty and SPEF
+    (extracted with the corner's RC rules) equal block/timing.yaml; the flow's report says
+    the same."""
+    t, d, r = block
+    assert r["timing_spec"]["mismatches"] == [], r["timing_spec"]["mismatches"]
+    res = timing.check(d, _scripts(t, d), ROOT / "block" / d / "constraint.sdc", tmp_path)
+    assert res["mismatches"] == [], res["mismatches"]
+    assert set(res["corners"]) == set(timing.load()["corners"])
+
+
+# Copies of one block's sign-off files, each with one value just past the specification
+# (twice block/timing.yaml's tolerance of its kind, above and below), on one item of several
+# where there are several (one clock of two, one port, one corner): only that item may be
+# reported.  {kind: (file, pattern whose group 1 is the value, tolerance, what must be
+# reported ({v}: the value written), what must not)}; file: the sign-off SDC, constraint.sdc
+# ('src') or a corner's STA script.
+PAST = {
+    "clock period (chk)": ("sdc", r"-name chk -period (20\.0000)", "time", r"clock chk: period {v},", r"clock we"),
+    "clock period (we)": ("sdc", r"-name we -period (20\.0000)", "time", r"clock we: period {v},", r"clock chk"),
+    "waveform edge (chk falls)": ("sdc", r"-name chk .*-waveform \{10\.0000 (15\.0000)\}", "time",
+                                  r"clock chk: waveform \{10 {v}\}", r"clock we|period"),
+    "input delay (d[3])": ("sdc", r"^set_input_delay (1\.0000) .*\{d\[3\]\}\]", "time",
+                           r"input delay of d\[3\]: {v} after the fall of chk", r"d\[[^3]\]"),
+    "output delay (err)": ("sdc", r"^set_output_delay (1\.0000) .*\{err\}\]", "time",
+                           r"output delay of err: {v} after the rise of chk", r"q\[|par"),
+    "input transition (d[5])": ("sdc", r"^set_input_transition (0\.1000) \[get_ports \{d\[5\]\}\]", "time",
+                                r"input transition of d\[5\]: {v};", r"d\[[^5]\]|chk|we"),
+    "load (q[2])": ("sdc", r"^set_load -pin_load (0\.0050) \[get_ports \{q\[2\]\}\]", "capacitance",
+                    r"load of q\[2\]: {v};", r"q\[[^2]\]|par|err"),
+    "max transition": ("sdc", r"^set_max_transition (0\.7500)", "time", r"max transition: {v},", r"capacitance"),
+    "max capacitance": ("sdc", r"^set_max_capacitance (0\.2000)", "capacitance", r"max capacitance: {v},", r"transition"),
+    "derate late (ss)": ("ss", r"^set_timing_derate -late (1\.05)$", "derate",
+                         r"^ss .*derate late cell delay .*: {v},", r"^tt|^constraint|early"),
+    "derate early (tt)": ("tt", r"^set_timing_derate -early (0\.95)$", "derate",
+                          r"^tt .*derate early net delay .*: {v},", r"^ss|late"),
+    "input delay (constraint.sdc)": ("src", r"^set_input_delay\s+(1\.0) -clock chk", "time",
+                                     r"^constraint\.sdc \(in tt's script\): input delay of d\[\d\]: {v} after",
+                                     r"^tt \(|^ss"),
+}
+# swaps and additions: (file, pattern, replacement, what must be reported, what must not)
+SWAPS = {
+    "RC of ss swapped for tt's": ("ss", r"^(read_spef .*/)rcx_max/", r"\g<1>rcx_nom/",
+                                  r"^ss: RC nom \(rules\.openrcx\.\w+\.nom\.calibre\), specified max", r"^tt"),
+    "Liberty of ss swapped for tt's": ("ss", r"^(read_liberty .*__)ss_100C_1v60\.lib$", r"\g<1>tt_025C_1v80.lib",
+                                       r"^ss: Liberty \S+__tt_025C_1v80 .* not of corner ss_100C_1v60", r"^tt"),
+    "false path": ("sdc", r"\Z", "\nset_false_path -from [get_ports {d[0]}]\n",
+                   r"not in the specification: set_false_path", r"delay of|transition|load"),
+    "false path at the end of ss's script": ("ss", r"\Z", "\nset_false_path -to [get_ports {err}]\n",
+                                             r"^ss .*not in the specification: set_false_path", r"^tt|delay of"),
+}
+
+
+def _edit(path: Path, pattern: str, fn, whole: bool = False) -> str:
+    """Replace group 1 (the whole match when `whole`) of the first match of pattern in a
+    copy by fn(it); returns the replacement."""
+    text = path.read_text()
+    m = re.search(pattern, text, re.M)
+    assert m, f"{pattern!r} found nothing to change in {path.name}"
+    g = 0 if whole else 1
+    new = fn(m[g])
+    assert new != m[g], f"{pattern!r}: the edit changed nothing in {path.name}"
+    path.write_text(text[:m.start(g)] + new + text[m.end(g):])
+    return new
+
+
+def _copies(tmp, t, d):
+    """Copies of the block's sign-off SDC, constraint.sdc and each corner's STA script
+    (reading the SDC copy); the SPEF, Liberty and netlist they name are the block's own."""
+    scripts = _scripts(t, d)
+    sdc = Path(next(c for c in timing.commands(scripts["tt"].read_text()) if c[0] == "read_sdc")[-1])
+    files = {"sdc": tmp / "6_final.sdc", "src": tmp / "constraint.sdc", "tt": tmp / "tt.tcl", "ss": tmp / "ss.tcl"}
+    shutil.copy(sdc, files["sdc"])
+    shutil.copy(ROOT / "block" / d / "constraint.sdc", files["src"])
+    for c in ("tt", "ss"):
+        files[c].write_text(re.sub(r"^read_sdc .*$", f"read_sdc {files['sdc']}", scripts[c].read_text(), flags=re.M))
+    return files
+
+
+def _run(files, d, work):
+    return timing.check(d, {"tt": files["tt"], "ss": files["ss"]}, files["src"], work)["mismatches"]
+
+
+def test_timing_check_fails_each_value_just_past_the_specification(flows, tmp_path):
+    """On copies of the parity store's (hs333: two clocks) sign-off files: each kind of
+    value just past the specification, above and below (one clock's period, one waveform
+    edge, one port's input delay, output delay, input transition and load, each limit, one
+    corner's derate, a delay in constraint.sdc), one corner's RC or Liberty swapped for the
+    other corner's, and a false path, are each reported, alone; the unchanged copies and
+    copies just inside the tolerance, on either side, pass."""
+    t, d = "hs333", "whr_parity_store"
+    log, rep = flows[t, d]
+    assert rep.exists(), log[-4000:]
+    spec = timing.load()
+    assert set(spec["corners"]) == {"tt", "ss"}
+    (tmp_path / "clean").mkdir()
+    assert _run(_copies(tmp_path / "clean", t, d), d, tmp_path / "clean" / "w") == []
+    cases = []      # (name, file, pattern, edit of the match, whole match?, (must, must not) or None)
+    for name, (key, pat, tol, must, must_not) in PAST.items():
+        step = spec["tolerance"][tol]
+        for k, sign in ((2, 1), (2, -1), (0.5, 1), (0.5, -1)):       # past it; just inside
+            cases.append((f"{name} {'+' if sign > 0 else '-'}{k:g} tolerance", key, pat,
+                          lambda x, dv=sign * k * step: f"{float(x) + dv:.6g}", False,
+                          (must, must_not) if k > 1 else None))
+    for name, (key, pat, rep_, must, must_not) in SWAPS.items():
+        cases.append((name, key, pat, lambda x, p=pat, r=rep_: re.sub(p, r, x, flags=re.M), True, (must, must_not)))
+    caught = []
+    for i, (name, key, pat, fn, whole, want) in enumerate(cases):
+        w = tmp_path / f"case{i}"
+        w.mkdir()
+        files = _copies(w, t, d)
+        new = _edit(files[key], pat, fn, whole)
+        got = _run(files, d, w / "w")
+        if want is None:
+            assert got == [], (name, got)
+            continue
+        must, must_not = want
+        if not whole:
+            must = must.replace("{v}", re.escape(f"{float(new):g}"))
+        assert any(re.search(must, x) for x in got), (name, must, got)
+        assert not [x for x in got if re.search(must_not, x)], (name, got)
+        caught.append(name)
+    record_damage("timing-spec", f"block/timing.py against block/timing.yaml ({len(caught)} cases: "
+                  + ", ".join(caught) + ")")
 
 
 def test_block_gate_level_simulation(block):

@@ -10,14 +10,16 @@ def _tree(root, damage, klayout=0):
     ctx = {"magic_drc": 0, "klayout_drc": klayout, "lvs_cell": "match", "lvs_wrap": "match", "devices": 2}
     so.joinpath("signoff.json").write_text(json.dumps({
         "whr__inv_1__wrap": ctx, "hd272__array": {"magic_drc": 0, "klayout_drc": 0, "lvs_wrap": "match"}}))
-    sta = {"unconstrained_endpoints": 0, "wns_max": 0.0}
+    sta = {"unconstrained_endpoints": 0, "wns_max": 0.0, "wns_min": 0.0, "max_slew_violations": 0,
+           "max_cap_violations": 0}
     for design in summary.BLOCKS:
         blk = root / "build" / "block" / "hd272" / design / "ci"
         blk.mkdir(parents=True)
         blk.joinpath("report_hd272.json").write_text(json.dumps({
             "platform": {"as_shipped": {"pdn.tcl": True}},
             "router": {"count": 0}, "magic_drc": {"count": 0}, "klayout_drc": {"count": 0},
-            "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0}}))
+            "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0},
+            "timing_spec": {"mismatches": []}}))
     root.joinpath("build", "damage.json").write_text(json.dumps(damage))
     root.joinpath("build", "checks.json").write_text(json.dumps(
         {"hd272": {c: "passed" for c in summary.LIBRARY_CHECKS}}))
@@ -100,3 +102,22 @@ def test_summary_fails_on_a_block_off_the_shipped_platform(tmp_path, monkeypatch
     out = capsys.readouterr().out
     assert "hd272: block whr_config_bank: platform as shipped FAIL" in out
     assert "hd272: block whr_parity_store: platform as shipped pass" in out
+
+
+def test_summary_fails_on_a_block_off_its_timing_specification(tmp_path, monkeypatch, capsys):
+    """One block's STA differs from block/timing.yaml (one difference), or breaks a
+    max-transition limit at one corner: FAIL on its line; the other block passes."""
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    assert summary.main(["hd272"]) == 0
+    rep = tmp_path / "build" / "block" / "hd272" / "whr_parity_store" / "ci" / "report_hd272.json"
+    good = json.loads(rep.read_text())
+    for change in ({"timing_spec": {"mismatches": ["ss: RC nom, specified max"]}},
+                   {"sta_ss": {**good["sta_ss"], "max_slew_violations": 1}}):
+        rep.write_text(json.dumps({**good, **change}))
+        capsys.readouterr()
+        assert summary.main(["hd272"]) == 1
+        out = capsys.readouterr().out
+        line = next(l for l in out.splitlines() if "block whr_parity_store" in l)
+        assert "FAIL" in line, line
+        assert "FAIL" not in next(l for l in out.splitlines() if "block whr_config_bank" in l)

@@ -5,7 +5,8 @@ that caught it.  Reads what the runs left under build/ (never re-runs anything):
   build/<t>/views/views.json                LEF/GDS pin check per cell
   build/<t>/pinaccess/pinaccess.json        OpenROAD pin access per cell (whr.pinaccess)
   build/<t>/kit/kitcheck.json               KLayout XOR against the kit cells per cell
-  build/block/<t>/ci/report_<t>.json        the block: router, DRC, LVS, STA, gate-level sim
+  build/block/<t>/<d>/ci/report_<t>.json    the block: router, DRC, LVS, STA, timing as
+                                            specified (block/timing.yaml), gate-level sim
   build/checks.json                         library checks that passed (tests/conftest.py)
   build/damage.json                         written by the must-fail tests (tests/conftest.py)
 Usage: python -m whr.summary hd272 [hs333 ...]; exit 1 if anything failed or is missing,
@@ -22,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # every one of these must be caught on every CI run
 DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
-                "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape")
+                "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "timing-spec")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
                   "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",
@@ -108,8 +109,12 @@ def block_line(t: str, design: str):
         "klayout drc": r.get("klayout_drc", {}).get("count") == 0,
         "lvs": r.get("lvs", {}).get("result") == "match",
         "sta tt/ss": all(r.get(k, {}).get("unconstrained_endpoints") == 0
-                         and r.get(k, {}).get("wns_max") is not None
-                         and r[k]["wns_max"] >= 0 for k in ("sta", "sta_ss")),
+                         and r.get(k, {}).get("wns_max") is not None and r[k]["wns_max"] >= 0
+                         and r.get(k, {}).get("wns_min") is not None and r[k]["wns_min"] >= 0
+                         and r[k].get("max_slew_violations") == 0 and r[k].get("max_cap_violations") == 0
+                         for k in ("sta", "sta_ss")),
+        # constraints, derates, limits, Liberty and RC per corner as block/timing.yaml
+        "timing spec": r.get("timing_spec", {}).get("mismatches", ["no check"]) == [],
         "gate sim": not r.get("sim", {}).get("error") and r.get("sim", {}).get("fails", 1) == 0,
     }
     text = "  ".join(f"{k} {'pass' if v else 'FAIL'}" for k, v in checks.items())
