@@ -8,3 +8,6 @@ export DESIGN_NAME = $(WHR_DESIGN)
 export DESIGN_NICKNAME = $(WHR_DESIGN)
 export SDC_FILE = $(WHR_ROOT)/block/$(WHR_DESIGN)/constraint.sdc
 export TNS_END_PERCENT = 100
+# the design's clocks back after ORFS's global route redefines a lone clock without its
+# waveform (block/post_grt.tcl)
+export POST_GLOBAL_ROUTE_TCL = $(WHR_ROOT)/block/post_grt.tcl
