@@ -5,14 +5,15 @@ so that every cell of the library the platform's flow can take is instanced at l
 
 What the block does (whr_parity_store):
   * write side: an XOR tree of whr__xor2_1 (7 gates) makes the parity of d[7:0]; while
-    `we` is high the word and its parity are written into latches (GATE = we buffered by
-    whr__clkbuf_4), and a `valid` latch stores a tie-HI (whr__conb_1);
+    `we` is high the word and its parity (through whr__buf_2) are written into latches
+    (GATE = we buffered by whr__clkbuf_4), and a `valid` latch stores a tie-HI (whr__conb_1);
   * check side: a second XOR tree (7 gates) makes the parity of the stored word, one more
     xor2 compares it with the stored parity bit -> mism;
   * mism goes through a SET filter: the inverting C-element whr__cel3_1 sees mism_n
     (whr__inv_1) directly and delayed by whr__buf_2; its output follows only when both
     agree, so a glitch shorter than the buf_2 delay cannot reach the flag;
-  * err_d = maj3(mism_f, valid, LO) = mism_f & valid (whr__maj3_1 with the tie-LO);
+  * err_d = maj3(mism_f, valid, LO) = mism_f & valid (whr__maj3_1 with the tie-LO; mism_f
+    through whr__buf_2);
   * the flag is held in the hardened latch FLAG (whr__dice_1), GATE = chk through
     whr__inv_1 + whr__inv_4;
   * the parity bit, the valid bit and the top data bits in the hardened latches of
@@ -167,7 +168,12 @@ def build(word: str = "auto") -> Netlist:
         val_cell = "whr__dlat_1"
     else:
         val_cell = hardened.pop(0) if hardened else "whr__dlat_1"
-    n.add(par_cell, "u_par", D=p_in, GATE="we_g", Q="par")
+    # the parity latch's D through whr__buf_2: a hardened latch's D is about three plain
+    # latches' (lib/<t>/*.lib), and the tree's last whr__xor2_1 alone leaves an edge slower
+    # than the block's max_transition (block/timing.yaml) there at the ss corner
+    n.wires.append("par_d")
+    n.add("whr__buf_2", "u_parbuf", A=p_in, X="par_d")
+    n.add(par_cell, "u_par", D="par_d", GATE="we_g", Q="par")
     n.add(val_cell, "u_valid", D="tie_hi", GATE="we_g", Q="valid")
 
     if word == "dlat":
@@ -205,7 +211,11 @@ def build(word: str = "auto") -> Netlist:
     n.add("whr__inv_1", "u_mismn", A="mism", Y="mism_n")
     n.add("whr__buf_2", "u_mismd", A="mism_n", X="mism_nd")
     n.add("whr__cel3_1", "u_filt", A="mism_n", B="mism_nd", C="mism_nd", Q="mism_f")
-    n.add("whr__maj3_1", "u_and", A="mism_f", B="valid", C="tie_lo", X="err_d")
+    # the C-element's output through whr__buf_2: whr__cel3_1 alone drives the AND slower
+    # than the block's max_transition (block/timing.yaml) at the ss corner
+    n.wires.append("mism_fb")
+    n.add("whr__buf_2", "u_mismfb", A="mism_f", X="mism_fb")
+    n.add("whr__maj3_1", "u_and", A="mism_fb", B="valid", C="tie_lo", X="err_d")
     n.add(flag_cell, "u_flag", D="err_d", GATE="chk_g", Q="err")
     n.flag_cell, n.word = flag_cell, word
     return n

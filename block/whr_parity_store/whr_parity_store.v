@@ -8,7 +8,7 @@ module whr_parity_store (d, we, chk, q, par, err);
     input  we, chk;
     output [7:0] q;
     output par, err;
-    wire tie_hi, tie_lo, we_g, chk_n, chk_g, valid, mism, mism_n, mism_nd, mism_f, err_d, wp_n0, wp_n1, wp_n2, wp_n3, wp_n4, wp_n5, wp_n6, cp_n0, cp_n1, cp_n2, cp_n3, cp_n4, cp_n5, cp_n6;
+    wire tie_hi, tie_lo, we_g, chk_n, chk_g, valid, mism, mism_n, mism_nd, mism_f, err_d, wp_n0, wp_n1, wp_n2, wp_n3, wp_n4, wp_n5, wp_n6, par_d, cp_n0, cp_n1, cp_n2, cp_n3, cp_n4, cp_n5, cp_n6, mism_fb;
 
     whr__conb_1 u_tie (.HI(tie_hi), .LO(tie_lo));
     whr__clkbuf_4 u_webuf (.A(we), .X(we_g));
@@ -21,7 +21,8 @@ module whr_parity_store (d, we, chk, q, par, err);
     whr__xor2_1 wp_x4 (.A(wp_n0), .B(wp_n1), .X(wp_n4));
     whr__xor2_1 wp_x5 (.A(wp_n2), .B(wp_n3), .X(wp_n5));
     whr__xor2_1 wp_x6 (.A(wp_n4), .B(wp_n5), .X(wp_n6));
-    whr__dmr_1 u_par (.D(wp_n6), .GATE(we_g), .Q(par));
+    whr__buf_2 u_parbuf (.A(wp_n6), .X(par_d));
+    whr__dmr_1 u_par (.D(par_d), .GATE(we_g), .Q(par));
     whr__tmr_1 u_valid (.D(tie_hi), .GATE(we_g), .Q(valid));
     whr__dlat_1 u_d0 (.D(d[0]), .GATE(we_g), .Q(q[0]));
     whr__dlat_1 u_d1 (.D(d[1]), .GATE(we_g), .Q(q[1]));
@@ -42,6 +43,7 @@ module whr_parity_store (d, we, chk, q, par, err);
     whr__inv_1 u_mismn (.A(mism), .Y(mism_n));
     whr__buf_2 u_mismd (.A(mism_n), .X(mism_nd));
     whr__cel3_1 u_filt (.A(mism_n), .B(mism_nd), .C(mism_nd), .Q(mism_f));
-    whr__maj3_1 u_and (.A(mism_f), .B(valid), .C(tie_lo), .X(err_d));
+    whr__buf_2 u_mismfb (.A(mism_f), .X(mism_fb));
+    whr__maj3_1 u_and (.A(mism_fb), .B(valid), .C(tie_lo), .X(err_d));
     whr__dice_1 u_flag (.D(err_d), .GATE(chk_g), .Q(err));
 endmodule
