@@ -34,13 +34,18 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
 
 * **Write** (`we` high): an XOR tree of seven `whr__xor2_1` makes the parity of `d`; the word
   goes into latches (`whr__dlat_1`, the top bits into the hardened ones that are left over),
-  its parity into a hardened latch (`u_par`), and a `valid` latch stores the tie-HI of
+  its parity through `whr__buf_2` into a hardened latch (`u_par`: its D is about three plain
+  latches', and the last `whr__xor2_1` alone left a 0.82 ns edge there at ss with the
+  maximum RC, past the block's max_transition), and a `valid` latch stores the tie-HI of
   `whr__conb_1`.  They share one enable net driven by `whr__clkbuf_4`.
 * **Check** (`chk` high): a second tree of seven `whr__xor2_1` makes the parity of the stored
   word, one more `whr__xor2_1` compares it with the stored parity bit (`mism`).  `mism` is
   filtered against single-event transients: `whr__inv_1` gives `mism_n`, `whr__buf_2` delays
   it, and the inverting C-element `whr__cel3_1` changes its output only when both agree.
-  `whr__maj3_1` with the tie-LO is the AND `mism_f & valid`.
+  `whr__maj3_1` with the tie-LO is the AND `mism_f & valid` (`mism_f` through `whr__buf_2`:
+  the C-element alone drove the AND with a 0.90 ns edge at ss on hd272; into the buffer
+  alone it still gives 0.77 ns there, past the 0.75 ns max_transition, so the hd272 block
+  fails its ss max-transition check: UNMET.md).
 * **Flag**: the error flag is held in the hardened latch `whr__dice_1`; its enable is `chk`
   through `whr__inv_1` + `whr__inv_4`.  The parity bit is held in `whr__dmr_1`, the valid
   bit in `whr__tmr_1` and the top data bit in `whr__hdlat_1` (`netlist.FLAG`, `HARDENED`).
@@ -50,8 +55,10 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
 * The hand netlist is kept as written (`pre_floorplan.tcl`: every signal net and cell
   `dont_touch`, supplies connected first; the clocks are buffered in the netlist, so CTS runs
   with them removed, `pre_cts.tcl` / `post_cts.tcl`).
-* Timing (`constraint.sdc`): one 20 ns cycle, `we` high 0-5 ns, `chk` high 10-15 ns; `d`
-  changes 1 ns after `chk` falls; outputs 1 ns before the next edge of their clock.
+* Timing: `constraint.sdc` holds the block's entry of `block/timing.yaml` (the numbers are
+  there, see "Timing sign-off" below): two latch enables in one cycle, `we` (write) then
+  `chk` (check); `d` changes after `chk` falls and is stable before `we` opens; each output
+  is wanted before the next edge of its clock.
 * Simulation: 64 random words written, checked (no flag), one stored bit (a data latch or the
   parity latch, `force` of its state `IQ`) flipped, checked (flag must rise), released, a new
   word written, checked (flag must fall).
@@ -67,7 +74,8 @@ block/flow.py gives ours on the make command line, which make ranks above every 
 `BANK_LATCHES` (hdlat, tmr, dmr, dice) that the platform's flow can take, and the report's
 `latch` names it: should a later hdlat break either rule, the block falls back and UNMET.md
 must list the block's hdlat target (tests/test_block.py).
-Timing: the enables are one 20 ns clock, high 0-5 ns; `d` changes 2 ns after they fall.
+Timing (`constraint.sdc`, the block's entry of `block/timing.yaml`): the eight enables are
+one clock; `d` changes after they fall and is stable until they fall again.
 Simulation (`tb.v`): every byte written, then 64 random bytes into random words; after each
 write all 64 outputs must equal the model.
 
@@ -86,31 +94,98 @@ write all 64 outputs must equal the model.
      of `6_final.odb` expanded with our CDL (and on hd272 the platform's kit CDL), netgen
      with the kit setup; the must-fail control swaps the first inputs of two of our cells in
      the schematic and must not match;
-   * OpenSTA: our Liberty (and the kit's on hd272) at tt and ss + `6_final.v` + `6_final.sdc`
-     + `6_final.spef`, propagated clocks, worst setup/hold slack, unconstrained endpoints;
+   * RC extraction: OpenRCX on `6_final.odb` once per RC corner of `timing.yaml`, with that
+     corner's rules file of the kit (`signoff/rcx_<rc>/rcx.tcl` writes `<design>.spef`);
+   * OpenSTA at each corner of `timing.yaml` (`signoff/sta/sta.tcl` tt, `signoff/sta_ss/sta.tcl`
+     ss): our Liberty (and the kit's on hd272) of the corner + `6_final.v` + `6_final.sdc` +
+     the corner's derates + the SPEF of the corner's RC, propagated clocks; worst setup/hold
+     slack, max-transition and max-capacitance checks, unconstrained endpoints;
+   * `timing.py`: those STA scripts and `constraint.sdc` against `timing.yaml` (below);
    * Icarus: `6_final.v` with our Verilog models (and the kit's for its cells);
    * `<design>_<t>.png` (KLayout render of the GDS), `<design>/report_<t>.json`, the table below.
+
+## Timing sign-off (`timing.yaml`, `timing.py`)
+
+`block/timing.yaml` is the one place for the blocks' timing specification: per design the
+clocks (period, waveform, ports), the input and output delays per port group, the input
+transition and the output load; for every block the sign-off corners (each a Liberty corner
+of `whr.char.corners`, an RC corner and its derates), the RC corners' rules files and the
+max-transition / max-capacitance limits, each with its source in the comments there.  The
+numbers are written nowhere else but in `constraint.sdc`, which `timing.py` compares:
+
+    python block/timing.py <t> <design>     # after block/flow.py; exit 1 on a difference
+
+For each corner `timing.py` runs the STA script the flow wrote in OpenSTA without its
+reports and its SPEF (Liberty, netlist, `6_final.sdc`, derates, any other command) and has
+OpenSTA write the constraints back (`write_sdc`), then compares them with the specification port by port:
+clocks (period, waveform edges, source ports, propagated), the input delay of every data
+input and the output delay of every output (clock, clock edge, value), the transition on
+every input and the load on every output, the derates (early and late, cell and net, clock
+and data, rise and fall), both limits, and any constraint the specification does not name
+(a false path, case analysis, uncertainty: a difference).  `constraint.sdc` is checked the
+same way in the first corner's script.  Every Liberty read must be of the corner (name,
+temperature, voltage), and the SPEF must have been written by the `rcx.tcl` beside it, from
+the layout of the netlist read, after it, with the corner's rules file.  Every sign-off
+runs it (`timing_spec` in the report; a difference fails the block), and
+`tests/test_block.py` runs it on the files of the four blocks and on copies with one value
+just past the specification (one clock's period either way, one waveform edge, one port's
+delay, transition or load, each limit, one corner's derate, one corner's RC or Liberty
+swapped for the other's, a false path in the SDC or at the end of a script): each is
+reported alone, and copies just inside the tolerance pass.
+
+What it found: ORFS's global route (`scripts/write_ref_sdc.tcl`) redefines a design's only
+clock by its period alone, so the configuration register was routed past global route and
+signed off with its enable high 0-10 ns (50 % duty), not 0-5 ns as specified (the parity
+store, with two clocks, is left alone by that script).  `block/post_grt.tcl`
+(`POST_GLOBAL_ROUTE_TCL`, `design.mk`) reads the SDC global route started from again
+before ORFS writes `5_1_grt.sdc`, so `6_final.sdc` carries the design's clocks.  And two
+nets of the parity store broke the max-transition limit at ss with the maximum RC: the
+`whr__xor2_1` driving the hardened parity latch's D and the C-element driving the AND; a
+`whr__buf_2` now drives each (above).  The first is met; the second is not on hd272:
+`whr__cel3_1`'s rising edge is 0.65 ns at ss with no load (its Liberty), 0.77 ns into one
+buffer input, and no placement or netlist of ours brings that net under 0.75 ns: the cell's
+pull-up must be stronger (UNMET.md).  That block fails (`FAIL: STA ss max transition`).
+
+RC corners: the kit ships OpenRCX rules at min, nom and max (`$PDK_ROOT/$PDK/libs.tech/
+openlane/rules.openrcx.<pdk>.{min,nom,max}.{calibre,magic,spef_extractor}`); the sign-off
+uses the `*.calibre` set, tt with nom and ss with max (the platform's own
+`rcx_patterns.rules`, with which ORFS wrote `6_final.spef`, is one corner only and is not
+used by the sign-off).  Each extraction takes under a second on these blocks.  Limits of
+what is signed off:
+
+* hold is checked at tt/nom and ss/max, not at its own worst corner (a fast Liberty with
+  the min RC): there is no fast Liberty (UNMET.md);
+* the rules files state no temperature: the max RC is the kit's process maximum, not
+  scaled to the ss corner's 100 C;
+* the derates are flat (one early and one late factor per corner), not depth- or
+  distance-based.
 
 ## Results
 
 <!-- RESULTS -->
 | | whr_parity_store hs333 | whr_parity_store hd272 | whr_config_bank hs333 | whr_config_bank hd272 |
 |---|---|---|---|---|
-| result | PASS | PASS | PASS | PASS |
+| result | PASS | FAIL: STA ss max transition | PASS | PASS |
 | die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 127.675 x 127.675 / 119.04 x 116.55 | 113.88 x 113.88 / 105.34 x 103.36 |
-| cell area (um2), utilisation | 847, 25 % | 673, 20 % | 7321, 53 % | 5751, 53 % |
+| cell area (um2), utilisation | 870, 26 % | 691, 20 % | 7556, 54 % | 5878, 54 % |
 | platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
-| instances (with taps, fill) | 513 | 457 | 1501 | 1117 |
+| instances (with taps, fill) | 516 | 458 | 1492 | 1118 |
 | hardened latches | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__hdlat_1 64 | whr__hdlat_1 64 |
-| worst setup slack tt / ss (ns) | 3.099 / 2.742 | 2.845 / 2.253 | 6.840 / 6.812 | 7.347 / 7.222 |
-| worst hold slack tt / ss (ns) | 1.355 / 1.536 | 1.387 / 1.592 | 2.033 / 2.123 | 2.034 / 2.030 |
-| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.099 ns | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.845 ns | d[3] (input port clocked by we) -> r[35]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 6.840 ns | d[4] (input port clocked by we) -> r[60]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 7.347 ns |
-| unconstrained endpoints | 0 | 0 | 0 | 0 |
+| STA corners tt / ss: Liberty + RC | tt_025C_1v80 + nom, ss_100C_1v60 + max | tt_025C_1v80 + nom, ss_100C_1v60 + max | tt_025C_1v80 + nom, ss_100C_1v60 + max | tt_025C_1v80 + nom, ss_100C_1v60 + max |
+| RC extractions: total net C (pF), R (ohm) | nom 0.0946, 1471, max 0.1021, 1745 | nom 0.1075, 1454, max 0.1160, 1696 | nom 0.8600, 10198, max 0.9345, 11793 | nom 0.7038, 8012, max 0.7602, 9122 |
+| worst setup slack tt / ss (ns) | 3.184 / 2.744 | 2.934 / 2.237 | 11.785 / 11.674 | 12.204 / 11.956 |
+| worst hold slack tt / ss (ns) | 1.330 / 1.501 | 1.347 / 1.532 | 1.978 / 2.038 | 1.979 / 1.936 |
+| worst path (tt) | d[6] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.184 ns | d[7] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.934 ns | d[1] (input port clocked by we) -> r[17]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 11.785 ns | d[4] (input port clocked by we) -> r[44]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 12.204 ns |
+| worst max-transition slack tt / ss (ns) | 0.253 / 0.147 | 0.101 / -0.025 | 0.313 / 0.347 | 0.382 / 0.320 |
+| worst max-capacitance slack tt / ss (pF) | 0.0659 / 0.0774 | 0.0654 / 0.0769 | 0.0900 / 0.0894 | 0.0175 / 0.0667 |
+| max-transition / max-capacitance violations tt / ss | 0, 0 / 0, 0 | 0, 0 / 2, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
+| unconstrained endpoints tt / ss | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| constraints, Liberty, RC as block/timing.yaml | yes | yes | yes | yes |
 | STA black boxes (no Liberty) | none | none | none | none |
 | Magic drc(full) errors | 0 | 0 | 0 | 0 |
 | KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) | 0 (236) | 0 (236) |
 | netgen LVS | match | match | match | match |
 | violations left by the detailed router | 0 | 0 | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 45 | 56.4 | 66.7 | 74.9 |
+| wall time (s) | 144 | 219.5 | 253.8 | 228.6 |
 <!-- /RESULTS -->
