@@ -235,9 +235,39 @@ def test_celem_liberty_is_a_statetable_cell_that_agrees_with_the_verilog_model(c
         assert len(lines) == len(table) and all(a == b for _, a, b in lines), (name, out)
 
 
+def test_celem_leakage_writes_each_state_without_passing_the_other_one():
+    """The transient that writes a C-element leakage state (bench.celem_write) starts with
+    every input at the value that sets the held output and moves one input at a time; no
+    vector on the way but the last makes every input agree on the other value (that would
+    write the other state), and it ends at the state's inputs, for every state of a 2- and
+    a 3-input C-element, inverting or not, and for the two states no cell holds."""
+    from whr.char.corners import CORNERS
+    c = CORNERS["ss_100C_1v60"]
+    for n in (2, 3):
+        for inverting in (True, False):
+            ins = [chr(ord("A") + k) for k in range(n)]
+            s = CellSpec(name="celem_t", netlist=None, ports=ins + ["Q"], inputs=ins, outputs=["Q"],
+                         kind="celem", function={}, celem={"inputs": ins, "inverting": inverting})
+            ci = bench.celem_info(s)
+            states = bench.leak_states(s)
+            states += [{**e, "IQ": 1 - e["IQ"]} for e in states if len({e[p] for p in ins}) == 1]
+            for st in states:
+                pts, t_end = bench.celem_write(s, c, st)
+                assert t_end >= bench.CELEM_LEAK_HOLD
+                times = sorted({x for p in ins for x, _ in pts[p]})
+                level = lambda p, x: [v for tx, v in pts[p] if tx <= x][-1]
+                seq = [{p: round(level(p, x) / c.vdd) for p in ins} for x in times]
+                w = next(v for v in (0, 1) if bench.celem_out(ci, v) == st["IQ"])
+                assert seq[0] == {p: w for p in ins}, (st, seq)
+                assert seq[-1] == {p: st[p] for p in ins}, (st, seq)
+                assert all(sum(a[p] != b[p] for p in ins) <= 1 for a, b in zip(seq, seq[1:])), (st, seq)
+                assert all(set(v.values()) != {1 - w} for v in seq[:-1]), (st, seq)
+
+
 def test_celem_leakage_state_check_catches_a_state_the_cell_does_not_hold(char, monkeypatch):
-    """The C-element leakage forces the output to the held level; a state the cell cannot hold
-    (all inputs 0 with Q = 0) must be refused, the true states pass."""
+    """The C-element leakage writes each state and holds it; a state the cell cannot hold
+    (all inputs 0 with Q = 0) must be refused (the output is not at the held level after the
+    hold), the true states pass."""
     celems = [n for n, r in char["cells"].items() if r["kind"] == "celem"]
     assert celems, "no C-element signed off"
     s = _spec(char, celems[0])

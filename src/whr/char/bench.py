@@ -15,8 +15,8 @@ Sections (what ``run_bench`` returns):
   * ``tie``    -- DC: HI/LO with a 1 uA load (sink on HI, source into LO), within 2 % of VDD;
   * ``leak``   -- supply current per input vector (DC, gmin 1e-15, abstol 1e-16) or, for a
                   latch, per (inputs, stored state) from a static hold in a transient; for a
-                  C-element per (inputs, held output) from a DC point with the output held at
-                  its level (see control_leak_celem);
+                  C-element per (inputs, held output) at the end of a 0.1 s hold in a transient
+                  that wrote the state (see control_leak_celem);
   * ``grid``   -- per arc and per (slew, load) point: input rises at t0, falls at t1 (latch
                   enable arcs: data preset behind the closed latch, enable opens; C-element
                   arcs: the other inputs preset to the switching value, the pin under test is
@@ -302,10 +302,6 @@ def netlist_head(spec: CellSpec, corner: Corner, cload: float, with_models: bool
     for o in spec.outputs:
         L.append(f"C_{o} out_{o} 0 {_num(cload)}p")
         L.append(f"I_{o} out_{o} 0 0")
-    if spec.kind == "celem":
-        # state forcing for the leakage operating points (control_leak_celem); off otherwise
-        for o in spec.outputs:
-            L += [f"Rf_{o} out_{o} f_{o} {_num(FORCE_OFF)}", f"Vf_{o} f_{o} 0 0"]
     return L
 
 
@@ -442,9 +438,6 @@ def leak_states(spec: CellSpec) -> list:
     return out
 
 
-FORCE_MAX_A = 1e-7    # A: C-element leakage state: most the forced output may carry.  A held state
-                      # passes an off-path leakage (<= 2 nA seen, hs333 ss 100 C); a state the cell
-                      # does not hold fights an on device at full VDS (tens of uA and more)
 LEAK_FLOOR_A = 1e-15  # A: 10 x the leakage runs' abstol; |I| below it is numerical noise
 LEAK_STEP = 1.0     # ns per preset step of the latch leakage transient
 LEAK_HOLD = 5.0     # ns held in the state before the supply current is read
@@ -490,35 +483,52 @@ def control_leak_latch(spec: CellSpec, corner: Corner) -> list:
     return L
 
 
-FORCE_OFF = 1e15      # ohm: the C-element's state-forcing resistor when it is off (1e-15 S, = gmin)
-FORCE_ON = 1.0        # ohm: ... while a leakage operating point is solved
+CELEM_LEAK_HOLD = 1e8   # ns (0.1 s): a C-element's leakage state is held this long before the
+                        # supply current is read: a pseudo-transient to its DC point (below)
+
+
+def celem_write(spec: CellSpec, corner: Corner, st: dict) -> tuple:
+    """The inputs' PWL points {pin: [(ns, V)]} and the end time (ns) of the transient that
+    writes C-element leakage state st: every input at the value that gives the held output
+    IQ (the state is set), then each input that differs from st, one at a time, LEAK_STEP
+    apart, to its level in st (no step makes every input agree on the other value, unless
+    st itself does), then held CELEM_LEAK_HOLD."""
+    ci = celem_info(spec)
+    vdd, rp = corner.vdd, PRESET_RAMP
+    w = next(v for v in (0, 1) if celem_out(ci, v) == st["IQ"])
+    pts = {p: [(0.0, w * vdd)] for p in spec.inputs}
+    t = LEAK_STEP
+    for p in spec.inputs:
+        if st[p] != w:
+            pts[p] += [(t, w * vdd), (t + rp, st[p] * vdd)]
+            t += LEAK_STEP
+    return pts, t + CELEM_LEAK_HOLD
 
 
 def control_leak_celem(spec: CellSpec, corner: Corner) -> list:
-    """C-element leakage per (inputs, held output IQ): a DC operating point (gmin 1e-15,
-    abstol 1e-16) per state with the inputs at the vector and the output tied through
-    FORCE_ON ohm to the source Vf_<out> at the level IQ (a DC point alone cannot pick the held
-    state; a transient hold does not reach DC within ns: internal nodes charged through a
-    nearly-off device approach their level with a 1/t current tail of nA).  The supply power
-    counts Vf as a supply (it carries the off-path leakage that the holding device conducts
-    in the real cell); the current through Vf is reported (LEAKF) and must be a leakage-sized
-    current: a large one means the cell does not hold that state."""
+    """C-element leakage per (inputs, held output IQ): per state one transient (gear, gmin
+    1e-15, abstol 1e-16) that writes the state (celem_write) and holds it CELEM_LEAK_HOLD;
+    the supply current and the output at its end.  A DC point alone cannot pick the held
+    state (where the inputs disagree the stage has two stable points and a metastable one,
+    which an operating point from scratch can land on), and a hold of ns is not static
+    (nodes charged through nearly-off devices draw a 1/t current tail of nA); held 0.1 s,
+    with time steps that grow to the hold's length, the circuit is at the stable DC point
+    of the written state (whr__cel3_1 on hd272, every state at tt and ss: within 0.4 % of a DC
+    operating point seeded with the node voltages of the state written and held 10 ns).  The
+    output must still be at the held level (FUNC_TOL), or the cell does not hold the state."""
     ci = celem_info(spec)
-    vdd = corner.vdd
-    o = ci.out
-    L = ["option gmin=1e-15 abstol=1e-16", f"alter Rf_{o} r={_num(FORCE_ON)}"]
-    for k, env in enumerate(leak_states(spec)):
-        for p in spec.inputs:
-            v = vdd * env[p]
-            L.append(f"alter @V_{p}[pwl] = [ 0 {_num(v)} 1 {_num(v)} ]")
-        vf = vdd * env["IQ"]
-        L += [f"alter Vf_{o} dc={_num(vf)}", "op",
-              # supply current equivalent: (power of Vdd + power of Vf) / VDD, same sign as i(Vdd)
-              f"let l_{k} = vdd#branch + {_num(vf / vdd)} * vf_{o.lower()}#branch",
-              f"let lf_{k} = vf_{o.lower()}#branch",
-              f"echo LEAK {k} $&l_{k}", f"echo LEAKF {k} $&lf_{k}", "destroy all"]
-    L += [f"alter Vf_{o} dc=0", f"alter Rf_{o} r={_num(FORCE_OFF)}",
-          "option gmin=1e-12 abstol=1e-12"]
+    L = ["option gmin=1e-15 abstol=1e-16 method=gear"]
+    for k, st in enumerate(leak_states(spec)):
+        pts, t = celem_write(spec, corner, st)
+        # (seconds here: the hold's end in ns does not print as an ngspice number with a suffix)
+        L += [f"alter @V_{p}[pwl] = [ " + " ".join(f"{_num(x * 1e-9)} {_num(v)}" for x, v in pts[p] + [(t, pts[p][-1][1])])
+              + " ]" for p in spec.inputs]
+        L += [f"tran {_num(LEAK_STEP / 50 * 1e-9)} {_num(t * 1e-9)} 0 {_num(t * 1e-9)}",
+              f"let n_{k} = length(vdd#branch) - 1",
+              f"let l_{k} = vdd#branch[n_{k}]",
+              f"let q_{k} = v(out_{ci.out.lower()})[n_{k}]",
+              f"echo LEAK {k} $&l_{k}", f"echo LEAKQ {k} $&q_{k}", "destroy all"]
+    L += ["option gmin=1e-12 abstol=1e-12 method=trap"]
     return L
 
 
@@ -879,13 +889,14 @@ def run_bench(spec: CellSpec, corner: Corner, work: Path, slews: list, loads: li
             res.leak.append((env, max(nw, 0.0)))   # below the solver's resolution: 0
     leak_failed = []
     if spec.kind == "celem":
-        # the forced output must carry no more than a leakage current: the cell holds the state
-        fq = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAKF (\d+) (\S+)", text, re.M)}
+        # the output at the end of the hold: the cell still holds the written state
+        ci = celem_info(spec)
+        vq = {int(m[1]): _f(m[2]) for m in re.finditer(r"^LEAKQ (\d+) (\S+)", text, re.M)}
         for k, env in enumerate(leak_states(spec)):
-            i = fq.get(k)
-            if i is None or abs(i) > FORCE_MAX_A:
-                leak_failed.append(f"leakage state {env}: the output forced to its held level carries "
-                                   f"{i} A (> {FORCE_MAX_A:g} A): the cell does not hold this state")
+            v, want = vq.get(k), env["IQ"] * corner.vdd
+            if v is None or abs(v - want) > FUNC_TOL * corner.vdd:
+                leak_failed.append(f"leakage state {env}: {ci.out} is {v} V after the hold, not "
+                                   f"{want:g} V: the cell does not hold this state")
     if res.func and not res.func["ok"]:
         res.failed = leak_failed
         res.seconds = time.monotonic() - t_start

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..atomic import atomic_write
 from ..errors import WhrError
-from .bench import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FORCE_MAX_A, FUNC_TOL, SETTLE_TOL,
+from .bench import (CELEM_LEAK_HOLD, CONSTRAINT_RES, CONSTRAINT_SLEWS, DEGRADE, FUNC_TOL, SETTLE_TOL,
                     TIE_LOAD, TIE_TOL, BenchResult, CellSpec, celem_info, celem_out, latch_info)
 from .corners import Corner
 from .expr import minterm
@@ -67,11 +67,12 @@ def header_comment(tname: str, corner: Corner) -> list:
         " * Leakage (nW): VDD times the supply current (gmin 1e-15 S, abstol 1e-16 A) per input vector:",
         " *   a DC operating point for logic cells; for latches per (inputs, stored state), averaged",
         " *   over 2.5 ns of a static hold in a transient that wrote the state; for C-elements per",
-        " *   (inputs, held output) from a DC operating point with the output tied (1 ohm) to a source at",
-        " *   its held level, that source counted as a supply (it must carry only a leakage current,",
-        f" *   at most {FORCE_MAX_A:g} A, or the cell does not hold the state).  cell_leakage_power is",
-        " *   the mean over the states.  A supply current below 1 fA (10 x abstol) is numerical noise",
-        " *   and is written as 0.",
+        " *   (inputs, held output) at the end of a transient that wrote the state (every input at the",
+        f" *   value that sets it, then one input at a time to the state's level) and held it {CELEM_LEAK_HOLD * 1e-9:g} s,",
+        " *   its time steps growing to the hold's length: the stable DC point of the held state (the",
+        f" *   output must still be within {FUNC_TOL:.0%} of VDD of its level, or the cell does not hold it).",
+        " *   cell_leakage_power is the mean over the states.  A supply current below 1 fA (10 x",
+        " *   abstol) is numerical noise and is written as 0.",
         " * Pin capacitance (pF): charge drawn from the input source during the input ramp / VDD, at",
         " *   the middle table point (index_1[mid], index_2[mid]), mean over the pin's arcs;",
         " *   capacitance = mean of rise_capacitance and fall_capacitance.",

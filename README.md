@@ -301,8 +301,13 @@ run.  One arc per cell is re-simulated off-grid and must land within 10% of the 
 The C-element (KIND `celem`) is a Liberty `statetable` cell like the kit's sequential cells:
 internal node `IQ` (set when every input agrees, held otherwise), `Q` = `state_function`
 `IQ`, one combinational arc per input for that input switching last (the other inputs preset
-to the new value, then the pin switches and Q changes), leakage per (inputs, held Q) from DC
-operating points with Q held at its level (the current that takes must be a leakage).
+to the new value, then the pin switches and Q changes), leakage per (inputs, held Q) at the
+end of a transient that writes the state (every input at the value that sets it, then one
+input at a time to the state's level) and holds it 0.1 s with growing time steps: the
+stable DC point of the held state (Q must still be at its level, or the state is not held;
+a DC point from scratch can land on the stage's metastable point where the inputs
+disagree, and Q is no longer the stage's node that a tie could hold: the cell drives Q
+through an output inverter).
 `tests/test_char.py` checks the statetable against the Verilog model (iverilog) and that the
 committed `lib/hd272/*.lib` equal the regenerated ones.
 
