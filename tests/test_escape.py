@@ -176,7 +176,7 @@ def test_covered_escapes_name_the_pin(T, lef_text, tmp_path):
 def test_router_reserves_the_escapes(tmp_path):
     """The C-element on hd272: built from the sources every pin has an escape; built from a
     copy whose chains.py skips the reservation (tests/cases/patches/no_escape.patch), its
-    inputs A and B and its output Q have none: the reservation is what gives them one."""
+    inputs A and B have none: the reservation is what gives them one."""
     t = Template.load("hd272")
     pins = ["A", "B", "C", "Q"]
     assert all(escape.cell_escapes(library.build("whr__cel3_1", t), pins).values())
@@ -191,4 +191,4 @@ def test_router_reserves_the_escapes(tmp_path):
     r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=tree,
                        env={"PYTHONPATH": str(tree / "src"), "PATH": "/usr/bin:/bin"})
     assert r.returncode == 0, r.stderr
-    assert r.stdout.strip() == "['A', 'B', 'Q']"
+    assert r.stdout.strip() == "['A', 'B']"

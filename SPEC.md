@@ -65,7 +65,7 @@ just inside and just past its rule on either side; a metal pin off the tracks ha
 escape, an li1 pin at its centre has; every pin of both committed LEFs has an escape and is
 written only where its stacks land; a LEF copy with one pin's escapes under met2 names that
 pin alone; without the reservation (a patch to a copy of the sources) the C-element's
-inputs and output on hd272 have none.
+inputs A and B on hd272 have none.
 
 ### 1.3 Liberty footprints and the cells a block should not pick
 

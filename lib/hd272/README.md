@@ -8,7 +8,7 @@ Written by `python -m whr.views hd272`.
 | cell | W (um) | area (um2) | kit cell | kit W (um) | kit area (um2) | ours / kit |
 |---|---|---|---|---|---|---|
 | [whr__buf_2](datasheets/whr__buf_2.md) | 3.22 | 8.7584 | buf_2 | 1.84 | 5.0048 | 1.750 |
-| [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.44 | 17.5168 | cel3_1 (none) | - | - | - |
+| [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.90 | 18.7680 | cel3_1 (none) | - | - | - |
 | [whr__clkbuf_4](datasheets/whr__clkbuf_4.md) | 4.14 | 11.2608 | clkbuf_4 | 2.76 | 7.5072 | 1.500 |
 | [whr__conb_1](datasheets/whr__conb_1.md) | 1.84 | 5.0048 | conb_1 | 1.38 | 3.7536 | 1.333 |
 | [whr__dice_1](datasheets/whr__dice_1.md) | 9.20 | 50.0480 | dlxtp_1 | 5.52 | 15.0144 | 3.333 |

@@ -8,7 +8,7 @@ Written by `python -m whr.views hs333`.
 | cell | W (um) | area (um2) | kit cell | kit W (um) | kit area (um2) | ours / kit |
 |---|---|---|---|---|---|---|
 | [whr__buf_2](datasheets/whr__buf_2.md) | 3.36 | 11.1888 | buf_2 | 2.40 | 7.9920 | 1.400 |
-| [whr__cel3_1](datasheets/whr__cel3_1.md) | 6.72 | 22.3776 | cel3_1 (none) | - | - | - |
+| [whr__cel3_1](datasheets/whr__cel3_1.md) | 7.20 | 23.9760 | cel3_1 (none) | - | - | - |
 | [whr__clkbuf_4](datasheets/whr__clkbuf_4.md) | 4.32 | 14.3856 | clkbuf_4 | 2.88 | 9.5904 | 1.500 |
 | [whr__conb_1](datasheets/whr__conb_1.md) | 1.92 | 6.3936 | conb_1 | 1.44 | 4.7952 | 1.333 |
 | [whr__dice_1](datasheets/whr__dice_1.md) | 9.60 | 63.9360 | dlxtp_1 | 7.68 | 25.5744 | 2.500 |

@@ -5,7 +5,7 @@ Written by `python -m whr.area hs333` from the built cells (`library.build`, ret
 | cell | source W (um) | source area (um2) | hs333 W (um) | hs333 area (um2) | hs333 / source | kit cell | kit W (um) | kit area (um2) | hs333 / kit | compacted W (um) | compaction gain (um) | compacted / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | whr__buf_2 | 3.22 (hd272) | 8.7584 | 3.36 | 11.1888 | 1.277 | buf_2 | 2.40 | 7.9920 | 1.400 | - | - | - |
-| whr__cel3_1 | 6.44 (hd272) | 17.5168 | 6.72 | 22.3776 | 1.277 | cel3_1 (not in the kit) | - | - | - | 6.72 | 0.00 (no pairs file) | - |
+| whr__cel3_1 | 6.90 (hd272) | 18.7680 | 7.20 | 23.9760 | 1.277 | cel3_1 (not in the kit) | - | - | - | 7.20 | 0.00 (no pairs file) | - |
 | whr__clkbuf_4 | 4.14 (hd272) | 11.2608 | 4.32 | 14.3856 | 1.277 | clkbuf_4 | 2.88 | 9.5904 | 1.500 | - | - | - |
 | whr__conb_1 | 1.84 (hd272) | 5.0048 | 1.92 | 6.3936 | 1.277 | conb_1 | 1.44 | 4.7952 | 1.333 | - | - | - |
 | whr__dice_1 | 9.20 (hd272) | 50.0480 | 9.60 | 63.9360 | 1.277 | dlxtp_1 | 7.68 | 25.5744 | 2.500 | 9.60 | 0.00 | 2.500 |

@@ -5,7 +5,7 @@ Every cell is drawn once (on hd272) and built on hs333 by `whr.retarget` (`libra
 | cell | source W (um) | target W (um) | re-folded | Magic DRC | KLayout DRC | LVS | compacted W (um) | saved (um) |
 |---|---|---|---|---|---|---|---|---|
 | whr__buf_2 | 3.22 (hd272) | 3.36 | - | 0 | 0 | match | - | - |
-| whr__cel3_1 | 6.44 (hd272) | 6.72 | - | 0 | 0 | match | 6.72 (no pairs file) | 0.00 |
+| whr__cel3_1 | 6.90 (hd272) | 7.20 | - | 0 | 0 | match | 7.20 (no pairs file) | 0.00 |
 | whr__clkbuf_4 | 4.14 (hd272) | 4.32 | - | 0 | 0 | match | - | - |
 | whr__conb_1 | 1.84 (hd272) | 1.92 | - | 0 | 0 | match | - | - |
 | whr__dice_1 | 9.20 (hd272) | 9.60 | - | 0 | 0 | match | 9.60 | 0.00 |
