@@ -12,8 +12,7 @@ What the block does (whr_parity_store):
   * mism goes through a SET filter: the inverting C-element whr__cel3_1 sees mism_n
     (whr__inv_1) directly and delayed by whr__buf_2; its output follows only when both
     agree, so a glitch shorter than the buf_2 delay cannot reach the flag;
-  * err_d = maj3(mism_f, valid, LO) = mism_f & valid (whr__maj3_1 with the tie-LO; mism_f
-    through whr__buf_2);
+  * err_d = maj3(mism_f, valid, LO) = mism_f & valid (whr__maj3_1 with the tie-LO);
   * the flag is held in the hardened latch FLAG (whr__dice_1), GATE = chk through
     whr__inv_1 + whr__inv_4;
   * the parity bit, the valid bit and the top data bits in the hardened latches of
@@ -211,11 +210,9 @@ def build(word: str = "auto") -> Netlist:
     n.add("whr__inv_1", "u_mismn", A="mism", Y="mism_n")
     n.add("whr__buf_2", "u_mismd", A="mism_n", X="mism_nd")
     n.add("whr__cel3_1", "u_filt", A="mism_n", B="mism_nd", C="mism_nd", Q="mism_f")
-    # the C-element's output through whr__buf_2: whr__cel3_1 alone drives the AND slower
-    # than the block's max_transition (block/timing.yaml) at the ss corner
-    n.wires.append("mism_fb")
-    n.add("whr__buf_2", "u_mismfb", A="mism_f", X="mism_fb")
-    n.add("whr__maj3_1", "u_and", A="mism_fb", B="valid", C="tie_lo", X="err_d")
+    # the C-element drives the AND itself (its output inverter gives it the edge the
+    # block's max_transition asks for at the ss corner, block/timing.yaml)
+    n.add("whr__maj3_1", "u_and", A="mism_f", B="valid", C="tie_lo", X="err_d")
     n.add(flag_cell, "u_flag", D="err_d", GATE="chk_g", Q="err")
     n.flag_cell, n.word = flag_cell, word
     return n

@@ -8,7 +8,7 @@ module whr_parity_store (d, we, chk, q, par, err);
     input  we, chk;
     output [7:0] q;
     output par, err;
-    wire tie_hi, tie_lo, we_g, chk_n, chk_g, valid, mism, mism_n, mism_nd, mism_f, err_d, wp_n0, wp_n1, wp_n2, wp_n3, wp_n4, wp_n5, wp_n6, par_d, cp_n0, cp_n1, cp_n2, cp_n3, cp_n4, cp_n5, cp_n6, mism_fb;
+    wire tie_hi, tie_lo, we_g, chk_n, chk_g, valid, mism, mism_n, mism_nd, mism_f, err_d, wp_n0, wp_n1, wp_n2, wp_n3, wp_n4, wp_n5, wp_n6, par_d, cp_n0, cp_n1, cp_n2, cp_n3, cp_n4, cp_n5, cp_n6;
 
     whr__conb_1 u_tie (.HI(tie_hi), .LO(tie_lo));
     whr__clkbuf_4 u_webuf (.A(we), .X(we_g));
@@ -43,7 +43,6 @@ module whr_parity_store (d, we, chk, q, par, err);
     whr__inv_1 u_mismn (.A(mism), .Y(mism_n));
     whr__buf_2 u_mismd (.A(mism_n), .X(mism_nd));
     whr__cel3_1 u_filt (.A(mism_n), .B(mism_nd), .C(mism_nd), .Q(mism_f));
-    whr__buf_2 u_mismfb (.A(mism_f), .X(mism_fb));
-    whr__maj3_1 u_and (.A(mism_fb), .B(valid), .C(tie_lo), .X(err_d));
+    whr__maj3_1 u_and (.A(mism_f), .B(valid), .C(tie_lo), .X(err_d));
     whr__dice_1 u_flag (.D(err_d), .GATE(chk_g), .Q(err));
 endmodule

@@ -23,4 +23,3 @@ recomputing every row in CI is still to come.
 | Liberty corners per template | 7 | 2 (tt_025C_1v80, ss_100C_1v60) | `ls lib/<t>/*.lib` |
 | cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | hd272: whr__mbl4_shared whr__mbl4_slit; hs333: whr__mbl4_shared whr__mbl4_slit (70 and 76-82 sites one row high, four latches side by side, against 59 / 57: the blocks leave them out) | `python -m whr.railcheck <t>` |
 | the blocks' hold at its worst corner (a fast Liberty with the kit's min RC, `rules.openrcx.<pdk>.min.calibre`) | hold slack >= 0 there | not run: no fast Liberty (the Liberty corners row); hold is checked at tt with the nominal RC and at ss with the maximum (block/timing.yaml) | `python block/flow.py <t>` |
-| whr__cel3_1 output transition at ss_100C_1v60 into a block's load | <= 0.75 ns (the blocks' max_transition, block/timing.yaml) | hd272 0.775 ns (parity store, u_filt/Q into one whr__buf_2, maximum RC: the block fails its ss max-transition check), hs333 0.603 ns; the Liberty gives hd272 0.65 ns unloaded and 0.89 ns at 4.2 fF (a weak rising edge: its pull-up) | `python block/flow.py hd272 --design whr_parity_store` (sta_ss max slew) |

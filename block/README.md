@@ -42,10 +42,9 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
   word, one more `whr__xor2_1` compares it with the stored parity bit (`mism`).  `mism` is
   filtered against single-event transients: `whr__inv_1` gives `mism_n`, `whr__buf_2` delays
   it, and the inverting C-element `whr__cel3_1` changes its output only when both agree.
-  `whr__maj3_1` with the tie-LO is the AND `mism_f & valid` (`mism_f` through `whr__buf_2`:
-  the C-element alone drove the AND with a 0.90 ns edge at ss on hd272; into the buffer
-  alone it still gives 0.77 ns there, past the 0.75 ns max_transition, so the hd272 block
-  fails its ss max-transition check: UNMET.md).
+  `whr__maj3_1` with the tie-LO is the AND `mism_f & valid`, driven by the C-element itself
+  (its output inverter: 0.15 ns at ss with the maximum RC on hd272; the C-element of one
+  static stage drove this net with a 0.90 ns edge, past the 0.75 ns max_transition).
 * **Flag**: the error flag is held in the hardened latch `whr__dice_1`; its enable is `chk`
   through `whr__inv_1` + `whr__inv_4`.  The parity bit is held in `whr__dmr_1`, the valid
   bit in `whr__tmr_1` and the top data bit in `whr__hdlat_1` (`netlist.FLAG`, `HARDENED`).
@@ -140,11 +139,12 @@ store, with two clocks, is left alone by that script).  `block/post_grt.tcl`
 (`POST_GLOBAL_ROUTE_TCL`, `design.mk`) reads the SDC global route started from again
 before ORFS writes `5_1_grt.sdc`, so `6_final.sdc` carries the design's clocks.  And two
 nets of the parity store broke the max-transition limit at ss with the maximum RC: the
-`whr__xor2_1` driving the hardened parity latch's D and the C-element driving the AND; a
-`whr__buf_2` now drives each (above).  The first is met; the second is not on hd272:
-`whr__cel3_1`'s rising edge is 0.65 ns at ss with no load (its Liberty), 0.77 ns into one
-buffer input, and no placement or netlist of ours brings that net under 0.75 ns: the cell's
-pull-up must be stronger (UNMET.md).  That block fails (`FAIL: STA ss max transition`).
+`whr__xor2_1` driving the hardened parity latch's D (a `whr__buf_2` now drives it, above)
+and the C-element driving the AND on hd272 (0.90 ns; 0.77 ns even into one `whr__buf_2`).
+`whr__cel3_1`'s output was its C-element stage, whose rising edge came through four pfets
+in series (0.65 ns at ss with no load, its Liberty); the cell now drives Q through an
+output inverter (cells/whr__cel3_1.py says why), 0.15 ns on that net, and the AND takes
+it directly.
 
 RC corners: the kit ships OpenRCX rules at min, nom and max (`$PDK_ROOT/$PDK/libs.tech/
 openlane/rules.openrcx.<pdk>.{min,nom,max}.{calibre,magic,spef_extractor}`); the sign-off
@@ -165,20 +165,20 @@ what is signed off:
 <!-- RESULTS -->
 | | whr_parity_store hs333 | whr_parity_store hd272 | whr_config_bank hs333 | whr_config_bank hd272 |
 |---|---|---|---|---|
-| result | PASS | FAIL: STA ss max transition | PASS | PASS |
+| result | PASS | PASS | PASS | PASS |
 | die / core (um) | 70 x 70 / 59.52 x 56.61 | 70 x 70 / 59.8 x 57.12 | 127.675 x 127.675 / 119.04 x 116.55 | 113.88 x 113.88 / 105.34 x 103.36 |
-| cell area (um2), utilisation | 870, 26 % | 691, 20 % | 7556, 54 % | 5878, 54 % |
+| cell area (um2), utilisation | 860, 26 % | 683, 20 % | 7556, 54 % | 5878, 54 % |
 | platform (files as shipped) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) | whr_hs333 (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes) | sky130hd (pdn.tcl yes, tapcell.tcl yes, make_tracks.tcl yes, config.mk yes) |
-| instances (with taps, fill) | 516 | 458 | 1492 | 1118 |
+| instances (with taps, fill) | 505 | 459 | 1492 | 1118 |
 | hardened latches | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__dice_1 1, whr__dmr_1 1, whr__hdlat_1 1, whr__tmr_1 1 | whr__hdlat_1 64 | whr__hdlat_1 64 |
 | STA corners tt / ss: Liberty + RC | tt_025C_1v80 + nom, ss_100C_1v60 + max | tt_025C_1v80 + nom, ss_100C_1v60 + max | tt_025C_1v80 + nom, ss_100C_1v60 + max | tt_025C_1v80 + nom, ss_100C_1v60 + max |
-| RC extractions: total net C (pF), R (ohm) | nom 0.0946, 1471, max 0.1021, 1745 | nom 0.1075, 1454, max 0.1160, 1696 | nom 0.8600, 10198, max 0.9345, 11793 | nom 0.7038, 8012, max 0.7602, 9122 |
-| worst setup slack tt / ss (ns) | 3.184 / 2.744 | 2.934 / 2.237 | 11.785 / 11.674 | 12.204 / 11.956 |
-| worst hold slack tt / ss (ns) | 1.330 / 1.501 | 1.347 / 1.532 | 1.978 / 2.038 | 1.979 / 1.936 |
-| worst path (tt) | d[6] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.184 ns | d[7] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.934 ns | d[1] (input port clocked by we) -> r[17]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 11.785 ns | d[4] (input port clocked by we) -> r[44]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 12.204 ns |
-| worst max-transition slack tt / ss (ns) | 0.253 / 0.147 | 0.101 / -0.025 | 0.313 / 0.347 | 0.382 / 0.320 |
-| worst max-capacitance slack tt / ss (pF) | 0.0659 / 0.0774 | 0.0654 / 0.0769 | 0.0900 / 0.0894 | 0.0175 / 0.0667 |
-| max-transition / max-capacitance violations tt / ss | 0, 0 / 0, 0 | 0, 0 / 2, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
+| RC extractions: total net C (pF), R (ohm) | nom 0.1123, 1581, max 0.1210, 1861 | nom 0.1102, 1436, max 0.1186, 1679 | nom 0.8600, 10198, max 0.9345, 11793 | nom 0.7038, 8012, max 0.7602, 9122 |
+| worst setup slack tt / ss (ns) | 3.186 / 2.767 | 2.971 / 2.314 | 11.785 / 11.674 | 12.204 / 11.956 |
+| worst hold slack tt / ss (ns) | 1.334 / 1.508 | 1.348 / 1.533 | 1.978 / 2.038 | 1.979 / 1.936 |
+| worst path (tt) | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 3.186 ns | d[0] (input port clocked by chk) -> u_par (positive level-sensitive latch clocked by we), slack 2.971 ns | d[1] (input port clocked by we) -> r[17]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 11.785 ns | d[4] (input port clocked by we) -> r[44]$_DLATCH_P_ (positive level-sensitive latch clocked by we), slack 12.204 ns |
+| worst max-transition slack tt / ss (ns) | 0.254 / 0.309 | 0.101 / 0.119 | 0.313 / 0.347 | 0.382 / 0.320 |
+| worst max-capacitance slack tt / ss (pF) | 0.0659 / 0.0775 | 0.0654 / 0.0769 | 0.0900 / 0.0894 | 0.0175 / 0.0667 |
+| max-transition / max-capacitance violations tt / ss | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 | 0, 0 / 0, 0 |
 | unconstrained endpoints tt / ss | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | constraints, Liberty, RC as block/timing.yaml | yes | yes | yes | yes |
 | STA black boxes (no Liberty) | none | none | none | none |
@@ -187,5 +187,5 @@ what is signed off:
 | netgen LVS | match | match | match | match |
 | violations left by the detailed router | 0 | 0 | 0 | 0 |
 | gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 144 | 219.5 | 253.8 | 228.6 |
+| wall time (s) | 147.9 | 110.2 | 184.7 | 128.3 |
 <!-- /RESULTS -->
