@@ -20,6 +20,8 @@ own readers:
   tap_gap          whr.railcheck on the sign-off GDS (SPEC.md 2.2)
   kit_xor          whr.kitcheck's result build/<t>/kit/kitcheck.json (newer than the GDS)
   block_latch      the committed block report block/<design>/report_<t>.json
+  block_hold_corner  the blocks' sign-off corners (block/timing.yaml): one of them a fast
+                   Liberty (ff_*) paired with the kit's min RC, where hold is critical
 
 A target met on every template has no row.  Nothing is hand-entered: the reasons a target
 is not met (`why`) are the targets file's.
@@ -73,6 +75,7 @@ PARAMS = {
     "tap_gap": (set(), set()),
     "kit_xor": (set(), set()),
     "block_latch": ({"design", "cell", "at_least"}, set()),
+    "block_hold_corner": (set(), set()),
 }
 COMMON = {"kind", "set_in", "source", "why"}
 
@@ -411,10 +414,30 @@ def block_latch(e: dict, m: Measure) -> list:
                 f"`make block`; `block/{d}/report_<t>.json`", ok, vals)]
 
 
+def block_hold_corner(e: dict, m: Measure) -> list:
+    spec = m.root / "block" / "timing.yaml"
+    try:
+        corners = yaml.safe_load(spec.read_text())["corners"]
+    except (OSError, KeyError, TypeError, yaml.YAMLError):
+        raise WhrError(f"{spec}: no `corners`") from None
+    fast = sorted(n for n, c in corners.items() if str(c.get("liberty", "")).startswith("ff")
+                  and c.get("rc") == "min")
+    if fast:
+        text = f"signed off at {', '.join(fast)}"
+    else:
+        text = ("not run: no fast Liberty (the Liberty corners row); hold is checked at "
+                + " and ".join(f"{n} with the {c.get('rc')} RC" for n, c in corners.items())
+                + " (block/timing.yaml)")
+    return [Row("the blocks' hold at its worst corner (a fast Liberty with the kit's min RC, "
+                "`rules.openrcx.<pdk>.min.calibre`)", "hold slack >= 0 there", e["set_in"],
+                _with_why(text, e), "`python block/flow.py <t>`; `block/timing.yaml` corners",
+                bool(fast), {"fast corners": len(fast)})]
+
+
 MEASURES = {"area_vs_kit": area_vs_kit, "delay_vs_kit": delay_vs_kit, "area_vs_cells": area_vs_cells,
             "compaction_gain": compaction_gain, "liberty_corners": liberty_corners,
             "rail_keepout": rail_keepout, "tap_gap": tap_gap, "kit_xor": kit_xor,
-            "block_latch": block_latch}
+            "block_latch": block_latch, "block_hold_corner": block_hold_corner}
 assert set(MEASURES) == set(PARAMS)
 
 
