@@ -414,8 +414,10 @@ pin capacitance, as the header defines it), of each 3 x 3 constraint table (0, 2
 (2, 0); the later bits of a multi-bit latch at the middle point (a bit drawn and
 routed like bit 0; every bit's figures are compared there).  Limits (`whr.xcheck.check.TOL`): delay and transition 15 % + 3 ps, power
 20 % + 0.2 fJ + 2 % of C VDD^2 / 2, pin capacitance 15 %, leakage 25 % + 0.1 pW; the
-cross-check agrees with the characteriser within 0.3 % on delays, 1.5 % on transitions,
-6 % on power and 10 % on capacitance on the committed library.  It also checks
+cross-check agrees with the characteriser within 3 % on delays, 12 % on transitions
+(whr__tmr_1's enable arc at large slew), 10 % on pin capacitance and 1 % on leakage; power
+within 8 %, up to 21 % on figures of a few fJ (measured on the committed library, hs333 at
+both corners).  It also checks
 `timing_sense`, `capacitance` as the mean of rise and fall, `cell_leakage_power` as the mean
 of the states, the limits against the tables' axes and that every arc the function implies
 is there.  `tests/test_xcheck.py` runs it on both templates and corners (CI) and fails
