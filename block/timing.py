@@ -50,7 +50,7 @@ def load(path: Path = SPEC) -> dict:
     need(isinstance(spec, dict), "not a mapping")
     for k in ("tolerance", "rc", "corners", "limits", "designs"):
         need(isinstance(spec.get(k), dict), f"no '{k}' mapping")
-    from whr.char.corners import CORNERS
+    from whr.corners import CORNERS
     for c, v in spec["corners"].items():
         need(isinstance(v, dict) and v.get("liberty") in CORNERS,
              f"corner {c}: liberty must be one of {', '.join(CORNERS)}")
@@ -494,8 +494,8 @@ def script_commands(script: Path) -> list:
 
 def liberty_check(spec: dict, corner: str, libs: list) -> list:
     """Every Liberty the corner's STA reads is of its Liberty corner (name, temperature,
-    voltage: whr.char.corners)."""
-    from whr.char.corners import CORNERS
+    voltage: whr.corners)."""
+    from whr.corners import CORNERS
     want = CORNERS[spec["corners"][corner]["liberty"]]
     out = []
     if not libs:

@@ -241,7 +241,7 @@ def test_celem_leakage_writes_each_state_without_passing_the_other_one():
     vector on the way but the last makes every input agree on the other value (that would
     write the other state), and it ends at the state's inputs, for every state of a 2- and
     a 3-input C-element, inverting or not, and for the two states no cell holds."""
-    from whr.char.corners import CORNERS
+    from whr.corners import CORNERS
     c = CORNERS["ss_100C_1v60"]
     for n in (2, 3):
         for inverting in (True, False):

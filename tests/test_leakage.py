@@ -29,7 +29,7 @@ import pytest
 from conftest import ROOT, record_damage
 from whr import library
 from whr.char import bench
-from whr.char.corners import CORNERS
+from whr.corners import CORNERS
 from whr.char.extract import rc_extract, subckt_ports
 from whr.char.liberty import leak_when
 from whr.char.run import cell_spec
@@ -57,7 +57,7 @@ LEAK_SCRIPT = """
 import json, sys
 from pathlib import Path
 from whr.char import bench
-from whr.char.corners import CORNERS
+from whr.corners import CORNERS
 from whr.char.liberty import leak_when
 spec, work, corner = json.loads(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
 s = bench.CellSpec(**{**spec, "netlist": Path(spec["netlist"])})

@@ -108,7 +108,7 @@ write all 64 outputs must equal the model.
 `block/timing.yaml` is the one place for the blocks' timing specification: per design the
 clocks (period, waveform, ports), the input and output delays per port group, the input
 transition and the output load; for every block the sign-off corners (each a Liberty corner
-of `whr.char.corners`, an RC corner and its derates), the RC corners' rules files and the
+of `whr.corners`, an RC corner and its derates), the RC corners' rules files and the
 max-transition / max-capacitance limits, each with its source in the comments there.  The
 numbers are written nowhere else but in `constraint.sdc`, which `timing.py` compares:
 

@@ -194,12 +194,12 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 |---|---|---|---|---|---|---|
 | D0->Q0 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
 | GATE->Q0 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
-| D1->Q1 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
-| GATE->Q1 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
-| D2->Q2 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
-| GATE->Q2 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
-| D3->Q3 | whr | 0.1808 | 0.1731 | 0.0989 | 0.0628 | 15.661 |
-| GATE->Q3 | whr | 0.4807 | 0.4468 | 0.0989 | 0.0630 | 69.392 |
+| D1->Q1 | whr | 0.1819 | 0.1728 | 0.0985 | 0.0620 | 15.568 |
+| GATE->Q1 | whr | 0.4815 | 0.4472 | 0.0985 | 0.0622 | 69.322 |
+| D2->Q2 | whr | 0.1821 | 0.1728 | 0.0985 | 0.0621 | 15.582 |
+| GATE->Q2 | whr | 0.4825 | 0.4468 | 0.0985 | 0.0623 | 69.342 |
+| D3->Q3 | whr | 0.1831 | 0.1732 | 0.1043 | 0.0652 | 15.818 |
+| GATE->Q3 | whr | 0.4847 | 0.4494 | 0.1043 | 0.0655 | 69.526 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.

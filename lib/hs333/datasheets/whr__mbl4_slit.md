@@ -194,12 +194,12 @@ Layers: nwell (yellow), diff (green), tap (dark green), poly (red), licon (black
 |---|---|---|---|---|---|---|
 | D0->Q0 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
 | GATE->Q0 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
-| D1->Q1 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
-| GATE->Q1 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
-| D2->Q2 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
-| GATE->Q2 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
-| D3->Q3 | whr | 0.1812 | 0.1711 | 0.0987 | 0.0618 | 15.427 |
-| GATE->Q3 | whr | 0.4810 | 0.4445 | 0.0987 | 0.0619 | 68.991 |
+| D1->Q1 | whr | 0.1817 | 0.1717 | 0.0986 | 0.0617 | 15.464 |
+| GATE->Q1 | whr | 0.4808 | 0.4451 | 0.0986 | 0.0618 | 69.020 |
+| D2->Q2 | whr | 0.1818 | 0.1717 | 0.0986 | 0.0617 | 15.462 |
+| GATE->Q2 | whr | 0.4811 | 0.4453 | 0.0986 | 0.0619 | 69.017 |
+| D3->Q3 | whr | 0.1845 | 0.1727 | 0.1037 | 0.0645 | 15.710 |
+| GATE->Q3 | whr | 0.4848 | 0.4483 | 0.1038 | 0.0646 | 69.255 |
 
 Kit numbers: the kit's `sky130_fd_sc_hs__tt_025C_1v80.lib` (bilinear at the same point).
 The bits are one module drawn four times: `make char-<t>` characterises bit 0 (the other data inputs low) and gives every bit its tables (`python -m whr.char <t> --multibit=full` characterises each bit); CI checks every bit's function on the extracted netlist at tt and ss.
