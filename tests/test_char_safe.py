@@ -23,6 +23,7 @@ from whr.char.run import characterise
 from whr.errors import WhrError
 from whr.signoff import fresh
 from whr.template import Template
+from whr.tools import pdk_root
 
 T = "hd272"
 OUT = ROOT / "build" / T / "char_safe"
@@ -234,7 +235,7 @@ def test_ctrl_c_ends_the_characteriser_with_one_line(signed, tmp_path):
 def _max_threads(deck_text: str, work) -> int:
     """Run a deck in ngspice and return the most threads its process had (sampled)."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(bench.pdk_root() / "libs.tech" / "combined" / "spinit", work / ".spiceinit")
+    shutil.copyfile(pdk_root() / "libs.tech" / "combined" / "spinit", work / ".spiceinit")
     (work / "d.spice").write_text(deck_text)
     p = subprocess.Popen(["ngspice", "-b", "d.spice"], cwd=work, stdout=subprocess.DEVNULL,
                          stderr=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
