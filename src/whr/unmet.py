@@ -425,7 +425,8 @@ def block_hold_corner(e: dict, m: Measure) -> list:
     if fast:
         text = f"signed off at {', '.join(fast)}"
     else:
-        text = ("not run: no fast Liberty (the Liberty corners row); hold is checked at "
+        text = (f"not run: 0 of the {len(corners)} sign-off corners is a fast Liberty with the min RC "
+                "(no fast Liberty: the Liberty corners row); hold is checked at "
                 + " and ".join(f"{n} with the {c.get('rc')} RC" for n, c in corners.items())
                 + " (block/timing.yaml)")
     return [Row("the blocks' hold at its worst corner (a fast Liberty with the kit's min RC, "

@@ -568,10 +568,13 @@ tap gap, `build/<t>/kit/kitcheck.json`, the `whr compact` results under
 `python -m whr.unmet --check` after the summary: it prints the table as measured and fails
 the run, naming the first stale row in one line, when the committed file differs
 (`tests/test_unmet.py` runs the same check in pytest, with must-fail copies).  CI on a fresh clone with an empty HOME
-(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores, another CI on 4 other
-cores at the same time): 2414 s (sign-off hs333 83 s / hd272 362 s, pytest 2023 s:
-characterisation 366 s / 334 s, both blocks on both templates 476 s, pin access 75 s + 45 s),
-352 tests.
+(`HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run`, 6 cores, the machine's other two
+busy): 2321 s (sign-off hs333 131 s / hd272 542 s, pytest 1731 s), 496 tests; two failed
+there and were mended after it (a test's import of the kit root, the figure of the hold
+corner's UNMET.md row) and re-run alone.  On 2 cores the whole run was 2414 s at 352 tests,
+before the Liberty cross-check (about 7 CPU-minutes a template), the latch leakage operating
+points, the block timing check and the LVS edge cases were added; it has not been measured
+on 2 cores since.
 
 ## CI stage times
 

@@ -26,4 +26,4 @@ stale row, when this file differs.
 | Liberty corners per template | 7 | targets.yaml | 2 on each template (tt_025C_1v80, ss_100C_1v60); the characteriser's corner table (`whr.corners`): tt_025C_1v80, ss_100C_1v60; the other 5 are not built | `ls lib/<t>/*.lib`; `make corners` (SPEC.md 3: builds the corners of `whr.corners`, then exits 2 naming this row) |
 | cells wider than the platform's tap gap (SPEC.md 2.2: 2 d - 1 sites one row high, d - 1 two rows high) | none | SPEC.md 2.2 | hd272: whr__mbl4_shared 70, whr__mbl4_slit 82 sites one row high against 59; hs333: whr__mbl4_shared 70, whr__mbl4_slit 76 sites one row high against 57; the multi-bit latches are four latches side by side; the blocks leave them out | `python -m whr.railcheck <t>` (the sign-off GDS) |
 | no cell equal to a kit cell in a KLayout XOR of diff, poly, met1 (`whr.kitcheck`) | none equal | README, CI (kit XOR) | rails-only cells (no diffusion, no poly) equal kit cells on these layers, every template: whr__fill_1 and whr__tap_1 = kit fill_1, tap_1, tapvpwrvgnd_1; whr__fill_2 = kit fill_2, tap_2; whr__fill_4 = kit fill_4; no cell with diffusion or poly equals a kit cell (the check fails if one does); the met1 of a rails-only cell is the row's two rails, which a cell must share to abut: it cannot differ from a kit fill or tap cell on these layers | `python -m whr.kitcheck <t>` (`build/<t>/kit/kitcheck.json`); the `kit XOR` line of the CI summary |
-| the blocks' hold at its worst corner (a fast Liberty with the kit's min RC, `rules.openrcx.<pdk>.min.calibre`) | hold slack >= 0 there | block/timing.yaml | not run: no fast Liberty (the Liberty corners row); hold is checked at tt with the nom RC and ss with the max RC (block/timing.yaml) | `python block/flow.py <t>`; `block/timing.yaml` corners |
+| the blocks' hold at its worst corner (a fast Liberty with the kit's min RC, `rules.openrcx.<pdk>.min.calibre`) | hold slack >= 0 there | block/timing.yaml | not run: 0 of the 2 sign-off corners is a fast Liberty with the min RC (no fast Liberty: the Liberty corners row); hold is checked at tt with the nom RC and ss with the max RC (block/timing.yaml) | `python block/flow.py <t>`; `block/timing.yaml` corners |
