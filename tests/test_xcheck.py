@@ -7,6 +7,7 @@ and the two reviewers' cases (a latch's setup and enable arc halved; a character
 halves every pin capacitance, run on a copy of the sources)."""
 from __future__ import annotations
 
+import functools
 import os
 import re
 import shutil
@@ -111,12 +112,19 @@ def _victims(rep: dict, entry: str, kind: str) -> list:
     return sorted(ok, key=lambda c: len(cells[c]))
 
 
+@functools.lru_cache(maxsize=None)
+def _committed_failures(t: str, corner: str, cells: tuple) -> frozenset:
+    """(cell, entry, where) of the committed file's failures for these cells: the same for
+    every changed copy of it, so checked once."""
+    return frozenset((r["cell"], r["entry"], r["where"]) for r in xc.check(t, _lib(t, corner), list(cells))["failed"])
+
+
 def _failed(t, text, tmp_path, name, cells, corner=TT):
     """The (cell, entry) failures of a changed copy that the committed file does not have."""
     p = tmp_path / name
     p.write_text(text)
     rep = xc.check(t, p, cells)
-    before = {(r["cell"], r["entry"], r["where"]) for r in xc.check(t, _lib(t, corner), cells)["failed"]}
+    before = _committed_failures(t, corner, tuple(cells))
     return {(r["cell"], r["entry"]) for r in rep["failed"]
             if (r["cell"], r["entry"], r["where"]) not in before}, rep
 
