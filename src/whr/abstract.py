@@ -11,6 +11,8 @@ cell's GDS this module writes the abstract a router is given:
     neither; a piece of the net reached only through poly (a gate line carried under a
     double-height cell's shared rail, chains.rail_joins) is an obstruction, as the kit
     writes a pin's far side;
+  * a clock pin (a latch's enable, whr.verilog.clock_pins; its Liberty says `clock : true`):
+    USE CLOCK, as the kit writes its latches' GATE and its flip-flops' CLK;
   * VPWR / VGND: their met1 rails (and any other met1 of the net); their li1 and met2
     are obstructions, as in the kit's cells;
   * VPB / VNB: as the kit's cells of the row the template abuts (template `lef.body_pins`):
@@ -36,6 +38,7 @@ from .lef import BODY, RAILS, LefMacro, LefPin, macro_text, off_grid, parse_lef,
 from .pincheck import _rect, gds_pin_names, layer_shapes, net_pieces
 from .escape import at_escapes
 from .rules import layers
+from .verilog import clock_pins
 
 ROOT = Path(__file__).resolve().parents[2]
 ROUTING = ("li1", "met1", "met2")      # the metal layers our cells draw (layers.yaml)
@@ -58,8 +61,9 @@ def cut_rects(cell: gdstk.Cell) -> list:
     return out
 
 
-def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str) -> LefMacro:
-    """The kit-style abstract of one cell from Magic's net-resolved LEF and its GDS."""
+def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str, clocks=()) -> LefMacro:
+    """The kit-style abstract of one cell from Magic's net-resolved LEF and its GDS; the
+    pins `clocks` (whr.verilog.clock_pins) are written USE CLOCK."""
     if body_pins not in ("well", "none"):
         raise WhrError(f"lef.body_pins: {body_pins!r} is neither 'well' nor 'none'")
     obs = [r for r in raw.obs if r[0] in ROUTING]
@@ -84,6 +88,11 @@ def abstract(raw: LefMacro, cell: gdstk.Cell, body_pins: str) -> LefMacro:
                 raise WhrError(f"{raw.name}/{p.name}: no li1/met1/met2 shape of its net")
         q.rects = _sorted(q.rects)
         pins[p.name] = q
+    # a latch's enable: USE CLOCK, as the kit writes GATE and CLK (Magic writes SIGNAL)
+    for n in clocks:
+        if n not in pins:
+            raise WhrError(f"{raw.name}: clock pin {n} is not a pin of its LEF")
+        pins[n].use = "CLOCK"
     # a cell that ties its wells to the rails (the tap) has VPB / VNB on the rails' nets:
     # Magic writes them into VPWR / VGND; the abstract keeps every port of the cell
     for b in sorted(set(BODY) & gds_pin_names(cell) - set(pins)):
@@ -140,5 +149,6 @@ def library_lef(tname: str, names: list, sign: Path | None = None) -> str:
             raise WhrError(f"{p}: no MACRO {n}")
         if n not in cells:
             raise WhrError(f"{gds}: no cell {n}")
-        parts.append(macro_text(at_escapes(abstract(raw, cells[n], t["lef"]["body_pins"]), t)))
+        mac = abstract(raw, cells[n], t["lef"]["body_pins"], clock_pins(n))
+        parts.append(macro_text(at_escapes(mac, t)))
     return "\n".join(parts) + "\nEND LIBRARY\n"

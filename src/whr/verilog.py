@@ -253,6 +253,14 @@ def latch_pins(c: CellInfo) -> tuple:
     return lat["data_in"], lat["enable"], c.outputs
 
 
+def clock_pins(name: str) -> list:
+    """The clock pins of a cell: the pin of its source's LATCH enable ('GATE', '!GATE_N'),
+    which its Liberty marks `clock : true` and its LEF writes USE CLOCK (as the kit's
+    sky130_fd_sc_hd and sky130_fd_sc_hs write a latch's GATE); none without a LATCH."""
+    lat = getattr(library.load_source(name), "LATCH", None)
+    return support(parse(lat["enable"])) if lat and "enable" in lat else []
+
+
 def celem_pins(c: CellInfo) -> tuple:
     """(inputs, inverting, q) of a Muller C-element: the source states
     CELEM = {'inputs': [...], 'inverting': bool}; the output follows the (inverted) inputs
@@ -373,6 +381,52 @@ def write_verilog(tname: str, infos: list, out_dir) -> list:
     atomic_write(p1, model)
     atomic_write(p2, bb)
     return [p1, p2]
+
+
+# ------------------------------------------------------------ reader ---------
+DIRECTIONS = ("input", "output", "inout")
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*(?:\((.*?)\))?\s*;(.*?)\bendmodule\b", re.S)
+_DECL = re.compile(r"(?<![\w$])(input|output|inout)\b((?:\s+(?:wire|reg|signed)\b)*)\s*(?:\[[^\]]*\]\s*)?([^;]*);")
+
+
+def module_ports(text: str, where: str = "verilog") -> dict:
+    """{module: {port: 'input' | 'output' | 'inout'}} of a Verilog file of cell modules
+    (the models and the blackbox whr writes, or modules in ANSI style): every port of the
+    module's port list with its declared direction; the power pins under `ifdef
+    USE_POWER_PINS` count as ports.  A port listed but not declared, declared twice or
+    declared but not listed is a one-line WhrError naming the file (where) and module."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"^\s*`(?:ifdef|ifndef|else|endif|celldefine|endcelldefine)\b[^\n]*", "", text, flags=re.M)
+    out = {}
+    for m in _MODULE.finditer(text):
+        name, head, body = m[1], m[2] or "", m[3]
+        items = [i.split() for i in head.split(",") if i.strip()]
+        ansi = any(i[0] in DIRECTIONS for i in items)
+        listed, ports, cur = [], {}, None
+        for i in items:
+            if i[0] in DIRECTIONS:
+                cur = i[0]
+            listed.append(i[-1])
+            if ansi:
+                ports[i[-1]] = cur
+        for d in _DECL.finditer(body):
+            for n in (x.strip() for x in d[3].split(",")):
+                if n in ports:
+                    raise WhrError(f"{where}: module {name}: port {n} declared twice")
+                ports[n] = d[1]
+        if ansi and _DECL.search(body):
+            raise WhrError(f"{where}: module {name}: ports declared in both the list and the body")
+        undeclared = [n for n in listed if n not in ports]
+        unlisted = [n for n in ports if n not in listed]
+        if undeclared or unlisted:
+            what = ([f"listed, not declared: {' '.join(undeclared)}"] if undeclared else []) + \
+                   ([f"declared, not listed: {' '.join(unlisted)}"] if unlisted else [])
+            raise WhrError(f"{where}: module {name}: ports {'; '.join(what)}")
+        if name in out:
+            raise WhrError(f"{where}: module {name} written twice")
+        out[name] = {n: ports[n] for n in listed}
+    return out
 
 
 # ------------------------------------------------------------ checks ---------
