@@ -142,3 +142,28 @@ def test_summary_fails_on_a_block_off_its_timing_specification(tmp_path, monkeyp
         line = next(l for l in out.splitlines() if "block whr_parity_store" in l)
         assert "FAIL" in line, line
         assert "FAIL" not in next(l for l in out.splitlines() if "block whr_config_bank" in l)
+
+
+def test_summary_fails_on_a_pin_direction_difference(tmp_path, monkeypatch, capsys):
+    """The dirs column (whr.pinviews in views.json): a cell whose LEF pin DIRECTION differs
+    from its other views fails; the same cell with no difference passes; the LEF directions
+    library check and the lef-direction damage kind are required."""
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    assert "LEF directions" in summary.LIBRARY_CHECKS and "lef-direction" in summary.DAMAGE_KINDS
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    views = tmp_path / "build" / "hd272" / "views"
+    views.mkdir(parents=True)
+    rep = {"subset": False, "pincheck": {"whr__inv_1": []}, "pinviews": {"whr__inv_1": []}}
+    views.joinpath("views.json").write_text(json.dumps(rep))
+    assert summary.main(["hd272"]) == 0
+    out = capsys.readouterr().out
+    head = next(l for l in out.splitlines() if " cell " in l)
+    assert head.split()[-1] == "dirs"
+    rep["pinviews"]["whr__inv_1"] = ["whr__inv_1/Y: DIRECTION INPUT in LEF; OUTPUT in Liberty tt_025C_1v80"]
+    views.joinpath("views.json").write_text(json.dumps(rep))
+    assert summary.main(["hd272"]) == 1
+    line = next(l for l in capsys.readouterr().out.splitlines() if "whr__inv_1" in l)
+    assert line.split()[-1] == "FAIL"
+    del rep["pinviews"]["whr__inv_1"]           # a cell the check did not reach fails too
+    views.joinpath("views.json").write_text(json.dumps(rep))
+    assert summary.main(["hd272"]) == 1

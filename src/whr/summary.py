@@ -2,7 +2,8 @@
 that caught it.  Reads what the runs left under build/ (never re-runs anything):
   build/<t>/signoff/signoff.json            Magic DRC, KLayout DRC, LVS per context
   build/<t>/char_test/work/char.json        post-layout function at each corner, arc re-sim
-  build/<t>/views/views.json                LEF/GDS pin check per cell
+  build/<t>/views/views.json                LEF/GDS pin check, pin DIRECTION/USE across the
+                                            views (whr.pinviews) per cell
   build/<t>/pinaccess/pinaccess.json        OpenROAD pin access per cell (whr.pinaccess)
   build/<t>/kit/kitcheck.json               KLayout XOR against the kit cells per cell
   build/block/<t>/<d>/ci/report_<t>.json    the block: router, DRC, LVS, STA, timing as
@@ -25,9 +26,9 @@ DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
                 "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "kit-copy",
                 "liberty-figure", "stated-figure", "user-command", "port-order", "lvs-tolerance",
-                "unmet-stale", "liberty-leakage", "timing-spec")
+                "unmet-stale", "liberty-leakage", "timing-spec", "lef-direction")
 # and every one of these must have passed for every template
-LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
+LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "LEF directions", "pin access", "Liberty committed",
                   "Liberty cross-check", "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",
                   "rail keep-out", "tap gap", "pin escape", "Liberty leakage settled")
 
@@ -73,7 +74,8 @@ def char_columns(t: str, rows: dict) -> list:
 
 
 def view_columns(t: str, rows: dict) -> list:
-    """Adds 'pins' (every LEF pin rect on its GDS net), 'access' (OpenROAD reaches every
+    """Adds 'pins' (every LEF pin rect on its GDS net), 'dirs' (every pin's DIRECTION and
+    USE the same in the LEF, Liberty, Verilog model and cell source), 'access' (OpenROAD reaches every
     signal pin of the committed LEF in every placement) and 'kit xor' (no kit cell of the
     same width equal in diff/poly/met1: pass; equal, and the cell has diffusion or poly:
     FAIL; equal, and the cell is rails only on these layers: 'rails=kit', which the
@@ -84,6 +86,10 @@ def view_columns(t: str, rows: dict) -> list:
         cols.append("pins")
         for cell, errs in v["pincheck"].items():
             rows.setdefault(cell, {})["pins"] = not errs
+        if "pinviews" in v:
+            cols.append("dirs")
+            for cell, errs in v["pinviews"].items():
+                rows.setdefault(cell, {})["dirs"] = not errs
     a = _load(ROOT / "build" / t / "pinaccess" / "pinaccess.json")
     if a is not None and not a.get("stopped") and a.get("lef", "").endswith(f"lib/{t}/whr_{t}.lef"):
         cols.append("access")
@@ -143,7 +149,8 @@ def main(argv=None):
             print(f"{t}: {cell:24s} " + " ".join(f"{mark(v):>11s}" for v in vals))
             # a cell the sign-off built must have every check; '-' only where a check does not
             # apply (no function to simulate; the abutment array is not a cell)
-            must = cols[:3] + ([c for c in ("pins", "access", "kit xor") if c in cols] if not cell.startswith("(") else [])
+            must = cols[:3] + ([c for c in ("pins", "dirs", "access", "kit xor") if c in cols]
+                               if not cell.startswith("(") else [])
             ok &= all(v is not False for v in vals) and all(row.get(c) is not None for c in must)
         done = (_load(ROOT / "build" / "checks.json") or {}).get(t, {})
         for check in LIBRARY_CHECKS:

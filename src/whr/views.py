@@ -7,7 +7,9 @@
 Checks: iverilog runs the models exhaustively against FUNCTION (with and without
 USE_POWER_PINS); the hand CDL of every comb cell, evaluated at switch level, gives
 FUNCTION; yosys reads the blackbox file; every LEF PIN RECT lies on its net's GDS
-shapes (whr.pincheck).  Summary in build/<t>/views/views.json.
+shapes (whr.pincheck); every pin's DIRECTION and USE are the same in the LEF, each Liberty
+corner, the Verilog model and blackbox and the cell source (whr.pinviews).  Summary in
+build/<t>/views/views.json.
 Usage: python -m whr.views hd272   (exit 0 all checks pass, 1 a check fails, 2 bad input)
 """
 from __future__ import annotations
@@ -17,7 +19,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import library, pincheck, verilog
+from . import library, pincheck, pinviews, verilog
 from .datasheet import write_datasheets
 from .errors import WhrError
 from .atomic import atomic_write
@@ -109,6 +111,10 @@ def views(tname: str, names: list | None = None, png: bool = True, out: Path | N
     rep["lef_missing"] = sorted(set(names) - macros)
     rep["pin_rects"] = pincheck.pin_rect_count(lef)
     rep["pincheck"] = {k: v for k, v in pincheck.check(lef, gds, sorted(macros & set(names)), t["lef"]["body_pins"]).items()}
+    # the LEF and Verilog model just written, the committed Liberty (whr.char writes it)
+    pv = pinviews.gather(tname, cells, lef=lef, model=model, blackbox=bb)
+    rep["pinviews"] = pinviews.check_views(pv, names, only=subset)
+    rep["pinviews_pins"] = pinviews.pin_count(pv)
 
     from .kitcheck import kit_for
     kit = kit_for(t)
@@ -124,7 +130,7 @@ def views(tname: str, names: list | None = None, png: bool = True, out: Path | N
 def passed(rep: dict) -> bool:
     return not (rep["model_mismatch"] or rep["model_mismatch_pp"] or any(rep["cdl_mismatch"].values())
                 or rep["yosys_blackbox_missing"] or rep["lef_missing"]
-                or any(rep["pincheck"].values()))
+                or any(rep["pincheck"].values()) or any(rep.get("pinviews", {"-": ["not run"]}).values()))
 
 
 def table(rep: dict) -> str:
@@ -139,6 +145,9 @@ def table(rep: dict) -> str:
     for c, probs in rep["pincheck"].items():
         L.append(f"    {c}: {'ok' if not probs else ''}")
         L += [f"        {p}" for p in probs]
+    L.append(f"pin views: {rep['pinviews_pins']} LEF pins, DIRECTION and USE against Liberty, "
+             "Verilog model and cell source")
+    L += [f"    {p}" for probs in rep["pinviews"].values() for p in probs]
     L.append(f"wrote {len(rep['written'])} files ({rep['written'][0].rsplit('/', 1)[0]}/)")
     return "\n".join(L)
 

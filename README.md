@@ -26,7 +26,7 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
 
 | folder | what |
 |---|---|
-| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `xcheck/` (the Liberty cross-check: a bench sharing no code with `char/`), `spice.py` (the one ngspice runner, the kit's MOS models), `corners.py` (the one corner table), `unmet.py` (UNMET.md from `targets.yaml` and the measurements), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `escape.py` (a via stack to met3 at every pin), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
+| `src/whr/` | the package: `template.py` (row templates on laygo2 grids), `rules.py` (rule table), `devices.py` (our MOS template, row furniture), `route.py` (hand routing on the li1/met1 grids), `chains.py` (cells as diffusion islands), `autoroute.py` (the cell router), `layout.py` (cell model), `gds.py` (gdstk writer), `contexts.py` (tap wraps, abutment arrays), `signoff.py` (Magic DRC/extract/LEF, netgen LVS, KLayout deck), `retarget.py` `refold.py` `compact.py` `audit.py` `area.py` (hs333), `hardness.py` (the hardened cells' pair targets and redundant copies), `char/` (RC extraction, functional sims, Liberty), `xcheck/` (the Liberty cross-check: a bench sharing no code with `char/`), `spice.py` (the one ngspice runner, the kit's MOS models), `corners.py` (the one corner table), `unmet.py` (UNMET.md from `targets.yaml` and the measurements), `sens.py` (strike sweeps), `views.py` `verilog.py` `datasheet.py` `pincheck.py` `pinviews.py` `kitcheck.py` (views and their checks), `lef.py` (the LEF reader/writer), `abstract.py` (the LEF abstract), `pinaccess.py` (OpenROAD pin access), `escape.py` (a via stack to met3 at every pin), `lib.py` (committed views), `damage.py` (must-fail copies), `summary.py` (CI table), `kitlib.py` (the kit's own figures), `atomic.py` (temp-and-rename outputs), `procs.py` (children that end with their parent), `tools.py` (kit/ORFS roots, tool runs), `cli.py` |
 | `templates/` | `hd272.yaml`, `hs333.yaml`: site, rails, grids, vertical plan, each number with its kit rule or fact |
 | `rules/` | `sky130.yaml` rule table (kit rule names), `layers.yaml` GDS layer map |
 | `cells/` | one source per cell `whr__<name>_<drive>.py` (`build(template) -> Cell`) and its hand CDL |
@@ -47,7 +47,8 @@ paths, and runs `whr build` and `python -m whr.views` with an empty read-only `H
     python -m whr.area hs333                  # lib/hs333/area.md (area vs hd272 and kit hs, compaction gain)
     make char-hd272                           # RC extraction, functional sims tt/ss, Liberty lib/hd272/*.lib
     make corners                              # char-<t> of every template, then exit 2: the other corners are not built (UNMET.md)
-    make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check; kit abutment + XOR
+    make views-hd272 kitcheck-hd272           # Verilog, datasheets, LEF/GDS pin check, pin DIRECTION/USE; kit abutment + XOR
+    python -m whr.pinviews hd272 [--lef F]    # every pin's DIRECTION and USE: LEF vs Liberty, Verilog, cell source
     python -m whr.pinaccess hd272             # OpenROAD pin access of every cell, orientation and site parity
     python -m whr.escape hd272                # every signal pin's escape: a via stack to met3 clear of the cell's metal
     python -m whr.railcheck hd272             # no met2/via within 0.38 um of a rail centre (SPEC.md 2.1)
@@ -169,7 +170,17 @@ each signal pin is the li1/met1/met2 of its own net where its escapes' via stack
 (below), the supplies are their met1 rails, the rest of the metal and every mcon and via cut are
 obstructions, and no obstruction lies over a pin's own metal.  VPB/VNB are drawn on nwell/pwell on hd272 (as
 sky130_fd_sc_hd) and named without geometry on hs333 (sky130hs's technology LEF has no well
-layers).  `python -m whr.pinaccess <t>` places every cell in every row orientation at an
+layers).  Each pin's DIRECTION and USE are those of the cell's other views, as the kit's LEF
+pins follow its Liberty: a latch's enable (GATE, Liberty `clock : true`) is USE CLOCK, as the
+kit writes its latches' GATE and flip-flops' CLK, the supplies INOUT with USE POWER (VPWR,
+VPB) or GROUND (VGND, VNB).  `whr.pinviews` compares every pin of every cell of both
+templates, pin by pin, in the LEF, each Liberty corner (`direction`, `clock`, a `pg_pin`'s
+`pg_type`), the Verilog model and blackbox (port directions) and the cell source as built
+(pin direction and use, its LATCH enable): every view must have the same pins, and each pin
+the same DIRECTION and USE in every view that states it; a difference is one line naming the
+cell, the pin and the views on each side (`whr__xor2_1/X: DIRECTION INPUT in LEF; OUTPUT in
+Liberty ss_100C_1v60, Liberty tt_025C_1v80, Verilog model, Verilog blackbox, cell source`).
+`python -m whr.pinaccess <t>` places every cell in every row orientation at an
 even and an odd site in rows of the template's ORFS platform (sky130hd / sky130hs tech LEF
 and `make_tracks.tcl` as shipped) and runs OpenROAD's pin access analysis: every signal pin
 of every placement must get an access point (432 pins in 152 placements per template).
@@ -473,6 +484,8 @@ table, the committed Liberty equal to the regenerated (OpenSTA reads it; the che
 latches' groups are not regenerated in CI), every entry of every cell of the committed
 Liberty against the Liberty cross-check (`whr.xcheck`, both templates and corners), the committed LEF,
 Verilog, CDL and datasheets equal to the regenerated, every LEF pin rect on its GDS net,
+every pin's DIRECTION and USE the same in the LEF, the Liberty, the Verilog model and
+blackbox and the cell source (`whr.pinviews`),
 kit abutment and the KLayout XOR of diffusion (65/20), poly (66/20) and met1 (68/20), and
 of no other layer, against every kit cell of the same width (both templates; each cell
 origin-aligned at the lower left of these layers, ours in R0, MX, MY and R180; a pair is
@@ -487,7 +500,7 @@ column, and UNMET.md lists them.  Both blocks (the parity store and the configur
 the platform's own ORFS flow with their DRC, LVS, STA and gate-level simulation (both
 templates), and the must-fail tests.  Last, `python -m whr.summary hd272 hs333`
 prints the table: per template and cell each check (`magic drc`, `klayout drc`, `lvs`,
-`func tt`, `func ss`, `arc`, `pins`, `kit xor`), the library checks and a line per block and
+`func tt`, `func ss`, `arc`, `pins`, `dirs`, `kit xor`), the library checks and a line per block and
 template, and one line per damage kind, `damage <kind>: caught by <check> (<victims>)`.
 The summary reads only what this run wrote under `build/` (`build/damage.json` and
 `build/checks.json` are emptied when pytest starts); a kind with no catch, a
@@ -503,6 +516,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | inner-node | the first internal net with wires, its met1/met2 (li1 in a hand cell), cheapest cell of each style (conb_1 n, xor2_1 m, dice_1 DB) | netgen LVS |
 | dice-cut | the DICE storage nodes found in the devices (`dice_nodes`: gates of a rail pfet and a rail nfet pulling two other such nodes): all four of dice_1, n1 of hdlat_1 | netgen LVS |
 | lef-pin | a signal pin rect moved off its net, every cell where that is possible, both templates | LEF/GDS pin check |
+| lef-direction | the shared case `c-lef-direction` (the abstract writer patched to write whr__xor2_1's X `DIRECTION INPUT`, applied to a copy of the sources, its LEF written by `python -m whr.lib`); copies of the committed LEF with one pin changed (the first cell by name with such a pin): an output written INPUT, an input OUTPUT, the clock pin USE SIGNAL, a data input USE CLOCK, a power pin USE GROUND, a ground pin USE POWER, VPWR INPUT, a pin missing, a pin extra; every pin of every cell given each other DIRECTION and USE and removed, on the views as read; the tt Liberty without a latch's `clock : true`, the Verilog model and the blackbox with xor2_1's X an input (both templates) | LEF directions (`whr.pinviews`) |
 | liberty-delay | cell_rise halved in every re-simulated arc, both templates | arc re-simulation |
 | liberty-figure | copies of the committed Liberty: each table type (delay, transition, power) of one cell x2 and x0.5; a setup and a hold table x2 and x0.5; the hold written as the setup; rise and fall exchanged on the arc where they differ most; a timing sense flipped; a pin capacitance x2 and x0.5 and the greater edge as `capacitance`; one state's leakage x2 and x0.5 and the greatest as `cell_leakage_power` (both templates); whr__hdlat_1's setup and GATE->Q cell_rise halved at both corners; the characteriser patched to halve pin capacitance, run on a copy (hd272) | the Liberty cross-check (`whr.xcheck`) |
 | pair-constraint | every cell with a pairs file that packs tighter on hs333 without its pair edges (the compaction table of "hs333 and the retargeter": "without" below "sites retargeted") | `whr audit --pairs` |

@@ -18,10 +18,13 @@ cell's GDS, in the style of the kit's cells of the row the template abuts:
 | OBS | the li1, met1 and met2 of every other net, of a signal net away from its escapes and of the supplies off their rails, and every mcon and via cut of the cell (a router keeps ct.2 / via.2 from them) |
 | never | an obstruction over a pin's own metal on the same layer (`whr.abstract.covered_pins`) |
 | grid | every coordinate on the manufacturing grid, 0.005 um |
+| DIRECTION, USE | every pin's as in the cell's Liberty (each corner), Verilog model and blackbox and source, in the kit's words: `direction` INPUT / OUTPUT / INOUT; USE CLOCK for a pin of `clock : true` (a latch's enable, as the kit's GATE and CLK), else SIGNAL; a supply INOUT, USE POWER (VPWR, VPB) or GROUND (VGND, VNB) |
 
 Checks: `tests/test_pinaccess.py` (the style above, cell by cell); the LEF/GDS pin check
 (`whr.pincheck`: every pin shape lies on its net in the GDS, followed through mcon and via
-cuts; body pins as the template says); the committed LEF equals its regeneration.
+cuts; body pins as the template says); the pin views check (`whr.pinviews`: every pin of
+every cell, the same pins and the same DIRECTION and USE in the LEF, each Liberty corner, the
+Verilog model and blackbox and the cell source); the committed LEF equals its regeneration.
 
 ### 1.2 Pin access
 
