@@ -254,3 +254,23 @@ def test_bad_input_exits_2(tmp_path):
     for args, word in ((["hd272", "--lef", str(tmp_path / "none.lef")], "none.lef"), (["nokit"], "nokit")):
         p = subprocess.run([sys.executable, "-m", "whr.pinviews", *args], cwd=ROOT, capture_output=True, text=True)
         assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and word in p.stderr, p.stderr
+
+
+def test_verilog_port_reader():
+    """whr.verilog.module_ports: a module in ANSI style and one declared in its body (a
+    declaration after another on one line, the power pins under an `ifdef) read the same;
+    a port listed but not declared, declared but not listed, or declared twice is an error
+    naming the file and module."""
+    from whr import WhrError
+    from whr.verilog import module_ports
+    ansi = "module c (input A, B, output X, inout VPWR); endmodule"
+    body = ("module c (\n    X, A, B\n`ifdef USE_POWER_PINS\n    , VPWR\n`endif\n);\n"
+            "    output X; input A;\n    input B;\n`ifdef USE_POWER_PINS\n    inout VPWR;\n`endif\n"
+            "    assign X = A ^ B;\nendmodule\n")
+    want = {"A": "input", "B": "input", "X": "output", "VPWR": "inout"}
+    assert module_ports(ansi) == {"c": want} and module_ports(body) == {"c": want}
+    for text, why in (("module c (A, X); input A; endmodule", "listed, not declared: X"),
+                      ("module c (A); input A; output X; endmodule", "declared, not listed: X"),
+                      ("module c (A); input A; input A; endmodule", "port A declared twice")):
+        with pytest.raises(WhrError, match=f"^f.v: module c: .*{why}"):
+            module_ports(text, "f.v")
