@@ -105,12 +105,16 @@ def _f(v, nd=4):
 
 def pin_rows(cell) -> dict:
     """{pin: (direction, use, [layers])}, each pin once in first-seen order (cell.pins has
-    one entry per pin shape: a double-height cell draws VGND and VNB in both rows)."""
+    one entry per pin shape: a double-height cell draws VGND and VNB in both rows); a clock
+    pin (whr.verilog.clock_pins) has the use its LEF and Liberty give it, clock."""
+    from .verilog import clock_pins
+    clocks = set(clock_pins(cell.name))
     out = {}
     for p in cell.pins:
-        d, u, lays = out.setdefault(p.name, (p.direction, p.use, []))
-        if (p.direction, p.use) != (d, u):
-            raise WhrError(f"{cell.name}: pin {p.name} is both {d}/{u} and {p.direction}/{p.use}")
+        use = "clock" if p.name in clocks else p.use
+        d, u, lays = out.setdefault(p.name, (p.direction, use, []))
+        if (p.direction, use) != (d, u):
+            raise WhrError(f"{cell.name}: pin {p.name} is both {d}/{u} and {p.direction}/{use}")
         if p.layer not in lays:
             lays.append(p.layer)
     return out

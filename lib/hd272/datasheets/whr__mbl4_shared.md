@@ -16,7 +16,7 @@ Template **hd272**, kind **mlatch**, LEF class `CORE`.
 |---|---|---|---|
 | VGND | inout | ground | met1 |
 | VPWR | inout | power | met1 |
-| GATE | input | signal | li1 |
+| GATE | input | clock | li1 |
 | D0 | input | signal | li1 |
 | D1 | input | signal | li1 |
 | D2 | input | signal | li1 |

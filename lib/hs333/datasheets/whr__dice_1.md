@@ -16,7 +16,7 @@ Template **hs333**, kind **latch**, LEF class `CORE`.
 | VPB | inout | power | nwell |
 | VNB | inout | ground | pwell |
 | D | input | signal | li1 |
-| GATE | input | signal | li1 |
+| GATE | input | clock | li1 |
 | Q | output | signal | li1 |
 
 ## Area
