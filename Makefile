@@ -34,9 +34,13 @@ signoff: signoff-$(TEMPLATE)
 lib: signoff-$(TEMPLATE)
 	$(PY) -m whr.lib $(TEMPLATE)
 
+# the test run's verdict for the CI summary: pytest's JUnit results and exit status
+# (build/pytest.xml, build/pytest.rc; removed first, so a run that stops early leaves none)
 test: setup
+	@rm -f build/pytest.xml build/pytest.rc
 	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(TEMPLATES))
-	@s=$$(date +%s); $(PY) -m pytest -q --durations=15 tests && echo "stage pytest: $$(( $$(date +%s) - s )) s"
+	@s=$$(date +%s); $(PY) -m pytest -q --durations=15 --junitxml=build/pytest.xml tests; rc=$$?; \
+	echo $$rc > build/pytest.rc; echo "stage pytest: $$(( $$(date +%s) - s )) s (exit status $$rc)"; exit $$rc
 
 clean:
 	rm -rf build

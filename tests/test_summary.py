@@ -1,7 +1,14 @@
-"""The CI summary fails when a damage kind has no catcher or a check failed."""
+"""The CI summary fails when a damage kind has no catcher, a check failed or the test run
+did not pass (pytest's own result: a test failed, errored, skipped or not collected)."""
 import json
+import subprocess
+import sys
 
 from whr import summary
+
+PASSED_RUN = ('<?xml version="1.0" encoding="utf-8"?><testsuites><testsuite name="pytest" errors="0" '
+              'failures="0" skipped="0" tests="1"><testcase classname="tests.test_a" name="test_ok" time="0.1"/>'
+              '</testsuite></testsuites>')
 
 
 def _tree(root, damage, klayout=0, physical=()):
@@ -26,6 +33,8 @@ def _tree(root, damage, klayout=0, physical=()):
             "lvs": {"result": "match"}, "sta": sta, "sta_ss": sta, "sim": {"fails": 0},
             "timing_spec": {"mismatches": []}}))
     root.joinpath("build", "damage.json").write_text(json.dumps(damage))
+    root.joinpath("build", "pytest.xml").write_text(PASSED_RUN)
+    root.joinpath("build", "pytest.rc").write_text("0\n")
     root.joinpath("build", "checks.json").write_text(json.dumps(
         {"hd272": {c: "passed" for c in summary.LIBRARY_CHECKS}}))
 
@@ -167,3 +176,63 @@ def test_summary_fails_on_a_pin_direction_difference(tmp_path, monkeypatch, caps
     del rep["pinviews"]["whr__inv_1"]           # a cell the check did not reach fails too
     views.joinpath("views.json").write_text(json.dumps(rep))
     assert summary.main(["hd272"]) == 1
+
+
+def _run_suite(root, files: dict) -> int:
+    """A throwaway suite under root/tests run as make test runs pytest (JUnit results and
+    exit status into root/build)."""
+    (root / "tests").mkdir(exist_ok=True)
+    for name, text in files.items():
+        (root / "tests" / name).write_text(text)
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        f"--junitxml={root / 'build' / 'pytest.xml'}", "tests"], cwd=root,
+                       capture_output=True, text=True)
+    (root / "build" / "pytest.rc").write_text(f"{p.returncode}\n")
+    return p.returncode
+
+
+def test_summary_fails_and_names_a_failed_test_of_the_run(tmp_path, monkeypatch, capsys):
+    """Every check recorded and every damage caught, but one test of the run failed: the
+    summary's verdict is pytest's (FAIL, the test named); the same suite passing: PASS."""
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    ok = {"test_a.py": "def test_ok():\n    assert 1 + 1 == 2\n",
+          "test_b.py": "def test_also():\n    assert True\n"}
+    assert _run_suite(tmp_path, ok) == 0
+    assert summary.main(["hd272"]) == 0
+    out = capsys.readouterr().out
+    assert "tests: pytest exit status 0, 2 tests, 0 not passed: pass" in out and "SUMMARY: PASS" in out
+    # one deliberately failing test in the copy of the suite
+    assert _run_suite(tmp_path, {"test_b.py": "def test_also():\n    assert 2 + 2 == 5\n"}) == 1
+    assert summary.main(["hd272"]) == 1
+    out = capsys.readouterr().out
+    assert "tests: failed tests/test_b.py::test_also" in out and "SUMMARY: FAIL" in out
+    # a module that does not import: an error of its collection
+    (tmp_path / "tests" / "test_b.py").write_text("def test_also():\n    assert True\n")
+    assert _run_suite(tmp_path, {"test_c.py": "import no_such_module_here\n"}) != 0
+    assert summary.main(["hd272"]) == 1
+    out = capsys.readouterr().out
+    assert "tests: error tests/test_c.py" in out and "SUMMARY: FAIL" in out
+
+
+def test_summary_fails_on_a_run_without_result_or_with_a_module_left_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(summary, "ROOT", tmp_path)
+    _tree(tmp_path, {k: ["a check"] for k in summary.DAMAGE_KINDS})
+    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests" / "test_a.py").write_text("def test_ok():\n    pass\n")
+    assert summary.main(["hd272"]) == 0
+    capsys.readouterr()
+    # a test module the run has no result of (not collected, or the run was a subset)
+    (tmp_path / "tests" / "test_z.py").write_text("def test_z():\n    pass\n")
+    assert summary.main(["hd272"]) == 1
+    assert "modules without a result: test_z" in capsys.readouterr().out
+    (tmp_path / "tests" / "test_z.py").unlink()
+    # pytest's exit status not 0 though no test failed (interrupted, internal error)
+    (tmp_path / "build" / "pytest.rc").write_text("2\n")
+    assert summary.main(["hd272"]) == 1
+    assert "pytest exit status 2" in capsys.readouterr().out
+    # no result at all: pytest did not run (the sign-off stopped make test) or did not finish
+    for f in ("pytest.rc", "pytest.xml"):
+        (tmp_path / "build" / f).unlink(missing_ok=True)
+    assert summary.main(["hd272"]) == 1
+    assert "no result of the test run" in capsys.readouterr().out

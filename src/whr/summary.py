@@ -10,13 +10,18 @@ that caught it.  Reads what the runs left under build/ (never re-runs anything):
                                             specified (block/timing.yaml), gate-level sim
   build/checks.json                         library checks that passed (tests/conftest.py)
   build/damage.json                         written by the must-fail tests (tests/conftest.py)
+  build/pytest.xml, build/pytest.rc         the test run itself (make test: pytest --junitxml
+                                            and its exit status)
 Usage: python -m whr.summary hd272 [hs333 ...]; exit 1 if anything failed or is missing,
-and if any of the issue's damage kinds has no catcher recorded.
+if any damage kind has no catcher recorded, and if the test run did not pass: its exit
+status not 0, a test failed, errored or skipped, or a test module of tests/ not in its
+results (not collected); the failed tests are named.
 """
 from __future__ import annotations
 
 import json
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -132,6 +137,40 @@ def block_line(t: str, design: str):
     return all(checks.values()), f"{t}: block {design}: {text}"
 
 
+def pytest_lines(root: Path = None) -> tuple:
+    """(ok, lines): the verdict of the test run that make test left (build/pytest.rc, the
+    exit status of pytest; build/pytest.xml, its JUnit results): every test of every module
+    of tests/ passed, none failed, errored or skipped, and pytest exited 0."""
+    root = root or ROOT
+    rc_file, xml_file = root / "build" / "pytest.rc", root / "build" / "pytest.xml"
+    if not rc_file.is_file() or not xml_file.is_file():
+        return False, [f"tests: no result of the test run ({rc_file.relative_to(root)}, "
+                       f"{xml_file.relative_to(root)}): pytest did not run or did not finish"]
+    try:
+        rc = int(rc_file.read_text().strip())
+        cases = list(ET.parse(xml_file).getroot().iter("testcase"))
+    except (ValueError, ET.ParseError) as e:
+        return False, [f"tests: {rc_file.name} / {xml_file.name} unreadable ({e})"]
+    bad, modules = [], set()
+    for c in cases:
+        cls = c.get("classname", "")
+        # a test: classname tests.test_x, name test_y[...]; a module that failed collection:
+        # no classname, name tests.test_x
+        node = f"{cls.replace('.', '/')}.py::{c.get('name')}" if cls else f"{c.get('name', '?').replace('.', '/')}.py"
+        modules.add(next((p for p in (cls or c.get("name", "")).split(".") if p.startswith("test_")), cls))
+        for kind, word in (("failure", "failed"), ("error", "error"), ("skipped", "skipped")):
+            if c.find(kind) is not None:
+                bad.append(f"{word} {node}")
+    want = {p.stem for p in (root / "tests").glob("test_*.py")}
+    missing = sorted(want - modules)
+    ok = rc == 0 and not bad and not missing and bool(cases)
+    lines = [f"tests: pytest exit status {rc}, {len(cases)} tests, {len(bad)} not passed"
+             + (f", modules without a result: {', '.join(missing)}" if missing else "")
+             + (": pass" if ok else ": FAIL")]
+    lines += [f"tests: {b}" for b in bad]
+    return ok, lines
+
+
 def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
     ok = True
@@ -162,6 +201,9 @@ def main(argv=None):
             ok &= bool(bok)
     recorded = _load(ROOT / "build" / "damage.json") or {}     # kind -> [catches]
     print()
+    tok, lines = pytest_lines()
+    print("\n".join(lines))
+    ok &= tok
     for kind in DAMAGE_KINDS:
         print(f"damage {kind}: " + (f"caught by {'; '.join(recorded[kind])}" if recorded.get(kind)
                                     else "NOT CAUGHT"))

@@ -504,7 +504,16 @@ prints the table: per template and cell each check (`magic drc`, `klayout drc`, 
 template, and one line per damage kind, `damage <kind>: caught by <check> (<victims>)`.
 The summary reads only what this run wrote under `build/` (`build/damage.json` and
 `build/checks.json` are emptied when pytest starts); a kind with no catch, a
-library check that did not pass or a failed cell check fails the run.
+library check that did not pass or a failed cell check fails the run.  Its verdict is also
+the test run's own: `make test` writes pytest's JUnit results and exit status
+(`build/pytest.xml`, `build/pytest.rc`, removed when it starts), and the summary prints
+`tests: pytest exit status N, T tests, K not passed` with one line per test that failed,
+errored (a module that did not collect) or was skipped, and says `SUMMARY: FAIL` when any
+did, when the exit status is not 0, when a module of `tests/` has no result, or when there
+is no result at all (the sign-off stopped `make test` before pytest).
+`tests/test_summary.py` runs throwaway suites the same way (one with a deliberately
+failing test, one with a module that does not import) and checks the summary fails and
+names them.
 
 The damage is done to real built cells, chosen by rule (`whr.damage`), never by name:
 
