@@ -13,7 +13,7 @@ import sys
 import pytest
 
 from conftest import ROOT, record_check, record_damage
-from whr import library
+from whr import library, libread
 from whr.char import bench, resim
 from whr.char.bench import CellSpec
 from whr.corners import CORNERS
@@ -225,7 +225,8 @@ def test_celem_liberty_is_a_statetable_cell_that_agrees_with_the_verilog_model(c
             tb.append(f'        $display("ST {k} %b {q1}", {q});')
         tb += ['        $display("TB_DONE");', "        $finish;", "    end", "endmodule", ""]
         (tmp_path / "tb.v").write_text("\n".join(tb))
-        (tmp_path / "m.v").write_text("`timescale 1ns / 1ps\n" + verilog.model_text(info))
+        (tmp_path / "m.v").write_text("`timescale 1ns / 1ps\n" + verilog.model_text(
+            info, libread.read(_libs(char)["tt_025C_1v80"])))
         subprocess.run(["iverilog", "-g2005", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "m.v"),
                         str(tmp_path / "tb.v")], check=True, capture_output=True, text=True)
         out = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True,

@@ -1,5 +1,8 @@
-// whr_hd272: functional models (specify paths carry the Liberty arcs)
+// whr_hd272: functional models; the specify blocks carry the Liberty's timing arcs
 // written by python -m whr.views hd272 from cells/whr__*.py (KIND, FUNCTION, pins)
+// specify paths (rise, fall) and $setuphold limits (setup, hold) in ns from
+// lib/hd272/whr_hd272__tt_025C_1v80.lib at 0.05 ns input slew, 5 fF load (the datasheets'
+// point), bilinear in the tables; constraint tables at 0.05 ns on both pins
 
 `timescale 1ns / 1ps
 
@@ -21,7 +24,7 @@ module whr__buf_2 (
 `endif
     assign X = A;
     specify
-        (A => X) = (0.0, 0.0);
+        (A +=> X) = (0.1058, 0.1378);
     endspecify
 endmodule
 `endcelldefine
@@ -51,9 +54,9 @@ module whr__cel3_1 (
         else if (~(~A | ~B | ~C)) IQ = 1'b0;
     assign Q = IQ;
     specify
-        (A => Q) = (0.0, 0.0);
-        (B => Q) = (0.0, 0.0);
-        (C => Q) = (0.0, 0.0);
+        (A -=> Q) = (0.6219, 0.3459);
+        (B -=> Q) = (0.6175, 0.3399);
+        (C -=> Q) = (0.5894, 0.3381);
     endspecify
 endmodule
 `endcelldefine
@@ -76,7 +79,7 @@ module whr__clkbuf_4 (
 `endif
     assign X = A;
     specify
-        (A => X) = (0.0, 0.0);
+        (A +=> X) = (0.1033, 0.1469);
     endspecify
 endmodule
 `endcelldefine
@@ -121,14 +124,14 @@ module whr__dice_1 (
     inout VNB;
 `endif
     reg IQ;
-    reg notifier;
     always @* if (GATE) IQ = D;
     assign Q = IQ;
+    reg notifier;
     specify
-        (D => Q) = (0.0, 0.0);
-        (posedge GATE => (Q +: D)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+        (D +=> Q) = (0.3696, 0.2640);
+        (posedge GATE => (Q +: D)) = (0.3299, 0.2288);
+        $setuphold (negedge GATE, posedge D, 0.2777, -0.2440, notifier);
+        $setuphold (negedge GATE, negedge D, 0.1595, -0.1300, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -152,14 +155,14 @@ module whr__dlat_1 (
     inout VNB;
 `endif
     reg IQ;
-    reg notifier;
     always @* if (GATE) IQ = D;
     assign Q = IQ;
+    reg notifier;
     specify
-        (D => Q) = (0.0, 0.0);
-        (posedge GATE => (Q +: D)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+        (D +=> Q) = (0.2230, 0.1998);
+        (posedge GATE => (Q +: D)) = (0.2558, 0.2058);
+        $setuphold (negedge GATE, posedge D, 0.0879, -0.0394, notifier);
+        $setuphold (negedge GATE, negedge D, 0.1062, -0.0742, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -183,14 +186,14 @@ module whr__dmr_1 (
     inout VNB;
 `endif
     reg IQ;
-    reg notifier;
     always @* if (GATE) IQ = D;
     assign Q = IQ;
+    reg notifier;
     specify
-        (D => Q) = (0.0, 0.0);
-        (posedge GATE => (Q +: D)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+        (D +=> Q) = (0.4135, 0.5131);
+        (posedge GATE => (Q +: D)) = (0.4503, 0.5251);
+        $setuphold (negedge GATE, posedge D, 0.1616, -0.0732, notifier);
+        $setuphold (negedge GATE, negedge D, 0.1423, -0.1007, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -259,14 +262,14 @@ module whr__hdlat_1 (
     inout VNB;
 `endif
     reg IQ;
-    reg notifier;
     always @* if (GATE) IQ = D;
     assign Q = IQ;
+    reg notifier;
     specify
-        (D => Q) = (0.0, 0.0);
-        (posedge GATE => (Q +: D)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+        (D +=> Q) = (0.6531, 0.6659);
+        (posedge GATE => (Q +: D)) = (0.6308, 0.6602);
+        $setuphold (negedge GATE, posedge D, 0.2485, -0.2253, notifier);
+        $setuphold (negedge GATE, negedge D, 0.1824, -0.1638, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -289,7 +292,7 @@ module whr__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.0, 0.0);
+        (A -=> Y) = (0.0822, 0.0457);
     endspecify
 endmodule
 `endcelldefine
@@ -312,7 +315,7 @@ module whr__inv_4 (
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.0, 0.0);
+        (A -=> Y) = (0.0507, 0.0299);
     endspecify
 endmodule
 `endcelldefine
@@ -339,9 +342,12 @@ module whr__maj3_1 (
 `endif
     assign X = (((A & B) | (B & C)) | (A & C));
     specify
-        (A => X) = (0.0, 0.0);
-        (B => X) = (0.0, 0.0);
-        (C => X) = (0.0, 0.0);
+        if ((~B & C)) (A +=> X) = (0.2158, 0.2976);
+        if ((B & ~C)) (A +=> X) = (0.2107, 0.2917);
+        if ((~A & C)) (B +=> X) = (0.2086, 0.2940);
+        if ((A & ~C)) (B +=> X) = (0.2125, 0.2587);
+        if ((~A & B)) (C +=> X) = (0.1969, 0.2562);
+        if ((A & ~B)) (C +=> X) = (0.2006, 0.2377);
     endspecify
 endmodule
 `endcelldefine
@@ -378,7 +384,6 @@ module whr__mbl4_shared (
     reg IQ1;
     reg IQ2;
     reg IQ3;
-    reg notifier;
     always @* if (GATE) begin
         IQ0 = D0;
         IQ1 = D1;
@@ -389,23 +394,24 @@ module whr__mbl4_shared (
     assign Q1 = IQ1;
     assign Q2 = IQ2;
     assign Q3 = IQ3;
+    reg notifier;
     specify
-        (D0 => Q0) = (0.0, 0.0);
-        (posedge GATE => (Q0 +: D0)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D0, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D0, 0.0, 0.0, notifier);
-        (D1 => Q1) = (0.0, 0.0);
-        (posedge GATE => (Q1 +: D1)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D1, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D1, 0.0, 0.0, notifier);
-        (D2 => Q2) = (0.0, 0.0);
-        (posedge GATE => (Q2 +: D2)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D2, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D2, 0.0, 0.0, notifier);
-        (D3 => Q3) = (0.0, 0.0);
-        (posedge GATE => (Q3 +: D3)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D3, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D3, 0.0, 0.0, notifier);
+        (D0 +=> Q0) = (0.2159, 0.2016);
+        (posedge GATE => (Q0 +: D0)) = (0.5806, 0.5378);
+        (D1 +=> Q1) = (0.2169, 0.2010);
+        (posedge GATE => (Q1 +: D1)) = (0.5816, 0.5376);
+        (D2 +=> Q2) = (0.2098, 0.1919);
+        (posedge GATE => (Q2 +: D2)) = (0.5776, 0.5245);
+        (D3 +=> Q3) = (0.2147, 0.1940);
+        (posedge GATE => (Q3 +: D3)) = (0.5791, 0.5269);
+        $setuphold (negedge GATE, posedge D0, -0.0908, 0.1446, notifier);
+        $setuphold (negedge GATE, negedge D0, -0.0568, 0.0747, notifier);
+        $setuphold (negedge GATE, posedge D1, -0.0908, 0.1446, notifier);
+        $setuphold (negedge GATE, negedge D1, -0.0568, 0.0747, notifier);
+        $setuphold (negedge GATE, posedge D2, -0.0908, 0.1446, notifier);
+        $setuphold (negedge GATE, negedge D2, -0.0568, 0.0747, notifier);
+        $setuphold (negedge GATE, posedge D3, -0.0908, 0.1446, notifier);
+        $setuphold (negedge GATE, negedge D3, -0.0568, 0.0747, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -442,7 +448,6 @@ module whr__mbl4_slit (
     reg IQ1;
     reg IQ2;
     reg IQ3;
-    reg notifier;
     always @* if (GATE) begin
         IQ0 = D0;
         IQ1 = D1;
@@ -453,23 +458,24 @@ module whr__mbl4_slit (
     assign Q1 = IQ1;
     assign Q2 = IQ2;
     assign Q3 = IQ3;
+    reg notifier;
     specify
-        (D0 => Q0) = (0.0, 0.0);
-        (posedge GATE => (Q0 +: D0)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D0, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D0, 0.0, 0.0, notifier);
-        (D1 => Q1) = (0.0, 0.0);
-        (posedge GATE => (Q1 +: D1)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D1, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D1, 0.0, 0.0, notifier);
-        (D2 => Q2) = (0.0, 0.0);
-        (posedge GATE => (Q2 +: D2)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D2, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D2, 0.0, 0.0, notifier);
-        (D3 => Q3) = (0.0, 0.0);
-        (posedge GATE => (Q3 +: D3)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D3, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D3, 0.0, 0.0, notifier);
+        (D0 +=> Q0) = (0.2159, 0.1986);
+        (posedge GATE => (Q0 +: D0)) = (0.5674, 0.5213);
+        (D1 +=> Q1) = (0.2159, 0.1988);
+        (posedge GATE => (Q1 +: D1)) = (0.5668, 0.5213);
+        (D2 +=> Q2) = (0.2160, 0.1988);
+        (posedge GATE => (Q2 +: D2)) = (0.5671, 0.5215);
+        (D3 +=> Q3) = (0.2139, 0.1921);
+        (posedge GATE => (Q3 +: D3)) = (0.5630, 0.5100);
+        $setuphold (negedge GATE, posedge D0, -0.0903, 0.1417, notifier);
+        $setuphold (negedge GATE, negedge D0, -0.0556, 0.0728, notifier);
+        $setuphold (negedge GATE, posedge D1, -0.0903, 0.1417, notifier);
+        $setuphold (negedge GATE, negedge D1, -0.0556, 0.0728, notifier);
+        $setuphold (negedge GATE, posedge D2, -0.0903, 0.1417, notifier);
+        $setuphold (negedge GATE, negedge D2, -0.0556, 0.0728, notifier);
+        $setuphold (negedge GATE, posedge D3, -0.0903, 0.1417, notifier);
+        $setuphold (negedge GATE, negedge D3, -0.0556, 0.0728, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -508,14 +514,14 @@ module whr__tmr_1 (
     inout VNB;
 `endif
     reg IQ;
-    reg notifier;
     always @* if (GATE) IQ = D;
     assign Q = IQ;
+    reg notifier;
     specify
-        (D => Q) = (0.0, 0.0);
-        (posedge GATE => (Q +: D)) = (0.0, 0.0);
-        $setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier);
-        $setuphold (negedge GATE, negedge D, 0.0, 0.0, notifier);
+        (D +=> Q) = (0.3776, 0.3505);
+        (posedge GATE => (Q +: D)) = (0.4122, 0.3577);
+        $setuphold (negedge GATE, posedge D, 0.0881, -0.0489, notifier);
+        $setuphold (negedge GATE, negedge D, 0.1241, -0.0861, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -540,8 +546,10 @@ module whr__xor2_1 (
 `endif
     assign X = ((A & ~B) | (~A & B));
     specify
-        (A => X) = (0.0, 0.0);
-        (B => X) = (0.0, 0.0);
+        if (~B) (A +=> X) = (0.2825, 0.2298);
+        if (B) (A -=> X) = (0.2880, 0.1182);
+        if (~A) (B +=> X) = (0.2753, 0.2124);
+        if (A) (B -=> X) = (0.2836, 0.1148);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ from . import hardness, kitlib, libread, library
 from .atomic import atomic_write, staged
 from .errors import WhrError
 from .rules import layers
-from .verilog import CellInfo, celem_pins, latch_pins, parse, support
+from .verilog import CellInfo, celem_pins, latch_pins, parse, point_text, support
 
 SLEW_NS, LOAD_FF = kitlib.SLEW_NS, kitlib.LOAD_FF
 
@@ -214,6 +214,7 @@ def readme_md(rows: list, tname: str, kit_lib: str) -> str:
     L = [f"# whr_{tname}", "",
          f"Cells of the **{tname}** template.  Views: `whr_{tname}.lef`, `whr_{tname}.cdl`, "
          f"`whr_{tname}.v` (functional models), `whr_{tname}__blackbox.v`, `datasheets/`.",
+         f"The models' {point_text(tname)}.",
          f"Written by `python -m whr.views {tname}`.", "",
          f"## Area against the kit (sky130_fd_sc_{kit_lib})", "",
          "| cell | W (um) | area (um2) | kit cell | kit W (um) | kit area (um2) | ours / kit |",

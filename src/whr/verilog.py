@@ -2,11 +2,26 @@
 
 whr_<t>.v holds one functional model per cell, written from the cell source's KIND and
 FUNCTION (Liberty syntax) and the built model's pins:
-  * comb   `assign out = <expr>;` and a specify block with one path per input of the
-           function's support (the arcs the Liberty has);
+  * comb   `assign out = <expr>;`
   * tie    `assign HI = 1'b1;` / `assign LO = 1'b0;` (outputs whose FUNCTION is 1 / 0);
-  * latch  D/GATE -> Q paths and $setuphold (when latch sources exist);
+  * latch  a state reg IQ written while the enable is open (per bit for multi-bit latches);
+  * celem  a state reg IQ set when the inputs agree, held otherwise;
   * tap, fill: empty modules, power pins only.
+and a specify block written from the template's Liberty (lib/<t>/whr_<t>__tt_025C_1v80.lib,
+read with whr.libread) at the datasheets' point (whr.kitlib.SLEW_NS input slew, LOAD_FF
+load; bilinear in the tables): one path per timing group of the Liberty, in ns (the file's
+timescale 1ns / 1ps):
+  * combinational      `[if (when)] (A +=> Y) = (cell_rise, cell_fall);` (+ positive_unate,
+                       - negative_unate, none non_unate; `when` made a state-dependent path);
+  * rising/falling_edge `(posedge GATE => (Q +: D)) = (cell_rise, cell_fall);` (D: the
+                       output's one other related pin, its combinational arc's sense);
+  * setup/hold_<edge>  `$setuphold (negedge GATE, posedge D, setup, hold, notifier);` per data
+                       edge (rise_constraint: posedge D, fall_constraint: negedge D), the
+                       constraint tables at the point's slew on both pins.
+A cell the Liberty lacks, an arc the model needs that it lacks (required_arcs: every input of
+a logic function or a C-element, each latch bit's data and enable), an arc from or to a pin
+the model does not have, or a timing_type not listed here is an error naming the Liberty: no
+arc is left out or written as zero.
 Power pins (VPWR VGND VPB VNB) appear under `ifdef USE_POWER_PINS`, as in the kit models.
 whr_<t>__blackbox.v holds (* blackbox *) modules with the signal ports and VPWR VGND VPB
 VNB, for yosys and openroad.
@@ -15,12 +30,20 @@ from __future__ import annotations
 
 import itertools
 import re
+import textwrap
 from pathlib import Path
 
-from . import library
+from . import libread, library
 from .errors import WhrError
+from .kitlib import CORNER, LOAD_FF, SLEW_NS      # the datasheets' point (whr.datasheet)
 
 POWER = ("VPWR", "VGND", "VPB", "VNB")
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def liberty_path(tname: str) -> Path:
+    """The Liberty the models' delays come from: the template's committed tt corner."""
+    return ROOT / "lib" / tname / f"whr_{tname}__{CORNER}.lib"
 
 # ------------------------------------------------------------ Liberty expr ---
 # Liberty precedence (highest first): ! and ', ^, AND (& * juxtaposition), OR (| +).
@@ -274,62 +297,130 @@ def celem_next(c: CellInfo, env: dict, q):
     return vals.pop() if len(vals) == 1 else q
 
 
-def _enable(en: str) -> tuple:
-    """(enable AST, gate pin, the gate edge that opens the latch, the edge that closes it)."""
-    en_ast = parse(en)
-    edge = "posedge" if en_ast[0] != "not" else "negedge"
-    return en_ast, support(en_ast)[0], edge, "negedge" if edge == "posedge" else "posedge"
+def _ns(v: float) -> str:
+    """A delay or limit in ns, to 0.1 ps (the file's precision is 1 ps)."""
+    return f"{v:.4f}".replace("-0.0000", "0.0000")
 
 
-def _latch_arcs(d: str, out: str, gate: str, edge: str) -> list:
-    """The specify paths of one latch bit: D -> out while open, the opening edge -> out."""
-    return [f"        ({d} => {out}) = (0.0, 0.0);",
-            f"        ({edge} {gate} => ({out} +: {d})) = (0.0, 0.0);"]
+_POL = {"positive_unate": "+", "negative_unate": "-"}
+_CHECK = re.compile(r"(setup|hold)_(rising|falling)")
 
 
-def _setuphold(d: str, gate: str, fall: str) -> list:
-    """The timing checks of one latch bit's D against the closing edge."""
-    return [f"        $setuphold ({fall} {gate}, {e} {d}, 0.0, 0.0, notifier);" for e in ("posedge", "negedge")]
+def specify_lines(c: CellInfo, lib: libread.Group, src: str = "Liberty") -> list:
+    """The specify block body of cell c from its Liberty cell group (see the module
+    docstring); `src` names the Liberty in errors.  [] for a cell without timing groups."""
+    cells = lib.find("cell", c.name)
+    if not cells:
+        raise WhrError(f"{src}: no cell {c.name} (characterise it: python -m whr.char)")
+    cell = cells[0]
+    tu, cu = libread.units(lib)
+    tpl = libread.templates(lib)
+    slew, load = SLEW_NS / tu, LOAD_FF * 1e-3 / cu
+
+    def table(tg, pin, key, a, b):
+        t = tg.find(key)
+        if not t:
+            raise WhrError(f"{src}: {c.name} pin {pin} arc from {tg.attrs.get('related_pin')} "
+                           f"({tg.attrs.get('timing_type', 'combinational')}) has no {key}")
+        return libread.Table(t[0], tpl).at(a, b) * tu
+
+    def known(pin, rel):
+        for p in (pin, rel):
+            if p not in c.signals:
+                raise WhrError(f"{src}: {c.name} arc {rel}->{pin}: pin {p} not in the model")
+
+    groups = [(p.args[0], tg) for p in cell.find("pin") for tg in p.find("timing")]
+    comb = {}                              # output -> {related pin: timing_sense}
+    for pin, tg in groups:
+        if tg.attrs.get("timing_type", "combinational") == "combinational":
+            comb.setdefault(pin, {})[tg.attrs.get("related_pin")] = tg.attrs.get("timing_sense")
+    paths, checks = [], {}
+    for pin, tg in groups:
+        rel, tt = tg.attrs.get("related_pin"), tg.attrs.get("timing_type", "combinational")
+        known(pin, rel)
+        when = tg.attrs.get("when")
+        cond = f"if ({to_verilog(parse(when))}) " if when else ""
+        if tt in ("combinational", "rising_edge", "falling_edge"):
+            rf = ", ".join(_ns(table(tg, pin, k, slew, load)) for k in ("cell_rise", "cell_fall"))
+            if tt == "combinational":
+                pol = _POL.get(tg.attrs.get("timing_sense"), "")
+                paths.append(f"        {cond}({rel} {pol}=> {pin}) = ({rf});")
+                continue
+            data = sorted(set(comb.get(pin, {})) - {rel})
+            if len(data) != 1:
+                raise WhrError(f"{src}: {c.name} edge arc {rel}->{pin}: the output has "
+                               f"{len(data)} data arcs, not 1")
+            pol = _POL.get(comb[pin][data[0]], "")
+            edge = "posedge" if tt == "rising_edge" else "negedge"
+            paths.append(f"        {cond}({edge} {rel} => ({pin} {pol}: {data[0]})) = ({rf});")
+            continue
+        m = _CHECK.fullmatch(tt)
+        if not m or when:
+            raise WhrError(f"{src}: {c.name} pin {pin}: timing_type {tt}"
+                           f"{' with when' if when else ''} is not written to Verilog")
+        ref = f"{'posedge' if m[2] == 'rising' else 'negedge'} {rel}"
+        for key, dedge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            if tg.find(key):   # constraint tables: both indices are transitions, at one slew
+                checks.setdefault((ref, f"{dedge} {pin}"), {})[m[1]] = _ns(table(tg, pin, key, slew, slew))
+    have = {(tg.attrs.get("related_pin"), pin) for pin, tg in groups}
+    missing = [f"{i}->{o}" for i, o in required_arcs(c) if (i, o) not in have]
+    if missing:
+        raise WhrError(f"{src}: {c.name} has no arc {', '.join(missing)}")
+    for (ref, data), lim in checks.items():
+        if "setup" in lim and "hold" in lim:
+            paths.append(f"        $setuphold ({ref}, {data}, {lim['setup']}, {lim['hold']}, notifier);")
+        elif "setup" in lim:
+            paths.append(f"        $setup ({data}, {ref}, {lim['setup']}, notifier);")
+        else:
+            paths.append(f"        $hold ({ref}, {data}, {lim['hold']}, notifier);")
+    return paths
 
 
-def model_text(c: CellInfo) -> str:
+def required_arcs(c: CellInfo) -> list:
+    """[(input, output)] the Liberty must time for the model of c: every input of a logic
+    function, every input of a C-element, each latch bit's data and enable."""
+    if c.kind == "comb":
+        return [(i, o) for o, f in c.function.items() for i in support(parse(f))]
+    if c.kind == "celem":
+        ins, _, q = celem_pins(c)
+        return [(i, q) for i in ins]
+    if c.kind in ("latch", "mlatch"):
+        ds, en, outs = latch_pins(c)
+        gate = support(parse(en))[0]
+        ds = [ds] if c.kind == "latch" else list(ds)
+        res = []
+        for k, d in enumerate(ds):
+            state = "IQ" if c.kind == "latch" else f"IQ{k}"
+            for o in outs:
+                if state in support(parse(c.function[o])):
+                    res += [(i, o) for i in support(parse(d))] + [(gate, o)]
+        return res
+    return []
+
+
+def model_text(c: CellInfo, lib: libread.Group, src: str = "Liberty") -> str:
+    """The model of cell c, its specify block from the Liberty `lib` (named `src`)."""
+    spec = specify_lines(c, lib, src)
     L = ["`celldefine"] + _header(c.signals, c.name, False, c.power) + _decls(c, False)
     if c.kind in ("comb", "tie"):
         for out in c.outputs:
             L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
-        if c.kind == "comb":
-            L.append("    specify")
-            for out in c.outputs:
-                for i in support(parse(c.function[out])):
-                    L.append(f"        ({i} => {out}) = (0.0, 0.0);")
-            L.append("    endspecify")
     elif c.kind == "latch":
         d, en, outs = latch_pins(c)
-        en_ast, gate, edge, fall = _enable(en)
+        en_ast = parse(en)
         L.append("    reg IQ;")
-        L.append("    reg notifier;")
         L.append(f"    always @* if ({to_verilog(en_ast)}) IQ = {to_verilog(parse(d))};")
         for out in outs:
             L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
-        L.append("    specify")
-        for out in outs:
-            L += _latch_arcs(d, out, gate, edge)
-        L += _setuphold(d, gate, fall)
-        L.append("    endspecify")
     elif c.kind == "mlatch":
         ds, en, outs = latch_pins(c)
-        en_ast, gate, edge, fall = _enable(en)
-        L += [f"    reg IQ{k};" for k in range(len(ds))] + ["    reg notifier;"]
+        en_ast = parse(en)
+        L += [f"    reg IQ{k};" for k in range(len(ds))]
         L.append(f"    always @* if ({to_verilog(en_ast)}) begin")
         L += [f"        IQ{k} = {to_verilog(parse(d))};" for k, d in enumerate(ds)]
         L.append("    end")
         for out in outs:
             L.append(f"    assign {out} = {to_verilog(parse(c.function[out]))};")
-        L.append("    specify")
-        for k, d in enumerate(ds):
-            out = next(o for o in outs if f"IQ{k}" in c.function[o])
-            L += _latch_arcs(d, out, gate, edge) + _setuphold(d, gate, fall)
-        L.append("    endspecify")
     elif c.kind == "celem":
         ins, inv, q = celem_pins(c)
         lit = [f"~{i}" if inv else i for i in ins]
@@ -337,10 +428,10 @@ def model_text(c: CellInfo) -> str:
         L.append(f"    always @* if ({' & '.join(lit)}) IQ = 1'b1;")
         L.append(f"        else if (~({' | '.join(lit)})) IQ = 1'b0;")
         L.append(f"    assign {q} = IQ;")
-        L.append("    specify")
-        for i in ins:
-            L.append(f"        ({i} => {q}) = (0.0, 0.0);")
-        L.append("    endspecify")
+    if any(s.lstrip().startswith("$") for s in spec):
+        L.append("    reg notifier;")
+    if spec:
+        L += ["    specify"] + spec + ["    endspecify"]
     L += ["endmodule", "`endcelldefine", ""]
     return "\n".join(L)
 
@@ -355,19 +446,42 @@ def _banner(tname: str, what: str) -> str:
             f"// written by python -m whr.views {tname} from cells/whr__*.py (KIND, FUNCTION, pins)\n")
 
 
-def library_texts(infos: list, tname: str) -> tuple:
-    model = [_banner(tname, "functional models (specify paths carry the Liberty arcs)"),
+def point_text(tname: str, liberty: Path | None = None) -> str:
+    """Where the models' delays come from, as the banner and the README state it."""
+    path = Path(liberty) if liberty else liberty_path(tname)
+    shown = path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+    return (f"specify paths (rise, fall) and $setuphold limits (setup, hold) in ns from "
+            f"{shown} at {SLEW_NS} ns input slew, {LOAD_FF:g} fF load (the datasheets' "
+            f"point), bilinear in the tables; constraint tables at {SLEW_NS} ns on both pins")
+
+
+def library_texts(infos: list, tname: str, lib: libread.Group, liberty: Path) -> tuple:
+    """(model text, blackbox text); the models' delays from `lib`, read from `liberty`."""
+    model = [_banner(tname, "functional models; the specify blocks carry the Liberty's timing arcs")
+             + textwrap.fill(point_text(tname, liberty), 96, initial_indent="// ", subsequent_indent="// ",
+                             break_on_hyphens=False, break_long_words=False) + "\n",
              "`timescale 1ns / 1ps", ""]
-    model += [model_text(c) for c in infos]
+    model += [model_text(c, lib, str(liberty)) for c in infos]
     bb = [_banner(tname, "blackbox modules with power pins (yosys, openroad)"), ""]
     bb += [blackbox_text(c) for c in infos]
     return "\n".join(model), "\n".join(bb)
 
 
-def write_verilog(tname: str, infos: list, out_dir) -> list:
-    """Write whr_<t>.v and whr_<t>__blackbox.v into out_dir; returns the paths."""
+def read_liberty(tname: str, path: Path | None = None) -> tuple:
+    """(library group, path) of the Liberty the models are written from (default the
+    template's committed tt corner)."""
+    path = Path(path) if path else liberty_path(tname)
+    if not path.exists():
+        raise WhrError(f"{path}: not found (characterise the library: python -m whr.char {tname})")
+    return libread.read(path), path
+
+
+def write_verilog(tname: str, infos: list, out_dir, liberty: Path | None = None) -> list:
+    """Write whr_<t>.v and whr_<t>__blackbox.v into out_dir (the delays from `liberty`,
+    default the template's committed tt Liberty); returns the paths."""
     from .atomic import atomic_write
-    model, bb = library_texts(infos, tname)
+    lib, path = read_liberty(tname, liberty)
+    model, bb = library_texts(infos, tname, lib, path)
     out_dir = Path(out_dir)
     p1, p2 = out_dir / f"whr_{tname}.v", out_dir / f"whr_{tname}__blackbox.v"
     atomic_write(p1, model)

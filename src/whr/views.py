@@ -1,7 +1,8 @@
 """Views and checks of every cell of a template, after the sign-off:
 
   lib/<t>/whr_<t>.lef, .cdl      collected from the sign-off (whr.lib)
-  lib/<t>/whr_<t>.v              functional models with specify arcs (whr.verilog)
+  lib/<t>/whr_<t>.v              functional models with the Liberty's arcs (whr.verilog: specify
+                                 delays and limits from lib/<t>/whr_<t>__tt_025C_1v80.lib)
   lib/<t>/whr_<t>__blackbox.v    blackbox modules with power pins
   lib/<t>/datasheets/<cell>.md, .png and lib/<t>/README.md  (whr.datasheet)
 Checks: iverilog runs the models exhaustively against FUNCTION (with and without
@@ -89,12 +90,12 @@ def views(tname: str, names: list | None = None, png: bool = True, out: Path | N
     work = ROOT / "build" / tname / "views"
     work.mkdir(parents=True, exist_ok=True)
     out = Path(out) if out else (work / "lib" if subset else ROOT / "lib" / tname)
+    infos = [verilog.cell_info(n, t, cells[n]) for n in names]
+    # the models first: a Liberty that lacks a cell or an arc stops the step before any view
+    model, bb = verilog.write_verilog(tname, infos, out)
     # the LEF and CDL exactly as python -m whr.lib writes them
     atomic_write(out / f"whr_{tname}.lef", library_lef(tname, names, sign))
     atomic_write(out / f"whr_{tname}.cdl", collected_cdl(names, tname))
-
-    infos = [verilog.cell_info(n, t, cells[n]) for n in names]
-    model, bb = verilog.write_verilog(tname, infos, out)
     rep = {"template": tname, "cells": names}
     rep["model_vectors"] = len(verilog.expected_lines(infos))
     rep["model_mismatch"] = verilog.model_mismatches(model, infos, work / "sim")

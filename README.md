@@ -199,6 +199,62 @@ swapping an instantiated `whr__hdlat_1` for the faster plain `whr__dlat_1` (Open
 `repair_timing` does exactly that on a weak latch: `tests/test_footprints.py`);
 `MATCH_CELL_FOOTPRINT = 1` with our footprints does.
 
+## Verilog models and their delays
+
+`lib/<t>/whr_<t>.v` (SPEC.md 1), written by `python -m whr.views <t>` (`whr.verilog`), holds
+one functional model per cell (from the cell source's KIND, FUNCTION, LATCH or CELEM) and a
+specify block read from the template's committed tt Liberty
+`lib/<t>/whr_<t>__tt_025C_1v80.lib` with `whr.libread`: **specify paths (rise, fall) and
+`$setuphold` limits (setup, hold) in ns at 0.05 ns input slew, 5 fF load** (the datasheets'
+point, `whr.kitlib.SLEW_NS` / `LOAD_FF`), bilinear in the tables; the constraint tables at
+0.05 ns on both pins (enable and data).  The file's banner states the same.  One path per
+timing group of the Liberty:
+
+* logic: `(A -=> Y) = (cell_rise, cell_fall);`, the polarity from `timing_sense`; a group with
+  a `when` (`whr__xor2_1`, `whr__maj3_1`) is a state-dependent path,
+  `if ((~B & C)) (A +=> X) = (0.2158, 0.2976);`;
+* the C-element: one path per input;
+* latches, each bit of a multi-bit latch: `(D +=> Q)` (transparent), `(posedge GATE => (Q +: D))`
+  (the enable opening), and per data edge `$setuphold (negedge GATE, posedge D, setup, hold,
+  notifier);` from the `rise_constraint` / `fall_constraint` of `setup_falling` and
+  `hold_falling` (a negative limit is written as the Liberty has it).
+
+A Liberty without one of the cells, without a function input's or a latch bit's arc, with an
+arc from a pin the model lacks or with a timing type the writer does not carry stops the
+views step with one line naming the file, before anything is written.
+
+What the models do not carry: the delay at one point of each table, so it does not follow a
+net's load or an edge's slew (the block's STA does, with the Liberty and the extracted RC);
+the tt corner only; no wire delay.  Icarus applies specify paths only with `-gspecify`, and
+it does not run timing checks: it reads `$setuphold` and warns "Timing checks are not
+supported" once per check; a simulator that runs them gets the Liberty's limits.
+
+Checks (`tests/test_verilog_delay.py`, both templates, about 10 s; "Verilog delays" in the CI
+summary, damage kind `verilog-delay`): the reviewers' case `c-verilog-delay`
+(`tests/fixtures/c-verilog-delay/`) in Icarus with `-gspecify`; every timing group of every
+cell, each output edge (86 per template), simulated in Icarus `-gspecify` from a bench that the
+test generates from the Liberty alone (functions, `when`, latch groups, the statetable), each
+delay within 1 ps of the Liberty at the point by an interpolation of the test's own; every
+`$setuphold` limit (26 per template) read from the model against the constraint tables.
+Must-fail copies of the model, each failing alone and naming its cell and arc (the unedited
+copy passes): the path whose rise and fall differ most with the two exchanged; the first path
+of each of seven kinds (logic, conditional logic, C-element, latch data and enable, multi-bit
+latch data and enable) with its rise, then its fall, x2; the `$setuphold` whose limits differ
+most with setup and hold exchanged, and the greatest limit x2.  Copies of the Liberty with one
+delay table halved (the first conditional logic arc's `cell_fall`, the first latch enable
+arc's `cell_rise`): the model written from the copy changes that path alone, and the
+committed model compared with the copy fails at that arc alone.
+
+The blocks' gate-level simulation (`block/flow.py`; block/README.md "What the gate-level
+simulation applies") runs with `-gspecify`: our cells' specify delays apply, and the benches
+measure and report the delay from an enable's edge at the port to the output's last change
+(a zero-delay run measures 0).  It does not apply the kit cells' delays (their functional
+models switch at once: hd272's configuration register has 112 kit buffers), wire delays, the
+delays at each instance's own load and slew, or timing checks.  No SDF is annotated:
+OpenSTA's `write_sdf` of a routed block writes `COND` IOPATHs for the conditional arcs and
+INTERCONNECT delays from the block's ports, and Icarus 13's SDF reader rejects that file
+(`Invalid/malformed COND`, `Could not find intermodpath`).
+
 ## hs333 and the retargeter
 
 `templates/hs333.yaml` is the 3.33 um row of `sky130_fd_sc_hs` (SITE `unit` 0.48, 0.49 met1
@@ -472,7 +528,8 @@ tt and ss against each cell's function, one arc re-simulated within 10 % of the 
 table, the committed Liberty equal to the regenerated (OpenSTA reads it; the check-mode
 latches' groups are not regenerated in CI), every entry of every cell of the committed
 Liberty against the Liberty cross-check (`whr.xcheck`, both templates and corners), the committed LEF,
-Verilog, CDL and datasheets equal to the regenerated, every LEF pin rect on its GDS net,
+Verilog, CDL and datasheets equal to the regenerated, the Verilog models' delays and
+timing-check limits against the Liberty (every arc, Icarus `-gspecify`), every LEF pin rect on its GDS net,
 kit abutment and the KLayout XOR of diffusion (65/20), poly (66/20) and met1 (68/20), and
 of no other layer, against every kit cell of the same width (both templates; each cell
 origin-aligned at the lower left of these layers, ours in R0, MX, MY and R180; a pair is
@@ -515,6 +572,7 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | lvs-tolerance | one device's `w` or `l` 1.2 % above and below its value (0.8 % either side must match), same cells and templates; the shared case's w +1.19 %, l +1.33 %; a re-folded hs333 `w` (rf_1 MP1, MP4) | netgen w/l property error |
 | unmet-stale | a copy of UNMET.md with one figure of one row changed, and without one row (each row in turn); a copy keeping the row of a target met; a copy of `targets.yaml` with whr__hdlat_1's area target just past its figure (its row must go; just short of it, and between the two templates' figures, it stays), as its D->Q and compaction targets | `python -m whr.unmet --check` (`tests/test_unmet.py`) |
 | liberty-leakage | the former leakage method (the supply current averaged over 2.5 ns of a 5 ns hold), a patch to a copy of the sources, on whr__hdlat_1 (the reviewers' case); one committed `when` (the largest) of each check-mode latch in turn x1.11 / x0.89 (x1.09 / x0.91 pass); whr__dlat_1 without its hold loop's transmission gate | the c-leak-hdlat decks (factor 2); the check-mode leakage comparison (10 %); the DC hold check |
+| verilog-delay | copies of each template's model: the path whose rise and fall differ most, its two delays exchanged; the first path of each kind (logic, conditional, C-element, latch data and enable, multi-bit latch data and enable), rise x2 and fall x2; the `$setuphold` whose limits differ most, setup and hold exchanged, and the greatest limit x2; copies of the Liberty with one delay table halved (a conditional logic arc, a latch enable arc) | the models against the Liberty (`tests/test_verilog_delay.py`: Icarus `-gspecify` per arc and edge, `$setuphold` limits read) |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
 
 ## Hardness by layout

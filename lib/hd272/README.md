@@ -1,6 +1,7 @@
 # whr_hd272
 
 Cells of the **hd272** template.  Views: `whr_hd272.lef`, `whr_hd272.cdl`, `whr_hd272.v` (functional models), `whr_hd272__blackbox.v`, `datasheets/`.
+The models' specify paths (rise, fall) and $setuphold limits (setup, hold) in ns from lib/hd272/whr_hd272__tt_025C_1v80.lib at 0.05 ns input slew, 5 fF load (the datasheets' point), bilinear in the tables; constraint tables at 0.05 ns on both pins.
 Written by `python -m whr.views hd272`.
 
 ## Area against the kit (sky130_fd_sc_hd)

@@ -1,6 +1,7 @@
 # whr_hs333
 
 Cells of the **hs333** template.  Views: `whr_hs333.lef`, `whr_hs333.cdl`, `whr_hs333.v` (functional models), `whr_hs333__blackbox.v`, `datasheets/`.
+The models' specify paths (rise, fall) and $setuphold limits (setup, hold) in ns from lib/hs333/whr_hs333__tt_025C_1v80.lib at 0.05 ns input slew, 5 fF load (the datasheets' point), bilinear in the tables; constraint tables at 0.05 ns on both pins.
 Written by `python -m whr.views hs333`.
 
 ## Area against the kit (sky130_fd_sc_hs)
