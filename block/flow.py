@@ -27,7 +27,8 @@ Steps (everything generated lands in build/block/<t>/):
            RC corner of block/timing.yaml (the kit's rules), OpenSTA at each corner of it
            (its Liberty + 6_final.v + 6_final.sdc + its derates + its RC corner's SPEF),
            block/timing.py (the STA's constraints, Liberty and RC against block/timing.yaml),
-           an Icarus gate-level simulation of 6_final.v, a PNG;
+           an Icarus gate-level simulation of 6_final.v (the models' specify delays
+           applied: -gspecify; no SDF, no timing checks: block/README.md), a PNG;
            block/<design>/report_<t>.json and the numbers in block/README.md.
 Exit 0 when every check passes, 1 when a check fails, 2 when a step could not run.
 """
@@ -597,13 +598,33 @@ module tb;
     reg [7:0]  w;
     reg        fv;
     {top} dut (.d(d), .we(we), .chk(chk), .q(q), .par(par), .err(err));
+    // the delays the cells' models apply (their specify paths, iverilog -gspecify): from the
+    // enable's rising edge at the port to the last change of q (a write) and of err (a check)
+    real       t0, t_q, t_err, dq_min, dq_max, de_min, de_max;
+    integer    n_q, n_e;
+    always @(q) t_q = $realtime;
+    always @(err) t_err = $realtime;
 
     task write(input [7:0] v);
-        begin d = v; #2 we = 1; #5 we = 0; #2 d = $random(seed); end
+        begin
+            d = v; #2 we = 1; t0 = $realtime; #5 we = 0;
+            if (t_q >= t0) begin
+                if (n_q == 0 || t_q - t0 < dq_min) dq_min = t_q - t0;
+                if (n_q == 0 || t_q - t0 > dq_max) dq_max = t_q - t0;
+                n_q = n_q + 1;
+            end
+            #2 d = $random(seed);
+        end
     endtask
     task check(input expect);
         begin
-            #2 chk = 1; #5 chk = 0; #2;
+            #2 chk = 1; t0 = $realtime; #5 chk = 0;
+            if (t_err >= t0) begin
+                if (n_e == 0 || t_err - t0 < de_min) de_min = t_err - t0;
+                if (n_e == 0 || t_err - t0 > de_max) de_max = t_err - t0;
+                n_e = n_e + 1;
+            end
+            #2;
             if (err !== expect) begin
                 fails = fails + 1;
                 $display("FAIL word %h q %h par %b: err %b, expected %b", w, q, par, err, expect);
@@ -613,7 +634,7 @@ module tb;
     endtask
 
     initial begin
-        seed = {seed}; fails = 0; we = 0; chk = 0; d = 0;
+        seed = {seed}; fails = 0; we = 0; chk = 0; d = 0; n_q = 0; n_e = 0; t_q = -1; t_err = -1;
         for (i = 0; i < 64; i = i + 1) begin
             w = $random(seed);
             write(w);
@@ -638,6 +659,8 @@ module tb;
             write(w ^ 8'h5a);            // a new word clears the error at the next check
             check(1'b0);
         end
+        $display("SIM_DELAY we->q %0d %0.4f %0.4f chk->err %0d %0.4f %0.4f", n_q, dq_min, dq_max,
+                 n_e, de_min, de_max);
         $display("SIM_DONE words=%0d fails=%0d seed={seed}", i, fails);
         $finish;
     end
@@ -720,13 +743,19 @@ def simulate(t: str, out: Path) -> dict:
         tb = ROOT / "block" / DESIGN / "tb.v"
     exe = out / "tb.vvp"
     defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] if kit else []
-    sh(["iverilog", "-g2005", *defs, "-o", str(exe), *map(str, kit), str(models), str(final), str(tb)],
-       out / "iverilog.log", cwd=out)
+    # -gspecify: our models' specify paths apply their delays (the Liberty's at the
+    # datasheets' point); Icarus does not run $setuphold and no SDF is annotated (README)
+    log = sh(["iverilog", "-g2005", "-gspecify", *defs, "-o", str(exe), *map(str, kit), str(models),
+              str(final), str(tb)], out / "iverilog.log", cwd=out)
     txt = sh(["vvp", "-n", str(exe)], out / "vvp.log", cwd=out)
     m = re.search(r"SIM_DONE words=(\d+) fails=(\d+)", txt)
     if not m:
         raise Fail(f"simulation did not finish (log {out / 'vvp.log'})")
-    return {"words": int(m[1]), "fails": int(m[2]), **res}
+    d = re.search(r"^SIM_DELAY (.*)$", txt, re.M)
+    delays = {a: {"n": int(n), "min": float(lo), "max": float(hi)}
+              for a, n, lo, hi in re.findall(r"(\S+->\S+) (\d+) (\S+) (\S+)", d[1] if d else "")}
+    return {"words": int(m[1]), "fails": int(m[2]), "specify": True, "delay_ns": delays,
+            "timing_checks_not_run": len(re.findall(r"Timing checks are not supported", log)), **res}
 
 
 def png(gds: Path, dest: Path, out: Path):
@@ -854,7 +883,9 @@ def summary(name: str, r: dict) -> str:
                 + (f", black boxes (no Liberty) {r['black_boxes']}" if r.get("black_boxes") else "")
                 + (f", errors {r['errors']}" if r["errors"] else ""))
     if name == "sim":
-        return f"{r['words']} words, {r['fails']} failures"
+        return (f"{r['words']} words, {r['fails']} failures; model delays applied (-gspecify): "
+                + ", ".join(f"{a} {x['min']:.3f}-{x['max']:.3f} ns ({x['n']})" for a, x in r.get("delay_ns", {}).items())
+                + f"; timing checks not run by Icarus: {r.get('timing_checks_not_run')}")
     if name == "router":
         return f"{r['count']} violations left by the detailed router" + (f" {r['types']}" if r["count"] else "")
     if name == "design":
@@ -984,7 +1015,10 @@ def update_readme():
         ("KLayout sky130A_mr.drc errors (rules run)", lambda r: f"{r['klayout_drc']['count']} ({r['klayout_drc']['categories_run']})"),
         ("netgen LVS", lambda r: r["lvs"]["result"]),
         ("violations left by the detailed router", lambda r: str(r["router"]["count"])),
-        ("gate-level simulation", lambda r: f"{r['sim']['words']} words, {r['sim']['fails']} failures"),
+        ("gate-level simulation (Icarus)", lambda r: f"{r['sim']['words']} words, {r['sim']['fails']} failures, " + (
+            "the models' specify delays: " + ", ".join(f"{a} {x['min']:.3f}-{x['max']:.3f} ns"
+                                                      for a, x in r["sim"]["delay_ns"].items())
+            if r["sim"].get("specify") else "zero delay")),
         ("wall time (s)", lambda r: f"{r['wall_seconds']:g}"),
     ]
     for label, f in items:

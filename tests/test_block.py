@@ -7,9 +7,10 @@ it passed and is newer than the sources), the platform (hd272: a copy of ORFS's 
 as shipped; hs333: our platform with sky130hs's pdn.tcl, tapcell.tcl and make_tracks.tcl),
 ORFS, then Magic and KLayout DRC, netgen LVS, one RC extraction per RC corner, OpenSTA at
 each corner of the timing specification (block/timing.yaml: tt with the nominal RC, ss with
-the maximum) and the Icarus gate-level simulation of the routed netlist.  The reports go to
-build/ (block/README.md and the committed reports are left alone); the asserts read the
-outcomes from the report, not the exit code alone.  block/timing.py compares the SDC each
+the maximum) and the Icarus gate-level simulation of the routed netlist (the models' specify
+delays applied, iverilog -gspecify).  The reports go to build/ (block/README.md and the
+committed reports are left alone); the asserts read the outcomes from the report, not the
+exit code alone.  block/timing.py compares the SDC each
 block is signed off with, block/<design>/constraint.sdc and the STA scripts the flow wrote
 with the specification, on the files as written and on copies with one value just past it.
 """
@@ -279,7 +280,52 @@ def test_timing_check_fails_each_value_just_past_the_specification(flows, tmp_pa
 
 
 def test_block_gate_level_simulation(block):
+    """The bench passes with the models' specify delays applied (iverilog -gspecify): the
+    delay it measures from an enable's edge at the port to the output's last change is
+    above zero (a zero-delay run measures 0.0000 ns) and within the enable's 5 ns pulse."""
     t, d, r = block
     s = r["sim"]
     assert "error" not in s, s
     assert s["words"] == {"whr_parity_store": 64, "whr_config_bank": 72}[d] and s["fails"] == 0, s
+    assert s["specify"], s
+    assert _delay_problems(d, s["delay_ns"]) == [], s
+
+
+SIM_ARCS = {"whr_parity_store": {"we->q", "chk->err"}, "whr_config_bank": {"we->q"}}
+
+
+def _delay_problems(d: str, delays: dict) -> list:
+    """What is wrong with the delays a block's bench measured: an arc missing, fewer than 64
+    measurements, a delay of 0.05 ns or less (none applied) or of the enable's 5 ns pulse or
+    more, the least above the greatest."""
+    bad = [f"{a}: not measured" for a in sorted(SIM_ARCS[d] - set(delays))]
+    for arc, x in delays.items():
+        if not (x["n"] >= 64 and 0.05 < x["min"] <= x["max"] < 5.0):
+            bad.append(f"{arc}: {x}")
+    return bad
+
+
+def test_block_simulation_without_specify_measures_zero(block, tmp_path):
+    """The control of the delay check above: the bench the flow ran, on the same routed
+    netlist and models (and the kit's, as the flow gives them), compiled without -gspecify,
+    measures 0 ns on every arc, and the check rejects that."""
+    import flow
+    t, d, r = block
+    base = ROOT / "build" / "block" / t / d
+    final = next(base.glob(f"orfs/results/*/{d}/base/6_final.v"))
+    tb = base / "signoff" / "sim" / "tb.v" if d == "whr_parity_store" else ROOT / "block" / d / "tb.v"
+    models = ROOT / "build" / "block" / t / "whr" / f"whr_{t}.v"
+    kit = flow.kit_files(t, "verilog") if re.search(r"^\s*sky130_fd_sc_\w+\s", final.read_text(), re.M) else []
+    defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] if kit else []
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2005", *defs, "-o", str(exe), *map(str, kit), str(models), str(final),
+                    str(tb)], check=True, capture_output=True, text=True, cwd=tmp_path)
+    out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True, text=True, cwd=tmp_path).stdout
+    assert re.search(r"SIM_DONE words=\d+ fails=0", out), out[-2000:]
+    line = re.search(r"^SIM_DELAY (.*)$", out, re.M)[1]
+    delays = {a: {"n": int(n), "min": float(lo), "max": float(hi)}
+              for a, n, lo, hi in re.findall(r"(\S+->\S+) (\d+) (\S+) (\S+)", line)}
+    assert set(delays) == SIM_ARCS[d] and all(x["max"] == 0 for x in delays.values()), delays
+    assert len(_delay_problems(d, delays)) == len(SIM_ARCS[d])
+    record_damage("verilog-delay", f"block gate-level simulation without -gspecify: 0 ns measured, "
+                  f"rejected ({d} {t})")

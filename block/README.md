@@ -60,7 +60,9 @@ Ports: `d[7:0]`, `we`, `chk` in; `q[7:0]` (stored word), `par` (stored parity), 
   is wanted before the next edge of its clock.
 * Simulation: 64 random words written, checked (no flag), one stored bit (a data latch or the
   parity latch, `force` of its state `IQ`) flipped, checked (flag must rise), released, a new
-  word written, checked (flag must fall).
+  word written, checked (flag must fall).  The bench reports the delay from `we` rising at
+  the port to the last change of `q` in each write and from `chk` rising to the flag's change
+  (below: what that simulation applies).
 
 ## `whr_config_bank` (`whr_config_bank/`, RTL synthesised in ORFS)
 
@@ -76,7 +78,8 @@ must list the block's hdlat target (tests/test_block.py).
 Timing (`constraint.sdc`, the block's entry of `block/timing.yaml`): the eight enables are
 one clock; `d` changes after they fall and is stable until they fall again.
 Simulation (`tb.v`): every byte written, then 64 random bytes into random words; after each
-write all 64 outputs must equal the model.
+write all 64 outputs must equal the model; it reports the delay from a `we` bit rising at
+the port to the last change of `q`.
 
 ## The flow (`flow.py`, everything generated under `build/block/<t>/`)
 
@@ -100,8 +103,36 @@ write all 64 outputs must equal the model.
      the corner's derates + the SPEF of the corner's RC, propagated clocks; worst setup/hold
      slack, max-transition and max-capacitance checks, unconstrained endpoints;
    * `timing.py`: those STA scripts and `constraint.sdc` against `timing.yaml` (below);
-   * Icarus: `6_final.v` with our Verilog models (and the kit's for its cells);
+   * Icarus: `6_final.v` with our Verilog models (and the kit's for its cells), compiled with
+     `-gspecify` (below);
    * `<design>_<t>.png` (KLayout render of the GDS), `<design>/report_<t>.json`, the table below.
+
+## What the gate-level simulation applies
+
+`iverilog -g2005 -gspecify`: each of our cells switches after its model's specify delay, the
+Liberty's tt delay at the datasheets' point (0.05 ns input slew, 5 fF load; README "Verilog
+models and their delays"), per arc, edge and (xor2, maj3) input state.  The benches measure
+the delay from an enable's edge at the port to the output's last change and the report keeps
+the least and greatest (`sim.delay_ns`, in the table above); `tests/test_block.py` requires
+it above zero and within the 5 ns enable pulse, and runs the same bench on the same netlist
+without `-gspecify`, where it measures 0.  Not applied:
+
+* the kit's cells' delays: they keep the kit's functional models, which switch with no
+  delay.  On hd272 the configuration register's routed netlist holds 112 of them (`buf_4`,
+  `buf_6`, `buf_12`, `clkbuf_8`, `clkdlybuf4s50_1`, inserted by ORFS), so its `we->q` is
+  the part of the path through our cells only;
+* wire delays and each instance's own load and input slew: no SDF is annotated.  OpenSTA's
+  `write_sdf` of the routed block writes `COND` IOPATHs for the conditional arcs and
+  INTERCONNECT delays from the block's ports; Icarus 13's SDF reader rejects that file
+  (`Invalid/malformed COND`, `Could not find intermodpath`);
+* timing checks: Icarus reads the models' `$setuphold` (the Liberty's setup and hold) and
+  does not run them (`sim.timing_checks_not_run` counts its warnings), so a setup or hold
+  violation in the bench would not show here; the STA checks them (above);
+* the ss corner: the models carry tt delays.
+
+The bench's margins (the data settle 2 ns before an enable opens, the enable is high 5 ns,
+the outputs are read 2 ns after it falls) are wide against these delays; the timing itself
+is signed off by the STA.
 
 ## Timing sign-off (`timing.yaml`, `timing.py`)
 
@@ -186,6 +217,6 @@ what is signed off:
 | KLayout sky130A_mr.drc errors (rules run) | 0 (236) | 0 (236) | 0 (236) | 0 (236) |
 | netgen LVS | match | match | match | match |
 | violations left by the detailed router | 0 | 0 | 0 | 0 |
-| gate-level simulation | 64 words, 0 failures | 64 words, 0 failures | 72 words, 0 failures | 72 words, 0 failures |
-| wall time (s) | 147.9 | 110.2 | 184.7 | 128.3 |
+| gate-level simulation (Icarus) | 64 words, 0 failures, the models' specify delays: we->q 0.285-0.723 ns, chk->err 0.310-0.433 ns | 64 words, 0 failures, the models' specify delays: we->q 0.309-0.763 ns, chk->err 0.326-0.427 ns | 72 words, 0 failures, the models' specify delays: we->q 0.902-0.916 ns | 72 words, 0 failures, the models' specify delays: we->q 0.631-0.660 ns |
+| wall time (s) | 63 | 75.7 | 93.2 | 82.5 |
 <!-- /RESULTS -->
