@@ -105,9 +105,10 @@ def array(cells: list, gcells: dict, tap: Cell, name: str, max_run_um: float = 1
     return a, width, placed
 
 
-def build_contexts(cells: list, tag: str):
-    """gdstk cells for: each model cell, each wrap, the array, and a KLayout top that
-    holds them all apart.  Returns (all gdstk cells, top name, array placement list)."""
+def build_contexts(cells: list, tag: str, with_array: bool = True):
+    """gdstk cells for: each model cell, each wrap, the array (unless with_array is
+    False: whr.signoff.drc), and a KLayout top that holds them all apart.  Returns (all
+    gdstk cells, top name, array placement list)."""
     by = {c.name: c for c in cells}
     if TAP not in by:
         raise ValueError(f"{TAP} must be among the cells")
@@ -122,9 +123,11 @@ def build_contexts(cells: list, tag: str):
         out.append(w)
         top.add(gdstk.Reference(w, (0, y * UM)))
         y += 3 * H
-    arr, _, placed = array(cells, g, tap, f"{tag}__array")
-    out.append(arr)
-    y += H
-    top.add(gdstk.Reference(arr, (0, y * UM)))
+    placed = []
+    if with_array:
+        arr, _, placed = array(cells, g, tap, f"{tag}__array")
+        out.append(arr)
+        y += H
+        top.add(gdstk.Reference(arr, (0, y * UM)))
     out.append(top)
     return out, top.name, placed

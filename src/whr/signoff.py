@@ -11,6 +11,8 @@ One GDS holds every cell, every tap|cell|tap wrap and the abutment array.  Then:
     the order of its LEF): a schematic that lists them otherwise fails ("port-order");
   * one KLayout run of the kit deck sky130A_mr.drc with feol, beol and offgrid on, over
     the whole GDS; each violation is assigned to the context whose box holds it.
+drc() runs the same DRC alone (the wraps only, no extraction, LVS or array): the DRC edge
+plants of tests/test_drc_edges.py (whr.damage.plant).
 Usage: python -m whr.signoff hd272   (writes build/hd272/signoff.json and prints a table)
 """
 from __future__ import annotations
@@ -51,7 +53,9 @@ def magic_cells_script(cells, t, gds: Path) -> str:
     return "\n".join(L) + "\n"
 
 
-def magic_script(cells, t, gds: Path, contexts: list) -> str:
+def magic_script(cells, t, gds: Path, contexts: list, extract: bool = True) -> str:
+    """drc(full) of every context; with extract, also the extraction of every cell and
+    context and every cell's LEF (the sign-off); without, the DRC alone (whr.signoff.drc)."""
     L = [magic_cells_script(cells, t, gds), "drc on", "drc style drc(full)", "drc euclidean on"]
     for ctx in contexts:
         L += [f"load {ctx}", "select top cell", "expand", "drc check", "drc catchup",
@@ -59,6 +63,8 @@ def magic_script(cells, t, gds: Path, contexts: list) -> str:
               "foreach {why boxes} [drc listall why] { incr n [llength $boxes]; "
               f'puts \"DRCWHY {ctx} [llength $boxes] $why\" }}',
               f'puts "DRC_COUNT {ctx} $n"']
+    if not extract:
+        return "\n".join(L + ['puts "MAGIC_DONE"', "quit -noprompt"]) + "\n"
     L += ["file mkdir ext spice lef", "extract path ext"]
     for name in [c.name for c in cells] + contexts:
         L += [f"load {name}", "select top cell", "extract all", "ext2spice lvs",
@@ -241,6 +247,35 @@ def assign(items: list, contexts: list, cells: list) -> dict:
 
 
 # ---------------------------------------------------------------- driver -----
+def drc_entry(ctx: str, mcount: dict, mwhy: dict, kl: dict, with_magic: bool = True) -> dict:
+    """One context's DRC in the report: Magic's count and its rules (`N x why`), the kit
+    deck's count and rule names ('(outside)', what lies in no context: the deck's only)."""
+    e = {"magic_drc": mcount.get(ctx), "magic_why": mwhy.get(ctx, [])} if with_magic else {}
+    return {**e, "klayout_drc": len(kl.get(ctx, [])), "klayout_rules": sorted(set(kl.get(ctx, [])))}
+
+
+def drc(cells: list, t: Template, work: Path, tag: str) -> dict:
+    """The sign-off's DRC alone on model cells (no LVS, no array): every cell in its
+    tap|cell|tap wrap in one GDS, one Magic run (drc(full) of each wrap), one KLayout run of
+    the kit deck (feol, beol, offgrid) over the GDS, each violation assigned to its wrap
+    as in signoff().  For copies that differ from a signed-off cell in one planted shape
+    each (whr.damage.plant).  Returns {wrap: drc_entry, '(outside)': ...}."""
+    for tool in ("magic", "klayout"):
+        need(tool)
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    gcells, top, _ = build_contexts(cells, tag, with_array=False)
+    gds = write_library([], work / f"{tag}.gds", extra=gcells)
+    contexts = [wrap_name(c.name) for c in cells]
+    (work / "drc.tcl").write_text(magic_script(cells, t, gds, contexts, extract=False))
+    mcount, mwhy = parse_magic(magic(work / "drc.tcl", work, work / "magic.log"))
+    kl = assign(klayout_drc(gds, top, work / f"{tag}_klayout.lyrdb", work), contexts, [c.name for c in cells])
+    report = {ctx: drc_entry(ctx, mcount, mwhy, kl) for ctx in contexts}
+    report["(outside)"] = drc_entry("(outside)", {}, {}, kl, with_magic=False)
+    (work / "drc.json").write_text(json.dumps(report, indent=1, sort_keys=True))
+    return report
+
+
 def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = None) -> dict:
     """Run the harness on model cells; cdl maps cell name -> schematic file (default: the
     hand CDL in cells/).  Returns {context: {'magic_drc', 'klayout_drc', 'lvs'}}."""
@@ -286,12 +321,7 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
     report = {}
     for ctx in contexts:
         cellname = ctx[:-len("__wrap")] if ctx.endswith("__wrap") else None
-        report[ctx] = {
-            "magic_drc": mcount.get(ctx),
-            "magic_why": mwhy.get(ctx, []),
-            "klayout_drc": len(kl.get(ctx, [])),
-            "klayout_rules": sorted(set(kl.get(ctx, []))),
-        }
+        report[ctx] = drc_entry(ctx, mcount, mwhy, kl)
         if cellname:
             report[ctx]["lvs_cell"] = lvs[cellname]["verdict"]
             report[ctx]["lvs_wrap"] = lvs[ctx]["verdict"]
@@ -300,7 +330,7 @@ def signoff(cells: list, t: Template, work: Path, tag: str, cdl: dict | None = N
                 report[ctx]["lvs_port_order"] = lvs[cellname]["port_order"]
         else:
             report[ctx]["lvs_wrap"] = lvs[ctx]["verdict"]
-    report["(outside)"] = {"klayout_drc": len(kl["(outside)"]), "klayout_rules": sorted(set(kl["(outside)"]))}
+    report["(outside)"] = drc_entry("(outside)", {}, {}, kl, with_magic=False)
     (work / "signoff.json").write_text(json.dumps(report, indent=1, sort_keys=True))
     return report
 
