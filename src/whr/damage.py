@@ -149,18 +149,163 @@ def _inside(a, b):
     return a.x0 >= b.x0 and a.x1 <= b.x1 and a.y0 >= b.y0 and a.y1 <= b.y1
 
 
+def slits(cell) -> list:
+    """The well slits of a one-row cell, left to right: [(island a, island b)], the nwell
+    rectangles either side of each gap."""
+    wells = sorted((r for r in cell.rects if r.layer == "nwell"), key=lambda r: r.x0)
+    return [(a, b) for a, b in zip(wells, wells[1:]) if b.x0 > a.x1]
+
+
 def bridge_slits(cell, which: int | None = None):
     """Bridge well slits with a strip of nwell (the rows' nwell height, from one island's
     edge to the next): every slit, or only slit `which` (0 = between islands 0 and 1)."""
     c = renamed(cell, "bridge")
-    wells = sorted((r for r in c.rects if r.layer == "nwell"), key=lambda r: r.x0)
-    if len(wells) < 2:
+    gaps = slits(c)
+    if not gaps:
         raise ValueError(f"{cell.name}: no well slit to bridge")
-    gaps = [(a, b) for a, b in zip(wells, wells[1:]) if b.x0 > a.x1]
     for k, (a, b) in enumerate(gaps):
         if which is None or k == which:
             c.add("nwell", a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1), "VPB")
     return c
+
+
+# ------------------------------------------------- rule-edge plants (DRC) --
+# A plant is a few rectangles drawn into a renamed copy of a built cell: one shape one
+# grid step past a rule (must fail that rule alone) or exactly at it (must pass).  The
+# helpers below return the shapes, [(layer, x0, y0, x1, y1)] in nm, placed by the cell's
+# own geometry and the rule table, and refuse (ValueError) a place where the plant would
+# come near other shapes of its layer (it would then test something else).
+def plant(cell, shapes: list, suffix: str):
+    """A copy of `cell` named <cell>__<suffix> with `shapes` added (net-less).  Every
+    coordinate must be on the manufacturing grid (x.1): an off-grid plant would be an
+    offgrid error of its own.  No shapes: the copy is the cell as drawn (a case the cell
+    already holds at the rule)."""
+    grid = rules().grid
+    c = renamed(cell, suffix)
+    for layer, *box in shapes:
+        if any(v % grid for v in box):
+            raise ValueError(f"{cell.name}: plant {layer} {box} off the {grid} nm grid")
+        c.add(layer, *box)
+    return c
+
+
+def _snap(v: float) -> int:
+    grid = rules().grid
+    return int(v // grid) * grid
+
+
+def _clear(cell, shape, dist: int, but=()):
+    """ValueError unless `shape` keeps `dist` (on x or y) from every other shape of its
+    layer in `cell` but those in `but`."""
+    layer, x0, y0, x1, y1 = shape
+    for r in cell.rects:
+        if r.layer != layer or any(r is b for b in but):
+            continue
+        if max(r.x0 - x1, x0 - r.x1, r.y0 - y1, y0 - r.y1) < dist:
+            raise ValueError(f"{cell.name}: a {layer} plant at {shape[1:]} comes within "
+                             f"{dist} nm of {r.layer} {r.box} ({r.net})")
+
+
+def rail(cell, net: str):
+    """The widest met1 rectangle of a supply net (its rail)."""
+    rs = [r for r in cell.rects if r.layer == "met1" and r.net == net]
+    if not rs:
+        raise ValueError(f"{cell.name}: no met1 rail {net}")
+    return max(rs, key=lambda r: (r.x1 - r.x0, -r.y0))
+
+
+def beside_rail(cell, gap: int, size: int, net: str = "VPWR") -> list:
+    """A size x size met1 square centred on the cell's x centre, `gap` nm from the inner
+    edge of the net's met1 rail of row 0 (below VPWR, above VGND).  Nothing else of met1
+    within m1.2 of it."""
+    r = rail(cell, net)
+    x0 = _snap((cell.width - size) / 2)
+    if net == "VGND":
+        y0 = r.y1 + gap
+    else:
+        y0 = r.y0 - gap - size
+    sq = ("met1", x0, y0, x0 + size, y0 + size)
+    _clear(cell, sq, rules()("met1.space"), but=[r])
+    return [sq]
+
+
+def strip(cell, layer: str, width: int, length: int | None = None) -> list:
+    """A vertical `layer` strip `width` nm wide, centred on the cell's x centre and row 0's
+    middle, `length` long (default: the least on the grid that keeps the layer's minimum
+    area at this width, so a narrow strip fails its width alone).  Nothing else of the
+    layer within its spacing rule."""
+    r, grid = rules(), rules().grid
+    if length is None:
+        a = r.area(f"{layer}.min_area")
+        length = -(-a // (width * grid)) * grid
+    x0 = _snap((cell.width - width) / 2)
+    y0 = _snap((cell.template.height - length) / 2)
+    st = (layer, x0, y0, x0 + width, y0 + length)
+    _clear(cell, st, r(f"{layer}.space"))
+    return [st]
+
+
+def enclosed_mcon(cell, enclose: int) -> list:
+    """An mcon on the tallest li1 rectangle of a signal pin (at its centre), under a met1
+    pad that encloses it by `enclose` nm on its left and right and, above and below, by
+    m1.5 (met1.enclose_mcon_1dir) or more, as met1.min_area asks at the pad's width: so
+    only the all-round enclosure (m1.4) is in question.  The mcon keeps ct.2 from other
+    mcons, the pad m1.2 from other met1."""
+    r, grid = rules(), rules().grid
+    pins = {p.name for p in cell.pins if p.use == "signal"}
+    lis = [x for x in cell.rects if x.layer == "li1" and x.net in pins]
+    if not lis:
+        raise ValueError(f"{cell.name}: no li1 of a signal pin")
+    li = max(lis, key=lambda x: (x.y1 - x.y0, -x.x0))
+    m = r("mcon.size")
+    if li.x1 - li.x0 < m:
+        raise ValueError(f"{cell.name}: li1 {li.box} narrower than an mcon")
+    cx0 = _snap((li.x0 + li.x1 - m) / 2)
+    cy0 = _snap((li.y0 + li.y1 - m) / 2)
+    w = m + 2 * enclose
+    length = -(-r.area("met1.min_area") // w)                 # the pad's least height, nm
+    ey = max(r("met1.enclose_mcon_1dir"), -(-(length - m) // (2 * grid)) * grid)
+    if cy0 < li.y0 or cy0 + m > li.y1:
+        raise ValueError(f"{cell.name}: li1 {li.box} too short for an mcon")
+    cut = ("mcon", cx0, cy0, cx0 + m, cy0 + m)
+    pad = ("met1", cx0 - enclose, cy0 - ey, cx0 + m + enclose, cy0 + m + ey)
+    _clear(cell, cut, r("mcon.space"))
+    _clear(cell, pad, r("met1.space"))
+    return [cut, pad]
+
+
+def well_finger(cell, width: int, length: int | None = None) -> list:
+    """A finger of nwell `width` nm wide, centred on the cell's x centre, standing out of
+    the top edge of row 0's nwell by `length` (default nwell.1, so only its width is in
+    question).  It is part of the cell's own (tapped) well; other nwell keeps nwell.2a."""
+    r = rules()
+    length = length if length is not None else r("nwell.width")
+    wells = [x for x in cell.rects if x.layer == "nwell" and x.y0 < cell.template.height]
+    if not wells:
+        raise ValueError(f"{cell.name}: no nwell in row 0")
+    x0 = _snap((cell.width - width) / 2)
+    base = next((w for w in wells if w.x0 <= x0 and w.x1 >= x0 + width), None)
+    if base is None:
+        raise ValueError(f"{cell.name}: no nwell spans the cell's x centre")
+    f = ("nwell", x0, base.y1, x0 + width, base.y1 + length)
+    _clear(cell, f, r("nwell.space"), but=[w for w in cell.rects if w.layer == "nwell" and w.y1 == base.y1
+                                           and w.x0 <= f[3] and w.x1 >= f[1]])
+    return [f]
+
+
+def slit_gap(cell, gap: int, which: int = 0) -> list:
+    """Well slit `which` (0 = between islands 0 and 1) narrowed to `gap` nm: island
+    `which` extended toward the next at its own height.  Nothing to plant when the slit is
+    already `gap`; ValueError when it is narrower, or the cell has no such slit."""
+    gaps = slits(cell)
+    if which >= len(gaps):
+        raise ValueError(f"{cell.name}: no well slit {which}")
+    a, b = gaps[which]
+    if b.x0 - a.x1 < gap:
+        raise ValueError(f"{cell.name}: slit {which} is {b.x0 - a.x1} nm, narrower than {gap}")
+    if b.x0 - a.x1 == gap:
+        return []
+    return [("nwell", a.x1, a.y0, b.x0 - gap, a.y1)]
 
 
 # --------------------------------------------------- choosing the cells to damage --
