@@ -40,3 +40,16 @@ def magic_drc():
 def test_rule_matches_magic_tech(magic_drc, key, kit):
     assert kit in magic_drc, f"{kit} not in the Magic tech file"
     assert rules()(key) in magic_drc[kit], f"{key}={rules()(key)} nm, Magic {kit}: {sorted(magic_drc[kit])}"
+
+
+@pytest.mark.parametrize("key, kit", sorted(CROSS.items()))
+def test_table_names_the_rule_as_magic_prints_it(key, kit):
+    """The table's comment names each rule (rules().kit_name: m1.2, ct.2, difftap.9);
+    rules().magic_name turns it into Magic's name, the one the DRC edges look for."""
+    assert rules().magic_name(key) == kit
+
+
+def test_a_rule_without_a_kit_name_is_an_error():
+    from whr.errors import WhrError
+    with pytest.raises(WhrError, match=r"sky130\.yaml: no kit rule name for 'met1\.nothing'"):
+        rules().kit_name("met1.nothing")

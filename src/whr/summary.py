@@ -21,8 +21,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 # every one of these must be caught on every CI run
-DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-delay",
-                "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
+DAMAGE_KINDS = ("spacing", "min-width", "enclosure", "well", "rule-switch", "contact", "swap", "inner-node", "lef-pin",
+                "liberty-delay", "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
                 "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "kit-copy",
                 "liberty-figure", "stated-figure", "user-command", "port-order", "lvs-tolerance",
                 "unmet-stale", "liberty-leakage", "timing-spec")

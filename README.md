@@ -143,7 +143,8 @@ schematic is written from the placement list.
 
 Must-fail tests (`tests/test_signoff.py`): the VPWR met1 rail cut with a 0.10 um gap (every
 met1 shape of the rail across the cut: a double-height cell draws its shared rail twice)
-gives `met1.2` in Magic and `m1.2` in KLayout; on each template, one sign-off run fails LVS
+gives `met1.2` in Magic and `m1.2` in KLayout (a gap 40 nm below the rule: the cases one grid
+step past each rule and exactly at it are the DRC edges below); on each template, one sign-off run fails LVS
 alone (DRC clean) for whr__inv_1's CDL with MN0 at W=0.55 instead of 0.65 (property errors)
 and for whr__xor2_1's with A and X swapped in its `.SUBCKT` line (`port-order`; netgen
 matched), and passes the tap beside them.
@@ -157,6 +158,40 @@ device whose model was substituted) and the hand CDL itself (models not substitu
 not match; the shared case `c-lvs-edges` (`tests/fixtures/`: A/X and A/B swapped, w +1.19 %,
 l +1.33 % fail; w +0.79 %, l +0.80 % match) on hd272's xor2_1.  `tests/test_retarget.py`
 does the same to a re-folded `w` of the derived CDL (whr__rf_1 MP1 1 x 0.9, MP4 2 x 0.675 um).
+
+DRC at its limits (`tests/test_drc_edges.py`): for each kind of rule the harness relies on,
+a plant one 5 nm grid step (x.1) past the figure of the rule table (`rules/sky130.yaml`, by
+its kit name) and one exactly at it, each drawn into a renamed copy of a built cell
+(`whr.damage.plant`; the shapes from `beside_rail`, `strip`, `enclosed_mcon`, `well_finger`,
+`slit_gap`, placed by the cell's own geometry and refused where they would come near other
+shapes of their layer).  All plants of a template go through one DRC run of the harness
+(`whr.signoff.drc`: the sign-off's own Magic script and deck run, without extraction, LVS or
+the array: each copy in its tap wrap, one Magic drc(full) run, one KLayout run of
+`sky130A_mr.drc` with feol, beol and offgrid, each error assigned to its copy's wrap).  One
+step past, both engines must name that rule and nothing else; at the rule, both must be
+clean; the tap and everything outside the wraps clean.  As measured, the same on hd272 and
+hs333:
+
+| kind | plant | past / at (um) | Magic drc(full), past | kit deck, past |
+|---|---|---|---|---|
+| spacing, m1.2 (the shared case `c-drc-edge`, `tests/fixtures/`) | a 0.30 x 0.30 um met1 square centred on whr__inv_1, its top edge below the VPWR rail's bottom edge | 0.135 / 0.140 | 4 x met1.2 | 1 x m1.2 |
+| width, m1.1 | a vertical met1 strip in whr__inv_1, long enough for m1.6 | 0.135 / 0.140 | 1 x met1.1 | 1 x m1.1 |
+| enclosure, m1.4 | an mcon on whr__inv_1's Y li1 under a met1 pad enclosing it left and right (m1.5 and m1.6 held above and below) | 0.025 / 0.030 | 2 x met1.4 | 2 x 791_m1.4 |
+| well width, nwell.1 | a finger of whr__inv_1's own nwell, 0.84 um tall out of its top edge (above the cell's box, where a flipped row's nwell would merge with it: a plant for the wrap only) | 0.835 / 0.840 | 1 x nwell.1 | 1 x nwell.1 |
+| well spacing, nwell.2a | whr__mbl4_slit's first slit narrowed (island 0 drawn on toward island 1; the slit is 2.16 um on hd272, 1.32 um on hs333) | 1.265 / 1.270 | 1 x nwell.2a | 1 x nwell.2a |
+
+The engines name one rule differently: the kit deck reports m1.4's 0.03 um enclosure as
+`791_m1.4` (its own `m1.4` is an mcon not covered by met1 at all), Magic as `met1.4`; the
+test reads that category and its 0.03 from the deck.  Both engines see each of these five
+rules at its edge; the rules not planted (m1.5's one-direction enclosure, m1.6's area, li1,
+poly, diffusion, implants, met2 and the vias) have no edge case yet: only the clean sign-off
+and the rail cut above speak for them.  The edges catch a harness that checks less: run in a
+copy of the sources patched to switch the kit deck's back-end rules off
+(`tests/cases/patches/drc_beol_off.patch`; the deck still runs more than 100 rule
+categories, so the harness's own guard lets it pass), the met1 pairs of m1.1, m1.2 and m1.4
+fail (KLayout 0 items one grid step past) while nwell.1's holds.  The module takes about
+20 s on 2 cores (one DRC run per template, about 6.5 s each, the patched run 5 s; the built
+models are the sign-off's).
 The other damage kinds: see "CI" below.
 
 Device names survive into the extraction: each device's first gate carries a poly label
@@ -497,7 +532,11 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 
 | kind | victims (today) | caught by |
 |---|---|---|
-| spacing | VPWR met1 rail cut below m1.2 in the cheapest cell of each drawing style (hand-routed, chain, double height: inv_1, xor2_1, dice_1) | Magic met1.2 and KLayout m1.2 |
+| spacing | VPWR met1 rail cut below m1.2 in the cheapest cell of each drawing style (hand-routed, chain, double height: inv_1, xor2_1, dice_1); the shared case c-drc-edge, a met1 square 0.135 um below the VPWR rail of inv_1 (0.140 um must pass), both templates | Magic met1.2 and KLayout m1.2 |
+| min-width | a met1 strip 0.135 um wide in inv_1 (0.140 um must pass), both templates | Magic met1.1 and KLayout m1.1 |
+| enclosure | an mcon enclosed 0.025 um by met1 left and right in inv_1 (0.030 um must pass), both templates | Magic met1.4 and KLayout 791_m1.4 |
+| well | an nwell finger 0.835 um wide out of inv_1's nwell (0.840 um must pass); whr__mbl4_slit's first slit narrowed to 1.265 um (1.270 must pass), both templates | Magic and KLayout nwell.1, nwell.2a |
+| rule-switch | the sign-off's kit deck run with its back-end rules off (`tests/cases/patches/drc_beol_off.patch` on a copy of the sources; the deck still runs over 100 categories), hd272 | the DRC edges: m1.1, m1.2, m1.4 one grid step past clean in KLayout |
 | contact | the drain contacts of the output, same choice (inv_1 Y, xor2_1 X, dice_1 Q) | netgen LVS |
 | swap | two inputs whose exchange changes the function (`asymmetric_inputs`: a latch's D and GATE; logic by truth table, so xor2/maj3 are never picked), the three smallest such cells (dlat_1, dice_1, dmr_1) | netgen LVS |
 | inner-node | the first internal net with wires, its met1/met2 (li1 in a hand cell), cheapest cell of each style (conb_1 n, xor2_1 m, dice_1 DB) | netgen LVS |
