@@ -542,7 +542,17 @@ puts "CHECK_SETUP_END"
     res["unconstrained_endpoints"] = int(m[1]) if m else 0
     res["unconstrained_list"] = [l.strip() for l in cs.splitlines()[1:] if l.strip() and "Warning" not in l]
     res["errors"] = [l for l in txt.splitlines() if l.startswith("Error")]
-    # the worst max path (report_checks prints the worst path of each path group)
+    worst = worst_max_path(txt)
+    if worst:
+        res["worst_path"] = worst
+    res["black_boxes"] = re.findall(r"module (\S+) not found\. Creating black box for (\S+)\.", txt)
+    return res
+
+
+def worst_max_path(txt: str) -> str | None:
+    """'<startpoint> -> <endpoint>, slack <ns> ns' of the max path of least slack in the STA
+    output between STA_BEGIN and WNS_MAX (report_checks prints the worst path of each path
+    group); None without a max path."""
     body = txt.split("STA_BEGIN")[-1].split("WNS_MAX")[0]
     paths = []
     for blk in body.split("Startpoint: ")[1:]:
@@ -551,11 +561,10 @@ puts "CHECK_SETUP_END"
         typ = re.search(r"Path Type: (\w+)", blk)
         if ep and sl and typ and typ[1] == "max":
             paths.append((float(sl[1]), blk.splitlines()[0].strip(), ep[1].strip()))
-    if paths:
-        sl, sp, ep = min(paths)
-        res["worst_path"] = f"{sp} -> {ep}, slack {sl:.3f} ns"
-    res["black_boxes"] = re.findall(r"module (\S+) not found\. Creating black box for (\S+)\.", txt)
-    return res
+    if not paths:
+        return None
+    sl, sp, ep = min(paths)
+    return f"{sp} -> {ep}, slack {sl:.3f} ns"
 
 
 def timing_spec(t: str, out: Path, spec: dict) -> dict:

@@ -268,7 +268,7 @@ def xor_against_kit(our_gds: Path, ours: dict, kit: dict, work: Path) -> dict:
         for x in rows:
             if x["equal"]:
                 eq.setdefault(x["kit"], []).append(x["orient"])
-        best = min(rows, key=lambda x: (x["area"], x["kit"], ORIENTS.index(x["orient"]))) if rows else None
+        best = nearest_xor(rows)
         res[job["cell"]] = {
             "candidates": len(job["kit"]), "rails_only": r["rails_only"],
             "min_area": None if best is None else round(best["area"], 6),
@@ -278,6 +278,12 @@ def xor_against_kit(our_gds: Path, ours: dict, kit: dict, work: Path) -> dict:
             "equal": sorted(eq), "equal_orients": {k: eq[k] for k in sorted(eq)},
         }
     return res
+
+
+def nearest_xor(rows: list) -> dict | None:
+    """The row of the smallest XOR area (three layers summed; then by kit cell and
+    orientation): the kit cell reported as nearest.  None for no rows."""
+    return min(rows, key=lambda x: (x["area"], x["kit"], ORIENTS.index(x["orient"]))) if rows else None
 
 
 def xor_failures(xor: dict) -> list:

@@ -111,6 +111,12 @@ def margin(v: float) -> float:
     return limit("margin", v)
 
 
+def span(values: list) -> tuple:
+    """(least, greatest) of the simulated figures of one Liberty entry (a `when` that leaves
+    bits open is simulated at each of them)."""
+    return min(values), max(values)
+
+
 def in_range(kind: str, v: float, lo: float, hi: float) -> bool:
     """v within the limit of the range [lo, hi] of figures (a `when` that leaves bits open)."""
     return lo - limit(kind, lo) <= v <= hi + limit(kind, hi)
@@ -297,7 +303,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                 row(n, "leakage_power", when or "-", v, None, False,
                     "the state was not held" if res else "not simulated")
                 continue
-            lo, hi = min(r["nW"] for r in res), max(r["nW"] for r in res)
+            lo, hi = span([r["nW"] for r in res])
             ok = in_range("leak", v, lo, hi)
             row(n, "leakage_power", when or "-", v, lo if lo == hi else f"{lo:.4g}..{hi:.4g}", ok)
             xs.append((lo, hi))
