@@ -25,7 +25,7 @@ DAMAGE_KINDS = ("spacing", "contact", "swap", "inner-node", "lef-pin", "liberty-
                 "pair-constraint", "slit-bridge", "dice-cut", "finger", "pair-target", "pin-hidden",
                 "footprint", "rail-keepout", "tap-gap", "rail-join", "pin-escape", "kit-copy",
                 "liberty-figure", "stated-figure", "user-command", "port-order", "lvs-tolerance",
-                "unmet-stale", "liberty-leakage", "timing-spec")
+                "unmet-stale", "liberty-leakage", "timing-spec", "min-max")
 # and every one of these must have passed for every template
 LIBRARY_CHECKS = ("views committed", "LEF/GDS pins", "pin access", "Liberty committed",
                   "Liberty cross-check", "Liberty footprints", "OpenSTA reads Liberty", "kit abutment", "kit XOR",

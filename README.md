@@ -516,6 +516,14 @@ The damage is done to real built cells, chosen by rule (`whr.damage`), never by 
 | unmet-stale | a copy of UNMET.md with one figure of one row changed, and without one row (each row in turn); a copy keeping the row of a target met; a copy of `targets.yaml` with whr__hdlat_1's area target just past its figure (its row must go; just short of it, and between the two templates' figures, it stays), as its D->Q and compaction targets | `python -m whr.unmet --check` (`tests/test_unmet.py`) |
 | liberty-leakage | the former leakage method (the supply current averaged over 2.5 ns of a 5 ns hold), a patch to a copy of the sources, on whr__hdlat_1 (the reviewers' case); one committed `when` (the largest) of each check-mode latch in turn x1.11 / x0.89 (x1.09 / x0.91 pass); whr__dlat_1 without its hold loop's transmission gate | the c-leak-hdlat decks (factor 2); the check-mode leakage comparison (10 %); the DC hold check |
 | pair-target | whr__hdlat_1's previous placement (`tests/cases/hardness/`); the least-margin pair of each hardness target moved one column at a time until it is one column past the target (hdlat paper pair: the whole D latch moved; a DICE column of dice_1 and hdlat_1), the column before still holding | `whr audit --pairs` (hardness targets) |
+| min-max | min and max exchanged in one reduction of a copy of the sources (GNU `patch -p1`, one copy per patch): the shared case c-minmax-latchtable (the latch cost table's faster D->Q edge for the slower) and `tests/cases/patches/minmax_*.patch` (the fastest timing group of a Liberty arc; the sensitivity report's largest node Qcrit, upset and double-strike charge for the smallest; whr sens' strike charge from the smallest Qcrit, its largest upset, Qcrit bracket and double-strike pair; the farthest copies, pair and drain regions for the closest; the datasheet's marks and nwell slits; xcheck's max_transition / max_capacitance against the smallest index) | `tests/test_extremes.py`: each reduction's test on unequal inputs in both orders (the unpatched copy passes) |
+
+Every worst, least or greatest value that is judged, reported or written (the latch cost
+table's slower D->Q edge, the sensitivity section's smallest charges, the datasheets' closest
+pair of copies, the Liberty cross-check's largest index, ...) is fed unequal inputs in both
+orders by a test of `tests/test_extremes.py`, which fails when min and max change places; its
+`AUDIT` table lists each such reduction of `src/whr` and `block/`, the test that covers it,
+or why none is needed (layout coordinates judged whole by DRC/LVS, OpenSTA's own worst slack).
 
 ## Hardness by layout
 
