@@ -64,6 +64,29 @@ def scale_table(text: str, cell: str, table: str, factor: float, **match) -> str
     return "\n".join(lines)
 
 
+def scale_point(text: str, cell: str, table: str, i: int, j: int, factor: float, **match) -> str:
+    """One value, row i (index_1) and column j (index_2), of the one table `table` of the
+    cell whose context matches, multiplied by factor."""
+    lines = text.split("\n")
+    rows = {}                       # table group's first line -> value rows seen
+    hit = []
+    for k, line, stack in _walk(text, cell):
+        c = _ctx(stack)
+        if c.get("group") == table and _matches(c, match) and line.strip().startswith('"'):
+            tab = stack[-1][2]
+            r = rows.get(tab, 0)
+            rows[tab] = r + 1
+            if r == i:
+                m = re.search(r'"([^"]*)"', line)
+                vals = m[1].split(",")
+                vals[j] = f" {float(vals[j]) * factor:.6f}" if j else f"{float(vals[j]) * factor:.6f}"
+                lines[k] = line[:m.start(1)] + ",".join(vals) + line[m.end(1):]
+                hit.append(tab)
+    if len(rows) != 1 or len(hit) != 1:
+        raise ValueError(f"{cell}: {len(rows)} {table} tables matching {match}, row {i} found {len(hit)} times")
+    return "\n".join(lines)
+
+
 def swap_tables(text: str, cell: str, a: str, b: str, **match) -> str:
     """The values of tables a and b exchanged in every group matching."""
     lines = text.split("\n")

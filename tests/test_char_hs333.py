@@ -51,7 +51,7 @@ def test_committed_hs333_liberty_equals_the_regenerated(char):
         committed = ROOT / "lib" / T / made.name
         # the multi-bit latches' tables come from make char-hs333 (bit by bit); the fixture
         # checks them functionally and re-simulates one arc against the committed file
-        # and so the latches of more than whr.char.run.CHECK_DEVICES devices (make char-hs333)
+        # and so the latches of more than whr.library.CHECK_DEVICES devices (make char-hs333)
         mb = [n for n, r in char["cells"].items() if r["tables"] == "committed"]
         assert {"whr__mbl4_slit", "whr__hdlat_1"} <= set(mb)
         assert all(char["cells"][n]["corners"][c]["resim"]["ok"] for n in mb)

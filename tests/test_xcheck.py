@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import functools
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -20,6 +21,7 @@ import libedit
 from conftest import ROOT, record_check, record_damage
 from whr import libread
 from whr.corners import CORNERS
+from whr.library import CHECK_DEVICES
 from whr.xcheck import check as xc
 from whr.xcheck import model
 
@@ -274,6 +276,125 @@ def test_leakage_off_by_2_and_the_greatest_state_for_the_mean_fail(T, base, tmp_
     bad, r2 = _failed(T, bad_text, tmp_path, "leakmax.lib", [best.name])
     assert bad == {(best.name, "cell_leakage_power")}, xc.table(r2)
     record_damage("liberty-figure", f"cross-check (leakage x2, x0.5 in {cell} {when}; max for mean in {best.name}, {T})")
+
+
+# ------------------------------------------------ every point of the tables CI keeps ----
+KEPT = ("whr__dmr_1", "whr__tmr_1", "whr__hdlat_1", "whr__mbl4_shared", "whr__mbl4_slit")
+WHERE_ARC = re.compile(r"(?P<rel>\S+)->(?P<pin>\S+) (?P<tt>\S+) at \((?P<i>\d+),(?P<j>\d+)\)$")
+WHERE_CON = re.compile(r"(?P<pin>\S+) vs (?P<rel>\S+) at \((?P<i>\d+),(?P<j>\d+)\)$")
+
+
+def _cdl_devices(cell: str) -> int:
+    """Transistors of the cell's hand CDL (not the cross-check's extraction)."""
+    text = (ROOT / "cells" / f"{cell}.cdl").read_text()
+    return len(re.findall(r"^[MX]\S*\s.*sky130_fd_pr__[np]fet", text, re.M | re.I))
+
+
+def test_every_point_of_the_tables_ci_keeps_is_simulated(T, base):
+    """The cells whose Liberty groups CI does not regenerate (multi-bit latches, latches of
+    more than whr.library.CHECK_DEVICES transistors, counted here in the hand CDL): the
+    five latches; of each, every point of every table of every corner is a row of the
+    cross-check, and of all those points only a few near zero lie where a factor of 2 is
+    within the limit."""
+    n = near = 0
+    for corner, rep in base.items():
+        lib = libread.read(_lib(T, corner))
+        cells = {g.args[0]: model.cell(lib, g.args[0]) for g in lib.find("cell")}
+        kept = sorted(c for c, m in cells.items() if m.kind == "latch"
+                      and (len(m.latches) > 1 or _cdl_devices(c) > CHECK_DEVICES))
+        assert kept == sorted(KEPT), kept
+        assert rep["every_point"] == kept
+        for name in kept:
+            c = cells[name]
+            for t in c.timings:
+                for tk, tb in t.tables.items():
+                    if t.ttype in ("combinational", "rising_edge", "falling_edge"):
+                        entry, stem = tk, f"{t.related}->{t.pin} {t.ttype}"
+                    else:
+                        entry, stem = f"{t.ttype.split('_')[0]} {tk}", f"{t.pin} vs {t.related}"
+                    got = {r["where"] for r in rep["rows"] if r["cell"] == name and r["entry"] == entry
+                           and r["where"].startswith(stem + " at ")}
+                    want = {f"{stem} at ({i},{j})" for i in range(len(tb.i1)) for j in range(len(tb.i2))}
+                    assert got == want, (corner, name, entry, stem, sorted(want - got))
+            for p in c.powers:
+                t = next(t for t in c.timings if t.pin == p.pin and t.related == p.related
+                         and t.ttype in ("combinational", "rising_edge", "falling_edge"))
+                for pk, tb in p.tables.items():
+                    stem = f"{t.related}->{t.pin} {t.ttype}"
+                    got = {r["where"] for r in rep["rows"] if r["cell"] == name and r["entry"] == pk
+                           and r["where"].startswith(stem + " at ")}
+                    assert len(got) == len(tb.i1) * len(tb.i2), (corner, name, pk, stem)
+        rows = [r for r in rep["rows"] if r["cell"] in kept and xc.shows_factor_of_2(r) is not None]
+        n += len(rows)
+        near += sum(1 for r in rows if not xc.shows_factor_of_2(r))
+    assert n and near < 0.02 * n, (n, near)
+    record_check(T, "Liberty cross-check", f"every point of the tables CI keeps ({', '.join(KEPT)}): "
+                 f"{n} points of {len(base)} corners, {near} so near zero that a factor of 2 is within the limit")
+
+
+def _edit_row(text: str, lc: dict, r: dict, f: float) -> str:
+    """The Liberty figure of a cross-check row multiplied by f (one point of one table)."""
+    cell, entry = r["cell"], r["entry"]
+    m = WHERE_CON.match(r["where"])
+    if " " in entry:
+        kind, tk = entry.split(" ")
+        t = next(t for t in lc[cell].timings if t.pin == m["pin"] and t.related == m["rel"]
+                 and t.ttype.startswith(kind + "_"))
+        return libedit.scale_point(text, cell, tk, int(m["i"]), int(m["j"]), f, pin=m["pin"],
+                                   related_pin=m["rel"], timing_type=t.ttype)
+    m = WHERE_ARC.match(r["where"])
+    match = {"pin": m["pin"], "related_pin": m["rel"]}
+    if entry in DELAY_TABLES:
+        match["timing_type"] = m["tt"]
+    return libedit.scale_point(text, cell, entry, int(m["i"]), int(m["j"]), f, **match)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def test_a_factor_of_2_at_any_point_of_the_kept_tables_fails_that_point_alone(T, base, tmp_path):
+    """Each corner: one copy of the Liberty in which every table of the five kept latches
+    (delay, transition, power, setup, hold; every bit) has one point, drawn with a fixed
+    seed among those a factor of 2 shows at, doubled or halved; the cross-check must fail
+    exactly those points and nothing else."""
+    for corner, rep in base.items():
+        rng = random.Random(f"{T}:{corner}")
+        lib = libread.read(_lib(T, corner))
+        lc = {n: model.cell(lib, n) for n in KEPT}
+        tables = {}
+        for r in rep["rows"]:
+            if r["cell"] in KEPT and xc.shows_factor_of_2(r):
+                tables.setdefault((r["cell"], r["entry"], r["where"].split(" at ")[0]), []).append(r)
+        assert len(tables) >= 16 * 3 + 64 * 2, len(tables)
+        text = _lib(T, corner).read_text()
+        want = set()
+        for key in sorted(tables):
+            r = rng.choice(sorted(tables[key], key=lambda r: r["where"]))
+            text = _edit_row(text, lc, r, rng.choice((2.0, 0.5)))
+            want.add((r["cell"], r["entry"], r["where"]))
+        p = tmp_path / f"{corner}.lib"
+        p.write_text(text)
+        r2 = xc.check(T, p, list(KEPT))
+        got = {(r["cell"], r["entry"], r["where"]) for r in r2["failed"]}
+        assert got == want, (f"missed {sorted(want - got)[:5]}, extra {sorted(got - want)[:5]}\n" + xc.table(r2))
+    record_damage("liberty-figure", f"cross-check (a factor of 2 at one point of each of the kept latches' "
+                  f"tables, every corner, {T})")
+
+
+def test_the_table_edge_case_fails_its_column(tmp_path):
+    """tests/fixtures/c-lib-table-edge: whr__tmr_1's D->Q cell_fall first column (the
+    smallest load) halved in the hs333 tt Liberty; the cross-check fails those six points
+    and nothing else."""
+    T = "hs333"
+    (tmp_path / "lib" / T).mkdir(parents=True)
+    shutil.copy(_lib(T, TT), tmp_path / "lib" / T)
+    p = subprocess.run(["patch", "-p1", "-i", str(FIX / "c-lib-table-edge" / "tmr_hs333_tt_cell_fall_col0_half.diff")],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    rep = xc.check(T, tmp_path / "lib" / T / _lib(T, TT).name, ["whr__tmr_1"])
+    got = {(r["cell"], r["entry"], r["where"]) for r in rep["failed"]}
+    assert got == {("whr__tmr_1", "cell_fall", f"D->Q combinational at ({i},0)") for i in range(6)}, xc.table(rep)
+    record_damage("liberty-figure", "cross-check (c-lib-table-edge: whr__tmr_1 D->Q cell_fall column 0 halved, hs333)")
 
 
 # ------------------------------------------------------------------ reviewers' cases

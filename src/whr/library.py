@@ -15,6 +15,19 @@ from .layout import Cell
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
 
+# The latches whose Liberty groups CI does not regenerate: a multi-bit latch, or a latch of
+# more transistors than this.  `make char-<t>` writes their groups; CI checks their
+# post-layout function (whr.char, check mode) and the Liberty cross-check (whr.xcheck)
+# simulates every point of every one of their tables.  Their setup / hold bisections and
+# 6x6 grids on 32-52-transistor R+C netlists are ~80 % of the library's characterisation
+# time; the CI has 60 minutes on two cores.
+CHECK_DEVICES = 24
+
+
+def tables_kept(kind: str, bits: int, devices: int) -> bool:
+    """Whether CI keeps a cell's committed Liberty groups (not regenerated: checked)."""
+    return kind == "latch" and (bits > 1 or devices > CHECK_DEVICES)
+
 
 def cell_names() -> list:
     return sorted(p.stem for p in CELLS.glob("whr__*.py"))

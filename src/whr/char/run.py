@@ -80,12 +80,9 @@ def cell_spec(name: str, t: Template) -> CellSpec:
                     drive=drive_of(name), area=area, devices=len(cell.devices))
 
 
-# Check mode (the CI fixtures): a latch of more devices than this is checked, not
-# re-characterised: its post-layout function at every corner and one arc re-simulated
-# against the committed tables (written by make char-<t>).  The redundant latches' setup /
-# hold bisections and 6x6 grids on 32-52-transistor R+C netlists are ~80 % of the
-# library's ngspice time; the CI has 60 minutes on two cores.
-CHECK_DEVICES = 24
+# Check mode (the CI fixtures): a latch of more devices than whr.library.CHECK_DEVICES is
+# checked, not re-characterised: its post-layout function at every corner and one arc
+# re-simulated against the committed tables (written by make char-<t>).
 
 
 def _check_views(specs: list) -> list:
@@ -96,7 +93,7 @@ def _check_views(specs: list) -> list:
     states are compared with the committed Liberty (resim.leak_check)."""
     out, seen = [], set()
     for s in specs:
-        if not s.view_of and s.kind == "latch" and s.devices > CHECK_DEVICES:
+        if not s.view_of and library.tables_kept(s.kind, 1, s.devices):
             out.append(replace(s, check_only=True))
             out.append(replace(s, name=f"{s.name}.arc", subckt=s.subckt or s.name, view_of=s.name,
                                resim_only=True))
@@ -329,7 +326,7 @@ def characterise(tname: str, names: list | None = None, workers: int | None = No
                               f"check here, one arc re-simulated against {committed[c.name].name})")
             elif s.check_only:
                 e["func"] += (f"; tables from `make char-{tname}` (check mode: {s.devices} devices > "
-                              f"{CHECK_DEVICES}: functional check here, one arc re-simulated against "
+                              f"{library.CHECK_DEVICES}: functional check here, one arc re-simulated against "
                               f"{committed[c.name].name})")
             elif s.kind not in LIBERTY_KINDS and s.kind not in ("tap", "fill"):
                 e["func"] += f"; KIND '{s.kind}': no Liberty model, left out of the .lib"

@@ -28,7 +28,7 @@ import math
 from concurrent.futures import as_completed
 from pathlib import Path
 
-from .. import libread, procs
+from .. import libread, library, procs
 from ..corners import CORNERS
 from ..errors import WhrError
 from ..tools import ncpu
@@ -116,6 +116,21 @@ def in_range(kind: str, v: float, lo: float, hi: float) -> bool:
     return lo - limit(kind, lo) <= v <= hi + limit(kind, hi)
 
 
+def shows_factor_of_2(r: dict) -> bool | None:
+    """Whether a Liberty figure of this row doubled or halved lies past the row's limit:
+    a table value v against the cross-check's x (|2v - x| and |v/2 - x| beyond the limit at
+    x); a constraint v whose latch switches near v (the margin at v/2 below |v|/2, at 2v
+    below |v|).  Near zero the absolute term of a limit (3 ps, 0.2 fJ + 2 % of C VDD^2 / 2,
+    20 ps) is wider than a factor of 2.  None for a row without a limit."""
+    v, lim = r.get("liberty"), r.get("limit")
+    if lim is None or not isinstance(v, float):
+        return None
+    if " " in r["entry"]:                    # setup / hold
+        return margin(v / 2) < abs(v) / 2 and margin(2 * v) < abs(v)
+    x = r["xcheck"]
+    return abs(2 * v - x) > lim and abs(v / 2 - x) > lim
+
+
 def _rel_ok(v: float, x: float, rel: float, ab: float) -> bool:
     return abs(v - x) <= rel * abs(x) + ab
 
@@ -127,12 +142,14 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
     names = [g.args[0] for g in lib.find("cell")] if cells is None else list(cells)
     lc = {n: model.cell(lib, n) for n in names}
     nets = netlist.extract(tname, names)
+    # every point of the tables CI does not regenerate (whr.library.tables_kept)
+    every = {n for n, c in lc.items() if library.tables_kept(c.kind, len(c.latches), netlist.devices(nets[n]))}
     rows = []
     R = Runner(tname, corner, lc, nets, workers or ncpu())
 
-    def row(cell, entry, where, v, x, ok, note=""):
+    def row(cell, entry, where, v, x, ok, note="", lim=None):
         rows.append({"cell": cell, "entry": entry, "where": where, "liberty": v, "xcheck": x,
-                     "ok": bool(ok), "note": note})
+                     "ok": bool(ok), "note": note, **({} if lim is None else {"limit": lim})})
 
     # ---- what to simulate: arcs, nominal delays, leakage --------------------------------
     arcs = {}        # (cell, timing index, point) -> tag
@@ -143,7 +160,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                 if tb is None:
                     continue
                 base = tb.i2[0]
-                for (i, j) in plan.points(len(tb.i1), len(tb.i2), first_bit(c, t)):
+                for (i, j) in plan.points(len(tb.i1), len(tb.i2), first_bit(c, t), n in every):
                     tag = f"{n}:arc{ti}:{i}:{j}"
                     arcs[(n, ti, (i, j))] = tag
                     R.add(n, plan.edge_sim(c, t, tb.i1[i], tb.i2[j], base, vdd, 1.0, tag))
@@ -174,7 +191,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
             for tk, tb in t.tables.items():
                 edge = "rise" if tk.startswith("rise") else "fall"
                 rel_first = "related" in tb.var1
-                for (i, j) in plan.points(len(tb.i1), len(tb.i2), first_bit(c, t)):
+                for (i, j) in plan.points(len(tb.i1), len(tb.i2), first_bit(c, t), n in every):
                     rs, cs = (tb.i1[i], tb.i2[j]) if rel_first else (tb.i2[j], tb.i1[i])
                     ntag = f"{n}:nom:{la.data}:{edge}:{cs}"
                     R.add(n, plan.nominal_sim(c, la, out, pol, edge, cs, load, vdd, ntag))
@@ -217,7 +234,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                 row(n, "timing", f"{t.related}->{t.pin}", None, None, False, "an arc with no table")
                 continue
             senses = set()
-            for ij in plan.points(len(tb0.i1), len(tb0.i2), first_bit(c, t)):
+            for ij in plan.points(len(tb0.i1), len(tb0.i2), first_bit(c, t), n in every):
                 res = R.got.get(arcs[(n, ti, ij)])
                 where = f"{t.related}->{t.pin} {t.ttype}{' when ' + t.when if t.when else ''} at ({ij[0]},{ij[1]})"
                 if res is None:
@@ -233,7 +250,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                             row(n, tk, where, t.tables[tk].at(*ij), None, False, f"no output {oe} edge")
                         continue
                     x, v = by_out[oe][what], t.tables[tk].at(*ij)
-                    row(n, tk, where, v, x, within(what, v, x))
+                    row(n, tk, where, v, x, within(what, v, x), lim=limit(what, x))
                 pw = next((p for p in c.powers if p.pin == t.pin and p.related == t.related
                            and (p.when or None) == (t.when or None)), None)
                 if pw is None:
@@ -248,7 +265,8 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                         continue
                     x = (by_out[oe]["energy"] - half_cv2) * 1e12           # pJ
                     v = pw.tables[pk].at(*ij)
-                    row(n, pk, where, v, x, within("power", v, x, half_cv2 * 1e12))
+                    row(n, pk, where, v, x, within("power", v, x, half_cv2 * 1e12),
+                        lim=limit("power", x, half_cv2 * 1e12))
                 mid = (len(tb0.i1) // 2, len(tb0.i2) // 2)
                 if ij == mid:
                     for e in res["edges"]:
@@ -283,7 +301,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
         note = {(True, False): "", (False, False): f"fails at v + {m * 1e3:.0f} ps: optimistic",
                 (True, True): f"passes at v - {m * 1e3:.0f} ps: pessimistic",
                 (False, True): "passes early, fails late"}[(late, early)]
-        row(n, f"{kind} {tk}", where, v, f"pass at +m: {late}, at -m: {early}", late and not early, note)
+        row(n, f"{kind} {tk}", where, v, f"pass at +m: {late}, at -m: {early}", late and not early, note, lim=m)
     for n, c in lc.items():
         xs = []
         for k, (when, v) in enumerate(c.leakage):
@@ -314,7 +332,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
         rows.extend(_arcs(c))
     failed = [r for r in rows if not r["ok"]]
     return {"template": tname, "liberty": str(lib_path), "corner": corner.name, "rows": rows,
-            "failed": failed, "counts": _counts(rows)}
+            "failed": failed, "counts": _counts(rows), "every_point": sorted(every)}
 
 
 def _base_load(c) -> float:
@@ -378,6 +396,11 @@ def _counts(rows: list) -> dict:
 
 def table(rep: dict, all_rows: bool = False) -> str:
     L = [f"xcheck {rep['template']} {rep['corner']}: {rep['liberty']}"]
+    if rep.get("every_point"):
+        kept = [r for r in rep["rows"] if r["cell"] in rep["every_point"] and shows_factor_of_2(r) is not None]
+        near = sum(1 for r in kept if not shows_factor_of_2(r))
+        L.append(f"  every point of every table: {', '.join(rep['every_point'])} (CI keeps their committed groups); "
+                 f"{len(kept)} points, {near} so near zero that a factor of 2 is within the limit")
     for k, (n, bad) in sorted(rep["counts"].items()):
         L.append(f"  {k:28s} {n:5d} compared  {bad:4d} failed")
     for r in (rep["rows"] if all_rows else rep["failed"]):

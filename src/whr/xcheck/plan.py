@@ -1,9 +1,13 @@
 """Which simulations a Liberty cell's entries need, written from the cell's claims alone.
 
-Table points: of a 6 x 6 table (index_1 input slew, index_2 load) the points (1, 4), (3, 3)
-and (4, 1): small slew / large load, the middle (where the Liberty's pin capacitance is
+Table points: every point of every table of a cell whose committed groups CI does not
+regenerate (whr.library.tables_kept: the multi-bit latches and the latches of more than
+CHECK_DEVICES transistors; nothing else compares their tables with a simulation).  Of
+every other cell, whose tables CI regenerates and holds to the committed file point by
+point, of a 6 x 6 table (index_1 input slew, index_2 load) the points (1, 4), (3, 3) and
+(4, 1): small slew / large load, the middle (where the Liberty's pin capacitance is
 measured), large slew / small load; a table written transposed, shifted or with rise and
-fall exchanged differs there.  Of a 3 x 3 constraint table (index_1 related = enable slew,
+fall exchanged differs there; of a 3 x 3 constraint table (index_1 related = enable slew,
 index_2 constrained = data slew) the points (0, 2) and (2, 0): fast enable / slow data
 and the reverse.
 """
@@ -17,9 +21,11 @@ POINTS_6 = ((1, 4), (3, 3), (4, 1))
 POINTS_3 = ((0, 2), (2, 0))
 
 
-def points(n1: int, n2: int, first: bool = True) -> list:
-    """The points of a table; of a multi-bit cell's later bits (each bit is the first one
-    drawn again) the middle one only."""
+def points(n1: int, n2: int, first: bool = True, every: bool = False) -> list:
+    """The points of a table: every one (`every`); else of a multi-bit cell's later bits
+    (each bit is the first one drawn again) the middle one only."""
+    if every:
+        return [(i, j) for i in range(n1) for j in range(n2)]
     if not first:
         return [(n1 // 2, n2 // 2)]
     if (n1, n2) == (6, 6):
@@ -32,9 +38,12 @@ def points(n1: int, n2: int, first: bool = True) -> list:
 
 def window(r: float, load: float, vdd: float, stretch: float) -> float:
     """ns given to an edge to settle: a 1x latch's output stage drives the largest load in
-    ~2.5 ns at tt and twice that at ss ((1.8 / VDD)^6 = 2 at 1.6 V); stretched (x3, x9) for
-    an edge that had not settled."""
-    return stretch * (0.6 + 1.5 * r + 100.0 * load * (1.8 / vdd) ** 6)
+    ~2.5 ns at tt and twice that at ss ((1.8 / VDD)^6 = 2 at 1.6 V); at the smallest loads
+    a multi-bit latch's shared enable stage and a redundant latch's other copies still draw
+    energy for ~1.5 ns after the output has settled (0.7 ns windows gave whr__mbl4_shared's
+    enable arcs 20 % less energy than 2 ns), so 2 ns at tt at least, (1.8 / VDD)^3 times
+    that at other voltages; stretched (x3, x9) for an edge that had not settled."""
+    return stretch * (2.0 * (1.8 / vdd) ** 3 + 1.5 * r + 100.0 * load * (1.8 / vdd) ** 6)
 
 
 def _pwl_edges(v0: float, pts: list) -> list:

@@ -9,7 +9,8 @@ time and a largest time step.  Its kind says how it is measured:
           arcs) or an enable opens at t0 and t1 (latch enable arcs): per edge the 50 %
           delay, the 20-80 % output transition, the supply energy of the edge's window less
           the window's static energy, and the charge the switching pin's source delivers
-          during its ramp;
+          during its ramp; an edge whose output or supply current has not settled by the
+          window's end is simulated again in a window 3 and 9 times as long;
   nominal the data pin of an open latch switches once (the nominal data -> output delay);
   setup / hold  the data pin switches at a skew from the closing enable edge: pass or fail
           by the Liberty header's criteria;
@@ -183,7 +184,7 @@ def measure_edges(w: dict, sim: Sim, vdd: float) -> dict | None:
            abs(v_before - round(v_before / vdd) * vdd) > SETTLE * vdd:
             return None
         if round(v_before / vdd) == round(v_after / vdd):
-            raise WhrError(f"{sim.tag}: the output {out} does not switch on the {e['in']} of {pin}")
+            return None         # not switched within the window: a longer one (check.py), then a failed row
         rising_out = v_after > v_before
         t_i = cross(t, vin, vdd / 2, rising_in, t_in - 1e-6)
         t_o = cross(t, vout, vdd / 2, rising_out, t_in - 1e-6)
@@ -195,6 +196,14 @@ def measure_edges(w: dict, sim: Sim, vdd: float) -> dict | None:
         tail = (t > t_end - 0.1 * span) & (t < t_end)
         p_static = vdd * float(np.mean(isup[tail])) if tail.any() else 0.0
         energy = vdd * integ(t, isup, t_in, t_end) * 1e-9 - p_static * span * 1e-9      # J
+        # the supply current must be back to a steady level by the window's end: a redundant
+        # latch's other copies and voter may still be switching after the output settled
+        # (their energy is the edge's); more than 1 % of the edge's energy (0.05 fJ at
+        # least) drawn above the tail's least current in the tail: a longer window
+        if tail.sum() > 2:
+            resid = vdd * integ(t, isup - float(np.min(isup[tail])), t_end - 0.1 * span, t_end) * 1e-9
+            if resid > 0.01 * abs(energy) + 5e-17:
+                return None
         qin = integ(t, iin, t_in, t_in + r) * 1e-9                                      # C
         res.append({"in": e["in"], "out": "rise" if rising_out else "fall", "delay": t_o - t_i,
                     "trans": hi - lo, "energy": energy, "qin": abs(qin)})
@@ -258,23 +267,33 @@ MEASURE = {"edges": measure_edges, "nominal": measure_nominal, "setup": measure_
 # ------------------------------------------------------------ running --------
 def run_job(cell: str, ports: list, netlist: str, inputs: list, outputs: list,
             corner: Corner, sims: list, work: str) -> dict:
-    """Simulate sims in one ngspice process (cached by the deck and netlist text);
-    {tag: measurement or None (did not settle)}."""
+    """Simulate sims in one ngspice process; {tag: measurement or None (did not settle)}.
+    Each simulation's result is cached by its own one-simulation deck and the netlist
+    text, so a changed Liberty re-runs only the simulations whose stimuli it changed."""
     work = Path(work)
-    text = deck(cell, ports, Path(netlist), inputs, outputs, corner, sims)
-    key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()[:24]
-    cache = work.parent.parent / "cache" / f"{key}.json"
-    if cache.is_file():
-        return json.loads(cache.read_text())
+    cache = work.parent.parent / "cache"
+    net = Path(netlist).read_text() + Path(__file__).read_text()        # and how it is measured
+    keys = {s.tag: hashlib.sha256((deck(cell, ports, Path(netlist), inputs, outputs, corner, [s]) + net +
+                                   s.kind + json.dumps(s.meta, sort_keys=True, default=str))
+                                  .encode()).hexdigest()[:24] for s in sims}
+    out, todo = {}, []
+    for s in sims:
+        f = cache / f"{keys[s.tag]}.json"
+        if f.is_file():
+            out[s.tag] = json.loads(f.read_text())
+        else:
+            todo.append(s)
+    if not todo:
+        return out
+    text = deck(cell, ports, Path(netlist), inputs, outputs, corner, todo)
     t0 = time.monotonic()
     spice.run(text, work, name="xcheck.spice")
-    (work / "seconds").write_text(f"{time.monotonic() - t0:.1f} {' '.join(sorted({s.kind for s in sims}))}\n")
-    out = {}
-    for k, s in enumerate(sims):
+    (work / "seconds").write_text(f"{time.monotonic() - t0:.1f} {' '.join(sorted({s.kind for s in todo}))}\n")
+    for k, s in enumerate(todo):
         f = work / f"sim{k}.dat"
         if not f.is_file():
             raise WhrError(f"{work / 'xcheck.spice'}: no waveform of {s.tag} (log {work / 'ngspice.log'})")
         out[s.tag] = MEASURE[s.kind](read_wave(f), s, corner.vdd)
         f.unlink()
-    atomic_write(cache, json.dumps(out))
+        atomic_write(cache / f"{keys[s.tag]}.json", json.dumps(out[s.tag]))
     return out

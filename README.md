@@ -338,15 +338,18 @@ of its ~40 ngspice-minutes a corner) and gives every bit bit 0's setup and hold 
 post-layout function in one transient at tt and ss, and one arc re-simulated against the
 committed Liberty.
 The same check mode applies to every latch of more than 24 devices
-(`whr.char.run.CHECK_DEVICES`: whr__dmr_1, whr__tmr_1, whr__hdlat_1): their setup/hold
+(`whr.library.CHECK_DEVICES`: whr__dmr_1, whr__tmr_1, whr__hdlat_1): their setup/hold
 bisections and 6x6 grids on 32-44-transistor R+C netlists were ~80 % of the library's
 ngspice time, which does not fit the CI's 60 minutes on two cores.  Their tables are
 written by `make char-<t>`; CI does **not** regenerate them: it checks their post-layout
 function at tt and ss, re-simulates one arc against the committed tables (within 10 %),
 compares every committed leakage state with its settled DC figure of the run (within 10 %;
-a multi-bit latch's leakage is bit 0's view's, the other data inputs low), and compares
-every entry type of their committed groups (each arc's delay, transition and power, setup
-and hold, pin capacitance, leakage per state) with the Liberty cross-check below.
+a multi-bit latch's leakage is bit 0's view's, the other data inputs low), and the Liberty
+cross-check below simulates **every point of every table** of their committed groups (each
+arc's delay, transition and power at all 36 points, setup and hold at all 9, every bit of
+the multi-bit latches, both corners, both templates) and their pin capacitance and leakage
+per state.  The rule that picks these cells is one (`whr.library.tables_kept`), used by
+the characteriser's check mode and by the cross-check.
 `python -m whr.char <t> --multibit=check` rewrites `lib/<t>/` keeping those cells'
 committed groups in place.
 
@@ -409,10 +412,19 @@ committed Liberty files (both corners) with a bench that shares no code with `wh
   and - m (must fail), m = 20 % + 20 ps.
 
 Only the ngspice runner, the kit's MOS model lines (`whr.spice`) and the corner table are
-common.  Points: of each 6 x 6 table (1, 4), (3, 3), (4, 1) (the middle one also gives the
-pin capacitance, as the header defines it), of each 3 x 3 constraint table (0, 2) and
-(2, 0); the later bits of a multi-bit latch at the middle point (a bit drawn and
-routed like bit 0; every bit's figures are compared there).  Limits (`whr.xcheck.check.TOL`): delay and transition 15 % + 3 ps, power
+common.  Points: of the cells whose groups CI does not regenerate (whr__dmr_1, whr__tmr_1,
+whr__hdlat_1, whr__mbl4_shared, whr__mbl4_slit: `whr.library.tables_kept`), every point of
+every table, every bit (5148 points a corner and template); of every other cell, whose
+tables CI regenerates and holds to the committed file point by point within 1 %, of each
+6 x 6 table (1, 4), (3, 3), (4, 1) (the middle one also gives the pin capacitance, as the
+header defines it) and of each 3 x 3 constraint table (0, 2) and (2, 0).  A factor of 2 at
+any of those 5148 points fails, except where the figure is so near zero that the absolute
+term of its limit is wider than a factor of 2 (`whr.xcheck.check.shows_factor_of_2`:
+47-62 points a corner and template, about 1 %: setup and hold within about 50 ps of zero,
+power of a few fJ): those points are compared, and a factor of 2 there passes.  An edge's
+window is 2 ns at least (a multi-bit latch's shared enable stage still draws energy
+~1.5 ns after its output settled at the smallest loads) and is simulated again 3 and 9
+times as long when the output or the supply current has not settled by its end.  Limits (`whr.xcheck.check.TOL`): delay and transition 15 % + 3 ps, power
 20 % + 0.2 fJ + 2 % of C VDD^2 / 2, pin capacitance 15 %, leakage 25 % + 0.1 pW; the
 cross-check agrees with the characteriser within 3 % on delays, 12 % on transitions
 (whr__tmr_1's enable arc at large slew), 10 % on pin capacitance and 1 % on leakage; power
@@ -424,9 +436,14 @@ is there.  `tests/test_xcheck.py` runs it on both templates and corners (CI) and
 copies of the Liberty with each table type, a constraint, a pin capacitance or a leakage
 off by 2 either way, rise and fall exchanged, a sense flipped, a hold written as the setup,
 the greatest state written as `cell_leakage_power` and the greater edge as `capacitance`;
-each limit just inside passes and just past fails; and the reviewers' cases in
-`tests/fixtures/` (a latch's setup and enable arc halved; the characteriser patched on a
-copy of the sources to halve pin capacitance, its regenerated Liberty failed).
+each limit just inside passes and just past fails; of the five latches CI does not
+regenerate, at every corner of both templates, one copy of the Liberty with one point of
+every one of their tables (drawn with a fixed seed among the points a factor of 2 shows at;
+176 tables) doubled or halved, which must fail exactly those points; and the reviewers'
+cases in `tests/fixtures/` (a latch's setup and enable arc halved; the characteriser
+patched on a copy of the sources to halve pin capacitance, its regenerated Liberty failed;
+whr__tmr_1's D->Q cell_fall halved in its smallest-load column on hs333, which must fail
+those six points alone).
 
 ## Safe outputs, bad input, determinism
 
