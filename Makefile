@@ -36,14 +36,21 @@ lib: signoff-$(TEMPLATE)
 
 # the test run's verdict for the CI summary: pytest's JUnit results and exit status
 # (build/pytest.xml, build/pytest.rc; removed first, so a run that stops early leaves none)
+# While the hd272 sign-off routes (one process), the hs333 Liberty cross-check's simulations
+# run beside it (xcheck-cache-hs333): they land in its per-simulation cache, which the
+# pytest cross-check then reads; the verdict is pytest's (a failure here is judged there).
 test: setup
 	@rm -f build/pytest.xml build/pytest.rc
-	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(TEMPLATES))
+	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(TEMPLATES)) xcheck-cache-hs333
 	@s=$$(date +%s); $(PY) -m pytest -q --durations=15 --junitxml=build/pytest.xml tests; rc=$$?; \
 	echo $$rc > build/pytest.rc; echo "stage pytest: $$(( $$(date +%s) - s )) s (exit status $$rc)"; exit $$rc
 
 clean:
 	rm -rf build
+
+xcheck-cache-%: signoff-%
+	@s=$$(date +%s); $(PY) -m whr.xcheck $* > build/$*/xcheck-cache.log 2>&1; rc=$$?; \
+	echo "stage xcheck-cache-$*: $$(( $$(date +%s) - s )) s (exit status $$rc, judged by pytest)"
 
 # Verilog models, blackbox, LEF/GDS pin check, datasheets (lib/<template>/)
 views-%: signoff-%

@@ -713,13 +713,14 @@ tap gap, `build/<t>/kit/kitcheck.json`, the `whr compact` results under
 `python -m whr.unmet --check` after the summary: it prints the table as measured and fails
 the run, naming the first stale row in one line, when the committed file differs
 (`tests/test_unmet.py` runs the same check in pytest, with must-fail copies).  CI on a fresh clone with an empty HOME
-(`HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run`, 6 cores, the machine's other two
-busy): 2321 s (sign-off hs333 131 s / hd272 542 s, pytest 1731 s), 496 tests; two failed
-there and were mended after it (a test's import of the kit root, the figure of the hold
-corner's UNMET.md row) and re-run alone.  On 2 cores the whole run was 2414 s at 352 tests,
-before the Liberty cross-check (about 7 CPU-minutes a template), the latch leakage operating
-points, the block timing check and the LVS edge cases were added; it has not been measured
-on 2 cores since.
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2 cores, the machine's other
+cores busy with other work): 2504 s (sign-off hs333 115 s / hd272 524 s, pytest 1944 s,
+496 tests, all passed) before the cross-check simulated every point of the five latches
+whose tables CI does not regenerate.  That adds about 4900 CPU-seconds (2360 hs333, 2510
+hd272, both corners; measured on 3 cores a template): the whole run is expected to take
+about 75 minutes on 2 cores, **over the 60-minute target** (under the 120-minute limit).
+The hs333 cross-check's simulations run beside the hd272 sign-off (`make test`,
+`xcheck-cache-hs333`) to use the core that sign-off leaves idle.
 
 ## CI stage times
 
