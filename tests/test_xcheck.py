@@ -327,7 +327,17 @@ def test_every_point_of_the_tables_ci_keeps_is_simulated(T, base):
         rows = [r for r in rep["rows"] if r["cell"] in kept and xc.shows_factor_of_2(r) is not None]
         n += len(rows)
         near += sum(1 for r in rows if not xc.shows_factor_of_2(r))
-    assert n and near < 0.02 * n, (n, near)
+        for r in rows:
+            if xc.shows_factor_of_2(r):
+                continue
+            # only figures near zero: a constraint within 200 ps, a table figure within
+            # three times its limit's absolute part
+            if " " in r["entry"]:
+                assert abs(r["liberty"]) <= 0.2 + 1e-9, r
+            else:
+                kind = TABLE_KIND[r["entry"]]
+                assert abs(r["xcheck"]) <= 3 * r["limit"] and r["limit"] > xc.TOL[kind][0] * abs(r["xcheck"]), r
+    assert n and near < 0.06 * n, (n, near)
     record_check(T, "Liberty cross-check", f"every point of the tables CI keeps ({', '.join(KEPT)}): "
                  f"{n} points of {len(base)} corners, {near} so near zero that a factor of 2 is within the limit")
 

@@ -125,14 +125,16 @@ def in_range(kind: str, v: float, lo: float, hi: float) -> bool:
 def shows_factor_of_2(r: dict) -> bool | None:
     """Whether a Liberty figure of this row doubled or halved lies past the row's limit:
     a table value v against the cross-check's x (|2v - x| and |v/2 - x| beyond the limit at
-    x); a constraint v whose latch switches near v (the margin at v/2 below |v|/2, at 2v
-    below |v|).  Near zero the absolute term of a limit (3 ps, 0.2 fJ + 2 % of C VDD^2 / 2,
-    20 ps) is wider than a factor of 2.  None for a row without a limit."""
+    x); a constraint v, which the latch meets somewhere within v +- m (m = margin(v)), by
+    v' = 2v or v/2 tested at v' +- margin(v') clear of that range (|v' - v| beyond
+    margin(v') + m: |v| above 200 ps halved, 100 ps doubled).  Near zero the absolute term
+    of a limit (3 ps, 0.2 fJ + 2 % of C VDD^2 / 2, 20 ps) is wider than a factor of 2.
+    None for a row without a limit."""
     v, lim = r.get("liberty"), r.get("limit")
     if lim is None or not isinstance(v, float):
         return None
     if " " in r["entry"]:                    # setup / hold
-        return margin(v / 2) < abs(v) / 2 and margin(2 * v) < abs(v)
+        return all(abs(f * v - v) > margin(f * v) + margin(v) for f in (2.0, 0.5))
     x = r["xcheck"]
     return abs(2 * v - x) > lim and abs(v / 2 - x) > lim
 

@@ -522,8 +522,11 @@ tables CI regenerates and holds to the committed file point by point within 1 %,
 header defines it) and of each 3 x 3 constraint table (0, 2) and (2, 0).  A factor of 2 at
 any of those 5148 points fails, except where the figure is so near zero that the absolute
 term of its limit is wider than a factor of 2 (`whr.xcheck.check.shows_factor_of_2`:
-47-62 points a corner and template, about 1 %: setup and hold within about 50 ps of zero,
-power of a few fJ): those points are compared, and a factor of 2 there passes.  An edge's
+144-239 points a corner and template, 3-5 %; nearly all of them setup and hold figures
+within 200 ps of zero, about half of those latches' constraint points, since the latch's
+own threshold is known only to within the margin, 20 % + 20 ps, and a changed figure is
+tested within its own; the rest power of a few fJ): those points are compared, and a
+factor of 2 there can pass.  An edge's
 window is 2 ns at least (a multi-bit latch's shared enable stage still draws energy
 ~1.5 ns after its output settled at the smallest loads) and is simulated again 3 and 9
 times as long when the output or the supply current has not settled by its end.  Limits (`whr.xcheck.check.TOL`): delay and transition 15 % + 3 ps, power
