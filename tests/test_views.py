@@ -17,6 +17,7 @@ from whr import Template, kitlib, library, libread, pincheck, verilog
 from whr.lef import parse_lef, replace_macro
 from whr.datasheet import kit_name
 from whr.kitlib import KIT_LIB
+from whr.verilog import clock_pins
 from whr.signoff import signoff
 from whr.tools import flow_home, pdk_root
 from whr.views import instance_top, passed, stale_cells, views, yosys_reads
@@ -280,8 +281,10 @@ def test_datasheets(run, cells, tmpl):
         md = (out / "datasheets" / f"{n}.md").read_text()
         w, h = c.width / 1000, c.template.height * getattr(c, "rows", 1) / 1000   # two rows if double height
         assert f"= **{w * h:.4f} um2**" in md
+        clocks = set(clock_pins(n))        # a latch's enable: use clock, as its LEF and Liberty
         for p in c.pins:
-            assert f"| {p.name} | {p.direction} | {p.use} | {p.layer} |" in md
+            use = "clock" if p.name in clocks else p.use
+            assert f"| {p.name} | {p.direction} | {use} | {p.layer} |" in md
         ncdl = len(re.findall(r"^[XM]\S*\s.*\bsky130_fd_pr__", library.cdl_path(n, c.template).read_text(),
                               re.M | re.I))
         assert f"hand CDL: {ncdl} transistor(s)" in md
