@@ -720,10 +720,14 @@ the run, naming the first stale row in one line, when the committed file differs
 cores busy with other work): 2504 s (sign-off hs333 115 s / hd272 524 s, pytest 1944 s,
 496 tests, all passed) before the cross-check simulated every point of the five latches
 whose tables CI does not regenerate.  That adds about 4900 CPU-seconds (2360 hs333, 2510
-hd272, both corners; measured on 3 cores a template): the whole run is expected to take
-about 75 minutes on 2 cores, **over the 60-minute target** (under the 120-minute limit).
-The hs333 cross-check's simulations run beside the hd272 sign-off (`make test`,
-`xcheck-cache-hs333`) to use the core that sign-off leaves idle.
+hd272, both corners; measured on 3 cores a template).  With it, a fresh clone at 061f708
+on 2 cores (`taskset -c 6,7`, the machine's other cores partly busy): **4699 s (78 min),
+over the 60-minute target** (under the 120-minute limit): sign-off hs333 85 s / hd272
+557 s, the hs333 cross-check's simulations beside the hd272 sign-off (`make test`,
+`xcheck-cache-hs333`, to use the core that sign-off leaves idle) 1466 s, pytest 3118 s,
+686 tests; 684 passed, and the two that failed (the datasheet test still expected a
+latch's enable listed with use signal) were mended after it and re-run alone; the summary
+said `SUMMARY: FAIL` and named them.
 
 ## CI stage times
 
