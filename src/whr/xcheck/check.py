@@ -85,16 +85,6 @@ class Runner:
                 self.got.update(f.result())
 
 
-def first_bit(c, t) -> bool:
-    """False for a timing of a multi-bit cell's later bits (checked at the middle point)."""
-    if len(c.latches) < 2:
-        return True
-    names = {t.pin, t.related}
-    la0 = c.latches[0]
-    out0 = next(o for o in c.outputs if c.latch_of(o)[0] is la0)
-    return bool(names & {la0.data, out0})
-
-
 def limit(kind: str, x: float, half_cv2: float = 0.0) -> float:
     """How far a Liberty figure may lie from the cross-check's x (TOL)."""
     rel, ab, frac = TOL[kind]
@@ -168,7 +158,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                 if tb is None:
                     continue
                 base = tb.i2[0]
-                for (i, j) in plan.points(len(tb.i1), len(tb.i2), first_bit(c, t), n in every):
+                for (i, j) in plan.points(len(tb.i1), len(tb.i2), n in every):
                     tag = f"{n}:arc{ti}:{i}:{j}"
                     arcs[(n, ti, (i, j))] = tag
                     R.add(n, plan.edge_sim(c, t, tb.i1[i], tb.i2[j], base, vdd, 1.0, tag))
@@ -199,7 +189,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
             for tk, tb in t.tables.items():
                 edge = "rise" if tk.startswith("rise") else "fall"
                 rel_first = "related" in tb.var1
-                for (i, j) in plan.points(len(tb.i1), len(tb.i2), first_bit(c, t), n in every):
+                for (i, j) in plan.points(len(tb.i1), len(tb.i2), n in every):
                     rs, cs = (tb.i1[i], tb.i2[j]) if rel_first else (tb.i2[j], tb.i1[i])
                     ntag = f"{n}:nom:{la.data}:{edge}:{cs}"
                     R.add(n, plan.nominal_sim(c, la, out, pol, edge, cs, load, vdd, ntag))
@@ -242,7 +232,7 @@ def check(tname: str, lib_path: Path, cells: list | None = None, workers: int | 
                 row(n, "timing", f"{t.related}->{t.pin}", None, None, False, "an arc with no table")
                 continue
             senses = set()
-            for ij in plan.points(len(tb0.i1), len(tb0.i2), first_bit(c, t), n in every):
+            for ij in plan.points(len(tb0.i1), len(tb0.i2), n in every):
                 res = R.got.get(arcs[(n, ti, ij)])
                 where = f"{t.related}->{t.pin} {t.ttype}{' when ' + t.when if t.when else ''} at ({ij[0]},{ij[1]})"
                 if res is None:

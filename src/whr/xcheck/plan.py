@@ -21,13 +21,10 @@ POINTS_6 = ((1, 4), (3, 3), (4, 1))
 POINTS_3 = ((0, 2), (2, 0))
 
 
-def points(n1: int, n2: int, first: bool = True, every: bool = False) -> list:
-    """The points of a table: every one (`every`); else of a multi-bit cell's later bits
-    (each bit is the first one drawn again) the middle one only."""
+def points(n1: int, n2: int, every: bool = False) -> list:
+    """The points of a table: every one (`every`), else those named above."""
     if every:
         return [(i, j) for i in range(n1) for j in range(n2)]
-    if not first:
-        return [(n1 // 2, n2 // 2)]
     if (n1, n2) == (6, 6):
         return list(POINTS_6)
     if (n1, n2) == (3, 3):

@@ -76,8 +76,9 @@ def _s(ns: float) -> str:
     return f"{ns * 1e-9:.9g}"
 
 
-def deck(cell: str, ports: list, netlist: Path, inputs: list, outputs: list,
-         corner: Corner, sims: list) -> str:
+def deck_head(cell: str, ports: list, netlist: Path, inputs: list, outputs: list,
+              corner: Corner) -> list:
+    """The lines of a deck before its simulations: models, netlist, sources, the instance."""
     sha = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()[:16]
     L = [f"* whr.xcheck: {cell} at {corner.name} (netlist sha256 {sha})",
          *spice.model_lines(corner, Path(netlist)), f".include {netlist}", f".temp {_n(corner.temp)}",
@@ -97,25 +98,37 @@ def deck(cell: str, ports: list, netlist: Path, inputs: list, outputs: list,
     for o in outputs:
         L.append(f"C_{o} out_{o} 0 1f")
     L.append(f"X0 {' '.join(conn)} {cell}")
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          "option numdgt=12"]
+    return L + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                "option numdgt=12"]
+
+
+def sim_lines(k: int, s: Sim, inputs: list, outputs: list) -> list:
+    """The control lines of simulation number k of a deck (its waveforms into sim<k>.dat)."""
+    L = []
+    for p in inputs:
+        pts = s.pwl.get(p, [(0.0, 0.0)])
+        if len(pts) == 1:
+            pts = [pts[0], (pts[0][0] + 1.0, pts[0][1])]
+        L.append(f"alter @V_{p}[pwl] = [ " + " ".join(f"{_s(t)} {_n(v)}" for t, v in pts) + " ]")
+    for o in outputs:
+        L.append(f"alter C_{o} c={s.loads.get(o, 0.0005) * 1e-12:.9g}")
+    if s.kind == "leak":
+        L.append("option gmin=1e-15 abstol=1e-16 method=gear")
+    L.append(f"tran {_s(s.tmax)} {_s(s.tstop)} 0 {_s(s.tmax)}")
+    vecs = ["i(vdd)"] + [f"v(in_{p})" for p in inputs] + [f"v(out_{o})" for o in outputs] + \
+           [f"i(v_{p.lower()})" for p in inputs]
+    L.append(f"wrdata sim{k}.dat {' '.join(vecs)}")
+    if s.kind == "leak":
+        L.append("option gmin=1e-12 abstol=1e-12 method=trap")
+    L.append("destroy all")
+    return L
+
+
+def deck(cell: str, ports: list, netlist: Path, inputs: list, outputs: list,
+         corner: Corner, sims: list, head: list | None = None) -> str:
+    L = list(head or deck_head(cell, ports, netlist, inputs, outputs, corner))
     for k, s in enumerate(sims):
-        for p in inputs:
-            pts = s.pwl.get(p, [(0.0, 0.0)])
-            if len(pts) == 1:
-                pts = [pts[0], (pts[0][0] + 1.0, pts[0][1])]
-            L.append(f"alter @V_{p}[pwl] = [ " + " ".join(f"{_s(t)} {_n(v)}" for t, v in pts) + " ]")
-        for o in outputs:
-            L.append(f"alter C_{o} c={s.loads.get(o, 0.0005) * 1e-12:.9g}")
-        if s.kind == "leak":
-            L.append("option gmin=1e-15 abstol=1e-16 method=gear")
-        L.append(f"tran {_s(s.tmax)} {_s(s.tstop)} 0 {_s(s.tmax)}")
-        vecs = ["i(vdd)"] + [f"v(in_{p})" for p in inputs] + [f"v(out_{o})" for o in outputs] + \
-               [f"i(v_{p.lower()})" for p in inputs]
-        L.append(f"wrdata sim{k}.dat {' '.join(vecs)}")
-        if s.kind == "leak":
-            L.append("option gmin=1e-12 abstol=1e-12 method=trap")
-        L.append("destroy all")
+        L += sim_lines(k, s, inputs, outputs)
     L += ["echo BENCH_END", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -272,8 +285,10 @@ def run_job(cell: str, ports: list, netlist: str, inputs: list, outputs: list,
     text, so a changed Liberty re-runs only the simulations whose stimuli it changed."""
     work = Path(work)
     cache = work.parent.parent / "cache"
-    net = Path(netlist).read_text() + Path(__file__).read_text()        # and how it is measured
-    keys = {s.tag: hashlib.sha256((deck(cell, ports, Path(netlist), inputs, outputs, corner, [s]) + net +
+    head = deck_head(cell, ports, Path(netlist), inputs, outputs, corner)
+    # a simulation's key: the deck that runs it alone, the netlist and how it is measured
+    common = "\n".join(head) + Path(netlist).read_text() + Path(__file__).read_text()
+    keys = {s.tag: hashlib.sha256((common + "\n".join(sim_lines(0, s, inputs, outputs)) +
                                    s.kind + json.dumps(s.meta, sort_keys=True, default=str))
                                   .encode()).hexdigest()[:24] for s in sims}
     out, todo = {}, []
@@ -285,7 +300,7 @@ def run_job(cell: str, ports: list, netlist: str, inputs: list, outputs: list,
             todo.append(s)
     if not todo:
         return out
-    text = deck(cell, ports, Path(netlist), inputs, outputs, corner, todo)
+    text = deck(cell, ports, Path(netlist), inputs, outputs, corner, todo, head)
     t0 = time.monotonic()
     spice.run(text, work, name="xcheck.spice")
     (work / "seconds").write_text(f"{time.monotonic() - t0:.1f} {' '.join(sorted({s.kind for s in todo}))}\n")
