@@ -17,7 +17,7 @@ from . import hardness, kitlib, libread, library
 from .atomic import atomic_write, staged
 from .errors import WhrError
 from .rules import layers
-from .verilog import CellInfo, celem_pins, latch_pins, parse, point_text, support
+from .verilog import CellInfo, celem_pins, clock_pins, latch_pins, parse, point_text, support
 
 SLEW_NS, LOAD_FF = kitlib.SLEW_NS, kitlib.LOAD_FF
 
@@ -107,7 +107,6 @@ def pin_rows(cell) -> dict:
     """{pin: (direction, use, [layers])}, each pin once in first-seen order (cell.pins has
     one entry per pin shape: a double-height cell draws VGND and VNB in both rows); a clock
     pin (whr.verilog.clock_pins) has the use its LEF and Liberty give it, clock."""
-    from .verilog import clock_pins
     clocks = set(clock_pins(cell.name))
     out = {}
     for p in cell.pins:
